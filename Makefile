@@ -1,0 +1,45 @@
+# rotary-slice: SKY130 charge-recovery cells.
+#   make          build every cell and view, write build/manifest.json
+#   make test     run every test; the last line reads `N passed, N failed`
+# Both do their own set-up (Python venv for the solver, Rust toolchain paths).
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export PDK_ROOT ?= /opt/pdk
+export ROTARY_ROOT := $(ROOT)
+# cargo here is a rustup proxy: with an empty HOME it needs the toolchain's home.
+export RUSTUP_HOME ?= $(if $(wildcard $(HOME)/.rustup/toolchains),$(HOME)/.rustup,/root/.rustup)
+export CARGO_HOME ?= $(if $(wildcard $(HOME)/.cargo/bin),$(HOME)/.cargo,$(ROOT)/build/cargo-home)
+export PATH := $(if $(wildcard /root/.cargo/bin),/root/.cargo/bin:,)$(PATH)
+# One thread per ngspice run; make runs its own jobs.
+export OMP_NUM_THREADS := 1
+
+ROTARY := $(ROOT)/target/release/rotary
+VENV := $(ROOT)/.venv
+PY := $(VENV)/bin/python
+# Cell under work, and the pitch in tracks (default: the library's pitch).
+CELL ?= rs_ecrl_buf_1
+PITCH ?=
+
+.PHONY: all rust venv cell cells views test clean
+all: cells
+	@echo "make: done; see build/manifest.json"
+
+rust: $(ROTARY)
+$(ROTARY): $(shell find $(ROOT)/src -name '*.rs') Cargo.toml Cargo.lock
+	cargo build --release --locked
+	@touch $@
+
+# The solver's venv (z3-solver and ortools): the registries' packages, pinned.
+venv: $(VENV)/.done
+$(VENV)/.done: solver/requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r solver/requirements.txt
+	@touch $@
+
+include $(wildcard mk/*.mk)
+
+clean:
+	rm -rf build

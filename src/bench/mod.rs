@@ -1,0 +1,1 @@
+//! Benches: function against Verilog, swing, energy, independent re-simulation.

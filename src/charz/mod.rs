@@ -1,0 +1,1 @@
+//! The characterizer: ngspice runs on the extracted netlist that write the Liberty tables.

@@ -1,0 +1,1 @@
+//! Wrapper of iverilog (see flow/mod.rs).

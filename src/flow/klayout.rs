@@ -1,0 +1,1 @@
+//! Wrapper of klayout (see flow/mod.rs).

@@ -1,0 +1,1 @@
+//! Wrapper of magic (see flow/mod.rs).

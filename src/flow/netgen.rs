@@ -1,0 +1,1 @@
+//! Wrapper of netgen (see flow/mod.rs).

@@ -1,0 +1,1 @@
+//! Wrapper of ngspice (see flow/mod.rs).

@@ -1,0 +1,1 @@
+//! Wrapper of openroad (see flow/mod.rs).

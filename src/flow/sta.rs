@@ -1,0 +1,1 @@
+//! Wrapper of sta (see flow/mod.rs).

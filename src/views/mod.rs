@@ -1,0 +1,5 @@
+//! Writers and readers of the views: GDS, Magic .mag, LEF, Liberty, manifest.
+pub mod gds;
+pub mod mag;
+pub mod lef;
+pub mod liberty;
