@@ -1,1 +1,439 @@
 //! The characterizer: ngspice runs on the extracted netlist that write the Liberty tables.
+//!
+//! `characterize` renders one deck per (corner, temperature) into a run folder
+//! of its own (deck.rs), runs it with our own runner (run.rs) and folds the
+//! printed results into `Measured`; `liberty` turns that into the Liberty
+//! model (views::liberty). Definitions of every figure: docs/liberty.md.
+
+pub mod deck;
+pub mod run;
+
+use crate::views::liberty::{Cell, Library, Pin, Table, Timing};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+pub const CELL: &str = "rs_ecrl_buf_1";
+/// The cell's pins in the schematic's order, and the deck's node for each.
+pub const PINS: [(&str, &str); 7] =
+    [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")];
+/// Output loads of the delay tables (fF): up to the library's max_capacitance.
+pub const LOADS_FF: [f64; 7] = [0.5, 1.0, 2.0, 4.0, 8.0, 14.0, 20.0];
+/// Loads at which setup and hold are bisected; the larger result is kept.
+pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
+/// Bisection steps: the widest range (1.25 periods, 92 ns) / 2^18 = 0.35 ps,
+/// under the 0.5 ps comparison tolerance.
+pub const ITERATIONS: u32 = 18;
+/// Data per cycle of the delay run (cycle 0 settles): each output rises once
+/// after a low cycle and once after a high one; the slower of the two is kept.
+pub const PATTERN: [bool; 5] = [false, true, true, false, false];
+/// The Verilog model's specify delays are the tt 027C tables at this load
+/// (one index point, so no interpolation): about one input of the next stage.
+pub const VERILOG_LOAD_FF: f64 = 1.0;
+/// Process corner -> Magic extraction style of the netlist build/pex/<corner>/
+/// that is characterized there (spec [corners].rc; a test compares them).
+pub const RC_STYLES: [(&str, &str); 5] =
+    [("tt", "ngspice()"), ("ss", "ngspice(hrhc)"), ("ff", "ngspice(lrlc)"), ("sf", "ngspice()"), ("fs", "ngspice()")];
+
+pub fn rc_style(corner: &str) -> Result<&'static str> {
+    RC_STYLES.iter().find(|(c, _)| *c == corner).map(|(_, s)| *s).ok_or_else(|| anyhow!("unknown corner '{corner}' (tt ss ff sf fs)"))
+}
+
+/// One characterization point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+impl Point {
+    pub fn new(corner: &str, temp_c: i32) -> Result<Point> {
+        rc_style(corner)?;
+        Ok(Point { corner: corner.to_string(), temp_c })
+    }
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
+    }
+}
+
+/// The CI points: spec [corners].ci x temperatures_c.
+pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
+    let mut v = Vec::new();
+    for c in &spec.corners.ci {
+        for t in &spec.corners.temperatures_c {
+            v.push(Point { corner: c.clone(), temp_c: *t });
+        }
+    }
+    v
+}
+
+/// Delay-table columns of one output, ns, one value per load.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Arcs {
+    pub cell_rise: Vec<f64>,
+    pub rise_transition: Vec<f64>,
+    pub cell_fall: Vec<f64>,
+    pub fall_transition: Vec<f64>,
+}
+
+/// What one point measured (ns, fF).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub loads_ff: Vec<f64>,
+    pub x: Arcs,
+    pub x_n: Arcs,
+    pub cap_a: f64,
+    pub cap_a_n: f64,
+    pub cap_pc: f64,
+    /// "su_a_rise", "ho_an_fall", ... -> ns
+    pub constraints: BTreeMap<String, f64>,
+}
+
+/// The netlist's pin order for the cell: reads the `.subckt <cell>` line (with
+/// `+` continuations) and checks that it has exactly the cell's seven pins.
+pub fn subckt_pins(text: &str, cell: &str, what: &str) -> Result<Vec<String>> {
+    let lines: Vec<&str> = text.lines().collect();
+    for (i, l) in lines.iter().enumerate() {
+        let toks: Vec<&str> = l.split_whitespace().collect();
+        if toks.len() >= 2 && toks[0].eq_ignore_ascii_case(".subckt") && toks[1] == cell {
+            let mut pins: Vec<String> = toks[2..].iter().map(|s| s.to_string()).collect();
+            for c in &lines[i + 1..] {
+                match c.trim().strip_prefix('+') {
+                    Some(rest) => pins.extend(rest.split_whitespace().map(|s| s.to_string())),
+                    None => break,
+                }
+            }
+            pins.retain(|p| !p.contains('='));
+            let mut want: Vec<&str> = PINS.iter().map(|p| p.0).collect();
+            let mut got: Vec<&str> = pins.iter().map(|s| s.as_str()).collect();
+            want.sort();
+            got.sort();
+            if want != got {
+                bail!("{what}: .subckt {cell} has pins {pins:?}, expected {:?}", PINS.map(|p| p.0));
+            }
+            return Ok(pins);
+        }
+    }
+    bail!("{what}: no .subckt {cell}")
+}
+
+/// The plan of one point's deck (pure; a unit test renders it).
+pub fn plan(point: &Point, pins: &[String], model_lib: &str, spec: &crate::spec::Spec) -> Result<deck::DeckPlan> {
+    let inst_nodes = pins
+        .iter()
+        .map(|p| PINS.iter().find(|(n, _)| n == p).map(|(_, node)| node.to_string()).ok_or_else(|| anyhow!("pin {p}")))
+        .collect::<Result<Vec<_>>>()?;
+    let t = 1.0 / spec.power_clock.frequency_hz;
+    Ok(deck::DeckPlan {
+        title: format!("rotary-slice charz: {CELL} at {} {} C", point.corner, point.temp_c),
+        model_lib: model_lib.to_string(),
+        corner: point.corner.clone(),
+        temp_c: point.temp_c,
+        netlist: "cell.spice".into(),
+        cell: CELL.into(),
+        inst_nodes,
+        amp: spec.power_clock.amplitude_v,
+        freq: spec.power_clock.frequency_hz,
+        loads_f: LOADS_FF.iter().map(|c| c * 1e-15).collect(),
+        constraint_loads_f: CONSTRAINT_LOADS_FF.iter().map(|c| c * 1e-15).collect(),
+        iterations: ITERATIONS,
+        high_frac: spec.swing.ecrl_high_min_frac,
+        low_frac: spec.swing.ecrl_low_max_frac,
+        delay_frac: spec.liberty.delay_threshold_pct / 100.0,
+        slew_upper_frac: spec.liberty.slew_upper_threshold_pct / 100.0,
+        pattern: PATTERN.to_vec(),
+        bisections: deck::bisections(t),
+    })
+}
+
+/// Characterizes the cell at one point on `netlist`, in `dir` (a fresh run folder).
+pub fn characterize(point: &Point, netlist: &Path, dir: &Path) -> Result<Measured> {
+    let spec = crate::spec::Spec::load()?;
+    let kit = crate::kit::Kit::from_env()?;
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read the netlist", netlist.display()))?;
+    let pins = subckt_pins(&text, CELL, &netlist.display().to_string())?;
+    // the run folder holds its own copy: the deck never points into build/ or the repository
+    std::fs::write(dir.join("cell.spice"), &text)?;
+    let p = plan(point, &pins, &kit.spice_lib().display().to_string(), &spec)?;
+    let d = deck::render(&p).map_err(|e| anyhow!(e))?;
+    let r = run::ngspice(dir, &d)?;
+    fold(&r, &p).with_context(|| format!("results of {}", dir.display()))
+}
+
+/// Folds the printed results into the measured figures (s -> ns, C -> fF).
+pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
+    let get = |k: &str| r.get(k).copied().ok_or_else(|| anyhow!("result r_{k} missing"));
+    let mut m = Measured {
+        loads_ff: p.loads_f.iter().map(|c| round_ff(c * 1e15)).collect(),
+        x: Arcs::default(),
+        x_n: Arcs::default(),
+        cap_a: 0.0,
+        cap_a_n: 0.0,
+        cap_pc: 0.0,
+        constraints: BTreeMap::new(),
+    };
+    for li in 0..p.loads_f.len() {
+        for (out, high) in [(&mut m.x, true), (&mut m.x_n, false)] {
+            let cycles: Vec<usize> = (1..p.pattern.len()).filter(|&n| p.pattern[n] == high).collect();
+            if cycles.is_empty() {
+                bail!("the delay pattern never makes {} high", if high { "X" } else { "X_N" });
+            }
+            let worst = |m: &str| -> Result<f64> {
+                let mut w = f64::NEG_INFINITY;
+                for n in &cycles {
+                    w = w.max(get(&format!("l{li}_c{n}_{m}"))? * 1e9);
+                }
+                Ok(w)
+            };
+            out.cell_rise.push(worst("cr")?);
+            out.rise_transition.push(worst("rt")?);
+            out.cell_fall.push(worst("cf")?);
+            out.fall_transition.push(worst("ft")?);
+        }
+        for n in 1..p.pattern.len() {
+            let c = get(&format!("l{li}_c{n}_qi"))? / p.amp * 1e15;
+            if p.pattern[n] {
+                m.cap_a = m.cap_a.max(c);
+            } else {
+                m.cap_a_n = m.cap_a_n.max(c);
+            }
+            if li == 0 {
+                m.cap_pc = m.cap_pc.max(get(&format!("l{li}_c{n}_qp"))? / p.amp * 1e15);
+            }
+        }
+    }
+    for b in &p.bisections {
+        let mut w = f64::NEG_INFINITY;
+        for li in 0..p.constraint_loads_f.len() {
+            let k = format!("{}_l{li}", b.key);
+            if get(&format!("{k}_endpass"))? != 1.0 || get(&format!("{k}_endfail"))? != 0.0 {
+                bail!("bisection {k} is not bracketed: it must pass at {:.3} ns and fail at {:.3} ns", b.v_pass * 1e9, b.v_fail * 1e9);
+            }
+            w = w.max(get(&k)? * 1e9);
+        }
+        m.constraints.insert(b.key.clone(), w);
+    }
+    for (name, a) in [("X", &m.x), ("X_N", &m.x_n)] {
+        for v in a.rise_transition.iter().chain(&a.fall_transition) {
+            if *v <= 0.0 {
+                bail!("{name}: a transition of {v} ns is not positive");
+            }
+        }
+    }
+    Ok(m)
+}
+
+fn round_ff(x: f64) -> f64 {
+    (x * 1e6).round() / 1e6
+}
+
+/// The cell's area from the committed LEF (SIZE w BY h of its MACRO), if the LEF has it.
+pub fn lef_area(cell: &str) -> Option<f64> {
+    let text = std::fs::read_to_string(crate::paths::lef()).ok()?;
+    let mut in_macro = false;
+    for l in text.lines() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        match t.as_slice() {
+            ["MACRO", name, ..] => in_macro = *name == cell,
+            ["SIZE", w, "BY", h, ..] if in_macro => {
+                let h = h.trim_end_matches(';');
+                return Some(w.parse::<f64>().ok()? * h.parse::<f64>().ok()?);
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+/// Where a netlist came from, for the Liberty header.
+pub fn provenance(point: &Point, netlist: &Path) -> String {
+    let root = crate::paths::root();
+    let rel = netlist.strip_prefix(&root).unwrap_or(netlist).display().to_string();
+    let pex = crate::paths::pex_spice(&point.corner, CELL);
+    if netlist == pex || netlist.ends_with(format!("pex/{}/{CELL}.spice", point.corner)) {
+        format!("netlist: {rel} (Magic extraction with parasitic C, style {})", rc_style(&point.corner).unwrap_or("?"))
+    } else if netlist.ends_with(format!("schematics/{CELL}.spice")) {
+        format!("netlist: {rel} (hand schematic, STAND-IN without parasitics)")
+    } else {
+        format!("netlist: {rel}")
+    }
+}
+
+/// The Liberty model of the library at one point.
+pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance: &str) -> Library {
+    let ls = &spec.liberty;
+    let n = |x: f64| crate::views::liberty::num(x);
+    let pct = |x: f64| format!("{}", x);
+    let mut attrs: Vec<(String, String)> = vec![
+        ("delay_model".into(), "table_lookup".into()),
+        ("time_unit".into(), format!("\"{}\"", ls.time_unit)),
+        ("voltage_unit".into(), format!("\"{}\"", ls.voltage_unit)),
+        ("leakage_power_unit".into(), format!("\"{}\"", ls.leakage_power_unit)),
+        ("capacitive_load_unit".into(), format!("{}, ff", ls.capacitive_load_unit_ff)),
+    ];
+    for dir in ["rise", "fall"] {
+        attrs.push((format!("input_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
+        attrs.push((format!("output_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
+    }
+    for dir in ["rise", "fall"] {
+        attrs.push((format!("slew_lower_threshold_pct_{dir}"), pct(ls.slew_lower_threshold_pct)));
+        attrs.push((format!("slew_upper_threshold_pct_{dir}"), pct(ls.slew_upper_threshold_pct)));
+    }
+    attrs.push(("slew_derate_from_library".into(), "1".into()));
+    attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
+    attrs.push(("default_max_capacitance".into(), n(ls.max_capacitance_ff)));
+    attrs.push(("nom_process".into(), "1".into()));
+
+    let tmpl = format!("rs_load_{}", m.loads_ff.len());
+    let table = |kind: &str, vals: &[f64]| Table { kind: kind.into(), template: tmpl.clone(), index_1: m.loads_ff.clone(), values: vals.to_vec() };
+    let scalar = |kind: &str, v: f64| Table { kind: kind.into(), template: "scalar".into(), index_1: vec![], values: vec![v] };
+    let pc = spec.library.power_clock_pin.clone();
+    let input = |name: &str, cap: f64, rail: &str| Pin {
+        name: name.into(),
+        direction: "input".into(),
+        clock: false,
+        capacitance: Some(cap),
+        max_capacitance: None,
+        max_transition: None,
+        timings: vec![
+            Timing {
+                related_pin: pc.clone(),
+                timing_type: "setup_rising".into(),
+                tables: vec![
+                    scalar("rise_constraint", m.constraints[&format!("su_{rail}_rise")]),
+                    scalar("fall_constraint", m.constraints[&format!("su_{rail}_fall")]),
+                ],
+            },
+            Timing {
+                related_pin: pc.clone(),
+                timing_type: "hold_rising".into(),
+                tables: vec![
+                    scalar("rise_constraint", m.constraints[&format!("ho_{rail}_rise")]),
+                    scalar("fall_constraint", m.constraints[&format!("ho_{rail}_fall")]),
+                ],
+            },
+        ],
+    };
+    let output = |name: &str, a: &Arcs| Pin {
+        name: name.into(),
+        direction: "output".into(),
+        clock: false,
+        capacitance: None,
+        max_capacitance: Some(ls.max_capacitance_ff),
+        max_transition: Some(ls.max_transition_ns),
+        timings: vec![
+            Timing {
+                related_pin: pc.clone(),
+                timing_type: "rising_edge".into(),
+                tables: vec![table("cell_rise", &a.cell_rise), table("rise_transition", &a.rise_transition)],
+            },
+            Timing {
+                related_pin: pc.clone(),
+                timing_type: "falling_edge".into(),
+                tables: vec![table("cell_fall", &a.cell_fall), table("fall_transition", &a.fall_transition)],
+            },
+        ],
+    };
+    let an = format!("A{}", spec.library.complement_suffix);
+    let xn = format!("X{}", spec.library.complement_suffix);
+    let cell = Cell {
+        name: CELL.into(),
+        area: lef_area(CELL),
+        pg_pins: vec![(spec.library.well_bias_pin.clone(), "nwell".into()), (spec.library.ground_pin.clone(), "primary_ground".into())],
+        pins: vec![
+            input("A", m.cap_a, "a"),
+            input(&an, m.cap_a_n, "an"),
+            Pin {
+                name: pc.clone(),
+                direction: "input".into(),
+                clock: true,
+                capacitance: Some(m.cap_pc),
+                max_capacitance: None,
+                max_transition: None,
+                timings: vec![],
+            },
+            output("X", &m.x),
+            output(&xn, &m.x_n),
+        ],
+    };
+    let comment = format!(
+        "{lib} at process corner {c}, {t} C, power-clock {a} V sine at {f} MHz.\n\
+         Characterized by `rotary lib characterize` with our own ngspice runs\n\
+         (models: {kit}/{sl}, section {c});\n\
+         {prov}.\n\
+         PC is the power-clock, modelled as a clock pin. Definitions: docs/liberty.md.",
+        lib = spec.library.name,
+        c = point.corner,
+        t = point.temp_c,
+        a = spec.power_clock.amplitude_v,
+        f = spec.power_clock.frequency_hz / 1e6,
+        kit = spec.kit.name,
+        sl = spec.kit.spice_lib,
+        prov = provenance,
+    );
+    Library {
+        name: format!("{}__{}", spec.library.name, point.tag()),
+        comment,
+        attrs,
+        nom_temperature: point.temp_c as f64,
+        nom_voltage: spec.power_clock.amplitude_v,
+        voltage_map: vec![(spec.library.well_bias_pin.clone(), spec.power_clock.well_bias_v), (spec.library.ground_pin.clone(), 0.0)],
+        load_template: Some((tmpl, m.loads_ff.clone())),
+        cells: vec![cell],
+    }
+}
+
+/// Writes a file through a temporary name, so that a failed run never leaves
+/// a half-written file that looks good.
+pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d)?;
+    }
+    let tmp = path.with_extension("lib.partial");
+    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
+    std::fs::rename(&tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
+    Ok(())
+}
+
+/// The default netlist of a point: the extracted one, build/pex/<corner>/<cell>.spice.
+pub fn default_netlist(point: &Point) -> PathBuf {
+    crate::paths::pex_spice(&point.corner, CELL)
+}
+
+/// Characterizes one point and writes its Liberty file to `out`.
+pub fn characterize_to(point: &Point, netlist: &Path, out: &Path) -> Result<Library> {
+    if !netlist.is_file() {
+        bail!(
+            "{}: netlist not found (the extracted netlist comes from the sign-off extraction; \
+             or pass --netlist <file>, e.g. schematics/{CELL}.spice as a stand-in)",
+            netlist.display()
+        );
+    }
+    let spec = crate::spec::Spec::load()?;
+    let dir = crate::paths::run_dir("charz", &point.tag())?;
+    let m = characterize(point, netlist, &dir)?;
+    let lib = liberty(point, &m, &spec, &provenance(point, netlist));
+    write_atomic(out, &crate::views::liberty::write(&lib))?;
+    Ok(lib)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pins_from_subckt_line_with_continuation() {
+        let t = "* x\n.subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND w=1\nM1 a b c d e\n.ends\n";
+        assert_eq!(subckt_pins(t, CELL, "t").unwrap(), vec!["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
+        let e = subckt_pins(".subckt rs_ecrl_buf_1 A X PC\n", CELL, "f.spice").unwrap_err();
+        assert!(format!("{e}").contains("f.spice"));
+        assert!(subckt_pins(".subckt other A\n", CELL, "f").is_err());
+    }
+
+    #[test]
+    fn corners_are_known() {
+        assert!(Point::new("tt", 27).is_ok());
+        assert!(Point::new("xx", 27).is_err());
+        assert_eq!(Point::new("ss", -40).unwrap().tag(), "ss_n40C");
+    }
+}

@@ -1,0 +1,358 @@
+//! The ngspice deck of one characterization point (corner, temperature).
+//!
+//! One run measures everything (model loading costs ~5 s a run): a block of
+//! delay transients, one per output load, then the setup and hold bisections,
+//! each a loop in ngspice's control language with a fixed iteration count.
+//! Every result is printed as `r_<key> = <value>` (SI units) and read back by
+//! `charz::run`.
+//!
+//! Stimulus (see docs/liberty.md): the cell sits on power-clock phase 0,
+//! V(t) = A/2 (1 - cos 2 pi f t). Each input rail is driven by an ideal copy of
+//! a previous stage's output: pulses of the phase-3 sine, one per data cycle,
+//! each a raised-cosine rise (half a period long) centred on `r`, its 50 %
+//! crossing, minus the same rise centred on `f`. The pieces are sine sources
+//! whose start times `alter` moves between transients (no model reload).
+
+use std::fmt::Write;
+
+/// Pulse slots per input rail (the delay pattern needs three on A_N).
+pub const SLOTS: usize = 3;
+
+/// A time (s) that depends linearly on the swept variable v: c + k v.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Lin {
+    pub c: f64,
+    pub k: f64,
+}
+
+impl Lin {
+    pub fn at(c: f64) -> Lin {
+        Lin { c, k: 0.0 }
+    }
+    pub fn plus_v(c: f64) -> Lin {
+        Lin { c, k: 1.0 }
+    }
+    pub fn minus_v(c: f64) -> Lin {
+        Lin { c, k: -1.0 }
+    }
+}
+
+/// One input pulse: 50 % rising crossing at r, 50 % falling crossing at f.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Pulse {
+    pub r: Lin,
+    pub f: Lin,
+}
+
+/// Pulses on each rail (at most SLOTS each).
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Stimulus {
+    pub a: Vec<Pulse>,
+    pub a_n: Vec<Pulse>,
+}
+
+/// A bisection: find the smallest v (setup or hold time, s) for which the
+/// outputs of cycle 1 are still correct, between a passing and a failing end.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Bisection {
+    /// result key, e.g. "su_a_rise"
+    pub key: String,
+    /// true: X must be the high output in cycle 1; false: X_N.
+    pub x_high: bool,
+    pub v_pass: f64,
+    pub v_fail: f64,
+    pub stim: Stimulus,
+}
+
+/// Everything the deck needs; all times in seconds, capacitances in farads.
+#[derive(Debug, Clone)]
+pub struct DeckPlan {
+    pub title: String,
+    pub model_lib: String,
+    pub corner: String,
+    pub temp_c: i32,
+    /// file name of the netlist inside the run folder
+    pub netlist: String,
+    pub cell: String,
+    /// the nodes of the instance, in the netlist's .subckt pin order
+    pub inst_nodes: Vec<String>,
+    pub amp: f64,
+    pub freq: f64,
+    pub loads_f: Vec<f64>,
+    pub constraint_loads_f: Vec<f64>,
+    pub iterations: u32,
+    pub high_frac: f64,
+    pub low_frac: f64,
+    /// delay threshold and upper slew threshold, fractions of the amplitude
+    pub delay_frac: f64,
+    pub slew_upper_frac: f64,
+    /// Data of the delay pattern, one bit per cycle (cycle 0 settles).
+    pub pattern: Vec<bool>,
+    pub bisections: Vec<Bisection>,
+}
+
+impl DeckPlan {
+    pub fn period(&self) -> f64 {
+        1.0 / self.freq
+    }
+}
+
+/// Nominal pulse of a rail carrying data in cycle n: the phase-3 sine, whose
+/// 50 % rising crossing is a quarter period before phase 0's (nT + T/4).
+pub fn nominal(n: usize, t: f64) -> Pulse {
+    let n = n as f64;
+    Pulse { r: Lin::at(n * t), f: Lin::at(n * t + t / 2.0) }
+}
+
+/// The pulses of the delay pattern: data bit per cycle -> a pulse on A (1) or A_N (0).
+pub fn pattern_stimulus(pattern: &[bool], t: f64) -> Stimulus {
+    let mut s = Stimulus::default();
+    for (n, &b) in pattern.iter().enumerate() {
+        if b {
+            s.a.push(nominal(n, t));
+        } else {
+            s.a_n.push(nominal(n, t));
+        }
+    }
+    s
+}
+
+/// The eight bisections: setup and hold of each rail, rising and falling,
+/// all judged on cycle 1 (PC's rising 50 % crossing at t1 = 1.25 T).
+/// Setup v = t1 - t(input 50 %); hold v = t(input 50 %) - t1.
+pub fn bisections(t: f64) -> Vec<Bisection> {
+    let t1 = 1.25 * t;
+    let q = t / 4.0;
+    let h = t / 2.0;
+    let mut v = Vec::new();
+    for (rail, other) in [("a", "an"), ("an", "a")] {
+        // the rail whose rising carries the new datum makes its own output high:
+        // A high -> X high; A_N high -> X_N high.
+        let rail_makes_x = rail == "a";
+        let put = |s: &mut Stimulus, which: &str, p: Pulse| {
+            if which == "a" {
+                s.a.push(p)
+            } else {
+                s.a_n.push(p)
+            }
+        };
+        // setup, rail rising late: old datum on `other` in cycle 0, new on `rail`
+        // in cycle 1 arriving v before PC's edge (the whole pulse shifts).
+        let mut s = Stimulus::default();
+        put(&mut s, other, nominal(0, t));
+        put(&mut s, rail, Pulse { r: Lin::minus_v(t1), f: Lin::minus_v(t1 + h) });
+        v.push(Bisection { key: format!("su_{rail}_rise"), x_high: rail_makes_x, v_pass: q, v_fail: -h, stim: s });
+        // setup, rail falling late: old datum on `rail` in cycle 0 falls v before
+        // PC's edge; new datum on `other` in cycle 1, nominal.
+        let mut s = Stimulus::default();
+        put(&mut s, rail, Pulse { r: Lin::at(0.0), f: Lin::minus_v(t1) });
+        put(&mut s, other, nominal(1, t));
+        v.push(Bisection { key: format!("su_{rail}_fall"), x_high: !rail_makes_x, v_pass: 3.0 * q, v_fail: -h, stim: s });
+        // hold, rail falling early: datum on `rail` in cycle 1 (old datum on
+        // `other` in cycle 0) falls v after PC's edge.
+        let mut s = Stimulus::default();
+        put(&mut s, other, nominal(0, t));
+        put(&mut s, rail, Pulse { r: Lin::at(t), f: Lin::plus_v(t1) });
+        v.push(Bisection { key: format!("ho_{rail}_fall"), x_high: rail_makes_x, v_pass: q, v_fail: -q, stim: s });
+        // hold, rail rising early: datum on `other` in cycle 1 (old datum on
+        // `rail` in cycle 0); the next datum on `rail` rises v after PC's edge.
+        let mut s = Stimulus::default();
+        put(&mut s, rail, nominal(0, t));
+        put(&mut s, other, nominal(1, t));
+        put(&mut s, rail, Pulse { r: Lin::plus_v(t1), f: Lin::plus_v(t1 + h) });
+        v.push(Bisection { key: format!("ho_{rail}_rise"), x_high: !rail_makes_x, v_pass: 3.0 * q, v_fail: -q, stim: s });
+    }
+    v
+}
+
+fn e(x: f64) -> String {
+    format!("{x:.9e}")
+}
+
+/// Unused slots sit far beyond the end of every transient (no pulse).
+const FAR: f64 = 1.0;
+
+/// The four sine sources of one pulse slot, stacked in series on a rail:
+/// a raised-cosine rise centred on r is S(r - T/4) + S(r + T/4), where S(td)
+/// is a phase-0 sine that starts at td (0 before it): the second sine cancels
+/// the first one's fall, so the sum stays at the amplitude. The fall at f is
+/// the same pair, negated. Sources are cheap to evaluate and their start
+/// times can be changed with `alter` (B-sources cost 8x more per step).
+fn slot_sources(rail: &str, k: usize) -> [(String, bool, f64); 4] {
+    let n = |i: usize| format!("V{rail}{k}{i}");
+    // (name, positive?, offset from r or f in quarter periods)
+    [(n(1), true, -1.0), (n(2), true, 1.0), (n(3), false, -1.0), (n(4), false, 1.0)]
+}
+
+/// `alter` lines that place the stimulus; times linear in v use the control vector `v`.
+fn place(o: &mut String, s: &Stimulus, q: f64) -> Result<(), String> {
+    if s.a.len() > SLOTS || s.a_n.len() > SLOTS {
+        return Err(format!("stimulus needs more than {SLOTS} pulses on a rail"));
+    }
+    for (rail, ps) in [("a", &s.a), ("n", &s.a_n)] {
+        for k in 0..SLOTS {
+            let (r, f) = ps.get(k).map(|p| (p.r, p.f)).unwrap_or((Lin::at(FAR), Lin::at(FAR)));
+            for (i, (name, pos, off)) in slot_sources(rail, k + 1).into_iter().enumerate() {
+                let l = if i < 2 { r } else { f };
+                let c = l.c + off * q;
+                let vec = if pos { "vp" } else { "vn" };
+                if l.k == 0.0 {
+                    writeln!(o, "let {vec}[3] = {}", e(c)).unwrap();
+                } else {
+                    // full precision: a vector, never a $& substitution (6 digits)
+                    writeln!(o, "let {vec}[3] = {} + ({}) * v", e(c), e(l.k)).unwrap();
+                }
+                writeln!(o, "alter @{name}[sin] = {vec}").unwrap();
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Renders the whole deck.
+pub fn render(p: &DeckPlan) -> Result<String, String> {
+    let t = p.period();
+    let h = p.amp / 2.0;
+    let half = p.delay_frac * p.amp;
+    let hi80 = p.slew_upper_frac * p.amp;
+    let mut o = String::new();
+    writeln!(o, "* {}", p.title).unwrap();
+    writeln!(o, ".lib {} {}", p.model_lib, p.corner).unwrap();
+    writeln!(o, ".include {}", p.netlist).unwrap();
+    writeln!(o, ".temp {}", p.temp_c).unwrap();
+    writeln!(o, ".options temp={}", p.temp_c).unwrap();
+    writeln!(o, "* power-clock phase 0 and the well bias; 0 V meters for charge").unwrap();
+    writeln!(o, "VPC pcs 0 SIN({} {} {} 0 0 -90)", e(h), e(h), e(p.freq)).unwrap();
+    writeln!(o, "VMPC pcs pc 0").unwrap();
+    writeln!(o, "VPB vpb 0 DC {}", e(p.amp)).unwrap();
+    writeln!(o, "* input rails: stacked sine pieces (see slot_sources), 0 V meters for charge").unwrap();
+    for (rail, node, meter) in [("a", "a", "VMA"), ("n", "an", "VMN")] {
+        let mut prev = "0".to_string();
+        for k in 1..=SLOTS {
+            for (name, pos, _) in slot_sources(rail, k) {
+                let next = format!("{node}_{}", &name[1..]);
+                let a = if pos { h } else { -h };
+                writeln!(o, "{name} {next} {prev} SIN({} {} {} {} 0 -90)", e(a), e(a), e(p.freq), e(FAR)).unwrap();
+                prev = next;
+            }
+        }
+        writeln!(o, "{meter} {prev} {node} 0").unwrap();
+    }
+    writeln!(o, "XDUT {} {}", p.inst_nodes.join(" "), p.cell).unwrap();
+    writeln!(o, "CX x 0 {}", e(p.loads_f[0])).unwrap();
+    writeln!(o, "CXN xn 0 {}", e(p.loads_f[0])).unwrap();
+    writeln!(o, "* margins of the high output against {} of the power-clock", p.high_frac).unwrap();
+    writeln!(o, "BMX mx 0 V = v(x) - {}*v(pc)", p.high_frac).unwrap();
+    writeln!(o, "BMXN mxn 0 V = v(xn) - {}*v(pc)", p.high_frac).unwrap();
+    writeln!(o, ".control").unwrap();
+    writeln!(o, "set numdgt=12").unwrap();
+    // control vectors made before any transient live in the const plot and
+    // survive `destroy all`
+    writeln!(o, "let vp = vector(6)\nlet vn = vector(6)").unwrap();
+    for (vec, a) in [("vp", h), ("vn", -h)] {
+        for (i, x) in [a, a, p.freq, FAR, 0.0, -90.0].iter().enumerate() {
+            writeln!(o, "let {vec}[{i}] = {}", e(*x)).unwrap();
+        }
+    }
+    writeln!(o, "let v = 0\nlet lo = 0\nlet hi = 0\nlet i = 0\nlet pass = 0\nlet endpass = 0\nlet endfail = 0").unwrap();
+
+    // ---- delays, transitions, charges: one transient per load
+    let stim = pattern_stimulus(&p.pattern, t);
+    place(&mut o, &stim, t / 4.0)?;
+    let tend = p.pattern.len() as f64 * t;
+    for (li, cl) in p.loads_f.iter().enumerate() {
+        writeln!(o, "* -- load {li}: {} F", e(*cl)).unwrap();
+        writeln!(o, "alter cx = {}\nalter cxn = {}", e(*cl), e(*cl)).unwrap();
+        writeln!(o, "tran 10p {} 0 10p", e(tend)).unwrap();
+        for n in 1..p.pattern.len() {
+            let out = if p.pattern[n] { "x" } else { "xn" };
+            let meter = if p.pattern[n] { "vma" } else { "vmn" };
+            let t0 = n as f64 * t;
+            let crest = t0 + t / 2.0;
+            let k = format!("l{li}_c{n}");
+            // trig/targ: ngspice keeps measured times to 6 digits, so a difference
+            // of two absolute times would lose up to 1 ps; a trig/targ result is
+            // the difference itself.
+            let cross = |sig: &str, val: f64, dir: &str, td: f64| format!("v({sig}) val={} {dir}=1 td={}", e(val), e(td));
+            writeln!(o, "meas tran cr{n} trig {} targ {}", cross("pc", half, "rise", t0), cross(out, half, "rise", t0)).unwrap();
+            writeln!(o, "meas tran rt{n} trig {} targ {}", cross(out, half, "rise", t0), cross(out, hi80, "rise", t0)).unwrap();
+            writeln!(o, "meas tran cf{n} trig {} targ {}", cross("pc", half, "fall", crest), cross(out, half, "fall", crest)).unwrap();
+            writeln!(o, "meas tran ft{n} trig {} targ {}", cross(out, hi80, "fall", crest), cross(out, half, "fall", crest)).unwrap();
+            // input charge over the rail's rise (trough to crest of its pulse)
+            writeln!(o, "meas tran qi{n} integ i({meter}) from={} to={}", e(t0 - t / 4.0), e(t0 + t / 4.0)).unwrap();
+            // power-clock charge over evaluate (trough to crest)
+            writeln!(o, "meas tran qp{n} integ i(vmpc) from={} to={}", e(t0), e(crest)).unwrap();
+            writeln!(o, "let r_{k}_cr = cr{n}").unwrap();
+            writeln!(o, "let r_{k}_rt = 2*rt{n}").unwrap();
+            writeln!(o, "let r_{k}_cf = cf{n}").unwrap();
+            writeln!(o, "let r_{k}_ft = 2*ft{n}").unwrap();
+            writeln!(o, "let r_{k}_qi = qi{n}").unwrap();
+            writeln!(o, "let r_{k}_qp = qp{n}").unwrap();
+            for m in ["cr", "rt", "cf", "ft", "qi", "qp"] {
+                writeln!(o, "print r_{k}_{m}").unwrap();
+            }
+        }
+        writeln!(o, "destroy all").unwrap();
+    }
+
+    // ---- setup and hold bisections, judged on cycle 1
+    let crest1 = 1.5 * t;
+    let eoh1 = 1.75 * t;
+    let low = p.low_frac * p.amp;
+    for b in &p.bisections {
+        for (li, cl) in p.constraint_loads_f.iter().enumerate() {
+            let k = format!("{}_l{li}", b.key);
+            let (mhi, lo_node) = if b.x_high { ("mx", "xn") } else { ("mxn", "x") };
+            writeln!(o, "* -- bisection {k}: load {} F", e(*cl)).unwrap();
+            writeln!(o, "alter cx = {}\nalter cxn = {}", e(*cl), e(*cl)).unwrap();
+            writeln!(o, "let lo = {}\nlet hi = {}\nlet i = 0", e(b.v_pass), e(b.v_fail)).unwrap();
+            writeln!(o, "while i < {}", p.iterations + 2).unwrap();
+            writeln!(o, "if i eq 0\nlet v = lo\nend\nif i eq 1\nlet v = hi\nend\nif i > 1\nlet v = (lo + hi) / 2\nend").unwrap();
+            place(&mut o, &b.stim, t / 4.0)?;
+            writeln!(o, "tran 20p {} 0 20p", e(eoh1 + 1e-9)).unwrap();
+            writeln!(o, "meas tran mh min v({mhi}) from={} to={}", e(crest1), e(eoh1)).unwrap();
+            writeln!(o, "meas tran ml max v({lo_node}) from={} to={}", e(crest1), e(eoh1)).unwrap();
+            writeln!(o, "let pass = 0\nif ((mh >= 0) & (ml <= {}))\nlet pass = 1\nend", e(low)).unwrap();
+            writeln!(o, "if i eq 0\nlet endpass = pass\nend\nif i eq 1\nlet endfail = pass\nend").unwrap();
+            writeln!(o, "if i > 1\nif pass > 0\nlet lo = v\nelse\nlet hi = v\nend\nend").unwrap();
+            writeln!(o, "destroy all\nlet i = i + 1\nend").unwrap();
+            writeln!(o, "let r_{k} = lo\nlet r_{k}_endpass = endpass\nlet r_{k}_endfail = endfail").unwrap();
+            for m in ["", "_endpass", "_endfail"] {
+                writeln!(o, "print r_{k}{m}").unwrap();
+            }
+        }
+    }
+    writeln!(o, "let r_done = 1\nprint r_done").unwrap();
+    writeln!(o, ".endc\n.end").unwrap();
+    Ok(o)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bisections_are_bracketed_and_named() {
+        let t = 73.746e-9;
+        let b = bisections(t);
+        assert_eq!(b.len(), 8);
+        for x in &b {
+            assert!(x.v_pass > x.v_fail, "{}", x.key);
+            assert!(x.stim.a.len() <= SLOTS && x.stim.a_n.len() <= SLOTS);
+        }
+        let su = b.iter().find(|x| x.key == "su_a_rise").unwrap();
+        // at the passing end the rail rises at its nominal time (T)
+        let r = su.stim.a[0].r;
+        assert!((r.c + r.k * su.v_pass - t).abs() < 1e-15);
+        assert!(su.x_high);
+        assert!(!b.iter().find(|x| x.key == "su_an_rise").unwrap().x_high);
+    }
+
+    #[test]
+    fn pattern_maps_bits_to_rails() {
+        let s = pattern_stimulus(&[false, true, true, false, false], 1.0);
+        assert_eq!(s.a.len(), 2);
+        assert_eq!(s.a_n.len(), 3);
+        assert_eq!(s.a[0].r.c, 1.0);
+    }
+}
