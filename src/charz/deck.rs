@@ -259,7 +259,9 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
     // ---- delays, transitions, charges: one transient per load
     let stim = pattern_stimulus(&p.pattern, t);
     place(&mut o, &stim, t / 4.0)?;
-    let tend = p.pattern.len() as f64 * t;
+    // half a period more: a slow recovery of the last cycle (cold, slow corner,
+    // heavy load) still ends inside the transient
+    let tend = p.pattern.len() as f64 * t + t / 2.0;
     for (li, cl) in p.loads_f.iter().enumerate() {
         writeln!(o, "* -- load {li}: {} F", e(*cl)).unwrap();
         writeln!(o, "alter cx = {}\nalter cxn = {}", e(*cl), e(*cl)).unwrap();

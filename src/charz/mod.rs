@@ -7,6 +7,7 @@
 
 pub mod deck;
 pub mod run;
+pub mod vcheck;
 
 use crate::views::liberty::{Cell, Library, Pin, Table, Timing};
 use anyhow::{anyhow, bail, Context, Result};
@@ -213,11 +214,22 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
         }
         m.constraints.insert(b.key.clone(), w);
     }
+    // A crossing found outside its own quarter belongs to another cycle (or
+    // the output never crossed): refuse rather than tabulate it.
+    let tq = p.period() * 1e9 / 4.0;
     for (name, a) in [("X", &m.x), ("X_N", &m.x_n)] {
-        for v in a.rise_transition.iter().chain(&a.fall_transition) {
-            if *v <= 0.0 {
-                bail!("{name}: a transition of {v} ns is not positive");
-            }
+        for (li, load) in m.loads_ff.iter().enumerate() {
+            let bad = |what: &str, v: f64, lo: f64, hi: f64| -> Result<()> {
+                if v > lo && v < hi {
+                    Ok(())
+                } else {
+                    bail!("{name} at {load} fF: {what} {v:.4} ns lies outside ({lo:.3}, {hi:.3}) ns: the output did not cross its threshold in that quarter")
+                }
+            };
+            bad("cell_rise", a.cell_rise[li], -tq, tq)?;
+            bad("cell_fall (recovery below 50 % before the next evaluate)", a.cell_fall[li], -tq, 2.0 * tq)?;
+            bad("rise_transition", a.rise_transition[li], 0.0, 4.0 * tq)?;
+            bad("fall_transition", a.fall_transition[li], 0.0, 4.0 * tq)?;
         }
     }
     Ok(m)

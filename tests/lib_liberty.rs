@@ -1,0 +1,94 @@
+//! Liberty gate: every committed figure within 1 % or 0.5 ps of a fresh
+//! characterization (spec [tolerance]), and the planted faults it must catch:
+//! one delay halved, and a 125 C table replaced by the -40 C one.
+//!
+//! One regeneration of the CI points (tt, ss x -40/27/125 C) serves all three
+//! checks; it runs at most two ngspice processes at a time.
+
+use rotary_slice::charz::{self, Point};
+use rotary_slice::spec::Spec;
+use rotary_slice::views::liberty::{compare, Library};
+use std::path::PathBuf;
+
+/// The netlist a committed file was made from, as its header names it.
+fn netlist_of(lib: &Library) -> PathBuf {
+    let line = lib.comment.lines().find_map(|l| l.trim().strip_prefix("netlist: ")).expect("header names its netlist");
+    let rel = line.split(" (").next().unwrap().trim();
+    rotary_slice::paths::root().join(rel)
+}
+
+fn regenerate(points: &[Point]) -> Vec<(Point, Library, Library)> {
+    let out_dir = rotary_slice::paths::run_dir("test-lib", "regenerated").unwrap();
+    let mut jobs = Vec::new();
+    let mut committed = Vec::new();
+    for p in points {
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let c = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
+        let net = netlist_of(&c);
+        let pex = charz::default_netlist(p);
+        // once the extracted netlist exists, a file made from a stand-in is stale
+        assert!(
+            !(pex.is_file() && net != pex),
+            "{} was made from {} but the extracted netlist {} exists: regenerate it (make liberty)",
+            path.display(),
+            net.display(),
+            pex.display()
+        );
+        assert!(net.is_file(), "{}: its netlist {} is missing (make pex?)", path.display(), net.display());
+        jobs.push((p.clone(), net, out_dir.join(path.file_name().unwrap())));
+        committed.push(c);
+    }
+    rotary_slice::cli::lib::run_points(&jobs, 2).unwrap_or_else(|e| panic!("{e:#}"));
+    points
+        .iter()
+        .zip(committed)
+        .zip(&jobs)
+        .map(|((p, c), (_, _, out))| (p.clone(), c, Library::read(out).unwrap()))
+        .collect()
+}
+
+#[test]
+fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
+    let spec = Spec::load().unwrap();
+    let (rel, abs_ns) = (spec.tolerance.committed_liberty_rel, spec.tolerance.committed_liberty_abs_ps / 1000.0);
+    let points = charz::ci_points(&spec);
+    assert_eq!(points.len(), 6);
+    let libs = regenerate(&points);
+
+    // (a) every committed figure within tolerance of the regenerated one
+    let mut misses = Vec::new();
+    for (p, committed, regen) in &libs {
+        for m in compare(committed, regen, rel, abs_ns) {
+            misses.push(format!("{}: {m}", p.tag()));
+        }
+    }
+    assert!(misses.is_empty(), "committed Liberty differs from the regenerated one:\n{}", misses.join("\n"));
+
+    // (b) one delay halved is caught, and named
+    let (_, committed, regen) = libs.iter().find(|(p, _, _)| p.corner == "tt" && p.temp_c == 27).unwrap();
+    let mut bad = committed.clone();
+    let x = bad.cells[0].pins.iter_mut().find(|p| p.name == "X").unwrap();
+    let t = x.timings.iter_mut().find(|t| t.timing_type == "rising_edge").unwrap();
+    t.tables[0].values[3] /= 2.0;
+    let m = compare(&bad, regen, rel, abs_ns);
+    assert_eq!(m.len(), 1, "{m:?}");
+    assert!(m[0].contains("X/PC:rising_edge/cell_rise[3]"), "{m:?}");
+
+    // (c) a 125 C table replaced by the -40 C one is caught, for each corner
+    // and each delay table of X
+    for corner in &spec.corners.ci {
+        let hot = libs.iter().find(|(p, _, _)| &p.corner == corner && p.temp_c == 125).unwrap();
+        let cold = libs.iter().find(|(p, _, _)| &p.corner == corner && p.temp_c == -40).unwrap();
+        let cold_x = cold.1.cells[0].pin("X").unwrap().clone();
+        for (ti, t) in cold_x.timings.iter().enumerate() {
+            for (ki, tb) in t.tables.iter().enumerate() {
+                let mut bad = hot.1.clone();
+                let x = bad.cells[0].pins.iter_mut().find(|p| p.name == "X").unwrap();
+                x.timings[ti].tables[ki] = tb.clone();
+                let m = compare(&bad, &hot.2, rel, abs_ns);
+                assert!(!m.is_empty(), "{corner} 125C: the -40C {} table of X was not caught", tb.kind);
+                println!("{corner}: 125C {} replaced by -40C: {} figures caught", tb.kind, m.len());
+            }
+        }
+    }
+}

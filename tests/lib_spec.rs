@@ -1,0 +1,165 @@
+//! The project's timing files against the spec (tests/fixtures/spec.toml): SDC
+//! clocks, uncertainty and derates; Liberty units, thresholds and limits; the
+//! corner -> RC extraction pairs the characterizer uses. Plus `nokit`.
+
+use rotary_slice::charz;
+use rotary_slice::spec::Spec;
+use rotary_slice::views::liberty::Library;
+
+#[derive(Debug, PartialEq)]
+struct Clock {
+    name: String,
+    period: f64,
+    rise: f64,
+    fall: f64,
+    port: String,
+}
+
+#[derive(Debug, Default)]
+struct Sdc {
+    clocks: Vec<Clock>,
+    uncertainty: Option<f64>,
+    derate_early: Option<f64>,
+    derate_late: Option<f64>,
+}
+
+fn arg<'a>(w: &'a [&'a str], flag: &str) -> Option<&'a str> {
+    w.iter().position(|x| *x == flag).and_then(|i| w.get(i + 1)).copied()
+}
+
+/// Reads the few SDC commands the file uses (one command per line).
+fn read_sdc(text: &str) -> Sdc {
+    let mut s = Sdc::default();
+    for l in text.lines() {
+        let l = l.split('#').next().unwrap().trim();
+        let norm = l.replace('{', " { ").replace('}', " } ").replace('[', " [ ").replace(']', " ] ");
+        let w: Vec<&str> = norm.split_whitespace().collect();
+        match w.first() {
+            Some(&"create_clock") => {
+                let wi = w.iter().position(|x| *x == "-waveform").unwrap();
+                assert_eq!(w[wi + 1], "{", "waveform braces: {l}");
+                let port = w[w.iter().position(|x| *x == "get_ports").unwrap() + 1].to_string();
+                s.clocks.push(Clock {
+                    name: arg(&w, "-name").unwrap().to_string(),
+                    period: arg(&w, "-period").unwrap().parse().unwrap(),
+                    rise: w[wi + 2].parse().unwrap(),
+                    fall: w[wi + 3].parse().unwrap(),
+                    port,
+                });
+            }
+            Some(&"set_clock_uncertainty") => s.uncertainty = Some(w[1].parse().unwrap()),
+            Some(&"set_timing_derate") => {
+                if let Some(x) = arg(&w, "-early") {
+                    s.derate_early = Some(x.parse().unwrap());
+                }
+                if let Some(x) = arg(&w, "-late") {
+                    s.derate_late = Some(x.parse().unwrap());
+                }
+            }
+            Some(x) if !x.is_empty() => panic!("SDC command not checked against the spec: {l}"),
+            _ => {}
+        }
+    }
+    s
+}
+
+#[test]
+fn sdc_matches_spec() {
+    let spec = Spec::load().unwrap();
+    let text = std::fs::read_to_string(rotary_slice::paths::root().join("sdc/rotary_slice_ecrl.sdc")).unwrap();
+    let s = read_sdc(&text);
+    assert_eq!(s.clocks.len(), spec.sdc.ecrl_clocks.len());
+    for (c, w) in s.clocks.iter().zip(&spec.sdc.ecrl_clocks) {
+        assert_eq!(c.name, w.name);
+        assert_eq!(c.port, w.name, "clock {} on port {}", c.name, c.port);
+        assert_eq!(c.period, spec.sdc.clock_period_ns, "{}", c.name);
+        assert_eq!(c.rise, w.rise_ns, "{}", c.name);
+        assert_eq!(c.fall, w.fall_ns, "{}", c.name);
+    }
+    assert_eq!(s.uncertainty, Some(spec.sdc.clock_uncertainty_ns));
+    assert_eq!(s.derate_early, Some(spec.sdc.derate_early));
+    assert_eq!(s.derate_late, Some(spec.sdc.derate_late));
+    // and the spec's edges follow from the power-clock (50 % crossings of phase k)
+    let t = 1e9 / spec.power_clock.frequency_hz;
+    assert!((t - spec.sdc.clock_period_ns).abs() < 1e-3);
+    for (k, c) in spec.sdc.ecrl_clocks.iter().enumerate() {
+        let r = t / 4.0 + k as f64 * t / 4.0;
+        assert!((c.rise_ns - r).abs() < 1e-3 && (c.fall_ns - (r + t / 2.0)).abs() < 1e-3, "{}", c.name);
+    }
+}
+
+#[test]
+fn sdc_reader_sees_a_changed_value() {
+    let s = read_sdc("create_clock -name PC0 -period 73.746 -waveform {18.437 55.310} [get_ports PC0]\nset_clock_uncertainty 0.4 [all_clocks]\n");
+    assert_eq!(s.clocks[0].rise, 18.437);
+    assert_eq!(s.uncertainty, Some(0.4));
+}
+
+#[test]
+fn liberty_units_and_limits_match_spec() {
+    let spec = Spec::load().unwrap();
+    let ls = &spec.liberty;
+    for p in charz::ci_points(&spec) {
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
+        let f = |k: &str| -> f64 { lib.attr(k).unwrap_or_else(|| panic!("{}: no {k}", path.display())).parse().unwrap() };
+        assert_eq!(lib.attr("time_unit"), Some(ls.time_unit.as_str()));
+        assert_eq!(lib.attr("voltage_unit"), Some(ls.voltage_unit.as_str()));
+        assert_eq!(lib.attr("leakage_power_unit"), Some(ls.leakage_power_unit.as_str()));
+        let clu = lib.attr("capacitive_load_unit").unwrap();
+        let (n, u) = clu.split_once(',').unwrap();
+        assert_eq!((n.trim().parse::<f64>().unwrap(), u.trim()), (ls.capacitive_load_unit_ff, "ff"));
+        for d in ["rise", "fall"] {
+            assert_eq!(f(&format!("input_threshold_pct_{d}")), ls.delay_threshold_pct);
+            assert_eq!(f(&format!("output_threshold_pct_{d}")), ls.delay_threshold_pct);
+            assert_eq!(f(&format!("slew_lower_threshold_pct_{d}")), ls.slew_lower_threshold_pct);
+            assert_eq!(f(&format!("slew_upper_threshold_pct_{d}")), ls.slew_upper_threshold_pct);
+        }
+        assert_eq!(f("default_max_transition"), ls.max_transition_ns);
+        assert_eq!(f("default_max_capacitance"), ls.max_capacitance_ff);
+        assert_eq!(lib.nom_temperature, p.temp_c as f64);
+        assert_eq!(lib.nom_voltage, spec.power_clock.amplitude_v);
+        let c = lib.cell(charz::CELL).unwrap();
+        for pin in c.pins.iter().filter(|p| p.direction == "output") {
+            assert_eq!(pin.max_capacitance, Some(ls.max_capacitance_ff), "{}", pin.name);
+            assert_eq!(pin.max_transition, Some(ls.max_transition_ns), "{}", pin.name);
+        }
+        // the power-clock is a clock pin, never a pg_pin; bias and ground are pg_pins
+        let pc = c.pin(&spec.library.power_clock_pin).unwrap();
+        assert!(pc.clock && ls.power_clock_is_clock_pin);
+        assert!(!c.pg_pins.iter().any(|(n, _)| *n == spec.library.power_clock_pin));
+        for g in [&spec.library.well_bias_pin, &spec.library.ground_pin] {
+            assert!(c.pg_pins.iter().any(|(n, _)| n == g), "{g} is not a pg_pin");
+        }
+    }
+}
+
+#[test]
+fn corner_rc_pairs_match_spec() {
+    let spec = Spec::load().unwrap();
+    let code: std::collections::BTreeMap<String, String> = charz::RC_STYLES.iter().map(|(c, s)| (c.to_string(), s.to_string())).collect();
+    assert_eq!(code, spec.corners.rc);
+    for c in spec.corners.ci.iter().chain(&spec.corners.make_target) {
+        assert_eq!(charz::rc_style(c).unwrap(), spec.rc_style(c).unwrap());
+    }
+}
+
+#[test]
+fn vendored_spec_equals_shared_spec() {
+    let shared = rotary_slice::paths::root().join("../shared/spec.toml");
+    if let Ok(s) = std::fs::read_to_string(&shared) {
+        let v = std::fs::read_to_string(rotary_slice::paths::spec()).unwrap();
+        assert_eq!(v, s, "tests/fixtures/spec.toml differs from {}", shared.display());
+    }
+}
+
+#[test]
+fn unknown_kit_is_nokit() {
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_rotary"))
+        .args(["lib", "characterize", "--kit", "foo", "--corner", "tt", "--temp", "27"])
+        .output()
+        .unwrap();
+    assert!(!out.status.success());
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert!(err.contains("nokit"), "{err}");
+}

@@ -1,0 +1,199 @@
+# Liberty, Verilog model, SDC and OpenSTA
+
+The Liberty files of the library come from our own ngspice runs on the extracted
+netlist of each cell (`src/charz`), never from another library. This page defines
+every figure in them, so that an independent bench can re-measure any of them.
+
+## Files
+
+| file | what |
+|------|------|
+| `liberty/rotary_slice_sky130__<corner>_<temp>.lib` | committed for tt and ss at n40C, 027C, 125C |
+| `build/liberty/...` | ff, sf, fs (`make liberty-extra`), not committed |
+| `verilog/rs_ecrl_buf_1.v` | hand-written model, specify delays from tt 027C |
+| `sdc/rotary_slice_ecrl.sdc` | the four ECRL phase clocks, uncertainty, derates |
+| `tests/cases/lib/rs_ecrl_chain4.v` | 4-stage chain (stage k on PCk) for OpenSTA |
+
+Commands:
+
+    rotary lib characterize --corner tt --temp 27 [--netlist file] [--out file]
+    rotary lib all [--corners tt,ss] [--netlist-dir dir|file] [--out-dir dir]
+    make liberty          # tt, ss x -40/27/125 C -> liberty/ (2 ngspice runs at a time)
+    make liberty-extra    # ff, sf, fs -> build/liberty/
+    make lib-test         # the tests below
+
+`lib all` prints `lib: tt 27C (2 of 6)` as it goes. Each point runs in its own
+folder `build/runs/charz/<corner>_<temp>/` (deck `charz.sp`, `.spiceinit` with
+one thread, `ngspice.log`); a failed point leaves no Liberty file behind (files are
+written under a temporary name and renamed when complete).
+
+## Netlist, models, temperature
+
+* Netlist: `build/pex/<corner>/rs_ecrl_buf_1.spice`, the Magic extraction with
+  parasitic capacitance in the corner's RC style (spec `[corners].rc`: tt `ngspice()`,
+  ss `ngspice(hrhc)`, ff `ngspice(lrlc)`, sf and fs `ngspice()`; the same pairs are in
+  `charz::RC_STYLES`, and a test compares them with the spec). The subckt's pins
+  are matched by name, not position. The header of each Liberty file names the
+  netlist it was made from; the regeneration test re-uses that netlist, and fails
+  if a file made from a stand-in is still committed once the extraction exists.
+  **Until the extraction lands, the committed files are made from the hand schematic
+  (`schematics/rs_ecrl_buf_1.spice`, no parasitics) and their header says
+  STAND-IN.**
+* Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section = the
+  corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
+* One ngspice run per point measures everything (model loading costs about 5 s):
+  7 delay transients and 16 bisections of 20 transients each, with `alter` between
+  them. CPU time is about 40-75 s a point; the six CI points take a few minutes
+  on two cores.
+
+## Stimulus
+
+* Power-clock: phase 0, `V(t) = A/2 (1 - cos 2 pi f t)`, A = 1.8 V, f = 13.56 MHz
+  (T = 73.746 ns). Its rising 50 % crossing (start of evaluate) is at T/4 + nT, its
+  crest at T/2 + nT, its falling 50 % crossing (end of hold) at 3T/4 + nT.
+* Well bias VPB: DC 1.8 V. Ground VGND: 0.
+* Inputs: each rail is driven as the output of an ideal previous stage: for a datum
+  in cycle n the rail carrying it (A for 1, A_N for 0) is a pulse of the phase-3
+  sine, a raised-cosine rise half a period long whose 50 % crossing is at nT
+  (a quarter period before PC's edge), a crest at nT + T/4 and a mirrored fall with
+  its 50 % crossing at nT + T/2 (a quarter period after PC's edge). The other rail
+  stays at 0. Input transitions are therefore fixed by the sine, like PC's.
+* Output load: a capacitor on X and on X_N, equal, from the load index.
+
+## Delay tables (1-D, over output load)
+
+Template `rs_load_7`: `variable_1 : total_output_net_capacitance`, index 0.5, 1, 2,
+4, 8, 14, 20 fF (20 fF = `max_capacitance`). The tables have no transition index:
+PC's transition is fixed by the 13.56 MHz sine, and so is every input's (each input
+is the output of a sine-driven stage), so a 1-D table over load is the honest shape.
+
+Outputs X and X_N have two arcs each, both related to PC:
+
+* `timing_type : rising_edge` with `cell_rise` and `rise_transition`: evaluate. The
+  output whose pull-down is off follows PC up through its pFET.
+  `cell_rise` = t(output 50 % rising) - t(PC 50 % rising).
+* `timing_type : falling_edge` with `cell_fall` and `fall_transition`: recovery. The
+  high output returns its charge into the falling PC through the same pFET.
+  `cell_fall` = t(output 50 % falling) - t(PC 50 % falling).
+
+All thresholds are fractions of the amplitude A (1.8 V), not of the output's own
+swing.
+
+**Transitions.** The header states the 20/80 % slew thresholds of the spec, but an
+ECRL output never reaches 20 % of A in recovery: the pFET turns off when the output
+is about one threshold voltage above the falling PC, so the output stays near
+0.5-0.9 V until the next evaluate pulls it down (if its datum changes). For the same
+reason a rising output starts from that residual level, not from 0. The tables
+therefore hold twice the 50 %-80 % time (rise) or 80 %-50 % time (fall): the 20-80 %
+time of a straight edge through the two measured points. An independent bench
+must measure it the same way.
+
+**History.** The delay run is 5 cycles with data 0, 1, 1, 0, 0 (cycle 0 settles).
+Each output rises once after a low cycle and once after a high one (when it starts
+from the residual level); the table holds the larger figure of the two.
+
+Transients: `tran 10p`, maximum step 10 ps; times are measured with
+`meas ... trig ... targ ...` (a difference of two absolute `when` times would keep
+only 6 digits, up to 1 ps). A crossing outside its own quarter (cell_rise not within
++-T/4, cell_fall not within (-T/4, T/2)) stops the run with an error rather than
+being tabulated.
+
+## Setup and hold (pins A and A_N, against PC's rising edge)
+
+`timing_type : setup_rising` and `hold_rising`, related pin PC, scalar
+`rise_constraint` and `fall_constraint`.
+
+**Correct output.** A datum evaluated in cycle 1 is correct if, over the whole hold
+interval from PC's crest (1.5 T) to PC's falling 50 % crossing (1.75 T, the end of
+hold, when the next stage has finished its own evaluate), the output that must be
+high stays at or above 0.9 x V(PC) at every instant and the other output stays at or
+below 0.1 x A (spec `[swing]` fractions).
+
+**Bisection.** Each constraint is the boundary of "correct" found by bisection on
+one rail's timing, 18 steps after checking both ends (the passing end must pass,
+the failing end must fail, else the run stops). The reported value is the passing
+side of the final interval (at most 0.35 ps from the boundary). Each bisection is
+run at output loads 0.5 fF and 20 fF; the table keeps the larger (more pessimistic)
+figure. Times are measured between 50 % crossings of A.
+
+| figure | experiment (cycle 0 datum -> cycle 1 datum) | value |
+|--------|---------------------------------------------|-------|
+| setup, rise_constraint of A | 0 -> 1; A's whole pulse arrives late | t(PC rise) - t(A 50 % rise) |
+| setup, fall_constraint of A | 1 -> 0; A's pulse of cycle 0 falls late, A_N nominal | t(PC rise) - t(A 50 % fall) |
+| hold, fall_constraint of A | 0 -> 1; A's pulse of cycle 1 falls early | t(A 50 % fall) - t(PC rise) |
+| hold, rise_constraint of A | 1 -> 0; the next datum's A pulse rises early | t(A 50 % rise) - t(PC rise) |
+
+and the same for A_N with the data inverted. Search ranges (v = the value in the
+table): setup of a rise from T/4 (nominal, passes) to -T/2; setup of a fall from
+3T/4 to -T/2; hold of a fall from T/4 to -T/4; hold of a rise from 3T/4 to -T/4.
+
+Reading the numbers: a negative setup means the datum may arrive after PC's 50 %
+crossing (the nFET pulls the wrong output down before the crest); the hold of a
+rising rail (about 38 ns at tt 27 C) is how long after PC's edge the *next* datum must
+wait, which in a pipeline is always met (it arrives three quarters of a period later).
+
+## Pins
+
+* `PC`: `direction : input; clock : true;` never a pg_pin (OpenSTA silently
+  drops every path through a cell whose power-clock is a pg_pin). Its `capacitance`
+  is the charge PC delivers over evaluate (trough to crest) at the lightest load,
+  divided by A: the power-clock's load per cell. STA treats PC as an ideal clock.
+* `A`, `A_N`: `capacitance` = the charge the rail delivers over its rise (trough to
+  crest of its pulse) divided by A, the largest over cycles and loads.
+* `X`, `X_N`: `max_capacitance : 20`, `max_transition : 20` (spec), no `function`
+  (the edge arcs and timing checks carry the behaviour).
+* `pg_pin (VPB)`: `pg_type : nwell`, `voltage_map (VPB, 1.8)`;
+  `pg_pin (VGND)`: `pg_type : primary_ground`. The cell has no DC supply pin.
+
+Library attributes from the spec `[liberty]`: `time_unit "1ns"`,
+`capacitive_load_unit (1, ff)`, `voltage_unit "1V"`, `leakage_power_unit "1nW"`,
+50 % delay thresholds, 20/80 % slew thresholds, `default_max_transition 20`,
+`default_max_capacitance 20`, `nom_voltage 1.8`, `nom_temperature` of the file.
+Numbers are written with 4 decimals (0.1 ps), so regenerated files compare exactly
+on the same machine.
+
+## How OpenSTA reads it
+
+With `rising_edge`/`falling_edge` arcs and `setup_rising`/`hold_rising` checks,
+OpenSTA treats each cell as an edge-triggered register on its PC
+("Startpoint: s0 (rising edge-triggered flip-flop clocked by PC0)"). In the 4-stage
+chain under `sdc/rotary_slice_ecrl.sdc`, stage k launches on PCk's rising edge and
+stage k+1 captures on PC(k+1)'s rising edge a quarter period later: setup paths of
+groups PC1..PC3 on both rails, and hold paths launched by the next cycle.
+
+The wrapper `flow::sta` runs `sta` in a run folder, returns warnings, errors and
+every reported path with its slack, and fails a run that did not reach the end of
+its script; `StaResult::verdict()` fails on any warning, any error, no path, or a
+violated path.
+
+## Verilog model
+
+`verilog/rs_ecrl_buf_1.v`, written by hand: on PC rising, X <= A and X_N <= A_N
+when (A, A_N) is a valid pair, else both x; on PC falling both return to 0.
+`USE_POWER_PINS` adds VPB and VGND. The specify block has one path per Liberty arc:
+`(posedge PC => (X +: A)) = (cell_rise)`, `(negedge PC => (X : A)) = (cell_fall)`
+and the same for X_N from A_N, with the tt 027C figures at 1 fF
+(`charz::VERILOG_LOAD_FF`, an index point, so no interpolation). It runs under
+`iverilog -g2012 -gspecify`.
+
+## Tests
+
+* `tests/lib_liberty.rs`: regenerates the six CI points (two ngspice runs at a
+  time) and compares every figure with the committed file: within 1 % or 0.5 ps
+  (times), 1 % (capacitances), spec `[tolerance]`; a delay halved in a copy is
+  caught and named; a 125 C table replaced by the -40 C one is caught for every
+  delay table of X at tt and ss. The gate's just-past-limit cases (relative and
+  absolute, above and below) are unit tests of `views::liberty::within`.
+* `tests/lib_spec.rs`: SDC clocks, uncertainty and derates, Liberty units,
+  thresholds and limits, PC a clock pin and not a pg_pin, corner -> RC pairs,
+  all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit foo`
+  says `nokit`.
+* `tests/lib_verilog.rs`: Verilog pins, arcs (edge, sense, data rail) and specify
+  delays against the tt 027C Liberty; planted faults (0.1 ps off, delay halved,
+  swapped edge, swapped sense, wrong rail, missing path, missing port, missing
+  power pin) are caught; the model compiles and passes a self-checking testbench
+  (`tests/cases/lib/rs_ecrl_buf_1_tb.v`) under iverilog with and without power
+  pins.
+* `tests/lib_sta.rs`: OpenSTA reads each committed Liberty with no warning and
+  finds and meets the chain's setup and hold paths; PC as a pg_pin (no paths) and
+  a misspelled `timing_type` (a warning) are caught.
