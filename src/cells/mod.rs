@@ -55,6 +55,7 @@ pub struct Built {
     pub drawn: ecrl::Drawn,
     pub problem: Problem,
     pub solution: crate::place::Solution,
+    pub spans: check::Spans,
 }
 
 /// Poses the placement of `spec` at `pitch`, solves it in `run_dir`, checks
@@ -85,7 +86,7 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
                 .map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
             let pins: Vec<(String, PinUse)> = spec.pins.iter().map(|(n, u)| (n.to_string(), *u)).collect();
             let drawn = ecrl::draw(&sub, &problem, &solution, &spans, &pins)?;
-            Ok(Built { drawn, problem, solution })
+            Ok(Built { drawn, problem, solution, spans })
         }
     }
 }
@@ -105,6 +106,8 @@ pub struct BuiltLibrary {
     pub cells: Vec<String>,
     /// The test structures.
     pub structures: Vec<String>,
+    /// The placement of each logic cell, for the planted faults.
+    pub placements: Vec<(String, Problem, crate::place::Solution, check::Spans)>,
 }
 
 pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bool) -> Result<BuiltLibrary> {
@@ -113,6 +116,7 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
     let mut tops = vec![tap::NAME.to_string()];
     let mut cells = vec![tap::NAME.to_string()];
     let mut structures = vec![];
+    let mut placements = vec![];
     let specs = library_cells();
     for (i, spec) in specs.iter().enumerate() {
         if progress {
@@ -129,9 +133,10 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
             tops.push(s.name.clone());
             structures.push(s.name.clone());
         }
+        placements.push((spec.name.to_string(), b.problem, b.solution, b.spans));
         lib.cells.push(b.drawn.cell);
         lib.cells.push(t);
         lib.cells.push(a);
     }
-    Ok(BuiltLibrary { lib, tops, cells, structures })
+    Ok(BuiltLibrary { lib, tops, cells, structures, placements })
 }
