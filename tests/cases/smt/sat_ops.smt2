@@ -1,0 +1,23 @@
+; Every operator of the fragment, satisfiable; the solution is unique.
+; expect: sat
+; model: x=4 y=1 z=-7 b=true c=false
+(set-option :produce-unsat-cores true)
+(set-logic QF_LIA)
+(declare-const x Int)
+(declare-const y Int)
+(declare-const z Int)
+(declare-const b Bool)
+(declare-const c Bool)
+(assert (! (and (>= x 0) (<= x 10) (> y 0) (< y 4)) :named ranges))
+(assert (! (=> b (> (+ x (* 2 y)) 5)) :named implies))
+(assert (! (= (abs (- x y)) 3) :named abs_gap))
+(assert (! (distinct x y 7) :named all_distinct))
+(assert (! (ite b (< y 2) (>= y 2)) :named ite_bool))
+(assert (! (or b c) :named either))
+(assert (! (not c) :named not_c))
+(assert (! (= (- (* 3 x) (* (- 2) y) z) (+ 14 7)) :named weighted))
+(assert (! (= (ite c 5 (- x 11)) z) :named ite_int))
+(assert (! (xor b c) :named exclusive))
+(check-sat)
+(get-model)
+(get-unsat-core)
