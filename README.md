@@ -1,0 +1,105 @@
+# rotary-slice
+
+rotary-slice generates a SKY130 library of charge-recovery (adiabatic) standard
+cells. The cells are ECRL gates, later PAL and CEPAL ones, built as pitch-matched
+bit-slices for a 13.56 MHz sinusoidal power-clock. It is written in Rust. The
+geometry core writes GDS (gds21), LEF (lef21) and Magic `.mag`. Device order,
+diffusion sharing and track assignment are posed in Rust as SMT-LIB2, solved by a
+thin script (z3-solver or OR-Tools CP-SAT), and checked again in Rust before
+anything is drawn. A pitch that is too tight is reported as `unsat`, with the
+binding constraints named; it is never widened. Every cell is signed off with the
+kit's own tools: Magic and KLayout DRC, netgen LVS, ngspice on the extracted
+netlist with parasitics, OpenSTA and OpenROAD.
+
+## The two commands
+
+On a fresh machine each of these commands does its own set-up: it builds the
+`rotary` binary with cargo and creates the solver's Python venv in `.venv/`. They
+work with an empty `HOME`.
+
+    make          # builds the library: every cell and view, then build/manifest.json
+    make test     # runs every test; the last line reads `N passed, M failed`
+
+`make test` builds the binary, the venv and the library (`make all`), then runs
+`cargo test --release` with at most half the cores as test threads. It prints a
+progress line for each test binary, prints `UNMET.md` (the figures not yet met),
+and ends with the sum of every cargo `test result:` line. It exits non-zero if
+any test failed or if no test ran. The full cargo output is kept in
+`build/test/cargo-test.log`. `.ci/run` is what CI runs: it sets the machine up,
+runs `make test` within the 60-minute limit, and ends with the same line.
+
+### What they need
+
+- The machine image's EDA tools on `PATH`: `magic`, `netgen` (the LVS tool),
+  `klayout`, `ngspice`, `openroad`, `sta` (OpenSTA), `iverilog`, `yosys`. They
+  live in `/usr/local/bin` on this image. Debian's packages of the same names are
+  other programs or older versions, so `.ci/run` checks for these tools and stops
+  with a message if one is missing. It does not install them.
+- `$PDK_ROOT` holding `sky130A` (default `/opt/pdk`). Only that kit is known:
+  any other kit name gives an error containing `nokit`.
+- Rust (cargo). Here cargo is a rustup proxy; with an empty `HOME` the Makefile
+  and `.ci/run` point `RUSTUP_HOME` at `/root/.rustup`. Debian's cargo/rustc
+  (1.85) also builds the crate, and `.ci/run` falls back to it when rustup does
+  not work.
+- Python 3 with `venv`, and access to PyPI. `make venv` installs
+  `solver/requirements.txt` (z3-solver, ortools and their dependencies, all
+  pinned; about 360 MB). `.ci/run` installs `python3-venv`, `make` or `gcc`
+  from Debian if the image lacks them.
+
+## Where the outputs go
+
+| what | where | committed |
+|------|-------|-----------|
+| index of everything built (cells, views, test structures), paths relative to the root | `build/manifest.json` | no |
+| GDS and Magic layouts | `build/gds/<cell>.gds`, `build/mag/` | no |
+| extracted netlists (LVS; with parasitics per RC corner) | `build/lvs/`, `build/pex/<corner>/<cell>.spice` | no |
+| LEF abstract with the slice's SITE | `lef/` | yes |
+| Liberty at each corner and temperature | `liberty/rotary_slice_sky130__<corner>_<temp>.lib` | yes |
+| Verilog models | `verilog/<cell>.v` | yes |
+| measured figures (JSON for tools, Markdown for people) | `reports/<cell>.json`, `reports/<cell>.md` | yes |
+| hand-written schematics (never derived from layout) | `schematics/<cell>.spice` | yes |
+| runs of the tools (one folder per worker) | `build/runs/<step>/<name>/` | no |
+
+GDS, extraction output, waveforms, logs and routed results are never committed.
+
+## User targets
+
+    make cell CELL=rs_ecrl_buf_1 PITCH=<tracks>     # place and draw one cell at a pitch (in 0.34 um tracks)
+    make drc GDS=<file.gds> TOP=<cell>              # Magic (full style) and KLayout DRC of any GDS
+    make lvs GDS=<file.gds> TOP=<cell> SCH=<file.spice>   # netgen LVS of Magic's extraction against a schematic
+
+If the pitch given to `make cell` is too tight, the command exits non-zero and
+prints a line containing `unsat` that names the binding constraints. `make drc`
+and `make lvs` read the GDS they are given; absolute paths outside the repository
+are fine. `TOP` picks one cell of a GDS that holds several. Both exit non-zero
+on a miss.
+
+The solver script can also be run by itself:
+
+    .venv/bin/python solver/solve.py --backend z3|cpsat MODEL.smt2
+
+It prints one JSON object: `{"status":"sat","backend":..,"model":{..}}` or
+`{"status":"unsat","backend":..,"core":[names]}`. The core is minimal: each name
+in it is needed for the conflict. For a bad file it exits non-zero, and the
+message names the file and says what is wrong. Seeds are fixed and work limits
+are counts (z3 rlimit, CP-SAT conflicts), so a run gives the same answer every
+time. The SMT-LIB2 cases it is tested on are in `tests/cases/smt/`.
+
+## Tests and fixtures
+
+Tests are cargo tests (`tests/<area>_*.rs` and unit tests in the modules). Inputs
+the project writes itself are in `tests/cases/`. Files taken from elsewhere are
+in `tests/fixtures/`. `tests/fixtures/spec.toml` is a copy of `../shared/spec.toml`,
+the values that the project's files and tests must match. A test checks that the
+two are identical wherever `../shared` exists beside the clone. When the shared
+spec changes, copy it again and make the project agree.
+
+`UNMET.md` is the one list of figures not yet met. A test whose figure misses its
+limit fails unless the figure's id is listed there. A listed figure that is met
+fails too, so that its row gets removed.
+
+## Packages
+
+Every package named in the request is served by the registries here and is used
+as named: gds21 and lef21 (pinned `=3.0.0-pre.2`, with `Cargo.lock` committed),
+z3-solver and ortools (pinned in `solver/requirements.txt`).
