@@ -1,1 +1,392 @@
-//! Wrapper of netgen (see flow/mod.rs).
+//! Wrapper of netgen (see flow/mod.rs): LVS of an extracted layout netlist
+//! against a schematic.
+//!
+//! netgen exits 0 on a mismatch, so the verdict is read from its report: the
+//! top cells must "match uniquely" with no property error, and their pin lists
+//! must be equivalent (text) and equal by name (JSON).
+
+use crate::kit::Kit;
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+/// The typed result of one LVS comparison.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct LvsReport {
+    pub layout_cell: String,
+    pub schematic_cell: String,
+    /// "Final result: Circuits match uniquely." for the whole comparison.
+    pub unique_match: bool,
+    /// "Property errors were found." (device sizes differ).
+    pub property_errors: bool,
+    /// "Cell pin lists are equivalent." in the top cells' pin table.
+    pub pins_equivalent: bool,
+    pub layout_pins: Vec<String>,
+    pub schematic_pins: Vec<String>,
+    pub layout_devices: usize,
+    pub schematic_devices: usize,
+    pub layout_nets: usize,
+    pub schematic_nets: usize,
+    /// The report's "Final result" line(s), for the message.
+    pub final_result: String,
+    pub report: PathBuf,
+}
+
+impl LvsReport {
+    /// The gate: a unique match, no property error, equal pin lists.
+    pub fn is_match(&self) -> bool {
+        lvs_verdict(self)
+    }
+    pub fn summary(&self) -> String {
+        format!(
+            "LVS {} (layout) vs {} (schematic): {}\n  final result: {}\n  devices {} / {}, nets {} / {}\n  pins layout {:?}\n  pins schematic {:?}\n  pin lists equivalent: {}, property errors: {}\n  report: {}\n",
+            self.layout_cell,
+            self.schematic_cell,
+            if self.is_match() { "MATCH" } else { "MISMATCH" },
+            self.final_result,
+            self.layout_devices,
+            self.schematic_devices,
+            self.layout_nets,
+            self.schematic_nets,
+            self.layout_pins,
+            self.schematic_pins,
+            self.pins_equivalent,
+            self.property_errors,
+            self.report.display()
+        )
+    }
+}
+
+/// The LVS gate on a parsed report.
+pub fn lvs_verdict(r: &LvsReport) -> bool {
+    let mut a: Vec<&String> = r.layout_pins.iter().collect();
+    let mut b: Vec<&String> = r.schematic_pins.iter().collect();
+    a.sort();
+    b.sort();
+    let placeholder = |p: &&String| p.contains("no matching pin") || p.contains("(no pin") || p.is_empty();
+    r.unique_match
+        && !r.property_errors
+        && r.pins_equivalent
+        && !a.is_empty()
+        && a == b
+        && !a.iter().any(placeholder)
+        && r.layout_devices == r.schematic_devices
+        && r.layout_devices > 0
+}
+
+/// Parses netgen's text report (out.txt) and JSON (out.json) for the
+/// comparison of `lcell` (layout) with `scell` (schematic).
+pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<LvsReport> {
+    let mut r = LvsReport { layout_cell: lcell.into(), schematic_cell: scell.into(), ..Default::default() };
+    let finals: Vec<&str> = text.lines().filter(|l| l.starts_with("Final result")).collect();
+    if finals.is_empty() {
+        bail!("netgen report has no 'Final result' line: the comparison did not finish");
+    }
+    // The line after "Final result:" may carry the text when netgen breaks it.
+    let mut fr = String::new();
+    for (i, l) in text.lines().enumerate() {
+        if l.starts_with("Final result") {
+            fr = l.to_string();
+            if l.trim_end().ends_with(':') {
+                if let Some(next) = text.lines().nth(i + 1) {
+                    fr.push(' ');
+                    fr.push_str(next.trim());
+                }
+            }
+        }
+    }
+    r.final_result = fr.clone();
+    r.unique_match = fr.contains("Circuits match uniquely.");
+    r.property_errors = text.contains("Property errors were found") || fr.contains("property errors");
+
+    // The top cells' pin table: the last "Subcircuit pins:" block naming both.
+    let lines: Vec<&str> = text.lines().collect();
+    let mut verdict_line: Option<&str> = None;
+    for (i, l) in lines.iter().enumerate() {
+        if *l == "Subcircuit pins:" {
+            let head = lines.get(i + 1).copied().unwrap_or("");
+            if cell_header_names(head, lcell, scell) {
+                verdict_line = lines[i..].iter().find(|x| x.starts_with("Cell pin lists")).copied();
+            }
+        }
+    }
+    r.pins_equivalent = verdict_line.map_or(false, |l| l.trim() == "Cell pin lists are equivalent.");
+
+    // The JSON entry of the top cells: pins, devices and nets by name.
+    let v: serde_json::Value = serde_json::from_str(json).context("netgen JSON report is not JSON")?;
+    let arr = v.as_array().context("netgen JSON report is not a list")?;
+    let top = arr.iter().rev().find(|e| {
+        e.get("name")
+            .and_then(|n| n.as_array())
+            .map_or(false, |n| n.len() == 2 && n[0].as_str() == Some(lcell) && n[1].as_str() == Some(scell))
+    });
+    let Some(top) = top else {
+        bail!("netgen JSON report has no comparison of {lcell} with {scell}");
+    };
+    let strs = |x: &serde_json::Value| -> Vec<String> {
+        x.as_array().map(|a| a.iter().map(|s| s.as_str().unwrap_or("").to_string()).collect()).unwrap_or_default()
+    };
+    if let Some(p) = top.get("pins").and_then(|p| p.as_array()) {
+        if p.len() == 2 {
+            r.layout_pins = strs(&p[0]);
+            r.schematic_pins = strs(&p[1]);
+        }
+    }
+    let count = |x: &serde_json::Value| -> usize {
+        x.as_array()
+            .map(|a| a.iter().filter_map(|d| d.as_array().and_then(|d| d.get(1)).and_then(|n| n.as_u64())).sum::<u64>() as usize)
+            .unwrap_or(0)
+    };
+    if let Some(d) = top.get("devices").and_then(|d| d.as_array()) {
+        if d.len() == 2 {
+            r.layout_devices = count(&d[0]);
+            r.schematic_devices = count(&d[1]);
+        }
+    }
+    if let Some(n) = top.get("nets").and_then(|n| n.as_array()) {
+        if n.len() == 2 {
+            r.layout_nets = n[0].as_u64().unwrap_or(0) as usize;
+            r.schematic_nets = n[1].as_u64().unwrap_or(0) as usize;
+        }
+    }
+    Ok(r)
+}
+
+/// "Circuit 1: <lcell>   |Circuit 2: <scell>   "
+fn cell_header_names(head: &str, lcell: &str, scell: &str) -> bool {
+    let Some((a, b)) = head.split_once('|') else { return false };
+    let a = a.trim().strip_prefix("Circuit 1:").map(|s| s.trim());
+    let b = b.trim().strip_prefix("Circuit 2:").map(|s| s.trim());
+    a == Some(lcell) && b == Some(scell)
+}
+
+/// netgen LVS of `lcell` in `layout` against `scell` in `schematic`, in `run`.
+pub fn lvs(kit: &Kit, layout: &Path, lcell: &str, schematic: &Path, scell: &str, run: &Path) -> Result<LvsReport> {
+    for (p, what) in [(layout, "layout netlist"), (schematic, "schematic")] {
+        if !p.is_file() {
+            bail!("{}: {what} not found", p.display());
+        }
+    }
+    super::magic::check_cell_name(lcell)?;
+    super::magic::check_cell_name(scell)?;
+    let layout = super::magic::absolute(layout)?;
+    let schematic = super::magic::absolute(schematic)?;
+    let out_txt = run.join("lvs.out.txt");
+    let out_json = run.join("lvs.out.json");
+    let _ = std::fs::remove_file(&out_txt);
+    let _ = std::fs::remove_file(&out_json);
+    let args = vec![
+        "-batch".to_string(),
+        "lvs".to_string(),
+        format!("{} {lcell}", layout.display()),
+        format!("{} {scell}", schematic.display()),
+        kit.netgen_setup().display().to_string(),
+        out_txt.display().to_string(),
+        "-json".to_string(),
+    ];
+    let log_path = run.join("netgen.log");
+    super::magic::run_logged("netgen", &args, run, kit, &log_path)?;
+    let text = std::fs::read_to_string(&out_txt)
+        .with_context(|| format!("{}: netgen wrote no report (log {})", out_txt.display(), log_path.display()))?;
+    let json = std::fs::read_to_string(&out_json)
+        .with_context(|| format!("{}: netgen wrote no JSON report (log {})", out_json.display(), log_path.display()))?;
+    let mut r = parse_report(&text, &json, lcell, scell).with_context(|| format!("{}", out_txt.display()))?;
+    r.report = out_txt;
+    Ok(r)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pins(v: &[&str]) -> Vec<String> {
+        v.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn matched() -> LvsReport {
+        LvsReport {
+            layout_cell: "a".into(),
+            schematic_cell: "a".into(),
+            unique_match: true,
+            property_errors: false,
+            pins_equivalent: true,
+            layout_pins: pins(&["A", "X", "VGND"]),
+            schematic_pins: pins(&["X", "A", "VGND"]),
+            layout_devices: 4,
+            schematic_devices: 4,
+            layout_nets: 7,
+            schematic_nets: 7,
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn unique_match_with_equal_pins_passes() {
+        assert!(lvs_verdict(&matched()));
+    }
+
+    #[test]
+    fn each_miss_fails() {
+        let mut r = matched();
+        r.unique_match = false;
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.property_errors = true;
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.pins_equivalent = false;
+        assert!(!lvs_verdict(&r));
+        // one pin short, one pin extra, one pin renamed
+        let mut r = matched();
+        r.layout_pins.pop();
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.layout_pins.push("VPB".into());
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.layout_pins[0] = "A_N".into();
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.layout_devices = 3;
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.layout_pins = vec![];
+        r.schematic_pins = vec![];
+        assert!(!lvs_verdict(&r));
+    }
+
+    const TEXT_OK: &str = "Subcircuit pins:\nCircuit 1: c                |Circuit 2: c                \n---\nA    |A\n---\nCell pin lists are equivalent.\nDevice classes c and c are equivalent.\n\nFinal result: Circuits match uniquely.\n.\n";
+    const JSON_OK: &str = r#"[{"pins":[["1"],["1"]]},{"name":["c","c"],"devices":[[["n",2],["p",2]],[["n",2],["p",2]]],"nets":[5,5],"badnets":[],"badelements":[],"pins":[["A"],["A"]]}]"#;
+
+    #[test]
+    fn parses_a_match() {
+        let r = parse_report(TEXT_OK, JSON_OK, "c", "c").unwrap();
+        assert!(r.unique_match && r.pins_equivalent && !r.property_errors, "{r:?}");
+        assert_eq!(r.layout_devices, 4);
+        assert!(r.is_match());
+    }
+
+    #[test]
+    fn parses_a_mismatch() {
+        let t = TEXT_OK.replace("Circuits match uniquely.", "Netlists do not match.");
+        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        let t = TEXT_OK.replace("Cell pin lists are equivalent.", "Cell pin lists for c and c altered to match.");
+        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        let t = TEXT_OK.replace(".\n", ".\nProperty errors were found.\n");
+        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        // a report cut short is an error, not a pass
+        assert!(parse_report("Subcircuit pins:\n", JSON_OK, "c", "c").is_err());
+        assert!(parse_report(TEXT_OK, "[]", "c", "c").is_err());
+    }
+}
+
+// ---------------------------------------------------------------- GDS to verdict
+
+/// A .subckt of a schematic file: name, pins, and whether it instantiates
+/// another .subckt of the same file (a hierarchical schematic).
+#[derive(Debug, Clone, PartialEq)]
+pub struct SchematicCell {
+    pub name: String,
+    pub pins: Vec<String>,
+    pub hierarchical: bool,
+}
+
+/// The .subckt headers of a SPICE/CDL text. Lenient on device cards (a user's
+/// schematic may hold M, R, C lines): only .subckt/.ends and X lines matter.
+pub fn schematic_cells(text: &str) -> Vec<SchematicCell> {
+    let mut lines: Vec<String> = Vec::new();
+    for raw in text.lines() {
+        let t = raw.trim();
+        if let Some(rest) = t.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+                continue;
+            }
+        }
+        if !t.starts_with('*') && !t.is_empty() {
+            lines.push(t.to_string());
+        }
+    }
+    let mut cells: Vec<(SchematicCell, Vec<String>)> = Vec::new();
+    for l in &lines {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w[0].eq_ignore_ascii_case(".subckt") && w.len() >= 2 {
+            let pins = w[2..].iter().filter(|p| !p.contains('=')).map(|s| s.to_string()).collect();
+            cells.push((SchematicCell { name: w[1].to_string(), pins, hierarchical: false }, vec![]));
+        } else if w[0].to_ascii_lowercase().starts_with('x') {
+            if let Some(c) = cells.last_mut() {
+                let model = w[1..].iter().filter(|p| !p.contains('=')).last().map(|s| s.to_string());
+                c.1.extend(model);
+            }
+        }
+    }
+    let names: Vec<String> = cells.iter().map(|c| c.0.name.clone()).collect();
+    cells
+        .into_iter()
+        .map(|(mut c, refs)| {
+            c.hierarchical = refs.iter().any(|r| names.contains(r));
+            c
+        })
+        .collect()
+}
+
+/// Picks the schematic cell to compare with layout cell `top`: the .subckt
+/// named `top`, else the only .subckt of the file.
+pub fn pick_schematic_cell(sch: &Path, top: &str) -> Result<SchematicCell> {
+    let text = std::fs::read_to_string(sch).with_context(|| format!("{}: cannot read the schematic", sch.display()))?;
+    let cells = schematic_cells(&text);
+    if let Some(c) = cells.iter().find(|c| c.name == top) {
+        return Ok(c.clone());
+    }
+    match cells.len() {
+        0 => bail!("{}: no .subckt in this schematic", sch.display()),
+        1 => Ok(cells[0].clone()),
+        n => bail!(
+            "{}: no .subckt {top}, and {n} others to choose from ({})",
+            sch.display(),
+            cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" ")
+        ),
+    }
+}
+
+/// The result of LVS from a GDS: the comparison plus pins that had no label.
+#[derive(Debug, Clone)]
+pub struct GdsLvs {
+    pub report: LvsReport,
+    pub unlabelled_pins: Vec<String>,
+    pub layout_netlist: PathBuf,
+}
+impl GdsLvs {
+    pub fn is_match(&self) -> bool {
+        self.unlabelled_pins.is_empty() && self.report.is_match()
+    }
+}
+
+/// LVS of cell `top` of `gds` against schematic `sch` in run folder `run`:
+/// Magic extracts the cell (flat when the schematic cell has no sub-cells, so
+/// that a test structure tap|cell|tap compares with the cell's own schematic),
+/// making the schematic's pins ports from the top cell's labels; netgen compares.
+pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, run: &Path) -> Result<GdsLvs> {
+    let gds = super::magic::absolute(gds)?;
+    let sch = super::magic::absolute(sch)?;
+    super::magic::check_gds_top(&gds, top)?;
+    let scell = pick_schematic_cell(&sch, top)?;
+    let layout = run.join(format!("{top}.lvs.spice"));
+    let unlabelled =
+        super::magic::extract_lvs(kit, &gds, top, &scell.pins, !scell.hierarchical, run, &layout)?;
+    let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
+    Ok(GdsLvs { report, unlabelled_pins: unlabelled, layout_netlist: layout })
+}
+
+#[cfg(test)]
+mod schematic_tests {
+    use super::*;
+    #[test]
+    fn schematic_cells_and_hierarchy() {
+        let t = "* x\n.subckt leaf A B\nM1 A B 0 0 nch\n.ends\n.subckt top A\n+ B\nX1 A B leaf\nX2 A B C D sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n";
+        let c = schematic_cells(t);
+        assert_eq!(c.len(), 2);
+        assert_eq!(c[1].pins, ["A", "B"]);
+        assert!(!c[0].hierarchical && c[1].hierarchical);
+    }
+}

@@ -1,0 +1,34 @@
+# Sign-off on any GDS a user hands in, and the library's own LEF/XOR/PEX checks.
+#   make drc GDS=<file.gds> TOP=<cell>                 Magic full DRC + KLayout DRC (kit deck)
+#   make lvs GDS=<file.gds> TOP=<cell> SCH=<spice>     Magic extraction + netgen LVS
+#   make pex CELL=<cell> CORNER=<tt|ss|ff|sf|fs>       build/pex/<corner>/<cell>.spice
+#   make signoff-lef                                   committed LEF = regenerated; pins on shapes; OpenROAD reads it
+#   make signoff-xor                                   no cell of build/gds equals a sky130_fd_sc_hd cell
+# Each prints PASS/FAIL and exits non-zero on any miss or bad input.
+CORNER ?= tt
+
+.PHONY: drc lvs pex signoff-lef signoff-xor signoff-usage
+
+signoff-usage:
+	@echo "usage: make drc GDS=<file.gds> TOP=<cell>"
+	@echo "       make lvs GDS=<file.gds> TOP=<cell> SCH=<schematic.spice>"
+	@echo "       make pex CELL=<cell> CORNER=<tt|ss|ff|sf|fs>"
+
+drc: $(ROTARY)
+	@if [ -z "$(GDS)" ] || [ -z "$(TOP)" ]; then $(MAKE) --no-print-directory signoff-usage; exit 2; fi
+	$(ROTARY) signoff drc --gds "$(GDS)" --top "$(TOP)"
+
+lvs: $(ROTARY)
+	@if [ -z "$(GDS)" ] || [ -z "$(TOP)" ] || [ -z "$(SCH)" ]; then $(MAKE) --no-print-directory signoff-usage; exit 2; fi
+	$(ROTARY) signoff lvs --gds "$(GDS)" --top "$(TOP)" --sch "$(SCH)"
+
+pex: $(ROTARY)
+	$(ROTARY) signoff pex --cell "$(CELL)" --corner "$(CORNER)" $(if $(GDS),--gds "$(GDS)",)
+
+signoff-lef: $(ROTARY)
+	$(ROTARY) signoff lef
+
+signoff-xor: $(ROTARY)
+	@gds="$$(ls $(ROOT)/build/gds/*.gds 2>/dev/null | paste -sd, -)"; \
+	if [ -z "$$gds" ]; then echo "signoff-xor: no GDS in build/gds (run make cells first)"; exit 1; fi; \
+	$(ROTARY) signoff xor --gds "$$gds"
