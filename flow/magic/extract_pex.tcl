@@ -5,6 +5,7 @@
 @PORTS@
 extract style @STYLE@
 extract all
+ext2spice format ngspice
 ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice subcircuit top on

@@ -1,0 +1,109 @@
+//! Helpers shared by the sign-off tests (included with #[path] by each
+//! tests/signoff_*.rs; as a test binary of its own it holds no test).
+#![allow(dead_code)]
+
+use rotary_slice::kit::Kit;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Once;
+
+pub fn kit() -> Kit {
+    Kit::find("sky130A").expect("the sky130A kit under $PDK_ROOT")
+}
+
+/// A fresh run folder of this test: build/runs/test-signoff/<name>.
+pub fn run(name: &str) -> PathBuf {
+    rotary_slice::paths::run_dir("test-signoff", name).expect("run folder")
+}
+
+/// The `rotary` binary built for these tests.
+pub fn rotary() -> Command {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_rotary"));
+    c.env("ROTARY_ROOT", rotary_slice::paths::root());
+    c
+}
+
+/// Runs `rotary <args>`, returns (success, stdout + stderr).
+pub fn rotary_run(args: &[&str]) -> (bool, String) {
+    let out = rotary().args(args).output().expect("run rotary");
+    let mut s = String::from_utf8_lossy(&out.stdout).to_string();
+    s.push_str(&String::from_utf8_lossy(&out.stderr));
+    (out.status.success(), s)
+}
+
+static CELLS: Once = Once::new();
+static DAMAGE: Once = Once::new();
+
+/// The library's GDS, rebuilt from source once per test binary with the
+/// lead's generator (`rotary build cells`). Fails (correctly) while that
+/// command does not exist.
+pub fn cell_gds(name: &str) -> PathBuf {
+    CELLS.call_once(|| {
+        let (ok, log) = rotary_run(&["build", "cells"]);
+        assert!(ok, "`rotary build cells` failed:\n{log}");
+    });
+    let p = rotary_slice::paths::gds(name);
+    assert!(p.is_file(), "{} missing after `rotary build cells`", p.display());
+    p
+}
+
+/// A damaged copy written by the lead's generator (`rotary build damage`):
+/// build/damage/<kind>/<structure>.gds.
+pub fn damage_gds(kind: &str, structure: &str) -> PathBuf {
+    DAMAGE.call_once(|| {
+        let (ok, log) = rotary_run(&["build", "damage"]);
+        assert!(ok, "`rotary build damage` failed:\n{log}");
+    });
+    let p = rotary_slice::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
+    assert!(p.is_file(), "{} missing after `rotary build damage`", p.display());
+    p
+}
+
+pub fn kit_hd_gds() -> PathBuf {
+    kit().sc_hd_gds()
+}
+
+pub fn kit_hd_spice() -> PathBuf {
+    kit().tech("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+}
+
+/// One kit cell copied (flattened) into a GDS of its own in `run`, optionally
+/// renamed and moved: a stand-in that never enters the repository.
+pub fn kit_cell_copy(cell: &str, rename: &str, dx_um: f64, dy_um: f64, run: &Path) -> PathBuf {
+    let out = run.join(format!("{rename}.gds"));
+    rotary_slice::flow::klayout::cut_cell(&kit(), &kit_hd_gds(), cell, rename, dx_um, dy_um, run, &out)
+        .expect("copy a kit cell");
+    out
+}
+
+/// Adds rectangles (layer, datatype, x0, y0, x1, y1 in nm) to cell `cell`
+/// of `src`, writing `out`.
+pub fn add_rects(src: &Path, cell: &str, rects: &[(i16, i16, i32, i32, i32, i32)], out: &Path) {
+    use gds21::*;
+    let mut lib = GdsLibrary::open(src).expect("read GDS");
+    let s = lib.structs.iter_mut().find(|s| s.name == cell).expect("cell in GDS");
+    for &(layer, datatype, x0, y0, x1, y1) in rects {
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy: GdsPoint::vec(&[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]),
+            ..Default::default()
+        }));
+    }
+    lib.save(out).expect("write GDS");
+}
+
+/// The schematic of one kit cell, copied into `run` (the kit's file holds
+/// every cell; a test may edit its copy).
+pub fn kit_cell_schematic(cell: &str, run: &Path, edit: impl Fn(&str) -> String) -> PathBuf {
+    let text = std::fs::read_to_string(kit_hd_spice()).unwrap();
+    let start = text.find(&format!(".subckt {cell} ")).expect("cell in kit spice");
+    let end = start + text[start..].find(".ends").unwrap() + ".ends".len();
+    let out = run.join(format!("{cell}.sch.spice"));
+    std::fs::write(&out, edit(&format!("{}\n", &text[start..end]))).unwrap();
+    out
+}
+
+pub fn strings(v: &[&str]) -> Vec<String> {
+    v.iter().map(|s| s.to_string()).collect()
+}
