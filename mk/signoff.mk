@@ -4,6 +4,7 @@
 #   make pex CELL=<cell> CORNER=<tt|ss|ff|sf|fs>       build/pex/<corner>/<cell>.spice
 #   make signoff-lef                                   committed LEF = regenerated; pins on shapes; OpenROAD reads it
 #   make signoff-xor                                   no cell of build/gds equals a sky130_fd_sc_hd cell
+#   make signoff                                       all of them on CELL and its _taps/_array structures
 # Each prints PASS/FAIL and exits non-zero on any miss or bad input.
 CORNER ?= tt
 
@@ -32,3 +33,8 @@ signoff-xor: $(ROTARY)
 	@gds="$$(ls $(ROOT)/build/gds/*.gds 2>/dev/null | paste -sd, -)"; \
 	if [ -z "$$gds" ]; then echo "signoff-xor: no GDS in build/gds (run make cells first)"; exit 1; fi; \
 	$(ROTARY) signoff xor --gds "$$gds"
+
+# Every sign-off check on CELL and its test structures (after make cells).
+.PHONY: signoff
+signoff: $(ROTARY)
+	$(ROTARY) signoff cell --cell "$(CELL)"

@@ -5,6 +5,7 @@
 //!   pex  --cell C --corner c [--gds F]                  build/pex/<c>/<C>.spice
 //!   lef  [--lef L] [--gds G,G2,...]                     the three LEF checks
 //!   xor  --gds G[,G2,...]                               no cell equal to a kit cell
+//!   cell [--cell C]                                     all of the above on C and its test structures
 //!
 //! Each prints a verdict line ("PASS ..." / "FAIL ...") and fails (exit 1) on
 //! any miss or bad input.
@@ -13,7 +14,7 @@ use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: rotary signoff <drc|lvs|pex|lef|xor> [--option value ...]\n  drc --gds <file.gds> --top <cell> [--tool magic|klayout|both]\n  lvs --gds <file.gds> --top <cell> --sch <schematic.spice>\n  pex --cell <cell> --corner <tt|ss|ff|sf|fs> [--gds <file.gds>]\n  lef [--lef <file.lef>] [--gds <a.gds,b.gds>] [--regenerate yes|no]\n  xor --gds <a.gds,b.gds,...>";
+const USAGE: &str = "usage: rotary signoff <drc|lvs|pex|lef|xor> [--option value ...]\n  drc --gds <file.gds> --top <cell> [--tool magic|klayout|both]\n  lvs --gds <file.gds> --top <cell> --sch <schematic.spice>\n  pex --cell <cell> --corner <tt|ss|ff|sf|fs> [--gds <file.gds>]\n  lef [--lef <file.lef>] [--gds <a.gds,b.gds>] [--regenerate yes|no]\n  xor --gds <a.gds,b.gds,...>\n  cell [--cell <cell>]   (every check on build/gds/<cell>*.gds)";
 
 pub fn run(args: &[String]) -> Result<()> {
     let Some(cmd) = args.first() else { bail!("{USAGE}") };
@@ -36,6 +37,7 @@ pub fn run(args: &[String]) -> Result<()> {
         }
         "lef" => lef(&kit, o.get("lef").map(PathBuf::from), o.get("gds"), o.get("regenerate").map(|s| s != "no").unwrap_or(true)),
         "xor" => xor(&kit, &need("gds")?),
+        "cell" => cell(&kit, o.get("cell").map(|s| s.as_str()).unwrap_or("rs_ecrl_buf_1")),
         other => bail!("rotary signoff: unknown check '{other}'\n{USAGE}"),
     }
 }
@@ -161,5 +163,59 @@ pub fn xor(kit: &Kit, gds_list: &str) -> Result<()> {
     } else {
         println!("FAIL xor: equal to kit cells: {eq:?}");
         bail!("XOR found cells equal to kit cells: {eq:?}")
+    }
+}
+
+/// Every sign-off check on one library cell and its test structures
+/// (<cell>_taps, <cell>_array) in build/gds, with progress; fails on any miss.
+pub fn cell(kit: &Kit, cell: &str) -> Result<()> {
+    let taps = format!("{cell}_taps");
+    let array = format!("{cell}_array");
+    let sch = crate::paths::schematic(cell);
+    let gds = |c: &str| crate::paths::gds(c);
+    type Step<'a> = (String, Box<dyn Fn() -> Result<()> + 'a>);
+    let canary = || -> Result<()> {
+        let run = crate::paths::run_dir("drc-magic", &run_name(&format!("{cell}-canary")))?;
+        let r = magic::drc(kit, &gds(cell), cell, &run)?;
+        let missing: Vec<&str> = ["nwell.4", "LU.2", "LU.3"].into_iter().filter(|x| !r.has_rule(x)).collect();
+        print!("{}", r.summary());
+        if missing.is_empty() {
+            Ok(())
+        } else {
+            bail!("the lone cell does not show {missing:?}: Magic's full style did not run")
+        }
+    };
+    let steps: Vec<Step> = vec![
+        (format!("Magic full-style canary on {cell}"), Box::new(canary)),
+        (format!("DRC of {taps}"), Box::new(|| drc(kit, &gds(&taps), &taps, "both"))),
+        (format!("DRC of {array}"), Box::new(|| drc(kit, &gds(&array), &array, "both"))),
+        (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch))),
+        (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch))),
+        (format!("PEX of {cell} at tt"), Box::new(|| magic::pex(kit, cell, "tt", None).map(|p| println!("  wrote {}", p.display())))),
+        (format!("PEX of {cell} at ss"), Box::new(|| magic::pex(kit, cell, "ss", None).map(|p| println!("  wrote {}", p.display())))),
+        ("LEF checks".to_string(), Box::new(|| lef(kit, None, None, true))),
+        (
+            "XOR against the kit".to_string(),
+            Box::new(|| {
+                let list: Vec<String> = [cell, taps.as_str(), array.as_str()].iter().map(|c| gds(c).display().to_string()).collect();
+                xor(kit, &list.join(","))
+            }),
+        ),
+    ];
+    let n = steps.len();
+    let mut failed = Vec::new();
+    for (i, (name, f)) in steps.iter().enumerate() {
+        println!("== signoff cell {cell}: [{}/{n}] {name}", i + 1);
+        if let Err(e) = f() {
+            println!("  FAILED: {e:#}");
+            failed.push(name.clone());
+        }
+    }
+    if failed.is_empty() {
+        println!("PASS signoff cell {cell}: {n} of {n} checks");
+        Ok(())
+    } else {
+        println!("FAIL signoff cell {cell}: {} of {n} failed: {}", failed.len(), failed.join("; "));
+        bail!("sign-off of {cell} failed: {}", failed.join("; "))
     }
 }
