@@ -1,1 +1,93 @@
 //! Benches: function against Verilog, swing, energy, independent re-simulation.
+//!
+//! Independent of the characterizer (src/charz): own decks, own ngspice wrapper
+//! (flow::ngspice), own Liberty table reader (liberty.rs), so that a mistake in
+//! one path shows up as a disagreement with the other.
+
+pub mod chain;
+pub mod check;
+pub mod liberty;
+pub mod report;
+pub mod resim;
+pub mod stimulus;
+pub mod verilog;
+
+use anyhow::{bail, Result};
+use std::path::PathBuf;
+
+pub const CELL: &str = "rs_ecrl_buf_1";
+
+/// The swing figure's id in UNMET.md.
+pub fn swing_id(cell: &str) -> String {
+    format!("ecrl-swing-end-of-hold/{cell}")
+}
+
+/// One corner/temperature point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+/// The CI points of the spec: [corners].ci x [corners].temperatures_c.
+pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
+    let mut v = Vec::new();
+    for c in &spec.corners.ci {
+        for t in &spec.corners.temperatures_c {
+            v.push(Point { corner: c.clone(), temp_c: *t });
+        }
+    }
+    v
+}
+
+/// The chain's parameters at a point, on `netlist` (default: the extracted
+/// netlist with parasitics of that corner, build/pex/<corner>/<cell>.spice).
+pub fn chain_params(cell: &str, p: &Point, netlist: Option<PathBuf>) -> Result<chain::ChainParams> {
+    let spec = crate::spec::Spec::load()?;
+    let kit = crate::kit::Kit::from_env()?;
+    let netlist = netlist.unwrap_or_else(|| crate::paths::pex_spice(&p.corner, cell));
+    if !netlist.is_file() {
+        bail!(
+            "{}: no netlist for the chain (the extracted netlist is made by `make pex` / `rotary signoff pex`)",
+            netlist.display()
+        );
+    }
+    Ok(chain::ChainParams {
+        cell: cell.to_string(),
+        netlist,
+        models: crate::flow::ngspice::Models::of_kit(&kit, &p.corner)?,
+        temp_c: p.temp_c,
+        bits: stimulus::read_bits(&stimulus::bits_file())?,
+        timing: stimulus::Timing::of_spec(&spec),
+        vpb_v: spec.power_clock.well_bias_v,
+        max_step_s: 20e-12,
+    })
+}
+
+/// Runs the chain at every point, two ngspice at a time, in run folders
+/// build/runs/bench/<tag>_<corner>_<temp>; prints a progress line per run.
+pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &str) -> Result<Vec<chain::ChainResult>> {
+    let params: Vec<chain::ChainParams> =
+        points.iter().map(|p| chain_params(cell, p, netlist.clone())).collect::<Result<_>>()?;
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: std::sync::Mutex<Vec<Option<Result<chain::ChainResult>>>> =
+        std::sync::Mutex::new((0..points.len()).map(|_| None).collect());
+    std::thread::scope(|s| {
+        for _ in 0..2 {
+            s.spawn(|| loop {
+                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                if i >= points.len() {
+                    break;
+                }
+                let p = &points[i];
+                let t = crate::paths::temp_tag(p.temp_c);
+                println!("sim: {tag} {} {}C ({} of {})", p.corner, p.temp_c, i + 1, points.len());
+                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{t}", p.corner))
+                    .map_err(anyhow::Error::from)
+                    .and_then(|d| chain::run(&params[i], &d));
+                results.lock().unwrap()[i] = Some(r);
+            });
+        }
+    });
+    results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
+}

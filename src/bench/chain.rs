@@ -1,0 +1,325 @@
+//! The 4-cell chain on a cell netlist (extracted with parasitics, or a stand-in):
+//! stage k on power-clock phase k with a source of its own, a 5th copy as the
+//! load of stage 3 (so every cell drives one copy of itself), VPB DC at the clock
+//! peak, the input an ideal phase-3 dual-rail signal (stimulus.rs).
+//!
+//! One ngspice run holds everything the CI needs at a corner/temperature: the
+//! samples at each stage's crest and end of hold, the energy of the middle stage
+//! over the de Bruijn window, and its PC-to-X timing.
+
+use super::check::{self, Logic};
+use super::stimulus::{energy_cycles, Timing};
+use crate::flow::ngspice::{self, Deck, Edge, Meas, Models};
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+/// The stage whose energy and timing are reported (a middle stage: driven by a
+/// real cell, driving a real cell).
+pub const MIDDLE: usize = 2;
+/// Cells on the VPB source: the 4 stages and the load copy.
+pub const CELLS_ON_VPB: usize = 5;
+pub const STAGES: usize = 4;
+/// The cell's pins, in the schematic's order.
+pub const PINS: [&str; 7] = ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"];
+
+#[derive(Debug, Clone)]
+pub struct ChainParams {
+    pub cell: String,
+    /// A file holding `.subckt <cell> A A_N X X_N PC VPB VGND`.
+    pub netlist: PathBuf,
+    pub models: Models,
+    pub temp_c: i32,
+    pub bits: Vec<u8>,
+    pub timing: Timing,
+    pub vpb_v: f64,
+    /// Largest transient step. 20 ps resolves the 74 ns sine to well under 1 mV
+    /// at the samples and the energy integral to well under 1 %.
+    pub max_step_s: f64,
+}
+
+/// One sample of the two rails.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Rails {
+    pub x: f64,
+    pub x_n: f64,
+}
+
+impl Rails {
+    pub fn high(&self) -> f64 {
+        self.x.max(self.x_n)
+    }
+    pub fn low(&self) -> f64 {
+        self.x.min(self.x_n)
+    }
+}
+
+/// Timing of the middle stage in one cycle where its X goes high.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeTiming {
+    pub cycle: usize,
+    /// PC 50 % rising to X 50 % rising.
+    pub pc_to_x_rise_s: f64,
+    /// PC 50 % falling to X 50 % falling.
+    pub pc_to_x_fall_s: f64,
+    /// X 20 % to 80 % rising, and 80 % to 20 % falling.
+    pub x_rise_tran_s: f64,
+    pub x_fall_tran_s: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct ChainResult {
+    pub params: ChainParams,
+    /// [stage][cycle] at the crest.
+    pub crest: Vec<Vec<Rails>>,
+    /// [stage][cycle] at the end of hold (SDC falling edge).
+    pub hold: Vec<Vec<Rails>>,
+    /// Energy delivered by the middle stage's PC source over the window (J).
+    pub e_pc_j: f64,
+    /// Energy delivered by the VPB source over the same window (J), all cells.
+    pub e_vpb_j: f64,
+    /// Power-clock cycles in the window.
+    pub window_cycles: usize,
+    pub edges: Vec<EdgeTiming>,
+    pub dir: PathBuf,
+}
+
+impl ChainResult {
+    /// The read-out of each stage at its crest, [stage][cycle].
+    pub fn logic(&self) -> Vec<Vec<Logic>> {
+        let a = self.params.timing.amplitude_v;
+        self.crest.iter().map(|s| s.iter().map(|r| check::classify(r.x, r.x_n, a)).collect()).collect()
+    }
+    /// Energy of one cell per cycle: its own PC source plus its share of VPB.
+    pub fn energy_per_cycle_j(&self) -> f64 {
+        (self.e_pc_j + self.e_vpb_j / CELLS_ON_VPB as f64) / self.window_cycles as f64
+    }
+    /// Mean PC-to-X rising delay of the middle stage over the window.
+    pub fn pc_to_x_s(&self) -> f64 {
+        self.edges.iter().map(|e| e.pc_to_x_rise_s).sum::<f64>() / self.edges.len() as f64
+    }
+    /// Worst rails at the end of hold over every stage and cycle: (lowest high, highest low).
+    pub fn hold_worst(&self) -> (f64, f64) {
+        worst(&self.hold)
+    }
+    pub fn crest_worst(&self) -> (f64, f64) {
+        worst(&self.crest)
+    }
+    /// Smallest high-minus-low at the end of hold over every stage and cycle.
+    pub fn hold_swing_v(&self) -> f64 {
+        self.hold.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+    }
+    pub fn crest_swing_v(&self) -> f64 {
+        self.crest.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+    }
+}
+
+fn worst(s: &[Vec<Rails>]) -> (f64, f64) {
+    let hi = s.iter().flatten().map(|r| r.high()).fold(f64::INFINITY, f64::min);
+    let lo = s.iter().flatten().map(|r| r.low()).fold(f64::NEG_INFINITY, f64::max);
+    (hi, lo)
+}
+
+/// Checks that `netlist` holds `.subckt <cell>` with the seven pins in order and
+/// writes a copy without any `.end` card (an extracted top-level netlist may end
+/// with one, which would end our deck) into `dir`.
+pub fn prepare_netlist(netlist: &Path, cell: &str, dir: &Path) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(netlist)
+        .with_context(|| format!("{}: cannot read the cell netlist", netlist.display()))?;
+    let pins = subckt_pins(&text, cell)
+        .with_context(|| format!("{}: no .subckt {cell}", netlist.display()))?;
+    if pins.iter().map(|p| p.as_str()).ne(PINS.iter().copied()) {
+        bail!("{}: .subckt {cell} has pins {:?}, expected {:?}", netlist.display(), pins, PINS);
+    }
+    let kept: Vec<&str> = text.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).collect();
+    let to = dir.join(format!("{cell}.spice"));
+    std::fs::write(&to, kept.join("\n") + "\n")?;
+    Ok(to)
+}
+
+/// The pins of `.subckt <cell>` (continuation lines joined), or None.
+pub fn subckt_pins(text: &str, cell: &str) -> Option<Vec<String>> {
+    let mut lines = text.lines().peekable();
+    while let Some(l) = lines.next() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1] == cell {
+            let mut pins: Vec<String> = w[2..].iter().map(|s| s.to_string()).collect();
+            while let Some(n) = lines.peek() {
+                match n.trim_start().strip_prefix('+') {
+                    Some(rest) => {
+                        pins.extend(rest.split_whitespace().map(|s| s.to_string()));
+                        lines.next();
+                    }
+                    None => break,
+                }
+            }
+            pins.retain(|p| !p.contains('='));
+            return Some(pins);
+        }
+    }
+    None
+}
+
+/// The deck of one chain run (netlist already prepared into the run folder).
+pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
+    let t = &p.timing;
+    let n = p.bits.len();
+    let (w0, w1) = energy_cycles();
+    if n < w1 + 1 {
+        bail!("the chain needs at least {} bits, got {n}", w1 + 1);
+    }
+    let a = t.amplitude_v;
+    let f = 1.0 / t.period_s;
+    let mut c = Vec::new();
+    for k in 0..STAGES {
+        c.push(format!("Vpc{k} pc{k} 0 SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k)));
+    }
+    c.push(format!("Vpb vpb 0 DC {}", p.vpb_v));
+    // bit n holds over [nT - T/4, nT + 3T/4]: it switches at V_3's troughs, where
+    // the product with V_3 is zero, so A and A_N stay continuous.
+    let mut pwl = vec![format!("0 {}", p.bits[0])];
+    for i in 1..n {
+        if p.bits[i] != p.bits[i - 1] {
+            let ts = t.trough(3, i - 1);
+            pwl.push(format!("{:.6e} {}", ts - 1e-12, p.bits[i - 1]));
+            pwl.push(format!("{:.6e} {}", ts + 1e-12, p.bits[i]));
+        }
+    }
+    c.push(format!("Vbit bit 0 PWL({})", pwl.join(" ")));
+    c.push("Ba a 0 V=v(bit)*v(pc3)".into());
+    c.push("Ban a_n 0 V=(1-v(bit))*v(pc3)".into());
+    let cell = &p.cell;
+    let mut ins = ("a".to_string(), "a_n".to_string());
+    for k in 0..STAGES {
+        c.push(format!("Xs{k} {} {} x{k} xn{k} pc{k} vpb 0 {cell}", ins.0, ins.1));
+        ins = (format!("x{k}"), format!("xn{k}"));
+    }
+    c.push(format!("Xload x3 xn3 xl xln pc0 vpb 0 {cell}"));
+    // Power delivered by a source = -v * i (ngspice's current flows into +).
+    c.push(format!("Bepc epc 0 V=-v(pc{MIDDLE})*i(Vpc{MIDDLE})"));
+    c.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
+
+    let mut m = Vec::new();
+    for k in 0..STAGES {
+        for i in 0..n {
+            for (tag, at) in [("c", t.crest(k, i)), ("h", t.end_of_hold(k, i))] {
+                m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_x"), expr: format!("v(x{k})"), at_s: at });
+                m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_xn"), expr: format!("v(xn{k})"), at_s: at });
+            }
+        }
+    }
+    // the window of the middle stage: its cycles w0..w1, trough to trough
+    let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
+    m.push(Meas::Integ { name: "e_pc".into(), expr: "v(epc)".into(), from_s: from, to_s: to });
+    m.push(Meas::Integ { name: "e_vpb".into(), expr: "v(evpb)".into(), from_s: from, to_s: to });
+    // The middle stage holds bit i in its cycle i (a chain of buffers).
+    let (lo, hi) = (0.2 * a, 0.8 * a);
+    let x = format!("v(x{MIDDLE})");
+    let pc = format!("v(pc{MIDDLE})");
+    for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
+        let start = t.trough(MIDDLE, i);
+        let mid = t.crest(MIDDLE, i);
+        let delay = |name: String, edge: Edge, after: f64| Meas::Delay {
+            name,
+            trig: pc.clone(),
+            trig_v: a / 2.0,
+            trig_edge: edge,
+            targ: x.clone(),
+            targ_v: a / 2.0,
+            targ_edge: edge,
+            after_s: after,
+        };
+        let tran = |name: String, edge: Edge, v0: f64, v1: f64, after: f64| Meas::Delay {
+            name,
+            trig: x.clone(),
+            trig_v: v0,
+            trig_edge: edge,
+            targ: x.clone(),
+            targ_v: v1,
+            targ_edge: edge,
+            after_s: after,
+        };
+        m.push(delay(format!("dr_{i}"), Edge::Rise, start));
+        m.push(delay(format!("df_{i}"), Edge::Fall, mid));
+        m.push(tran(format!("tr_{i}"), Edge::Rise, lo, hi, start));
+        m.push(tran(format!("tf_{i}"), Edge::Fall, hi, lo, mid));
+    }
+    Ok(Deck {
+        title: format!("chain of 4 {cell} at {} {} C", p.models.corner, p.temp_c),
+        models: p.models.clone(),
+        temp_c: p.temp_c as f64,
+        includes: vec![netlist_copy.to_path_buf()],
+        circuit: c,
+        tran_step_s: p.max_step_s / 2.0,
+        // past the last end of hold of the last stage
+        tran_stop_s: t.end_of_hold(STAGES - 1, n - 1) + t.period_s / 16.0,
+        tran_max_step_s: p.max_step_s,
+        meas: m,
+    })
+}
+
+/// Runs the chain in `dir` (emptied by the caller) and reads every figure back.
+pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
+    let net = prepare_netlist(&p.netlist, &p.cell, dir)?;
+    let d = deck(p, &net)?;
+    let o = ngspice::run(dir, &d)?;
+    let n = p.bits.len();
+    let mut crest = Vec::new();
+    let mut hold = Vec::new();
+    for k in 0..STAGES {
+        let mut cs = Vec::new();
+        let mut hs = Vec::new();
+        for i in 0..n {
+            cs.push(Rails { x: o.get(&format!("c{k}_{i}_x"))?, x_n: o.get(&format!("c{k}_{i}_xn"))? });
+            hs.push(Rails { x: o.get(&format!("h{k}_{i}_x"))?, x_n: o.get(&format!("h{k}_{i}_xn"))? });
+        }
+        crest.push(cs);
+        hold.push(hs);
+    }
+    let (w0, w1) = energy_cycles();
+    let mut edges = Vec::new();
+    for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
+        edges.push(EdgeTiming {
+            cycle: i,
+            pc_to_x_rise_s: o.get(&format!("dr_{i}"))?,
+            pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
+            x_rise_tran_s: o.get(&format!("tr_{i}"))?,
+            x_fall_tran_s: o.get(&format!("tf_{i}"))?,
+        });
+    }
+    Ok(ChainResult {
+        params: p.clone(),
+        crest,
+        hold,
+        e_pc_j: o.get("e_pc")?,
+        e_vpb_j: o.get("e_vpb")?,
+        window_cycles: w1 - w0,
+        edges,
+        dir: dir.to_path_buf(),
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_pins_across_continuations() {
+        let t = "* x\n.subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND\nX0 X X_N PC VPB p w=1\n.ends\n.end\n";
+        assert_eq!(subckt_pins(t, "rs_ecrl_buf_1").unwrap(), PINS);
+        assert!(subckt_pins(t, "other").is_none());
+    }
+
+    #[test]
+    fn refuses_a_netlist_with_pins_out_of_order() {
+        let dir = std::env::temp_dir().join(format!("rotary-bench-pins-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("in.spice");
+        std::fs::write(&f, ".subckt c A_N A X X_N PC VPB VGND\n.ends\n").unwrap();
+        let e = prepare_netlist(&f, "c", &dir.join("out")).unwrap_err();
+        assert!(format!("{e:#}").contains("expected"), "{e:#}");
+        std::fs::write(&f, ".subckt d A A_N X X_N PC VPB VGND\n.ends\n").unwrap();
+        let e = prepare_netlist(&f, "c", &dir).unwrap_err();
+        assert!(format!("{e:#}").contains("no .subckt c"), "{e:#}");
+        std::fs::remove_dir_all(&dir).ok();
+    }
+}

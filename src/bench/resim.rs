@@ -1,0 +1,1 @@
+//! Independent re-simulation of Liberty figures (filled in below).
