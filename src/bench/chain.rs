@@ -79,7 +79,8 @@ pub struct ChainResult {
     pub e_vpb_j: f64,
     /// Power-clock cycles in the window.
     pub window_cycles: usize,
-    pub edges: Vec<EdgeTiming>,
+    /// The middle stage's edges, or why they could not be measured.
+    pub edges: std::result::Result<Vec<EdgeTiming>, String>,
     pub dir: PathBuf,
 }
 
@@ -93,9 +94,18 @@ impl ChainResult {
     pub fn energy_per_cycle_j(&self) -> f64 {
         (self.e_pc_j + self.e_vpb_j / CELLS_ON_VPB as f64) / self.window_cycles as f64
     }
+    /// The middle stage's edges; an error when some could not be measured.
+    pub fn edges(&self) -> Result<&[EdgeTiming]> {
+        match &self.edges {
+            Ok(e) if !e.is_empty() => Ok(e),
+            Ok(_) => bail!("{}: no rising X in the energy window", self.dir.display()),
+            Err(s) => bail!("{s}"),
+        }
+    }
     /// Mean PC-to-X rising delay of the middle stage over the window.
-    pub fn pc_to_x_s(&self) -> f64 {
-        self.edges.iter().map(|e| e.pc_to_x_rise_s).sum::<f64>() / self.edges.len() as f64
+    pub fn pc_to_x_s(&self) -> Result<f64> {
+        let e = self.edges()?;
+        Ok(e.iter().map(|e| e.pc_to_x_rise_s).sum::<f64>() / e.len() as f64)
     }
     /// Worst rails at the end of hold over every stage and cycle: (lowest high, highest low).
     pub fn hold_worst(&self) -> (f64, f64) {
@@ -199,6 +209,7 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     c.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
 
     let mut m = Vec::new();
+    let mut opt = Vec::new();
     for k in 0..STAGES {
         for i in 0..n {
             for (tag, at) in [("c", t.crest(k, i)), ("h", t.end_of_hold(k, i))] {
@@ -238,10 +249,10 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
             targ_edge: edge,
             after_s: after,
         };
-        m.push(delay(format!("dr_{i}"), Edge::Rise, start));
-        m.push(delay(format!("df_{i}"), Edge::Fall, mid));
-        m.push(tran(format!("tr_{i}"), Edge::Rise, lo, hi, start));
-        m.push(tran(format!("tf_{i}"), Edge::Fall, hi, lo, mid));
+        opt.push(delay(format!("dr_{i}"), Edge::Rise, start));
+        opt.push(delay(format!("df_{i}"), Edge::Fall, mid));
+        opt.push(tran(format!("tr_{i}"), Edge::Rise, lo, hi, start));
+        opt.push(tran(format!("tf_{i}"), Edge::Fall, hi, lo, mid));
     }
     Ok(Deck {
         title: format!("chain of 4 {cell} at {} {} C", p.models.corner, p.temp_c),
@@ -254,6 +265,8 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         tran_stop_s: t.end_of_hold(STAGES - 1, n - 1) + t.period_s / 16.0,
         tran_max_step_s: p.max_step_s,
         meas: m,
+        // a broken cell may never switch; its samples still say so
+        meas_optional: opt,
     })
 }
 
@@ -276,16 +289,20 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         hold.push(hs);
     }
     let (w0, w1) = energy_cycles();
-    let mut edges = Vec::new();
-    for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
-        edges.push(EdgeTiming {
-            cycle: i,
-            pc_to_x_rise_s: o.get(&format!("dr_{i}"))?,
-            pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
-            x_rise_tran_s: o.get(&format!("tr_{i}"))?,
-            x_fall_tran_s: o.get(&format!("tf_{i}"))?,
-        });
-    }
+    let edges = (|| -> Result<Vec<EdgeTiming>> {
+        let mut edges = Vec::new();
+        for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
+            edges.push(EdgeTiming {
+                cycle: i,
+                pc_to_x_rise_s: o.get(&format!("dr_{i}"))?,
+                pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
+                x_rise_tran_s: o.get(&format!("tr_{i}"))?,
+                x_fall_tran_s: o.get(&format!("tf_{i}"))?,
+            });
+        }
+        Ok(edges)
+    })()
+    .map_err(|e| format!("{e:#}"));
     Ok(ChainResult {
         params: p.clone(),
         crest,

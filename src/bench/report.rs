@@ -19,15 +19,15 @@ pub struct Figures {
 }
 
 impl Figures {
-    pub fn of(r: &ChainResult) -> Figures {
-        Figures {
+    pub fn of(r: &ChainResult) -> Result<Figures> {
+        Ok(Figures {
             corner: r.params.models.corner.clone(),
             temp_c: r.params.temp_c,
             amplitude_v: r.params.timing.amplitude_v,
             swing_v: r.hold_swing_v(),
             energy_fj_per_cycle: r.energy_per_cycle_j() * 1e15,
-            pc_to_x_ns: r.pc_to_x_s() * 1e9,
-        }
+            pc_to_x_ns: r.pc_to_x_s()? * 1e9,
+        })
     }
 }
 
@@ -95,7 +95,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
     s.push_str("| corner | temp (C) | amplitude (V) | swing_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
     s.push_str("|--------|---------:|--------------:|------------:|------------------:|-------------:|\n");
     for r in runs {
-        let f = Figures::of(r);
+        let f = Figures::of(r)?;
         s.push_str(&format!(
             "| {} | {} | {} | {} | {} | {} |\n",
             f.corner,

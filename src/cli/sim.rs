@@ -1,5 +1,7 @@
-//! `rotary sim chain --corner tt --temp 27 [--netlist p] [--verilog model.v]`: one chain run, its
-//! read-out against the Verilog model, its swing and figures printed.
+//! `rotary sim chain [--corner tt --temp 27] [--netlist p] [--verilog model.v]`:
+//! the 4-cell chain at one point (or, without --corner/--temp, at every CI
+//! point), its read-out compared cycle by cycle with the Verilog model, its
+//! swing at the end of hold judged against the spec (UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
@@ -9,31 +11,51 @@ pub fn run(args: &[String]) -> Result<()> {
     let Some(sub) = args.first() else { bail!("usage: rotary sim <chain|report> [--option value ...]") };
     let o = super::options(&args[1..])?;
     let cell = o.get("cell").cloned().unwrap_or_else(|| bench::CELL.to_string());
+    let spec = crate::spec::Spec::load()?;
     match sub.as_str() {
         "chain" => {
-            let corner = o.get("corner").context("rotary sim chain needs --corner")?.clone();
-            let temp_c: i32 = o.get("temp").context("rotary sim chain needs --temp")?.parse().context("--temp is not a whole number of C")?;
+            let pts = match (o.get("corner"), o.get("temp")) {
+                (Some(c), Some(t)) => vec![Point { corner: c.clone(), temp_c: t.parse().context("--temp is not a whole number of C")? }],
+                (None, None) => bench::ci_points(&spec),
+                _ => bail!("rotary sim chain: give both --corner and --temp, or neither (every CI point)"),
+            };
             let netlist = o.get("netlist").map(PathBuf::from);
-            let r = bench::run_points(&cell, &[Point { corner, temp_c }], netlist, "chain")?.remove(0);
-            let spec = crate::spec::Spec::load()?;
             let model = o.get("verilog").map(PathBuf::from).unwrap_or_else(|| crate::paths::verilog(&cell));
-            let dir = crate::paths::run_dir("bench", &format!("verilog_{}_{}", r.params.models.corner, crate::paths::temp_tag(temp_c)))?;
-            let v = bench::verilog::run(&model, &cell, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &r.params.bits, &dir)?;
-            let f = bench::report::Figures::of(&r);
-            let (hh, hl) = r.hold_worst();
-            let (_, detail) = check::swing(hh, hl, f.amplitude_v, spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac);
-            println!("sim: energy {:.4} fJ/cycle, pc_to_x {:.4} ns, swing at end of hold {:.4} V: {detail}", f.energy_fj_per_cycle, f.pc_to_x_ns, f.swing_v);
-            match check::compare(&r.logic(), &v) {
-                Ok(()) => println!("sim: chain agrees with the Verilog model over {} cycles x 4 stages", r.params.bits.len()),
-                Err(d) => bail!("chain at {} {} C: {d}", r.params.models.corner, temp_c),
+            let runs = bench::run_points(&cell, &pts, netlist, "chain")?;
+            let mut failed = Vec::new();
+            let mut swing_misses = Vec::new();
+            for r in &runs {
+                let at = format!("{} {}C", r.params.models.corner, r.params.temp_c);
+                let dir = crate::paths::run_dir("bench", &format!("verilog_{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)))?;
+                let v = bench::verilog::run(&model, &cell, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &r.params.bits, &dir)?;
+                let (hh, hl) = r.hold_worst();
+                let (met, detail) = check::swing(hh, hl, r.params.timing.amplitude_v, spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac);
+                if !met {
+                    swing_misses.push(format!("{at}: {detail}"));
+                }
+                println!("sim: {at}: swing at end of hold {:.4} V: {detail}", r.hold_swing_v());
+                match bench::report::Figures::of(r) {
+                    Ok(f) => println!("sim: {at}: energy {:.4} fJ/cycle, pc_to_x {:.4} ns", f.energy_fj_per_cycle, f.pc_to_x_ns),
+                    Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
+                }
+                match check::compare(&r.logic(), &v) {
+                    Ok(()) => println!("PASS sim: {at}: chain agrees with the Verilog model over {} cycles x 4 stages", r.params.bits.len()),
+                    Err(d) => {
+                        println!("FAIL sim: {at}: {d}");
+                        failed.push(format!("{at}: {d}"));
+                    }
+                }
+            }
+            crate::unmet::judge(&bench::swing_id(&cell), swing_misses.is_empty(), &swing_misses.join("; "))?;
+            if !failed.is_empty() {
+                bail!("the chain disagrees with the Verilog model: {}", failed.join("; "));
             }
             Ok(())
         }
         "report" => {
-            let spec = crate::spec::Spec::load()?;
             let pts = bench::ci_points(&spec);
             let runs = bench::run_points(&cell, &pts, None, "report")?;
-            let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect();
+            let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect::<Result<_>>()?;
             let md = bench::report::markdown(&cell, &runs, (spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac))?;
             bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs))?;
             bench::report::write_atomic(&crate::paths::report_md(&cell), &md)?;

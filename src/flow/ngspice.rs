@@ -118,6 +118,9 @@ pub struct Deck {
     pub tran_stop_s: f64,
     pub tran_max_step_s: f64,
     pub meas: Vec<Meas>,
+    /// Measurements that may fail (e.g. a delay on a circuit that never
+    /// switches): absent from the outcome instead of an error.
+    pub meas_optional: Vec<Meas>,
 }
 
 impl Deck {
@@ -141,7 +144,7 @@ impl Deck {
             self.tran_step_s, self.tran_stop_s, self.tran_max_step_s
         ));
         let mut seen = std::collections::BTreeSet::new();
-        for m in &self.meas {
+        for m in self.meas.iter().chain(&self.meas_optional) {
             // ngspice lower-cases names; two that differ only in case would collide.
             if !seen.insert(m.name().to_ascii_lowercase()) {
                 bail!("deck '{}': measurement {} appears twice", self.title, m.name());
@@ -248,6 +251,11 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<Outcome> {
             None => missing.push(m.name().to_string()),
         }
     }
+    for m in &deck.meas_optional {
+        if let Some(v) = found.get(&m.name().to_ascii_lowercase()) {
+            meas.insert(m.name().to_string(), *v);
+        }
+    }
     if !missing.is_empty() {
         let errs: Vec<&str> = stderr.lines().chain(stdout.lines()).filter(|l| l.contains("rror")).take(5).collect();
         bail!(
@@ -333,8 +341,8 @@ mod tests {
             tran_max_step_s: 1e-11,
             meas: vec![
                 Meas::FindAt { name: "A".into(), expr: "v(x)".into(), at_s: 0.0 },
-                Meas::FindAt { name: "a".into(), expr: "v(x)".into(), at_s: 0.0 },
             ],
+            meas_optional: vec![Meas::FindAt { name: "a".into(), expr: "v(x)".into(), at_s: 0.0 }],
         };
         assert!(d.render().is_err());
     }
