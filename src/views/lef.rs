@@ -105,15 +105,30 @@ pub fn text(cells: &[&Cell], taps: &[&str]) -> Result<String> {
     Ok(mend(&raw))
 }
 
-/// `MACRO name ;` -> `MACRO name` (see the module comment).
+/// `MACRO name ;` -> `MACRO name`, and the same for `SITE name ;` and its
+/// `END name ;` (see the module comment), a blank before every `;`, and no
+/// trailing blanks.
 pub fn mend(raw: &str) -> String {
     let mut out = String::with_capacity(raw.len());
+    let mut site: Option<String> = None;
     for line in raw.lines() {
+        let line = line.trim_end();
         let t = line.trim_start();
-        if t.starts_with("MACRO ") && t.trim_end().ends_with(';') {
+        let words: Vec<&str> = t.split_whitespace().collect();
+        let top_level = !line.starts_with(' ');
+        let heading = top_level && matches!(words.as_slice(), ["MACRO", _, ";"] | ["SITE", _, ";"]);
+        if heading && words[0] == "SITE" {
+            site = Some(words[1].to_string());
+        }
+        let site_end = top_level && matches!(words.as_slice(), ["END", n, ";"] if Some(n.to_string()) == site);
+        if heading || site_end {
             let indent = &line[..line.len() - t.len()];
             out.push_str(indent);
             out.push_str(t.trim_end().trim_end_matches(';').trim_end());
+        } else if line.ends_with(';') && !line.ends_with(" ;") {
+            // lef21 writes `CLASS CORE;`: LEF tokens are blank-separated.
+            out.push_str(&line[..line.len() - 1]);
+            out.push_str(" ;");
         } else {
             out.push_str(line);
         }
@@ -137,5 +152,9 @@ mod tests {
     #[test]
     fn mends_the_macro_line() {
         assert_eq!(super::mend("MACRO rs_x ;\n  CLASS CORE ;\n"), "MACRO rs_x\n  CLASS CORE ;\n");
+        assert_eq!(
+            super::mend("SITE s ; \n  SIZE 1 BY 2 ;\nEND s ; \nMACRO m ;\n    SITE s ;\nEND m\n"),
+            "SITE s\n  SIZE 1 BY 2 ;\nEND s\nMACRO m\n    SITE s ;\nEND m\n"
+        );
     }
 }
