@@ -167,12 +167,13 @@ class Problem:
         self.decls, names, options = read_commands(text)
         if not names:
             raise BadInput("no assertion")
-        # Names survive z3's parser only with unsat cores on; add it if missing,
-        # on the first line so that z3's line numbers stay right.
-        if ":produce-unsat-cores" not in options:
-            text = "(set-option :produce-unsat-cores true) " + text
         try:
-            parsed = list(z3.parse_smt2_string(text))
+            if ":produce-unsat-cores" in options:
+                parsed = list(z3.parse_smt2_file(path))
+            else:
+                # Names survive z3's parser only with unsat cores on: add the option,
+                # on the first line so that z3's line numbers stay right.
+                parsed = list(z3.parse_smt2_string("(set-option :produce-unsat-cores true) " + text))
         except z3.Z3Exception as e:
             msg = e.value.decode() if isinstance(e.value, bytes) else str(e.value)
             raise BadInput(f"z3 cannot read it: {msg.strip()}")
@@ -182,7 +183,7 @@ class Problem:
         for name, sort in self.decls:
             self.consts[name] = z3.Int(name) if sort == "Int" else z3.Bool(name)
         self.assertions = []
-        for i, (name, term) in enumerate(zip(names, parsed)):
+        for name, term in zip(names, parsed):
             if name is not None:
                 ok = (z3.is_implies(term) and z3.is_const(term.arg(0))
                       and term.arg(0).decl().name() == name)
