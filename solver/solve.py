@@ -341,7 +341,7 @@ class CpTranslator:
         self.p = p
         self.m = cp_model.CpModel()
         self.blits = {}   # z3 term id -> CP literal
-        self.lins = {}    # z3 term id -> (terms {var name: coef}, const)
+        self.lins = {}    # z3 term id of an ite/abs -> its auxiliary variable's form
         self.ivars = {}   # var name -> (CP IntVar, lo, hi)
         self.bvars = {}
         self.naux = 0
@@ -411,35 +411,17 @@ class CpTranslator:
                                                [terms[v] for v in names]) + c
 
     def lin(self, e):
+        return linear(self.z3, e, self.nonlinear)
+
+    def nonlinear(self, e):
+        """An auxiliary variable for an integer ite or abs (once per term)."""
         key = e.get_id()
         if key not in self.lins:
-            self.lins[key] = self._lin(e)
+            self.lins[key] = self._nonlinear(e)
         return self.lins[key]
 
-    def _lin(self, e):
-        z3 = self.z3
-        k = kind_name(z3, e)
-        if k == "ANUM":
-            return ({}, e.as_long())
-        if k == "UNINTERPRETED":
-            return ({e.decl().name(): 1}, 0)
-        if k in ("ADD", "SUB", "UMINUS"):
-            parts = [self.lin(a) for a in e.children()]
-            if k == "UMINUS":
-                return scale(parts[0], -1)
-            out = parts[0]
-            for q in parts[1:]:
-                out = add(out, q if k == "ADD" else scale(q, -1))
-            return out
-        if k == "MUL":
-            factor, rest = 1, ({}, 1)
-            for a in e.children():
-                la = self.lin(a)
-                if la[0]:
-                    rest = la
-                else:
-                    factor *= la[1]
-            return scale(rest, factor)
+    def _nonlinear(self, e):
+        k = kind_name(self.z3, e)
         if k == "ITE":
             c = self.lit(e.arg(0))
             t, f = self.lin(e.arg(1)), self.lin(e.arg(2))
@@ -579,32 +561,34 @@ def conjuncts(z3, e):
     return [e]
 
 
-def pure_lin(z3, e):
-    """Linear form of a term made of numbers, constants, +, -, * only; else None."""
+def linear(z3, e, other):
+    """Linear form ({constant name: coefficient}, number) of an integer term made
+    of numbers, constants, +, - and * by numbers; `other(e)` gives the form of
+    any other sub-term (None: the term has none)."""
     k = kind_name(z3, e)
     if k == "ANUM":
         return ({}, e.as_long())
     if k == "UNINTERPRETED" and z3.is_int(e):
         return ({e.decl().name(): 1}, 0)
-    if k in ("ADD", "SUB", "UMINUS", "MUL"):
-        parts = [pure_lin(z3, a) for a in e.children()]
-        if any(q is None for q in parts):
-            return None
-        if k == "UMINUS":
-            return scale(parts[0], -1)
-        if k == "MUL":
-            factor, rest = 1, ({}, 1)
-            for q in parts:
-                if q[0]:
-                    rest = q
-                else:
-                    factor *= q[1]
-            return scale(rest, factor)
-        out = parts[0]
-        for q in parts[1:]:
-            out = add(out, q if k == "ADD" else scale(q, -1))
-        return out
-    return None
+    if k not in ("ADD", "SUB", "UMINUS", "MUL"):
+        return other(e)
+    parts = [linear(z3, a, other) for a in e.children()]
+    if any(q is None for q in parts):
+        return None
+    if k == "UMINUS":
+        return scale(parts[0], -1)
+    if k == "MUL":
+        factor, rest = 1, ({}, 1)
+        for q in parts:
+            if q[0]:
+                rest = q  # the one factor with unknowns (check_fragment made sure)
+            else:
+                factor *= q[1]
+        return scale(rest, factor)
+    out = parts[0]
+    for q in parts[1:]:
+        out = add(out, q if k == "ADD" else scale(q, -1))
+    return out
 
 
 def single_var_bounds(z3, e):
@@ -612,7 +596,7 @@ def single_var_bounds(z3, e):
     k = kind_name(z3, e)
     if k not in ("LE", "LT", "GE", "GT", "EQ") or e.num_args() != 2 or not z3.is_int(e.arg(0)):
         return []
-    a, b = pure_lin(z3, e.arg(0)), pure_lin(z3, e.arg(1))
+    a, b = (linear(z3, x, lambda _: None) for x in e.children())
     if a is None or b is None:
         return []
     terms, c = add(a, scale(b, -1))
