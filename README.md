@@ -26,7 +26,8 @@ progress line for each test binary, prints `UNMET.md` (the figures not yet met),
 and ends with the sum of every cargo `test result:` line. It exits non-zero if
 any test failed or if no test ran. The full cargo output is kept in
 `build/test/cargo-test.log`. `.ci/run` is what CI runs: it sets the machine up,
-runs `make test` within the 60-minute limit, and ends with the same line.
+runs `make test` within the 60-minute limit (`CI_LIMIT_MIN=<n>` may set a
+shorter one, never a longer one), and ends with the same line.
 
 ### What they need
 
