@@ -1,0 +1,136 @@
+//! The geometry core and its writers: byte-identical output run to run, the
+//! slice template, bad input refused without half-written files, the .mag
+//! view equal in function to the GDS, and the manifest of `make`.
+
+use rotary_slice::cells::{self, template as tp};
+use rotary_slice::geom::{Cell, Library, Rect};
+use rotary_slice::place::solve::Backend;
+use rotary_slice::tech::Layer;
+use rotary_slice::{kit::Kit, paths, views};
+
+fn build(tag: &str) -> cells::BuiltLibrary {
+    let dir = paths::run_dir("test-views", tag).unwrap();
+    cells::build_library(tp::PITCH_TRACKS, Backend::Z3, &dir, false).unwrap()
+}
+
+#[test]
+fn output_is_byte_identical_from_run_to_run() {
+    let (a, b) = (build("a"), build("b"));
+    for top in &a.tops {
+        let ga = views::gds::bytes(&a.lib.subset(top)).unwrap();
+        let gb = views::gds::bytes(&b.lib.subset(top)).unwrap();
+        assert_eq!(ga, gb, "{top}: GDS differs between runs");
+    }
+    for c in &a.lib.cells {
+        assert_eq!(views::mag::text(c, &a.lib).unwrap(), views::mag::text(b.lib.get(&c.name).unwrap(), &b.lib).unwrap());
+    }
+    let la = rotary_slice::cli::build::lef_text(&a).unwrap();
+    assert_eq!(la, rotary_slice::cli::build::lef_text(&b).unwrap());
+}
+
+#[test]
+fn every_cell_fits_the_slice_template() {
+    let b = build("template");
+    let h = tp::height(tp::PITCH_TRACKS);
+    assert_eq!(h % tp::TRACK, 0, "the pitch is a whole number of tracks");
+    for c in &b.lib.cells {
+        let r = c.boundary();
+        assert_eq!(r.width() % tp::SITE_W, 0, "{}: width {} is not whole sites", c.name, r.width());
+        assert_eq!(r.height() % h, 0, "{}: height {} is not whole pitches", c.name, r.height());
+        for s in &c.shapes {
+            assert!(s.rect.on_grid(5), "{}: off-grid {:?}", c.name, s.rect);
+        }
+    }
+    for name in &b.cells {
+        let c = b.lib.get(name).unwrap();
+        assert_eq!(c.boundary().height(), h, "{name}");
+        // VGND runs on met1 in track 0; VPB on its own met2 track, never ground's.
+        let rail = c.shapes_on(Layer::Met1).find(|s| s.net.as_deref() == Some("VGND") && s.rect.y0 == tp::VGND_RAIL.0).unwrap();
+        assert_eq!(rail.rect.width(), c.boundary().width(), "{name}: rail spans the cell");
+    }
+    assert_ne!(tp::vpb_track(tp::PITCH_TRACKS), 0);
+    for ph in 0..4 {
+        assert_ne!(tp::pc_track(tp::PITCH_TRACKS, ph), tp::vpb_track(tp::PITCH_TRACKS));
+        assert!(tp::pc_track(tp::PITCH_TRACKS, ph) < tp::PITCH_TRACKS);
+    }
+    // Stage to stage: an output's pin window is the next input's.
+    let spec = cells::ecrl_buf_1();
+    for (out, inp) in [("X", "A"), ("X_N", "A_N")] {
+        let w = |n: &str| spec.windows.iter().find(|w| w.0 == n).map(|w| (w.2, w.3)).unwrap();
+        assert_eq!(w(out), w(inp));
+    }
+}
+
+#[test]
+fn an_off_grid_shape_is_refused_and_leaves_no_file() {
+    let mut c = Cell::new("bad");
+    c.boundary = Some(Rect::new(0, 0, 340, 340));
+    c.add(Layer::Met1, Rect::new(0, 0, 143, 140), None);
+    let lib = Library { name: "t".into(), cells: vec![c] };
+    let dir = paths::run_dir("test-views", "offgrid").unwrap();
+    let out = dir.join("bad.gds");
+    let e = views::gds::write(&lib, &out).unwrap_err();
+    assert!(format!("{e:#}").contains("off the 5 nm grid"), "{e:#}");
+    assert!(!out.exists());
+    assert!(std::fs::read_dir(&dir).unwrap().next().is_none(), "a partial file was left");
+}
+
+/// The .mag view is checked by function: Magic loads it, extracts it, and
+/// netgen matches it to the hand schematic like the GDS.
+#[test]
+fn the_mag_view_extracts_to_the_schematic() {
+    let kit = Kit::find("sky130A").unwrap();
+    let b = build("mag");
+    let dir = paths::run_dir("test-views", "mag-lvs").unwrap();
+    views::mag::write_all(&b.lib, &dir).unwrap();
+    let script = "load rs_ecrl_buf_1\nextract all\next2spice lvs\next2spice -o rs_ecrl_buf_1.spice\nquit -noprompt\n";
+    std::fs::write(dir.join("ext.tcl"), script).unwrap();
+    let o = std::process::Command::new("magic")
+        .args(["-dnull", "-noconsole", "-rcfile"])
+        .arg(kit.magic_rc())
+        .arg("ext.tcl")
+        .current_dir(&dir)
+        .output()
+        .unwrap();
+    let net = dir.join("rs_ecrl_buf_1.spice");
+    assert!(net.exists(), "magic wrote no netlist: {}", String::from_utf8_lossy(&o.stdout));
+    let text = std::fs::read_to_string(&net).unwrap();
+    assert_eq!(text.matches("sky130_fd_pr__").count(), 4, "{text}");
+    let run = paths::run_dir("test-views", "mag-lvs-netgen").unwrap();
+    let r = rotary_slice::flow::netgen::lvs(&kit, &net, "rs_ecrl_buf_1", &paths::schematic("rs_ecrl_buf_1"), "rs_ecrl_buf_1", &run).unwrap();
+    assert!(rotary_slice::flow::netgen::lvs_verdict(&r), "{r:?}");
+}
+
+/// `make` writes build/manifest.json (run `make` before `cargo test`).
+#[test]
+fn the_manifest_lists_every_cell_and_structure() {
+    let path = paths::build().join("manifest.json");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|_| panic!("{}: missing; run make", path.display()));
+    let m: serde_json::Value = serde_json::from_str(&text).unwrap();
+    assert_eq!(m["library"], "rotary_slice_sky130");
+    assert_eq!(m["pitch_tracks"], tp::PITCH_TRACKS);
+    let cells = m["cells"].as_array().unwrap();
+    let names: Vec<&str> = cells.iter().map(|c| c["name"].as_str().unwrap()).collect();
+    assert!(names.contains(&"rs_ecrl_buf_1") && names.contains(&"rs_tap_1"), "{names:?}");
+    for c in cells {
+        for k in ["gds", "mag", "lef", "schematic", "pex_spice", "liberty", "verilog", "report"] {
+            assert!(c.get(k).is_some(), "{}: no {k}", c["name"]);
+        }
+        for k in ["gds", "mag", "lef", "schematic"] {
+            let p = c[k].as_str().unwrap();
+            assert!(!p.starts_with('/'), "{p} is not relative");
+            assert!(paths::root().join(p).exists(), "{p} missing");
+        }
+    }
+    let buf = cells.iter().find(|c| c["name"] == "rs_ecrl_buf_1").unwrap();
+    for k in ["pex_spice", "verilog", "report"] {
+        assert!(paths::root().join(buf[k].as_str().unwrap()).exists(), "{k}: {} missing", buf[k]);
+    }
+    let pex = std::fs::read_to_string(paths::root().join(buf["pex_spice"].as_str().unwrap())).unwrap();
+    assert!(pex.contains(".subckt rs_ecrl_buf_1 A A_N X X_N PC VPB VGND"), "pex header");
+    for l in buf["liberty"].as_array().unwrap() {
+        assert!(paths::root().join(l.as_str().unwrap()).exists(), "{l} missing");
+    }
+    let st: Vec<&str> = m["test_structures"].as_array().unwrap().iter().map(|s| s["top"].as_str().unwrap()).collect();
+    assert_eq!(st, ["rs_ecrl_buf_1_taps", "rs_ecrl_buf_1_array"]);
+}
