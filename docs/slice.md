@@ -1,0 +1,161 @@
+# The slice template
+
+Every cell of rotary-slice is a piece of a **bit-slice**: a row of cells, one per
+pipeline stage, that carries one bit of a datapath from left to right. Bits stack
+one row above the other. There are no standard-cell rows, no VPWR and no power ring:
+the supply of an adiabatic gate is its power-clock.
+
+The numbers below are the ones the generator draws with
+(`src/cells/template.rs`); the pictures are the generated layout itself, rendered
+from `build/gds` by `flow/klayout/render_png.py`.
+
+![rs_ecrl_buf_1 between two taps](slice_taps.png)
+
+*`rs_ecrl_buf_1_taps`: tap | buffer | tap. Green hatch: n-well; solid green:
+diffusion and taps; red: poly; purple: li1; blue: met1; orange: met2; black: contacts.*
+
+## Pitch
+
+| quantity | value |
+|---|---|
+| track | 0.34 um (spec `[slice].track_um`) |
+| pitch | **24 tracks = 8.16 um**, the same for every cell of the library |
+| track t | centre line at y = 0.17 + 0.34 t um from the cell's bottom edge |
+| cell width | a whole number of tracks; the LEF `SITE rs_slice` is 0.34 x 8.16 um |
+
+## What each track carries
+
+| tracks | layer | use |
+|---|---|---|
+| 0 | met1 | **VGND** rail (0.28 um wide, y 0.03..0.31), full cell width; nFET sources drop onto it through li1 and mcon |
+| 1-3 | diff, li1 | pull-down strip: the nfet_01v8 (or nfet_01v8_lvt) tree, n+ diffusion from y = 0.30 um, up to W = 0.95 um |
+| 4-16 | li1 and met1 | **data band**: 13 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs) |
+| 17 | - | licon.14 margin between the highest gate pad and the p+ strip |
+| 17-18 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.885 um, in the n-well |
+| 18 | met2 | **VPB**, the n-well bias (its own met2 track; never shared with VGND, which is met1 on track 0) |
+| 19, 20, 21, 22 | met2 | **PC0, PC1, PC2, PC3**, the four ECRL power-clock phases; 2-phase PAL/CEPAL use PC0 and PC1 (tracks 19, 20) |
+| 23 | - | free: keeps 0.17 um between this bit's n-well and the next bit's n+ strip (difftap.9) and met1 clear of the next rail |
+
+The n-well runs from 0.18 um under the p+ strip (difftap.8) to 0.17 um under the
+top edge, across the whole cell width. nsdm and psdm also span the cell width, so
+neighbours' wells and implants merge on abutment.
+
+Data tracks: columns alternate every 0.34 um between diffusion nodes and gates,
+so li1 and met1 run on the same 0.34 um grid vertically and horizontally. In the
+data band, each diffusion node of a signal net is a vertical li1 strap, each gate
+has a poly pad with a licon on one track, and each signal net may use one
+horizontal li1 wire and one horizontal met1 wire. Where they go is decided by
+the placement model (below).
+
+## Pins and abutment
+
+**Stage to stage.** Dual-rail signals use fixed *pin windows* of two tracks each:
+pair k uses tracks 4+4k, 5+4k (true rail) and 6+4k, 7+4k (complement rail). A
+cell's inputs are vertical met1 bars on its left edge over their windows; its
+outputs are bars on its right edge over the same windows. A cell's output pair 0
+therefore lands on the next cell's input pair 0: the two bars merge at the
+boundary (X meets A, X_N meets A_N). Inside a window the wire may use either track,
+which is what lets an input and an output of the same rail pass each other.
+
+| pair | true rail | complement rail | ECRL buffer |
+|---|---|---|---|
+| 0 | 4, 5 | 6, 7 | A/X, A_N/X_N |
+| 1 | 8, 9 | 10, 11 | second input (B) of 2-input gates |
+| 2 | 12, 13 | 14, 15 | carry in/out of the full adder |
+
+**Reaching the phase.** A cell does not know its phase. Its pull-up sources meet in
+one li1 node that climbs to a met1 **PC bar** covering tracks 19-22. The tiler
+that places the cell in stage s of a pipeline draws the met2 phase tracks along
+the row and drops a via (with its met2 landing) where the bar crosses track
+19 + (s mod 4) (ECRL) or 19 + (s mod 2) (PAL, CEPAL). The bar is the LEF pin PC
+(`USE CLOCK`).
+
+**Taps.** `rs_tap_1` (3 tracks wide) ties the n-well to the VPB met2 track through
+an n+ tap under track 18 (tap, li1, mcon, met1, via, met2) and the substrate to the
+VGND rail through a p+ tap on track 1. A row starts and ends with a tap; the
+latch-up rules (LU.2, LU.3: every diffusion within 15 um of a tap of its kind)
+call for another tap at least every 30 um of cells.
+
+**Bit to bit.** Rows stack by translation (no mirroring), so every bit sees the
+same track order. The top track of a bit keeps its well and metal clear of the
+next bit's rail and pull-down strip. A row's met2 tracks and VGND rail run on into a
+**power column** at the row end, where each lands on a vertical met3 strap that
+joins the bits. Neighbouring met2 tracks are 0.34 um apart, too close for a via2
+landing (0.28 um tall), so each track lands where its neighbours have already
+ended or turned away (VPB turns down, the upper phases turn up).
+
+![rs_ecrl_buf_1_array: 2 stages by 2 bits and the power column](slice_array.png)
+
+*`rs_ecrl_buf_1_array`: bit 0 at the bottom, bit 1 above; stage 0 on PC0, stage 1 on
+PC1; the power column on the right joins VGND, VPB, PC0 and PC1 on met3.*
+
+**Carry.** The full adder of bit i in stage s sends its carry pair out on window
+pair 2 (tracks 12-15) at its right edge; bit i+1's full adder sits in stage s+1,
+one row up. A crossing cell in that boundary takes the pair up on met3 (via, met2
+landing in the data band, via2), over bit i's p+ strip, power band and bit i+1's
+VGND rail, where met1 and met2 are not free, and down onto bit i+1's window pair 2.
+The crossing is drawn with the ripple-adder macro.
+
+## The placement model
+
+Device order, diffusion sharing and track assignment are posed in Rust
+(`src/place`), written as SMT-LIB2 with every constraint named, solved by
+`solver/solve.py` (z3-solver, or OR-Tools CP-SAT with `--backend cpsat`) and read
+back. Rust checks every constraint of the answer itself (`src/place/check.rs`)
+before the cell is drawn. The constraints come from the rules:
+
+| constraint | rule behind it |
+|---|---|
+| `order_*`, `share_*` | each strip's devices share every diffusion node with their neighbours (one diffusion per strip) |
+| `strap_one_net_*` | a node column holds one signal net: its li1 strap runs through the band |
+| `poly2_*` | an nfet pad lies at least 2 tracks under the pfet pad of its column (poly.2 between 0.33 um pads) |
+| `li1_strap_*` | a li1 wire does not cross another net's strap |
+| `li1_pad_*` | a li1 wire passes another net's pad (li1 0.33 um tall) 2 tracks away (li.3) |
+| `li1_li1_*`, `m1_m1_*` | wires on one track do not overlap; met1 wires one column apart also conflict (mcon pads 0.05 um apart, m1.2) |
+| `ct_diag_*` | mcons one column apart are not on neighbouring tracks (pad corners 0.121 um apart, m1.2) |
+| `pin_*`, `edge_*` | pins reach their edge on a track of their window; nothing else reaches an edge |
+| `pitch_*`, `band_lo_*` | every pad and wire lies inside the data band of the pitch |
+
+A pitch that is too tight is reported, never widened:
+
+```
+$ make cell CELL=rs_ecrl_buf_1 PITCH=17
+error: unsat: pitch 17 tracks is too tight for rs_ecrl_buf_1 (not widened); binding constraints: ..., pitch_pad_XMP1, ..., poly2_XMN1_XMP1, ...
+```
+
+`rs_ecrl_buf_1` alone places at 18 tracks (`tests/build_place.rs` checks 18 sat
+and 17 unsat with both back ends). The library pitch is larger because it is
+chosen for the merged full adder.
+
+## Why 24 tracks: the merged full adder fits
+
+The ECRL full adder produces sum and carry in one phase (one cell, one PC): two
+cross-coupled pull-up pairs over two dual-rail nMOS trees.
+
+| part | devices |
+|---|---|
+| sum tree (XOR3, dual rail, shared): level CI 2, level B 4, level A 4 | 10 nfet |
+| carry tree (majority, dual rail): A.B + CI.(A+B) and its complement | 10 nfet |
+| pull-ups: one cross-coupled pair for S/S_N, one for CO/CO_N | 4 pfet |
+| **total** | **24** |
+
+Devices lie side by side in the strips, so the device count sets the width
+(about 20 gate columns of 0.68 um plus diffusion breaks: 14 to 17 um), not the
+pitch. The pitch must hold the data band's worst vertical cut:
+
+| need in the data band | li1 tracks | met1 tracks |
+|---|---|---|
+| inputs A, A_N, B, B_N, CI, CI_N (span the cell; li1 is cut by straps) | - | 6 |
+| outputs S, S_N, CO, CO_N to the right edge | - | 4 |
+| tree nodes joining branches (sum 4, carry 2) | 6 | - |
+| cross-couplings (two pairs) | 4 | - |
+| **worst cut** | **10** | **10** |
+| available (tracks 4-16) | 13 | 13 |
+
+Gate pads reuse tracks from column to column (only pads of one column must keep 2
+tracks apart), and the three input pairs need three pin-window pairs: 12 tracks,
+4-15, inside the 13-track band. The pull-down strip keeps 3 tracks (W up to
+0.95 um for the three-high series stacks), and the pull-up strip, its margin, the
+five met2 tracks and the top margin take 7. 1 + 3 + 13 + 7 = 24 tracks. A pitch of
+23 would lose the spare band track that the adder's window pair 2 and its tree
+nodes share; 24 is the smallest whole pitch with one to spare.
