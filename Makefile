@@ -16,6 +16,9 @@ export PATH := $(if $(wildcard /root/.cargo/bin),/root/.cargo/bin:,)$(PATH)
 # One thread per ngspice run; make runs its own jobs.
 export OMP_NUM_THREADS := 1
 
+# The binary is always built into target/ of this clone, whatever a
+# developer's environment says.
+unexport CARGO_TARGET_DIR
 ROTARY := $(ROOT)/target/release/rotary
 VENV := $(ROOT)/.venv
 PY := $(VENV)/bin/python
