@@ -34,7 +34,7 @@ fn regenerate(points: &[Point]) -> Vec<(Point, Library, Library)> {
             net.display(),
             pex.display()
         );
-        assert!(net.is_file(), "{}: its netlist {} is missing (make pex?)", path.display(), net.display());
+        // (the extracted netlist is drawn and extracted on demand when missing)
         jobs.push((p.clone(), net, out_dir.join(path.file_name().unwrap())));
         committed.push(c);
     }

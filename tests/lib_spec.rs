@@ -163,3 +163,20 @@ fn unknown_kit_is_nokit() {
     let err = String::from_utf8_lossy(&out.stderr);
     assert!(err.contains("nokit"), "{err}");
 }
+
+/// Every transition in the tables stays within the library's max_transition
+/// (up to max_capacitance). A miss is a measured figure: listed in UNMET.md
+/// under `liberty-max-transition/rs_ecrl_buf_1` until the cell meets it.
+#[test]
+fn liberty_transitions_within_max_transition() {
+    let spec = Spec::load().unwrap();
+    let mut over = Vec::new();
+    for p in charz::ci_points(&spec) {
+        let lib = Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap();
+        for o in rotary_slice::views::liberty::transitions_over(&lib, spec.liberty.max_transition_ns) {
+            over.push(format!("{}: {o}", p.tag()));
+        }
+    }
+    let detail = if over.is_empty() { "all transitions within max_transition".to_string() } else { over.join("; ") };
+    rotary_slice::unmet::judge(&format!("liberty-max-transition/{}", charz::CELL), over.is_empty(), &detail).unwrap();
+}

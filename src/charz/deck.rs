@@ -155,11 +155,14 @@ pub fn bisections(t: f64) -> Vec<Bisection> {
         put(&mut s, rail, Pulse { r: Lin::at(t), f: Lin::plus_v(t1) });
         v.push(Bisection { key: format!("ho_{rail}_fall"), x_high: rail_makes_x, v_pass: q, v_fail: -q, stim: s });
         // hold, rail rising early: datum on `other` in cycle 1 (old datum on
-        // `rail` in cycle 0); the next datum on `rail` rises v after PC's edge.
+        // `rail` in cycle 0); the next datum on `rail` rises v after PC's edge
+        // and stays until its own nominal fall (cycle 2), so that at the failing
+        // end both rails are high through the hold interval (an early datum
+        // that also left early would let the latch resolve by chance).
         let mut s = Stimulus::default();
         put(&mut s, rail, nominal(0, t));
         put(&mut s, other, nominal(1, t));
-        put(&mut s, rail, Pulse { r: Lin::plus_v(t1), f: Lin::plus_v(t1 + h) });
+        put(&mut s, rail, Pulse { r: Lin::plus_v(t1), f: Lin::at(2.0 * t + h) });
         v.push(Bisection { key: format!("ho_{rail}_rise"), x_high: !rail_makes_x, v_pass: 3.0 * q, v_fail: -q, stim: s });
     }
     v
@@ -348,6 +351,11 @@ mod tests {
         assert!((r.c + r.k * su.v_pass - t).abs() < 1e-15);
         assert!(su.x_high);
         assert!(!b.iter().find(|x| x.key == "su_an_rise").unwrap().x_high);
+        // at every failing end the cycle-1 inputs are wrong through the hold
+        // interval [1.5T, 1.75T]: here, the early next datum still stands
+        let ho = b.iter().find(|x| x.key == "ho_a_rise").unwrap();
+        let p = ho.stim.a[1];
+        assert!(p.r.c + p.r.k * ho.v_fail <= t + 1e-15 && p.f.k == 0.0 && p.f.c >= 1.75 * t);
     }
 
     #[test]

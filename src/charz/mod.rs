@@ -153,6 +153,7 @@ pub fn characterize(point: &Point, netlist: &Path, dir: &Path) -> Result<Measure
     let kit = crate::kit::Kit::from_env()?;
     let text = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read the netlist", netlist.display()))?;
     let pins = subckt_pins(&text, CELL, &netlist.display().to_string())?;
+    check_style(&text, point, &netlist.display().to_string())?;
     // the run folder holds its own copy: the deck never points into build/ or the repository
     std::fs::write(dir.join("cell.spice"), &text)?;
     let p = plan(point, &pins, &kit.spice_lib().display().to_string(), &spec)?;
@@ -412,8 +413,47 @@ pub fn default_netlist(point: &Point) -> PathBuf {
     crate::paths::pex_spice(&point.corner, CELL)
 }
 
+/// The extracted netlist of a point, extracted again (and the layout drawn
+/// first) when missing or older than the cell's GDS, so that a fresh clone
+/// characterizes what its own source draws.
+pub fn ensure_extracted(point: &Point) -> Result<PathBuf> {
+    let pex = default_netlist(point);
+    let gds = crate::paths::gds(CELL);
+    if !gds.is_file() {
+        println!("lib: drawing the cells for {}", gds.display());
+        crate::cli::main(&["build".to_string(), "cells".to_string()])?;
+    }
+    let age = |p: &Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
+    match (age(&pex), age(&gds)) {
+        (Some(p), Some(g)) if p >= g => Ok(pex),
+        _ => {
+            println!("lib: extracting {CELL} at {} ({})", point.corner, rc_style(&point.corner)?);
+            let kit = crate::kit::Kit::from_env()?;
+            crate::flow::magic::pex(&kit, CELL, &point.corner, None)
+        }
+    }
+}
+
+/// An extracted netlist names its Magic style in its header ("with style X"):
+/// it must be the corner's style (spec [corners].rc).
+pub fn check_style(text: &str, point: &Point, what: &str) -> Result<()> {
+    let want = rc_style(&point.corner)?;
+    for l in text.lines().take_while(|l| l.starts_with('*') || l.trim().is_empty()) {
+        if let Some(rest) = l.split_once("with style ").map(|x| x.1) {
+            let got = rest.split(|c: char| c == ',' || c.is_whitespace()).next().unwrap_or("");
+            if got != want {
+                bail!("{what}: extracted with style {got}, but corner {} uses {want}", point.corner);
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Characterizes one point and writes its Liberty file to `out`.
 pub fn characterize_to(point: &Point, netlist: &Path, out: &Path) -> Result<Library> {
+    if netlist == default_netlist(point) {
+        ensure_extracted(point)?;
+    }
     if !netlist.is_file() {
         bail!(
             "{}: netlist not found (the extracted netlist comes from the sign-off extraction; \
@@ -440,6 +480,16 @@ mod tests {
         let e = subckt_pins(".subckt rs_ecrl_buf_1 A X PC\n", CELL, "f.spice").unwrap_err();
         assert!(format!("{e}").contains("f.spice"));
         assert!(subckt_pins(".subckt other A\n", CELL, "f").is_err());
+    }
+
+    #[test]
+    fn extraction_style_must_match_the_corner() {
+        let tt = Point::new("tt", 27).unwrap();
+        let ss = Point::new("ss", 27).unwrap();
+        let h = "* rotary-slice: c extracted by Magic from x.gds with style ngspice(), capacitance only\n.subckt c\n";
+        assert!(check_style(h, &tt, "f").is_ok());
+        assert!(check_style(h, &ss, "f").is_err());
+        assert!(check_style(".subckt c\n", &ss, "f").is_ok(), "a netlist without the header line (schematic)");
     }
 
     #[test]

@@ -69,6 +69,12 @@ pub fn run(args: &[String]) -> Result<()> {
 /// Runs the points, at most `jobs` ngspice processes at a time, printing progress.
 pub fn run_points(points: &[(Point, PathBuf, PathBuf)], jobs: usize) -> Result<()> {
     let total = points.len();
+    // extractions first, one at a time: two points of a corner share one netlist
+    for (p, net, _) in points {
+        if *net == charz::default_netlist(p) {
+            charz::ensure_extracted(p)?;
+        }
+    }
     let next = std::sync::Mutex::new(0usize);
     let errors = std::sync::Mutex::new(Vec::<String>::new());
     std::thread::scope(|s| {

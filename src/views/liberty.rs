@@ -572,6 +572,16 @@ pub fn compare(committed: &Library, regenerated: &Library, rel: f64, abs_ns: f64
     miss
 }
 
+/// Transition-table entries above `limit_ns` (the library's max_transition):
+/// a file whose own tables exceed it within max_capacitance contradicts itself.
+pub fn transitions_over(lib: &Library, limit_ns: f64) -> Vec<String> {
+    figures(lib)
+        .into_iter()
+        .filter(|f| f.name.contains("_transition[") && f.value > limit_ns + 1e-12)
+        .map(|f| format!("{} = {} ns > {}", f.name, num(f.value), num(limit_ns)))
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -654,6 +664,16 @@ mod tests {
         assert!(!within(0.01949, 0.02, 0.01, Some(0.0005)));
         // without the absolute limit the same figure fails
         assert!(!within(0.0204, 0.02, 0.01, None));
+    }
+
+    #[test]
+    fn max_transition_limit() {
+        let mut l = sample();
+        l.cells[0].pins[0].timings[0].tables[0].kind = "rise_transition".into();
+        l.cells[0].pins[0].timings[0].tables[0].values = vec![19.9999, 20.0];
+        assert!(transitions_over(&l, 20.0).is_empty());
+        l.cells[0].pins[0].timings[0].tables[0].values = vec![19.9999, 20.0001];
+        assert_eq!(transitions_over(&l, 20.0).len(), 1);
     }
 
     #[test]

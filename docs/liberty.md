@@ -33,7 +33,10 @@ written under a temporary name and renamed when complete).
   parasitic capacitance in the corner's RC style (spec `[corners].rc`: tt `ngspice()`,
   ss `ngspice(hrhc)`, ff `ngspice(lrlc)`, sf and fs `ngspice()`; the same pairs are in
   `charz::RC_STYLES`, and a test compares them with the spec). The subckt's pins
-  are matched by name, not position. The header of each Liberty file names the
+  are matched by name, not position. When that file is missing or older than the
+  cell's GDS, `rotary lib` draws the cells and extracts it first
+  (`charz::ensure_extracted`), and it refuses an extraction whose header names a
+  style other than the corner's. The header of each Liberty file names the
   netlist it was made from; the regeneration test re-uses that netlist, and fails
   if a file made from a stand-in is still committed once the extraction exists.
   **Until the extraction lands, the committed files are made from the hand schematic
@@ -121,11 +124,14 @@ figure. Times are measured between 50 % crossings of A.
 | setup, rise_constraint of A | 0 -> 1; A's whole pulse arrives late | t(PC rise) - t(A 50 % rise) |
 | setup, fall_constraint of A | 1 -> 0; A's pulse of cycle 0 falls late, A_N nominal | t(PC rise) - t(A 50 % fall) |
 | hold, fall_constraint of A | 0 -> 1; A's pulse of cycle 1 falls early | t(A 50 % fall) - t(PC rise) |
-| hold, rise_constraint of A | 1 -> 0; the next datum's A pulse rises early | t(A 50 % rise) - t(PC rise) |
+| hold, rise_constraint of A | 1 -> 0; the next datum's A pulse rises early (and falls at its nominal time in cycle 2) | t(A 50 % rise) - t(PC rise) |
 
 and the same for A_N with the data inverted. Search ranges (v = the value in the
 table): setup of a rise from T/4 (nominal, passes) to -T/2; setup of a fall from
 3T/4 to -T/2; hold of a fall from T/4 to -T/4; hold of a rise from 3T/4 to -T/4.
+At each failing end the inputs are plainly wrong during the hold interval (no
+datum, or both rails high): an end where the latch might resolve the right way by
+chance is not used.
 
 Reading the numbers: a negative setup means the datum may arrive after PC's 50 %
 crossing (the nFET pulls the wrong output down before the crest); the hold of a
