@@ -12,7 +12,7 @@
 // carries only a rising output (cell_rise of the rising_edge arc), a negedge path
 // only a falling one (cell_fall of the falling_edge arc). tests/lib_verilog.rs
 // checks pins, arcs and these numbers against the Liberty file.
-`timescale 1ns / 1ps
+`timescale 1ns / 100fs
 `celldefine
 module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
 `ifdef USE_POWER_PINS
@@ -49,10 +49,10 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
     buf (X_N, x_n_q);
 
     specify
-        (posedge PC => (X +: A)) = (0.6694);
-        (posedge PC => (X_N +: A_N)) = (0.6695);
-        (negedge PC => (X : A)) = (0.0382);
-        (negedge PC => (X_N : A_N)) = (0.0382);
+        (posedge PC => (X +: A)) = (1.4359);
+        (posedge PC => (X_N +: A_N)) = (1.4280);
+        (negedge PC => (X : A)) = (0.0879);
+        (negedge PC => (X_N : A_N)) = (0.0854);
     endspecify
 endmodule
 `endcelldefine
