@@ -38,10 +38,9 @@ written under a temporary name and renamed when complete).
   (`charz::ensure_extracted`), and it refuses an extraction whose header names a
   style other than the corner's. The header of each Liberty file names the
   netlist it was made from; the regeneration test re-uses that netlist, and fails
-  if a file made from a stand-in is still committed once the extraction exists.
-  **Until the extraction lands, the committed files are made from the hand schematic
-  (`schematics/rs_ecrl_buf_1.spice`, no parasitics) and their header says
-  STAND-IN.**
+  if a file made from a stand-in (e.g. `--netlist schematics/rs_ecrl_buf_1.spice`,
+  whose header then says STAND-IN) is still committed once the extraction exists.
+  The committed files are made from the extractions.
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section = the
   corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
 * One ngspice run per point measures everything (model loading costs about 5 s):
@@ -157,6 +156,31 @@ Library attributes from the spec `[liberty]`: `time_unit "1ns"`,
 `default_max_capacitance 20`, `nom_voltage 1.8`, `nom_temperature` of the file.
 Numbers are written with 4 decimals (0.1 ps), so regenerated files compare exactly
 on the same machine.
+
+## What the files say (extracted netlist)
+
+| point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
+|-------|------|------|------|------|------|------|------|
+| tt 27 C | 1.436 / 3.746 ns | 0.088 / 1.329 ns | 17.2 ns | -12.57 / -18.28 ns | 38.37 / -0.40 ns | 1.29 fF | 11.9 fF |
+| tt -40 C | 2.719 / 4.914 ns | 0.115 / 4.891 ns | 24.3 ns | -12.55 / -18.44 ns | 38.00 / 2.22 ns | 1.30 fF | 19.5 fF |
+| tt 125 C | 0.163 / 2.213 ns | 0.072 / 0.729 ns | 16.0 ns | -13.06 / -17.91 ns | 38.85 / -2.07 ns | 1.27 fF | 6.2 fF |
+| ss 27 C | 2.575 / 4.901 ns | 0.140 / 3.045 ns | 20.5 ns | -11.10 / -18.44 ns | 37.66 / 2.10 ns | 1.44 fF | 16.3 fF |
+| ss -40 C | 3.838 / 6.056 ns | 0.210 / 17.438 ns | 49.3 ns | -11.27 / -18.44 ns | 37.30 / 4.30 ns | 1.44 fF | 23.3 fF |
+| ss 125 C | 0.858 / 3.345 ns | 0.105 / 1.094 ns | 16.6 ns | -11.27 / -18.44 ns | 38.13 / -0.99 ns | 1.43 fF | 7.5 fF |
+
+(The files are the reference; this table is a reading aid.) A setup of a falling
+rail near -18.44 ns (= -T/4) means the old datum's rail may still be at 50 % at
+PC's crest, the start of the interval in which the output is judged. PC's capacitance
+grows in the cold because the low output's pFET and nFET conduct together until
+the high output has risen far enough to turn that pFET off: the charge PC delivers
+over evaluate includes that current.
+
+**Open point.** At -40 C (tt and ss) and at ss 27 C, the recovered output's
+fall_transition exceeds the library's max_transition (20 ns) at the heaviest loads
+(up to 49 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
+near the 50 % point in the cold. `tests/lib_spec.rs`
+`liberty_transitions_within_max_transition` measures this and fails unless
+UNMET.md lists `liberty-max-transition/rs_ecrl_buf_1`.
 
 ## How OpenSTA reads it
 
