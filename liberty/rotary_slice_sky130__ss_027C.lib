@@ -43,25 +43,25 @@ library (rotary_slice_sky130__ss_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4377;
+      capacitance : 1.4378;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.0959");
+          values ("-11.1197");
         }
         fall_constraint (scalar) {
-          values ("-18.4386");
+          values ("-18.4390");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.6564");
+          values ("37.6178");
         }
         fall_constraint (scalar) {
-          values ("2.0975");
+          values ("2.0958");
         }
       }
     }
@@ -72,27 +72,27 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.0387");
+          values ("-11.0630");
         }
         fall_constraint (scalar) {
-          values ("-18.4288");
+          values ("-18.4291");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.4847");
+          values ("37.4468");
         }
         fall_constraint (scalar) {
-          values ("2.3348");
+          values ("2.3343");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 16.3077;
+      capacitance : 16.3037;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4487, 2.5749, 2.7960, 3.1654, 3.7378, 4.3854, 4.9010");
+          values ("2.4485, 2.5747, 2.7958, 3.1652, 3.7376, 4.3853, 4.9009");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.5085, 12.3076, 12.0373, 11.6910, 11.2795, 10.9520, 10.7956");
+          values ("12.5084, 12.3076, 12.0373, 11.6910, 11.2795, 10.9521, 10.7956");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1065, 0.1400, 0.2189, 0.4146, 0.9072, 1.8634, 3.0446");
+          values ("0.1065, 0.1401, 0.2189, 0.4146, 0.9073, 1.8636, 3.0449");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2336, 15.2847, 15.4108, 15.7390, 16.5992, 18.3262, 20.5057");
+          values ("15.2336, 15.2848, 15.4108, 15.7391, 16.5994, 18.3266, 20.5063");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4425, 2.5914, 2.8126, 3.1774, 3.7468, 4.3927, 4.9074");
+          values ("2.4424, 2.5913, 2.8125, 3.1772, 3.7466, 4.3926, 4.9073");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.2282, 12.0496, 11.8008, 11.4802, 11.1025, 10.8032, 10.6626");
+          values ("12.2281, 12.0495, 11.8008, 11.4802, 11.1025, 10.8033, 10.6626");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1024, 0.1348, 0.2111, 0.4004, 0.8788, 1.8072, 2.9612");
+          values ("0.1024, 0.1349, 0.2111, 0.4004, 0.8789, 1.8074, 2.9616");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2268, 15.2759, 15.3968, 15.7127, 16.5448, 18.2164, 20.3414");
+          values ("15.2268, 15.2759, 15.3968, 15.7127, 16.5450, 18.2168, 20.3420");
         }
       }
     }

@@ -43,56 +43,56 @@ library (rotary_slice_sky130__ss_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4252;
+      capacitance : 1.4253;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2693");
+          values ("-11.3018");
         }
         fall_constraint (scalar) {
-          values ("-18.4383");
+          values ("-18.4386");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.1267");
+          values ("38.0885");
         }
         fall_constraint (scalar) {
-          values ("-0.9902");
+          values ("-0.9909");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3415;
+      capacitance : 1.3416;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2227");
+          values ("-11.2554");
         }
         fall_constraint (scalar) {
-          values ("-18.4270");
+          values ("-18.4274");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9953");
+          values ("37.9576");
         }
         fall_constraint (scalar) {
-          values ("-0.9322");
+          values ("-0.9329");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 7.4966;
+      capacitance : 7.4960;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.7041, 0.8579, 1.1179, 1.5190, 2.1244, 2.8051, 3.3445");
+          values ("0.7041, 0.8578, 1.1178, 1.5189, 2.1243, 2.8050, 3.3444");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6379, 14.5189, 14.2691, 13.8294, 13.1790, 12.5266, 12.0833");
+          values ("14.6378, 14.5188, 14.2689, 13.8293, 13.1790, 12.5266, 12.0832");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0847, 0.1052, 0.1497, 0.2471, 0.4561, 0.7761, 1.0938");
+          values ("0.0847, 0.1052, 0.1497, 0.2472, 0.4561, 0.7761, 1.0938");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1917, 15.2175, 15.2765, 15.4120, 15.7125, 16.1780, 16.6411");
+          values ("15.1918, 15.2175, 15.2765, 15.4121, 15.7125, 16.1780, 16.6411");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.6683, 0.8301, 1.1097, 1.5258, 2.1325, 2.8125, 3.3512");
+          values ("0.6683, 0.8301, 1.1096, 1.5256, 2.1324, 2.8124, 3.3511");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6334, 14.4990, 14.2290, 13.7745, 13.1206, 12.4719, 12.0323");
+          values ("14.6333, 14.4988, 14.2289, 13.7744, 13.1206, 12.4719, 12.0323");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0808, 0.1007, 0.1441, 0.2395, 0.4456, 0.7629, 1.0790");
+          values ("0.0808, 0.1007, 0.1441, 0.2395, 0.4456, 0.7629, 1.0791");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1851, 15.2100, 15.2669, 15.3986, 15.6933, 16.1537, 16.6136");
+          values ("15.1851, 15.2100, 15.2669, 15.3986, 15.6933, 16.1538, 16.6137");
         }
       }
     }

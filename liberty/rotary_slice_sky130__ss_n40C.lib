@@ -43,12 +43,12 @@ library (rotary_slice_sky130__ss_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4403;
+      capacitance : 1.4404;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2721");
+          values ("-11.2856");
         }
         fall_constraint (scalar) {
           values ("-18.4383");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.3047");
+          values ("37.2664");
         }
         fall_constraint (scalar) {
-          values ("4.2970");
+          values ("4.2953");
         }
       }
     }
@@ -72,27 +72,27 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2128");
+          values ("-11.2263");
         }
         fall_constraint (scalar) {
-          values ("-18.4295");
+          values ("-18.4298");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.1044");
+          values ("37.0661");
         }
         fall_constraint (scalar) {
-          values ("4.9047");
+          values ("4.9035");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 23.3330;
+      capacitance : 23.3212;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7239, 3.8382, 4.0444, 4.3926, 4.9372, 5.5587, 6.0565");
+          values ("3.7238, 3.8381, 4.0443, 4.3925, 4.9371, 5.5586, 6.0564");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.5047, 10.4116, 10.3265, 10.2993, 10.4562, 11.0149, 12.1905");
+          values ("10.5048, 10.4117, 10.3267, 10.2995, 10.4564, 11.0153, 12.1912");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1460, 0.2104, 0.3926, 1.0549, 4.1871, 10.5147, 17.4381");
+          values ("0.1460, 0.2104, 0.3927, 1.0553, 4.1887, 10.5171, 17.4443");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3116, 15.4237, 15.7549, 17.0131, 23.1454, 35.6045, 49.2581");
+          values ("15.3117, 15.4238, 15.7551, 17.0138, 23.1485, 35.6094, 49.2704");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7486, 3.8623, 4.0614, 4.4040, 4.9453, 5.5651, 6.0620");
+          values ("3.7485, 3.8622, 4.0613, 4.4039, 4.9452, 5.5650, 6.0619");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.0254, 9.9464, 9.8664, 9.8373, 9.9760, 10.4344, 11.2134");
+          values ("10.0254, 9.9464, 9.8665, 9.8374, 9.9762, 10.4347, 11.2138");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1421, 0.2043, 0.3790, 1.0021, 3.9229, 9.7859, 15.6579");
+          values ("0.1421, 0.2044, 0.3791, 1.0024, 3.9243, 9.7880, 15.6606");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3052, 15.4132, 15.7296, 16.9097, 22.6196, 34.1499, 45.7005");
+          values ("15.3053, 15.4133, 15.7298, 16.9103, 22.6223, 34.1541, 45.7060");
         }
       }
     }

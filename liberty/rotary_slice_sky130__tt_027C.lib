@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2948;
+      capacitance : 1.2949;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5692");
+          values ("-12.5743");
         }
         fall_constraint (scalar) {
-          values ("-18.2846");
+          values ("-18.3233");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3658");
+          values ("38.3279");
         }
         fall_constraint (scalar) {
-          values ("-0.3968");
+          values ("-0.3976");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2104;
+      capacitance : 1.2105;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5340");
+          values ("-12.5388");
         }
         fall_constraint (scalar) {
-          values ("-18.2811");
+          values ("-18.3198");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.2398");
+          values ("38.2024");
         }
         fall_constraint (scalar) {
-          values ("-0.4591");
+          values ("-0.4595");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 11.9317;
+      capacitance : 11.9294;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2868, 1.4359, 1.6706, 2.0471, 2.6165, 3.2489, 3.7464");
+          values ("1.2867, 1.4358, 1.6705, 2.0470, 2.6164, 3.2488, 3.7464");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.0711, 13.8485, 13.5210, 13.0786, 12.5070, 11.9758, 11.6339");
+          values ("14.0710, 13.8485, 13.5210, 13.0786, 12.5070, 11.9758, 11.6339");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0670, 0.0879, 0.1353, 0.2460, 0.4991, 0.9059, 1.3286");
+          values ("0.0670, 0.0879, 0.1353, 0.2460, 0.4991, 0.9060, 1.3286");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1765, 15.2052, 15.2741, 15.4440, 15.8482, 16.5105, 17.2058");
+          values ("15.1765, 15.2052, 15.2741, 15.4440, 15.8483, 16.5105, 17.2059");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2601, 1.4280, 1.6779, 2.0537, 2.6222, 3.2539, 3.7509");
+          values ("1.2601, 1.4280, 1.6778, 2.0536, 2.6221, 3.2538, 3.7509");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("13.9577, 13.7376, 13.4164, 12.9832, 12.4267, 11.9092, 11.5753");
+          values ("13.9577, 13.7376, 13.4164, 12.9833, 12.4268, 11.9092, 11.5753");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0650, 0.0854, 0.1318, 0.2406, 0.4903, 0.8936, 1.3133");
+          values ("0.0650, 0.0854, 0.1319, 0.2406, 0.4904, 0.8937, 1.3134");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1731, 15.2011, 15.2681, 15.4342, 15.8319, 16.4872, 17.1767");
+          values ("15.1731, 15.2011, 15.2681, 15.4342, 15.8320, 16.4872, 17.1768");
         }
       }
     }

@@ -43,25 +43,25 @@ library (rotary_slice_sky130__tt_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2717;
+      capacitance : 1.2718;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0560");
+          values ("-13.0741");
         }
         fall_constraint (scalar) {
-          values ("-17.9080");
+          values ("-17.9470");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8452");
+          values ("38.8075");
         }
         fall_constraint (scalar) {
-          values ("-2.0747");
+          values ("-2.0715");
         }
       }
     }
@@ -72,27 +72,27 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0296");
+          values ("-13.0475");
         }
         fall_constraint (scalar) {
-          values ("-17.9045");
+          values ("-17.9435");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7498");
+          values ("38.7124");
         }
         fall_constraint (scalar) {
-          values ("-2.6700");
+          values ("-2.6675");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.1701;
+      capacitance : 6.1697;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1336, 0.1632, 0.2605, 0.5386, 1.0695, 1.7039, 2.2127");
+          values ("0.1336, 0.1632, 0.2606, 0.5385, 1.0694, 1.7038, 2.2127");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9232, 14.8913, 14.8229, 14.6523, 14.2195, 13.6160, 13.1390");
+          values ("14.9232, 14.8912, 14.8229, 14.6523, 14.2195, 13.6159, 13.1389");
         }
       }
       timing () {
@@ -115,7 +115,7 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0574, 0.0717, 0.1027, 0.1692, 0.3092, 0.5209, 0.7292");
+          values ("0.0574, 0.0717, 0.1027, 0.1693, 0.3092, 0.5209, 0.7293");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1260, 0.1539, 0.2496, 0.5358, 1.0718, 1.7075, 2.2165");
+          values ("0.1260, 0.1539, 0.2496, 0.5358, 1.0717, 1.7074, 2.2165");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9305, 14.8987, 14.8304, 14.6563, 14.2122, 13.6011, 13.1216");
+          values ("14.9305, 14.8987, 14.8303, 14.6563, 14.2121, 13.6010, 13.1216");
         }
       }
       timing () {

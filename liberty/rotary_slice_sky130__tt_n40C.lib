@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2989;
+      capacitance : 1.2990;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5483");
+          values ("-12.5547");
         }
         fall_constraint (scalar) {
-          values ("-18.4358");
+          values ("-18.4365");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9959");
+          values ("37.9576");
         }
         fall_constraint (scalar) {
-          values ("2.2169");
+          values ("2.2155");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2110;
+      capacitance : 1.2111;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5091");
+          values ("-12.5435");
         }
         fall_constraint (scalar) {
-          values ("-18.4309");
+          values ("-18.4312");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.8392");
+          values ("37.8015");
         }
         fall_constraint (scalar) {
-          values ("2.4150");
+          values ("2.4144");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 19.5365;
+      capacitance : 19.5303;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5956, 2.7193, 2.9345, 3.2889, 3.8295, 4.4349, 4.9141");
+          values ("2.5955, 2.7192, 2.9344, 3.2888, 3.8295, 4.4348, 4.9140");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.9586, 11.7837, 11.5742, 11.3255, 11.0509, 10.8654, 10.8165");
+          values ("11.9585, 11.7837, 11.5743, 11.3256, 11.0511, 10.8655, 10.8167");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0825, 0.1150, 0.1979, 0.4308, 1.1452, 2.8773, 4.8907");
+          values ("0.0825, 0.1150, 0.1980, 0.4308, 1.1454, 2.8779, 4.8915");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2064, 15.2578, 15.3966, 15.8081, 17.1295, 20.4340, 24.3029");
+          values ("15.2064, 15.2579, 15.3966, 15.8083, 17.1299, 20.4352, 24.3045");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5878, 2.7300, 2.9438, 3.2955, 3.8348, 4.4394, 4.9181");
+          values ("2.5877, 2.7299, 2.9437, 3.2954, 3.8348, 4.4393, 4.9180");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.7025, 11.5495, 11.3547, 11.1239, 10.8776, 10.7169, 10.6812");
+          values ("11.7025, 11.5496, 11.3547, 11.1240, 10.8777, 10.7170, 10.6814");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0807, 0.1127, 0.1940, 0.4214, 1.1169, 2.8042, 4.7787");
+          values ("0.0808, 0.1127, 0.1940, 0.4215, 1.1171, 2.8047, 4.7795");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2037, 15.2541, 15.3896, 15.7906, 17.0743, 20.2893, 24.0806");
+          values ("15.2037, 15.2541, 15.3896, 15.7907, 17.0747, 20.2904, 24.0821");
         }
       }
     }

@@ -49,7 +49,7 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
     buf (X_N, x_n_q);
 
     specify
-        (posedge PC => (X +: A)) = (1.4359);
+        (posedge PC => (X +: A)) = (1.4358);
         (posedge PC => (X_N +: A_N)) = (1.4280);
         (negedge PC => (X : A)) = (0.0879);
         (negedge PC => (X_N : A_N)) = (0.0854);

@@ -223,7 +223,9 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
     writeln!(o, ".lib {} {}", p.model_lib, p.corner).unwrap();
     writeln!(o, ".include {}", p.netlist).unwrap();
     writeln!(o, ".temp {}", p.temp_c).unwrap();
-    writeln!(o, ".options temp={}", p.temp_c).unwrap();
+    // reltol 1e-5: with it a 50 ps step keeps the bisections within ~10 ps
+    // of a 5 ps reference at a quarter of the cost of 20 ps steps
+    writeln!(o, ".options temp={} reltol=1e-5", p.temp_c).unwrap();
     writeln!(o, "* power-clock phase 0 and the well bias; 0 V meters for charge").unwrap();
     writeln!(o, "VPC pcs 0 SIN({} {} {} 0 0 -90)", e(h), e(h), e(p.freq)).unwrap();
     writeln!(o, "VMPC pcs pc 0").unwrap();
@@ -314,7 +316,7 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
             writeln!(o, "while i < {}", p.iterations + 2).unwrap();
             writeln!(o, "if i eq 0\nlet v = lo\nend\nif i eq 1\nlet v = hi\nend\nif i > 1\nlet v = (lo + hi) / 2\nend").unwrap();
             place(&mut o, &b.stim, t / 4.0)?;
-            writeln!(o, "tran 20p {} 0 20p", e(eoh1 + 1e-9)).unwrap();
+            writeln!(o, "tran 50p {} 0 50p", e(eoh1 + 1e-9)).unwrap();
             writeln!(o, "meas tran mh min v({mhi}) from={} to={}", e(crest1), e(eoh1)).unwrap();
             writeln!(o, "meas tran ml max v({lo_node}) from={} to={}", e(crest1), e(eoh1)).unwrap();
             writeln!(o, "let pass = 0\nif ((mh >= 0) & (ml <= {}))\nlet pass = 1\nend", e(low)).unwrap();

@@ -45,7 +45,7 @@ written under a temporary name and renamed when complete).
   corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
 * One ngspice run per point measures everything (model loading costs about 5 s):
   7 delay transients and 16 bisections of 20 transients each, with `alter` between
-  them. CPU time is about 40-75 s a point; the six CI points take a few minutes
+  them. CPU time is about 50 s a point; the six CI points take about 2.5 minutes
   on two cores.
 
 ## Stimulus
@@ -94,7 +94,7 @@ must measure it the same way.
 Each output rises once after a low cycle and once after a high one (when it starts
 from the residual level); the table holds the larger figure of the two.
 
-Transients: `tran 10p`, maximum step 10 ps; times are measured with
+Transients: `tran 10p`, maximum step 10 ps, `reltol=1e-5`; times are measured with
 `meas ... trig ... targ ...` (a difference of two absolute `when` times would keep
 only 6 digits, up to 1 ps). A crossing outside its own quarter (cell_rise not within
 +-T/4, cell_fall not within (-T/4, T/2)) stops the run with an error rather than
@@ -111,7 +111,8 @@ hold, when the next stage has finished its own evaluate), the output that must b
 high stays at or above 0.9 x V(PC) at every instant and the other output stays at or
 below 0.1 x A (spec `[swing]` fractions).
 
-**Bisection.** Each constraint is the boundary of "correct" found by bisection on
+**Bisection.** Transients of 1.75 periods with a 50 ps maximum step
+(`reltol=1e-5`; within about 10 ps of a 5 ps-step reference). Each constraint is the boundary of "correct" found by bisection on
 one rail's timing, 18 steps after checking both ends (the passing end must pass,
 the failing end must fail, else the run stops). The reported value is the passing
 side of the final interval (at most 0.35 ps from the boundary). Each bisection is
@@ -161,12 +162,12 @@ on the same machine.
 
 | point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
 |-------|------|------|------|------|------|------|------|
-| tt 27 C | 1.436 / 3.746 ns | 0.088 / 1.329 ns | 17.2 ns | -12.57 / -18.28 ns | 38.37 / -0.40 ns | 1.29 fF | 11.9 fF |
-| tt -40 C | 2.719 / 4.914 ns | 0.115 / 4.891 ns | 24.3 ns | -12.55 / -18.44 ns | 38.00 / 2.22 ns | 1.30 fF | 19.5 fF |
-| tt 125 C | 0.163 / 2.213 ns | 0.072 / 0.729 ns | 16.0 ns | -13.06 / -17.91 ns | 38.85 / -2.07 ns | 1.27 fF | 6.2 fF |
-| ss 27 C | 2.575 / 4.901 ns | 0.140 / 3.045 ns | 20.5 ns | -11.10 / -18.44 ns | 37.66 / 2.10 ns | 1.44 fF | 16.3 fF |
-| ss -40 C | 3.838 / 6.056 ns | 0.210 / 17.438 ns | 49.3 ns | -11.27 / -18.44 ns | 37.30 / 4.30 ns | 1.44 fF | 23.3 fF |
-| ss 125 C | 0.858 / 3.345 ns | 0.105 / 1.094 ns | 16.6 ns | -11.27 / -18.44 ns | 38.13 / -0.99 ns | 1.43 fF | 7.5 fF |
+| tt 27 C | 1.436 / 3.746 ns | 0.088 / 1.329 ns | 17.2 ns | -12.57 / -18.32 ns | 38.33 / -0.40 ns | 1.21 fF | 11.9 fF |
+| tt -40 C | 2.719 / 4.914 ns | 0.115 / 4.891 ns | 24.3 ns | -12.55 / -18.44 ns | 37.96 / 2.22 ns | 1.21 fF | 19.5 fF |
+| tt 125 C | 0.163 / 2.213 ns | 0.072 / 0.729 ns | 16.0 ns | -13.07 / -17.95 ns | 38.81 / -2.07 ns | 1.21 fF | 6.2 fF |
+| ss 27 C | 2.575 / 4.901 ns | 0.140 / 3.045 ns | 20.5 ns | -11.12 / -18.44 ns | 37.62 / 2.10 ns | 1.34 fF | 16.3 fF |
+| ss -40 C | 3.838 / 6.056 ns | 0.210 / 17.444 ns | 49.3 ns | -11.29 / -18.44 ns | 37.27 / 4.30 ns | 1.35 fF | 23.3 fF |
+| ss 125 C | 0.858 / 3.344 ns | 0.105 / 1.094 ns | 16.6 ns | -11.30 / -18.44 ns | 38.09 / -0.99 ns | 1.34 fF | 7.5 fF |
 
 (The files are the reference; this table is a reading aid.) A setup of a falling
 rail near -18.44 ns (= -T/4) means the old datum's rail may still be at 50 % at
