@@ -47,8 +47,10 @@ fn klayout_drc_is_clean_on_the_taps_structure_and_the_array() {
 fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
     let run = run("cells-lvs-cell");
     let sch = rotary_slice::paths::schematic(CELL);
-    let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}\nunlabelled {:?}", r.report.summary(), r.unlabelled_pins);
+    // No taps in the lone cell: its n-well and substrate are named VPB and
+    // VGND by label only (tied by the taps beside it in use).
+    let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &strings(&["VPB", "VGND"]), &run).unwrap();
+    assert!(r.is_match(), "{}", r.summary());
     let mut got = r.report.layout_pins.clone();
     got.sort();
     let mut want = strings(&PINS);
@@ -62,8 +64,10 @@ fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
 fn lvs_taps_structure_matches_the_cell_schematic() {
     let run = run("cells-lvs-taps");
     let sch = rotary_slice::paths::schematic(CELL);
-    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}\nunlabelled {:?}", r.report.summary(), r.unlabelled_pins);
+    // With taps, no name may join nets the layout leaves apart.
+    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &[], &run).unwrap();
+    assert!(r.is_match(), "{}", r.summary());
+    assert!(r.extraction.split_labels.is_empty(), "{}", r.summary());
     assert_eq!(r.report.layout_pins.len(), 7, "{}", r.report.summary());
 }
 

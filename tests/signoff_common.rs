@@ -107,3 +107,26 @@ pub fn kit_cell_schematic(cell: &str, run: &Path, edit: impl Fn(&str) -> String)
 pub fn strings(v: &[&str]) -> Vec<String> {
     v.iter().map(|s| s.to_string()).collect()
 }
+
+/// Rewrites the texts of cell `cell` of `src` with `f` and adds `extra`
+/// texts (string, layer, texttype, x, y in nm), writing `out`.
+pub fn edit_texts(src: &Path, cell: &str, f: impl Fn(&str) -> String, extra: &[(&str, i16, i16, i32, i32)], out: &Path) {
+    use gds21::*;
+    let mut lib = GdsLibrary::open(src).expect("read GDS");
+    let s = lib.structs.iter_mut().find(|s| s.name == cell).expect("cell in GDS");
+    for e in s.elems.iter_mut() {
+        if let GdsElement::GdsTextElem(t) = e {
+            t.string = f(&t.string);
+        }
+    }
+    for &(text, layer, texttype, x, y) in extra {
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: text.into(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+    lib.save(out).expect("write GDS");
+}

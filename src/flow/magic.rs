@@ -9,7 +9,7 @@
 
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::{Condvar, Mutex};
@@ -268,12 +268,22 @@ pub fn drc(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<DrcReport> {
 
 // ---------------------------------------------------------------- extraction
 
+/// What the LVS extraction found besides the netlist.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct LvsExtraction {
+    /// Pins of the schematic with no label on the top cell.
+    pub unlabelled_pins: Vec<String>,
+    /// Magic's extraction warnings (feedback), one line each, deduplicated.
+    pub warnings: Vec<String>,
+    /// Label -> the unconnected nodes it was attached to.
+    pub split_labels: BTreeMap<String, BTreeSet<String>>,
+}
+
 /// Extraction of `top` for LVS into `out` (a SPICE file whose .subckt is `top`).
 /// `ports`: the pins to make from the top cell's labels, in this order.
 /// `flatten`: one flat .subckt (a test structure compared with a leaf cell's
 /// schematic) instead of one .subckt per cell.
-/// Returns the pins that had no label on the top cell.
-pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], flatten: bool, run: &Path, out: &Path) -> Result<Vec<String>> {
+pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], flatten: bool, run: &Path, out: &Path) -> Result<LvsExtraction> {
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;
     let tmp = run.join(format!("{top}.lvs.spice.tmp"));
@@ -288,12 +298,57 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], flatten: 
             ("OUT", tcl_braced(&tmp.display().to_string())?),
         ],
     );
-    run_magic(kit, run, "extract_lvs", &script)?;
-    let missing = read_missing_ports(run)?;
+    let log = run_magic(kit, run, "extract_lvs", &script)?;
+    let (warnings, split_labels) = parse_feedback(&log)?;
+    let unlabelled_pins = read_missing_ports(run)?;
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
     subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
-    Ok(missing)
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels })
+}
+
+/// Reads the feedback block of extract_lvs.tcl from the log: the warnings,
+/// and every label attached to more than one unconnected node.
+pub fn parse_feedback(log: &str) -> Result<(Vec<String>, BTreeMap<String, BTreeSet<String>>)> {
+    let a = log.find("ROTARY_FEEDBACK_BEGIN").context("magic log has no feedback block")?;
+    let b = log[a..].find("ROTARY_FEEDBACK_END").context("magic log: feedback block not closed")? + a;
+    let mut warnings: Vec<String> = Vec::new();
+    let mut splits: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    for line in log[a..b].lines().skip(1) {
+        // "Feedback #1: text" opens an entry; the text repeats on later lines.
+        let text = match line.split_once("Feedback #") {
+            Some((_, rest)) => rest.split_once(": ").map(|(_, t)| t).unwrap_or(rest),
+            None => line,
+        }
+        .trim();
+        if text.is_empty() {
+            continue;
+        }
+        if !warnings.iter().any(|w| w == text) {
+            warnings.push(text.to_string());
+        }
+        const SPLIT: &str = "attached to more than one unconnected node:";
+        if let (Some(l), Some(pos)) = (text.strip_prefix("Label \""), text.find(SPLIT)) {
+            let label = l.split('"').next().unwrap_or("").to_string();
+            let node = text[pos + SPLIT.len()..].trim().to_string();
+            splits.entry(label).or_default().insert(node);
+        }
+    }
+    Ok((warnings, splits))
+}
+
+/// The gate on labels that join unconnected nodes. A split is tolerated only
+/// for a name in `allowed` (a cell without taps, whose n-well or substrate is
+/// named by label but tied only by the taps next to it), and only when at
+/// most one of its nodes is neither a well ("w_...") nor the substrate
+/// ("VSUBS"): two pieces of wiring under one name never pass.
+pub fn bad_splits(splits: &BTreeMap<String, BTreeSet<String>>, allowed: &[String]) -> Vec<String> {
+    let is_body = |n: &str| n == "VSUBS" || n.starts_with("w_");
+    splits
+        .iter()
+        .filter(|(label, nodes)| !(allowed.contains(label) && nodes.iter().filter(|n| !is_body(n)).count() <= 1))
+        .map(|(label, nodes)| format!("label {label} joins unconnected nodes {nodes:?}"))
+        .collect()
 }
 
 fn read_missing_ports(run: &Path) -> Result<Vec<String>> {
@@ -466,6 +521,27 @@ mod tests {
         let bad: Vec<String> = ["A", "Y", "VGND"].iter().map(|s| s.to_string()).collect();
         let e = format!("{:#}", reorder_subckt_header(t, "c", &bad).unwrap_err());
         assert!(e.contains("missing [\"Y\"]") && e.contains("extra [\"X\"]"), "{e}");
+    }
+
+    #[test]
+    fn feedback_splits_are_read_and_judged() {
+        let log = "x\nROTARY_FEEDBACK_BEGIN 4\nFeedback #1: Label \"VPB\" attached to more than one unconnected node: m2_10_20#\nLabel \"VPB\" attached to more than one unconnected node: w_n38_261#\nFeedback #2: Label \"VGND\" attached to more than one unconnected node: VSUBS\nLabel \"VGND\" attached to more than one unconnected node: a_68_47#\nROTARY_FEEDBACK_END\n";
+        let (w, s) = parse_feedback(log).unwrap();
+        assert_eq!(w.len(), 4);
+        assert_eq!(s["VPB"].len(), 2);
+        assert_eq!(s["VGND"].len(), 2);
+        let allow: Vec<String> = vec!["VPB".into(), "VGND".into()];
+        // well or substrate plus one wire: tolerated for an allowed name only
+        assert!(bad_splits(&s, &allow).is_empty());
+        assert_eq!(bad_splits(&s, &allow[..1]).len(), 1);
+        assert_eq!(bad_splits(&s, &[]).len(), 2);
+        // two wires under one name: never tolerated
+        let mut two = s.clone();
+        two.get_mut("VPB").unwrap().insert("m1_5_5#".into());
+        assert_eq!(bad_splits(&two, &allow).len(), 1);
+        assert!(parse_feedback("no block").is_err());
+        let (w, s) = parse_feedback("ROTARY_FEEDBACK_BEGIN 0\nROTARY_FEEDBACK_END\n").unwrap();
+        assert!(w.is_empty() && s.is_empty());
     }
 
     #[test]

@@ -349,16 +349,42 @@ pub fn pick_schematic_cell(sch: &Path, top: &str) -> Result<SchematicCell> {
     }
 }
 
-/// The result of LVS from a GDS: the comparison plus pins that had no label.
+/// The result of LVS from a GDS: the comparison, plus what the extraction
+/// found (pins with no label, labels that join unconnected nodes).
 #[derive(Debug, Clone)]
 pub struct GdsLvs {
     pub report: LvsReport,
-    pub unlabelled_pins: Vec<String>,
+    pub extraction: super::magic::LvsExtraction,
+    /// Names whose well/substrate node may be unconnected to their wiring.
+    pub allowed_splits: Vec<String>,
     pub layout_netlist: PathBuf,
 }
 impl GdsLvs {
+    /// The gate: netgen's unique match with equal pins, every pin labelled,
+    /// and no name joining nets that the layout leaves apart.
     pub fn is_match(&self) -> bool {
-        self.unlabelled_pins.is_empty() && self.report.is_match()
+        self.extraction.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
+    }
+    pub fn bad_splits(&self) -> Vec<String> {
+        super::magic::bad_splits(&self.extraction.split_labels, &self.allowed_splits)
+    }
+    pub fn summary(&self) -> String {
+        let mut s = self.report.summary();
+        if !self.extraction.unlabelled_pins.is_empty() {
+            s.push_str(&format!("  pins with no label on the top cell: {:?}\n", self.extraction.unlabelled_pins));
+        }
+        for (label, nodes) in &self.extraction.split_labels {
+            let tolerated = super::magic::bad_splits(
+                &[(label.clone(), nodes.clone())].into_iter().collect(),
+                &self.allowed_splits,
+            )
+            .is_empty();
+            s.push_str(&format!(
+                "  label {label} on unconnected nodes {nodes:?}{}\n",
+                if tolerated { " (well/substrate of a cell without taps: allowed)" } else { ": FAIL" }
+            ));
+        }
+        s
     }
 }
 
@@ -366,16 +392,16 @@ impl GdsLvs {
 /// Magic extracts the cell (flat when the schematic cell has no sub-cells, so
 /// that a test structure tap|cell|tap compares with the cell's own schematic),
 /// making the schematic's pins ports from the top cell's labels; netgen compares.
-pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, run: &Path) -> Result<GdsLvs> {
+/// `allow_split`: see magic::bad_splits (empty for anything with taps).
+pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String], run: &Path) -> Result<GdsLvs> {
     let gds = super::magic::absolute(gds)?;
     let sch = super::magic::absolute(sch)?;
     super::magic::check_gds_top(&gds, top)?;
     let scell = pick_schematic_cell(&sch, top)?;
     let layout = run.join(format!("{top}.lvs.spice"));
-    let unlabelled =
-        super::magic::extract_lvs(kit, &gds, top, &scell.pins, !scell.hierarchical, run, &layout)?;
+    let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, !scell.hierarchical, run, &layout)?;
     let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
-    Ok(GdsLvs { report, unlabelled_pins: unlabelled, layout_netlist: layout })
+    Ok(GdsLvs { report, extraction, allowed_splits: allow_split.to_vec(), layout_netlist: layout })
 }
 
 #[cfg(test)]
