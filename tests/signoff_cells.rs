@@ -183,3 +183,55 @@ fn xor_finds_no_cell_equal_to_a_kit_cell() {
     assert!(r.equal_pairs().is_empty(), "{}", r.summary());
     assert!(r.ours.iter().all(|o| !o.empty_on_all_layers), "{}", r.summary());
 }
+
+/// The taps structure against a hierarchical schematic (tap, cell, tap as
+/// sub-circuits, written here from the hand schematics): the flat layout
+/// matches once netgen flattens the schematic's sub-cells.
+#[test]
+fn lvs_taps_structure_matches_a_hierarchical_schematic() {
+    let run = run("cells-lvs-taps-hier");
+    let mut text = String::new();
+    for c in [CELL, "rs_tap_1"] {
+        text.push_str(&std::fs::read_to_string(rotary_slice::paths::schematic(c)).unwrap());
+        text.push('\n');
+    }
+    text.push_str(&format!(
+        ".subckt {TAPS} A A_N X X_N PC VPB VGND\nXT0 VPB VGND rs_tap_1\nXC A A_N X X_N PC VPB VGND {CELL}\nXT1 VPB VGND rs_tap_1\n.ends\n"
+    ));
+    let sch = run.join("taps_hier.spice");
+    std::fs::write(&sch, text).unwrap();
+    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &[], &run).unwrap();
+    assert!(r.is_match(), "{}", r.summary());
+    assert_eq!(r.report.schematic_cell, TAPS);
+}
+
+/// Why the layout is flattened with the top's labels only: with the p-tap
+/// contacts of the tap cells removed, the substrate is tied to VGND by
+/// nothing but the lone cell's own substrate label. LVS must fail.
+#[test]
+fn lvs_fails_when_only_a_child_label_would_tie_the_substrate() {
+    let run = run("cells-lvs-untapped");
+    let mut lib = gds21::GdsLibrary::open(cell_gds(TAPS)).unwrap();
+    let tap = lib.structs.iter_mut().find(|s| s.name == "rs_tap_1").unwrap();
+    // The p-tap row: licon (66/44) over the p+ tap (94/20 psdm region, low y).
+    let psdm_top = tap
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsBoundary(b) if b.layer == 94 && b.datatype == 20 => b.xy.iter().map(|p| p.y).max(),
+            _ => None,
+        })
+        .max()
+        .expect("rs_tap_1 has a psdm (94/20) shape");
+    let before = tap.elems.len();
+    tap.elems.retain(|e| match e {
+        gds21::GdsElement::GdsBoundary(b) => !(b.layer == 66 && b.datatype == 44 && b.xy.iter().all(|p| p.y <= psdm_top)),
+        _ => true,
+    });
+    assert!(tap.elems.len() < before, "no p-tap licon found to remove");
+    let gds = run.join("untapped.gds");
+    lib.save(&gds).unwrap();
+    let sch = rotary_slice::paths::schematic(CELL);
+    let r = netgen::lvs_gds(&kit(), &gds, TAPS, &sch, &[], &run).unwrap();
+    assert!(!r.is_match(), "substrate tied by a label only, yet LVS passed:\n{}", r.summary());
+}

@@ -279,22 +279,20 @@ pub struct LvsExtraction {
     pub split_labels: BTreeMap<String, BTreeSet<String>>,
 }
 
-/// Extraction of `top` for LVS into `out` (a SPICE file whose .subckt is `top`).
+/// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
+/// flow/magic/extract_lvs.tcl for why flat, with the top cell's labels only).
 /// `ports`: the pins to make from the top cell's labels, in this order.
-/// `flatten`: one flat .subckt (a test structure compared with a leaf cell's
-/// schematic) instead of one .subckt per cell.
-pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], flatten: bool, run: &Path, out: &Path) -> Result<LvsExtraction> {
+pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Path, out: &Path) -> Result<LvsExtraction> {
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;
     let tmp = run.join(format!("{top}.lvs.spice.tmp"));
     let _ = std::fs::remove_file(&tmp);
-    let hier = if flatten { "ext2spice hierarchy off" } else { "ext2spice hierarchy on" };
     let script = render(
         EXTRACT_LVS,
         &[
             ("READ", read_gds_block(&gds, top)?),
+            ("TOP", top.to_string()),
             ("PORTS", ports_block(ports)?),
-            ("HIERARCHY", hier.to_string()),
             ("OUT", tcl_braced(&tmp.display().to_string())?),
         ],
     );

@@ -389,9 +389,9 @@ impl GdsLvs {
 }
 
 /// LVS of cell `top` of `gds` against schematic `sch` in run folder `run`:
-/// Magic extracts the cell (flat when the schematic cell has no sub-cells, so
-/// that a test structure tap|cell|tap compares with the cell's own schematic),
-/// making the schematic's pins ports from the top cell's labels; netgen compares.
+/// Magic extracts the cell flat (so that a test structure tap|cell|tap compares
+/// with the cell's own schematic; a hierarchical schematic is flattened by
+/// netgen), making the schematic's pins ports from the top cell's labels.
 /// `allow_split`: see magic::bad_splits (empty for anything with taps).
 pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String], run: &Path) -> Result<GdsLvs> {
     let gds = super::magic::absolute(gds)?;
@@ -399,7 +399,7 @@ pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[Stri
     super::magic::check_gds_top(&gds, top)?;
     let scell = pick_schematic_cell(&sch, top)?;
     let layout = run.join(format!("{top}.lvs.spice"));
-    let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, !scell.hierarchical, run, &layout)?;
+    let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, run, &layout)?;
     let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
     Ok(GdsLvs { report, extraction, allowed_splits: allow_split.to_vec(), layout_netlist: layout })
 }
