@@ -149,22 +149,32 @@ pub fn parse_lef(text: &str) -> Result<Vec<LefMacro>> {
     Ok(macros)
 }
 
-/// The GDS layer number of a LEF routing layer name.
-pub fn gds_layer_of(lef_layer: &str) -> Option<i16> {
+/// Where a LEF pin layer lives in the GDS: the (layer, datatype) pairs of
+/// shapes that may hold a pin, and the (layer, texttype) pairs of its labels.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinLayers {
+    pub shapes: Vec<(i16, i16)>,
+    pub labels: Vec<(i16, i16)>,
+}
+
+/// The GDS side of a LEF pin layer (SKY130 numbers): routing layers hold pins
+/// on drawing (20) or pin (16) shapes named by label (5) or pin (16) texts;
+/// nwell on 64/20 or 64/16 named on 64/5; pwell on 64/44 or 122/16 named on
+/// 64/59 or 122/16.
+pub fn pin_layers(lef_layer: &str) -> Option<PinLayers> {
+    let metal = |l: i16| PinLayers { shapes: vec![(l, 20), (l, 16)], labels: vec![(l, 5), (l, 16)] };
     match lef_layer {
-        "li1" => Some(67),
-        "met1" => Some(68),
-        "met2" => Some(69),
-        "met3" => Some(70),
-        "met4" => Some(71),
-        "met5" => Some(72),
+        "li1" => Some(metal(67)),
+        "met1" => Some(metal(68)),
+        "met2" => Some(metal(69)),
+        "met3" => Some(metal(70)),
+        "met4" => Some(metal(71)),
+        "met5" => Some(metal(72)),
+        "nwell" => Some(PinLayers { shapes: vec![(64, 20), (64, 16)], labels: vec![(64, 5), (64, 16)] }),
+        "pwell" => Some(PinLayers { shapes: vec![(64, 44), (122, 16)], labels: vec![(64, 59), (122, 16)] }),
         _ => None,
     }
 }
-/// Shapes that may hold a pin: drawing (20) and pin (16) datatypes.
-const SHAPE_DATATYPES: [i16; 2] = [20, 16];
-/// Texts that name a pin: label (5) and pin (16) texttypes.
-const LABEL_TEXTTYPES: [i16; 2] = [5, 16];
 
 // ---------------------------------------------------------------- geometry
 
@@ -434,7 +444,7 @@ pub fn check_macro_pins(m: &LefMacro, cell: &FlatCell, db_unit_m: f64) -> Vec<Pi
         }
         for r in rects {
             let problem = (|| -> Option<String> {
-                let Some(layer) = gds_layer_of(&r.layer) else {
+                let Some(pl) = pin_layers(&r.layer) else {
                     return Some(format!("layer {} has no GDS layer here", r.layer));
                 };
                 let (ox, oy) = m.origin_um;
@@ -447,20 +457,20 @@ pub fn check_macro_pins(m: &LefMacro, cell: &FlatCell, db_unit_m: f64) -> Vec<Pi
                 let labels: Vec<(i64, i64)> = cell
                     .texts
                     .iter()
-                    .filter(|t| t.0 == layer && LABEL_TEXTTYPES.contains(&t.1) && t.2 == *pin)
+                    .filter(|t| pl.labels.contains(&(t.0, t.1)) && t.2 == *pin)
                     .map(|t| t.3)
                     .collect();
                 if labels.is_empty() {
-                    return Some(format!("no label '{pin}' on GDS layer {layer}"));
+                    return Some(format!("no label '{pin}' on GDS {:?}", pl.labels));
                 }
                 let holders: Vec<&Vec<(i64, i64)>> = cell
                     .shapes
                     .iter()
-                    .filter(|s| s.0 == layer && SHAPE_DATATYPES.contains(&s.1) && rect_in_polygon(rr, &s.2))
+                    .filter(|s| pl.shapes.contains(&(s.0, s.1)) && rect_in_polygon(rr, &s.2))
                     .map(|s| &s.2)
                     .collect();
                 if holders.is_empty() {
-                    return Some(format!("no shape on GDS layer {layer}/20 or {layer}/16 holds it"));
+                    return Some(format!("no shape on GDS {:?} holds it", pl.shapes));
                 }
                 if !holders.iter().any(|p| labels.iter().any(|&l| point_in_polygon_closed(l, p))) {
                     return Some(format!("the shape that holds it carries no label '{pin}'"));
@@ -635,6 +645,13 @@ mod tests {
         // shape on another layer (met2) does not hold a met1 pin
         let other = FlatCell { shapes: vec![(69, 20, sq(100, 100, 500, 300))], texts: ok.texts.clone() };
         assert!(check_macro_pins(m, &other, db)[0].problem.is_some());
+        // an n-well pin on the n-well (64/20) named on 64/5
+        let nw = parse_lef(&LEF.replace("LAYER met1", "LAYER nwell")).unwrap();
+        let well = FlatCell { shapes: vec![(64, 20, sq(100, 100, 500, 300))], texts: vec![(64, 5, "A".into(), (300, 200))] };
+        assert!(check_macro_pins(&nw[0], &well, db)[0].problem.is_none());
+        // a layer this check does not know is a miss, not a pass
+        let odd = parse_lef(&LEF.replace("LAYER met1", "LAYER via7")).unwrap();
+        assert!(check_macro_pins(&odd[0], &ok, db)[0].problem.is_some());
     }
 
     #[test]
