@@ -49,7 +49,7 @@ fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
     let sch = rotary_slice::paths::schematic(CELL);
     // No taps in the lone cell: its n-well and substrate are named VPB and
     // VGND by label only (tied by the taps beside it in use).
-    let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &strings(&["VPB", "VGND"]), &run).unwrap();
+    let r = netgen::lvs_gds_allowing(&kit(), &cell_gds(CELL), CELL, &sch, &strings(&["VPB", "VGND"]), &run).unwrap();
     assert!(r.is_match(), "{}", r.summary());
     let mut got = r.report.layout_pins.clone();
     got.sort();
@@ -65,9 +65,10 @@ fn lvs_taps_structure_matches_the_cell_schematic() {
     let run = run("cells-lvs-taps");
     let sch = rotary_slice::paths::schematic(CELL);
     // With taps, no name may join nets the layout leaves apart.
-    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &[], &run).unwrap();
+    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
     assert!(r.is_match(), "{}", r.summary());
     assert!(r.extraction.split_labels.is_empty(), "{}", r.summary());
+    assert!(r.extraction.flattened, "the structure was not flattened");
     assert_eq!(r.report.layout_pins.len(), 7, "{}", r.report.summary());
 }
 
@@ -136,23 +137,35 @@ fn lef_pins_lie_on_labelled_shapes_and_a_moved_pin_is_caught() {
             rect.um[3]
         );
         let moved = run.join(format!("moved_{name}.lef"));
-        std::fs::write(&moved, text.replacen(&old, &new, 1)).unwrap();
+        let (at, old) = (&old.0, &old.1);
+        let edited = format!("{}{new}{}", &text[..*at], &text[*at + old.len()..]);
+        std::fs::write(&moved, edited).unwrap();
         let r = openroad::check_lef_pins(&moved, &gds).unwrap();
         assert!(!r.all_on_shape(), "pin A moved by {name} not caught");
         assert!(r.problems().iter().any(|p| p.starts_with(&format!("{CELL} A "))), "{:?}", r.problems());
     }
 }
 
-/// The text of the RECT statement of `pin` in `macro_name` with these numbers.
-fn rect_line(text: &str, macro_name: &str, pin: &str, um: &[f64; 4]) -> String {
-    let m = text.find(&format!("MACRO {macro_name}")).unwrap();
-    let p = m + text[m..].find(&format!("PIN {pin}\n")).or_else(|| text[m..].find(&format!("PIN {pin} "))).unwrap();
-    let r = p + text[p..].find("RECT").unwrap();
-    let end = r + text[r..].find(';').unwrap() + 1;
-    let line = text[r..end].to_string();
-    let nums: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
-    assert_eq!(nums, um.to_vec(), "{line}");
-    line
+/// (byte offset, text) of the first RECT statement of `pin` in `macro_name`,
+/// checked against the numbers the parser read.
+fn rect_line(text: &str, macro_name: &str, pin: &str, um: &[f64; 4]) -> (usize, String) {
+    let mut off = text.find(&format!("MACRO {macro_name}")).unwrap();
+    let mut in_pin = false;
+    for l in text[off..].split_inclusive('\n') {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w == ["PIN", pin] {
+            in_pin = true;
+        }
+        if in_pin && w.first() == Some(&"RECT") {
+            let start = off + l.find("RECT").unwrap();
+            let line = text[start..start + text[start..].find(';').unwrap() + 1].to_string();
+            let nums: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
+            assert_eq!(nums, um.to_vec(), "{line}");
+            return (start, line);
+        }
+        off += l.len();
+    }
+    panic!("no RECT of pin {pin} in {macro_name}");
 }
 
 /// LEF (c): OpenROAD reads the kit's tech LEF, then ours, with no error and
@@ -200,7 +213,7 @@ fn lvs_taps_structure_matches_a_hierarchical_schematic() {
     ));
     let sch = run.join("taps_hier.spice");
     std::fs::write(&sch, text).unwrap();
-    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &[], &run).unwrap();
+    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
     assert!(r.is_match(), "{}", r.summary());
     assert_eq!(r.report.schematic_cell, TAPS);
 }
@@ -232,6 +245,6 @@ fn lvs_fails_when_only_a_child_label_would_tie_the_substrate() {
     let gds = run.join("untapped.gds");
     lib.save(&gds).unwrap();
     let sch = rotary_slice::paths::schematic(CELL);
-    let r = netgen::lvs_gds(&kit(), &gds, TAPS, &sch, &[], &run).unwrap();
+    let r = netgen::lvs_gds(&kit(), &gds, TAPS, &sch, &run).unwrap();
     assert!(!r.is_match(), "substrate tied by a label only, yet LVS passed:\n{}", r.summary());
 }

@@ -44,14 +44,14 @@ fn poly_spacing_cut_is_caught_by_magic_and_klayout() {
 fn lvs_catches(kind: &str) {
     let sch = rotary_slice::paths::schematic(CELL);
     let good = cell_gds(TAPS);
-    let r = netgen::lvs_gds(&kit(), &good, TAPS, &sch, &[], &run(&format!("damage-{kind}-lvs-good"))).unwrap();
+    let r = netgen::lvs_gds(&kit(), &good, TAPS, &sch, &run(&format!("damage-{kind}-lvs-good"))).unwrap();
     assert!(r.is_match(), "undamaged {TAPS} does not match:\n{}", r.summary());
     let bad = damage_gds(kind, TAPS);
-    let r = netgen::lvs_gds(&kit(), &bad, TAPS, &sch, &[], &run(&format!("damage-{kind}-lvs-taps"))).unwrap();
+    let r = netgen::lvs_gds(&kit(), &bad, TAPS, &sch, &run(&format!("damage-{kind}-lvs-taps"))).unwrap();
     assert!(!r.is_match(), "LVS missed {kind} in {TAPS}:\n{}", r.summary());
     let lone = rotary_slice::paths::build().join("damage").join(kind).join(format!("{CELL}.gds"));
     if lone.is_file() {
-        let r = netgen::lvs_gds(&kit(), &lone, CELL, &sch, &strings(&["VPB", "VGND"]), &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
+        let r = netgen::lvs_gds_allowing(&kit(), &lone, CELL, &sch, &strings(&["VPB", "VGND"]), &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
         assert!(!r.is_match(), "LVS missed {kind} in {CELL}:\n{}", r.summary());
     }
 }

@@ -63,7 +63,7 @@ fn lvs_matches_the_kit_schematic_and_fails_each_change() {
     for (name, edit, good) in cases {
         let run = run(&format!("standin-lvs-{name}"));
         let sch = kit_cell_schematic(INV, &run, edit);
-        let r = netgen::lvs_gds(&kit(), &gds, INV, &sch, &[], &run).unwrap();
+        let r = netgen::lvs_gds(&kit(), &gds, INV, &sch, &run).unwrap();
         assert_eq!(r.is_match(), good, "{name}:\n{}", r.summary());
         if good {
             assert_eq!(r.report.layout_pins.len(), 6);
@@ -262,18 +262,18 @@ fn labels_joining_unconnected_nets_fail_lvs() {
     let sch_text = sch_text.replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y");
     std::fs::write(&sch, &sch_text).unwrap();
     assert!(sch_text.contains(".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y"), "{sch_text}");
-    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &[], &run("standin-split-strict")).unwrap();
+    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &run("standin-split-strict")).unwrap();
     assert!(r.report.is_match(), "netgen itself matches by name:\n{}", r.summary());
     assert!(!r.is_match(), "the joined names passed:\n{}", r.summary());
     assert_eq!(r.bad_splits().len(), 2, "{}", r.summary());
     let allow = strings(&["VGND", "VPWR"]);
-    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &allow, &run("standin-split-allowed")).unwrap();
+    let r = netgen::lvs_gds_allowing(&kit(), &merged, INV, &sch, &allow, &run("standin-split-allowed")).unwrap();
     assert!(r.is_match(), "{}", r.summary());
     // a met1 square far from the cell labelled VGND: two wires named VGND
     let two = dir.join("two_wires.gds");
     let with_rect = dir.join("with_rect.gds");
     add_rects(&merged, INV, &[(68, 20, 5000, 0, 5500, 500)], &with_rect);
     edit_texts(&with_rect, INV, |t| t.into(), &[("VGND", 68, 5, 5250, 250)], &two);
-    let r = netgen::lvs_gds(&kit(), &two, INV, &sch, &allow, &run("standin-split-two-wires")).unwrap();
+    let r = netgen::lvs_gds_allowing(&kit(), &two, INV, &sch, &allow, &run("standin-split-two-wires")).unwrap();
     assert!(!r.is_match(), "{}", r.summary());
 }

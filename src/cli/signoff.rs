@@ -89,7 +89,7 @@ pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String])
     }
     let run = crate::paths::run_dir("lvs", &run_name(top))?;
     println!("signoff lvs: extracting {top} of {} and comparing with {}", gds.display(), sch.display());
-    let r = netgen::lvs_gds(kit, gds, top, sch, allow_split, &run)?;
+    let r = netgen::lvs_gds_allowing(kit, gds, top, sch, allow_split, &run)?;
     print!("{}", r.summary());
     if r.is_match() {
         println!("PASS lvs: {top} matches {} uniquely", r.report.schematic_cell);

@@ -277,6 +277,8 @@ pub struct LvsExtraction {
     pub warnings: Vec<String>,
     /// Label -> the unconnected nodes it was attached to.
     pub split_labels: BTreeMap<String, BTreeSet<String>>,
+    /// The cell had sub-cells and was flattened with its own labels only.
+    pub flattened: bool,
 }
 
 /// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
@@ -302,7 +304,7 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
     subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
-    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels })
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED") })
 }
 
 /// Reads the feedback block of extract_lvs.tcl from the log: the warnings,

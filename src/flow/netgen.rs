@@ -354,6 +354,8 @@ pub fn pick_schematic_cell(sch: &Path, top: &str) -> Result<SchematicCell> {
 #[derive(Debug, Clone)]
 pub struct GdsLvs {
     pub report: LvsReport,
+    /// Pins of the schematic with no label on the top cell.
+    pub unlabelled_pins: Vec<String>,
     pub extraction: super::magic::LvsExtraction,
     /// Names whose well/substrate node may be unconnected to their wiring.
     pub allowed_splits: Vec<String>,
@@ -363,15 +365,15 @@ impl GdsLvs {
     /// The gate: netgen's unique match with equal pins, every pin labelled,
     /// and no name joining nets that the layout leaves apart.
     pub fn is_match(&self) -> bool {
-        self.extraction.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
+        self.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
     }
     pub fn bad_splits(&self) -> Vec<String> {
         super::magic::bad_splits(&self.extraction.split_labels, &self.allowed_splits)
     }
     pub fn summary(&self) -> String {
         let mut s = self.report.summary();
-        if !self.extraction.unlabelled_pins.is_empty() {
-            s.push_str(&format!("  pins with no label on the top cell: {:?}\n", self.extraction.unlabelled_pins));
+        if !self.unlabelled_pins.is_empty() {
+            s.push_str(&format!("  pins with no label on the top cell: {:?}\n", self.unlabelled_pins));
         }
         for (label, nodes) in &self.extraction.split_labels {
             let tolerated = super::magic::bad_splits(
@@ -392,8 +394,15 @@ impl GdsLvs {
 /// Magic extracts the cell flat (so that a test structure tap|cell|tap compares
 /// with the cell's own schematic; a hierarchical schematic is flattened by
 /// netgen), making the schematic's pins ports from the top cell's labels.
-/// `allow_split`: see magic::bad_splits (empty for anything with taps).
-pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String], run: &Path) -> Result<GdsLvs> {
+/// No label may join nets that the layout leaves apart (see lvs_gds_allowing).
+pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, run: &Path) -> Result<GdsLvs> {
+    lvs_gds_allowing(kit, gds, top, sch, &[], run)
+}
+
+/// lvs_gds, tolerating for the names in `allow_split` a label that names both
+/// a well or the substrate and one wire (see magic::bad_splits): only for a
+/// cell without taps, whose n-well and substrate are tied by its neighbours.
+pub fn lvs_gds_allowing(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String], run: &Path) -> Result<GdsLvs> {
     let gds = super::magic::absolute(gds)?;
     let sch = super::magic::absolute(sch)?;
     super::magic::check_gds_top(&gds, top)?;
@@ -401,7 +410,13 @@ pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[Stri
     let layout = run.join(format!("{top}.lvs.spice"));
     let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, run, &layout)?;
     let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
-    Ok(GdsLvs { report, extraction, allowed_splits: allow_split.to_vec(), layout_netlist: layout })
+    Ok(GdsLvs {
+        report,
+        unlabelled_pins: extraction.unlabelled_pins.clone(),
+        extraction,
+        allowed_splits: allow_split.to_vec(),
+        layout_netlist: layout,
+    })
 }
 
 #[cfg(test)]
