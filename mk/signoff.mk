@@ -1,7 +1,6 @@
 # Sign-off on any GDS a user hands in, and the library's own LEF/XOR/PEX checks.
 #   make drc GDS=<file.gds> TOP=<cell>                 Magic full DRC + KLayout DRC (kit deck)
 #   make lvs GDS=<file.gds> TOP=<cell> SCH=<spice>     Magic extraction + netgen LVS
-#       [ALLOW_SPLIT=VPB,VGND]  a cell without taps: its n-well/substrate named by label only
 #   make pex CELL=<cell> CORNER=<tt|ss|ff|sf|fs>       build/pex/<corner>/<cell>.spice
 #   make signoff-lef                                   committed LEF = regenerated; pins on shapes; OpenROAD reads it
 #   make signoff-xor                                   no cell of build/gds equals a sky130_fd_sc_hd cell
@@ -22,7 +21,7 @@ drc: $(ROTARY)
 
 lvs: $(ROTARY)
 	@if [ -z "$(GDS)" ] || [ -z "$(TOP)" ] || [ -z "$(SCH)" ]; then $(MAKE) --no-print-directory signoff-usage; exit 2; fi
-	$(ROTARY) signoff lvs --gds "$(GDS)" --top "$(TOP)" --sch "$(SCH)" $(if $(ALLOW_SPLIT),--allow-split "$(ALLOW_SPLIT)",)
+	$(ROTARY) signoff lvs --gds "$(GDS)" --top "$(TOP)" --sch "$(SCH)"
 
 pex: $(ROTARY)
 	$(ROTARY) signoff pex --cell "$(CELL)" --corner "$(CORNER)" $(if $(GDS),--gds "$(GDS)",)

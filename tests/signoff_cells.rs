@@ -49,7 +49,7 @@ fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
     let sch = rotary_slice::paths::schematic(CELL);
     // No taps in the lone cell: its n-well and substrate are named VPB and
     // VGND by label only (tied by the taps beside it in use).
-    let r = netgen::lvs_gds_allowing(&kit(), &cell_gds(CELL), CELL, &sch, &strings(&["VPB", "VGND"]), &run).unwrap();
+    let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &run).unwrap();
     assert!(r.is_match(), "{}", r.summary());
     let mut got = r.report.layout_pins.clone();
     got.sort();

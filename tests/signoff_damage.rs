@@ -51,7 +51,7 @@ fn lvs_catches(kind: &str) {
     assert!(!r.is_match(), "LVS missed {kind} in {TAPS}:\n{}", r.summary());
     let lone = rotary_slice::paths::build().join("damage").join(kind).join(format!("{CELL}.gds"));
     if lone.is_file() {
-        let r = netgen::lvs_gds_allowing(&kit(), &lone, CELL, &sch, &strings(&["VPB", "VGND"]), &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
+        let r = netgen::lvs_gds(&kit(), &lone, CELL, &sch, &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
         assert!(!r.is_match(), "LVS missed {kind} in {CELL}:\n{}", r.summary());
     }
 }

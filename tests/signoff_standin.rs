@@ -247,9 +247,10 @@ fn openroad_reads_the_fixture_lef_and_flags_a_broken_one() {
 }
 
 /// A name on two unconnected nets joins them in the netlist, so netgen alone
-/// would pass it. The wrapper reads Magic's warning: the substrate and n-well
-/// named like the metal supply (a cell without taps) pass only when allowed,
-/// and a second piece of wiring under a pin's name fails even then.
+/// would pass it. The wrapper reads Magic's warning: a substrate or n-well
+/// named like the metal supply passes only while the cell has no tap of that
+/// kind (a lone cell, tied by its neighbours); with a p+ tap in the cell, or
+/// with a second wire under the name, it fails.
 #[test]
 fn labels_joining_unconnected_nets_fail_lvs() {
     let dir = run("standin-split");
@@ -257,23 +258,30 @@ fn labels_joining_unconnected_nets_fail_lvs() {
     // kit labels VNB (substrate) and VPB (n-well) renamed to the metal supplies
     let merged = dir.join("merged.gds");
     edit_texts(&gds, INV, |t| match t { "VNB" => "VGND".into(), "VPB" => "VPWR".into(), o => o.into() }, &[], &merged);
-    let sch = kit_cell_schematic(INV, &dir, |s| s.replace(" VNB ", " VGND ").replace(" VPB ", " VPWR "));
-    let sch_text = std::fs::read_to_string(&sch).unwrap();
-    let sch_text = sch_text.replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y");
-    std::fs::write(&sch, &sch_text).unwrap();
-    assert!(sch_text.contains(".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y"), "{sch_text}");
-    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &run("standin-split-strict")).unwrap();
-    assert!(r.report.is_match(), "netgen itself matches by name:\n{}", r.summary());
-    assert!(!r.is_match(), "the joined names passed:\n{}", r.summary());
-    assert_eq!(r.bad_splits().len(), 2, "{}", r.summary());
-    let allow = strings(&["VGND", "VPWR"]);
-    let r = netgen::lvs_gds_allowing(&kit(), &merged, INV, &sch, &allow, &run("standin-split-allowed")).unwrap();
+    let sch = kit_cell_schematic(INV, &dir, |s| {
+        s.replace(" VNB ", " VGND ")
+            .replace(" VPB ", " VPWR ")
+            .replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y")
+    });
+    assert!(std::fs::read_to_string(&sch).unwrap().contains(".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y\n"));
+    // no tap in the cell: the splits are the lone-cell kind
+    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &run("standin-split-untapped")).unwrap();
+    assert_eq!(r.extraction.split_labels.len(), 2, "{}", r.summary());
     assert!(r.is_match(), "{}", r.summary());
+    // a p+ tap (tap 65/44 under psdm 94/20) far from the cell, not wired: the
+    // substrate now has a tap of its own, so joining it by name fails
+    let tapped = dir.join("tapped.gds");
+    add_rects(&merged, INV, &[(65, 44, 5000, 0, 5400, 400), (94, 20, 4900, -100, 5500, 500)], &tapped);
+    let r = netgen::lvs_gds(&kit(), &tapped, INV, &sch, &run("standin-split-tapped")).unwrap();
+    assert!(r.taps.ptap && !r.taps.ntap);
+    assert!(r.report.is_match(), "netgen itself matches by name:\n{}", r.summary());
+    assert!(!r.is_match(), "the substrate joined by name passed:\n{}", r.summary());
+    assert_eq!(r.bad_splits().len(), 1, "{}", r.summary());
     // a met1 square far from the cell labelled VGND: two wires named VGND
     let two = dir.join("two_wires.gds");
     let with_rect = dir.join("with_rect.gds");
     add_rects(&merged, INV, &[(68, 20, 5000, 0, 5500, 500)], &with_rect);
     edit_texts(&with_rect, INV, |t| t.into(), &[("VGND", 68, 5, 5250, 250)], &two);
-    let r = netgen::lvs_gds_allowing(&kit(), &two, INV, &sch, &allow, &run("standin-split-two-wires")).unwrap();
+    let r = netgen::lvs_gds(&kit(), &two, INV, &sch, &run("standin-split-two-wires")).unwrap();
     assert!(!r.is_match(), "{}", r.summary());
 }

@@ -14,7 +14,7 @@ use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: rotary signoff <drc|lvs|pex|lef|xor> [--option value ...]\n  drc --gds <file.gds> --top <cell> [--tool magic|klayout|both]\n  lvs --gds <file.gds> --top <cell> --sch <schematic.spice> [--allow-split VPB,VGND]\n  pex --cell <cell> --corner <tt|ss|ff|sf|fs> [--gds <file.gds>]\n  lef [--lef <file.lef>] [--gds <a.gds,b.gds>] [--regenerate yes|no]\n  xor --gds <a.gds,b.gds,...>\n  cell [--cell <cell>]   (every check on build/gds/<cell>*.gds)";
+const USAGE: &str = "usage: rotary signoff <drc|lvs|pex|lef|xor> [--option value ...]\n  drc --gds <file.gds> --top <cell> [--tool magic|klayout|both]\n  lvs --gds <file.gds> --top <cell> --sch <schematic.spice>\n  pex --cell <cell> --corner <tt|ss|ff|sf|fs> [--gds <file.gds>]\n  lef [--lef <file.lef>] [--gds <a.gds,b.gds>] [--regenerate yes|no]\n  xor --gds <a.gds,b.gds,...>\n  cell [--cell <cell>]   (every check on build/gds/<cell>*.gds)";
 
 pub fn run(args: &[String]) -> Result<()> {
     let Some(cmd) = args.first() else { bail!("{USAGE}") };
@@ -25,7 +25,7 @@ pub fn run(args: &[String]) -> Result<()> {
     };
     match cmd.as_str() {
         "drc" => drc(&kit, Path::new(&need("gds")?), &need("top")?, o.get("tool").map(|s| s.as_str()).unwrap_or("both")),
-        "lvs" => lvs(&kit, Path::new(&need("gds")?), &need("top")?, Path::new(&need("sch")?), &split_list(o.get("allow-split"))),
+        "lvs" => lvs(&kit, Path::new(&need("gds")?), &need("top")?, Path::new(&need("sch")?)),
         "pex" => {
             let cell = need("cell")?;
             let corner = need("corner")?;
@@ -40,10 +40,6 @@ pub fn run(args: &[String]) -> Result<()> {
         "cell" => cell(&kit, o.get("cell").map(|s| s.as_str()).unwrap_or("rs_ecrl_buf_1")),
         other => bail!("rotary signoff: unknown check '{other}'\n{USAGE}"),
     }
-}
-
-fn split_list(v: Option<&String>) -> Vec<String> {
-    v.map(|s| s.split(',').filter(|x| !x.is_empty()).map(|x| x.to_string()).collect()).unwrap_or_default()
 }
 
 fn run_name(top: &str) -> String {
@@ -81,15 +77,13 @@ pub fn drc(kit: &Kit, gds: &Path, top: &str, tool: &str) -> Result<()> {
 }
 
 /// LVS of one GDS cell against a schematic; fails unless a unique match.
-/// `allow_split`: names (VPB, VGND) whose n-well or substrate may be named by
-/// label without a tap, as in a lone cell; never for a structure with taps.
-pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String]) -> Result<()> {
+pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path) -> Result<()> {
     if !sch.is_file() {
         bail!("{}: schematic file not found", sch.display());
     }
     let run = crate::paths::run_dir("lvs", &run_name(top))?;
     println!("signoff lvs: extracting {top} of {} and comparing with {}", gds.display(), sch.display());
-    let r = netgen::lvs_gds_allowing(kit, gds, top, sch, allow_split, &run)?;
+    let r = netgen::lvs_gds(kit, gds, top, sch, &run)?;
     print!("{}", r.summary());
     if r.is_match() {
         println!("PASS lvs: {top} matches {} uniquely", r.report.schematic_cell);
@@ -192,10 +186,8 @@ pub fn cell(kit: &Kit, cell: &str) -> Result<()> {
         (format!("Magic full-style canary on {cell}"), Box::new(canary)),
         (format!("DRC of {taps}"), Box::new(|| drc(kit, &gds(&taps), &taps, "both"))),
         (format!("DRC of {array}"), Box::new(|| drc(kit, &gds(&array), &array, "both"))),
-        // The lone cell has no taps: its n-well (VPB) and substrate (VGND) are
-        // named by label and tied by the neighbouring taps only.
-        (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch, &split_list(Some(&"VPB,VGND".to_string()))))),
-        (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch, &[]))),
+        (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch))),
+        (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch))),
         (format!("PEX of {cell} at tt"), Box::new(|| magic::pex(kit, cell, "tt", None).map(|p| println!("  wrote {}", p.display())))),
         (format!("PEX of {cell} at ss"), Box::new(|| magic::pex(kit, cell, "ss", None).map(|p| println!("  wrote {}", p.display())))),
         ("LEF checks".to_string(), Box::new(|| lef(kit, None, None, true))),

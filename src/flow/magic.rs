@@ -337,16 +337,52 @@ pub fn parse_feedback(log: &str) -> Result<(Vec<String>, BTreeMap<String, BTreeS
     Ok((warnings, splits))
 }
 
-/// The gate on labels that join unconnected nodes. A split is tolerated only
-/// for a name in `allowed` (a cell without taps, whose n-well or substrate is
-/// named by label but tied only by the taps next to it), and only when at
-/// most one of its nodes is neither a well ("w_...") nor the substrate
-/// ("VSUBS"): two pieces of wiring under one name never pass.
-pub fn bad_splits(splits: &BTreeMap<String, BTreeSet<String>>, allowed: &[String]) -> Vec<String> {
+/// Which bodies of a cell have a tap: a p+ tap (tap 65/44 under psdm 94/20)
+/// ties the substrate, an n+ tap (tap 65/44 under nsdm 93/44) an n-well.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct BodyTaps {
+    pub ptap: bool,
+    pub ntap: bool,
+}
+
+/// The taps of cell `top` of `gds`, flattened (bounding boxes overlapping).
+pub fn body_taps(gds: &Path, top: &str) -> Result<BodyTaps> {
+    let lib = gds21::GdsLibrary::open(gds).map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    let flat = super::openroad::flatten_gds_cell(&lib, top).with_context(|| format!("{}: cell {top}", gds.display()))?;
+    let bbox = |p: &Vec<(i64, i64)>| {
+        let xs = p.iter().map(|q| q.0);
+        let ys = p.iter().map(|q| q.1);
+        (xs.clone().min().unwrap_or(0), ys.clone().min().unwrap_or(0), xs.max().unwrap_or(0), ys.max().unwrap_or(0))
+    };
+    let boxes = |l: i16, d: i16| -> Vec<(i64, i64, i64, i64)> {
+        flat.shapes.iter().filter(|s| s.0 == l && s.1 == d).map(|s| bbox(&s.2)).collect()
+    };
+    let overlap = |a: &(i64, i64, i64, i64), b: &(i64, i64, i64, i64)| a.0 < b.2 && b.0 < a.2 && a.1 < b.3 && b.1 < a.3;
+    let taps = boxes(65, 44);
+    let (psdm, nsdm) = (boxes(94, 20), boxes(93, 44));
+    Ok(BodyTaps {
+        ptap: taps.iter().any(|t| psdm.iter().any(|p| overlap(t, p))),
+        ntap: taps.iter().any(|t| nsdm.iter().any(|n| overlap(t, n))),
+    })
+}
+
+/// The gate on labels that join unconnected nodes. A name on two nodes that
+/// the layout leaves apart joins them in the netlist, so netgen alone would
+/// pass it. Tolerated only where the layout cannot tie them: one wire plus
+/// bodies that have no tap of their kind in the cell (the substrate "VSUBS"
+/// without a p+ tap, an n-well "w_..." without an n+ tap), as in a lone cell
+/// whose neighbours' taps tie its bodies. Two wires under one name, or a body
+/// whose cell has a tap of its kind, always fail.
+pub fn bad_splits(splits: &BTreeMap<String, BTreeSet<String>>, taps: BodyTaps) -> Vec<String> {
+    let untapped_body = |n: &str| (n == "VSUBS" && !taps.ptap) || (n.starts_with("w_") && !taps.ntap);
     let is_body = |n: &str| n == "VSUBS" || n.starts_with("w_");
     splits
         .iter()
-        .filter(|(label, nodes)| !(allowed.contains(label) && nodes.iter().filter(|n| !is_body(n)).count() <= 1))
+        .filter(|(_, nodes)| {
+            let wires = nodes.iter().filter(|n| !is_body(n)).count();
+            let bodies: Vec<&String> = nodes.iter().filter(|n| is_body(n)).collect();
+            !(wires <= 1 && !bodies.is_empty() && bodies.iter().all(|n| untapped_body(n)))
+        })
         .map(|(label, nodes)| format!("label {label} joins unconnected nodes {nodes:?}"))
         .collect()
 }
@@ -530,15 +566,21 @@ mod tests {
         assert_eq!(w.len(), 4);
         assert_eq!(s["VPB"].len(), 2);
         assert_eq!(s["VGND"].len(), 2);
-        let allow: Vec<String> = vec!["VPB".into(), "VGND".into()];
-        // well or substrate plus one wire: tolerated for an allowed name only
-        assert!(bad_splits(&s, &allow).is_empty());
-        assert_eq!(bad_splits(&s, &allow[..1]).len(), 1);
-        assert_eq!(bad_splits(&s, &[]).len(), 2);
+        let none = BodyTaps::default();
+        // body plus one wire, no tap of that body's kind: tolerated
+        assert!(bad_splits(&s, none).is_empty());
+        // a p+ tap in the cell: the substrate split is a broken tie
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: true, ntap: false }), vec!["label VGND joins unconnected nodes {\"VSUBS\", \"a_68_47#\"}".to_string()]);
+        // an n+ tap: the n-well split fails
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: false, ntap: true }).len(), 1);
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: true, ntap: true }).len(), 2);
         // two wires under one name: never tolerated
         let mut two = s.clone();
         two.get_mut("VPB").unwrap().insert("m1_5_5#".into());
-        assert_eq!(bad_splits(&two, &allow).len(), 1);
+        assert_eq!(bad_splits(&two, none).len(), 1);
+        let mut wires = BTreeMap::new();
+        wires.insert("A".to_string(), ["a_1_1#".to_string(), "m1_2_2#".to_string()].into_iter().collect::<BTreeSet<_>>());
+        assert_eq!(bad_splits(&wires, none).len(), 1);
         assert!(parse_feedback("no block").is_err());
         let (w, s) = parse_feedback("ROTARY_FEEDBACK_BEGIN 0\nROTARY_FEEDBACK_END\n").unwrap();
         assert!(w.is_empty() && s.is_empty());

@@ -357,8 +357,8 @@ pub struct GdsLvs {
     /// Pins of the schematic with no label on the top cell.
     pub unlabelled_pins: Vec<String>,
     pub extraction: super::magic::LvsExtraction,
-    /// Names whose well/substrate node may be unconnected to their wiring.
-    pub allowed_splits: Vec<String>,
+    /// Which bodies the cell taps (decides which splits are tolerated).
+    pub taps: super::magic::BodyTaps,
     pub layout_netlist: PathBuf,
 }
 impl GdsLvs {
@@ -368,7 +368,7 @@ impl GdsLvs {
         self.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
     }
     pub fn bad_splits(&self) -> Vec<String> {
-        super::magic::bad_splits(&self.extraction.split_labels, &self.allowed_splits)
+        super::magic::bad_splits(&self.extraction.split_labels, self.taps)
     }
     pub fn summary(&self) -> String {
         let mut s = self.report.summary();
@@ -378,12 +378,12 @@ impl GdsLvs {
         for (label, nodes) in &self.extraction.split_labels {
             let tolerated = super::magic::bad_splits(
                 &[(label.clone(), nodes.clone())].into_iter().collect(),
-                &self.allowed_splits,
+                self.taps,
             )
             .is_empty();
             s.push_str(&format!(
                 "  label {label} on unconnected nodes {nodes:?}{}\n",
-                if tolerated { " (well/substrate of a cell without taps: allowed)" } else { ": FAIL" }
+                if tolerated { " (a body with no tap of its kind in this cell: tied by the neighbours' taps)" } else { ": FAIL" }
             ));
         }
         s
@@ -394,27 +394,22 @@ impl GdsLvs {
 /// Magic extracts the cell flat (so that a test structure tap|cell|tap compares
 /// with the cell's own schematic; a hierarchical schematic is flattened by
 /// netgen), making the schematic's pins ports from the top cell's labels.
-/// No label may join nets that the layout leaves apart (see lvs_gds_allowing).
+/// A label may join a body and a wire only where the cell has no tap of that
+/// body's kind (see magic::bad_splits).
 pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, run: &Path) -> Result<GdsLvs> {
-    lvs_gds_allowing(kit, gds, top, sch, &[], run)
-}
-
-/// lvs_gds, tolerating for the names in `allow_split` a label that names both
-/// a well or the substrate and one wire (see magic::bad_splits): only for a
-/// cell without taps, whose n-well and substrate are tied by its neighbours.
-pub fn lvs_gds_allowing(kit: &Kit, gds: &Path, top: &str, sch: &Path, allow_split: &[String], run: &Path) -> Result<GdsLvs> {
     let gds = super::magic::absolute(gds)?;
     let sch = super::magic::absolute(sch)?;
     super::magic::check_gds_top(&gds, top)?;
     let scell = pick_schematic_cell(&sch, top)?;
     let layout = run.join(format!("{top}.lvs.spice"));
+    let taps = super::magic::body_taps(&gds, top)?;
     let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, run, &layout)?;
     let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
     Ok(GdsLvs {
         report,
         unlabelled_pins: extraction.unlabelled_pins.clone(),
         extraction,
-        allowed_splits: allow_split.to_vec(),
+        taps,
         layout_netlist: layout,
     })
 }
