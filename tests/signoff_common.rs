@@ -70,9 +70,13 @@ pub fn kit_hd_spice() -> PathBuf {
 /// One kit cell copied (flattened) into a GDS of its own in `run`, optionally
 /// renamed and moved: a stand-in that never enters the repository.
 pub fn kit_cell_copy(cell: &str, rename: &str, dx_um: f64, dy_um: f64, run: &Path) -> PathBuf {
+    kit_cell_placed(cell, rename, rotary_slice::flow::klayout::Placement { dx_um, dy_um, ..Default::default() }, run)
+}
+
+/// kit_cell_copy, turned and mirrored as well.
+pub fn kit_cell_placed(cell: &str, rename: &str, at: rotary_slice::flow::klayout::Placement, run: &Path) -> PathBuf {
     let out = run.join(format!("{rename}.gds"));
-    rotary_slice::flow::klayout::cut_cell(&kit(), &kit_hd_gds(), cell, rename, dx_um, dy_um, run, &out)
-        .expect("copy a kit cell");
+    rotary_slice::flow::klayout::cut_cell(&kit(), &kit_hd_gds(), cell, rename, at, run, &out).expect("copy a kit cell");
     out
 }
 

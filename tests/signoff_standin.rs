@@ -107,12 +107,16 @@ fn pex_writes_the_subckt_in_schematic_pin_order_at_each_corner() {
     assert!(format!("{:#}", e.unwrap_err()).contains("NOPE"));
 }
 
-/// The XOR finds a kit cell equal to a moved, renamed copy of itself (the
-/// check can fail), and finds none once one met1 square is added.
+/// The XOR finds a kit cell equal to a moved, renamed copy of itself and to
+/// a turned and mirrored copy (the check can fail), and finds none once one
+/// met1 square is added.
 #[test]
 fn xor_finds_a_copied_kit_cell_and_not_a_changed_one() {
+    use rotary_slice::flow::klayout::Placement;
     let dir = run("standin-xor");
-    let copy = kit_cell_copy("sky130_fd_sc_hd__nand2_1", "control_copy", 3.5, -1.2, &dir);
+    let nand = "sky130_fd_sc_hd__nand2_1";
+    let copy = kit_cell_copy(nand, "control_copy", 3.5, -1.2, &dir);
+    let turned = kit_cell_placed(nand, "control_turned", Placement { rot: 1, mirror: true, dx_um: -7.0, dy_um: 2.0 }, &dir);
     let changed = dir.join("changed.gds");
     add_rects(&copy, "control_copy", &[(68, 20, 10000, 10000, 10200, 10200)], &changed);
     let changed2 = dir.join("changed2.gds");
@@ -120,10 +124,17 @@ fn xor_finds_a_copied_kit_cell_and_not_a_changed_one() {
     let mut lib = gds21::GdsLibrary::open(&changed).unwrap();
     lib.structs[0].name = "control_changed".into();
     lib.save(&changed2).unwrap();
-    let r = klayout::xor_against_kit(&kit(), &[copy, changed2], None, &dir).unwrap();
+    let r = klayout::xor_against_kit(&kit(), &[copy, turned, changed2], None, &dir).unwrap();
     assert!(r.kit_cells > 400, "{}", r.kit_cells);
-    let eq = r.equal_pairs();
-    assert_eq!(eq, vec![("control_copy".to_string(), "sky130_fd_sc_hd__nand2_1".to_string())], "{}", r.summary());
+    let mut eq = r.equal_pairs();
+    eq.sort();
+    eq.dedup();
+    assert_eq!(
+        eq,
+        vec![("control_copy".to_string(), nand.to_string()), ("control_turned".to_string(), nand.to_string())],
+        "{}",
+        r.summary()
+    );
 }
 
 /// `rotary signoff drc|lvs` on bad input: an error naming the file and what is wrong.

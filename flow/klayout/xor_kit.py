@@ -6,15 +6,17 @@ Run with a Python that has the klayout module ($PYTHON_EXE here):
   xor_kit.py compare --kit KIT.gds --out result.json OURS.gds [OURS2.gds ...]
       Every cell of every OURS file (by name, once) is flattened, moved so that
       the bounding box of its four layers starts at (0, 0), and compared with
-      every kit cell treated the same way. A kit cell is a candidate when each
-      layer has the same bounding box and area as ours (equal shapes must); each
-      candidate gets a real XOR per layer, and the JSON lists the number of XOR
-      polygons per layer. The verdict (all four empty = equal) is taken by the
+      every kit cell treated the same way, in each of the 8 orientations (4
+      rotations, mirrored or not: a turned copy is still a copy). A kit cell is
+      a candidate when each layer has the same bounding box and area as ours
+      (equal shapes must); each candidate gets a real XOR per layer, and the
+      JSON lists the number of XOR polygons per layer. The verdict (all four empty = equal) is taken by the
       Rust side (flow::klayout::xor_equal).
 
-  xor_kit.py cut --src LIB.gds --cell NAME --rename NEW --dx UM --dy UM --out OUT.gds
-      Copies one cell (flattened) into a new GDS under a new name, moved by
-      (dx, dy): the positive control that proves the comparison can fail.
+  xor_kit.py cut --src LIB.gds --cell NAME --rename NEW --dx UM --dy UM [--rot K] [--mirror 1] --out OUT.gds
+      Copies one cell (flattened) into a new GDS under a new name, turned by
+      K*90 degrees (mirrored about x first if asked) and moved by (dx, dy):
+      the positive control that proves the comparison can fail.
 """
 import json
 import sys
@@ -34,8 +36,8 @@ def arg(argv, key, default=None):
     return default
 
 
-def normalized(layout, cell):
-    """Four merged regions in nm, moved to the bounding box origin."""
+def regions_nm(layout, cell):
+    """Four merged regions of the flattened cell, in 1 nm units."""
     # Scale to 1 nm units whatever the file's database unit.
     to_nm = db.ICplxTrans(layout.dbu / 0.001)
     regs = []
@@ -48,6 +50,11 @@ def normalized(layout, cell):
         r = r.transformed(to_nm)
         r.merge()
         regs.append(r)
+    return regs
+
+
+def at_origin(regs):
+    """The regions moved so that their joint bounding box starts at (0, 0)."""
     box = db.Box()
     for r in regs:
         if not r.is_empty():
@@ -70,7 +77,7 @@ def compare(argv):
     kit.read(kit_path)
     kit_cells = []
     for c in kit.each_cell():
-        regs, empty = normalized(kit, c)
+        regs, empty = at_origin(regions_nm(kit, c))
         kit_cells.append((c.name, regs, empty, signature(regs)))
     result = {"kit": kit_path, "kit_cells": len(kit_cells), "layers": NAMES, "ours": []}
     seen = set()
@@ -81,14 +88,18 @@ def compare(argv):
             if c.name in seen:
                 continue
             seen.add(c.name)
-            regs, empty = normalized(ly, c)
-            sig = signature(regs)
+            raw = regions_nm(ly, c)
+            regs, empty = at_origin(raw)
             cands = []
-            for (kname, kregs, kempty, ksig) in kit_cells:
-                if ksig != sig:
-                    continue
-                counts = [(a ^ b).count() for a, b in zip(regs, kregs)]
-                cands.append({"kit_cell": kname, "xor_polygons": counts})
+            for k in range(8):
+                t = db.Trans(k % 4, k >= 4, 0, 0)
+                oregs, _ = at_origin([r.transformed(t) for r in raw])
+                sig = signature(oregs)
+                for (kname, kregs, kempty, ksig) in kit_cells:
+                    if ksig != sig:
+                        continue
+                    counts = [(a ^ b).count() for a, b in zip(oregs, kregs)]
+                    cands.append({"kit_cell": kname, "orientation": str(t), "xor_polygons": counts})
             result["ours"].append({
                 "gds": path,
                 "cell": c.name,
@@ -110,6 +121,8 @@ def cut(argv):
     new = arg(argv, "--rename", name)
     dx = float(arg(argv, "--dx", "0"))
     dy = float(arg(argv, "--dy", "0"))
+    rot = int(arg(argv, "--rot", "0"))
+    mirror = arg(argv, "--mirror", "0") == "1"
     out = arg(argv, "--out")
     ly = db.Layout()
     ly.read(src)
@@ -121,7 +134,7 @@ def cut(argv):
     c2 = ly2.create_cell(new)
     c2.copy_tree(c)
     c2.flatten(True)
-    c2.transform(db.DTrans(dx, dy))
+    c2.transform(db.DTrans(rot % 4, mirror, dx, dy))
     # Drop the emptied children so the file holds one cell.
     for ci in [x.cell_index() for x in ly2.each_cell() if x.cell_index() != c2.cell_index()]:
         ly2.delete_cell(ci)

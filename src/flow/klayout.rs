@@ -110,6 +110,8 @@ pub fn xor_equal(xor_polygons: &[usize]) -> bool {
 #[derive(Debug, Clone, serde::Deserialize)]
 pub struct XorCandidate {
     pub kit_cell: String,
+    /// The turn of our cell that lined it up ("r0", "m90", ...).
+    pub orientation: String,
     pub xor_polygons: Vec<usize>,
 }
 
@@ -198,9 +200,18 @@ pub fn xor_against_kit(kit: &Kit, ours: &[PathBuf], kit_gds: Option<&Path>, run:
     Ok(r)
 }
 
-/// Copies one cell of `src` (flattened, renamed, moved by dx, dy um) into
-/// `out`: the positive control of the XOR, made only in a run folder.
-pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, dx_um: f64, dy_um: f64, run: &Path, out: &Path) -> Result<()> {
+/// How a copied cell is placed: quarter turns, mirrored about x first, moved (um).
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Placement {
+    pub rot: u8,
+    pub mirror: bool,
+    pub dx_um: f64,
+    pub dy_um: f64,
+}
+
+/// Copies one cell of `src` (flattened, renamed, placed) into `out`: the
+/// positive control of the XOR, made only in a run folder.
+pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, at: Placement, run: &Path, out: &Path) -> Result<()> {
     let args = vec![
         write_script(run)?.display().to_string(),
         "cut".into(),
@@ -211,9 +222,13 @@ pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, dx_um: f64, dy_
         "--rename".into(),
         rename.into(),
         "--dx".into(),
-        format!("{dx_um}"),
+        format!("{}", at.dx_um),
         "--dy".into(),
-        format!("{dy_um}"),
+        format!("{}", at.dy_um),
+        "--rot".into(),
+        format!("{}", at.rot),
+        "--mirror".into(),
+        (if at.mirror { "1" } else { "0" }).into(),
         "--out".into(),
         out.display().to_string(),
     ];
