@@ -161,9 +161,24 @@ impl XorReport {
     }
 }
 
-/// The Python with the klayout module: $PYTHON_EXE, else python3.
-pub fn klayout_python() -> String {
-    std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".to_string())
+/// A Python with the klayout module: $PYTHON_EXE, /opt/eda/bin/python3 or
+/// python3, the first that imports klayout.db (checked once).
+pub fn klayout_python() -> Result<String> {
+    static FOUND: std::sync::OnceLock<Option<String>> = std::sync::OnceLock::new();
+    let found = FOUND.get_or_init(|| {
+        let mut cands: Vec<String> = std::env::var("PYTHON_EXE").into_iter().collect();
+        cands.extend(["/opt/eda/bin/python3".to_string(), "python3".to_string()]);
+        cands.into_iter().find(|py| {
+            std::process::Command::new(py)
+                .args(["-c", "import klayout.db"])
+                .stdin(std::process::Stdio::null())
+                .stdout(std::process::Stdio::null())
+                .stderr(std::process::Stdio::null())
+                .status()
+                .map_or(false, |s| s.success())
+        })
+    });
+    found.clone().context("no Python with the klayout module ($PYTHON_EXE, /opt/eda/bin/python3, python3)")
 }
 
 fn write_script(run: &Path) -> Result<PathBuf> {
@@ -190,7 +205,7 @@ pub fn xor_against_kit(kit: &Kit, ours: &[PathBuf], kit_gds: Option<&Path>, run:
         args.push(g.display().to_string());
     }
     let log_path = run.join("xor.log");
-    run_logged(&klayout_python(), &args, run, kit, &log_path)?;
+    run_logged(&klayout_python()?, &args, run, kit, &log_path)?;
     let text = std::fs::read_to_string(&out)
         .with_context(|| format!("{}: the XOR script wrote no result (log {})", out.display(), log_path.display()))?;
     let r: XorReport = serde_json::from_str(&text).with_context(|| format!("{}: bad XOR result", out.display()))?;
@@ -232,7 +247,7 @@ pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, at: Placement, 
         "--out".into(),
         out.display().to_string(),
     ];
-    run_logged(&klayout_python(), &args, run, kit, &run.join("cut.log"))?;
+    run_logged(&klayout_python()?, &args, run, kit, &run.join("cut.log"))?;
     if !out.is_file() {
         bail!("{}: the cut wrote no GDS (log {})", out.display(), run.join("cut.log").display());
     }
