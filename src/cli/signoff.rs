@@ -188,6 +188,7 @@ pub fn cell(kit: &Kit, cell: &str) -> Result<()> {
         (format!("DRC of {array}"), Box::new(|| drc(kit, &gds(&array), &array, "both"))),
         (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch))),
         (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch))),
+        (format!("LVS of {array}"), Box::new(|| lvs(kit, &gds(&array), &array, &crate::paths::schematic(&array)))),
         (format!("PEX of {cell} at tt"), Box::new(|| magic::pex(kit, cell, "tt", None).map(|p| println!("  wrote {}", p.display())))),
         (format!("PEX of {cell} at ss"), Box::new(|| magic::pex(kit, cell, "ss", None).map(|p| println!("  wrote {}", p.display())))),
         ("LEF checks".to_string(), Box::new(|| lef(kit, None, None, true))),
