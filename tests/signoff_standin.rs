@@ -296,3 +296,22 @@ fn labels_joining_unconnected_nets_fail_lvs() {
     let r = netgen::lvs_gds(&kit(), &two, INV, &sch, &run("standin-split-two-wires")).unwrap();
     assert!(!r.is_match(), "{}", r.summary());
 }
+
+/// A cell that exists but holds nothing: Magic reads it without complaint,
+/// the wrappers refuse it by name instead of calling it clean.
+#[test]
+fn an_empty_cell_is_refused_not_clean() {
+    let dir = run("standin-empty");
+    let mut lib = gds21::GdsLibrary::new("empty_lib");
+    lib.structs.push(gds21::GdsStruct::new("empty_top"));
+    let gds = dir.join("empty.gds");
+    lib.save(&gds).unwrap();
+    let e = format!("{:#}", magic::drc(&kit(), &gds, "empty_top", &dir).unwrap_err());
+    assert!(e.contains("empty_top") && e.contains("empty"), "{e}");
+    let e = format!("{:#}", klayout::drc(&kit(), &gds, "empty_top", &dir).unwrap_err());
+    assert!(e.contains("empty_top") && e.contains("empty"), "{e}");
+    let sch = dir.join("s.spice");
+    std::fs::write(&sch, ".subckt empty_top A\n.ends\n").unwrap();
+    let e = format!("{:#}", netgen::lvs_gds(&kit(), &gds, "empty_top", &sch, &dir).unwrap_err());
+    assert!(e.contains("empty"), "{e}");
+}

@@ -19,9 +19,16 @@ if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} {
     rotary_fail "no cell @TOP@ in the GDS (cells: [cellname list allcells])"
 }
 load {@TOP@}
+# A cell with neither paint nor sub-cells is empty (its box reads 0 0 1 1,
+# not an empty box, so the box alone cannot tell).
 select top cell
 set rotary_bbox [box values]
-if {[lindex $rotary_bbox 2] <= [lindex $rotary_bbox 0] || [lindex $rotary_bbox 3] <= [lindex $rotary_bbox 1]} {
-    rotary_fail "cell @TOP@ is empty after gds read"
+select area
+set rotary_what [what -list]
+select clear
+select top cell
+if {[llength [lindex $rotary_what 0]] == 0 && [llength [lindex $rotary_what 2]] == 0} {
+    rotary_fail "cell @TOP@ is empty after gds read (no paint, no sub-cells)"
 }
 puts "ROTARY_BBOX: $rotary_bbox"
+puts "ROTARY_CONTENT: $rotary_what"

@@ -108,16 +108,25 @@ pub fn gds_cells(gds: &Path) -> Result<Vec<String>> {
 }
 
 /// Checks the input of every GDS-based step: the file exists and is GDS, the
-/// cell name is sane and the file holds a cell of that name.
+/// cell name is sane, the file holds a cell of that name, and the cell
+/// (flattened) holds at least one shape: no tool may call an empty cell clean.
 pub fn check_gds_top(gds: &Path, top: &str) -> Result<()> {
     check_cell_name(top)?;
-    let cells = gds_cells(gds)?;
-    if !cells.iter().any(|c| c == top) {
-        let mut shown: Vec<&str> = cells.iter().map(|s| s.as_str()).take(20).collect();
-        if cells.len() > 20 {
+    if !gds.is_file() {
+        bail!("{}: GDS file not found", gds.display());
+    }
+    let lib = gds21::GdsLibrary::open(gds)
+        .map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    if !lib.structs.iter().any(|s| s.name == top) {
+        let mut shown: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).take(20).collect();
+        if lib.structs.len() > 20 {
             shown.push("...");
         }
-        bail!("{}: no cell '{top}' in this GDS (it holds {}: {})", gds.display(), cells.len(), shown.join(" "));
+        bail!("{}: no cell '{top}' in this GDS (it holds {}: {})", gds.display(), lib.structs.len(), shown.join(" "));
+    }
+    let flat = super::openroad::flatten_gds_cell(&lib, top).with_context(|| format!("{}: cell {top}", gds.display()))?;
+    if flat.shapes.is_empty() {
+        bail!("{}: cell '{top}' is empty (no shape in it or its sub-cells)", gds.display());
     }
     Ok(())
 }
