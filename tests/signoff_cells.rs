@@ -120,21 +120,24 @@ fn lef_pins_lie_on_labelled_shapes_and_a_moved_pin_is_caught() {
     let ours = r.findings.iter().filter(|f| f.macro_name == CELL).count();
     assert!(ours >= 7, "only {ours} pin rectangles of {CELL}");
 
-    // Damage: move the first RECT of pin A of the cell right by 5 nm past its
-    // shape's edge (a copy in a run folder), and also by a whole micron.
+    // The unchanged LEF above has pin A exactly on its shape's edges. Damage
+    // (copies in a run folder): pin A moved off its shape, and grown 5 nm
+    // past the shape's edge.
     let run = run("cells-lef-moved");
     let text = std::fs::read_to_string(&lef).unwrap();
     let macros = openroad::parse_lef(&text).unwrap();
     let m = macros.iter().find(|m| m.name == CELL).unwrap();
     let rect = &m.pins["A"][0];
     let old = rect_line(&text, CELL, "A", &rect.um);
-    for (name, dx) in [("1um", 1.0), ("width", rect.um[2] - rect.um[0])] {
+    let w = rect.um[2] - rect.um[0];
+    // moved by a micron; moved just off (its width plus 5 nm); grown 5 nm left
+    for (name, d) in [("1um", [1.005, 0.0, 1.005, 0.0]), ("width", [w + 0.005, 0.0, w + 0.005, 0.0]), ("grown5nm", [-0.005, 0.0, 0.0, 0.0])] {
         let new = format!(
             "RECT {:.3} {:.3} {:.3} {:.3} ;",
-            rect.um[0] + dx + 0.005,
-            rect.um[1],
-            rect.um[2] + dx + 0.005,
-            rect.um[3]
+            rect.um[0] + d[0],
+            rect.um[1] + d[1],
+            rect.um[2] + d[2],
+            rect.um[3] + d[3]
         );
         let moved = run.join(format!("moved_{name}.lef"));
         let (at, old) = (&old.0, &old.1);
