@@ -99,6 +99,14 @@ pub fn parse_lef(text: &str) -> Result<Vec<LefMacro>> {
                     let y: f64 = w.get(2).and_then(|s| s.parse().ok()).with_context(|| format!("{}: bad ORIGIN", at()))?;
                     cur.as_mut().unwrap().origin_um = (x, y);
                 }
+                ("FOREIGN", true, false) => {
+                    // FOREIGN name [x y [orient]]: the GDS cell placed away from
+                    // the macro origin is not handled (ours is at 0 0).
+                    let nums: Vec<f64> = w[2..].iter().filter_map(|s| s.parse().ok()).collect();
+                    if nums.iter().any(|v| *v != 0.0) || w.len() > 4 {
+                        bail!("{}: FOREIGN with an offset or orientation is not handled: {}", at(), stmt.trim());
+                    }
+                }
                 ("PIN", true, false) => {
                     let name = w.get(1).with_context(|| format!("{}: PIN without a name", at()))?;
                     pin = Some(name.to_string());
@@ -618,6 +626,8 @@ mod tests {
         assert_eq!(m.len(), 1);
         assert_eq!(m[0].pins["A"], vec![LefRect { layer: "met1".into(), um: [0.1, 0.1, 0.5, 0.3] }]);
         assert!(parse_lef("MACRO c\n PIN A\n PORT\n LAYER met1 ;\n POLYGON 0 0 1 0 1 1 ;\n END\n END A\nEND c\n").is_err());
+        assert!(parse_lef(&LEF.replace("ORIGIN 0 0 ;", "FOREIGN c 0 0 ;\n  ORIGIN 0 0 ;")).is_ok());
+        assert!(parse_lef(&LEF.replace("ORIGIN 0 0 ;", "FOREIGN c 0.5 0 ;\n  ORIGIN 0 0 ;")).is_err());
     }
 
     fn cell(shape: Vec<(i64, i64)>, label_at: (i64, i64), label: &str) -> FlatCell {
