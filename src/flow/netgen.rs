@@ -109,6 +109,11 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
             }
         }
     }
+    // netgen compares bottom-up, the top cells last; a long name may be cut
+    // in the table's header, so fall back to the last pin verdict.
+    if verdict_line.is_none() {
+        verdict_line = lines.iter().rev().find(|x| x.starts_with("Cell pin lists")).copied();
+    }
     r.pins_equivalent = verdict_line.map_or(false, |l| l.trim() == "Cell pin lists are equivalent.");
 
     // The JSON entry of the top cells: pins, devices and nets by name.
