@@ -315,3 +315,27 @@ fn an_empty_cell_is_refused_not_clean() {
     let e = format!("{:#}", netgen::lvs_gds(&kit(), &gds, "empty_top", &sch, &dir).unwrap_err());
     assert!(e.contains("empty"), "{e}");
 }
+
+/// A spacing error inside a child cell is reported on the parent by both
+/// tools (Magic's `drc listall` covers the hierarchy; KLayout flattens).
+#[test]
+fn an_error_inside_a_child_is_reported_on_the_parent() {
+    let dir = run("standin-child-error");
+    let gds = kit_cell_copy(INV, "child_sp", 0.0, 0.0, &dir);
+    let bad = dir.join("bad.gds");
+    add_rects(&gds, "child_sp", &[(68, 20, 3000, 0, 3500, 500), (68, 20, 3600, 0, 4100, 500)], &bad);
+    let mut lib = gds21::GdsLibrary::open(&bad).unwrap();
+    let mut parent = gds21::GdsStruct::new("parent_sp");
+    parent.elems.push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef {
+        name: "child_sp".into(),
+        xy: gds21::GdsPoint::new(1000, 2000),
+        ..Default::default()
+    }));
+    lib.structs.push(parent);
+    let wrapped = dir.join("wrapped.gds");
+    lib.save(&wrapped).unwrap();
+    let m = magic::drc(&kit(), &wrapped, "parent_sp", &dir).unwrap();
+    assert!(m.has_rule("met1.2"), "{}", m.summary());
+    let k = klayout::drc(&kit(), &wrapped, "parent_sp", &dir).unwrap();
+    assert!(k.has_rule("m1.2"), "{}", k.summary());
+}
