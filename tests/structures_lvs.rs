@@ -12,7 +12,8 @@ fn the_array_matches_its_schematic() {
     assert!(gds.exists(), "{}: run make first", gds.display());
     let run = paths::run_dir("test-structures", "array-lvs").unwrap();
     let r = netgen::lvs_gds(&kit, &gds, "rs_ecrl_buf_1_array", &paths::schematic("rs_ecrl_buf_1_array"), &run).unwrap();
-    assert!(r.unlabelled_pins.is_empty(), "pins without a label: {:?}", r.unlabelled_pins);
-    assert!(netgen::lvs_verdict(&r.report), "{:?}", r.report);
+    // A unique match with equal pins, every pin labelled, and no nets joined
+    // by a shared name alone.
+    assert!(r.is_match(), "{:?}", r.report);
     assert_eq!(r.report.layout_devices, 16, "4 cells of 4 devices");
 }
