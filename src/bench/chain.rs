@@ -114,12 +114,15 @@ impl ChainResult {
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
-    /// Smallest high-minus-low at the end of hold over every stage and cycle.
+    /// The eye at the end of hold: the lowest high rail minus the highest low
+    /// rail over every stage and cycle.
     pub fn hold_swing_v(&self) -> f64 {
-        self.hold.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+        let (h, l) = self.hold_worst();
+        h - l
     }
     pub fn crest_swing_v(&self) -> f64 {
-        self.crest.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+        let (h, l) = self.crest_worst();
+        h - l
     }
 }
 
@@ -267,6 +270,9 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         meas: m,
         // a broken cell may never switch; its samples still say so
         meas_optional: opt,
+        wrdata: vec![],
+        control: vec![],
+        expect: vec![],
     })
 }
 

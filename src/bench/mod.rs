@@ -91,3 +91,23 @@ pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &
     });
     results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
 }
+
+/// Makes sure the extracted netlist of `cell` at `corner` exists and is not
+/// older than the cell's GDS (extracting it again when it is).
+pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
+    let pex = crate::paths::pex_spice(corner, cell);
+    let gds = crate::paths::gds(cell);
+    let age = |p: &std::path::Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
+    let fresh = match (age(&pex), age(&gds)) {
+        (Some(p), Some(g)) => p >= g,
+        (Some(_), None) => true,
+        _ => false,
+    };
+    if fresh {
+        return Ok(pex);
+    }
+    if !gds.is_file() {
+        bail!("{}: no GDS to extract {} from (run `make cells`)", gds.display(), pex.display());
+    }
+    bail!("{}: missing or older than {} (run `make pex CORNER={corner}`)", pex.display(), gds.display())
+}

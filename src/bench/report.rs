@@ -12,7 +12,7 @@ pub struct Figures {
     pub corner: String,
     pub temp_c: i32,
     pub amplitude_v: f64,
-    /// Smallest (high rail - low rail) at the end of hold, over every stage and cycle.
+    /// Lowest high rail minus highest low rail at the end of hold, over every stage and cycle.
     pub swing_v: f64,
     pub energy_fj_per_cycle: f64,
     pub pc_to_x_ns: f64,
@@ -121,9 +121,11 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
         vpb = num(first.params.vpb_v, 2)
     ));
     s.push_str(
-        "- swing_v: the smallest difference between the high and the low output rail (X, X_N) at the end of\n\
-         \x20 hold of each stage (its SDC falling edge, the 50 % falling crossing of its phase, 3T/4 + kT/4),\n\
-         \x20 over all four stages and every cycle. At that instant the phase itself is at half the amplitude.\n",
+        "- swing_v: the lowest level of the high output rail minus the highest level of the low output rail\n\
+         \x20 (of X and X_N, whichever holds the 1 and the 0) at the end of hold of each stage: its SDC falling\n\
+         \x20 edge, the 50 % falling crossing of its phase (3T/4 + kT/4 + nT), taken over all four stages and\n\
+         \x20 every cycle. At that instant the phase itself is at half the amplitude, so the high rail cannot\n\
+         \x20 exceed about half of it; the levels at the crest are listed below for comparison.\n",
     );
     s.push_str(&format!(
         "- energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell\n\

@@ -121,6 +121,14 @@ pub struct Deck {
     /// Measurements that may fail (e.g. a delay on a circuit that never
     /// switches): absent from the outcome instead of an error.
     pub meas_optional: Vec<Meas>,
+    /// Vectors to write with `wrdata` into wrdata.txt (one time column, then
+    /// one column per expression); empty: none. Makes the deck a control deck.
+    pub wrdata: Vec<String>,
+    /// A control section of the bench's own (loops, `alter`): when not empty it
+    /// replaces the transient, the measurements and wrdata, and `expect` names
+    /// the values it prints (`print name`), each of which must appear.
+    pub control: Vec<String>,
+    pub expect: Vec<String>,
 }
 
 impl Deck {
@@ -139,18 +147,42 @@ impl Deck {
             s.push_str(l);
             s.push('\n');
         }
-        s.push_str(&format!(
-            ".tran {:.6e} {:.6e} 0 {:.6e}\n",
-            self.tran_step_s, self.tran_stop_s, self.tran_max_step_s
-        ));
+        if !self.control.is_empty() {
+            if !self.meas.is_empty() || !self.meas_optional.is_empty() || !self.wrdata.is_empty() {
+                bail!("deck '{}': a control section of its own excludes .meas and wrdata", self.title);
+            }
+            s.push_str(".control\n");
+            for l in &self.control {
+                s.push_str(l);
+                s.push('\n');
+            }
+            s.push_str(".endc\n.end\n");
+            return Ok(s);
+        }
+        let tran = format!("tran {:.6e} {:.6e} 0 {:.6e}", self.tran_step_s, self.tran_stop_s, self.tran_max_step_s);
+        let control = !self.wrdata.is_empty();
+        if control {
+            s.push_str(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n");
+            s.push_str(&tran);
+            s.push('\n');
+        } else {
+            s.push('.');
+            s.push_str(&tran);
+            s.push('\n');
+        }
         let mut seen = std::collections::BTreeSet::new();
         for m in self.meas.iter().chain(&self.meas_optional) {
             // ngspice lower-cases names; two that differ only in case would collide.
             if !seen.insert(m.name().to_ascii_lowercase()) {
                 bail!("deck '{}': measurement {} appears twice", self.title, m.name());
             }
-            s.push_str(&m.render());
+            let line = m.render();
+            // in a control section the same statement is a command without the dot
+            s.push_str(if control { &line[1..] } else { &line });
             s.push('\n');
+        }
+        if control {
+            s.push_str(&format!("wrdata wrdata.txt {}\n.endc\n", self.wrdata.join(" ")));
         }
         s.push_str(".end\n");
         Ok(s)
@@ -169,6 +201,8 @@ fn include_name(p: &Path) -> Result<String> {
 pub struct Outcome {
     /// Every measurement of the deck, by its name as written in the deck.
     pub meas: BTreeMap<String, f64>,
+    /// The wrdata columns, when the deck asked for them.
+    pub wave: Option<Wave>,
     pub dir: PathBuf,
 }
 
@@ -243,12 +277,13 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<Outcome> {
     let found = parse_meas(&stdout);
     let mut meas = BTreeMap::new();
     let mut missing = Vec::new();
-    for m in &deck.meas {
-        match found.get(&m.name().to_ascii_lowercase()) {
+    let required: Vec<String> = deck.meas.iter().map(|m| m.name().to_string()).chain(deck.expect.iter().cloned()).collect();
+    for name in &required {
+        match found.get(&name.to_ascii_lowercase()) {
             Some(v) => {
-                meas.insert(m.name().to_string(), *v);
+                meas.insert(name.clone(), *v);
             }
-            None => missing.push(m.name().to_string()),
+            None => missing.push(name.clone()),
         }
     }
     for m in &deck.meas_optional {
@@ -262,13 +297,113 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<Outcome> {
             "ngspice in {}: {} of {} measurements missing (first: {}); exit {:?}; errors: {}",
             dir.display(),
             missing.len(),
-            deck.meas.len(),
+            required.len(),
             missing[0],
             out.status.code(),
             if errs.is_empty() { "none printed".to_string() } else { errs.join(" | ") }
         );
     }
-    Ok(Outcome { meas, dir: dir.to_path_buf() })
+    let wave = if deck.wrdata.is_empty() {
+        None
+    } else {
+        let w = read_wrdata(&dir.join("wrdata.txt"))?;
+        if w.names.len() != deck.wrdata.len() + 1 {
+            bail!("{}: wrdata has {} columns, the deck asked for {}", dir.display(), w.names.len(), deck.wrdata.len() + 1);
+        }
+        Some(w)
+    };
+    Ok(Outcome { meas, wave, dir: dir.to_path_buf() })
+}
+
+/// Columns written by `wrdata` (with wr_singlescale and wr_vecnames): time first.
+#[derive(Debug, Clone)]
+pub struct Wave {
+    pub names: Vec<String>,
+    /// columns[0] is time
+    pub columns: Vec<Vec<f64>>,
+}
+
+impl Wave {
+    /// Linear interpolation of column `c` at time `t` (inside the run only).
+    pub fn at(&self, c: usize, t: f64) -> Result<f64> {
+        let ts = &self.columns[0];
+        if ts.is_empty() || t < ts[0] || t > ts[ts.len() - 1] {
+            bail!("time {t:e} outside the run");
+        }
+        let i = ts.partition_point(|&x| x <= t).max(1).min(ts.len() - 1);
+        let (t0, t1) = (ts[i - 1], ts[i]);
+        let (v0, v1) = (self.columns[c][i - 1], self.columns[c][i]);
+        Ok(if t1 > t0 { v0 + (v1 - v0) * (t - t0) / (t1 - t0) } else { v1 })
+    }
+    /// Trapezoidal integral over [a, b] of f(row) (f gets every column at a row).
+    pub fn integrate(&self, a: f64, b: f64, f: impl Fn(&[f64]) -> f64) -> Result<f64> {
+        let ts = &self.columns[0];
+        if ts.is_empty() || a < ts[0] || b > ts[ts.len() - 1] || a >= b {
+            bail!("integral over [{a:e}, {b:e}] outside the run");
+        }
+        let row = |i: usize| -> Vec<f64> { self.columns.iter().map(|c| c[i]).collect() };
+        let interp = |t: f64| -> Result<Vec<f64>> { (0..self.columns.len()).map(|c| self.at(c, t)).collect() };
+        let mut pts: Vec<(f64, f64)> = vec![(a, f(&interp(a)?))];
+        for i in 0..ts.len() {
+            if ts[i] > a && ts[i] < b {
+                pts.push((ts[i], f(&row(i))));
+            }
+        }
+        pts.push((b, f(&interp(b)?)));
+        Ok(pts.windows(2).map(|w| (w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0).sum())
+    }
+    /// Time of the first crossing of `level` by column `c` in direction `edge` after `after`.
+    pub fn cross(&self, c: usize, level: f64, edge: Edge, after: f64) -> Result<f64> {
+        let ts = &self.columns[0];
+        let v = &self.columns[c];
+        for i in 1..ts.len() {
+            if ts[i] <= after {
+                continue;
+            }
+            let (a, b) = (v[i - 1] - level, v[i] - level);
+            let hit = match edge {
+                Edge::Rise => a < 0.0 && b >= 0.0,
+                Edge::Fall => a > 0.0 && b <= 0.0,
+            };
+            if hit {
+                let t = ts[i - 1] + (ts[i] - ts[i - 1]) * (-a) / (b - a);
+                if t > after {
+                    return Ok(t);
+                }
+            }
+        }
+        bail!("column {} never crosses {level} ({edge:?}) after {after:e}", self.names[c])
+    }
+}
+
+/// Reads a wrdata file (header line of names, then rows of numbers).
+pub fn read_wrdata(path: &Path) -> Result<Wave> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: ngspice wrote no wrdata", path.display()))?;
+    let mut lines = text.lines().filter(|l| !l.trim().is_empty());
+    let names: Vec<String> = lines
+        .next()
+        .with_context(|| format!("{}: empty", path.display()))?
+        .split_whitespace()
+        .map(|s| s.to_string())
+        .collect();
+    let mut columns = vec![Vec::new(); names.len()];
+    for (i, l) in lines.enumerate() {
+        let row: Vec<f64> = l
+            .split_whitespace()
+            .map(|x| x.parse::<f64>())
+            .collect::<std::result::Result<_, _>>()
+            .with_context(|| format!("{}: row {} is not numbers", path.display(), i + 2))?;
+        if row.len() != names.len() {
+            bail!("{}: row {} has {} values for {} names", path.display(), i + 2, row.len(), names.len());
+        }
+        for (c, v) in row.into_iter().enumerate() {
+            columns[c].push(v);
+        }
+    }
+    if columns[0].len() < 2 {
+        bail!("{}: fewer than 2 rows", path.display());
+    }
+    Ok(Wave { names, columns })
 }
 
 /// `name = value` lines of ngspice's measurement output, names lower-cased.
@@ -329,6 +464,22 @@ mod tests {
     }
 
     #[test]
+    fn wave_interpolates_integrates_and_crosses() {
+        let w = Wave {
+            names: vec!["time".into(), "v".into()],
+            columns: vec![vec![0.0, 1.0, 2.0, 3.0], vec![0.0, 2.0, 0.0, 2.0]],
+        };
+        assert_eq!(w.at(1, 0.5).unwrap(), 1.0);
+        assert!(w.at(1, 3.5).is_err());
+        assert!((w.integrate(0.0, 2.0, |r| r[1]).unwrap() - 2.0).abs() < 1e-12);
+        assert!((w.integrate(0.5, 1.5, |r| r[1]).unwrap() - 1.5).abs() < 1e-12);
+        assert!((w.cross(1, 1.0, Edge::Rise, 0.0).unwrap() - 0.5).abs() < 1e-12);
+        assert!((w.cross(1, 1.0, Edge::Fall, 0.0).unwrap() - 1.5).abs() < 1e-12);
+        assert!((w.cross(1, 1.0, Edge::Rise, 0.6).unwrap() - 2.5).abs() < 1e-12);
+        assert!(w.cross(1, 5.0, Edge::Rise, 0.0).is_err());
+    }
+
+    #[test]
     fn a_name_twice_is_refused() {
         let d = Deck {
             title: "t".into(),
@@ -343,6 +494,9 @@ mod tests {
                 Meas::FindAt { name: "A".into(), expr: "v(x)".into(), at_s: 0.0 },
             ],
             meas_optional: vec![Meas::FindAt { name: "a".into(), expr: "v(x)".into(), at_s: 0.0 }],
+            wrdata: vec![],
+            control: vec![],
+            expect: vec![],
         };
         assert!(d.render().is_err());
     }
