@@ -92,22 +92,58 @@ pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &
     results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
 }
 
-/// Makes sure the extracted netlist of `cell` at `corner` exists and is not
-/// older than the cell's GDS (extracting it again when it is).
-pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
-    let pex = crate::paths::pex_spice(corner, cell);
+/// The cell's GDS, drawn from source (`rotary build cells`) when missing.
+pub fn ensure_gds(cell: &str) -> Result<PathBuf> {
     let gds = crate::paths::gds(cell);
-    let age = |p: &std::path::Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
-    let fresh = match (age(&pex), age(&gds)) {
-        (Some(p), Some(g)) => p >= g,
-        (Some(_), None) => true,
-        _ => false,
-    };
-    if fresh {
-        return Ok(pex);
+    if !gds.is_file() {
+        println!("sim: drawing the library for {}", gds.display());
+        crate::cli::main(&["build".to_string(), "cells".to_string()])?;
     }
     if !gds.is_file() {
-        bail!("{}: no GDS to extract {} from (run `make cells`)", gds.display(), pex.display());
+        bail!("{}: missing after `rotary build cells`", gds.display());
     }
-    bail!("{}: missing or older than {} (run `make pex CORNER={corner}`)", pex.display(), gds.display())
+    Ok(gds)
+}
+
+/// A planted fault's GDS, build/damage/<kind>/<structure>.gds (`rotary build damage`).
+pub fn ensure_damage(kind: &str, structure: &str) -> Result<PathBuf> {
+    let gds = crate::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
+    if !gds.is_file() {
+        println!("sim: writing the planted faults for {}", gds.display());
+        crate::cli::main(&["build".to_string(), "damage".to_string()])?;
+    }
+    if !gds.is_file() {
+        bail!("{}: missing after `rotary build damage`", gds.display());
+    }
+    Ok(gds)
+}
+
+/// The extracted netlist with parasitics of `cell` at `corner`
+/// (build/pex/<corner>/<cell>.spice), extracted again when missing or older
+/// than the cell's GDS (and the GDS drawn first when missing).
+pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
+    let pex = crate::paths::pex_spice(corner, cell);
+    let gds = ensure_gds(cell)?;
+    let age = |p: &std::path::Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
+    if let (Some(p), Some(g)) = (age(&pex), age(&gds)) {
+        if p >= g {
+            return Ok(pex);
+        }
+    }
+    println!("sim: extracting {} at {corner}", cell);
+    let kit = crate::kit::Kit::from_env()?;
+    crate::flow::magic::pex(&kit, cell, corner, None)
+}
+
+/// Extracts `top` of any GDS (e.g. a damaged copy) with the RC style of
+/// `corner` into `dir`/<top>.spice, with the cell's seven pins in order.
+pub fn extract_into(gds: &std::path::Path, top: &str, corner: &str, dir: &std::path::Path) -> Result<PathBuf> {
+    let spec = crate::spec::Spec::load()?;
+    let kit = crate::kit::Kit::from_env()?;
+    let pins: Vec<String> = chain::PINS.iter().map(|p| p.to_string()).collect();
+    let out = dir.join(format!("{top}.spice"));
+    let run = dir.join("extract");
+    std::fs::create_dir_all(&run)?;
+    crate::flow::magic::extract_pex(&kit, gds, top, spec.rc_style(corner)?, &pins, &run, &out)?;
+    Ok(out)
 }

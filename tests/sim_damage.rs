@@ -1,0 +1,56 @@
+//! Planted faults in simulation: the taps structure (the cell between two taps,
+//! same seven pins) extracted from the lead's damaged copies must make the
+//! 4-cell chain disagree with the Verilog model; the undamaged structure,
+//! extracted the same way, must agree (so the bench can pass at all).
+//!   inputs_swapped: A and A_N exchanged at the cell
+//!   gate_link_cut:  the cross-coupled gate link of one pFET cut
+
+use rotary_slice::bench::{self, check, Point};
+use rotary_slice::spec::Spec;
+use std::path::PathBuf;
+
+const TAPS: &str = "rs_ecrl_buf_1_taps";
+
+/// The chain of the taps structure from `gds` at tt 27 C against the model:
+/// Ok(()) when they agree, Err(first difference) when not.
+fn chain_on(tag: &str, gds: PathBuf) -> Result<(), String> {
+    let spec = Spec::load().unwrap();
+    let ex = rotary_slice::paths::run_dir("bench", &format!("test_damage_extract_{tag}")).unwrap();
+    let net = bench::extract_into(&gds, TAPS, "tt", &ex).unwrap();
+    let pt = Point { corner: "tt".into(), temp_c: 27 };
+    let r = bench::run_points(TAPS, &[pt], Some(net), &format!("test_damage_{tag}")).unwrap().remove(0);
+    let vd = rotary_slice::paths::run_dir("bench", &format!("test_damage_verilog_{tag}")).unwrap();
+    let v = bench::verilog::run(
+        &rotary_slice::paths::verilog(bench::CELL),
+        bench::CELL,
+        &spec.sdc.ecrl_clocks,
+        spec.sdc.clock_period_ns,
+        &r.params.bits,
+        &vd,
+    )
+    .unwrap();
+    check::compare(&r.logic(), &v).map_err(|d| d.to_string())
+}
+
+#[test]
+fn undamaged_taps_structure_agrees_with_the_model() {
+    bench::ensure_gds(TAPS).unwrap();
+    let r = chain_on("good", rotary_slice::paths::gds(TAPS));
+    assert!(r.is_ok(), "the undamaged {TAPS} disagrees: {}", r.unwrap_err());
+}
+
+#[test]
+fn swapped_inputs_make_the_chain_disagree() {
+    let gds = bench::ensure_damage("inputs_swapped", TAPS).unwrap();
+    let r = chain_on("inputs_swapped", gds);
+    println!("inputs_swapped: {r:?}");
+    assert!(r.is_err(), "A and A_N exchanged, yet the chain agrees with the Verilog model");
+}
+
+#[test]
+fn cut_gate_link_makes_the_chain_disagree() {
+    let gds = bench::ensure_damage("gate_link_cut", TAPS).unwrap();
+    let r = chain_on("gate_link_cut", gds);
+    println!("gate_link_cut: {r:?}");
+    assert!(r.is_err(), "a pFET's cross-coupled gate link cut, yet the chain agrees with the Verilog model");
+}
