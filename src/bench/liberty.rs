@@ -29,6 +29,37 @@ impl Group {
     }
 }
 
+/// The table `kind` (e.g. cell_rise) of the `timing_type` arc of `pin` in
+/// `cell`, related to `related` (e.g. "PC"). A table without its own index_1
+/// takes its template's.
+pub fn table(lib: &Group, cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str) -> Result<Table> {
+    let c = lib.child("cell", cell).with_context(|| format!("no cell {cell}"))?;
+    let p = c.child("pin", pin).with_context(|| format!("cell {cell} has no pin {pin}"))?;
+    let t = p
+        .children("timing")
+        .find(|t| t.attr("related_pin") == Some(related) && t.attr("timing_type") == Some(timing_type))
+        .with_context(|| format!("pin {pin} has no {timing_type} arc from {related}"))?;
+    let g = t.groups.iter().find(|g| g.kind == kind).with_context(|| format!("pin {pin} {timing_type} has no {kind}"))?;
+    let mut tb = Table::of(g).with_context(|| format!("pin {pin} {timing_type} {kind}"))?;
+    if tb.index_1.is_empty() && tb.values.len() > 1 {
+        let name = g.args.first().cloned().unwrap_or_default();
+        let tmpl = lib.child("lu_table_template", &name).with_context(|| format!("no template {name}"))?;
+        tb.index_1 = numbers(tmpl.complex("index_1").with_context(|| format!("template {name} has no index_1"))?)?;
+        if tb.index_1.len() != tb.values.len() {
+            bail!("pin {pin} {kind}: {} values for {} index points of {name}", tb.values.len(), tb.index_1.len());
+        }
+    }
+    Ok(tb)
+}
+
+/// A pin's `capacitance`.
+pub fn pin_cap(lib: &Group, cell: &str, pin: &str) -> Result<f64> {
+    let c = lib.child("cell", cell).with_context(|| format!("no cell {cell}"))?;
+    let p = c.child("pin", pin).with_context(|| format!("cell {cell} has no pin {pin}"))?;
+    let v = p.attr("capacitance").with_context(|| format!("pin {pin} has no capacitance"))?;
+    v.parse().with_context(|| format!("pin {pin}: capacitance '{v}' is not a number"))
+}
+
 /// A 2-D (or 1-D) lookup table.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
@@ -64,8 +95,12 @@ impl Table {
         // a 1-D table may be written as one row
         let n1 = index_1.len().max(1);
         let n2 = index_2.len().max(1);
-        if index_2.is_empty() && values.len() == 1 && values[0].len() == n1 && n1 > 1 {
+        if index_2.is_empty() && values.len() == 1 && values[0].len() > 1 && (index_1.is_empty() || values[0].len() == n1) {
             values = values[0].iter().map(|v| vec![*v]).collect();
+        }
+        if index_1.is_empty() && index_2.is_empty() {
+            // index from the template (filled in by `table`), shape checked there
+            return Ok(Table { index_1, index_2, values });
         }
         if values.len() != n1 || values.iter().any(|r| r.len() != n2) {
             bail!("table {}: values are not {n1} x {n2}", g.kind);
@@ -284,6 +319,30 @@ library (l) {
         assert!((t.at(0.1, 1.0) - 1.0).abs() < 1e-12);
         assert!((t.at(1.0, 3.0) - 4.0).abs() < 1e-12);
         assert!((t.at(0.55, 2.0) - 2.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn finds_arcs_pins_and_scalars() {
+        let text = r#"library (l) {
+  lu_table_template (load_3) { variable_1 : total_output_net_capacitance; index_1 ("1, 2, 4"); }
+  cell (c) {
+    pin (A) { direction : input; capacitance : 0.58;
+      timing () { related_pin : "PC"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-12.5"); } } }
+    pin (X) { direction : output;
+      timing () { related_pin : "PC"; timing_type : rising_edge;
+        cell_rise (load_3) { values ("1, 2, 3"); } } }
+  }
+}"#;
+        let l = parse(text).unwrap();
+        assert_eq!(pin_cap(&l, "c", "A").unwrap(), 0.58);
+        let su = table(&l, "c", "A", "PC", "setup_rising", "rise_constraint").unwrap();
+        assert_eq!(su.at(0.0, 0.0), -12.5);
+        let cr = table(&l, "c", "X", "PC", "rising_edge", "cell_rise").unwrap();
+        assert_eq!(cr.index_1, vec![1.0, 2.0, 4.0]);
+        assert!((cr.at(3.0, 0.0) - 2.5).abs() < 1e-12);
+        assert!(table(&l, "c", "X", "PC", "falling_edge", "cell_fall").is_err());
+        assert!(pin_cap(&l, "c", "X").is_err());
     }
 
     #[test]

@@ -15,7 +15,7 @@
 
 use super::stimulus::{Timing, DE_BRUIJN_1, ENERGY_PERIODS, SETTLE_CYCLES};
 use crate::flow::ngspice::{self, Deck, Edge, Meas, Models};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
 #[derive(Debug, Clone)]
@@ -102,23 +102,26 @@ pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
         c.push(format!("Cx{i} x{i} 0 {l:e}"));
         c.push(format!("Cxn{i} xn{i} 0 {l:e}"));
     }
-    // the copy that drives and is loaded by a copy of itself, like a middle
-    // stage of the chain; its PC and VPB sources are its own. Its driver, on
-    // phase 3, gets the same bits on ideal phase-2 pulses (one phase earlier).
-    c.push(format!("Vp2 p2 0 {}", sin(2)));
-    let mut pwl2 = vec![format!("0 {}", bits[0])];
+    // the copy that is driven by and drives a copy of itself, two real stages
+    // after an ideal input, like the chain's middle stage (stage 2); its PC and
+    // VPB sources are its own. Its drivers, on phases 2 and 3, get the same bits
+    // on ideal phase-1 pulses (two phases earlier).
+    c.push(format!("Vp1 p1 0 {}", sin(1)));
+    let mut pwl1 = vec![format!("0 {}", bits[0])];
     for i in 1..n {
         if bits[i] != bits[i - 1] {
-            let ts = t.trough(2, i - 1);
-            pwl2.push(format!("{:.6e} {}", ts - 1e-12, bits[i - 1]));
-            pwl2.push(format!("{:.6e} {}", ts + 1e-12, bits[i]));
+            let ts = t.trough(1, i - 1);
+            pwl1.push(format!("{:.6e} {}", ts - 1e-12, bits[i - 1]));
+            pwl1.push(format!("{:.6e} {}", ts + 1e-12, bits[i]));
         }
     }
-    c.push(format!("Vbit2 bit2 0 PWL({})", pwl2.join(" ")));
-    c.push("Bd2 ad 0 V=v(bit2)*v(p2)".into());
-    c.push("Bd2n adn 0 V=(1-v(bit2))*v(p2)".into());
-    c.push(format!("Vpcd pcd 0 {}", sin(3)));
-    c.push(format!("Xdrv ad adn xd xdn pcd vpb 0 {cell}"));
+    c.push(format!("Vbit1 bit1 0 PWL({})", pwl1.join(" ")));
+    c.push("Bd1 ad 0 V=v(bit1)*v(p1)".into());
+    c.push("Bd1n adn 0 V=(1-v(bit1))*v(p1)".into());
+    c.push(format!("Vpcd2 pcd2 0 {}", sin(2)));
+    c.push(format!("Xdrv1 ad adn xd1 xd1n pcd2 vpb 0 {cell}"));
+    c.push(format!("Vpcd3 pcd3 0 {}", sin(3)));
+    c.push(format!("Xdrv2 xd1 xd1n xd xdn pcd3 vpb 0 {cell}"));
     c.push(format!("Vpce pce 0 {}", sin(0)));
     c.push(format!("Vpbe vpbe 0 DC {}", p.vpb_v));
     c.push(format!("Xe xd xdn xe xen pce vpbe 0 {cell}"));
@@ -373,4 +376,61 @@ pub fn run_setup(p: &SetupParams, dir: &Path) -> Result<f64> {
         worst = worst.max(o.get(&format!("setup_{li}"))?);
     }
     Ok(worst)
+}
+
+/// One figure from two sides: the Liberty (or report) and the independent bench.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub what: String,
+    /// the figure under test (Liberty or report), in its own units (ns, fF, V, fJ)
+    pub claimed: f64,
+    /// the independent bench's measurement, same units
+    pub measured: f64,
+}
+
+/// Every Liberty entry type the independent bench measures: the delay and
+/// transition tables of X and X_N at each load, the pin capacitances, and the
+/// setup of A rising (when measured). Liberty units: ns and fF.
+pub fn liberty_pairs(lib: &super::liberty::Group, cell: &str, loads: &[LoadFigures], setup_a_rise_s: Option<f64>) -> Result<Vec<Pair>> {
+    use super::liberty::{pin_cap, table};
+    let mut v = Vec::new();
+    for l in loads {
+        let c = l.load_f * 1e15;
+        for (o, pin) in ["X", "X_N"].iter().enumerate() {
+            for (tt, kind, m) in [
+                ("rising_edge", "cell_rise", l.cell_rise_s[o]),
+                ("rising_edge", "rise_transition", l.rise_2x50_80_s[o]),
+                ("falling_edge", "cell_fall", l.cell_fall_s[o]),
+                ("falling_edge", "fall_transition", l.fall_2x80_50_s[o]),
+            ] {
+                let t = table(lib, cell, pin, "PC", tt, kind)?;
+                v.push(Pair { what: format!("{pin} {kind} at {c} fF"), claimed: t.at(c, 0.0), measured: m * 1e9 });
+            }
+        }
+    }
+    // the Liberty holds one capacitance per pin: the largest over its loads
+    let cap = |i: usize| loads.iter().map(|l| l.cap_in_f[i]).fold(f64::NEG_INFINITY, f64::max) * 1e15;
+    v.push(Pair { what: "A capacitance".into(), claimed: pin_cap(lib, cell, "A")?, measured: cap(0) });
+    v.push(Pair { what: "A_N capacitance".into(), claimed: pin_cap(lib, cell, "A_N")?, measured: cap(1) });
+    // PC's charge includes the output's: taken at the smallest load
+    let smallest = loads.iter().min_by(|a, b| a.load_f.total_cmp(&b.load_f)).context("no loads")?;
+    v.push(Pair {
+        what: format!("PC capacitance (at {} fF)", smallest.load_f * 1e15),
+        claimed: pin_cap(lib, cell, "PC")?,
+        measured: smallest.cap_pc_f * 1e15,
+    });
+    if let Some(s) = setup_a_rise_s {
+        let t = table(lib, cell, "A", "PC", "setup_rising", "rise_constraint")?;
+        v.push(Pair { what: "A setup_rising rise_constraint".into(), claimed: t.at(0.0, 0.0), measured: s * 1e9 });
+    }
+    Ok(v)
+}
+
+/// The report's figures at a point against the independent bench's.
+pub fn report_pairs(r: &super::report::Figures, c: &CopyFigures) -> Vec<Pair> {
+    vec![
+        Pair { what: "energy_fj_per_cycle".into(), claimed: r.energy_fj_per_cycle, measured: c.energy_j_per_cycle * 1e15 },
+        Pair { what: "pc_to_x_ns".into(), claimed: r.pc_to_x_ns, measured: c.pc_to_x_s * 1e9 },
+        Pair { what: "swing_v".into(), claimed: r.swing_v, measured: c.swing_v },
+    ]
 }
