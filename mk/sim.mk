@@ -3,20 +3,14 @@
 # reports.
 #   make sim      the chain at every CI point (tt, ss x -40, 27, 125 C), 2 ngspice at a time
 #   make report   reports/$(CELL).json and reports/$(CELL).md
-# Both need the extracted netlists build/pex/<corner>/$(CELL).spice (make pex).
+# Both extract build/pex/<corner>/$(CELL).spice first when it is missing or
+# older than the cell's GDS (and draw the GDS when it is missing).
+# One point: $(ROTARY) sim chain --corner tt --temp 27 [--netlist <file.spice>]
 
-.PHONY: sim report sim-pex
+.PHONY: sim report
 
-# the extracted netlist of each CI corner, made by the sign-off extraction
-sim-pex:
-	@for c in tt ss; do \
-	  if [ ! -f $(ROOT)/build/pex/$$c/$(CELL).spice ]; then \
-	    $(MAKE) --no-print-directory pex CELL=$(CELL) CORNER=$$c || exit 1; \
-	  fi; \
-	done
-
-sim: $(ROTARY) sim-pex
+sim: rust venv
 	$(ROTARY) sim chain --cell $(CELL)
 
-report: $(ROTARY) sim-pex
+report: rust venv
 	$(ROTARY) sim report --cell $(CELL)

@@ -20,6 +20,11 @@ pub fn run(args: &[String]) -> Result<()> {
                 _ => bail!("rotary sim chain: give both --corner and --temp, or neither (every CI point)"),
             };
             let netlist = o.get("netlist").map(PathBuf::from);
+            if netlist.is_none() {
+                for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
+                    bench::ensure_pex(&cell, c)?;
+                }
+            }
             let model = o.get("verilog").map(PathBuf::from).unwrap_or_else(|| crate::paths::verilog(&cell));
             let runs = bench::run_points(&cell, &pts, netlist, "chain")?;
             let mut failed = Vec::new();
@@ -54,6 +59,9 @@ pub fn run(args: &[String]) -> Result<()> {
         }
         "report" => {
             let pts = bench::ci_points(&spec);
+            for c in &spec.corners.ci {
+                bench::ensure_pex(&cell, c)?;
+            }
             let runs = bench::run_points(&cell, &pts, None, "report")?;
             let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect::<Result<_>>()?;
             let md = bench::report::markdown(&cell, &runs, (spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac))?;
