@@ -46,11 +46,10 @@ pub struct LoadFigures {
     /// [X, X_N]
     pub cell_rise_s: [f64; 2],
     pub cell_fall_s: [f64; 2],
-    /// 20 % to 80 %, measured between those crossings (None when the output
-    /// never starts below 20 %).
-    pub rise_20_80_s: [Option<f64>; 2],
-    pub fall_80_20_s: [Option<f64>; 2],
-    /// twice the 50 % to 80 % time (the half of the edge the output always crosses).
+    /// Twice the 50 % to 80 % time: the Liberty's 20-80 % transition on an
+    /// edge symmetric about 50 %. The 20 % crossing itself is not usable: after
+    /// a high cycle an output starts its rise from the residual left at the
+    /// pFET threshold, above 20 %, and on its fall it stops there.
     pub rise_2x50_80_s: [f64; 2],
     pub fall_2x80_50_s: [f64; 2],
     /// charge into the input over its rising half / amplitude: [A, A_N]
@@ -129,8 +128,8 @@ pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
     c.push(format!("Xel xe xen xel xeln pcl vpb 0 {cell}"));
 
     let mut m = Vec::new();
-    let mut opt = Vec::new();
-    let (half, lo, hi) = (a / 2.0, 0.2 * a, 0.8 * a);
+    let opt = Vec::new();
+    let (half, hi) = (a / 2.0, 0.8 * a);
     for i in 0..p.loads_f.len() {
         for cy in 1..n {
             let o = if bits[cy] == 1 { 0 } else { 1 };
@@ -152,8 +151,6 @@ pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
             m.push(d(format!("cf_{k}"), &pc, half, &out, half, Edge::Fall, crest));
             m.push(d(format!("r58_{k}"), &out, half, &out, hi, Edge::Rise, t0));
             m.push(d(format!("f85_{k}"), &out, hi, &out, half, Edge::Fall, crest));
-            opt.push(d(format!("r28_{k}"), &out, lo, &out, hi, Edge::Rise, t0));
-            opt.push(d(format!("f82_{k}"), &out, hi, &out, lo, Edge::Fall, crest));
             let meter = if o == 0 { format!("i(Vma{i})") } else { format!("i(Vman{i})") };
             m.push(Meas::Integ { name: format!("qi_{k}"), expr: meter, from_s: t.trough(3, cy - 1), to_s: t.trough(3, cy - 1) + t.period_s / 2.0 });
             m.push(Meas::Integ { name: format!("qp_{k}"), expr: format!("i(Vpc{i})"), from_s: t0, to_s: crest });
@@ -190,8 +187,6 @@ pub fn run_dut(p: &DutParams, dir: &Path) -> Result<(Vec<LoadFigures>, CopyFigur
             load_f: *l,
             cell_rise_s: [f64::NEG_INFINITY; 2],
             cell_fall_s: [f64::NEG_INFINITY; 2],
-            rise_20_80_s: [Some(f64::NEG_INFINITY); 2],
-            fall_80_20_s: [Some(f64::NEG_INFINITY); 2],
             rise_2x50_80_s: [f64::NEG_INFINITY; 2],
             fall_2x80_50_s: [f64::NEG_INFINITY; 2],
             cap_in_f: [f64::NEG_INFINITY; 2],
@@ -204,14 +199,6 @@ pub fn run_dut(p: &DutParams, dir: &Path) -> Result<(Vec<LoadFigures>, CopyFigur
             f.cell_fall_s[oi] = f.cell_fall_s[oi].max(o.get(&format!("cf_{k}"))?);
             f.rise_2x50_80_s[oi] = f.rise_2x50_80_s[oi].max(2.0 * o.get(&format!("r58_{k}"))?);
             f.fall_2x80_50_s[oi] = f.fall_2x80_50_s[oi].max(2.0 * o.get(&format!("f85_{k}"))?);
-            f.rise_20_80_s[oi] = match (f.rise_20_80_s[oi], o.meas.get(&format!("r28_{k}"))) {
-                (Some(w), Some(v)) => Some(w.max(*v)),
-                _ => None,
-            };
-            f.fall_80_20_s[oi] = match (f.fall_80_20_s[oi], o.meas.get(&format!("f82_{k}"))) {
-                (Some(w), Some(v)) => Some(w.max(*v)),
-                _ => None,
-            };
             f.cap_in_f[oi] = f.cap_in_f[oi].max(o.get(&format!("qi_{k}"))? / a);
             // ngspice's source current flows into its + node: the charge it gives is -integral
             f.cap_pc_f = f.cap_pc_f.max(-o.get(&format!("qp_{k}"))? / a);
