@@ -332,6 +332,58 @@ mod tests {
         assert!(subckt_pins(t, "other").is_none());
     }
 
+    fn params(bits: Vec<u8>) -> ChainParams {
+        ChainParams {
+            cell: "c".into(),
+            netlist: "/nowhere/c.spice".into(),
+            models: Models { lib: "/k/sky130.lib.spice".into(), corner: "ss".into() },
+            temp_c: -40,
+            bits,
+            timing: Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
+            vpb_v: 1.8,
+            max_step_s: 20e-12,
+        }
+    }
+
+    #[test]
+    fn deck_has_four_phases_the_load_copy_and_the_window() {
+        let bits = crate::bench::stimulus::generate();
+        let p = params(bits.clone());
+        let d = deck(&p, Path::new("/run/c.spice")).unwrap();
+        let text = d.render().unwrap();
+        for k in 0..4 {
+            assert!(text.contains(&format!("Vpc{k} pc{k} 0 SIN(0.9 0.9 13560000 0 0 {})", -90 - 90 * k as i32)), "phase {k}");
+        }
+        assert!(text.contains("Xs0 a a_n x0 xn0 pc0 vpb 0 c"));
+        assert!(text.contains("Xs3 x2 xn2 x3 xn3 pc3 vpb 0 c"));
+        assert!(text.contains("Xload x3 xn3 xl xln pc0 vpb 0 c"));
+        assert!(text.contains(".lib /k/sky130.lib.spice ss") && text.contains(".temp -40"));
+        // the energy window: the middle stage's troughs of cycles 2 and 10
+        let t = p.timing;
+        let e = d.meas.iter().find(|m| m.name() == "e_pc").unwrap();
+        match e {
+            Meas::Integ { from_s, to_s, .. } => {
+                assert!((from_s - t.trough(MIDDLE, 2)).abs() < 1e-15);
+                assert!((to_s - t.trough(MIDDLE, 10)).abs() < 1e-15);
+            }
+            _ => panic!("e_pc is not an integral"),
+        }
+        // samples of every stage and cycle at crest and end of hold
+        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 2);
+        // a timing figure for each rising X of the middle stage in the window
+        assert_eq!(d.meas_optional.len(), 4 * bits[2..10].iter().filter(|b| **b == 1).count());
+        // the bit source switches only at V_3's troughs
+        let pwl = d.circuit.iter().find(|l| l.starts_with("Vbit")).unwrap();
+        let nums: Vec<f64> = pwl.trim_start_matches("Vbit bit 0 PWL(").trim_end_matches(')').split_whitespace().map(|x| x.parse().unwrap()).collect();
+        for pair in nums.chunks(2).skip(1) {
+            let tv = pair[0];
+            let near = (0..bits.len()).any(|n| (tv - t.trough(3, n)).abs() < 2e-12);
+            assert!(near, "switch at {tv:e} is not at a V_3 trough");
+        }
+        // too short a sequence is refused
+        assert!(deck(&params(vec![0, 1, 1]), Path::new("/run/c.spice")).is_err());
+    }
+
     #[test]
     fn refuses_a_netlist_with_pins_out_of_order() {
         let dir = std::env::temp_dir().join(format!("rotary-bench-pins-{}", std::process::id()));
