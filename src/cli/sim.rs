@@ -3,6 +3,8 @@
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing at the end of hold judged against the spec (UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
+//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
+//! independent single-cell bench and setup bisection, compared with the Liberty file.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -83,7 +85,7 @@ pub fn run(args: &[String]) -> Result<()> {
                 temp_c,
                 timing: cp.timing,
                 vpb_v: cp.vpb_v,
-                loads_f: vec![1e-15, 8e-15],
+                loads_f: vec![0.5e-15, 1e-15, 8e-15],
                 max_step_s: 20e-12,
             };
             let tag = format!("{corner}_{}", crate::paths::temp_tag(temp_c));
@@ -107,6 +109,21 @@ pub fn run(args: &[String]) -> Result<()> {
             };
             let su = bench::resim::run_setup(&sp, &crate::paths::run_dir("bench", &format!("resim_setup_{tag}"))?)?;
             println!("sim: resim {tag} setup of A rising: {:.4} ns", su * 1e9);
+            let lib_path = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
+            if lib_path.is_file() {
+                let lib = bench::liberty::read(&lib_path)?;
+                let mut off = 0;
+                for p in bench::resim::liberty_pairs(&lib, &cell, &loads, Some(su))? {
+                    let ok = check::within_either(p.claimed, p.measured, spec.tolerance.independent_sim_rel, 0.0);
+                    off += usize::from(!ok);
+                    println!("sim: {} {}: Liberty {:.5}, independent {:.5}{}", lib_path.display(), p.what, p.claimed, p.measured, if ok { "" } else { "  <-- off by more than 15 %" });
+                }
+                if off > 0 {
+                    bail!("{off} Liberty figure(s) of {} disagree with the independent bench", lib_path.display());
+                }
+            } else {
+                println!("sim: no Liberty file {} to compare", lib_path.display());
+            }
             Ok(())
         }
         other => bail!("rotary sim: unknown sub-command '{other}' (chain, report, resim)"),
