@@ -79,6 +79,8 @@ pub struct ChainResult {
     pub e_vpb_j: f64,
     /// Power-clock cycles in the window.
     pub window_cycles: usize,
+    /// The middle stage's PC source energy in each cycle of the window (J).
+    pub e_pc_cycle_j: Vec<f64>,
     /// The middle stage's edges, or why they could not be measured.
     pub edges: std::result::Result<Vec<EdgeTiming>, String>,
     pub dir: PathBuf,
@@ -225,6 +227,10 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
     m.push(Meas::Integ { name: "e_pc".into(), expr: "v(epc)".into(), from_s: from, to_s: to });
     m.push(Meas::Integ { name: "e_vpb".into(), expr: "v(evpb)".into(), from_s: from, to_s: to });
+    // each cycle of the window alone (informative: where the energy goes)
+    for i in w0..w1 {
+        m.push(Meas::Integ { name: format!("e_pc_{i}"), expr: "v(epc)".into(), from_s: t.trough(MIDDLE, i), to_s: t.trough(MIDDLE, i + 1) });
+    }
     // The middle stage holds bit i in its cycle i (a chain of buffers).
     let (lo, hi) = (0.2 * a, 0.8 * a);
     let x = format!("v(x{MIDDLE})");
@@ -316,6 +322,7 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         e_pc_j: o.get("e_pc")?,
         e_vpb_j: o.get("e_vpb")?,
         window_cycles: w1 - w0,
+        e_pc_cycle_j: (w0..w1).map(|i| o.get(&format!("e_pc_{i}"))).collect::<Result<_>>()?,
         edges,
         dir: dir.to_path_buf(),
     })
@@ -369,7 +376,7 @@ mod tests {
             _ => panic!("e_pc is not an integral"),
         }
         // samples of every stage and cycle at crest and end of hold
-        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 2);
+        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 2 + 8);
         // a timing figure for each rising X of the middle stage in the window
         assert_eq!(d.meas_optional.len(), 4 * bits[2..10].iter().filter(|b| **b == 1).count());
         // the bit source switches only at V_3's troughs

@@ -141,13 +141,18 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
          \x20 cycles of the energy window where X rises.\n"
     ));
     s.push_str("\n## Netlist and models\n\n");
+    let spec = crate::spec::Spec::load()?;
     for r in runs {
+        let c = &r.params.models.corner;
+        let net = shown(&r.params.netlist);
+        let what = if r.params.netlist == crate::paths::pex_spice(c, cell) {
+            format!(" (Magic extraction with parasitic capacitance, style {})", spec.rc_style(c)?)
+        } else {
+            String::new()
+        };
         s.push_str(&format!(
-            "- {} {} C: netlist {}, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}\n",
-            r.params.models.corner,
+            "- {c} {} C: netlist {net}{what}; models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section {c}\n",
             r.params.temp_c,
-            shown(&r.params.netlist),
-            r.params.models.corner
         ));
     }
     s.push_str(&format!(
@@ -173,6 +178,25 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
             num(r.e_pc_j * 1e15 / w, 4),
             num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4)
         ));
+    }
+    let (w0, w1) = super::stimulus::energy_cycles();
+    s.push_str(&format!(
+        "\nEnergy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it\nholds (cycles {w0} to {}): the cell loses little while its data repeats and most of its energy\nwhen the data changes.\n\n",
+        w1 - 1
+    ));
+    s.push_str("| corner | temp (C) |");
+    for i in w0..w1 {
+        s.push_str(&format!(" {i}: {} |", first.params.bits[i]));
+    }
+    s.push_str("\n|--------|---------:|");
+    s.push_str(&"------:|".repeat(w1 - w0));
+    s.push('\n');
+    for r in runs {
+        s.push_str(&format!("| {} | {} |", r.params.models.corner, r.params.temp_c));
+        for e in &r.e_pc_cycle_j {
+            s.push_str(&format!(" {} |", num(e * 1e15, 3)));
+        }
+        s.push('\n');
     }
     Ok(s)
 }

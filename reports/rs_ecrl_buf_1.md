@@ -37,12 +37,12 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
 
 ## Netlist and models
 
-- tt -40 C: netlist build/pex/tt/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt
-- tt 27 C: netlist build/pex/tt/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt
-- tt 125 C: netlist build/pex/tt/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt
-- ss -40 C: netlist build/pex/ss/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss
-- ss 27 C: netlist build/pex/ss/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss
-- ss 125 C: netlist build/pex/ss/rs_ecrl_buf_1.spice, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss
+- tt -40 C: netlist build/pex/tt/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 27 C: netlist build/pex/tt/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 125 C: netlist build/pex/tt/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- ss -40 C: netlist build/pex/ss/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 27 C: netlist build/pex/ss/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 125 C: netlist build/pex/ss/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
 
 ## Levels (informative)
 
@@ -57,3 +57,16 @@ low rail <= 0.180 V.
 | ss | -40 | 0.9168 | -0.0028 | 1.7997 | -0.0001 | 1.7998 | 8.4747 | -0.0275 |
 | ss | 27 | 0.9110 | -0.0218 | 1.7999 | 0.0001 | 1.7997 | 9.9979 | -0.0292 |
 | ss | 125 | 0.9081 | -0.0967 | 1.8000 | 0.0016 | 1.7984 | 4.3335 | -0.0160 |
+
+Energy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it
+holds (cycles 2 to 9): the cell loses little while its data repeats and most of its energy
+when the data changes.
+
+| corner | temp (C) | 2: 1 | 3: 1 | 4: 0 | 5: 0 | 6: 1 | 7: 1 | 8: 0 | 9: 0 |
+|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | 12.553 | 0.358 | 28.670 | 0.293 | 12.554 | 0.358 | 28.670 | 0.390 |
+| tt | 27 | 14.279 | 0.448 | 17.981 | 0.365 | 14.279 | 0.448 | 17.981 | 0.420 |
+| tt | 125 | 4.929 | 0.703 | 5.750 | 0.616 | 4.929 | 0.703 | 5.750 | 0.540 |
+| ss | -40 | 9.622 | 0.437 | 23.418 | 0.371 | 9.627 | 0.437 | 23.418 | 0.466 |
+| ss | 27 | 13.176 | 0.504 | 25.861 | 0.395 | 13.176 | 0.504 | 25.861 | 0.507 |
+| ss | 125 | 7.258 | 0.705 | 8.782 | 0.590 | 7.258 | 0.705 | 8.782 | 0.587 |
