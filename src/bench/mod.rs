@@ -132,7 +132,7 @@ pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
     }
     println!("sim: extracting {} at {corner}", cell);
     let kit = crate::kit::Kit::from_env()?;
-    crate::flow::magic::pex(&kit, cell, corner, None)
+    crate::flow::ngspice::heavy(|| crate::flow::magic::pex(&kit, cell, corner, None))
 }
 
 /// Extracts `top` of any GDS (e.g. a damaged copy) with the RC style of
@@ -144,6 +144,6 @@ pub fn extract_into(gds: &std::path::Path, top: &str, corner: &str, dir: &std::p
     let out = dir.join(format!("{top}.spice"));
     let run = dir.join("extract");
     std::fs::create_dir_all(&run)?;
-    crate::flow::magic::extract_pex(&kit, gds, top, spec.rc_style(corner)?, &pins, &run, &out)?;
+    crate::flow::ngspice::heavy(|| crate::flow::magic::extract_pex(&kit, gds, top, spec.rc_style(corner)?, &pins, &run, &out))?;
     Ok(out)
 }

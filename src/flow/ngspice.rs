@@ -243,6 +243,14 @@ impl Drop for Slot {
     }
 }
 
+/// Runs `f` while holding one of the heavy-tool slots that ngspice runs take,
+/// so that another tool started by the benches (Magic for an extraction)
+/// counts against the same limit.
+pub fn heavy<T>(f: impl FnOnce() -> T) -> T {
+    let _slot = Slot::take();
+    f()
+}
+
 /// Renders `deck` into `dir` (which the caller made empty, e.g. paths::run_dir),
 /// runs `ngspice -b` there and returns every measurement. Any measurement the
 /// deck asked for and the output lacks is an error naming it and the log.
