@@ -92,8 +92,17 @@ pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &
     results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
 }
 
+/// One drawing or extraction at a time in this process: two tests asking for
+/// the same missing file must not both write it.
+static BUILDING: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+fn building() -> std::sync::MutexGuard<'static, ()> {
+    BUILDING.lock().unwrap_or_else(|e| e.into_inner())
+}
+
 /// The cell's GDS, drawn from source (`rotary build cells`) when missing.
 pub fn ensure_gds(cell: &str) -> Result<PathBuf> {
+    let _b = building();
     let gds = crate::paths::gds(cell);
     if !gds.is_file() {
         println!("sim: drawing the library for {}", gds.display());
@@ -107,6 +116,7 @@ pub fn ensure_gds(cell: &str) -> Result<PathBuf> {
 
 /// A planted fault's GDS, build/damage/<kind>/<structure>.gds (`rotary build damage`).
 pub fn ensure_damage(kind: &str, structure: &str) -> Result<PathBuf> {
+    let _b = building();
     let gds = crate::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
     if !gds.is_file() {
         println!("sim: writing the planted faults for {}", gds.display());
@@ -124,6 +134,7 @@ pub fn ensure_damage(kind: &str, structure: &str) -> Result<PathBuf> {
 pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
     let pex = crate::paths::pex_spice(corner, cell);
     let gds = ensure_gds(cell)?;
+    let _b = building();
     let age = |p: &std::path::Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
     if let (Some(p), Some(g)) = (age(&pex), age(&gds)) {
         if p >= g {
