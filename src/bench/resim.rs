@@ -258,7 +258,7 @@ pub struct SetupParams {
 /// late. The cell passes when, from its crest to its end of hold in cycle 1, the
 /// high output stays at or above high_frac of PC and the low output at or below
 /// low_frac of the amplitude. The result is the smallest passing s, found by
-/// bisection between T/4 (nominal, passes) and -T/4 (fails), at each load; the
+/// bisection between T/4 (nominal, passes) and -T/2 (fails), at each load; the
 /// largest over the loads is kept.
 pub fn setup_deck(p: &SetupParams, netlist_copy: &Path) -> Result<Deck> {
     let t = &p.timing;
@@ -299,7 +299,7 @@ pub fn setup_deck(p: &SetupParams, netlist_copy: &Path) -> Result<Deck> {
         k.push(format!("alter cx = {l:e}"));
         k.push(format!("alter cxn = {l:e}"));
         k.push(format!("let good = {q:e}"));
-        k.push(format!("let bad = {:e}", -q));
+        k.push(format!("let bad = {:e}", -2.0 * q));
         // both ends first: the bracket must hold, or the result is void
         for (end, var) in [("good", "okgood"), ("bad", "okbad")] {
             k.push(format!("let s = {end}"));
@@ -358,7 +358,7 @@ pub fn run_setup(p: &SetupParams, dir: &Path) -> Result<f64> {
     let mut worst = f64::NEG_INFINITY;
     for li in 0..p.loads_f.len() {
         if o.get(&format!("okgood_{li}"))? != 1.0 || o.get(&format!("okbad_{li}"))? != 0.0 {
-            bail!("{}: the setup bisection at load {li} is not bracketed (T/4 must pass, -T/4 fail)", dir.display());
+            bail!("{}: the setup bisection at load {li} is not bracketed (T/4 must pass, -T/2 fail)", dir.display());
         }
         worst = worst.max(o.get(&format!("setup_{li}"))?);
     }
