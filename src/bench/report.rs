@@ -12,7 +12,7 @@ pub struct Figures {
     pub corner: String,
     pub temp_c: i32,
     pub amplitude_v: f64,
-    /// Smallest (high rail - low rail) at the end of hold, over every stage and cycle.
+    /// Lowest high rail minus highest low rail at the end of hold, over every stage and cycle.
     pub swing_v: f64,
     pub energy_fj_per_cycle: f64,
     pub pc_to_x_ns: f64,
@@ -121,9 +121,11 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
         vpb = num(first.params.vpb_v, 2)
     ));
     s.push_str(
-        "- swing_v: the smallest difference between the high and the low output rail (X, X_N) at the end of\n\
-         \x20 hold of each stage (its SDC falling edge, the 50 % falling crossing of its phase, 3T/4 + kT/4),\n\
-         \x20 over all four stages and every cycle. At that instant the phase itself is at half the amplitude.\n",
+        "- swing_v: the lowest level of the high output rail minus the highest level of the low output rail\n\
+         \x20 (of X and X_N, whichever holds the 1 and the 0) at the end of hold of each stage: its SDC falling\n\
+         \x20 edge, the 50 % falling crossing of its phase (3T/4 + kT/4 + nT), taken over all four stages and\n\
+         \x20 every cycle. At that instant the phase itself is at half the amplitude, so the high rail cannot\n\
+         \x20 exceed about half of it; the levels at the crest are listed below for comparison.\n",
     );
     s.push_str(&format!(
         "- energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell\n\
@@ -139,13 +141,18 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
          \x20 cycles of the energy window where X rises.\n"
     ));
     s.push_str("\n## Netlist and models\n\n");
+    let spec = crate::spec::Spec::load()?;
     for r in runs {
+        let c = &r.params.models.corner;
+        let net = shown(&r.params.netlist);
+        let what = if r.params.netlist == crate::paths::pex_spice(c, cell) {
+            format!(" (Magic extraction with parasitic capacitance, style {})", spec.rc_style(c)?)
+        } else {
+            String::new()
+        };
         s.push_str(&format!(
-            "- {} {} C: netlist {}, models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}\n",
-            r.params.models.corner,
+            "- {c} {} C: netlist {net}{what}; models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section {c}\n",
             r.params.temp_c,
-            shown(&r.params.netlist),
-            r.params.models.corner
         ));
     }
     s.push_str(&format!(
@@ -171,6 +178,25 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
             num(r.e_pc_j * 1e15 / w, 4),
             num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4)
         ));
+    }
+    let (w0, w1) = super::stimulus::energy_cycles();
+    s.push_str(&format!(
+        "\nEnergy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it\nholds (cycles {w0} to {}): the cell loses little while its data repeats and most of its energy\nwhen the data changes.\n\n",
+        w1 - 1
+    ));
+    s.push_str("| corner | temp (C) |");
+    for i in w0..w1 {
+        s.push_str(&format!(" {i}: {} |", first.params.bits[i]));
+    }
+    s.push_str("\n|--------|---------:|");
+    s.push_str(&"------:|".repeat(w1 - w0));
+    s.push('\n');
+    for r in runs {
+        s.push_str(&format!("| {} | {} |", r.params.models.corner, r.params.temp_c));
+        for e in &r.e_pc_cycle_j {
+            s.push_str(&format!(" {} |", num(e * 1e15, 3)));
+        }
+        s.push('\n');
     }
     Ok(s)
 }

@@ -3,6 +3,8 @@
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing at the end of hold judged against the spec (UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
+//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
+//! independent single-cell bench and setup bisection, compared with the Liberty file.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -20,6 +22,11 @@ pub fn run(args: &[String]) -> Result<()> {
                 _ => bail!("rotary sim chain: give both --corner and --temp, or neither (every CI point)"),
             };
             let netlist = o.get("netlist").map(PathBuf::from);
+            if netlist.is_none() {
+                for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
+                    bench::ensure_pex(&cell, c)?;
+                }
+            }
             let model = o.get("verilog").map(PathBuf::from).unwrap_or_else(|| crate::paths::verilog(&cell));
             let runs = bench::run_points(&cell, &pts, netlist, "chain")?;
             let mut failed = Vec::new();
@@ -54,6 +61,9 @@ pub fn run(args: &[String]) -> Result<()> {
         }
         "report" => {
             let pts = bench::ci_points(&spec);
+            for c in &spec.corners.ci {
+                bench::ensure_pex(&cell, c)?;
+            }
             let runs = bench::run_points(&cell, &pts, None, "report")?;
             let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect::<Result<_>>()?;
             let md = bench::report::markdown(&cell, &runs, (spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac))?;
@@ -62,6 +72,60 @@ pub fn run(args: &[String]) -> Result<()> {
             println!("sim: wrote {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
             Ok(())
         }
-        other => bail!("rotary sim: unknown sub-command '{other}' (chain, report)"),
+        "resim" => {
+            // the independent single-cell bench and setup bisection, printed
+            let corner = o.get("corner").cloned().unwrap_or_else(|| "tt".into());
+            let temp_c: i32 = o.get("temp").map(|t| t.parse()).transpose().context("--temp is not a whole number of C")?.unwrap_or(27);
+            let pt = Point { corner: corner.clone(), temp_c };
+            let cp = bench::chain_params(&cell, &pt, o.get("netlist").map(PathBuf::from))?;
+            let dp = bench::resim::DutParams {
+                cell: cell.clone(),
+                netlist: cp.netlist.clone(),
+                models: cp.models.clone(),
+                temp_c,
+                timing: cp.timing,
+                vpb_v: cp.vpb_v,
+                loads_f: vec![0.5e-15, 1e-15, 8e-15],
+                max_step_s: 20e-12,
+            };
+            let tag = format!("{corner}_{}", crate::paths::temp_tag(temp_c));
+            let (loads, copy) = bench::resim::run_dut(&dp, &crate::paths::run_dir("bench", &format!("resim_{tag}"))?)?;
+            for l in &loads {
+                println!("sim: resim {tag} load {:.2} fF: {l:?}", l.load_f * 1e15);
+            }
+            println!("sim: resim {tag} copy load: {copy:?}");
+            let sp = bench::resim::SetupParams {
+                cell: cell.clone(),
+                netlist: cp.netlist.clone(),
+                models: cp.models.clone(),
+                temp_c,
+                timing: cp.timing,
+                vpb_v: cp.vpb_v,
+                loads_f: vec![0.5e-15, 20e-15],
+                rail_a: true,
+                high_frac: spec.swing.ecrl_high_min_frac,
+                low_frac: spec.swing.ecrl_low_max_frac,
+                iterations: 20,
+            };
+            let su = bench::resim::run_setup(&sp, &crate::paths::run_dir("bench", &format!("resim_setup_{tag}"))?)?;
+            println!("sim: resim {tag} setup of A rising: {:.4} ns", su * 1e9);
+            let lib_path = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
+            if lib_path.is_file() {
+                let lib = bench::liberty::read(&lib_path)?;
+                let mut off = 0;
+                for p in bench::resim::liberty_pairs(&lib, &cell, &loads, Some(su))? {
+                    let ok = check::within_either(p.claimed, p.measured, spec.tolerance.independent_sim_rel, 0.0);
+                    off += usize::from(!ok);
+                    println!("sim: {} {}: Liberty {:.5}, independent {:.5}{}", lib_path.display(), p.what, p.claimed, p.measured, if ok { "" } else { "  <-- off by more than 15 %" });
+                }
+                if off > 0 {
+                    bail!("{off} Liberty figure(s) of {} disagree with the independent bench", lib_path.display());
+                }
+            } else {
+                println!("sim: no Liberty file {} to compare", lib_path.display());
+            }
+            Ok(())
+        }
+        other => bail!("rotary sim: unknown sub-command '{other}' (chain, report, resim)"),
     }
 }
