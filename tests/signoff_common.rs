@@ -70,9 +70,13 @@ pub fn kit_hd_spice() -> PathBuf {
 /// One kit cell copied (flattened) into a GDS of its own in `run`, optionally
 /// renamed and moved: a stand-in that never enters the repository.
 pub fn kit_cell_copy(cell: &str, rename: &str, dx_um: f64, dy_um: f64, run: &Path) -> PathBuf {
+    kit_cell_placed(cell, rename, rotary_slice::flow::klayout::Placement { dx_um, dy_um, ..Default::default() }, run)
+}
+
+/// kit_cell_copy, turned and mirrored as well.
+pub fn kit_cell_placed(cell: &str, rename: &str, at: rotary_slice::flow::klayout::Placement, run: &Path) -> PathBuf {
     let out = run.join(format!("{rename}.gds"));
-    rotary_slice::flow::klayout::cut_cell(&kit(), &kit_hd_gds(), cell, rename, dx_um, dy_um, run, &out)
-        .expect("copy a kit cell");
+    rotary_slice::flow::klayout::cut_cell(&kit(), &kit_hd_gds(), cell, rename, at, run, &out).expect("copy a kit cell");
     out
 }
 
@@ -106,4 +110,27 @@ pub fn kit_cell_schematic(cell: &str, run: &Path, edit: impl Fn(&str) -> String)
 
 pub fn strings(v: &[&str]) -> Vec<String> {
     v.iter().map(|s| s.to_string()).collect()
+}
+
+/// Rewrites the texts of cell `cell` of `src` with `f` and adds `extra`
+/// texts (string, layer, texttype, x, y in nm), writing `out`.
+pub fn edit_texts(src: &Path, cell: &str, f: impl Fn(&str) -> String, extra: &[(&str, i16, i16, i32, i32)], out: &Path) {
+    use gds21::*;
+    let mut lib = GdsLibrary::open(src).expect("read GDS");
+    let s = lib.structs.iter_mut().find(|s| s.name == cell).expect("cell in GDS");
+    for e in s.elems.iter_mut() {
+        if let GdsElement::GdsTextElem(t) = e {
+            t.string = f(&t.string);
+        }
+    }
+    for &(text, layer, texttype, x, y) in extra {
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: text.into(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+    lib.save(out).expect("write GDS");
 }

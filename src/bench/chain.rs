@@ -79,6 +79,8 @@ pub struct ChainResult {
     pub e_vpb_j: f64,
     /// Power-clock cycles in the window.
     pub window_cycles: usize,
+    /// The middle stage's PC source energy in each cycle of the window (J).
+    pub e_pc_cycle_j: Vec<f64>,
     /// The middle stage's edges, or why they could not be measured.
     pub edges: std::result::Result<Vec<EdgeTiming>, String>,
     pub dir: PathBuf,
@@ -114,12 +116,15 @@ impl ChainResult {
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
-    /// Smallest high-minus-low at the end of hold over every stage and cycle.
+    /// The eye at the end of hold: the lowest high rail minus the highest low
+    /// rail over every stage and cycle.
     pub fn hold_swing_v(&self) -> f64 {
-        self.hold.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+        let (h, l) = self.hold_worst();
+        h - l
     }
     pub fn crest_swing_v(&self) -> f64 {
-        self.crest.iter().flatten().map(|r| r.high() - r.low()).fold(f64::INFINITY, f64::min)
+        let (h, l) = self.crest_worst();
+        h - l
     }
 }
 
@@ -222,6 +227,10 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
     m.push(Meas::Integ { name: "e_pc".into(), expr: "v(epc)".into(), from_s: from, to_s: to });
     m.push(Meas::Integ { name: "e_vpb".into(), expr: "v(evpb)".into(), from_s: from, to_s: to });
+    // each cycle of the window alone (informative: where the energy goes)
+    for i in w0..w1 {
+        m.push(Meas::Integ { name: format!("e_pc_{i}"), expr: "v(epc)".into(), from_s: t.trough(MIDDLE, i), to_s: t.trough(MIDDLE, i + 1) });
+    }
     // The middle stage holds bit i in its cycle i (a chain of buffers).
     let (lo, hi) = (0.2 * a, 0.8 * a);
     let x = format!("v(x{MIDDLE})");
@@ -267,6 +276,9 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         meas: m,
         // a broken cell may never switch; its samples still say so
         meas_optional: opt,
+        wrdata: vec![],
+        control: vec![],
+        expect: vec![],
     })
 }
 
@@ -310,6 +322,7 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         e_pc_j: o.get("e_pc")?,
         e_vpb_j: o.get("e_vpb")?,
         window_cycles: w1 - w0,
+        e_pc_cycle_j: (w0..w1).map(|i| o.get(&format!("e_pc_{i}"))).collect::<Result<_>>()?,
         edges,
         dir: dir.to_path_buf(),
     })
@@ -324,6 +337,58 @@ mod tests {
         let t = "* x\n.subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND\nX0 X X_N PC VPB p w=1\n.ends\n.end\n";
         assert_eq!(subckt_pins(t, "rs_ecrl_buf_1").unwrap(), PINS);
         assert!(subckt_pins(t, "other").is_none());
+    }
+
+    fn params(bits: Vec<u8>) -> ChainParams {
+        ChainParams {
+            cell: "c".into(),
+            netlist: "/nowhere/c.spice".into(),
+            models: Models { lib: "/k/sky130.lib.spice".into(), corner: "ss".into() },
+            temp_c: -40,
+            bits,
+            timing: Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
+            vpb_v: 1.8,
+            max_step_s: 20e-12,
+        }
+    }
+
+    #[test]
+    fn deck_has_four_phases_the_load_copy_and_the_window() {
+        let bits = crate::bench::stimulus::generate();
+        let p = params(bits.clone());
+        let d = deck(&p, Path::new("/run/c.spice")).unwrap();
+        let text = d.render().unwrap();
+        for k in 0..4 {
+            assert!(text.contains(&format!("Vpc{k} pc{k} 0 SIN(0.9 0.9 13560000 0 0 {})", -90 - 90 * k as i32)), "phase {k}");
+        }
+        assert!(text.contains("Xs0 a a_n x0 xn0 pc0 vpb 0 c"));
+        assert!(text.contains("Xs3 x2 xn2 x3 xn3 pc3 vpb 0 c"));
+        assert!(text.contains("Xload x3 xn3 xl xln pc0 vpb 0 c"));
+        assert!(text.contains(".lib /k/sky130.lib.spice ss") && text.contains(".temp -40"));
+        // the energy window: the middle stage's troughs of cycles 2 and 10
+        let t = p.timing;
+        let e = d.meas.iter().find(|m| m.name() == "e_pc").unwrap();
+        match e {
+            Meas::Integ { from_s, to_s, .. } => {
+                assert!((from_s - t.trough(MIDDLE, 2)).abs() < 1e-15);
+                assert!((to_s - t.trough(MIDDLE, 10)).abs() < 1e-15);
+            }
+            _ => panic!("e_pc is not an integral"),
+        }
+        // samples of every stage and cycle at crest and end of hold
+        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 2 + 8);
+        // a timing figure for each rising X of the middle stage in the window
+        assert_eq!(d.meas_optional.len(), 4 * bits[2..10].iter().filter(|b| **b == 1).count());
+        // the bit source switches only at V_3's troughs
+        let pwl = d.circuit.iter().find(|l| l.starts_with("Vbit")).unwrap();
+        let nums: Vec<f64> = pwl.trim_start_matches("Vbit bit 0 PWL(").trim_end_matches(')').split_whitespace().map(|x| x.parse().unwrap()).collect();
+        for pair in nums.chunks(2).skip(1) {
+            let tv = pair[0];
+            let near = (0..bits.len()).any(|n| (tv - t.trough(3, n)).abs() < 2e-12);
+            assert!(near, "switch at {tv:e} is not at a V_3 trough");
+        }
+        // too short a sequence is refused
+        assert!(deck(&params(vec![0, 1, 1]), Path::new("/run/c.spice")).is_err());
     }
 
     #[test]

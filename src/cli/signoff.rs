@@ -84,10 +84,7 @@ pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path) -> Result<()> {
     let run = crate::paths::run_dir("lvs", &run_name(top))?;
     println!("signoff lvs: extracting {top} of {} and comparing with {}", gds.display(), sch.display());
     let r = netgen::lvs_gds(kit, gds, top, sch, &run)?;
-    print!("{}", r.report.summary());
-    if !r.unlabelled_pins.is_empty() {
-        println!("  pins with no label on {top}: {:?}", r.unlabelled_pins);
-    }
+    print!("{}", r.summary());
     if r.is_match() {
         println!("PASS lvs: {top} matches {} uniquely", r.report.schematic_cell);
         Ok(())
@@ -191,6 +188,7 @@ pub fn cell(kit: &Kit, cell: &str) -> Result<()> {
         (format!("DRC of {array}"), Box::new(|| drc(kit, &gds(&array), &array, "both"))),
         (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch))),
         (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch))),
+        (format!("LVS of {array}"), Box::new(|| lvs(kit, &gds(&array), &array, &crate::paths::schematic(&array)))),
         (format!("PEX of {cell} at tt"), Box::new(|| magic::pex(kit, cell, "tt", None).map(|p| println!("  wrote {}", p.display())))),
         (format!("PEX of {cell} at ss"), Box::new(|| magic::pex(kit, cell, "ss", None).map(|p| println!("  wrote {}", p.display())))),
         ("LEF checks".to_string(), Box::new(|| lef(kit, None, None, true))),

@@ -9,7 +9,7 @@
 
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::{Condvar, Mutex};
@@ -108,16 +108,25 @@ pub fn gds_cells(gds: &Path) -> Result<Vec<String>> {
 }
 
 /// Checks the input of every GDS-based step: the file exists and is GDS, the
-/// cell name is sane and the file holds a cell of that name.
+/// cell name is sane, the file holds a cell of that name, and the cell
+/// (flattened) holds at least one shape: no tool may call an empty cell clean.
 pub fn check_gds_top(gds: &Path, top: &str) -> Result<()> {
     check_cell_name(top)?;
-    let cells = gds_cells(gds)?;
-    if !cells.iter().any(|c| c == top) {
-        let mut shown: Vec<&str> = cells.iter().map(|s| s.as_str()).take(20).collect();
-        if cells.len() > 20 {
+    if !gds.is_file() {
+        bail!("{}: GDS file not found", gds.display());
+    }
+    let lib = gds21::GdsLibrary::open(gds)
+        .map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    if !lib.structs.iter().any(|s| s.name == top) {
+        let mut shown: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).take(20).collect();
+        if lib.structs.len() > 20 {
             shown.push("...");
         }
-        bail!("{}: no cell '{top}' in this GDS (it holds {}: {})", gds.display(), cells.len(), shown.join(" "));
+        bail!("{}: no cell '{top}' in this GDS (it holds {}: {})", gds.display(), lib.structs.len(), shown.join(" "));
+    }
+    let flat = super::openroad::flatten_gds_cell(&lib, top).with_context(|| format!("{}: cell {top}", gds.display()))?;
+    if flat.shapes.is_empty() {
+        bail!("{}: cell '{top}' is empty (no shape in it or its sub-cells)", gds.display());
     }
     Ok(())
 }
@@ -268,32 +277,123 @@ pub fn drc(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<DrcReport> {
 
 // ---------------------------------------------------------------- extraction
 
-/// Extraction of `top` for LVS into `out` (a SPICE file whose .subckt is `top`).
+/// What the LVS extraction found besides the netlist.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct LvsExtraction {
+    /// Pins of the schematic with no label on the top cell.
+    pub unlabelled_pins: Vec<String>,
+    /// Magic's extraction warnings (feedback), one line each, deduplicated.
+    pub warnings: Vec<String>,
+    /// Label -> the unconnected nodes it was attached to.
+    pub split_labels: BTreeMap<String, BTreeSet<String>>,
+    /// The cell had sub-cells and was flattened with its own labels only.
+    pub flattened: bool,
+}
+
+/// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
+/// flow/magic/extract_lvs.tcl for why flat, with the top cell's labels only).
 /// `ports`: the pins to make from the top cell's labels, in this order.
-/// `flatten`: one flat .subckt (a test structure compared with a leaf cell's
-/// schematic) instead of one .subckt per cell.
-/// Returns the pins that had no label on the top cell.
-pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], flatten: bool, run: &Path, out: &Path) -> Result<Vec<String>> {
+pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Path, out: &Path) -> Result<LvsExtraction> {
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;
     let tmp = run.join(format!("{top}.lvs.spice.tmp"));
     let _ = std::fs::remove_file(&tmp);
-    let hier = if flatten { "ext2spice hierarchy off" } else { "ext2spice hierarchy on" };
     let script = render(
         EXTRACT_LVS,
         &[
             ("READ", read_gds_block(&gds, top)?),
+            ("TOP", top.to_string()),
             ("PORTS", ports_block(ports)?),
-            ("HIERARCHY", hier.to_string()),
             ("OUT", tcl_braced(&tmp.display().to_string())?),
         ],
     );
-    run_magic(kit, run, "extract_lvs", &script)?;
-    let missing = read_missing_ports(run)?;
+    let log = run_magic(kit, run, "extract_lvs", &script)?;
+    let (warnings, split_labels) = parse_feedback(&log)?;
+    let unlabelled_pins = read_missing_ports(run)?;
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
     subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
-    Ok(missing)
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED") })
+}
+
+/// Reads the feedback block of extract_lvs.tcl from the log: the warnings,
+/// and every label attached to more than one unconnected node.
+pub fn parse_feedback(log: &str) -> Result<(Vec<String>, BTreeMap<String, BTreeSet<String>>)> {
+    let a = log.find("ROTARY_FEEDBACK_BEGIN").context("magic log has no feedback block")?;
+    let b = log[a..].find("ROTARY_FEEDBACK_END").context("magic log: feedback block not closed")? + a;
+    let mut warnings: Vec<String> = Vec::new();
+    let mut splits: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    for line in log[a..b].lines().skip(1) {
+        // "Feedback #1: text" opens an entry; the text repeats on later lines.
+        let text = match line.split_once("Feedback #") {
+            Some((_, rest)) => rest.split_once(": ").map(|(_, t)| t).unwrap_or(rest),
+            None => line,
+        }
+        .trim();
+        if text.is_empty() {
+            continue;
+        }
+        if !warnings.iter().any(|w| w == text) {
+            warnings.push(text.to_string());
+        }
+        const SPLIT: &str = "attached to more than one unconnected node:";
+        if let (Some(l), Some(pos)) = (text.strip_prefix("Label \""), text.find(SPLIT)) {
+            let label = l.split('"').next().unwrap_or("").to_string();
+            let node = text[pos + SPLIT.len()..].trim().to_string();
+            splits.entry(label).or_default().insert(node);
+        }
+    }
+    Ok((warnings, splits))
+}
+
+/// Which bodies of a cell have a tap: a p+ tap (tap 65/44 under psdm 94/20)
+/// ties the substrate, an n+ tap (tap 65/44 under nsdm 93/44) an n-well.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct BodyTaps {
+    pub ptap: bool,
+    pub ntap: bool,
+}
+
+/// The taps of cell `top` of `gds`, flattened (bounding boxes overlapping).
+pub fn body_taps(gds: &Path, top: &str) -> Result<BodyTaps> {
+    let lib = gds21::GdsLibrary::open(gds).map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    let flat = super::openroad::flatten_gds_cell(&lib, top).with_context(|| format!("{}: cell {top}", gds.display()))?;
+    let bbox = |p: &Vec<(i64, i64)>| {
+        let xs = p.iter().map(|q| q.0);
+        let ys = p.iter().map(|q| q.1);
+        (xs.clone().min().unwrap_or(0), ys.clone().min().unwrap_or(0), xs.max().unwrap_or(0), ys.max().unwrap_or(0))
+    };
+    let boxes = |l: i16, d: i16| -> Vec<(i64, i64, i64, i64)> {
+        flat.shapes.iter().filter(|s| s.0 == l && s.1 == d).map(|s| bbox(&s.2)).collect()
+    };
+    let overlap = |a: &(i64, i64, i64, i64), b: &(i64, i64, i64, i64)| a.0 < b.2 && b.0 < a.2 && a.1 < b.3 && b.1 < a.3;
+    let taps = boxes(65, 44);
+    let (psdm, nsdm) = (boxes(94, 20), boxes(93, 44));
+    Ok(BodyTaps {
+        ptap: taps.iter().any(|t| psdm.iter().any(|p| overlap(t, p))),
+        ntap: taps.iter().any(|t| nsdm.iter().any(|n| overlap(t, n))),
+    })
+}
+
+/// The gate on labels that join unconnected nodes. A name on two nodes that
+/// the layout leaves apart joins them in the netlist, so netgen alone would
+/// pass it. Tolerated only where the layout cannot tie them: one wire plus
+/// bodies that have no tap of their kind in the cell (the substrate "VSUBS"
+/// without a p+ tap, an n-well "w_..." without an n+ tap), as in a lone cell
+/// whose neighbours' taps tie its bodies. Two wires under one name, or a body
+/// whose cell has a tap of its kind, always fail.
+pub fn bad_splits(splits: &BTreeMap<String, BTreeSet<String>>, taps: BodyTaps) -> Vec<String> {
+    let untapped_body = |n: &str| (n == "VSUBS" && !taps.ptap) || (n.starts_with("w_") && !taps.ntap);
+    let is_body = |n: &str| n == "VSUBS" || n.starts_with("w_");
+    splits
+        .iter()
+        .filter(|(_, nodes)| {
+            let wires = nodes.iter().filter(|n| !is_body(n)).count();
+            let bodies: Vec<&String> = nodes.iter().filter(|n| is_body(n)).collect();
+            !(wires <= 1 && !bodies.is_empty() && bodies.iter().all(|n| untapped_body(n)))
+        })
+        .map(|(label, nodes)| format!("label {label} joins unconnected nodes {nodes:?}"))
+        .collect()
 }
 
 fn read_missing_ports(run: &Path) -> Result<Vec<String>> {
@@ -466,6 +566,33 @@ mod tests {
         let bad: Vec<String> = ["A", "Y", "VGND"].iter().map(|s| s.to_string()).collect();
         let e = format!("{:#}", reorder_subckt_header(t, "c", &bad).unwrap_err());
         assert!(e.contains("missing [\"Y\"]") && e.contains("extra [\"X\"]"), "{e}");
+    }
+
+    #[test]
+    fn feedback_splits_are_read_and_judged() {
+        let log = "x\nROTARY_FEEDBACK_BEGIN 4\nFeedback #1: Label \"VPB\" attached to more than one unconnected node: m2_10_20#\nLabel \"VPB\" attached to more than one unconnected node: w_n38_261#\nFeedback #2: Label \"VGND\" attached to more than one unconnected node: VSUBS\nLabel \"VGND\" attached to more than one unconnected node: a_68_47#\nROTARY_FEEDBACK_END\n";
+        let (w, s) = parse_feedback(log).unwrap();
+        assert_eq!(w.len(), 4);
+        assert_eq!(s["VPB"].len(), 2);
+        assert_eq!(s["VGND"].len(), 2);
+        let none = BodyTaps::default();
+        // body plus one wire, no tap of that body's kind: tolerated
+        assert!(bad_splits(&s, none).is_empty());
+        // a p+ tap in the cell: the substrate split is a broken tie
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: true, ntap: false }), vec!["label VGND joins unconnected nodes {\"VSUBS\", \"a_68_47#\"}".to_string()]);
+        // an n+ tap: the n-well split fails
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: false, ntap: true }).len(), 1);
+        assert_eq!(bad_splits(&s, BodyTaps { ptap: true, ntap: true }).len(), 2);
+        // two wires under one name: never tolerated
+        let mut two = s.clone();
+        two.get_mut("VPB").unwrap().insert("m1_5_5#".into());
+        assert_eq!(bad_splits(&two, none).len(), 1);
+        let mut wires = BTreeMap::new();
+        wires.insert("A".to_string(), ["a_1_1#".to_string(), "m1_2_2#".to_string()].into_iter().collect::<BTreeSet<_>>());
+        assert_eq!(bad_splits(&wires, none).len(), 1);
+        assert!(parse_feedback("no block").is_err());
+        let (w, s) = parse_feedback("ROTARY_FEEDBACK_BEGIN 0\nROTARY_FEEDBACK_END\n").unwrap();
+        assert!(w.is_empty() && s.is_empty());
     }
 
     #[test]
