@@ -34,6 +34,11 @@ fn opensta_times_the_chain_on_every_committed_liberty() {
                 assert_eq!(n, 2, "{}: {n} {ty} paths captured by PC{k}", p.tag());
             }
         }
+        for x in &r.paths {
+            // slack = required - arrival (setup), arrival - required (hold)
+            let want = if x.path_type == "max" { x.required_ns - x.arrival_ns } else { x.arrival_ns - x.required_ns };
+            assert!((x.slack_ns - want).abs() < 2e-3, "{}: {x:?}", p.tag());
+        }
         println!("{}: {} paths, worst slack {:.3} ns", p.tag(), r.paths.len(), r.paths.iter().map(|x| x.slack_ns).fold(f64::INFINITY, f64::min));
     }
 }

@@ -148,7 +148,8 @@ pub fn parse(log: &str) -> StaResult {
             p.group = s.trim().to_string();
         } else if let Some(s) = t.strip_prefix("Path Type:") {
             p.path_type = s.trim().to_string();
-        } else if t.ends_with("data arrival time") {
+        } else if t.ends_with("data arrival time") && p.arrival_ns.is_nan() {
+            // the first one; the summary repeats it negated
             if let Some(x) = first_num(t) {
                 p.arrival_ns = x;
             }
