@@ -493,6 +493,77 @@ mod tests {
     }
 
     #[test]
+    fn deck_renders_models_temperature_and_every_measurement() {
+        let spec = crate::spec::Spec::load().unwrap();
+        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
+        let p = plan(&Point::new("ss", -40).unwrap(), &pins, "/k/sky130.lib.spice", &spec).unwrap();
+        let d = deck::render(&p).unwrap();
+        assert!(d.contains(".lib /k/sky130.lib.spice ss\n"));
+        assert!(d.contains(".temp -40\n"));
+        assert!(d.contains("XDUT a an x xn pc vpb 0 rs_ecrl_buf_1\n"));
+        assert!(d.contains("VPC pcs 0 SIN(9.000000000e-1 9.000000000e-1 1.356000000e7 0 0 -90)"), "phase 0 sine");
+        assert_eq!(d.matches("* -- load ").count(), LOADS_FF.len());
+        assert_eq!(d.matches("* -- bisection ").count(), 8 * CONSTRAINT_LOADS_FF.len());
+        assert_eq!(d.matches(&format!("while i < {}", ITERATIONS + 2)).count(), 16);
+        // every result the fold needs is printed
+        for li in 0..LOADS_FF.len() {
+            for n in 1..PATTERN.len() {
+                for m in ["cr", "rt", "cf", "ft", "qi", "qp"] {
+                    assert!(d.contains(&format!("print r_l{li}_c{n}_{m}\n")), "l{li} c{n} {m}");
+                }
+            }
+        }
+        assert!(d.trim_end().ends_with(".endc\n.end"));
+    }
+
+    fn synthetic(p: &deck::DeckPlan) -> BTreeMap<String, f64> {
+        let mut r = BTreeMap::new();
+        for li in 0..p.loads_f.len() {
+            for n in 1..p.pattern.len() {
+                let k = format!("l{li}_c{n}");
+                // cycle 2 and 4 (a repeat) slower than 1 and 3
+                let slow = if n % 2 == 0 { 2.0 } else { 1.0 };
+                r.insert(format!("{k}_cr"), slow * 1e-9);
+                r.insert(format!("{k}_rt"), 12e-9);
+                r.insert(format!("{k}_cf"), 0.1e-9);
+                r.insert(format!("{k}_ft"), 15e-9);
+                r.insert(format!("{k}_qi"), 1.8e-15 * slow);
+                r.insert(format!("{k}_qp"), 18e-15);
+            }
+        }
+        for b in &p.bisections {
+            for li in 0..p.constraint_loads_f.len() {
+                let k = format!("{}_l{li}", b.key);
+                r.insert(k.clone(), -1e-9 * (li as f64 + 1.0));
+                r.insert(format!("{k}_endpass"), 1.0);
+                r.insert(format!("{k}_endfail"), 0.0);
+            }
+        }
+        r
+    }
+
+    #[test]
+    fn fold_keeps_the_worst_and_refuses_unbracketed_or_stray_results() {
+        let spec = crate::spec::Spec::load().unwrap();
+        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
+        let p = plan(&Point::new("tt", 27).unwrap(), &pins, "m", &spec).unwrap();
+        let r = synthetic(&p);
+        let m = fold(&r, &p).unwrap();
+        assert!((m.x.cell_rise[0] - 2.0).abs() < 1e-12, "the slower history is kept");
+        assert!((m.cap_a - 2.0).abs() < 1e-9 && (m.cap_pc - 10.0).abs() < 1e-9);
+        assert!((m.constraints["su_a_rise"] + 1.0).abs() < 1e-12, "the larger over loads");
+        let mut bad = r.clone();
+        bad.insert("ho_an_fall_l1_endfail".into(), 1.0);
+        assert!(format!("{:#}", fold(&bad, &p).unwrap_err()).contains("not bracketed"));
+        let mut bad = r.clone();
+        bad.insert("l3_c2_cf".into(), 40e-9); // past the next evaluate
+        assert!(format!("{:#}", fold(&bad, &p).unwrap_err()).contains("cell_fall"));
+        let mut bad = r.clone();
+        bad.remove("l6_c4_ft");
+        assert!(fold(&bad, &p).is_err());
+    }
+
+    #[test]
     fn corners_are_known() {
         assert!(Point::new("tt", 27).is_ok());
         assert!(Point::new("xx", 27).is_err());
