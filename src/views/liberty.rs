@@ -510,6 +510,9 @@ pub struct Figure {
 pub fn figures(lib: &Library) -> Vec<Figure> {
     let mut v = Vec::new();
     for c in &lib.cells {
+        if let Some(a) = c.area {
+            v.push(Figure { name: format!("{}/area", c.name), value: a, is_time: false });
+        }
         for p in &c.pins {
             if let Some(x) = p.capacitance {
                 v.push(Figure { name: format!("{}/{}/capacitance", c.name, p.name), value: x, is_time: false });
