@@ -148,6 +148,8 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
   crest of its pulse) divided by A, the largest over cycles and loads.
 * `X`, `X_N`: `max_capacitance : 20`, `max_transition : 20` (spec), no `function`
   (the edge arcs and timing checks carry the behaviour).
+* `area`: width x height of the cell's MACRO in the committed LEF
+  (`lef/rotary_slice_sky130.lef`), in um^2; compared like every other figure.
 * `pg_pin (VPB)`: `pg_type : nwell`, `voltage_map (VPB, 1.8)`;
   `pg_pin (VGND)`: `pg_type : primary_ground`. The cell has no DC supply pin.
 
@@ -182,6 +184,11 @@ fall_transition exceeds the library's max_transition (20 ns) at the heaviest loa
 near the 50 % point in the cold. `tests/lib_spec.rs`
 `liberty_transitions_within_max_transition` measures this and fails unless
 UNMET.md lists `liberty-max-transition/rs_ecrl_buf_1`.
+
+Cross-check: the bench's independent re-simulation (`rotary sim resim`, its own
+decks and runner) agrees with these files; at ss -40 C, for instance, delays and
+transitions to within 0.01 % at 0.5 and 1 fF and 1 % at 8 fF, pin capacitances to
+0.5 %, the setup of A rising to 13 ps.
 
 ## How OpenSTA reads it
 
