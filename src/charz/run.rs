@@ -46,7 +46,14 @@ pub fn parse(log: &str) -> Result<BTreeMap<String, f64>> {
         .take(5)
         .collect();
     if !bad.is_empty() {
-        bail!("ngspice reported: {}", bad.join(" | "));
+        let hint = if bad.iter().any(|l| l.contains("meas") && l.contains("failed")) {
+            "a measurement found no threshold crossing where it looked: an output stayed on one \
+             side of it (e.g. it did not recover below 50 % of the amplitude before the next \
+             evaluate); no Liberty figure can be defined there. "
+        } else {
+            ""
+        };
+        bail!("{hint}ngspice reported: {}", bad.join(" | "));
     }
     let mut m = BTreeMap::new();
     for l in log.lines() {

@@ -190,6 +190,14 @@ decks and runner) agrees with these files; at ss -40 C, for instance, delays and
 transitions to within 0.01 % at 0.5 and 1 fF and 1 % at 8 fF, pin capacitances to
 0.5 %, the setup of A rising to 13 ps.
 
+**Extra corners.** `make liberty-extra` writes ff and fs at all three
+temperatures and sf at 27 and 125 C. At sf -40 C the run stops with an error: with
+8 fF or more on an output, the recovered output does not fall below 50 % of the
+amplitude before the next evaluate (the pFET that returns the charge turns off
+first), so neither the falling_edge arc nor the next rise through 50 % exists
+there. The characterizer refuses to tabulate it rather than write a figure that
+belongs to another cycle.
+
 ## How OpenSTA reads it
 
 With `rising_edge`/`falling_edge` arcs and `setup_rising`/`hold_rising` checks,
