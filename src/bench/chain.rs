@@ -57,6 +57,10 @@ impl Rails {
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct EdgeTiming {
     pub cycle: usize,
+    /// X was low in the cycle before (its data changes 0 -> 1): X rises from
+    /// its low level. Otherwise X starts from the level it kept after the last
+    /// recovery (about one pFET threshold), which the rising input can couple
+    /// above 50 % before PC gets there.
     /// PC 50 % rising to X 50 % rising.
     pub pc_to_x_rise_s: f64,
     /// PC 50 % falling to X 50 % falling.
@@ -64,6 +68,7 @@ pub struct EdgeTiming {
     /// X 20 % to 80 % rising, and 80 % to 20 % falling.
     pub x_rise_tran_s: f64,
     pub x_fall_tran_s: f64,
+    pub from_low: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -104,10 +109,21 @@ impl ChainResult {
             Err(s) => bail!("{s}"),
         }
     }
-    /// Mean PC-to-X rising delay of the middle stage over the window.
+    /// Mean PC-to-X rising delay of the middle stage over the window's cycles
+    /// where X rises from low (data 0 -> 1).
     pub fn pc_to_x_s(&self) -> Result<f64> {
-        let e = self.edges()?;
-        Ok(e.iter().map(|e| e.pc_to_x_rise_s).sum::<f64>() / e.len() as f64)
+        self.mean_rise(true)
+    }
+    /// The same over the cycles where X was already high (data 1 -> 1), informative.
+    pub fn pc_to_x_after_high_s(&self) -> Result<f64> {
+        self.mean_rise(false)
+    }
+    fn mean_rise(&self, from_low: bool) -> Result<f64> {
+        let e: Vec<f64> = self.edges()?.iter().filter(|e| e.from_low == from_low).map(|e| e.pc_to_x_rise_s).collect();
+        if e.is_empty() {
+            bail!("{}: no such rising X in the energy window", self.dir.display());
+        }
+        Ok(e.iter().sum::<f64>() / e.len() as f64)
     }
     /// Worst rails at the end of hold over every stage and cycle: (lowest high, highest low).
     pub fn hold_worst(&self) -> (f64, f64) {
@@ -310,6 +326,7 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
                 pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
                 x_rise_tran_s: o.get(&format!("tr_{i}"))?,
                 x_fall_tran_s: o.get(&format!("tf_{i}"))?,
+                from_low: p.bits[i - 1] == 0,
             });
         }
         Ok(edges)

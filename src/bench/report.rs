@@ -138,7 +138,9 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
     s.push_str(&format!(
         "- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X\n\
          \x20 (50 % of the amplitude) at stage {MIDDLE}, which drives one copy of itself; the mean over the\n\
-         \x20 cycles of the energy window where X rises.\n"
+         \x20 cycles of the energy window where X rises from low (its data changes from 0 to 1). Where X\n\
+         \x20 was already high the cycle before, it starts from the level it kept after recovery (about one\n\
+         \x20 pFET threshold) and reaches 50 % sooner; that mean is listed below (informative).\n"
     ));
     s.push_str("\n## Netlist and models\n\n");
     let spec = crate::spec::Spec::load()?;
@@ -160,14 +162,14 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
         num(swing_limits.0 * t.amplitude_v, 3),
         num(swing_limits.1 * t.amplitude_v, 3)
     ));
-    s.push_str("| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) |\n");
-    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|------:|------:|\n");
+    s.push_str("| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
+    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|\n");
     for r in runs {
         let (hh, hl) = r.hold_worst();
         let (ch, cl) = r.crest_worst();
         let w = r.window_cycles as f64;
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             r.params.models.corner,
             r.params.temp_c,
             num(hh, 4),
@@ -176,7 +178,8 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
             num(cl, 4),
             num(r.crest_swing_v(), 4),
             num(r.e_pc_j * 1e15 / w, 4),
-            num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4)
+            num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4),
+            r.pc_to_x_after_high_s().map(|d| num(d * 1e9, 4)).unwrap_or_else(|_| "-".into())
         ));
     }
     let (w0, w1) = super::stimulus::energy_cycles();

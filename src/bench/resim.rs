@@ -65,7 +65,8 @@ pub struct CopyFigures {
     pub energy_j_per_cycle: f64,
     /// Lowest high rail minus highest low rail at the end of hold over cycles 1..
     pub swing_v: f64,
-    /// Mean PC 50 % rising to X 50 % rising over the window's rising cycles.
+    /// Mean PC 50 % rising to X 50 % rising over the window's cycles where X
+    /// rises from low (data 0 -> 1).
     pub pc_to_x_s: f64,
 }
 
@@ -219,7 +220,7 @@ pub fn run_dut(p: &DutParams, dir: &Path) -> Result<(Vec<LoadFigures>, CopyFigur
     }
     let swing = high - low;
     let mut d = Vec::new();
-    for cy in (w0..w1).filter(|&c| bits[c] == 1) {
+    for cy in (w0..w1).filter(|&c| bits[c] == 1 && bits[c - 1] == 0) {
         let pc = w.cross(1, a / 2.0, Edge::Rise, t.trough(0, cy))?;
         let x = w.cross(5, a / 2.0, Edge::Rise, t.trough(0, cy))?;
         d.push(x - pc);

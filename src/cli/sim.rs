@@ -1,4 +1,4 @@
-//! `rotary sim chain [--corner tt --temp 27] [--netlist p] [--verilog model.v]`:
+//! `rotary sim chain [--corner tt --temp 27 | --corners ff,sf,fs] [--netlist p] [--verilog model.v]`:
 //! the 4-cell chain at one point (or, without --corner/--temp, at every CI
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing at the end of hold judged against the spec (UNMET.md may list it).
@@ -16,10 +16,21 @@ pub fn run(args: &[String]) -> Result<()> {
     let spec = crate::spec::Spec::load()?;
     match sub.as_str() {
         "chain" => {
-            let pts = match (o.get("corner"), o.get("temp")) {
-                (Some(c), Some(t)) => vec![Point { corner: c.clone(), temp_c: t.parse().context("--temp is not a whole number of C")? }],
-                (None, None) => bench::ci_points(&spec),
-                _ => bail!("rotary sim chain: give both --corner and --temp, or neither (every CI point)"),
+            let pts = match (o.get("corner"), o.get("temp"), o.get("corners")) {
+                (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t.parse().context("--temp is not a whole number of C")? }],
+                (None, None, None) => bench::ci_points(&spec),
+                // e.g. --corners ff,sf,fs: each at every temperature of the spec
+                (None, None, Some(cs)) => {
+                    let mut v = Vec::new();
+                    for c in cs.split(',') {
+                        spec.rc_style(c)?;
+                        for t in &spec.corners.temperatures_c {
+                            v.push(Point { corner: c.to_string(), temp_c: *t });
+                        }
+                    }
+                    v
+                }
+                _ => bail!("rotary sim chain: give both --corner and --temp, or --corners a,b, or none (every CI point)"),
             };
             let netlist = o.get("netlist").map(PathBuf::from);
             if netlist.is_none() {

@@ -5,12 +5,12 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
 
 | corner | temp (C) | amplitude (V) | swing_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|------------:|------------------:|-------------:|
-| tt | -40 | 1.800 | 0.9132 | 10.4524 | 2.1110 |
-| tt | 27 | 1.800 | 0.9349 | 8.2487 | 1.0861 |
-| tt | 125 | 1.800 | 1.0082 | 2.9798 | 0.1760 |
-| ss | -40 | 1.800 | 0.9196 | 8.4472 | 2.8787 |
-| ss | 27 | 1.800 | 0.9327 | 9.9687 | 2.0040 |
-| ss | 125 | 1.800 | 1.0048 | 4.3175 | 0.6952 |
+| tt | -40 | 1.800 | 0.9132 | 10.4524 | 2.7413 |
+| tt | 27 | 1.800 | 0.9349 | 8.2487 | 1.5278 |
+| tt | 125 | 1.800 | 1.0082 | 2.9798 | 0.1856 |
+| ss | -40 | 1.800 | 0.9196 | 8.4472 | 3.8300 |
+| ss | 27 | 1.800 | 0.9327 | 9.9687 | 2.6523 |
+| ss | 125 | 1.800 | 1.0048 | 4.3175 | 0.9868 |
 
 ## Definitions
 
@@ -33,7 +33,9 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
   stage), over its cycles 2 to 10 (two pattern periods), divided by 8.
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
   (50 % of the amplitude) at stage 2, which drives one copy of itself; the mean over the
-  cycles of the energy window where X rises.
+  cycles of the energy window where X rises from low (its data changes from 0 to 1). Where X
+  was already high the cycle before, it starts from the level it kept after recovery (about one
+  pFET threshold) and reaches 50 % sooner; that mean is listed below (informative).
 
 ## Netlist and models
 
@@ -49,14 +51,14 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
 Rails over every stage and cycle. Swing limit at the end of hold (spec [swing]): high rail >= 1.620 V,
 low rail <= 0.180 V.
 
-| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) |
-|--------|---------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | -40 | 0.9087 | -0.0045 | 1.7998 | 0.0000 | 1.7998 | 10.4806 | -0.0281 |
-| tt | 27 | 0.9066 | -0.0283 | 1.8000 | 0.0006 | 1.7994 | 8.2753 | -0.0267 |
-| tt | 125 | 0.9053 | -0.1029 | 1.8000 | 0.0000 | 1.8000 | 2.9901 | -0.0103 |
-| ss | -40 | 0.9168 | -0.0028 | 1.7997 | -0.0001 | 1.7998 | 8.4747 | -0.0275 |
-| ss | 27 | 0.9110 | -0.0218 | 1.7999 | 0.0001 | 1.7997 | 9.9979 | -0.0292 |
-| ss | 125 | 0.9081 | -0.0967 | 1.8000 | 0.0016 | 1.7984 | 4.3335 | -0.0160 |
+| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | 0.9087 | -0.0045 | 1.7998 | 0.0000 | 1.7998 | 10.4806 | -0.0281 | 1.4807 |
+| tt | 27 | 0.9066 | -0.0283 | 1.8000 | 0.0006 | 1.7994 | 8.2753 | -0.0267 | 0.6443 |
+| tt | 125 | 0.9053 | -0.1029 | 1.8000 | 0.0000 | 1.8000 | 2.9901 | -0.0103 | 0.1664 |
+| ss | -40 | 0.9168 | -0.0028 | 1.7997 | -0.0001 | 1.7998 | 8.4747 | -0.0275 | 1.9273 |
+| ss | 27 | 0.9110 | -0.0218 | 1.7999 | 0.0001 | 1.7997 | 9.9979 | -0.0292 | 1.3557 |
+| ss | 125 | 0.9081 | -0.0967 | 1.8000 | 0.0016 | 1.7984 | 4.3335 | -0.0160 | 0.4036 |
 
 Energy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it
 holds (cycles 2 to 9): the cell loses little while its data repeats and most of its energy
