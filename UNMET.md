@@ -5,3 +5,4 @@ Each row's first cell is the id that the checking test looks up.
 
 | id | figure | limit | measured | why |
 |----|--------|-------|----------|-----|
+| `ecrl-swing-end-of-hold/rs_ecrl_buf_1` | ECRL output high level at the end of hold (the stage's SDC falling edge, 3T/4 + kT/4), tt and ss at -40, 27, 125 C | high >= 0.9 x 1.8 V = 1.62 V, low <= 0.18 V (spec [swing]) | high 0.905 to 0.917 V, low <= 0.0 V (reports/rs_ecrl_buf_1.md); at the crest 1.800 V and 0.000 V | the sine power-clock is itself at half its amplitude at its 50 % falling crossing and an ECRL output follows its clock, so no ECRL gate can reach 0.9 of the amplitude there; the limit needs the user's decision on where "end of hold" lies for a sine clock (at the crest every point meets it) |
