@@ -47,8 +47,10 @@ fn klayout_drc_is_clean_on_the_taps_structure_and_the_array() {
 fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
     let run = run("cells-lvs-cell");
     let sch = rotary_slice::paths::schematic(CELL);
+    // No taps in the lone cell: its n-well and substrate are named VPB and
+    // VGND by label only (tied by the taps beside it in use).
     let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}\nunlabelled {:?}", r.report.summary(), r.unlabelled_pins);
+    assert!(r.is_match(), "{}", r.summary());
     let mut got = r.report.layout_pins.clone();
     got.sort();
     let mut want = strings(&PINS);
@@ -62,8 +64,11 @@ fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
 fn lvs_taps_structure_matches_the_cell_schematic() {
     let run = run("cells-lvs-taps");
     let sch = rotary_slice::paths::schematic(CELL);
+    // With taps, no name may join nets the layout leaves apart.
     let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}\nunlabelled {:?}", r.report.summary(), r.unlabelled_pins);
+    assert!(r.is_match(), "{}", r.summary());
+    assert!(r.extraction.split_labels.is_empty(), "{}", r.summary());
+    assert!(r.extraction.flattened, "the structure was not flattened");
     assert_eq!(r.report.layout_pins.len(), 7, "{}", r.report.summary());
 }
 
@@ -115,40 +120,55 @@ fn lef_pins_lie_on_labelled_shapes_and_a_moved_pin_is_caught() {
     let ours = r.findings.iter().filter(|f| f.macro_name == CELL).count();
     assert!(ours >= 7, "only {ours} pin rectangles of {CELL}");
 
-    // Damage: move the first RECT of pin A of the cell right by 5 nm past its
-    // shape's edge (a copy in a run folder), and also by a whole micron.
+    // The unchanged LEF above has pin A exactly on its shape's edges. Damage
+    // (copies in a run folder): pin A moved off its shape, and grown 5 nm
+    // past the shape's edge.
     let run = run("cells-lef-moved");
     let text = std::fs::read_to_string(&lef).unwrap();
     let macros = openroad::parse_lef(&text).unwrap();
     let m = macros.iter().find(|m| m.name == CELL).unwrap();
     let rect = &m.pins["A"][0];
     let old = rect_line(&text, CELL, "A", &rect.um);
-    for (name, dx) in [("1um", 1.0), ("width", rect.um[2] - rect.um[0])] {
+    let w = rect.um[2] - rect.um[0];
+    // moved by a micron; moved just off (its width plus 5 nm); grown 5 nm left
+    for (name, d) in [("1um", [1.005, 0.0, 1.005, 0.0]), ("width", [w + 0.005, 0.0, w + 0.005, 0.0]), ("grown5nm", [-0.005, 0.0, 0.0, 0.0])] {
         let new = format!(
             "RECT {:.3} {:.3} {:.3} {:.3} ;",
-            rect.um[0] + dx + 0.005,
-            rect.um[1],
-            rect.um[2] + dx + 0.005,
-            rect.um[3]
+            rect.um[0] + d[0],
+            rect.um[1] + d[1],
+            rect.um[2] + d[2],
+            rect.um[3] + d[3]
         );
         let moved = run.join(format!("moved_{name}.lef"));
-        std::fs::write(&moved, text.replacen(&old, &new, 1)).unwrap();
+        let (at, old) = (&old.0, &old.1);
+        let edited = format!("{}{new}{}", &text[..*at], &text[*at + old.len()..]);
+        std::fs::write(&moved, edited).unwrap();
         let r = openroad::check_lef_pins(&moved, &gds).unwrap();
         assert!(!r.all_on_shape(), "pin A moved by {name} not caught");
         assert!(r.problems().iter().any(|p| p.starts_with(&format!("{CELL} A "))), "{:?}", r.problems());
     }
 }
 
-/// The text of the RECT statement of `pin` in `macro_name` with these numbers.
-fn rect_line(text: &str, macro_name: &str, pin: &str, um: &[f64; 4]) -> String {
-    let m = text.find(&format!("MACRO {macro_name}")).unwrap();
-    let p = m + text[m..].find(&format!("PIN {pin}\n")).or_else(|| text[m..].find(&format!("PIN {pin} "))).unwrap();
-    let r = p + text[p..].find("RECT").unwrap();
-    let end = r + text[r..].find(';').unwrap() + 1;
-    let line = text[r..end].to_string();
-    let nums: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
-    assert_eq!(nums, um.to_vec(), "{line}");
-    line
+/// (byte offset, text) of the first RECT statement of `pin` in `macro_name`,
+/// checked against the numbers the parser read.
+fn rect_line(text: &str, macro_name: &str, pin: &str, um: &[f64; 4]) -> (usize, String) {
+    let mut off = text.find(&format!("MACRO {macro_name}")).unwrap();
+    let mut in_pin = false;
+    for l in text[off..].split_inclusive('\n') {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w == ["PIN", pin] {
+            in_pin = true;
+        }
+        if in_pin && w.first() == Some(&"RECT") {
+            let start = off + l.find("RECT").unwrap();
+            let line = text[start..start + text[start..].find(';').unwrap() + 1].to_string();
+            let nums: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
+            assert_eq!(nums, um.to_vec(), "{line}");
+            return (start, line);
+        }
+        off += l.len();
+    }
+    panic!("no RECT of pin {pin} in {macro_name}");
 }
 
 /// LEF (c): OpenROAD reads the kit's tech LEF, then ours, with no error and
@@ -178,4 +198,56 @@ fn xor_finds_no_cell_equal_to_a_kit_cell() {
     }
     assert!(r.equal_pairs().is_empty(), "{}", r.summary());
     assert!(r.ours.iter().all(|o| !o.empty_on_all_layers), "{}", r.summary());
+}
+
+/// The taps structure against a hierarchical schematic (tap, cell, tap as
+/// sub-circuits, written here from the hand schematics): the flat layout
+/// matches once netgen flattens the schematic's sub-cells.
+#[test]
+fn lvs_taps_structure_matches_a_hierarchical_schematic() {
+    let run = run("cells-lvs-taps-hier");
+    let mut text = String::new();
+    for c in [CELL, "rs_tap_1"] {
+        text.push_str(&std::fs::read_to_string(rotary_slice::paths::schematic(c)).unwrap());
+        text.push('\n');
+    }
+    text.push_str(&format!(
+        ".subckt {TAPS} A A_N X X_N PC VPB VGND\nXT0 VPB VGND rs_tap_1\nXC A A_N X X_N PC VPB VGND {CELL}\nXT1 VPB VGND rs_tap_1\n.ends\n"
+    ));
+    let sch = run.join("taps_hier.spice");
+    std::fs::write(&sch, text).unwrap();
+    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
+    assert!(r.is_match(), "{}", r.summary());
+    assert_eq!(r.report.schematic_cell, TAPS);
+}
+
+/// Why the layout is flattened with the top's labels only: with the p-tap
+/// contacts of the tap cells removed, the substrate is tied to VGND by
+/// nothing but the lone cell's own substrate label. LVS must fail.
+#[test]
+fn lvs_fails_when_only_a_child_label_would_tie_the_substrate() {
+    let run = run("cells-lvs-untapped");
+    let mut lib = gds21::GdsLibrary::open(cell_gds(TAPS)).unwrap();
+    let tap = lib.structs.iter_mut().find(|s| s.name == "rs_tap_1").unwrap();
+    // The p-tap row: licon (66/44) over the p+ tap (94/20 psdm region, low y).
+    let psdm_top = tap
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsBoundary(b) if b.layer == 94 && b.datatype == 20 => b.xy.iter().map(|p| p.y).max(),
+            _ => None,
+        })
+        .max()
+        .expect("rs_tap_1 has a psdm (94/20) shape");
+    let before = tap.elems.len();
+    tap.elems.retain(|e| match e {
+        gds21::GdsElement::GdsBoundary(b) => !(b.layer == 66 && b.datatype == 44 && b.xy.iter().all(|p| p.y <= psdm_top)),
+        _ => true,
+    });
+    assert!(tap.elems.len() < before, "no p-tap licon found to remove");
+    let gds = run.join("untapped.gds");
+    lib.save(&gds).unwrap();
+    let sch = rotary_slice::paths::schematic(CELL);
+    let r = netgen::lvs_gds(&kit(), &gds, TAPS, &sch, &run).unwrap();
+    assert!(!r.is_match(), "substrate tied by a label only, yet LVS passed:\n{}", r.summary());
 }

@@ -64,7 +64,7 @@ fn lvs_matches_the_kit_schematic_and_fails_each_change() {
         let run = run(&format!("standin-lvs-{name}"));
         let sch = kit_cell_schematic(INV, &run, edit);
         let r = netgen::lvs_gds(&kit(), &gds, INV, &sch, &run).unwrap();
-        assert_eq!(r.is_match(), good, "{name}:\n{}", r.report.summary());
+        assert_eq!(r.is_match(), good, "{name}:\n{}", r.summary());
         if good {
             assert_eq!(r.report.layout_pins.len(), 6);
         }
@@ -107,12 +107,16 @@ fn pex_writes_the_subckt_in_schematic_pin_order_at_each_corner() {
     assert!(format!("{:#}", e.unwrap_err()).contains("NOPE"));
 }
 
-/// The XOR finds a kit cell equal to a moved, renamed copy of itself (the
-/// check can fail), and finds none once one met1 square is added.
+/// The XOR finds a kit cell equal to a moved, renamed copy of itself and to
+/// a turned and mirrored copy (the check can fail), and finds none once one
+/// met1 square is added.
 #[test]
 fn xor_finds_a_copied_kit_cell_and_not_a_changed_one() {
+    use rotary_slice::flow::klayout::Placement;
     let dir = run("standin-xor");
-    let copy = kit_cell_copy("sky130_fd_sc_hd__nand2_1", "control_copy", 3.5, -1.2, &dir);
+    let nand = "sky130_fd_sc_hd__nand2_1";
+    let copy = kit_cell_copy(nand, "control_copy", 3.5, -1.2, &dir);
+    let turned = kit_cell_placed(nand, "control_turned", Placement { rot: 1, mirror: true, dx_um: -7.0, dy_um: 2.0 }, &dir);
     let changed = dir.join("changed.gds");
     add_rects(&copy, "control_copy", &[(68, 20, 10000, 10000, 10200, 10200)], &changed);
     let changed2 = dir.join("changed2.gds");
@@ -120,10 +124,17 @@ fn xor_finds_a_copied_kit_cell_and_not_a_changed_one() {
     let mut lib = gds21::GdsLibrary::open(&changed).unwrap();
     lib.structs[0].name = "control_changed".into();
     lib.save(&changed2).unwrap();
-    let r = klayout::xor_against_kit(&kit(), &[copy, changed2], None, &dir).unwrap();
+    let r = klayout::xor_against_kit(&kit(), &[copy, turned, changed2], None, &dir).unwrap();
     assert!(r.kit_cells > 400, "{}", r.kit_cells);
-    let eq = r.equal_pairs();
-    assert_eq!(eq, vec![("control_copy".to_string(), "sky130_fd_sc_hd__nand2_1".to_string())], "{}", r.summary());
+    let mut eq = r.equal_pairs();
+    eq.sort();
+    eq.dedup();
+    assert_eq!(
+        eq,
+        vec![("control_copy".to_string(), nand.to_string()), ("control_turned".to_string(), nand.to_string())],
+        "{}",
+        r.summary()
+    );
 }
 
 /// `rotary signoff drc|lvs` on bad input: an error naming the file and what is wrong.
@@ -244,4 +255,87 @@ fn openroad_reads_the_fixture_lef_and_flags_a_broken_one() {
     let dir2 = run("standin-openroad-broken");
     let r = openroad::read_lef(&kit(), &broken, &dir2).unwrap();
     assert!(!r.clean(), "broken LEF read cleanly: log {}", r.log.display());
+}
+
+/// A name on two unconnected nets joins them in the netlist, so netgen alone
+/// would pass it. The wrapper reads Magic's warning: a substrate or n-well
+/// named like the metal supply passes only while the cell has no tap of that
+/// kind (a lone cell, tied by its neighbours); with a p+ tap in the cell, or
+/// with a second wire under the name, it fails.
+#[test]
+fn labels_joining_unconnected_nets_fail_lvs() {
+    let dir = run("standin-split");
+    let gds = kit_cell_copy(INV, INV, 0.0, 0.0, &dir);
+    // kit labels VNB (substrate) and VPB (n-well) renamed to the metal supplies
+    let merged = dir.join("merged.gds");
+    edit_texts(&gds, INV, |t| match t { "VNB" => "VGND".into(), "VPB" => "VPWR".into(), o => o.into() }, &[], &merged);
+    let sch = kit_cell_schematic(INV, &dir, |s| {
+        s.replace(" VNB ", " VGND ")
+            .replace(" VPB ", " VPWR ")
+            .replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y")
+    });
+    assert!(std::fs::read_to_string(&sch).unwrap().contains(".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y\n"));
+    // no tap in the cell: the splits are the lone-cell kind
+    let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &run("standin-split-untapped")).unwrap();
+    assert_eq!(r.extraction.split_labels.len(), 2, "{}", r.summary());
+    assert!(r.is_match(), "{}", r.summary());
+    // a p+ tap (tap 65/44 under psdm 94/20) far from the cell, not wired: the
+    // substrate now has a tap of its own, so joining it by name fails
+    let tapped = dir.join("tapped.gds");
+    add_rects(&merged, INV, &[(65, 44, 5000, 0, 5400, 400), (94, 20, 4900, -100, 5500, 500)], &tapped);
+    let r = netgen::lvs_gds(&kit(), &tapped, INV, &sch, &run("standin-split-tapped")).unwrap();
+    assert!(r.taps.ptap && !r.taps.ntap);
+    assert!(r.report.is_match(), "netgen itself matches by name:\n{}", r.summary());
+    assert!(!r.is_match(), "the substrate joined by name passed:\n{}", r.summary());
+    assert_eq!(r.bad_splits().len(), 1, "{}", r.summary());
+    // a met1 square far from the cell labelled VGND: two wires named VGND
+    let two = dir.join("two_wires.gds");
+    let with_rect = dir.join("with_rect.gds");
+    add_rects(&merged, INV, &[(68, 20, 5000, 0, 5500, 500)], &with_rect);
+    edit_texts(&with_rect, INV, |t| t.into(), &[("VGND", 68, 5, 5250, 250)], &two);
+    let r = netgen::lvs_gds(&kit(), &two, INV, &sch, &run("standin-split-two-wires")).unwrap();
+    assert!(!r.is_match(), "{}", r.summary());
+}
+
+/// A cell that exists but holds nothing: Magic reads it without complaint,
+/// the wrappers refuse it by name instead of calling it clean.
+#[test]
+fn an_empty_cell_is_refused_not_clean() {
+    let dir = run("standin-empty");
+    let mut lib = gds21::GdsLibrary::new("empty_lib");
+    lib.structs.push(gds21::GdsStruct::new("empty_top"));
+    let gds = dir.join("empty.gds");
+    lib.save(&gds).unwrap();
+    let e = format!("{:#}", magic::drc(&kit(), &gds, "empty_top", &dir).unwrap_err());
+    assert!(e.contains("empty_top") && e.contains("empty"), "{e}");
+    let e = format!("{:#}", klayout::drc(&kit(), &gds, "empty_top", &dir).unwrap_err());
+    assert!(e.contains("empty_top") && e.contains("empty"), "{e}");
+    let sch = dir.join("s.spice");
+    std::fs::write(&sch, ".subckt empty_top A\n.ends\n").unwrap();
+    let e = format!("{:#}", netgen::lvs_gds(&kit(), &gds, "empty_top", &sch, &dir).unwrap_err());
+    assert!(e.contains("empty"), "{e}");
+}
+
+/// A spacing error inside a child cell is reported on the parent by both
+/// tools (Magic's `drc listall` covers the hierarchy; KLayout flattens).
+#[test]
+fn an_error_inside_a_child_is_reported_on_the_parent() {
+    let dir = run("standin-child-error");
+    let gds = kit_cell_copy(INV, "child_sp", 0.0, 0.0, &dir);
+    let bad = dir.join("bad.gds");
+    add_rects(&gds, "child_sp", &[(68, 20, 3000, 0, 3500, 500), (68, 20, 3600, 0, 4100, 500)], &bad);
+    let mut lib = gds21::GdsLibrary::open(&bad).unwrap();
+    let mut parent = gds21::GdsStruct::new("parent_sp");
+    parent.elems.push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef {
+        name: "child_sp".into(),
+        xy: gds21::GdsPoint::new(1000, 2000),
+        ..Default::default()
+    }));
+    lib.structs.push(parent);
+    let wrapped = dir.join("wrapped.gds");
+    lib.save(&wrapped).unwrap();
+    let m = magic::drc(&kit(), &wrapped, "parent_sp", &dir).unwrap();
+    assert!(m.has_rule("met1.2"), "{}", m.summary());
+    let k = klayout::drc(&kit(), &wrapped, "parent_sp", &dir).unwrap();
+    assert!(k.has_rule("m1.2"), "{}", k.summary());
 }

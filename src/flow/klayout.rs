@@ -110,6 +110,8 @@ pub fn xor_equal(xor_polygons: &[usize]) -> bool {
 #[derive(Debug, Clone, serde::Deserialize)]
 pub struct XorCandidate {
     pub kit_cell: String,
+    /// The turn of our cell that lined it up ("r0", "m90", ...).
+    pub orientation: String,
     pub xor_polygons: Vec<usize>,
 }
 
@@ -159,9 +161,24 @@ impl XorReport {
     }
 }
 
-/// The Python with the klayout module: $PYTHON_EXE, else python3.
-pub fn klayout_python() -> String {
-    std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".to_string())
+/// A Python with the klayout module: $PYTHON_EXE, /opt/eda/bin/python3 or
+/// python3, the first that imports klayout.db (checked once).
+pub fn klayout_python() -> Result<String> {
+    static FOUND: std::sync::OnceLock<Option<String>> = std::sync::OnceLock::new();
+    let found = FOUND.get_or_init(|| {
+        let mut cands: Vec<String> = std::env::var("PYTHON_EXE").into_iter().collect();
+        cands.extend(["/opt/eda/bin/python3".to_string(), "python3".to_string()]);
+        cands.into_iter().find(|py| {
+            std::process::Command::new(py)
+                .args(["-c", "import klayout.db"])
+                .stdin(std::process::Stdio::null())
+                .stdout(std::process::Stdio::null())
+                .stderr(std::process::Stdio::null())
+                .status()
+                .map_or(false, |s| s.success())
+        })
+    });
+    found.clone().context("no Python with the klayout module ($PYTHON_EXE, /opt/eda/bin/python3, python3)")
 }
 
 fn write_script(run: &Path) -> Result<PathBuf> {
@@ -188,7 +205,7 @@ pub fn xor_against_kit(kit: &Kit, ours: &[PathBuf], kit_gds: Option<&Path>, run:
         args.push(g.display().to_string());
     }
     let log_path = run.join("xor.log");
-    run_logged(&klayout_python(), &args, run, kit, &log_path)?;
+    run_logged(&klayout_python()?, &args, run, kit, &log_path)?;
     let text = std::fs::read_to_string(&out)
         .with_context(|| format!("{}: the XOR script wrote no result (log {})", out.display(), log_path.display()))?;
     let r: XorReport = serde_json::from_str(&text).with_context(|| format!("{}: bad XOR result", out.display()))?;
@@ -198,9 +215,18 @@ pub fn xor_against_kit(kit: &Kit, ours: &[PathBuf], kit_gds: Option<&Path>, run:
     Ok(r)
 }
 
-/// Copies one cell of `src` (flattened, renamed, moved by dx, dy um) into
-/// `out`: the positive control of the XOR, made only in a run folder.
-pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, dx_um: f64, dy_um: f64, run: &Path, out: &Path) -> Result<()> {
+/// How a copied cell is placed: quarter turns, mirrored about x first, moved (um).
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Placement {
+    pub rot: u8,
+    pub mirror: bool,
+    pub dx_um: f64,
+    pub dy_um: f64,
+}
+
+/// Copies one cell of `src` (flattened, renamed, placed) into `out`: the
+/// positive control of the XOR, made only in a run folder.
+pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, at: Placement, run: &Path, out: &Path) -> Result<()> {
     let args = vec![
         write_script(run)?.display().to_string(),
         "cut".into(),
@@ -211,13 +237,17 @@ pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, dx_um: f64, dy_
         "--rename".into(),
         rename.into(),
         "--dx".into(),
-        format!("{dx_um}"),
+        format!("{}", at.dx_um),
         "--dy".into(),
-        format!("{dy_um}"),
+        format!("{}", at.dy_um),
+        "--rot".into(),
+        format!("{}", at.rot),
+        "--mirror".into(),
+        (if at.mirror { "1" } else { "0" }).into(),
         "--out".into(),
         out.display().to_string(),
     ];
-    run_logged(&klayout_python(), &args, run, kit, &run.join("cut.log"))?;
+    run_logged(&klayout_python()?, &args, run, kit, &run.join("cut.log"))?;
     if !out.is_file() {
         bail!("{}: the cut wrote no GDS (log {})", out.display(), run.join("cut.log").display());
     }

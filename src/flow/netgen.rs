@@ -109,6 +109,11 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
             }
         }
     }
+    // netgen compares bottom-up, the top cells last; a long name may be cut
+    // in the table's header, so fall back to the last pin verdict.
+    if verdict_line.is_none() {
+        verdict_line = lines.iter().rev().find(|x| x.starts_with("Cell pin lists")).copied();
+    }
     r.pins_equivalent = verdict_line.map_or(false, |l| l.trim() == "Cell pin lists are equivalent.");
 
     // The JSON entry of the top cells: pins, devices and nets by name.
@@ -349,33 +354,69 @@ pub fn pick_schematic_cell(sch: &Path, top: &str) -> Result<SchematicCell> {
     }
 }
 
-/// The result of LVS from a GDS: the comparison plus pins that had no label.
+/// The result of LVS from a GDS: the comparison, plus what the extraction
+/// found (pins with no label, labels that join unconnected nodes).
 #[derive(Debug, Clone)]
 pub struct GdsLvs {
     pub report: LvsReport,
+    /// Pins of the schematic with no label on the top cell.
     pub unlabelled_pins: Vec<String>,
+    pub extraction: super::magic::LvsExtraction,
+    /// Which bodies the cell taps (decides which splits are tolerated).
+    pub taps: super::magic::BodyTaps,
     pub layout_netlist: PathBuf,
 }
 impl GdsLvs {
+    /// The gate: netgen's unique match with equal pins, every pin labelled,
+    /// and no name joining nets that the layout leaves apart.
     pub fn is_match(&self) -> bool {
-        self.unlabelled_pins.is_empty() && self.report.is_match()
+        self.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
+    }
+    pub fn bad_splits(&self) -> Vec<String> {
+        super::magic::bad_splits(&self.extraction.split_labels, self.taps)
+    }
+    pub fn summary(&self) -> String {
+        let mut s = self.report.summary();
+        if !self.unlabelled_pins.is_empty() {
+            s.push_str(&format!("  pins with no label on the top cell: {:?}\n", self.unlabelled_pins));
+        }
+        for (label, nodes) in &self.extraction.split_labels {
+            let tolerated = super::magic::bad_splits(
+                &[(label.clone(), nodes.clone())].into_iter().collect(),
+                self.taps,
+            )
+            .is_empty();
+            s.push_str(&format!(
+                "  label {label} on unconnected nodes {nodes:?}{}\n",
+                if tolerated { " (a body with no tap of its kind in this cell: tied by the neighbours' taps)" } else { ": FAIL" }
+            ));
+        }
+        s
     }
 }
 
 /// LVS of cell `top` of `gds` against schematic `sch` in run folder `run`:
-/// Magic extracts the cell (flat when the schematic cell has no sub-cells, so
-/// that a test structure tap|cell|tap compares with the cell's own schematic),
-/// making the schematic's pins ports from the top cell's labels; netgen compares.
+/// Magic extracts the cell flat (so that a test structure tap|cell|tap compares
+/// with the cell's own schematic; a hierarchical schematic is flattened by
+/// netgen), making the schematic's pins ports from the top cell's labels.
+/// A label may join a body and a wire only where the cell has no tap of that
+/// body's kind (see magic::bad_splits).
 pub fn lvs_gds(kit: &Kit, gds: &Path, top: &str, sch: &Path, run: &Path) -> Result<GdsLvs> {
     let gds = super::magic::absolute(gds)?;
     let sch = super::magic::absolute(sch)?;
     super::magic::check_gds_top(&gds, top)?;
     let scell = pick_schematic_cell(&sch, top)?;
     let layout = run.join(format!("{top}.lvs.spice"));
-    let unlabelled =
-        super::magic::extract_lvs(kit, &gds, top, &scell.pins, !scell.hierarchical, run, &layout)?;
+    let taps = super::magic::body_taps(&gds, top)?;
+    let extraction = super::magic::extract_lvs(kit, &gds, top, &scell.pins, run, &layout)?;
     let report = lvs(kit, &layout, top, &sch, &scell.name, run)?;
-    Ok(GdsLvs { report, unlabelled_pins: unlabelled, layout_netlist: layout })
+    Ok(GdsLvs {
+        report,
+        unlabelled_pins: extraction.unlabelled_pins.clone(),
+        extraction,
+        taps,
+        layout_netlist: layout,
+    })
 }
 
 #[cfg(test)]
