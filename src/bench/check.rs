@@ -81,10 +81,11 @@ pub fn swing(high_v: f64, low_v: f64, amplitude: f64, high_min_frac: f64, low_ma
     let lo_lim = low_max_frac * amplitude;
     let hi_ok = high_v >= hi_lim;
     let lo_ok = low_v <= lo_lim;
+    let verdict = |ok: bool| if ok { "met" } else { "MISSED" };
     let detail = format!(
-        "high rail {high_v:.4} V ({}= {hi_lim:.4} V), low rail {low_v:.4} V ({}= {lo_lim:.4} V)",
-        if hi_ok { ">" } else { "< limit >" },
-        if lo_ok { "<" } else { "> limit <" }
+        "high rail {high_v:.4} V (limit >= {hi_lim:.4} V: {}), low rail {low_v:.4} V (limit <= {lo_lim:.4} V: {})",
+        verdict(hi_ok),
+        verdict(lo_ok)
     );
     (hi_ok && lo_ok, detail)
 }
@@ -151,7 +152,7 @@ mod tests {
         // low rail just above its limit
         assert!(!swing(1.8, 0.18 + 1e-4, a, 0.9, 0.1).0);
         let (_, d) = swing(1.0, 0.5, a, 0.9, 0.1);
-        assert!(d.contains("1.0000") && d.contains("0.5000"));
+        assert!(d.contains("1.0000") && d.contains("0.5000") && d.matches("MISSED").count() == 2, "{d}");
     }
 
     #[test]
