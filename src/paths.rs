@@ -1,7 +1,7 @@
 //! Where things live in the repository. Every path is relative to the
 //! repository root, which is found from $ROTARY_ROOT or the crate's manifest dir.
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 /// The repository root.
 pub fn root() -> PathBuf {
@@ -75,4 +75,19 @@ pub fn spec() -> PathBuf {
 /// The Python of the project's venv (z3-solver, ortools), made by `make venv`.
 pub fn venv_python() -> PathBuf {
     root().join(".venv").join("bin").join("python")
+}
+
+/// Writes a file through a temporary name beside it, so that a failed or
+/// interrupted run never leaves a half-written file that looks complete.
+pub fn write_atomic(path: &Path, bytes: impl AsRef<[u8]>) -> anyhow::Result<()> {
+    use anyhow::Context;
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d).with_context(|| format!("{}: cannot create folder", d.display()))?;
+    }
+    let mut name = path.file_name().unwrap_or_default().to_os_string();
+    name.push(".partial");
+    let tmp = path.with_file_name(name);
+    std::fs::write(&tmp, bytes).with_context(|| format!("{}: cannot write", tmp.display()))?;
+    std::fs::rename(&tmp, path).with_context(|| format!("{}: cannot rename into place", path.display()))?;
+    Ok(())
 }

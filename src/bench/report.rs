@@ -206,13 +206,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
 
 /// Writes `text` to `path` under a temporary name first, then renames it.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d)?;
-    }
-    let tmp = path.with_extension("tmp");
-    std::fs::write(&tmp, text).with_context(|| format!("{}: cannot write", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("{}: cannot rename into place", path.display()))?;
-    Ok(())
+    crate::paths::write_atomic(path, text)
 }
 
 #[cfg(test)]

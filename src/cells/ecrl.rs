@@ -4,7 +4,7 @@
 
 use super::template as tp;
 use crate::geom::{Cell, Label, Nm, Pin, PinUse, Rect};
-use crate::place::check::{terminals, Spans};
+use crate::place::check::Spans;
 use crate::place::{Problem, Side, Solution, Strip};
 use crate::spice::Subckt;
 use crate::tech::Layer;
@@ -200,7 +200,6 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(Str
             }
         }
     }
-    let _ = terminals; // terminals are recomputed by the checker; spans come from it.
 
     // Pin bars at the edges, on the pin windows.
     for pin in &p.pins {

@@ -399,13 +399,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
 /// Writes a file through a temporary name, so that a failed run never leaves
 /// a half-written file that looks good.
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d)?;
-    }
-    let tmp = path.with_extension("lib.partial");
-    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
-    Ok(())
+    crate::paths::write_atomic(path, text)
 }
 
 /// The default netlist of a point: the extracted one, build/pex/<corner>/<cell>.spice.

@@ -123,9 +123,5 @@ pub fn write_manifest(built: &cells::BuiltLibrary, pitch: i64) -> Result<()> {
         "cells": cells_json,
         "test_structures": structures,
     });
-    let path = paths::build().join("manifest.json");
-    let tmp = path.with_extension("json.partial");
-    std::fs::write(&tmp, serde_json::to_string_pretty(&m)? + "\n")?;
-    std::fs::rename(&tmp, &path)?;
-    Ok(())
+    paths::write_atomic(&paths::build().join("manifest.json"), serde_json::to_string_pretty(&m)? + "\n")
 }

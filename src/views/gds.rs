@@ -96,14 +96,7 @@ pub fn to_gds(lib: &Library) -> Result<GdsLibrary> {
 /// Writes `lib` to `path` through a temporary file, so that a failed write
 /// never leaves a GDS that looks complete.
 pub fn write(lib: &Library, path: &Path) -> Result<()> {
-    let g = to_gds(lib)?;
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d).with_context(|| format!("{}: cannot create folder", d.display()))?;
-    }
-    let tmp = path.with_extension("gds.partial");
-    g.save(&tmp).map_err(|e| anyhow::anyhow!("{}: cannot write GDS: {e:?}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("{}: cannot rename", path.display()))?;
-    Ok(())
+    crate::paths::write_atomic(path, bytes(lib)?)
 }
 
 /// The GDS bytes of `lib` (for the reproducibility test).

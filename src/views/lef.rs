@@ -138,13 +138,7 @@ pub fn mend(raw: &str) -> String {
 }
 
 pub fn write(path: &Path, text: &str) -> Result<()> {
-    if let Some(d) = path.parent() {
-        std::fs::create_dir_all(d)?;
-    }
-    let tmp = path.with_extension("lef.partial");
-    std::fs::write(&tmp, text).with_context(|| format!("{}: cannot write", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("{}: cannot rename", path.display()))?;
-    Ok(())
+    crate::paths::write_atomic(path, text)
 }
 
 #[cfg(test)]

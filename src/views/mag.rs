@@ -147,10 +147,7 @@ pub fn text(c: &Cell, lib: &Library) -> Result<String> {
 pub fn write_all(lib: &Library, dir: &Path) -> Result<()> {
     std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot create", dir.display()))?;
     for c in &lib.cells {
-        let path = dir.join(format!("{}.mag", c.name));
-        let tmp = dir.join(format!("{}.mag.partial", c.name));
-        std::fs::write(&tmp, text(c, lib)?).with_context(|| format!("{}: cannot write", tmp.display()))?;
-        std::fs::rename(&tmp, &path).with_context(|| format!("{}: cannot rename", path.display()))?;
+        crate::paths::write_atomic(&dir.join(format!("{}.mag", c.name)), text(c, lib)?)?;
     }
     Ok(())
 }
