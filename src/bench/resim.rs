@@ -72,6 +72,20 @@ pub struct CopyFigures {
 
 const OUTS: [&str; 2] = ["x", "xn"];
 
+/// The bit sequence as a 0/1 PWL that switches at the troughs of `phase`,
+/// where that phase's pulse carrying the bit is at 0 V.
+fn bit_pwl(t: &Timing, phase: usize, bits: &[u8]) -> String {
+    let mut pwl = vec![format!("0 {}", bits[0])];
+    for i in 1..bits.len() {
+        if bits[i] != bits[i - 1] {
+            let ts = t.trough(phase, i - 1);
+            pwl.push(format!("{:.6e} {}", ts - 1e-12, bits[i - 1]));
+            pwl.push(format!("{:.6e} {}", ts + 1e-12, bits[i]));
+        }
+    }
+    pwl.join(" ")
+}
+
 pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
     let t = &p.timing;
     let bits = dut_bits();
@@ -81,15 +95,7 @@ pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
     let sin = |k: usize| format!("SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k));
     let mut c = Vec::new();
     c.push(format!("Vp3 p3 0 {}", sin(3)));
-    let mut pwl = vec![format!("0 {}", bits[0])];
-    for i in 1..n {
-        if bits[i] != bits[i - 1] {
-            let ts = t.trough(3, i - 1);
-            pwl.push(format!("{:.6e} {}", ts - 1e-12, bits[i - 1]));
-            pwl.push(format!("{:.6e} {}", ts + 1e-12, bits[i]));
-        }
-    }
-    c.push(format!("Vbit bit 0 PWL({})", pwl.join(" ")));
+    c.push(format!("Vbit bit 0 PWL({})", bit_pwl(t, 3, &bits)));
     c.push("Ba as 0 V=v(bit)*v(p3)".into());
     c.push("Ban ans 0 V=(1-v(bit))*v(p3)".into());
     c.push(format!("Vpb vpb 0 DC {}", p.vpb_v));
@@ -107,15 +113,7 @@ pub fn dut_deck(p: &DutParams, netlist_copy: &Path) -> Result<Deck> {
     // VPB sources are its own. Its drivers, on phases 2 and 3, get the same bits
     // on ideal phase-1 pulses (two phases earlier).
     c.push(format!("Vp1 p1 0 {}", sin(1)));
-    let mut pwl1 = vec![format!("0 {}", bits[0])];
-    for i in 1..n {
-        if bits[i] != bits[i - 1] {
-            let ts = t.trough(1, i - 1);
-            pwl1.push(format!("{:.6e} {}", ts - 1e-12, bits[i - 1]));
-            pwl1.push(format!("{:.6e} {}", ts + 1e-12, bits[i]));
-        }
-    }
-    c.push(format!("Vbit1 bit1 0 PWL({})", pwl1.join(" ")));
+    c.push(format!("Vbit1 bit1 0 PWL({})", bit_pwl(t, 1, &bits)));
     c.push("Bd1 ad 0 V=v(bit1)*v(p1)".into());
     c.push("Bd1n adn 0 V=(1-v(bit1))*v(p1)".into());
     c.push(format!("Vpcd2 pcd2 0 {}", sin(2)));
