@@ -41,16 +41,7 @@ fn indep() -> &'static [Indep] {
                     .map(|p| {
                         s.spawn(move || -> anyhow::Result<_> {
                             let cp = bench::chain_params(bench::CELL, p, None)?;
-                            let dp = resim::DutParams {
-                                cell: cp.cell.clone(),
-                                netlist: cp.netlist.clone(),
-                                models: cp.models.clone(),
-                                temp_c: p.temp_c,
-                                timing: cp.timing,
-                                vpb_v: cp.vpb_v,
-                                loads_f: LOADS_FF.iter().map(|c| c * 1e-15).collect(),
-                                max_step_s: 20e-12,
-                            };
+                            let dp = resim::DutParams::from_chain(&cp, LOADS_FF.iter().map(|c| c * 1e-15).collect(), 20e-12);
                             let dir = rotary_slice::paths::run_dir("bench", &format!("test_resim_{}_{}", p.corner, rotary_slice::paths::temp_tag(p.temp_c)))?;
                             resim::run_dut(&dp, &dir)
                         })
@@ -63,19 +54,7 @@ fn indep() -> &'static [Indep] {
                         s.spawn(move || -> anyhow::Result<f64> {
                             let p = Point { corner: c.to_string(), temp_c: *t };
                             let cp = bench::chain_params(bench::CELL, &p, None)?;
-                            let sp = resim::SetupParams {
-                                cell: cp.cell.clone(),
-                                netlist: cp.netlist.clone(),
-                                models: cp.models.clone(),
-                                temp_c: *t,
-                                timing: cp.timing,
-                                vpb_v: cp.vpb_v,
-                                loads_f: SETUP_LOADS_FF.iter().map(|c| c * 1e-15).collect(),
-                                rail_a: true,
-                                high_frac: spec.swing.ecrl_high_min_frac,
-                                low_frac: spec.swing.ecrl_low_max_frac,
-                                iterations: 20,
-                            };
+                            let sp = resim::SetupParams::from_chain(&cp, SETUP_LOADS_FF.iter().map(|c| c * 1e-15).collect(), true, &spec.swing, 20);
                             let dir = rotary_slice::paths::run_dir("bench", &format!("test_setup_{c}_{}", rotary_slice::paths::temp_tag(*t)))?;
                             resim::run_setup(&sp, &dir)
                         })

@@ -251,6 +251,43 @@ pub struct SetupParams {
     pub iterations: u32,
 }
 
+impl DutParams {
+    /// The single-cell bench at the chain's cell, netlist, models, temperature,
+    /// clock and bias.
+    pub fn from_chain(cp: &super::chain::ChainParams, loads_f: Vec<f64>, max_step_s: f64) -> DutParams {
+        DutParams {
+            cell: cp.cell.clone(),
+            netlist: cp.netlist.clone(),
+            models: cp.models.clone(),
+            temp_c: cp.temp_c,
+            timing: cp.timing,
+            vpb_v: cp.vpb_v,
+            loads_f,
+            max_step_s,
+        }
+    }
+}
+
+impl SetupParams {
+    /// The setup bisection at the chain's cell, netlist, models, temperature,
+    /// clock and bias, judged by the spec's swing fractions.
+    pub fn from_chain(cp: &super::chain::ChainParams, loads_f: Vec<f64>, rail_a: bool, swing: &crate::spec::SwingSpec, iterations: u32) -> SetupParams {
+        SetupParams {
+            cell: cp.cell.clone(),
+            netlist: cp.netlist.clone(),
+            models: cp.models.clone(),
+            temp_c: cp.temp_c,
+            timing: cp.timing,
+            vpb_v: cp.vpb_v,
+            loads_f,
+            rail_a,
+            high_frac: swing.ecrl_high_min_frac,
+            low_frac: swing.ecrl_low_max_frac,
+            iterations,
+        }
+    }
+}
+
 /// The setup of a rising input against PC's rising 50 % crossing of cycle 1
 /// (t1 = 5T/4): s = t1 - (the input's 50 % rising crossing). The old datum is on
 /// the other rail in cycle 0; the new one is the phase-3 pulse of cycle 1 moved

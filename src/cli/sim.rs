@@ -89,35 +89,14 @@ pub fn run(args: &[String]) -> Result<()> {
             let temp_c: i32 = o.get("temp").map(|t| t.parse()).transpose().context("--temp is not a whole number of C")?.unwrap_or(27);
             let pt = Point { corner: corner.clone(), temp_c };
             let cp = bench::chain_params(&cell, &pt, o.get("netlist").map(PathBuf::from))?;
-            let dp = bench::resim::DutParams {
-                cell: cell.clone(),
-                netlist: cp.netlist.clone(),
-                models: cp.models.clone(),
-                temp_c,
-                timing: cp.timing,
-                vpb_v: cp.vpb_v,
-                loads_f: vec![0.5e-15, 1e-15, 8e-15],
-                max_step_s: 20e-12,
-            };
+            let dp = bench::resim::DutParams::from_chain(&cp, vec![0.5e-15, 1e-15, 8e-15], 20e-12);
             let tag = format!("{corner}_{}", crate::paths::temp_tag(temp_c));
             let (loads, copy) = bench::resim::run_dut(&dp, &crate::paths::run_dir("bench", &format!("resim_{tag}"))?)?;
             for l in &loads {
                 println!("sim: resim {tag} load {:.2} fF: {l:?}", l.load_f * 1e15);
             }
             println!("sim: resim {tag} copy load: {copy:?}");
-            let sp = bench::resim::SetupParams {
-                cell: cell.clone(),
-                netlist: cp.netlist.clone(),
-                models: cp.models.clone(),
-                temp_c,
-                timing: cp.timing,
-                vpb_v: cp.vpb_v,
-                loads_f: vec![0.5e-15, 20e-15],
-                rail_a: true,
-                high_frac: spec.swing.ecrl_high_min_frac,
-                low_frac: spec.swing.ecrl_low_max_frac,
-                iterations: 20,
-            };
+            let sp = bench::resim::SetupParams::from_chain(&cp, vec![0.5e-15, 20e-15], true, &spec.swing, 20);
             let su = bench::resim::run_setup(&sp, &crate::paths::run_dir("bench", &format!("resim_setup_{tag}"))?)?;
             println!("sim: resim {tag} setup of A rising: {:.4} ns", su * 1e9);
             let lib_path = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
