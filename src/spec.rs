@@ -20,6 +20,44 @@ pub struct Spec {
     pub energy: EnergySpec,
     pub tolerance: ToleranceSpec,
     pub ci: CiSpec,
+    /// The library's logic cells ([[cell]]), in the spec's order.
+    #[serde(rename = "cell", default)]
+    pub cells: Vec<CellEntry>,
+}
+
+/// One [[cell]] of the spec: a logic cell's name, style, inputs and outputs
+/// with their functions over the true rails. Every input and output P also
+/// has its complement P_N, and every cell has PC, VPB and VGND.
+#[derive(Debug, Clone, Deserialize)]
+pub struct CellEntry {
+    pub name: String,
+    pub style: String,
+    pub inputs: Vec<String>,
+    /// output -> function (`&`, `|`, `^`, `!` over the true input rails), in the
+    /// spec's order (toml's preserve_order keeps it)
+    pub outputs: toml::map::Map<String, toml::Value>,
+}
+
+impl CellEntry {
+    /// The outputs in the spec's order, with their functions.
+    pub fn output_functions(&self) -> Vec<(String, String)> {
+        self.outputs.iter().map(|(k, v)| (k.clone(), v.as_str().unwrap_or_default().to_string())).collect()
+    }
+    /// Every pin in the library's order: each input and its complement, each
+    /// output and its complement, then PC, VPB, VGND (spec [library]).
+    pub fn pins(&self, lib: &LibrarySpec) -> Vec<String> {
+        let mut v = Vec::new();
+        for i in &self.inputs {
+            v.push(i.clone());
+            v.push(format!("{i}{}", lib.complement_suffix));
+        }
+        for (o, _) in self.output_functions() {
+            v.push(o.clone());
+            v.push(format!("{o}{}", lib.complement_suffix));
+        }
+        v.extend([lib.power_clock_pin.clone(), lib.well_bias_pin.clone(), lib.ground_pin.clone()]);
+        v
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -32,6 +70,7 @@ pub struct KitSpec {
     pub klayout_drc_flags: Vec<String>,
     pub netgen_setup: String,
     pub unknown_kit_error: String,
+    pub unknown_kit_test_name: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -96,7 +135,12 @@ pub struct LibertySpec {
     pub slew_lower_threshold_pct: f64,
     pub slew_upper_threshold_pct: f64,
     pub max_transition_ns: f64,
-    pub max_capacitance_ff: f64,
+    /// Largest load index of the delay tables.
+    pub table_max_load_ff: f64,
+    /// The FO4 floor of each output's max_capacitance:
+    /// min_drive_fanout x the cell's largest input-pin capacitance + min_drive_wire_ff.
+    pub min_drive_fanout: f64,
+    pub min_drive_wire_ff: f64,
     pub power_clock_is_clock_pin: bool,
 }
 
@@ -111,8 +155,14 @@ pub struct CornerSpec {
 
 #[derive(Debug, Clone, Deserialize)]
 pub struct SwingSpec {
+    /// Where an ECRL output's levels are read: "crest" (T/2 + kT/4 + nT for phase k).
+    pub measured_at: String,
+    /// High rail >= this x amplitude at the crest.
     pub ecrl_high_min_frac: f64,
+    /// Low rail <= this x amplitude at the crest.
     pub ecrl_low_max_frac: f64,
+    /// From the crest to the end of hold the high rail stays >= this x V(PC).
+    pub ecrl_track_frac: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -137,6 +187,15 @@ pub struct ToleranceSpec {
 #[derive(Debug, Clone, Deserialize)]
 pub struct CiSpec {
     pub time_limit_min: f64,
+    /// CI must end within the limit on a machine with this many cores.
+    pub plan_cores: u32,
+}
+
+impl CiSpec {
+    /// The CPU budget of `make test` in CI: time_limit_min x plan_cores x 0.8 CPU-minutes.
+    pub fn cpu_budget_min(&self) -> f64 {
+        self.time_limit_min * self.plan_cores as f64 * 0.8
+    }
 }
 
 impl Spec {
@@ -148,6 +207,10 @@ impl Spec {
     /// The vendored spec, tests/fixtures/spec.toml.
     pub fn load() -> Result<Spec> {
         Spec::read(&crate::paths::spec())
+    }
+    /// The [[cell]] entry of a cell, if the spec lists it.
+    pub fn cell(&self, name: &str) -> Option<&CellEntry> {
+        self.cells.iter().find(|c| c.name == name)
     }
     /// The Magic extraction style of a process corner (spec [corners].rc).
     pub fn rc_style(&self, corner: &str) -> Result<&str> {

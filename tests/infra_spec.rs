@@ -28,7 +28,7 @@ fn fixture_is_a_copy_of_the_shared_spec() {
 #[test]
 fn spec_parses() {
     let s = Spec::load().expect("tests/fixtures/spec.toml parses");
-    assert_eq!(s.spec_version, 1);
+    assert_eq!(s.spec_version, 2);
     assert!(!s.sdc.ecrl_clocks.is_empty());
     for c in &s.corners.ci {
         s.rc_style(c).expect("every CI corner has an RC style");

@@ -116,12 +116,12 @@ fn liberty_units_and_limits_match_spec() {
             assert_eq!(f(&format!("slew_upper_threshold_pct_{d}")), ls.slew_upper_threshold_pct);
         }
         assert_eq!(f("default_max_transition"), ls.max_transition_ns);
-        assert_eq!(f("default_max_capacitance"), ls.max_capacitance_ff);
+        assert_eq!(f("default_max_capacitance"), ls.table_max_load_ff);
         assert_eq!(lib.nom_temperature, p.temp_c as f64);
         assert_eq!(lib.nom_voltage, spec.power_clock.amplitude_v);
         let c = lib.cell(charz::CELL).unwrap();
         for pin in c.pins.iter().filter(|p| p.direction == "output") {
-            assert_eq!(pin.max_capacitance, Some(ls.max_capacitance_ff), "{}", pin.name);
+            assert_eq!(pin.max_capacitance, Some(ls.table_max_load_ff), "{}", pin.name);
             assert_eq!(pin.max_transition, Some(ls.max_transition_ns), "{}", pin.name);
         }
         // the power-clock is a clock pin, never a pg_pin; bias and ground are pg_pins
@@ -156,7 +156,7 @@ fn vendored_spec_equals_shared_spec() {
 #[test]
 fn unknown_kit_is_nokit() {
     let out = std::process::Command::new(env!("CARGO_BIN_EXE_rotary"))
-        .args(["lib", "characterize", "--kit", "foo", "--corner", "tt", "--temp", "27"])
+        .args(["lib", "characterize", "--kit", "nokit", "--corner", "tt", "--temp", "27"])
         .output()
         .unwrap();
     assert!(!out.status.success());
@@ -170,13 +170,16 @@ fn unknown_kit_is_nokit() {
 #[test]
 fn liberty_transitions_within_max_transition() {
     let spec = Spec::load().unwrap();
-    let mut over = Vec::new();
+    use rotary_slice::unmet::{Better, Figure};
+    let mut f = Figure::new(format!("liberty-max-transition/{}", charz::CELL), Better::Lower, "ns");
     for p in charz::ci_points(&spec) {
         let lib = Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap();
-        for o in rotary_slice::views::liberty::transitions_over(&lib, spec.liberty.max_transition_ns) {
-            over.push(format!("{}: {o}", p.tag()));
-        }
+        let worst = rotary_slice::views::liberty::figures(&lib)
+            .into_iter()
+            .filter(|x| x.name.contains("_transition["))
+            .map(|x| x.value)
+            .fold(f64::NEG_INFINITY, f64::max);
+        f.push(p.tag(), worst, spec.liberty.max_transition_ns);
     }
-    let detail = if over.is_empty() { "all transitions within max_transition".to_string() } else { over.join("; ") };
-    rotary_slice::unmet::judge(&format!("liberty-max-transition/{}", charz::CELL), over.is_empty(), &detail).unwrap();
+    rotary_slice::unmet::judge(&f).unwrap();
 }

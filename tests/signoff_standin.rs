@@ -153,7 +153,7 @@ fn bad_input_is_named() {
     assert!(!ok && out.contains("junk.gds") && out.contains("not a readable GDS"), "{out}");
     let (ok, out) = rotary_run(&["signoff", "lvs", "--gds", gds.to_str().unwrap(), "--top", "standin_bad", "--sch", "/nonexistent/x.spice"]);
     assert!(!ok && out.contains("/nonexistent/x.spice"), "{out}");
-    let (ok, out) = rotary_run(&["signoff", "drc", "--kit", "gf180mcuD", "--gds", gds.to_str().unwrap(), "--top", "x"]);
+    let (ok, out) = rotary_run(&["signoff", "drc", "--kit", "nokit", "--gds", gds.to_str().unwrap(), "--top", "x"]);
     assert!(!ok && out.contains("nokit"), "{out}");
 }
 

@@ -52,7 +52,8 @@ fn swing_at_the_end_of_hold_meets_the_spec_or_is_listed_unmet() {
             misses.push(format!("{} {} C: {detail}", r.params.models.corner, r.params.temp_c));
         }
     }
-    rotary_slice::unmet::judge(&bench::swing_id(bench::CELL), misses.is_empty(), &misses.join("; ")).unwrap();
+    println!("misses: {}", misses.join("; "));
+    rotary_slice::unmet::judge(&bench::swing_figure(bench::CELL, runs(), &spec.swing)).unwrap();
 }
 
 #[test]

@@ -16,7 +16,7 @@ fn rotary(args: &[&str]) -> (bool, String) {
 
 #[test]
 fn unknown_kit_is_nokit() {
-    let (ok, log) = rotary(&["sim", "chain", "--kit", "gf180", "--corner", "tt", "--temp", "27"]);
+    let (ok, log) = rotary(&["sim", "chain", "--kit", "nokit", "--corner", "tt", "--temp", "27"]);
     assert!(!ok && log.contains("nokit"), "{log}");
 }
 

@@ -22,6 +22,19 @@ pub fn swing_id(cell: &str) -> String {
     format!("ecrl-swing-end-of-hold/{cell}")
 }
 
+/// The swing figure of chain runs: at each point, the margin of the worse
+/// rail against its limit (V; >= 0 is met).
+pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec::SwingSpec) -> crate::unmet::Figure {
+    let mut f = crate::unmet::Figure::new(swing_id(cell), crate::unmet::Better::Higher, "V");
+    for r in runs {
+        let a = r.params.timing.amplitude_v;
+        let (hi, lo) = r.hold_worst();
+        let margin = (hi - swing.ecrl_high_min_frac * a).min(swing.ecrl_low_max_frac * a - lo);
+        f.push(format!("{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)), margin, 0.0);
+    }
+    f
+}
+
 /// One corner/temperature point.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {

@@ -5,6 +5,7 @@
 //! track t has its centre line at 170 + 340 t. The pitch is 24 tracks (8.16 um).
 
 use crate::geom::Nm;
+use crate::tech::rule;
 
 /// One track (spec [slice].track_um).
 pub const TRACK: Nm = 340;
@@ -38,9 +39,18 @@ pub fn band_hi(pitch: i64) -> i64 {
     pitch - 1 - ABOVE_BAND
 }
 
-/// The pull-up strip starts licon.14 (190) above the highest pad's licon.
+/// How far the pull-up strip's p+ diffusion keeps from a poly licon below it:
+/// licon.14 (poly licon to diff, 190) and licon.9 (poly licon to psdm, 110)
+/// plus nsd.5a (psdm enclosure of the diff, 125), whichever is larger. Magic
+/// checks the second as "licon.9 + psdm.5a" (235); the KLayout deck does not.
+pub fn pad_to_pdiff() -> Nm {
+    rule("licon.14").max(rule("licon.9") + rule("nsd.5a"))
+}
+
+/// The pull-up strip starts pad_to_pdiff() above the highest pad's licon, so
+/// that a gate pad may sit on any track of the data band, band_hi included.
 pub fn pdiff_y0(pitch: i64) -> Nm {
-    track_y(band_hi(pitch)) + 85 + 190
+    track_y(band_hi(pitch)) + rule("licon.1") / 2 + pad_to_pdiff()
 }
 
 /// met2 power band: the well bias track and the four power-clock phase tracks.
@@ -94,5 +104,8 @@ mod tests {
         // The power band sits above the pull-up strip and below the top track.
         assert!(track_y(vpb_track(PITCH_TRACKS)) > pdiff_y0(PITCH_TRACKS));
         assert_eq!(pc_track(PITCH_TRACKS, 3), PITCH_TRACKS - 2);
+        // a pad licon on band_hi keeps licon.9 + nsd.5a to the p+ strip's psdm
+        let licon_top = track_y(band_hi(PITCH_TRACKS)) + 85;
+        assert_eq!(pdiff_y0(PITCH_TRACKS) - 125 - licon_top, 110);
     }
 }

@@ -294,7 +294,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
     }
     attrs.push(("slew_derate_from_library".into(), "1".into()));
     attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
-    attrs.push(("default_max_capacitance".into(), n(ls.max_capacitance_ff)));
+    attrs.push(("default_max_capacitance".into(), n(ls.table_max_load_ff)));
     attrs.push(("nom_process".into(), "1".into()));
 
     let tmpl = format!("rs_load_{}", m.loads_ff.len());
@@ -332,7 +332,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         direction: "output".into(),
         clock: false,
         capacitance: None,
-        max_capacitance: Some(ls.max_capacitance_ff),
+        max_capacitance: Some(ls.table_max_load_ff),
         max_transition: Some(ls.max_transition_ns),
         timings: vec![
             Timing {

@@ -64,7 +64,10 @@ pub fn run(args: &[String]) -> Result<()> {
                     }
                 }
             }
-            crate::unmet::judge(&bench::swing_id(&cell), swing_misses.is_empty(), &swing_misses.join("; "))?;
+            if !swing_misses.is_empty() {
+                println!("sim: swing missed: {}", swing_misses.join("; "));
+            }
+            crate::unmet::judge(&bench::swing_figure(&cell, &runs, &spec.swing))?;
             if !failed.is_empty() {
                 bail!("the chain disagrees with the Verilog model: {}", failed.join("; "));
             }

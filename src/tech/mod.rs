@@ -172,6 +172,7 @@ pub const RULES: &[Rule] = &[
     Rule { name: "licon.8", nm: 50, what: "poly enclosure of licon" },
     Rule { name: "licon.8a", nm: 80, what: "poly enclosure of licon, two opposite sides" },
     Rule { name: "licon.11", nm: 55, what: "licon on diff spacing to gate" },
+    Rule { name: "licon.9", nm: 110, what: "poly licon spacing to psdm" },
     Rule { name: "licon.14", nm: 190, what: "poly licon spacing to diff" },
     Rule { name: "licon.15", nm: 100, what: "npc enclosure of poly licon" },
     Rule { name: "npc.1", nm: 270, what: "npc width" },

@@ -30,8 +30,8 @@ diffusion and taps; red: poly; purple: li1; blue: met1; orange: met2; black: con
 | 0 | met1 | **VGND** rail (0.28 um wide, y 0.03..0.31), full cell width; nFET sources drop onto it through li1 and mcon |
 | 1-3 | diff, li1 | pull-down strip: the nfet_01v8 (or nfet_01v8_lvt) tree, n+ diffusion from y = 0.30 um, up to W = 0.95 um |
 | 4-16 | li1 and met1 | **data band**: 13 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs) |
-| 17 | - | licon.14 margin between the highest gate pad and the p+ strip |
-| 17-18 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.885 um, in the n-well |
+| 17 | - | margin between the highest gate pad and the p+ strip (licon.14; licon.9 + nsd.5a, 0.235 um, binds) |
+| 17-18 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.930 um (licon.9 + nsd.5a above the highest pad licon), in the n-well |
 | 18 | met2 | **VPB**, the n-well bias (its own met2 track; never shared with VGND, which is met1 on track 0) |
 | 19, 20, 21, 22 | met2 | **PC0, PC1, PC2, PC3**, the four ECRL power-clock phases; 2-phase PAL/CEPAL use PC0 and PC1 (tracks 19, 20) |
 | 23 | - | free: keeps 0.17 um between this bit's n-well and the next bit's n+ strip (difftap.9) and met1 clear of the next rail |
