@@ -39,6 +39,12 @@ pub struct CellEntry {
 }
 
 impl CellEntry {
+    /// The value of output `out` for the input values `inputs` (true rails),
+    /// from the spec's function text.
+    pub fn eval(&self, out: &str, inputs: &BTreeMap<String, bool>) -> anyhow::Result<bool> {
+        let f = self.outputs.get(out).and_then(|v| v.as_str()).with_context(|| format!("[[cell]] {}: no output {out}", self.name))?;
+        eval_function(f, inputs).with_context(|| format!("[[cell]] {}: output {out} = \"{f}\"", self.name))
+    }
     /// The outputs in the spec's order, with their functions.
     pub fn output_functions(&self) -> Vec<(String, String)> {
         self.outputs.iter().map(|(k, v)| (k.clone(), v.as_str().unwrap_or_default().to_string())).collect()
@@ -219,5 +225,136 @@ impl Spec {
             .get(corner)
             .map(|s| s.as_str())
             .ok_or_else(|| anyhow::anyhow!("corner '{corner}' has no RC extraction style in the spec"))
+    }
+}
+
+/// Evaluates a [[cell]] function: names of true input rails, `!` (not), `&`
+/// (and), `^` (xor), `|` (or) in that order of precedence, and parentheses.
+pub fn eval_function(text: &str, values: &BTreeMap<String, bool>) -> Result<bool> {
+    #[derive(Debug, Clone, PartialEq)]
+    enum Tok {
+        Name(String),
+        Op(char),
+    }
+    let mut toks = Vec::new();
+    let cs: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < cs.len() {
+        let c = cs[i];
+        if c.is_whitespace() {
+            i += 1;
+        } else if "!&^|()".contains(c) {
+            toks.push(Tok::Op(c));
+            i += 1;
+        } else if c.is_ascii_alphanumeric() || c == '_' {
+            let j = (i..cs.len()).find(|&j| !(cs[j].is_ascii_alphanumeric() || cs[j] == '_')).unwrap_or(cs.len());
+            toks.push(Tok::Name(cs[i..j].iter().collect()));
+            i = j;
+        } else {
+            anyhow::bail!("'{c}' is not part of a function (names, ! & ^ | and parentheses)");
+        }
+    }
+    struct P<'a> {
+        t: Vec<Tok>,
+        i: usize,
+        v: &'a BTreeMap<String, bool>,
+    }
+    impl P<'_> {
+        fn peek(&self) -> Option<&Tok> {
+            self.t.get(self.i)
+        }
+        fn binary(&mut self, level: usize) -> Result<bool> {
+            const OPS: [char; 3] = ['|', '^', '&'];
+            if level == OPS.len() {
+                return self.unary();
+            }
+            let mut a = self.binary(level + 1)?;
+            while self.peek() == Some(&Tok::Op(OPS[level])) {
+                self.i += 1;
+                let b = self.binary(level + 1)?;
+                a = match OPS[level] {
+                    '|' => a | b,
+                    '^' => a ^ b,
+                    _ => a & b,
+                };
+            }
+            Ok(a)
+        }
+        fn unary(&mut self) -> Result<bool> {
+            match self.t.get(self.i).cloned() {
+                Some(Tok::Op('!')) => {
+                    self.i += 1;
+                    Ok(!self.unary()?)
+                }
+                Some(Tok::Op('(')) => {
+                    self.i += 1;
+                    let v = self.binary(0)?;
+                    if self.peek() != Some(&Tok::Op(')')) {
+                        anyhow::bail!("a '(' is not closed");
+                    }
+                    self.i += 1;
+                    Ok(v)
+                }
+                Some(Tok::Name(n)) => {
+                    self.i += 1;
+                    self.v.get(&n).copied().with_context(|| format!("{n} is not an input"))
+                }
+                other => anyhow::bail!("expected a name, '!' or '(', found {other:?}"),
+            }
+        }
+    }
+    let mut p = P { t: toks, i: 0, v: values };
+    let v = p.binary(0)?;
+    if p.i != p.t.len() {
+        anyhow::bail!("unexpected {:?} after a complete function", p.t[p.i]);
+    }
+    Ok(v)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn at(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn functions_evaluate_with_precedence() {
+        let v = at(&[("A", true), ("B", false), ("CI", true)]);
+        assert!(eval_function("A", &v).unwrap());
+        assert!(!eval_function("A & B", &v).unwrap());
+        assert!(eval_function("A | B", &v).unwrap());
+        assert!(eval_function("A ^ B", &v).unwrap());
+        assert!(!eval_function("A ^ B ^ CI", &v).unwrap());
+        // & binds tighter than |: (A & B) | CI
+        assert!(eval_function("A & B | CI", &v).unwrap());
+        assert!(eval_function("(A & B) | (CI & (A | B))", &v).unwrap());
+        assert!(!eval_function("!A", &v).unwrap());
+        assert!(eval_function("!(A & B)", &v).unwrap());
+        for bad in ["A &", "A B", "(A", "A + B", "D"] {
+            assert!(eval_function(bad, &v).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn the_spec_lists_every_cell_with_its_pins() {
+        let s = Spec::load().unwrap();
+        let buf = s.cell("rs_ecrl_buf_1").unwrap();
+        assert_eq!(buf.pins(&s.library), ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
+        let fa = s.cell("rs_ecrl_fa_1").unwrap();
+        // outputs keep the spec's order (S before CO)
+        assert_eq!(fa.pins(&s.library), ["A", "A_N", "B", "B_N", "CI", "CI_N", "S", "S_N", "CO", "CO_N", "PC", "VPB", "VGND"]);
+        // every function reads only the cell's inputs, at every input vector
+        for c in &s.cells {
+            for k in 0..(1u32 << c.inputs.len()) {
+                let v: BTreeMap<String, bool> = c.inputs.iter().enumerate().map(|(i, n)| (n.clone(), k >> i & 1 == 1)).collect();
+                for (o, _) in c.output_functions() {
+                    c.eval(&o, &v).unwrap();
+                }
+            }
+        }
+        let v = at(&[("A", true), ("B", true), ("CI", false)]);
+        assert!(!fa.eval("S", &v).unwrap() && fa.eval("CO", &v).unwrap());
     }
 }

@@ -14,9 +14,9 @@ const BUF_MIN_PITCH: i64 = 18;
 
 fn problem(pitch: i64) -> Problem {
     let spec = cells::ecrl_buf_1();
-    let sub = spice::read_cell(&paths::schematic(spec.name), spec.name).unwrap();
+    let sub = spice::read_cell(&paths::schematic(&spec.name), &spec.name).unwrap();
     let t = Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND };
-    let pins: Vec<_> = spec.windows.iter().map(|&(n, s, k, c)| (n, s, template::window(k, c))).collect();
+    let pins: Vec<_> = spec.windows.iter().map(|(n, s, k, c)| (n.as_str(), *s, template::window(*k, *c))).collect();
     Problem::from_schematic(&sub, t, &["PC", "VGND", "VPB"], &pins).unwrap()
 }
 

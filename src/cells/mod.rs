@@ -12,42 +12,82 @@ use crate::geom::{Cell, Nm, PinUse};
 use crate::place::solve::{solve, Answer, Backend};
 use crate::place::{check, Problem, Side, Template};
 use crate::spice;
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::path::Path;
 
-/// A cell of the library as the generator knows it: its schematic, its
-/// pins in order with their use, and which pin window each signal pin uses.
+/// A cell of the library as the generator knows it: its name and pins in
+/// order with their use, read from the spec's [[cell]] entry, and which pin
+/// window each signal pin uses (the generator's own choice, docs/slice.md).
 pub struct CellSpec {
-    pub name: &'static str,
-    pub pins: Vec<(&'static str, PinUse)>,
+    pub name: String,
+    pub pins: Vec<(String, PinUse)>,
     /// (pin, side, window pair, complement rail)
-    pub windows: Vec<(&'static str, Side, usize, bool)>,
+    pub windows: Vec<(String, Side, usize, bool)>,
 }
 
-pub fn ecrl_buf_1() -> CellSpec {
-    CellSpec {
-        name: "rs_ecrl_buf_1",
-        pins: vec![
-            ("A", PinUse::Input),
-            ("A_N", PinUse::Input),
-            ("X", PinUse::Output),
-            ("X_N", PinUse::Output),
-            ("PC", PinUse::PowerClock),
-            ("VPB", PinUse::WellBias),
-            ("VGND", PinUse::Ground),
-        ],
-        windows: vec![
-            ("A", Side::Left, 0, false),
-            ("A_N", Side::Left, 0, true),
-            ("X", Side::Right, 0, false),
-            ("X_N", Side::Right, 0, true),
-        ],
+/// The logic cells the library builds today, in build order. Every name is a
+/// [[cell]] of the spec; the spec lists the cells still to come too (UNMET.md
+/// counts them).
+pub const BUILT: [&str; 1] = ["rs_ecrl_buf_1"];
+
+/// The window pair of a signal pin: inputs take pairs 0, 1, 2 in the spec's
+/// order (A, B, CI); an output takes pair 0, except a carry out, which leaves
+/// on the carry-in's pair 2 so that the next bit's adder finds it there.
+fn window_pair(entry: &crate::spec::CellEntry, base: &str) -> Result<usize> {
+    if let Some(i) = entry.inputs.iter().position(|p| p == base) {
+        return Ok(i);
+    }
+    match base {
+        "CO" => Ok(2),
+        _ if entry.outputs.contains_key(base) => Ok(0),
+        _ => bail!("{}: {base} is neither an input nor an output of the spec's [[cell]]", entry.name),
     }
 }
 
-/// The logic cells of the library, in build order.
-pub fn library_cells() -> Vec<CellSpec> {
-    vec![ecrl_buf_1()]
+/// The generator's description of a [[cell]] of the spec.
+pub fn cell_spec_of(entry: &crate::spec::CellEntry, lib: &crate::spec::LibrarySpec) -> Result<CellSpec> {
+    let suffix = &lib.complement_suffix;
+    let mut pins = Vec::new();
+    let mut windows = Vec::new();
+    for name in entry.pins(lib) {
+        let base = name.strip_suffix(suffix.as_str()).unwrap_or(&name).to_string();
+        let complement = name.len() != base.len();
+        let usage = if name == lib.power_clock_pin {
+            PinUse::PowerClock
+        } else if name == lib.well_bias_pin {
+            PinUse::WellBias
+        } else if name == lib.ground_pin {
+            PinUse::Ground
+        } else if entry.inputs.contains(&base) {
+            PinUse::Input
+        } else {
+            PinUse::Output
+        };
+        if matches!(usage, PinUse::Input | PinUse::Output) {
+            let side = if usage == PinUse::Input { Side::Left } else { Side::Right };
+            windows.push((name.clone(), side, window_pair(entry, &base)?, complement));
+        }
+        pins.push((name, usage));
+    }
+    Ok(CellSpec { name: entry.name.clone(), pins, windows })
+}
+
+/// The generator's description of the spec's cell `name`.
+pub fn cell_spec(name: &str) -> Result<CellSpec> {
+    let spec = crate::spec::Spec::load()?;
+    let entry = spec.cell(name).with_context(|| {
+        format!("no [[cell]] '{name}' in {}: the spec lists {:?}", crate::paths::spec().display(), spec.cells.iter().map(|c| &c.name).collect::<Vec<_>>())
+    })?;
+    cell_spec_of(entry, &spec.library)
+}
+
+pub fn ecrl_buf_1() -> CellSpec {
+    cell_spec("rs_ecrl_buf_1").expect("rs_ecrl_buf_1 in the spec's [[cell]] list")
+}
+
+/// The logic cells of the library, in build order (BUILT), from the spec.
+pub fn library_cells() -> Result<Vec<CellSpec>> {
+    BUILT.iter().map(|n| cell_spec(n)).collect()
 }
 
 /// A solved and drawn logic cell.
@@ -62,9 +102,9 @@ pub struct Built {
 /// the answer and draws the cell. A pitch that is too tight is an error whose
 /// text holds `unsat` and the names of the binding constraints.
 pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Built> {
-    let sch = crate::paths::schematic(spec.name);
-    let sub = spice::read_cell(&sch, spec.name)?;
-    let names: Vec<&str> = spec.pins.iter().map(|p| p.0).collect();
+    let sch = crate::paths::schematic(&spec.name);
+    let sub = spice::read_cell(&sch, &spec.name)?;
+    let names: Vec<&str> = spec.pins.iter().map(|p| p.0.as_str()).collect();
     if sub.pins != names {
         bail!("{}: pins {:?} differ from the generator's {:?}", sch.display(), sub.pins, names);
     }
@@ -73,7 +113,7 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
         bail!("unsat: pitch {pitch} tracks leaves no data band for {} (binding: pitch_band)", spec.name);
     }
     let pins: Vec<(&str, Side, (i64, i64))> =
-        spec.windows.iter().map(|&(n, side, pair, comp)| (n, side, template::window(pair, comp))).collect();
+        spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
     let problem = Problem::from_schematic(&sub, template, &["PC", "VGND", "VPB"], &pins)?;
     match solve(&problem, backend, run_dir)? {
         Answer::Unsat(core) => bail!(
@@ -84,7 +124,7 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
         Answer::Sat(solution) => {
             let spans = check::check(&problem, &solution)
                 .map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
-            let pins: Vec<(String, PinUse)> = spec.pins.iter().map(|(n, u)| (n.to_string(), *u)).collect();
+            let pins: Vec<(String, PinUse)> = spec.pins.clone();
             let drawn = ecrl::draw(&sub, &problem, &solution, &spans, &pins)?;
             Ok(Built { drawn, problem, solution, spans })
         }
@@ -117,23 +157,23 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
     let mut cells = vec![tap::NAME.to_string()];
     let mut structures = vec![];
     let mut placements = vec![];
-    let specs = library_cells();
+    let specs = library_cells()?;
     for (i, spec) in specs.iter().enumerate() {
         if progress {
             eprintln!("build: {} ({} of {})", spec.name, i + 1, specs.len());
         }
-        let dir = run_root.join(spec.name);
+        let dir = run_root.join(&spec.name);
         std::fs::create_dir_all(&dir)?;
         let b = build(spec, pitch, backend, &dir)?;
         let t = structures::taps(&b.drawn.cell, &b.drawn.pc_bar_x, pitch);
         let a = structures::array(&b.drawn.cell, &b.drawn.pc_bar_x, pitch);
-        tops.push(spec.name.to_string());
-        cells.push(spec.name.to_string());
+        tops.push(spec.name.clone());
+        cells.push(spec.name.clone());
         for s in [&t, &a] {
             tops.push(s.name.clone());
             structures.push(s.name.clone());
         }
-        placements.push((spec.name.to_string(), b.problem, b.solution, b.spans));
+        placements.push((spec.name.clone(), b.problem, b.solution, b.spans));
         lib.cells.push(b.drawn.cell);
         lib.cells.push(t);
         lib.cells.push(a);

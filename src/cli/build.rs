@@ -56,10 +56,12 @@ pub fn lef_text(built: &cells::BuiltLibrary) -> Result<String> {
 
 fn cell_cmd(o: &BTreeMap<String, String>) -> Result<()> {
     let name = o.get("cell").context("rotary build cell needs --cell NAME")?;
-    let spec = cells::library_cells().into_iter().find(|s| s.name == name).with_context(|| format!("no cell '{name}' in the library"))?;
+    let all = cells::library_cells()?;
+    let names: Vec<&str> = all.iter().map(|s| s.name.as_str()).collect();
+    let spec = all.iter().find(|s| &s.name == name).with_context(|| format!("no cell '{name}' in the library; its cells are {}", names.join(", ")))?;
     let p = pitch(o)?;
     let dir = paths::run_dir("place", name)?;
-    let b = cells::build(&spec, p, backend(o)?, &dir)?;
+    let b = cells::build(spec, p, backend(o)?, &dir)?;
     let mut lib = crate::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![b.drawn.cell] };
     lib.cells[0].name = name.clone();
     let out = paths::build().join("cell").join(format!("{name}_p{p}.gds"));

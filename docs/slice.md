@@ -63,6 +63,13 @@ which is what lets an input and an output of the same rail pass each other.
 | 1 | 8, 9 | 10, 11 | second input (B) of 2-input gates |
 | 2 | 12, 13 | 14, 15 | carry in/out of the full adder |
 
+The generator reads each cell's name, pins and functions from the spec's `[[cell]]`
+list (`cells::cell_spec`): inputs take pairs 0, 1, 2 in the list's order (A, B,
+CI), an output takes pair 0, and a carry out (CO) pair 2. `cells::BUILT` names the
+listed cells the library builds so far; `tests/lib_cells.rs` checks each one's
+schematic, Verilog ports and function, and Liberty pins against the list, and
+counts the rest in UNMET.md (`library-cells-built`).
+
 **Reaching the phase.** A cell does not know its phase. Its pull-up sources meet in
 one li1 node that climbs to a met1 **PC bar** covering tracks 19-22. The tiler
 that places the cell in stage s of a pipeline draws the met2 phase tracks along
