@@ -1,6 +1,6 @@
 # Simulation benches (src/bench): the 4-cell chain on the extracted netlist
-# against the Verilog model, the swing at the end of hold, the energy and the
-# reports.
+# against the Verilog model, the swing (spec [swing]: levels at the crest,
+# tracking to the end of hold), the energy and the reports.
 #   make sim      the chain at every CI point (tt, ss x -40, 27, 125 C), 2 ngspice at a time
 #   make report   reports/$(CELL).json and reports/$(CELL).md
 #   make sim-corners   the chain at the other process corners (spec make_target: ff, sf, fs)

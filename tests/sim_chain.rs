@@ -1,6 +1,7 @@
 //! The 4-cell chain on the extracted netlist at every CI point (tt, ss x -40,
 //! 27, 125 C): its read-out against the Verilog model cycle by cycle, the swing
-//! at the end of hold, and the committed report against the measurement.
+//! by spec [swing] (levels at the crest, tracking from the crest to the end of
+//! hold), and the committed report against the measurement.
 //! One ngspice run per point, two at a time, shared by every test here.
 
 use rotary_slice::bench::{self, chain::ChainResult, check, report};
@@ -39,21 +40,24 @@ fn chain_agrees_with_the_verilog_model_at_every_ci_point() {
 }
 
 #[test]
-fn swing_at_the_end_of_hold_meets_the_spec_or_is_listed_unmet() {
+fn crest_levels_and_tracking_to_end_of_hold_meet_the_spec_or_are_listed_unmet() {
     let spec = Spec::load().unwrap();
-    let mut misses = Vec::new();
     for r in runs() {
-        let (hi, lo) = r.hold_worst();
-        let (met, detail) = check::swing(hi, lo, r.params.timing.amplitude_v, spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac);
-        println!("swing at end of hold, {} {} C: {detail}", r.params.models.corner, r.params.temp_c);
         let (ch, cl) = r.crest_worst();
-        println!("  at the crest (informative): lowest high {ch:.4} V, highest low {cl:.4} V");
-        if !met {
-            misses.push(format!("{} {} C: {detail}", r.params.models.corner, r.params.temp_c));
-        }
+        let (hh, hl) = r.hold_worst();
+        println!(
+            "{} {} C: at the crest lowest high {ch:.4} V, highest low {cl:.4} V; lowest tracking margin {:.4} V; {}",
+            r.params.models.corner,
+            r.params.temp_c,
+            r.track_worst(),
+            r.swing(&spec.swing).detail()
+        );
+        println!("  at the end of hold (informative): lowest high {hh:.4} V, highest low {hl:.4} V");
     }
-    println!("misses: {}", misses.join("; "));
-    rotary_slice::unmet::judge(&bench::swing_figure(bench::CELL, runs(), &spec.swing)).unwrap();
+    let f = bench::swing_figure(bench::CELL, runs(), &spec.swing).unwrap();
+    // three points (high, low, track) at every CI point
+    assert_eq!(f.points.len(), 3 * runs().len());
+    rotary_slice::unmet::judge(&f).unwrap();
 }
 
 #[test]
@@ -72,7 +76,10 @@ fn committed_report_holds_the_measured_figures() {
         // or the last printed decimal
         for (what, c, n, abs) in [
             ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
+            ("crest_high_v", p.crest_high_v, m.crest_high_v, 0.00005),
+            ("crest_low_v", p.crest_low_v, m.crest_low_v, 0.00005),
             ("swing_v", p.swing_v, m.swing_v, 0.00005),
+            ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
             ("energy_fj_per_cycle", p.energy_fj_per_cycle, m.energy_fj_per_cycle, 0.00005),
             ("pc_to_x_ns", p.pc_to_x_ns, m.pc_to_x_ns, tol.committed_liberty_abs_ps * 1e-3),
         ] {
@@ -86,7 +93,7 @@ fn committed_report_holds_the_measured_figures() {
         }
     }
     let md = std::fs::read_to_string(rotary_slice::paths::report_md(bench::CELL)).unwrap();
-    for must in ["swing_v", "energy_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn"] {
+    for must in ["crest_high_v", "crest_low_v", "swing_v", "track_margin_v", "energy_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn"] {
         assert!(md.contains(must), "reports/{}.md does not say {must}", bench::CELL);
     }
 }

@@ -4,8 +4,9 @@
 //! peak, the input an ideal phase-3 dual-rail signal (stimulus.rs).
 //!
 //! One ngspice run holds everything the CI needs at a corner/temperature: the
-//! samples at each stage's crest and end of hold, the energy of the middle stage
-//! over the de Bruijn window, and its PC-to-X timing.
+//! samples at each stage's crest and end of hold, each stage's lowest tracking
+//! margin from its crest to its end of hold (spec [swing]), the energy of the
+//! middle stage over the de Bruijn window, and its PC-to-X timing.
 
 use super::check::{self, Logic};
 use super::stimulus::{energy_cycles, Timing};
@@ -32,6 +33,9 @@ pub struct ChainParams {
     pub bits: Vec<u8>,
     pub timing: Timing,
     pub vpb_v: f64,
+    /// Spec [swing].ecrl_track_frac: from the crest to the end of hold the high
+    /// rail must stay at or above this fraction of V(PC).
+    pub track_frac: f64,
     /// Largest transient step. 20 ps resolves the 74 ns sine to well under 1 mV
     /// at the samples and the energy integral to well under 1 %.
     pub max_step_s: f64,
@@ -76,8 +80,12 @@ pub struct ChainResult {
     pub params: ChainParams,
     /// [stage][cycle] at the crest.
     pub crest: Vec<Vec<Rails>>,
-    /// [stage][cycle] at the end of hold (SDC falling edge).
+    /// [stage][cycle] at the end of hold (SDC falling edge); informative.
     pub hold: Vec<Vec<Rails>>,
+    /// [stage][cycle] the lowest tracking margin from the crest to the end of
+    /// hold: min of max(V(X), V(X_N)) - track_frac x V(PC_k) (check::track_margin)
+    /// over the transient's time points in between and at the two ends.
+    pub track: Vec<Vec<f64>>,
     /// Energy delivered by the middle stage's PC source over the window (J).
     pub e_pc_j: f64,
     /// Energy delivered by the VPB source over the same window (J), all cells.
@@ -125,22 +133,29 @@ impl ChainResult {
         }
         Ok(e.iter().sum::<f64>() / e.len() as f64)
     }
-    /// Worst rails at the end of hold over every stage and cycle: (lowest high, highest low).
+    /// Worst rails at the end of hold over every stage and cycle: (lowest high,
+    /// highest low); informative.
     pub fn hold_worst(&self) -> (f64, f64) {
         worst(&self.hold)
     }
+    /// Worst rails at the crest over every stage and cycle: (lowest high, highest low).
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
-    /// The eye at the end of hold: the lowest high rail minus the highest low
-    /// rail over every stage and cycle.
-    pub fn hold_swing_v(&self) -> f64 {
-        let (h, l) = self.hold_worst();
-        h - l
-    }
+    /// The swing at the crest: the lowest high rail minus the highest low rail
+    /// over every stage and cycle.
     pub fn crest_swing_v(&self) -> f64 {
         let (h, l) = self.crest_worst();
         h - l
+    }
+    /// The lowest tracking margin over every stage and cycle (V).
+    pub fn track_worst(&self) -> f64 {
+        self.track.iter().flatten().copied().fold(f64::INFINITY, f64::min)
+    }
+    /// The point's margins against spec [swing].
+    pub fn swing(&self, s: &crate::spec::SwingSpec) -> check::Swing {
+        let (h, l) = self.crest_worst();
+        check::Swing::of(h, l, self.track_worst(), self.params.timing.amplitude_v, s)
     }
 }
 
@@ -228,6 +243,11 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     // Power delivered by a source = -v * i (ngspice's current flows into +).
     c.push(format!("Bepc epc 0 V=-v(pc{MIDDLE})*i(Vpc{MIDDLE})"));
     c.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
+    // The tracking margin of each stage (check::track_margin): its high rail,
+    // whichever of X and X_N it is, minus track_frac x its own phase.
+    for k in 0..STAGES {
+        c.push(format!("Btrk{k} trk{k} 0 V=max(v(x{k}),v(xn{k}))-{}*v(pc{k})", p.track_frac));
+    }
 
     let mut m = Vec::new();
     let mut opt = Vec::new();
@@ -237,6 +257,9 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
                 m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_x"), expr: format!("v(x{k})"), at_s: at });
                 m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_xn"), expr: format!("v(xn{k})"), at_s: at });
             }
+            // its lowest over the whole of [crest, end of hold], at every time
+            // point of the transient (max step 20 ps), not only at the ends
+            m.push(Meas::Min { name: format!("t{k}_{i}"), expr: format!("v(trk{k})"), from_s: t.crest(k, i), to_s: t.end_of_hold(k, i) });
         }
     }
     // the window of the middle stage: its cycles w0..w1, trough to trough
@@ -306,15 +329,27 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
     let n = p.bits.len();
     let mut crest = Vec::new();
     let mut hold = Vec::new();
+    let mut track = Vec::new();
     for k in 0..STAGES {
         let mut cs = Vec::new();
         let mut hs = Vec::new();
+        let mut ts = Vec::new();
         for i in 0..n {
-            cs.push(Rails { x: o.get(&format!("c{k}_{i}_x"))?, x_n: o.get(&format!("c{k}_{i}_xn"))? });
-            hs.push(Rails { x: o.get(&format!("h{k}_{i}_x"))?, x_n: o.get(&format!("h{k}_{i}_xn"))? });
+            let c = Rails { x: o.get(&format!("c{k}_{i}_x"))?, x_n: o.get(&format!("c{k}_{i}_xn"))? };
+            let h = Rails { x: o.get(&format!("h{k}_{i}_x"))?, x_n: o.get(&format!("h{k}_{i}_xn"))? };
+            // `.meas min` sees the transient's time points inside the interval
+            // only (the last may be up to one step before its end, where the
+            // margin is smallest): the two ends come from the samples there.
+            let (tc, th) = (p.timing.crest(k, i), p.timing.end_of_hold(k, i));
+            let ends = check::track_margin(c.x, c.x_n, p.timing.v(k, tc), p.track_frac)
+                .min(check::track_margin(h.x, h.x_n, p.timing.v(k, th), p.track_frac));
+            ts.push(o.get(&format!("t{k}_{i}"))?.min(ends));
+            cs.push(c);
+            hs.push(h);
         }
         crest.push(cs);
         hold.push(hs);
+        track.push(ts);
     }
     let (w0, w1) = energy_cycles();
     let edges = (|| -> Result<Vec<EdgeTiming>> {
@@ -336,6 +371,7 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         params: p.clone(),
         crest,
         hold,
+        track,
         e_pc_j: o.get("e_pc")?,
         e_vpb_j: o.get("e_vpb")?,
         window_cycles: w1 - w0,
@@ -365,6 +401,7 @@ mod tests {
             bits,
             timing: Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
             vpb_v: 1.8,
+            track_frac: 0.9,
             max_step_s: 20e-12,
         }
     }
@@ -392,8 +429,21 @@ mod tests {
             }
             _ => panic!("e_pc is not an integral"),
         }
-        // samples of every stage and cycle at crest and end of hold
-        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 2 + 8);
+        // samples of every stage and cycle at crest and end of hold, and its
+        // lowest tracking margin between the two
+        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 4 * bits.len() + 2 + 8);
+        for k in 0..4 {
+            assert!(text.contains(&format!("Btrk{k} trk{k} 0 V=max(v(x{k}),v(xn{k}))-0.9*v(pc{k})")), "tracking source of stage {k}");
+        }
+        let tr = d.meas.iter().find(|m| m.name() == "t2_5").unwrap();
+        match tr {
+            Meas::Min { expr, from_s, to_s, .. } => {
+                assert_eq!(expr, "v(trk2)");
+                assert!((from_s - t.crest(2, 5)).abs() < 1e-15);
+                assert!((to_s - t.end_of_hold(2, 5)).abs() < 1e-15);
+            }
+            _ => panic!("t2_5 is not a min"),
+        }
         // a timing figure for each rising X of the middle stage in the window
         assert_eq!(d.meas_optional.len(), 4 * bits[2..10].iter().filter(|b| **b == 1).count());
         // the bit source switches only at V_3's troughs

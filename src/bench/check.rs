@@ -1,6 +1,7 @@
 //! The benches' pure checking functions, each with its limit cases below:
 //! reading a dual-rail sample as a bit, comparing two output sequences cycle by
-//! cycle, the swing limit, and the tolerance compares.
+//! cycle, the swing limits of spec [swing] (high and low rail at the crest,
+//! tracking from the crest to the end of hold), and the tolerance compares.
 
 use std::fmt;
 
@@ -74,20 +75,62 @@ pub fn compare(spice: &[Vec<Logic>], verilog: &[Vec<Logic>]) -> Result<(), Diffe
     Ok(())
 }
 
-/// The swing limit: the high rail at least `high_min_frac` of the amplitude and
-/// the low rail at most `low_max_frac` of it. Returns (met, a line saying why).
-pub fn swing(high_v: f64, low_v: f64, amplitude: f64, high_min_frac: f64, low_max_frac: f64) -> (bool, String) {
-    let hi_lim = high_min_frac * amplitude;
-    let lo_lim = low_max_frac * amplitude;
-    let hi_ok = high_v >= hi_lim;
-    let lo_ok = low_v <= lo_lim;
-    let verdict = |ok: bool| if ok { "met" } else { "MISSED" };
-    let detail = format!(
-        "high rail {high_v:.4} V (limit >= {hi_lim:.4} V: {}), low rail {low_v:.4} V (limit <= {lo_lim:.4} V: {})",
-        verdict(hi_ok),
-        verdict(lo_ok)
-    );
-    (hi_ok && lo_ok, detail)
+/// The high rail at the crest against its limit (spec [swing].ecrl_high_min_frac
+/// of the amplitude): `crest_high_v - high_min_frac x A`, in V; >= 0 is met.
+pub fn crest_high_margin(crest_high_v: f64, amplitude: f64, high_min_frac: f64) -> f64 {
+    crest_high_v - high_min_frac * amplitude
+}
+
+/// The low rail at the crest against its limit (spec [swing].ecrl_low_max_frac
+/// of the amplitude): `low_max_frac x A - crest_low_v`, in V; >= 0 is met.
+pub fn crest_low_margin(crest_low_v: f64, amplitude: f64, low_max_frac: f64) -> f64 {
+    low_max_frac * amplitude - crest_low_v
+}
+
+/// The tracking margin at one instant between the crest and the end of hold:
+/// the high rail (the higher of X and X_N) minus `track_frac x V(PC)` of the
+/// stage's own phase, in V; >= 0 is met. The chain measures its lowest value
+/// with a B-source of this expression and `.meas ... min` (chain::deck).
+pub fn track_margin(x: f64, x_n: f64, pc: f64, track_frac: f64) -> f64 {
+    x.max(x_n) - track_frac * pc
+}
+
+/// A point's swing against spec [swing]: the three margins (V; each >= 0 is met).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Swing {
+    /// crest_high_margin of the lowest high rail at the crest
+    pub high_v: f64,
+    /// crest_low_margin of the highest low rail at the crest
+    pub low_v: f64,
+    /// the lowest track_margin from the crest to the end of hold
+    pub track_v: f64,
+}
+
+impl Swing {
+    /// The margins of a point from its worst levels: the lowest high rail and
+    /// the highest low rail at the crest, and the lowest tracking margin.
+    pub fn of(crest_high_v: f64, crest_low_v: f64, lowest_track_margin_v: f64, amplitude: f64, s: &crate::spec::SwingSpec) -> Swing {
+        Swing {
+            high_v: crest_high_margin(crest_high_v, amplitude, s.ecrl_high_min_frac),
+            low_v: crest_low_margin(crest_low_v, amplitude, s.ecrl_low_max_frac),
+            track_v: lowest_track_margin_v,
+        }
+    }
+    /// (name, margin, met) of each limit, in the order high, low, track.
+    pub fn limits(&self) -> [(&'static str, f64, bool); 3] {
+        [("high", self.high_v, self.high_v >= 0.0), ("low", self.low_v, self.low_v >= 0.0), ("track", self.track_v, self.track_v >= 0.0)]
+    }
+    pub fn met(&self) -> bool {
+        self.limits().iter().all(|l| l.2)
+    }
+    /// One line: each margin with its verdict.
+    pub fn detail(&self) -> String {
+        self.limits()
+            .iter()
+            .map(|(n, m, ok)| format!("{n} margin {m:+.4} V ({})", if *ok { "met" } else { "MISSED" }))
+            .collect::<Vec<_>>()
+            .join(", ")
+    }
 }
 
 /// Within tolerance when within `rel` of the reference OR within `abs` of it
@@ -141,18 +184,60 @@ mod tests {
     }
 
     #[test]
-    fn swing_limits_each_side() {
+    fn crest_high_limit_each_side() {
         let a = 1.8;
-        // inside on both rails
-        assert!(swing(1.62 + 1e-4, 0.18 - 1e-4, a, 0.9, 0.1).0);
-        // exactly on the limits passes
-        assert!(swing(0.9 * a, 0.1 * a, a, 0.9, 0.1).0);
-        // high rail just below its limit
-        assert!(!swing(1.62 - 1e-4, 0.0, a, 0.9, 0.1).0);
-        // low rail just above its limit
-        assert!(!swing(1.8, 0.18 + 1e-4, a, 0.9, 0.1).0);
-        let (_, d) = swing(1.0, 0.5, a, 0.9, 0.1);
-        assert!(d.contains("1.0000") && d.contains("0.5000") && d.matches("MISSED").count() == 2, "{d}");
+        // 0.9 x 1.8 = 1.62 V: on the limit is met, 0.1 mV below is missed
+        assert!(crest_high_margin(1.62, a, 0.9).abs() < 1e-12);
+        assert!(crest_high_margin(1.62 + 1e-4, a, 0.9) > 0.0);
+        assert!(crest_high_margin(1.62 - 1e-4, a, 0.9) < 0.0);
+        assert!((crest_high_margin(1.8, a, 0.9) - 0.18).abs() < 1e-12);
+    }
+
+    #[test]
+    fn crest_low_limit_each_side() {
+        let a = 1.8;
+        // 0.1 x 1.8 = 0.18 V
+        assert!(crest_low_margin(0.18, a, 0.1).abs() < 1e-12);
+        assert!(crest_low_margin(0.18 - 1e-4, a, 0.1) > 0.0);
+        assert!(crest_low_margin(0.18 + 1e-4, a, 0.1) < 0.0);
+        // a low rail below ground is inside its limit
+        assert!(crest_low_margin(-0.1, a, 0.1) > 0.0);
+    }
+
+    #[test]
+    fn track_limit_each_side() {
+        // at the end of hold V(PC) = 0.9 V: the high rail must be >= 0.81 V
+        assert!(track_margin(0.81, 0.0, 0.9, 0.9).abs() < 1e-12);
+        assert!(track_margin(0.81 + 1e-4, 0.0, 0.9, 0.9) > 0.0);
+        assert!(track_margin(0.81 - 1e-4, 0.0, 0.9, 0.9) < 0.0);
+        // the higher rail is the one held high, whichever it is
+        assert!(track_margin(0.0, 0.81 + 1e-4, 0.9, 0.9) > 0.0);
+        assert!(track_margin(0.0, 0.81 - 1e-4, 0.9, 0.9) < 0.0);
+        // the limit follows the clock: at the crest (1.8 V) it is 1.62 V
+        assert!(track_margin(1.62 + 1e-4, 0.1, 1.8, 0.9) > 0.0);
+        assert!(track_margin(1.62 - 1e-4, 0.1, 1.8, 0.9) < 0.0);
+    }
+
+    #[test]
+    fn swing_is_met_only_when_every_margin_is() {
+        let s = crate::spec::SwingSpec { measured_at: "crest".into(), ecrl_high_min_frac: 0.9, ecrl_low_max_frac: 0.1, ecrl_track_frac: 0.9 };
+        let a = 1.8;
+        let ok = Swing::of(1.62, 0.18, 0.0, a, &s);
+        assert!(ok.met(), "on every limit: {}", ok.detail());
+        assert!(Swing::of(1.62 + 1e-4, 0.18 - 1e-4, 1e-4, a, &s).met());
+        // each limit just past, the others met
+        for (sw, which) in [
+            (Swing::of(1.62 - 1e-4, 0.0, 0.1, a, &s), "high"),
+            (Swing::of(1.8, 0.18 + 1e-4, 0.1, a, &s), "low"),
+            (Swing::of(1.8, 0.0, -1e-4, a, &s), "track"),
+        ] {
+            assert!(!sw.met(), "{which}: {}", sw.detail());
+            let missed: Vec<_> = sw.limits().iter().filter(|l| !l.2).map(|l| l.0).collect();
+            assert_eq!(missed, vec![which]);
+            assert_eq!(sw.detail().matches("MISSED").count(), 1, "{}", sw.detail());
+        }
+        let d = Swing::of(1.0, 0.5, -0.2, a, &s).detail();
+        assert!(d.contains("high margin -0.6200 V (MISSED)") && d.contains("low margin -0.3200 V (MISSED)") && d.contains("track margin -0.2000 V (MISSED)"), "{d}");
     }
 
     #[test]

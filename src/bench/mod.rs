@@ -19,20 +19,31 @@ pub const CELL: &str = "rs_ecrl_buf_1";
 
 /// The swing figure's id in UNMET.md.
 pub fn swing_id(cell: &str) -> String {
-    format!("ecrl-swing-end-of-hold/{cell}")
+    format!("ecrl-swing/{cell}")
 }
 
-/// The swing figure of chain runs: at each point, the margin of the worse
-/// rail against its limit (V; >= 0 is met).
-pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec::SwingSpec) -> crate::unmet::Figure {
+/// The swing figure of chain runs by spec [swing]: at each point
+/// `<corner>_<temp>/high` (lowest high rail at the crest - high_min_frac x A),
+/// `/low` (low_max_frac x A - highest low rail at the crest) and `/track` (the
+/// lowest tracking margin from the crest to the end of hold), each over every
+/// stage and cycle, in V; each >= 0 is met. An error when the spec reads the
+/// levels anywhere but at the crest, which is where the chain samples them.
+pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec::SwingSpec) -> Result<crate::unmet::Figure> {
+    if swing.measured_at != "crest" {
+        bail!(
+            "{}: [swing].measured_at = \"{}\", but the chain reads the levels at the crest only",
+            crate::paths::spec().display(),
+            swing.measured_at
+        );
+    }
     let mut f = crate::unmet::Figure::new(swing_id(cell), crate::unmet::Better::Higher, "V");
     for r in runs {
-        let a = r.params.timing.amplitude_v;
-        let (hi, lo) = r.hold_worst();
-        let margin = (hi - swing.ecrl_high_min_frac * a).min(swing.ecrl_low_max_frac * a - lo);
-        f.push(format!("{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)), margin, 0.0);
+        let at = format!("{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c));
+        for (name, margin, _) in r.swing(swing).limits() {
+            f.push(format!("{at}/{name}"), margin, 0.0);
+        }
     }
-    f
+    Ok(f)
 }
 
 /// One corner/temperature point.
@@ -73,6 +84,7 @@ pub fn chain_params(cell: &str, p: &Point, netlist: Option<PathBuf>) -> Result<c
         bits: stimulus::read_bits(&stimulus::bits_file())?,
         timing: stimulus::Timing::of_spec(&spec),
         vpb_v: spec.power_clock.well_bias_v,
+        track_frac: spec.swing.ecrl_track_frac,
         max_step_s: 20e-12,
     })
 }
@@ -170,4 +182,77 @@ pub fn extract_into(gds: &std::path::Path, top: &str, corner: &str, dir: &std::p
     std::fs::create_dir_all(&run)?;
     crate::flow::ngspice::heavy(|| crate::flow::magic::extract_pex(&kit, gds, top, spec.rc_style(corner)?, &pins, &run, &out))?;
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::chain::{ChainParams, ChainResult, Rails};
+    use super::*;
+
+    /// A chain result of two stages and two cycles at `corner` -40 C, every
+    /// crest at (high, low) but stage 1 cycle 1, which is at (h1, l1), and every
+    /// tracking margin 0.1 V but that one, which is `t1`.
+    fn result(corner: &str, h1: f64, l1: f64, t1: f64) -> ChainResult {
+        let params = ChainParams {
+            cell: "c".into(),
+            netlist: "/nowhere/c.spice".into(),
+            models: crate::flow::ngspice::Models { lib: "/k/sky130.lib.spice".into(), corner: corner.into() },
+            temp_c: -40,
+            bits: vec![0, 1],
+            timing: stimulus::Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
+            vpb_v: 1.8,
+            track_frac: 0.9,
+            max_step_s: 20e-12,
+        };
+        let ok = Rails { x: 1.79, x_n: 0.01 };
+        ChainResult {
+            params,
+            crest: vec![vec![ok, ok], vec![ok, Rails { x: l1, x_n: h1 }]],
+            hold: vec![vec![ok, ok], vec![ok, ok]],
+            track: vec![vec![0.1, 0.1], vec![0.1, t1]],
+            e_pc_j: 0.0,
+            e_vpb_j: 0.0,
+            window_cycles: 1,
+            e_pc_cycle_j: vec![],
+            edges: Ok(vec![]),
+            dir: "/nowhere".into(),
+        }
+    }
+
+    fn spec() -> crate::spec::SwingSpec {
+        crate::spec::SwingSpec { measured_at: "crest".into(), ecrl_high_min_frac: 0.9, ecrl_low_max_frac: 0.1, ecrl_track_frac: 0.9 }
+    }
+
+    fn value(f: &crate::unmet::Figure, key: &str) -> f64 {
+        f.points.iter().find(|p| p.key == key).unwrap_or_else(|| panic!("no point {key}")).value
+    }
+
+    #[test]
+    fn swing_figure_has_high_low_and_track_at_each_point() {
+        let runs = [result("tt", 1.7, 0.02, 0.05), result("ss", 1.62 - 1e-4, 0.18 + 1e-4, -1e-4)];
+        let f = swing_figure("c", &runs, &spec()).unwrap();
+        assert_eq!(f.id, "ecrl-swing/c");
+        assert_eq!(f.better, crate::unmet::Better::Higher);
+        let keys: Vec<&str> = f.points.iter().map(|p| p.key.as_str()).collect();
+        assert_eq!(keys, ["tt_n40C/high", "tt_n40C/low", "tt_n40C/track", "ss_n40C/high", "ss_n40C/low", "ss_n40C/track"]);
+        // the worst over stages and cycles, against 1.62 V and 0.18 V
+        assert!((value(&f, "tt_n40C/high") - (1.7 - 1.62)).abs() < 1e-12);
+        assert!((value(&f, "tt_n40C/low") - (0.18 - 0.02)).abs() < 1e-12);
+        assert!((value(&f, "tt_n40C/track") - 0.05).abs() < 1e-12);
+        // just past each limit at ss: each of the three is missed, tt is met
+        let missed: Vec<&str> = f.missed().iter().map(|p| p.key.as_str()).collect();
+        assert_eq!(missed, ["ss_n40C/high", "ss_n40C/low", "ss_n40C/track"]);
+        // just inside each limit: met
+        let f = swing_figure("c", &[result("ss", 1.62 + 1e-4, 0.18 - 1e-4, 1e-4)], &spec()).unwrap();
+        assert!(f.missed().is_empty());
+        assert!(crate::unmet::verdict(&f, None).is_ok());
+    }
+
+    #[test]
+    fn swing_figure_refuses_levels_read_elsewhere_than_the_crest() {
+        let mut s = spec();
+        s.measured_at = "end_of_hold".into();
+        let e = format!("{:#}", swing_figure("c", &[result("tt", 1.7, 0.0, 0.1)], &s).unwrap_err());
+        assert!(e.contains("spec.toml") && e.contains("end_of_hold"), "{e}");
+    }
 }

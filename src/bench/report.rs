@@ -12,19 +12,30 @@ pub struct Figures {
     pub corner: String,
     pub temp_c: i32,
     pub amplitude_v: f64,
-    /// Lowest high rail minus highest low rail at the end of hold, over every stage and cycle.
+    /// The lowest high rail at the crest of each stage's own phase, over every stage and cycle.
+    pub crest_high_v: f64,
+    /// The highest low rail at the crest, over every stage and cycle.
+    pub crest_low_v: f64,
+    /// crest_high_v - crest_low_v.
     pub swing_v: f64,
+    /// The lowest of max(V(X), V(X_N)) - ecrl_track_frac x V(PC) from the crest
+    /// to the end of hold, over every stage and cycle.
+    pub track_margin_v: f64,
     pub energy_fj_per_cycle: f64,
     pub pc_to_x_ns: f64,
 }
 
 impl Figures {
     pub fn of(r: &ChainResult) -> Result<Figures> {
+        let (crest_high_v, crest_low_v) = r.crest_worst();
         Ok(Figures {
             corner: r.params.models.corner.clone(),
             temp_c: r.params.temp_c,
             amplitude_v: r.params.timing.amplitude_v,
-            swing_v: r.hold_swing_v(),
+            crest_high_v,
+            crest_low_v,
+            swing_v: crest_high_v - crest_low_v,
+            track_margin_v: r.track_worst(),
             energy_fj_per_cycle: r.energy_per_cycle_j() * 1e15,
             pc_to_x_ns: r.pc_to_x_s()? * 1e9,
         })
@@ -45,11 +56,14 @@ pub fn json(cell: &str, pts: &[Figures]) -> String {
     let mut s = format!("{{\n  \"cell\": \"{cell}\",\n  \"points\": [\n");
     for (i, p) in pts.iter().enumerate() {
         s.push_str(&format!(
-            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"swing_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
+            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"crest_low_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
             p.corner,
             p.temp_c,
             num(p.amplitude_v, 3),
+            num(p.crest_high_v, 4),
+            num(p.crest_low_v, 4),
             num(p.swing_v, 4),
+            num(p.track_margin_v, 4),
             num(p.energy_fj_per_cycle, 4),
             num(p.pc_to_x_ns, 4),
             if i + 1 < pts.len() { "," } else { "" }
@@ -72,7 +86,10 @@ pub fn read_json(path: &Path) -> Result<(String, Vec<Figures>)> {
             corner: p["corner"].as_str().with_context(|| format!("{}: point {i} has no \"corner\"", path.display()))?.to_string(),
             temp_c: p["temp_c"].as_i64().with_context(|| format!("{}: point {i} has no \"temp_c\"", path.display()))? as i32,
             amplitude_v: f("amplitude_v")?,
+            crest_high_v: f("crest_high_v")?,
+            crest_low_v: f("crest_low_v")?,
             swing_v: f("swing_v")?,
+            track_margin_v: f("track_margin_v")?,
             energy_fj_per_cycle: f("energy_fj_per_cycle")?,
             pc_to_x_ns: f("pc_to_x_ns")?,
         });
@@ -86,22 +103,25 @@ fn shown(p: &Path) -> String {
     p.strip_prefix(&root).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
 }
 
-pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> Result<String> {
+pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -> Result<String> {
     let Some(first) = runs.first() else { bail!("no runs to report") };
     let t = &first.params.timing;
     let mut s = format!("# {cell}: measured figures\n\n");
     s.push_str("Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the\n");
     s.push_str("extracted netlist with parasitics; the same figures are in the JSON beside this file.\n\n");
-    s.push_str("| corner | temp (C) | amplitude (V) | swing_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
-    s.push_str("|--------|---------:|--------------:|------------:|------------------:|-------------:|\n");
+    s.push_str("| corner | temp (C) | amplitude (V) | crest_high_v (V) | crest_low_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
+    s.push_str("|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|\n");
     for r in runs {
         let f = Figures::of(r)?;
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             f.corner,
             f.temp_c,
             num(f.amplitude_v, 3),
+            num(f.crest_high_v, 4),
+            num(f.crest_low_v, 4),
             num(f.swing_v, 4),
+            num(f.track_margin_v, 4),
             num(f.energy_fj_per_cycle, 4),
             num(f.pc_to_x_ns, 4)
         ));
@@ -120,13 +140,28 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
         a = num(t.amplitude_v, 2),
         vpb = num(first.params.vpb_v, 2)
     ));
-    s.push_str(
-        "- swing_v: the lowest level of the high output rail minus the highest level of the low output rail\n\
-         \x20 (of X and X_N, whichever holds the 1 and the 0) at the end of hold of each stage: its SDC falling\n\
-         \x20 edge, the 50 % falling crossing of its phase (3T/4 + kT/4 + nT), taken over all four stages and\n\
-         \x20 every cycle. At that instant the phase itself is at half the amplitude, so the high rail cannot\n\
-         \x20 exceed about half of it; the levels at the crest are listed below for comparison.\n",
-    );
+    let a = t.amplitude_v;
+    s.push_str(&format!(
+        "- crest_high_v, crest_low_v: the levels of an output pair are read at the crest of its own phase\n\
+         \x20 (spec [swing], measured_at = \"{at}\"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at\n\
+         \x20 its peak. crest_high_v is the lowest level of the high rail and crest_low_v the highest level of\n\
+         \x20 the low rail (of X and X_N, whichever holds the 1 and the 0), over all four stages and every\n\
+         \x20 cycle. Limits: crest_high_v >= {hf} x A = {hl} V, crest_low_v <= {lf} x A = {ll} V.\n\
+         - swing_v: crest_high_v - crest_low_v.\n\
+         - track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC\n\
+         \x20 falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant\n\
+         \x20 max(V(X), V(X_N)) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
+         \x20 max(V(X), V(X_N)) - {tf} x V(PC_k) over that interval (its two ends and every time point of the\n\
+         \x20 transient in between, at most {step} ps apart), over all four stages and every cycle. Limit: >= 0 V.\n\
+         \x20 The three limits are checked as the figure ecrl-swing/{cell} (UNMET.md lists it when a point misses).\n",
+        at = sw.measured_at,
+        hf = sw.ecrl_high_min_frac,
+        hl = num(sw.ecrl_high_min_frac * a, 3),
+        lf = sw.ecrl_low_max_frac,
+        ll = num(sw.ecrl_low_max_frac * a, 3),
+        tf = sw.ecrl_track_frac,
+        step = num(first.params.max_step_s * 1e12, 0),
+    ));
     s.push_str(&format!(
         "- energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell\n\
          \x20 drives one copy of itself: the integral of v*i of its own power-clock source plus its share of\n\
@@ -158,25 +193,38 @@ pub fn markdown(cell: &str, runs: &[ChainResult], swing_limits: (f64, f64)) -> R
         ));
     }
     s.push_str(&format!(
-        "\n## Levels (informative)\n\nRails over every stage and cycle. Swing limit at the end of hold (spec [swing]): high rail >= {} V,\nlow rail <= {} V.\n\n",
-        num(swing_limits.0 * t.amplitude_v, 3),
-        num(swing_limits.1 * t.amplitude_v, 3)
+        "\n## Swing against spec [swing]\n\nMargins in V (>= 0 is met): high = crest_high_v - {hl} V, low = {ll} V - crest_low_v,\ntrack = track_margin_v.\n\n",
+        hl = num(sw.ecrl_high_min_frac * t.amplitude_v, 3),
+        ll = num(sw.ecrl_low_max_frac * t.amplitude_v, 3),
     ));
-    s.push_str("| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
-    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|\n");
+    s.push_str("| corner | temp (C) | high (V) | low (V) | track (V) | verdict |\n");
+    s.push_str("|--------|---------:|---------:|--------:|----------:|---------|\n");
+    for r in runs {
+        let m = r.swing(sw);
+        s.push_str(&format!(
+            "| {} | {} | {} | {} | {} | {} |\n",
+            r.params.models.corner,
+            r.params.temp_c,
+            num(m.high_v, 4),
+            num(m.low_v, 4),
+            num(m.track_v, 4),
+            if m.met() { "met".to_string() } else { format!("MISSED: {}", m.limits().iter().filter(|l| !l.2).map(|l| l.0).collect::<Vec<_>>().join(", ")) }
+        ));
+    }
+    s.push_str(
+        "\n## Levels (informative)\n\nRails over every stage and cycle at the end of hold (the phase's 50 % falling crossing, where\nthe phase itself is at half the amplitude), and the parts of the energy.\n\n",
+    );
+    s.push_str("| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
+    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|\n");
     for r in runs {
         let (hh, hl) = r.hold_worst();
-        let (ch, cl) = r.crest_worst();
         let w = r.window_cycles as f64;
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} |\n",
             r.params.models.corner,
             r.params.temp_c,
             num(hh, 4),
             num(hl, 4),
-            num(ch, 4),
-            num(cl, 4),
-            num(r.crest_swing_v(), 4),
             num(r.e_pc_j * 1e15 / w, 4),
             num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4),
             r.pc_to_x_after_high_s().map(|d| num(d * 1e9, 4)).unwrap_or_else(|_| "-".into())
@@ -219,12 +267,18 @@ mod tests {
             corner: "tt".into(),
             temp_c: -40,
             amplitude_v: 1.8,
-            swing_v: 0.91234567,
+            crest_high_v: 1.79984,
+            crest_low_v: -0.00016,
+            swing_v: 1.8,
+            track_margin_v: 0.09876543,
             energy_fj_per_cycle: -0.00001,
             pc_to_x_ns: 1.5,
         };
         let j = json("c", &[p.clone(), p.clone()]);
-        assert!(j.contains("\"swing_v\": 0.9123"));
+        assert!(j.contains("\"crest_high_v\": 1.7998"));
+        assert!(j.contains("\"crest_low_v\": -0.0002"));
+        assert!(j.contains("\"swing_v\": 1.8000"));
+        assert!(j.contains("\"track_margin_v\": 0.0988"));
         assert!(j.contains("\"energy_fj_per_cycle\": 0.0000"));
         assert!(j.contains("\"pc_to_x_ns\": 1.5000"));
         let dir = std::env::temp_dir().join(format!("rotary-bench-report-{}", std::process::id()));
@@ -234,9 +288,16 @@ mod tests {
         assert_eq!(cell, "c");
         assert_eq!(back.len(), 2);
         assert_eq!(back[0].temp_c, -40);
-        assert!((back[0].swing_v - 0.9123).abs() < 1e-12);
+        assert!((back[0].swing_v - 1.8).abs() < 1e-12);
+        assert!((back[0].crest_high_v - 1.7998).abs() < 1e-12);
+        assert!((back[0].crest_low_v + 0.0002).abs() < 1e-12);
+        assert!((back[0].track_margin_v - 0.0988).abs() < 1e-12);
         std::fs::write(&f, "{\"cell\": \"c\", \"points\": [{\"corner\": \"tt\"}]}").unwrap();
         assert!(format!("{:#}", read_json(&f).unwrap_err()).contains("temp_c"));
+        // a report of the old shape (no crest levels, no tracking margin) is refused by name
+        std::fs::write(&f, "{\"cell\": \"c\", \"points\": [{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.8, \"swing_v\": 0.9, \"energy_fj_per_cycle\": 8, \"pc_to_x_ns\": 1.5}]}").unwrap();
+        let e = format!("{:#}", read_json(&f).unwrap_err());
+        assert!(e.contains("crest_high_v") && e.contains("r.json"), "{e}");
         std::fs::remove_dir_all(&dir).ok();
     }
 }

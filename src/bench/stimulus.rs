@@ -127,7 +127,7 @@ impl Timing {
     pub fn sin_phase_deg(k: usize) -> f64 {
         -90.0 - 90.0 * k as f64
     }
-    /// V_k(t), for tests of the timing.
+    /// V_k(t): what the bench's SIN source of phase k gives (a test below checks it).
     pub fn v(&self, k: usize, t: f64) -> f64 {
         let w = 2.0 * std::f64::consts::PI / self.period_s;
         self.amplitude_v / 2.0 * (1.0 - (w * t - k as f64 * std::f64::consts::FRAC_PI_2).cos())

@@ -1,7 +1,8 @@
 //! `rotary sim chain [--corner tt --temp 27 | --corners ff,sf,fs] [--netlist p] [--verilog model.v]`:
 //! the 4-cell chain at one point (or, without --corner/--temp, at every CI
 //! point), its read-out compared cycle by cycle with the Verilog model, its
-//! swing at the end of hold judged against the spec (UNMET.md may list it).
+//! swing judged against spec [swing] (levels at the crest, tracking to the end of
+//! hold; UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
 //! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
 //! independent single-cell bench and setup bisection, compared with the Liberty file.
@@ -46,12 +47,17 @@ pub fn run(args: &[String]) -> Result<()> {
                 let at = format!("{} {}C", r.params.models.corner, r.params.temp_c);
                 let dir = crate::paths::run_dir("bench", &format!("verilog_{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)))?;
                 let v = bench::verilog::run(&model, &cell, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &r.params.bits, &dir)?;
-                let (hh, hl) = r.hold_worst();
-                let (met, detail) = check::swing(hh, hl, r.params.timing.amplitude_v, spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac);
-                if !met {
-                    swing_misses.push(format!("{at}: {detail}"));
+                let (ch, cl) = r.crest_worst();
+                let sw = r.swing(&spec.swing);
+                if !sw.met() {
+                    swing_misses.push(format!("{at}: {}", sw.detail()));
                 }
-                println!("sim: {at}: swing at end of hold {:.4} V: {detail}", r.hold_swing_v());
+                println!(
+                    "sim: {at}: at the crest high {ch:.4} V, low {cl:.4} V, swing {:.4} V; tracking margin {:.4} V; {}",
+                    ch - cl,
+                    r.track_worst(),
+                    sw.detail()
+                );
                 match bench::report::Figures::of(r) {
                     Ok(f) => println!("sim: {at}: energy {:.4} fJ/cycle, pc_to_x {:.4} ns", f.energy_fj_per_cycle, f.pc_to_x_ns),
                     Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
@@ -67,7 +73,7 @@ pub fn run(args: &[String]) -> Result<()> {
             if !swing_misses.is_empty() {
                 println!("sim: swing missed: {}", swing_misses.join("; "));
             }
-            crate::unmet::judge(&bench::swing_figure(&cell, &runs, &spec.swing))?;
+            crate::unmet::judge(&bench::swing_figure(&cell, &runs, &spec.swing)?)?;
             if !failed.is_empty() {
                 bail!("the chain disagrees with the Verilog model: {}", failed.join("; "));
             }
@@ -80,7 +86,7 @@ pub fn run(args: &[String]) -> Result<()> {
             }
             let runs = bench::run_points(&cell, &pts, None, "report")?;
             let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect::<Result<_>>()?;
-            let md = bench::report::markdown(&cell, &runs, (spec.swing.ecrl_high_min_frac, spec.swing.ecrl_low_max_frac))?;
+            let md = bench::report::markdown(&cell, &runs, &spec.swing)?;
             bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs))?;
             bench::report::write_atomic(&crate::paths::report_md(&cell), &md)?;
             println!("sim: wrote {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());

@@ -44,6 +44,9 @@ pub enum Meas {
     FindAt { name: String, expr: String, at_s: f64 },
     /// Integral of `expr` from `from_s` to `to_s`.
     Integ { name: String, expr: String, from_s: f64, to_s: f64 },
+    /// Lowest value of `expr` from `from_s` to `to_s` (over the time points
+    /// the transient computed, so its resolution is the maximum step).
+    Min { name: String, expr: String, from_s: f64, to_s: f64 },
     /// Time from the first `trig_edge` crossing of `trig` through `trig_v`
     /// after `after_s` to the first `targ_edge` crossing of `targ` through
     /// `targ_v` after `after_s`.
@@ -81,6 +84,7 @@ impl Meas {
         match self {
             Meas::FindAt { name, .. }
             | Meas::Integ { name, .. }
+            | Meas::Min { name, .. }
             | Meas::Delay { name, .. }
             | Meas::When { name, .. } => name,
         }
@@ -90,6 +94,9 @@ impl Meas {
             Meas::FindAt { name, expr, at_s } => format!(".meas tran {name} find {expr} at={at_s:.6e}"),
             Meas::Integ { name, expr, from_s, to_s } => {
                 format!(".meas tran {name} integ {expr} from={from_s:.6e} to={to_s:.6e}")
+            }
+            Meas::Min { name, expr, from_s, to_s } => {
+                format!(".meas tran {name} min {expr} from={from_s:.6e} to={to_s:.6e}")
             }
             Meas::Delay { name, trig, trig_v, trig_edge, targ, targ_v, targ_edge, after_s } => format!(
                 ".meas tran {name} trig {trig} val={trig_v} td={after_s:.6e} {}=1 targ {targ} val={targ_v} td={after_s:.6e} {}=1",
@@ -469,6 +476,8 @@ mod tests {
         );
         let f = Meas::FindAt { name: "f".into(), expr: "v(x)".into(), at_s: 2.5e-8 };
         assert_eq!(f.render(), ".meas tran f find v(x) at=2.500000e-8");
+        let m = Meas::Min { name: "m".into(), expr: "v(t2)".into(), from_s: 1e-8, to_s: 2.5e-8 };
+        assert_eq!(m.render(), ".meas tran m min v(t2) from=1.000000e-8 to=2.500000e-8");
     }
 
     #[test]
