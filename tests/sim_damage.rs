@@ -1,7 +1,9 @@
 //! Planted faults in simulation: the taps structure (the cell between two taps,
 //! same seven pins) extracted from the lead's damaged copies must make the
 //! 4-cell chain disagree with the Verilog model; the undamaged structure,
-//! extracted the same way, must agree (so the bench can pass at all).
+//! extracted the same way, must agree (so the bench can pass at all). The swing
+//! of spec [swing] is read from the same runs: met by the undamaged structure,
+//! missed on every limit with a gate link cut.
 //!   inputs_swapped: A and A_N exchanged at the cell
 //!   gate_link_cut:  the cross-coupled gate link of one pFET cut
 
@@ -12,8 +14,8 @@ use std::path::PathBuf;
 const TAPS: &str = "rs_ecrl_buf_1_taps";
 
 /// The chain of the taps structure from `gds` at tt 27 C against the model:
-/// Ok(()) when they agree, Err(first difference) when not.
-fn chain_on(tag: &str, gds: PathBuf) -> Result<(), String> {
+/// Ok(()) when they agree, Err(first difference) when not; and its swing.
+fn chain_on(tag: &str, gds: PathBuf) -> (Result<(), String>, check::Swing) {
     let spec = Spec::load().unwrap();
     let ex = rotary_slice::paths::run_dir("bench", &format!("test_damage_extract_{tag}")).unwrap();
     let net = bench::extract_into(&gds, TAPS, "tt", &ex).unwrap();
@@ -29,20 +31,23 @@ fn chain_on(tag: &str, gds: PathBuf) -> Result<(), String> {
         &vd,
     )
     .unwrap();
-    check::compare(&r.logic(), &v).map_err(|d| d.to_string())
+    let swing = r.swing(&spec.swing);
+    println!("{tag}: swing {}", swing.detail());
+    (check::compare(&r.logic(), &v).map_err(|d| d.to_string()), swing)
 }
 
 #[test]
 fn undamaged_taps_structure_agrees_with_the_model() {
     bench::ensure_gds(TAPS).unwrap();
-    let r = chain_on("good", rotary_slice::paths::gds(TAPS));
+    let (r, swing) = chain_on("good", rotary_slice::paths::gds(TAPS));
     assert!(r.is_ok(), "the undamaged {TAPS} disagrees: {}", r.unwrap_err());
+    assert!(swing.met(), "the undamaged {TAPS} misses the swing: {}", swing.detail());
 }
 
 #[test]
 fn swapped_inputs_make_the_chain_disagree() {
     let gds = bench::ensure_damage("inputs_swapped", TAPS).unwrap();
-    let r = chain_on("inputs_swapped", gds);
+    let (r, _) = chain_on("inputs_swapped", gds);
     println!("inputs_swapped: {r:?}");
     assert!(r.is_err(), "A and A_N exchanged, yet the chain agrees with the Verilog model");
 }
@@ -50,7 +55,11 @@ fn swapped_inputs_make_the_chain_disagree() {
 #[test]
 fn cut_gate_link_makes_the_chain_disagree() {
     let gds = bench::ensure_damage("gate_link_cut", TAPS).unwrap();
-    let r = chain_on("gate_link_cut", gds);
+    let (r, swing) = chain_on("gate_link_cut", gds);
     println!("gate_link_cut: {r:?}");
     assert!(r.is_err(), "a pFET's cross-coupled gate link cut, yet the chain agrees with the Verilog model");
+    // the swing figure catches it too, on each of its limits
+    for (name, margin, met) in swing.limits() {
+        assert!(!met, "a pFET's gate link cut, yet the {name} margin is met ({margin} V)");
+    }
 }

@@ -3,14 +3,14 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file.
 
-| corner | temp (C) | amplitude (V) | swing_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
-|--------|---------:|--------------:|------------:|------------------:|-------------:|
-| tt | -40 | 1.800 | 0.9132 | 10.4524 | 2.7413 |
-| tt | 27 | 1.800 | 0.9349 | 8.2487 | 1.5278 |
-| tt | 125 | 1.800 | 1.0082 | 2.9798 | 0.1856 |
-| ss | -40 | 1.800 | 0.9196 | 8.4472 | 3.8300 |
-| ss | 27 | 1.800 | 0.9327 | 9.9687 | 2.6523 |
-| ss | 125 | 1.800 | 1.0048 | 4.3175 | 0.9868 |
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | crest_low_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
+|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|
+| tt | -40 | 1.800 | 1.7998 | 0.0000 | 1.7998 | 0.0987 | 10.4837 | 2.7444 |
+| tt | 27 | 1.800 | 1.8000 | 0.0006 | 1.7994 | 0.0966 | 8.2797 | 1.5311 |
+| tt | 125 | 1.800 | 1.8000 | 0.0000 | 1.8000 | 0.0953 | 2.9926 | 0.1865 |
+| ss | -40 | 1.800 | 1.7997 | -0.0001 | 1.7998 | 0.1069 | 8.4733 | 3.8337 |
+| ss | 27 | 1.800 | 1.7999 | 0.0001 | 1.7997 | 0.1010 | 10.0014 | 2.6562 |
+| ss | 125 | 1.800 | 1.8000 | 0.0016 | 1.7984 | 0.0981 | 4.3377 | 0.9906 |
 
 ## Definitions
 
@@ -20,11 +20,18 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
   dual-rail signal: A = bit * V_3, A_N = (1 - bit) * V_3 over each V_3 pulse, bits from
   tests/cases/sim/chain_bits.txt (two settling cycles, two periods of the de Bruijn pattern 0011,
   then fixed-seed random bits).
-- swing_v: the lowest level of the high output rail minus the highest level of the low output rail
-  (of X and X_N, whichever holds the 1 and the 0) at the end of hold of each stage: its SDC falling
-  edge, the 50 % falling crossing of its phase (3T/4 + kT/4 + nT), taken over all four stages and
-  every cycle. At that instant the phase itself is at half the amplitude, so the high rail cannot
-  exceed about half of it; the levels at the crest are listed below for comparison.
+- crest_high_v, crest_low_v: the levels of an output pair are read at the crest of its own phase
+  (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
+  its peak. crest_high_v is the lowest level of the high rail and crest_low_v the highest level of
+  the low rail (of X and X_N, whichever holds the 1 and the 0), over all four stages and every
+  cycle. Limits: crest_high_v >= 0.9 x A = 1.620 V, crest_low_v <= 0.1 x A = 0.180 V.
+- swing_v: crest_high_v - crest_low_v.
+- track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
+  falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
+  max(V(X), V(X_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
+  max(V(X), V(X_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
+  transient in between, at most 20 ps apart), over all four stages and every cycle. Limit: >= 0 V.
+  The three limits are checked as the figure ecrl-swing/rs_ecrl_buf_1 (UNMET.md lists it when a point misses).
 - energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell
   drives one copy of itself: the integral of v*i of its own power-clock source plus its share of
   the bias source (the VPB source's integral divided by the 5 cells on it), over whole
@@ -46,19 +53,33 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
 - ss 27 C: netlist build/pex/ss/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
 - ss 125 C: netlist build/pex/ss/rs_ecrl_buf_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
 
+## Swing against spec [swing]
+
+Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = 0.180 V - crest_low_v,
+track = track_margin_v.
+
+| corner | temp (C) | high (V) | low (V) | track (V) | verdict |
+|--------|---------:|---------:|--------:|----------:|---------|
+| tt | -40 | 0.1798 | 0.1800 | 0.0987 | met |
+| tt | 27 | 0.1800 | 0.1794 | 0.0966 | met |
+| tt | 125 | 0.1800 | 0.1800 | 0.0953 | met |
+| ss | -40 | 0.1797 | 0.1801 | 0.1069 | met |
+| ss | 27 | 0.1799 | 0.1799 | 0.1010 | met |
+| ss | 125 | 0.1800 | 0.1784 | 0.0981 | met |
+
 ## Levels (informative)
 
-Rails over every stage and cycle. Swing limit at the end of hold (spec [swing]): high rail >= 1.620 V,
-low rail <= 0.180 V.
+Rails over every stage and cycle at the end of hold (the phase's 50 % falling crossing, where
+the phase itself is at half the amplitude), and the parts of the energy.
 
-| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | crest: lowest high (V) | highest low (V) | crest swing (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
-|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | -40 | 0.9087 | -0.0045 | 1.7998 | 0.0000 | 1.7998 | 10.4806 | -0.0281 | 1.4807 |
-| tt | 27 | 0.9066 | -0.0283 | 1.8000 | 0.0006 | 1.7994 | 8.2753 | -0.0267 | 0.6443 |
-| tt | 125 | 0.9053 | -0.1029 | 1.8000 | 0.0000 | 1.8000 | 2.9901 | -0.0103 | 0.1664 |
-| ss | -40 | 0.9168 | -0.0028 | 1.7997 | -0.0001 | 1.7998 | 8.4747 | -0.0275 | 1.9273 |
-| ss | 27 | 0.9110 | -0.0218 | 1.7999 | 0.0001 | 1.7997 | 9.9979 | -0.0292 | 1.3557 |
-| ss | 125 | 0.9081 | -0.0967 | 1.8000 | 0.0016 | 1.7984 | 4.3335 | -0.0160 | 0.4036 |
+| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|
+| tt | -40 | 0.9087 | -0.0045 | 10.5118 | -0.0281 | 1.4822 |
+| tt | 27 | 0.9066 | -0.0283 | 8.3064 | -0.0266 | 0.6461 |
+| tt | 125 | 0.9053 | -0.1028 | 3.0029 | -0.0103 | 0.1669 |
+| ss | -40 | 0.9169 | -0.0028 | 8.5007 | -0.0275 | 1.9283 |
+| ss | 27 | 0.9110 | -0.0217 | 10.0305 | -0.0292 | 1.3577 |
+| ss | 125 | 0.9081 | -0.0966 | 4.3537 | -0.0160 | 0.4053 |
 
 Energy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it
 holds (cycles 2 to 9): the cell loses little while its data repeats and most of its energy
@@ -66,9 +87,9 @@ when the data changes.
 
 | corner | temp (C) | 2: 1 | 3: 1 | 4: 0 | 5: 0 | 6: 1 | 7: 1 | 8: 0 | 9: 0 |
 |--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | -40 | 12.553 | 0.358 | 28.670 | 0.293 | 12.554 | 0.358 | 28.670 | 0.390 |
-| tt | 27 | 14.279 | 0.448 | 17.981 | 0.365 | 14.279 | 0.448 | 17.981 | 0.420 |
-| tt | 125 | 4.929 | 0.703 | 5.750 | 0.616 | 4.929 | 0.703 | 5.750 | 0.540 |
-| ss | -40 | 9.622 | 0.437 | 23.418 | 0.371 | 9.627 | 0.437 | 23.418 | 0.466 |
-| ss | 27 | 13.176 | 0.504 | 25.861 | 0.395 | 13.176 | 0.504 | 25.861 | 0.507 |
-| ss | 125 | 7.258 | 0.705 | 8.782 | 0.590 | 7.258 | 0.705 | 8.782 | 0.587 |
+| tt | -40 | 12.616 | 0.358 | 28.730 | 0.294 | 12.617 | 0.358 | 28.730 | 0.391 |
+| tt | 27 | 14.343 | 0.449 | 18.039 | 0.366 | 14.343 | 0.449 | 18.039 | 0.422 |
+| tt | 125 | 4.954 | 0.704 | 5.774 | 0.618 | 4.954 | 0.704 | 5.774 | 0.542 |
+| ss | -40 | 9.676 | 0.438 | 23.466 | 0.373 | 9.681 | 0.438 | 23.466 | 0.468 |
+| ss | 27 | 13.238 | 0.505 | 25.927 | 0.396 | 13.238 | 0.505 | 25.927 | 0.509 |
+| ss | 125 | 7.297 | 0.707 | 8.820 | 0.592 | 7.297 | 0.707 | 8.820 | 0.589 |
