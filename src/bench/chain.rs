@@ -258,7 +258,7 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
                 m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_xn"), expr: format!("v(xn{k})"), at_s: at });
             }
             // its lowest over the whole of [crest, end of hold], at every time
-            // point of the transient (max step 20 ps), not only at the ends
+            // point of the transient (at most max_step_s apart), not only at the ends
             m.push(Meas::Min { name: format!("t{k}_{i}"), expr: format!("v(trk{k})"), from_s: t.crest(k, i), to_s: t.end_of_hold(k, i) });
         }
     }
