@@ -2,6 +2,9 @@
 //!
 //!   rotary lib characterize --corner tt --temp 27 [--netlist path] [--out path] [--kit sky130A]
 //!   rotary lib all [--corners tt,ss] [--netlist-dir dir] [--jobs 2]
+//!   rotary lib verilog [--liberty path] [--model path]
+//!       the Verilog model's specparams (delays, setup and hold) from the Liberty
+//!       file (default liberty/rotary_slice_sky130__tt_027C.lib, verilog/rs_ecrl_buf_1.v)
 //!
 //! The default netlist of a corner is build/pex/<corner>/rs_ecrl_buf_1.spice;
 //! the default output is liberty/rotary_slice_sky130__<corner>_<temp>.lib.
@@ -14,7 +17,7 @@ use std::path::PathBuf;
 
 pub fn run(args: &[String]) -> Result<()> {
     let Some(sub) = args.first() else {
-        bail!("usage: rotary lib <characterize|all> ...");
+        bail!("usage: rotary lib <characterize|all|verilog> ...");
     };
     let o = super::options(&args[1..])?;
     match sub.as_str() {
@@ -62,7 +65,17 @@ pub fn run(args: &[String]) -> Result<()> {
             let jobs_list: Vec<(Point, PathBuf, PathBuf)> = points.iter().map(|p| (p.clone(), netlist_of(p), out_of(p))).collect();
             run_points(&jobs_list, jobs)
         }
-        other => bail!("rotary lib: unknown sub-command '{other}' (characterize, all)"),
+        "verilog" => {
+            let liberty = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty("tt", 27));
+            let model = o.get("model").map(PathBuf::from).unwrap_or_else(|| crate::paths::verilog(charz::CELL));
+            let changes = charz::vcheck::rewrite_file(&model, &liberty, charz::CELL, charz::VERILOG_LOAD_FF)?;
+            for c in &changes {
+                println!("lib verilog: {c}");
+            }
+            println!("lib verilog: {} numbers changed in {} (from {})", changes.len(), model.display(), liberty.display());
+            Ok(())
+        }
+        other => bail!("rotary lib: unknown sub-command '{other}' (characterize, all, verilog)"),
     }
 }
 
