@@ -116,8 +116,8 @@ fn the_manifest_lists_every_cell_and_structure() {
         for k in ["gds", "mag", "lef", "schematic", "pex_spice", "liberty", "verilog", "report"] {
             assert!(c.get(k).is_some(), "{}: no {k}", c["name"]);
         }
-        for k in ["gds", "mag", "lef", "schematic"] {
-            let p = c[k].as_str().unwrap();
+        for k in ["gds", "mag", "lef", "schematic", "verilog"] {
+            let p = c[k].as_str().unwrap_or_else(|| panic!("{}: {k} is not a path", c["name"]));
             assert!(!p.starts_with('/'), "{p} is not relative");
             assert!(paths::root().join(p).exists(), "{p} missing");
         }

@@ -108,7 +108,8 @@ pub fn write_manifest(built: &cells::BuiltLibrary, pitch: i64) -> Result<()> {
             "schematic": rel(&paths::schematic(name)),
             "pex_spice": if logic { json!(rel(&paths::pex_spice("tt", name))) } else { json!(null) },
             "liberty": if logic { json!(libs) } else { json!([]) },
-            "verilog": if logic { json!(rel(&paths::verilog(name))) } else { json!(null) },
+            // every library cell has a Verilog module (the tap's has no logic ports)
+            "verilog": rel(&paths::verilog(name)),
             "report": if logic { json!(rel(&paths::report_md(name))) } else { json!(null) },
         }));
     }

@@ -10,7 +10,8 @@ every figure in them, so that an independent bench can re-measure any of them.
 |------|------|
 | `liberty/rotary_slice_sky130__<corner>_<temp>.lib` | committed for tt and ss at n40C, 027C, 125C |
 | `build/liberty/...` | ff, sf, fs (`make liberty-extra`), not committed |
-| `verilog/rs_ecrl_buf_1.v` | hand-written model, specify delays from tt 027C |
+| `verilog/rs_ecrl_buf_1.v` | hand-written model; specify delays and setup/hold limits from tt 027C |
+| `verilog/rs_tap_1.v` | the tap: no logic ports; VPB and VGND under `USE_POWER_PINS` |
 | `sdc/rotary_slice_ecrl.sdc` | the four ECRL phase clocks, uncertainty, derates |
 | `tests/cases/lib/rs_ecrl_chain4.v` | 4-stage chain (stage k on PCk) for OpenSTA |
 
@@ -18,8 +19,10 @@ Commands:
 
     rotary lib characterize --corner tt --temp 27 [--netlist file] [--out file]
     rotary lib all [--corners tt,ss] [--netlist-dir dir|file] [--out-dir dir]
+    rotary lib verilog [--liberty file] [--model file]   # the Verilog model's numbers from a Liberty file
     make liberty          # tt, ss x -40/27/125 C -> liberty/ (2 ngspice runs at a time)
     make liberty-extra    # ff, sf, fs -> build/liberty/
+    make verilog-numbers  # rotary lib verilog: verilog/rs_ecrl_buf_1.v from the tt 027C file
     make lib-test         # the tests below
 
 `lib all` prints `lib: tt 27C (2 of 6)` as it goes. Each point runs in its own
@@ -214,13 +217,79 @@ violated path.
 
 ## Verilog model
 
-`verilog/rs_ecrl_buf_1.v`, written by hand: on PC rising, X <= A and X_N <= A_N
-when (A, A_N) is a valid pair, else both x; on PC falling both return to 0.
-`USE_POWER_PINS` adds VPB and VGND. The specify block has one path per Liberty arc:
-`(posedge PC => (X +: A)) = (cell_rise)`, `(negedge PC => (X : A)) = (cell_fall)`
-and the same for X_N from A_N, with the tt 027C figures at 1 fF
-(`charz::VERILOG_LOAD_FF`, an index point, so no interpolation). It runs under
-`iverilog -g2012 -gspecify`.
+`verilog/rs_ecrl_buf_1.v` is written by hand from the function and from what each
+Liberty figure means (the experiments above); its header comment states the same
+rules. `USE_POWER_PINS` adds VPB and VGND. It runs under
+`iverilog -g2012 -gspecify` with no warning (also with `-Wall`).
+
+**Numbers.** Every number is a specparam between the lines `// BEGIN LIBERTY
+NUMBERS` and `// END LIBERTY NUMBERS`: the specify delays (`tpd_pc_x_rise` is
+`cell_rise` of X's `rising_edge` arc at 1 fF, `charz::VERILOG_LOAD_FF`, an index
+point, so no interpolation; `tpd_pc_x_fall` is `cell_fall` of the `falling_edge`
+arc; the same for X_N) and the constraints of each input pin (`tsetup_a_rise` is
+A's `setup_rising` `rise_constraint`, `thold_a_n_fall` A_N's `hold_rising`
+`fall_constraint`, and so on). They are the tt 027C figures. After the Liberty is
+regenerated, `rotary lib verilog` (or `make verilog-numbers`) rewrites them from
+`liberty/rotary_slice_sky130__tt_027C.lib` (`--liberty` picks another file), then
+checks the result against the Liberty and writes nothing if it still differs. The
+specify block, the `$setuphold` checks and the behavioural windows all use these
+specparams, so they carry the same values.
+
+**Data.** A datum is a pulse on one rail: A for 1, A_N for 0, dual-rail return to
+zero, as every ECRL output is (a rail that stays high into the next evaluation is
+the previous datum falling late, not a new datum). Times are measured from PC's
+rising edge C of the evaluation; "a limit itself passes", as in the bisections.
+
+| rule | from the experiment | otherwise |
+|------|---------------------|-----------|
+| the datum's rail rises at or before C - `tsetup_<r>_rise` | setup of a rail rising | x |
+| a rail that rises after C - `tsetup_<r>_rise` and before C + `thold_<r>_rise` | hold of a rail rising (the next datum rises early); also the late end of a setup | x |
+| a rail that rises after C, by C - `tsetup_<r>_rise`, while C's datum is already there | a second datum (hold of a rail rising, its early part) | x |
+| the rail of C's datum falls at or after C + `thold_<r>_fall` | hold of a rail falling | x |
+| the rail of the previous datum falls at or before C - `tsetup_<r>_fall` | setup of a rail falling | x |
+| no datum by C + max(-`tsetup_a_rise`, -`tsetup_a_n_rise`); a datum on both rails; two pulses of one rail for one evaluation; a rail or PC at x or z where a rise or fall would break a rule | - | x |
+
+With the tt 27 C numbers: A's datum may rise up to 12.57 ns after C (until then
+both outputs stay 0, then they follow the datum: X rises at the later of C +
+`tpd_pc_x_rise` and the datum's arrival); it may fall from 0.40 ns before C on
+(it is then 0 at C and still counts); the previous datum's rail may still be high
+at C and fall up to 18.32 ns after it; and the next datum may not rise between
+12.57 and 38.33 ns after C.
+
+**Why the dual-rail context.** The two limits of a falling rail bound different
+data: `tsetup_<r>_fall` the previous datum's fall, `thold_<r>_fall` this datum's
+fall. Their sum is negative (tt 27 C: -18.32 + -0.40 ns), so a plain window (a
+fall between C - setup and C + hold is a violation) is empty and cannot tell a
+late fall of the old datum from an early fall of the new one. The model keeps,
+for each rail, what its present pulse carries: the datum of the next evaluation
+(it rose after the setup limit of the last rising edge of PC, or before the first edge), the datum of this
+evaluation (it was pending at C, or rose late within the setup limit while C had no
+datum), or the previous datum still high at C. Each fall is judged by the limit of
+what it ends. The hold of a rising rail is judged whatever the rail carried
+(the experiment had the datum on the other rail); a rail that carried C's datum and
+rises again within it is flagged too (pessimistic; it cannot happen in a pipeline,
+where the next datum rises three quarters of a period after C).
+
+**Violations.** X and X_N become x when the violation is seen and stay x until the
+next rising edge of PC, also after PC's falling edge: the hold of a rising rail
+(about 38 ns) ends after the falling edge at T/2 = 36.9 ns. A rail that rises in
+the forbidden window still carries the datum of the next evaluation, so the x ends
+at the next edge when that datum meets its own limits.
+
+**Timing checks.** The specify block has one `$setuphold(posedge PC, <edge> <pin>,
+tsetup_<pin>_<edge>, thold_<pin>_<edge>, notifier)` per input pin and edge (the
+Liberty's pairs; SDF annotates the same pairs), and `always @(notifier)` makes the
+outputs x until the next rise of PC. Icarus Verilog 13 does not run timing checks
+(for each one it warns "Timing checks are not supported"), so they are inside
+`` `ifndef __ICARUS__ ``; under iverilog the behavioural windows give the x, and
+they do in every other simulator too. A simulator that runs the checks must honour
+negative limits (e.g. VCS `+neg_tchk`): one that clamps them to 0 flags a late
+datum that the Liberty allows. For a falling rail, setup + hold < 0, so a
+simulator's own check has an empty window there: only the behavioural check sees
+those violations.
+
+`verilog/rs_tap_1.v` is the tap: an empty module without `USE_POWER_PINS`, the
+pins VPB and VGND (inout, as in the LEF and `schematics/rs_tap_1.spice`) with it.
 
 ## Tests
 
@@ -234,12 +303,23 @@ and the same for X_N from A_N, with the tt 027C figures at 1 fF
   thresholds and limits, PC a clock pin and not a pg_pin, corner -> RC pairs,
   all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit foo`
   says `nokit`.
-* `tests/lib_verilog.rs`: Verilog pins, arcs (edge, sense, data rail) and specify
-  delays against the tt 027C Liberty; planted faults (0.1 ps off, delay halved,
-  swapped edge, swapped sense, wrong rail, missing path, missing port, missing
-  power pin) are caught; the model compiles and passes a self-checking testbench
-  (`tests/cases/lib/rs_ecrl_buf_1_tb.v`) under iverilog with and without power
-  pins.
+* `tests/lib_verilog.rs`: Verilog pins, arcs (edge, sense, data rail), specify
+  delays and `$setuphold` limits against the tt 027C Liberty (`charz::vcheck`);
+  planted faults are caught: a delay or a limit off by the last written digit
+  (0.1 ps), a delay halved, swapped edge, sense or rail of a path, a missing
+  path, port or power pin, setup and hold exchanged, a sign flipped, the rails
+  or edges of a check exchanged, a missing check, a limit that the behaviour does
+  not share, no notifier or one that nothing waits on, a number only Icarus
+  Verilog reads. Under iverilog (with and without power pins, no warning with
+  `-Wall`): the function and delays (`tests/cases/lib/rs_ecrl_buf_1_tb.v`), and
+  the eight setup and hold experiments per pin just inside (limit + 10 ps) and
+  just outside (limit - 10 ps), plus the nominal timing
+  (`tests/cases/lib/rs_ecrl_buf_1_windows_tb.v`). The windows test also runs
+  with the numbers of each committed Liberty file, and fails when any limit of
+  the model is moved 20 ps either way. `rotary lib verilog` leaves the committed
+  model unchanged, rewrites a copy to another Liberty's numbers, and writes
+  nothing for a missing file or a model without the numbers block. The tap's
+  module has no logic ports and the LEF's pins under `USE_POWER_PINS`.
 * `tests/lib_sta.rs`: OpenSTA reads each committed Liberty with no warning and
   finds and meets the chain's setup and hold paths; PC as a pg_pin (no paths) and
   a misspelled `timing_type` (a warning) are caught.
