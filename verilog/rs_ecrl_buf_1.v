@@ -4,7 +4,8 @@
 //
 // Data. A datum is a pulse on one rail: A for 1, A_N for 0 (dual-rail return to
 // zero, as every ECRL output is). The rail's rising edge brings the datum, its
-// falling edge ends it. Times below are measured from PC's rising edge C that
+// falling edge ends it; a rail that stays high into the next evaluation is the
+// previous datum falling late, not a new datum. Times below are measured from PC's rising edge C that
 // evaluates the datum (the start of evaluate); the numbers are the specparams.
 //
 // Function. From C, X <= A and X_N <= A_N of the datum; on PC falling both
@@ -19,18 +20,20 @@
 //   hold of a rail rising    a rail that rises after C - tsetup_<r>_rise and before
 //                            C + thold_<r>_rise violates evaluation C (too late for it,
 //                            too early for the next one), and so does a rail that rises
-//                            after C while C's datum is already there (a second datum);
+//                            after C, by C - tsetup_<r>_rise, while C's datum is already
+//                            there (a second datum). This is judged whatever the rail
+//                            carried (the experiment had C's datum on the other rail);
 //   hold of a rail falling   the rail that carries C's datum falls at or after
 //                            C + thold_<r>_fall (this may be before C: the datum then
 //                            still counts, though the rail is 0 at C);
 //   setup of a rail falling  the rail that carried the previous datum falls at or before
-//                            C + -tsetup_<r>_fall (it may still be high at C, while the
+//                            C - tsetup_<r>_fall (it may still be high at C, while the
 //                            new datum is on the other rail).
 // A falling rail's setup and hold bound different data (the previous datum's fall
 // and this datum's fall); their sum is negative (tt 27 C: -18.32 + -0.40 ns), so a
 // plain window cannot tell the two apart. The model keeps the dual-rail context:
 // which rail carries the datum of this evaluation, and which the previous one.
-// Also x: no datum by C + max(-tsetup_a_rise, -tsetup_an_rise); a datum on both
+// Also x: no datum by C + max(-tsetup_a_rise, -tsetup_a_n_rise); a datum on both
 // rails; two pulses of one rail before one evaluation; a rail or PC at x or z
 // where it matters (a rail going x where a rise or a fall would violate C).
 //
