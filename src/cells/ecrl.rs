@@ -125,7 +125,7 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(Str
                     // by where it drops the via (via.4a/via.5a: 320 x 260 landing).
                     let bar = Rect::new(cx - 160, tp::track_y(t0) - 130, cx + 160, tp::track_y(t3) + 130);
                     c.add(Layer::Met1, bar, Some("PC"));
-                    c.labels.push(Label { layer: Layer::Met1, text: "PC".into(), x: cx, y: tp::track_y(t0), pin_rect: Some(bar) });
+                    c.labels.push(Label { layer: Layer::Met1, text: "PC".into(), x: cx, y: tp::track_y(t0), pin_rect: bar });
                     pc_bar_x.push(cx);
                 }
                 (_, "VGND") | (_, "PC") | (_, "VPB") => bail!("{}: {net} on the wrong strip", sub.name),
@@ -212,15 +212,18 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(Str
         };
         c.add(Layer::Met1, bar, Some(name));
         let ly = tp::track_y(s.wires[pin.net].met1.unwrap());
-        c.labels.push(Label { layer: Layer::Met1, text: name.clone(), x: (bar.x0 + bar.x1) / 2 / 5 * 5, y: ly, pin_rect: Some(bar) });
+        c.labels.push(Label { layer: Layer::Met1, text: name.clone(), x: (bar.x0 + bar.x1) / 2 / 5 * 5, y: ly, pin_rect: bar });
     }
     // Rail, well and substrate labels.
     let rail = Rect::new(0, r0, w_cell, r1);
-    c.labels.push(Label { layer: Layer::Met1, text: "VGND".into(), x: w_cell / 2 / 5 * 5, y: tp::track_y(0), pin_rect: Some(rail) });
+    c.labels.push(Label { layer: Layer::Met1, text: "VGND".into(), x: w_cell / 2 / 5 * 5, y: tp::track_y(0), pin_rect: rail });
     let well = Rect::new(0, nw0, w_cell, nw1);
-    c.labels.push(Label { layer: Layer::Nwell, text: "VPB".into(), x: 85, y: nw1 - 85, pin_rect: Some(well) });
-    // The substrate label sits on the pull-down diffusion, where Magic forms its pwell.
+    c.labels.push(Label { layer: Layer::Nwell, text: "VPB".into(), x: 85, y: nw1 - 85, pin_rect: well });
+    // The substrate label sits on the pull-down diffusion, where Magic forms its
+    // pwell; its pin shape (pwell pin 122/16) is that diffusion, which Magic's
+    // pwell already covers (diff grown by 130 nm), so it adds no pwell of its own.
     let vg_col = (0..=n).find(|&x| p.nets[lay.nodes[&Strip::N][x as usize]] == "VGND").unwrap_or(0);
-    c.labels.push(Label { layer: Layer::Pwell, text: "VGND".into(), x: tp::col_x(2 * vg_col), y: ny0 + wn / 2, pin_rect: None });
+    let ndiff = Rect::new(x_lo, ny0, x_hi, ny0 + wn);
+    c.labels.push(Label { layer: Layer::Pwell, text: "VGND".into(), x: tp::col_x(2 * vg_col), y: ny0 + wn / 2, pin_rect: ndiff });
     Ok(Drawn { cell: c, pc_bar_x })
 }

@@ -5,18 +5,18 @@
 
 use super::tiling::{place_row, power_column, Stage};
 use super::{tap, template as tp};
-use crate::geom::{Cell, Label, Nm, Rect};
+use crate::geom::{Cell, Label, Nm, Pin, PinUse, Rect};
 use crate::tech::Layer;
 
 fn pin_rect(cell: &Cell, pin: &str) -> (Rect, Nm) {
     let l = cell.labels.iter().find(|l| l.text == pin && l.layer == Layer::Met1).expect("pin label");
-    (l.pin_rect.expect("pin rect"), l.y)
+    (l.pin_rect, l.y)
 }
 
 /// A top-level label with its own met1 shape over a child's pin.
 fn top_label(top: &mut Cell, text: &str, r: Rect, y: Nm) {
     top.add(Layer::Met1, r, Some(text));
-    top.labels.push(Label { layer: Layer::Met1, text: text.into(), x: (r.x0 + r.x1) / 2 / 5 * 5, y, pin_rect: Some(r) });
+    top.labels.push(Label { layer: Layer::Met1, text: text.into(), x: (r.x0 + r.x1) / 2 / 5 * 5, y, pin_rect: r });
 }
 
 /// <cell>_taps: tap | cell | tap, on phase 0, with the cell's own pin names.
@@ -34,10 +34,13 @@ pub fn taps(cell: &Cell, pc_bar_x: &[Nm], pitch: i64) -> Cell {
         let (r, y) = pin_rect(cell, pin);
         top_label(&mut top, pin, r.translate(xs[1], 0), y);
     }
-    let py = tp::track_y(tp::pc_track(pitch, 0));
-    let vy = tp::track_y(tp::vpb_track(pitch));
-    top.labels.push(Label { layer: Layer::Met2, text: "PC".into(), x: w / 2 / 5 * 5, y: py, pin_rect: None });
-    top.labels.push(Label { layer: Layer::Met2, text: "VPB".into(), x: w / 2 / 5 * 5, y: vy, pin_rect: None });
+    // PC and VPB: the row's met2 tracks (drawn by place_row in this cell)
+    // are their pin shapes.
+    for (text, t) in [("PC", tp::pc_track(pitch, 0)), ("VPB", tp::vpb_track(pitch))] {
+        let y = tp::track_y(t);
+        let r = Rect::new(0, y - tp::MET2_W / 2, w, y + tp::MET2_W / 2);
+        top.labels.push(Label { layer: Layer::Met2, text: text.into(), x: w / 2 / 5 * 5, y, pin_rect: r });
+    }
     let (r0, r1) = tp::VGND_RAIL;
     top_label(&mut top, "VGND", Rect::new(0, r0, w, r1), tp::track_y(0));
     top
@@ -71,5 +74,20 @@ pub fn array(cell: &Cell, pc_bar_x: &[Nm], pitch: i64) -> Cell {
     }
     let pw = power_column(&mut top, w, 2, pitch, &[0, 1]);
     top.boundary = Some(Rect::new(0, 0, w + pw, 2 * h));
+    // The pins in the order of its hand schematic (schematics/<cell>_array.spice).
+    let mut pins = Vec::new();
+    for bit in 0..2 {
+        for (name, usage) in [("A", PinUse::Input), ("A_N", PinUse::Input), ("X", PinUse::Output), ("X_N", PinUse::Output)] {
+            let text = match name.strip_suffix("_N") {
+                Some(base) => format!("{base}{bit}_N"),
+                None => format!("{name}{bit}"),
+            };
+            pins.push(Pin { name: text, usage });
+        }
+    }
+    for (name, usage) in [("PC0", PinUse::PowerClock), ("PC1", PinUse::PowerClock), ("VPB", PinUse::WellBias), ("VGND", PinUse::Ground)] {
+        pins.push(Pin { name: name.into(), usage });
+    }
+    top.pins = pins;
     top
 }

@@ -50,7 +50,7 @@ pub fn draw(pitch: i64) -> Cell {
     c.add(Layer::Met2, Rect::centered(cx, ny, 320, 260), Some("VPB"));
     let track = Rect::new(0, ny - tp::MET2_W / 2, w, ny + tp::MET2_W / 2);
     c.add(Layer::Met2, track, Some("VPB"));
-    c.labels.push(Label { layer: Layer::Met2, text: "VPB".into(), x: cx, y: ny, pin_rect: Some(track) });
-    c.labels.push(Label { layer: Layer::Met1, text: "VGND".into(), x: cx, y: tp::track_y(0), pin_rect: Some(rail) });
+    c.labels.push(Label { layer: Layer::Met2, text: "VPB".into(), x: cx, y: ny, pin_rect: track });
+    c.labels.push(Label { layer: Layer::Met1, text: "VGND".into(), x: cx, y: tp::track_y(0), pin_rect: rail });
     c
 }

@@ -121,7 +121,7 @@ pub fn power_column(top: &mut Cell, x0: Nm, rows: usize, pitch: i64, phases: &[u
         let hi = ys.iter().max().unwrap() + 165;
         let r = Rect::new(x - 165, lo, x + 165, hi);
         top.add(Layer::Met3, r, Some(net));
-        top.labels.push(Label { layer: Layer::Met3, text: net.clone(), x: *x, y: ys[0], pin_rect: Some(r) });
+        top.labels.push(Label { layer: Layer::Met3, text: net.clone(), x: *x, y: ys[0], pin_rect: r });
     }
     sx - x0
 }

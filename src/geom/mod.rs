@@ -79,15 +79,18 @@ pub struct Shape {
     pub net: Option<String>,
 }
 
-/// A text label at a point. `pin` labels are also written on the layer's pin
-/// purpose with `pin_rect`, the shape that a LEF pin must lie on.
+/// A text label at a point, always over its pin shape: the GDS writer puts
+/// `pin_rect` on the layer's pin purpose (e.g. met2 69/16 under a 69/5 text),
+/// and a label that does not lie on it is refused. A plain Magic `gds read`
+/// makes a text a port only where it lies on a pin shape of its layer, and a
+/// LEF pin is exactly this rectangle. There is no label without a pin shape.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Label {
     pub layer: Layer,
     pub text: String,
     pub x: Nm,
     pub y: Nm,
-    pub pin_rect: Option<Rect>,
+    pub pin_rect: Rect,
 }
 
 /// A placed instance of another cell (no rotation; mirroring is not used by the slice).

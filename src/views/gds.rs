@@ -3,7 +3,7 @@
 //! added (gds21 stamps the current time otherwise), and cells, shapes and
 //! labels are written in the order the generator made them.
 
-use crate::geom::{Cell, Library, Rect};
+use crate::geom::{Cell, Label, Library, Rect};
 use crate::tech::{Layer, GRID};
 use anyhow::{bail, Context, Result};
 use gds21::{
@@ -41,6 +41,39 @@ fn check_cell(c: &Cell) -> Result<()> {
         if l.x % GRID != 0 || l.y % GRID != 0 {
             bail!("cell {}: label {} off grid", c.name, l.text);
         }
+        check_pin_shape(c, l)?;
+    }
+    Ok(())
+}
+
+/// A label must lie on its pin shape, and the pin shape on drawn geometry
+/// of its layer: a plain Magic `gds read` makes a text a port only where it
+/// lies on a pin shape of its layer (e.g. 69/16 under a 69/5 text), and Magic
+/// reads a pin shape as conductor, so a pin shape over nothing would make
+/// metal that KLayout does not see.
+fn check_pin_shape(c: &Cell, l: &Label) -> Result<()> {
+    let pr = l.pin_rect;
+    let what = || format!("cell {}: label {} ({} at {}, {})", c.name, l.text, l.layer.name(), l.x, l.y);
+    if l.layer.gds_pin().is_none() || l.layer.gds_label().is_none() {
+        bail!("{}: layer {} has no pin purpose for a label", what(), l.layer.name());
+    }
+    if !pr.on_grid(GRID) || pr.width() <= 0 || pr.height() <= 0 {
+        bail!("{}: pin shape {pr:?} is empty or off the {GRID} nm grid", what());
+    }
+    if !pr.contains_point(l.x, l.y) {
+        bail!("{}: the label does not lie on its pin shape {pr:?}", what());
+    }
+    let on_drawn = match l.layer {
+        // No pwell is drawn: Magic forms it around diffusion and taps outside
+        // the n-well, so the substrate's pin shape lies on one of those.
+        Layer::Pwell => {
+            c.shapes.iter().any(|s| matches!(s.layer, Layer::Diff | Layer::Tap) && s.rect.contains(&pr))
+                && !c.shapes_on(Layer::Nwell).any(|s| s.rect.overlaps(&pr))
+        }
+        layer => c.shapes_on(layer).any(|s| s.rect.contains(&pr)),
+    };
+    if !on_drawn {
+        bail!("{}: its pin shape {pr:?} lies on no drawn {} shape of the cell", what(), l.layer.name());
     }
     Ok(())
 }
@@ -60,10 +93,9 @@ pub fn to_struct(c: &Cell) -> Result<GdsStruct> {
             .layer
             .gds_label()
             .with_context(|| format!("cell {}: layer {} takes no label", c.name, l.layer.name()))?;
-        if let Some(pr) = l.pin_rect {
-            let pin = l.layer.gds_pin().context("pin layer")?;
-            s.elems.push(boundary(pin, &pr));
-        }
+        // Every label is written over its pin shape (checked in check_cell).
+        let pin = l.layer.gds_pin().context("pin layer")?;
+        s.elems.push(boundary(pin, &l.pin_rect));
         s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: l.text.clone(),
             layer,

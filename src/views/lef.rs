@@ -44,15 +44,15 @@ fn macro_of(c: &Cell, tap: bool) -> Result<LefMacro> {
     m.site = Some(SITE.to_string());
     let mut pin_rects: Vec<(Layer, Rect)> = Vec::new();
     for p in &c.pins {
-        let labels: Vec<_> = c.labels.iter().filter(|l| l.text == p.name && l.pin_rect.is_some()).collect();
+        let labels: Vec<_> = c.labels.iter().filter(|l| l.text == p.name).collect();
         if labels.is_empty() {
             anyhow::bail!("cell {}: pin {} has no pin shape", c.name, p.name);
         }
         let mut layers = Vec::new();
         for l in labels {
             let lname = l.layer.lef_name().context("pin layer has no LEF name")?;
-            layers.push(layer(lname, &[l.pin_rect.unwrap()]));
-            pin_rects.push((l.layer, l.pin_rect.unwrap()));
+            layers.push(layer(lname, &[l.pin_rect]));
+            pin_rects.push((l.layer, l.pin_rect));
         }
         let (dir, use_) = match p.usage {
             PinUse::Input => (LefPinDirection::Input, LefPinUse::Signal),
