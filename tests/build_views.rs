@@ -134,3 +134,32 @@ fn the_manifest_lists_every_cell_and_structure() {
     let st: Vec<&str> = m["test_structures"].as_array().unwrap().iter().map(|s| s["top"].as_str().unwrap()).collect();
     assert_eq!(st, ["rs_ecrl_buf_1_taps", "rs_ecrl_buf_1_array"]);
 }
+
+/// Every GDS the project writes (the library's cells and test structures, the
+/// planted-fault copies, `make cell` output) carries each label over a pin
+/// shape of its layer, read back from the bytes written.
+#[test]
+fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
+    let b = build("labels");
+    let mut written: Vec<(String, Vec<u8>)> = Vec::new();
+    for top in &b.tops {
+        written.push((top.clone(), views::gds::bytes(&b.lib.subset(top)).unwrap()));
+    }
+    for d in cells::damage::damaged(&b).unwrap() {
+        written.push((format!("damage {} {}", d.kind, d.top), views::gds::bytes(&d.lib).unwrap()));
+    }
+    for spec in cells::library_cells() {
+        let dir = paths::run_dir("test-views", &format!("labels-cell-{}", spec.name)).unwrap();
+        let lib = rotary_slice::cli::build::cell_library(spec.name, tp::PITCH_TRACKS, Backend::Z3, &dir).unwrap();
+        written.push((format!("make cell {}", spec.name), views::gds::bytes(&lib).unwrap()));
+    }
+    assert!(written.len() >= 4 + 2 * cells::damage::KINDS.len());
+    for (what, bytes) in &written {
+        let bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
+        assert!(bad.is_empty(), "{what}: {bad:#?}");
+        // and there is something to check: every top has labels
+        let lib = gds21::GdsLibrary::from_bytes(bytes).unwrap();
+        let texts = lib.structs.iter().flat_map(|s| &s.elems).filter(|e| matches!(e, gds21::GdsElement::GdsTextElem(_))).count();
+        assert!(texts > 0, "{what}: no label at all");
+    }
+}

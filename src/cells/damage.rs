@@ -119,8 +119,27 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
     }
 }
 
-/// Writes every kind of damage for every logic cell and its `_taps` structure.
+/// One planted-fault copy: its kind, its top cell and the library to write.
+pub struct Damaged {
+    pub kind: &'static str,
+    pub top: String,
+    pub lib: crate::geom::Library,
+}
+
+/// Writes every kind of damage for every logic cell and its `_taps` structure
+/// to build/damage/<kind>/<top>.gds.
 pub fn write_all(b: &BuiltLibrary) -> Result<()> {
+    for d in damaged(b)? {
+        let dir = crate::paths::build().join("damage").join(d.kind);
+        crate::views::gds::write(&d.lib, &dir.join(format!("{}.gds", d.top)))?;
+        eprintln!("damage: {} {}", d.kind, d.top);
+    }
+    Ok(())
+}
+
+/// Every planted-fault copy, as `write_all` writes them.
+pub fn damaged(b: &BuiltLibrary) -> Result<Vec<Damaged>> {
+    let mut out = Vec::new();
     for kind in KINDS {
         for (name, ..) in &b.placements {
             let mut lib = b.lib.clone();
@@ -137,12 +156,10 @@ pub fn write_all(b: &BuiltLibrary) -> Result<()> {
                     }
                 }
             }
-            let dir = crate::paths::build().join("damage").join(kind);
             for top in [name.clone(), format!("{name}_taps")] {
-                crate::views::gds::write(&lib.subset(&top), &dir.join(format!("{top}.gds")))?;
+                out.push(Damaged { kind, top: top.clone(), lib: lib.subset(&top) });
             }
-            eprintln!("damage: {kind} {name}");
         }
     }
-    Ok(())
+    Ok(out)
 }

@@ -56,16 +56,23 @@ pub fn lef_text(built: &cells::BuiltLibrary) -> Result<String> {
 
 fn cell_cmd(o: &BTreeMap<String, String>) -> Result<()> {
     let name = o.get("cell").context("rotary build cell needs --cell NAME")?;
-    let spec = cells::library_cells().into_iter().find(|s| s.name == name).with_context(|| format!("no cell '{name}' in the library"))?;
     let p = pitch(o)?;
     let dir = paths::run_dir("place", name)?;
-    let b = cells::build(&spec, p, backend(o)?, &dir)?;
-    let mut lib = crate::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![b.drawn.cell] };
-    lib.cells[0].name = name.clone();
+    let lib = cell_library(name, p, backend(o)?, &dir)?;
     let out = paths::build().join("cell").join(format!("{name}_p{p}.gds"));
     views::gds::write(&lib, &out)?;
     println!("{name}: placed at a pitch of {p} tracks; wrote {}", out.display());
     Ok(())
+}
+
+/// What `make cell` writes: the one cell `name` placed and drawn at `pitch`
+/// (solver files in `run_dir`), alone in a library. An unsat pitch is an error.
+pub fn cell_library(name: &str, pitch: i64, backend: Backend, run_dir: &std::path::Path) -> Result<crate::geom::Library> {
+    let spec = cells::library_cells().into_iter().find(|s| s.name == name).with_context(|| format!("no cell '{name}' in the library"))?;
+    let b = cells::build(&spec, pitch, backend, run_dir)?;
+    let mut lib = crate::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![b.drawn.cell] };
+    lib.cells[0].name = name.to_string();
+    Ok(lib)
 }
 
 fn cells_cmd(o: &BTreeMap<String, String>) -> Result<()> {

@@ -19,6 +19,7 @@ const PORTS: &str = include_str!("../../flow/magic/ports.tcl");
 const DRC: &str = include_str!("../../flow/magic/drc.tcl");
 const EXTRACT_LVS: &str = include_str!("../../flow/magic/extract_lvs.tcl");
 const EXTRACT_PEX: &str = include_str!("../../flow/magic/extract_pex.tcl");
+const PLAIN_PORTS: &str = include_str!("../../flow/magic/plain_ports.tcl");
 
 // ---------------------------------------------------------------- tool runs
 
@@ -316,6 +317,44 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
     Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED") })
 }
 
+/// What a plain Magic extraction of one GDS cell makes of its labels.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PlainPorts {
+    /// The pins of the top cell's .subckt line, in Magic's order; empty when
+    /// Magic wrote no .subckt for the top cell (it found no port).
+    pub ports: Vec<String>,
+    /// The netlist Magic wrote.
+    pub netlist: PathBuf,
+}
+
+/// The ports of cell `top` of `gds` by a plain read (flow/magic/plain_ports.tcl:
+/// `gds read`, `extract all`, `ext2spice lvs`; nothing of the project's own
+/// LVS flow: no `port make`, no flattening), in the run folder `run`.
+pub fn plain_ports(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<PlainPorts> {
+    let gds = absolute(gds)?;
+    check_gds_top(&gds, top)?;
+    let out = run.join(format!("{top}.plain.spice"));
+    let _ = std::fs::remove_file(&out);
+    let script = render(
+        PLAIN_PORTS,
+        &[("READ", read_gds_block(&gds, top)?), ("OUT", tcl_braced(&out.display().to_string())?)],
+    );
+    run_magic(kit, run, "plain_ports", &script)?;
+    let text = std::fs::read_to_string(&out).with_context(|| format!("{}: magic wrote no netlist", out.display()))?;
+    Ok(PlainPorts { ports: top_ports(&text, top)?, netlist: out })
+}
+
+/// The pins of `.subckt top` in a netlist of ext2spice; none when the file has
+/// devices or instances of the top but no .subckt line for it (Magic writes
+/// the top cell bare when it has no port). A file with neither is an error.
+pub fn top_ports(text: &str, top: &str) -> Result<Vec<String>> {
+    match subckt_pins(text, top) {
+        Ok(p) => Ok(p),
+        Err(_) if text.contains(&format!("from {top}.ext")) => Ok(vec![]),
+        Err(e) => Err(e),
+    }
+}
+
 /// Reads the feedback block of extract_lvs.tcl from the log: the warnings,
 /// and every label attached to more than one unconnected node.
 pub fn parse_feedback(log: &str) -> Result<(Vec<String>, BTreeMap<String, BTreeSet<String>>)> {
@@ -555,6 +594,18 @@ mod tests {
         assert!(!rule_mentions("Metal1 spacing (met1.2a)", "met1.2"));
         assert!(!rule_mentions("(met1.21)", "met1.2"));
         assert!(rule_mentions("'m1.2'", "m1.2"));
+    }
+
+    #[test]
+    fn top_ports_are_read_or_none() {
+        let t = "* NGSPICE file created from t.ext - technology: sky130A\n\n.subckt c A B\n.ends\n\n.subckt t A\n+ X\nX0 A X c\n.ends\n";
+        assert_eq!(top_ports(t, "t").unwrap(), ["A", "X"]);
+        assert_eq!(top_ports(t, "c").unwrap(), ["A", "B"]);
+        // no port: Magic writes the top bare
+        let bare = "* NGSPICE file created from t.ext - technology: sky130A\n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n";
+        assert!(top_ports(bare, "t").unwrap().is_empty());
+        // neither a .subckt nor the top's own file
+        assert!(top_ports(bare, "u").is_err());
     }
 
     #[test]

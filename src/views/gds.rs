@@ -131,10 +131,101 @@ pub fn write(lib: &Library, path: &Path) -> Result<()> {
     crate::paths::write_atomic(path, bytes(lib)?)
 }
 
+/// Reads GDS bytes back and lists every text that does not lie on a pin shape
+/// of its layer in its own cell (e.g. a 69/5 text with no 69/16 boundary under
+/// it), and every text on a layer that has no pin purpose: the labels that a
+/// plain Magic read would not make ports. Independent of the writer's model.
+pub fn texts_off_pin_shapes(bytes: &[u8]) -> Result<Vec<String>> {
+    let lib = GdsLibrary::from_bytes(bytes).map_err(|e| anyhow::anyhow!("not a GDS file: {e:?}"))?;
+    let mut bad = Vec::new();
+    for s in &lib.structs {
+        for e in &s.elems {
+            let GdsElement::GdsTextElem(t) = e else { continue };
+            let at = (t.xy.x as i64, t.xy.y as i64);
+            let Some(layer) = Layer::ALL.iter().find(|l| l.gds_label() == Some((t.layer, t.texttype))) else {
+                bad.push(format!("{}: text {} on {}/{} (no pin purpose)", s.name, t.string, t.layer, t.texttype));
+                continue;
+            };
+            let pin = layer.gds_pin().expect("every label layer has a pin purpose");
+            let on_pin = s.elems.iter().any(|e| match e {
+                GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == pin => {
+                    let poly: Vec<(i64, i64)> = b.xy.iter().map(|p| (p.x as i64, p.y as i64)).collect();
+                    crate::flow::openroad::point_in_polygon_closed(at, &poly)
+                }
+                _ => false,
+            });
+            if !on_pin {
+                bad.push(format!(
+                    "{}: text {} on {}/{} at {:?} lies on no {}/{} pin shape",
+                    s.name, t.string, t.layer, t.texttype, at, pin.0, pin.1
+                ));
+            }
+        }
+    }
+    Ok(bad)
+}
+
 /// The GDS bytes of `lib` (for the reproducibility test).
 pub fn bytes(lib: &Library) -> Result<Vec<u8>> {
     let g = to_gds(lib)?;
     let mut v = Vec::new();
     g.write(&mut v).map_err(|e| anyhow::anyhow!("cannot encode GDS: {e:?}"))?;
     Ok(v)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Label;
+
+    /// A cell with one met2 shape and a label `VPB` whose pin shape is `pin`.
+    fn lib(label_at: (i64, i64), pin: Rect) -> Library {
+        let mut c = Cell::new("t");
+        c.boundary = Some(Rect::new(0, 0, 1020, 1020));
+        c.add(Layer::Met2, Rect::new(0, 400, 1020, 540), Some("VPB"));
+        c.labels.push(Label { layer: Layer::Met2, text: "VPB".into(), x: label_at.0, y: label_at.1, pin_rect: pin });
+        Library { name: "t".into(), cells: vec![c] }
+    }
+
+    #[test]
+    fn every_label_is_written_over_its_pin_shape() {
+        let good = lib((510, 470), Rect::new(0, 400, 1020, 540));
+        let b = bytes(&good).unwrap();
+        assert!(texts_off_pin_shapes(&b).unwrap().is_empty());
+        // The reader finds a text with no pin shape under it (the GDS of
+        // issue 5: PC and VPB as 69/5 texts with no 69/16 shape).
+        let mut g = to_gds(&good).unwrap();
+        g.structs[0].elems.retain(|e| !matches!(e, GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (69, 16)));
+        let mut v = Vec::new();
+        g.write(&mut v).unwrap();
+        let bad = texts_off_pin_shapes(&v).unwrap();
+        assert_eq!(bad.len(), 1, "{bad:?}");
+        assert!(bad[0].contains("VPB") && bad[0].contains("69/16"), "{bad:?}");
+    }
+
+    #[test]
+    fn a_label_off_its_pin_shape_is_refused_and_leaves_no_file() {
+        let dir = std::env::temp_dir().join(format!("rotary-gds-label-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        // On the pin shape's edge: written. 5 nm off it: refused.
+        let edge = lib((510, 540), Rect::new(0, 400, 1020, 540));
+        write(&edge, &dir.join("edge.gds")).unwrap();
+        let off = lib((510, 545), Rect::new(0, 400, 1020, 540));
+        let out = dir.join("off.gds");
+        let e = format!("{:#}", write(&off, &out).unwrap_err());
+        assert!(e.contains("VPB") && e.contains("does not lie on its pin shape"), "{e}");
+        assert!(!out.exists() && !dir.join("off.gds.partial").exists());
+        // A pin shape 5 nm past the drawn met2: refused (Magic would read it as metal).
+        let past = lib((510, 470), Rect::new(0, 400, 1020, 545));
+        let e = format!("{:#}", write(&past, &out).unwrap_err());
+        assert!(e.contains("lies on no drawn met2 shape"), "{e}");
+        assert!(!out.exists());
+        // A label on a layer without a pin purpose: refused.
+        let mut poly = lib((510, 470), Rect::new(0, 400, 1020, 540));
+        poly.cells[0].labels[0].layer = Layer::Poly;
+        let e = format!("{:#}", write(&poly, &out).unwrap_err());
+        assert!(e.contains("no pin purpose"), "{e}");
+        assert!(!out.exists());
+        std::fs::remove_dir_all(&dir).ok();
+    }
 }
