@@ -3,7 +3,6 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 SITE rs_slice
     CLASS CORE ;
-    SYMMETRY Y ;
     SIZE 0.34 BY 8.16 ;
 END rs_slice
 MACRO rs_tap_1
@@ -11,7 +10,6 @@ MACRO rs_tap_1
     FOREIGN rs_tap_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.02 BY 8.16 ;
-    SYMMETRY X Y ;
     SITE rs_slice ;
     PIN VPB
         DIRECTION INOUT ;
@@ -43,7 +41,6 @@ MACRO rs_ecrl_buf_1
     FOREIGN rs_ecrl_buf_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 2.38 BY 8.16 ;
-    SYMMETRY X Y ;
     SITE rs_slice ;
     PIN A
         DIRECTION INPUT ;
@@ -90,7 +87,7 @@ MACRO rs_ecrl_buf_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 0 5.705 2.38 7.99 ;
+                RECT 0 5.75 2.38 7.99 ;
         END
     END VPB
     PIN VGND
@@ -100,6 +97,8 @@ MACRO rs_ecrl_buf_1
         PORT
             LAYER met1 ;
                 RECT 0 0.03 2.38 0.31 ;
+            LAYER pwell ;
+                RECT 0.365 0.3 2.015 0.72 ;
         END
     END VGND
     OBS
@@ -107,13 +106,13 @@ MACRO rs_ecrl_buf_1
             RECT 0.425 0.345 0.595 0.675 ;
             RECT 1.105 0.345 1.275 0.675 ;
             RECT 1.785 0.345 1.955 0.675 ;
-            RECT 0.425 5.93 0.595 6.26 ;
-            RECT 1.105 5.93 1.275 6.26 ;
-            RECT 1.785 5.93 1.955 6.26 ;
+            RECT 0.425 5.975 0.595 6.305 ;
+            RECT 1.105 5.975 1.275 6.305 ;
+            RECT 1.785 5.975 1.955 6.305 ;
             RECT 1.105 0.03 1.275 0.675 ;
-            RECT 1.105 5.93 1.275 6.715 ;
-            RECT 0.425 0.665 0.595 5.94 ;
-            RECT 1.785 0.665 1.955 5.94 ;
+            RECT 1.105 5.975 1.275 6.715 ;
+            RECT 0.425 0.665 0.595 5.985 ;
+            RECT 1.785 0.665 1.955 5.985 ;
             RECT 0.765 2.725 0.935 3.055 ;
             RECT 1.445 3.405 1.615 3.735 ;
             RECT 0.765 2.045 0.935 2.375 ;

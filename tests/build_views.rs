@@ -163,3 +163,41 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
         assert!(texts > 0, "{what}: no label at all");
     }
 }
+
+/// The SYMMETRY statements of a LEF text: (SITE or MACRO name, what follows SYMMETRY).
+fn lef_symmetries(text: &str) -> Vec<(String, String)> {
+    let mut owner = String::new();
+    let mut out = Vec::new();
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        match w.as_slice() {
+            ["SITE", n] | ["MACRO", n] if !l.starts_with(' ') => owner = n.to_string(),
+            ["SYMMETRY", rest @ ..] => out.push((owner.clone(), rest.join(" "))),
+            _ => {}
+        }
+    }
+    out
+}
+
+/// docs/slice.md: cells are never mirrored and rows stack by translation. The
+/// LEF says the same: no SYMMETRY on the SITE or on any MACRO, so a placer
+/// keeps every cell and row in R0. Checked on the regenerated text and on the
+/// committed file; a macro that allows X or Y (as it did) fails.
+#[test]
+fn the_lef_allows_no_mirrored_cell_or_row() {
+    let doc = std::fs::read_to_string(paths::root().join("docs/slice.md")).unwrap();
+    assert!(doc.contains("Rows stack by translation (no mirroring)"), "docs/slice.md no longer says so");
+    let b = build("lef-symmetry");
+    let regen = rotary_slice::cli::build::lef_text(&b).unwrap();
+    let committed = std::fs::read_to_string(paths::lef()).unwrap();
+    for (what, text) in [("regenerated", &regen), ("committed", &committed)] {
+        assert!(text.contains("\nSITE rs_slice\n") && text.contains("\nMACRO rs_tap_1\n"), "{what}: not our LEF");
+        let s = lef_symmetries(text);
+        assert!(s.is_empty(), "{what} LEF allows mirroring: {s:?}");
+    }
+    // The check sees a SYMMETRY where there is one.
+    let old = committed.replacen("    SITE rs_slice ;\n", "    SYMMETRY X Y ;\n    SITE rs_slice ;\n", 1);
+    assert_eq!(lef_symmetries(&old), vec![("rs_tap_1".to_string(), "X Y ;".to_string())]);
+    let site = committed.replacen("    CLASS CORE ;\n    SIZE", "    CLASS CORE ;\n    SYMMETRY Y ;\n    SIZE", 1);
+    assert_eq!(lef_symmetries(&site), vec![("rs_slice".to_string(), "Y ;".to_string())]);
+}

@@ -40,7 +40,12 @@ fn macro_of(c: &Cell, tap: bool) -> Result<LefMacro> {
     m.foreign = Some(LefForeign { cell_name: c.name.clone(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
     m.origin = Some(LefPoint::new(um(0), um(0)));
     m.size = Some((um(b.width()), um(b.height())));
-    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    // No SYMMETRY: a cell is never mirrored (docs/slice.md). Its inputs are on
+    // the left edge and its outputs on the right (a flip in x would swap them),
+    // and rows stack by translation with VGND at the bottom and the met2 power
+    // band at the top (a flip in y would swap those). Without SYMMETRY a
+    // placer may use only R0 (N).
+    m.symmetry = None;
     m.site = Some(SITE.to_string());
     let mut pin_rects: Vec<(Layer, Rect)> = Vec::new();
     for p in &c.pins {
@@ -95,7 +100,8 @@ pub fn text(cells: &[&Cell], taps: &[&str]) -> Result<String> {
         name: SITE.to_string(),
         class: LefSiteClass::Core,
         size: (um(tp::SITE_W), um(tp::height(tp::PITCH_TRACKS))),
-        symmetry: Some(vec![LefSymmetry::Y]),
+        // Rows stack by translation only: no mirrored row of this site.
+        symmetry: None,
         row_pattern: None,
     });
     for c in cells {

@@ -77,7 +77,9 @@ latch-up rules (LU.2, LU.3: every diffusion within 15 um of a tap of its kind)
 call for another tap at least every 30 um of cells.
 
 **Bit to bit.** Rows stack by translation (no mirroring), so every bit sees the
-same track order. The top track of a bit keeps its well and metal clear of the
+same track order. Cells are never mirrored either (inputs left, outputs right,
+VGND at the bottom): the LEF has no SYMMETRY on the SITE or on any MACRO, so a
+placer keeps every cell and row in R0. The top track of a bit keeps its well and metal clear of the
 next bit's rail and pull-down strip. A row's met2 tracks and VGND rail run on into a
 **power column** at the row end, where each lands on a vertical met3 strap that
 joins the bits. Neighbouring met2 tracks are 0.34 um apart, too close for a via2
