@@ -86,7 +86,11 @@ pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path) -> Result<()> {
     let r = netgen::lvs_gds(kit, gds, top, sch, &run)?;
     print!("{}", r.summary());
     if r.is_match() {
-        println!("PASS lvs: {top} matches {} uniquely", r.report.schematic_cell);
+        if r.report.not_compared {
+            println!("PASS lvs: {top} matches {} by nets and pins (no devices)", r.report.schematic_cell);
+        } else {
+            println!("PASS lvs: {top} matches {} uniquely", r.report.schematic_cell);
+        }
         Ok(())
     } else {
         println!("FAIL lvs: {top} does not match {} (report {})", r.report.schematic_cell, r.report.report.display());

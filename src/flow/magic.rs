@@ -289,6 +289,23 @@ pub struct LvsExtraction {
     pub split_labels: BTreeMap<String, BTreeSet<String>>,
     /// The cell had sub-cells and was flattened with its own labels only.
     pub flattened: bool,
+    /// Every net of the extracted top cell, by name, from its .ext file
+    /// (`node` and `substrate` records): a piece of conductor that no label
+    /// names shows here as Magic's generated name (e.g. `w_10_20#`).
+    pub nets: Vec<String>,
+}
+
+/// The net names of an .ext file: its `node "N" ...` and `substrate "N" ...` records.
+pub fn ext_nets(text: &str) -> Vec<String> {
+    let mut v: Vec<String> = text
+        .lines()
+        .filter_map(|l| l.strip_prefix("node \"").or_else(|| l.strip_prefix("substrate \"")))
+        .filter_map(|r| r.split('"').next())
+        .map(|s| s.to_string())
+        .collect();
+    v.sort();
+    v.dedup();
+    v
 }
 
 /// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
@@ -314,7 +331,9 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
     subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
-    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED") })
+    let ext = run.join(format!("{top}.ext"));
+    let nets = ext_nets(&std::fs::read_to_string(&ext).with_context(|| format!("{}: magic wrote no .ext", ext.display()))?);
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED"), nets })
 }
 
 /// What a plain Magic extraction of one GDS cell makes of its labels.
@@ -594,6 +613,13 @@ mod tests {
         assert!(!rule_mentions("Metal1 spacing (met1.2a)", "met1.2"));
         assert!(!rule_mentions("(met1.21)", "met1.2"));
         assert!(rule_mentions("'m1.2'", "m1.2"));
+    }
+
+    #[test]
+    fn ext_nets_are_the_node_and_substrate_records() {
+        let ext = "tech sky130A\nport \"VPB\" 0 0 1244 204 1272 m2\nnode \"VPB\" 2282 419.789 0 1244 m2 0 0\nnode \"w_n38_261#\" 1 2 3\nsubstrate \"VGND\" 0 0 0 6 m1 0\nmerge \"a\" \"b\"\n";
+        assert_eq!(ext_nets(ext), ["VGND", "VPB", "w_n38_261#"]);
+        assert!(ext_nets("").is_empty());
     }
 
     #[test]

@@ -4,6 +4,14 @@
 //! netgen exits 0 on a mismatch, so the verdict is read from its report: the
 //! top cells must "match uniquely" with no property error, and their pin lists
 //! must be equivalent (text) and equal by name (JSON).
+//!
+//! A cell without devices (the tap) netgen does not compare: its final result
+//! reads "... has no elements and/or nodes.  Not checked.", it still prints
+//! "Cell pin lists are equivalent." when a pin is missing or renamed, and its
+//! JSON drops the unmatched pins. Such a cell is compared here by its nets:
+//! both circuits hold no device (netgen's "Contents of circuit" lines), the
+//! same nets and disconnected pins, the same pins by name read from the two
+//! netlists themselves, and no "(no matching pin)" row in netgen's table.
 
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
@@ -29,6 +37,24 @@ pub struct LvsReport {
     /// The report's "Final result" line(s), for the message.
     pub final_result: String,
     pub report: PathBuf,
+    /// netgen did not compare the cells: "has no elements and/or nodes. Not
+    /// checked." (a cell without devices). The verdict is then by nets.
+    pub not_compared: bool,
+    /// Rows of the top cells' pin table with "(no matching pin)".
+    pub unmatched_pin_rows: usize,
+    /// netgen's "Contents of circuit" of the two top cells (from its log):
+    /// devices, nets and disconnected pins; None when the log lacks them.
+    pub layout_contents: Option<Contents>,
+    pub schematic_contents: Option<Contents>,
+}
+
+/// What netgen says a circuit holds before comparing ("Circuit c contains N
+/// device instances." / "Circuit contains M nets, and K disconnected pins.").
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Contents {
+    pub devices: usize,
+    pub nets: usize,
+    pub disconnected_pins: usize,
 }
 
 impl LvsReport {
@@ -37,8 +63,18 @@ impl LvsReport {
         lvs_verdict(self)
     }
     pub fn summary(&self) -> String {
+        let mut s = String::new();
+        if self.not_compared {
+            s.push_str(&format!(
+                "  netgen compared nothing (no devices); compared here by nets: contents layout {:?}, schematic {:?}\n",
+                self.layout_contents, self.schematic_contents
+            ));
+        }
+        if self.unmatched_pin_rows > 0 {
+            s.push_str(&format!("  {} row(s) of netgen's pin table have no matching pin\n", self.unmatched_pin_rows));
+        }
         format!(
-            "LVS {} (layout) vs {} (schematic): {}\n  final result: {}\n  devices {} / {}, nets {} / {}\n  pins layout {:?}\n  pins schematic {:?}\n  pin lists equivalent: {}, property errors: {}\n  report: {}\n",
+            "LVS {} (layout) vs {} (schematic): {}\n  final result: {}\n  devices {} / {}, nets {} / {}\n  pins layout {:?}\n  pins schematic {:?}\n  pin lists equivalent: {}, property errors: {}\n  report: {}\n{s}",
             self.layout_cell,
             self.schematic_cell,
             if self.is_match() { "MATCH" } else { "MISMATCH" },
@@ -63,7 +99,23 @@ pub fn lvs_verdict(r: &LvsReport) -> bool {
     a.sort();
     b.sort();
     let placeholder = |p: &&String| p.contains("no matching pin") || p.contains("(no pin") || p.is_empty();
-    r.unique_match
+    if r.not_compared {
+        // A cell without devices, by its nets (see the module comment).
+        let (Some(l), Some(s)) = (r.layout_contents, r.schematic_contents) else { return false };
+        return l.devices == 0
+            && s.devices == 0
+            && l == s
+            && r.layout_devices == 0
+            && r.schematic_devices == 0
+            && !r.property_errors
+            && r.unmatched_pin_rows == 0
+            && !a.is_empty()
+            && a == b
+            && !a.iter().any(placeholder)
+            && a.windows(2).all(|w| w[0] != w[1]);
+    }
+    r.unmatched_pin_rows == 0
+        && r.unique_match
         && !r.property_errors
         && r.pins_equivalent
         && !a.is_empty()
@@ -115,6 +167,8 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
         verdict_line = lines.iter().rev().find(|x| x.starts_with("Cell pin lists")).copied();
     }
     r.pins_equivalent = verdict_line.map_or(false, |l| l.trim() == "Cell pin lists are equivalent.");
+    r.unmatched_pin_rows = top_pin_table(&lines, lcell, scell).iter().filter(|(a, b)| a == NO_PIN || b == NO_PIN).count();
+    r.not_compared = !r.unique_match && fr.contains("has no elements and/or nodes") && fr.contains("Not checked");
 
     // The JSON entry of the top cells: pins, devices and nets by name.
     let v: serde_json::Value = serde_json::from_str(json).context("netgen JSON report is not JSON")?;
@@ -125,6 +179,20 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
             .map_or(false, |n| n.len() == 2 && n[0].as_str() == Some(lcell) && n[1].as_str() == Some(scell))
     });
     let Some(top) = top else {
+        if r.not_compared {
+            // No devices: netgen compared nothing. The pins come from its table
+            // (its JSON drops the unmatched ones); lvs() puts the netlists' own
+            // pins and netgen's contents in.
+            for (a, b) in top_pin_table(&lines, lcell, scell) {
+                if a != NO_PIN && !r.layout_pins.contains(&a) {
+                    r.layout_pins.push(a);
+                }
+                if b != NO_PIN && !r.schematic_pins.contains(&b) {
+                    r.schematic_pins.push(b);
+                }
+            }
+            return Ok(r);
+        }
         bail!("netgen JSON report has no comparison of {lcell} with {scell}");
     };
     let strs = |x: &serde_json::Value| -> Vec<String> {
@@ -154,6 +222,61 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
         }
     }
     Ok(r)
+}
+
+const NO_PIN: &str = "(no matching pin)";
+
+/// The rows (layout, schematic) of the top cells' "Subcircuit pins:" table:
+/// the block whose header names both cells, else the last block.
+fn top_pin_table(lines: &[&str], lcell: &str, scell: &str) -> Vec<(String, String)> {
+    let starts: Vec<usize> = (0..lines.len()).filter(|&i| lines[i] == "Subcircuit pins:").collect();
+    let start = starts
+        .iter()
+        .rev()
+        .find(|&&i| cell_header_names(lines.get(i + 1).copied().unwrap_or(""), lcell, scell))
+        .or(starts.last());
+    let Some(&i) = start else { return vec![] };
+    let mut rows = Vec::new();
+    // header, rule, rows, rule
+    for l in lines.iter().skip(i + 3) {
+        if l.starts_with("---") || l.trim().is_empty() {
+            break;
+        }
+        if let Some((a, b)) = l.split_once('|') {
+            rows.push((a.trim().to_string(), b.trim().to_string()));
+        }
+    }
+    rows
+}
+
+/// netgen's "Contents of circuit 1/2" blocks in its log for the two cells (the
+/// last ones printed for those names).
+pub fn parse_contents(log: &str, lcell: &str, scell: &str) -> (Option<Contents>, Option<Contents>) {
+    let lines: Vec<&str> = log.lines().collect();
+    let mut found: [Option<Contents>; 2] = [None, None];
+    for (i, l) in lines.iter().enumerate() {
+        let Some(rest) = l.strip_prefix("Contents of circuit ") else { continue };
+        let (k, cell) = match rest.split_once(':') {
+            Some((k, c)) => (k.trim(), c.trim().trim_start_matches("Circuit:").trim().trim_matches('\'')),
+            None => continue,
+        };
+        let idx = match k {
+            "1" if cell == lcell => 0,
+            "2" if cell == scell => 1,
+            _ => continue,
+        };
+        let num = |s: &str, after: &str| -> Option<usize> {
+            s.split(after).nth(1)?.split_whitespace().next()?.trim_end_matches(',').parse().ok()
+        };
+        let dev = lines.get(i + 1).and_then(|s| num(s, " contains "));
+        let nets_line = lines.get(i + 2).copied().unwrap_or("");
+        let nets = num(nets_line, "Circuit contains ");
+        let disc = num(nets_line, " and ").or(if nets_line.contains("disconnected") { None } else { Some(0) });
+        if let (Some(devices), Some(nets), Some(disconnected_pins)) = (dev, nets, disc) {
+            found[idx] = Some(Contents { devices, nets, disconnected_pins });
+        }
+    }
+    (found[0], found[1])
 }
 
 /// "Circuit 1: <lcell>   |Circuit 2: <scell>   "
@@ -189,13 +312,29 @@ pub fn lvs(kit: &Kit, layout: &Path, lcell: &str, schematic: &Path, scell: &str,
         "-json".to_string(),
     ];
     let log_path = run.join("netgen.log");
-    super::magic::run_logged("netgen", &args, run, kit, &log_path)?;
+    let log = super::magic::run_logged("netgen", &args, run, kit, &log_path)?;
     let text = std::fs::read_to_string(&out_txt)
         .with_context(|| format!("{}: netgen wrote no report (log {})", out_txt.display(), log_path.display()))?;
     let json = std::fs::read_to_string(&out_json)
         .with_context(|| format!("{}: netgen wrote no JSON report (log {})", out_json.display(), log_path.display()))?;
     let mut r = parse_report(&text, &json, lcell, scell).with_context(|| format!("{}", out_txt.display()))?;
     r.report = out_txt;
+    (r.layout_contents, r.schematic_contents) = parse_contents(&log, lcell, scell);
+    if r.not_compared {
+        // By nets: the pins of the two netlists as written, and netgen's counts.
+        let read = |p: &Path, cell: &str| -> Result<Vec<String>> {
+            let t = std::fs::read_to_string(p).with_context(|| format!("{}: cannot read", p.display()))?;
+            super::magic::subckt_pins(&t, cell).with_context(|| format!("{}", p.display()))
+        };
+        r.layout_pins = read(&layout, lcell)?;
+        r.schematic_pins = read(&schematic, scell)?;
+        if let (Some(l), Some(s)) = (r.layout_contents, r.schematic_contents) {
+            r.layout_devices = l.devices;
+            r.schematic_devices = s.devices;
+            r.layout_nets = l.nets;
+            r.schematic_nets = s.nets;
+        }
+    }
     Ok(r)
 }
 
@@ -281,6 +420,62 @@ mod tests {
         // a report cut short is an error, not a pass
         assert!(parse_report("Subcircuit pins:\n", JSON_OK, "c", "c").is_err());
         assert!(parse_report(TEXT_OK, "[]", "c", "c").is_err());
+        // a row with no matching pin fails even where netgen says equivalent
+        let t = TEXT_OK.replace("A    |A\n", "A    |A\n(no matching pin)    |B\n");
+        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+    }
+
+    // netgen 1.5.321 on rs_tap_1 (no devices), as printed: the final result
+    // says it compared nothing, and "Cell pin lists are equivalent." comes even
+    // with a renamed pin (VPWR for VPB).
+    fn tap_text(rows: &[(&str, &str)]) -> String {
+        let mut t = String::from("\nCell rs_tap_1 (0) disconnected node: VPB\n\nSubcircuit pins:\nCircuit 1: rs_tap_1                        |Circuit 2: rs_tap_1                        \n-------------------------------------------|-------------------------------------------\n");
+        for (a, b) in rows {
+            t.push_str(&format!("{a:<43}|{b:<43}\n"));
+        }
+        t.push_str("---------------------------------------------------------------------------------------\nCell pin lists are equivalent.\nDevice classes rs_tap_1 and rs_tap_1 are equivalent.\n\nFinal result: Verify:  cell /x/rs_tap_1.spice has no elements and/or nodes.  Not checked.\n");
+        t
+    }
+    const TAP_JSON: &str = r#"[{"pins":[["VPB","VGND"],["VPB","VGND"]]}]"#;
+    const TAP_LOG: &str = "Contents of circuit 1:  Circuit: 'rs_tap_1'\nCircuit rs_tap_1 contains 0 device instances.\nCircuit contains 0 nets, and 2 disconnected pins.\nContents of circuit 2:  Circuit: 'rs_tap_1'\nCircuit rs_tap_1 contains 0 device instances.\nCircuit contains 0 nets, and 2 disconnected pins.\n\nCircuit rs_tap_1 contains no devices.\n";
+
+    fn tap_report(rows: &[(&str, &str)], log: &str) -> LvsReport {
+        let mut r = parse_report(&tap_text(rows), TAP_JSON, "rs_tap_1", "rs_tap_1").unwrap();
+        (r.layout_contents, r.schematic_contents) = parse_contents(log, "rs_tap_1", "rs_tap_1");
+        r
+    }
+
+    #[test]
+    fn a_cell_without_devices_is_compared_by_nets_and_pins() {
+        let ok = tap_report(&[("VPB", "VPB"), ("VGND", "VGND")], TAP_LOG);
+        assert!(ok.not_compared && !ok.unique_match, "{ok:?}");
+        assert_eq!(ok.layout_contents, Some(Contents { devices: 0, nets: 0, disconnected_pins: 2 }));
+        assert_eq!(ok.layout_pins, ["VPB", "VGND"]);
+        assert!(ok.is_match(), "{}", ok.summary());
+        // a wrong pin: VPWR in the schematic for VPB (netgen: "equivalent")
+        let wrong = tap_report(&[("VGND", "VGND"), ("(no matching pin)", "VPWR"), ("(no matching pin)", "VPWR"), ("VPB", "(no matching pin)")], TAP_LOG);
+        assert_eq!(wrong.unmatched_pin_rows, 3);
+        assert!(!wrong.is_match(), "{}", wrong.summary());
+        // the same pins read from the netlists, one renamed: fails on names alone
+        let mut renamed = ok.clone();
+        renamed.schematic_pins = vec!["VPWR".into(), "VGND".into()];
+        assert!(!renamed.is_match());
+        // a missing net: the layout has VGND only
+        let log1 = TAP_LOG.replacen("0 nets, and 2 disconnected pins", "0 nets, and 1 disconnected pin", 1);
+        let missing = tap_report(&[("VGND", "VGND"), ("(no matching pin)", "VPB"), ("(no matching pin)", "VPB")], &log1);
+        assert_eq!(missing.layout_contents.unwrap().disconnected_pins, 1);
+        assert!(!missing.is_match(), "{}", missing.summary());
+        let mut short = ok.clone();
+        short.layout_pins.pop();
+        short.layout_contents = missing.layout_contents;
+        assert!(!short.is_match());
+        // a device on one side only, or contents not found in the log: no verdict by nets
+        let dev = TAP_LOG.replacen("contains 0 device instances", "contains 2 device instances", 1);
+        assert!(!tap_report(&[("VPB", "VPB"), ("VGND", "VGND")], &dev).is_match());
+        assert!(!tap_report(&[("VPB", "VPB"), ("VGND", "VGND")], "").is_match());
+        // a device-less compare whose final result is a real mismatch is not "not compared"
+        let t = tap_text(&[("VPB", "VPB")]).replace("has no elements and/or nodes.  Not checked.", "Netlists do not match.");
+        assert!(parse_report(&t, TAP_JSON, "rs_tap_1", "rs_tap_1").is_err());
     }
 }
 
@@ -370,13 +565,40 @@ impl GdsLvs {
     /// The gate: netgen's unique match with equal pins, every pin labelled,
     /// and no name joining nets that the layout leaves apart.
     pub fn is_match(&self) -> bool {
-        self.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match()
+        self.unlabelled_pins.is_empty() && self.bad_splits().is_empty() && self.report.is_match() && self.net_misses().is_empty()
+    }
+    /// For a cell that netgen did not compare (no devices): the layout's nets
+    /// must be exactly the schematic's, which are its pins. A net of the
+    /// layout that no pin names (a tap, well or wire left unconnected) and a
+    /// pin with no net of the layout each fail.
+    pub fn net_misses(&self) -> Vec<String> {
+        if !self.report.not_compared {
+            return vec![];
+        }
+        let mut out = Vec::new();
+        for n in &self.extraction.nets {
+            if !self.report.schematic_pins.contains(n) {
+                out.push(format!("layout net {n} is no net of the schematic"));
+            }
+        }
+        for p in &self.report.schematic_pins {
+            if !self.extraction.nets.contains(p) {
+                out.push(format!("schematic net {p} is no net of the layout"));
+            }
+        }
+        out
     }
     pub fn bad_splits(&self) -> Vec<String> {
         super::magic::bad_splits(&self.extraction.split_labels, self.taps)
     }
     pub fn summary(&self) -> String {
         let mut s = self.report.summary();
+        if self.report.not_compared {
+            s.push_str(&format!("  layout nets (from the extraction): {:?}\n", self.extraction.nets));
+        }
+        for m in self.net_misses() {
+            s.push_str(&format!("  {m}: FAIL\n"));
+        }
         if !self.unlabelled_pins.is_empty() {
             s.push_str(&format!("  pins with no label on the top cell: {:?}\n", self.unlabelled_pins));
         }
