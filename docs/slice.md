@@ -70,6 +70,13 @@ the row and drops a via (with its met2 landing) where the bar crosses track
 19 + (s mod 4) (ECRL) or 19 + (s mod 2) (PAL, CEPAL). The bar is the LEF pin PC
 (`USE CLOCK`).
 
+**Labels are ports.** Every label in every GDS the generator writes lies on a pin
+shape of its layer (e.g. met2 69/16 under a 69/5 text; the lone cell's substrate
+label VGND on a pwell pin 122/16 over its pull-down diffusion), and the GDS writer
+refuses one that does not. A plain Magic `gds read`, `extract all`, `ext2spice lvs`
+therefore lists every pin as a port, with no script of ours (`tests/signoff_ports.rs`).
+The LEF pins are these same rectangles.
+
 **Taps.** `rs_tap_1` (3 tracks wide) ties the n-well to the VPB met2 track through
 an n+ tap under track 18 (tap, li1, mcon, met1, via, met2) and the substrate to the
 VGND rail through a p+ tap on track 1. A row starts and ends with a tap; the
