@@ -134,3 +134,70 @@ fn the_manifest_lists_every_cell_and_structure() {
     let st: Vec<&str> = m["test_structures"].as_array().unwrap().iter().map(|s| s["top"].as_str().unwrap()).collect();
     assert_eq!(st, ["rs_ecrl_buf_1_taps", "rs_ecrl_buf_1_array"]);
 }
+
+/// Every GDS the project writes (the library's cells and test structures, the
+/// planted-fault copies, `make cell` output) carries each label over a pin
+/// shape of its layer, read back from the bytes written.
+#[test]
+fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
+    let b = build("labels");
+    let mut written: Vec<(String, Vec<u8>)> = Vec::new();
+    for top in &b.tops {
+        written.push((top.clone(), views::gds::bytes(&b.lib.subset(top)).unwrap()));
+    }
+    for d in cells::damage::damaged(&b).unwrap() {
+        written.push((format!("damage {} {}", d.kind, d.top), views::gds::bytes(&d.lib).unwrap()));
+    }
+    for spec in cells::library_cells().unwrap() {
+        let dir = paths::run_dir("test-views", &format!("labels-cell-{}", spec.name)).unwrap();
+        let lib = rotary_slice::cli::build::cell_library(&spec.name, tp::PITCH_TRACKS, Backend::Z3, &dir).unwrap();
+        written.push((format!("make cell {}", spec.name), views::gds::bytes(&lib).unwrap()));
+    }
+    assert!(written.len() >= 4 + 2 * cells::damage::KINDS.len());
+    for (what, bytes) in &written {
+        let bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
+        assert!(bad.is_empty(), "{what}: {bad:#?}");
+        // and there is something to check: every top has labels
+        let lib = gds21::GdsLibrary::from_bytes(bytes).unwrap();
+        let texts = lib.structs.iter().flat_map(|s| &s.elems).filter(|e| matches!(e, gds21::GdsElement::GdsTextElem(_))).count();
+        assert!(texts > 0, "{what}: no label at all");
+    }
+}
+
+/// The SYMMETRY statements of a LEF text: (SITE or MACRO name, what follows SYMMETRY).
+fn lef_symmetries(text: &str) -> Vec<(String, String)> {
+    let mut owner = String::new();
+    let mut out = Vec::new();
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        match w.as_slice() {
+            ["SITE", n] | ["MACRO", n] if !l.starts_with(' ') => owner = n.to_string(),
+            ["SYMMETRY", rest @ ..] => out.push((owner.clone(), rest.join(" "))),
+            _ => {}
+        }
+    }
+    out
+}
+
+/// docs/slice.md: cells are never mirrored and rows stack by translation. The
+/// LEF says the same: no SYMMETRY on the SITE or on any MACRO, so a placer
+/// keeps every cell and row in R0. Checked on the regenerated text and on the
+/// committed file; a macro that allows X or Y (as it did) fails.
+#[test]
+fn the_lef_allows_no_mirrored_cell_or_row() {
+    let doc = std::fs::read_to_string(paths::root().join("docs/slice.md")).unwrap();
+    assert!(doc.contains("Rows stack by translation (no mirroring)"), "docs/slice.md no longer says so");
+    let b = build("lef-symmetry");
+    let regen = rotary_slice::cli::build::lef_text(&b).unwrap();
+    let committed = std::fs::read_to_string(paths::lef()).unwrap();
+    for (what, text) in [("regenerated", &regen), ("committed", &committed)] {
+        assert!(text.contains("\nSITE rs_slice\n") && text.contains("\nMACRO rs_tap_1\n"), "{what}: not our LEF");
+        let s = lef_symmetries(text);
+        assert!(s.is_empty(), "{what} LEF allows mirroring: {s:?}");
+    }
+    // The check sees a SYMMETRY where there is one.
+    let old = committed.replacen("    SITE rs_slice ;\n", "    SYMMETRY X Y ;\n    SITE rs_slice ;\n", 1);
+    assert_eq!(lef_symmetries(&old), vec![("rs_tap_1".to_string(), "X Y ;".to_string())]);
+    let site = committed.replacen("    CLASS CORE ;\n    SIZE", "    CLASS CORE ;\n    SYMMETRY Y ;\n    SIZE", 1);
+    assert_eq!(lef_symmetries(&site), vec![("rs_slice".to_string(), "Y ;".to_string())]);
+}

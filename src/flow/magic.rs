@@ -19,6 +19,7 @@ const PORTS: &str = include_str!("../../flow/magic/ports.tcl");
 const DRC: &str = include_str!("../../flow/magic/drc.tcl");
 const EXTRACT_LVS: &str = include_str!("../../flow/magic/extract_lvs.tcl");
 const EXTRACT_PEX: &str = include_str!("../../flow/magic/extract_pex.tcl");
+const PLAIN_PORTS: &str = include_str!("../../flow/magic/plain_ports.tcl");
 
 // ---------------------------------------------------------------- tool runs
 
@@ -288,6 +289,23 @@ pub struct LvsExtraction {
     pub split_labels: BTreeMap<String, BTreeSet<String>>,
     /// The cell had sub-cells and was flattened with its own labels only.
     pub flattened: bool,
+    /// Every net of the extracted top cell, by name, from its .ext file
+    /// (`node` and `substrate` records): a piece of conductor that no label
+    /// names shows here as Magic's generated name (e.g. `w_10_20#`).
+    pub nets: Vec<String>,
+}
+
+/// The net names of an .ext file: its `node "N" ...` and `substrate "N" ...` records.
+pub fn ext_nets(text: &str) -> Vec<String> {
+    let mut v: Vec<String> = text
+        .lines()
+        .filter_map(|l| l.strip_prefix("node \"").or_else(|| l.strip_prefix("substrate \"")))
+        .filter_map(|r| r.split('"').next())
+        .map(|s| s.to_string())
+        .collect();
+    v.sort();
+    v.dedup();
+    v
 }
 
 /// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
@@ -313,7 +331,47 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
     subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
-    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED") })
+    let ext = run.join(format!("{top}.ext"));
+    let nets = ext_nets(&std::fs::read_to_string(&ext).with_context(|| format!("{}: magic wrote no .ext", ext.display()))?);
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED"), nets })
+}
+
+/// What a plain Magic extraction of one GDS cell makes of its labels.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PlainPorts {
+    /// The pins of the top cell's .subckt line, in Magic's order; empty when
+    /// Magic wrote no .subckt for the top cell (it found no port).
+    pub ports: Vec<String>,
+    /// The netlist Magic wrote.
+    pub netlist: PathBuf,
+}
+
+/// The ports of cell `top` of `gds` by a plain read (flow/magic/plain_ports.tcl:
+/// `gds read`, `extract all`, `ext2spice lvs`; nothing of the project's own
+/// LVS flow: no `port make`, no flattening), in the run folder `run`.
+pub fn plain_ports(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<PlainPorts> {
+    let gds = absolute(gds)?;
+    check_gds_top(&gds, top)?;
+    let out = run.join(format!("{top}.plain.spice"));
+    let _ = std::fs::remove_file(&out);
+    let script = render(
+        PLAIN_PORTS,
+        &[("READ", read_gds_block(&gds, top)?), ("OUT", tcl_braced(&out.display().to_string())?)],
+    );
+    run_magic(kit, run, "plain_ports", &script)?;
+    let text = std::fs::read_to_string(&out).with_context(|| format!("{}: magic wrote no netlist", out.display()))?;
+    Ok(PlainPorts { ports: top_ports(&text, top)?, netlist: out })
+}
+
+/// The pins of `.subckt top` in a netlist of ext2spice; none when the file has
+/// devices or instances of the top but no .subckt line for it (Magic writes
+/// the top cell bare when it has no port). A file with neither is an error.
+pub fn top_ports(text: &str, top: &str) -> Result<Vec<String>> {
+    match subckt_pins(text, top) {
+        Ok(p) => Ok(p),
+        Err(_) if text.contains(&format!("from {top}.ext")) => Ok(vec![]),
+        Err(e) => Err(e),
+    }
 }
 
 /// Reads the feedback block of extract_lvs.tcl from the log: the warnings,
@@ -555,6 +613,25 @@ mod tests {
         assert!(!rule_mentions("Metal1 spacing (met1.2a)", "met1.2"));
         assert!(!rule_mentions("(met1.21)", "met1.2"));
         assert!(rule_mentions("'m1.2'", "m1.2"));
+    }
+
+    #[test]
+    fn ext_nets_are_the_node_and_substrate_records() {
+        let ext = "tech sky130A\nport \"VPB\" 0 0 1244 204 1272 m2\nnode \"VPB\" 2282 419.789 0 1244 m2 0 0\nnode \"w_n38_261#\" 1 2 3\nsubstrate \"VGND\" 0 0 0 6 m1 0\nmerge \"a\" \"b\"\n";
+        assert_eq!(ext_nets(ext), ["VGND", "VPB", "w_n38_261#"]);
+        assert!(ext_nets("").is_empty());
+    }
+
+    #[test]
+    fn top_ports_are_read_or_none() {
+        let t = "* NGSPICE file created from t.ext - technology: sky130A\n\n.subckt c A B\n.ends\n\n.subckt t A\n+ X\nX0 A X c\n.ends\n";
+        assert_eq!(top_ports(t, "t").unwrap(), ["A", "X"]);
+        assert_eq!(top_ports(t, "c").unwrap(), ["A", "B"]);
+        // no port: Magic writes the top bare
+        let bare = "* NGSPICE file created from t.ext - technology: sky130A\n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n";
+        assert!(top_ports(bare, "t").unwrap().is_empty());
+        // neither a .subckt nor the top's own file
+        assert!(top_ports(bare, "u").is_err());
     }
 
     #[test]

@@ -77,6 +77,13 @@ the row and drops a via (with its met2 landing) where the bar crosses track
 19 + (s mod 4) (ECRL) or 19 + (s mod 2) (PAL, CEPAL). The bar is the LEF pin PC
 (`USE CLOCK`).
 
+**Labels are ports.** Every label in every GDS the generator writes lies on a pin
+shape of its layer (e.g. met2 69/16 under a 69/5 text; the lone cell's substrate
+label VGND on a pwell pin 122/16 over its pull-down diffusion), and the GDS writer
+refuses one that does not. A plain Magic `gds read`, `extract all`, `ext2spice lvs`
+therefore lists every pin as a port, with no script of ours (`tests/signoff_ports.rs`).
+The LEF pins are these same rectangles.
+
 **Taps.** `rs_tap_1` (3 tracks wide) ties the n-well to the VPB met2 track through
 an n+ tap under track 18 (tap, li1, mcon, met1, via, met2) and the substrate to the
 VGND rail through a p+ tap on track 1. A row starts and ends with a tap; the
@@ -84,7 +91,9 @@ latch-up rules (LU.2, LU.3: every diffusion within 15 um of a tap of its kind)
 call for another tap at least every 30 um of cells.
 
 **Bit to bit.** Rows stack by translation (no mirroring), so every bit sees the
-same track order. The top track of a bit keeps its well and metal clear of the
+same track order. Cells are never mirrored either (inputs left, outputs right,
+VGND at the bottom): the LEF has no SYMMETRY on the SITE or on any MACRO, so a
+placer keeps every cell and row in R0. The top track of a bit keeps its well and metal clear of the
 next bit's rail and pull-down strip. A row's met2 tracks and VGND rail run on into a
 **power column** at the row end, where each lands on a vertical met3 strap that
 joins the bits. Neighbouring met2 tracks are 0.34 um apart, too close for a via2
