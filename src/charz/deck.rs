@@ -1,8 +1,11 @@
 //! The ngspice deck of one characterization point (corner, temperature).
 //!
 //! One run measures everything (model loading costs ~5 s a run): a block of
-//! delay transients, one per output load, then the setup and hold bisections,
-//! each a loop in ngspice's control language with a fixed iteration count.
+//! delay transients, one per output load, then for each output the search
+//! for its max_capacitance between the two table loads where its transitions
+//! reach max_transition (only where they do), then the setup and hold
+//! bisections; each search is a loop in ngspice's control language with a
+//! fixed iteration count.
 //! Every result is printed as `r_<key> = <value>` (SI units) and read back by
 //! `charz::run`.
 //!
@@ -81,8 +84,19 @@ pub struct DeckPlan {
     pub loads_f: Vec<f64>,
     pub constraint_loads_f: Vec<f64>,
     pub iterations: u32,
-    pub high_frac: f64,
+    /// Setup/hold "correct output": the high output >= track_frac x V(PC) at
+    /// every instant from PC's crest to the end of hold (spec [swing]
+    /// ecrl_track_frac), the low one <= low_frac x A (ecrl_low_max_frac).
+    pub track_frac: f64,
     pub low_frac: f64,
+    /// The library's max_transition (s): max_capacitance is the largest load
+    /// at which every transition of the pin stays within it.
+    pub max_transition: f64,
+    /// Steps of the search for max_capacitance between two table loads.
+    pub cap_iterations: u32,
+    /// The smallest step of that search inside its bracket, relative to the
+    /// bracket's upper end.
+    pub cap_min_step: f64,
     /// delay threshold and upper slew threshold, fractions of the amplitude
     pub delay_frac: f64,
     pub slew_upper_frac: f64,
@@ -212,6 +226,33 @@ fn place(o: &mut String, s: &Stimulus, q: f64) -> Result<(), String> {
     Ok(())
 }
 
+/// The outputs whose max_capacitance the deck bisects: (result key, node,
+/// cycles of the delay pattern in which the output is high). X is high in the
+/// cycles that carry a 1, X_N in those that carry a 0 (cycle 0 settles).
+pub fn cap_outputs(pattern: &[bool]) -> [(&'static str, &'static str, Vec<usize>); 2] {
+    let cycles = |b: bool| (1..pattern.len()).filter(|&n| pattern[n] == b).collect::<Vec<_>>();
+    [("mc_x", "x", cycles(true)), ("mc_xn", "xn", cycles(false))]
+}
+
+/// The `meas` lines of the two transitions of `out` in cycle n (rt<n>: 50 %
+/// to 80 % rising after PC's rising edge; ft<n>: 80 % to 50 % falling after
+/// PC's crest). The tables hold twice these times (docs/liberty.md).
+fn transition_meas(o: &mut String, n: usize, out: &str, t: f64, half: f64, hi80: f64) {
+    let t0 = n as f64 * t;
+    let crest = t0 + t / 2.0;
+    let cross = |sig: &str, val: f64, dir: &str, td: f64| format!("v({sig}) val={} {dir}=1 td={}", e(val), e(td));
+    writeln!(o, "meas tran rt{n} trig {} targ {}", cross(out, half, "rise", t0), cross(out, hi80, "rise", t0)).unwrap();
+    writeln!(o, "meas tran ft{n} trig {} targ {}", cross(out, hi80, "fall", crest), cross(out, half, "fall", crest)).unwrap();
+}
+
+/// Control lines that set `w` to the largest of `exprs` (each a transition, s).
+fn worst_of(o: &mut String, exprs: &[String]) {
+    writeln!(o, "let w = 0").unwrap();
+    for x in exprs {
+        writeln!(o, "if {x} > w\nlet w = {x}\nend").unwrap();
+    }
+}
+
 /// Renders the whole deck.
 pub fn render(p: &DeckPlan) -> Result<String, String> {
     let t = p.period();
@@ -246,9 +287,9 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
     writeln!(o, "XDUT {} {}", p.inst_nodes.join(" "), p.cell).unwrap();
     writeln!(o, "CX x 0 {}", e(p.loads_f[0])).unwrap();
     writeln!(o, "CXN xn 0 {}", e(p.loads_f[0])).unwrap();
-    writeln!(o, "* margins of the high output against {} of the power-clock", p.high_frac).unwrap();
-    writeln!(o, "BMX mx 0 V = v(x) - {}*v(pc)", p.high_frac).unwrap();
-    writeln!(o, "BMXN mxn 0 V = v(xn) - {}*v(pc)", p.high_frac).unwrap();
+    writeln!(o, "* margins of the high output against {} of the power-clock (it tracks the clock)", p.track_frac).unwrap();
+    writeln!(o, "BMX mx 0 V = v(x) - {}*v(pc)", p.track_frac).unwrap();
+    writeln!(o, "BMXN mxn 0 V = v(xn) - {}*v(pc)", p.track_frac).unwrap();
     writeln!(o, ".control").unwrap();
     writeln!(o, "set numdgt=12").unwrap();
     // control vectors made before any transient live in the const plot and
@@ -260,6 +301,14 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
         }
     }
     writeln!(o, "let v = 0\nlet lo = 0\nlet hi = 0\nlet i = 0\nlet pass = 0\nlet endpass = 0\nlet endfail = 0").unwrap();
+    // max_capacitance: the table loads that bracket the limit (found: 1 once a
+    // load's worst transition exceeds it), the load under test, its worst transition
+    writeln!(o, "let w = 0\nlet mcv = 0\nlet d = 0\nlet flo = 0\nlet fhi = 0\nlet side = 0").unwrap();
+    let outs = cap_outputs(&p.pattern);
+    for (key, _, _) in &outs {
+        writeln!(o, "let {key}_lo = 0\nlet {key}_hi = 0\nlet {key}_flo = 0\nlet {key}_fhi = 0\nlet {key}_found = 0").unwrap();
+    }
+    let lim = e(p.max_transition);
 
     // ---- delays, transitions, charges: one transient per load
     let stim = pattern_stimulus(&p.pattern, t);
@@ -282,9 +331,8 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
             // the difference itself.
             let cross = |sig: &str, val: f64, dir: &str, td: f64| format!("v({sig}) val={} {dir}=1 td={}", e(val), e(td));
             writeln!(o, "meas tran cr{n} trig {} targ {}", cross("pc", half, "rise", t0), cross(out, half, "rise", t0)).unwrap();
-            writeln!(o, "meas tran rt{n} trig {} targ {}", cross(out, half, "rise", t0), cross(out, hi80, "rise", t0)).unwrap();
             writeln!(o, "meas tran cf{n} trig {} targ {}", cross("pc", half, "fall", crest), cross(out, half, "fall", crest)).unwrap();
-            writeln!(o, "meas tran ft{n} trig {} targ {}", cross(out, hi80, "fall", crest), cross(out, half, "fall", crest)).unwrap();
+            transition_meas(&mut o, n, out, t, half, hi80);
             // input charge over the rail's rise (trough to crest of its pulse)
             writeln!(o, "meas tran qi{n} integ i({meter}) from={} to={}", e(t0 - t / 4.0), e(t0 + t / 4.0)).unwrap();
             // power-clock charge over evaluate (trough to crest)
@@ -299,7 +347,57 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
                 writeln!(o, "print r_{k}_{m}").unwrap();
             }
         }
+        // the first table load at which a transition of the output exceeds
+        // max_transition closes its bracket; the load before it opens it
+        for (key, _, cycles) in &outs {
+            let tr: Vec<String> = cycles.iter().flat_map(|n| ["rt", "ft"].map(|m| format!("r_l{li}_c{n}_{m}"))).collect();
+            worst_of(&mut o, &tr);
+            writeln!(
+                o,
+                "if {key}_found eq 0\nif w > {lim}\nlet {key}_hi = {}\nlet {key}_fhi = w - {lim}\nlet {key}_found = 1\nelse\nlet {key}_lo = {}\nlet {key}_flo = w - {lim}\nend\nend",
+                e(*cl),
+                e(*cl)
+            )
+            .unwrap();
+        }
         writeln!(o, "destroy all").unwrap();
+    }
+
+    // ---- max_capacitance of each output, where a transition exceeds
+    // max_transition within the table: regula falsi (Illinois) on
+    // f(C) = worst transition - max_transition between the bracketing table
+    // loads, the load equal on both outputs as in the tables. The bracket
+    // keeps f(lo) <= 0 < f(hi); the passing side lo is reported, and the fold
+    // checks that the bracket has closed to CAP_REL_WIDTH of it.
+    for (key, out, cycles) in &outs {
+        writeln!(o, "* -- max_capacitance {key}: output {out}").unwrap();
+        writeln!(o, "let lo = {key}_lo\nlet hi = {key}_hi\nlet flo = {key}_flo\nlet fhi = {key}_fhi\nlet side = 0\nlet i = 0").unwrap();
+        // below the first table load nothing was simulated: the first step is then a bisection
+        writeln!(o, "if lo eq 0\nlet flo = -fhi\nend").unwrap();
+        writeln!(o, "if {key}_found > 0").unwrap();
+        writeln!(o, "while i < {}", p.cap_iterations).unwrap();
+        // the false-position point, kept a step d inside the bracket: a point
+        // that lands on the limit itself (the measured transition is exact to
+        // about 1e-7) would otherwise be chosen again and again
+        writeln!(o, "let d = {} * hi\nlet mcv = (lo * fhi - hi * flo) / (fhi - flo)", e(p.cap_min_step)).unwrap();
+        writeln!(o, "if mcv < lo + d\nlet mcv = lo + d\nend\nif mcv > hi - d\nlet mcv = hi - d\nend").unwrap();
+        writeln!(o, "if hi - lo < 2 * d\nlet mcv = (lo + hi) / 2\nend").unwrap();
+        writeln!(o, "alter cx = mcv\nalter cxn = mcv").unwrap();
+        writeln!(o, "tran 10p {} 0 10p", e(tend)).unwrap();
+        for &n in cycles {
+            transition_meas(&mut o, n, out, t, half, hi80);
+        }
+        let tr: Vec<String> = cycles.iter().flat_map(|n| [format!("2*rt{n}"), format!("2*ft{n}")]).collect();
+        worst_of(&mut o, &tr);
+        writeln!(o, "print mcv\nprint w").unwrap();
+        // Illinois: an end kept twice in a row has its value halved, so that both ends close in
+        writeln!(o, "if w > {lim}\nlet hi = mcv\nlet fhi = w - {lim}\nif side eq 1\nlet flo = flo / 2\nend\nlet side = 1").unwrap();
+        writeln!(o, "else\nlet lo = mcv\nlet flo = w - {lim}\nif side eq -1\nlet fhi = fhi / 2\nend\nlet side = -1\nend").unwrap();
+        writeln!(o, "destroy all\nlet i = i + 1\nend\nend").unwrap();
+        writeln!(o, "let r_{key} = lo\nlet r_{key}_hi = hi\nlet r_{key}_lo0 = {key}_lo\nlet r_{key}_hi0 = {key}_hi\nlet r_{key}_found = {key}_found").unwrap();
+        for m in ["", "_hi", "_lo0", "_hi0", "_found"] {
+            writeln!(o, "print r_{key}{m}").unwrap();
+        }
     }
 
     // ---- setup and hold bisections, judged on cycle 1

@@ -15,11 +15,24 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const CELL: &str = "rs_ecrl_buf_1";
+/// The well and substrate tap: a library cell with area and pg_pins only.
+pub const TAP: &str = crate::cells::tap::NAME;
 /// The cell's pins in the schematic's order, and the deck's node for each.
 pub const PINS: [(&str, &str); 7] =
     [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")];
-/// Output loads of the delay tables (fF): up to the library's max_capacitance.
+/// Output loads of the delay tables (fF), up to spec [liberty].table_max_load_ff.
 pub const LOADS_FF: [f64; 7] = [0.5, 1.0, 2.0, 4.0, 8.0, 14.0, 20.0];
+/// Steps of the search for max_capacitance (regula falsi, Illinois, each
+/// step at least CAP_REL_WIDTH / 4 inside the bracket) between the two table
+/// loads that bracket the limit. Measured (tt and ss at -40 C): 3 to 5 steps
+/// close the bracket within CAP_REL_WIDTH / 4 of the value, 7 to about 3e-5
+/// (the transitions' own numerical noise, ~0.3 ps). The fold refuses a
+/// bracket wider than CAP_REL_WIDTH, so a slower case stops the run rather
+/// than being tabulated.
+pub const CAP_ITERATIONS: u32 = 7;
+/// The widest final bracket of max_capacitance, relative to the value kept
+/// (its passing side): well within the 5 % of an independent bench.
+pub const CAP_REL_WIDTH: f64 = 1e-3;
 /// Loads at which setup and hold are bisected; the larger result is kept.
 pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
 /// Bisection steps: the widest range (1.25 periods, 92 ns) / 2^18 = 0.35 ps,
@@ -38,6 +51,37 @@ pub const RC_STYLES: [(&str, &str); 5] =
 
 pub fn rc_style(corner: &str) -> Result<&'static str> {
     RC_STYLES.iter().find(|(c, _)| *c == corner).map(|(_, s)| *s).ok_or_else(|| anyhow!("unknown corner '{corner}' (tt ss ff sf fs)"))
+}
+
+/// The FO4 floor of a cell's outputs (fF): `fanout` x the largest
+/// capacitance of its data inputs + `wire_ff` (spec [liberty]
+/// min_drive_fanout, min_drive_wire_ff). The clock pin (PC, the power-clock)
+/// is not a data input: an output never drives a PC.
+pub fn fo4_floor(cell: &Cell, fanout: f64, wire_ff: f64) -> Result<f64> {
+    let caps: Vec<f64> = cell.pins.iter().filter(|p| p.direction == "input" && !p.clock).filter_map(|p| p.capacitance).collect();
+    if caps.is_empty() {
+        bail!("cell {}: no data input with a capacitance", cell.name);
+    }
+    Ok(fanout * caps.iter().copied().fold(f64::NEG_INFINITY, f64::max) + wire_ff)
+}
+
+/// The figure `liberty-fo4-floor/<cell>`: each output pin's max_capacitance
+/// at each point (`<corner>_<temp tag>/<pin>`) against the cell's FO4 floor
+/// there. `libs`: (point tag, library).
+pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &crate::spec::Spec) -> Result<crate::unmet::Figure> {
+    let mut f = crate::unmet::Figure::new(format!("liberty-fo4-floor/{cell}"), crate::unmet::Better::Higher, "fF");
+    for (tag, lib) in libs {
+        let c = lib.cell(cell)?;
+        let floor = fo4_floor(c, spec.liberty.min_drive_fanout, spec.liberty.min_drive_wire_ff)?;
+        for p in c.pins.iter().filter(|p| p.direction == "output") {
+            let mc = p.max_capacitance.ok_or_else(|| anyhow!("{tag}: cell {cell} pin {}: no max_capacitance", p.name))?;
+            f.push(format!("{tag}/{}", p.name), mc, floor);
+        }
+    }
+    if f.points.is_empty() {
+        bail!("cell {cell}: no output pin");
+    }
+    Ok(f)
 }
 
 /// One characterization point.
@@ -68,13 +112,27 @@ pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
     v
 }
 
-/// Delay-table columns of one output, ns, one value per load.
+/// Delay-table columns of one output, ns, one value per load, and its
+/// max_capacitance (fF).
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Arcs {
     pub cell_rise: Vec<f64>,
     pub rise_transition: Vec<f64>,
     pub cell_fall: Vec<f64>,
     pub fall_transition: Vec<f64>,
+    /// The largest load at which every transition of the output (rise and
+    /// fall, every history) stays within max_transition; the largest table
+    /// load when they all do there.
+    pub max_capacitance: f64,
+}
+
+/// The table loads that bracket the limit: (the last load before the first
+/// one whose worst transition exceeds `limit`, that load), with 0 before the
+/// first load; None when no load exceeds it. The first crossing counts: a
+/// load past it is never claimed even if a heavier one passes again.
+pub fn cap_bracket(loads: &[f64], worst: &[f64], limit: f64) -> Option<(f64, f64)> {
+    let i = worst.iter().position(|w| *w > limit)?;
+    Some((if i == 0 { 0.0 } else { loads[i - 1] }, loads[i]))
 }
 
 /// What one point measured (ns, fF).
@@ -138,8 +196,11 @@ pub fn plan(point: &Point, pins: &[String], model_lib: &str, spec: &crate::spec:
         loads_f: LOADS_FF.iter().map(|c| c * 1e-15).collect(),
         constraint_loads_f: CONSTRAINT_LOADS_FF.iter().map(|c| c * 1e-15).collect(),
         iterations: ITERATIONS,
-        high_frac: spec.swing.ecrl_high_min_frac,
+        track_frac: spec.swing.ecrl_track_frac,
         low_frac: spec.swing.ecrl_low_max_frac,
+        max_transition: spec.liberty.max_transition_ns * 1e-9,
+        cap_iterations: CAP_ITERATIONS,
+        cap_min_step: CAP_REL_WIDTH / 4.0,
         delay_frac: spec.liberty.delay_threshold_pct / 100.0,
         slew_upper_frac: spec.liberty.slew_upper_threshold_pct / 100.0,
         pattern: PATTERN.to_vec(),
@@ -202,6 +263,39 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
             if li == 0 {
                 m.cap_pc = m.cap_pc.max(get(&format!("l{li}_c{n}_qp"))? / p.amp * 1e15);
             }
+        }
+    }
+    // max_capacitance: the deck's bracket must be the one the tables give
+    // (the two are computed apart: in ngspice's control language and here)
+    let limit = p.max_transition * 1e9;
+    for ((key, _, _), out) in deck::cap_outputs(&p.pattern).iter().zip([&mut m.x, &mut m.x_n]) {
+        let worst: Vec<f64> = out.rise_transition.iter().zip(&out.fall_transition).map(|(r, f)| r.max(*f)).collect();
+        let want = cap_bracket(&m.loads_ff, &worst, limit);
+        let found = get(&format!("{key}_found"))? != 0.0;
+        let (lo0, hi0) = (round_ff(get(&format!("{key}_lo0"))? * 1e15), round_ff(get(&format!("{key}_hi0"))? * 1e15));
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-6;
+        match want {
+            None if !found => out.max_capacitance = *m.loads_ff.last().ok_or_else(|| anyhow!("no table loads"))?,
+            Some((lo, hi)) if found && close(lo, lo0) && close(hi, hi0) => {
+                let (mc, mc_hi) = (get(key)? * 1e15, get(&format!("{key}_hi"))? * 1e15);
+                if !(mc >= lo - 1e-9 && mc_hi <= hi + 1e-9 && mc < mc_hi && mc_hi - mc <= CAP_REL_WIDTH * mc) {
+                    bail!(
+                        "{key}: the search for max_capacitance ended on ({mc:.6}, {mc_hi:.6}) fF after {} steps: \
+                         not an interval inside ({lo}, {hi}) fF narrower than {} % of its lower end",
+                        p.cap_iterations,
+                        CAP_REL_WIDTH * 100.0
+                    );
+                }
+                out.max_capacitance = round_ff(mc);
+            }
+            _ => bail!(
+                "{key}: the deck bracketed max_capacitance as {} but the tables give {}",
+                if found { format!("({lo0}, {hi0}) fF") } else { "none (every transition within the limit)".into() },
+                match want {
+                    Some((lo, hi)) => format!("({lo}, {hi}) fF"),
+                    None => "none".into(),
+                }
+            ),
         }
     }
     for b in &p.bisections {
@@ -294,7 +388,9 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
     }
     attrs.push(("slew_derate_from_library".into(), "1".into()));
     attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
-    attrs.push(("default_max_capacitance".into(), n(ls.table_max_load_ff)));
+    // the smallest max_capacitance of the file's output pins: a pin that
+    // states none gets no more than the weakest measured output can drive
+    attrs.push(("default_max_capacitance".into(), n(m.x.max_capacitance.min(m.x_n.max_capacitance))));
     attrs.push(("nom_process".into(), "1".into()));
 
     let tmpl = format!("rs_load_{}", m.loads_ff.len());
@@ -332,7 +428,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         direction: "output".into(),
         clock: false,
         capacitance: None,
-        max_capacitance: Some(ls.table_max_load_ff),
+        max_capacitance: Some(a.max_capacitance),
         max_transition: Some(ls.max_transition_ns),
         timings: vec![
             Timing {
@@ -369,6 +465,13 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
             output(&xn, &m.x_n),
         ],
     };
+    // the tap: a library cell without logic pins, so that STA and netlists accept it
+    let tap = Cell {
+        name: TAP.into(),
+        area: lef_area(TAP),
+        pg_pins: vec![(spec.library.well_bias_pin.clone(), "nwell".into()), (spec.library.ground_pin.clone(), "primary_ground".into())],
+        pins: vec![],
+    };
     let comment = format!(
         "{lib} at process corner {c}, {t} C, power-clock {a} V sine at {f} MHz.\n\
          Characterized by `rotary lib characterize` with our own ngspice runs\n\
@@ -392,7 +495,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         nom_voltage: spec.power_clock.amplitude_v,
         voltage_map: vec![(spec.library.well_bias_pin.clone(), spec.power_clock.well_bias_v), (spec.library.ground_pin.clone(), 0.0)],
         load_template: Some((tmpl, m.loads_ff.clone())),
-        cells: vec![cell],
+        cells: vec![cell, tap],
     }
 }
 
@@ -499,6 +602,19 @@ mod tests {
         assert_eq!(d.matches("* -- load ").count(), LOADS_FF.len());
         assert_eq!(d.matches("* -- bisection ").count(), 8 * CONSTRAINT_LOADS_FF.len());
         assert_eq!(d.matches(&format!("while i < {}", ITERATIONS + 2)).count(), 16);
+        // max_capacitance: one search per output, bracketed after every load, judged against 20 ns
+        assert_eq!(d.matches(&format!("while i < {CAP_ITERATIONS}")).count(), 2);
+        for key in ["mc_x", "mc_xn"] {
+            assert_eq!(d.matches(&format!("if {key}_found eq 0\nif w > 2.000000000e-8\n")).count(), LOADS_FF.len());
+            for m in ["", "_hi", "_lo0", "_hi0", "_found"] {
+                assert!(d.contains(&format!("print r_{key}{m}\n")), "{key}{m}");
+            }
+        }
+        // X is high in cycles 1 and 2 of the pattern, X_N in 3 and 4: the search measures those
+        let x = &d[d.find("* -- max_capacitance mc_x:").unwrap()..d.find("* -- max_capacitance mc_xn:").unwrap()];
+        assert!(x.contains("meas tran ft2 trig v(x) ") && !x.contains("v(xn)") && !x.contains("ft3"));
+        // setup and hold judge the high output against ecrl_track_frac x V(PC)
+        assert!(d.contains(&format!("BMX mx 0 V = v(x) - {}*v(pc)\n", spec.swing.ecrl_track_frac)));
         // every result the fold needs is printed
         for li in 0..LOADS_FF.len() {
             for n in 1..PATTERN.len() {
@@ -533,7 +649,129 @@ mod tests {
                 r.insert(format!("{k}_endfail"), 0.0);
             }
         }
+        // every transition within 20 ns: no search, the deck's lo stays on the last load
+        for key in ["mc_x", "mc_xn"] {
+            let last = *p.loads_f.last().unwrap();
+            for (m, v) in [("", last), ("_hi", 0.0), ("_lo0", last), ("_hi0", 0.0), ("_found", 0.0)] {
+                r.insert(format!("{key}{m}"), v);
+            }
+        }
         r
+    }
+
+    /// The synthetic results with X's fall transition over 20 ns from load 4
+    /// (8 fF) on, and the deck's search for X ending on (lo, hi) fF.
+    fn over_from_load_4(p: &deck::DeckPlan, lo0: f64, lo: f64, hi: f64) -> BTreeMap<String, f64> {
+        let mut r = synthetic(p);
+        for li in 4..p.loads_f.len() {
+            r.insert(format!("l{li}_c2_ft"), (20.5 + li as f64) * 1e-9);
+        }
+        for (m, v) in [("", lo), ("_hi", hi), ("_lo0", lo0), ("_hi0", 8.0), ("_found", 1.0)] {
+            r.insert(format!("mc_x{m}"), if m == "_found" { v } else { v * 1e-15 });
+        }
+        r
+    }
+
+    #[test]
+    fn cap_bracket_is_the_first_crossing() {
+        let loads = [0.5, 1.0, 2.0, 4.0];
+        assert_eq!(cap_bracket(&loads, &[10.0, 20.0, 20.0, 20.0], 20.0), None, "on the limit is within");
+        assert_eq!(cap_bracket(&loads, &[10.0, 20.0, 20.0001, 19.0], 20.0), Some((1.0, 2.0)), "a lighter crossing counts even if a heavier load passes again");
+        assert_eq!(cap_bracket(&loads, &[20.0001, 10.0, 10.0, 10.0], 20.0), Some((0.0, 0.5)));
+    }
+
+    #[test]
+    fn fold_takes_max_capacitance_from_a_bracket_that_agrees_with_the_tables() {
+        let spec = crate::spec::Spec::load().unwrap();
+        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
+        let p = plan(&Point::new("ss", -40).unwrap(), &pins, "m", &spec).unwrap();
+        // none over the limit: the table's largest load
+        let m = fold(&synthetic(&p), &p).unwrap();
+        assert_eq!((m.x.max_capacitance, m.x_n.max_capacitance), (20.0, 20.0));
+        // over from 8 fF: the search's passing side, rounded to 1e-6 fF
+        let m = fold(&over_from_load_4(&p, 4.0, 6.2769339, 6.2771309), &p).unwrap();
+        assert_eq!(m.x.max_capacitance, 6.276934);
+        assert_eq!(m.x_n.max_capacitance, 20.0);
+        // the widest bracket accepted: CAP_REL_WIDTH of the value, and just past it
+        let lo = 6.0;
+        assert!(fold(&over_from_load_4(&p, 4.0, lo, lo * (1.0 + CAP_REL_WIDTH) - 1e-9), &p).is_ok());
+        let e = fold(&over_from_load_4(&p, 4.0, lo, lo * (1.0 + CAP_REL_WIDTH) + 1e-9), &p).unwrap_err();
+        assert!(format!("{e:#}").contains("mc_x: the search"), "{e:#}");
+        // a result outside the table's bracket
+        assert!(fold(&over_from_load_4(&p, 4.0, 8.0, 8.001), &p).is_err());
+        // the deck's bracket differs from the tables' (4, 8) fF
+        let e = fold(&over_from_load_4(&p, 2.0, 6.0, 6.001), &p).unwrap_err();
+        assert!(format!("{e:#}").contains("the tables give (4, 8) fF"), "{e:#}");
+        // the deck found no crossing where the tables have one, and the reverse
+        let mut r = over_from_load_4(&p, 4.0, 6.0, 6.001);
+        r.insert("mc_x_found".into(), 0.0);
+        assert!(fold(&r, &p).is_err());
+        let mut r = synthetic(&p);
+        r.insert("mc_xn_found".into(), 1.0);
+        assert!(fold(&r, &p).is_err());
+    }
+
+    /// A cell as the Liberty holds it: inputs A and A_N, clock PC, outputs X and X_N.
+    fn lib_with(cap_a: f64, cap_an: f64, mc_x: f64, mc_xn: f64) -> Library {
+        let pin = |name: &str, dir: &str, clock: bool, cap: Option<f64>, mc: Option<f64>| Pin {
+            name: name.into(),
+            direction: dir.into(),
+            clock,
+            capacitance: cap,
+            max_capacitance: mc,
+            max_transition: None,
+            timings: vec![],
+        };
+        Library {
+            name: "l".into(),
+            comment: String::new(),
+            attrs: vec![],
+            nom_temperature: 27.0,
+            nom_voltage: 1.8,
+            voltage_map: vec![],
+            load_template: None,
+            cells: vec![Cell {
+                name: CELL.into(),
+                area: None,
+                pg_pins: vec![],
+                pins: vec![
+                    pin("A", "input", false, Some(cap_a), None),
+                    pin("A_N", "input", false, Some(cap_an), None),
+                    pin("PC", "input", true, Some(20.0), None),
+                    pin("X", "output", false, None, Some(mc_x)),
+                    pin("X_N", "output", false, None, Some(mc_xn)),
+                ],
+            }],
+        }
+    }
+
+    // The FO4 floor: 4 x 1.25 fF + 1 fF = 6 fF (PC's 20 fF does not count),
+    // each side of the limit, on each pin.
+    #[test]
+    fn fo4_floor_each_side_of_the_limit() {
+        let spec = crate::spec::Spec::load().unwrap();
+        assert_eq!((spec.liberty.min_drive_fanout, spec.liberty.min_drive_wire_ff), (4.0, 1.0));
+        let l = lib_with(1.2, 1.25, 6.0, 20.0);
+        assert_eq!(fo4_floor(l.cell(CELL).unwrap(), 4.0, 1.0).unwrap(), 6.0);
+        let fig = |mx: f64, mxn: f64| {
+            let l = lib_with(1.2, 1.25, mx, mxn);
+            fo4_figure(&[("ss_n40C".to_string(), &l)], CELL, &spec).unwrap()
+        };
+        let f = fig(6.0, 20.0);
+        assert_eq!(f.id, "liberty-fo4-floor/rs_ecrl_buf_1");
+        assert_eq!(f.points.iter().map(|p| p.key.as_str()).collect::<Vec<_>>(), ["ss_n40C/X", "ss_n40C/X_N"]);
+        assert!(f.missed().is_empty());
+        let f = fig(5.9999, 20.0);
+        assert_eq!(f.missed().len(), 1);
+        assert_eq!(f.row_measured(), "`ss_n40C/X=5.9999` fF");
+        assert_eq!(fig(20.0, 5.9999).missed()[0].key, "ss_n40C/X_N");
+        // the larger input sets the floor
+        let l = lib_with(1.2500001, 1.25, 6.0, 20.0);
+        assert_eq!(fo4_figure(&[("p".to_string(), &l)], CELL, &spec).unwrap().missed().len(), 1);
+        // a pin without max_capacitance is an error, not a pass
+        let mut l = lib_with(1.2, 1.25, 6.0, 20.0);
+        l.cells[0].pins[3].max_capacitance = None;
+        assert!(fo4_figure(&[("p".to_string(), &l)], CELL, &spec).is_err());
     }
 
     #[test]

@@ -506,7 +506,8 @@ pub struct Figure {
     pub is_time: bool,
 }
 
-/// Every figure of a library (tables, capacitances), named stably.
+/// Every figure of a library (tables, capacitances, max_capacitance, area),
+/// named stably.
 pub fn figures(lib: &Library) -> Vec<Figure> {
     let mut v = Vec::new();
     for c in &lib.cells {
@@ -516,6 +517,9 @@ pub fn figures(lib: &Library) -> Vec<Figure> {
         for p in &c.pins {
             if let Some(x) = p.capacitance {
                 v.push(Figure { name: format!("{}/{}/capacitance", c.name, p.name), value: x, is_time: false });
+            }
+            if let Some(x) = p.max_capacitance {
+                v.push(Figure { name: format!("{}/{}/max_capacitance", c.name, p.name), value: x, is_time: false });
             }
             for t in &p.timings {
                 for tb in &t.tables {
@@ -543,12 +547,33 @@ pub fn within(committed: f64, regenerated: f64, rel: f64, abs_ns: Option<f64>) -
     d <= rel * regenerated.abs() + eps || abs_ns.map_or(false, |a| d <= a + eps)
 }
 
+/// What a cell is made of besides its figures: its pg_pins (name, type) and
+/// its pins (name, direction, clock), as a comparable text.
+fn shape(c: &Cell) -> String {
+    let pg: Vec<String> = c.pg_pins.iter().map(|(n, t)| format!("{n}:{t}")).collect();
+    let pins: Vec<String> = c.pins.iter().map(|p| format!("{}:{}{}", p.name, p.direction, if p.clock { ":clock" } else { "" })).collect();
+    format!("pg_pins [{}] pins [{}]", pg.join(" "), pins.join(" "))
+}
+
 /// Compares a committed library with a regenerated one: every figure of the
 /// regenerated library must exist in the committed one and pass `within`,
-/// and the two must have the same figures and the same load index.
+/// and the two must have the same cells (each with the same pg_pins and
+/// pins), the same figures and the same load index.
 /// Returns the list of misses (empty = pass).
 pub fn compare(committed: &Library, regenerated: &Library, rel: f64, abs_ns: f64) -> Vec<String> {
     let mut miss = Vec::new();
+    for r in &regenerated.cells {
+        match committed.cells.iter().find(|c| c.name == r.name) {
+            None => miss.push(format!("cell {}: missing from the committed file", r.name)),
+            Some(c) if shape(c) != shape(r) => miss.push(format!("cell {}: committed {} vs regenerated {}", r.name, shape(c), shape(r))),
+            Some(_) => {}
+        }
+    }
+    for c in &committed.cells {
+        if !regenerated.cells.iter().any(|r| r.name == c.name) {
+            miss.push(format!("cell {}: not in the regenerated file", c.name));
+        }
+    }
     if committed.load_template != regenerated.load_template {
         miss.push(format!("load template differs: {:?} vs {:?}", committed.load_template, regenerated.load_template));
     }
@@ -575,14 +600,86 @@ pub fn compare(committed: &Library, regenerated: &Library, rel: f64, abs_ns: f64
     miss
 }
 
-/// Transition-table entries above `limit_ns` (the library's max_transition):
-/// a file whose own tables exceed it within max_capacitance contradicts itself.
-pub fn transitions_over(lib: &Library, limit_ns: f64) -> Vec<String> {
-    figures(lib)
-        .into_iter()
-        .filter(|f| f.name.contains("_transition[") && f.value > limit_ns + 1e-12)
-        .map(|f| format!("{} = {} ns > {}", f.name, num(f.value), num(limit_ns)))
-        .collect()
+/// How an output pin's max_capacitance disagrees with its own transition
+/// tables and the library's max_transition `limit_ns` (empty: it agrees).
+/// It agrees when
+/// - it is given, and not beyond the table (`table_max_ff`, the largest load
+///   the tables vouch for);
+/// - every transition at every table load up to it is within the limit (so
+///   is then the linear interpolation between two such loads);
+/// - it is where the limit is reached: at or above the last table load
+///   before the first one with a transition over the limit (and below that
+///   one), or `table_max_ff` itself when no table load is over the limit.
+///
+/// Where exactly between those two loads is a simulation (charz), which the
+/// tables cannot check: between two loads the transition is convex in the
+/// load, so the table's linear interpolation lies above the simulated curve
+/// (docs/liberty.md).
+pub fn max_capacitance_issues(pin: &Pin, limit_ns: f64, table_max_ff: f64) -> Vec<String> {
+    let eps = 1e-9;
+    let mut v = Vec::new();
+    let Some(mc) = pin.max_capacitance else {
+        return vec![format!("pin {}: no max_capacitance", pin.name)];
+    };
+    if mc > table_max_ff + eps {
+        v.push(format!("pin {}: max_capacitance {} fF lies beyond the table's largest load {} fF", pin.name, num(mc), num(table_max_ff)));
+    }
+    if mc < 0.0 {
+        v.push(format!("pin {}: max_capacitance {} fF is negative", pin.name, num(mc)));
+    }
+    let tables: Vec<(String, &Table)> = pin
+        .timings
+        .iter()
+        .flat_map(|t| t.tables.iter().map(move |tb| (format!("{}:{}/{}", t.related_pin, t.timing_type, tb.kind), tb)))
+        .filter(|(_, tb)| tb.kind.ends_with("_transition"))
+        .collect();
+    if tables.is_empty() {
+        v.push(format!("pin {}: no transition table", pin.name));
+        return v;
+    }
+    // the first table load with a transition over the limit, and the load before it
+    let mut first_over: Option<f64> = None;
+    for (name, tb) in &tables {
+        for (x, y) in tb.index_1.iter().zip(&tb.values) {
+            if *y > limit_ns {
+                first_over = Some(first_over.map_or(*x, |f: f64| f.min(*x)));
+                if *x <= mc + eps {
+                    v.push(format!(
+                        "pin {}: {name} at {} fF is {} ns, over max_transition {} ns, within max_capacitance {} fF",
+                        pin.name,
+                        num(*x),
+                        num(*y),
+                        num(limit_ns),
+                        num(mc)
+                    ));
+                }
+            }
+        }
+    }
+    match first_over {
+        None if (mc - table_max_ff).abs() > eps => v.push(format!(
+            "pin {}: max_capacitance {} fF, but every transition is within max_transition {} ns up to the table's largest load {} fF",
+            pin.name,
+            num(mc),
+            num(limit_ns),
+            num(table_max_ff)
+        )),
+        None => {}
+        Some(xf) => {
+            let below = tables.iter().flat_map(|(_, tb)| tb.index_1.iter().copied()).filter(|x| *x < xf).fold(0.0, f64::max);
+            if mc < below - eps {
+                v.push(format!(
+                    "pin {}: max_capacitance {} fF lies below {} fF, where every transition is still within max_transition {} ns (the first load over it is {} fF)",
+                    pin.name,
+                    num(mc),
+                    num(below),
+                    num(limit_ns),
+                    num(xf)
+                ));
+            }
+        }
+    }
+    v
 }
 
 #[cfg(test)]
@@ -669,14 +766,65 @@ mod tests {
         assert!(!within(0.0204, 0.02, 0.01, None));
     }
 
+    /// An output pin with rise and fall transitions over loads 2, 4, 8, 20 fF.
+    fn out_pin(rise: [f64; 4], fall: [f64; 4], mc: f64) -> Pin {
+        let tb = |kind: &str, v: [f64; 4]| Table { kind: kind.into(), template: "t".into(), index_1: vec![2.0, 4.0, 8.0, 20.0], values: v.to_vec() };
+        Pin {
+            name: "X".into(),
+            direction: "output".into(),
+            clock: false,
+            capacitance: None,
+            max_capacitance: Some(mc),
+            max_transition: Some(20.0),
+            timings: vec![
+                Timing { related_pin: "PC".into(), timing_type: "rising_edge".into(), tables: vec![tb("cell_rise", [9.0; 4]), tb("rise_transition", rise)] },
+                Timing { related_pin: "PC".into(), timing_type: "falling_edge".into(), tables: vec![tb("cell_fall", [99.0; 4]), tb("fall_transition", fall)] },
+            ],
+        }
+    }
+
+    // The gate of max_capacitance against the pin's own tables, limit 20 ns,
+    // each side of each of its limits.
     #[test]
-    fn max_transition_limit() {
-        let mut l = sample();
-        l.cells[0].pins[0].timings[0].tables[0].kind = "rise_transition".into();
-        l.cells[0].pins[0].timings[0].tables[0].values = vec![19.9999, 20.0];
-        assert!(transitions_over(&l, 20.0).is_empty());
-        l.cells[0].pins[0].timings[0].tables[0].values = vec![19.9999, 20.0001];
-        assert_eq!(transitions_over(&l, 20.0).len(), 1);
+    fn max_capacitance_where_the_limit_is_reached() {
+        let rise = [10.0, 10.0, 11.0, 12.0];
+        // the fall transition crosses 20 ns between 4 and 8 fF
+        let fall = [16.0, 17.0, 23.0, 49.0];
+        let ok = |mc: f64| max_capacitance_issues(&out_pin(rise, fall, mc), 20.0, 20.0);
+        assert!(ok(6.3).is_empty(), "{:?}", ok(6.3));
+        // above: the 8 fF point (23 ns) lies within a max_capacitance of 8 fF
+        assert!(ok(7.9999).is_empty());
+        assert_eq!(ok(8.0).len(), 1, "{:?}", ok(8.0));
+        // below: under 4 fF, where every transition is still within 20 ns
+        assert!(ok(4.0).is_empty());
+        assert_eq!(ok(3.9999).len(), 1, "{:?}", ok(3.9999));
+        // a table point on the limit passes, just over it fails
+        let at = |f4: f64, mc: f64| max_capacitance_issues(&out_pin(rise, [16.0, f4, 23.0, 49.0], mc), 20.0, 20.0);
+        assert!(at(20.0, 6.0).is_empty());
+        assert_eq!(at(20.0001, 6.0).len(), 1, "{:?}", at(20.0001, 6.0));
+        assert!(at(20.0001, 3.9999).is_empty(), "{:?}", at(20.0001, 3.9999));
+        // the rise transition counts as well
+        let r = max_capacitance_issues(&out_pin([10.0, 20.0001, 11.0, 12.0], fall, 6.3), 20.0, 20.0);
+        assert_eq!(r.len(), 1, "{r:?}");
+        assert!(r[0].contains("rise_transition"));
+    }
+
+    #[test]
+    fn max_capacitance_at_the_end_of_the_table() {
+        let rise = [10.0, 10.0, 11.0, 12.0];
+        let ok = |f20: f64, mc: f64| max_capacitance_issues(&out_pin(rise, [16.0, 17.0, 18.0, f20], mc), 20.0, 20.0);
+        // every transition within the limit: max_capacitance is the table's end, no more, no less
+        assert!(ok(20.0, 20.0).is_empty());
+        assert_eq!(ok(20.0, 19.9999).len(), 1);
+        assert!(ok(20.0, 20.0001).iter().any(|m| m.contains("beyond the table")), "{:?}", ok(20.0, 20.0001));
+        // just over at 20 fF: max_capacitance between 8 and 20 fF
+        assert!(ok(20.0001, 19.9999).is_empty());
+        assert!(ok(20.0001, 8.0).is_empty());
+        assert_eq!(ok(20.0001, 7.9999).len(), 1);
+        assert_eq!(ok(20.0001, 20.0).len(), 1);
+        let mut p = out_pin(rise, [16.0, 17.0, 18.0, 19.0], 20.0);
+        p.max_capacitance = None;
+        assert_eq!(max_capacitance_issues(&p, 20.0, 20.0).len(), 1);
     }
 
     #[test]
@@ -690,5 +838,39 @@ mod tests {
         assert!(m[0].contains("cell_rise[0]"));
         b.cells[0].pins[0].timings.clear();
         assert_eq!(compare(&a, &b, 0.01, 0.0005).len(), 2);
+    }
+
+    #[test]
+    fn compare_covers_max_capacitance_and_cells_without_pins() {
+        let mut a = sample();
+        a.cells.push(Cell { name: "tap".into(), area: Some(8.3232), pg_pins: vec![("VPB".into(), "nwell".into())], pins: vec![] });
+        let b = a.clone();
+        assert!(compare(&a, &b, 0.01, 0.0005).is_empty());
+        // max_capacitance: relative only, each side
+        let mut c = a.clone();
+        c.cells[0].pins[0].max_capacitance = Some(20.0 * 1.0099);
+        assert!(compare(&c, &b, 0.01, 0.0005).is_empty());
+        c.cells[0].pins[0].max_capacitance = Some(20.0 * 1.0101);
+        assert_eq!(compare(&c, &b, 0.01, 0.0005).len(), 1);
+        c.cells[0].pins[0].max_capacitance = Some(20.0 * 0.9899);
+        let m = compare(&c, &b, 0.01, 0.0005);
+        assert!(m.len() == 1 && m[0].contains("c/X/max_capacitance"), "{m:?}");
+        c.cells[0].pins[0].max_capacitance = None;
+        assert!(compare(&c, &b, 0.01, 0.0005)[0].contains("missing"));
+        // the pinless cell: missing, extra, another pg_pin, another area
+        let mut c = a.clone();
+        c.cells.pop();
+        assert!(compare(&c, &b, 0.01, 0.0005).iter().any(|m| m.contains("cell tap: missing")));
+        assert!(compare(&b, &c, 0.01, 0.0005).iter().any(|m| m.contains("cell tap: not in the regenerated")));
+        let mut c = a.clone();
+        c.cells[1].pg_pins[0].1 = "primary_power".into();
+        assert_eq!(compare(&c, &b, 0.01, 0.0005).len(), 1);
+        let mut c = a.clone();
+        c.cells[1].area = Some(8.3232 * 1.02);
+        assert_eq!(compare(&c, &b, 0.01, 0.0005).len(), 1);
+        // a pin that becomes a clock, or changes direction
+        let mut c = a.clone();
+        c.cells[0].pins[0].clock = true;
+        assert_eq!(compare(&c, &b, 0.01, 0.0005).len(), 1);
     }
 }
