@@ -1,6 +1,7 @@
 //! Liberty gate: every committed figure within 1 % or 0.5 ps of a fresh
 //! characterization (spec [tolerance]), and the planted faults it must catch:
-//! one delay halved, and a 125 C table replaced by the -40 C one.
+//! one delay halved, a 125 C table replaced by the -40 C one, a
+//! max_capacitance 2 % off, the tap cell missing or with another area.
 //!
 //! One regeneration of the CI points (tt, ss x -40/27/125 C) serves all three
 //! checks; it runs at most two ngspice processes at a time.
@@ -73,6 +74,33 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
     let m = compare(&bad, regen, rel, abs_ns);
     assert_eq!(m.len(), 1, "{m:?}");
     assert!(m[0].contains("X/PC:rising_edge/cell_rise[3]"), "{m:?}");
+
+    // (b2) max_capacitance of each output 2 % off either way is caught and named,
+    // at the coldest point (a characterized value) and the warmest (the table's end)
+    for (corner, temp) in [("ss", -40), ("tt", 125)] {
+        let (_, committed, regen) = libs.iter().find(|(p, _, _)| p.corner == corner && p.temp_c == temp).unwrap();
+        for pin in ["X", "X_N"] {
+            for k in [1.02, 0.98] {
+                let mut bad = committed.clone();
+                let x = bad.cells[0].pins.iter_mut().find(|p| p.name == pin).unwrap();
+                x.max_capacitance = x.max_capacitance.map(|c| c * k);
+                let m = compare(&bad, regen, rel, abs_ns);
+                assert_eq!(m.len(), 1, "{corner} {temp}C {pin} x{k}: {m:?}");
+                assert!(m[0].contains(&format!("{}/{pin}/max_capacitance", charz::CELL)), "{m:?}");
+            }
+        }
+    }
+
+    // (b3) the tap cell missing, or with 2 % more area, is caught
+    let mut bad = committed.clone();
+    bad.cells.retain(|c| c.name != charz::TAP);
+    let m = compare(&bad, regen, rel, abs_ns);
+    assert!(m.iter().any(|m| m.contains(&format!("cell {}: missing", charz::TAP))), "{m:?}");
+    let mut bad = committed.clone();
+    let tap = bad.cells.iter_mut().find(|c| c.name == charz::TAP).unwrap();
+    tap.area = tap.area.map(|a| a * 1.02);
+    let m = compare(&bad, regen, rel, abs_ns);
+    assert!(m.len() == 1 && m[0].contains(&format!("{}/area", charz::TAP)), "{m:?}");
 
     // (c) a 125 C table replaced by the -40 C one is caught, for each corner
     // and each delay table of X

@@ -116,14 +116,21 @@ fn liberty_units_and_limits_match_spec() {
             assert_eq!(f(&format!("slew_upper_threshold_pct_{d}")), ls.slew_upper_threshold_pct);
         }
         assert_eq!(f("default_max_transition"), ls.max_transition_ns);
-        assert_eq!(f("default_max_capacitance"), ls.table_max_load_ff);
         assert_eq!(lib.nom_temperature, p.temp_c as f64);
         assert_eq!(lib.nom_voltage, spec.power_clock.amplitude_v);
         let c = lib.cell(charz::CELL).unwrap();
+        // the load index ends at the spec's largest table load
+        let idx = &lib.load_template.as_ref().expect("a load template").1;
+        assert_eq!(idx.last(), Some(&ls.table_max_load_ff), "{}", path.display());
+        let mut smallest = f64::INFINITY;
         for pin in c.pins.iter().filter(|p| p.direction == "output") {
-            assert_eq!(pin.max_capacitance, Some(ls.table_max_load_ff), "{}", pin.name);
+            let mc = pin.max_capacitance.unwrap_or_else(|| panic!("{}: {} has no max_capacitance", path.display(), pin.name));
+            assert!(mc > 0.0 && mc <= ls.table_max_load_ff, "{}: {} max_capacitance {mc}", path.display(), pin.name);
+            smallest = smallest.min(mc);
             assert_eq!(pin.max_transition, Some(ls.max_transition_ns), "{}", pin.name);
         }
+        // the default is the smallest output pin's value (docs/liberty.md)
+        assert_eq!(f("default_max_capacitance"), smallest, "{}", path.display());
         // the power-clock is a clock pin, never a pg_pin; bias and ground are pg_pins
         let pc = c.pin(&spec.library.power_clock_pin).unwrap();
         assert!(pc.clock && ls.power_clock_is_clock_pin);
@@ -164,22 +171,70 @@ fn unknown_kit_is_nokit() {
     assert!(err.contains("nokit"), "{err}");
 }
 
-/// Every transition in the tables stays within the library's max_transition
-/// (up to max_capacitance). A miss is a measured figure: listed in UNMET.md
-/// under `liberty-max-transition/rs_ecrl_buf_1` until the cell meets it.
+/// Each output pin's max_capacitance agrees with its own transition tables:
+/// every transition at the table loads up to it is within max_transition, and
+/// it is where the limit is reached (between the last table load within the
+/// limit and the first one over it), or the table's largest load when no
+/// transition is over. The gate's just-past-limit cases are unit tests of
+/// `views::liberty::max_capacitance_issues`.
 #[test]
-fn liberty_transitions_within_max_transition() {
+fn liberty_max_capacitance_is_where_transitions_reach_max_transition() {
     let spec = Spec::load().unwrap();
-    use rotary_slice::unmet::{Better, Figure};
-    let mut f = Figure::new(format!("liberty-max-transition/{}", charz::CELL), Better::Lower, "ns");
+    let mut issues = Vec::new();
     for p in charz::ci_points(&spec) {
-        let lib = Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap();
-        let worst = rotary_slice::views::liberty::figures(&lib)
-            .into_iter()
-            .filter(|x| x.name.contains("_transition["))
-            .map(|x| x.value)
-            .fold(f64::NEG_INFINITY, f64::max);
-        f.push(p.tag(), worst, spec.liberty.max_transition_ns);
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
+        let c = lib.cell(charz::CELL).unwrap();
+        for pin in c.pins.iter().filter(|x| x.direction == "output") {
+            let m = rotary_slice::views::liberty::max_capacitance_issues(pin, spec.liberty.max_transition_ns, spec.liberty.table_max_load_ff);
+            issues.extend(m.into_iter().map(|m| format!("{}: {m}", p.tag())));
+            println!("{} {}: max_capacitance {:?} fF", p.tag(), pin.name, pin.max_capacitance);
+        }
     }
-    rotary_slice::unmet::judge(&f).unwrap();
+    assert!(issues.is_empty(), "{}", issues.join("\n"));
+}
+
+/// The FO4 floor (spec [liberty]): each output pin's max_capacitance at each
+/// point is at least min_drive_fanout x the cell's largest data-input
+/// capacitance + min_drive_wire_ff. A miss is a measured figure, listed in
+/// UNMET.md under `liberty-fo4-floor/rs_ecrl_buf_1` (a ratchet, src/unmet.rs).
+#[test]
+fn liberty_max_capacitance_meets_the_fo4_floor() {
+    let spec = Spec::load().unwrap();
+    let mut libs = Vec::new();
+    for p in charz::ci_points(&spec) {
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        libs.push((p.tag(), Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"))));
+    }
+    let refs: Vec<(String, &Library)> = libs.iter().map(|(t, l)| (t.clone(), l)).collect();
+    let f = charz::fo4_figure(&refs, charz::CELL, &spec).unwrap_or_else(|e| panic!("{e:#}"));
+    for p in &f.points {
+        println!("{}: max_capacitance {:.4} fF, floor {:.4} fF", p.key, p.value, p.limit);
+    }
+    rotary_slice::unmet::judge(&f).unwrap_or_else(|e| panic!("{e:#}"));
+}
+
+/// The tap is a library cell: in every Liberty file, with the LEF's area, the
+/// well and ground pg_pins, and no logic pins.
+#[test]
+fn liberty_has_the_tap_cell() {
+    let spec = Spec::load().unwrap();
+    let lef = std::fs::read_to_string(rotary_slice::paths::lef()).unwrap();
+    // SIZE w BY h of MACRO rs_tap_1
+    let m = lef.split("MACRO ").find(|m| m.split_whitespace().next() == Some(charz::TAP)).expect("the tap in the LEF");
+    let size: Vec<f64> = m.lines().find_map(|l| l.trim().strip_prefix("SIZE ")).unwrap().trim_end_matches(';').split(" BY ").map(|x| x.trim().parse().unwrap()).collect();
+    for p in charz::ci_points(&spec) {
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
+        let tap = lib.cell(charz::TAP).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+        let area = tap.area.expect("the tap's area");
+        assert!((area - size[0] * size[1]).abs() < 1e-4, "{}: tap area {area}, LEF {} x {}", path.display(), size[0], size[1]);
+        assert_eq!(
+            tap.pg_pins,
+            vec![(spec.library.well_bias_pin.clone(), "nwell".to_string()), (spec.library.ground_pin.clone(), "primary_ground".to_string())],
+            "{}",
+            path.display()
+        );
+        assert!(tap.pins.is_empty(), "{}: the tap has logic pins", path.display());
+    }
 }

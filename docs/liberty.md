@@ -44,9 +44,12 @@ written under a temporary name and renamed when complete).
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section = the
   corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
 * One ngspice run per point measures everything (model loading costs about 5 s):
-  7 delay transients and 16 bisections of 20 transients each, with `alter` between
-  them. CPU time is about 50 s a point; the six CI points take about 2.5 minutes
-  on two cores.
+  7 delay transients, where a transition reaches max_transition within the table
+  7 more delay transients for each output (the search for its max_capacitance,
+  below), and 16 bisections of 20 transients each, with `alter` between them.
+  CPU time is about 40 s a point, about 65 s where both outputs' max_capacitance
+  is searched (tt -40 C, ss -40 C, ss 27 C); the six CI points take about 3.5
+  minutes on two cores.
 
 ## Stimulus
 
@@ -65,7 +68,7 @@ written under a temporary name and renamed when complete).
 ## Delay tables (1-D, over output load)
 
 Template `rs_load_7`: `variable_1 : total_output_net_capacitance`, index 0.5, 1, 2,
-4, 8, 14, 20 fF (20 fF = `max_capacitance`). The tables have no transition index:
+4, 8, 14, 20 fF (20 fF = spec `table_max_load_ff`). The tables have no transition index:
 PC's transition is fixed by the 13.56 MHz sine, and so is every input's (each input
 is the output of a sine-driven stage), so a 1-D table over load is the honest shape.
 
@@ -100,6 +103,76 @@ only 6 digits, up to 1 ps). A crossing outside its own quarter (cell_rise not wi
 +-T/4, cell_fall not within (-T/4, T/2)) stops the run with an error rather than
 being tabulated.
 
+## max_capacitance (pins X and X_N)
+
+**Definition.** For each output pin, at each corner and temperature: the largest
+load at which every transition of that pin stays within `max_transition` (spec
+`max_transition_ns`, 20 ns). "Every transition" is the pin's rise_transition and
+fall_transition exactly as the tables define them (twice the 50-80 % time, the
+worse of the two histories), with the same load on both outputs, as in the tables.
+It is the first crossing: no load above a failing one is claimed. When every
+transition is within the limit up to the table's largest load, max_capacitance is
+that load, `table_max_load_ff` (20 fF): the tables vouch for nothing beyond it.
+
+**How it is found.** The delay run gives each pin's worst transition at the seven
+table loads. The first table load over the limit and the load before it (0 before
+0.5 fF) bracket the answer; the deck records this bracket itself and the fold
+checks it against the tables. Then, in the same run, a search on the load (equal
+on X and X_N) between those two loads: regula falsi with the Illinois rule, each
+step at least 0.025 % of the bracket's upper end inside it, 7 steps (`charz::
+CAP_ITERATIONS`), each step a full delay transient of the same pattern with the
+same measurements. The passing side of the final bracket is written; the fold
+refuses a final bracket wider than 0.1 % of it (`CAP_REL_WIDTH`), so a search that
+did not close stops the run. Measured: 3 to 5 steps close the bracket within
+0.025 %, 7 leave about 3e-5 (0.0002 fF at 6.28 fF), the transitions' own
+numerical noise (about 0.3 ps). Numbers: `r_mc_x`, `r_mc_x_hi` (final bracket),
+`r_mc_x_lo0`, `r_mc_x_hi0` (table bracket) and each step's `mcv`, `w` (load,
+worst transition) in `build/runs/charz/<point>/ngspice.log`.
+
+**Not the table's interpolation.** Between two table loads the transition is
+convex in the load, so the table's straight line lies above the simulated curve
+and reaches 20 ns earlier: at ss -40 C the line crosses 20 ns at 5.954 fF (X) while
+the simulation does at 6.277 fF, 5.4 % further (and the line gives 20.49 ns at
+6.277 fF). max_capacitance is the simulated value, the one an independent bench
+finds within 5 %. STA interpolates the table, so at ss -40 C it may report a
+max_transition violation on X between 5.95 and 6.28 fF: a conservative answer.
+The check of a Liberty file against itself (`views::liberty::
+max_capacitance_issues`) therefore uses the table's own points: every transition
+at the table loads up to max_capacitance is within max_transition (then so is the
+interpolation between two such loads), and max_capacitance lies between the last
+table load within the limit and the first one over it, or equals 20 fF when none
+is over.
+
+**default_max_capacitance** is the smallest max_capacitance of the file's output
+pins. A pin that states none (no such pin is written today) then gets no more than
+the weakest measured output can drive: the largest of the pins' values would claim
+for it a load at which the weaker pin's transitions already exceed the limit.
+
+**The FO4 floor.** Every output must drive four copies of its own cell and a short
+wire: max_capacitance >= `min_drive_fanout` x the cell's largest data-input
+capacitance + `min_drive_wire_ff` = 4 x max(C(A), C(A_N)) + 1 fF, with the pin
+capacitances of the same file. PC is not a data input (an output never drives a
+power-clock), so its capacitance does not count. `tests/lib_spec.rs`
+`liberty_max_capacitance_meets_the_fo4_floor` judges it as the UNMET figure
+`liberty-fo4-floor/rs_ecrl_buf_1`, one point per `<corner>_<temp>/<pin>`.
+
+Measured (extraction with the pull-up strip at y = 5.930 um):
+
+| point | max_capacitance X | max_capacitance X_N | worst transition at 20 fF (X) | FO4 floor | floor |
+|-------|------|------|------|------|------|
+| tt -40 C | 13.3184 fF | 13.5393 fF | 24.29 ns | 6.1960 fF | met |
+| tt 27 C | 20 fF | 20 fF | 17.20 ns | 6.1796 fF | met |
+| tt 125 C | 20 fF | 20 fF | 16.04 ns | 6.0872 fF | met |
+| ss -40 C | 6.2769 fF | 6.4793 fF | 49.18 ns | 6.7616 fF | **missed** |
+| ss 27 C | 18.6798 fF | 19.0944 fF | 20.50 ns | 6.7512 fF | met |
+| ss 125 C | 20 fF | 20 fF | 16.64 ns | 6.7012 fF | met |
+
+The transition that binds is always the recovered output's fall_transition: the
+pFET that returns the charge into the falling PC is nearly off near the 50 % point
+in the cold, and the slower the corner the earlier (ss -40 C: 17.0 ns at 4 fF,
+23.1 ns at 8 fF). At ss -40 C the cell drives 4.4 copies of itself with no wire
+(6.28 fF / 1.44 fF) but not four and 1 fF of wire.
+
 ## Setup and hold (pins A and A_N, against PC's rising edge)
 
 `timing_type : setup_rising` and `hold_rising`, related pin PC, scalar
@@ -108,8 +181,9 @@ being tabulated.
 **Correct output.** A datum evaluated in cycle 1 is correct if, over the whole hold
 interval from PC's crest (1.5 T) to PC's falling 50 % crossing (1.75 T, the end of
 hold, when the next stage has finished its own evaluate), the output that must be
-high stays at or above 0.9 x V(PC) at every instant and the other output stays at or
-below 0.1 x A (spec `[swing]` fractions).
+high tracks the clock, at or above 0.9 x V(PC) at every instant (spec `[swing]`
+`ecrl_track_frac`), and the other output stays at or below 0.1 x A
+(`ecrl_low_max_frac`).
 
 **Bisection.** Transients of 1.75 periods with a 50 ps maximum step
 (`reltol=1e-5`; within about 10 ps of a 5 ps-step reference). Each constraint is the boundary of "correct" found by bisection on
@@ -146,17 +220,22 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
   divided by A: the power-clock's load per cell. STA treats PC as an ideal clock.
 * `A`, `A_N`: `capacitance` = the charge the rail delivers over its rise (trough to
   crest of its pulse) divided by A, the largest over cycles and loads.
-* `X`, `X_N`: `max_capacitance : 20`, `max_transition : 20` (spec), no `function`
-  (the edge arcs and timing checks carry the behaviour).
+* `X`, `X_N`: `max_capacitance` of the pin (above), `max_transition : 20` (spec),
+  no `function` (the edge arcs and timing checks carry the behaviour).
 * `area`: width x height of the cell's MACRO in the committed LEF
   (`lef/rotary_slice_sky130.lef`), in um^2; compared like every other figure.
 * `pg_pin (VPB)`: `pg_type : nwell`, `voltage_map (VPB, 1.8)`;
   `pg_pin (VGND)`: `pg_type : primary_ground`. The cell has no DC supply pin.
+* `rs_tap_1`, the well and substrate tap, is a cell of every file: `area` from its
+  MACRO in the LEF (1.02 x 8.16 = 8.3232 um^2), `pg_pin (VPB)` (`nwell`) and
+  `pg_pin (VGND)` (`primary_ground`), and no logic pins, so that STA and netlists
+  that hold taps accept it. OpenSTA reads it with no warning.
 
 Library attributes from the spec `[liberty]`: `time_unit "1ns"`,
 `capacitive_load_unit (1, ff)`, `voltage_unit "1V"`, `leakage_power_unit "1nW"`,
 50 % delay thresholds, 20/80 % slew thresholds, `default_max_transition 20`,
-`default_max_capacitance 20`, `nom_voltage 1.8`, `nom_temperature` of the file.
+`nom_voltage 1.8`, `nom_temperature` of the file; `default_max_capacitance` is the
+smallest output pin's max_capacitance (above).
 Numbers are written with 4 decimals (0.1 ps), so regenerated files compare exactly
 on the same machine.
 
@@ -181,9 +260,9 @@ over evaluate includes that current.
 **Open point.** At -40 C (tt and ss) and at ss 27 C, the recovered output's
 fall_transition exceeds the library's max_transition (20 ns) at the heaviest loads
 (up to 49 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
-near the 50 % point in the cold. `tests/lib_spec.rs`
-`liberty_transitions_within_max_transition` measures this and fails unless
-UNMET.md lists `liberty-max-transition/rs_ecrl_buf_1`.
+near the 50 % point in the cold. The files say so through each pin's
+max_capacitance (the table above); at ss -40 C it misses the FO4 floor, listed in
+UNMET.md as `liberty-fo4-floor/rs_ecrl_buf_1`.
 
 Cross-check: the bench's independent re-simulation (`rotary sim resim`, its own
 decks and runner) agrees with these files; at ss -40 C, for instance, delays and
@@ -228,12 +307,22 @@ and the same for X_N from A_N, with the tt 027C figures at 1 fF
   time) and compares every figure with the committed file: within 1 % or 0.5 ps
   (times), 1 % (capacitances), spec `[tolerance]`; a delay halved in a copy is
   caught and named; a 125 C table replaced by the -40 C one is caught for every
-  delay table of X at tt and ss. The gate's just-past-limit cases (relative and
-  absolute, above and below) are unit tests of `views::liberty::within`.
+  delay table of X at tt and ss; each output's max_capacitance 2 % off either way
+  (ss -40 C and tt 125 C), the tap cell removed, and the tap's area 2 % off are
+  caught. The comparison also requires the same cells with the same pg_pins and
+  pins. The gate's just-past-limit cases (relative and absolute, above and below)
+  are unit tests of `views::liberty::within` (and, for max_capacitance and the
+  pinless cell, `compare_covers_max_capacitance_and_cells_without_pins`).
 * `tests/lib_spec.rs`: SDC clocks, uncertainty and derates, Liberty units,
-  thresholds and limits, PC a clock pin and not a pg_pin, corner -> RC pairs,
-  all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit foo`
-  says `nokit`.
+  thresholds and limits (the load index ending at `table_max_load_ff`, each output's
+  max_capacitance within it, `default_max_capacitance` the smallest), PC a clock pin
+  and not a pg_pin, corner -> RC pairs, all against `tests/fixtures/spec.toml`;
+  each output's max_capacitance where its transitions reach max_transition
+  (`views::liberty::max_capacitance_issues`, with unit tests just past each of its
+  limits on each side); the FO4 floor as the UNMET figure
+  `liberty-fo4-floor/rs_ecrl_buf_1` (unit tests of `charz::fo4_figure` at 6 fF and
+  5.9999 fF on each pin); the tap cell with the LEF's area, its pg_pins and no
+  pins; `rotary lib characterize --kit nokit` says `nokit`.
 * `tests/lib_verilog.rs`: Verilog pins, arcs (edge, sense, data rail) and specify
   delays against the tt 027C Liberty; planted faults (0.1 ps off, delay halved,
   swapped edge, swapped sense, wrong rail, missing path, missing port, missing
