@@ -226,7 +226,7 @@ fn place(o: &mut String, s: &Stimulus, q: f64) -> Result<(), String> {
     Ok(())
 }
 
-/// The outputs whose max_capacitance the deck bisects: (result key, node,
+/// The outputs whose max_capacitance the deck searches: (result key, node,
 /// cycles of the delay pattern in which the output is high). X is high in the
 /// cycles that carry a 1, X_N in those that carry a 0 (cycle 0 settles).
 pub fn cap_outputs(pattern: &[bool]) -> [(&'static str, &'static str, Vec<usize>); 2] {
@@ -376,9 +376,9 @@ pub fn render(p: &DeckPlan) -> Result<String, String> {
         writeln!(o, "if lo eq 0\nlet flo = -fhi\nend").unwrap();
         writeln!(o, "if {key}_found > 0").unwrap();
         writeln!(o, "while i < {}", p.cap_iterations).unwrap();
-        // the false-position point, kept a step d inside the bracket: a point
-        // that lands on the limit itself (the measured transition is exact to
-        // about 1e-7) would otherwise be chosen again and again
+        // the false-position point, kept a step d inside the bracket: once a
+        // point's transition measures exactly the limit (it is resolved to
+        // about 0.3 ps), f(lo) = 0 and regula falsi would pick lo again and again
         writeln!(o, "let d = {} * hi\nlet mcv = (lo * fhi - hi * flo) / (fhi - flo)", e(p.cap_min_step)).unwrap();
         writeln!(o, "if mcv < lo + d\nlet mcv = lo + d\nend\nif mcv > hi - d\nlet mcv = hi - d\nend").unwrap();
         writeln!(o, "if hi - lo < 2 * d\nlet mcv = (lo + hi) / 2\nend").unwrap();

@@ -275,7 +275,9 @@ temperatures and sf at 27 and 125 C. At sf -40 C the run stops with an error: wi
 amplitude before the next evaluate (the pFET that returns the charge turns off
 first), so neither the falling_edge arc nor the next rise through 50 % exists
 there. The characterizer refuses to tabulate it rather than write a figure that
-belongs to another cycle.
+belongs to another cycle. Of the extra points, only sf 27 C has an output whose
+transitions reach max_transition within the table: max_capacitance 8.7996 fF (X)
+and 8.9427 fF (X_N); every other one is 20 fF.
 
 ## How OpenSTA reads it
 
