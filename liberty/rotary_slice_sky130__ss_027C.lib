@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_027C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 20.0000;
+  default_max_capacitance : 18.6798;
   nom_process : 1;
   nom_temperature : 27.0000;
   nom_voltage : 1.8000;
@@ -48,7 +48,7 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1197");
+          values ("-11.1178");
         }
         fall_constraint (scalar) {
           values ("-18.4390");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.6178");
+          values ("37.6164");
         }
         fall_constraint (scalar) {
-          values ("2.0958");
+          values ("2.1067");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.0630");
+          values ("-11.0611");
         }
         fall_constraint (scalar) {
           values ("-18.4291");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.4468");
+          values ("37.4462");
         }
         fall_constraint (scalar) {
-          values ("2.3343");
+          values ("2.3428");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 16.3037;
+      capacitance : 16.3634;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 18.6798;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4485, 2.5747, 2.7958, 3.1652, 3.7376, 4.3853, 4.9009");
+          values ("2.4534, 2.5792, 2.7997, 3.1684, 3.7400, 4.3871, 4.9025");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.5084, 12.3076, 12.0373, 11.6910, 11.2795, 10.9521, 10.7956");
+          values ("12.5021, 12.3021, 12.0327, 11.6874, 11.2770, 10.9504, 10.7944");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1065, 0.1401, 0.2189, 0.4146, 0.9073, 1.8636, 3.0449");
+          values ("0.1069, 0.1405, 0.2193, 0.4148, 0.9070, 1.8622, 3.0427");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2336, 15.2848, 15.4108, 15.7391, 16.5994, 18.3266, 20.5063");
+          values ("15.2341, 15.2853, 15.4113, 15.7392, 16.5984, 18.3236, 20.5015");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 19.0944;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4424, 2.5913, 2.8125, 3.1772, 3.7466, 4.3926, 4.9073");
+          values ("2.4472, 2.5958, 2.8165, 3.1804, 3.7490, 4.3945, 4.9089");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.2281, 12.0495, 11.8008, 11.4802, 11.1025, 10.8033, 10.6626");
+          values ("12.2226, 12.0447, 11.7967, 11.4770, 11.1002, 10.8017, 10.6615");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1024, 0.1349, 0.2111, 0.4004, 0.8789, 1.8074, 2.9616");
+          values ("0.1029, 0.1353, 0.2115, 0.4007, 0.8787, 1.8063, 2.9595");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2268, 15.2759, 15.3968, 15.7127, 16.5450, 18.2168, 20.3420");
+          values ("15.2273, 15.2764, 15.3973, 15.7129, 16.5442, 18.2141, 20.3376");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

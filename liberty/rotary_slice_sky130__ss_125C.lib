@@ -48,7 +48,7 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3018");
+          values ("-11.2999");
         }
         fall_constraint (scalar) {
           values ("-18.4386");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.0885");
+          values ("38.0873");
         }
         fall_constraint (scalar) {
-          values ("-0.9909");
+          values ("-0.9829");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2554");
+          values ("-11.2535");
         }
         fall_constraint (scalar) {
           values ("-18.4274");
@@ -82,17 +82,17 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9576");
+          values ("37.9568");
         }
         fall_constraint (scalar) {
-          values ("-0.9329");
+          values ("-0.9250");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 7.4960;
+      capacitance : 7.5249;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.7041, 0.8578, 1.1178, 1.5189, 2.1243, 2.8050, 3.3444");
+          values ("0.7085, 0.8620, 1.1215, 1.5221, 2.1268, 2.8069, 3.3460");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6378, 14.5188, 14.2689, 13.8293, 13.1790, 12.5266, 12.0832");
+          values ("14.6349, 14.5156, 14.2656, 13.8263, 13.1767, 12.5249, 12.0820");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0847, 0.1052, 0.1497, 0.2472, 0.4561, 0.7761, 1.0938");
+          values ("0.0851, 0.1055, 0.1500, 0.2474, 0.4563, 0.7762, 1.0939");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1918, 15.2175, 15.2765, 15.4121, 15.7125, 16.1780, 16.6411");
+          values ("15.1921, 15.2178, 15.2768, 15.4123, 15.7125, 16.1779, 16.6409");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.6683, 0.8301, 1.1096, 1.5256, 2.1324, 2.8124, 3.3511");
+          values ("0.6728, 0.8343, 1.1134, 1.5288, 2.1349, 2.8143, 3.3527");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6333, 14.4988, 14.2289, 13.7744, 13.1206, 12.4719, 12.0323");
+          values ("14.6301, 14.4953, 14.2253, 13.7713, 13.1182, 12.4702, 12.0310");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0808, 0.1007, 0.1441, 0.2395, 0.4456, 0.7629, 1.0791");
+          values ("0.0811, 0.1010, 0.1444, 0.2398, 0.4458, 0.7631, 1.0791");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1851, 15.2100, 15.2669, 15.3986, 15.6933, 16.1538, 16.6137");
+          values ("15.1854, 15.2103, 15.2672, 15.3988, 15.6934, 16.1537, 16.6135");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

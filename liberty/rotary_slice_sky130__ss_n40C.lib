@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 20.0000;
+  default_max_capacitance : 6.2769;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -48,7 +48,7 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2856");
+          values ("-11.2839");
         }
         fall_constraint (scalar) {
           values ("-18.4383");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.2664");
+          values ("37.2648");
         }
         fall_constraint (scalar) {
-          values ("4.2953");
+          values ("4.3059");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2263");
+          values ("-11.2246");
         }
         fall_constraint (scalar) {
           values ("-18.4298");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.0661");
+          values ("37.0656");
         }
         fall_constraint (scalar) {
-          values ("4.9035");
+          values ("4.9116");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 23.3212;
+      capacitance : 23.4058;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 6.2769;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7238, 3.8381, 4.0443, 4.3925, 4.9371, 5.5586, 6.0564");
+          values ("3.7284, 3.8423, 4.0480, 4.3955, 4.9394, 5.5604, 6.0579");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.5048, 10.4117, 10.3267, 10.2995, 10.4564, 11.0153, 12.1912");
+          values ("10.4992, 10.4066, 10.3222, 10.2956, 10.4531, 11.0119, 12.1852");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1460, 0.2104, 0.3927, 1.0553, 4.1887, 10.5171, 17.4443");
+          values ("0.1466, 0.2110, 0.3932, 1.0542, 4.1797, 10.4994, 17.4001");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3117, 15.4238, 15.7551, 17.0138, 23.1485, 35.6094, 49.2704");
+          values ("15.3126, 15.4247, 15.7556, 17.0113, 23.1302, 35.5737, 49.1817");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 6.4793;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7485, 3.8622, 4.0613, 4.4039, 4.9452, 5.5650, 6.0619");
+          values ("3.7531, 3.8665, 4.0651, 4.4070, 4.9475, 5.5668, 6.0634");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.0254, 9.9464, 9.8665, 9.8374, 9.9762, 10.4347, 11.2138");
+          values ("10.0213, 9.9428, 9.8633, 9.8346, 9.9738, 10.4325, 11.2112");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1421, 0.2044, 0.3791, 1.0024, 3.9243, 9.7880, 15.6606");
+          values ("0.1428, 0.2050, 0.3796, 1.0016, 3.9168, 9.7737, 15.6408");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3053, 15.4133, 15.7298, 16.9103, 22.6223, 34.1541, 45.7060");
+          values ("15.3062, 15.4143, 15.7304, 16.9084, 22.6070, 34.1251, 45.6659");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

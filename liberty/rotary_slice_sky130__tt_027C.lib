@@ -48,7 +48,7 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5743");
+          values ("-12.5730");
         }
         fall_constraint (scalar) {
           values ("-18.3233");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3279");
+          values ("38.3270");
         }
         fall_constraint (scalar) {
-          values ("-0.3976");
+          values ("-0.3892");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5388");
+          values ("-12.5376");
         }
         fall_constraint (scalar) {
           values ("-18.3198");
@@ -82,17 +82,17 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.2024");
+          values ("38.2018");
         }
         fall_constraint (scalar) {
-          values ("-0.4595");
+          values ("-0.4518");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 11.9294;
+      capacitance : 11.9735;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2867, 1.4358, 1.6705, 2.0470, 2.6164, 3.2488, 3.7464");
+          values ("1.2907, 1.4394, 1.6737, 2.0495, 2.6183, 3.2502, 3.7476");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.0710, 13.8485, 13.5210, 13.0786, 12.5070, 11.9758, 11.6339");
+          values ("14.0663, 13.8442, 13.5173, 13.0757, 12.5050, 11.9744, 11.6328");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0670, 0.0879, 0.1353, 0.2460, 0.4991, 0.9060, 1.3286");
+          values ("0.0673, 0.0881, 0.1355, 0.2461, 0.4991, 0.9058, 1.3283");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1765, 15.2052, 15.2741, 15.4440, 15.8483, 16.5105, 17.2059");
+          values ("15.1768, 15.2055, 15.2743, 15.4440, 15.8480, 16.5099, 17.2050");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2601, 1.4280, 1.6778, 2.0536, 2.6221, 3.2538, 3.7509");
+          values ("1.2640, 1.4316, 1.6811, 2.0562, 2.6240, 3.2552, 3.7521");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("13.9577, 13.7376, 13.4164, 12.9833, 12.4268, 11.9092, 11.5753");
+          values ("13.9529, 13.7333, 13.4128, 12.9804, 12.4248, 11.9079, 11.5743");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0650, 0.0854, 0.1319, 0.2406, 0.4904, 0.8937, 1.3134");
+          values ("0.0652, 0.0856, 0.1321, 0.2407, 0.4904, 0.8935, 1.3131");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1731, 15.2011, 15.2681, 15.4342, 15.8320, 16.4872, 17.1768");
+          values ("15.1734, 15.2013, 15.2683, 15.4343, 15.8318, 16.4867, 17.1759");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

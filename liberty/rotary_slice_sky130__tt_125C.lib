@@ -48,7 +48,7 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0741");
+          values ("-13.0729");
         }
         fall_constraint (scalar) {
           values ("-17.9470");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8075");
+          values ("38.8067");
         }
         fall_constraint (scalar) {
-          values ("-2.0715");
+          values ("-2.0626");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0475");
+          values ("-13.0463");
         }
         fall_constraint (scalar) {
           values ("-17.9435");
@@ -82,17 +82,17 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7124");
+          values ("38.7119");
         }
         fall_constraint (scalar) {
-          values ("-2.6675");
+          values ("-2.6571");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.1697;
+      capacitance : 6.1906;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1336, 0.1632, 0.2606, 0.5385, 1.0694, 1.7038, 2.2127");
+          values ("0.1342, 0.1640, 0.2620, 0.5405, 1.0712, 1.7052, 2.2139");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9232, 14.8912, 14.8229, 14.6523, 14.2195, 13.6159, 13.1389");
+          values ("14.9225, 14.8906, 14.8221, 14.6512, 14.2181, 13.6148, 13.1379");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0574, 0.0717, 0.1027, 0.1693, 0.3092, 0.5209, 0.7293");
+          values ("0.0576, 0.0719, 0.1029, 0.1694, 0.3093, 0.5210, 0.7293");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1584, 15.1748, 15.2122, 15.2968, 15.4807, 15.7615, 16.0370");
+          values ("15.1586, 15.1749, 15.2123, 15.2969, 15.4807, 15.7615, 16.0369");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1260, 0.1539, 0.2496, 0.5358, 1.0717, 1.7074, 2.2165");
+          values ("0.1265, 0.1546, 0.2511, 0.5378, 1.0735, 1.7088, 2.2177");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9305, 14.8987, 14.8303, 14.6563, 14.2121, 13.6010, 13.1216");
+          values ("14.9298, 14.8980, 14.8296, 14.6552, 14.2107, 13.5998, 13.1206");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0551, 0.0692, 0.0997, 0.1654, 0.3042, 0.5150, 0.7230");
+          values ("0.0553, 0.0694, 0.0999, 0.1656, 0.3044, 0.5151, 0.7231");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1546, 15.1706, 15.2072, 15.2902, 15.4719, 15.7510, 16.0256");
+          values ("15.1548, 15.1708, 15.2073, 15.2903, 15.4720, 15.7510, 16.0255");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

@@ -21,7 +21,7 @@ library (rotary_slice_sky130__tt_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 20.0000;
+  default_max_capacitance : 13.3184;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -48,7 +48,7 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5547");
+          values ("-12.5450");
         }
         fall_constraint (scalar) {
           values ("-18.4365");
@@ -58,10 +58,10 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9576");
+          values ("37.9565");
         }
         fall_constraint (scalar) {
-          values ("2.2155");
+          values ("2.2248");
         }
       }
     }
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5435");
+          values ("-12.5059");
         }
         fall_constraint (scalar) {
           values ("-18.4312");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.8015");
+          values ("37.8009");
         }
         fall_constraint (scalar) {
-          values ("2.4144");
+          values ("2.4212");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 19.5303;
+      capacitance : 19.5967;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 13.3184;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5955, 2.7192, 2.9344, 3.2888, 3.8295, 4.4348, 4.9140");
+          values ("2.5994, 2.7228, 2.9375, 3.2912, 3.8313, 4.4362, 4.9152");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.9585, 11.7837, 11.5743, 11.3256, 11.0511, 10.8655, 10.8167");
+          values ("11.9534, 11.7793, 11.5704, 11.3225, 11.0488, 10.8640, 10.8155");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0825, 0.1150, 0.1980, 0.4308, 1.1454, 2.8779, 4.8915");
+          values ("0.0828, 0.1153, 0.1982, 0.4307, 1.1439, 2.8735, 4.8857");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2064, 15.2579, 15.3966, 15.8083, 17.1299, 20.4352, 24.3045");
+          values ("15.2068, 15.2582, 15.3968, 15.8077, 17.1266, 20.4264, 24.2928");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 20.0000;
+      max_capacitance : 13.5393;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5877, 2.7299, 2.9437, 3.2954, 3.8348, 4.4393, 4.9180");
+          values ("2.5916, 2.7335, 2.9468, 3.2979, 3.8366, 4.4407, 4.9192");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.7025, 11.5496, 11.3547, 11.1240, 10.8777, 10.7170, 10.6814");
+          values ("11.6982, 11.5457, 11.3514, 11.1213, 10.8757, 10.7156, 10.6803");
         }
       }
       timing () {
@@ -144,13 +144,24 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0808, 0.1127, 0.1940, 0.4215, 1.1171, 2.8047, 4.7795");
+          values ("0.0810, 0.1130, 0.1942, 0.4214, 1.1157, 2.8008, 4.7742");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2037, 15.2541, 15.3896, 15.7907, 17.0747, 20.2904, 24.0821");
+          values ("15.2041, 15.2545, 15.3899, 15.7903, 17.0717, 20.2823, 24.0713");
         }
       }
+    }
+  }
+  cell (rs_tap_1) {
+    area : 8.3232;
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
     }
   }
 }

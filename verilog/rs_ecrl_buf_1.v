@@ -75,18 +75,18 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
 `endif
 
     // BEGIN LIBERTY NUMBERS (rotary lib verilog, from liberty/rotary_slice_sky130__tt_027C.lib)
-    specparam tpd_pc_x_rise = 1.4358;
-    specparam tpd_pc_x_n_rise = 1.4280;
-    specparam tpd_pc_x_fall = 0.0879;
-    specparam tpd_pc_x_n_fall = 0.0854;
-    specparam tsetup_a_rise = -12.5743;
+    specparam tpd_pc_x_rise = 1.4394;
+    specparam tpd_pc_x_n_rise = 1.4316;
+    specparam tpd_pc_x_fall = 0.0881;
+    specparam tpd_pc_x_n_fall = 0.0856;
+    specparam tsetup_a_rise = -12.5730;
     specparam tsetup_a_fall = -18.3233;
-    specparam thold_a_rise = 38.3279;
-    specparam thold_a_fall = -0.3976;
-    specparam tsetup_a_n_rise = -12.5388;
+    specparam thold_a_rise = 38.3270;
+    specparam thold_a_fall = -0.3892;
+    specparam tsetup_a_n_rise = -12.5376;
     specparam tsetup_a_n_fall = -18.3198;
-    specparam thold_a_n_rise = 38.2024;
-    specparam thold_a_n_fall = -0.4595;
+    specparam thold_a_n_rise = 38.2018;
+    specparam thold_a_n_fall = -0.4518;
     // END LIBERTY NUMBERS
 
     // the limits of rail r (0: A, 1: A_N)
