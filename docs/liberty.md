@@ -244,14 +244,14 @@ on the same machine.
 
 ## What the files say (extracted netlist)
 
-| point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
-|-------|------|------|------|------|------|------|------|
-| tt 27 C | 1.436 / 3.746 ns | 0.088 / 1.329 ns | 17.2 ns | -12.57 / -18.32 ns | 38.33 / -0.40 ns | 1.21 fF | 11.9 fF |
-| tt -40 C | 2.719 / 4.914 ns | 0.115 / 4.891 ns | 24.3 ns | -12.55 / -18.44 ns | 37.96 / 2.22 ns | 1.21 fF | 19.5 fF |
-| tt 125 C | 0.163 / 2.213 ns | 0.072 / 0.729 ns | 16.0 ns | -13.07 / -17.95 ns | 38.81 / -2.07 ns | 1.21 fF | 6.2 fF |
-| ss 27 C | 2.575 / 4.901 ns | 0.140 / 3.045 ns | 20.5 ns | -11.12 / -18.44 ns | 37.62 / 2.10 ns | 1.34 fF | 16.3 fF |
-| ss -40 C | 3.838 / 6.056 ns | 0.210 / 17.444 ns | 49.3 ns | -11.29 / -18.44 ns | 37.27 / 4.30 ns | 1.35 fF | 23.3 fF |
-| ss 125 C | 0.858 / 3.344 ns | 0.105 / 1.094 ns | 16.6 ns | -11.30 / -18.44 ns | 38.09 / -0.99 ns | 1.34 fF | 7.5 fF |
+| point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | max_capacitance X / X_N | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
+|-------|------|------|------|------|------|------|------|------|
+| tt 27 C | 1.439 / 3.748 ns | 0.088 / 1.328 ns | 17.2 ns | 20.00 / 20.00 fF | -12.57 / -18.32 ns | 38.33 / -0.39 ns | 1.21 fF | 12.0 fF |
+| tt -40 C | 2.723 / 4.915 ns | 0.115 / 4.886 ns | 24.3 ns | 13.32 / 13.54 fF | -12.54 / -18.44 ns | 37.96 / 2.22 ns | 1.21 fF | 19.6 fF |
+| tt 125 C | 0.164 / 2.214 ns | 0.072 / 0.729 ns | 16.0 ns | 20.00 / 20.00 fF | -13.07 / -17.95 ns | 38.81 / -2.06 ns | 1.21 fF | 6.2 fF |
+| ss 27 C | 2.579 / 4.902 ns | 0.141 / 3.043 ns | 20.5 ns | 18.68 / 19.09 fF | -11.12 / -18.44 ns | 37.62 / 2.11 ns | 1.34 fF | 16.4 fF |
+| ss -40 C | 3.842 / 6.058 ns | 0.211 / 17.400 ns | 49.2 ns | 6.28 / 6.48 fF | -11.28 / -18.44 ns | 37.26 / 4.31 ns | 1.35 fF | 23.4 fF |
+| ss 125 C | 0.862 / 3.346 ns | 0.105 / 1.094 ns | 16.6 ns | 20.00 / 20.00 fF | -11.30 / -18.44 ns | 38.09 / -0.98 ns | 1.34 fF | 7.5 fF |
 
 (The files are the reference; this table is a reading aid.) A setup of a falling
 rail near -18.44 ns (= -T/4) means the old datum's rail may still be at 50 % at
