@@ -1,7 +1,11 @@
 # rotary-slice: SKY130 charge-recovery cells.
-#   make          build every cell and view, write build/manifest.json
+#   make          build every cell and view, write build/manifest.json (= make all)
 #   make test     run every test; the last line reads `N passed, N failed`
 # Both do their own set-up (Python venv for the solver, Rust toolchain paths).
+#   make help     this list: the header of the Makefile and of each mk/*.mk
+#   make rust     the rotary binary (target/release/rotary; `rotary --help`)
+#   make venv     the solver's Python venv (.venv: z3-solver, ortools)
+#   make clean    remove build/
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -26,7 +30,7 @@ PY := $(VENV)/bin/python
 CELL ?= rs_ecrl_buf_1
 PITCH ?=
 
-.PHONY: all rust venv cell cells views test clean
+.PHONY: all rust venv cell cells test clean help
 all: cells
 	@echo "make: done; see build/manifest.json"
 
@@ -46,3 +50,9 @@ include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf build
+
+# Every target, from the header comments of the Makefile and of mk/*.mk.
+help:
+	@for f in $(ROOT)/Makefile $(sort $(wildcard $(ROOT)/mk/*.mk)); do \
+	  sed -n '/^#/!q; s/^# \{0,1\}//p' "$$f"; echo; \
+	done

@@ -1,6 +1,7 @@
 # Liberty: characterization from our own ngspice runs (src/charz), see docs/liberty.md.
 #   make liberty        tt and ss at -40, 27, 125 C -> liberty/*.lib (committed)
 #   make liberty-extra  ff, sf, fs at the same temperatures -> build/liberty/ (not committed)
+#   make lib-test       the Liberty, Verilog-model, SDC and OpenSTA tests
 # The netlist of a corner is the extraction build/pex/<corner>/$(CELL).spice;
 # (drawn and extracted first when missing or older than the GDS);
 # LIB_NETLIST=<file or dir> overrides it (a file: the same netlist for every corner).

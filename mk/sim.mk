@@ -6,7 +6,8 @@
 #   make sim-corners   the chain at the other process corners (spec make_target: ff, sf, fs)
 # Both extract build/pex/<corner>/$(CELL).spice first when it is missing or
 # older than the cell's GDS (and draw the GDS when it is missing).
-# One point: $(ROTARY) sim chain --corner tt --temp 27 [--netlist <file.spice>]
+# One point (the daily check, about a minute):
+#   target/release/rotary sim chain --corner tt --temp 27 [--netlist <file.spice>]
 
 .PHONY: sim report sim-corners
 

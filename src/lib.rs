@@ -22,4 +22,5 @@ pub mod flow;
 pub mod bench;
 pub mod charz;
 
+pub mod ci;
 pub mod cli;

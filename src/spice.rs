@@ -68,9 +68,13 @@ pub fn read(path: &Path) -> Result<BTreeMap<String, Subckt>> {
 /// One subckt from a file, which must hold it.
 pub fn read_cell(path: &Path, cell: &str) -> Result<Subckt> {
     let all = read(path)?;
-    all.get(cell)
-        .cloned()
-        .with_context(|| format!("{}: no .subckt {cell}", path.display()))
+    all.get(cell).cloned().with_context(|| {
+        format!(
+            "schematic {} has no .subckt {cell} (it holds: {})",
+            path.display(),
+            if all.is_empty() { "no .subckt at all".to_string() } else { all.keys().cloned().collect::<Vec<_>>().join(" ") }
+        )
+    })
 }
 
 fn logical_lines(text: &str) -> Vec<(usize, String)> {

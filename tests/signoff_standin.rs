@@ -150,7 +150,7 @@ fn bad_input_is_named() {
     let junk = dir.join("junk.gds");
     std::fs::write(&junk, "not a gds").unwrap();
     let (ok, out) = rotary_run(&["signoff", "lvs", "--gds", junk.to_str().unwrap(), "--top", "x", "--sch", junk.to_str().unwrap()]);
-    assert!(!ok && out.contains("junk.gds") && out.contains("not a readable GDS"), "{out}");
+    assert!(!ok && out.contains("junk.gds") && out.contains("not a GDS file"), "{out}");
     let (ok, out) = rotary_run(&["signoff", "lvs", "--gds", gds.to_str().unwrap(), "--top", "standin_bad", "--sch", "/nonexistent/x.spice"]);
     assert!(!ok && out.contains("/nonexistent/x.spice"), "{out}");
     let (ok, out) = rotary_run(&["signoff", "drc", "--kit", "nokit", "--gds", gds.to_str().unwrap(), "--top", "x"]);

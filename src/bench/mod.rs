@@ -12,7 +12,7 @@ pub mod resim;
 pub mod stimulus;
 pub mod verilog;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
 
 pub const CELL: &str = "rs_ecrl_buf_1";
@@ -65,6 +65,13 @@ pub fn chain_params(cell: &str, p: &Point, netlist: Option<PathBuf>) -> Result<c
             netlist.display()
         );
     }
+    // refused before any run starts: a netlist without the cell, or not
+    // extracted in the corner's style (the hand schematic only when named)
+    let text = std::fs::read_to_string(&netlist).with_context(|| format!("{}: cannot read the cell netlist", netlist.display()))?;
+    if chain::subckt_pins(&text, cell).is_none() {
+        bail!("{}: no .subckt {cell} in this netlist", netlist.display());
+    }
+    crate::flow::magic::check_netlist_style(&netlist, &text, cell, &p.corner, spec.rc_style(&p.corner)?)?;
     Ok(chain::ChainParams {
         cell: cell.to_string(),
         netlist,

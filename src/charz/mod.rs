@@ -429,18 +429,11 @@ pub fn ensure_extracted(point: &Point) -> Result<PathBuf> {
 }
 
 /// An extracted netlist names its Magic style in its header ("with style X"):
-/// it must be the corner's style (spec [corners].rc).
+/// it must be the corner's style (spec [corners].rc). A netlist without the
+/// header is refused, except the hand schematic named as a stand-in
+/// (flow::magic::check_netlist_style).
 pub fn check_style(text: &str, point: &Point, what: &str) -> Result<()> {
-    let want = rc_style(&point.corner)?;
-    for l in text.lines().take_while(|l| l.starts_with('*') || l.trim().is_empty()) {
-        if let Some(rest) = l.split_once("with style ").map(|x| x.1) {
-            let got = rest.split(|c: char| c == ',' || c.is_whitespace()).next().unwrap_or("");
-            if got != want {
-                bail!("{what}: extracted with style {got}, but corner {} uses {want}", point.corner);
-            }
-        }
-    }
-    Ok(())
+    crate::flow::magic::check_netlist_style(Path::new(what), text, CELL, &point.corner, rc_style(&point.corner)?)
 }
 
 /// Characterizes one point and writes its Liberty file to `out`.
@@ -483,7 +476,11 @@ mod tests {
         let h = "* rotary-slice: c extracted by Magic from x.gds with style ngspice(), capacitance only\n.subckt c\n";
         assert!(check_style(h, &tt, "f").is_ok());
         assert!(check_style(h, &ss, "f").is_err());
-        assert!(check_style(".subckt c\n", &ss, "f").is_ok(), "a netlist without the header line (schematic)");
+        // no header: refused, except the hand schematic named as a stand-in
+        let e = check_style(".subckt c\n", &ss, "f").unwrap_err();
+        assert!(format!("{e:#}").contains("names no extraction style"), "{e:#}");
+        let sch = crate::paths::schematic(CELL);
+        assert!(check_style(".subckt c\n", &ss, &sch.display().to_string()).is_ok(), "the hand schematic as a stand-in");
     }
 
     #[test]

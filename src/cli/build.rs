@@ -10,42 +10,79 @@
 use crate::cells::{self, template};
 use crate::place::solve::Backend;
 use crate::{paths, views};
-use anyhow::{bail, Context, Result};
-use std::collections::BTreeMap;
+use anyhow::{bail, Result};
+use clap::{Args, Subcommand, ValueEnum};
+use std::path::PathBuf;
 
-fn backend(o: &BTreeMap<String, String>) -> Result<Backend> {
-    match o.get("backend").map(|s| s.as_str()).unwrap_or("z3") {
-        "z3" => Ok(Backend::Z3),
-        "cpsat" => Ok(Backend::CpSat),
-        other => bail!("unknown solver back end '{other}' (z3, cpsat)"),
-    }
+#[derive(Debug, Subcommand)]
+pub enum Cmd {
+    /// Every cell and test structure: build/gds, build/mag, build/lef, build/manifest.json.
+    Cells(Opts),
+    /// One cell at a pitch: build/cell/<cell>_p<pitch>.gds. A pitch that is too
+    /// tight exits non-zero with a line containing `unsat` that names the
+    /// binding constraints.
+    Cell {
+        /// The library cell to draw (e.g. rs_ecrl_buf_1).
+        #[arg(long, value_name = "NAME")]
+        cell: String,
+        #[command(flatten)]
+        o: Opts,
+    },
+    /// The library LEF (the committed one is lef/rotary_slice_sky130.lef).
+    Lef {
+        /// Where to write it.
+        #[arg(long, value_name = "PATH")]
+        out: PathBuf,
+        #[command(flatten)]
+        o: Opts,
+    },
+    /// Planted faults: build/damage/<kind>/<structure>.gds.
+    Damage(Opts),
 }
 
-fn pitch(o: &BTreeMap<String, String>) -> Result<i64> {
-    match o.get("pitch") {
-        None => Ok(template::PITCH_TRACKS),
-        Some(s) if s.is_empty() => Ok(template::PITCH_TRACKS),
-        Some(s) => s.parse().with_context(|| format!("--pitch '{s}' is not a whole number of tracks")),
-    }
+/// The placement options every build command takes.
+#[derive(Debug, Clone, Args)]
+pub struct Opts {
+    /// The cell pitch in 0.34 um tracks (default: the library's pitch).
+    #[arg(long, value_name = "TRACKS")]
+    pub pitch: Option<i64>,
+    /// The solver back end of the placement model.
+    #[arg(long, value_enum, default_value_t = BackendArg::Z3)]
+    pub backend: BackendArg,
 }
 
-pub fn run(args: &[String]) -> Result<()> {
-    let Some(cmd) = args.first() else { bail!("usage: rotary build <cells|cell|lef|damage> [--options]") };
-    let o = crate::cli::options(&args[1..])?;
+#[derive(Debug, Clone, Copy, PartialEq, Eq, ValueEnum)]
+pub enum BackendArg {
+    /// z3-solver
+    Z3,
+    /// OR-Tools CP-SAT
+    Cpsat,
+}
+
+fn backend(o: &Opts) -> Result<Backend> {
+    Ok(match o.backend {
+        BackendArg::Z3 => Backend::Z3,
+        BackendArg::Cpsat => Backend::CpSat,
+    })
+}
+
+fn pitch(o: &Opts) -> Result<i64> {
+    Ok(o.pitch.unwrap_or(template::PITCH_TRACKS))
+}
+
+pub fn run(cmd: Cmd) -> Result<()> {
     crate::kit::Kit::from_env()?;
-    match cmd.as_str() {
-        "cells" => cells_cmd(&o),
-        "cell" => cell_cmd(&o),
-        "lef" => {
-            let out = o.get("out").context("rotary build lef needs --out PATH")?;
+    match cmd {
+        Cmd::Cells(o) => cells_cmd(&o),
+        Cmd::Cell { cell, o } => cell_cmd(&cell, &o),
+        Cmd::Lef { out, o } => {
             let built = cells::build_library(pitch(&o)?, backend(&o)?, &paths::build().join("runs").join("place"), false)?;
-            views::lef::write(std::path::Path::new(out), &lef_text(&built)?)
+            views::lef::write(&out, &lef_text(&built)?)
         }
-        "damage" => {
+        Cmd::Damage(o) => {
             let built = cells::build_library(pitch(&o)?, backend(&o)?, &paths::build().join("runs").join("place"), false)?;
             crate::cells::damage::write_all(&built)
         }
-        other => bail!("unknown build command '{other}' (cells, cell, lef, damage)"),
     }
 }
 
@@ -54,21 +91,27 @@ pub fn lef_text(built: &cells::BuiltLibrary) -> Result<String> {
     views::lef::text(&cs, &[cells::tap::NAME])
 }
 
-fn cell_cmd(o: &BTreeMap<String, String>) -> Result<()> {
-    let name = o.get("cell").context("rotary build cell needs --cell NAME")?;
-    let spec = cells::library_cells().into_iter().find(|s| s.name == name).with_context(|| format!("no cell '{name}' in the library"))?;
+fn cell_cmd(name: &str, o: &Opts) -> Result<()> {
+    let known = cells::library_cells();
+    let Some(spec) = known.iter().find(|s| s.name == name) else {
+        let placed: Vec<&str> = known.iter().map(|s| s.name).collect();
+        if name == cells::tap::NAME {
+            bail!("{name} is drawn as it is, not placed at a pitch: `make cells` draws it; `make cell` places {}", placed.join(", "));
+        }
+        bail!("no cell '{name}' in the library; its cells: {}, {} (make cell places {})", placed.join(", "), cells::tap::NAME, placed.join(", "));
+    };
     let p = pitch(o)?;
     let dir = paths::run_dir("place", name)?;
-    let b = cells::build(&spec, p, backend(o)?, &dir)?;
+    let b = cells::build(spec, p, backend(o)?, &dir)?;
     let mut lib = crate::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![b.drawn.cell] };
-    lib.cells[0].name = name.clone();
+    lib.cells[0].name = name.to_string();
     let out = paths::build().join("cell").join(format!("{name}_p{p}.gds"));
     views::gds::write(&lib, &out)?;
     println!("{name}: placed at a pitch of {p} tracks; wrote {}", out.display());
     Ok(())
 }
 
-fn cells_cmd(o: &BTreeMap<String, String>) -> Result<()> {
+fn cells_cmd(o: &Opts) -> Result<()> {
     let p = pitch(o)?;
     let run_root = paths::run_dir("place", "library")?;
     let built = cells::build_library(p, backend(o)?, &run_root, true)?;
@@ -109,7 +152,7 @@ pub fn write_manifest(built: &cells::BuiltLibrary, pitch: i64) -> Result<()> {
             "pex_spice": if logic { json!(rel(&paths::pex_spice("tt", name))) } else { json!(null) },
             "liberty": if logic { json!(libs) } else { json!([]) },
             "verilog": if logic { json!(rel(&paths::verilog(name))) } else { json!(null) },
-            "report": if logic { json!(rel(&paths::report_md(name))) } else { json!(null) },
+            "report": if logic { json!(rel(&paths::report_json(name))) } else { json!(null) },
         }));
     }
     let structures: Vec<_> = built

@@ -9,34 +9,68 @@
 //! every corner when it names a file.
 
 use crate::charz::{self, Point};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Result};
+use clap::{Args, Subcommand};
 use std::path::PathBuf;
 
-pub fn run(args: &[String]) -> Result<()> {
-    let Some(sub) = args.first() else {
-        bail!("usage: rotary lib <characterize|all> ...");
-    };
-    let o = super::options(&args[1..])?;
-    match sub.as_str() {
-        "characterize" => {
-            let corner = o.get("corner").ok_or_else(|| anyhow!("rotary lib characterize needs --corner"))?;
-            let temp: i32 = o
-                .get("temp")
-                .ok_or_else(|| anyhow!("rotary lib characterize needs --temp"))?
-                .parse()
-                .context("--temp must be a whole number of degrees C")?;
+#[derive(Debug, Subcommand)]
+pub enum Cmd {
+    /// One point: liberty/rotary_slice_sky130__<corner>_<temp>.lib (or --out).
+    Characterize(CharacterizeArgs),
+    /// Every point of the corners given (default: the CI corners) at every
+    /// temperature of the spec, at most two ngspice runs at a time.
+    All(AllArgs),
+}
+
+#[derive(Debug, Args)]
+pub struct CharacterizeArgs {
+    /// Process corner (tt, ss, ff, sf, fs).
+    #[arg(long)]
+    pub corner: String,
+    /// Temperature in whole degrees C.
+    #[arg(long, allow_negative_numbers = true)]
+    pub temp: i32,
+    /// The cell netlist (default: build/pex/<corner>/rs_ecrl_buf_1.spice).
+    #[arg(long, value_name = "FILE")]
+    pub netlist: Option<PathBuf>,
+    /// The Liberty file to write.
+    #[arg(long, value_name = "FILE")]
+    pub out: Option<PathBuf>,
+}
+
+#[derive(Debug, Args)]
+pub struct AllArgs {
+    /// Corners, comma-separated (default: the spec's CI corners).
+    #[arg(long, value_name = "C1,C2")]
+    pub corners: Option<String>,
+    /// <dir>/<corner>/rs_ecrl_buf_1.spice for each corner, or one file for every corner.
+    #[arg(long, value_name = "DIR|FILE")]
+    pub netlist_dir: Option<PathBuf>,
+    /// Where the Liberty files go (default: liberty/).
+    #[arg(long, value_name = "DIR")]
+    pub out_dir: Option<PathBuf>,
+    /// ngspice runs at a time (1 or 2).
+    #[arg(long, default_value_t = 2)]
+    pub jobs: usize,
+}
+
+pub fn run(cmd: Cmd) -> Result<()> {
+    match cmd {
+        Cmd::Characterize(o) => {
+            let corner = &o.corner;
+            let temp: i32 = o.temp;
             let p = Point::new(corner, temp)?;
-            let netlist = o.get("netlist").map(PathBuf::from).unwrap_or_else(|| charz::default_netlist(&p));
-            let out = o.get("out").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&p.corner, p.temp_c));
+            let netlist = o.netlist.clone().unwrap_or_else(|| charz::default_netlist(&p));
+            let out = o.out.clone().unwrap_or_else(|| crate::paths::liberty(&p.corner, p.temp_c));
             println!("lib: {} {}C (1 of 1) on {}", p.corner, p.temp_c, netlist.display());
             charz::characterize_to(&p, &netlist, &out)?;
             println!("lib: wrote {}", out.display());
             Ok(())
         }
-        "all" => {
+        Cmd::All(o) => {
             let spec = crate::spec::Spec::load()?;
             let mut points = charz::ci_points(&spec);
-            if let Some(cs) = o.get("corners") {
+            if let Some(cs) = &o.corners {
                 let want: Vec<&str> = cs.split(',').collect();
                 points = Vec::new();
                 for c in &want {
@@ -45,24 +79,23 @@ pub fn run(args: &[String]) -> Result<()> {
                     }
                 }
             }
-            let jobs: usize = o.get("jobs").map(|j| j.parse()).transpose().context("--jobs")?.unwrap_or(2).clamp(1, 2);
+            let jobs: usize = o.jobs.clamp(1, 2);
             let netlist_of = |p: &Point| -> PathBuf {
-                match o.get("netlist-dir").map(PathBuf::from) {
+                match o.netlist_dir.clone() {
                     Some(d) if d.is_file() => d,
                     Some(d) => d.join(&p.corner).join(format!("{}.spice", charz::CELL)),
                     None => charz::default_netlist(p),
                 }
             };
             let out_of = |p: &Point| -> PathBuf {
-                match o.get("out-dir") {
-                    Some(d) => PathBuf::from(d).join(crate::paths::liberty(&p.corner, p.temp_c).file_name().unwrap()),
+                match &o.out_dir {
+                    Some(d) => d.join(crate::paths::liberty(&p.corner, p.temp_c).file_name().unwrap()),
                     None => crate::paths::liberty(&p.corner, p.temp_c),
                 }
             };
             let jobs_list: Vec<(Point, PathBuf, PathBuf)> = points.iter().map(|p| (p.clone(), netlist_of(p), out_of(p))).collect();
             run_points(&jobs_list, jobs)
         }
-        other => bail!("rotary lib: unknown sub-command '{other}' (characterize, all)"),
     }
 }
 

@@ -12,33 +12,105 @@
 use crate::flow::{klayout, magic, netgen, openroad};
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
+use clap::{Subcommand, ValueEnum};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: rotary signoff <drc|lvs|pex|lef|xor> [--option value ...]\n  drc --gds <file.gds> --top <cell> [--tool magic|klayout|both]\n  lvs --gds <file.gds> --top <cell> --sch <schematic.spice>\n  pex --cell <cell> --corner <tt|ss|ff|sf|fs> [--gds <file.gds>]\n  lef [--lef <file.lef>] [--gds <a.gds,b.gds>] [--regenerate yes|no]\n  xor --gds <a.gds,b.gds,...>\n  cell [--cell <cell>]   (every check on build/gds/<cell>*.gds)";
+#[derive(Debug, Subcommand)]
+pub enum Cmd {
+    /// Magic (full style) and KLayout DRC (the kit's deck) of one cell of a GDS.
+    /// A lone cell shows the tap rules nwell.4, LU.2 and LU.3 in Magic by design.
+    Drc {
+        /// The GDS file (any path).
+        #[arg(long, value_name = "FILE.gds")]
+        gds: PathBuf,
+        /// The cell of the GDS to check.
+        #[arg(long, value_name = "CELL")]
+        top: String,
+        /// Which DRC tool(s).
+        #[arg(long, value_enum, default_value_t = Tool::Both)]
+        tool: Tool,
+    },
+    /// Magic extraction of one cell of a GDS and netgen LVS against a schematic.
+    Lvs {
+        /// The GDS file (any path).
+        #[arg(long, value_name = "FILE.gds")]
+        gds: PathBuf,
+        /// The cell of the GDS to compare.
+        #[arg(long, value_name = "CELL")]
+        top: String,
+        /// The schematic (.subckt CELL, or its only .subckt).
+        #[arg(long, value_name = "FILE.spice")]
+        sch: PathBuf,
+    },
+    /// Extraction with parasitic C at a corner's RC style: build/pex/<corner>/<cell>.spice.
+    Pex {
+        /// The cell to extract.
+        #[arg(long, value_name = "CELL")]
+        cell: String,
+        /// tt, ss, ff, sf or fs.
+        #[arg(long)]
+        corner: String,
+        /// The GDS (default: build/gds/<cell>.gds).
+        #[arg(long, value_name = "FILE.gds")]
+        gds: Option<PathBuf>,
+    },
+    /// The LEF checks: equal to the regenerated one, pins on labelled shapes, OpenROAD reads it.
+    Lef {
+        /// The LEF (default: lef/rotary_slice_sky130.lef).
+        #[arg(long, value_name = "FILE.lef")]
+        lef: Option<PathBuf>,
+        /// GDS files to find the pin shapes in, comma-separated (default: build/gds/<macro>.gds).
+        #[arg(long, value_name = "A.gds,B.gds")]
+        gds: Option<String>,
+        /// Compare with a freshly generated LEF (yes) or skip that check (no).
+        #[arg(long, value_name = "yes|no", default_value = "yes", value_parser = ["yes", "no"])]
+        regenerate: String,
+    },
+    /// No cell of the GDS files equals a sky130_fd_sc_hd cell.
+    Xor {
+        /// GDS files, comma-separated.
+        #[arg(long, value_name = "A.gds,B.gds")]
+        gds: String,
+    },
+    /// Every check above on build/gds/<cell>*.gds (the cell and its test structures).
+    Cell {
+        /// The library cell.
+        #[arg(long, value_name = "CELL", default_value = "rs_ecrl_buf_1")]
+        cell: String,
+    },
+}
 
-pub fn run(args: &[String]) -> Result<()> {
-    let Some(cmd) = args.first() else { bail!("{USAGE}") };
-    let o = super::options(&args[1..])?;
+#[derive(Debug, Clone, Copy, PartialEq, Eq, ValueEnum)]
+pub enum Tool {
+    Magic,
+    Klayout,
+    Both,
+}
+
+impl Tool {
+    fn name(self) -> &'static str {
+        match self {
+            Tool::Magic => "magic",
+            Tool::Klayout => "klayout",
+            Tool::Both => "both",
+        }
+    }
+}
+
+pub fn run(cmd: Cmd) -> Result<()> {
     let kit = Kit::from_env()?;
-    let need = |k: &str| -> Result<String> {
-        o.get(k).cloned().with_context(|| format!("rotary signoff {cmd}: --{k} is required\n{USAGE}"))
-    };
-    match cmd.as_str() {
-        "drc" => drc(&kit, Path::new(&need("gds")?), &need("top")?, o.get("tool").map(|s| s.as_str()).unwrap_or("both")),
-        "lvs" => lvs(&kit, Path::new(&need("gds")?), &need("top")?, Path::new(&need("sch")?)),
-        "pex" => {
-            let cell = need("cell")?;
-            let corner = need("corner")?;
-            let gds = o.get("gds").map(PathBuf::from);
+    match cmd {
+        Cmd::Drc { gds, top, tool } => drc(&kit, &gds, &top, tool.name()),
+        Cmd::Lvs { gds, top, sch } => lvs(&kit, &gds, &top, &sch),
+        Cmd::Pex { cell, corner, gds } => {
             println!("signoff pex: {cell} at corner {corner}");
             let out = magic::pex(&kit, &cell, &corner, gds.as_deref())?;
             println!("PASS pex: wrote {}", out.display());
             Ok(())
         }
-        "lef" => lef(&kit, o.get("lef").map(PathBuf::from), o.get("gds"), o.get("regenerate").map(|s| s != "no").unwrap_or(true)),
-        "xor" => xor(&kit, &need("gds")?),
-        "cell" => cell(&kit, o.get("cell").map(|s| s.as_str()).unwrap_or("rs_ecrl_buf_1")),
-        other => bail!("rotary signoff: unknown check '{other}'\n{USAGE}"),
+        Cmd::Lef { lef: l, gds, regenerate } => lef(&kit, l, gds.as_ref(), regenerate != "no"),
+        Cmd::Xor { gds } => xor(&kit, &gds),
+        Cmd::Cell { cell: c } => cell(&kit, &c),
     }
 }
 

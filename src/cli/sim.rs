@@ -6,18 +6,82 @@
 //! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
 //! independent single-cell bench and setup bisection, compared with the Liberty file.
 use crate::bench::{self, check, Point};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
+use clap::{Args, Subcommand};
 use std::path::PathBuf;
 
-pub fn run(args: &[String]) -> Result<()> {
-    let Some(sub) = args.first() else { bail!("usage: rotary sim <chain|report> [--option value ...]") };
-    let o = super::options(&args[1..])?;
-    let cell = o.get("cell").cloned().unwrap_or_else(|| bench::CELL.to_string());
+#[derive(Debug, Subcommand)]
+pub enum Cmd {
+    /// The 4-cell chain at one point (--corner and --temp), at every temperature
+    /// of some corners (--corners), or at every CI point (neither), compared
+    /// cycle by cycle with the Verilog model.
+    Chain(ChainArgs),
+    /// The chain at every CI point: reports/<cell>.json and reports/<cell>.md.
+    Report(CellArg),
+    /// The independent single-cell bench and setup bisection, compared with the Liberty file.
+    Resim(ResimArgs),
+}
+
+#[derive(Debug, Args)]
+pub struct CellArg {
+    /// The cell (default: rs_ecrl_buf_1).
+    #[arg(long, value_name = "NAME")]
+    pub cell: Option<String>,
+}
+
+#[derive(Debug, Args)]
+pub struct ChainArgs {
+    #[command(flatten)]
+    pub c: CellArg,
+    /// Process corner of one point (with --temp).
+    #[arg(long)]
+    pub corner: Option<String>,
+    /// Temperature of one point in whole degrees C (with --corner).
+    #[arg(long, allow_negative_numbers = true)]
+    pub temp: Option<i32>,
+    /// Corners, comma-separated, each at every temperature of the spec (e.g. ff,sf,fs).
+    #[arg(long, value_name = "C1,C2")]
+    pub corners: Option<String>,
+    /// The cell netlist (default: build/pex/<corner>/<cell>.spice, extracted when missing or stale).
+    #[arg(long, value_name = "FILE")]
+    pub netlist: Option<PathBuf>,
+    /// The Verilog model to compare with (default: verilog/<cell>.v).
+    #[arg(long, value_name = "FILE")]
+    pub verilog: Option<PathBuf>,
+}
+
+#[derive(Debug, Args)]
+pub struct ResimArgs {
+    #[command(flatten)]
+    pub c: CellArg,
+    /// Process corner (default tt).
+    #[arg(long)]
+    pub corner: Option<String>,
+    /// Temperature in whole degrees C (default 27).
+    #[arg(long, allow_negative_numbers = true)]
+    pub temp: Option<i32>,
+    /// The cell netlist (default: build/pex/<corner>/<cell>.spice).
+    #[arg(long, value_name = "FILE")]
+    pub netlist: Option<PathBuf>,
+    /// The Liberty file to compare with (default: the committed one of the point).
+    #[arg(long, value_name = "FILE")]
+    pub liberty: Option<PathBuf>,
+}
+
+pub fn run(cmd: Cmd) -> Result<()> {
+    let cell = match &cmd {
+        Cmd::Chain(a) => &a.c,
+        Cmd::Report(a) => a,
+        Cmd::Resim(a) => &a.c,
+    }
+    .cell
+    .clone()
+    .unwrap_or_else(|| bench::CELL.to_string());
     let spec = crate::spec::Spec::load()?;
-    match sub.as_str() {
-        "chain" => {
-            let pts = match (o.get("corner"), o.get("temp"), o.get("corners")) {
-                (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t.parse().context("--temp is not a whole number of C")? }],
+    match cmd {
+        Cmd::Chain(o) => {
+            let pts = match (&o.corner, o.temp, &o.corners) {
+                (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t }],
                 (None, None, None) => bench::ci_points(&spec),
                 // e.g. --corners ff,sf,fs: each at every temperature of the spec
                 (None, None, Some(cs)) => {
@@ -32,13 +96,13 @@ pub fn run(args: &[String]) -> Result<()> {
                 }
                 _ => bail!("rotary sim chain: give both --corner and --temp, or --corners a,b, or none (every CI point)"),
             };
-            let netlist = o.get("netlist").map(PathBuf::from);
+            let netlist = o.netlist.clone();
             if netlist.is_none() {
                 for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
                     bench::ensure_pex(&cell, c)?;
                 }
             }
-            let model = o.get("verilog").map(PathBuf::from).unwrap_or_else(|| crate::paths::verilog(&cell));
+            let model = o.verilog.clone().unwrap_or_else(|| crate::paths::verilog(&cell));
             let runs = bench::run_points(&cell, &pts, netlist, "chain")?;
             let mut failed = Vec::new();
             let mut swing_misses = Vec::new();
@@ -73,7 +137,7 @@ pub fn run(args: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        "report" => {
+        Cmd::Report(_) => {
             let pts = bench::ci_points(&spec);
             for c in &spec.corners.ci {
                 bench::ensure_pex(&cell, c)?;
@@ -86,12 +150,12 @@ pub fn run(args: &[String]) -> Result<()> {
             println!("sim: wrote {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
             Ok(())
         }
-        "resim" => {
+        Cmd::Resim(o) => {
             // the independent single-cell bench and setup bisection, printed
-            let corner = o.get("corner").cloned().unwrap_or_else(|| "tt".into());
-            let temp_c: i32 = o.get("temp").map(|t| t.parse()).transpose().context("--temp is not a whole number of C")?.unwrap_or(27);
+            let corner = o.corner.clone().unwrap_or_else(|| "tt".into());
+            let temp_c: i32 = o.temp.unwrap_or(27);
             let pt = Point { corner: corner.clone(), temp_c };
-            let cp = bench::chain_params(&cell, &pt, o.get("netlist").map(PathBuf::from))?;
+            let cp = bench::chain_params(&cell, &pt, o.netlist.clone())?;
             let dp = bench::resim::DutParams::from_chain(&cp, vec![0.5e-15, 1e-15, 8e-15], 20e-12);
             let tag = format!("{corner}_{}", crate::paths::temp_tag(temp_c));
             let (loads, copy) = bench::resim::run_dut(&dp, &crate::paths::run_dir("bench", &format!("resim_{tag}"))?)?;
@@ -102,7 +166,7 @@ pub fn run(args: &[String]) -> Result<()> {
             let sp = bench::resim::SetupParams::from_chain(&cp, vec![0.5e-15, 20e-15], true, &spec.swing, 20);
             let su = bench::resim::run_setup(&sp, &crate::paths::run_dir("bench", &format!("resim_setup_{tag}"))?)?;
             println!("sim: resim {tag} setup of A rising: {:.4} ns", su * 1e9);
-            let lib_path = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
+            let lib_path = o.liberty.clone().unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
             if lib_path.is_file() {
                 let lib = bench::liberty::read(&lib_path)?;
                 let mut off = 0;
@@ -119,6 +183,5 @@ pub fn run(args: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        other => bail!("rotary sim: unknown sub-command '{other}' (chain, report, resim)"),
     }
 }

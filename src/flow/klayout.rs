@@ -227,6 +227,7 @@ pub struct Placement {
 /// Copies one cell of `src` (flattened, renamed, placed) into `out`: the
 /// positive control of the XOR, made only in a run folder.
 pub fn cut_cell(kit: &Kit, src: &Path, cell: &str, rename: &str, at: Placement, run: &Path, out: &Path) -> Result<()> {
+    crate::views::gds::check_file(src)?;
     let args = vec![
         write_script(run)?.display().to_string(),
         "cut".into(),

@@ -99,11 +99,7 @@ pub fn absolute(p: &Path) -> Result<PathBuf> {
 /// The cell names of a GDS file, read with gds21. An unreadable file is an
 /// error that names it.
 pub fn gds_cells(gds: &Path) -> Result<Vec<String>> {
-    if !gds.is_file() {
-        bail!("{}: GDS file not found", gds.display());
-    }
-    let lib = gds21::GdsLibrary::open(gds)
-        .map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    let lib = crate::views::gds::read(gds)?;
     Ok(lib.structs.iter().map(|s| s.name.clone()).collect())
 }
 
@@ -112,11 +108,7 @@ pub fn gds_cells(gds: &Path) -> Result<Vec<String>> {
 /// (flattened) holds at least one shape: no tool may call an empty cell clean.
 pub fn check_gds_top(gds: &Path, top: &str) -> Result<()> {
     check_cell_name(top)?;
-    if !gds.is_file() {
-        bail!("{}: GDS file not found", gds.display());
-    }
-    let lib = gds21::GdsLibrary::open(gds)
-        .map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    let lib = crate::views::gds::read(gds)?;
     if !lib.structs.iter().any(|s| s.name == top) {
         let mut shown: Vec<&str> = lib.structs.iter().map(|s| s.name.as_str()).take(20).collect();
         if lib.structs.len() > 20 {
@@ -356,7 +348,7 @@ pub struct BodyTaps {
 
 /// The taps of cell `top` of `gds`, flattened (bounding boxes overlapping).
 pub fn body_taps(gds: &Path, top: &str) -> Result<BodyTaps> {
-    let lib = gds21::GdsLibrary::open(gds).map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", gds.display()))?;
+    let lib = crate::views::gds::read(gds)?;
     let flat = super::openroad::flatten_gds_cell(&lib, top).with_context(|| format!("{}: cell {top}", gds.display()))?;
     let bbox = |p: &Vec<(i64, i64)>| {
         let xs = p.iter().map(|q| q.0);
@@ -511,6 +503,42 @@ pub fn extract_pex(kit: &Kit, gds: &Path, top: &str, style: &str, pins: &[String
     let tmp = run.join(format!("{top}.pex.spice.tmp"));
     std::fs::write(&tmp, header + &fixed)?;
     move_into_place(&tmp, out)
+}
+
+/// The Magic extraction style that a netlist written by `extract_pex` names in
+/// its header ("* rotary-slice: ... with style ngspice(hrhc), ..."), if any.
+pub fn header_style(text: &str) -> Option<String> {
+    text.lines()
+        .take_while(|l| l.starts_with('*') || l.trim().is_empty())
+        .find_map(|l| l.split_once("with style ").map(|x| x.1))
+        .map(|rest| rest.split(|c: char| c == ',' || c.is_whitespace()).next().unwrap_or("").to_string())
+}
+
+/// Refuses a netlist for a simulation at `corner` (Magic style `want`) whose
+/// header names another extraction style, or none. The one netlist without
+/// the header that is taken is the cell's hand schematic,
+/// schematics/<cell>.spice, named explicitly (--netlist): a stand-in without
+/// parasitics (the Liberty header then says STAND-IN). Any other netlist
+/// without it (an LVS extraction, a copy) is refused.
+pub fn check_netlist_style(path: &Path, text: &str, cell: &str, corner: &str, want: &str) -> Result<()> {
+    match header_style(text) {
+        Some(got) if got == want => Ok(()),
+        Some(got) => bail!("{}: extracted with style {got}, but corner {corner} uses {want}", path.display()),
+        None if is_hand_schematic(path, cell) => Ok(()),
+        None => bail!(
+            "{}: its header names no extraction style (not an extraction with parasitics of this project): \
+             simulate build/pex/{corner}/{cell}.spice (`make pex CELL={cell} CORNER={corner}`), or name the \
+             hand schematic {} as a stand-in without parasitics",
+            path.display(),
+            crate::paths::schematic(cell).display()
+        ),
+    }
+}
+
+/// True when `path` is the hand schematic of `cell` (schematics/<cell>.spice).
+pub fn is_hand_schematic(path: &Path, cell: &str) -> bool {
+    let canon = |p: &Path| std::fs::canonicalize(p).ok();
+    matches!((canon(path), canon(&crate::paths::schematic(cell))), (Some(a), Some(b)) if a == b)
 }
 
 /// `make pex`: build/pex/<corner>/<cell>.spice from build/gds/<cell>.gds (or

@@ -344,10 +344,10 @@ pub fn pick_schematic_cell(sch: &Path, top: &str) -> Result<SchematicCell> {
         return Ok(c.clone());
     }
     match cells.len() {
-        0 => bail!("{}: no .subckt in this schematic", sch.display()),
+        0 => bail!("schematic {} has no .subckt {top} (it holds no .subckt at all)", sch.display()),
         1 => Ok(cells[0].clone()),
         n => bail!(
-            "{}: no .subckt {top}, and {n} others to choose from ({})",
+            "schematic {} has no .subckt {top} (it holds {n} others, none of them the only one: {})",
             sch.display(),
             cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" ")
         ),

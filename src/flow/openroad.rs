@@ -501,7 +501,7 @@ pub fn check_lef_pins(lef: &Path, gds_files: &[PathBuf]) -> Result<PinReport> {
     }
     let mut libs = Vec::new();
     for g in gds_files {
-        let lib = gds21::GdsLibrary::open(g).map_err(|e| anyhow::anyhow!("{}: not a readable GDS file: {e:?}", g.display()))?;
+        let lib = crate::views::gds::read(g)?;
         libs.push((g.clone(), lib));
     }
     let mut report = PinReport::default();

@@ -106,3 +106,68 @@ pub fn bytes(lib: &Library) -> Result<Vec<u8>> {
     g.write(&mut v).map_err(|e| anyhow::anyhow!("cannot encode GDS: {e:?}"))?;
     Ok(v)
 }
+
+/// The first record of every GDSII stream file: length 6, HEADER (0x00) with
+/// a 2-byte integer (0x02), then the version.
+const HEADER_RECORD: [u8; 4] = [0x00, 0x06, 0x00, 0x02];
+
+/// Checks that `path` is a GDS file before any tool reads it: it exists, and
+/// it begins with a GDS HEADER record. The error names the file and says in
+/// words what is wrong.
+pub fn check_file(path: &Path) -> Result<()> {
+    use std::io::Read;
+    if !path.is_file() {
+        bail!("{}: GDS file not found", path.display());
+    }
+    let mut head = [0u8; 4];
+    let n = std::fs::File::open(path)
+        .and_then(|mut f| f.read(&mut head))
+        .with_context(|| format!("{}: cannot read the GDS file", path.display()))?;
+    if n < 4 || head != HEADER_RECORD {
+        bail!("{}: not a GDS file (it does not begin with a GDS HEADER record)", path.display());
+    }
+    Ok(())
+}
+
+/// Reads a GDS file with gds21. A file that is not GDS, or whose records are
+/// damaged or cut short, is an error that names the file and says so in words
+/// (gds21's own error, e.g. RecordLen(28271), follows in brackets).
+pub fn read(path: &Path) -> Result<GdsLibrary> {
+    check_file(path)?;
+    GdsLibrary::open(path).map_err(|e| {
+        anyhow::anyhow!("{}: not a GDS file that can be read: its records are damaged or cut short (gds21: {e:?})", path.display())
+    })
+}
+
+#[cfg(test)]
+mod read_tests {
+    use super::*;
+
+    #[test]
+    fn a_file_that_is_not_gds_is_named_in_words() {
+        let dir = std::env::temp_dir().join(format!("rotary-gds-read-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let text = dir.join("text.gds");
+        std::fs::write(&text, "not a gds at all\n").unwrap();
+        let e = format!("{:#}", read(&text).unwrap_err());
+        assert!(e.contains("text.gds: not a GDS file") && !e.contains("RecordLen"), "{e}");
+        let short = dir.join("short.gds");
+        std::fs::write(&short, [0u8, 6]).unwrap();
+        assert!(format!("{:#}", read(&short).unwrap_err()).contains("short.gds: not a GDS file"));
+        // a real GDS cut in the middle: its header is right, its records are not
+        let lib = Library { name: "l".into(), cells: vec![Cell { name: "c".into(), ..Default::default() }] };
+        let mut b = bytes(&lib).unwrap();
+        b.truncate(b.len() / 2);
+        let cut = dir.join("cut.gds");
+        std::fs::write(&cut, &b).unwrap();
+        let e = format!("{:#}", read(&cut).unwrap_err());
+        assert!(e.contains("cut.gds: not a GDS file that can be read"), "{e}");
+        let gone = dir.join("gone.gds");
+        assert!(format!("{:#}", read(&gone).unwrap_err()).contains("gone.gds: GDS file not found"));
+        // a whole one reads
+        let whole = dir.join("whole.gds");
+        write(&lib, &whole).unwrap();
+        assert_eq!(read(&whole).unwrap().structs.len(), 1);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

@@ -1,0 +1,332 @@
+//! The command line (src/cli, clap): usage on --help, an unknown option or
+//! sub-command is an error that names the valid ones and starts nothing, an
+//! unknown kit is `nokit`, and bad input is named in words: not a GDS file, a
+//! schematic without the cell, an unknown cell for `make cell`. Also
+//! `make help`, and every rotary command that mk/*.mk runs still parses.
+//! Fast: nothing here runs a tool.
+
+use rotary_slice::{cli, paths};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// A run folder of this test: build/runs/test-cli/<name>.
+fn run(name: &str) -> PathBuf {
+    paths::run_dir("test-cli", name).expect("run folder")
+}
+
+/// A stand-in clone in `dir` with what a command reads first (the spec, the
+/// schematics, UNMET.md): a command that wrongly starts a run writes into it.
+fn sandbox(dir: &Path) -> PathBuf {
+    let root = dir.join("clone");
+    std::fs::create_dir_all(root.join("tests/fixtures")).unwrap();
+    std::fs::copy(paths::spec(), root.join("tests/fixtures/spec.toml")).unwrap();
+    std::fs::copy(paths::root().join("UNMET.md"), root.join("UNMET.md")).unwrap();
+    std::fs::create_dir_all(root.join("schematics")).unwrap();
+    for e in std::fs::read_dir(paths::root().join("schematics")).unwrap() {
+        let p = e.unwrap().path();
+        std::fs::copy(&p, root.join("schematics").join(p.file_name().unwrap())).unwrap();
+    }
+    root
+}
+
+/// Every file under `root`, relative, sorted.
+fn files(root: &Path) -> Vec<String> {
+    let mut v = Vec::new();
+    let mut todo = vec![root.to_path_buf()];
+    while let Some(d) = todo.pop() {
+        for e in std::fs::read_dir(&d).unwrap() {
+            let p = e.unwrap().path();
+            if p.is_dir() {
+                todo.push(p.clone());
+            }
+            v.push(p.strip_prefix(root).unwrap().display().to_string());
+        }
+    }
+    v.sort();
+    v
+}
+
+/// `rotary <args>` with ROTARY_ROOT = `root`: (exit code, stdout, stderr).
+fn rotary_in(root: &Path, args: &[&str]) -> (i32, String, String) {
+    let out = Command::new(env!("CARGO_BIN_EXE_rotary"))
+        .env("ROTARY_ROOT", root)
+        .args(args)
+        .stdin(std::process::Stdio::null())
+        .output()
+        .expect("run rotary");
+    (out.status.code().unwrap_or(-1), String::from_utf8_lossy(&out.stdout).into(), String::from_utf8_lossy(&out.stderr).into())
+}
+
+fn rotary(args: &[&str]) -> (i32, String, String) {
+    rotary_in(&paths::root(), args)
+}
+
+/// Each group and its commands, as `rotary --help` must list them.
+const GROUPS: [(&str, &[&str]); 5] = [
+    ("build", &["cells", "cell", "lef", "damage"]),
+    ("signoff", &["drc", "lvs", "pex", "lef", "xor", "cell"]),
+    ("sim", &["chain", "report", "resim"]),
+    ("lib", &["characterize", "all"]),
+    ("ci", &["cpu-budget"]),
+];
+
+#[test]
+fn help_prints_usage_for_rotary_every_group_and_every_command() {
+    let (code, out, _) = rotary(&["--help"]);
+    assert_eq!(code, 0, "{out}");
+    assert!(out.contains("Usage: rotary [OPTIONS] <COMMAND>") && out.contains("--kit"), "{out}");
+    for (g, cmds) in GROUPS {
+        assert!(out.contains(&format!("\n  {g} ")), "rotary --help does not list {g}:\n{out}");
+        let (code, out, err) = rotary(&[g, "--help"]);
+        assert_eq!(code, 0, "rotary {g} --help: {err}");
+        assert!(out.contains(&format!("Usage: rotary {g} [OPTIONS] <COMMAND>")), "{out}");
+        for c in cmds.iter() {
+            assert!(out.contains(&format!("\n  {c} ")), "rotary {g} --help does not list {c}:\n{out}");
+            let (code, out, err) = rotary(&[g, c, "--help"]);
+            assert_eq!(code, 0, "rotary {g} {c} --help: {err}");
+            assert!(out.contains(&format!("Usage: rotary {g} {c}")) && out.contains("--kit <KIT>"), "{out}");
+        }
+    }
+    // a group without its command prints the group's usage, and fails
+    let (code, _, err) = rotary(&["sim"]);
+    assert_ne!(code, 0);
+    assert!(err.contains("Usage: rotary sim") && err.contains("give a sub-command: chain, report, resim"), "{err}");
+}
+
+#[test]
+fn unknown_options_and_sub_commands_name_the_valid_ones_and_start_nothing() {
+    let dir = run("unknown");
+    let root = sandbox(&dir);
+    let before = files(&root);
+    let cases: [(&[&str], &str); 8] = [
+        // the measured case: this started the six-corner run
+        (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --corners, --netlist, --verilog, --kit"),
+        (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, resim"),
+        (&["build", "cells", "--pich", "18"], "rotary build cells: unknown option '--pich'; the valid ones: --pitch, --backend, --kit"),
+        (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef, damage"),
+        (&["signoff", "drc", "--gds", "a.gds", "--top", "t", "--tol", "magic"], "rotary signoff drc: unknown option '--tol'; the valid ones: --gds, --top, --tool, --kit"),
+        (&["lib", "characterise"], "rotary lib: unknown sub-command 'characterise'; the valid ones: characterize, all"),
+        (&["ci", "cpu-budget", "--cpu-second", "5"], "rotary ci cpu-budget: unknown option '--cpu-second'; the valid ones: --cpu-seconds, --kit"),
+        (&["simulate"], "rotary: unknown sub-command 'simulate'; the valid ones: build, signoff, sim, lib, ci"),
+    ];
+    for (args, want) in cases {
+        let (code, out, err) = rotary_in(&root, args);
+        assert_eq!(code, 2, "rotary {args:?}: exit {code}\n{out}{err}");
+        assert!(err.contains(want), "rotary {args:?}: no `{want}` in:\n{err}");
+        assert!(out.is_empty(), "rotary {args:?} printed on stdout: {out}");
+        assert_eq!(files(&root), before, "rotary {args:?} wrote into the clone");
+    }
+    // a value that is not one of the choices names the choices
+    let (code, _, err) = rotary_in(&root, &["build", "cells", "--backend", "gurobi"]);
+    assert_eq!(code, 2);
+    assert!(err.contains("[possible values: z3, cpsat]"), "{err}");
+    assert_eq!(files(&root), before);
+}
+
+#[test]
+fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
+    let dir = run("nokit");
+    let root = sandbox(&dir);
+    let before = files(&root);
+    let gds = dir.join("x.gds");
+    let g = gds.to_str().unwrap();
+    let cmds: Vec<Vec<&str>> = vec![
+        vec!["build", "cells"],
+        vec!["build", "cell", "--cell", "rs_ecrl_buf_1"],
+        vec!["build", "lef", "--out", "x.lef"],
+        vec!["build", "damage"],
+        vec!["signoff", "drc", "--gds", g, "--top", "t"],
+        vec!["signoff", "lvs", "--gds", g, "--top", "t", "--sch", "s.spice"],
+        vec!["signoff", "pex", "--cell", "rs_ecrl_buf_1", "--corner", "tt"],
+        vec!["signoff", "lef"],
+        vec!["signoff", "xor", "--gds", g],
+        vec!["signoff", "cell"],
+        vec!["sim", "chain"],
+        vec!["sim", "report"],
+        vec!["sim", "resim"],
+        vec!["lib", "characterize", "--corner", "tt", "--temp", "27"],
+        vec!["lib", "all"],
+        vec!["ci", "cpu-budget", "--cpu-seconds", "1"],
+    ];
+    for c in cmds {
+        for at_front in [false, true] {
+            let args: Vec<&str> =
+                if at_front { ["--kit", "nokit"].into_iter().chain(c.iter().copied()).collect() } else { c.iter().copied().chain(["--kit", "nokit"]).collect() };
+            let (code, out, err) = rotary_in(&root, &args);
+            assert_ne!(code, 0, "rotary {args:?}: exit 0\n{out}");
+            assert!(err.contains("nokit"), "rotary {args:?}: no nokit in:\n{out}{err}");
+            assert_eq!(files(&root), before, "rotary {args:?} wrote into the clone");
+        }
+    }
+}
+
+/// A tiny GDS with one cell holding one met1 rectangle.
+fn tiny_gds(path: &Path, cell: &str) {
+    use gds21::*;
+    let mut lib = GdsLibrary::new("tiny_lib");
+    let mut s = GdsStruct::new(cell);
+    s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+        layer: 68,
+        datatype: 20,
+        xy: GdsPoint::vec(&[(0, 0), (1000, 0), (1000, 500), (0, 500), (0, 0)]),
+        ..Default::default()
+    }));
+    lib.structs.push(s);
+    lib.save(path).unwrap();
+}
+
+#[test]
+fn a_file_that_is_not_gds_is_named_in_words_everywhere_a_gds_is_read() {
+    use rotary_slice::flow::{klayout, magic, netgen, openroad};
+    let dir = run("not-gds");
+    let kit = rotary_slice::kit::Kit::find("sky130A").unwrap();
+    // text with a .gds name: gds21 alone said RecordLen(28271) ("no" read as a length)
+    let junk = dir.join("junk.gds");
+    std::fs::write(&junk, "not a gds\n").unwrap();
+    let sch = dir.join("s.spice");
+    std::fs::write(&sch, ".subckt t A\n.ends\n").unwrap();
+    let said = |what: &str, e: anyhow::Error| {
+        let e = format!("{e:#}");
+        assert!(e.contains("junk.gds: not a GDS file") && !e.contains("RecordLen"), "{what}: {e}");
+    };
+    said("gds_cells", magic::gds_cells(&junk).unwrap_err());
+    said("check_gds_top", magic::check_gds_top(&junk, "t").unwrap_err());
+    said("body_taps", magic::body_taps(&junk, "t").unwrap_err());
+    said("magic drc", magic::drc(&kit, &junk, "t", &dir).unwrap_err());
+    said("klayout drc", klayout::drc(&kit, &junk, "t", &dir).unwrap_err());
+    said("extract_lvs", magic::extract_lvs(&kit, &junk, "t", &["A".into()], &dir, &dir.join("o.spice")).unwrap_err());
+    said("extract_pex", magic::extract_pex(&kit, &junk, "t", "ngspice()", &["A".into()], &dir, &dir.join("o.spice")).unwrap_err());
+    said("lvs_gds", netgen::lvs_gds(&kit, &junk, "t", &sch, &dir).unwrap_err());
+    said("xor", klayout::xor_against_kit(&kit, &[junk.clone()], None, &dir).unwrap_err());
+    said("cut_cell", klayout::cut_cell(&kit, &junk, "t", "u", Default::default(), &dir, &dir.join("u.gds")).unwrap_err());
+    said("lef pins", openroad::check_lef_pins(&paths::lef(), &[junk.clone()]).unwrap_err());
+    // and on the command line
+    let j = junk.to_str().unwrap();
+    for args in [
+        vec!["signoff", "drc", "--gds", j, "--top", "t"],
+        vec!["signoff", "lvs", "--gds", j, "--top", "t", "--sch", sch.to_str().unwrap()],
+        vec!["signoff", "xor", "--gds", j],
+        vec!["signoff", "lef", "--regenerate", "no", "--gds", j],
+    ] {
+        let (code, out, err) = rotary(&args);
+        assert_ne!(code, 0, "{args:?}");
+        assert!(err.contains("junk.gds: not a GDS file") && !err.contains("RecordLen"), "{args:?}:\n{out}{err}");
+    }
+}
+
+#[test]
+fn a_schematic_without_the_cell_is_named() {
+    let dir = run("schematic");
+    let gds = dir.join("tiny.gds");
+    tiny_gds(&gds, "mycell");
+    let two = dir.join("two.spice");
+    std::fs::write(&two, ".subckt alpha A\n.ends\n.subckt beta A\n.ends\n").unwrap();
+    let none = dir.join("none.spice");
+    std::fs::write(&none, "* only a comment\n").unwrap();
+    for (sch, holds) in [(&two, "alpha beta"), (&none, "no .subckt at all")] {
+        let (code, out, err) = rotary(&["signoff", "lvs", "--gds", gds.to_str().unwrap(), "--top", "mycell", "--sch", sch.to_str().unwrap()]);
+        assert_ne!(code, 0);
+        let want = format!("schematic {} has no .subckt mycell", sch.display());
+        assert!(err.contains(&want) && err.contains(holds), "no `{want}` ({holds}) in:\n{out}{err}");
+    }
+    // the generator's and the extraction's reader say the same
+    let e = format!("{:#}", rotary_slice::spice::read_cell(&two, "mycell").unwrap_err());
+    assert!(e.contains(&format!("schematic {} has no .subckt mycell (it holds: alpha beta)", two.display())), "{e}");
+}
+
+/// `make cell` with a cell the library does not have lists the library's cells.
+#[test]
+fn make_cell_with_an_unknown_cell_lists_the_library_cells() {
+    let bin = env!("CARGO_BIN_EXE_rotary");
+    let root = paths::root();
+    // -o: the binary (this test's) and the venv count as made; nothing is rebuilt
+    let out = Command::new("make")
+        .current_dir(&root)
+        .args(["--no-print-directory", "-o", bin, "-o", &root.join(".venv/.done").display().to_string()])
+        .args(["cell", "CELL=nosuchcell", &format!("ROTARY={bin}")])
+        .stdin(std::process::Stdio::null())
+        .output()
+        .expect("run make");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    assert!(!out.status.success(), "{text}");
+    assert!(text.contains("no cell 'nosuchcell' in the library; its cells: rs_ecrl_buf_1, rs_tap_1"), "{text}");
+    assert!(!text.contains("unsat"), "{text}");
+}
+
+/// The .PHONY targets of the Makefile and mk/*.mk.
+fn targets() -> Vec<String> {
+    let root = paths::root();
+    let mut files = vec![root.join("Makefile")];
+    for e in std::fs::read_dir(root.join("mk")).unwrap() {
+        files.push(e.unwrap().path());
+    }
+    let mut t = Vec::new();
+    for f in files {
+        for l in std::fs::read_to_string(&f).unwrap().lines() {
+            if let Some(rest) = l.strip_prefix(".PHONY:") {
+                t.extend(rest.split_whitespace().map(|s| s.to_string()));
+            }
+        }
+    }
+    t.sort();
+    t.dedup();
+    t
+}
+
+#[test]
+fn make_help_lists_every_target() {
+    let out = Command::new("make").current_dir(paths::root()).args(["--no-print-directory", "help"]).output().expect("run make");
+    let text = String::from_utf8_lossy(&out.stdout).to_string();
+    assert!(out.status.success(), "{text}");
+    let t = targets();
+    assert!(t.len() >= 20, "{t:?}");
+    // signoff-usage is the usage text that drc/lvs print, not a target to call
+    let missing: Vec<&String> = t.iter().filter(|t| *t != "signoff-usage").filter(|t| !text.contains(&format!("make {t} ")) && !text.contains(&format!("make {t}\n")) && !text.contains(&format!("make {t})"))).collect();
+    assert!(missing.is_empty(), "make help does not list {missing:?}:\n{text}");
+}
+
+/// Every rotary command line that a make target runs parses (make -n prints
+/// them with the make variables filled in; nothing runs).
+#[test]
+fn every_rotary_command_of_the_makefiles_parses() {
+    let root = paths::root();
+    let mut seen = 0;
+    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "drc", "lvs", "pex", "signoff-lef", "signoff", "sim", "report", "sim-corners"] {
+        let out = Command::new("make")
+            .current_dir(&root)
+            .args(["-n", "--no-print-directory", "-o", "rust", "-o", "venv", t, "ROTARY=XROTARYX"])
+            .args(["GDS=/x/a.gds", "TOP=a", "SCH=/x/a.spice", "PITCH=18", "LIB_NETLIST=/x/n.spice"])
+            .output()
+            .expect("run make -n");
+        let text = String::from_utf8_lossy(&out.stdout).to_string();
+        let lines: Vec<&str> = text.lines().filter_map(|l| l.split_once("XROTARYX ").map(|x| x.1)).collect();
+        assert!(!lines.is_empty(), "make -n {t} runs no rotary command:\n{text}");
+        for l in lines {
+            let args: Vec<String> = l.split_whitespace().map(|w| w.trim_matches('"').to_string()).collect();
+            if let Err(e) = cli::parse(&args) {
+                panic!("make {t}: `rotary {l}` does not parse:\n{}", cli::explain(&e, &args));
+            }
+            seen += 1;
+        }
+    }
+    assert!(seen >= 14, "{seen}");
+    // and the forms the README and docs/ give
+    for l in [
+        "sim chain --corner tt --temp 27",
+        "sim chain --corner ss --temp -40 --netlist schematics/rs_ecrl_buf_1.spice",
+        "sim chain --cell rs_ecrl_buf_1 --corners ff,sf,fs",
+        "sim resim --corner tt --temp 27 --liberty a.lib",
+        "lib characterize --corner tt --temp 27 --netlist a.spice --out a.lib",
+        "lib all --corners tt,ss --netlist-dir d --out-dir o --jobs 1",
+        "build cell --cell rs_ecrl_buf_1 --pitch 18 --backend cpsat",
+        "signoff drc --gds a.gds --top a --tool klayout",
+        "signoff lef --lef a.lef --gds a.gds,b.gds --regenerate no",
+        "ci cpu-budget --cpu-seconds 1234.5",
+        "--kit sky130A build cells",
+    ] {
+        let args: Vec<String> = l.split_whitespace().map(String::from).collect();
+        if let Err(e) = cli::parse(&args) {
+            panic!("`rotary {l}` does not parse:\n{}", cli::explain(&e, &args));
+        }
+    }
+}
