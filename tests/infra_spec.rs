@@ -10,18 +10,45 @@ fn fixture_is_a_copy_of_the_shared_spec() {
     let shared = paths::root().join("..").join("shared").join("spec.toml");
     let ours = paths::spec();
     let mine = std::fs::read(&ours).unwrap_or_else(|e| panic!("{}: {e}", ours.display()));
-    match std::fs::read(&shared) {
-        Ok(theirs) => assert!(
-            mine == theirs,
-            "{} differs from {}: copy it again (cp ../shared/spec.toml tests/fixtures/) and make the project agree",
-            ours.display(),
-            shared.display()
-        ),
-        // No shared folder beside this clone: the vendored copy is the reference.
-        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {
-            println!("no {}: nothing to compare with", shared.display())
-        }
-        Err(e) => panic!("{}: {e}", shared.display()),
+    // No shared folder beside this clone: under CI=true a failure, outside CI
+    // a printed skip (a developer's clone may stand alone).
+    if !rotary_slice::ci::need(&shared, "the shared spec that tests/fixtures/spec.toml copies") {
+        return;
+    }
+    let theirs = std::fs::read(&shared).unwrap_or_else(|e| panic!("{}: {e}", shared.display()));
+    assert!(
+        mine == theirs,
+        "{} differs from {}: copy it again (cp ../shared/spec.toml tests/fixtures/) and make the project agree",
+        ours.display(),
+        shared.display()
+    );
+}
+
+/// The test above, run again by itself in a clone with no ../shared beside
+/// it: under CI=true it fails and names the file; outside CI it passes with a
+/// printed skip.
+#[test]
+fn a_missing_shared_spec_fails_under_ci_and_is_a_skip_outside() {
+    let dir = paths::run_dir("test-ci", "no-shared").unwrap();
+    let clone = dir.join("clone");
+    std::fs::create_dir_all(clone.join("tests/fixtures")).unwrap();
+    std::fs::copy(paths::spec(), clone.join("tests/fixtures/spec.toml")).unwrap();
+    assert!(!dir.join("shared").exists());
+    let rerun = |ci: Option<&str>| {
+        let mut c = std::process::Command::new(std::env::current_exe().unwrap());
+        c.args(["--exact", "fixture_is_a_copy_of_the_shared_spec", "--nocapture", "--test-threads=1"]).env("ROTARY_ROOT", &clone);
+        match ci {
+            Some(v) => c.env("CI", v),
+            None => c.env_remove("CI"),
+        };
+        let o = c.output().unwrap();
+        (o.status.success(), format!("{}{}", String::from_utf8_lossy(&o.stdout), String::from_utf8_lossy(&o.stderr)))
+    };
+    let (ok, log) = rerun(Some("true"));
+    assert!(!ok && log.contains("shared/spec.toml: missing") && log.contains("1 failed"), "under CI=true:\n{log}");
+    for ci in [None, Some("false")] {
+        let (ok, log) = rerun(ci);
+        assert!(ok && log.contains("SKIP:") && log.contains("shared/spec.toml: missing") && log.contains("1 passed"), "CI={ci:?}:\n{log}");
     }
 }
 

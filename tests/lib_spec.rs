@@ -147,7 +147,9 @@ fn corner_rc_pairs_match_spec() {
 #[test]
 fn vendored_spec_equals_shared_spec() {
     let shared = rotary_slice::paths::root().join("../shared/spec.toml");
-    if let Ok(s) = std::fs::read_to_string(&shared) {
+    // missing: a failure under CI=true, a printed skip outside CI
+    if rotary_slice::ci::need(&shared, "the shared spec") {
+        let s = std::fs::read_to_string(&shared).unwrap_or_else(|e| panic!("{}: {e}", shared.display()));
         let v = std::fs::read_to_string(rotary_slice::paths::spec()).unwrap();
         assert_eq!(v, s, "tests/fixtures/spec.toml differs from {}", shared.display());
     }

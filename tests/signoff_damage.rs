@@ -38,9 +38,8 @@ fn poly_spacing_cut_is_caught_by_magic_and_klayout() {
     spacing_caught_by_both("poly_spacing", "poly.2", "poly.2");
 }
 
-/// An LVS fault: the damaged taps structure (and the damaged lone cell, where
-/// the generator writes one) fails LVS against the hand schematic, while the
-/// undamaged one matches.
+/// An LVS fault: the damaged taps structure and the damaged lone cell fail LVS
+/// against the hand schematic, while the undamaged one matches.
 fn lvs_catches(kind: &str) {
     let sch = rotary_slice::paths::schematic(CELL);
     let good = cell_gds(TAPS);
@@ -49,11 +48,10 @@ fn lvs_catches(kind: &str) {
     let bad = damage_gds(kind, TAPS);
     let r = netgen::lvs_gds(&kit(), &bad, TAPS, &sch, &run(&format!("damage-{kind}-lvs-taps"))).unwrap();
     assert!(!r.is_match(), "LVS missed {kind} in {TAPS}:\n{}", r.summary());
-    let lone = rotary_slice::paths::build().join("damage").join(kind).join(format!("{CELL}.gds"));
-    if lone.is_file() {
-        let r = netgen::lvs_gds(&kit(), &lone, CELL, &sch, &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
-        assert!(!r.is_match(), "LVS missed {kind} in {CELL}:\n{}", r.summary());
-    }
+    // the generator writes the damaged lone cell beside the structure for every kind
+    let lone = damage_gds(kind, CELL);
+    let r = netgen::lvs_gds(&kit(), &lone, CELL, &sch, &run(&format!("damage-{kind}-lvs-cell"))).unwrap();
+    assert!(!r.is_match(), "LVS missed {kind} in {CELL}:\n{}", r.summary());
 }
 
 #[test]

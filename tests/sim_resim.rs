@@ -84,7 +84,8 @@ fn indep() -> &'static [Indep] {
 
 fn lib_at(p: &Point) -> Option<liberty::Group> {
     let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
-    path.is_file().then(|| liberty::read(&path).unwrap())
+    // missing: a failure under CI=true, a printed skip outside CI
+    rotary_slice::ci::need(&path, "the committed Liberty file of a CI point").then(|| liberty::read(&path).unwrap())
 }
 
 #[test]
