@@ -126,6 +126,11 @@ fn the_manifest_lists_every_cell_and_structure() {
     for k in ["pex_spice", "verilog", "report"] {
         assert!(paths::root().join(buf[k].as_str().unwrap()).exists(), "{k}: {} missing", buf[k]);
     }
+    // the report of a cell is its JSON report (reports/<cell>.json), for tools
+    assert_eq!(buf["report"], "reports/rs_ecrl_buf_1.json");
+    let rep: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(paths::report_json("rs_ecrl_buf_1")).unwrap())
+        .unwrap_or_else(|e| panic!("{}: not JSON: {e}", paths::report_json("rs_ecrl_buf_1").display()));
+    assert!(rep.to_string().contains("rs_ecrl_buf_1"), "the report does not name its cell");
     let pex = std::fs::read_to_string(paths::root().join(buf["pex_spice"].as_str().unwrap())).unwrap();
     assert!(pex.contains(".subckt rs_ecrl_buf_1 A A_N X X_N PC VPB VGND"), "pex header");
     for l in buf["liberty"].as_array().unwrap() {

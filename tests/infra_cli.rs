@@ -330,3 +330,37 @@ fn every_rotary_command_of_the_makefiles_parses() {
         }
     }
 }
+
+/// `rotary ci cpu-budget`, as .ci/run calls it after make test: the budget is
+/// 60 min x 2 cores x 0.8 = 96 CPU-min (5760 CPU-s); just under passes, just
+/// over fails unless UNMET.md lists it (in a clone whose UNMET.md lists nothing).
+#[test]
+fn ci_cpu_budget_judges_the_cpu_time_of_make_test() {
+    let dir = run("cpu-budget");
+    let root = sandbox(&dir);
+    std::fs::write(root.join("UNMET.md"), "# UNMET\n\n| id | figure | limit | measured | why |\n|----|--------|-------|----------|-----|\n").unwrap();
+    let spec = rotary_slice::spec::Spec::load().unwrap();
+    assert_eq!(spec.ci.cpu_budget_min(), 96.0);
+    let (code, out, err) = rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "5759.9"]);
+    assert_eq!(code, 0, "{out}{err}");
+    assert!(out.contains("budget 96.0 CPU-min (60 min x 2 cores x 0.8)") && out.contains("MET ci-cpu-time"), "{out}");
+    let (code, out, err) = rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "5760.1"]);
+    assert_eq!(code, 1, "{out}{err}");
+    assert!(err.contains("ci-cpu-time not met and not in UNMET.md") && err.contains("`make_test=96.0017` CPU-min"), "{err}");
+    // listed with its measured figure: passes while not worse
+    std::fs::write(
+        root.join("UNMET.md"),
+        "| id | figure | limit | measured | why |\n|---|---|---|---|---|\n| `ci-cpu-time` | CPU time of make test | <= 96 CPU-min | `make_test=100` CPU-min | x |\n",
+    )
+    .unwrap();
+    assert_eq!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "6000"]).0, 0);
+    assert_eq!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "6000.1"]).0, 1);
+    // not a CPU time
+    assert_ne!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "-1"]).0, 0);
+    assert_ne!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "soon"]).0, 0);
+    // .ci/run measures make test with `times` and counts the verdict in its last line
+    let run_sh = std::fs::read_to_string(paths::root().join(".ci/run")).unwrap();
+    for must in ["times >build/ci/times-before.txt", "times >build/ci/times-after.txt", "rotary ci cpu-budget --cpu-seconds \"$cpu_s\"", "failed=$((failed + 1))"] {
+        assert!(run_sh.contains(must), ".ci/run lacks `{must}`");
+    }
+}
