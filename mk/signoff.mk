@@ -6,6 +6,8 @@
 #   make signoff-xor                                   no cell of build/gds equals a sky130_fd_sc_hd cell
 #   make signoff                                       all of them on CELL and its _taps/_array structures
 # Each prints PASS/FAIL and exits non-zero on any miss or bad input.
+# make drc of a lone cell fails by design on Magic's tap rules nwell.4, LU.2, LU.3
+# (a cell has no taps; they show that the full style ran): check <cell>_taps.
 CORNER ?= tt
 
 .PHONY: drc lvs pex signoff-lef signoff-xor signoff-usage

@@ -6,7 +6,7 @@
 #   make sim-corners   the chain at the other process corners (spec make_target: ff, sf, fs)
 # Both extract build/pex/<corner>/$(CELL).spice first when it is missing or
 # older than the cell's GDS (and draw the GDS when it is missing).
-# One point (the daily check, about a minute):
+# One point (the daily check, about 20 s):
 #   target/release/rotary sim chain --corner tt --temp 27 [--netlist <file.spice>]
 
 .PHONY: sim report sim-corners

@@ -364,3 +364,16 @@ fn ci_cpu_budget_judges_the_cpu_time_of_make_test() {
         assert!(run_sh.contains(must), ".ci/run lacks `{must}`");
     }
 }
+
+/// The README gives the daily simulation command (and it parses), `make help`
+/// and `rotary --help`, and says that a lone cell's DRC shows the tap rules.
+#[test]
+fn the_readme_gives_the_daily_command_and_the_lone_cell_tap_rules() {
+    let readme = std::fs::read_to_string(paths::root().join("README.md")).unwrap();
+    let daily = readme.lines().find_map(|l| l.trim().strip_prefix("target/release/rotary sim chain ")).expect("README: target/release/rotary sim chain ...");
+    let args: Vec<String> = ["sim", "chain"].iter().map(|s| s.to_string()).chain(daily.split('#').next().unwrap().split_whitespace().map(String::from)).collect();
+    cli::parse(&args).unwrap_or_else(|e| panic!("README's daily command: {}", cli::explain(&e, &args)));
+    for must in ["make help", "rotary --help", "nwell.4, LU.2 and LU.3", "by design"] {
+        assert!(readme.contains(must), "README does not say `{must}`");
+    }
+}

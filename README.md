@@ -27,7 +27,16 @@ and ends with the sum of every cargo `test result:` line. It exits non-zero if
 any test failed or if no test ran. The full cargo output is kept in
 `build/test/cargo-test.log`. `.ci/run` is what CI runs: it sets the machine up,
 runs `make test` within the 60-minute limit (`CI_LIMIT_MIN=<n>` may set a
-shorter one, never a longer one), and ends with the same line.
+shorter one, never a longer one), and ends with the same line. It also prints
+the CPU time (user + sys) of `make test` and its budget, spec `[ci]`
+time_limit_min x plan_cores x 0.8 = 96 CPU-minutes (CI must end within the
+limit on a 2-core machine); `rotary ci cpu-budget` judges it like a test,
+counted in the last line, and over the budget `UNMET.md` must list
+`ci-cpu-time` with the measured figure.
+
+Under `CI=true` (which `.ci/run` sets) a test that needs `../shared`, a Liberty
+file or a report fails when it is missing; outside CI a missing `../shared` is
+a printed `SKIP:` line.
 
 ### What they need
 
@@ -57,7 +66,7 @@ shorter one, never a longer one), and ends with the same line.
 | LEF abstract with the slice's SITE | `lef/` | yes |
 | Liberty at each corner and temperature | `liberty/rotary_slice_sky130__<corner>_<temp>.lib` | yes |
 | Verilog models | `verilog/<cell>.v` | yes |
-| measured figures (JSON for tools, Markdown for people) | `reports/<cell>.json`, `reports/<cell>.md` | yes |
+| measured figures (JSON for tools, the manifest's `report`; Markdown for people) | `reports/<cell>.json`, `reports/<cell>.md` | yes |
 | hand-written schematics (never derived from layout) | `schematics/<cell>.spice` | yes |
 | runs of the tools (one folder per worker) | `build/runs/<step>/<name>/` | no |
 
@@ -65,15 +74,45 @@ GDS, extraction output, waveforms, logs and routed results are never committed.
 
 ## User targets
 
+    make help                                       # every target, with what it does
     make cell CELL=rs_ecrl_buf_1 PITCH=<tracks>     # place and draw one cell at a pitch (in 0.34 um tracks)
     make drc GDS=<file.gds> TOP=<cell>              # Magic (full style) and KLayout DRC of any GDS
     make lvs GDS=<file.gds> TOP=<cell> SCH=<file.spice>   # netgen LVS of Magic's extraction against a schematic
 
 If the pitch given to `make cell` is too tight, the command exits non-zero and
-prints a line containing `unsat` that names the binding constraints. `make drc`
+prints a line containing `unsat` that names the binding constraints; a cell the
+library does not have is an error that lists the library's cells. `make drc`
 and `make lvs` read the GDS they are given; absolute paths outside the repository
 are fine. `TOP` picks one cell of a GDS that holds several. Both exit non-zero
-on a miss.
+on a miss, and a file that is not GDS, or a schematic without the cell, is an
+error that says so and names the file.
+
+`make drc` of a lone cell (e.g. `GDS=build/gds/rs_ecrl_buf_1.gds
+TOP=rs_ecrl_buf_1`) fails by design on Magic's tap rules nwell.4, LU.2 and LU.3:
+a cell has no taps of its own, and these errors show that Magic's full DRC style
+ran. The cell between taps, `rs_ecrl_buf_1_taps`, is the one that must be clean.
+
+## Daily simulation
+
+    target/release/rotary sim chain --corner tt --temp 27     # one point, about 20 s
+
+runs the 4-cell chain on the extracted netlist with parasitics
+(`build/pex/tt/rs_ecrl_buf_1.spice`, drawn and extracted first when missing or
+older than the GDS), compares it cycle by cycle with the Verilog model and
+judges the swing. `make sim` does every CI point (tt, ss at -40, 27, 125 C; two
+ngspice runs at a time). `--netlist <file>` simulates another netlist: it must
+be an extraction whose header names the corner's style; the hand schematic
+(`--netlist schematics/rs_ecrl_buf_1.spice`) is taken as a stand-in without
+parasitics only when named like that.
+
+## The `rotary` command
+
+`make` builds `target/release/rotary`. `rotary --help` lists its groups (`build`,
+`signoff`, `sim`, `lib`, `ci`), `rotary <group> --help` their commands and
+`rotary <group> <command> --help` their options. Every command takes `--kit
+<name>`; only `sky130A` is known, any other name stops with an error containing
+`nokit`. An unknown option or sub-command is an error (exit 2) that names the
+valid ones, and nothing runs.
 
 The solver script can also be run by itself:
 

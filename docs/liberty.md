@@ -35,8 +35,11 @@ written under a temporary name and renamed when complete).
   `charz::RC_STYLES`, and a test compares them with the spec). The subckt's pins
   are matched by name, not position. When that file is missing or older than the
   cell's GDS, `rotary lib` draws the cells and extracts it first
-  (`charz::ensure_extracted`), and it refuses an extraction whose header names a
-  style other than the corner's. The header of each Liberty file names the
+  (`charz::ensure_extracted`), and it refuses a netlist whose header names a
+  style other than the corner's, or none (`flow::magic::check_netlist_style`;
+  the chain bench applies the same rule). The one netlist without that header
+  that is taken is the cell's hand schematic, named explicitly with
+  `--netlist schematics/rs_ecrl_buf_1.spice`: a stand-in without parasitics. The header of each Liberty file names the
   netlist it was made from; the regeneration test re-uses that netlist, and fails
   if a file made from a stand-in (e.g. `--netlist schematics/rs_ecrl_buf_1.spice`,
   whose header then says STAND-IN) is still committed once the extraction exists.
@@ -232,7 +235,7 @@ and the same for X_N from A_N, with the tt 027C figures at 1 fF
   absolute, above and below) are unit tests of `views::liberty::within`.
 * `tests/lib_spec.rs`: SDC clocks, uncertainty and derates, Liberty units,
   thresholds and limits, PC a clock pin and not a pg_pin, corner -> RC pairs,
-  all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit foo`
+  all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit nokit`
   says `nokit`.
 * `tests/lib_verilog.rs`: Verilog pins, arcs (edge, sense, data rail) and specify
   delays against the tt 027C Liberty; planted faults (0.1 ps off, delay halved,
