@@ -1,5 +1,5 @@
 //! The vendored spec: tests/fixtures/spec.toml is a copy of ../shared/spec.toml
-//! (where that exists, beside the clone), it parses, and the crate's own
+//! (beside the clone: missing, a failure under CI=true, a printed skip outside), it parses, and the crate's own
 //! constants for the kit and the library agree with it.
 
 use rotary_slice::{kit, paths, spec::Spec};

@@ -131,7 +131,8 @@ Tests are cargo tests (`tests/<area>_*.rs` and unit tests in the modules). Input
 the project writes itself are in `tests/cases/`. Files taken from elsewhere are
 in `tests/fixtures/`. `tests/fixtures/spec.toml` is a copy of `../shared/spec.toml`,
 the values that the project's files and tests must match. A test checks that the
-two are identical wherever `../shared` exists beside the clone. When the shared
+two are identical; without `../shared` beside the clone it fails under `CI=true`
+and is a printed skip otherwise. When the shared
 spec changes, copy it again and make the project agree.
 
 `UNMET.md` is the one list of figures not yet met. A test whose figure misses its
