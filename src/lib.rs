@@ -4,7 +4,8 @@
 //! schematic (`spice`) -> placement model (`place`) -> drawing (`cells`, on `geom`
 //! and `tech`) -> views (`views`: GDS, .mag, LEF, Liberty) -> sign-off wrappers
 //! (`flow`: Magic, KLayout, netgen, ngspice, OpenSTA, OpenROAD) -> benches
-//! (`bench`) and characterization (`charz`).
+//! (`bench`) and characterization (`charz`), and the independent bench that
+//! measures their figures again with code of its own (`indep`).
 
 pub mod kit;
 pub mod paths;
@@ -21,5 +22,6 @@ pub mod views;
 pub mod flow;
 pub mod bench;
 pub mod charz;
+pub mod indep;
 
 pub mod cli;

@@ -168,17 +168,4 @@ mod tests {
         assert!(!within_either(0.0121, 0.010, 0.05, 0.002));
         assert!(!within_either(0.0079, 0.010, 0.05, 0.002));
     }
-
-    #[test]
-    fn independent_compare_catches_factor_two_and_sign() {
-        // the independent-simulation rule: 15 % of the independent figure, no floor
-        let r = 0.15;
-        assert!(within_either(1.149, 1.0, r, 0.0));
-        assert!(within_either(0.851, 1.0, r, 0.0));
-        assert!(!within_either(1.151, 1.0, r, 0.0));
-        assert!(!within_either(0.849, 1.0, r, 0.0));
-        assert!(!within_either(2.0, 1.0, r, 0.0));
-        assert!(!within_either(0.5, 1.0, r, 0.0));
-        assert!(!within_either(-1.0, 1.0, r, 0.0));
-    }
 }

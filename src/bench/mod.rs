@@ -1,14 +1,12 @@
-//! Benches: function against Verilog, swing, energy, independent re-simulation.
+//! Benches: function against Verilog, swing, energy, and the report.
 //!
-//! Independent of the characterizer (src/charz): own decks, own ngspice wrapper
-//! (flow::ngspice), own Liberty table reader (liberty.rs), so that a mistake in
-//! one path shows up as a disagreement with the other.
+//! Independent of the characterizer (src/charz): own decks and own ngspice
+//! wrapper (flow::ngspice). The figures of both are measured again by the
+//! independent bench (src/indep), which shares no code with either.
 
 pub mod chain;
 pub mod check;
-pub mod liberty;
 pub mod report;
-pub mod resim;
 pub mod stimulus;
 pub mod verilog;
 

@@ -3,8 +3,9 @@
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing at the end of hold judged against the spec (UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
-//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
-//! independent single-cell bench and setup bisection, compared with the Liberty file.
+//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib] [--report f.json]`:
+//! the independent bench (src/indep) at one point, every Liberty entry type and
+//! every reported figure compared within spec [tolerance].independent_sim_rel.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -87,36 +88,37 @@ pub fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         "resim" => {
-            // the independent single-cell bench and setup bisection, printed
+            // the independent bench (src/indep) at one point, compared with the
+            // Liberty file and the report; a missing file is an error
             let corner = o.get("corner").cloned().unwrap_or_else(|| "tt".into());
             let temp_c: i32 = o.get("temp").map(|t| t.parse()).transpose().context("--temp is not a whole number of C")?.unwrap_or(27);
-            let pt = Point { corner: corner.clone(), temp_c };
-            let cp = bench::chain_params(&cell, &pt, o.get("netlist").map(PathBuf::from))?;
-            let dp = bench::resim::DutParams::from_chain(&cp, vec![0.5e-15, 1e-15, 8e-15], 20e-12);
-            let tag = format!("{corner}_{}", crate::paths::temp_tag(temp_c));
-            let (loads, copy) = bench::resim::run_dut(&dp, &crate::paths::run_dir("bench", &format!("resim_{tag}"))?)?;
-            for l in &loads {
-                println!("sim: resim {tag} load {:.2} fF: {l:?}", l.load_f * 1e15);
-            }
-            println!("sim: resim {tag} copy load: {copy:?}");
-            let sp = bench::resim::SetupParams::from_chain(&cp, vec![0.5e-15, 20e-15], true, &spec.swing, 20);
-            let su = bench::resim::run_setup(&sp, &crate::paths::run_dir("bench", &format!("resim_setup_{tag}"))?)?;
-            println!("sim: resim {tag} setup of A rising: {:.4} ns", su * 1e9);
+            spec.rc_style(&corner)?;
+            let pt = crate::indep::Point { corner: corner.clone(), temp_c };
             let lib_path = o.get("liberty").map(PathBuf::from).unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
-            if lib_path.is_file() {
-                let lib = bench::liberty::read(&lib_path)?;
-                let mut off = 0;
-                for p in bench::resim::liberty_pairs(&lib, &cell, &loads, Some(su))? {
-                    let ok = check::within_either(p.claimed, p.measured, spec.tolerance.independent_sim_rel, 0.0);
-                    off += usize::from(!ok);
-                    println!("sim: {} {}: Liberty {:.5}, independent {:.5}{}", lib_path.display(), p.what, p.claimed, p.measured, if ok { "" } else { "  <-- off by more than 15 %" });
+            let rep_path = o.get("report").map(PathBuf::from).unwrap_or_else(|| crate::paths::report_json(&cell));
+            for f in [&lib_path, &rep_path] {
+                if !f.is_file() {
+                    bail!("{}: missing; the independent bench compares this file (make liberty / make report write them)", f.display());
                 }
-                if off > 0 {
-                    bail!("{off} Liberty figure(s) of {} disagree with the independent bench", lib_path.display());
-                }
-            } else {
-                println!("sim: no Liberty file {} to compare", lib_path.display());
             }
+            let netlist = match o.get("netlist") {
+                Some(n) => PathBuf::from(n),
+                None => bench::ensure_pex(&cell, &corner)?,
+            };
+            let m = crate::indep::measure_points(&[pt], &cell, &[netlist], 2)?.remove(0);
+            let rel = spec.tolerance.independent_sim_rel;
+            let roles = crate::indep::roles(&spec, &cell)?;
+            let mut pairs = crate::indep::compare::liberty_file_pairs(&lib_path, &cell, &roles, &m)?;
+            let rep = crate::indep::compare::read_report(&rep_path)?;
+            pairs.extend(crate::indep::compare::report_pairs(&rep, &rep_path.display().to_string(), &m)?);
+            for p in &pairs {
+                println!("sim: resim {}", p.line(rel));
+            }
+            let miss = crate::indep::compare::misses(&pairs, rel);
+            println!("sim: resim {} of {} figures within {} % of the independent bench", pairs.len() - miss.len(), pairs.len(), rel * 100.0);
+            let verdict = crate::indep::compare::verdict(&cell, &pairs, rel)
+                .with_context(|| format!("{} and {} against the independent bench", lib_path.display(), rep_path.display()))?;
+            println!("sim: resim {verdict}");
             Ok(())
         }
         other => bail!("rotary sim: unknown sub-command '{other}' (chain, report, resim)"),

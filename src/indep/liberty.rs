@@ -1,6 +1,7 @@
-//! A minimal Liberty reader of the bench's own (independent of views/liberty.rs):
-//! groups `name (args) { ... }`, simple attributes `name : value ;` and complex
-//! attributes `name (v, v, ...) ;`. Enough to pull a table out of a cell.
+//! The independent bench's own Liberty reader (no code of views/liberty.rs,
+//! which writes the files): groups `name (args) { ... }`, simple attributes
+//! `name : value ;` and complex attributes `name (v, v, ...) ;`. Enough to
+//! pull a table, a pin's or a cell's attribute out of a file.
 
 use anyhow::{bail, Context, Result};
 use std::path::Path;
@@ -54,10 +55,22 @@ pub fn table(lib: &Group, cell: &str, pin: &str, related: &str, timing_type: &st
 
 /// A pin's `capacitance`.
 pub fn pin_cap(lib: &Group, cell: &str, pin: &str) -> Result<f64> {
+    pin_number(lib, cell, pin, "capacitance")
+}
+
+/// A simple attribute of a cell (e.g. `area`), as a number.
+pub fn cell_number(lib: &Group, cell: &str, name: &str) -> Result<f64> {
+    let c = lib.child("cell", cell).with_context(|| format!("no cell {cell}"))?;
+    let v = c.attr(name).with_context(|| format!("cell {cell} has no {name}"))?;
+    v.parse().with_context(|| format!("cell {cell}: {name} '{v}' is not a number"))
+}
+
+/// A simple attribute of a pin (e.g. `max_capacitance`), as a number.
+pub fn pin_number(lib: &Group, cell: &str, pin: &str, name: &str) -> Result<f64> {
     let c = lib.child("cell", cell).with_context(|| format!("no cell {cell}"))?;
     let p = c.child("pin", pin).with_context(|| format!("cell {cell} has no pin {pin}"))?;
-    let v = p.attr("capacitance").with_context(|| format!("pin {pin} has no capacitance"))?;
-    v.parse().with_context(|| format!("pin {pin}: capacitance '{v}' is not a number"))
+    let v = p.attr(name).with_context(|| format!("pin {pin} has no {name}"))?;
+    v.parse().with_context(|| format!("pin {pin}: {name} '{v}' is not a number"))
 }
 
 /// A 2-D (or 1-D) lookup table.

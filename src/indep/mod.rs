@@ -1,0 +1,593 @@
+//! The independent bench: every Liberty entry type and every reported figure
+//! measured again, by code that shares nothing with the characterizer
+//! (src/charz), the chain bench or the report (src/bench), or flow::ngspice.
+//! It reads only the spec, crate::paths, the kit and the files it checks.
+//!
+//! - data.rs: the clock, the input pulses, the setup/hold experiments and
+//!   the measured figures, written again from docs/liberty.md and the report's
+//!   definitions;
+//! - deck.rs: its own decks (.control sections with `meas`);
+//! - run.rs: its own ngspice runner and result reader;
+//! - liberty.rs: its own Liberty reader (no code of views::liberty);
+//! - compare.rs: the comparison within spec [tolerance].independent_sim_rel;
+//! - plant.rs: the planted copies the comparison must catch.
+//!
+//! At each point (corner, temperature) four runs: the delay tables (one cell
+//! copy per load), the max_capacitance search (only where the largest load
+//! breaks max_transition), the setup/hold bisections, and the report's chain.
+
+pub mod compare;
+pub mod data;
+pub mod deck;
+pub mod liberty;
+pub mod plant;
+pub mod run;
+
+use anyhow::{anyhow, bail, Context, Result};
+use data::{AtLoad, Arcs, ChainFigures, Clock, Constraint, Delays, MaxCap, Measured};
+use std::path::{Path, PathBuf};
+
+/// The cell the bench knows (its pins come from the spec's [[cell]] entry).
+pub const CELL: &str = "rs_ecrl_buf_1";
+/// The delay pattern of docs/liberty.md: one datum per cycle, cycle 0 settles;
+/// each output rises once after a low cycle and once after a high one.
+pub const DATA: [bool; 5] = [false, true, true, false, false];
+/// Loads (fF) of the delay comparison: the table's smallest, two middle ones
+/// and its largest (each an index point of the table, so no interpolation).
+pub const TABLE_LOADS_FF: [f64; 4] = [0.5, 4.0, 8.0, 20.0];
+/// Loads (fF) at which setup and hold are bisected; the larger result is kept.
+pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
+/// Largest transient steps: the delay runs and the chain resolve edges of
+/// tens of ps (cell_fall at 0.5 fF is about 70 ps); the bisections judge
+/// levels over a 18 ns interval (see docs/liberty.md "Cross-check" for what
+/// a finer step changes).
+pub const TABLE_STEP_S: f64 = 10e-12;
+pub const CONSTRAINT_STEP_S: f64 = 50e-12;
+pub const CHAIN_STEP_S: f64 = 20e-12;
+/// ngspice's relative tolerance in every deck.
+pub const RELTOL: f64 = 1e-5;
+/// Bisections: at most this many steps after the two ends; a bisection stops
+/// earlier once its interval is within BISECT_REL of the value or
+/// BISECT_ABS_S, whichever is larger (a 5 % comparison needs no finer).
+pub const BISECT_MAX_STEPS: u32 = 18;
+pub const BISECT_REL: f64 = 1e-3;
+pub const BISECT_ABS_S: f64 = 1e-12;
+/// Steps of the max_capacitance search (Illinois: each step one transient).
+pub const SEARCH_STEPS: u32 = 5;
+/// The report's chain: stages, the middle stage whose energy and timing are
+/// reported, and the pattern periods of its energy window.
+pub const STAGES: usize = 4;
+pub const MIDDLE: usize = 2;
+pub const WINDOW_PERIODS: usize = 2;
+/// The one-input de Bruijn pattern (every ordered pair of data once): 4 cycles.
+pub const PATTERN_LEN: usize = 4;
+
+/// One corner and temperature.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+impl Point {
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
+    }
+}
+
+/// The CI points: spec [corners].ci x temperatures_c.
+pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
+    let mut v = Vec::new();
+    for c in &spec.corners.ci {
+        for t in &spec.corners.temperatures_c {
+            v.push(Point { corner: c.clone(), temp_c: *t });
+        }
+    }
+    v
+}
+
+/// The chain's input bits (the file the report names), read here.
+pub fn bits_file() -> PathBuf {
+    crate::paths::root().join("tests").join("cases").join("sim").join("chain_bits.txt")
+}
+
+/// `#` comment lines, then 0/1 characters.
+pub fn read_bits(path: &Path) -> Result<Vec<bool>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read the bits", path.display()))?;
+    let mut v = Vec::new();
+    for (i, l) in text.lines().enumerate() {
+        let l = l.trim();
+        if l.starts_with('#') {
+            continue;
+        }
+        for ch in l.chars().filter(|c| !c.is_whitespace()) {
+            match ch {
+                '0' => v.push(false),
+                '1' => v.push(true),
+                _ => bail!("{}: line {}: '{ch}' is not a bit", path.display(), i + 1),
+            }
+        }
+    }
+    if v.is_empty() {
+        bail!("{}: holds no bits", path.display());
+    }
+    Ok(v)
+}
+
+/// The cell's pin roles from the spec: its one input and output and their
+/// complements, the power-clock, the well bias and the ground.
+pub fn roles(spec: &crate::spec::Spec, cell: &str) -> Result<deck::Roles> {
+    let e = spec.cell(cell).with_context(|| format!("{}: the spec lists no cell {cell}", crate::paths::spec().display()))?;
+    let outs = e.output_functions();
+    if e.inputs.len() != 1 || outs.len() != 1 {
+        bail!("the independent bench knows one-input, one-output cells; {cell} has inputs {:?}", e.inputs);
+    }
+    let l = &spec.library;
+    let (a, x) = (e.inputs[0].clone(), outs[0].0.clone());
+    Ok(deck::Roles {
+        a_n: format!("{a}{}", l.complement_suffix),
+        x_n: format!("{x}{}", l.complement_suffix),
+        a,
+        x,
+        pc: l.power_clock_pin.clone(),
+        vpb: l.well_bias_pin.clone(),
+        gnd: l.ground_pin.clone(),
+    })
+}
+
+/// Reads the cell's netlist, checks it, and writes the copy the decks include
+/// into `dir` (as cell.spice, without an `.end` card). Returns its pins in order.
+pub fn prepare_netlist(netlist: &Path, cell: &str, roles: &deck::Roles, rc_style: &str, dir: &Path) -> Result<Vec<String>> {
+    let what = netlist.display();
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("{what}: cannot read the cell netlist"))?;
+    // an extraction names its Magic style in its header: it must be the corner's
+    for l in text.lines().take_while(|l| l.starts_with('*') || l.trim().is_empty()) {
+        if let Some((_, rest)) = l.split_once("with style ") {
+            let got = rest.split(|c: char| c == ',' || c.is_whitespace()).next().unwrap_or("");
+            if got != rc_style {
+                bail!("{what}: extracted with style {got}, but this corner's netlist uses {rc_style} (spec [corners].rc)");
+            }
+        }
+    }
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines
+        .iter()
+        .position(|l| {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1] == cell
+        })
+        .with_context(|| format!("{what}: no .subckt {cell}"))?;
+    let mut pins: Vec<String> = lines[start].split_whitespace().skip(2).map(String::from).collect();
+    for l in &lines[start + 1..] {
+        match l.trim_start().strip_prefix('+') {
+            Some(rest) => pins.extend(rest.split_whitespace().map(String::from)),
+            None => break,
+        }
+    }
+    pins.retain(|p| !p.contains('='));
+    let r = roles;
+    let mut want = vec![&r.a, &r.a_n, &r.x, &r.x_n, &r.pc, &r.vpb, &r.gnd];
+    let mut got: Vec<&String> = pins.iter().collect();
+    want.sort();
+    got.sort();
+    if want != got {
+        bail!("{what}: .subckt {cell} has pins {pins:?}; the bench needs exactly {want:?}");
+    }
+    let kept: Vec<&str> = lines.iter().copied().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).collect();
+    std::fs::write(dir.join("cell.spice"), kept.join("\n") + "\n").with_context(|| format!("{}: cannot write", dir.display()))?;
+    Ok(pins)
+}
+
+/// width x height of `cell`'s MACRO in a LEF text (SIZE w BY h).
+pub fn lef_area(text: &str, cell: &str, what: &str) -> Result<f64> {
+    let mut inside = false;
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        match w.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["END", name, ..] if *name == cell => inside = false,
+            ["SIZE", x, "BY", y, ..] if inside => {
+                let num = |s: &str| s.trim_end_matches(';').parse::<f64>().with_context(|| format!("{what}: MACRO {cell}: SIZE '{s}' is not a number"));
+                return Ok(num(x)? * num(y)?);
+            }
+            _ => {}
+        }
+    }
+    bail!("{what}: no MACRO {cell} with a SIZE")
+}
+
+/// Where a point's runs go: build/runs/indep/<tag>/<run>.
+fn run_folder(tag: &str, run: &str) -> Result<PathBuf> {
+    Ok(crate::paths::run_dir("indep", &format!("{tag}/{run}"))?)
+}
+
+/// The shared part of a point's decks, with the netlist copied into `dir`.
+fn common(p: &Point, cell: &str, netlist: &Path, dir: &Path, spec: &crate::spec::Spec, kit: &crate::kit::Kit) -> Result<deck::Common> {
+    let roles = roles(spec, cell)?;
+    let pins = prepare_netlist(netlist, cell, &roles, spec.rc_style(&p.corner)?, dir)?;
+    let models = kit.spice_lib();
+    if !models.is_file() {
+        bail!("{}: the kit's model library is missing", models.display());
+    }
+    Ok(deck::Common {
+        title: format!("independent bench: {cell} at {} {} C", p.corner, p.temp_c),
+        models,
+        corner: p.corner.clone(),
+        temp_c: p.temp_c,
+        cell: cell.to_string(),
+        netlist_file: "cell.spice".into(),
+        pins,
+        roles,
+        clock: Clock::of_spec(spec),
+        vpb_v: spec.power_clock.well_bias_v,
+        reltol: RELTOL,
+    })
+}
+
+/// The worst (largest) of a figure over the cycles where an output is high.
+fn worst(r: &run::Results, li: usize, cycles: &[usize], m: &str) -> Result<f64> {
+    let mut w = f64::NEG_INFINITY;
+    for n in cycles {
+        w = w.max(r.get(&format!("l{li}_c{n}_{m}"))?);
+    }
+    Ok(w)
+}
+
+/// Delay figures from a tables run (ns, fF).
+pub fn fold_tables(r: &run::Results, loads_ff: &[f64], data: &[bool], c: &Clock) -> Result<Delays> {
+    let ones: Vec<usize> = (1..data.len()).filter(|&n| data[n]).collect();
+    let zeros: Vec<usize> = (1..data.len()).filter(|&n| !data[n]).collect();
+    if ones.is_empty() || zeros.is_empty() {
+        bail!("the delay pattern must make each output high at least once after cycle 0");
+    }
+    let q = c.period_s / 4.0;
+    let mut loads = Vec::new();
+    for (li, &l) in loads_ff.iter().enumerate() {
+        let arcs = |cy: &[usize], name: &str| -> Result<Arcs> {
+            let a = Arcs {
+                cell_rise: worst(r, li, cy, "cr")? * 1e9,
+                rise_transition: 2.0 * worst(r, li, cy, "r58")? * 1e9,
+                cell_fall: worst(r, li, cy, "cf")? * 1e9,
+                fall_transition: 2.0 * worst(r, li, cy, "f85")? * 1e9,
+            };
+            // a crossing outside its own quarter belongs to another cycle
+            let ns = |s: f64| s * 1e9;
+            if !(a.cell_rise > ns(-q) && a.cell_rise < ns(q)) {
+                bail!("{}: {name} at {l} fF: cell_rise {:.4} ns is outside +-T/4: the output did not rise in its evaluate", r.log, a.cell_rise);
+            }
+            if !(a.cell_fall > ns(-q) && a.cell_fall < ns(2.0 * q)) {
+                bail!("{}: {name} at {l} fF: cell_fall {:.4} ns is outside (-T/4, T/2): the output did not recover below 50 % before the next evaluate", r.log, a.cell_fall);
+            }
+            Ok(a)
+        };
+        loads.push(AtLoad { load_ff: l, x: arcs(&ones, "X")?, x_n: arcs(&zeros, "X_N")? });
+    }
+    let mut cap = [f64::NEG_INFINITY; 2];
+    let mut cap_pc = f64::NEG_INFINITY;
+    let lightest = loads_ff.iter().enumerate().min_by(|a, b| a.1.total_cmp(b.1)).map(|x| x.0).context("no loads")?;
+    for li in 0..loads_ff.len() {
+        for n in 1..data.len() {
+            let i = if data[n] { 0 } else { 1 };
+            cap[i] = cap[i].max(r.get(&format!("l{li}_c{n}_qi"))? / c.amp_v * 1e15);
+            if li == lightest {
+                cap_pc = cap_pc.max(r.get(&format!("l{li}_c{n}_qp"))? / c.amp_v * 1e15);
+            }
+        }
+    }
+    Ok(Delays { loads, cap_a_ff: cap[0], cap_a_n_ff: cap[1], cap_pc_ff: cap_pc })
+}
+
+/// Where an output's max_capacitance lies among the table loads: the table's
+/// largest load if it passes (no search), else the bracket to search.
+pub fn max_cap_start(d: &Delays, x: bool, limit_ns: f64, max_load_ff: f64) -> Result<std::result::Result<MaxCap, deck::Bracket>> {
+    let f = |a: &AtLoad| (if x { a.x } else { a.x_n }).worst_transition() - limit_ns;
+    let last = d.loads.last().context("no loads")?;
+    if (last.load_ff - max_load_ff).abs() > 1e-9 {
+        bail!("the largest load of the delay run ({} fF) is not the table's largest ({max_load_ff} fF)", last.load_ff);
+    }
+    if f(last) <= 0.0 {
+        return Ok(Ok(MaxCap { pass_ff: max_load_ff, fail_ff: None }));
+    }
+    let pin = if x { "X" } else { "X_N" };
+    let Some(i) = d.loads.iter().rposition(|a| f(a) <= 0.0) else {
+        bail!("{pin}: a transition exceeds max_transition ({limit_ns} ns) already at {} fF", d.loads[0].load_ff);
+    };
+    let (p, q) = (&d.loads[i], &d.loads[i + 1]);
+    Ok(Err(deck::Bracket { pass_ff: p.load_ff, f_pass: f(p), fail_ff: q.load_ff, f_fail: f(q) }))
+}
+
+/// Measures everything at one point on `netlist`, in build/runs/indep/<tag>/.
+/// `cell` must be the spec's one-input cell the bench knows.
+pub fn measure(p: &Point, cell: &str, netlist: &Path) -> Result<Measured> {
+    let spec = crate::spec::Spec::load()?;
+    let tables = measure_tables(p, cell, netlist, &spec)?;
+    let constraints = measure_constraints(p, cell, netlist, &spec)?;
+    let chain = measure_chain(p, cell, netlist, &spec)?;
+    assemble(p, cell, tables, constraints, chain)
+}
+
+/// The delay figures and both outputs' max_capacitance.
+pub fn measure_tables(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<(Delays, MaxCap, MaxCap)> {
+    let kit = crate::kit::Kit::from_env()?;
+    let dir = run_folder(&p.tag(), "tables")?;
+    let plan = deck::TablePlan {
+        common: common(p, cell, netlist, &dir, spec, &kit)?,
+        data: DATA.to_vec(),
+        loads_ff: TABLE_LOADS_FF.to_vec(),
+        max_step_s: TABLE_STEP_S,
+        half_frac: spec.liberty.delay_threshold_pct / 100.0,
+        upper_frac: spec.liberty.slew_upper_threshold_pct / 100.0,
+    };
+    let r = run::ngspice(&dir, &deck::tables(&plan))?;
+    let d = fold_tables(&r, &plan.loads_ff, &plan.data, &plan.common.clock)?;
+    let (limit, top) = (spec.liberty.max_transition_ns, spec.liberty.table_max_load_ff);
+    let mut found = [None, None];
+    let mut searches = Vec::new();
+    for (i, x) in [true, false].into_iter().enumerate() {
+        match max_cap_start(&d, x, limit, top)? {
+            Ok(m) => found[i] = Some(m),
+            Err(b) => searches.push((x, b)),
+        }
+    }
+    if !searches.is_empty() {
+        let dir = run_folder(&p.tag(), "search")?;
+        let mut table = plan.clone();
+        table.common = common(p, cell, netlist, &dir, spec, &kit)?;
+        let sp = deck::SearchPlan { table, limit_ns: limit, searches: searches.clone(), steps: SEARCH_STEPS };
+        let r = run::ngspice(&dir, &deck::search(&sp))?;
+        for (x, _) in &searches {
+            let s = if *x { "x" } else { "xn" };
+            let m = MaxCap { pass_ff: r.get(&format!("mc_{s}_pass"))?, fail_ff: Some(r.get(&format!("mc_{s}_fail"))?) };
+            found[usize::from(!*x)] = Some(m);
+        }
+    }
+    let [Some(mx), Some(mxn)] = found else { return Err(anyhow!("max_capacitance not found")) };
+    Ok((d, mx, mxn))
+}
+
+/// The eight setup and hold constraints (ns), each the larger over the loads.
+pub fn measure_constraints(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<Vec<Constraint>> {
+    let kit = crate::kit::Kit::from_env()?;
+    let dir = run_folder(&p.tag(), "constraints")?;
+    let c = common(p, cell, netlist, &dir, spec, &kit)?;
+    let plan = deck::ConstraintPlan {
+        experiments: data::experiments(&c.clock),
+        common: c,
+        loads_ff: CONSTRAINT_LOADS_FF.to_vec(),
+        max_step_s: CONSTRAINT_STEP_S,
+        high_frac: spec.swing.ecrl_high_min_frac,
+        low_frac: spec.swing.ecrl_low_max_frac,
+        max_steps: BISECT_MAX_STEPS,
+        rel_width: BISECT_REL,
+        abs_width_s: BISECT_ABS_S,
+    };
+    let r = run::ngspice(&dir, &deck::constraints(&plan))?;
+    fold_constraints(&r, &plan)
+}
+
+pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result<Vec<Constraint>> {
+    let mut out = Vec::new();
+    for x in &plan.experiments {
+        let (mut v, mut w) = (f64::NEG_INFINITY, 0.0f64);
+        for li in 0..plan.loads_ff.len() {
+            let k = format!("{}_l{li}", x.key());
+            if r.get(&format!("{k}_p"))? != 1.0 || r.get(&format!("{k}_f"))? != 0.0 {
+                bail!(
+                    "{}: {} {} {} at {} fF is not bracketed: it must pass at {:.3} ns and fail at {:.3} ns",
+                    r.log,
+                    x.pin(),
+                    x.check.timing_type(),
+                    x.sense.constraint(),
+                    plan.loads_ff[li],
+                    x.v_pass * 1e9,
+                    x.v_fail * 1e9
+                );
+            }
+            v = v.max(r.get(&k)? * 1e9);
+            w = w.max(r.get(&format!("{k}_w"))? * 1e9);
+        }
+        out.push(Constraint { pin: x.pin(), check: x.check, sense: x.sense, ns: v, resolution_ns: w });
+    }
+    Ok(out)
+}
+
+/// The report's figures on the bench's own chain.
+pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<ChainFigures> {
+    let kit = crate::kit::Kit::from_env()?;
+    let dir = run_folder(&p.tag(), "chain")?;
+    let bits = read_bits(&bits_file())?;
+    let w0 = spec.energy.settle_cycles as usize;
+    let plan = deck::ChainPlan {
+        common: common(p, cell, netlist, &dir, spec, &kit)?,
+        window: (w0, w0 + WINDOW_PERIODS * PATTERN_LEN),
+        bits,
+        stages: STAGES,
+        max_step_s: CHAIN_STEP_S,
+        middle: MIDDLE,
+        track_frac: spec.swing.ecrl_track_frac,
+        half_frac: spec.liberty.delay_threshold_pct / 100.0,
+    };
+    if plan.bits.len() < plan.window.1 + 1 {
+        bail!("{}: {} bits, the chain needs at least {}", bits_file().display(), plan.bits.len(), plan.window.1 + 1);
+    }
+    let r = run::ngspice(&dir, &deck::chain(&plan))?;
+    fold_chain(&r, &plan)
+}
+
+pub fn fold_chain(r: &run::Results, p: &deck::ChainPlan) -> Result<ChainFigures> {
+    let (mut hi, mut lo, mut tm) = (f64::INFINITY, f64::NEG_INFINITY, f64::INFINITY);
+    for s in 0..p.stages {
+        for n in 0..p.bits.len() {
+            hi = hi.min(r.get(&format!("s{s}_{n}_hi"))?);
+            lo = lo.max(r.get(&format!("s{s}_{n}_lo"))?);
+            tm = tm.min(r.get(&format!("s{s}_{n}_tm"))?);
+        }
+    }
+    let cycles = (p.window.1 - p.window.0) as f64;
+    // the bias source feeds every cell of the chain and the load copy
+    let cells = (p.stages + 1) as f64;
+    let energy = (r.get("e_pc")? + r.get("e_vpb")? / cells) / cycles;
+    let ds: Vec<f64> = p.rising_from_low().iter().map(|n| r.get(&format!("d_{n}"))).collect::<Result<_>>()?;
+    if ds.is_empty() {
+        bail!("{}: the energy window has no cycle where X rises from low", r.log);
+    }
+    Ok(ChainFigures {
+        energy_fj_per_cycle: energy * 1e15,
+        pc_to_x_ns: ds.iter().sum::<f64>() / ds.len() as f64 * 1e9,
+        crest_high_v: hi,
+        crest_low_v: lo,
+        swing_v: hi - lo,
+        track_margin_v: tm,
+    })
+}
+
+fn assemble(p: &Point, cell: &str, t: (Delays, MaxCap, MaxCap), constraints: Vec<Constraint>, chain: ChainFigures) -> Result<Measured> {
+    let lef = crate::paths::lef();
+    let text = std::fs::read_to_string(&lef).with_context(|| format!("{}: cannot read the LEF", lef.display()))?;
+    let area_um2 = lef_area(&text, cell, &lef.display().to_string())?;
+    Ok(Measured { corner: p.corner.clone(), temp_c: p.temp_c, delays: t.0, max_cap_x: t.1, max_cap_x_n: t.2, constraints, chain, area_um2 })
+}
+
+/// Measures every point on its netlist, at most `workers` ngspice at a time (each point is
+/// three jobs: tables and search, constraints, chain). Prints a line per job.
+pub fn measure_points(points: &[Point], cell: &str, netlists: &[PathBuf], workers: usize) -> Result<Vec<Measured>> {
+    let spec = crate::spec::Spec::load()?;
+    if netlists.len() != points.len() {
+        bail!("{} points but {} netlists", points.len(), netlists.len());
+    }
+    enum Out {
+        T(Result<(Delays, MaxCap, MaxCap)>),
+        C(Result<Vec<Constraint>>),
+        H(Result<ChainFigures>),
+    }
+    // the longest first: bisections, then tables (with a search), then chains
+    let mut jobs: Vec<(usize, u8)> = Vec::new();
+    for kind in [1u8, 0, 2] {
+        for i in 0..points.len() {
+            jobs.push((i, kind));
+        }
+    }
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let outs: std::sync::Mutex<Vec<(usize, Out)>> = std::sync::Mutex::new(Vec::new());
+    std::thread::scope(|s| {
+        for _ in 0..workers.max(1) {
+            s.spawn(|| loop {
+                let j = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(&(i, kind)) = jobs.get(j) else { break };
+                let p = &points[i];
+                let net = &netlists[i];
+                let name = ["tables", "constraints", "chain"][kind as usize];
+                println!("indep: {} {}C {name} ({} of {})", p.corner, p.temp_c, j + 1, jobs.len());
+                let o = match kind {
+                    0 => Out::T(measure_tables(p, cell, net, &spec)),
+                    1 => Out::C(measure_constraints(p, cell, net, &spec)),
+                    _ => Out::H(measure_chain(p, cell, net, &spec)),
+                };
+                outs.lock().unwrap().push((i, o));
+            });
+        }
+    });
+    let mut outs = outs.into_inner().unwrap();
+    let mut res = Vec::new();
+    for (i, p) in points.iter().enumerate() {
+        let (mut t, mut c, mut h) = (None, None, None);
+        for (_, o) in outs.iter_mut().filter(|(j, _)| *j == i) {
+            match std::mem::replace(o, Out::C(Err(anyhow!("taken")))) {
+                Out::T(x) => t = Some(x),
+                Out::C(x) => c = Some(x),
+                Out::H(x) => h = Some(x),
+            }
+        }
+        let at = |e: anyhow::Error| e.context(format!("independent bench at {} {} C", p.corner, p.temp_c));
+        let t = t.context("no tables run")?.map_err(at)?;
+        let c = c.context("no constraints run")?.map_err(at)?;
+        let h = h.context("no chain run")?.map_err(at)?;
+        res.push(assemble(p, cell, t, c, h)?);
+    }
+    Ok(res)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn roles() -> deck::Roles {
+        super::roles(&crate::spec::Spec::load().unwrap(), CELL).unwrap()
+    }
+
+    #[test]
+    fn pins_come_from_the_spec() {
+        let r = roles();
+        assert_eq!((r.a.as_str(), r.a_n.as_str(), r.x.as_str(), r.x_n.as_str()), ("A", "A_N", "X", "X_N"));
+        assert_eq!((r.pc.as_str(), r.vpb.as_str(), r.gnd.as_str()), ("PC", "VPB", "VGND"));
+        assert!(super::roles(&crate::spec::Spec::load().unwrap(), "rs_ecrl_and2_1").is_err());
+    }
+
+    #[test]
+    fn netlist_is_checked_and_copied_without_its_end() {
+        let dir = std::env::temp_dir().join(format!("rotary-indep-net-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("in.spice");
+        let good = "* c extracted by Magic from c.gds with style ngspice(), capacitance only\n\
+                    .subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND\nX0 a b c d e\n.ends\n.end\n";
+        std::fs::write(&f, good).unwrap();
+        let pins = prepare_netlist(&f, CELL, &roles(), "ngspice()", &dir).unwrap();
+        assert_eq!(pins, ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
+        let copy = std::fs::read_to_string(dir.join("cell.spice")).unwrap();
+        assert!(copy.contains(".ends") && !copy.lines().any(|l| l.trim() == ".end"));
+        // the wrong style, a missing pin, no such subckt: errors naming the file
+        let e = prepare_netlist(&f, CELL, &roles(), "ngspice(hrhc)", &dir).unwrap_err();
+        assert!(format!("{e:#}").contains("in.spice") && format!("{e:#}").contains("hrhc"), "{e:#}");
+        std::fs::write(&f, ".subckt rs_ecrl_buf_1 A A_N X PC VPB VGND\n.ends\n").unwrap();
+        assert!(format!("{:#}", prepare_netlist(&f, CELL, &roles(), "x", &dir).unwrap_err()).contains("needs exactly"));
+        std::fs::write(&f, ".subckt other A\n.ends\n").unwrap();
+        assert!(format!("{:#}", prepare_netlist(&f, CELL, &roles(), "x", &dir).unwrap_err()).contains("no .subckt rs_ecrl_buf_1"));
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn area_from_the_macro_size() {
+        let lef = "SITE s\n  SIZE 0.34 BY 8.16 ;\nEND s\nMACRO other\n  SIZE 1 BY 8.16 ;\nEND other\nMACRO rs_ecrl_buf_1\n  CLASS CORE ;\n  SIZE 2.38 BY 8.16 ;\nEND rs_ecrl_buf_1\n";
+        assert!((lef_area(lef, CELL, "f").unwrap() - 2.38 * 8.16).abs() < 1e-12);
+        assert!(lef_area("MACRO rs_ecrl_buf_1\nEND rs_ecrl_buf_1\n", CELL, "f.lef").unwrap_err().to_string().contains("f.lef"));
+    }
+
+    #[test]
+    fn bits_are_read_and_bad_ones_named() {
+        let dir = std::env::temp_dir().join(format!("rotary-indep-bits-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("b.txt");
+        std::fs::write(&f, "# c\n0011 01\n").unwrap();
+        assert_eq!(read_bits(&f).unwrap(), [false, false, true, true, false, true]);
+        std::fs::write(&f, "# c\n0012\n").unwrap();
+        assert!(format!("{:#}", read_bits(&f).unwrap_err()).contains("line 2"));
+        std::fs::remove_dir_all(&dir).ok();
+        // the committed file: settling, the window and more
+        assert!(read_bits(&bits_file()).unwrap().len() > 10);
+    }
+
+    fn delays(f20: f64) -> Delays {
+        let a = |tr: f64| Arcs { cell_rise: 1.0, rise_transition: 10.0, cell_fall: 0.1, fall_transition: tr };
+        let l = |load: f64, tr: f64| AtLoad { load_ff: load, x: a(tr), x_n: a(tr - 0.5) };
+        Delays { loads: vec![l(0.5, 15.0), l(4.0, 17.0), l(8.0, 19.0), l(20.0, f20)], cap_a_ff: 1.0, cap_a_n_ff: 1.0, cap_pc_ff: 10.0 }
+    }
+
+    #[test]
+    fn max_capacitance_is_the_top_load_or_a_bracket_at_and_past_the_limit() {
+        // on the limit at 20 fF: met, no search
+        assert_eq!(max_cap_start(&delays(20.0), true, 20.0, 20.0).unwrap().unwrap(), MaxCap { pass_ff: 20.0, fail_ff: None });
+        // just past it: the bracket between the last passing and the first failing load
+        let b = max_cap_start(&delays(20.0001), true, 20.0, 20.0).unwrap().unwrap_err();
+        assert_eq!((b.pass_ff, b.fail_ff), (8.0, 20.0));
+        assert!(b.f_pass <= 0.0 && b.f_fail > 0.0);
+        // X_N is half a ns faster here: still within at 20.4
+        assert!(max_cap_start(&delays(20.4), false, 20.0, 20.0).unwrap().is_ok());
+        // past the limit at the smallest load: an error; a delay run that stops short of the table
+        let mut d = delays(30.0);
+        for l in &mut d.loads {
+            l.x.fall_transition = 25.0;
+        }
+        assert!(max_cap_start(&d, true, 20.0, 20.0).is_err());
+        assert!(max_cap_start(&delays(15.0), true, 20.0, 14.0).is_err());
+    }
+}

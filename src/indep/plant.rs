@@ -1,0 +1,173 @@
+//! Planted copies: a Liberty file (or a report) changed the way a mistake
+//! would change it, for the tests that the comparison must fail on. Each
+//! function edits a parsed copy in place and fails when the entry is absent.
+
+use super::liberty::Group;
+use anyhow::{Context, Result};
+
+fn child_mut<'a>(g: &'a mut Group, kind: &str, arg: &str) -> Result<&'a mut Group> {
+    let what = format!("{} ({})", g.kind, g.args.join(","));
+    g.groups
+        .iter_mut()
+        .find(|c| c.kind == kind && c.args.first().map(|a| a.as_str()) == Some(arg))
+        .with_context(|| format!("{what} has no {kind} ({arg})"))
+}
+
+fn pin_mut<'a>(lib: &'a mut Group, cell: &str, pin: &str) -> Result<&'a mut Group> {
+    child_mut(child_mut(lib, "cell", cell)?, "pin", pin)
+}
+
+fn timing_mut<'a>(pin: &'a mut Group, related: &str, timing_type: &str) -> Result<&'a mut Group> {
+    let name = pin.args.join(",");
+    pin.groups
+        .iter_mut()
+        .find(|t| t.kind == "timing" && t.attr("related_pin") == Some(related) && t.attr("timing_type") == Some(timing_type))
+        .with_context(|| format!("pin {name} has no {timing_type} arc from {related}"))
+}
+
+fn values_mut<'a>(timing: &'a mut Group, kind: &str) -> Result<&'a mut Vec<String>> {
+    let t = timing.groups.iter_mut().find(|g| g.kind == kind).with_context(|| format!("no table {kind}"))?;
+    t.complex.iter_mut().find(|(k, _)| k == "values").map(|(_, v)| v).with_context(|| format!("table {kind} has no values"))
+}
+
+fn scaled(rows: &[String], f: f64) -> Result<Vec<String>> {
+    rows.iter()
+        .map(|r| {
+            let v: Vec<String> = r
+                .split(',')
+                .map(|x| x.trim().parse::<f64>().map(|x| format!("{:.4}", x * f)).with_context(|| format!("'{x}' is not a number")))
+                .collect::<Result<_>>()?;
+            Ok(v.join(", "))
+        })
+        .collect()
+}
+
+/// A table (or scalar constraint) multiplied by `f`.
+pub fn scale_table(lib: &mut Group, cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str, f: f64) -> Result<()> {
+    let v = values_mut(timing_mut(pin_mut(lib, cell, pin)?, related, timing_type)?, kind)?;
+    *v = scaled(v, f)?;
+    Ok(())
+}
+
+/// The values of two tables of a pin exchanged (e.g. cell_rise and cell_fall).
+pub fn swap_tables(lib: &mut Group, cell: &str, pin: &str, related: &str, a: (&str, &str), b: (&str, &str)) -> Result<()> {
+    let p = pin_mut(lib, cell, pin)?;
+    let va = values_mut(timing_mut(p, related, a.0)?, a.1)?.clone();
+    let vb = std::mem::replace(values_mut(timing_mut(p, related, b.0)?, b.1)?, va);
+    *values_mut(timing_mut(p, related, a.0)?, a.1)? = vb;
+    Ok(())
+}
+
+/// Two arcs of a pin exchanged by their timing_type (e.g. setup and hold).
+pub fn swap_timing_types(lib: &mut Group, cell: &str, pin: &str, related: &str, a: &str, b: &str) -> Result<()> {
+    let p = pin_mut(lib, cell, pin)?;
+    for (from, to) in [(a, "\u{1}"), (b, a), ("\u{1}", b)] {
+        let t = timing_mut(p, related, from)?;
+        let slot = t.simple.iter_mut().find(|(k, _)| k == "timing_type").context("no timing_type")?;
+        slot.1 = to.to_string();
+    }
+    Ok(())
+}
+
+/// One table of `to` replaced by the same table of `from` (e.g. 125 C by -40 C).
+pub fn copy_table(from: &Group, to: &mut Group, cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str) -> Result<()> {
+    let mut src = from.clone();
+    let v = values_mut(timing_mut(pin_mut(&mut src, cell, pin)?, related, timing_type)?, kind)?.clone();
+    *values_mut(timing_mut(pin_mut(to, cell, pin)?, related, timing_type)?, kind)? = v;
+    Ok(())
+}
+
+fn scale_attr(g: &mut Group, name: &str, f: f64) -> Result<()> {
+    let what = format!("{} ({})", g.kind, g.args.join(","));
+    let slot = g.simple.iter_mut().find(|(k, _)| k == name).with_context(|| format!("{what} has no {name}"))?;
+    let x: f64 = slot.1.parse().with_context(|| format!("{what}: {name} is not a number"))?;
+    slot.1 = format!("{:.4}", x * f);
+    Ok(())
+}
+
+/// A pin's attribute (capacitance, max_capacitance) multiplied by `f`.
+pub fn scale_pin_attr(lib: &mut Group, cell: &str, pin: &str, name: &str, f: f64) -> Result<()> {
+    scale_attr(pin_mut(lib, cell, pin)?, name, f)
+}
+
+/// A cell's attribute (area) multiplied by `f`.
+pub fn scale_cell_attr(lib: &mut Group, cell: &str, name: &str, f: f64) -> Result<()> {
+    scale_attr(child_mut(lib, "cell", cell)?, name, f)
+}
+
+/// A pin attribute of `to` replaced by that of `from`.
+pub fn copy_pin_attr(from: &Group, to: &mut Group, cell: &str, pin: &str, name: &str) -> Result<()> {
+    let v = from.child("cell", cell).and_then(|c| c.child("pin", pin)).and_then(|p| p.attr(name)).with_context(|| format!("no {name} on {pin}"))?.to_string();
+    let p = pin_mut(to, cell, pin)?;
+    let slot = p.simple.iter_mut().find(|(k, _)| k == name).with_context(|| format!("pin {pin} has no {name}"))?;
+    slot.1 = v;
+    Ok(())
+}
+
+/// A report figure at one point multiplied by `f`.
+pub fn scale_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, name: &str, f: f64) -> Result<()> {
+    let pts = report["points"].as_array_mut().context("no points")?;
+    let p = pts
+        .iter_mut()
+        .find(|p| p["corner"].as_str() == Some(corner) && p["temp_c"].as_i64() == Some(temp_c as i64))
+        .with_context(|| format!("no point {corner} {temp_c}"))?;
+    let x = p[name].as_f64().with_context(|| format!("no figure {name}"))?;
+    p[name] = serde_json::json!(x * f);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::liberty::{parse, pin_cap, table};
+    use super::*;
+
+    const LIB: &str = r#"library (l) {
+  cell (c) {
+    area : 10.0;
+    pin (A) { direction : input; capacitance : 1.5;
+      timing () { related_pin : "PC"; timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-12.5"); } fall_constraint (scalar) { values ("-18.0"); } }
+      timing () { related_pin : "PC"; timing_type : hold_rising;
+        rise_constraint (scalar) { values ("38.0"); } fall_constraint (scalar) { values ("-0.4"); } } }
+    pin (X) { direction : output; max_capacitance : 20;
+      timing () { related_pin : "PC"; timing_type : rising_edge;
+        cell_rise (t) { index_1 ("1, 2"); values ("1.0, 2.0"); } }
+      timing () { related_pin : "PC"; timing_type : falling_edge;
+        cell_fall (t) { index_1 ("1, 2"); values ("0.1, 0.2"); } } }
+  }
+}"#;
+
+    #[test]
+    fn plants_change_just_their_entry() {
+        let l = parse(LIB).unwrap();
+        let mut p = l.clone();
+        scale_table(&mut p, "c", "X", "PC", "rising_edge", "cell_rise", 2.0).unwrap();
+        assert_eq!(table(&p, "c", "X", "PC", "rising_edge", "cell_rise").unwrap().values, vec![vec![2.0], vec![4.0]]);
+        assert_eq!(table(&p, "c", "X", "PC", "falling_edge", "cell_fall").unwrap().values, vec![vec![0.1], vec![0.2]]);
+        let mut p = l.clone();
+        swap_tables(&mut p, "c", "X", "PC", ("rising_edge", "cell_rise"), ("falling_edge", "cell_fall")).unwrap();
+        assert_eq!(table(&p, "c", "X", "PC", "rising_edge", "cell_rise").unwrap().at(1.0, 0.0), 0.1);
+        assert_eq!(table(&p, "c", "X", "PC", "falling_edge", "cell_fall").unwrap().at(2.0, 0.0), 2.0);
+        let mut p = l.clone();
+        swap_timing_types(&mut p, "c", "A", "PC", "setup_rising", "hold_rising").unwrap();
+        assert_eq!(table(&p, "c", "A", "PC", "setup_rising", "fall_constraint").unwrap().at(0.0, 0.0), -0.4);
+        assert_eq!(table(&p, "c", "A", "PC", "hold_rising", "rise_constraint").unwrap().at(0.0, 0.0), -12.5);
+        let mut p = l.clone();
+        scale_pin_attr(&mut p, "c", "A", "capacitance", 0.5).unwrap();
+        scale_cell_attr(&mut p, "c", "area", 2.0).unwrap();
+        assert_eq!(pin_cap(&p, "c", "A").unwrap(), 0.75);
+        assert_eq!(super::super::liberty::cell_number(&p, "c", "area").unwrap(), 20.0);
+        let mut q = l.clone();
+        copy_table(&p, &mut q, "c", "X", "PC", "rising_edge", "cell_rise").unwrap();
+        assert!(scale_table(&mut q, "c", "X", "PC", "rising_edge", "rise_transition", 2.0).is_err());
+        assert!(scale_pin_attr(&mut q, "c", "Z", "capacitance", 2.0).is_err());
+    }
+
+    #[test]
+    fn report_plant() {
+        let mut r = serde_json::json!({"points": [{"corner": "tt", "temp_c": 27, "swing_v": 1.5}]});
+        scale_report(&mut r, "tt", 27, "swing_v", 0.5).unwrap();
+        assert_eq!(r["points"][0]["swing_v"].as_f64(), Some(0.75));
+        assert!(scale_report(&mut r, "ss", 27, "swing_v", 0.5).is_err());
+    }
+}

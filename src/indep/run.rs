@@ -1,0 +1,118 @@
+//! The independent bench's own ngspice runner: the deck and a .spiceinit into
+//! a run folder, `ngspice -b` there, the log kept beside them, and the
+//! results read back from `o_<key> = <value>` lines (each deck prints its
+//! results as vectors named o_*, then `o_end`). Shares nothing with
+//! flow::ngspice or charz::run.
+
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::Command;
+
+/// One thread per run (the machine is shared); the kit's models need
+/// HSPICE-compatible parsing; skipping the model check loads them faster.
+pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+
+/// The name every deck prints last: a log without it stopped early.
+pub const END: &str = "end";
+
+/// The results of one run, by key (without the `o_` prefix), SI units.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Results {
+    pub values: BTreeMap<String, f64>,
+    /// where they came from, for messages
+    pub log: String,
+}
+
+impl Results {
+    pub fn get(&self, key: &str) -> Result<f64> {
+        self.values.get(key).copied().with_context(|| format!("{}: no result o_{key}", self.log))
+    }
+}
+
+/// Runs `deck` as `indep.sp` in `dir` (a fresh run folder that already holds
+/// the netlist the deck includes).
+pub fn ngspice(dir: &Path, deck: &str) -> Result<Results> {
+    std::fs::write(dir.join(".spiceinit"), SPICEINIT).with_context(|| format!("{}: cannot write .spiceinit", dir.display()))?;
+    std::fs::write(dir.join("indep.sp"), deck).with_context(|| format!("{}: cannot write the deck", dir.display()))?;
+    let out = Command::new("ngspice")
+        .args(["-b", "indep.sp"])
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .context("cannot start ngspice (is it on PATH?)")?;
+    let log_path = dir.join("ngspice.log");
+    let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&out.stderr));
+    std::fs::write(&log_path, &log).with_context(|| format!("{}: cannot write", log_path.display()))?;
+    let what = log_path.display().to_string();
+    let r = read_log(&log, &what)?;
+    if !out.status.success() {
+        bail!("{what}: ngspice exited with {}", out.status);
+    }
+    Ok(r)
+}
+
+/// Reads a log. ngspice carries on after a failed measurement or an unknown
+/// vector, so any such line fails the run, and so does a log without `o_end`.
+pub fn read_log(log: &str, what: &str) -> Result<Results> {
+    let mut trouble = Vec::new();
+    for l in log.lines() {
+        let low = l.to_ascii_lowercase();
+        let bad = low.contains("error")
+            || low.contains("no such vector")
+            || low.contains("failed")
+            || low.contains("timestep too small")
+            || low.contains("singular matrix");
+        if bad && trouble.len() < 6 {
+            trouble.push(l.trim().to_string());
+        }
+    }
+    if !trouble.is_empty() {
+        let hint = if trouble.iter().any(|l| l.to_ascii_lowercase().contains("meas")) {
+            " (a measurement found no crossing where it looked: a signal stayed on one side of its threshold)"
+        } else {
+            ""
+        };
+        bail!("{what}: ngspice reported{hint}: {}", trouble.join(" | "));
+    }
+    let mut values = BTreeMap::new();
+    for l in log.lines() {
+        let Some(rest) = l.trim_start().strip_prefix("o_") else { continue };
+        let Some((k, v)) = rest.split_once('=') else { continue };
+        let (k, v) = (k.trim(), v.trim());
+        let x: f64 = v.parse().with_context(|| format!("{what}: result o_{k} = '{v}' is not a number"))?;
+        if !x.is_finite() {
+            bail!("{what}: result o_{k} is {v}");
+        }
+        if values.insert(k.to_string(), x).is_some() {
+            bail!("{what}: result o_{k} printed twice");
+        }
+    }
+    if values.get(END) != Some(&1.0) {
+        bail!("{what}: the run stopped before the end of its deck (no o_{END} = 1)");
+    }
+    values.remove(END);
+    Ok(Results { values, log: what.to_string() })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_results_and_refuses_a_failed_or_short_run() {
+        let r = read_log("noise\no_cr_l0_c1 = 1.290666e-09\n  o_end = 1.000000000000e+00\n", "log").unwrap();
+        assert_eq!(r.values.len(), 1);
+        assert_eq!(r.get("cr_l0_c1").unwrap(), 1.290666e-09);
+        assert!(format!("{:#}", r.get("nothing").unwrap_err()).contains("o_nothing"));
+        // no end marker
+        assert!(format!("{:#}", read_log("o_a = 1\n", "f.log").unwrap_err()).contains("f.log"));
+        // a failed measurement, however the run ended
+        let e = read_log("Error: measure  cr1  :  out of interval\no_end = 1\n", "f.log").unwrap_err();
+        assert!(format!("{e:#}").contains("no crossing"), "{e:#}");
+        assert!(read_log("no such vector mh\no_end = 1\n", "f").is_err());
+        assert!(read_log("o_a = nan\no_end = 1\n", "f").is_err());
+        assert!(read_log("o_a = 1\no_a = 2\no_end = 1\n", "f").is_err());
+    }
+}
