@@ -29,6 +29,19 @@ pub fn agrees(claimed: f64, measured: f64, rel: f64) -> bool {
     disagreement(claimed, measured) <= rel
 }
 
+/// The spec's single-arc rule ([tolerance].resim_arc_rel and _abs_ps): a
+/// delay or transition within `rel` of the measurement or within `abs_ns`,
+/// whichever is larger (the absolute kind serves figures of a few ps).
+pub fn arc_agrees(claimed: f64, measured: f64, rel: f64, abs_ns: f64) -> bool {
+    let d = (claimed - measured).abs();
+    d <= abs_ns || disagreement(claimed, measured) <= rel
+}
+
+/// Whether a pair is a delay-table entry (what the single-arc rule covers).
+pub fn is_arc(p: &Pair) -> bool {
+    ["/cell_rise/", "/cell_fall/", "/rise_transition/", "/fall_transition/"].iter().any(|k| p.key.contains(k))
+}
+
 /// |claimed - measured| / |measured| (infinite when only the measurement is 0).
 pub fn disagreement(claimed: f64, measured: f64) -> f64 {
     let d = (claimed - measured).abs();
@@ -192,6 +205,19 @@ mod tests {
         assert!(!agrees(1e-6, 0.0, r) && agrees(0.0, 0.0, r));
         // two edges 10 % apart exchanged, each measured within 1 %: caught
         assert!(!agrees(1.10, 1.0 * 1.01, r) && !agrees(1.0, 1.10 * 0.99, r));
+    }
+
+    #[test]
+    fn the_arc_rule_relative_and_absolute_each_side() {
+        let (r, a) = (0.05, 0.002);
+        // relative kind: a 3.7 ns delay, 5 % = 185 ps, far above 2 ps
+        assert!(arc_agrees(3.7 * 1.0499, 3.7, r, a) && arc_agrees(3.7 * 0.9501, 3.7, r, a));
+        assert!(!arc_agrees(3.7 * 1.0501, 3.7, r, a) && !arc_agrees(3.7 * 0.9499, 3.7, r, a));
+        // absolute kind: a 20 ps fall, 5 % = 1 ps, 2 ps wins
+        assert!(arc_agrees(0.0219, 0.020, r, a) && arc_agrees(0.0181, 0.020, r, a));
+        assert!(!arc_agrees(0.0221, 0.020, r, a) && !arc_agrees(0.0179, 0.020, r, a));
+        let p = |k: &str| Pair { key: k.into(), claimed: 0.0, measured: 0.0 };
+        assert!(is_arc(&p("tt_027C/X/cell_fall/0.5fF")) && !is_arc(&p("tt_027C/A/capacitance")));
     }
 
     #[test]

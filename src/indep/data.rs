@@ -278,12 +278,16 @@ impl Arcs {
     }
 }
 
-/// The delay figures at one load: X and X_N (ns), worst over the histories.
+/// The delay figures at one load: X and X_N (ns), worst (largest) over the
+/// input histories, as the Liberty keeps them; and the best (smallest), which
+/// a file that kept the min for the max would hold.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct AtLoad {
     pub load_ff: f64,
     pub x: Arcs,
     pub x_n: Arcs,
+    pub x_best: Arcs,
+    pub x_n_best: Arcs,
 }
 
 /// What the single-cell delay run measured.
@@ -291,10 +295,14 @@ pub struct AtLoad {
 pub struct Delays {
     pub loads: Vec<AtLoad>,
     /// pin capacitances (fF): the largest over cycles and loads for A, A_N;
-    /// at the lightest load for PC
+    /// over cycles at the lightest load for PC
     pub cap_a_ff: f64,
     pub cap_a_n_ff: f64,
     pub cap_pc_ff: f64,
+    /// the same, the smallest instead of the largest
+    pub cap_a_least_ff: f64,
+    pub cap_a_n_least_ff: f64,
+    pub cap_pc_least_ff: f64,
 }
 
 /// max_capacitance of each output (fF), with the interval it was found in.
@@ -314,6 +322,8 @@ pub struct Constraint {
     pub sense: Sense,
     /// the larger over the constraint loads
     pub ns: f64,
+    /// at each constraint load
+    pub per_load_ns: Vec<f64>,
     /// the bisection's final interval width, largest over the loads (ns)
     pub resolution_ns: f64,
 }

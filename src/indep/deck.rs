@@ -200,7 +200,7 @@ pub fn tables(p: &TablePlan) -> String {
             }
         }
     }
-    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
+    writeln!(o, "rusage\nlet o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     o
 }
 
@@ -283,7 +283,7 @@ pub fn search(p: &SearchPlan) -> String {
         let s = name(*x);
         writeln!(o, "let o_mc_{s}_pass = {s}_lo\nprint o_mc_{s}_pass\nlet o_mc_{s}_fail = {s}_hi\nprint o_mc_{s}_fail").unwrap();
     }
-    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
+    writeln!(o, "rusage\nlet o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     o
 }
 
@@ -386,7 +386,7 @@ pub fn constraints(p: &ConstraintPlan) -> String {
             }
         }
     }
-    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
+    writeln!(o, "rusage\nlet o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     o
 }
 
@@ -485,7 +485,7 @@ pub fn chain(p: &ChainPlan) -> String {
         writeln!(o, "meas tran m_d_{n} trig v(pc{m}) val={} rise=1 td={} targ v(x{m}) val={} rise=1 td={}", e(half), e(td), e(half), e(td)).unwrap();
         writeln!(o, "let o_d_{n} = m_d_{n}\nprint o_d_{n}").unwrap();
     }
-    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
+    writeln!(o, "rusage\nlet o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     o
 }
 

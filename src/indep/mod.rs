@@ -224,13 +224,15 @@ fn common(p: &Point, cell: &str, netlist: &Path, dir: &Path, spec: &crate::spec:
     })
 }
 
-/// The worst (largest) of a figure over the cycles where an output is high.
-fn worst(r: &run::Results, li: usize, cycles: &[usize], m: &str) -> Result<f64> {
-    let mut w = f64::NEG_INFINITY;
+/// The largest and the smallest of a figure over the cycles where an output is high.
+fn spread(r: &run::Results, li: usize, cycles: &[usize], m: &str) -> Result<(f64, f64)> {
+    let (mut hi, mut lo) = (f64::NEG_INFINITY, f64::INFINITY);
     for n in cycles {
-        w = w.max(r.get(&format!("l{li}_c{n}_{m}"))?);
+        let v = r.get(&format!("l{li}_c{n}_{m}"))?;
+        hi = hi.max(v);
+        lo = lo.min(v);
     }
-    Ok(w)
+    Ok((hi, lo))
 }
 
 /// Delay figures from a tables run (ns, fF).
@@ -243,38 +245,59 @@ pub fn fold_tables(r: &run::Results, loads_ff: &[f64], data: &[bool], c: &Clock)
     let q = c.period_s / 4.0;
     let mut loads = Vec::new();
     for (li, &l) in loads_ff.iter().enumerate() {
-        let arcs = |cy: &[usize], name: &str| -> Result<Arcs> {
-            let a = Arcs {
-                cell_rise: worst(r, li, cy, "cr")? * 1e9,
-                rise_transition: 2.0 * worst(r, li, cy, "r58")? * 1e9,
-                cell_fall: worst(r, li, cy, "cf")? * 1e9,
-                fall_transition: 2.0 * worst(r, li, cy, "f85")? * 1e9,
+        // (worst, best) over the histories
+        let arcs = |cy: &[usize], name: &str| -> Result<(Arcs, Arcs)> {
+            let (cr, cf, r58, f85) = (spread(r, li, cy, "cr")?, spread(r, li, cy, "cf")?, spread(r, li, cy, "r58")?, spread(r, li, cy, "f85")?);
+            // the transitions are twice the 50-80 % times (docs/liberty.md)
+            let pick = |w: bool| {
+                let g = |x: (f64, f64)| if w { x.0 } else { x.1 };
+                Arcs { cell_rise: g(cr) * 1e9, rise_transition: 2.0 * g(r58) * 1e9, cell_fall: g(cf) * 1e9, fall_transition: 2.0 * g(f85) * 1e9 }
             };
+            let (a, b) = (pick(true), pick(false));
             // a crossing outside its own quarter belongs to another cycle
             let ns = |s: f64| s * 1e9;
-            if !(a.cell_rise > ns(-q) && a.cell_rise < ns(q)) {
-                bail!("{}: {name} at {l} fF: cell_rise {:.4} ns is outside +-T/4: the output did not rise in its evaluate", r.log, a.cell_rise);
+            if !(b.cell_rise > ns(-q) && a.cell_rise < ns(q)) {
+                bail!("{}: {name} at {l} fF: cell_rise {:.4} .. {:.4} ns is outside +-T/4: the output did not rise in its evaluate", r.log, b.cell_rise, a.cell_rise);
             }
-            if !(a.cell_fall > ns(-q) && a.cell_fall < ns(2.0 * q)) {
-                bail!("{}: {name} at {l} fF: cell_fall {:.4} ns is outside (-T/4, T/2): the output did not recover below 50 % before the next evaluate", r.log, a.cell_fall);
+            if !(b.cell_fall > ns(-q) && a.cell_fall < ns(2.0 * q)) {
+                bail!(
+                    "{}: {name} at {l} fF: cell_fall {:.4} .. {:.4} ns is outside (-T/4, T/2): the output did not recover below 50 % before the next evaluate",
+                    r.log,
+                    b.cell_fall,
+                    a.cell_fall
+                );
             }
-            Ok(a)
+            Ok((a, b))
         };
-        loads.push(AtLoad { load_ff: l, x: arcs(&ones, "X")?, x_n: arcs(&zeros, "X_N")? });
+        let (x, x_best) = arcs(&ones, "X")?;
+        let (x_n, x_n_best) = arcs(&zeros, "X_N")?;
+        loads.push(AtLoad { load_ff: l, x, x_n, x_best, x_n_best });
     }
-    let mut cap = [f64::NEG_INFINITY; 2];
-    let mut cap_pc = f64::NEG_INFINITY;
+    let (mut cap, mut least) = ([f64::NEG_INFINITY; 3], [f64::INFINITY; 3]);
     let lightest = loads_ff.iter().enumerate().min_by(|a, b| a.1.total_cmp(b.1)).map(|x| x.0).context("no loads")?;
     for li in 0..loads_ff.len() {
         for n in 1..data.len() {
-            let i = if data[n] { 0 } else { 1 };
-            cap[i] = cap[i].max(r.get(&format!("l{li}_c{n}_qi"))? / c.amp_v * 1e15);
+            let mut take = |i: usize, key: &str| -> Result<()> {
+                let v = r.get(&format!("l{li}_c{n}_{key}"))? / c.amp_v * 1e15;
+                cap[i] = cap[i].max(v);
+                least[i] = least[i].min(v);
+                Ok(())
+            };
+            take(if data[n] { 0 } else { 1 }, "qi")?;
             if li == lightest {
-                cap_pc = cap_pc.max(r.get(&format!("l{li}_c{n}_qp"))? / c.amp_v * 1e15);
+                take(2, "qp")?;
             }
         }
     }
-    Ok(Delays { loads, cap_a_ff: cap[0], cap_a_n_ff: cap[1], cap_pc_ff: cap_pc })
+    Ok(Delays {
+        loads,
+        cap_a_ff: cap[0],
+        cap_a_n_ff: cap[1],
+        cap_pc_ff: cap[2],
+        cap_a_least_ff: least[0],
+        cap_a_n_least_ff: least[1],
+        cap_pc_least_ff: least[2],
+    })
 }
 
 /// Where an output's max_capacitance lies among the table loads: the table's
@@ -355,7 +378,9 @@ pub fn measure_constraints(p: &Point, cell: &str, netlist: &Path, spec: &crate::
         common: c,
         loads_ff: CONSTRAINT_LOADS_FF.to_vec(),
         max_step_s: CONSTRAINT_STEP_S,
-        high_frac: spec.swing.ecrl_high_min_frac,
+        // docs/liberty.md: the high output at or above ecrl_track_frac x V(PC) at
+        // every instant of the hold interval, the low one at or below ecrl_low_max_frac x A
+        high_frac: spec.swing.ecrl_track_frac,
         low_frac: spec.swing.ecrl_low_max_frac,
         max_steps: BISECT_MAX_STEPS,
         rel_width: BISECT_REL,
@@ -368,7 +393,7 @@ pub fn measure_constraints(p: &Point, cell: &str, netlist: &Path, spec: &crate::
 pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result<Vec<Constraint>> {
     let mut out = Vec::new();
     for x in &plan.experiments {
-        let (mut v, mut w) = (f64::NEG_INFINITY, 0.0f64);
+        let (mut v, mut w, mut per) = (f64::NEG_INFINITY, 0.0f64, Vec::new());
         for li in 0..plan.loads_ff.len() {
             let k = format!("{}_l{li}", x.key());
             if r.get(&format!("{k}_p"))? != 1.0 || r.get(&format!("{k}_f"))? != 0.0 {
@@ -383,10 +408,11 @@ pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result
                     x.v_fail * 1e9
                 );
             }
+            per.push(r.get(&k)? * 1e9);
             v = v.max(r.get(&k)? * 1e9);
             w = w.max(r.get(&format!("{k}_w"))? * 1e9);
         }
-        out.push(Constraint { pin: x.pin(), check: x.check, sense: x.sense, ns: v, resolution_ns: w });
+        out.push(Constraint { pin: x.pin(), check: x.check, sense: x.sense, ns: v, per_load_ns: per, resolution_ns: w });
     }
     Ok(out)
 }
@@ -446,6 +472,35 @@ fn assemble(p: &Point, cell: &str, t: (Delays, MaxCap, MaxCap), constraints: Vec
     let text = std::fs::read_to_string(&lef).with_context(|| format!("{}: cannot read the LEF", lef.display()))?;
     let area_um2 = lef_area(&text, cell, &lef.display().to_string())?;
     Ok(Measured { corner: p.corner.clone(), temp_c: p.temp_c, delays: t.0, max_cap_x: t.1, max_cap_x_n: t.2, constraints, chain, area_um2 })
+}
+
+/// The bench's own figures, a line each (what `rotary sim resim` prints first).
+pub fn describe(m: &Measured) -> Vec<String> {
+    let mut v = Vec::new();
+    let at = format!("{} {} C", m.corner, m.temp_c);
+    for l in &m.delays.loads {
+        for (pin, a) in [("X", &l.x), ("X_N", &l.x_n)] {
+            v.push(format!(
+                "{at} {pin} at {} fF: cell_rise {:.4} ns, rise_transition {:.4} ns, cell_fall {:.4} ns, fall_transition {:.4} ns",
+                l.load_ff, a.cell_rise, a.rise_transition, a.cell_fall, a.fall_transition
+            ));
+        }
+    }
+    v.push(format!("{at} capacitance: A {:.4} fF, A_N {:.4} fF, PC {:.4} fF", m.delays.cap_a_ff, m.delays.cap_a_n_ff, m.delays.cap_pc_ff));
+    for (pin, mc) in [("X", &m.max_cap_x), ("X_N", &m.max_cap_x_n)] {
+        match mc.fail_ff {
+            None => v.push(format!("{at} {pin} max_capacitance {:.4} fF (every transition within max_transition up to the table's largest load)", mc.pass_ff)),
+            Some(f) => v.push(format!("{at} {pin} max_capacitance {:.4} fF (passes; {:.4} fF fails)", mc.pass_ff, f)),
+        }
+    }
+    for c in &m.constraints {
+        v.push(format!("{at} {} {} {}: {:.4} ns (bisection interval {:.2} ps)", c.pin, c.check.timing_type(), c.sense.constraint(), c.ns, c.resolution_ns * 1e3));
+    }
+    v.push(format!("{at} area {:.4} um^2", m.area_um2));
+    for (n, x) in m.chain.named() {
+        v.push(format!("{at} chain {n} {x:.5}"));
+    }
+    v
 }
 
 /// Measures every point on its netlist, at most `workers` ngspice at a time (each point is
@@ -568,8 +623,16 @@ mod tests {
 
     fn delays(f20: f64) -> Delays {
         let a = |tr: f64| Arcs { cell_rise: 1.0, rise_transition: 10.0, cell_fall: 0.1, fall_transition: tr };
-        let l = |load: f64, tr: f64| AtLoad { load_ff: load, x: a(tr), x_n: a(tr - 0.5) };
-        Delays { loads: vec![l(0.5, 15.0), l(4.0, 17.0), l(8.0, 19.0), l(20.0, f20)], cap_a_ff: 1.0, cap_a_n_ff: 1.0, cap_pc_ff: 10.0 }
+        let l = |load: f64, tr: f64| AtLoad { load_ff: load, x: a(tr), x_n: a(tr - 0.5), x_best: a(tr), x_n_best: a(tr - 0.5) };
+        Delays {
+            loads: vec![l(0.5, 15.0), l(4.0, 17.0), l(8.0, 19.0), l(20.0, f20)],
+            cap_a_ff: 1.0,
+            cap_a_n_ff: 1.0,
+            cap_pc_ff: 10.0,
+            cap_a_least_ff: 1.0,
+            cap_a_n_least_ff: 1.0,
+            cap_pc_least_ff: 10.0,
+        }
     }
 
     #[test]

@@ -77,6 +77,33 @@ pub fn copy_table(from: &Group, to: &mut Group, cell: &str, pin: &str, related: 
     Ok(())
 }
 
+/// One value of a 1-D table (at the index point `load`) or of a scalar
+/// constraint (`load` None) set to `value` (e.g. the best history for the worst).
+pub fn set_value(lib: &mut Group, cell: &str, pin: &str, related: &str, timing_type: &str, kind: &str, load: Option<f64>, value: f64) -> Result<()> {
+    let index = match load {
+        None => None,
+        Some(l) => {
+            let t = super::liberty::table(lib, cell, pin, related, timing_type, kind)?;
+            Some(t.index_1.iter().position(|x| (x - l).abs() < 1e-9).with_context(|| format!("{pin} {kind} has no index point {l}"))?)
+        }
+    };
+    let v = values_mut(timing_mut(pin_mut(lib, cell, pin)?, related, timing_type)?, kind)?;
+    let mut nums: Vec<String> = v.iter().flat_map(|r| r.split(',').map(|x| x.trim().to_string()).collect::<Vec<_>>()).collect();
+    let i = index.unwrap_or(0);
+    let slot = nums.get_mut(i).with_context(|| format!("{pin} {kind} has no value {i}"))?;
+    *slot = format!("{value:.4}");
+    *v = vec![nums.join(", ")];
+    Ok(())
+}
+
+/// A pin attribute set to `value`.
+pub fn set_pin_attr(lib: &mut Group, cell: &str, pin: &str, name: &str, value: f64) -> Result<()> {
+    let p = pin_mut(lib, cell, pin)?;
+    let slot = p.simple.iter_mut().find(|(k, _)| k == name).with_context(|| format!("pin {pin} has no {name}"))?;
+    slot.1 = format!("{value:.4}");
+    Ok(())
+}
+
 fn scale_attr(g: &mut Group, name: &str, f: f64) -> Result<()> {
     let what = format!("{} ({})", g.kind, g.args.join(","));
     let slot = g.simple.iter_mut().find(|(k, _)| k == name).with_context(|| format!("{what} has no {name}"))?;
@@ -161,6 +188,14 @@ mod tests {
         copy_table(&p, &mut q, "c", "X", "PC", "rising_edge", "cell_rise").unwrap();
         assert!(scale_table(&mut q, "c", "X", "PC", "rising_edge", "rise_transition", 2.0).is_err());
         assert!(scale_pin_attr(&mut q, "c", "Z", "capacitance", 2.0).is_err());
+        let mut p = l.clone();
+        set_value(&mut p, "c", "X", "PC", "rising_edge", "cell_rise", Some(2.0), 7.0).unwrap();
+        set_value(&mut p, "c", "A", "PC", "hold_rising", "fall_constraint", None, 3.0).unwrap();
+        set_pin_attr(&mut p, "c", "X", "max_capacitance", 6.5).unwrap();
+        assert_eq!(table(&p, "c", "X", "PC", "rising_edge", "cell_rise").unwrap().values, vec![vec![1.0], vec![7.0]]);
+        assert_eq!(table(&p, "c", "A", "PC", "hold_rising", "fall_constraint").unwrap().at(0.0, 0.0), 3.0);
+        assert_eq!(super::super::liberty::pin_number(&p, "c", "X", "max_capacitance").unwrap(), 6.5);
+        assert!(set_value(&mut p, "c", "X", "PC", "rising_edge", "cell_rise", Some(3.0), 7.0).is_err());
     }
 
     #[test]

@@ -57,9 +57,16 @@ pub fn ngspice(dir: &Path, deck: &str) -> Result<Results> {
 /// vector, so any such line fails the run, and so does a log without `o_end`.
 pub fn read_log(log: &str, what: &str) -> Result<Results> {
     let mut trouble = Vec::new();
-    for l in log.lines() {
+    let lines: Vec<&str> = log.lines().collect();
+    for (i, l) in lines.iter().enumerate() {
         let low = l.to_ascii_lowercase();
+        // the operating point: one stepping method failing is not a failure
+        // when a later one completes
+        if low.contains("stepping failed") && lines[i + 1..].iter().any(|m| m.to_ascii_lowercase().contains("stepping completed")) {
+            continue;
+        }
         let bad = low.contains("error")
+            || low.contains("aborted")
             || low.contains("no such vector")
             || low.contains("failed")
             || low.contains("timestep too small")
@@ -114,5 +121,9 @@ mod tests {
         assert!(read_log("no such vector mh\no_end = 1\n", "f").is_err());
         assert!(read_log("o_a = nan\no_end = 1\n", "f").is_err());
         assert!(read_log("o_a = 1\no_a = 2\no_end = 1\n", "f").is_err());
+        // the operating point found by a second method is fine; by none, not
+        let op = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n";
+        assert!(read_log(&format!("{op}Note: True gmin stepping completed\no_end = 1\n"), "f").is_ok());
+        assert!(read_log(&format!("{op}Warning: True gmin stepping failed\no_end = 1\n"), "f").is_err());
     }
 }
