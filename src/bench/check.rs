@@ -91,7 +91,7 @@ pub fn swing(high_v: f64, low_v: f64, amplitude: f64, high_min_frac: f64, low_ma
 }
 
 /// Within tolerance when within `rel` of the reference OR within `abs` of it
-/// (the resim rule: "5 % or 2 ps, whichever is larger").
+/// (e.g. "1 % or 0.5 ps, whichever is larger").
 pub fn within_either(measured: f64, reference: f64, rel: f64, abs: f64) -> bool {
     let d = (measured - reference).abs();
     d <= abs || d <= rel * reference.abs()

@@ -106,6 +106,9 @@ pub fn run(args: &[String]) -> Result<()> {
                 None => bench::ensure_pex(&cell, &corner)?,
             };
             let m = crate::indep::measure_points(&[pt], &cell, &[netlist], 2)?.remove(0);
+            for l in crate::indep::describe(&m) {
+                println!("sim: resim {l}");
+            }
             let rel = spec.tolerance.independent_sim_rel;
             let roles = crate::indep::roles(&spec, &cell)?;
             let mut pairs = crate::indep::compare::liberty_file_pairs(&lib_path, &cell, &roles, &m)?;

@@ -1,4 +1,4 @@
-//! Wrapper of ngspice for the independent benches (see flow/mod.rs).
+//! Wrapper of ngspice for the chain bench and the report (src/bench; see flow/mod.rs).
 //!
 //! Typed deck in (models, temperature, netlist lines, transient, measurements),
 //! the deck rendered into a run folder of its own with its .spiceinit, `ngspice -b`
@@ -6,8 +6,9 @@
 //! not trusted: a measurement the deck asked for that is missing from the output
 //! (failed, or the run stopped early) is an error that names it.
 //!
-//! This module shares nothing with the characterizer (src/charz): it is the
-//! independent bench's own path from deck to number.
+//! This module shares nothing with the characterizer (src/charz), and the
+//! independent bench (src/indep) shares nothing with it: each has its own path
+//! from deck to number.
 
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;

@@ -185,10 +185,9 @@ near the 50 % point in the cold. `tests/lib_spec.rs`
 `liberty_transitions_within_max_transition` measures this and fails unless
 UNMET.md lists `liberty-max-transition/rs_ecrl_buf_1`.
 
-Cross-check: the bench's independent re-simulation (`rotary sim resim`, its own
-decks and runner) agrees with these files; at ss -40 C, for instance, delays and
-transitions to within 0.01 % at 0.5 and 1 fF and 1 % at 8 fF, pin capacitances to
-0.5 %, the setup of A rising to 13 ps.
+Cross-check: every entry type of these files is measured again by the independent
+bench (`src/indep`, section "Cross-check" below); at the six CI points they agree to
+within 0.33 %.
 
 **Extra corners.** `make liberty-extra` writes ff and fs at all three
 temperatures and sf at 27 and 125 C. At sf -40 C the run stops with an error: with
@@ -197,6 +196,100 @@ amplitude before the next evaluate (the pFET that returns the charge turns off
 first), so neither the falling_edge arc nor the next rise through 50 % exists
 there. The characterizer refuses to tabulate it rather than write a figure that
 belongs to another cycle.
+
+## Cross-check: the independent bench
+
+`src/indep` measures every entry type of these files, and every figure of
+`reports/<cell>.json`, again, with code that shares nothing with the characterizer
+(`src/charz`), the chain bench and the report (`src/bench`) or `flow::ngspice`: its
+own decks (`deck.rs`, `.control` sections with `meas`), its own ngspice runner and
+result reader (`run.rs`), its own timing formulas (`data.rs`, written from this page
+and the report's definitions) and its own Liberty reader (`liberty.rs`). It reads
+only the spec, the kit, `crate::paths` and the files it checks.
+
+    rotary sim resim --corner tt --temp 27 [--netlist f.spice] [--liberty f.lib] [--report f.json]
+
+prints the bench's figures, then each comparison, and fails on a miss that UNMET.md
+does not list; a missing Liberty file or report is an error, not a skip.
+`tests/sim_indep.rs` runs it at the six CI points.
+
+How it measures (the definitions are the ones above; the code is its own):
+
+* Inputs are B-sources: a pulse with 50 % crossings `up` and `down` is
+  E(t - up) - E(t - down), E(tau) = A/2 (1 + sin(w tau)) for |tau| <= T/4, 0 before and
+  A after. A nominal pulse is the phase-3 sine from trough to trough; where a
+  bisection moves `down` closer than T/2 to `up`, the pulse is truncated as the sum says.
+* Delay tables: one transient (pattern 0 1 1 0 0, 10 ps maximum step, reltol 1e-5)
+  with four copies of the cell side by side, at 0.5, 4, 8 and 20 fF on both outputs,
+  each behind its own 0 V meters on PC, A and A_N. Each figure is the worst over the
+  cycles where its output is high; a crossing outside its quarter is an error.
+* max_capacitance of an output: the largest load, with both outputs loaded alike as
+  in the tables, at which its rise_transition and fall_transition (worst over the
+  pattern's histories) stay within max_transition_ns; table_max_load_ff when they
+  pass there. Otherwise the table loads bracket it and five Illinois steps (regula
+  falsi that halves a stale end; one transient each, one cell copy per searched
+  output) narrow the bracket; the passing end is the value. Final brackets: 0.4 % at
+  ss -40 C, 0.14 % at tt -40 C, 0.01 % at ss 27 C.
+* Setup and hold: the eight experiments of the table above, at 0.5 and 20 fF, the
+  larger kept; one cell copy whose pulse instants are DC sources (in ns) that `alter`
+  moves. Each bisection checks both ends first (the run stops if the passing end
+  fails or the failing end passes), then halves until the interval is within 0.1 % of
+  the value or 1 ps (at most 18 steps); the passing side is the value. 50 ps maximum
+  step, reltol 1e-5. Correct output: the high one >= ecrl_track_frac x V(PC) and the
+  low one <= ecrl_low_max_frac x A over [1.5 T, 1.75 T].
+* Pin capacitance: charges by `meas integ` of the meters, as defined above; area
+  from `SIZE w BY h` of the cell's MACRO in the committed LEF.
+* The report's figures, on a chain of its own built from `reports/<cell>.md`: stages
+  0-3 on phases 0-3 (a source each), a load copy on phase 0, one VPB source, inputs
+  from `tests/cases/sim/chain_bits.txt` as pulse trains; 20 ps maximum step, reltol
+  1e-5. crest_high_v and crest_low_v from the rails that carry the 1 and the 0 at each
+  stage's crest (T/2 + kT/4 + nT), every stage and cycle; swing_v their difference;
+  track_margin_v the least of (the rail carrying the 1) - ecrl_track_frac x V(PC_k)
+  from each crest to its end of hold; energy_fj_per_cycle the integral of -v i of
+  stage 2's source plus a fifth of the bias source over stage 2's cycles 2-10, / 8;
+  pc_to_x_ns the mean over cycles 2 and 6 (X rising from low).
+
+The gate: |claimed - measured| <= 0.05 x |measured| (spec [tolerance].independent_sim_rel,
+no absolute floor), for 52 entries a point (4 tables x 2 outputs x 4 loads, 8
+constraints, 3 capacitances, area, 2 max_capacitance, 6 report figures), 312 in all.
+Misses are the UNMET figure `independent-sim/<cell>`, a point per entry
+(`tt_027C/X/cell_fall/0.5fF`), its value the relative disagreement. The delay entries
+are also held to the single-arc rule (resim_arc_rel 5 % or resim_arc_abs_ps 2 ps).
+
+Measured agreement with the files regenerated from the current extraction (largest
+disagreement over the six points, in % of the bench's figure):
+
+| entry | largest | where |
+|-------|--------:|-------|
+| cell_rise | 0.01 | tt 125 C X_N at 0.5 fF (126.5 ps) |
+| cell_fall | 0.08 | tt 125 C X at 0.5 fF: 57.60 vs 57.56 ps (the file's 0.1 ps rounding) |
+| rise_transition, fall_transition | < 0.01 | |
+| setup rise / fall constraint | 0.33 / 0.13 | tt -40 C A_N: -12.506 vs -12.547 ns |
+| hold rise / fall constraint | 0.20 / 0.11 | tt 27 C A falling: -0.3892 vs -0.3888 ns (0.4 ps) |
+| capacitance (A, A_N, PC), area | < 0.01 | |
+| max_capacitance | < 0.01 | ss -40 C X: 6.2769 (charz branch) vs 6.2770 fF |
+| energy_fj_per_cycle, pc_to_x_ns | 0.04, 0.02 | |
+| crest_high_v, swing_v, track_margin_v | < 0.01, < 0.01, 0.09 | |
+| crest_low_v | 100 | see below |
+
+The constraints differ most because the two bisections stop on different grids (the
+characterizer's after 18 steps, the bench's at 0.1 % or 1 ps) and because the step
+matters there: the bench's bisections at a 20 ps instead of 50 ps maximum step move
+by at most 40 ps (0.33 % of a 12.5 ns setup at 20 fF), and by 0.6 ps for the hold of
+a falling rail (-0.39 ns at tt 27 C, where 5 % is 20 ps). The delay run at 5 ps
+instead of 10 ps changes no delay or transition by more than 0.004 %.
+
+**Near zero: crest_low_v.** The low rail at the crest is a few uV to 1.6 mV. The
+report writes 4 decimals (0.1 mV), so at tt -40 C (0.5 uV, written 0.0000), tt 125 C
+(-14 uV, 0.0000), ss -40 C (-62 uV, -0.0001) and ss 27 C (136 uV, 0.0001) 5 % cannot
+hold: the disagreements are 100, 100, 96 and 26 %. At full precision the chain's and
+the bench's samples agree to 0.01 uV at five points; at ss -40 C they differ by
+11 uV (-62 vs -51 uV, the chain's default reltol against the bench's 1e-5). These
+points are listed in UNMET.md rather than compared with a wider tolerance.
+
+Cost: 464 s of ngspice CPU for the six points (about 77 s a point: delay run 5 s,
+max_capacitance search 13 s where needed, bisections 30 s, chain 22 s, and 4 s of
+model loading per run), about 4 minutes on two cores with two ngspice at a time.
 
 ## How OpenSTA reads it
 
@@ -230,6 +323,16 @@ and the same for X_N from A_N, with the tt 027C figures at 1 fF
   caught and named; a 125 C table replaced by the -40 C one is caught for every
   delay table of X at tt and ss. The gate's just-past-limit cases (relative and
   absolute, above and below) are unit tests of `views::liberty::within`.
+* `tests/sim_indep.rs`: the independent bench at the six CI points against the
+  committed files and the report, within 5 % (above); planted copies that it must
+  catch: every table, constraint, capacitance, area and max_capacitance x2 and /2;
+  rise and fall exchanged (delays, transitions, constraints) wherever they differ by
+  more than 10 %; setup and hold exchanged; each 125 C table replaced by the -40 C
+  one wherever they differ by more than 10 %; the best history, load or cycle kept
+  for the worst (min for max) wherever that differs by more than 10 %; each report
+  figure x2 and /2. The gate's just-past-limit cases (above and below, positive and
+  negative figures; the arc rule's relative and absolute kinds) are unit tests of
+  `indep::compare`. `rotary sim resim` with no Liberty file or report is an error.
 * `tests/lib_spec.rs`: SDC clocks, uncertainty and derates, Liberty units,
   thresholds and limits, PC a clock pin and not a pg_pin, corner -> RC pairs,
   all against `tests/fixtures/spec.toml`; `rotary lib characterize --kit foo`
