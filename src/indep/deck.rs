@@ -74,6 +74,7 @@ impl Common {
             .pins
             .iter()
             .map(|p| {
+                // prepare_netlist checked that the pins are exactly the roles
                 let role = if p == &r.a {
                     "a"
                 } else if p == &r.a_n {
@@ -87,6 +88,7 @@ impl Common {
                 } else if p == &r.vpb {
                     "vpb"
                 } else {
+                    debug_assert!(p == &r.gnd, "pin {p} has no role");
                     "0"
                 };
                 // the bias and the ground are the same node for every instance

@@ -621,6 +621,131 @@ mod tests {
         assert!(read_bits(&bits_file()).unwrap().len() > 10);
     }
 
+    fn results(v: &[(String, f64)]) -> run::Results {
+        run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into() }
+    }
+
+    #[test]
+    fn tables_keep_the_worst_history_and_the_best_for_the_plants() {
+        let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
+        let mut v = Vec::new();
+        for li in 0..2 {
+            for n in 1..5 {
+                // cycles 2 and 4 repeat their datum: faster rise from the residual level
+                let after_low = n % 2 == 1;
+                let k = |m: &str| format!("l{li}_c{n}_{m}");
+                v.push((k("cr"), if after_low { 1.3e-9 } else { 0.56e-9 }));
+                v.push((k("cf"), 0.067e-9));
+                v.push((k("r58"), 7.0e-9));
+                v.push((k("f85"), 7.6e-9));
+                v.push((k("qi"), 1.8e-15 * (1.0 + li as f64 * 0.1)));
+                v.push((k("qp"), 18e-15 * n as f64));
+            }
+        }
+        let r = results(&v);
+        let d = fold_tables(&r, &[0.5, 20.0], &DATA, &c).unwrap();
+        let l = &d.loads[0];
+        assert!((l.x.cell_rise - 1.3).abs() < 1e-9 && (l.x_best.cell_rise - 0.56).abs() < 1e-9);
+        assert!((l.x_n.rise_transition - 14.0).abs() < 1e-9 && (l.x.fall_transition - 15.2).abs() < 1e-9);
+        // input charge: the largest over cycles and loads; PC's at the lightest load
+        assert!((d.cap_a_ff - 1.1).abs() < 1e-9 && (d.cap_a_least_ff - 1.0).abs() < 1e-9);
+        assert!((d.cap_pc_ff - 40.0).abs() < 1e-9 && (d.cap_pc_least_ff - 10.0).abs() < 1e-9);
+        // a fall measured past T/2 belongs to the next cycle: refused, and said so
+        let mut bad = v.clone();
+        bad.iter_mut().find(|(k, _)| k == "l1_c3_cf").unwrap().1 = 40e-9;
+        let e = fold_tables(&results(&bad), &[0.5, 20.0], &DATA, &c).unwrap_err();
+        assert!(format!("{e:#}").contains("X_N at 20 fF") && format!("{e:#}").contains("synthetic.log"), "{e:#}");
+        // a missing result is an error
+        let short: Vec<_> = v.iter().filter(|(k, _)| k != "l0_c2_r58").cloned().collect();
+        assert!(fold_tables(&results(&short), &[0.5, 20.0], &DATA, &c).is_err());
+    }
+
+    #[test]
+    fn constraints_keep_the_larger_load_and_refuse_a_broken_bracket() {
+        let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
+        let plan = deck::ConstraintPlan {
+            common: deck::Common {
+                title: "t".into(),
+                models: "m".into(),
+                corner: "tt".into(),
+                temp_c: 27,
+                cell: CELL.into(),
+                netlist_file: "cell.spice".into(),
+                pins: vec![],
+                roles: roles(),
+                clock: c,
+                vpb_v: 1.8,
+                reltol: RELTOL,
+            },
+            experiments: data::experiments(&c),
+            loads_ff: vec![0.5, 20.0],
+            max_step_s: 50e-12,
+            high_frac: 0.9,
+            low_frac: 0.1,
+            max_steps: 18,
+            rel_width: 1e-3,
+            abs_width_s: 1e-12,
+        };
+        let mut v = Vec::new();
+        for x in &plan.experiments {
+            for li in 0..2 {
+                let k = format!("{}_l{li}", x.key());
+                v.push((k.clone(), -1e-9 * (2.0 - li as f64)));
+                v.push((format!("{k}_w"), 1e-12));
+                v.push((format!("{k}_p"), 1.0));
+                v.push((format!("{k}_f"), 0.0));
+                v.push((format!("{k}_n"), 17.0));
+            }
+        }
+        let got = fold_constraints(&results(&v), &plan).unwrap();
+        assert_eq!(got.len(), 8);
+        assert!(got.iter().all(|c| (c.ns + 1.0).abs() < 1e-12 && c.per_load_ns.len() == 2));
+        // the failing end passed: the run is void, and the message says which
+        let mut bad = v.clone();
+        bad.iter_mut().find(|(k, _)| k == "ho_an_f_l1_f").unwrap().1 = 1.0;
+        let e = format!("{:#}", fold_constraints(&results(&bad), &plan).unwrap_err());
+        assert!(e.contains("A_N hold_rising fall_constraint at 20 fF is not bracketed"), "{e}");
+    }
+
+    #[test]
+    fn chain_figures_from_its_samples() {
+        let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
+        let bits: Vec<bool> = "0011001100".chars().map(|b| b == '1').collect();
+        let common = deck::Common {
+            title: "chain".into(),
+            models: "m".into(),
+            corner: "tt".into(),
+            temp_c: 27,
+            cell: CELL.into(),
+            netlist_file: "cell.spice".into(),
+            pins: vec![],
+            roles: roles(),
+            clock: c,
+            vpb_v: 1.8,
+            reltol: RELTOL,
+        };
+        let p = deck::ChainPlan { common, bits: bits.clone(), stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, half_frac: 0.5 };
+        let mut v = Vec::new();
+        for s in 0..4 {
+            for n in 0..bits.len() {
+                v.push((format!("s{s}_{n}_hi"), 1.8 - 0.001 * (s + n) as f64 / 10.0));
+                v.push((format!("s{s}_{n}_lo"), 0.0001 * s as f64));
+                v.push((format!("s{s}_{n}_tm"), 0.1 - 0.001 * n as f64));
+            }
+        }
+        v.push(("e_pc".into(), 80e-15));
+        v.push(("e_vpb".into(), -1e-15));
+        v.push(("d_2".into(), 1.5e-9));
+        v.push(("d_6".into(), 1.6e-9));
+        let f = fold_chain(&results(&v), &p).unwrap();
+        assert!((f.crest_high_v - (1.8 - 0.0012)).abs() < 1e-12);
+        assert!((f.crest_low_v - 0.0003).abs() < 1e-12 && (f.swing_v - (f.crest_high_v - f.crest_low_v)).abs() < 1e-15);
+        assert!((f.track_margin_v - 0.091).abs() < 1e-12);
+        // a fifth of the bias source: (80 - 1/5) fJ over 8 cycles
+        assert!((f.energy_fj_per_cycle - 79.8 / 8.0).abs() < 1e-9);
+        assert!((f.pc_to_x_ns - 1.55).abs() < 1e-9);
+    }
+
     fn delays(f20: f64) -> Delays {
         let a = |tr: f64| Arcs { cell_rise: 1.0, rise_transition: 10.0, cell_fall: 0.1, fall_transition: tr };
         let l = |load: f64, tr: f64| AtLoad { load_ff: load, x: a(tr), x_n: a(tr - 0.5), x_best: a(tr), x_n_best: a(tr - 0.5) };
