@@ -3,9 +3,8 @@
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing at the end of hold judged against the spec (UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
-//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib] [--report f.json]`:
-//! the independent bench (src/indep) at one point, every Liberty entry type and
-//! every reported figure compared within spec [tolerance].independent_sim_rel.
+//! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib]`: the
+//! independent single-cell bench and setup bisection, compared with the Liberty file.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -88,8 +87,10 @@ pub fn run(args: &[String]) -> Result<()> {
             Ok(())
         }
         "resim" => {
-            // the independent bench (src/indep) at one point, compared with the
-            // Liberty file and the report; a missing file is an error
+            // the independent bench (src/indep) at one point: every Liberty entry
+            // type (--liberty, default the committed file) and every figure of the
+            // report (--report, default reports/<cell>.json) within spec
+            // [tolerance].independent_sim_rel; a missing file is an error
             let corner = o.get("corner").cloned().unwrap_or_else(|| "tt".into());
             let temp_c: i32 = o.get("temp").map(|t| t.parse()).transpose().context("--temp is not a whole number of C")?.unwrap_or(27);
             spec.rc_style(&corner)?;
