@@ -287,7 +287,7 @@ the bench's samples agree to 0.01 uV at five points; at ss -40 C they differ by
 11 uV (-62 vs -51 uV, the chain's default reltol against the bench's 1e-5). These
 points are listed in UNMET.md rather than compared with a wider tolerance.
 
-Cost: 464 s of ngspice CPU for the six points (about 77 s a point: delay run 5 s,
+Cost: 425 to 465 s of ngspice CPU for the six points (about 75 s a point: delay run 5 s,
 max_capacitance search 13 s where needed, bisections 30 s, chain 22 s, and 4 s of
 model loading per run), about 4 minutes on two cores with two ngspice at a time.
 
