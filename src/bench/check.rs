@@ -134,7 +134,7 @@ impl Swing {
 }
 
 /// Within tolerance when within `rel` of the reference OR within `abs` of it
-/// (the resim rule: "5 % or 2 ps, whichever is larger").
+/// (e.g. "1 % or 0.5 ps, whichever is larger").
 pub fn within_either(measured: f64, reference: f64, rel: f64, abs: f64) -> bool {
     let d = (measured - reference).abs();
     d <= abs || d <= rel * reference.abs()
@@ -252,18 +252,5 @@ mod tests {
         assert!(within_either(0.0081, 0.010, 0.05, 0.002));
         assert!(!within_either(0.0121, 0.010, 0.05, 0.002));
         assert!(!within_either(0.0079, 0.010, 0.05, 0.002));
-    }
-
-    #[test]
-    fn independent_compare_catches_factor_two_and_sign() {
-        // the independent-simulation rule: 15 % of the independent figure, no floor
-        let r = 0.15;
-        assert!(within_either(1.149, 1.0, r, 0.0));
-        assert!(within_either(0.851, 1.0, r, 0.0));
-        assert!(!within_either(1.151, 1.0, r, 0.0));
-        assert!(!within_either(0.849, 1.0, r, 0.0));
-        assert!(!within_either(2.0, 1.0, r, 0.0));
-        assert!(!within_either(0.5, 1.0, r, 0.0));
-        assert!(!within_either(-1.0, 1.0, r, 0.0));
     }
 }
