@@ -240,3 +240,55 @@ fn liberty_has_the_tap_cell() {
         assert!(tap.pins.is_empty(), "{}: the tap has logic pins", path.display());
     }
 }
+
+/// The UNMET ratchet on the FO4 figure (the audit's case: while a row was
+/// listed, a 10x fall_transition at tt 27 C passed). Against the committed
+/// row: the committed files pass; a listed point 0.001 fF worse fails; a 10x
+/// fall_transition of X at tt 27 C is caught by the max_capacitance check, and
+/// the max_capacitance it would then have misses the floor at a point the row
+/// does not list, which fails too.
+#[test]
+fn the_fo4_ratchet_catches_a_worse_point_and_a_tenfold_transition() {
+    use rotary_slice::unmet::{rows, verdict};
+    let spec = Spec::load().unwrap();
+    let libs: Vec<(String, Library)> = charz::ci_points(&spec)
+        .into_iter()
+        .map(|p| (p.tag(), Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap()))
+        .collect();
+    let fig = |libs: &[(String, Library)]| {
+        let refs: Vec<(String, &Library)> = libs.iter().map(|(t, l)| (t.clone(), l)).collect();
+        charz::fo4_figure(&refs, charz::CELL, &spec).unwrap()
+    };
+    let rows = rows().unwrap();
+    let id = format!("liberty-fo4-floor/{}", charz::CELL);
+    let row = rows.iter().find(|r| r.id == id);
+    verdict(&fig(&libs), row).unwrap();
+    let listed: Vec<String> = row.map(|r| r.listed.keys().cloned().collect()).unwrap_or_default();
+    fn out_pin<'a>(l: &'a mut Library, pin: &str) -> &'a mut rotary_slice::views::liberty::Pin {
+        l.cells.iter_mut().find(|c| c.name == charz::CELL).unwrap().pins.iter_mut().find(|p| p.name == pin).unwrap()
+    }
+    // (a) a listed point a little worse than its row
+    if let Some(key) = listed.first() {
+        let (tag, pin) = key.split_once('/').unwrap();
+        let mut bad = libs.clone();
+        let l = &mut bad.iter_mut().find(|(t, _)| t == tag).unwrap().1;
+        let p = out_pin(l, pin);
+        *p.max_capacitance.as_mut().unwrap() -= 0.001;
+        assert!(verdict(&fig(&bad), row).is_err(), "{key} 0.001 fF worse than listed passed");
+    }
+    // (b) the audit's 10x fall_transition of X at tt 27 C
+    let mut bad = libs.clone();
+    let l = &mut bad.iter_mut().find(|(t, _)| t == "tt_027C").unwrap().1;
+    let p = out_pin(l, "X");
+    for t in p.timings.iter_mut() {
+        for tb in t.tables.iter_mut().filter(|tb| tb.kind == "fall_transition") {
+            tb.values.iter_mut().for_each(|v| *v *= 10.0);
+        }
+    }
+    let issues = rotary_slice::views::liberty::max_capacitance_issues(p, spec.liberty.max_transition_ns, spec.liberty.table_max_load_ff);
+    assert!(!issues.is_empty(), "a 10x fall_transition at tt 27 C passed the max_capacitance check");
+    // with the max_capacitance those tables imply (under the smallest load), the floor is missed
+    // at tt_027C/X, which the row does not list
+    *p.max_capacitance.as_mut().unwrap() = 0.5;
+    assert!(verdict(&fig(&bad), row).is_err(), "a new missed point passed the ratchet");
+}

@@ -70,14 +70,14 @@ fn committed_report_holds_the_measured_figures() {
     assert_eq!(pts.len(), runs.len(), "{}: one point per CI corner and temperature", path.display());
     let tol = &spec.tolerance;
     for (p, r) in pts.iter().zip(runs) {
-        let m = report::Figures::of(r).unwrap();
+        let m = report::Figures::of(r, &spec.swing).unwrap();
         assert_eq!((&p.corner, p.temp_c), (&m.corner, m.temp_c), "{}: points out of order", path.display());
         // the committed figure against the regenerated one: 1 % (spec committed_liberty_rel)
         // or the last printed decimal
         for (what, c, n, abs) in [
             ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
             ("crest_high_v", p.crest_high_v, m.crest_high_v, 0.00005),
-            ("crest_low_v", p.crest_low_v, m.crest_low_v, 0.00005),
+            ("low_margin_v", p.low_margin_v, m.low_margin_v, 0.00005),
             ("swing_v", p.swing_v, m.swing_v, 0.00005),
             ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
             ("energy_fj_per_cycle", p.energy_fj_per_cycle, m.energy_fj_per_cycle, 0.00005),
@@ -93,7 +93,7 @@ fn committed_report_holds_the_measured_figures() {
         }
     }
     let md = std::fs::read_to_string(rotary_slice::paths::report_md(bench::CELL)).unwrap();
-    for must in ["crest_high_v", "crest_low_v", "swing_v", "track_margin_v", "energy_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn"] {
+    for must in ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn"] {
         assert!(md.contains(must), "reports/{}.md does not say {must}", bench::CELL);
     }
 }

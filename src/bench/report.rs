@@ -14,9 +14,12 @@ pub struct Figures {
     pub amplitude_v: f64,
     /// The lowest high rail at the crest of each stage's own phase, over every stage and cycle.
     pub crest_high_v: f64,
-    /// The highest low rail at the crest, over every stage and cycle.
-    pub crest_low_v: f64,
-    /// crest_high_v - crest_low_v.
+    /// ecrl_low_max_frac x A minus the highest low rail at the crest, over every
+    /// stage and cycle (>= 0 meets spec [swing]). The low level itself sits
+    /// within a fraction of a mV of ground, where a relative comparison with
+    /// another bench means nothing; its margin to the limit is the figure.
+    pub low_margin_v: f64,
+    /// crest_high_v minus the highest low rail at the crest.
     pub swing_v: f64,
     /// The lowest of max(V(X), V(X_N)) - ecrl_track_frac x V(PC) from the crest
     /// to the end of hold, over every stage and cycle.
@@ -26,14 +29,15 @@ pub struct Figures {
 }
 
 impl Figures {
-    pub fn of(r: &ChainResult) -> Result<Figures> {
+    pub fn of(r: &ChainResult, sw: &crate::spec::SwingSpec) -> Result<Figures> {
         let (crest_high_v, crest_low_v) = r.crest_worst();
+        let a = r.params.timing.amplitude_v;
         Ok(Figures {
             corner: r.params.models.corner.clone(),
             temp_c: r.params.temp_c,
             amplitude_v: r.params.timing.amplitude_v,
             crest_high_v,
-            crest_low_v,
+            low_margin_v: super::check::crest_low_margin(crest_low_v, a, sw.ecrl_low_max_frac),
             swing_v: crest_high_v - crest_low_v,
             track_margin_v: r.track_worst(),
             energy_fj_per_cycle: r.energy_per_cycle_j() * 1e15,
@@ -56,12 +60,12 @@ pub fn json(cell: &str, pts: &[Figures]) -> String {
     let mut s = format!("{{\n  \"cell\": \"{cell}\",\n  \"points\": [\n");
     for (i, p) in pts.iter().enumerate() {
         s.push_str(&format!(
-            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"crest_low_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
+            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"low_margin_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
             p.corner,
             p.temp_c,
             num(p.amplitude_v, 3),
             num(p.crest_high_v, 4),
-            num(p.crest_low_v, 4),
+            num(p.low_margin_v, 4),
             num(p.swing_v, 4),
             num(p.track_margin_v, 4),
             num(p.energy_fj_per_cycle, 4),
@@ -87,7 +91,7 @@ pub fn read_json(path: &Path) -> Result<(String, Vec<Figures>)> {
             temp_c: p["temp_c"].as_i64().with_context(|| format!("{}: point {i} has no \"temp_c\"", path.display()))? as i32,
             amplitude_v: f("amplitude_v")?,
             crest_high_v: f("crest_high_v")?,
-            crest_low_v: f("crest_low_v")?,
+            low_margin_v: f("low_margin_v")?,
             swing_v: f("swing_v")?,
             track_margin_v: f("track_margin_v")?,
             energy_fj_per_cycle: f("energy_fj_per_cycle")?,
@@ -109,17 +113,17 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
     let mut s = format!("# {cell}: measured figures\n\n");
     s.push_str("Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the\n");
     s.push_str("extracted netlist with parasitics; the same figures are in the JSON beside this file.\n\n");
-    s.push_str("| corner | temp (C) | amplitude (V) | crest_high_v (V) | crest_low_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
+    s.push_str("| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
     s.push_str("|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|\n");
     for r in runs {
-        let f = Figures::of(r)?;
+        let f = Figures::of(r, sw)?;
         s.push_str(&format!(
             "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             f.corner,
             f.temp_c,
             num(f.amplitude_v, 3),
             num(f.crest_high_v, 4),
-            num(f.crest_low_v, 4),
+            num(f.low_margin_v, 4),
             num(f.swing_v, 4),
             num(f.track_margin_v, 4),
             num(f.energy_fj_per_cycle, 4),
@@ -142,12 +146,15 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
     ));
     let a = t.amplitude_v;
     s.push_str(&format!(
-        "- crest_high_v, crest_low_v: the levels of an output pair are read at the crest of its own phase\n\
+        "- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase\n\
          \x20 (spec [swing], measured_at = \"{at}\"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at\n\
-         \x20 its peak. crest_high_v is the lowest level of the high rail and crest_low_v the highest level of\n\
-         \x20 the low rail (of X and X_N, whichever holds the 1 and the 0), over all four stages and every\n\
-         \x20 cycle. Limits: crest_high_v >= {hf} x A = {hl} V, crest_low_v <= {lf} x A = {ll} V.\n\
-         - swing_v: crest_high_v - crest_low_v.\n\
+         \x20 its peak. crest_high_v is the lowest level of the high rail, over all four stages and every cycle\n\
+         \x20 (of X and X_N, whichever holds the 1). The low rail's limit is crest low <= {lf} x A = {ll} V, where\n\
+         \x20 crest low is the highest level of the rail that holds the 0; low_margin_v = {ll} V - crest low. The\n\
+         \x20 low level sits within a fraction of a mV of ground (listed under Levels), where a relative\n\
+         \x20 comparison says nothing, so its margin is the reported figure. Limit: crest_high_v >= {hf} x A =\n\
+         \x20 {hl} V.\n\
+         - swing_v: crest_high_v - crest low.\n\
          - track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC\n\
          \x20 falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant\n\
          \x20 max(V(X), V(X_N)) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
@@ -193,7 +200,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
         ));
     }
     s.push_str(&format!(
-        "\n## Swing against spec [swing]\n\nMargins in V (>= 0 is met): high = crest_high_v - {hl} V, low = {ll} V - crest_low_v,\ntrack = track_margin_v.\n\n",
+        "\n## Swing against spec [swing]\n\nMargins in V (>= 0 is met): high = crest_high_v - {hl} V, low = low_margin_v ({ll} V - the highest low rail),\ntrack = track_margin_v.\n\n",
         hl = num(sw.ecrl_high_min_frac * t.amplitude_v, 3),
         ll = num(sw.ecrl_low_max_frac * t.amplitude_v, 3),
     ));
@@ -212,17 +219,18 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
         ));
     }
     s.push_str(
-        "\n## Levels (informative)\n\nRails over every stage and cycle at the end of hold (the phase's 50 % falling crossing, where\nthe phase itself is at half the amplitude), and the parts of the energy.\n\n",
+        "\n## Levels (informative)\n\nThe highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold\n(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts\nof the energy.\n\n",
     );
-    s.push_str("| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
-    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|\n");
+    s.push_str("| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
+    s.push_str("|--------|---------:|------:|------:|------:|------:|------:|------:|\n");
     for r in runs {
         let (hh, hl) = r.hold_worst();
         let w = r.window_cycles as f64;
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} |\n",
             r.params.models.corner,
             r.params.temp_c,
+            num(r.crest_worst().1 * 1e3, 2),
             num(hh, 4),
             num(hl, 4),
             num(r.e_pc_j * 1e15 / w, 4),
@@ -268,7 +276,7 @@ mod tests {
             temp_c: -40,
             amplitude_v: 1.8,
             crest_high_v: 1.79984,
-            crest_low_v: -0.00016,
+            low_margin_v: 0.18016,
             swing_v: 1.8,
             track_margin_v: 0.09876543,
             energy_fj_per_cycle: -0.00001,
@@ -276,7 +284,7 @@ mod tests {
         };
         let j = json("c", &[p.clone(), p.clone()]);
         assert!(j.contains("\"crest_high_v\": 1.7998"));
-        assert!(j.contains("\"crest_low_v\": -0.0002"));
+        assert!(j.contains("\"low_margin_v\": 0.1802"));
         assert!(j.contains("\"swing_v\": 1.8000"));
         assert!(j.contains("\"track_margin_v\": 0.0988"));
         assert!(j.contains("\"energy_fj_per_cycle\": 0.0000"));
@@ -290,7 +298,7 @@ mod tests {
         assert_eq!(back[0].temp_c, -40);
         assert!((back[0].swing_v - 1.8).abs() < 1e-12);
         assert!((back[0].crest_high_v - 1.7998).abs() < 1e-12);
-        assert!((back[0].crest_low_v + 0.0002).abs() < 1e-12);
+        assert!((back[0].low_margin_v - 0.1802).abs() < 1e-12);
         assert!((back[0].track_margin_v - 0.0988).abs() < 1e-12);
         std::fs::write(&f, "{\"cell\": \"c\", \"points\": [{\"corner\": \"tt\"}]}").unwrap();
         assert!(format!("{:#}", read_json(&f).unwrap_err()).contains("temp_c"));

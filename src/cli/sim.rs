@@ -126,7 +126,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
                     r.track_worst(),
                     sw.detail()
                 );
-                match bench::report::Figures::of(r) {
+                match bench::report::Figures::of(r, &spec.swing) {
                     Ok(f) => println!("sim: {at}: energy {:.4} fJ/cycle, pc_to_x {:.4} ns", f.energy_fj_per_cycle, f.pc_to_x_ns),
                     Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
                 }
@@ -153,7 +153,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
                 bench::ensure_pex(&cell, c)?;
             }
             let runs = bench::run_points(&cell, &pts, None, "report")?;
-            let figs: Vec<_> = runs.iter().map(bench::report::Figures::of).collect::<Result<_>>()?;
+            let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
             let md = bench::report::markdown(&cell, &runs, &spec.swing)?;
             bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs))?;
             bench::report::write_atomic(&crate::paths::report_md(&cell), &md)?;

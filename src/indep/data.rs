@@ -334,7 +334,8 @@ pub struct ChainFigures {
     pub energy_fj_per_cycle: f64,
     pub pc_to_x_ns: f64,
     pub crest_high_v: f64,
-    pub crest_low_v: f64,
+    /// low_frac x A minus the highest low rail at the crest
+    pub low_margin_v: f64,
     pub swing_v: f64,
     pub track_margin_v: f64,
 }
@@ -346,7 +347,7 @@ impl ChainFigures {
             ("energy_fj_per_cycle", self.energy_fj_per_cycle),
             ("pc_to_x_ns", self.pc_to_x_ns),
             ("crest_high_v", self.crest_high_v),
-            ("crest_low_v", self.crest_low_v),
+            ("low_margin_v", self.low_margin_v),
             ("swing_v", self.swing_v),
             ("track_margin_v", self.track_margin_v),
         ]

@@ -406,6 +406,8 @@ pub struct ChainPlan {
     pub window: (usize, usize),
     pub middle: usize,
     pub track_frac: f64,
+    /// the low rail's limit at the crest, a fraction of the amplitude
+    pub low_frac: f64,
     pub half_frac: f64,
 }
 
@@ -579,7 +581,7 @@ mod tests {
     #[test]
     fn chain_deck_links_the_stages_and_measures_the_window() {
         let bits: Vec<bool> = "0011001100101".chars().map(|c| c == '1').collect();
-        let p = ChainPlan { common: common(), bits, stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, half_frac: 0.5 };
+        let p = ChainPlan { common: common(), bits, stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, low_frac: 0.1, half_frac: 0.5 };
         let d = chain(&p);
         assert!(d.contains("Xs0 xn_in x_in x0 xn0 pc0 vpb 0 c\n"), "{d}");
         assert!(d.contains("Xs3 xn2 x2 x3 xn3 pc3 vpb 0 c\n"));

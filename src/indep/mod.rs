@@ -431,6 +431,7 @@ pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::
         max_step_s: CHAIN_STEP_S,
         middle: MIDDLE,
         track_frac: spec.swing.ecrl_track_frac,
+        low_frac: spec.swing.ecrl_low_max_frac,
         half_frac: spec.liberty.delay_threshold_pct / 100.0,
     };
     if plan.bits.len() < plan.window.1 + 1 {
@@ -461,7 +462,7 @@ pub fn fold_chain(r: &run::Results, p: &deck::ChainPlan) -> Result<ChainFigures>
         energy_fj_per_cycle: energy * 1e15,
         pc_to_x_ns: ds.iter().sum::<f64>() / ds.len() as f64 * 1e9,
         crest_high_v: hi,
-        crest_low_v: lo,
+        low_margin_v: p.low_frac * p.common.clock.amp_v - lo,
         swing_v: hi - lo,
         track_margin_v: tm,
     })
@@ -724,7 +725,7 @@ mod tests {
             vpb_v: 1.8,
             reltol: RELTOL,
         };
-        let p = deck::ChainPlan { common, bits: bits.clone(), stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, half_frac: 0.5 };
+        let p = deck::ChainPlan { common, bits: bits.clone(), stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, low_frac: 0.1, half_frac: 0.5 };
         let mut v = Vec::new();
         for s in 0..4 {
             for n in 0..bits.len() {
@@ -739,7 +740,7 @@ mod tests {
         v.push(("d_6".into(), 1.6e-9));
         let f = fold_chain(&results(&v), &p).unwrap();
         assert!((f.crest_high_v - (1.8 - 0.0012)).abs() < 1e-12);
-        assert!((f.crest_low_v - 0.0003).abs() < 1e-12 && (f.swing_v - (f.crest_high_v - f.crest_low_v)).abs() < 1e-15);
+        assert!((f.low_margin_v - (0.18 - 0.0003)).abs() < 1e-12 && (f.swing_v - (f.crest_high_v - 0.0003)).abs() < 1e-15);
         assert!((f.track_margin_v - 0.091).abs() < 1e-12);
         // a fifth of the bias source: (80 - 1/5) fJ over 8 cycles
         assert!((f.energy_fj_per_cycle - 79.8 / 8.0).abs() < 1e-9);

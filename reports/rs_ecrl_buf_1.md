@@ -3,14 +3,14 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file.
 
-| corner | temp (C) | amplitude (V) | crest_high_v (V) | crest_low_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7998 | 0.0000 | 1.7998 | 0.0987 | 10.4837 | 2.7444 |
-| tt | 27 | 1.800 | 1.8000 | 0.0006 | 1.7994 | 0.0966 | 8.2797 | 1.5311 |
-| tt | 125 | 1.800 | 1.8000 | 0.0000 | 1.8000 | 0.0953 | 2.9926 | 0.1865 |
-| ss | -40 | 1.800 | 1.7997 | -0.0001 | 1.7998 | 0.1069 | 8.4733 | 3.8337 |
-| ss | 27 | 1.800 | 1.7999 | 0.0001 | 1.7997 | 0.1010 | 10.0014 | 2.6562 |
-| ss | 125 | 1.800 | 1.8000 | 0.0016 | 1.7984 | 0.0981 | 4.3377 | 0.9906 |
+| tt | -40 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.0987 | 10.4837 | 2.7444 |
+| tt | 27 | 1.800 | 1.8000 | 0.1794 | 1.7994 | 0.0966 | 8.2797 | 1.5311 |
+| tt | 125 | 1.800 | 1.8000 | 0.1800 | 1.8000 | 0.0953 | 2.9926 | 0.1865 |
+| ss | -40 | 1.800 | 1.7997 | 0.1801 | 1.7998 | 0.1069 | 8.4733 | 3.8337 |
+| ss | 27 | 1.800 | 1.7999 | 0.1799 | 1.7997 | 0.1010 | 10.0014 | 2.6562 |
+| ss | 125 | 1.800 | 1.8000 | 0.1784 | 1.7984 | 0.0981 | 4.3377 | 0.9906 |
 
 ## Definitions
 
@@ -20,12 +20,15 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
   dual-rail signal: A = bit * V_3, A_N = (1 - bit) * V_3 over each V_3 pulse, bits from
   tests/cases/sim/chain_bits.txt (two settling cycles, two periods of the de Bruijn pattern 0011,
   then fixed-seed random bits).
-- crest_high_v, crest_low_v: the levels of an output pair are read at the crest of its own phase
+- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail and crest_low_v the highest level of
-  the low rail (of X and X_N, whichever holds the 1 and the 0), over all four stages and every
-  cycle. Limits: crest_high_v >= 0.9 x A = 1.620 V, crest_low_v <= 0.1 x A = 0.180 V.
-- swing_v: crest_high_v - crest_low_v.
+  its peak. crest_high_v is the lowest level of the high rail, over all four stages and every cycle
+  (of X and X_N, whichever holds the 1). The low rail's limit is crest low <= 0.1 x A = 0.180 V, where
+  crest low is the highest level of the rail that holds the 0; low_margin_v = 0.180 V - crest low. The
+  low level sits within a fraction of a mV of ground (listed under Levels), where a relative
+  comparison says nothing, so its margin is the reported figure. Limit: crest_high_v >= 0.9 x A =
+  1.620 V.
+- swing_v: crest_high_v - crest low.
 - track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
   max(V(X), V(X_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
@@ -55,7 +58,7 @@ extracted netlist with parasitics; the same figures are in the JSON beside this 
 
 ## Swing against spec [swing]
 
-Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = 0.180 V - crest_low_v,
+Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = low_margin_v (0.180 V - the highest low rail),
 track = track_margin_v.
 
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
@@ -69,17 +72,18 @@ track = track_margin_v.
 
 ## Levels (informative)
 
-Rails over every stage and cycle at the end of hold (the phase's 50 % falling crossing, where
-the phase itself is at half the amplitude), and the parts of the energy.
+The highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold
+(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts
+of the energy.
 
-| corner | temp (C) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
-|--------|---------:|------:|------:|------:|------:|------:|
-| tt | -40 | 0.9087 | -0.0045 | 10.5118 | -0.0281 | 1.4822 |
-| tt | 27 | 0.9066 | -0.0283 | 8.3064 | -0.0266 | 0.6461 |
-| tt | 125 | 0.9053 | -0.1028 | 3.0029 | -0.0103 | 0.1669 |
-| ss | -40 | 0.9169 | -0.0028 | 8.5007 | -0.0275 | 1.9283 |
-| ss | 27 | 0.9110 | -0.0217 | 10.0305 | -0.0292 | 1.3577 |
-| ss | 125 | 0.9081 | -0.0966 | 4.3537 | -0.0160 | 0.4053 |
+| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | 0.00 | 0.9087 | -0.0045 | 10.5118 | -0.0281 | 1.4822 |
+| tt | 27 | 0.60 | 0.9066 | -0.0283 | 8.3064 | -0.0266 | 0.6461 |
+| tt | 125 | -0.01 | 0.9053 | -0.1028 | 3.0029 | -0.0103 | 0.1669 |
+| ss | -40 | -0.06 | 0.9169 | -0.0028 | 8.5007 | -0.0275 | 1.9283 |
+| ss | 27 | 0.14 | 0.9110 | -0.0217 | 10.0305 | -0.0292 | 1.3577 |
+| ss | 125 | 1.55 | 0.9081 | -0.0966 | 4.3537 | -0.0160 | 0.4053 |
 
 Energy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it
 holds (cycles 2 to 9): the cell loses little while its data repeats and most of its energy
