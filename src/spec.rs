@@ -204,7 +204,31 @@ impl CiSpec {
     }
 }
 
+/// One process corner and temperature at which the cells are simulated.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+impl Point {
+    /// e.g. `ss_n40C`, as in the Liberty file names.
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
+    }
+}
+
 impl Spec {
+    /// The CI points: [corners].ci x [corners].temperatures_c, in that order.
+    pub fn ci_points(&self) -> Vec<Point> {
+        let mut v = Vec::new();
+        for c in &self.corners.ci {
+            for t in &self.corners.temperatures_c {
+                v.push(Point { corner: c.clone(), temp_c: *t });
+            }
+        }
+        v
+    }
     pub fn read(path: &Path) -> Result<Spec> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("{}: cannot read the spec", path.display()))?;

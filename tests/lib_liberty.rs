@@ -52,7 +52,7 @@ fn regenerate(points: &[Point]) -> Vec<(Point, Library, Library)> {
 fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
     let spec = Spec::load().unwrap();
     let (rel, abs_ns) = (spec.tolerance.committed_liberty_rel, spec.tolerance.committed_liberty_abs_ps / 1000.0);
-    let points = charz::ci_points(&spec);
+    let points = spec.ci_points();
     assert_eq!(points.len(), 6);
     let libs = regenerate(&points);
 

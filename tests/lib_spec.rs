@@ -99,7 +99,7 @@ fn sdc_reader_sees_a_changed_value() {
 fn liberty_units_and_limits_match_spec() {
     let spec = Spec::load().unwrap();
     let ls = &spec.liberty;
-    for p in charz::ci_points(&spec) {
+    for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
         let f = |k: &str| -> f64 { lib.attr(k).unwrap_or_else(|| panic!("{}: no {k}", path.display())).parse().unwrap() };
@@ -183,7 +183,7 @@ fn unknown_kit_is_nokit() {
 fn liberty_max_capacitance_is_where_transitions_reach_max_transition() {
     let spec = Spec::load().unwrap();
     let mut issues = Vec::new();
-    for p in charz::ci_points(&spec) {
+    for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
         let c = lib.cell(charz::CELL).unwrap();
@@ -204,7 +204,7 @@ fn liberty_max_capacitance_is_where_transitions_reach_max_transition() {
 fn liberty_max_capacitance_meets_the_fo4_floor() {
     let spec = Spec::load().unwrap();
     let mut libs = Vec::new();
-    for p in charz::ci_points(&spec) {
+    for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         libs.push((p.tag(), Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"))));
     }
@@ -225,7 +225,7 @@ fn liberty_has_the_tap_cell() {
     // SIZE w BY h of MACRO rs_tap_1
     let m = lef.split("MACRO ").find(|m| m.split_whitespace().next() == Some(charz::TAP)).expect("the tap in the LEF");
     let size: Vec<f64> = m.lines().find_map(|l| l.trim().strip_prefix("SIZE ")).unwrap().trim_end_matches(';').split(" BY ").map(|x| x.trim().parse().unwrap()).collect();
-    for p in charz::ci_points(&spec) {
+    for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
         let tap = lib.cell(charz::TAP).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
@@ -251,7 +251,7 @@ fn liberty_has_the_tap_cell() {
 fn the_fo4_ratchet_catches_a_worse_point_and_a_tenfold_transition() {
     use rotary_slice::unmet::{rows, verdict};
     let spec = Spec::load().unwrap();
-    let libs: Vec<(String, Library)> = charz::ci_points(&spec)
+    let libs: Vec<(String, Library)> = spec.ci_points()
         .into_iter()
         .map(|p| (p.tag(), Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap()))
         .collect();

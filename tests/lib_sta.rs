@@ -3,7 +3,6 @@
 //! Planted faults show the check is alive: PC as a pg_pin (OpenSTA silently
 //! drops every path) and a misspelled timing_type (only a warning).
 
-use rotary_slice::charz;
 use rotary_slice::flow::sta::{self, StaInput, StaResult};
 use rotary_slice::spec::Spec;
 use std::path::Path;
@@ -23,7 +22,7 @@ fn run_sta(dir: &Path, lib: &Path) -> StaResult {
 #[test]
 fn opensta_times_the_chain_on_every_committed_liberty() {
     let spec = Spec::load().unwrap();
-    for p in charz::ci_points(&spec) {
+    for p in spec.ci_points() {
         let dir = rotary_slice::paths::run_dir("test-sta", &p.tag()).unwrap();
         let r = run_sta(&dir, &rotary_slice::paths::liberty(&p.corner, p.temp_c));
         r.verdict().unwrap_or_else(|e| panic!("{}: {e:#}", p.tag()));

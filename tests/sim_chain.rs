@@ -15,7 +15,7 @@ fn runs() -> &'static [ChainResult] {
         for c in &spec.corners.ci {
             bench::ensure_pex(bench::CELL, c).map_err(|e| format!("{e:#}"))?;
         }
-        bench::run_points(bench::CELL, &bench::ci_points(&spec), None, "test_chain").map_err(|e| format!("{e:#}"))
+        bench::run_points(bench::CELL, &spec.ci_points(), None, "test_chain").map_err(|e| format!("{e:#}"))
     });
     match r {
         Ok(v) => v,

@@ -34,7 +34,7 @@ fn bench() -> &'static [Measured] {
     let r = R.get_or_init(|| {
         let f = || -> anyhow::Result<Vec<Measured>> {
             let spec = Spec::load()?;
-            let pts = indep::ci_points(&spec);
+            let pts = spec.ci_points();
             let nets = pts.iter().map(|p| rotary_slice::bench::ensure_pex(CELL, &p.corner)).collect::<anyhow::Result<Vec<_>>>()?;
             let before = children_cpu_s();
             let m = indep::measure_points(&pts, CELL, &nets, 2)?;

@@ -44,23 +44,7 @@ pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec
     Ok(f)
 }
 
-/// One corner/temperature point.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Point {
-    pub corner: String,
-    pub temp_c: i32,
-}
-
-/// The CI points of the spec: [corners].ci x [corners].temperatures_c.
-pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
-    let mut v = Vec::new();
-    for c in &spec.corners.ci {
-        for t in &spec.corners.temperatures_c {
-            v.push(Point { corner: c.clone(), temp_c: *t });
-        }
-    }
-    v
-}
+pub use crate::spec::Point;
 
 /// The chain's parameters at a point, on `netlist` (default: the extracted
 /// netlist with parasitics of that corner, build/pex/<corner>/<cell>.spice).

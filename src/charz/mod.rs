@@ -84,32 +84,14 @@ pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &crate::spec::S
     Ok(f)
 }
 
-/// One characterization point.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Point {
-    pub corner: String,
-    pub temp_c: i32,
-}
+pub use crate::spec::Point;
 
 impl Point {
+    /// A characterization point; the corner must have an RC extraction style.
     pub fn new(corner: &str, temp_c: i32) -> Result<Point> {
         rc_style(corner)?;
         Ok(Point { corner: corner.to_string(), temp_c })
     }
-    pub fn tag(&self) -> String {
-        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
-    }
-}
-
-/// The CI points: spec [corners].ci x temperatures_c.
-pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
-    let mut v = Vec::new();
-    for c in &spec.corners.ci {
-        for t in &spec.corners.temperatures_c {
-            v.push(Point { corner: c.clone(), temp_c: *t });
-        }
-    }
-    v
 }
 
 /// Delay-table columns of one output, ns, one value per load, and its

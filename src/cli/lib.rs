@@ -85,7 +85,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         }
         Cmd::All(o) => {
             let spec = crate::spec::Spec::load()?;
-            let mut points = charz::ci_points(&spec);
+            let mut points = spec.ci_points();
             if let Some(cs) = &o.corners {
                 let want: Vec<&str> = cs.split(',').collect();
                 points = Vec::new();

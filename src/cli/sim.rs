@@ -87,7 +87,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Chain(o) => {
             let pts = match (&o.corner, o.temp, &o.corners) {
                 (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t }],
-                (None, None, None) => bench::ci_points(&spec),
+                (None, None, None) => spec.ci_points(),
                 // e.g. --corners ff,sf,fs: each at every temperature of the spec
                 (None, None, Some(cs)) => {
                     let mut v = Vec::new();
@@ -148,7 +148,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
             Ok(())
         }
         Cmd::Report(_) => {
-            let pts = bench::ci_points(&spec);
+            let pts = spec.ci_points();
             for c in &spec.corners.ci {
                 bench::ensure_pex(&cell, c)?;
             }

@@ -62,29 +62,7 @@ pub const WINDOW_PERIODS: usize = 2;
 /// The one-input de Bruijn pattern (every ordered pair of data once): 4 cycles.
 pub const PATTERN_LEN: usize = 4;
 
-/// One corner and temperature.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Point {
-    pub corner: String,
-    pub temp_c: i32,
-}
-
-impl Point {
-    pub fn tag(&self) -> String {
-        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
-    }
-}
-
-/// The CI points: spec [corners].ci x temperatures_c.
-pub fn ci_points(spec: &crate::spec::Spec) -> Vec<Point> {
-    let mut v = Vec::new();
-    for c in &spec.corners.ci {
-        for t in &spec.corners.temperatures_c {
-            v.push(Point { corner: c.clone(), temp_c: *t });
-        }
-    }
-    v
-}
+pub use crate::spec::Point;
 
 /// The chain's input bits (the file the report names), read here.
 pub fn bits_file() -> PathBuf {
