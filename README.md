@@ -136,11 +136,23 @@ and is a printed skip otherwise. When the shared
 spec changes, copy it again and make the project agree.
 
 `UNMET.md` is the one list of figures not yet met. A test whose figure misses its
-limit fails unless the figure's id is listed there. A listed figure that is met
-fails too, so that its row gets removed.
+limit fails unless the figure's id is listed there, with the measured value of
+every missed point as `point=value` (rounded towards worse). The list is a
+ratchet (`src/unmet.rs`): a point that measures worse than its listed value
+fails, as does a missed point the row does not list and a listed point that is
+now met (its entry, or the row, must then go).
+
+The spec's `[[cell]]` list names the library's logic cells with their pins and
+functions; the generator, the schematics, the Verilog models and the Liberty
+files are checked against it (`tests/lib_cells.rs`), and UNMET.md counts the
+listed cells not yet built. Every Liberty entry type and every reported figure is
+compared at every CI point with an independent bench (`src/indep`, its own decks,
+runner and Liberty reader) within 5 % (`tests/sim_indep.rs`, with planted copies
+it must catch); `rotary sim resim --corner tt --temp 27` runs it at one point.
 
 ## Packages
 
 Every package named in the request is served by the registries here and is used
 as named: gds21 and lef21 (pinned `=3.0.0-pre.2`, with `Cargo.lock` committed),
-z3-solver and ortools (pinned in `solver/requirements.txt`).
+z3-solver and ortools (pinned in `solver/requirements.txt`). The command line
+parses its arguments with clap (pinned in `Cargo.toml`).
