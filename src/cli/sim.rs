@@ -31,22 +31,29 @@ pub struct CellArg {
     pub cell: Option<String>,
 }
 
+/// One point and the netlist simulated there.
+#[derive(Debug, Args)]
+pub struct PointArgs {
+    /// Process corner (chain: of one point, with --temp; resim: default tt).
+    #[arg(long)]
+    pub corner: Option<String>,
+    /// Temperature in whole degrees C (chain: with --corner; resim: default 27).
+    #[arg(long, allow_negative_numbers = true)]
+    pub temp: Option<i32>,
+    /// The cell netlist (default: build/pex/<corner>/<cell>.spice, extracted when missing or stale).
+    #[arg(long, value_name = "FILE")]
+    pub netlist: Option<PathBuf>,
+}
+
 #[derive(Debug, Args)]
 pub struct ChainArgs {
     #[command(flatten)]
     pub c: CellArg,
-    /// Process corner of one point (with --temp).
-    #[arg(long)]
-    pub corner: Option<String>,
-    /// Temperature of one point in whole degrees C (with --corner).
-    #[arg(long, allow_negative_numbers = true)]
-    pub temp: Option<i32>,
+    #[command(flatten)]
+    pub p: PointArgs,
     /// Corners, comma-separated, each at every temperature of the spec (e.g. ff,sf,fs).
     #[arg(long, value_name = "C1,C2")]
     pub corners: Option<String>,
-    /// The cell netlist (default: build/pex/<corner>/<cell>.spice, extracted when missing or stale).
-    #[arg(long, value_name = "FILE")]
-    pub netlist: Option<PathBuf>,
     /// The Verilog model to compare with (default: verilog/<cell>.v).
     #[arg(long, value_name = "FILE")]
     pub verilog: Option<PathBuf>,
@@ -56,15 +63,8 @@ pub struct ChainArgs {
 pub struct ResimArgs {
     #[command(flatten)]
     pub c: CellArg,
-    /// Process corner (default tt).
-    #[arg(long)]
-    pub corner: Option<String>,
-    /// Temperature in whole degrees C (default 27).
-    #[arg(long, allow_negative_numbers = true)]
-    pub temp: Option<i32>,
-    /// The cell netlist (default: build/pex/<corner>/<cell>.spice).
-    #[arg(long, value_name = "FILE")]
-    pub netlist: Option<PathBuf>,
+    #[command(flatten)]
+    pub p: PointArgs,
     /// The Liberty file to compare with (default: the committed one of the point).
     #[arg(long, value_name = "FILE")]
     pub liberty: Option<PathBuf>,
@@ -85,7 +85,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
     let spec = crate::spec::Spec::load()?;
     match cmd {
         Cmd::Chain(o) => {
-            let pts = match (&o.corner, o.temp, &o.corners) {
+            let pts = match (&o.p.corner, o.p.temp, &o.corners) {
                 (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t }],
                 (None, None, None) => spec.ci_points(),
                 // e.g. --corners ff,sf,fs: each at every temperature of the spec
@@ -101,7 +101,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
                 }
                 _ => bail!("rotary sim chain: give both --corner and --temp, or --corners a,b, or none (every CI point)"),
             };
-            let netlist = o.netlist.clone();
+            let netlist = o.p.netlist.clone();
             if netlist.is_none() {
                 for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
                     bench::ensure_pex(&cell, c)?;
@@ -165,8 +165,8 @@ pub fn run(cmd: Cmd) -> Result<()> {
             // type (--liberty, default the committed file) and every figure of the
             // report (--report, default reports/<cell>.json) within spec
             // [tolerance].independent_sim_rel; a missing file is an error
-            let corner = o.corner.clone().unwrap_or_else(|| "tt".into());
-            let temp_c: i32 = o.temp.unwrap_or(27);
+            let corner = o.p.corner.clone().unwrap_or_else(|| "tt".into());
+            let temp_c: i32 = o.p.temp.unwrap_or(27);
             spec.rc_style(&corner)?;
             let pt = crate::indep::Point { corner: corner.clone(), temp_c };
             let lib_path = o.liberty.clone().unwrap_or_else(|| crate::paths::liberty(&corner, temp_c));
@@ -176,7 +176,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
                     bail!("{}: missing; the independent bench compares this file (make liberty / make report write them)", f.display());
                 }
             }
-            let netlist = match o.netlist.clone() {
+            let netlist = match o.p.netlist.clone() {
                 Some(n) => n,
                 None => bench::ensure_pex(&cell, &corner)?,
             };

@@ -639,23 +639,28 @@ mod tests {
         assert!(fold_tables(&results(&short), &[0.5, 20.0], &DATA, &c).is_err());
     }
 
+    /// The parts every plan shares, for the fold tests (no deck is run).
+    fn test_common(title: &str, clock: Clock) -> deck::Common {
+        deck::Common {
+            title: title.into(),
+            models: "m".into(),
+            corner: "tt".into(),
+            temp_c: 27,
+            cell: CELL.into(),
+            netlist_file: "cell.spice".into(),
+            pins: vec![],
+            roles: roles(),
+            clock,
+            vpb_v: 1.8,
+            reltol: RELTOL,
+        }
+    }
+
     #[test]
     fn constraints_keep_the_larger_load_and_refuse_a_broken_bracket() {
         let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
         let plan = deck::ConstraintPlan {
-            common: deck::Common {
-                title: "t".into(),
-                models: "m".into(),
-                corner: "tt".into(),
-                temp_c: 27,
-                cell: CELL.into(),
-                netlist_file: "cell.spice".into(),
-                pins: vec![],
-                roles: roles(),
-                clock: c,
-                vpb_v: 1.8,
-                reltol: RELTOL,
-            },
+            common: test_common("t", c),
             experiments: data::experiments(&c),
             loads_ff: vec![0.5, 20.0],
             max_step_s: 50e-12,
@@ -690,19 +695,7 @@ mod tests {
     fn chain_figures_from_its_samples() {
         let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
         let bits: Vec<bool> = "0011001100".chars().map(|b| b == '1').collect();
-        let common = deck::Common {
-            title: "chain".into(),
-            models: "m".into(),
-            corner: "tt".into(),
-            temp_c: 27,
-            cell: CELL.into(),
-            netlist_file: "cell.spice".into(),
-            pins: vec![],
-            roles: roles(),
-            clock: c,
-            vpb_v: 1.8,
-            reltol: RELTOL,
-        };
+        let common = test_common("chain", c);
         let p = deck::ChainPlan { common, bits: bits.clone(), stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, low_frac: 0.1, half_frac: 0.5 };
         let mut v = Vec::new();
         for s in 0..4 {
