@@ -14,7 +14,7 @@
 use super::template as tp;
 use super::BuiltLibrary;
 use crate::geom::{Cell, Rect};
-use crate::place::Strip;
+use crate::place::{Strip, TermKind, Wire};
 use crate::tech::{rule, Layer};
 use anyhow::{bail, Context, Result};
 
@@ -63,15 +63,14 @@ fn squeeze(c: &mut Cell, layer: Layer, min_space: i64) -> Result<()> {
 }
 
 fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
-    let (_, problem, sol, spans) = b.placements.iter().find(|p| p.0 == cell.name).context("no placement for the cell")?;
+    let (_, problem, sol, routed) = b.placements.iter().find(|p| p.0 == cell.name).context("no placement for the cell")?;
     match kind {
         "met1_spacing" => squeeze(cell, Layer::Met1, rule("m1.2")),
         "poly_spacing" => squeeze(cell, Layer::Poly, rule("poly.2")),
         "contact_removed" => {
             // The licon of the first pfet's gate pad: the only contact of that gate.
             let a = problem.devices.iter().position(|d| d.strip == Strip::P).context("no pfet")?;
-            let lay = sol.layout(problem)?;
-            let r = Rect::centered(tp::col_x(lay.gate_col[a]), tp::track_y(sol.slots[a].pad), 170, 170);
+            let r = Rect::centered(tp::col_x(sol.gate_col(a)), tp::track_y(sol.places[a].pad), 170, 170);
             let before = cell.shapes.len();
             cell.shapes.retain(|s| !(s.layer == Layer::Licon && s.rect == r));
             if cell.shapes.len() + 1 != before {
@@ -90,30 +89,37 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
             Ok(())
         }
         "gate_link_cut" => {
-            // A pfet whose gate pad hangs on its net's li1 wire: shorten that
-            // wire so it stops one column short of the pad (an open, no DRC error).
-            let lay = sol.layout(problem)?;
+            // A pfet whose gate pad sits at the end of a li1 segment of its
+            // net (an output, cross-coupled): shorten that segment so it stops
+            // one column short of the pad (an open, no DRC error).
+            let terms = problem.terminals();
             for (a, d) in problem.devices.iter().enumerate() {
-                if d.strip != Strip::P || sol.slots[a].pad_met1 {
+                if d.strip != Strip::P {
                     continue;
                 }
-                let net = d.g;
-                let Some(&(lo, hi)) = spans.li1.get(&net) else { continue };
-                let y = tp::track_y(sol.wires[net].li1.unwrap());
-                let old = Rect::new(tp::col_x(lo) - 85, y - 85, tp::col_x(hi) + 85, y + 85);
-                let gc = lay.gate_col[a];
-                let new = if gc == hi {
-                    Rect::new(tp::col_x(lo) - 85, y - 85, tp::col_x(hi - 1) + 85, y + 85)
-                } else if gc == lo {
-                    Rect::new(tp::col_x(lo + 1) - 85, y - 85, tp::col_x(hi) + 85, y + 85)
-                } else {
-                    continue;
-                };
-                let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Li1 && s.rect == old).context("li1 wire not found")?;
-                s.rect = new;
-                return Ok(());
+                let ti = terms.iter().position(|t| t.kind == TermKind::Gate(a)).context("gate terminal")?;
+                let gc = sol.gate_col(a);
+                for &(t, id) in &sol.attach {
+                    if t != ti || id.1 != Wire::Li1 {
+                        continue;
+                    }
+                    let sg = sol.segs[&id];
+                    let y = tp::track_y(sg.track);
+                    let old = Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85);
+                    let new = if gc == sg.hi {
+                        Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi - 1) + 85, y + 85)
+                    } else if gc == sg.lo {
+                        Rect::new(tp::col_x(sg.lo + 1) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85)
+                    } else {
+                        continue;
+                    };
+                    let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Li1 && s.rect == old).context("li1 segment not found")?;
+                    s.rect = new;
+                    return Ok(());
+                }
             }
-            bail!("{}: no pfet gate hangs on the end of a li1 wire", cell.name)
+            let _ = routed;
+            bail!("{}: no pfet gate hangs on the end of a li1 segment", cell.name)
         }
         other => bail!("unknown damage kind '{other}'"),
     }

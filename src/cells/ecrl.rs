@@ -4,11 +4,11 @@
 
 use super::template as tp;
 use crate::geom::{Cell, Label, Nm, Pin, PinUse, Rect};
-use crate::place::check::Spans;
-use crate::place::{Problem, Side, Solution, Strip};
+use crate::place::check::Routed;
+use crate::place::{Problem, Side, Solution, Strip, TermKind, Wire};
 use crate::spice::Subckt;
-use crate::tech::Layer;
-use anyhow::{bail, Result};
+use crate::tech::{rule, Layer};
+use anyhow::{bail, Context, Result};
 
 /// Licon centres for a strip of width w starting at y0 (licon.5c: 60 nm of
 /// diffusion beyond the outer licons; licon.2: 170 nm between them).
@@ -34,133 +34,128 @@ pub struct Drawn {
     pub pc_bar_x: Vec<Nm>,
 }
 
-pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(String, PinUse)]) -> Result<Drawn> {
+pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, r: &Routed, pins: &[(String, PinUse)]) -> Result<Drawn> {
     let pitch = p.template.pitch;
-    let n = p.width() as i64;
-    let lay = s.layout(p)?;
+    let n = s.width;
     let w_cell = tp::cell_width(n);
     let h = tp::height(pitch);
     let mut c = Cell::new(&sub.name);
     c.boundary = Some(Rect::new(0, 0, w_cell, h));
     c.pins = pins.iter().map(|(n, u)| Pin { name: n.clone(), usage: *u }).collect();
 
-    // Device widths: one per strip (the strip is one diffusion).
-    let mut strip_w = std::collections::BTreeMap::new();
+    // Device sizes: each device its own width (the strips are bottom- and
+    // top-aligned at the template's y), one length.
     for (i, d) in p.devices.iter().enumerate() {
         let sd = &sub.devices[i];
-        let (w, l) = (um_to_nm(sd.w_um), um_to_nm(sd.l_um));
-        if l != 150 {
+        if um_to_nm(sd.l_um) != 150 {
             bail!("{}: device {} has l={} um; the generator draws l=0.15 um only", sub.name, d.name, sd.l_um);
         }
-        if let Some(&o) = strip_w.get(&d.strip) {
-            if o != w {
-                bail!("{}: devices of one strip must share a width ({} um and {} um)", sub.name, o as f64 / 1e3, sd.w_um);
-            }
+        if d.w < rule("difftap.2") {
+            bail!("{}: device {} is {} um wide, under difftap.2 ({} um)", sub.name, d.name, d.w as f64 / 1e3, rule("difftap.2") as f64 / 1e3);
         }
-        strip_w.insert(d.strip, w);
-    }
-    let wn = strip_w[&Strip::N];
-    let wp = strip_w[&Strip::P];
-    if wn < 420 || wp < 420 {
-        bail!("{}: width below difftap.2 (0.42 um)", sub.name);
+        if d.strip == Strip::N && tp::NDIFF_Y0 + d.w + rule("licon.14") + 85 > tp::track_y(tp::BAND_LO) {
+            bail!("{}: nfet {} at {} um leaves no room under the data band (licon.14)", sub.name, d.name, d.w as f64 / 1e3);
+        }
+        if d.strip == Strip::P && tp::pdiff_y0(pitch) + d.w + rule("difftap.8") > tp::nwell_y(pitch).1 {
+            bail!("{}: pfet {} at {} um does not fit in the n-well under the next bit", sub.name, d.name, d.w as f64 / 1e3);
+        }
     }
     let ny0 = tp::NDIFF_Y0;
     let py0 = tp::pdiff_y0(pitch);
-    if ny0 + wn + 190 + 85 > tp::track_y(tp::BAND_LO) {
-        bail!("{}: nfet width {} um leaves no room under the data band (licon.14)", sub.name, wn as f64 / 1e3);
-    }
-    let strip_y = |st: Strip| if st == Strip::N { (ny0, ny0 + wn) } else { (py0, py0 + wp) };
-    let x_lo = tp::col_x(0) - 145;
-    let x_hi = tp::col_x(2 * n) + 145;
+    let y_of = |st: Strip, w: Nm| if st == Strip::N { (ny0, ny0 + w) } else { (py0, py0 + w) };
+    let max_w = |st: Strip| p.devices.iter().filter(|d| d.strip == st).map(|d| d.w).max().unwrap_or(420);
 
     // Wells and implants span the cell so that neighbours merge on abutment.
     let (nw0, nw1) = tp::nwell_y(pitch);
     c.add(Layer::Nwell, Rect::new(0, nw0, w_cell, nw1), Some("VPB"));
-    c.add(Layer::Nsdm, Rect::new(0, ny0 - 125, w_cell, ny0 + wn + 125), None);
-    c.add(Layer::Psdm, Rect::new(0, py0 - 125, w_cell, py0 + wp + 125), None);
-    for st in [Strip::N, Strip::P] {
-        let (y0, y1) = strip_y(st);
-        c.add(Layer::Diff, Rect::new(x_lo, y0, x_hi, y1), None);
+    c.add(Layer::Nsdm, Rect::new(0, ny0 - 125, w_cell, ny0 + max_w(Strip::N) + 125), None);
+    c.add(Layer::Psdm, Rect::new(0, py0 - 125, w_cell, py0 + max_w(Strip::P) + 125), None);
+    // Each device's diffusion from its left node column to its right one;
+    // neighbours overlap on the node they share, a break leaves a gap.
+    for (a, d) in p.devices.iter().enumerate() {
+        let sl = s.places[a].slot;
+        let (y0, y1) = y_of(d.strip, d.w);
+        c.add(Layer::Diff, Rect::new(tp::col_x(2 * sl) - 145, y0, tp::col_x(2 * sl + 2) + 145, y1), None);
     }
 
-    // Diffusion contacts and their li1.
-    let contact_span = |st: Strip| -> (Nm, Nm) {
-        let (y0, y1) = strip_y(st);
+    // Node contacts: the narrowest device at a node sets its licon rows.
+    let node_w = |st: Strip, x: i64| -> Nm {
+        p.devices
+            .iter()
+            .enumerate()
+            .filter(|(a, d)| d.strip == st && (s.places[*a].slot == x || s.places[*a].slot + 1 == x))
+            .map(|(_, d)| d.w)
+            .min()
+            .unwrap_or(420)
+    };
+    let contact_span = |st: Strip, x: i64| -> (Nm, Nm) {
+        let (y0, y1) = y_of(st, node_w(st, x));
         let rows = licon_rows(y0, y1 - y0);
         (rows[0] - 85 - 80, rows[rows.len() - 1] + 85 + 80)
     };
-    for st in [Strip::N, Strip::P] {
-        let (y0, y1) = strip_y(st);
-        for x in 0..=n {
-            let net = lay.nodes[&st][x as usize];
-            let cx = tp::col_x(2 * x);
-            for ry in licon_rows(y0, y1 - y0) {
-                c.add(Layer::Licon, Rect::centered(cx, ry, 170, 170), Some(&p.nets[net]));
-            }
-            let (ly0, ly1) = contact_span(st);
-            c.add(Layer::Li1, Rect::new(cx - 85, ly0, cx + 85, ly1), Some(&p.nets[net]));
-        }
-    }
-
-    // Power nodes: VGND down to the rail, PC up to its met1 bar.
+    let strap_at = |st: Strip, x: i64| r.straps.iter().find(|q| q.strip == st && q.col == 2 * x);
     let mut pc_bar_x = Vec::new();
+    let mut pc_cols = Vec::new();
     let (r0, r1) = tp::VGND_RAIL;
     c.add(Layer::Met1, Rect::new(0, r0, w_cell, r1), Some("VGND"));
-    for st in [Strip::N, Strip::P] {
-        for x in 0..=n {
-            let net = &p.nets[lay.nodes[&st][x as usize]];
-            let cx = tp::col_x(2 * x);
-            let (ly0, ly1) = contact_span(st);
-            match (st, net.as_str()) {
-                (Strip::N, "VGND") => {
-                    c.add(Layer::Li1, Rect::new(cx - 85, r0, cx + 85, ly1), Some("VGND"));
-                    c.add(Layer::Mcon, Rect::centered(cx, tp::track_y(0), 170, 170), Some("VGND"));
-                }
-                (Strip::P, "PC") => {
-                    let t0 = tp::pc_track(pitch, 0);
-                    let t3 = tp::pc_track(pitch, 3);
-                    c.add(Layer::Li1, Rect::new(cx - 85, ly0, cx + 85, tp::track_y(t0) + 85), Some("PC"));
-                    c.add(Layer::Mcon, Rect::centered(cx, tp::track_y(t0), 170, 170), Some("PC"));
-                    // The bar covers all four phase tracks: a tiler chooses the phase
-                    // by where it drops the via (via.4a/via.5a: 320 x 260 landing).
-                    let bar = Rect::new(cx - 160, tp::track_y(t0) - 130, cx + 160, tp::track_y(t3) + 130);
-                    c.add(Layer::Met1, bar, Some("PC"));
-                    c.labels.push(Label { layer: Layer::Met1, text: "PC".into(), x: cx, y: tp::track_y(t0), pin_rect: bar });
-                    pc_bar_x.push(cx);
-                }
-                (_, "VGND") | (_, "PC") | (_, "VPB") => bail!("{}: {net} on the wrong strip", sub.name),
-                _ => {}
+    for (&(st, x), &net) in &r.nodes {
+        let name = p.nets[net].clone();
+        let cx = tp::col_x(2 * x);
+        let (ly0, ly1) = contact_span(st, x);
+        let signal = p.is_signal(net);
+        // A signal node without a strap is a series-stack node: its diffusion
+        // is the connection, it needs no contact.
+        if signal && strap_at(st, x).is_none() {
+            continue;
+        }
+        let (y0, y1) = y_of(st, node_w(st, x));
+        for ry in licon_rows(y0, y1 - y0) {
+            c.add(Layer::Licon, Rect::centered(cx, ry, 170, 170), Some(&name));
+        }
+        c.add(Layer::Li1, Rect::new(cx - 85, ly0, cx + 85, ly1), Some(&name));
+        match (st, name.as_str()) {
+            (Strip::N, "VGND") => {
+                c.add(Layer::Li1, Rect::new(cx - 85, r0, cx + 85, ly1), Some("VGND"));
+                c.add(Layer::Mcon, Rect::centered(cx, tp::track_y(0), 170, 170), Some("VGND"));
             }
+            (Strip::P, "PC") => {
+                let t0 = tp::pc_track(pitch, 0);
+                c.add(Layer::Li1, Rect::new(cx - 85, ly0, cx + 85, tp::track_y(t0) + 85), Some("PC"));
+                c.add(Layer::Mcon, Rect::centered(cx, tp::track_y(t0), 170, 170), Some("PC"));
+                pc_cols.push(cx);
+            }
+            (_, _) if signal => {}
+            _ => bail!("{}: {name} on the wrong strip", sub.name),
         }
     }
 
-    // Signal straps through the data band.
-    let band_lo_y = tp::track_y(tp::BAND_LO) - 85;
-    let band_hi_y = tp::track_y(tp::band_hi(pitch)) + 85;
-    for x in 0..=n {
-        let cx = tp::col_x(2 * x);
-        let nn = lay.nodes[&Strip::N][x as usize];
-        let pn = lay.nodes[&Strip::P][x as usize];
-        let (_, n_top) = contact_span(Strip::N);
-        let (p_bot, _) = contact_span(Strip::P);
-        if p.is_signal(nn) && nn == pn {
-            c.add(Layer::Li1, Rect::new(cx - 85, n_top - 10, cx + 85, p_bot + 10), Some(&p.nets[nn]));
-        } else {
-            if p.is_signal(nn) {
-                c.add(Layer::Li1, Rect::new(cx - 85, n_top - 10, cx + 85, band_hi_y), Some(&p.nets[nn]));
-            }
-            if p.is_signal(pn) {
-                c.add(Layer::Li1, Rect::new(cx - 85, band_lo_y, cx + 85, p_bot + 10), Some(&p.nets[pn]));
-            }
-        }
+    // One PC bar over every PC node, covering all four phase tracks: a tiler
+    // chooses the phase by where it drops the via (via.4a/via.5a: 320 x 260
+    // landing). One bar, so that the cell's PC is one net before tiling.
+    let (Some(&first), Some(&last)) = (pc_cols.first(), pc_cols.last()) else { bail!("{}: no PC node in the pull-up strip", sub.name) };
+    let (t0, t3) = (tp::pc_track(pitch, 0), tp::pc_track(pitch, 3));
+    let bar = Rect::new(first - 160, tp::track_y(t0) - 130, last + 160, tp::track_y(t3) + 130);
+    c.add(Layer::Met1, bar, Some("PC"));
+    c.labels.push(Label { layer: Layer::Met1, text: "PC".into(), x: first, y: tp::track_y(t0), pin_rect: bar });
+    pc_bar_x.push(first);
+
+    // Straps: li1 from the node's contacts to the farthest track they serve.
+    for st in &r.straps {
+        let x = st.col / 2;
+        let cx = tp::col_x(st.col);
+        let (ly0, ly1) = contact_span(st.strip, x);
+        let y = tp::track_y(st.end);
+        let rect = if st.strip == Strip::N { Rect::new(cx - 85, ly0, cx + 85, y + 85) } else { Rect::new(cx - 85, y - 85, cx + 85, ly1) };
+        c.add(Layer::Li1, rect, Some(&p.nets[st.net]));
     }
 
     // Gates: poly line from the strip to its pad, pad with licon and npc.
+    let terms = p.terminals();
     for (a, d) in p.devices.iter().enumerate() {
-        let sl = s.slots[a];
-        let gx = tp::col_x(lay.gate_col[a]);
+        let sl = s.places[a];
+        let gx = tp::col_x(s.gate_col(a));
         let py = tp::track_y(sl.pad);
-        let (y0, y1) = strip_y(d.strip);
+        let (y0, y1) = y_of(d.strip, d.w);
         let net = p.nets[d.g].clone();
         let line = if d.strip == Strip::N { Rect::new(gx - 75, y0 - 130, gx + 75, py) } else { Rect::new(gx - 75, py, gx + 75, y1 + 130) };
         c.add(Layer::Poly, line, Some(&net));
@@ -168,41 +163,31 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(Str
         c.add(Layer::Licon, Rect::centered(gx, py, 170, 170), Some(&net));
         c.add(Layer::Npc, Rect::centered(gx, py, 370, 370), None);
         c.add(Layer::Li1, Rect::centered(gx, py, 170, 330), Some(&net));
-        if sl.pad_met1 {
-            c.add(Layer::Mcon, Rect::centered(gx, py, 170, 170), Some(&net));
-            c.add(Layer::Met1, Rect::centered(gx, py, 290, 230), Some(&net));
-        }
     }
+    let _ = terms;
 
-    // Wires of the signal nets.
-    for (&net, &(lo, hi)) in &spans.li1 {
-        let t = s.wires[net].li1.unwrap();
-        let y = tp::track_y(t);
-        c.add(Layer::Li1, Rect::new(tp::col_x(lo) - 85, y - 85, tp::col_x(hi) + 85, y + 85), Some(&p.nets[net]));
-    }
-    for (&net, &(lo, hi)) in &spans.met1 {
-        let t = s.wires[net].met1.unwrap();
-        let y = tp::track_y(t);
-        let xa = if lo < 0 { 0 } else { tp::col_x(lo) - 145 };
-        let xb = if hi > 2 * n { w_cell } else { tp::col_x(hi) + 145 };
-        c.add(Layer::Met1, Rect::new(xa, y - 70, xb, y + 70), Some(&p.nets[net]));
-    }
-    for (&(st, x), &(_, m)) in &s.straps {
-        if m {
-            let net = lay.nodes[&st][x as usize];
-            let y = tp::track_y(s.wires[net].met1.unwrap());
-            let cx = tp::col_x(2 * x);
-            // Both strips' straps of one column are one net: one mcon.
-            let r = Rect::centered(cx, y, 170, 170);
-            if !c.shapes.iter().any(|sh| sh.layer == Layer::Mcon && sh.rect == r) {
-                c.add(Layer::Mcon, r, Some(&p.nets[net]));
-                c.add(Layer::Met1, Rect::centered(cx, y, 290, 230), Some(&p.nets[net]));
+    // Segments of the signal nets.
+    for (&(net, wire, _), sg) in &s.segs {
+        let y = tp::track_y(sg.track);
+        match wire {
+            Wire::Li1 => c.add(Layer::Li1, Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85), Some(&p.nets[net])),
+            Wire::Met1 => {
+                let xa = if sg.lo < 0 { 0 } else { tp::col_x(sg.lo) - 145 };
+                let xb = if sg.hi > 2 * n { w_cell } else { tp::col_x(sg.hi) + 145 };
+                c.add(Layer::Met1, Rect::new(xa, y - 70, xb, y + 70), Some(&p.nets[net]));
             }
         }
     }
+    for m in &r.mcons {
+        let (x, y) = (tp::col_x(m.col), tp::track_y(m.track));
+        c.add(Layer::Mcon, Rect::centered(x, y, 170, 170), Some(&p.nets[m.net]));
+        c.add(Layer::Met1, Rect::centered(x, y, 290, 230), Some(&p.nets[m.net]));
+    }
 
-    // Pin bars at the edges, on the pin windows.
-    for pin in &p.pins {
+    // Pin bars at the edges, on the pin windows; the label on the track the
+    // pin's segment takes.
+    let terms = p.terminals();
+    for (k, pin) in p.pins.iter().enumerate() {
         let name = &p.nets[pin.net];
         let y0 = tp::track_y(pin.lo) - 70;
         let y1 = tp::track_y(pin.hi) + 70;
@@ -211,19 +196,34 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, spans: &Spans, pins: &[(Str
             Side::Right => Rect::new(w_cell - tp::PIN_BAR_W, y0, w_cell, y1),
         };
         c.add(Layer::Met1, bar, Some(name));
-        let ly = tp::track_y(s.wires[pin.net].met1.unwrap());
-        c.labels.push(Label { layer: Layer::Met1, text: name.clone(), x: (bar.x0 + bar.x1) / 2 / 5 * 5, y: ly, pin_rect: bar });
+        let ti = terms.iter().position(|t| t.kind == TermKind::Pin(k)).expect("pin terminal");
+        let track = s.attach.iter().find(|(t, _)| *t == ti).map(|(_, id)| s.segs[id].track).unwrap_or(pin.lo);
+        c.labels.push(Label { layer: Layer::Met1, text: name.clone(), x: (bar.x0 + bar.x1) / 2 / 5 * 5, y: tp::track_y(track), pin_rect: bar });
     }
     // Rail, well and substrate labels.
     let rail = Rect::new(0, r0, w_cell, r1);
     c.labels.push(Label { layer: Layer::Met1, text: "VGND".into(), x: w_cell / 2 / 5 * 5, y: tp::track_y(0), pin_rect: rail });
     let well = Rect::new(0, nw0, w_cell, nw1);
     c.labels.push(Label { layer: Layer::Nwell, text: "VPB".into(), x: 85, y: nw1 - 85, pin_rect: well });
-    // The substrate label sits on the pull-down diffusion, where Magic forms its
-    // pwell; its pin shape (pwell pin 122/16) is that diffusion, which Magic's
-    // pwell already covers (diff grown by 130 nm), so it adds no pwell of its own.
-    let vg_col = (0..=n).find(|&x| p.nets[lay.nodes[&Strip::N][x as usize]] == "VGND").unwrap_or(0);
-    let ndiff = Rect::new(x_lo, ny0, x_hi, ny0 + wn);
-    c.labels.push(Label { layer: Layer::Pwell, text: "VGND".into(), x: tp::col_x(2 * vg_col), y: ny0 + wn / 2, pin_rect: ndiff });
+    // The substrate label sits on a pull-down diffusion at a VGND node, where
+    // Magic forms its pwell; its pin shape (pwell pin 122/16) is that
+    // device's diffusion, which Magic's pwell already covers (diff grown by
+    // 130 nm), so it adds no pwell of its own.
+    let (vx, _) = r
+        .nodes
+        .iter()
+        .find(|((st, _), &net)| *st == Strip::N && p.nets[net] == "VGND")
+        .map(|((_, x), _)| (*x, ()))
+        .context("no VGND node in the pull-down strip")?;
+    let a = p
+        .devices
+        .iter()
+        .enumerate()
+        .position(|(a, d)| d.strip == Strip::N && (s.places[a].slot == vx || s.places[a].slot + 1 == vx))
+        .expect("a device at the node");
+    let sl = s.places[a].slot;
+    let w = p.devices[a].w;
+    let ndiff = Rect::new(tp::col_x(2 * sl) - 145, ny0, tp::col_x(2 * sl + 2) + 145, ny0 + w);
+    c.labels.push(Label { layer: Layer::Pwell, text: "VGND".into(), x: tp::col_x(2 * vx), y: ny0 + w / 2, pin_rect: ndiff });
     Ok(Drawn { cell: c, pc_bar_x })
 }

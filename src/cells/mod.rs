@@ -25,10 +25,14 @@ pub struct CellSpec {
     pub windows: Vec<(String, Side, usize, bool)>,
 }
 
-/// The logic cells the library builds today, in build order. Every name is a
-/// [[cell]] of the spec; the spec lists the cells still to come too (UNMET.md
-/// counts them).
+/// The logic cells the library builds with every view (layout, Liberty,
+/// Verilog, the chain bench), in build order. Every name is a [[cell]] of the
+/// spec; the spec lists the cells still to come too (UNMET.md counts them).
 pub const BUILT: [&str; 1] = ["rs_ecrl_buf_1"];
+
+/// The logic cells the library draws (layout, LEF, DRC and LVS sign-off), in
+/// build order: BUILT and the cells whose other views come later.
+pub const DRAWN: [&str; 3] = ["rs_ecrl_buf_1", "rs_ecrl_and2_1", "rs_ecrl_or2_1"];
 
 /// The window pair of a signal pin: inputs take pairs 0, 1, 2 in the spec's
 /// order (A, B, CI); an output takes pair 0, except a carry out, which leaves
@@ -85,9 +89,9 @@ pub fn ecrl_buf_1() -> CellSpec {
     cell_spec("rs_ecrl_buf_1").expect("rs_ecrl_buf_1 in the spec's [[cell]] list")
 }
 
-/// The logic cells of the library, in build order (BUILT), from the spec.
+/// The logic cells the library draws, in build order (DRAWN), from the spec.
 pub fn library_cells() -> Result<Vec<CellSpec>> {
-    BUILT.iter().map(|n| cell_spec(n)).collect()
+    DRAWN.iter().map(|n| cell_spec(n)).collect()
 }
 
 /// A solved and drawn logic cell.
@@ -95,7 +99,7 @@ pub struct Built {
     pub drawn: ecrl::Drawn,
     pub problem: Problem,
     pub solution: crate::place::Solution,
-    pub spans: check::Spans,
+    pub routed: check::Routed,
 }
 
 /// Poses the placement of `spec` at `pitch`, solves it in `run_dir`, checks
@@ -114,7 +118,8 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
     }
     let pins: Vec<(&str, Side, (i64, i64))> =
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
-    let problem = Problem::from_schematic(&sub, template, &["PC", "VGND", "VPB"], &pins)?;
+    let suffix = crate::spec::Spec::load()?.library.complement_suffix;
+    let problem = Problem::from_schematic(&sub, template, &["PC", "VGND", "VPB"], &pins, &suffix)?;
     match solve(&problem, backend, run_dir)? {
         Answer::Unsat(core) => bail!(
             "unsat: pitch {pitch} tracks is too tight for {} (not widened); binding constraints: {}",
@@ -122,11 +127,11 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
             core.join(", ")
         ),
         Answer::Sat(solution) => {
-            let spans = check::check(&problem, &solution)
+            let routed = check::check(&problem, &solution)
                 .map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
             let pins: Vec<(String, PinUse)> = spec.pins.clone();
-            let drawn = ecrl::draw(&sub, &problem, &solution, &spans, &pins)?;
-            Ok(Built { drawn, problem, solution, spans })
+            let drawn = ecrl::draw(&sub, &problem, &solution, &routed, &pins)?;
+            Ok(Built { drawn, problem, solution, routed })
         }
     }
 }
@@ -147,7 +152,7 @@ pub struct BuiltLibrary {
     /// The test structures.
     pub structures: Vec<String>,
     /// The placement of each logic cell, for the planted faults.
-    pub placements: Vec<(String, Problem, crate::place::Solution, check::Spans)>,
+    pub placements: Vec<(String, Problem, crate::place::Solution, check::Routed)>,
 }
 
 pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bool) -> Result<BuiltLibrary> {
@@ -173,7 +178,7 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
             tops.push(s.name.clone());
             structures.push(s.name.clone());
         }
-        placements.push((spec.name.clone(), b.problem, b.solution, b.spans));
+        placements.push((spec.name.clone(), b.problem, b.solution, b.routed));
         lib.cells.push(b.drawn.cell);
         lib.cells.push(t);
         lib.cells.push(a);

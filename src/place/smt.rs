@@ -1,13 +1,18 @@
 //! Writes a placement `Problem` as SMT-LIB2 (QF_LIA). Every constraint is a
-//! named assertion, so that an unsat answer names the constraints that bind.
-//! Names: slot_/flip_/pad_/padm_<device>, node_<strip>_<i>,
-//! L_/M_/useL_/useM_/loL_/hiL_/loM_/hiM_<net>, sL_/sM_<strip>_<i>.
+//! named assertion, so that an unsat answer names the constraints that bind;
+//! the only unnamed assertions give each Int its domain (looser than every
+//! named bound) and define the objective.
+//!
+//! Constants: slot_/flip_/pad_<device>, width; per segment S = <net>_<L|M><j>:
+//! u_S (in use), t_S (track), lo_S/hi_S (end columns), lv_S (connectivity
+//! level); per terminal T: a_T_S (attaches to S), lv_T, and for a diffusion
+//! terminal st_T (has a strap) and e_T (the track where its strap ends).
 
 use super::data::*;
 use std::fmt::Write;
 
 /// SMT names must be simple symbols; net and device names are [A-Za-z0-9_].
-fn sym(s: &str) -> String {
+pub fn sym(s: &str) -> String {
     s.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect()
 }
 
@@ -16,8 +21,9 @@ struct W {
 }
 
 impl W {
-    fn int(&mut self, n: &str) {
+    fn int(&mut self, n: &str, lo: i64, hi: i64) {
         writeln!(self.out, "(declare-const {n} Int)").unwrap();
+        writeln!(self.out, "(assert (and (>= {n} {}) (<= {n} {})))", i(lo), i(hi)).unwrap();
     }
     fn bool(&mut self, n: &str) {
         writeln!(self.out, "(declare-const {n} Bool)").unwrap();
@@ -27,7 +33,7 @@ impl W {
     }
 }
 
-fn i(v: i64) -> String {
+pub fn i(v: i64) -> String {
     if v < 0 {
         format!("(- {})", -v)
     } else {
@@ -35,216 +41,393 @@ fn i(v: i64) -> String {
     }
 }
 
+fn or(parts: &[String]) -> String {
+    match parts.len() {
+        0 => "false".into(),
+        1 => parts[0].clone(),
+        _ => format!("(or {})", parts.join(" ")),
+    }
+}
+
+fn and(parts: &[String]) -> String {
+    match parts.len() {
+        0 => "true".into(),
+        1 => parts[0].clone(),
+        _ => format!("(and {})", parts.join(" ")),
+    }
+}
+
+/// Names of the model's constants, shared by the writer and the reader.
+pub struct Names<'a> {
+    pub p: &'a Problem,
+    pub terms: Vec<Terminal>,
+    pub segs: Vec<SegId>,
+}
+
+impl<'a> Names<'a> {
+    pub fn new(p: &'a Problem) -> Names<'a> {
+        Names { p, terms: p.terminals(), segs: p.seg_ids() }
+    }
+    pub fn dev(&self, a: usize) -> String {
+        sym(&self.p.devices[a].name)
+    }
+    pub fn seg(&self, s: SegId) -> String {
+        sym(&self.p.seg_name(s))
+    }
+    pub fn term(&self, t: usize) -> String {
+        sym(&self.p.term_name(&self.terms[t]))
+    }
+    pub fn attach(&self, t: usize, s: SegId) -> String {
+        format!("a_{}_{}", self.term(t), self.seg(s))
+    }
+    /// May terminal t attach to segment s? (same net; pins on met1 only)
+    pub fn can_attach(&self, t: usize, s: SegId) -> bool {
+        let tm = &self.terms[t];
+        tm.net == s.0 && !(matches!(tm.kind, TermKind::Pin(_)) && s.1 == Wire::Li1)
+    }
+    /// The column of terminal t as an SMT term.
+    pub fn col(&self, t: usize) -> String {
+        match self.terms[t].kind {
+            TermKind::Gate(a) => format!("(+ (* 2 slot_{}) 1)", self.dev(a)),
+            TermKind::Diff(a, drain) => {
+                let (flipped, plain) = if drain { (0, 2) } else { (2, 0) };
+                format!("(+ (* 2 slot_{d}) (ite flip_{d} {flipped} {plain}))", d = self.dev(a))
+            }
+            TermKind::Pin(k) => match self.p.pins[k].side {
+                Side::Left => "(- 1)".into(),
+                Side::Right => "(+ (* 2 width) 1)".into(),
+            },
+        }
+    }
+    /// The level of terminal t in its net's connectivity (0 at the root).
+    pub fn level(&self, t: usize) -> String {
+        if self.p.root(self.terms[t].net) == Some(t) {
+            "0".into()
+        } else {
+            format!("lv_{}", self.term(t))
+        }
+    }
+    /// Diffusion terminals t, u of one net that can share a node.
+    pub fn may_share(&self, t: usize, u: usize) -> Option<String> {
+        let (TermKind::Diff(a, _), TermKind::Diff(b, _)) = (self.terms[t].kind, self.terms[u].kind) else { return None };
+        if a == b || self.terms[t].net != self.terms[u].net || self.p.devices[a].strip != self.p.devices[b].strip {
+            return None;
+        }
+        Some(format!("(= {} {})", self.col(t), self.col(u)))
+    }
+}
+
 /// The SMT-LIB2 text of the problem.
 pub fn write(p: &Problem) -> String {
     let mut w = W { out: String::new() };
+    let nm = Names::new(p);
     let t = p.template;
     let (blo, bhi) = (t.band_lo, t.band_hi());
-    let n = p.width() as i64;
-    let k = p.n_signal;
-    writeln!(w.out, "; placement of {} at a pitch of {} tracks (data band {}..={})", p.cell, t.pitch, blo, bhi).unwrap();
+    let g = p.max_slots;
+    let (cmin, cmax) = (-1, 2 * g + 1);
+    writeln!(w.out, "; placement of {} at a pitch of {} tracks (data band {}..={}), at most {} slots", p.cell, t.pitch, blo, bhi, g).unwrap();
     writeln!(w.out, "(set-option :produce-unsat-cores true)\n(set-logic QF_LIA)").unwrap();
 
-    let dn: Vec<String> = p.devices.iter().map(|d| sym(&d.name)).collect();
-    let nn: Vec<String> = p.nets.iter().map(|s| sym(s)).collect();
-    for d in &dn {
-        w.int(&format!("slot_{d}"));
+    // Declarations with their domains.
+    w.int("width", 0, g);
+    for a in 0..p.devices.len() {
+        let d = nm.dev(a);
+        w.int(&format!("slot_{d}"), 0, g);
         w.bool(&format!("flip_{d}"));
-        w.int(&format!("pad_{d}"));
-        w.bool(&format!("padm_{d}"));
+        w.int(&format!("pad_{d}"), 0, t.pitch);
     }
-    for s in [Strip::N, Strip::P] {
-        for x in 0..=n {
-            w.int(&format!("node_{}_{x}", s.tag()));
-            w.bool(&format!("sL_{}_{x}", s.tag()));
-            w.bool(&format!("sM_{}_{x}", s.tag()));
-        }
+    let n_elems = |net: usize| nm.terms.iter().filter(|x| x.net == net).count() + p.segments(net) * 2;
+    for &s in &nm.segs {
+        let n = nm.seg(s);
+        w.bool(&format!("u_{n}"));
+        w.int(&format!("t_{n}"), 0, t.pitch);
+        w.int(&format!("lo_{n}"), cmin, cmax);
+        w.int(&format!("hi_{n}"), cmin, cmax);
+        w.int(&format!("lv_{n}"), 0, n_elems(s.0) as i64);
     }
-    for net in &nn[..k] {
-        for v in ["L", "M", "loL", "hiL", "loM", "hiM"] {
-            w.int(&format!("{v}_{net}"));
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        let n = nm.term(ti);
+        if p.root(tm.net) != Some(ti) {
+            w.int(&format!("lv_{n}"), 0, n_elems(tm.net) as i64);
         }
-        w.bool(&format!("useL_{net}"));
-        w.bool(&format!("useM_{net}"));
+        if matches!(tm.kind, TermKind::Diff(..)) {
+            w.bool(&format!("st_{n}"));
+            w.int(&format!("e_{n}"), 0, t.pitch);
+        }
+        for &s in &nm.segs {
+            if nm.can_attach(ti, s) {
+                w.bool(&nm.attach(ti, s));
+            }
+        }
     }
 
-    // Device order and diffusion sharing.
+    // Width and device order.
+    w.assert("width_max", &format!("(and (>= width 1) (<= width {g}))"));
+    for a in 0..p.devices.len() {
+        let d = nm.dev(a);
+        w.assert(&format!("slot_range_{d}"), &format!("(and (>= slot_{d} 0) (< slot_{d} width))"));
+    }
     for s in [Strip::N, Strip::P] {
         let ds = p.strip_devices(s);
-        let slots: Vec<String> = ds.iter().map(|&a| format!("slot_{}", dn[a])).collect();
-        if slots.len() > 1 {
+        if ds.len() > 1 {
+            let slots: Vec<String> = ds.iter().map(|&a| format!("slot_{}", nm.dev(a))).collect();
             w.assert(&format!("order_{}", s.tag()), &format!("(distinct {})", slots.join(" ")));
         }
-        for &a in &ds {
-            let d = &p.devices[a];
-            let dname = &dn[a];
-            w.assert(&format!("slot_range_{dname}"), &format!("(and (>= slot_{dname} 0) (< slot_{dname} {n}))"));
-            let left = format!("(ite flip_{dname} {} {})", d.d, d.s);
-            let right = format!("(ite flip_{dname} {} {})", d.s, d.d);
-            let mut parts = Vec::new();
-            for x in 0..n {
-                parts.push(format!("(=> (= slot_{dname} {x}) (and (= node_{}_{x} {left}) (= node_{}_{} {right})))", s.tag(), s.tag(), x + 1));
+        // Neighbours share the node between them: the right terminal of the
+        // left device is the left terminal of the right one.
+        for (x, &a) in ds.iter().enumerate() {
+            for &b in &ds[x + 1..] {
+                let (da, db) = (nm.dev(a), nm.dev(b));
+                let fits = |l: usize, r: usize| -> String {
+                    let (dl, dr) = (&p.devices[l], &p.devices[r]);
+                    let mut ok = Vec::new();
+                    for fl in [false, true] {
+                        for fr in [false, true] {
+                            let right_of_l = if fl { dl.s } else { dl.d };
+                            let left_of_r = if fr { dr.d } else { dr.s };
+                            if right_of_l == left_of_r {
+                                let lit = |f: bool, n: &str| if f { format!("flip_{n}") } else { format!("(not flip_{n})") };
+                                ok.push(format!("(and {} {})", lit(fl, &nm.dev(l)), lit(fr, &nm.dev(r))));
+                            }
+                        }
+                    }
+                    or(&ok)
+                };
+                w.assert(
+                    &format!("share_{da}_{db}"),
+                    &format!(
+                        "(and (=> (= slot_{db} (+ slot_{da} 1)) {}) (=> (= slot_{da} (+ slot_{db} 1)) {}))",
+                        fits(a, b),
+                        fits(b, a)
+                    ),
+                );
             }
-            w.assert(&format!("share_{dname}"), &format!("(and {})", parts.join(" ")));
         }
-    }
-    // A node column holds one signal net: a strap runs through the whole band.
-    for x in 0..=n {
-        w.assert(
-            &format!("strap_one_net_{x}"),
-            &format!("(=> (and (< node_n_{x} {k}) (< node_p_{x} {k})) (= node_n_{x} node_p_{x}))"),
-        );
     }
 
     // Gate pads.
-    let col = |a: usize| format!("(+ (* 2 slot_{}) 1)", dn[a]);
-    for (a, d) in p.devices.iter().enumerate() {
-        let dname = &dn[a];
-        w.assert(&format!("band_lo_pad_{dname}"), &format!("(>= pad_{dname} {blo})"));
-        w.assert(&format!("pitch_pad_{dname}"), &format!("(<= pad_{dname} {bhi})"));
-        let g = &nn[d.g];
-        let c = col(a);
-        w.assert(
-            &format!("pad_attach_{dname}"),
-            &format!(
-                "(ite padm_{dname} (and useM_{g} (= pad_{dname} M_{g}) (<= loM_{g} {c}) (<= {c} hiM_{g})) (and useL_{g} (= pad_{dname} L_{g}) (<= loL_{g} {c}) (<= {c} hiL_{g})))"
-            ),
-        );
+    for a in 0..p.devices.len() {
+        let d = nm.dev(a);
+        w.assert(&format!("band_lo_pad_{d}"), &format!("(>= pad_{d} {blo})"));
+        w.assert(&format!("pitch_pad_{d}"), &format!("(<= pad_{d} {bhi})"));
     }
     for a in p.strip_devices(Strip::N) {
         for b in p.strip_devices(Strip::P) {
-            let (an, bn) = (&dn[a], &dn[b]);
-            w.assert(
-                &format!("poly2_{an}_{bn}"),
-                &format!("(=> (= slot_{an} slot_{bn}) (>= pad_{bn} (+ pad_{an} 2)))"),
-            );
+            let (an, bn) = (nm.dev(a), nm.dev(b));
+            w.assert(&format!("poly2_{an}_{bn}"), &format!("(=> (= slot_{an} slot_{bn}) (>= pad_{bn} (+ pad_{an} 2)))"));
         }
     }
 
-    // Straps attach to the wires of their net.
-    for s in [Strip::N, Strip::P] {
-        let st = s.tag();
-        for x in 0..=n {
-            let c = 2 * x;
-            let mut parts = Vec::new();
-            for (ni, net) in nn[..k].iter().enumerate() {
-                parts.push(format!(
-                    "(=> (= node_{st}_{x} {ni}) (and (or sL_{st}_{x} sM_{st}_{x}) (=> sL_{st}_{x} (and useL_{net} (<= loL_{net} {c}) (<= {c} hiL_{net}))) (=> sM_{st}_{x} (and useM_{net} (<= loM_{net} {c}) (<= {c} hiM_{net})))))"
-                ));
+    // Segments: in the band, inside the cell, at least two columns long, ends
+    // on attached terminals, used in order.
+    for &s in &nm.segs {
+        let n = nm.seg(s);
+        let (net, wire, j) = s;
+        w.assert(&format!("band_lo_wire_{n}"), &format!("(=> u_{n} (>= t_{n} {blo}))"));
+        w.assert(&format!("pitch_wire_{n}"), &format!("(=> u_{n} (<= t_{n} {bhi}))"));
+        let lo_min = if wire == Wire::Met1 && p.has_pin(net, Side::Left) { "(- 1)" } else { "0" };
+        let hi_max = if wire == Wire::Met1 && p.has_pin(net, Side::Right) { "(+ (* 2 width) 1)" } else { "(* 2 width)" };
+        w.assert(&format!("edge_{n}"), &format!("(=> u_{n} (and (>= lo_{n} {lo_min}) (<= hi_{n} {hi_max})))"));
+        w.assert(&format!("span_{n}"), &format!("(=> u_{n} (>= hi_{n} (+ lo_{n} 1)))"));
+        let mut at_lo = Vec::new();
+        let mut at_hi = Vec::new();
+        for ti in 0..nm.terms.len() {
+            if nm.can_attach(ti, s) {
+                let a = nm.attach(ti, s);
+                at_lo.push(format!("(and {a} (= lo_{n} {}))", nm.col(ti)));
+                at_hi.push(format!("(and {a} (= hi_{n} {}))", nm.col(ti)));
             }
-            w.assert(&format!("strap_attach_{st}_{x}"), &format!("(and {})", parts.join(" ")));
+        }
+        w.assert(&format!("ends_{n}"), &format!("(=> u_{n} (and {} {}))", or(&at_lo), or(&at_hi)));
+        if j > 0 {
+            let prev = nm.seg((net, wire, j - 1));
+            w.assert(&format!("seg_order_{n}"), &format!("(=> u_{n} (and u_{prev} (<= lo_{prev} lo_{n})))"));
         }
     }
 
-    // Wires: ranges, bridges, pins.
-    for (ni, net) in nn[..k].iter().enumerate() {
-        w.assert(&format!("band_lo_wire_{net}"), &format!("(and (>= L_{net} {blo}) (>= M_{net} {blo}))"));
-        w.assert(&format!("pitch_wire_{net}"), &format!("(and (<= L_{net} {bhi}) (<= M_{net} {bhi}))"));
-        w.assert(
-            &format!("span_{net}"),
-            &format!("(and (<= loL_{net} hiL_{net}) (<= loM_{net} hiM_{net}) (>= loL_{net} (- 1)) (<= hiL_{net} {}) (>= loM_{net} (- 1)) (<= hiM_{net} {}))", 2 * n + 1, 2 * n + 1),
-        );
-        let mut bridges = Vec::new();
-        for s in [Strip::N, Strip::P] {
-            for x in 0..=n {
-                bridges.push(format!("(and (= node_{}_{x} {ni}) sL_{}_{x} sM_{}_{x})", s.tag(), s.tag(), s.tag()));
-            }
-        }
-        w.assert(&format!("bridge_{net}"), &format!("(=> (and useL_{net} useM_{net}) (or {}))", bridges.join(" ")));
-    }
-    for pin in &p.pins {
-        let net = &nn[pin.net];
-        let edge = match pin.side {
-            Side::Left => format!("(<= loM_{net} (- 1))"),
-            Side::Right => format!("(>= hiM_{net} {})", 2 * n + 1),
-        };
-        w.assert(
-            &format!("pin_{net}"),
-            &format!("(and useM_{net} {edge} (>= M_{net} {}) (<= M_{net} {}))", i(pin.lo), i(pin.hi)),
-        );
-    }
-    // Only pins reach the cell edges.
-    for (ni, net) in nn[..k].iter().enumerate() {
-        let left = p.pins.iter().any(|q| q.net == ni && q.side == Side::Left);
-        let right = p.pins.iter().any(|q| q.net == ni && q.side == Side::Right);
-        let mut parts = vec![format!("(>= loL_{net} 0)"), format!("(<= hiL_{net} {})", 2 * n)];
-        if !left {
-            parts.push(format!("(>= loM_{net} 0)"));
-        }
-        if !right {
-            parts.push(format!("(<= hiM_{net} {})", 2 * n));
-        }
-        w.assert(&format!("edge_{net}"), &format!("(and {})", parts.join(" ")));
-    }
-
-    // Conflicts.
-    for (ni, net) in nn[..k].iter().enumerate() {
-        // li1 wire across another net's strap.
-        for s in [Strip::N, Strip::P] {
-            for x in 0..=n {
-                let st = s.tag();
-                w.assert(
-                    &format!("li1_strap_{net}_{st}_{x}"),
-                    &format!(
-                        "(not (and useL_{net} (<= loL_{net} {c}) (<= {c} hiL_{net}) (< node_{st}_{x} {k}) (distinct node_{st}_{x} {ni})))",
-                        c = 2 * x
-                    ),
-                );
-            }
-        }
-        // li1 wire beside another net's pad (the pad's li1 is 330 nm tall).
-        for (a, d) in p.devices.iter().enumerate() {
-            if d.g == ni {
+    // Attachments.
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        for &s in &nm.segs {
+            if !nm.can_attach(ti, s) {
                 continue;
             }
-            let dname = &dn[a];
-            let c = col(a);
-            w.assert(
-                &format!("li1_pad_{net}_{dname}"),
-                &format!("(=> (and useL_{net} (<= loL_{net} {c}) (<= {c} hiL_{net})) (or (>= (- L_{net} pad_{dname}) 2) (>= (- pad_{dname} L_{net}) 2)))"),
-            );
-        }
-        for (mi, other) in nn[..k].iter().enumerate().skip(ni + 1) {
-            let _ = mi;
-            w.assert(
-                &format!("li1_li1_{net}_{other}"),
-                &format!("(=> (and useL_{net} useL_{other} (<= loL_{net} hiL_{other}) (<= loL_{other} hiL_{net})) (distinct L_{net} L_{other}))"),
-            );
-            // met1: mcon pads one column apart are 50 nm apart, so spans one
-            // column apart conflict too (m1.2).
-            w.assert(
-                &format!("m1_m1_{net}_{other}"),
-                &format!("(=> (and useM_{net} useM_{other} (<= loM_{net} (+ hiM_{other} 1)) (<= loM_{other} (+ hiM_{net} 1))) (distinct M_{net} M_{other}))"),
-            );
+            let n = nm.seg(s);
+            let c = nm.col(ti);
+            let mut parts = vec![format!("u_{n}"), format!("(<= lo_{n} {c})"), format!("(<= {c} hi_{n})")];
+            match tm.kind {
+                TermKind::Gate(a) => parts.push(format!("(= t_{n} pad_{})", nm.dev(a))),
+                TermKind::Diff(a, _) => {
+                    let tn = nm.term(ti);
+                    parts.push(format!("st_{tn}"));
+                    parts.push(if p.devices[a].strip == Strip::N { format!("(<= t_{n} e_{tn})") } else { format!("(>= t_{n} e_{tn})") });
+                }
+                TermKind::Pin(k) => {
+                    let pin = &p.pins[k];
+                    parts.push(format!("(>= t_{n} {})", i(pin.lo)));
+                    parts.push(format!("(<= t_{n} {})", i(pin.hi)));
+                }
+            }
+            w.assert(&format!("attach_{}_{n}", nm.term(ti)), &format!("(=> {} {})", nm.attach(ti, s), and(&parts)));
         }
     }
-    // mcons one column apart on neighbouring tracks: their met1 pads
-    // (290 x 230) come 121 nm apart corner to corner (m1.2 wants 140).
-    for (a, d) in p.devices.iter().enumerate() {
-        let dname = &dn[a];
-        for s in [Strip::N, Strip::P] {
-            let st = s.tag();
-            for x in 0..=n {
-                let mut parts = Vec::new();
-                for (mi, m) in nn[..k].iter().enumerate() {
-                    if mi == d.g {
-                        continue;
-                    }
-                    parts.push(format!("(=> (= node_{st}_{x} {mi}) (or (>= (- pad_{dname} M_{m}) 2) (>= (- M_{m} pad_{dname}) 2)))"));
-                }
-                if parts.is_empty() {
-                    continue;
-                }
+
+    // Straps: present when attached, inside the band, ending at the farthest
+    // attached track.
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        if !matches!(tm.kind, TermKind::Diff(..)) {
+            continue;
+        }
+        let tn = nm.term(ti);
+        let atts: Vec<(String, String)> =
+            nm.segs.iter().filter(|&&s| nm.can_attach(ti, s)).map(|&s| (nm.attach(ti, s), nm.seg(s))).collect();
+        w.assert(&format!("strap_{tn}"), &format!("(= st_{tn} {})", or(&atts.iter().map(|x| x.0.clone()).collect::<Vec<_>>())));
+        w.assert(&format!("band_lo_strap_{tn}"), &format!("(=> st_{tn} (>= e_{tn} {blo}))"));
+        w.assert(&format!("pitch_strap_{tn}"), &format!("(=> st_{tn} (<= e_{tn} {bhi}))"));
+        let ends: Vec<String> = atts.iter().map(|(a, s)| format!("(and {a} (= e_{tn} t_{s}))")).collect();
+        w.assert(&format!("strap_end_{tn}"), &format!("(=> st_{tn} {})", or(&ends)));
+    }
+
+    // Connectivity: every terminal but the root, and every segment in use,
+    // touches an element of a lower level.
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        if p.root(tm.net) == Some(ti) {
+            continue;
+        }
+        let lv = nm.level(ti);
+        let mut via = Vec::new();
+        for &s in &nm.segs {
+            if nm.can_attach(ti, s) {
+                via.push(format!("(and {} (< lv_{} {lv}))", nm.attach(ti, s), nm.seg(s)));
+            }
+        }
+        for ui in 0..nm.terms.len() {
+            if let Some(same) = nm.may_share(ti, ui) {
+                via.push(format!("(and {same} (< {} {lv}))", nm.level(ui)));
+            }
+        }
+        w.assert(&format!("connect_{}", nm.term(ti)), &or(&via));
+    }
+    for &s in &nm.segs {
+        let n = nm.seg(s);
+        let mut via = Vec::new();
+        for ti in 0..nm.terms.len() {
+            if nm.can_attach(ti, s) {
+                via.push(format!("(and {} (< {} lv_{n}))", nm.attach(ti, s), nm.level(ti)));
+            }
+        }
+        w.assert(&format!("connect_{n}"), &format!("(=> u_{n} {})", or(&via)));
+    }
+
+    // Conflicts between segments.
+    let overlap = |a: &str, b: &str, slack: i64| format!("(<= lo_{a} (+ hi_{b} {slack})) (<= lo_{b} (+ hi_{a} {slack}))");
+    let apart2 = |x: &str, y: &str| format!("(or (>= (- {x} {y}) 2) (>= (- {y} {x}) 2))");
+    let is_pair = |a: usize, b: usize| p.pairs.iter().any(|&(x, y)| (x, y) == (a, b) || (y, x) == (a, b));
+    for (x, &s1) in nm.segs.iter().enumerate() {
+        for &s2 in &nm.segs[x + 1..] {
+            if s1.1 != s2.1 {
+                continue;
+            }
+            let (a, b) = (nm.seg(s1), nm.seg(s2));
+            // Two segments on one track, of any nets, neither overlap nor
+            // touch: met1 ends carry 0.29 um mcon pads, one column apart they
+            // are 0.05 um apart (m1.2 wants 0.14, within one net too).
+            let (kind, slack) = if s1.1 == Wire::Li1 { ("li1_li1", 0) } else { ("m1_m1", 1) };
+            w.assert(&format!("{kind}_{a}_{b}"), &format!("(=> (and u_{a} u_{b} {}) (distinct t_{a} t_{b}))", overlap(&a, &b, slack)));
+            if is_pair(s1.0, s2.0) {
                 w.assert(
-                    &format!("ct_diag_{dname}_{st}_{x}"),
-                    &format!(
-                        "(=> (and padm_{dname} sM_{st}_{x} (or (= (+ (* 2 slot_{dname}) 1) (+ {c} 1)) (= (+ (* 2 slot_{dname}) 1) (- {c} 1)))) (and {}))",
-                        parts.join(" "),
-                        c = 2 * x
-                    ),
+                    &format!("pair_apart_{a}_{b}"),
+                    &format!("(=> (and u_{a} u_{b} {}) {})", overlap(&a, &b, 0), apart2(&format!("t_{a}"), &format!("t_{b}"))),
                 );
             }
         }
+    }
+    // li1 segments against other nets' pads and straps.
+    for &s in nm.segs.iter().filter(|s| s.1 == Wire::Li1) {
+        let n = nm.seg(s);
+        for (a, d) in p.devices.iter().enumerate() {
+            if d.g == s.0 {
+                continue;
+            }
+            let dn = nm.dev(a);
+            let c = format!("(+ (* 2 slot_{dn}) 1)");
+            // the pad's li1 is 0.33 um tall: a wire one track away is 0.09 um
+            // from it (li.3 wants 0.17)
+            w.assert(
+                &format!("li1_pad_{n}_{dn}"),
+                &format!("(=> (and u_{n} (<= lo_{n} {c}) (<= {c} hi_{n})) {})", apart2(&format!("t_{n}"), &format!("pad_{dn}"))),
+            );
+        }
+        for (ti, tm) in nm.terms.iter().enumerate() {
+            let TermKind::Diff(a, _) = tm.kind else { continue };
+            if tm.net == s.0 {
+                continue;
+            }
+            let tn = nm.term(ti);
+            let c = nm.col(ti);
+            let clear = if p.devices[a].strip == Strip::N { format!("(> t_{n} e_{tn})") } else { format!("(< t_{n} e_{tn})") };
+            w.assert(&format!("li1_strap_{n}_{tn}"), &format!("(=> (and u_{n} st_{tn} (<= lo_{n} {c}) (<= {c} hi_{n})) {clear})"));
+        }
+    }
+    // Straps of one column from the two strips, of different nets.
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        let TermKind::Diff(a, _) = tm.kind else { continue };
+        if p.devices[a].strip != Strip::N {
+            continue;
+        }
+        for (ui, um) in nm.terms.iter().enumerate() {
+            let TermKind::Diff(b, _) = um.kind else { continue };
+            if p.devices[b].strip != Strip::P || um.net == tm.net {
+                continue;
+            }
+            let (tn, un) = (nm.term(ti), nm.term(ui));
+            w.assert(
+                &format!("strap_strap_{tn}_{un}"),
+                &format!("(=> (and st_{tn} st_{un} (= {} {})) (< e_{tn} e_{un}))", nm.col(ti), nm.col(ui)),
+            );
+        }
+    }
+    // Two mcons within one column of each other, of any nets: on one track
+    // they are 0.17 um apart (mcon.2 wants 0.19), one track apart their met1
+    // pads (0.29 x 0.23 um) come 0.11 or 0.12 um apart (m1.2 wants 0.14).
+    // One net's mcons at one place are one mcon.
+    let sites: Vec<(usize, SegId)> = (0..nm.terms.len())
+        .filter(|&ti| !matches!(nm.terms[ti].kind, TermKind::Pin(_)))
+        .flat_map(|ti| nm.segs.iter().filter(move |s| s.1 == Wire::Met1).map(move |&s| (ti, s)))
+        .filter(|&(ti, s)| nm.can_attach(ti, s))
+        .collect();
+    for (x, &(t1, s1)) in sites.iter().enumerate() {
+        for &(t2, s2) in &sites[x + 1..] {
+            let (c1, c2) = (nm.col(t1), nm.col(t2));
+            let (a, b) = (nm.seg(s1), nm.seg(s2));
+            let same_place = if nm.terms[t1].net == nm.terms[t2].net { format!("(and (= {c1} {c2}) (= t_{a} t_{b}))") } else { "false".into() };
+            w.assert(
+                &format!("mcon_{}_{a}_{}_{b}", nm.term(t1), nm.term(t2)),
+                &format!(
+                    "(=> (and {} {} (<= (- {c1} {c2}) 1) (<= (- {c2} {c1}) 1)) (or {same_place} {}))",
+                    nm.attach(t1, s1),
+                    nm.attach(t2, s2),
+                    apart2(&format!("t_{a}"), &format!("t_{b}"))
+                ),
+            );
+        }
+    }
+
+    // Objective: width first, then wire and strap length.
+    if p.optimize {
+        let mut terms = vec!["(* 64 width)".to_string()];
+        for &s in &nm.segs {
+            let n = nm.seg(s);
+            terms.push(format!("(ite u_{n} (+ (- hi_{n} lo_{n}) 2) 0)"));
+        }
+        for (ti, tm) in nm.terms.iter().enumerate() {
+            let TermKind::Diff(a, _) = tm.kind else { continue };
+            let tn = nm.term(ti);
+            let len = if p.devices[a].strip == Strip::N { format!("(- e_{tn} {})", blo - 1) } else { format!("(- {} e_{tn})", bhi + 1) };
+            terms.push(format!("(ite st_{tn} {len} 0)"));
+        }
+        writeln!(w.out, "(declare-const obj Int)").unwrap();
+        writeln!(w.out, "(assert (= obj (+ {})))", terms.join(" ")).unwrap();
+        writeln!(w.out, "(minimize obj)").unwrap();
     }
     w.out.push_str("(check-sat)\n");
     w.out

@@ -97,36 +97,36 @@ pub fn read_answer(p: &Problem, v: &Value) -> Result<Answer> {
                 .iter()
                 .map(|(k, v)| (k.clone(), v.clone()))
                 .collect();
-            let mut slots = Vec::new();
-            for d in &p.devices {
-                let n = &d.name;
-                slots.push(Slot {
-                    slot: get_int(&m, &format!("slot_{n}"))?,
-                    flip: get_bool(&m, &format!("flip_{n}"))?,
-                    pad: get_int(&m, &format!("pad_{n}"))?,
-                    pad_met1: get_bool(&m, &format!("padm_{n}"))?,
+            let nm = super::smt::Names::new(p);
+            let mut places = Vec::new();
+            for a in 0..p.devices.len() {
+                let d = nm.dev(a);
+                places.push(Place {
+                    slot: get_int(&m, &format!("slot_{d}"))?,
+                    flip: get_bool(&m, &format!("flip_{d}"))?,
+                    pad: get_int(&m, &format!("pad_{d}"))?,
                 });
             }
-            let mut wires = Vec::new();
-            for net in &p.nets[..p.n_signal] {
-                let li1 = if get_bool(&m, &format!("useL_{net}"))? { Some(get_int(&m, &format!("L_{net}"))?) } else { None };
-                let met1 = if get_bool(&m, &format!("useM_{net}"))? { Some(get_int(&m, &format!("M_{net}"))?) } else { None };
-                wires.push(NetWires { li1, met1 });
+            let mut segs = BTreeMap::new();
+            for &s in &nm.segs {
+                let n = nm.seg(s);
+                if get_bool(&m, &format!("u_{n}"))? {
+                    segs.insert(
+                        s,
+                        Seg { track: get_int(&m, &format!("t_{n}"))?, lo: get_int(&m, &format!("lo_{n}"))?, hi: get_int(&m, &format!("hi_{n}"))? },
+                    );
+                }
             }
-            let n = p.width() as i64;
-            let mut straps = BTreeMap::new();
-            for s in [Strip::N, Strip::P] {
-                for x in 0..=n {
-                    let node = get_int(&m, &format!("node_{}_{x}", s.tag()))?;
-                    if (node as usize) < p.n_signal && node >= 0 {
-                        straps.insert(
-                            (s, x),
-                            (get_bool(&m, &format!("sL_{}_{x}", s.tag()))?, get_bool(&m, &format!("sM_{}_{x}", s.tag()))?),
-                        );
+            let mut attach = std::collections::BTreeSet::new();
+            for t in 0..nm.terms.len() {
+                for &s in &nm.segs {
+                    if nm.can_attach(t, s) && get_bool(&m, &nm.attach(t, s))? {
+                        attach.insert((t, s));
                     }
                 }
             }
-            Ok(Answer::Sat(Solution { slots, wires, straps }))
+            let width = get_int(&m, "width")?;
+            Ok(Answer::Sat(Solution { places, width, segs, attach }))
         }
         other => bail!("solver answer has no valid status: {other:?}"),
     }
