@@ -1,11 +1,19 @@
 #!/usr/bin/env python3
 """Solve one placement model written by rotary-slice as SMT-LIB2 (QF_LIA).
 
-    python solver/solve.py --backend z3|cpsat MODEL.smt2
+    python solver/solve.py --backend z3|cpsat [--improve-steps N] MODEL.smt2
 
 Prints one JSON object on stdout:
     {"status": "sat",   "backend": B, "model": {"x": 3, "b": true, ...}}
     {"status": "unsat", "backend": B, "core": ["pitch", ...]}
+A file may state one objective, `(minimize NAME)` of a declared Int constant
+(the writer defines it, e.g. by `(assert (= obj (+ ...)))`). It is pursued
+after feasibility: when sat, each further check asks for NAME <= best - 1,
+under the same work limit, at most N times (default 40); unsat proves the
+last model optimal, unknown keeps it. A sat answer then also holds
+    "objective": value of NAME in the model, "optimal": true|false,
+    "improve_steps": checks made after the first (fewer than N and not
+    optimal: a check ran out of its work limit).
 Exit 0 for sat and unsat; 2 for a bad file (the message on stderr names the
 file and what is wrong); 3 when the work limit ran out (status "unknown");
 4 when a solver's answer fails our own check (a bug here, never hidden).
@@ -20,10 +28,13 @@ Runs are reproducible: fixed seeds, one worker, limits by count, never by time.
 
 import argparse
 import json
+import re
 import sys
 
 # Limits by count (z3: rlimit resource units; CP-SAT: conflicts), per check.
 DEFAULT_LIMIT = {"z3": 50_000_000, "cpsat": 2_000_000}
+# Checks after the first one to lower the objective of a (minimize NAME), a count.
+DEFAULT_IMPROVE_STEPS = 40
 # Range of an Int constant that no unnamed constraint bounds (CP-SAT needs one).
 DEFAULT_INT_RANGE = (-1_000_000, 1_000_000)
 
@@ -43,9 +54,13 @@ class Unknown(Exception):
 # ---------------------------------------------------------------------------
 
 def sexprs(text):
-    """Top-level S-expressions of `text` as nested lists of atom strings."""
+    """Top-level S-expressions of `text` as nested lists of atom strings, each
+    with the offsets (start, end) of its text."""
     stack, cur, i, n, line = [], [], 0, len(text), 1
+    spans, start = [], 0
     while i < n:
+        if not stack:  # between top-level items: one may start here
+            start, before = i, len(cur)
         ch = text[i]
         if ch == "\n":
             line += 1
@@ -92,9 +107,16 @@ def sexprs(text):
                 j += 1
             cur.append(text[i:j])
             i = j
+        if not stack and len(cur) > before:
+            spans.append((start, i))
     if stack:
         raise BadInput(f"line {stack[-1][1]}: '(' not closed by the end of the file")
-    return cur
+    return list(zip(cur, spans))
+
+
+def line_at(text, pos):
+    """'line N' of offset `pos` in `text`, for messages."""
+    return "line %d" % (text.count("\n", 0, pos) + 1)
 
 
 def count_named(term):
@@ -104,9 +126,10 @@ def count_named(term):
 
 
 def read_commands(text):
-    """Declarations [(name, sort)] and assertion names [name or None], in file order."""
-    decls, names, options = [], [], {}
-    for cmd in sexprs(text):
+    """Declarations [(name, sort)] and assertion names [name or None], in file
+    order; the options; the objective (name, start, end of its command) or None."""
+    decls, names, options, objective = [], [], {}, None
+    for cmd, (start, end) in sexprs(text):
         if not isinstance(cmd, list) or not cmd or not isinstance(cmd[0], str):
             raise BadInput(f"top-level item {cmd!r} is not a command")
         head = cmd[0]
@@ -130,6 +153,17 @@ def read_commands(text):
             names.append(name)
         elif head == "set-option" and len(cmd) == 3:
             options[cmd[1]] = cmd[2]
+        elif head == "minimize":
+            at = line_at(text, start)
+            if objective is not None:
+                raise BadInput(f"{at}: a second minimize command; at most one objective is supported")
+            if len(cmd) != 2 or not isinstance(cmd[1], str):
+                raise BadInput(f"{at}: {text[start:end][:80]}: minimize takes the name "
+                               "of one declared Int constant")
+            objective = (cmd[1], start, end)
+        elif head == "maximize":
+            raise BadInput(f"{line_at(text, start)}: maximize is not supported; "
+                           "only (minimize NAME) of an Int constant")
         elif head in ("set-logic", "set-info", "check-sat", "get-model",
                       "get-unsat-core", "get-info", "exit"):
             pass
@@ -148,7 +182,16 @@ def read_commands(text):
     clash = sorted(declared & set(labels))
     if clash:
         raise BadInput(f"assertion name(s) also declared as constants: {', '.join(clash)}")
-    return decls, names, options
+    if objective is not None:
+        name, start, _ = objective
+        at = line_at(text, start)
+        sort = dict(decls).get(name)
+        if sort is None:
+            raise BadInput(f"{at}: minimize '{name}': not a declared constant")
+        if sort != "Int":
+            raise BadInput(f"{at}: minimize '{name}': a {sort} constant; "
+                           "the objective must be an Int constant")
+    return decls, names, options, objective
 
 
 class Problem:
@@ -164,12 +207,18 @@ class Problem:
             raise BadInput(f"cannot read: {e.strerror}")
         except UnicodeDecodeError:
             raise BadInput("not UTF-8 text")
-        self.decls, names, options = read_commands(text)
+        self.decls, names, options, objective = read_commands(text)
         if not names:
             raise BadInput("no assertion")
+        self.objective = None
+        if objective is not None:
+            # z3's parser must not see (minimize ...): blank it out, keeping its
+            # line breaks so that z3's line numbers stay right.
+            self.objective, start, end = objective
+            text = text[:start] + re.sub(r"[^\n]", " ", text[start:end]) + text[end:]
         try:
             if ":produce-unsat-cores" in options:
-                parsed = list(z3.parse_smt2_file(path))
+                parsed = list(z3.parse_smt2_string(text))
             else:
                 # Names survive z3's parser only with unsat cores on: add the option,
                 # on the first line so that z3's line numbers stay right.
@@ -291,10 +340,37 @@ def minimize(check, core, order):
 
 
 # ---------------------------------------------------------------------------
+# Objective, after feasibility: descent. `improve(bound)` asks the backend for
+# a model with objective <= bound (one check, same work limit): its values, or
+# None when there is none. Each step asks for one better than the best so far;
+# unsat proves the best optimal, unknown or the step count ends the descent.
+# ---------------------------------------------------------------------------
+
+def descend(model, objective, improve, steps):
+    best, optimal, taken = model, False, 0
+    while taken < steps:
+        taken += 1
+        bound = best[objective] - 1
+        try:
+            better = improve(bound)
+        except Unknown:
+            break  # not proven either way: keep the best
+        if better is None:
+            optimal = True
+            break
+        if better[objective] > bound:
+            raise AssertionError(f"a model with {objective} = {better[objective]} "
+                                 f"was given for {objective} <= {bound}")
+        best = better
+    return {"model": best, "objective": best[objective], "optimal": optimal,
+            "improve_steps": taken}
+
+
+# ---------------------------------------------------------------------------
 # z3 backend
 # ---------------------------------------------------------------------------
 
-def solve_z3(p, seed, limit):
+def solve_z3(p, seed, limit, steps):
     z3 = p.z3
     s = z3.Solver()
     s.set("random_seed", seed)
@@ -307,24 +383,35 @@ def solve_z3(p, seed, limit):
             labels[name] = z3.Bool(name)
             s.add(z3.Implies(labels[name], term))
 
-    def check(names):
-        r = s.check(*[labels[n] for n in names])
+    def check(names, extra=()):
+        r = s.check(*[labels[n] for n in names], *extra)
         if r == z3.sat:
             return "sat"
         if r == z3.unsat:
             return "unsat"
         raise Unknown(f"z3 gave up ({s.reason_unknown()}) within rlimit {limit}")
 
-    all_names = p.names()
-    if check(all_names) == "sat":
+    def model():
         m = s.model()
         values = {}
         for name, sort in p.decls:
             v = m.eval(p.consts[name], model_completion=True)
             values[name] = z3.is_true(v) if sort == "Bool" else v.as_long()
-        return {"status": "sat", "model": values}
-    first = [c.decl().name() for c in s.unsat_core()]
-    return {"status": "unsat", "core": minimize(check, first, all_names)}
+        return values
+
+    all_names = p.names()
+    if check(all_names) == "unsat":
+        first = [c.decl().name() for c in s.unsat_core()]
+        return {"status": "unsat", "core": minimize(check, first, all_names)}
+    out = {"status": "sat", "model": model()}
+    if p.objective is not None:
+        def improve(bound):
+            # The bound holds under a fresh literal, assumed for this check only.
+            below = z3.FreshBool("below")
+            s.add(z3.Implies(below, p.consts[p.objective] <= bound))
+            return model() if check(all_names, [below]) == "sat" else None
+        out.update(descend(out["model"], p.objective, improve, steps))
+    return out
 
 
 # ---------------------------------------------------------------------------
@@ -628,7 +715,7 @@ def scale(a, f):
     return ({v: k * f for v, k in a[0].items() if k * f}, a[1] * f)
 
 
-def solve_cpsat(p, seed, limit, int_range):
+def solve_cpsat(p, seed, limit, int_range, steps):
     t = CpTranslator(p, int_range)
     labels = {}
     for name, term in p.assertions:
@@ -648,9 +735,9 @@ def solve_cpsat(p, seed, limit, int_range):
     prm.max_number_of_conflicts = limit
     state = {}
 
-    def check(names):
+    def check(names, extra=()):
         t.m.clear_assumptions()
-        t.m.add_assumptions([labels[n] for n in names])
+        t.m.add_assumptions([labels[n] for n in names] + list(extra))
         st = solver.solve(t.m)
         if st in (t.cp.OPTIMAL, t.cp.FEASIBLE):
             return "sat"
@@ -662,16 +749,31 @@ def solve_cpsat(p, seed, limit, int_range):
             raise AssertionError("CP-SAT says the model is invalid")
         raise Unknown(f"CP-SAT gave up ({solver.status_name(st)}) within {limit} conflicts")
 
-    all_names = p.names()
-    if check(all_names) == "sat":
+    def model():
         values = {}
         for name, sort in p.decls:
             if sort == "Int":
                 values[name] = int(solver.value(t.ivars[name][0]))
             else:
                 values[name] = bool(solver.boolean_value(t.bvars[name]))
-        return {"status": "sat", "model": values}
-    return {"status": "unsat", "core": minimize(check, state["core"], all_names)}
+        return values
+
+    all_names = p.names()
+    if check(all_names) == "unsat":
+        return {"status": "unsat", "core": minimize(check, state["core"], all_names)}
+    out = {"status": "sat", "model": model()}
+    if p.objective is not None:
+        def improve(bound):
+            # The last solution (every variable) as the hint; the bound holds
+            # under a fresh literal, assumed for this check only.
+            t.m.clear_hints()
+            for i, v in enumerate(solver.response_proto.solution):
+                t.m.add_hint(t.m.get_int_var_from_proto_index(i), v)
+            below = t.m.new_bool_var(f"_below{bound}")
+            t.m.add(t.ivars[p.objective][0] <= bound).only_enforce_if(below)
+            return model() if check(all_names, [below]) == "sat" else None
+        out.update(descend(out["model"], p.objective, improve, steps))
+    return out
 
 
 def main(argv=None):
@@ -682,19 +784,23 @@ def main(argv=None):
                     help="work limit per check: z3 rlimit units or CP-SAT conflicts")
     ap.add_argument("--int-range", default=f"{DEFAULT_INT_RANGE[0]},{DEFAULT_INT_RANGE[1]}",
                     help="LO,HI: CP-SAT domain of an Int constant no unnamed constraint bounds")
+    ap.add_argument("--improve-steps", type=int, default=DEFAULT_IMPROVE_STEPS,
+                    help="checks after the first one to lower the objective of a (minimize NAME)")
     ap.add_argument("model", help="SMT-LIB2 file")
     a = ap.parse_args(argv)
     try:
         lo, hi = (int(x) for x in a.int_range.split(","))
     except ValueError:
         ap.error(f"--int-range {a.int_range!r}: expected LO,HI")
+    if a.improve_steps < 0:
+        ap.error(f"--improve-steps {a.improve_steps}: expected a count >= 0")
     limit = a.limit if a.limit is not None else DEFAULT_LIMIT[a.backend]
     try:
         p = Problem(a.model)
         if a.backend == "z3":
-            out = solve_z3(p, a.seed, limit)
+            out = solve_z3(p, a.seed, limit, a.improve_steps)
         else:
-            out = solve_cpsat(p, a.seed, limit, (lo, hi))
+            out = solve_cpsat(p, a.seed, limit, (lo, hi), a.improve_steps)
         if out["status"] == "sat":
             p.check_model(out["model"])
     except BadInput as e:
@@ -709,6 +815,9 @@ def main(argv=None):
         return 4
     result = {"status": out["status"], "backend": a.backend}
     result["model" if out["status"] == "sat" else "core"] = out.get("model", out.get("core"))
+    for key in ("objective", "optimal", "improve_steps"):  # only with a (minimize NAME)
+        if key in out:
+            result[key] = out[key]
     print(json.dumps(result))
     return 0
 
