@@ -1,19 +1,43 @@
-//! LVS of the abutment array against its hand schematic: the cells abut stage
-//! to stage (stage 0's outputs become stage 1's inputs through the pin bars)
-//! and bit to bit (the power column joins the bits' tracks), or the nets split.
+//! LVS of each abutment array against its hand schematic: the cells abut stage
+//! to stage (stage 0's outputs become stage 1's inputs through the pin bars),
+//! the inputs beyond A come in from the array's left edge on met2, and bit to
+//! bit the power column joins the bits' tracks; or the nets split.
 
+use rotary_slice::cells::structures::STAGE0;
 use rotary_slice::flow::netgen;
-use rotary_slice::{kit::Kit, paths};
+use rotary_slice::{kit::Kit, paths, spice};
+
+/// The devices of `cell`'s hand schematic.
+fn devices(cell: &str) -> usize {
+    spice::read_cell(&paths::schematic(cell), cell).unwrap().devices.len()
+}
 
 #[test]
-fn the_array_matches_its_schematic() {
+fn each_array_matches_its_schematic() {
     let kit = Kit::find("sky130A").unwrap();
-    let gds = paths::gds("rs_ecrl_buf_1_array");
-    assert!(gds.exists(), "{}: run make first", gds.display());
-    let run = paths::run_dir("test-structures", "array-lvs").unwrap();
-    let r = netgen::lvs_gds(&kit, &gds, "rs_ecrl_buf_1_array", &paths::schematic("rs_ecrl_buf_1_array"), &run).unwrap();
-    // A unique match with equal pins, every pin labelled, and no nets joined
-    // by a shared name alone.
-    assert!(r.is_match(), "{:?}", r.report);
-    assert_eq!(r.report.layout_devices, 16, "4 cells of 4 devices");
+    let dir = paths::build().join("gds");
+    let mut arrays: Vec<String> = std::fs::read_dir(&dir)
+        .unwrap_or_else(|e| panic!("{}: {e}: run make first", dir.display()))
+        .filter_map(|e| e.ok()?.path().file_stem()?.to_str().map(String::from))
+        .filter(|s| s.ends_with("_array"))
+        .collect();
+    arrays.sort();
+    let (checked, skipped): (Vec<String>, Vec<String>) = arrays.into_iter().partition(|a| paths::schematic(a).exists());
+    for a in &skipped {
+        eprintln!("{a}: no hand schematic schematics/{a}.spice, not compared");
+    }
+    assert!(checked.iter().any(|a| a == &format!("{STAGE0}_array")), "{}: no {STAGE0}_array: run make first", dir.display());
+    for top in &checked {
+        let cell = top.strip_suffix("_array").unwrap();
+        let run = paths::run_dir("test-structures", &format!("lvs-{top}")).unwrap();
+        let r = netgen::lvs_gds(&kit, &paths::gds(top), top, &paths::schematic(top), &run).unwrap();
+        // A unique match with equal pins, every pin labelled, and no nets
+        // joined by a shared name alone.
+        assert!(r.is_match(), "{top}:\n{}", r.summary());
+        // 2 bits of (the buffer in stage 0 + the cell in stage 1); for the
+        // buffer, 4 buffers.
+        let want = 2 * (devices(STAGE0) + devices(cell));
+        assert_eq!(r.report.layout_devices, want, "{top}: 2 bits x ({STAGE0} + {cell})");
+        println!("{top}: match, {want} devices");
+    }
 }

@@ -3,6 +3,7 @@
 
 pub mod damage;
 pub mod ecrl;
+pub mod standin;
 pub mod structures;
 pub mod tap;
 pub mod template;
@@ -158,6 +159,8 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
     let mut structures = vec![];
     let mut placements = vec![];
     let specs = library_cells()?;
+    // Stage 0 of every array: the buffer, built first (BUILT).
+    let mut stage0: Option<(Cell, Vec<Nm>)> = None;
     for (i, spec) in specs.iter().enumerate() {
         if progress {
             eprintln!("build: {} ({} of {})", spec.name, i + 1, specs.len());
@@ -166,7 +169,13 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
         std::fs::create_dir_all(&dir)?;
         let b = build(spec, pitch, backend, &dir)?;
         let t = structures::taps(&b.drawn.cell, &b.drawn.pc_bar_x, pitch);
-        let a = structures::array(&b.drawn.cell, &b.drawn.pc_bar_x, pitch);
+        if spec.name == structures::STAGE0 {
+            stage0 = Some((b.drawn.cell.clone(), b.drawn.pc_bar_x.clone()));
+        }
+        let (s0, s0_pc) = stage0
+            .as_ref()
+            .with_context(|| format!("{}: its array needs {} (stage 0) built before it", spec.name, structures::STAGE0))?;
+        let a = structures::array(&b.drawn.cell, &b.drawn.pc_bar_x, s0, s0_pc, pitch);
         tops.push(spec.name.clone());
         cells.push(spec.name.clone());
         for s in [&t, &a] {

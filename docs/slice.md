@@ -105,6 +105,19 @@ ended or turned away (VPB turns down, the upper phases turn up).
 *`rs_ecrl_buf_1_array`: bit 0 at the bottom, bit 1 above; stage 0 on PC0, stage 1 on
 PC1; the power column on the right joins VGND, VPB, PC0 and PC1 on met3.*
 
+**Arrays of other cells.** `<cell>_array` of any other cell puts the buffer in
+stage 0 and the cell in stage 1: the buffer's X/X_N meet the cell's A/A_N by
+abutment, and every other input (B, B_N) comes from the array's left edge on
+met2 over the data band, where cells have no met2. Each rail runs on the upper
+track of its window (B on 9, B_N on 11) to a via centred on the stage boundary;
+its met1 landing (0.32 x 0.26 um: via.5a along the wire, via.4a across) lies on
+the cell's pin bar, keeps m1.2 to the next window's bar above, and reaches
+0.16 um into each cell, whose other met1 stays 0.365 um from the edge. The
+label (B0, B0_N, ...) sits on the met2 wire at the left edge. Before a cell can
+be drawn, `cells::standin` gives a cell of its pins without devices, on which
+the array is checked (unit tests in `structures.rs`, KLayout and Magic DRC in
+`tests/structures_standin.rs`).
+
 **Carry.** The full adder of bit i in stage s sends its carry pair out on window
 pair 2 (tracks 12-15) at its right edge; bit i+1's full adder sits in stage s+1,
 one row up. A crossing cell in that boundary takes the pair up on met3 (via, met2
