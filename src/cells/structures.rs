@@ -270,6 +270,8 @@ mod tests {
         let a = lib.get(&top).unwrap();
         let pins: Vec<&str> = a.pins.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(pins, ["A0", "A0_N", "X0", "X0_N", "A1", "A1_N", "X1", "X1_N", "PC0", "PC1", "VPB", "VGND"]);
+        let sch = crate::paths::schematic(&top);
+        assert_eq!(crate::spice::read_cell(&sch, &top).unwrap().pins, pins, "{}", sch.display());
         // No via in the data band (only the phase drops and the power column's).
         let band = (tp::track_y(tp::BAND_LO) - 85, tp::track_y(tp::band_hi(PITCH)) + 85);
         for v in a.shapes.iter().filter(|s| s.layer == Layer::Via1) {
@@ -292,6 +294,9 @@ mod tests {
                 ["A0", "A0_N", "B0", "B0_N", "X0", "X0_N", "A1", "A1_N", "B1", "B1_N", "X1", "X1_N", "PC0", "PC1", "VPB", "VGND"],
                 "{top}"
             );
+            // The order of its hand schematic.
+            let sch = crate::paths::schematic(&top);
+            assert_eq!(crate::spice::read_cell(&sch, &top).unwrap().pins, pins, "{}", sch.display());
             let misses = rule_misses(&lib, &top);
             assert!(misses.is_empty(), "{top}:\n{}", misses.join("\n"));
             let bytes = crate::views::gds::bytes(&lib).unwrap();
