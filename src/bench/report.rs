@@ -56,8 +56,30 @@ fn num(v: f64, decimals: usize) -> String {
     }
 }
 
-pub fn json(cell: &str, pts: &[Figures]) -> String {
-    let mut s = format!("{{\n  \"cell\": \"{cell}\",\n  \"points\": [\n");
+/// The report's JSON: the cell, the chain's figures at each point (the
+/// "points" list, left out when there are none: a cell whose chain is not
+/// simulated yet) and the layout figures (the "layout" member, see
+/// parasitics.rs) when given.
+pub fn json(cell: &str, pts: &[Figures], layout: Option<&super::parasitics::Layout>) -> String {
+    let mut parts = Vec::new();
+    if !pts.is_empty() {
+        parts.push(points_json(pts));
+    }
+    if let Some(l) = layout {
+        parts.push(super::parasitics::json_section(l));
+    }
+    let mut s = format!("{{\n  \"cell\": \"{cell}\"");
+    for p in parts {
+        s.push_str(",\n");
+        s.push_str(&p);
+    }
+    s.push_str("\n}\n");
+    s
+}
+
+/// The "points" member (no trailing comma or line break).
+fn points_json(pts: &[Figures]) -> String {
+    let mut s = String::from("  \"points\": [\n");
     for (i, p) in pts.iter().enumerate() {
         s.push_str(&format!(
             "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"low_margin_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
@@ -73,8 +95,23 @@ pub fn json(cell: &str, pts: &[Figures]) -> String {
             if i + 1 < pts.len() { "," } else { "" }
         ));
     }
-    s.push_str("  ]\n}\n");
+    s.push_str("  ]");
     s
+}
+
+/// The chain's points of an existing report, none when it has no "points"
+/// list (a report of the layout figures alone); a report of another cell is
+/// an error.
+pub fn read_points(path: &Path, cell: &str) -> Result<Vec<Figures>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read the report", path.display()))?;
+    let v: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{}: not JSON", path.display()))?;
+    if v["cell"].as_str() != Some(cell) {
+        bail!("{}: the report names cell {}, not {cell}", path.display(), v["cell"]);
+    }
+    if v.get("points").is_none() {
+        return Ok(vec![]);
+    }
+    Ok(read_json(path)?.1)
 }
 
 /// Reads a report JSON back (for the tests that compare it with a measurement).
@@ -282,7 +319,7 @@ mod tests {
             energy_fj_per_cycle: -0.00001,
             pc_to_x_ns: 1.5,
         };
-        let j = json("c", &[p.clone(), p.clone()]);
+        let j = json("c", &[p.clone(), p.clone()], None);
         assert!(j.contains("\"crest_high_v\": 1.7998"));
         assert!(j.contains("\"low_margin_v\": 0.1802"));
         assert!(j.contains("\"swing_v\": 1.8000"));
@@ -306,6 +343,48 @@ mod tests {
         std::fs::write(&f, "{\"cell\": \"c\", \"points\": [{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.8, \"swing_v\": 0.9, \"energy_fj_per_cycle\": 8, \"pc_to_x_ns\": 1.5}]}").unwrap();
         let e = format!("{:#}", read_json(&f).unwrap_err());
         assert!(e.contains("crest_high_v") && e.contains("r.json"), "{e}");
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn layout_member_beside_the_points_or_alone() {
+        use super::super::parasitics::{ground_nodes, Layout, NetCaps, PairCoupling};
+        let l = Layout {
+            cell: "c".into(),
+            gds: "/x/c.gds".into(),
+            netlist: "/x/c.spice".into(),
+            ground: ground_nodes("VGND"),
+            area_um2: 19.4208,
+            size_um: (2.38, 8.16),
+            nets: vec![NetCaps { net: "X".into(), role: "output", ground_ff: 0.8, total_ff: 1.5 }],
+            pairs: vec![PairCoupling { rail: "X".into(), complement: "X_N".into(), coupling_ff: 0.4 }],
+        };
+        let p = Figures {
+            corner: "tt".into(),
+            temp_c: 27,
+            amplitude_v: 1.8,
+            crest_high_v: 1.8,
+            low_margin_v: 0.18,
+            swing_v: 1.8,
+            track_margin_v: 0.1,
+            energy_fj_per_cycle: 8.0,
+            pc_to_x_ns: 1.5,
+        };
+        let dir = std::env::temp_dir().join(format!("rotary-bench-report-layout-{}", std::process::id()));
+        let f = dir.join("r.json");
+        // beside the points: both read back, the points unchanged
+        write_atomic(&f, &json("c", &[p.clone()], Some(&l))).unwrap();
+        let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&f).unwrap()).unwrap();
+        assert_eq!(v["layout"]["pairs"][0]["coupling_ff"].as_f64(), Some(0.4));
+        assert_eq!(read_json(&f).unwrap().1.len(), 1);
+        assert_eq!(read_points(&f, "c").unwrap().len(), 1);
+        assert!(format!("{:#}", read_points(&f, "d").unwrap_err()).contains("not d"));
+        // alone: no points list, and none read back
+        let alone = json("c", &[], Some(&l));
+        assert!(!alone.contains("points"));
+        write_atomic(&f, &alone).unwrap();
+        assert!(read_points(&f, "c").unwrap().is_empty());
+        assert_eq!(json("c", &[p.clone()], None), format!("{{\n  \"cell\": \"c\",\n{}\n}}\n", points_json(&[p])));
         std::fs::remove_dir_all(&dir).ok();
     }
 }

@@ -3,7 +3,10 @@
 //! point), its read-out compared cycle by cycle with the Verilog model, its
 //! swing judged against spec [swing] (levels at the crest, tracking to the end of
 //! hold; UNMET.md may list it).
-//! `rotary sim report`: the chain at every CI point, reports/<cell>.json and .md.
+//! `rotary sim report`: the chain at every CI point and the layout figures,
+//! reports/<cell>.json and .md.
+//! `rotary sim parasitics`: the layout figures alone (area, wiring capacitance
+//! at tt; bench/parasitics.rs) into the report, keeping its chain figures.
 //! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib] [--report r.json]`:
 //! the independent bench (src/indep) at one point, compared with the Liberty file
 //! and the report.
@@ -18,8 +21,11 @@ pub enum Cmd {
     /// of some corners (--corners), or at every CI point (neither), compared
     /// cycle by cycle with the Verilog model.
     Chain(ChainArgs),
-    /// The chain at every CI point: reports/<cell>.json and reports/<cell>.md.
+    /// The chain at every CI point and the layout figures: reports/<cell>.json and reports/<cell>.md.
     Report(CellArg),
+    /// The layout figures (area, wiring capacitance of the signal nets at tt) into
+    /// reports/<cell>.json and .md, keeping the chain's figures; for a cell with no chain report too.
+    Parasitics(CellArg),
     /// The independent bench (src/indep) at one point, compared with the Liberty file and the report.
     Resim(ResimArgs),
 }
@@ -77,6 +83,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
     let cell = match &cmd {
         Cmd::Chain(a) => &a.c,
         Cmd::Report(a) => a,
+        Cmd::Parasitics(a) => a,
         Cmd::Resim(a) => &a.c,
     }
     .cell
@@ -154,10 +161,21 @@ pub fn run(cmd: Cmd) -> Result<()> {
             }
             let runs = bench::run_points(&cell, &pts, None, "report")?;
             let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
+            let layout = bench::parasitics::measure_cell(&cell)?;
             let md = bench::report::markdown(&cell, &runs, &spec.swing)?;
-            bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs))?;
+            let md = bench::parasitics::splice_markdown(&md, &bench::parasitics::markdown_section(&layout));
+            bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs, Some(&layout)))?;
             bench::report::write_atomic(&crate::paths::report_md(&cell), &md)?;
             println!("sim: wrote {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
+            Ok(())
+        }
+        Cmd::Parasitics(_) => {
+            let layout = bench::parasitics::measure_cell(&cell)?;
+            for l in bench::parasitics::describe(&layout) {
+                println!("sim: parasitics {l}");
+            }
+            bench::parasitics::write_reports(&layout)?;
+            println!("sim: wrote the layout figures into {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
             Ok(())
         }
         Cmd::Resim(o) => {

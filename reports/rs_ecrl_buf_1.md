@@ -97,3 +97,26 @@ when the data changes.
 | ss | -40 | 9.676 | 0.438 | 23.466 | 0.373 | 9.681 | 0.438 | 23.466 | 0.468 |
 | ss | 27 | 13.238 | 0.505 | 25.927 | 0.396 | 13.238 | 0.505 | 25.927 | 0.509 |
 | ss | 125 | 7.297 | 0.707 | 8.820 | 0.592 | 7.297 | 0.707 | 8.820 | 0.589 |
+
+## Layout parasitics
+
+Written by `rotary sim parasitics` (src/bench/parasitics.rs) from build/gds/rs_ecrl_buf_1.gds (its prBoundary, 235/4) and the
+extraction with parasitic capacitance at tt, build/pex/tt/rs_ecrl_buf_1.spice (Magic, cthresh 0). The capacitances are
+the extraction's C elements, the wiring alone: the transistors' own capacitances are in their models.
+To ground: the C elements between the net and VGND, VSUBS, 0. Total: between the net and every other node
+(ground, the other signals, PC, VPB). Coupling: between the two rails of a dual-rail pair. The
+independent bench (src/indep/layout.rs) finds each figure again by simulation.
+
+Area: 19.4208 um2 (2.380 x 8.160 um).
+
+| net | role | to ground (fF) | total (fF) |
+|-----|------|---------------:|-----------:|
+| A | input | 0.26575 | 0.68796 |
+| A_N | input | 0.29420 | 0.58540 |
+| X | output | 0.79942 | 1.56497 |
+| X_N | output | 0.82077 | 1.40146 |
+
+| pair | coupling (fF) |
+|------|--------------:|
+| A / A_N | 0.15328 |
+| X / X_N | 0.40167 |
