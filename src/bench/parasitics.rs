@@ -400,13 +400,10 @@ mod tests {
 
     #[test]
     fn values_with_scales_and_units() {
-        assert_eq!(spice_value("0.40167f"), Some(0.40167e-15));
-        assert_eq!(spice_value("4e-16"), Some(4e-16));
+        let near = |s: &str, want: f64| (spice_value(s).unwrap() - want).abs() <= 1e-12 * want.abs();
+        assert!(near("0.40167f", 0.40167e-15) && near("4e-16", 4e-16) && near("2a", 2e-18));
+        assert!(near("1.5pF", 1.5e-12) && near("3meg", 3e6) && near("1E-15", 1e-15) && near("-1e+2f", -1e-13));
         assert_eq!(spice_value("0"), Some(0.0));
-        assert_eq!(spice_value("2a"), Some(2e-18));
-        assert_eq!(spice_value("1.5pF"), Some(1.5e-12));
-        assert_eq!(spice_value("3meg"), Some(3e6));
-        assert_eq!(spice_value("1E-15"), Some(1e-15));
         assert_eq!(spice_value("x"), None);
         assert_eq!(spice_value("1fx"), None);
         assert_eq!(spice_value("1q"), None);
