@@ -65,7 +65,7 @@ fn rotary(args: &[&str]) -> (i32, String, String) {
 const GROUPS: [(&str, &[&str]); 5] = [
     ("build", &["cells", "cell", "lef", "damage"]),
     ("signoff", &["drc", "lvs", "pex", "lef", "xor", "cell"]),
-    ("sim", &["chain", "report", "resim"]),
+    ("sim", &["chain", "report", "parasitics", "resim"]),
     ("lib", &["characterize", "all"]),
     ("ci", &["cpu-budget"]),
 ];
@@ -90,7 +90,7 @@ fn help_prints_usage_for_rotary_every_group_and_every_command() {
     // a group without its command prints the group's usage, and fails
     let (code, _, err) = rotary(&["sim"]);
     assert_ne!(code, 0);
-    assert!(err.contains("Usage: rotary sim") && err.contains("give a sub-command: chain, report, resim"), "{err}");
+    assert!(err.contains("Usage: rotary sim") && err.contains("give a sub-command: chain, report, parasitics, resim"), "{err}");
 }
 
 #[test]
@@ -101,7 +101,7 @@ fn unknown_options_and_sub_commands_name_the_valid_ones_and_start_nothing() {
     let cases: [(&[&str], &str); 8] = [
         // the measured case: this started the six-corner run
         (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --kit"),
-        (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, resim"),
+        (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, parasitics, resim"),
         (&["build", "cells", "--pich", "18"], "rotary build cells: unknown option '--pich'; the valid ones: --pitch, --backend, --kit"),
         (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef, damage"),
         (&["signoff", "drc", "--gds", "a.gds", "--top", "t", "--tol", "magic"], "rotary signoff drc: unknown option '--tol'; the valid ones: --gds, --top, --tool, --kit"),
@@ -143,6 +143,7 @@ fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
         vec!["signoff", "cell"],
         vec!["sim", "chain"],
         vec!["sim", "report"],
+        vec!["sim", "parasitics", "--cell", "rs_ecrl_buf_1"],
         vec!["sim", "resim"],
         vec!["lib", "characterize", "--corner", "tt", "--temp", "27"],
         vec!["lib", "all"],
@@ -291,7 +292,7 @@ fn make_help_lists_every_target() {
 fn every_rotary_command_of_the_makefiles_parses() {
     let root = paths::root();
     let mut seen = 0;
-    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "drc", "lvs", "pex", "signoff-lef", "signoff", "sim", "report", "sim-corners"] {
+    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "drc", "lvs", "pex", "signoff-lef", "signoff", "sim", "report", "parasitics", "sim-corners"] {
         let out = Command::new("make")
             .current_dir(&root)
             .args(["-n", "--no-print-directory", "-o", "rust", "-o", "venv", t, "ROTARY=XROTARYX"])
@@ -309,7 +310,7 @@ fn every_rotary_command_of_the_makefiles_parses() {
             seen += 1;
         }
     }
-    assert!(seen >= 14, "{seen}");
+    assert!(seen >= 15, "{seen}");
     // and the forms the README and docs/ give
     for l in [
         "sim chain --corner tt --temp 27",

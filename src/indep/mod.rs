@@ -10,7 +10,9 @@
 //! - run.rs: its own ngspice runner and result reader;
 //! - liberty.rs: its own Liberty reader (no code of views::liberty);
 //! - compare.rs: the comparison within spec [tolerance].independent_sim_rel;
-//! - plant.rs: the planted copies the comparison must catch.
+//! - plant.rs: the planted copies the comparison must catch;
+//! - layout.rs: the report's layout figures (area, wiring capacitance) found
+//!   again by simulation on the extraction's C cards.
 //!
 //! At each point (corner, temperature) four runs: the delay tables (one cell
 //! copy per load), the max_capacitance search (only where the largest load
@@ -19,6 +21,7 @@
 pub mod compare;
 pub mod data;
 pub mod deck;
+pub mod layout;
 pub mod liberty;
 pub mod plant;
 pub mod run;

@@ -143,6 +143,78 @@ pub fn scale_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, n
     Ok(())
 }
 
+fn layout_mut<'a>(report: &'a mut serde_json::Value) -> Result<&'a mut serde_json::Value> {
+    report.get_mut("layout").context("no layout section")
+}
+
+fn layout_net<'a>(report: &'a mut serde_json::Value, net: &str) -> Result<&'a mut serde_json::Value> {
+    layout_mut(report)?["nets"]
+        .as_array_mut()
+        .context("no nets list")?
+        .iter_mut()
+        .find(|e| e["net"].as_str() == Some(net))
+        .with_context(|| format!("no net {net}"))
+}
+
+fn layout_pair<'a>(report: &'a mut serde_json::Value, rail: &str) -> Result<&'a mut serde_json::Value> {
+    layout_mut(report)?["pairs"]
+        .as_array_mut()
+        .context("no pairs list")?
+        .iter_mut()
+        .find(|e| e["rail"].as_str() == Some(rail))
+        .with_context(|| format!("no pair of {rail}"))
+}
+
+fn scale_number(v: &mut serde_json::Value, name: &str, f: f64) -> Result<()> {
+    let x = v[name].as_f64().with_context(|| format!("no number {name}"))?;
+    v[name] = serde_json::json!(x * f);
+    Ok(())
+}
+
+/// The layout's area multiplied by `f`.
+pub fn scale_layout_area(report: &mut serde_json::Value, f: f64) -> Result<()> {
+    scale_number(layout_mut(report)?, "area_um2", f)
+}
+
+/// A net's figure (c_ground_ff, c_total_ff) multiplied by `f`.
+pub fn scale_layout_net(report: &mut serde_json::Value, net: &str, name: &str, f: f64) -> Result<()> {
+    scale_number(layout_net(report, net)?, name, f)
+}
+
+/// The coupling of the pair whose rail is `rail` multiplied by `f`.
+pub fn scale_layout_coupling(report: &mut serde_json::Value, rail: &str, f: f64) -> Result<()> {
+    scale_number(layout_pair(report, rail)?, "coupling_ff", f)
+}
+
+/// The two rails' figures exchanged (each net's entry under the other's name).
+pub fn swap_layout_nets(report: &mut serde_json::Value, a: &str, b: &str) -> Result<()> {
+    layout_net(report, a)?;
+    layout_net(report, b)?;
+    layout_net(report, a)?["net"] = serde_json::json!("\u{1}");
+    layout_net(report, b)?["net"] = serde_json::json!(a);
+    layout_net(report, "\u{1}")?["net"] = serde_json::json!(b);
+    Ok(())
+}
+
+/// The complement rail counted as ground: each rail's capacitance to ground
+/// grows by the pair's coupling.
+pub fn coupling_into_ground(report: &mut serde_json::Value, rail: &str, complement: &str) -> Result<()> {
+    let c = layout_pair(report, rail)?["coupling_ff"].as_f64().context("no coupling_ff")?;
+    for n in [rail, complement] {
+        let e = layout_net(report, n)?;
+        let g = e["c_ground_ff"].as_f64().context("no c_ground_ff")?;
+        e["c_ground_ff"] = serde_json::json!(g + c);
+    }
+    Ok(())
+}
+
+/// The pair's coupling reported as the rail's capacitance to ground.
+pub fn ground_as_coupling(report: &mut serde_json::Value, rail: &str) -> Result<()> {
+    let g = layout_net(report, rail)?["c_ground_ff"].as_f64().context("no c_ground_ff")?;
+    layout_pair(report, rail)?["coupling_ff"] = serde_json::json!(g);
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::super::liberty::{parse, pin_cap, table};
@@ -196,6 +268,33 @@ mod tests {
         assert_eq!(table(&p, "c", "A", "PC", "hold_rising", "fall_constraint").unwrap().at(0.0, 0.0), 3.0);
         assert_eq!(super::super::liberty::pin_number(&p, "c", "X", "max_capacitance").unwrap(), 6.5);
         assert!(set_value(&mut p, "c", "X", "PC", "rising_edge", "cell_rise", Some(3.0), 7.0).is_err());
+    }
+
+    #[test]
+    fn layout_plants() {
+        let base = serde_json::json!({"layout": {"area_um2": 19.42,
+            "nets": [{"net": "X", "c_ground_ff": 0.8, "c_total_ff": 1.5}, {"net": "X_N", "c_ground_ff": 0.82, "c_total_ff": 1.4}],
+            "pairs": [{"rail": "X", "complement": "X_N", "coupling_ff": 0.4}]}});
+        let n = |r: &serde_json::Value, i: usize, k: &str| r["layout"]["nets"][i][k].as_f64().unwrap();
+        let mut r = base.clone();
+        scale_layout_area(&mut r, 2.0).unwrap();
+        scale_layout_net(&mut r, "X_N", "c_total_ff", 2.0).unwrap();
+        scale_layout_coupling(&mut r, "X", 2.0).unwrap();
+        assert_eq!(r["layout"]["area_um2"].as_f64(), Some(38.84));
+        assert_eq!((n(&r, 0, "c_total_ff"), n(&r, 1, "c_total_ff")), (1.5, 2.8));
+        assert_eq!(r["layout"]["pairs"][0]["coupling_ff"].as_f64(), Some(0.8));
+        let mut r = base.clone();
+        swap_layout_nets(&mut r, "X", "X_N").unwrap();
+        assert_eq!((r["layout"]["nets"][0]["net"].as_str(), n(&r, 0, "c_ground_ff")), (Some("X_N"), 0.8));
+        assert_eq!(r["layout"]["nets"][1]["net"].as_str(), Some("X"));
+        let mut r = base.clone();
+        coupling_into_ground(&mut r, "X", "X_N").unwrap();
+        assert!((n(&r, 0, "c_ground_ff") - 1.2).abs() < 1e-12 && (n(&r, 1, "c_ground_ff") - 1.22).abs() < 1e-12);
+        let mut r = base.clone();
+        ground_as_coupling(&mut r, "X").unwrap();
+        assert_eq!(r["layout"]["pairs"][0]["coupling_ff"].as_f64(), Some(0.8));
+        assert!(swap_layout_nets(&mut r, "X", "Y").is_err() && scale_layout_coupling(&mut r, "A", 2.0).is_err());
+        assert!(scale_layout_area(&mut serde_json::json!({}), 2.0).is_err());
     }
 
     #[test]
