@@ -142,7 +142,8 @@ pub fn spice_value(s: &str) -> Option<f64> {
 pub fn read_caps(text: &str, cell: &str, what: &str) -> Result<(Vec<String>, Vec<Cap>)> {
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (i, raw) in text.lines().enumerate() {
-        let t = raw.trim();
+        // a `$` starts a comment (Magic marks a node `$ **FLOATING`)
+        let t = raw.split('$').next().unwrap_or("").trim();
         if t.is_empty() || t.starts_with('*') {
             continue;
         }
@@ -392,7 +393,7 @@ mod tests {
         .subckt c A A_N X\n+ X_N PC VPB VGND\n\
         X0 VGND A_N X VGND sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.9 as=0.1 ps=1 w=0.42 l=0.15\n\
         C0 PC A 0.00328f\nC1 A_N PC 0\nC2 A_N A 0.15f\nC13 X X_N 0.40167f\nC14 X_N X 1e-18\n\
-        C18 X VGND 0.79942f\nC19 VGND X_N 0.82077f\nC20 X VSUBS 0.01f\nC21 w_1_2# X 0.1f\nC22 X 0 2a\n.ends\n";
+        C18 X VGND 0.79942f\nC19 VGND X_N 0.82077f\nC20 X VSUBS 0.01f\nC21 w_1_2# X 0.1f\nC22 X 0 2a $ **FLOATING\n.ends\n";
 
     fn pairs() -> Vec<(String, String, &'static str)> {
         vec![("A".into(), "A_N".into(), "input"), ("X".into(), "X_N".into(), "output")]

@@ -157,7 +157,7 @@ mod tests {
     #[test]
     fn unknown_sub_commands_and_options_name_the_valid_ones() {
         let t = err(&["sim", "chian"]);
-        assert!(t.contains("rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, resim"), "{t}");
+        assert!(t.contains("rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, parasitics, resim"), "{t}");
         let t = err(&["sim", "chain", "--bogus", "x"]);
         assert!(t.contains("rotary sim chain: unknown option '--bogus'") && t.contains("--corner") && t.contains("--netlist"), "{t}");
         let t = err(&["bild"]);

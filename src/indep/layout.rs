@@ -102,7 +102,9 @@ pub fn cap_circuit(text: &str, cell: &str, what: &str) -> Result<CapCircuit> {
         });
         format!("n{i}")
     };
-    for (i, l) in text.lines().enumerate() {
+    for (i, line) in text.lines().enumerate() {
+        // what follows a `$` is a comment (Magic writes `$ **FLOATING`)
+        let l = line.split('$').next().unwrap_or("");
         let w: Vec<&str> = l.split_whitespace().collect();
         let Some(first) = w.first() else { continue };
         if !in_cell {
@@ -309,7 +311,7 @@ mod tests {
     use super::*;
 
     const NET: &str = "* x\n.subckt c A A_N\n+ X X_N VGND\nX0 VGND A_N X VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n\
-        C0 X X_N 0.4f\nc1 x X 1f\nC2 a_1_2# X 0\nC3 X 0 2e-18\n.ends\n.subckt other B\nC0 B 0 1f\n.ends\n";
+        C0 X X_N 0.4f\nc1 x X 1f $ **FLOATING\nC2 a_1_2# X 0\nC3 X 0 2e-18\n.ends\n.subckt other B\nC0 B 0 1f\n.ends\n";
 
     #[test]
     fn only_the_c_cards_stay_with_their_nodes_renamed() {

@@ -149,6 +149,12 @@ listed cells not yet built. Every Liberty entry type and every reported figure i
 compared at every CI point with an independent bench (`src/indep`, its own decks,
 runner and Liberty reader) within 5 % (`tests/sim_indep.rs`, with planted copies
 it must catch); `rotary sim resim --corner tt --temp 27` runs it at one point.
+The layout figures of each logic cell (its area; each signal rail's wiring
+capacitance to ground and in total, and the coupling of each dual-rail pair, from
+the tt extraction) are the `layout` section of its report, written by
+`make parasitics CELL=<cell>` (also for a cell with no chain report yet) and by
+`make report`; `tests/sim_parasitics.rs` finds them again by simulation on the
+extraction's capacitors alone (`src/indep/layout.rs`), with planted copies.
 
 ## Packages
 
