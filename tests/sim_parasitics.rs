@@ -122,7 +122,7 @@ fn committed_layout_figures_are_the_current_layout() {
 /// buffer today tells each plant: its rails' totals differ by 10 to 15 % of
 /// the larger, its couplings are about half the ground capacitance.)
 fn differ(a: f64, b: f64, rel: f64) -> bool {
-    (a - b).abs() > 2.0 * rel * a.abs().max(b.abs())
+    (a - b).abs() > 2.0 * rel * a.abs().max(b.abs()) && (a - b).abs() > 2.0 * layout::FF_RESOLUTION
 }
 
 #[test]
@@ -149,17 +149,21 @@ fn planted_layout_copies_are_caught_by_the_independent_bench() {
             let mut p = rep.clone();
             plant::scale_layout_area(&mut p, f).unwrap();
             check("area scaled", &p, &["layout/area_um2".to_string()]);
+            // a figure of zero (two rails with no capacitor between them) is the same scaled
+            let nonzero = |k: &String| differ(base[k].measured, f * base[k].measured, rel);
             for net in m.nets.keys() {
                 for k in ["c_ground_ff", "c_total_ff"] {
                     let mut p = rep.clone();
                     plant::scale_layout_net(&mut p, net, k, f).unwrap();
-                    check("net figure scaled", &p, &[format!("layout/{net}/{k}")]);
+                    let req: Vec<String> = [format!("layout/{net}/{k}")].into_iter().filter(nonzero).collect();
+                    check("net figure scaled", &p, &req);
                 }
             }
             for (a, b, _) in &m.couplings {
                 let mut p = rep.clone();
                 plant::scale_layout_coupling(&mut p, a, f).unwrap();
-                check("coupling scaled", &p, &[format!("layout/{a}-{b}/coupling_ff")]);
+                let req: Vec<String> = [format!("layout/{a}-{b}/coupling_ff")].into_iter().filter(nonzero).collect();
+                check("coupling scaled", &p, &req);
             }
         }
         for (a, b, c) in &m.couplings {
@@ -178,7 +182,7 @@ fn planted_layout_copies_are_caught_by_the_independent_bench() {
             // (c) the complement rail counted as ground
             let mut p = rep.clone();
             plant::coupling_into_ground(&mut p, a, b).unwrap();
-            let req: Vec<String> = [a, b].iter().map(|n| format!("layout/{n}/c_ground_ff")).filter(|k| *c > 2.0 * rel * base[k].measured).collect();
+            let req: Vec<String> = [a, b].iter().map(|n| format!("layout/{n}/c_ground_ff")).filter(|k| differ(base[k].measured, base[k].measured + c, rel)).collect();
             check("coupling counted as ground", &p, &req);
             // (d) the ground capacitance reported as the coupling
             let mut p = rep.clone();

@@ -360,17 +360,21 @@ pub fn splice_markdown(md: &str, section: &str) -> String {
 /// keeping the chain's points and sections when the report has them (a cell
 /// without a chain report gets a report with the layout figures alone).
 pub fn write_reports(l: &Layout) -> Result<()> {
-    let jp = crate::paths::report_json(&l.cell);
-    let points = if jp.is_file() { super::report::read_points(&jp, &l.cell)? } else { vec![] };
-    let mp = crate::paths::report_md(&l.cell);
+    write_reports_to(l, &crate::paths::report_json(&l.cell), &crate::paths::report_md(&l.cell))
+}
+
+/// write_reports() into the JSON report `jp` and the Markdown report `mp`.
+/// Both are read before either is written: a bad report stops it unchanged.
+pub fn write_reports_to(l: &Layout, jp: &Path, mp: &Path) -> Result<()> {
+    let points = if jp.is_file() { super::report::read_points(jp, &l.cell)? } else { vec![] };
     let md = if mp.is_file() {
-        let old = std::fs::read_to_string(&mp).with_context(|| format!("{}: cannot read", mp.display()))?;
+        let old = std::fs::read_to_string(mp).with_context(|| format!("{}: cannot read", mp.display()))?;
         splice_markdown(&old, &markdown_section(l))
     } else {
         format!("# {}: measured figures\n\n{}", l.cell, markdown_section(l))
     };
-    super::report::write_atomic(&jp, &super::report::json(&l.cell, &points, Some(l)))?;
-    super::report::write_atomic(&mp, &md)
+    super::report::write_atomic(jp, &super::report::json(&l.cell, &points, Some(l)))?;
+    super::report::write_atomic(mp, &md)
 }
 
 /// One line per figure, for the command's output.
@@ -482,5 +486,39 @@ mod tests {
         let mid = format!("# c\n\n{sec}\n## Later\n\nmore\n");
         let again = splice_markdown(&mid, &markdown_section(&l2));
         assert!(again.contains("| X / X_N | 0.10000 |") && again.ends_with("\n## Later\n\nmore\n"), "{again}");
+    }
+
+    #[test]
+    fn a_cell_without_a_chain_report_gets_the_layout_alone_and_a_chain_report_keeps_its_points() {
+        let dir = std::env::temp_dir().join(format!("rotary-parasitics-reports-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let (jp, mp) = (dir.join("c.json"), dir.join("c.md"));
+        let l = layout();
+        write_reports_to(&l, &jp, &mp).unwrap();
+        let v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&jp).unwrap()).unwrap();
+        assert_eq!(v["cell"], "c");
+        assert!(v.get("points").is_none() && v["layout"]["nets"][0]["net"] == "X");
+        let md = std::fs::read_to_string(&mp).unwrap();
+        assert!(md.starts_with("# c: measured figures\n\n## Layout parasitics\n"), "{md}");
+        // a chain report: its points and sections stay, the layout is added, then replaced
+        let pt = "{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.800, \"crest_high_v\": 1.8000, \"low_margin_v\": 0.1794, \"swing_v\": 1.7994, \"track_margin_v\": 0.0966, \"energy_fj_per_cycle\": 8.2797, \"pc_to_x_ns\": 1.5311}";
+        let chain = format!("{{\n  \"cell\": \"c\",\n  \"points\": [\n    {pt}\n  ]\n}}\n");
+        std::fs::write(&jp, &chain).unwrap();
+        std::fs::write(&mp, "# c: measured figures\n\n## Definitions\n\nx\n").unwrap();
+        write_reports_to(&l, &jp, &mp).unwrap();
+        let mut l2 = l.clone();
+        l2.area_um2 = 1.0;
+        write_reports_to(&l2, &jp, &mp).unwrap();
+        let text = std::fs::read_to_string(&jp).unwrap();
+        assert!(text.starts_with(chain.trim_end().trim_end_matches('}').trim_end()), "{text}");
+        assert!(text.contains("\"area_um2\": 1.0000,") && text.matches("\"layout\"").count() == 1, "{text}");
+        let md = std::fs::read_to_string(&mp).unwrap();
+        assert!(md.starts_with("# c: measured figures\n\n## Definitions\n\nx\n\n## Layout parasitics\n") && md.matches(MD_HEADING).count() == 1);
+        // a report of another cell is refused, and nothing is written
+        std::fs::write(&jp, chain.replace("\"c\"", "\"d\"")).unwrap();
+        let before = std::fs::read_to_string(&mp).unwrap();
+        assert!(format!("{:#}", write_reports_to(&l, &jp, &mp).unwrap_err()).contains("not c"));
+        assert_eq!(std::fs::read_to_string(&mp).unwrap(), before);
+        std::fs::remove_dir_all(&dir).ok();
     }
 }
