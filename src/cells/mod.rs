@@ -10,7 +10,7 @@ pub mod template;
 pub mod tiling;
 
 use crate::geom::{Cell, Nm, PinUse};
-use crate::place::solve::{solve, Answer, Backend};
+use crate::place::solve::{place, Answer, Backend};
 use crate::place::{check, Problem, Side, Template};
 use crate::spice;
 use anyhow::{bail, Context, Result};
@@ -121,7 +121,11 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
     let suffix = crate::spec::Spec::load()?.library.complement_suffix;
     let problem = Problem::from_schematic(&sub, template, &["PC", "VGND", "VPB"], &pins, &suffix)?;
-    match solve(&problem, backend, run_dir)? {
+    match place(&problem, backend, run_dir)?.0 {
+        Answer::Unknown => bail!(
+            "{}: no answer at a pitch of {pitch} tracks within the solver's work limit (neither sat nor unsat)",
+            spec.name
+        ),
         Answer::Unsat(core) => bail!(
             "unsat: pitch {pitch} tracks is too tight for {} (not widened); binding constraints: {}",
             spec.name,

@@ -214,6 +214,15 @@ pub fn check(p: &Problem, s: &Solution) -> Result<Routed> {
         st.end = if strip == Strip::N { st.end.max(end) } else { st.end.min(end) };
     }
     let straps: Vec<Strap> = strap_map.values().copied().collect();
+    let mut mcon_track: BTreeMap<usize, i64> = BTreeMap::new();
+    for &(ti, id) in &s.attach {
+        if id.1 == Wire::Met1 && !matches!(terms[ti].kind, TermKind::Pin(_)) {
+            let t = s.segs[&id].track;
+            if *mcon_track.entry(ti).or_insert(t) != t {
+                bail!("attach_{}: one terminal touches met1 on two tracks (it has one mcon)", p.term_name(&terms[ti]));
+            }
+        }
+    }
     let mut mcons = BTreeSet::new();
     for &(ti, id) in &s.attach {
         if id.1 == Wire::Met1 && !matches!(terms[ti].kind, TermKind::Pin(_)) {

@@ -129,9 +129,8 @@ pub struct Problem {
     pub n_signal: usize,
     pub devices: Vec<PDevice>,
     pub pins: Vec<PPin>,
-    /// The most gate slots the cell may use (its width bound). Any order of
-    /// the larger strip with a break between every two devices fits in
-    /// 2n - 1 slots, the default.
+    /// The most gate slots the cell may use (its width bound): by default
+    /// the larger strip's n devices and n / 2 breaks.
     pub max_slots: i64,
     /// Segments per layer of a net with more than two terminals (a net of two
     /// terminals gets one per layer).
@@ -141,6 +140,18 @@ pub struct Problem {
     pub pairs: Vec<(usize, usize)>,
     /// Minimise width, then wire length, after feasibility.
     pub optimize: bool,
+    /// A device order fixed in advance (a heuristic's): the model then only
+    /// routes it. None: the model chooses the order too.
+    pub fixed: Option<Fixed>,
+}
+
+/// Slots and flips decided before solving (None: the model chooses that
+/// device's), and the width (None: the model chooses it).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Fixed {
+    /// (slot, flip) per device.
+    pub places: Vec<Option<(i64, bool)>>,
+    pub width: Option<i64>,
 }
 
 impl Problem {
@@ -277,10 +288,11 @@ impl Problem {
             n_signal,
             devices,
             pins: ppins,
-            max_slots: 2 * largest - 1,
+            max_slots: largest + largest / 2,
             max_segments: 2,
             pairs,
-            optimize: false,
+            optimize: true,
+            fixed: None,
         })
     }
 }

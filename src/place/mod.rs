@@ -10,6 +10,8 @@
 pub mod check;
 pub mod data;
 pub mod smt;
+pub mod order;
 pub mod solve;
+pub mod stress;
 
 pub use data::*;

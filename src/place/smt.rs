@@ -5,8 +5,9 @@
 //!
 //! Constants: slot_/flip_/pad_<device>, width; per segment S = <net>_<L|M><j>:
 //! u_S (in use), t_S (track), lo_S/hi_S (end columns), lv_S (connectivity
-//! level); per terminal T: a_T_S (attaches to S), lv_T, and for a diffusion
-//! terminal st_T (has a strap) and e_T (the track where its strap ends).
+//! level); per terminal T: a_T_S (attaches to S), lv_T, hm_T and mt_T (its
+//! one mcon and the track it is on), and for a diffusion terminal st_T (has a
+//! strap) and e_T (the track where its strap ends).
 
 use super::data::*;
 use std::fmt::Write;
@@ -18,6 +19,9 @@ pub fn sym(s: &str) -> String {
 
 struct W {
     out: String,
+    /// Write assertions unnamed (a restricted model, whose unsat is never
+    /// reported: the solver then skips the core).
+    anonymous: bool,
 }
 
 impl W {
@@ -29,7 +33,11 @@ impl W {
         writeln!(self.out, "(declare-const {n} Bool)").unwrap();
     }
     fn assert(&mut self, name: &str, e: &str) {
-        writeln!(self.out, "(assert (! {e} :named {name}))").unwrap();
+        if self.anonymous {
+            writeln!(self.out, "(assert {e}) ; {name}").unwrap();
+        } else {
+            writeln!(self.out, "(assert (! {e} :named {name}))").unwrap();
+        }
     }
 }
 
@@ -85,19 +93,61 @@ impl<'a> Names<'a> {
         let tm = &self.terms[t];
         tm.net == s.0 && !(matches!(tm.kind, TermKind::Pin(_)) && s.1 == Wire::Li1)
     }
-    /// The column of terminal t as an SMT term.
+    /// A device's fixed (slot, flip), if the order fixes it.
+    pub fn fixed(&self, a: usize) -> Option<(i64, bool)> {
+        self.p.fixed.as_ref()?.places[a]
+    }
+    /// The slot of device a: a number when fixed, else its constant.
+    pub fn slot(&self, a: usize) -> String {
+        match self.fixed(a) {
+            Some((sl, _)) => sl.to_string(),
+            None => format!("slot_{}", self.dev(a)),
+        }
+    }
+    /// The column of terminal t as an SMT term (a number when fixed).
     pub fn col(&self, t: usize) -> String {
+        if let Some(c) = self.fixed_col(t) {
+            return i(c);
+        }
         match self.terms[t].kind {
-            TermKind::Gate(a) => format!("(+ (* 2 slot_{}) 1)", self.dev(a)),
+            TermKind::Gate(a) => self.gate_col(a),
             TermKind::Diff(a, drain) => {
                 let (flipped, plain) = if drain { (0, 2) } else { (2, 0) };
                 format!("(+ (* 2 slot_{d}) (ite flip_{d} {flipped} {plain}))", d = self.dev(a))
             }
             TermKind::Pin(k) => match self.p.pins[k].side {
                 Side::Left => "(- 1)".into(),
-                Side::Right => "(+ (* 2 width) 1)".into(),
+                Side::Right => format!("(+ (* 2 {}) 1)", self.width()),
             },
         }
+    }
+    /// The column of terminal t when its device is fixed (pins: when the width is).
+    pub fn fixed_col(&self, t: usize) -> Option<i64> {
+        match self.terms[t].kind {
+            TermKind::Gate(a) => self.fixed(a).map(|(sl, _)| 2 * sl + 1),
+            TermKind::Diff(a, drain) => self.fixed(a).map(|(sl, fl)| 2 * sl + if drain != fl { 2 } else { 0 }),
+            TermKind::Pin(k) => match self.p.pins[k].side {
+                Side::Left => Some(-1),
+                Side::Right => self.p.fixed.as_ref().and_then(|f| f.width).map(|w| 2 * w + 1),
+            },
+        }
+    }
+    pub fn gate_col(&self, a: usize) -> String {
+        match self.fixed(a) {
+            Some((sl, _)) => (2 * sl + 1).to_string(),
+            None => format!("(+ (* 2 slot_{}) 1)", self.dev(a)),
+        }
+    }
+    /// The width in slots: a number when fixed, else its constant.
+    pub fn width(&self) -> String {
+        match self.p.fixed.as_ref().and_then(|f| f.width) {
+            Some(w) => w.to_string(),
+            None => "width".into(),
+        }
+    }
+    /// Is the width a constant of the model?
+    pub fn free_width(&self) -> bool {
+        self.p.fixed.as_ref().and_then(|f| f.width).is_none()
     }
     /// The level of terminal t in its net's connectivity (0 at the root).
     pub fn level(&self, t: usize) -> String {
@@ -113,13 +163,16 @@ impl<'a> Names<'a> {
         if a == b || self.terms[t].net != self.terms[u].net || self.p.devices[a].strip != self.p.devices[b].strip {
             return None;
         }
+        if let (Some(x), Some(y)) = (self.fixed_col(t), self.fixed_col(u)) {
+            return (x == y).then(|| "true".to_string());
+        }
         Some(format!("(= {} {})", self.col(t), self.col(u)))
     }
 }
 
 /// The SMT-LIB2 text of the problem.
 pub fn write(p: &Problem) -> String {
-    let mut w = W { out: String::new() };
+    let mut w = W { out: String::new(), anonymous: p.fixed.is_some() };
     let nm = Names::new(p);
     let t = p.template;
     let (blo, bhi) = (t.band_lo, t.band_hi());
@@ -127,13 +180,21 @@ pub fn write(p: &Problem) -> String {
     let (cmin, cmax) = (-1, 2 * g + 1);
     writeln!(w.out, "; placement of {} at a pitch of {} tracks (data band {}..={}), at most {} slots", p.cell, t.pitch, blo, bhi, g).unwrap();
     writeln!(w.out, "(set-option :produce-unsat-cores true)\n(set-logic QF_LIA)").unwrap();
+    if w.anonymous {
+        writeln!(w.out, "; a fixed order: constraints unnamed, one name for the whole restriction").unwrap();
+        writeln!(w.out, "(assert (! true :named restricted_order))").unwrap();
+    }
 
     // Declarations with their domains.
-    w.int("width", 0, g);
+    if nm.free_width() {
+        w.int("width", 0, g);
+    }
     for a in 0..p.devices.len() {
         let d = nm.dev(a);
-        w.int(&format!("slot_{d}"), 0, g);
-        w.bool(&format!("flip_{d}"));
+        if nm.fixed(a).is_none() {
+            w.int(&format!("slot_{d}"), 0, g);
+            w.bool(&format!("flip_{d}"));
+        }
         w.int(&format!("pad_{d}"), 0, t.pitch);
     }
     let n_elems = |net: usize| nm.terms.iter().filter(|x| x.net == net).count() + p.segments(net) * 2;
@@ -154,6 +215,10 @@ pub fn write(p: &Problem) -> String {
             w.bool(&format!("st_{n}"));
             w.int(&format!("e_{n}"), 0, t.pitch);
         }
+        if !matches!(tm.kind, TermKind::Pin(_)) {
+            w.bool(&format!("hm_{n}"));
+            w.int(&format!("mt_{n}"), 0, t.pitch);
+        }
         for &s in &nm.segs {
             if nm.can_attach(ti, s) {
                 w.bool(&nm.attach(ti, s));
@@ -161,23 +226,35 @@ pub fn write(p: &Problem) -> String {
         }
     }
 
-    // Width and device order.
-    w.assert("width_max", &format!("(and (>= width 1) (<= width {g}))"));
-    for a in 0..p.devices.len() {
+    // Width and device order (for fixed devices checked in Rust: order::valid).
+    if nm.free_width() {
+        w.assert("width_max", &format!("(and (>= width 1) (<= width {g}))"));
+    }
+    let wd = nm.width();
+    for a in (0..p.devices.len()).filter(|&a| nm.fixed(a).is_none()) {
         let d = nm.dev(a);
-        w.assert(&format!("slot_range_{d}"), &format!("(and (>= slot_{d} 0) (< slot_{d} width))"));
+        w.assert(&format!("slot_range_{d}"), &format!("(and (>= slot_{d} 0) (< slot_{d} {wd}))"));
     }
     for s in [Strip::N, Strip::P] {
         let ds = p.strip_devices(s);
-        if ds.len() > 1 {
-            let slots: Vec<String> = ds.iter().map(|&a| format!("slot_{}", nm.dev(a))).collect();
+        if ds.len() > 1 && ds.iter().any(|&a| nm.fixed(a).is_none()) {
+            let slots: Vec<String> = ds.iter().map(|&a| nm.slot(a)).collect();
             w.assert(&format!("order_{}", s.tag()), &format!("(distinct {})", slots.join(" ")));
         }
         // Neighbours share the node between them: the right terminal of the
         // left device is the left terminal of the right one.
         for (x, &a) in ds.iter().enumerate() {
             for &b in &ds[x + 1..] {
+                if nm.fixed(a).is_some() && nm.fixed(b).is_some() {
+                    continue;
+                }
                 let (da, db) = (nm.dev(a), nm.dev(b));
+                let lit = |dev: usize, f: bool| -> String {
+                    match nm.fixed(dev) {
+                        Some((_, fl)) => if fl == f { "true".into() } else { "false".into() },
+                        None => if f { format!("flip_{}", nm.dev(dev)) } else { format!("(not flip_{})", nm.dev(dev)) },
+                    }
+                };
                 let fits = |l: usize, r: usize| -> String {
                     let (dl, dr) = (&p.devices[l], &p.devices[r]);
                     let mut ok = Vec::new();
@@ -186,20 +263,16 @@ pub fn write(p: &Problem) -> String {
                             let right_of_l = if fl { dl.s } else { dl.d };
                             let left_of_r = if fr { dr.d } else { dr.s };
                             if right_of_l == left_of_r {
-                                let lit = |f: bool, n: &str| if f { format!("flip_{n}") } else { format!("(not flip_{n})") };
-                                ok.push(format!("(and {} {})", lit(fl, &nm.dev(l)), lit(fr, &nm.dev(r))));
+                                ok.push(format!("(and {} {})", lit(l, fl), lit(r, fr)));
                             }
                         }
                     }
                     or(&ok)
                 };
+                let (sa, sb) = (nm.slot(a), nm.slot(b));
                 w.assert(
                     &format!("share_{da}_{db}"),
-                    &format!(
-                        "(and (=> (= slot_{db} (+ slot_{da} 1)) {}) (=> (= slot_{da} (+ slot_{db} 1)) {}))",
-                        fits(a, b),
-                        fits(b, a)
-                    ),
+                    &format!("(and (=> (= {sb} (+ {sa} 1)) {}) (=> (= {sa} (+ {sb} 1)) {}))", fits(a, b), fits(b, a)),
                 );
             }
         }
@@ -214,7 +287,11 @@ pub fn write(p: &Problem) -> String {
     for a in p.strip_devices(Strip::N) {
         for b in p.strip_devices(Strip::P) {
             let (an, bn) = (nm.dev(a), nm.dev(b));
-            w.assert(&format!("poly2_{an}_{bn}"), &format!("(=> (= slot_{an} slot_{bn}) (>= pad_{bn} (+ pad_{an} 2)))"));
+            match (nm.fixed(a), nm.fixed(b)) {
+                (Some(x), Some(y)) if x.0 != y.0 => {}
+                (Some(_), Some(_)) => w.assert(&format!("poly2_{an}_{bn}"), &format!("(>= pad_{bn} (+ pad_{an} 2))")),
+                _ => w.assert(&format!("poly2_{an}_{bn}"), &format!("(=> (= {} {}) (>= pad_{bn} (+ pad_{an} 2)))", nm.slot(a), nm.slot(b))),
+            }
         }
     }
 
@@ -226,7 +303,7 @@ pub fn write(p: &Problem) -> String {
         w.assert(&format!("band_lo_wire_{n}"), &format!("(=> u_{n} (>= t_{n} {blo}))"));
         w.assert(&format!("pitch_wire_{n}"), &format!("(=> u_{n} (<= t_{n} {bhi}))"));
         let lo_min = if wire == Wire::Met1 && p.has_pin(net, Side::Left) { "(- 1)" } else { "0" };
-        let hi_max = if wire == Wire::Met1 && p.has_pin(net, Side::Right) { "(+ (* 2 width) 1)" } else { "(* 2 width)" };
+        let hi_max = if wire == Wire::Met1 && p.has_pin(net, Side::Right) { format!("(+ (* 2 {}) 1)", nm.width()) } else { format!("(* 2 {})", nm.width()) };
         w.assert(&format!("edge_{n}"), &format!("(=> u_{n} (and (>= lo_{n} {lo_min}) (<= hi_{n} {hi_max})))"));
         w.assert(&format!("span_{n}"), &format!("(=> u_{n} (>= hi_{n} (+ lo_{n} 1)))"));
         let mut at_lo = Vec::new();
@@ -254,6 +331,12 @@ pub fn write(p: &Problem) -> String {
             let n = nm.seg(s);
             let c = nm.col(ti);
             let mut parts = vec![format!("u_{n}"), format!("(<= lo_{n} {c})"), format!("(<= {c} hi_{n})")];
+            if s.1 == Wire::Met1 && !matches!(tm.kind, TermKind::Pin(_)) {
+                // one mcon per terminal: every met1 segment it touches is on that mcon's track
+                let tn = nm.term(ti);
+                parts.push(format!("hm_{tn}"));
+                parts.push(format!("(= t_{n} mt_{tn})"));
+            }
             match tm.kind {
                 TermKind::Gate(a) => parts.push(format!("(= t_{n} pad_{})", nm.dev(a))),
                 TermKind::Diff(a, _) => {
@@ -285,6 +368,16 @@ pub fn write(p: &Problem) -> String {
         w.assert(&format!("pitch_strap_{tn}"), &format!("(=> st_{tn} (<= e_{tn} {bhi}))"));
         let ends: Vec<String> = atts.iter().map(|(a, s)| format!("(and {a} (= e_{tn} t_{s}))")).collect();
         w.assert(&format!("strap_end_{tn}"), &format!("(=> st_{tn} {})", or(&ends)));
+    }
+
+    // A terminal has an mcon when it touches a met1 segment.
+    for (ti, tm) in nm.terms.iter().enumerate() {
+        if matches!(tm.kind, TermKind::Pin(_)) {
+            continue;
+        }
+        let tn = nm.term(ti);
+        let atts: Vec<String> = nm.segs.iter().filter(|&&s| s.1 == Wire::Met1 && nm.can_attach(ti, s)).map(|&s| nm.attach(ti, s)).collect();
+        w.assert(&format!("mcon_at_{tn}"), &format!("(= hm_{tn} {})", or(&atts)));
     }
 
     // Connectivity: every terminal but the root, and every segment in use,
@@ -349,7 +442,7 @@ pub fn write(p: &Problem) -> String {
                 continue;
             }
             let dn = nm.dev(a);
-            let c = format!("(+ (* 2 slot_{dn}) 1)");
+            let c = nm.gate_col(a);
             // the pad's li1 is 0.33 um tall: a wire one track away is 0.09 um
             // from it (li.3 wants 0.17)
             w.assert(
@@ -390,23 +483,23 @@ pub fn write(p: &Problem) -> String {
     // they are 0.17 um apart (mcon.2 wants 0.19), one track apart their met1
     // pads (0.29 x 0.23 um) come 0.11 or 0.12 um apart (m1.2 wants 0.14).
     // One net's mcons at one place are one mcon.
-    let sites: Vec<(usize, SegId)> = (0..nm.terms.len())
-        .filter(|&ti| !matches!(nm.terms[ti].kind, TermKind::Pin(_)))
-        .flat_map(|ti| nm.segs.iter().filter(move |s| s.1 == Wire::Met1).map(move |&s| (ti, s)))
-        .filter(|&(ti, s)| nm.can_attach(ti, s))
-        .collect();
-    for (x, &(t1, s1)) in sites.iter().enumerate() {
-        for &(t2, s2) in &sites[x + 1..] {
+    let sites: Vec<usize> = (0..nm.terms.len()).filter(|&ti| !matches!(nm.terms[ti].kind, TermKind::Pin(_))).collect();
+    for (x, &t1) in sites.iter().enumerate() {
+        for &t2 in &sites[x + 1..] {
+            if let (Some(x), Some(y)) = (nm.fixed_col(t1), nm.fixed_col(t2)) {
+                if (x - y).abs() > 1 {
+                    continue;
+                }
+            }
             let (c1, c2) = (nm.col(t1), nm.col(t2));
-            let (a, b) = (nm.seg(s1), nm.seg(s2));
-            let same_place = if nm.terms[t1].net == nm.terms[t2].net { format!("(and (= {c1} {c2}) (= t_{a} t_{b}))") } else { "false".into() };
+            let (a, b) = (nm.term(t1), nm.term(t2));
+            let same_place =
+                if nm.terms[t1].net == nm.terms[t2].net { format!("(and (= {c1} {c2}) (= mt_{a} mt_{b}))") } else { "false".into() };
             w.assert(
-                &format!("mcon_{}_{a}_{}_{b}", nm.term(t1), nm.term(t2)),
+                &format!("mcon_{a}_{b}"),
                 &format!(
-                    "(=> (and {} {} (<= (- {c1} {c2}) 1) (<= (- {c2} {c1}) 1)) (or {same_place} {}))",
-                    nm.attach(t1, s1),
-                    nm.attach(t2, s2),
-                    apart2(&format!("t_{a}"), &format!("t_{b}"))
+                    "(=> (and hm_{a} hm_{b} (<= (- {c1} {c2}) 1) (<= (- {c2} {c1}) 1)) (or {same_place} {}))",
+                    apart2(&format!("mt_{a}"), &format!("mt_{b}"))
                 ),
             );
         }
@@ -414,7 +507,7 @@ pub fn write(p: &Problem) -> String {
 
     // Objective: width first, then wire and strap length.
     if p.optimize {
-        let mut terms = vec!["(* 64 width)".to_string()];
+        let mut terms = vec![format!("(* 64 {})", nm.width())];
         for &s in &nm.segs {
             let n = nm.seg(s);
             terms.push(format!("(ite u_{n} (+ (- hi_{n} lo_{n}) 2) 0)"));

@@ -29,10 +29,53 @@ pub enum Answer {
     Sat(Solution),
     /// The names of the constraints that together cannot hold.
     Unsat(Vec<String>),
+    /// The work limit ran out before an answer.
+    Unknown,
+}
+
+/// How a placement was found: on a fixed order (candidate k of
+/// order::candidates) or by the whole model.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Found {
+    Order(usize),
+    Model,
+}
+
+/// Places a problem: the candidate orders first, each routed by the model
+/// with its order fixed; then the whole model, which alone may say unsat.
+/// Files go to `run_dir` (<cell>.order<k>.smt2, <cell>.smt2).
+pub fn place(p: &Problem, backend: Backend, run_dir: &Path) -> Result<(Answer, Option<Found>)> {
+    if p.fixed.is_none() {
+        for (k, f) in super::order::candidates(p).into_iter().enumerate() {
+            let mut q = p.clone();
+            q.fixed = Some(f);
+            q.cell = format!("{}.order{k}", p.cell);
+            if let Answer::Sat(s) = solve_limited(&q, backend, run_dir, Some(order_limit(backend)))? {
+                return Ok((Answer::Sat(s), Some(Found::Order(k))));
+            }
+        }
+    }
+    let a = solve(p, backend, run_dir)?;
+    let found = matches!(a, Answer::Sat(_)).then_some(Found::Model);
+    Ok((a, found))
 }
 
 /// Writes the problem into `run_dir`, solves it and reads the answer.
 pub fn solve(p: &Problem, backend: Backend, run_dir: &Path) -> Result<Answer> {
+    solve_limited(p, backend, run_dir, None)
+}
+
+/// The work limit of a fixed order's try (z3 rlimit units, CP-SAT conflicts):
+/// a try that runs out moves on to the next order.
+pub fn order_limit(backend: Backend) -> u64 {
+    match backend {
+        Backend::Z3 => 20_000_000,
+        Backend::CpSat => 100_000,
+    }
+}
+
+/// `solve` with a work limit of its own (None: the script's default).
+pub fn solve_limited(p: &Problem, backend: Backend, run_dir: &Path, limit: Option<u64>) -> Result<Answer> {
     let smt = super::smt::write(p);
     let file = run_dir.join(format!("{}.smt2", p.cell));
     std::fs::write(&file, &smt).with_context(|| format!("{}: cannot write", file.display()))?;
@@ -45,11 +88,15 @@ pub fn solve(p: &Problem, backend: Backend, run_dir: &Path) -> Result<Answer> {
         .arg(&script)
         .arg("--backend")
         .arg(backend.flag())
+        .args(limit.map(|l| vec!["--limit".to_string(), l.to_string()]).unwrap_or_default())
         .arg(&file)
         .output()
         .with_context(|| format!("cannot run {}", script.display()))?;
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     std::fs::write(run_dir.join("answer.json"), &stdout).ok();
+    if out.status.code() == Some(3) {
+        return Ok(Answer::Unknown);
+    }
     if !out.status.success() {
         bail!("solver failed on {}: {}", file.display(), String::from_utf8_lossy(&out.stderr));
     }
@@ -101,11 +148,11 @@ pub fn read_answer(p: &Problem, v: &Value) -> Result<Answer> {
             let mut places = Vec::new();
             for a in 0..p.devices.len() {
                 let d = nm.dev(a);
-                places.push(Place {
-                    slot: get_int(&m, &format!("slot_{d}"))?,
-                    flip: get_bool(&m, &format!("flip_{d}"))?,
-                    pad: get_int(&m, &format!("pad_{d}"))?,
-                });
+                let (slot, flip) = match nm.fixed(a) {
+                    Some(x) => x,
+                    None => (get_int(&m, &format!("slot_{d}"))?, get_bool(&m, &format!("flip_{d}"))?),
+                };
+                places.push(Place { slot, flip, pad: get_int(&m, &format!("pad_{d}"))? });
             }
             let mut segs = BTreeMap::new();
             for &s in &nm.segs {
@@ -125,7 +172,10 @@ pub fn read_answer(p: &Problem, v: &Value) -> Result<Answer> {
                     }
                 }
             }
-            let width = get_int(&m, "width")?;
+            let width = match p.fixed.as_ref().and_then(|f| f.width) {
+                Some(w) => w,
+                None => get_int(&m, "width")?,
+            };
             Ok(Answer::Sat(Solution { places, width, segs, attach }))
         }
         other => bail!("solver answer has no valid status: {other:?}"),
