@@ -19,15 +19,20 @@ file and what is wrong); 3 when the work limit ran out (status "unknown");
 4 when a solver's answer fails our own check (a bug here, never hidden).
 
 The script is thin on purpose: Rust poses the model and checks every solution
-itself. Both backends read the file with z3's parser, accept the same fragment
-(and/or/not/=>/xor/ite/=/distinct/<=/</>=/>/+/-/* by constants/abs over Int and
-Bool constants) and return a minimal core (deletion: every name left in it is
-needed), so that they agree and the core names only binding constraints.
+itself. Both backends read the file with z3's parser (its errors name line and
+column), and a reader of our own builds the same terms as plain Python data,
+each distinct sub-term once: the fragment check (and/or/not/=>/xor/ite/=/
+distinct/<=/</>=/>/+/-/* by constants/abs over Int and Bool constants, no
+let), the CP-SAT translation and our own check of a model work on those, never
+on z3 terms, which are slow to walk from Python; z3 solves its own parse.
+Both return a minimal core (deletion: every name left in it is needed), so
+that they agree and the core names only binding constraints.
 Runs are reproducible: fixed seeds, one worker, limits by count, never by time.
 """
 
 import argparse
 import json
+import math
 import re
 import sys
 
@@ -48,70 +53,69 @@ class Unknown(Exception):
 
 
 # ---------------------------------------------------------------------------
-# Reading. z3's parser builds the terms; a small S-expression reader of our own
-# finds the declarations and the assertion names, which the parser's result
-# does not list (it turns `(! e :named n)` into `(=> n e)`).
+# Reading. A small S-expression reader of our own finds the commands, the
+# declarations and the assertion names, and gives the terms to `Terms`; z3's
+# parser reads the same text for the z3 backend and for its error messages.
 # ---------------------------------------------------------------------------
+
+# One token: a comment, a parenthesis, a plain symbol or numeral, a |quoted
+# symbol|, a "string" ("" inside is a quote); a lone | or " is not closed.
+_TOKEN = re.compile(r';[^\n]*|[()]|[^\s();|"]+|\|[^|]*\||"(?:[^"]|"")*"|[|"]')
+
 
 def sexprs(text):
     """Top-level S-expressions of `text` as nested lists of atom strings, each
-    with the offsets (start, end) of its text."""
-    stack, cur, i, n, line = [], [], 0, len(text), 1
-    spans, start = [], 0
-    while i < n:
-        if not stack:  # between top-level items: one may start here
-            start, before = i, len(cur)
-        ch = text[i]
-        if ch == "\n":
-            line += 1
-            i += 1
-        elif ch.isspace():
-            i += 1
-        elif ch == ";":
-            while i < n and text[i] != "\n":
-                i += 1
-        elif ch == "(":
-            stack.append((cur, line))
-            cur = []
-            i += 1
-        elif ch == ")":
+    as (item, first, last, named): the indices of its first and last tokens
+    (`span` turns them into offsets in the text) and its count of :named atoms."""
+    stack, cur, out, first, named = [], [], [], 0, 0
+    for k, tok in enumerate(_TOKEN.findall(text)):
+        if tok == "(":
             if not stack:
-                raise BadInput(f"line {line}: ')' without a matching '('")
-            parent, _ = stack.pop()
+                first, named = k, 0
+            stack.append((cur, k))
+            cur = []
+            continue
+        if tok == ")":
+            if not stack:
+                raise BadInput(f"{line_at(text, span(text, k, k)[0])}: ')' without a matching '('")
+            parent = stack.pop()[0]
             parent.append(cur)
             cur = parent
-            i += 1
-        elif ch == "|":
-            j = text.find("|", i + 1)
-            if j < 0:
-                raise BadInput(f"line {line}: quoted symbol not closed with '|'")
-            cur.append(text[i + 1:j])
-            line += text.count("\n", i, j)
-            i = j + 1
-        elif ch == '"':
-            j = i + 1
-            while True:
-                j = text.find('"', j)
-                if j < 0:
-                    raise BadInput(f"line {line}: string not closed")
-                if j + 1 < n and text[j + 1] == '"':
-                    j += 2
-                    continue
-                break
-            cur.append(text[i:j + 1])
-            line += text.count("\n", i, j)
-            i = j + 1
-        else:
-            j = i
-            while j < n and not text[j].isspace() and text[j] not in '();|"':
-                j += 1
-            cur.append(text[i:j])
-            i = j
-        if not stack and len(cur) > before:
-            spans.append((start, i))
+            if not stack:
+                out.append((cur[-1], first, k, named))
+            continue
+        c = tok[0]
+        if c == ";":
+            continue
+        if c == "|":
+            if len(tok) == 1:
+                raise BadInput(f"{line_at(text, span(text, k, k)[0])}: quoted symbol not closed with '|'")
+            tok = tok[1:-1]
+        elif c == '"' and len(tok) == 1:
+            raise BadInput(f"{line_at(text, span(text, k, k)[0])}: string not closed")
+        if tok == ":named":
+            named += 1
+        cur.append(tok)
+        if not stack:
+            out.append((tok, k, k, named))
+            named = 0
     if stack:
-        raise BadInput(f"line {stack[-1][1]}: '(' not closed by the end of the file")
-    return list(zip(cur, spans))
+        raise BadInput(f"{line_at(text, span(text, stack[-1][1], stack[-1][1])[0])}: "
+                       "'(' not closed by the end of the file")
+    return out
+
+
+def span(text, first, last):
+    """Offsets (start, end) in `text` of its tokens first to last (indices as
+    `sexprs` counts them); one more pass over the text, for the few items that
+    need them."""
+    start = 0
+    for k, m in enumerate(_TOKEN.finditer(text)):
+        if k == first:
+            start = m.start()
+        if k == last:
+            return start, m.end()
+    return start, len(text)
 
 
 def line_at(text, pos):
@@ -125,11 +129,20 @@ def count_named(term):
     return 1 if term == ":named" else 0
 
 
+def show(x, width=80):
+    """An S-expression as text, cut to `width` characters, for messages."""
+    def full(y):
+        return y if isinstance(y, str) else "(" + " ".join(full(z) for z in y) + ")"
+    text = full(x)
+    return text if len(text) <= width else text[:width - 3] + "..."
+
+
 def read_commands(text):
-    """Declarations [(name, sort)] and assertion names [name or None], in file
-    order; the options; the objective (name, start, end of its command) or None."""
-    decls, names, options, objective = [], [], {}, None
-    for cmd, (start, end) in sexprs(text):
+    """Declarations [(name, sort)] and assertions [(name or None, term as an
+    S-expression)], in file order; the options; the objective (name, start,
+    end of its command) or None."""
+    decls, asserts, options, objective = [], [], {}, None
+    for cmd, first, last, named in sexprs(text):
         if not isinstance(cmd, list) or not cmd or not isinstance(cmd[0], str):
             raise BadInput(f"top-level item {cmd!r} is not a command")
         head = cmd[0]
@@ -140,20 +153,23 @@ def read_commands(text):
                 raise BadInput(f"function '{cmd[1]}' takes arguments; only constants are supported")
             decls.append((cmd[1], cmd[3]))
         elif head == "assert" and len(cmd) == 2:
+            # `named` counts the :named atoms of the whole command.
             term, name = cmd[1], None
-            if isinstance(term, list) and term and term[0] == "!":
+            if isinstance(term, list) and len(term) >= 2 and term[0] == "!":
                 attrs = term[2:]
                 for k in range(0, len(attrs) - 1, 2):
                     if attrs[k] == ":named":
                         name = attrs[k + 1]
-                if count_named(term[1]):
+                if named > count_named(attrs):
                     raise BadInput(f"assertion '{name}' names a sub-term; only whole assertions may be named")
-            elif count_named(term):
+                term = term[1]
+            elif named:
                 raise BadInput("an assertion names a sub-term; only whole assertions may be named")
-            names.append(name)
+            asserts.append((name, term))
         elif head == "set-option" and len(cmd) == 3:
             options[cmd[1]] = cmd[2]
         elif head == "minimize":
+            start, end = span(text, first, last)
             at = line_at(text, start)
             if objective is not None:
                 raise BadInput(f"{at}: a second minimize command; at most one objective is supported")
@@ -162,7 +178,7 @@ def read_commands(text):
                                "of one declared Int constant")
             objective = (cmd[1], start, end)
         elif head == "maximize":
-            raise BadInput(f"{line_at(text, start)}: maximize is not supported; "
+            raise BadInput(f"{line_at(text, span(text, first, last)[0])}: maximize is not supported; "
                            "only (minimize NAME) of an Int constant")
         elif head in ("set-logic", "set-info", "check-sat", "get-model",
                       "get-unsat-core", "get-info", "exit"):
@@ -175,10 +191,12 @@ def read_commands(text):
     declared = {d for d, _ in decls}
     if len(declared) != len(decls):
         raise BadInput("a constant is declared twice")
-    labels = [n for n in names if n is not None]
+    labels = [n for n, _ in asserts if n is not None]
     if len(set(labels)) != len(labels):
-        dup = sorted({n for n in labels if labels.count(n) > 1})
-        raise BadInput(f"assertion name(s) used twice: {', '.join(dup)}")
+        seen, dup = set(), set()
+        for n in labels:
+            (dup if n in seen else seen).add(n)
+        raise BadInput(f"assertion name(s) used twice: {', '.join(sorted(dup))}")
     clash = sorted(declared & set(labels))
     if clash:
         raise BadInput(f"assertion name(s) also declared as constants: {', '.join(clash)}")
@@ -191,11 +209,202 @@ def read_commands(text):
         if sort != "Int":
             raise BadInput(f"{at}: minimize '{name}': a {sort} constant; "
                            "the objective must be an Int constant")
-    return decls, names, options, objective
+    return decls, asserts, options, objective
+
+
+# ---------------------------------------------------------------------------
+# Terms: the assertions as one graph of plain tuples, each distinct sub-term
+# once (z3 shares its terms the same way), built with the rewrites z3's parser
+# makes, so that the CP-SAT translation meets the terms that z3 solves.
+# ---------------------------------------------------------------------------
+
+# Operators of the fragment, by the sort of their result ("ite": its branches').
+SORTS = {"+": "Int", "-": "Int", "*": "Int", "abs": "Int", "ite": "",
+         **{op: "Bool" for op in ("and", "or", "not", "=>", "xor", "=", "distinct",
+                                  "<=", "<", ">=", ">")}}
+# Other names z3 accepts for two of them.
+ALIASES = {"implies": "=>", "iff": "="}
+# What z3 makes of an operator with more than two arguments: (- a b c) is
+# (- (- a b) c); (=> a b c) is (=> a (=> b c)), so is xor; a comparison
+# (op a b c) is (and (op a b) (op b c)).
+REWRITTEN = ("-", "=>", "xor", "=", "<=", "<", ">=", ">")
+# Operators z3 reads with a Real result (it converts the Int arguments).
+REAL_OPS = ("/", "to_real")
+NUMERAL = re.compile(r"[0-9]+")
+DECIMAL = re.compile(r"[0-9]+\.[0-9]*")
+
+
+class Terms:
+    """Term i is nodes[i] = (op, args): an operator of the fragment and the
+    indices of its arguments, or an atom ("num", n), ("const", name),
+    ("true", ()), ("false", ()). Arguments come before the terms that use
+    them. sorts[i] is "Int" or "Bool"; problems[i] what puts term i outside
+    the fragment."""
+
+    def __init__(self, decls):
+        self.decls = dict(decls)
+        self.nodes, self.sorts = [], []
+        self.problems = {}
+        self.index = {}    # (op, args) -> i
+        self.atoms = {}    # atom text -> i
+        self.grounds = {}  # i -> term i has no constant in it (as asked)
+
+    def node(self, op, args, sort):
+        key = (op, args)
+        i = self.index.get(key)
+        if i is None:
+            i = self.index[key] = len(self.nodes)
+            self.nodes.append(key)
+            self.sorts.append(sort)
+        return i
+
+    def bad(self, problem):
+        i = self.node("?", problem, None)
+        self.problems[i] = problem
+        return i
+
+    def intern(self, x):
+        """The index of S-expression `x` as a term (with z3's rewrites)."""
+        atoms = self.atoms
+        if type(x) is str:
+            i = atoms.get(x)
+            if i is None:
+                i = atoms[x] = self.atom(x)
+            return i
+        head = x[0] if x and type(x[0]) is str else None
+        head = ALIASES.get(head, head)
+        sort = SORTS.get(head)
+        if sort is None:
+            if head in REAL_OPS:
+                return self.bad(f"term {show(x)} has sort Real; only Int and Bool are supported")
+            what = f"operator '{head}'" if head else f"term {show(x)}"
+            return self.bad(f"{what} is not supported (in {show(x)})")
+        args = []
+        for a in x[1:]:
+            if type(a) is str:
+                i = atoms.get(a)
+                if i is None:
+                    i = atoms[a] = self.atom(a)
+            else:
+                i = self.intern(a)
+            args.append(i)
+        if len(args) > 2 and head in REWRITTEN:
+            if head == "-":  # left to right
+                t = args[0]
+                for a in args[1:]:
+                    t = self.node("-", (t, a), "Int")
+                return t
+            if head in ("=>", "xor"):  # right to left
+                t = args[-1]
+                for a in reversed(args[:-1]):
+                    t = self.node(head, (a, t), "Bool")
+                return t
+            # a chained comparison
+            pairs = [self.node(head, (a, b), "Bool") for a, b in zip(args, args[1:])]
+            return self.node("and", tuple(pairs), "Bool")
+        if head == "*" and sum(1 for a in args if not self.ground(a)) > 1:
+            return self.bad(f"product of two unknowns is not linear (in {show(x)})")
+        if head == "ite":
+            sort = self.sorts[args[1]] if len(args) == 3 else None
+        return self.node(head, tuple(args), sort)
+
+    def ground(self, i):
+        """Term i has no constant in it (a number, or arithmetic on numbers)."""
+        g = self.grounds.get(i)
+        if g is None:
+            op, args = self.nodes[i]
+            if op == "const":
+                g = False
+            elif type(args) is tuple:
+                g = all(self.ground(a) for a in args)
+            else:
+                g = True
+            self.grounds[i] = g
+        return g
+
+    def atom(self, a):
+        if NUMERAL.fullmatch(a):
+            return self.node("num", int(a), "Int")
+        if a in ("true", "false"):
+            return self.node(a, (), "Bool")
+        sort = self.decls.get(a)
+        if sort is not None:
+            return self.node("const", a, sort)
+        if DECIMAL.fullmatch(a):
+            return self.bad(f"term {a} has sort Real; only Int and Bool are supported")
+        return self.bad(f"'{a}' is not a declared constant")
+
+    def first_problem(self, root):
+        """What is wrong in term `root`, if anything: the first problem met
+        from the root down, last argument first (the order the check always had)."""
+        seen, todo = set(), [root]
+        while todo:
+            i = todo.pop()
+            if i in seen:
+                continue
+            seen.add(i)
+            if i in self.problems:
+                return self.problems[i]
+            op, args = self.nodes[i]
+            if type(args) is tuple:
+                todo.extend(args)
+        return None
+
+    def text(self, i):
+        """Term i as SMT-LIB text, for messages."""
+        op, args = self.nodes[i]
+        if op == "num":
+            return str(args)
+        if op in ("const", "?"):
+            return args
+        if not args:
+            return op
+        return "(" + " ".join([op] + [self.text(a) for a in args]) + ")"
+
+    def evaluate(self, values):
+        """The value of every term, given `values` of the constants."""
+        out = [None] * len(self.nodes)
+        for i, (op, args) in enumerate(self.nodes):
+            if op == "const":
+                if args not in values:
+                    raise AssertionError(f"the model has no value for '{args}'")
+                out[i] = values[args]
+            elif op == "num":
+                out[i] = args
+            elif op == "true":
+                out[i] = True
+            elif op == "false":
+                out[i] = False
+            else:
+                out[i] = EVAL[op]([out[a] for a in args])
+        return out
+
+
+# How each operator computes its value from its arguments' (`=>`, `xor` and
+# binary `-` have two arguments after z3's rewrites).
+EVAL = {
+    "+": sum,
+    "-": lambda v: -v[0] if len(v) == 1 else v[0] - sum(v[1:]),
+    "*": math.prod,
+    "abs": lambda v: abs(v[0]),
+    "ite": lambda v: v[1] if v[0] else v[2],
+    "and": all,
+    "or": any,
+    "not": lambda v: not v[0],
+    "=>": lambda v: (not v[0]) or v[1],
+    "xor": lambda v: sum(v) % 2 == 1,
+    "=": lambda v: all(v[0] == w for w in v[1:]),
+    "distinct": lambda v: len(set(v)) == len(v),
+    "<=": lambda v: v[0] <= v[1],
+    "<": lambda v: v[0] < v[1],
+    ">=": lambda v: v[0] >= v[1],
+    ">": lambda v: v[0] > v[1],
+}
 
 
 class Problem:
-    """The model: declared constants and assertions [(name or None, z3 term)]."""
+    """The model: declared constants, assertions [(name or None, term index)]
+    in `terms`, the objective's name or None, and z3's parse of the file."""
 
     def __init__(self, path):
         import z3
@@ -207,8 +416,8 @@ class Problem:
             raise BadInput(f"cannot read: {e.strerror}")
         except UnicodeDecodeError:
             raise BadInput("not UTF-8 text")
-        self.decls, names, options, objective = read_commands(text)
-        if not names:
+        self.decls, asserts, options, objective = read_commands(text)
+        if not asserts:
             raise BadInput("no assertion")
         self.objective = None
         if objective is not None:
@@ -218,31 +427,35 @@ class Problem:
             text = text[:start] + re.sub(r"[^\n]", " ", text[start:end]) + text[end:]
         try:
             if ":produce-unsat-cores" in options:
-                parsed = list(z3.parse_smt2_string(text))
+                self.parsed = z3.parse_smt2_string(text)
             else:
                 # Names survive z3's parser only with unsat cores on: add the option,
                 # on the first line so that z3's line numbers stay right.
-                parsed = list(z3.parse_smt2_string("(set-option :produce-unsat-cores true) " + text))
+                self.parsed = z3.parse_smt2_string("(set-option :produce-unsat-cores true) " + text)
         except z3.Z3Exception as e:
             msg = e.value.decode() if isinstance(e.value, bytes) else str(e.value)
             raise BadInput(f"z3 cannot read it: {msg.strip()}")
-        if len(parsed) != len(names):
-            raise BadInput(f"z3 read {len(parsed)} assertions where the file has {len(names)} assert commands")
-        self.consts = {}
-        for name, sort in self.decls:
-            self.consts[name] = z3.Int(name) if sort == "Int" else z3.Bool(name)
-        self.assertions = []
-        for name, term in zip(names, parsed):
-            if name is not None:
-                ok = (z3.is_implies(term) and z3.is_const(term.arg(0))
-                      and term.arg(0).decl().name() == name)
-                if not ok:
-                    raise BadInput(f"assertion '{name}' did not keep its name through z3's parser "
-                                   "(is :produce-unsat-cores false?)")
-                term = term.arg(1)
-            self.assertions.append((name, term))
-        for idx, (name, term) in enumerate(self.assertions):
-            check_fragment(z3, term, self.label(idx), self.consts)
+        if len(self.parsed) != len(asserts):
+            raise BadInput(f"z3 read {len(self.parsed)} assertions where the file has "
+                           f"{len(asserts)} assert commands")
+        # z3 turns (! e :named n) into (=> n e) for every assertion or for none
+        # (the option cannot change once there are assertions): look at the
+        # first and the last named one.
+        named = [i for i, (name, _) in enumerate(asserts) if name is not None]
+        for i in named[:1] + named[-1:]:
+            name, term = asserts[i][0], self.parsed[i]
+            ok = (z3.is_implies(term) and z3.is_const(term.arg(0))
+                  and term.arg(0).decl().name() == name)
+            if not ok:
+                raise BadInput(f"assertion '{name}' did not keep its name through z3's parser "
+                               "(is :produce-unsat-cores false?)")
+        self.terms = Terms(self.decls)
+        self.assertions = [(name, self.terms.intern(term)) for name, term in asserts]
+        if self.terms.problems:
+            for idx, (_, root) in enumerate(self.assertions):
+                problem = self.terms.first_problem(root)
+                if problem:
+                    raise BadInput(f"{self.label(idx)}: {problem}")
 
     def label(self, idx):
         name = self.assertions[idx][0]
@@ -253,68 +466,10 @@ class Problem:
 
     def check_model(self, values):
         """Our own check of a solver's model: every assertion must evaluate to true."""
-        z3 = self.z3
-        pairs = []
-        for name, v in values.items():
-            c = self.consts[name]
-            pairs.append((c, z3.BoolVal(v) if isinstance(v, bool) else z3.IntVal(v)))
-        for idx, (_, term) in enumerate(self.assertions):
-            r = z3.simplify(z3.substitute(term, *pairs) if pairs else term)
-            if not z3.is_true(r):
+        value = self.terms.evaluate(values)
+        for idx, (_, root) in enumerate(self.assertions):
+            if value[root] is not True:
                 raise AssertionError(f"the model violates {self.label(idx)}")
-
-
-BOOL_OPS = ("TRUE", "FALSE", "AND", "OR", "NOT", "IMPLIES", "XOR", "IFF")
-INT_OPS = ("ADD", "SUB", "UMINUS", "MUL", "ABS", "ANUM")
-BOTH_OPS = ("ITE", "EQ", "DISTINCT", "LE", "LT", "GE", "GT")
-
-
-_KINDS = {}
-
-
-def kind_name(z3, e):
-    """The operator of a term as a short name (Z3_OP_ADD -> 'ADD'), or None."""
-    if not _KINDS:
-        for nm in BOOL_OPS + INT_OPS + BOTH_OPS + ("UNINTERPRETED",):
-            k = getattr(z3, "Z3_OP_" + nm, None)
-            if k is not None:
-                _KINDS[k] = nm
-    return _KINDS.get(e.decl().kind())
-
-
-def is_ground(z3, e):
-    """A term with no constant in it (a number, or arithmetic on numbers)."""
-    return not any(z3.is_const(c) and c.decl().kind() == z3.Z3_OP_UNINTERPRETED
-                   for c in walk(z3, e))
-
-
-def walk(z3, e):
-    seen, todo = set(), [e]
-    while todo:
-        t = todo.pop()
-        if t.get_id() in seen:
-            continue
-        seen.add(t.get_id())
-        yield t
-        todo.extend(t.children())
-
-
-def check_fragment(z3, term, label, consts):
-    """Reject, by name, anything outside the fragment both backends solve alike."""
-    for e in walk(z3, term):
-        text = e.sexpr()
-        short = text if len(text) <= 80 else text[:77] + "..."
-        if not (z3.is_int(e) or z3.is_bool(e)):
-            raise BadInput(f"{label}: term {short} has sort {e.sort()}; only Int and Bool are supported")
-        k = kind_name(z3, e)
-        if k is None:
-            raise BadInput(f"{label}: operator '{e.decl().name()}' is not supported (in {short})")
-        if k == "UNINTERPRETED":
-            nm = e.decl().name()
-            if e.num_args() or nm not in consts:
-                raise BadInput(f"{label}: '{nm}' is not a declared constant")
-        if k == "MUL" and sum(1 for a in e.children() if not is_ground(z3, a)) > 1:
-            raise BadInput(f"{label}: product of two unknowns is not linear (in {short})")
 
 
 # ---------------------------------------------------------------------------
@@ -367,21 +522,35 @@ def descend(model, objective, improve, steps):
 
 
 # ---------------------------------------------------------------------------
-# z3 backend
+# z3 backend: z3's own parse of the file. The parser reads a named assertion
+# as (=> N term) with a constant N of its own; each is posed as
+# (=> NAME term) with the Bool constant NAME, which is assumed at each check.
+# z3's answers depend on the order in which its terms are made and freed:
+# the steps below keep that order as it always was (the parse, its terms held,
+# the bodies of the named ones taken, the rest freed, then the solver's terms),
+# so that a model stays the same model.
 # ---------------------------------------------------------------------------
+
+def z3_bodies(p):
+    """z3's terms of the assertions, a named one without its name."""
+    parsed, p.parsed = list(p.parsed), None
+    return [t if name is None else t.arg(1) for (name, _), t in zip(p.assertions, parsed)]
+
 
 def solve_z3(p, seed, limit, steps):
     z3 = p.z3
+    bodies = z3_bodies(p)
     s = z3.Solver()
     s.set("random_seed", seed)
     s.set("rlimit", limit)
     labels = {}
-    for name, term in p.assertions:
+    for (name, _), term in zip(p.assertions, bodies):
         if name is None:
             s.add(term)
         else:
             labels[name] = z3.Bool(name)
             s.add(z3.Implies(labels[name], term))
+    consts = {name: z3.Int(name) if sort == "Int" else z3.Bool(name) for name, sort in p.decls}
 
     def check(names, extra=()):
         r = s.check(*[labels[n] for n in names], *extra)
@@ -395,7 +564,7 @@ def solve_z3(p, seed, limit, steps):
         m = s.model()
         values = {}
         for name, sort in p.decls:
-            v = m.eval(p.consts[name], model_completion=True)
+            v = m.eval(consts[name], model_completion=True)
             values[name] = z3.is_true(v) if sort == "Bool" else v.as_long()
         return values
 
@@ -408,27 +577,34 @@ def solve_z3(p, seed, limit, steps):
         def improve(bound):
             # The bound holds under a fresh literal, assumed for this check only.
             below = z3.FreshBool("below")
-            s.add(z3.Implies(below, p.consts[p.objective] <= bound))
+            s.add(z3.Implies(below, consts[p.objective] <= bound))
             return model() if check(all_names, [below]) == "sat" else None
         out.update(descend(out["model"], p.objective, improve, steps))
     return out
 
 
 # ---------------------------------------------------------------------------
-# CP-SAT backend: the z3 terms translated into a CP-SAT model. Each named
+# CP-SAT backend: the terms translated into a CP-SAT model. Each named
 # assertion is enforced by a literal of its own, which is assumed true; the
 # core comes from the assumptions (SufficientAssumptionsForInfeasibility).
 # ---------------------------------------------------------------------------
+
+# A comparison of two integer terms as the relation of their difference to 0.
+RELATION = {"<=": "<=", "<": "<", ">=": ">=", ">": ">", "=": "=="}
+NEGATION = {"<=": ">", "<": ">=", ">=": "<", ">": "<=", "==": "!=", "!=": "=="}
+
 
 class CpTranslator:
     def __init__(self, p, int_range):
         from ortools.sat.python import cp_model
         self.cp = cp_model
-        self.z3 = p.z3
         self.p = p
+        self.terms = p.terms
+        self.nodes, self.sorts = p.terms.nodes, p.terms.sorts
         self.m = cp_model.CpModel()
-        self.blits = {}   # z3 term id -> CP literal
-        self.lins = {}    # z3 term id of an ite/abs -> its auxiliary variable's form
+        self.blits = {}   # term -> CP literal
+        self.lins = {}    # term of an ite/abs -> its auxiliary variable's form
+        self.forms = {}   # integer term -> its linear form
         self.ivars = {}   # var name -> (CP IntVar, lo, hi)
         self.bvars = {}
         self.naux = 0
@@ -447,12 +623,12 @@ class CpTranslator:
         constraints put on it; where there is none, the default range, widened
         to every bound a named constraint states, so that a named bound never
         holds merely by the domain (else it could go missing from a core)."""
-        z3 = self.z3
         hard = {n: [None, None] for n, s in self.p.decls if s == "Int"}
         named_vals = {n: [] for n in hard}
-        for name, term in self.p.assertions:
-            for conj in conjuncts(z3, term):
-                for var, lo, hi in single_var_bounds(z3, conj):
+        memo = {}
+        for name, root in self.p.assertions:
+            for conj in conjuncts(self.terms, root):
+                for var, lo, hi in single_var_bounds(self.terms, conj, memo):
                     if var not in hard:
                         continue
                     if name is None:
@@ -498,57 +674,65 @@ class CpTranslator:
                                                [terms[v] for v in names]) + c
 
     def lin(self, e):
-        return linear(self.z3, e, self.nonlinear)
+        return linear(self.terms, e, self.nonlinear, self.forms)
 
     def nonlinear(self, e):
         """An auxiliary variable for an integer ite or abs (once per term)."""
-        key = e.get_id()
-        if key not in self.lins:
-            self.lins[key] = self._nonlinear(e)
-        return self.lins[key]
+        if e not in self.lins:
+            self.lins[e] = self._nonlinear(e)
+        return self.lins[e]
 
     def _nonlinear(self, e):
-        k = kind_name(self.z3, e)
-        if k == "ITE":
-            c = self.lit(e.arg(0))
-            t, f = self.lin(e.arg(1)), self.lin(e.arg(2))
+        op, args = self.nodes[e]
+        if op == "ite":
+            c = self.lit(args[0])
+            t, f = self.lin(args[1]), self.lin(args[2])
             (tlo, thi), (flo, fhi) = self.bounds(t), self.bounds(f)
             v = self.aux_int(min(tlo, flo), max(thi, fhi))
             self.m.add(self.ivars[v][0] == self.expr(t)).only_enforce_if(c)
             self.m.add(self.ivars[v][0] == self.expr(f)).only_enforce_if(~c)
             return ({v: 1}, 0)
-        if k == "ABS":
-            a = self.lin(e.arg(0))
+        if op == "abs":
+            a = self.lin(args[0])
             lo, hi = self.bounds(a)
             top = max(abs(lo), abs(hi))
             bottom = 0 if lo <= 0 <= hi else min(abs(lo), abs(hi))
             v = self.aux_int(bottom, top)
             self.m.add_abs_equality(self.ivars[v][0], self.expr(a))
             return ({v: 1}, 0)
-        raise BadInput(f"term {e.sexpr()[:80]} is not an integer term this backend knows")
+        raise BadInput(f"term {self.terms.text(e)[:80]} is not an integer term this backend knows")
 
     # -- relations between integer terms ----------------------------------
     def relations(self, e):
         """[(linear difference a - b, op)] whose conjunction is `e` (op vs 0)."""
-        z3 = self.z3
-        k = kind_name(z3, e)
-        args = e.children()
-        op = {"LE": "<=", "LT": "<", "GE": ">=", "GT": ">", "EQ": "=="}.get(k)
-        if op:
-            return [(add(self.lin(a), scale(self.lin(b), -1)), op) for a, b in zip(args, args[1:])]
-        if k == "DISTINCT":
+        op, args = self.nodes[e]
+        rel = RELATION.get(op)
+        if rel:
+            return [(add(self.lin(a), scale(self.lin(b), -1)), rel) for a, b in zip(args, args[1:])]
+        if op == "distinct":
             return [(add(self.lin(args[i]), scale(self.lin(args[j]), -1)), "!=")
                     for i in range(len(args)) for j in range(i + 1, len(args))]
-        raise AssertionError(k)
+        raise AssertionError(op)
 
     def post(self, diff, op):
         x = self.expr(diff)
-        return self.m.add({"<=": x <= 0, "<": x < 0, ">=": x >= 0, ">": x > 0,
-                           "==": x == 0, "!=": x != 0}[op])
+        if op == "<=":
+            c = x <= 0
+        elif op == "<":
+            c = x < 0
+        elif op == ">=":
+            c = x >= 0
+        elif op == ">":
+            c = x > 0
+        elif op == "==":
+            c = x == 0
+        else:
+            c = x != 0
+        return self.m.add(c)
 
     def is_int_relation(self, e):
-        k = kind_name(self.z3, e)
-        return k in ("LE", "LT", "GE", "GT") or (k in ("EQ", "DISTINCT") and self.z3.is_int(e.arg(0)))
+        op, args = self.nodes[e]
+        return op in ("<=", "<", ">=", ">") or (op in ("=", "distinct") and self.sorts[args[0]] == "Int")
 
     # -- Boolean terms as literals -----------------------------------------
     def true(self):
@@ -558,10 +742,10 @@ class CpTranslator:
         return self._true
 
     def lit(self, e):
-        key = e.get_id()
-        if key not in self.blits:
-            self.blits[key] = self._lit(e)
-        return self.blits[key]
+        r = self.blits.get(e)
+        if r is None:
+            r = self.blits[e] = self._lit(e)
+        return r
 
     def reify_and(self, lits):
         r = self.aux_bool()
@@ -575,36 +759,34 @@ class CpTranslator:
         return r
 
     def _lit(self, e):
-        z3 = self.z3
-        k = kind_name(z3, e)
-        args = e.children()
-        if k == "TRUE":
+        op, args = self.nodes[e]
+        if op == "true":
             return self.true()
-        if k == "FALSE":
+        if op == "false":
             return ~self.true()
-        if k == "UNINTERPRETED":
-            return self.bvars[e.decl().name()]
-        if k == "NOT":
+        if op == "const":
+            return self.bvars[args]
+        if op == "not":
             return ~self.lit(args[0])
-        if k == "AND":
+        if op == "and":
             return self.reify_and([self.lit(a) for a in args])
-        if k == "OR":
+        if op == "or":
             return ~self.reify_and([~self.lit(a) for a in args])
-        if k == "IMPLIES":
+        if op == "=>":
             return ~self.reify_and([self.lit(args[0]), ~self.lit(args[1])])
-        if k == "XOR":
+        if op == "xor":
             r = self.lit(args[0])
             for a in args[1:]:
                 r = self.reify_xor(r, self.lit(a))
             return r
-        if k in ("EQ", "IFF") and z3.is_bool(args[0]):
+        if op == "=" and self.sorts[args[0]] == "Bool":
             ls = [self.lit(a) for a in args]
             return self.reify_and([~self.reify_xor(a, b) for a, b in zip(ls, ls[1:])])
-        if k == "DISTINCT" and z3.is_bool(args[0]):
+        if op == "distinct" and self.sorts[args[0]] == "Bool":
             ls = [self.lit(a) for a in args]
             return self.reify_and([self.reify_xor(ls[i], ls[j])
                                    for i in range(len(ls)) for j in range(i + 1, len(ls))])
-        if k == "ITE":
+        if op == "ite":
             c, t, f = self.lit(args[0]), self.lit(args[1]), self.lit(args[2])
             r = self.aux_bool()
             for cond, val in ((c, t), (~c, f)):
@@ -614,92 +796,100 @@ class CpTranslator:
         if self.is_int_relation(e):
             rels = self.relations(e)
             lits = []
-            for diff, op in rels:
+            for diff, rel in rels:
                 r = self.aux_bool()
-                neg = {"<=": ">", "<": ">=", ">=": "<", ">": "<=", "==": "!=", "!=": "=="}[op]
-                self.post(diff, op).only_enforce_if(r)
-                self.post(diff, neg).only_enforce_if(~r)
+                self.post(diff, rel).only_enforce_if(r)
+                self.post(diff, NEGATION[rel]).only_enforce_if(~r)
                 lits.append(r)
+            if not lits:  # (distinct x): true
+                return self.true()
             return lits[0] if len(lits) == 1 else self.reify_and(lits)
-        raise BadInput(f"term {e.sexpr()[:80]} is not a Boolean term this backend knows")
+        raise BadInput(f"term {self.terms.text(e)[:80]} is not a Boolean term this backend knows")
 
     # -- top level: post a term under enforcement literals ------------------
     def enforce(self, e, enf):
-        z3 = self.z3
-        k = kind_name(z3, e)
-        if k == "AND":
-            for a in e.children():
+        op, args = self.nodes[e]
+        if op == "and":
+            for a in args:
                 self.enforce(a, enf)
-        elif k == "OR":
-            self.m.add_bool_or([self.lit(a) for a in e.children()]).only_enforce_if(enf)
+        elif op == "or":
+            self.m.add_bool_or([self.lit(a) for a in args]).only_enforce_if(enf)
         elif self.is_int_relation(e):
-            for diff, op in self.relations(e):
-                self.post(diff, op).only_enforce_if(enf)
+            for diff, rel in self.relations(e):
+                self.post(diff, rel).only_enforce_if(enf)
         else:
             self.m.add_bool_or([self.lit(e)]).only_enforce_if(enf)
 
 
-def conjuncts(z3, e):
-    if kind_name(z3, e) == "AND":
+def conjuncts(terms, e):
+    op, args = terms.nodes[e]
+    if op == "and":
         out = []
-        for a in e.children():
-            out += conjuncts(z3, a)
+        for a in args:
+            out += conjuncts(terms, a)
         return out
     return [e]
 
 
-def linear(z3, e, other):
+def linear(terms, e, other, memo):
     """Linear form ({constant name: coefficient}, number) of an integer term made
     of numbers, constants, +, - and * by numbers; `other(e)` gives the form of
-    any other sub-term (None: the term has none)."""
-    k = kind_name(z3, e)
-    if k == "ANUM":
-        return ({}, e.as_long())
-    if k == "UNINTERPRETED" and z3.is_int(e):
-        return ({e.decl().name(): 1}, 0)
-    if k not in ("ADD", "SUB", "UMINUS", "MUL"):
-        return other(e)
-    parts = [linear(z3, a, other) for a in e.children()]
-    if any(q is None for q in parts):
-        return None
-    if k == "UMINUS":
-        return scale(parts[0], -1)
-    if k == "MUL":
-        factor, rest = 1, ({}, 1)
-        for q in parts:
-            if q[0]:
-                rest = q  # the one factor with unknowns (check_fragment made sure)
-            else:
-                factor *= q[1]
-        return scale(rest, factor)
-    out = parts[0]
-    for q in parts[1:]:
-        out = add(out, q if k == "ADD" else scale(q, -1))
-    return out
+    any other sub-term (None: the term has none). `memo` keeps the forms found
+    (for one `other`); the forms are never changed in place."""
+    form = memo.get(e, memo)
+    if form is not memo:
+        return form
+    op, args = terms.nodes[e]
+    if op == "num":
+        form = ({}, args)
+    elif op == "const" and terms.sorts[e] == "Int":
+        form = ({args: 1}, 0)
+    elif op not in ("+", "-", "*"):
+        form = other(e)
+    else:
+        parts = [linear(terms, a, other, memo) for a in args]
+        if any(q is None for q in parts):
+            form = None
+        elif op == "-" and len(parts) == 1:
+            form = scale(parts[0], -1)
+        elif op == "*":
+            factor, rest = 1, ({}, 1)
+            for q in parts:
+                if q[0]:
+                    rest = q  # the one factor with unknowns (the fragment check made sure)
+                else:
+                    factor *= q[1]
+            form = scale(rest, factor)
+        else:
+            form = parts[0]
+            for q in parts[1:]:
+                form = add(form, q if op == "+" else scale(q, -1))
+    memo[e] = form
+    return form
 
 
-def single_var_bounds(z3, e):
+def single_var_bounds(terms, e, memo):
     """Bounds (var, lo, hi) that a comparison of one constant with numbers states."""
-    k = kind_name(z3, e)
-    if k not in ("LE", "LT", "GE", "GT", "EQ") or e.num_args() != 2 or not z3.is_int(e.arg(0)):
+    op, args = terms.nodes[e]
+    if op not in ("<=", "<", ">=", ">", "=") or len(args) != 2 or terms.sorts[args[0]] != "Int":
         return []
-    a, b = (linear(z3, x, lambda _: None) for x in e.children())
+    a, b = (linear(terms, x, lambda _: None, memo) for x in args)
     if a is None or b is None:
         return []
-    terms, c = add(a, scale(b, -1))
-    terms = {v: q for v, q in terms.items() if q}
-    if len(terms) != 1:
+    coefs, c = add(a, scale(b, -1))
+    coefs = {v: q for v, q in coefs.items() if q}
+    if len(coefs) != 1:
         return []
-    (var, q), = terms.items()
+    (var, q), = coefs.items()
     # q*var + c  op  0, i.e. q*var op r with r = -c (strict: one step tighter)
     def ceil_div(r, d):
         return -((-r) // d)
     out = []
-    if k in ("LE", "LT", "EQ"):          # q*var <= r
-        r = -c - (1 if k == "LT" else 0)
+    if op in ("<=", "<", "="):          # q*var <= r
+        r = -c - (1 if op == "<" else 0)
         out.append((var, None, r // q) if q > 0 else (var, ceil_div(r, q), None))
-    if k in ("GE", "GT", "EQ"):          # q*var >= r
-        r = -c + (1 if k == "GT" else 0)
+    if op in (">=", ">", "="):          # q*var >= r
+        r = -c + (1 if op == ">" else 0)
         out.append((var, ceil_div(r, q), None) if q > 0 else (var, None, r // q))
     return out
 

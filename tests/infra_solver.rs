@@ -10,6 +10,8 @@
 //! the model, pinned into the file, must be sat on both backends. A case without
 //! one must give the same JSON keys as before objectives existed.
 //! Both backends must give exactly what the case expects, so they also agree.
+//! The script's own evaluation of the assertions (its check of a model) must
+//! agree with z3's on every case.
 
 use rotary_slice::paths;
 use serde_json::Value;
@@ -379,4 +381,55 @@ fn objective_answers_are_the_same_every_run() {
         assert!(a.status.success(), "{b}");
         assert_eq!(a.stdout, c.stdout, "{b}: two runs differ");
     }
+}
+
+/// Compares the script's evaluation of each assertion (`Terms.evaluate`, its
+/// check of a model) with z3's (substitute, simplify) under values drawn with
+/// a fixed seed; prints the counts of true and false and any disagreement.
+const EVAL_AGAINST_Z3: &str = r#"
+import random, sys
+sys.path.insert(0, sys.argv[1])
+import solve, z3
+rng = random.Random(1)
+count, holds, wrong = 0, 0, []
+for path in sys.argv[2:]:
+    try:
+        p = solve.Problem(path)
+    except solve.BadInput:
+        continue
+    bodies = solve.z3_bodies(p)
+    consts = {n: z3.Int(n) if s == "Int" else z3.Bool(n) for n, s in p.decls}
+    for _ in range(10):
+        values = {n: rng.random() < 0.5 if s == "Bool" else rng.randint(-3, 40) for n, s in p.decls}
+        pairs = [(consts[n], z3.BoolVal(v) if isinstance(v, bool) else z3.IntVal(v))
+                 for n, v in values.items()]
+        ours = p.terms.evaluate(values)
+        for i, (body, (_, root)) in enumerate(zip(bodies, p.assertions)):
+            theirs = z3.is_true(z3.simplify(z3.substitute(body, *pairs)))
+            count += 1
+            holds += theirs
+            if theirs != (ours[root] is True):
+                wrong.append(f"{path}: {p.label(i)} with {values}: z3 says {theirs}")
+print(holds, count - holds)
+print("\n".join(wrong[:10]))
+sys.exit(1 if wrong else 0)
+"#;
+
+#[test]
+fn model_check_evaluates_as_z3_does() {
+    let py = paths::venv_python();
+    assert!(py.exists(), "{} is missing: run `make venv` first", py.display());
+    let out = Command::new(&py)
+        .arg("-c")
+        .arg(EVAL_AGAINST_Z3)
+        .arg(paths::root().join("solver"))
+        .args(cases())
+        .output()
+        .unwrap_or_else(|e| panic!("cannot run {}: {e}", py.display()));
+    let stdout = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "evaluations differ from z3's:\n{stdout}{}",
+            String::from_utf8_lossy(&out.stderr));
+    let counts: Vec<u64> = stdout.split_whitespace().take(2).map(|n| n.parse().unwrap()).collect();
+    assert!(counts[0] > 100 && counts[1] > 100,
+            "too few true ({}) or false ({}) assertions to compare", counts[0], counts[1]);
 }
