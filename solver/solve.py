@@ -525,31 +525,60 @@ def descend(model, objective, improve, steps):
 # z3 backend: z3's own parse of the file. The parser reads a named assertion
 # as (=> N term) with a constant N of its own; each is posed as
 # (=> NAME term) with the Bool constant NAME, which is assumed at each check.
-# z3's answers depend on the order in which its terms are made and freed:
-# the steps below keep that order as it always was (the parse, its terms held,
-# the bodies of the named ones taken, the rest freed, then the solver's terms),
-# so that a model stays the same model.
+# Only the top of each assertion is touched, by z3's C API (each wrapper of
+# its Python API costs a dozen calls). z3's answers depend on the order in
+# which its terms are made and freed: the steps below keep the order they always
+# had (the parse, its terms held, the bodies of the named ones taken, the
+# rest freed last to first, then the solver's terms), so that a model stays
+# the same model.
 # ---------------------------------------------------------------------------
 
 def z3_bodies(p):
-    """z3's terms of the assertions, a named one without its name."""
-    parsed, p.parsed = list(p.parsed), None
-    return [t if name is None else t.arg(1) for (name, _), t in zip(p.assertions, parsed)]
-
-
-def solve_z3(p, seed, limit, steps):
+    """z3's terms of the assertions (raw, one reference each), a named one
+    without its name."""
     z3 = p.z3
+    c = z3.main_ctx().ref()
+    parsed, p.parsed = p.parsed, None
+    tops = [z3.Z3_ast_vector_get(c, parsed.vector, i) for i in range(len(p.assertions))]
+    for t in tops:
+        z3.Z3_inc_ref(c, t)
+    del parsed
+    named = [name is not None for name, _ in p.assertions]
+    bodies = []
+    for t, has_name in zip(tops, named):
+        if has_name:
+            t = z3.Z3_get_app_arg(c, t, 1)
+            z3.Z3_inc_ref(c, t)
+        bodies.append(t)
+    for t, has_name in zip(reversed(tops), reversed(named)):
+        if has_name:
+            z3.Z3_dec_ref(c, t)
+    return bodies
+
+
+def z3_solver(p, seed, limit):
+    """A z3 solver holding the assertions; the Bool constants of the names."""
+    z3 = p.z3
+    c = z3.main_ctx().ref()
     bodies = z3_bodies(p)
     s = z3.Solver()
     s.set("random_seed", seed)
     s.set("rlimit", limit)
     labels = {}
-    for (name, _), term in zip(p.assertions, bodies):
+    for (name, _), body in zip(p.assertions, bodies):
         if name is None:
-            s.add(term)
+            z3.Z3_solver_assert(c, s.solver, body)
         else:
             labels[name] = z3.Bool(name)
-            s.add(z3.Implies(labels[name], term))
+            z3.Z3_solver_assert(c, s.solver, z3.Z3_mk_implies(c, labels[name].as_ast(), body))
+    for body in bodies:  # the solver holds them now
+        z3.Z3_dec_ref(c, body)
+    return s, labels
+
+
+def solve_z3(p, seed, limit, steps):
+    z3 = p.z3
+    s, labels = z3_solver(p, seed, limit)
     consts = {name: z3.Int(name) if sort == "Int" else z3.Bool(name) for name, sort in p.decls}
 
     def check(names, extra=()):

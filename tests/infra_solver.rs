@@ -397,7 +397,7 @@ for path in sys.argv[2:]:
         p = solve.Problem(path)
     except solve.BadInput:
         continue
-    bodies = solve.z3_bodies(p)
+    bodies = [z3.BoolRef(b) for b in solve.z3_bodies(p)]
     consts = {n: z3.Int(n) if s == "Int" else z3.Bool(n) for n, s in p.decls}
     for _ in range(10):
         values = {n: rng.random() < 0.5 if s == "Bool" else rng.randint(-3, 40) for n, s in p.decls}
