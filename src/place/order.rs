@@ -13,6 +13,10 @@
 use super::data::*;
 use std::collections::BTreeMap;
 
+/// Pull-down devices above which the pull-ups are tried after the strip
+/// before over it (the merged full adder's 20; AND2's 4).
+pub const RIGHT_FIRST_ABOVE: usize = 8;
+
 /// One device of a chain: (device, flipped).
 type Link = (usize, bool);
 
@@ -149,19 +153,21 @@ fn pull_up_chains(p: &Problem) -> Vec<Vec<Link>> {
 }
 
 /// The candidate orders, best guess first, each within the problem's width
-/// bound: four pull-down orders (Euler trails as found, longest first, and
+/// bound: four pull-down orders (Euler trails longest first, as found, and
 /// both reversed), each with the pull-ups over the pull-down devices of their
-/// nets (compact), then each with the pull-ups after the pull-down strip
-/// (right), then each alone (the model places the pull-ups).
+/// nets (compact) and then after the pull-down strip (right); last each
+/// pull-down order alone (the model places the pull-ups).
 pub fn candidates(p: &Problem) -> Vec<Fixed> {
     let n_tr = trails(p, Strip::N);
     let p_tr = pull_up_chains(p);
-    let mut variants: Vec<Vec<Vec<Link>>> = vec![n_tr.clone()];
     let mut by_len = n_tr.clone();
     by_len.sort_by_key(|t| std::cmp::Reverse(t.len()));
-    variants.push(by_len.clone());
-    variants.push(n_tr.iter().rev().map(|t| reversed(t)).collect());
-    variants.push(by_len.iter().map(|t| reversed(t)).collect());
+    let variants: Vec<Vec<Vec<Link>>> = vec![
+        by_len.clone(),
+        n_tr.clone(),
+        by_len.iter().map(|t| reversed(t)).collect(),
+        n_tr.iter().rev().map(|t| reversed(t)).collect(),
+    ];
     let mut compact = Vec::new();
     let mut right = Vec::new();
     let mut n_only = Vec::new();
@@ -214,7 +220,12 @@ pub fn candidates(p: &Problem) -> Vec<Fixed> {
         });
     }
     let mut out: Vec<Fixed> = Vec::new();
-    for f in compact.into_iter().chain(right).chain(n_only) {
+    // A large pull-down tree needs its li1 between its own straps: pull-up
+    // straps over it block that, so there the pull-ups go right first.
+    let right_first = p.strip_devices(Strip::N).len() > RIGHT_FIRST_ABOVE;
+    let pairs: Vec<Fixed> =
+        compact.into_iter().zip(right).flat_map(|(c, r)| if right_first { [r, c] } else { [c, r] }).collect();
+    for f in pairs.into_iter().chain(n_only) {
         if f.width.map_or(true, |w| w <= p.max_slots) && !out.contains(&f) && valid(p, &f) {
             out.push(f);
         }

@@ -4,8 +4,9 @@
 //! named bound) and define the objective.
 //!
 //! Constants: slot_/flip_/pad_<device>, width; per segment S = <net>_<L|M><j>:
-//! u_S (in use), t_S (track), lo_S/hi_S (end columns), lv_S (connectivity
-//! level); per terminal T: a_T_S (attaches to S), lv_T, hm_T and mt_T (its
+//! u_S (in use), t_S (track), lo_S/hi_S (end columns), rc<h>_S (reached from
+//! the net's root in h hops), jn_S_S' (two segments joined by a terminal);
+//! per terminal T: a_T_S (attaches to S), hm_T and mt_T (its
 //! one mcon and the track it is on), and for a diffusion terminal st_T (has a
 //! strap) and e_T (the track where its strap ends).
 
@@ -149,14 +150,6 @@ impl<'a> Names<'a> {
     pub fn free_width(&self) -> bool {
         self.p.fixed.as_ref().and_then(|f| f.width).is_none()
     }
-    /// The level of terminal t in its net's connectivity (0 at the root).
-    pub fn level(&self, t: usize) -> String {
-        if self.p.root(self.terms[t].net) == Some(t) {
-            "0".into()
-        } else {
-            format!("lv_{}", self.term(t))
-        }
-    }
     /// Diffusion terminals t, u of one net that can share a node.
     pub fn may_share(&self, t: usize, u: usize) -> Option<String> {
         let (TermKind::Diff(a, _), TermKind::Diff(b, _)) = (self.terms[t].kind, self.terms[u].kind) else { return None };
@@ -197,20 +190,15 @@ pub fn write(p: &Problem) -> String {
         }
         w.int(&format!("pad_{d}"), 0, t.pitch);
     }
-    let n_elems = |net: usize| nm.terms.iter().filter(|x| x.net == net).count() + p.segments(net) * 2;
     for &s in &nm.segs {
         let n = nm.seg(s);
         w.bool(&format!("u_{n}"));
         w.int(&format!("t_{n}"), 0, t.pitch);
         w.int(&format!("lo_{n}"), cmin, cmax);
         w.int(&format!("hi_{n}"), cmin, cmax);
-        w.int(&format!("lv_{n}"), 0, n_elems(s.0) as i64);
     }
     for (ti, tm) in nm.terms.iter().enumerate() {
         let n = nm.term(ti);
-        if p.root(tm.net) != Some(ti) {
-            w.int(&format!("lv_{n}"), 0, n_elems(tm.net) as i64);
-        }
         if matches!(tm.kind, TermKind::Diff(..)) {
             w.bool(&format!("st_{n}"));
             w.int(&format!("e_{n}"), 0, t.pitch);
@@ -380,35 +368,89 @@ pub fn write(p: &Problem) -> String {
         w.assert(&format!("mcon_at_{tn}"), &format!("(= hm_{tn} {})", or(&atts)));
     }
 
-    // Connectivity: every terminal but the root, and every segment in use,
-    // touches an element of a lower level.
-    for (ti, tm) in nm.terms.iter().enumerate() {
-        if p.root(tm.net) == Some(ti) {
-            continue;
-        }
-        let lv = nm.level(ti);
-        let mut via = Vec::new();
-        for &s in &nm.segs {
+    // Connectivity, without integer levels: from the root terminal (and the
+    // terminal that shares its node, if any) segments are reached hop by hop
+    // through terminals on two of them; a net has at most 2 x max_segments
+    // segments, so that many hops reach all. Every segment in use must be
+    // reached, and every terminal must touch a reached segment, itself or
+    // through the terminal it shares a node with, or share the root's node.
+    for net in 0..p.n_signal {
+        let Some(root) = p.root(net) else { continue };
+        let segs: Vec<SegId> = nm.segs.iter().copied().filter(|s| s.0 == net).collect();
+        let mates = |ti: usize| -> Vec<(usize, String)> {
+            (0..nm.terms.len()).filter_map(|ui| nm.may_share(ti, ui).map(|c| (ui, c))).collect()
+        };
+        // terminal ti, or its node-mate, touches segment s
+        let touches = |ti: usize, s: SegId| -> String {
+            let mut v = Vec::new();
             if nm.can_attach(ti, s) {
-                via.push(format!("(and {} (< lv_{} {lv}))", nm.attach(ti, s), nm.seg(s)));
+                v.push(nm.attach(ti, s));
+            }
+            for (ui, same) in mates(ti) {
+                if nm.can_attach(ui, s) {
+                    v.push(format!("(and {same} {})", nm.attach(ui, s)));
+                }
+            }
+            or(&v)
+        };
+        let hops = segs.len().saturating_sub(1);
+        for (x, &s1) in segs.iter().enumerate() {
+            for &s2 in &segs[x + 1..] {
+                let mut v = Vec::new();
+                for ti in 0..nm.terms.len() {
+                    if nm.terms[ti].net != net {
+                        continue;
+                    }
+                    if nm.can_attach(ti, s1) {
+                        let other = touches(ti, s2);
+                        if other != "false" {
+                            v.push(format!("(and {} {other})", nm.attach(ti, s1)));
+                        }
+                    }
+                }
+                let (a, b) = (nm.seg(s1), nm.seg(s2));
+                w.bool(&format!("jn_{a}_{b}"));
+                w.assert(&format!("join_{a}_{b}"), &format!("(= jn_{a}_{b} {})", or(&v)));
             }
         }
-        for ui in 0..nm.terms.len() {
-            if let Some(same) = nm.may_share(ti, ui) {
-                via.push(format!("(and {same} (< {} {lv}))", nm.level(ui)));
+        let jn = |s1: SegId, s2: SegId| {
+            let (x, y) = (segs.iter().position(|&q| q == s1).unwrap(), segs.iter().position(|&q| q == s2).unwrap());
+            let (a, b) = if x < y { (s1, s2) } else { (s2, s1) };
+            format!("jn_{}_{}", nm.seg(a), nm.seg(b))
+        };
+        for h in 0..=hops {
+            for &s in &segs {
+                let n = nm.seg(s);
+                w.bool(&format!("rc{h}_{n}"));
+                let e = if h == 0 {
+                    touches(root, s)
+                } else {
+                    let mut v = vec![format!("rc{}_{n}", h - 1)];
+                    for &o in segs.iter().filter(|&&o| o != s) {
+                        v.push(format!("(and rc{}_{} {})", h - 1, nm.seg(o), jn(s, o)));
+                    }
+                    or(&v)
+                };
+                w.assert(&format!("reach{h}_{n}"), &format!("(= rc{h}_{n} {e})"));
             }
         }
-        w.assert(&format!("connect_{}", nm.term(ti)), &or(&via));
-    }
-    for &s in &nm.segs {
-        let n = nm.seg(s);
-        let mut via = Vec::new();
+        for &s in &segs {
+            let n = nm.seg(s);
+            w.assert(&format!("connect_{n}"), &format!("(=> u_{n} rc{hops}_{n})"));
+        }
         for ti in 0..nm.terms.len() {
-            if nm.can_attach(ti, s) {
-                via.push(format!("(and {} (< {} lv_{n}))", nm.attach(ti, s), nm.level(ti)));
+            if nm.terms[ti].net != net || ti == root {
+                continue;
             }
+            let mut v: Vec<String> = nm.may_share(ti, root).into_iter().collect();
+            for &s in &segs {
+                let t = touches(ti, s);
+                if t != "false" {
+                    v.push(format!("(and {t} rc{hops}_{})", nm.seg(s)));
+                }
+            }
+            w.assert(&format!("connect_{}", nm.term(ti)), &or(&v));
         }
-        w.assert(&format!("connect_{n}"), &format!("(=> u_{n} {})", or(&via)));
     }
 
     // Conflicts between segments.

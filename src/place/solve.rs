@@ -69,8 +69,8 @@ pub fn solve(p: &Problem, backend: Backend, run_dir: &Path) -> Result<Answer> {
 /// a try that runs out moves on to the next order.
 pub fn order_limit(backend: Backend) -> u64 {
     match backend {
-        Backend::Z3 => 20_000_000,
-        Backend::CpSat => 100_000,
+        Backend::Z3 => 50_000_000,
+        Backend::CpSat => 200_000,
     }
 }
 
