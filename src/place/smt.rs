@@ -547,7 +547,10 @@ pub fn write(p: &Problem) -> String {
         }
     }
 
-    // Objective: width first, then wire and strap length.
+    // Objective: width first, then the length of every wire in the band, in
+    // tracks: segments, straps, and the gates' poly from strip to pad (a pull-
+    // up's gate is the other rail: its poly beside this rail's strap is most of
+    // the coupling between the two).
     if p.optimize {
         let mut terms = vec![format!("(* 64 {})", nm.width())];
         for &s in &nm.segs {
@@ -559,6 +562,10 @@ pub fn write(p: &Problem) -> String {
             let tn = nm.term(ti);
             let len = if p.devices[a].strip == Strip::N { format!("(- e_{tn} {})", blo - 1) } else { format!("(- {} e_{tn})", bhi + 1) };
             terms.push(format!("(ite st_{tn} {len} 0)"));
+        }
+        for (a, d) in p.devices.iter().enumerate() {
+            let dn = nm.dev(a);
+            terms.push(if d.strip == Strip::N { format!("(- pad_{dn} {blo})") } else { format!("(- {bhi} pad_{dn})") });
         }
         writeln!(w.out, "(declare-const obj Int)").unwrap();
         writeln!(w.out, "(assert (= obj (+ {})))", terms.join(" ")).unwrap();
