@@ -29,10 +29,18 @@ fn logic_pins(spec: &Spec, c: &CellEntry) -> Vec<(String, String)> {
         .collect()
 }
 
+/// The cells the library draws (a superset of the built ones).
+fn drawn(spec: &Spec) -> Vec<&CellEntry> {
+    cells::DRAWN.iter().map(|n| spec.cell(n).unwrap_or_else(|| panic!("drawn cell {n} is not in the spec's [[cell]] list"))).collect()
+}
+
 #[test]
 fn schematics_and_generator_pins_are_the_lists() {
     let spec = Spec::load().unwrap();
-    for c in built(&spec) {
+    for n in cells::BUILT {
+        assert!(cells::DRAWN.contains(&n), "built cell {n} is not drawn");
+    }
+    for c in drawn(&spec) {
         let sub = spice::read_cell(&paths::schematic(&c.name), &c.name).unwrap();
         assert_eq!(sub.pins, c.pins(&spec.library), "schematics/{}.spice", c.name);
         let g = cells::cell_spec(&c.name).unwrap();

@@ -11,6 +11,18 @@ binding constraints named; it is never widened. Every cell is signed off with th
 kit's own tools: Magic and KLayout DRC, netgen LVS, ngspice on the extracted
 netlist with parasitics, OpenSTA and OpenROAD.
 
+## The cells
+
+| cell | function | drawn (GDS, LEF, DRC, LVS, arrays) | Liberty, Verilog, chain bench |
+|------|----------|-----------------------------------|-------------------------------|
+| `rs_ecrl_buf_1` | X = A | yes | yes |
+| `rs_ecrl_and2_1` | X = A & B | yes | next issue |
+| `rs_ecrl_or2_1` | X = A \| B | yes | next issue |
+| `rs_tap_1` | well and substrate tap | yes | yes (no timing) |
+
+`cells::DRAWN` and `cells::BUILT` in `src/cells/mod.rs` hold the two lists; the
+spec's `[[cell]]` list holds the cells still to come, and `UNMET.md` counts them.
+
 ## The two commands
 
 On a fresh machine each of these commands does its own set-up: it builds the

@@ -42,10 +42,11 @@ neighbours' wells and implants merge on abutment.
 
 Data tracks: columns alternate every 0.34 um between diffusion nodes and gates,
 so li1 and met1 run on the same 0.34 um grid vertically and horizontally. In the
-data band, each diffusion node of a signal net is a vertical li1 strap, each gate
-has a poly pad with a licon on one track, and each signal net may use one
-horizontal li1 wire and one horizontal met1 wire. Where they go is decided by
-the placement model (below).
+data band, a diffusion node of a signal net may have a vertical li1 strap from
+its strip as far as the farthest track it serves; each gate has a poly pad with a
+licon on one track; each signal net has up to two horizontal li1 segments and two
+met1 segments, joined through the straps and pads they touch. Where they go is
+decided by the placement model (below).
 
 ## Pins and abutment
 
@@ -130,31 +131,102 @@ The crossing is drawn with the ripple-adder macro.
 Device order, diffusion sharing and track assignment are posed in Rust
 (`src/place`), written as SMT-LIB2 with every constraint named, solved by
 `solver/solve.py` (z3-solver, or OR-Tools CP-SAT with `--backend cpsat`) and read
-back. Rust checks every constraint of the answer itself (`src/place/check.rs`)
-before the cell is drawn. The constraints come from the rules:
+back. Rust checks every constraint of the answer itself (`src/place/check.rs`,
+which recomputes the geometry from the places and attachments alone) before the
+cell is drawn.
+
+**What the model expresses.**
+- *Slots.* Gate slot g of a strip has its gate column at 2g + 1 and its node
+  columns at 2g and 2g + 2. A strip need not fill a slot: an empty slot is a
+  diffusion break (the two diffusions keep 0.39 um, difftap.3 wants 0.27; a dummy
+  gate would take the same slot), so the strips may hold different numbers of
+  devices and a cell may hold several cross-coupled pairs. A cell is at most
+  1.5 n slots wide (n: devices of the larger strip); the width is a variable.
+- *Widths.* Each device is drawn at its schematic width (pull-downs up to 0.95 um
+  under the data band); a node's contacts follow its narrower device.
+- *Straps.* A diffusion terminal of a signal net may have a li1 strap into the
+  band, exactly as far as the farthest track it attaches to. Two terminals that
+  share a node are one node and need one strap. A series-stack node whose
+  terminals all share it needs no strap and gets no contact (its diffusion is the
+  connection).
+- *Segments.* Each signal net has up to two li1 and two met1 horizontal segments
+  (one of each for a net of two terminals), each spanning exactly the columns of
+  the terminals on it, at least two columns long (li.6, m1.6 areas). A pad
+  touches a segment on its own track (li1 directly, met1 through its one mcon); a
+  strap touches a segment on any track it reaches; segments join only through
+  terminals. Every net must come out connected: from its root terminal (its pin,
+  else its first terminal) every segment in use is reached within one hop per
+  segment, and every terminal touches a reached segment, itself or through the
+  terminal it shares a node with.
+- *Pins.* A pin's net reaches its edge on met1 on a track of its window.
+- *Energy.* The two rails of a dual-rail pair never run side by side on
+  neighbouring tracks of one layer (`pair_apart_*`), and after feasibility the
+  solver minimises 64 x width plus the length of every wire in the band in
+  tracks: segments, straps, and the gates' poly from strip to pad (a pull-up's
+  gate is the other rail; its poly beside this rail's strap was most of the
+  buffer's X-X_N coupling). The descent requires obj <= best - 1 until unsat
+  (optimal) or 40 steps.
 
 | constraint | rule behind it |
 |---|---|
-| `order_*`, `share_*` | each strip's devices share every diffusion node with their neighbours (one diffusion per strip) |
-| `strap_one_net_*` | a node column holds one signal net: its li1 strap runs through the band |
+| `width_max`, `slot_range_*`, `order_*` | the cell is at most 1.5 n slots; one device per slot of a strip |
+| `share_*` | neighbouring devices of a strip share the node between them (same net) |
+| `band_lo_pad_*`, `pitch_pad_*`, `band_lo_wire_*`, `pitch_wire_*`, `band_lo_strap_*`, `pitch_strap_*` | every pad, segment and strap end lies inside the data band of the pitch |
 | `poly2_*` | an nfet pad lies at least 2 tracks under the pfet pad of its column (poly.2 between 0.33 um pads) |
-| `li1_strap_*` | a li1 wire does not cross another net's strap |
-| `li1_pad_*` | a li1 wire passes another net's pad (li1 0.33 um tall) 2 tracks away (li.3) |
-| `li1_li1_*`, `m1_m1_*` | wires on one track do not overlap; met1 wires one column apart also conflict (mcon pads 0.05 um apart, m1.2) |
-| `ct_diag_*` | mcons one column apart are not on neighbouring tracks (pad corners 0.121 um apart, m1.2) |
-| `pin_*`, `edge_*` | pins reach their edge on a track of their window; nothing else reaches an edge |
-| `pitch_*`, `band_lo_*` | every pad and wire lies inside the data band of the pitch |
+| `edge_*`, `span_*`, `ends_*`, `seg_order_*` | only pins reach an edge; a segment spans at least two columns, exactly its terminals; segments of a net are used in order |
+| `attach_*`, `strap_*`, `strap_end_*`, `mcon_at_*` | what a pad, strap or pin may touch; a strap ends on its farthest track; one mcon per terminal |
+| `join_*`, `reach*_*`, `connect_*` | every net is connected |
+| `li1_li1_*`, `m1_m1_*` | segments on one track neither overlap nor touch (met1 ends one column apart: mcon pads 0.05 um apart, m1.2) |
+| `li1_pad_*` | a li1 segment passes another net's pad (li1 0.33 um tall) 2 tracks away (li.3) |
+| `li1_strap_*`, `strap_strap_*` | a li1 segment does not cross another net's strap; the two strips' straps of one column end a track apart |
+| `mcon_*` | two mcons within one column keep two tracks apart (mcon.2 on one track; m1.2 between their pads one track apart) |
+| `pair_apart_*` | the two rails of a pair keep a track between them |
 
-A pitch that is too tight is reported, never widened:
+**Fixed orders first, the whole model last.** The whole model is exact but slow
+on a cell the size of the full adder, so `place::solve::place` first routes a few
+device orders fixed in advance (`src/place/order.rs`). Each pull-down order
+chains the strip's devices along the fewest trails of its diffusion graph (nets
+are vertices, devices edges: one trail per pair of odd-degree nets, Euler), longest
+trail first, as found, and both reversed; the cross-coupled pairs are chains
+rail - PC - rail. Each pull-down order is tried with the pull-ups over the
+pull-down devices of their nets (compact), with the pull-ups after the strip
+(right; tried first when the strip holds more than 8 devices, where pull-up
+straps over the tree would block its li1), and with the pull-ups left to the
+model. A fixed order only adds constraints to the model (its file is written
+with the columns as numbers and its assertions unnamed), so a solution of one is
+a solution of the model; each try runs under a work limit of its own (z3: 50 M
+rlimit units, CP-SAT: 200 k conflicts) and a try that fails or runs out moves on.
+When none routes, the whole model is posed, order choice included, and **only its
+answer is reported**: `unsat` there means that no placement exists within the
+model, with the binding constraints named (a minimal core). A pitch that is too
+tight is reported, never widened:
 
 ```
-$ make cell CELL=rs_ecrl_buf_1 PITCH=17
-error: unsat: pitch 17 tracks is too tight for rs_ecrl_buf_1 (not widened); binding constraints: ..., pitch_pad_XMP1, ..., poly2_XMN1_XMP1, ...
+$ make cell CELL=rs_ecrl_and2_1 PITCH=17
+error: unsat: pitch 17 tracks is too tight for rs_ecrl_and2_1 (not widened); binding constraints: pitch_wire_B_N_M0, attach_pin_B_N_l_B_N_M0, ...
 ```
 
-`rs_ecrl_buf_1` alone places at 18 tracks (`tests/build_place.rs` checks 18 sat
-and 17 unsat with both back ends). The library pitch is larger because it is
-chosen for the merged full adder.
+**Measured** (`rotary build cell`, wall time of the whole placement including the
+objective descent and the script's start, this 8-core machine under load 2 to 4):
+
+| cell | devices (n + p) | smallest pitch (one less: unsat, both back ends) | z3 at 24 | CP-SAT at 24 | found by |
+|---|---|---|---|---|---|
+| `rs_ecrl_buf_1` | 2 + 2 | 15 | 0.55 s | 3.4 s | first order (compact) |
+| `rs_ecrl_and2_1` | 4 + 2 | 18 | 1.2 s | 10.1 s | first order (compact) |
+| `rs_ecrl_or2_1` | 4 + 2 | 18 | 1.2 s | 3.4 s | first order (compact) |
+| stress case (`place::stress`, 24 devices, no objective) | 20 + 4 | - | 7.9 s | 5.8 s | first order (right) |
+
+Both back ends reach the same optimum on each cell (AND2: objective 357; z3 in 7
+descent steps, CP-SAT in 22). The stress case has the size and shape of the merged
+full adder (a shared dual-rail XOR3 sum tree of stacks three high, a majority
+carry tree, two cross-coupled pairs; `tests/build_place.rs` solves it with both
+back ends and checks that a fixed order answered, inside the work limits). Its
+whole model, for comparison, took 31 s (z3) and 127 s (CP-SAT) to a first
+solution: the fixed orders are what makes it fit.
+
+The AND2 and OR2 need pair 1's complement window (tracks 10-11) inside the band,
+hence 18. The library pitch is larger because it is chosen for the merged full
+adder.
 
 ## Why 24 tracks: the merged full adder fits
 
