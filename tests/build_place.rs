@@ -1,155 +1,657 @@
-//! The placement model: posed in Rust, solved by solver/solve.py, checked in
-//! Rust. A pitch that is too tight is unsat (never widened), both back ends
-//! agree, and the checker rejects wrong solutions on its own.
+//! The placement model (src/place): posed from each cell's hand schematic,
+//! solved by both back ends, checked by our own checker.
+//!
+//! - Every library cell places at its smallest pitch (MIN_PITCH) and at the
+//!   library's pitch with both back ends, and one track below its smallest
+//!   pitch the whole model is unsat with a `pitch_` constraint in its core;
+//!   `rotary build cell` says so and writes nothing.
+//! - The checker rejects a wrong answer for each kind of constraint and names it.
+//! - The whole model names every constraint; a fixed order is written unnamed.
+//! - order.rs: Euler trails cover each strip with the fewest trails; every
+//!   candidate order is legal.
+//! - The 24-device stress case places at the library pitch on a candidate order
+//!   (work limits by count) with both back ends.
+//!
+//! Solves are shared between the tests (one per cell, pitch and back end).
 
-use rotary_slice::cells::{self, template};
+use rotary_slice::cells::{self, ecrl, template};
 use rotary_slice::place::check::check;
-use rotary_slice::place::solve::{solve, Answer, Backend};
-use rotary_slice::place::{Problem, Solution, Strip, Template};
-use rotary_slice::{paths, spice};
+use rotary_slice::place::order;
+use rotary_slice::place::solve::{order_limit, place, Answer, Backend, Found};
+use rotary_slice::place::{smt, stress, Problem, Seg, SegId, Solution, Strip, Template, Wire};
+use rotary_slice::{paths, spice, views};
+use std::collections::{BTreeMap, BTreeSet};
 use std::process::Command;
+use std::sync::{Arc, Mutex, OnceLock};
+use std::time::Instant;
 
-/// The smallest pitch at which rs_ecrl_buf_1 places (see docs/slice.md).
-const BUF_MIN_PITCH: i64 = 18;
+/// The smallest pitch at which each library cell places (docs/slice.md).
+const MIN_PITCH: [(&str, i64); 3] = [("rs_ecrl_buf_1", 15), ("rs_ecrl_and2_1", 18), ("rs_ecrl_or2_1", 18)];
 
-fn problem(pitch: i64) -> Problem {
-    let spec = cells::ecrl_buf_1();
+const BACKENDS: [Backend; 2] = [Backend::Z3, Backend::CpSat];
+
+fn min_pitch(cell: &str) -> i64 {
+    MIN_PITCH.iter().find(|c| c.0 == cell).unwrap_or_else(|| panic!("{cell}: add its smallest pitch to MIN_PITCH")).1
+}
+
+fn library() -> Vec<String> {
+    cells::library_cells().unwrap().into_iter().map(|s| s.name).collect()
+}
+
+fn slice(pitch: i64) -> Template {
+    Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND }
+}
+
+/// The problem of a library cell at a pitch, posed as cells::build poses it.
+fn problem(cell: &str, pitch: i64) -> Problem {
+    let spec = cells::cell_spec(cell).unwrap();
     let sub = spice::read_cell(&paths::schematic(&spec.name), &spec.name).unwrap();
-    let t = Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND };
     let pins: Vec<_> = spec.windows.iter().map(|(n, s, k, c)| (n.as_str(), *s, template::window(*k, *c))).collect();
-    Problem::from_schematic(&sub, t, &["PC", "VGND", "VPB"], &pins).unwrap()
+    let suffix = rotary_slice::spec::Spec::load().unwrap().library.complement_suffix;
+    Problem::from_schematic(&sub, slice(pitch), &["PC", "VGND", "VPB"], &pins, &suffix).unwrap()
 }
 
-fn run(tag: &str, pitch: i64, backend: Backend) -> Answer {
-    let dir = paths::run_dir("test-place", &format!("{tag}-{pitch}-{}", backend.flag())).unwrap();
-    solve(&problem(pitch), backend, &dir).unwrap()
+/// The stress case at the library pitch with the library's pin windows.
+fn stress_problem() -> Problem {
+    stress::full_adder_sized(slice(template::PITCH_TRACKS), template::window)
 }
 
-fn sat(pitch: i64) -> (Problem, Solution) {
-    match run("sat", pitch, Backend::Z3) {
-        Answer::Sat(s) => (problem(pitch), s),
-        Answer::Unsat(c) => panic!("pitch {pitch} unsat: {c:?}"),
+struct Placed {
+    problem: Problem,
+    answer: Answer,
+    found: Option<Found>,
+}
+
+/// `place` of a library cell, solved once per (cell, pitch, back end) for all
+/// the tests of this file.
+fn placed(cell: &str, pitch: i64, backend: Backend) -> Arc<Placed> {
+    type Slot = Arc<OnceLock<Arc<Placed>>>;
+    static SOLVED: OnceLock<Mutex<BTreeMap<(String, i64, &'static str), Slot>>> = OnceLock::new();
+    let slot = SOLVED.get_or_init(Default::default).lock().unwrap().entry((cell.to_string(), pitch, backend.flag())).or_default().clone();
+    slot.get_or_init(|| {
+        let p = problem(cell, pitch);
+        let dir = paths::run_dir("test-place", &format!("{cell}-{pitch}-{}", backend.flag())).unwrap();
+        let t = Instant::now();
+        let (answer, found) = place(&p, backend, &dir).unwrap();
+        eprintln!("{cell} at {pitch} ({}): {found:?} in {:.1} s", backend.flag(), t.elapsed().as_secs_f64());
+        Arc::new(Placed { problem: p, answer, found })
+    })
+    .clone()
+}
+
+/// A placed cell's solution, checked.
+fn sat(cell: &str, pitch: i64, backend: Backend) -> (Arc<Placed>, Solution) {
+    let r = placed(cell, pitch, backend);
+    match &r.answer {
+        Answer::Sat(s) => {
+            check(&r.problem, s).unwrap_or_else(|e| panic!("{cell} at {pitch} ({}): the answer fails the checker: {e:#}", backend.flag()));
+            let s = s.clone();
+            (r, s)
+        }
+        other => panic!("{cell} at {pitch} ({}): {other:?}, expected sat", backend.flag()),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// 1. Each library cell: smallest pitch, one below, the library pitch, the CLI.
+
+#[test]
+fn every_library_cell_has_its_smallest_pitch_in_the_table() {
+    let names = library();
+    assert_eq!(names.len(), MIN_PITCH.len(), "library {names:?} against MIN_PITCH {MIN_PITCH:?}");
+    for n in &names {
+        assert!(min_pitch(n) < template::PITCH_TRACKS);
     }
 }
 
 #[test]
-fn the_library_pitch_and_the_minimum_pitch_place_and_pass_the_checker() {
-    for p in [template::PITCH_TRACKS, BUF_MIN_PITCH] {
-        let (prob, sol) = sat(p);
-        check(&prob, &sol).unwrap();
-    }
-}
-
-#[test]
-fn one_track_below_the_minimum_is_unsat_with_the_binding_constraints_named() {
-    match run("unsat", BUF_MIN_PITCH - 1, Backend::Z3) {
-        Answer::Sat(_) => panic!("pitch {} placed", BUF_MIN_PITCH - 1),
-        Answer::Unsat(core) => {
-            assert!(!core.is_empty());
-            // The pitch itself binds: a pad or a wire hits the top of the band.
-            assert!(core.iter().any(|c| c.starts_with("pitch_")), "core {core:?}");
+fn each_cell_places_at_its_smallest_pitch_with_both_back_ends() {
+    for cell in library() {
+        for b in BACKENDS {
+            let (r, s) = sat(&cell, min_pitch(&cell), b);
+            assert!(r.found.is_some());
+            assert!(s.width <= r.problem.max_slots);
         }
     }
 }
 
 #[test]
-fn both_back_ends_agree() {
-    for p in [BUF_MIN_PITCH - 1, BUF_MIN_PITCH, template::PITCH_TRACKS] {
-        let z = matches!(run("agree", p, Backend::Z3), Answer::Sat(_));
-        let c = match run("agree", p, Backend::CpSat) {
-            Answer::Sat(s) => {
-                check(&problem(p), &s).unwrap();
-                true
+fn one_track_below_the_smallest_pitch_the_whole_model_is_unsat_and_names_the_pitch() {
+    for cell in library() {
+        let p = min_pitch(&cell) - 1;
+        for b in BACKENDS {
+            let r = placed(&cell, p, b);
+            match &r.answer {
+                Answer::Unsat(core) => {
+                    // only the whole model says unsat
+                    assert_eq!(r.found, None);
+                    assert!(core.iter().any(|c| c.starts_with("pitch_")), "{cell} at {p} ({}): core {core:?}", b.flag());
+                    assert!(!core.iter().any(|c| c == "restricted_order"), "{core:?}");
+                    eprintln!("{cell} at {p} ({}): core {core:?}", b.flag());
+                }
+                other => panic!("{cell} at {p} ({}): {other:?}, expected unsat", b.flag()),
             }
-            Answer::Unsat(_) => false,
-        };
-        assert_eq!(z, c, "pitch {p}: z3 sat={z}, cp-sat sat={c}");
+        }
     }
 }
 
 #[test]
-fn make_cell_at_a_tight_pitch_prints_unsat_and_writes_nothing() {
-    let p = BUF_MIN_PITCH - 1;
-    let out_gds = paths::build().join("cell").join(format!("rs_ecrl_buf_1_p{p}.gds"));
-    let _ = std::fs::remove_file(&out_gds);
-    let o = Command::new(env!("CARGO_BIN_EXE_rotary"))
-        .args(["build", "cell", "--cell", "rs_ecrl_buf_1", "--pitch", &p.to_string()])
-        .output()
-        .unwrap();
-    let err = String::from_utf8_lossy(&o.stderr);
-    assert!(!o.status.success());
-    let line = err.lines().find(|l| l.contains("unsat")).expect("a line with unsat");
-    assert!(line.contains("pitch_"), "{line}");
-    assert!(line.contains("not widened"), "{line}");
-    assert!(!out_gds.exists(), "a GDS was written for an unsat pitch");
+fn each_cell_places_at_the_library_pitch_with_both_back_ends() {
+    for cell in library() {
+        for b in BACKENDS {
+            sat(&cell, template::PITCH_TRACKS, b);
+        }
+    }
 }
 
-/// Each mutation breaks one constraint; the checker must name it.
 #[test]
-fn the_checker_rejects_wrong_solutions() {
-    let (p, good) = sat(template::PITCH_TRACKS);
-    check(&p, &good).unwrap();
-    let dev = |name: &str| p.devices.iter().position(|d| d.name == name).unwrap();
-    let col_mate = |a: usize| {
-        p.devices
-            .iter()
-            .enumerate()
-            .position(|(b, d)| d.strip != p.devices[a].strip && good.slots[b].slot == good.slots[a].slot)
-            .unwrap()
-    };
-    let mut cases: Vec<(&str, Solution)> = Vec::new();
-    // Two nfets in one slot.
-    let mut s = good.clone();
-    let (a, b) = (dev("XMN1"), dev("XMN2"));
-    s.slots[a].slot = s.slots[b].slot;
-    cases.push(("order_n", s));
-    // A device flipped: its diffusion no longer matches its neighbour's.
-    let mut s = good.clone();
-    s.slots[a].flip = !s.slots[a].flip;
-    cases.push(("sharing", s));
-    // The nfet pad moved to one track under the pfet pad of its column.
-    let mut s = good.clone();
-    let n = dev("XMN1");
-    let m = col_mate(n);
-    s.slots[n].pad = s.slots[m].pad - 1;
-    let g = p.devices[n].g;
-    if s.slots[n].pad_met1 {
-        s.wires[g].met1 = Some(s.slots[n].pad);
-    } else {
-        s.wires[g].li1 = Some(s.slots[n].pad);
+fn build_cell_below_the_smallest_pitch_says_unsat_and_writes_no_gds() {
+    for cell in library() {
+        let p = min_pitch(&cell) - 1;
+        let gds = paths::build().join("cell").join(format!("{cell}_p{p}.gds"));
+        let _ = std::fs::remove_file(&gds);
+        let o = Command::new(env!("CARGO_BIN_EXE_rotary"))
+            .args(["build", "cell", "--cell", &cell, "--pitch", &p.to_string()])
+            .output()
+            .unwrap();
+        let err = String::from_utf8_lossy(&o.stderr);
+        assert!(!o.status.success(), "{cell} at {p}: exit status {:?}", o.status);
+        let line = err.lines().find(|l| l.contains("unsat")).unwrap_or_else(|| panic!("{cell} at {p}: no line with unsat in {err}"));
+        assert!(line.contains("not widened"), "{line}");
+        assert!(line.contains("pitch_"), "{line}");
+        assert!(!gds.exists(), "{}: written for an unsat pitch", gds.display());
     }
-    cases.push(("poly2_", s));
-    // A wire above the band.
-    let mut s = good.clone();
-    let xn = p.net_id("X_N").unwrap();
-    s.wires[xn].li1 = Some(template::band_hi(template::PITCH_TRACKS) + 1);
-    cases.push(("", s));
-    // A strap that attaches to nothing.
-    let mut s = good.clone();
-    let k = *s.straps.keys().find(|k| k.0 == Strip::N).unwrap();
-    s.straps.insert(k, (false, false));
-    cases.push(("strap_attach_", s));
-    // A pin window that does not hold the pin's wire (the problem changed,
-    // the old answer must not pass).
-    let x = p.net_id("A").unwrap();
-    let t = good.wires[x].met1.unwrap();
+}
+
+/// Every label of each cell drawn at the library pitch lies on a pin shape of
+/// its layer (the GDS writer refuses one that does not; read back here).
+#[test]
+fn each_cell_drawn_at_the_library_pitch_has_its_labels_on_pin_shapes() {
+    for spec in cells::library_cells().unwrap() {
+        let (r, s) = sat(&spec.name, template::PITCH_TRACKS, Backend::Z3);
+        let routed = check(&r.problem, &s).unwrap();
+        let sub = spice::read_cell(&paths::schematic(&spec.name), &spec.name).unwrap();
+        let drawn = ecrl::draw(&sub, &r.problem, &s, &routed, &spec.pins).unwrap();
+        let labels: BTreeSet<&str> = drawn.cell.labels.iter().map(|l| l.text.as_str()).collect();
+        for (pin, _) in &spec.pins {
+            assert!(labels.contains(pin.as_str()), "{}: no label {pin}", spec.name);
+        }
+        let lib = rotary_slice::geom::Library { name: "test".into(), cells: vec![drawn.cell] };
+        let bytes = views::gds::bytes(&lib).unwrap();
+        let bad = views::gds::texts_off_pin_shapes(&bytes).unwrap();
+        assert!(bad.is_empty(), "{}: {bad:?}", spec.name);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// 2. The checker rejects a wrong answer for each kind of constraint.
+
+fn term(p: &Problem, name: &str) -> usize {
+    let ts = p.terminals();
+    ts.iter().position(|t| p.term_name(t) == name).unwrap_or_else(|| panic!("no terminal {name}"))
+}
+
+fn dev(p: &Problem, name: &str) -> usize {
+    p.devices.iter().position(|d| d.name == name).unwrap_or_else(|| panic!("no device {name}"))
+}
+
+/// "X_N_M1" -> (X_N, met1, 1).
+fn seg(p: &Problem, name: &str) -> SegId {
+    let (net, tag) = name.rsplit_once('_').unwrap();
+    let wire = if tag.starts_with('L') { Wire::Li1 } else { Wire::Met1 };
+    let id = (p.net_id(net).unwrap_or_else(|| panic!("no net {net}")), wire, tag[1..].parse().unwrap());
+    assert_eq!(p.seg_name(id), name);
+    id
+}
+
+/// Sets each segment's ends to the columns of its outermost terminals (the
+/// `ends` constraint), after devices or the width moved.
+fn fit_ends(p: &Problem, s: &mut Solution) {
+    let ts = p.terminals();
+    let mut span: BTreeMap<SegId, (i64, i64)> = BTreeMap::new();
+    for &(t, id) in &s.attach {
+        let c = s.term_col(p, &ts[t]);
+        let e = span.entry(id).or_insert((c, c));
+        *e = (e.0.min(c), e.1.max(c));
+    }
+    for (id, sg) in s.segs.iter_mut() {
+        if let Some(&(lo, hi)) = span.get(id) {
+            sg.lo = lo;
+            sg.hi = hi;
+        }
+    }
+}
+
+/// Adds segment `name` on `track` with its terminals, ends fitted.
+fn add_seg(p: &Problem, s: &mut Solution, name: &str, track: i64, terms: &[&str]) {
+    let id = seg(p, name);
+    assert!(s.segs.insert(id, Seg { track, lo: 0, hi: 0 }).is_none(), "{name} is in use already");
+    for t in terms {
+        s.attach.insert((term(p, t), id));
+    }
+    fit_ends(p, s);
+}
+
+fn detach(p: &Problem, s: &mut Solution, t: &str, sg: &str) {
+    assert!(s.attach.remove(&(term(p, t), seg(p, sg))), "{t} is not on {sg}");
+}
+
+/// Renames segments (`from` -> `to`, all at once), with their attachments.
+fn rename(p: &Problem, s: &mut Solution, moves: &[(&str, &str)]) {
+    let ids: Vec<(SegId, SegId)> = moves.iter().map(|(a, b)| (seg(p, a), seg(p, b))).collect();
+    let map = |id: SegId| ids.iter().find(|x| x.0 == id).map_or(id, |x| x.1);
+    s.segs = s.segs.iter().map(|(&id, &sg)| (map(id), sg)).collect();
+    s.attach = s.attach.iter().map(|&(t, id)| (t, map(id))).collect();
+}
+
+fn track(p: &Problem, s: &mut Solution, sg: &str, t: i64) {
+    s.segs.get_mut(&seg(p, sg)).unwrap_or_else(|| panic!("{sg} not in use")).track = t;
+}
+
+fn pad(p: &Problem, s: &mut Solution, d: &str, t: i64) {
+    s.places[dev(p, d)].pad = t;
+}
+
+/// AND2 at the library pitch: z3's answer (place, candidate 0) written out,
+/// so that each mutation below stays exact when the solver's choice changes.
+/// It has a series node (xn_stack_ab, no strap), a shared node (X at column
+/// 6), several segments per net, straps from both strips, mcons and pins.
+///
+/// ```text
+/// slot     0          1          2          3        (width 4)
+/// P     XMP1 [X|PC] XMP2 [PC|X_N]
+/// N     XMN3 [X_N|xn] XMN4 [xn|VGND] XMN1 [VGND|X] XMN2 [X|VGND]
+/// ```
+fn and2_base() -> (Problem, Solution) {
+    let p = problem("rs_ecrl_and2_1", template::PITCH_TRACKS);
+    // (device, slot, flip, pad)
+    let places = [
+        ("XMP1", 0, true, 7),
+        ("XMP2", 1, false, 15),
+        ("XMN1", 2, false, 6),
+        ("XMN2", 3, true, 11),
+        ("XMN3", 0, true, 4),
+        ("XMN4", 1, true, 9),
+    ];
+    let segs: [(&str, i64, &[&str]); 8] = [
+        ("A_M0", 4, &["pin_A_l", "g_XMN3"]),
+        ("A_N_M0", 6, &["pin_A_N_l", "g_XMN1"]),
+        ("B_M0", 9, &["pin_B_l", "g_XMN4"]),
+        ("B_N_M0", 11, &["pin_B_N_l", "g_XMN2"]),
+        ("X_M0", 15, &["d_XMP1", "g_XMP2", "d_XMN1"]),
+        ("X_M1", 4, &["d_XMN2", "pin_X_r"]),
+        ("X_N_L0", 7, &["g_XMP1", "d_XMP2", "d_XMN3"]),
+        ("X_N_M0", 7, &["g_XMP1", "pin_X_N_r"]),
+    ];
+    let mut s = Solution { places: vec![], width: 4, segs: BTreeMap::new(), attach: BTreeSet::new() };
+    s.places = p.devices.iter().map(|_| rotary_slice::place::Place { slot: -1, flip: false, pad: -1 }).collect();
+    for (d, slot, flip, pad) in places {
+        s.places[dev(&p, d)] = rotary_slice::place::Place { slot, flip, pad };
+    }
+    for (name, t, terms) in segs {
+        add_seg(&p, &mut s, name, t, terms);
+    }
+    (p, s)
+}
+
+/// The checker's error on a wrong answer; it must name `want`.
+fn rejects(p: &Problem, s: &Solution, what: &str, want: &str) {
+    match check(p, s) {
+        Ok(_) => panic!("{what}: the checker accepted it (wanted {want})"),
+        Err(e) => {
+            let e = format!("{e:#}");
+            assert!(e.contains(want), "{what}: wanted {want}, got: {e}");
+            eprintln!("{what}: {e}");
+        }
+    }
+}
+
+/// A step that must keep the answer good (so that the mutation after it is
+/// the only fault).
+fn passes(p: &Problem, s: &Solution, what: &str) {
+    if let Err(e) = check(p, s) {
+        panic!("{what}: the prepared answer should pass, got: {e:#}");
+    }
+}
+
+#[test]
+fn the_and2_base_answer_passes_the_checker() {
+    let (p, s) = and2_base();
+    let r = check(&p, &s).unwrap();
+    // the features the mutations rely on
+    assert_eq!(r.nodes[&(Strip::N, 1)], p.net_id("xn_stack_ab").unwrap());
+    assert!(!r.straps.iter().any(|st| st.net == p.net_id("xn_stack_ab").unwrap()), "the series node has no strap");
+    assert_eq!(r.straps.len(), 4);
+    assert_eq!(r.mcons.len(), 9);
+    assert_eq!((p.template.band_lo, p.template.band_hi()), (4, 16));
+}
+
+#[test]
+fn the_checker_names_each_broken_constraint() {
+    let (p, base) = and2_base();
+    let (blo, bhi) = (p.template.band_lo, p.template.band_hi());
+
+    // width_max: wider than the bound; the right pins follow the edge.
+    let mut s = base.clone();
+    s.width = p.max_slots + 1;
+    fit_ends(&p, &mut s);
+    rejects(&p, &s, "width over the bound", "width_max");
+
+    // slot_range: one slot narrower, XMN2 in the slot that is gone (its
+    // gate wire B_N then also reaches the edge: a gate is always on a wire).
+    let mut s = base.clone();
+    s.width -= 1;
+    fit_ends(&p, &mut s);
+    rejects(&p, &s, "a device outside the width", "slot_range_XMN2");
+
+    // order_: XMN2 (X | VGND like XMN1) in XMN1's slot, same nets on each side.
+    let mut s = base.clone();
+    let (a, b) = (dev(&p, "XMN1"), dev(&p, "XMN2"));
+    s.places[b].slot = s.places[a].slot;
+    s.places[b].flip = s.places[a].flip;
+    fit_ends(&p, &mut s);
+    rejects(&p, &s, "two nfets in one slot", "order_n");
+
+    // share: XMN4 flipped: VGND meets XMN3's xn, xn meets XMN1's VGND (the
+    // series node's two terminals part with it).
+    let mut s = base.clone();
+    let a = dev(&p, "XMN4");
+    s.places[a].flip = !s.places[a].flip;
+    rejects(&p, &s, "a flip that breaks sharing", "share");
+
+    // band_lo_pad: A's pad and its wire under the band (the wire and A's pin
+    // window go with it: a pad is always on a wire, a pin window in the band).
+    let mut s = base.clone();
+    pad(&p, &mut s, "XMN3", blo - 1);
+    track(&p, &mut s, "A_M0", blo - 1);
+    rejects(&p, &s, "a pad under the band", "band_lo_pad_XMN3");
+
+    // pitch_pad: XMP2's pad and its wire over the band.
+    let mut s = base.clone();
+    pad(&p, &mut s, "XMP2", bhi + 1);
+    track(&p, &mut s, "X_M0", bhi + 1);
+    rejects(&p, &s, "a pad over the band", "pitch_pad_XMP2");
+
+    // poly2: XMP2's pad one track over XMN4's in slot 1 (their mcons, one
+    // column, meet too).
+    let mut s = base.clone();
+    let nfet = s.places[dev(&p, "XMN4")].pad;
+    pad(&p, &mut s, "XMP2", nfet + 1);
+    track(&p, &mut s, "X_M0", nfet + 1);
+    rejects(&p, &s, "a pfet pad one track over its nfet pad", "poly2_XMN4_XMP2");
+
+    // band_lo_wire: X's output wire under the band (its pin window is not).
+    let mut s = base.clone();
+    track(&p, &mut s, "X_M1", blo - 1);
+    rejects(&p, &s, "a wire under the band", "band_lo_wire_X_M1");
+
+    // pitch_wire: first XMP2's gate onto a li1 wire of its own (still good),
+    // then X_M0, which carries no pad, over the band.
+    let mut s = base.clone();
+    add_seg(&p, &mut s, "X_L0", 15, &["d_XMP1", "g_XMP2"]);
+    detach(&p, &mut s, "g_XMP2", "X_M0");
+    passes(&p, &s, "XMP2's gate on X_L0");
+    track(&p, &mut s, "X_M0", bhi + 1);
+    rejects(&p, &s, "a wire over the band", "pitch_wire_X_M0");
+
+    // edge: a li1 wire (no pin) reaching the left edge (past its terminals).
+    let mut s = base.clone();
+    s.segs.get_mut(&seg(&p, "X_N_L0")).unwrap().lo = -1;
+    rejects(&p, &s, "a non-pin wire at the edge", "edge_X_N_L0");
+
+    // span: a li1 wire of one column (on X's shared node).
+    let mut s = base.clone();
+    add_seg(&p, &mut s, "X_L0", 10, &["d_XMN1"]);
+    rejects(&p, &s, "a one-column wire", "span_X_L0");
+
+    // seg_order: a net's second li1 wire in use without its first.
+    let mut s = base.clone();
+    rename(&p, &mut s, &[("X_N_L0", "X_N_L1")]);
+    rejects(&p, &s, "segment 1 without segment 0", "seg_order_X_N_L1");
+    // seg_order: segment 1 left of segment 0.
+    let mut s = base.clone();
+    rename(&p, &mut s, &[("X_M0", "X_M1"), ("X_M1", "X_M0")]);
+    rejects(&p, &s, "segments out of order", "seg_order_X_M1");
+
+    // ends: a wire one column wider than its terminals.
+    let mut s = base.clone();
+    s.segs.get_mut(&seg(&p, "X_M1")).unwrap().lo -= 1;
+    rejects(&p, &s, "a wire past its terminals", "ends_X_M1");
+
+    // attach: XMP1's pad off its wires' track.
+    let mut s = base.clone();
+    pad(&p, &mut s, "XMP1", 8);
+    rejects(&p, &s, "a pad off its wire", "attach_g_XMP1");
+
+    // attach: a pin outside its window (the problem's window moved).
+    let t = base.segs[&seg(&p, "A_M0")].track;
     let mut p2 = p.clone();
-    for pin in p2.pins.iter_mut().filter(|q| q.net == x) {
-        pin.lo = t + 1;
-        pin.hi = t + 1;
+    let a = p.net_id("A").unwrap();
+    for pin in p2.pins.iter_mut().filter(|q| q.net == a) {
+        (pin.lo, pin.hi) = (t + 1, t + 1);
     }
-    let e = check(&p2, &good).expect_err("accepted a pin outside its window");
-    assert!(format!("{e:#}").contains("pin_A"), "{e:#}");
-    for (want, s) in cases {
-        let e = check(&p, &s).expect_err(&format!("the checker accepted a solution that breaks {want}"));
-        assert!(format!("{e:#}").contains(want), "wanted {want}, got {e:#}");
+    rejects(&p2, &base, "a pin outside its window", "attach_pin_A_l");
+
+    // attach: one terminal on met1 on two tracks (it has one mcon).
+    let mut s = base.clone();
+    s.attach.insert((term(&p, "d_XMN1"), seg(&p, "X_M1")));
+    rejects(&p, &s, "a terminal on met1 on two tracks", "attach_d_XMN1");
+
+    // connect: XMP2's gate dropped from X_M0 (its ends stay).
+    let mut s = base.clone();
+    detach(&p, &mut s, "g_XMP2", "X_M0");
+    rejects(&p, &s, "a gate on no wire", "connect_X");
+
+    // connect: a slot opened between XMN3 and XMN4: the series node, with no
+    // strap, falls apart. A li1 wire on both of its terminals mends it.
+    let mut s = base.clone();
+    let from = s.places[dev(&p, "XMN4")].slot;
+    for a in p.strip_devices(Strip::N) {
+        if s.places[a].slot >= from {
+            s.places[a].slot += 1;
+        }
     }
+    s.width += 1;
+    fit_ends(&p, &mut s);
+    rejects(&p, &s, "a series node whose devices are apart", "connect_xn_stack_ab");
+    add_seg(&p, &mut s, "xn_stack_ab_L0", 5, &["s_XMN3", "d_XMN4"]);
+    passes(&p, &s, "the series node on a li1 wire");
+
+    // li1_li1: a second X_N li1 wire on the first one's track.
+    let mut s = base.clone();
+    add_seg(&p, &mut s, "X_N_L1", 7, &["g_XMP1", "d_XMP2"]);
+    rejects(&p, &s, "two li1 wires on one track", "li1_li1_X_N_L0_X_N_L1");
+
+    // m1_m1: an X_N met1 wire from its nfet to its pfet on track 12 (good),
+    // then on B_N's track 11.
+    let mut s = base.clone();
+    rename(&p, &mut s, &[("X_N_M0", "X_N_M1")]);
+    add_seg(&p, &mut s, "X_N_M0", 12, &["d_XMN3", "d_XMP2"]);
+    passes(&p, &s, "a second X_N met1 wire on track 12");
+    track(&p, &mut s, "X_N_M0", 11);
+    rejects(&p, &s, "two met1 wires on one track", "m1_m1_B_N_M0_X_N_M0");
+
+    // pair_apart: B_N's wire (and pad) moved next to B's, inside its window.
+    let mut s = base.clone();
+    let t = base.segs[&seg(&p, "B_M0")].track + 1;
+    track(&p, &mut s, "B_N_M0", t);
+    pad(&p, &mut s, "XMN2", t);
+    rejects(&p, &s, "the rails of a pair side by side", "pair_apart_B_M0_B_N_M0");
+
+    // li1_pad: B's pad one track from the X_N li1 wire passing over it.
+    let mut s = base.clone();
+    pad(&p, &mut s, "XMN4", 8);
+    track(&p, &mut s, "B_M0", 8);
+    rejects(&p, &s, "a li1 wire beside another net's pad", "li1_pad_X_N_L0_XMN4");
+
+    // li1_strap: an X li1 wire across X_N's pull-up strap.
+    let mut s = base.clone();
+    add_seg(&p, &mut s, "X_L0", 12, &["d_XMP1", "d_XMN1"]);
+    rejects(&p, &s, "a li1 wire across a strap", "li1_strap_X_L0");
+
+    // strap_strap: X down to track 13 (good), then an X_N met1 wire on track
+    // 15 from its nfet: at column 0 X_N's strap climbs past X's.
+    let mut s = base.clone();
+    pad(&p, &mut s, "XMP2", 13);
+    track(&p, &mut s, "X_M0", 13);
+    passes(&p, &s, "X on track 13");
+    rename(&p, &mut s, &[("X_N_M0", "X_N_M1")]);
+    add_seg(&p, &mut s, "X_N_M0", 15, &["d_XMN3", "d_XMP2"]);
+    rejects(&p, &s, "straps of two nets meeting in one column", "strap_strap");
+
+    // mcon: X_N's nfet drain onto X_N_M0 too: mcons at columns 0 and 1 of
+    // track 7.
+    let mut s = base.clone();
+    s.attach.insert((term(&p, "d_XMN3"), seg(&p, "X_N_M0")));
+    fit_ends(&p, &mut s);
+    rejects(&p, &s, "two mcons one column apart on one track", "mcon");
+    // mcon: one column and one track apart (X at column 6 on track 5, A_N's
+    // gate at column 5 on track 6).
+    let mut s = base.clone();
+    track(&p, &mut s, "X_M1", 5);
+    rejects(&p, &s, "two mcons diagonally apart", "mcon");
+}
+
+// ---------------------------------------------------------------------------
+// 3. Named assertions.
+
+/// The names of a model's assertions; unnamed ones must be the domain of the
+/// Int declared on the line before (looser than every named bound) or the
+/// objective's definition.
+fn assertion_names(text: &str) -> Vec<String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let mut names = Vec::new();
+    for (k, l) in lines.iter().enumerate() {
+        if !l.starts_with("(assert") {
+            continue;
+        }
+        if let Some(i) = l.find(":named ") {
+            names.push(l[i + 7..].trim_end_matches(')').to_string());
+            continue;
+        }
+        let domain = k > 0
+            && lines[k - 1].starts_with("(declare-const ")
+            && lines[k - 1].ends_with(" Int)")
+            && l.starts_with(&format!("(assert (and (>= {} ", lines[k - 1].split(' ').nth(1).unwrap()));
+        let objective = l.starts_with("(assert (= obj ");
+        assert!(domain || objective, "unnamed assertion: {l}");
+    }
+    names
 }
 
 #[test]
-fn every_assertion_is_named() {
-    let text = rotary_slice::place::smt::write(&problem(template::PITCH_TRACKS));
-    let asserts: Vec<&str> = text.lines().filter(|l| l.starts_with("(assert")).collect();
-    assert!(asserts.len() > 50);
-    assert!(asserts.iter().all(|l| l.contains(":named ")));
+fn the_whole_model_names_every_constraint_and_a_fixed_order_is_unnamed() {
+    let mut problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
+    problems.push(stress_problem());
+    for p in problems {
+        let text = smt::write(&p);
+        let names = assertion_names(&text);
+        assert!(names.len() > 100, "{}: {} names", p.cell, names.len());
+        let unique: BTreeSet<&String> = names.iter().collect();
+        assert_eq!(unique.len(), names.len(), "{}: a name used twice", p.cell);
+        for kind in ["width_max", "slot_range_", "order_n", "order_p", "share_", "band_lo_pad_", "pitch_pad_", "poly2_", "pitch_wire_", "edge_", "span_", "ends_", "seg_order_", "attach_", "strap_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap_", "mcon_"] {
+            assert!(names.iter().any(|n| n.starts_with(kind)), "{}: no {kind} constraint", p.cell);
+        }
+        assert!(!names.iter().any(|n| n == "restricted_order"));
+
+        let cands = order::candidates(&p);
+        assert!(!cands.is_empty(), "{}: no candidate order", p.cell);
+        for f in cands {
+            let mut q = p.clone();
+            q.fixed = Some(f);
+            let text = smt::write(&q);
+            let named: Vec<&str> = text.lines().filter(|l| l.contains(":named")).collect();
+            assert_eq!(named, ["(assert (! true :named restricted_order))"], "{}", p.cell);
+            assert!(text.lines().filter(|l| l.starts_with("(assert")).count() > 50);
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// 4. Device orders.
+
+/// The fewest trails that cover a strip's devices: per connected piece of its
+/// diffusion graph (nets vertices, devices edges), max(1, odd nets / 2).
+fn euler_minimum(p: &Problem, strip: Strip) -> usize {
+    let devs = p.strip_devices(strip);
+    let mut parent: Vec<usize> = (0..p.nets.len()).collect();
+    fn find(v: &mut Vec<usize>, x: usize) -> usize {
+        if v[x] != x {
+            let r = find(v, v[x]);
+            v[x] = r;
+        }
+        v[x]
+    }
+    let mut degree = vec![0usize; p.nets.len()];
+    for &a in &devs {
+        let d = &p.devices[a];
+        degree[d.s] += 1;
+        degree[d.d] += 1;
+        let (x, y) = (find(&mut parent, d.s), find(&mut parent, d.d));
+        parent[x] = y;
+    }
+    let mut odd: BTreeMap<usize, usize> = BTreeMap::new();
+    for net in (0..p.nets.len()).filter(|&n| degree[n] > 0) {
+        let r = find(&mut parent, net);
+        *odd.entry(r).or_default() += degree[net] % 2;
+    }
+    odd.values().map(|&o| (o / 2).max(1)).sum()
+}
+
+#[test]
+fn orders_cover_each_strip_with_the_fewest_trails_and_every_candidate_is_legal() {
+    let mut problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
+    problems.push(stress_problem());
+    for p in problems {
+        for strip in [Strip::N, Strip::P] {
+            let trails = order::trails(&p, strip);
+            let mut seen: Vec<usize> = trails.iter().flatten().map(|&(a, _)| a).collect();
+            seen.sort();
+            assert_eq!(seen, p.strip_devices(strip), "{} {}: trails {trails:?}", p.cell, strip.tag());
+            for t in &trails {
+                assert!(!t.is_empty());
+                for w in t.windows(2) {
+                    let ((a, fa), (b, fb)) = (w[0], w[1]);
+                    let right = if fa { p.devices[a].s } else { p.devices[a].d };
+                    let left = if fb { p.devices[b].d } else { p.devices[b].s };
+                    assert_eq!(right, left, "{}: {} and {} do not share a node", p.cell, p.devices[a].name, p.devices[b].name);
+                }
+            }
+            assert_eq!(trails.len(), euler_minimum(&p, strip), "{} {}: trails {trails:?}", p.cell, strip.tag());
+        }
+        let cands = order::candidates(&p);
+        assert!(!cands.is_empty(), "{}", p.cell);
+        for f in &cands {
+            assert!(order::valid(&p, f), "{}: candidate {f:?}", p.cell);
+            assert!(f.width.map_or(true, |w| w <= p.max_slots));
+            // every pull-down device is placed by every candidate
+            for a in p.strip_devices(Strip::N) {
+                assert!(f.places[a].is_some(), "{}: {} not placed", p.cell, p.devices[a].name);
+            }
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// 5. The stress case.
+
+#[test]
+fn the_stress_case_places_at_the_library_pitch_on_a_candidate_order() {
+    let p = stress_problem();
+    assert_eq!(p.devices.len(), 24);
+    for b in BACKENDS {
+        let dir = paths::run_dir("test-place", &format!("stress-{}", b.flag())).unwrap();
+        let t = Instant::now();
+        let (a, found) = place(&p, b, &dir).unwrap();
+        let secs = t.elapsed().as_secs_f64();
+        eprintln!("stress case at {} ({}): {found:?} in {secs:.1} s (work limit {} per candidate)", p.template.pitch, b.flag(), order_limit(b));
+        // from a candidate: each try bounded by order_limit, no unbounded search
+        assert!(matches!(found, Some(Found::Order(_))), "{}: {found:?}", b.flag());
+        match a {
+            Answer::Sat(s) => {
+                check(&p, &s).unwrap_or_else(|e| panic!("{}: {e:#}", b.flag()));
+            }
+            other => panic!("{}: {other:?}", b.flag()),
+        }
+    }
 }
