@@ -170,7 +170,14 @@ pub fn write(p: &Problem) -> String {
     let t = p.template;
     let (blo, bhi) = (t.band_lo, t.band_hi());
     let g = p.max_slots;
-    let (cmin, cmax) = (-1, 2 * g + 1);
+    // The whole model's domains are one step looser than every named bound
+    // (slot_range 0..g-1, width_max 1..g, edge -1..2g+1), so that a named
+    // bound never holds merely by its domain and shows in a core when it
+    // binds (columns of slots -1..g, pins at width g+1: -3..2g+3). A fixed
+    // order reports no core and keeps the tight domains its work limit was
+    // measured with.
+    let loose = if w.anonymous { 0 } else { 1 };
+    let (cmin, cmax) = (-1 - 2 * loose, 2 * g + 1 + 2 * loose);
     writeln!(w.out, "; placement of {} at a pitch of {} tracks (data band {}..={}), at most {} slots", p.cell, t.pitch, blo, bhi, g).unwrap();
     writeln!(w.out, "(set-option :produce-unsat-cores true)\n(set-logic QF_LIA)").unwrap();
     if w.anonymous {
@@ -180,12 +187,12 @@ pub fn write(p: &Problem) -> String {
 
     // Declarations with their domains.
     if nm.free_width() {
-        w.int("width", 0, g);
+        w.int("width", 0, g + loose);
     }
     for a in 0..p.devices.len() {
         let d = nm.dev(a);
         if nm.fixed(a).is_none() {
-            w.int(&format!("slot_{d}"), 0, g);
+            w.int(&format!("slot_{d}"), -loose, g);
             w.bool(&format!("flip_{d}"));
         }
         w.int(&format!("pad_{d}"), 0, t.pitch);
