@@ -5,7 +5,9 @@
 //!   library's pitch with both back ends, and one track below its smallest
 //!   pitch the whole model is unsat with a `pitch_` constraint in its core;
 //!   `rotary build cell` says so and writes nothing.
-//! - The checker rejects a wrong answer for each kind of constraint and names it.
+//! - The checker rejects a wrong answer for each kind of constraint and names
+//!   it; the whole model, with the same answers fixed, agrees (sat for the
+//!   good ones, a core of the same kind for the wrong ones).
 //! - The whole model names every constraint; a fixed order is written unnamed.
 //! - order.rs: Euler trails cover each strip with the fewest trails; every
 //!   candidate order is legal.
@@ -18,7 +20,7 @@ use rotary_slice::cells::{self, ecrl, template};
 use rotary_slice::place::check::check;
 use rotary_slice::place::order;
 use rotary_slice::place::solve::{order_limit, place, Answer, Backend, Found};
-use rotary_slice::place::{smt, stress, Problem, Seg, SegId, Solution, Strip, Template, Wire};
+use rotary_slice::place::{smt, stress, Place, Problem, Seg, SegId, Solution, Strip, Template, Wire};
 use rotary_slice::{paths, spice, views};
 use std::collections::{BTreeMap, BTreeSet};
 use std::process::Command;
@@ -115,24 +117,34 @@ fn each_cell_places_at_its_smallest_pitch_with_both_back_ends() {
     }
 }
 
-#[test]
-fn one_track_below_the_smallest_pitch_the_whole_model_is_unsat_and_names_the_pitch() {
+/// One track below each cell's smallest pitch `place` finds nothing on a
+/// candidate order and the whole model is unsat, a `pitch_` constraint in its
+/// core. (One test per back end: the cores take most of this file's time.)
+fn unsat_one_track_below(b: Backend) {
     for cell in library() {
         let p = min_pitch(&cell) - 1;
-        for b in BACKENDS {
-            let r = placed(&cell, p, b);
-            match &r.answer {
-                Answer::Unsat(core) => {
-                    // only the whole model says unsat
-                    assert_eq!(r.found, None);
-                    assert!(core.iter().any(|c| c.starts_with("pitch_")), "{cell} at {p} ({}): core {core:?}", b.flag());
-                    assert!(!core.iter().any(|c| c == "restricted_order"), "{core:?}");
-                    eprintln!("{cell} at {p} ({}): core {core:?}", b.flag());
-                }
-                other => panic!("{cell} at {p} ({}): {other:?}, expected unsat", b.flag()),
+        let r = placed(&cell, p, b);
+        match &r.answer {
+            Answer::Unsat(core) => {
+                // only the whole model says unsat
+                assert_eq!(r.found, None);
+                assert!(core.iter().any(|c| c.starts_with("pitch_")), "{cell} at {p} ({}): core {core:?}", b.flag());
+                assert!(!core.iter().any(|c| c == "restricted_order"), "{core:?}");
+                eprintln!("{cell} at {p} ({}): core {core:?}", b.flag());
             }
+            other => panic!("{cell} at {p} ({}): {other:?}, expected unsat", b.flag()),
         }
     }
+}
+
+#[test]
+fn one_track_below_the_smallest_pitch_the_whole_model_is_unsat_and_names_the_pitch_z3() {
+    unsat_one_track_below(Backend::Z3);
+}
+
+#[test]
+fn one_track_below_the_smallest_pitch_the_whole_model_is_unsat_and_names_the_pitch_cpsat() {
+    unsat_one_track_below(Backend::CpSat);
 }
 
 #[test]
@@ -283,10 +295,10 @@ fn and2_base() -> (Problem, Solution) {
         ("X_N_L0", 7, &["g_XMP1", "d_XMP2", "d_XMN3"]),
         ("X_N_M0", 7, &["g_XMP1", "pin_X_N_r"]),
     ];
-    let mut s = Solution { places: vec![], width: 4, segs: BTreeMap::new(), attach: BTreeSet::new() };
-    s.places = p.devices.iter().map(|_| rotary_slice::place::Place { slot: -1, flip: false, pad: -1 }).collect();
+    assert_eq!(places.len(), p.devices.len());
+    let mut s = Solution { places: vec![Place { slot: 0, flip: false, pad: 0 }; places.len()], width: 4, segs: BTreeMap::new(), attach: BTreeSet::new() };
     for (d, slot, flip, pad) in places {
-        s.places[dev(&p, d)] = rotary_slice::place::Place { slot, flip, pad };
+        s.places[dev(&p, d)] = Place { slot, flip, pad };
     }
     for (name, t, terms) in segs {
         add_seg(&p, &mut s, name, t, terms);
@@ -294,23 +306,23 @@ fn and2_base() -> (Problem, Solution) {
     (p, s)
 }
 
-/// The checker's error on a wrong answer; it must name `want`.
-fn rejects(p: &Problem, s: &Solution, what: &str, want: &str) {
-    match check(p, s) {
-        Ok(_) => panic!("{what}: the checker accepted it (wanted {want})"),
-        Err(e) => {
-            let e = format!("{e:#}");
-            assert!(e.contains(want), "{what}: wanted {want}, got: {e}");
-            eprintln!("{what}: {e}");
-        }
-    }
+/// Answers built from the AND2 base: good ones (each a step before a
+/// mutation) and wrong ones with the constraint the checker must name.
+#[derive(Default)]
+struct Cases {
+    good: Vec<(&'static str, Problem, Solution)>,
+    bad: Vec<(&'static str, Problem, Solution, &'static str)>,
 }
 
-/// A step that must keep the answer good (so that the mutation after it is
-/// the only fault).
-fn passes(p: &Problem, s: &Solution, what: &str) {
-    if let Err(e) = check(p, s) {
-        panic!("{what}: the prepared answer should pass, got: {e:#}");
+impl Cases {
+    /// A step that must keep the answer good (so that the mutation after it
+    /// is the only fault).
+    fn good(&mut self, what: &'static str, p: &Problem, s: &Solution) {
+        self.good.push((what, p.clone(), s.clone()));
+    }
+    /// A wrong answer; the checker's error must name `want`.
+    fn bad(&mut self, what: &'static str, p: &Problem, s: &Solution, want: &'static str) {
+        self.bad.push((what, p.clone(), s.clone(), want));
     }
 }
 
@@ -326,23 +338,27 @@ fn the_and2_base_answer_passes_the_checker() {
     assert_eq!((p.template.band_lo, p.template.band_hi()), (4, 16));
 }
 
-#[test]
-fn the_checker_names_each_broken_constraint() {
+/// One wrong answer per kind of constraint, each built so that, where the
+/// rules allow, only that constraint breaks (the comments say what else must
+/// go with it).
+fn and2_cases() -> Cases {
+    let mut c = Cases::default();
     let (p, base) = and2_base();
+    c.good("the AND2 base", &p, &base);
     let (blo, bhi) = (p.template.band_lo, p.template.band_hi());
 
     // width_max: wider than the bound; the right pins follow the edge.
     let mut s = base.clone();
     s.width = p.max_slots + 1;
     fit_ends(&p, &mut s);
-    rejects(&p, &s, "width over the bound", "width_max");
+    c.bad("width over the bound", &p, &s, "width_max");
 
     // slot_range: one slot narrower, XMN2 in the slot that is gone (its
     // gate wire B_N then also reaches the edge: a gate is always on a wire).
     let mut s = base.clone();
     s.width -= 1;
     fit_ends(&p, &mut s);
-    rejects(&p, &s, "a device outside the width", "slot_range_XMN2");
+    c.bad("a device outside the width", &p, &s, "slot_range_XMN2");
 
     // order_: XMN2 (X | VGND like XMN1) in XMN1's slot, same nets on each side.
     let mut s = base.clone();
@@ -350,27 +366,27 @@ fn the_checker_names_each_broken_constraint() {
     s.places[b].slot = s.places[a].slot;
     s.places[b].flip = s.places[a].flip;
     fit_ends(&p, &mut s);
-    rejects(&p, &s, "two nfets in one slot", "order_n");
+    c.bad("two nfets in one slot", &p, &s, "order_n");
 
     // share: XMN4 flipped: VGND meets XMN3's xn, xn meets XMN1's VGND (the
     // series node's two terminals part with it).
     let mut s = base.clone();
     let a = dev(&p, "XMN4");
     s.places[a].flip = !s.places[a].flip;
-    rejects(&p, &s, "a flip that breaks sharing", "share");
+    c.bad("a flip that breaks sharing", &p, &s, "share");
 
     // band_lo_pad: A's pad and its wire under the band (the wire and A's pin
     // window go with it: a pad is always on a wire, a pin window in the band).
     let mut s = base.clone();
     pad(&p, &mut s, "XMN3", blo - 1);
     track(&p, &mut s, "A_M0", blo - 1);
-    rejects(&p, &s, "a pad under the band", "band_lo_pad_XMN3");
+    c.bad("a pad under the band", &p, &s, "band_lo_pad_XMN3");
 
     // pitch_pad: XMP2's pad and its wire over the band.
     let mut s = base.clone();
     pad(&p, &mut s, "XMP2", bhi + 1);
     track(&p, &mut s, "X_M0", bhi + 1);
-    rejects(&p, &s, "a pad over the band", "pitch_pad_XMP2");
+    c.bad("a pad over the band", &p, &s, "pitch_pad_XMP2");
 
     // poly2: XMP2's pad one track over XMN4's in slot 1 (their mcons, one
     // column, meet too).
@@ -378,50 +394,55 @@ fn the_checker_names_each_broken_constraint() {
     let nfet = s.places[dev(&p, "XMN4")].pad;
     pad(&p, &mut s, "XMP2", nfet + 1);
     track(&p, &mut s, "X_M0", nfet + 1);
-    rejects(&p, &s, "a pfet pad one track over its nfet pad", "poly2_XMN4_XMP2");
+    c.bad("a pfet pad one track over its nfet pad", &p, &s, "poly2_XMN4_XMP2");
 
     // band_lo_wire: X's output wire under the band (its pin window is not).
     let mut s = base.clone();
     track(&p, &mut s, "X_M1", blo - 1);
-    rejects(&p, &s, "a wire under the band", "band_lo_wire_X_M1");
+    c.bad("a wire under the band", &p, &s, "band_lo_wire_X_M1");
 
     // pitch_wire: first XMP2's gate onto a li1 wire of its own (still good),
     // then X_M0, which carries no pad, over the band.
     let mut s = base.clone();
     add_seg(&p, &mut s, "X_L0", 15, &["d_XMP1", "g_XMP2"]);
     detach(&p, &mut s, "g_XMP2", "X_M0");
-    passes(&p, &s, "XMP2's gate on X_L0");
+    c.good("XMP2's gate on X_L0", &p, &s);
     track(&p, &mut s, "X_M0", bhi + 1);
-    rejects(&p, &s, "a wire over the band", "pitch_wire_X_M0");
+    c.bad("a wire over the band", &p, &s, "pitch_wire_X_M0");
 
     // edge: a li1 wire (no pin) reaching the left edge (past its terminals).
     let mut s = base.clone();
     s.segs.get_mut(&seg(&p, "X_N_L0")).unwrap().lo = -1;
-    rejects(&p, &s, "a non-pin wire at the edge", "edge_X_N_L0");
+    c.bad("a non-pin wire at the edge", &p, &s, "edge_X_N_L0");
 
     // span: a li1 wire of one column (on X's shared node).
     let mut s = base.clone();
     add_seg(&p, &mut s, "X_L0", 10, &["d_XMN1"]);
-    rejects(&p, &s, "a one-column wire", "span_X_L0");
+    c.bad("a one-column wire", &p, &s, "span_X_L0");
 
     // seg_order: a net's second li1 wire in use without its first.
     let mut s = base.clone();
     rename(&p, &mut s, &[("X_N_L0", "X_N_L1")]);
-    rejects(&p, &s, "segment 1 without segment 0", "seg_order_X_N_L1");
+    c.bad("segment 1 without segment 0", &p, &s, "seg_order_X_N_L1");
     // seg_order: segment 1 left of segment 0.
     let mut s = base.clone();
     rename(&p, &mut s, &[("X_M0", "X_M1"), ("X_M1", "X_M0")]);
-    rejects(&p, &s, "segments out of order", "seg_order_X_M1");
+    c.bad("segments out of order", &p, &s, "seg_order_X_M1");
+
+    // A segment the model does not have: A has two terminals, one wire a layer.
+    let mut s = base.clone();
+    rename(&p, &mut s, &[("A_M0", "A_M1")]);
+    c.bad("a segment the model lacks", &p, &s, "seg_A_M1");
 
     // ends: a wire one column wider than its terminals.
     let mut s = base.clone();
     s.segs.get_mut(&seg(&p, "X_M1")).unwrap().lo -= 1;
-    rejects(&p, &s, "a wire past its terminals", "ends_X_M1");
+    c.bad("a wire past its terminals", &p, &s, "ends_X_M1");
 
     // attach: XMP1's pad off its wires' track.
     let mut s = base.clone();
     pad(&p, &mut s, "XMP1", 8);
-    rejects(&p, &s, "a pad off its wire", "attach_g_XMP1");
+    c.bad("a pad off its wire", &p, &s, "attach_g_XMP1");
 
     // attach: a pin outside its window (the problem's window moved).
     let t = base.segs[&seg(&p, "A_M0")].track;
@@ -430,17 +451,17 @@ fn the_checker_names_each_broken_constraint() {
     for pin in p2.pins.iter_mut().filter(|q| q.net == a) {
         (pin.lo, pin.hi) = (t + 1, t + 1);
     }
-    rejects(&p2, &base, "a pin outside its window", "attach_pin_A_l");
+    c.bad("a pin outside its window", &p2, &base, "attach_pin_A_l");
 
     // attach: one terminal on met1 on two tracks (it has one mcon).
     let mut s = base.clone();
     s.attach.insert((term(&p, "d_XMN1"), seg(&p, "X_M1")));
-    rejects(&p, &s, "a terminal on met1 on two tracks", "attach_d_XMN1");
+    c.bad("a terminal on met1 on two tracks", &p, &s, "attach_d_XMN1");
 
     // connect: XMP2's gate dropped from X_M0 (its ends stay).
     let mut s = base.clone();
     detach(&p, &mut s, "g_XMP2", "X_M0");
-    rejects(&p, &s, "a gate on no wire", "connect_X");
+    c.bad("a gate on no wire", &p, &s, "connect_X");
 
     // connect: a slot opened between XMN3 and XMN4: the series node, with no
     // strap, falls apart. A li1 wire on both of its terminals mends it.
@@ -453,63 +474,165 @@ fn the_checker_names_each_broken_constraint() {
     }
     s.width += 1;
     fit_ends(&p, &mut s);
-    rejects(&p, &s, "a series node whose devices are apart", "connect_xn_stack_ab");
+    c.bad("a series node whose devices are apart", &p, &s, "connect_xn_stack_ab");
     add_seg(&p, &mut s, "xn_stack_ab_L0", 5, &["s_XMN3", "d_XMN4"]);
-    passes(&p, &s, "the series node on a li1 wire");
+    c.good("the series node on a li1 wire", &p, &s);
 
     // li1_li1: a second X_N li1 wire on the first one's track.
     let mut s = base.clone();
     add_seg(&p, &mut s, "X_N_L1", 7, &["g_XMP1", "d_XMP2"]);
-    rejects(&p, &s, "two li1 wires on one track", "li1_li1_X_N_L0_X_N_L1");
+    c.bad("two li1 wires on one track", &p, &s, "li1_li1_X_N_L0_X_N_L1");
 
     // m1_m1: an X_N met1 wire from its nfet to its pfet on track 12 (good),
     // then on B_N's track 11.
     let mut s = base.clone();
     rename(&p, &mut s, &[("X_N_M0", "X_N_M1")]);
     add_seg(&p, &mut s, "X_N_M0", 12, &["d_XMN3", "d_XMP2"]);
-    passes(&p, &s, "a second X_N met1 wire on track 12");
+    c.good("a second X_N met1 wire on track 12", &p, &s);
     track(&p, &mut s, "X_N_M0", 11);
-    rejects(&p, &s, "two met1 wires on one track", "m1_m1_B_N_M0_X_N_M0");
+    c.bad("two met1 wires on one track", &p, &s, "m1_m1_B_N_M0_X_N_M0");
 
     // pair_apart: B_N's wire (and pad) moved next to B's, inside its window.
     let mut s = base.clone();
     let t = base.segs[&seg(&p, "B_M0")].track + 1;
     track(&p, &mut s, "B_N_M0", t);
     pad(&p, &mut s, "XMN2", t);
-    rejects(&p, &s, "the rails of a pair side by side", "pair_apart_B_M0_B_N_M0");
+    c.bad("the rails of a pair side by side", &p, &s, "pair_apart_B_M0_B_N_M0");
 
     // li1_pad: B's pad one track from the X_N li1 wire passing over it.
     let mut s = base.clone();
     pad(&p, &mut s, "XMN4", 8);
     track(&p, &mut s, "B_M0", 8);
-    rejects(&p, &s, "a li1 wire beside another net's pad", "li1_pad_X_N_L0_XMN4");
+    c.bad("a li1 wire beside another net's pad", &p, &s, "li1_pad_X_N_L0_XMN4");
 
     // li1_strap: an X li1 wire across X_N's pull-up strap.
     let mut s = base.clone();
     add_seg(&p, &mut s, "X_L0", 12, &["d_XMP1", "d_XMN1"]);
-    rejects(&p, &s, "a li1 wire across a strap", "li1_strap_X_L0");
+    c.bad("a li1 wire across a strap", &p, &s, "li1_strap_X_L0");
 
     // strap_strap: X down to track 13 (good), then an X_N met1 wire on track
     // 15 from its nfet: at column 0 X_N's strap climbs past X's.
     let mut s = base.clone();
     pad(&p, &mut s, "XMP2", 13);
     track(&p, &mut s, "X_M0", 13);
-    passes(&p, &s, "X on track 13");
+    c.good("X on track 13", &p, &s);
     rename(&p, &mut s, &[("X_N_M0", "X_N_M1")]);
     add_seg(&p, &mut s, "X_N_M0", 15, &["d_XMN3", "d_XMP2"]);
-    rejects(&p, &s, "straps of two nets meeting in one column", "strap_strap");
+    c.bad("straps of two nets meeting in one column", &p, &s, "strap_strap");
 
     // mcon: X_N's nfet drain onto X_N_M0 too: mcons at columns 0 and 1 of
     // track 7.
     let mut s = base.clone();
     s.attach.insert((term(&p, "d_XMN3"), seg(&p, "X_N_M0")));
     fit_ends(&p, &mut s);
-    rejects(&p, &s, "two mcons one column apart on one track", "mcon");
+    c.bad("two mcons one column apart on one track", &p, &s, "mcon");
     // mcon: one column and one track apart (X at column 6 on track 5, A_N's
     // gate at column 5 on track 6).
     let mut s = base.clone();
     track(&p, &mut s, "X_M1", 5);
-    rejects(&p, &s, "two mcons diagonally apart", "mcon");
+    c.bad("two mcons diagonally apart", &p, &s, "mcon");
+    c
+}
+
+#[test]
+fn the_checker_names_each_broken_constraint() {
+    let c = and2_cases();
+    for (what, p, s) in &c.good {
+        if let Err(e) = check(p, s) {
+            panic!("{what}: should pass, got: {e:#}");
+        }
+    }
+    for (what, p, s, want) in &c.bad {
+        match check(p, s) {
+            Ok(_) => panic!("{what}: the checker accepted it (wanted {want})"),
+            Err(e) => {
+                let e = format!("{e:#}");
+                assert!(e.contains(want), "{what}: wanted {want}, got: {e}");
+                eprintln!("{what}: {e}");
+            }
+        }
+    }
+}
+
+/// The whole model with every choice of an answer fixed (unnamed): sat, or
+/// the core of named constraints that the answer breaks.
+fn model_verdict(p: &Problem, s: &Solution, tag: &str) -> Result<(), Vec<String>> {
+    let mut q = p.clone();
+    q.optimize = false;
+    let nm = smt::Names::new(&q);
+    let mut fix = vec![format!("(= width {})", s.width)];
+    for (a, pl) in s.places.iter().enumerate() {
+        let d = nm.dev(a);
+        fix.push(format!("(= slot_{d} {})", smt::i(pl.slot)));
+        fix.push(format!("(= flip_{d} {})", pl.flip));
+        fix.push(format!("(= pad_{d} {})", smt::i(pl.pad)));
+    }
+    for &id in &nm.segs {
+        let n = nm.seg(id);
+        match s.segs.get(&id) {
+            Some(sg) => {
+                fix.push(format!("u_{n}"));
+                fix.push(format!("(= t_{n} {})", smt::i(sg.track)));
+                fix.push(format!("(= lo_{n} {})", smt::i(sg.lo)));
+                fix.push(format!("(= hi_{n} {})", smt::i(sg.hi)));
+            }
+            None => fix.push(format!("(not u_{n})")),
+        }
+        for t in 0..nm.terms.len() {
+            if nm.can_attach(t, id) {
+                fix.push(format!("(= {} {})", nm.attach(t, id), s.attach.contains(&(t, id))));
+            }
+        }
+    }
+    let mut text = smt::write(&q);
+    let end = text.rfind("(check-sat)").unwrap();
+    let asserts: String = fix.iter().map(|f| format!("(assert {f})\n")).collect();
+    text.insert_str(end, &asserts);
+    let dir = paths::run_dir("test-place", &format!("fixed-{tag}")).unwrap();
+    let file = dir.join("fixed.smt2");
+    std::fs::write(&file, text).unwrap();
+    let script = paths::root().join("solver").join("solve.py");
+    let o = Command::new(paths::venv_python()).arg(&script).args(["--backend", "z3"]).arg(&file).output().unwrap();
+    assert!(o.status.success(), "{}: {}", file.display(), String::from_utf8_lossy(&o.stderr));
+    let v: serde_json::Value = serde_json::from_slice(&o.stdout).unwrap();
+    match v["status"].as_str() {
+        Some("sat") => Ok(()),
+        Some("unsat") => Err(v["core"].as_array().unwrap().iter().map(|x| x.as_str().unwrap().to_string()).collect()),
+        other => panic!("{}: status {other:?}", file.display()),
+    }
+}
+
+/// The kinds of constraint the checker names (its messages begin with one).
+const KINDS: [&str; 23] = [
+    "width_max", "slot_range_", "order_", "share", "band_lo_pad_", "pitch_pad_", "poly2_", "band_lo_wire_", "pitch_wire_", "edge_", "span_",
+    "seg_order_", "seg_", "ends_", "attach_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap", "mcon",
+];
+
+/// The checker and the model agree on the AND2 answers: each good one is a
+/// solution of the whole model, each wrong one is not.
+#[test]
+fn the_model_agrees_with_the_checker_on_each_answer() {
+    let c = and2_cases();
+    for (k, (what, p, s)) in c.good.iter().enumerate() {
+        if let Err(core) = model_verdict(p, s, &format!("good{k}")) {
+            panic!("{what}: the checker passes it, the model does not: {core:?}");
+        }
+    }
+    for (k, (what, p, s, want)) in c.bad.iter().enumerate() {
+        match model_verdict(p, s, &format!("bad{k}")) {
+            Ok(()) => panic!("{what}: the checker rejects it ({want}), the model accepts it"),
+            Err(core) => {
+                eprintln!("{what} ({want}): model core {core:?}");
+                // The core names the same kind of constraint (the checker
+                // names a net where the model names a terminal: connect_X,
+                // connect_g_XMP2). A segment the model lacks has no kind there.
+                let kind = KINDS.iter().find(|k| want.starts_with(*k)).unwrap_or_else(|| panic!("{want}: no kind"));
+                if *kind != "seg_" {
+                    assert!(core.iter().any(|n| n.starts_with(kind)), "{what}: the model's core {core:?} names no {kind}");
+                }
+            }
+        }
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -549,7 +672,11 @@ fn the_whole_model_names_every_constraint_and_a_fixed_order_is_unnamed() {
         assert!(names.len() > 100, "{}: {} names", p.cell, names.len());
         let unique: BTreeSet<&String> = names.iter().collect();
         assert_eq!(unique.len(), names.len(), "{}: a name used twice", p.cell);
-        for kind in ["width_max", "slot_range_", "order_n", "order_p", "share_", "band_lo_pad_", "pitch_pad_", "poly2_", "pitch_wire_", "edge_", "span_", "ends_", "seg_order_", "attach_", "strap_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap_", "mcon_"] {
+        for kind in [
+            "width_max", "slot_range_", "order_n", "order_p", "share_", "band_lo_pad_", "pitch_pad_", "poly2_", "band_lo_wire_", "pitch_wire_",
+            "edge_", "span_", "ends_", "seg_order_", "attach_", "strap_", "band_lo_strap_", "pitch_strap_", "strap_end_", "mcon_at_", "join_",
+            "reach0_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap_", "mcon_",
+        ] {
             assert!(names.iter().any(|n| n.starts_with(kind)), "{}: no {kind} constraint", p.cell);
         }
         assert!(!names.iter().any(|n| n == "restricted_order"));

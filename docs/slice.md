@@ -148,12 +148,14 @@ before the cell is drawn. The constraints come from the rules:
 A pitch that is too tight is reported, never widened:
 
 ```
-$ make cell CELL=rs_ecrl_buf_1 PITCH=17
-error: unsat: pitch 17 tracks is too tight for rs_ecrl_buf_1 (not widened); binding constraints: ..., pitch_pad_XMP1, ..., poly2_XMN1_XMP1, ...
+$ make cell CELL=rs_ecrl_and2_1 PITCH=17
+error: unsat: pitch 17 tracks is too tight for rs_ecrl_and2_1 (not widened); binding constraints: pitch_wire_B_N_M0, attach_pin_B_N_l_B_N_M0, reach0_B_N_L0, reach0_B_N_M0, reach1_B_N_L0, reach1_B_N_M0, connect_g_XMN2
 ```
 
-`rs_ecrl_buf_1` alone places at 18 tracks (`tests/build_place.rs` checks 18 sat
-and 17 unsat with both back ends). The library pitch is larger because it is
+Alone, each cell places at a smaller pitch: `rs_ecrl_buf_1` at 15 tracks,
+`rs_ecrl_and2_1` and `rs_ecrl_or2_1` at 18 (`tests/build_place.rs` checks each
+one sat, and one track below unsat with a `pitch_` constraint in the core, with
+both back ends). The library pitch is larger because it is
 chosen for the merged full adder.
 
 ## Why 24 tracks: the merged full adder fits
