@@ -221,8 +221,12 @@ descent steps, CP-SAT in 22). The stress case has the size and shape of the merg
 full adder (a shared dual-rail XOR3 sum tree of stacks three high, a majority
 carry tree, two cross-coupled pairs; `tests/build_place.rs` solves it with both
 back ends and checks that a fixed order answered, inside the work limits). Its
-whole model, for comparison, took 31 s (z3) and 127 s (CP-SAT) to a first
-solution: the fixed orders are what makes it fit.
+whole model, for comparison, gave z3 no answer within 2 x 10^9 rlimit units
+(546 s) and CP-SAT its first solution after 265 s (5 x 10^6 conflicts allowed):
+the fixed orders are what makes it fit. Proving a pitch unsat takes the whole
+model with its minimal core (one check per name): `rs_ecrl_buf_1` at 14 tracks
+takes 17-29 s (z3) and 59-74 s (CP-SAT) for a core of about 140 names, AND2 and
+OR2 at 17 about 3 s (z3) and 12-17 s (CP-SAT).
 
 The AND2 and OR2 need pair 1's complement window (tracks 10-11) inside the band,
 hence 18. The library pitch is larger because it is chosen for the merged full
