@@ -111,12 +111,28 @@ fn the_manifest_lists_every_cell_and_structure() {
     assert_eq!(m["pitch_tracks"], tp::PITCH_TRACKS);
     let cells = m["cells"].as_array().unwrap();
     let names: Vec<&str> = cells.iter().map(|c| c["name"].as_str().unwrap()).collect();
-    assert!(names.contains(&"rs_ecrl_buf_1") && names.contains(&"rs_tap_1"), "{names:?}");
+    let drawn: Vec<String> = cells::library_cells().unwrap().into_iter().map(|s| s.name).collect();
+    assert!(names.contains(&"rs_tap_1"), "{names:?}");
+    for c in &drawn {
+        assert!(names.contains(&c.as_str()), "{c} not in the manifest: {names:?}");
+    }
     for c in cells {
         for k in ["gds", "mag", "lef", "schematic", "pex_spice", "liberty", "verilog", "report"] {
             assert!(c.get(k).is_some(), "{}: no {k}", c["name"]);
         }
-        for k in ["gds", "mag", "lef", "schematic", "verilog"] {
+        // A cell drawn but not built yet (cells::BUILT) has no Verilog, Liberty,
+        // report or CI extraction: null (or no Liberty file) rather than a
+        // path to nothing.
+        let name = c["name"].as_str().unwrap();
+        let built = cells::BUILT.contains(&name) || name == "rs_tap_1";
+        let views: &[&str] = if built { &["gds", "mag", "lef", "schematic", "verilog"] } else { &["gds", "mag", "lef", "schematic"] };
+        if !built {
+            for k in ["pex_spice", "verilog", "report"] {
+                assert!(c[k].is_null(), "{name}: {k} = {} for a cell not built yet", c[k]);
+            }
+            assert_eq!(c["liberty"], serde_json::json!([]), "{name}");
+        }
+        for &k in views {
             let p = c[k].as_str().unwrap_or_else(|| panic!("{}: {k} is not a path", c["name"]));
             assert!(!p.starts_with('/'), "{p} is not relative");
             assert!(paths::root().join(p).exists(), "{p} missing");
@@ -137,7 +153,20 @@ fn the_manifest_lists_every_cell_and_structure() {
         assert!(paths::root().join(l.as_str().unwrap()).exists(), "{l} missing");
     }
     let st: Vec<&str> = m["test_structures"].as_array().unwrap().iter().map(|s| s["top"].as_str().unwrap()).collect();
-    assert_eq!(st, ["rs_ecrl_buf_1_taps", "rs_ecrl_buf_1_array"]);
+    // Every drawn cell's two structures, in build order: the buffer's, AND2's, OR2's.
+    let want: Vec<String> = drawn.iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect();
+    assert_eq!(st, want);
+    assert_eq!(
+        st,
+        [
+            "rs_ecrl_buf_1_taps",
+            "rs_ecrl_buf_1_array",
+            "rs_ecrl_and2_1_taps",
+            "rs_ecrl_and2_1_array",
+            "rs_ecrl_or2_1_taps",
+            "rs_ecrl_or2_1_array"
+        ]
+    );
 }
 
 /// Every GDS the project writes (the library's cells and test structures, the
@@ -150,7 +179,11 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
     for top in &b.tops {
         written.push((top.clone(), views::gds::bytes(&b.lib.subset(top)).unwrap()));
     }
-    for d in cells::damage::damaged(&b).unwrap() {
+    let dir = paths::run_dir("test-views", "labels-damage").unwrap();
+    let damaged = cells::damage::damaged(&b, &dir).unwrap();
+    // every kind in every cell, the series-stack kinds but in the buffer
+    assert_eq!(damaged.len(), 2 * (b.placements.len() * cells::damage::KINDS.len() - 2));
+    for d in damaged {
         written.push((format!("damage {} {}", d.kind, d.top), views::gds::bytes(&d.lib).unwrap()));
     }
     for spec in cells::library_cells().unwrap() {
@@ -158,7 +191,7 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
         let lib = rotary_slice::cli::build::cell_library(&spec.name, tp::PITCH_TRACKS, Backend::Z3, &dir).unwrap();
         written.push((format!("make cell {}", spec.name), views::gds::bytes(&lib).unwrap()));
     }
-    assert!(written.len() >= 4 + 2 * cells::damage::KINDS.len());
+    assert_eq!(written.len(), b.tops.len() + 2 * (b.placements.len() * cells::damage::KINDS.len() - 2) + b.placements.len());
     for (what, bytes) in &written {
         let bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
         assert!(bad.is_empty(), "{what}: {bad:#?}");

@@ -1,75 +1,111 @@
 //! Sign-off of the library's own cells, rebuilt from source by the lead's
-//! generator (`rotary build cells`): Magic full DRC (with the canary), KLayout
-//! DRC, netgen LVS against the hand schematic, extraction with parasitics at
-//! the CI corners, the three LEF checks and the XOR against the kit's cells.
+//! generator (`rotary build cells`), for every drawn cell (cells::DRAWN) and
+//! its `_taps` and `_array` structures: Magic full DRC (with the canary on
+//! each lone cell), KLayout DRC, netgen LVS of each lone cell and each taps
+//! structure against the hand schematic; on the buffer, extraction with
+//! parasitics at the CI corners; the three LEF checks; and the XOR of every
+//! GDS against the kit's cells. Tool runs two at a time.
 
 #[path = "signoff_common.rs"]
 mod common;
 use common::*;
 use rotary_slice::flow::{klayout, magic, netgen, openroad};
 
+/// The buffer: the cell the PEX and LEF-damage checks below use.
 const CELL: &str = "rs_ecrl_buf_1";
-const TAPS: &str = "rs_ecrl_buf_1_taps";
-const ARRAY: &str = "rs_ecrl_buf_1_array";
 const PINS: [&str; 7] = ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"];
 
-/// The canary: the lone cell has no taps, so Magic's full style must show the
+/// The library's logic cells (cells::DRAWN), in build order.
+fn cells() -> Vec<String> {
+    rotary_slice::cells::library_cells().unwrap().into_iter().map(|s| s.name).collect()
+}
+
+/// Every `<cell>_taps` and `<cell>_array` of the library.
+fn structures() -> Vec<String> {
+    cells().iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect()
+}
+
+/// A cell's hand schematic, read: its pins in order and its device count.
+fn schematic(cell: &str) -> rotary_slice::spice::Subckt {
+    rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(cell), cell).unwrap()
+}
+
+/// The canary: a lone cell has no taps, so Magic's full style must show the
 /// tap and latch-up rules; if it does not, full style did not run.
 #[test]
-fn magic_full_style_canary_on_the_lone_cell() {
-    let run = run("cells-magic-canary");
-    let r = magic::drc(&kit(), &cell_gds(CELL), CELL, &run).unwrap();
-    for rule in ["nwell.4", "LU.2", "LU.3"] {
-        assert!(r.has_rule(rule), "{rule} not shown on the lone cell:\n{}", r.summary());
+fn magic_full_style_canary_on_each_lone_cell() {
+    let misses: Vec<String> = two_at_a_time(cells(), |c| {
+        let r = magic::drc(&kit(), &cell_gds(c), c, &run(&format!("cells-magic-canary-{c}"))).unwrap();
+        let missing: Vec<&str> = ["nwell.4", "LU.2", "LU.3"].into_iter().filter(|rule| !r.has_rule(rule)).collect();
+        (!missing.is_empty()).then(|| format!("{c}: {missing:?} not shown on the lone cell:\n{}", r.summary()))
+    })
+    .into_iter()
+    .flatten()
+    .collect();
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+/// Both DRC tools on every structure, two runs at a time.
+fn drc_clean_on_every_structure(tool: &str) {
+    let all = structures();
+    assert_eq!(all.len(), 6, "{all:?}");
+    let misses: Vec<String> = two_at_a_time(all, |s| {
+        let dir = run(&format!("cells-{tool}-{s}"));
+        let r = if tool == "magic" { magic::drc(&kit(), &cell_gds(s), s, &dir).unwrap() } else { klayout::drc(&kit(), &cell_gds(s), s, &dir).unwrap() };
+        (!r.is_clean()).then(|| r.summary())
+    })
+    .into_iter()
+    .flatten()
+    .collect();
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn magic_full_drc_is_clean_on_every_taps_structure_and_array() {
+    drc_clean_on_every_structure("magic");
+}
+
+#[test]
+fn klayout_drc_is_clean_on_every_taps_structure_and_array() {
+    drc_clean_on_every_structure("klayout");
+}
+
+/// Each lone cell matches its hand schematic with exactly the schematic's
+/// pins and devices.
+#[test]
+fn lvs_each_lone_cell_matches_with_exactly_its_pins() {
+    let reports = two_at_a_time(cells(), |c| {
+        // No taps in the lone cell: its n-well and substrate are named VPB and
+        // VGND by label only (tied by the taps beside it in use).
+        netgen::lvs_gds(&kit(), &cell_gds(c), c, &rotary_slice::paths::schematic(c), &run(&format!("cells-lvs-cell-{c}"))).unwrap()
+    });
+    for (c, r) in cells().iter().zip(reports) {
+        assert!(r.is_match(), "{c}: {}", r.summary());
+        let sch = schematic(c);
+        let mut got = r.report.layout_pins.clone();
+        got.sort();
+        let mut want = sch.pins.clone();
+        want.sort();
+        assert_eq!(got, want, "{c}: {}", r.report.summary());
+        assert_eq!(r.report.layout_devices, sch.devices.len(), "{c}");
     }
+    assert_eq!(schematic(CELL).pins, strings(&PINS));
 }
 
+/// tap | cell | tap, flattened, matches the cell's own schematic, for every cell.
 #[test]
-fn magic_full_drc_is_clean_on_the_taps_structure_and_the_array() {
-    for s in [TAPS, ARRAY] {
-        let run = run(&format!("cells-magic-{s}"));
-        let r = magic::drc(&kit(), &cell_gds(s), s, &run).unwrap();
-        assert!(r.is_clean(), "{}", r.summary());
+fn lvs_every_taps_structure_matches_its_cell_schematic() {
+    let reports = two_at_a_time(cells(), |c| {
+        let t = format!("{c}_taps");
+        netgen::lvs_gds(&kit(), &cell_gds(&t), &t, &rotary_slice::paths::schematic(c), &run(&format!("cells-lvs-taps-{c}"))).unwrap()
+    });
+    for (c, r) in cells().iter().zip(reports) {
+        // With taps, no name may join nets the layout leaves apart.
+        assert!(r.is_match(), "{c}_taps: {}", r.summary());
+        assert!(r.extraction.split_labels.is_empty(), "{c}_taps: {}", r.summary());
+        assert!(r.extraction.flattened, "{c}_taps was not flattened");
+        assert_eq!(r.report.layout_pins.len(), schematic(c).pins.len(), "{c}_taps: {}", r.report.summary());
     }
-}
-
-#[test]
-fn klayout_drc_is_clean_on_the_taps_structure_and_the_array() {
-    for s in [TAPS, ARRAY] {
-        let run = run(&format!("cells-klayout-{s}"));
-        let r = klayout::drc(&kit(), &cell_gds(s), s, &run).unwrap();
-        assert!(r.is_clean(), "{}", r.summary());
-    }
-}
-
-/// The lone cell matches its hand schematic with exactly the seven pins.
-#[test]
-fn lvs_lone_cell_matches_with_exactly_the_seven_pins() {
-    let run = run("cells-lvs-cell");
-    let sch = rotary_slice::paths::schematic(CELL);
-    // No taps in the lone cell: its n-well and substrate are named VPB and
-    // VGND by label only (tied by the taps beside it in use).
-    let r = netgen::lvs_gds(&kit(), &cell_gds(CELL), CELL, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}", r.summary());
-    let mut got = r.report.layout_pins.clone();
-    got.sort();
-    let mut want = strings(&PINS);
-    want.sort();
-    assert_eq!(got, want, "{}", r.report.summary());
-    assert_eq!(r.report.layout_devices, 4);
-}
-
-/// tap | buf | tap, flattened, matches the cell's own schematic.
-#[test]
-fn lvs_taps_structure_matches_the_cell_schematic() {
-    let run = run("cells-lvs-taps");
-    let sch = rotary_slice::paths::schematic(CELL);
-    // With taps, no name may join nets the layout leaves apart.
-    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}", r.summary());
-    assert!(r.extraction.split_labels.is_empty(), "{}", r.summary());
-    assert!(r.extraction.flattened, "the structure was not flattened");
-    assert_eq!(r.report.layout_pins.len(), 7, "{}", r.report.summary());
 }
 
 /// `rotary signoff pex` (what `make pex` runs) at tt and ss: the file at the
@@ -193,32 +229,40 @@ fn xor_finds_no_cell_equal_to_a_kit_cell() {
     let run = run("cells-xor");
     let r = klayout::xor_against_kit(&kit(), &files, None, &run).unwrap();
     let names: Vec<&str> = r.ours.iter().map(|o| o.cell.as_str()).collect();
-    for c in [CELL, TAPS, ARRAY, "rs_tap_1"] {
-        assert!(names.contains(&c), "{c} not compared: {names:?}");
+    let mut ours = cells();
+    ours.extend(structures());
+    ours.push("rs_tap_1".into());
+    assert_eq!(ours.len(), 10);
+    for c in &ours {
+        assert!(names.contains(&c.as_str()), "{c} not compared: {names:?}");
     }
     assert!(r.equal_pairs().is_empty(), "{}", r.summary());
     assert!(r.ours.iter().all(|o| !o.empty_on_all_layers), "{}", r.summary());
 }
 
-/// The taps structure against a hierarchical schematic (tap, cell, tap as
+/// Each taps structure against a hierarchical schematic (tap, cell, tap as
 /// sub-circuits, written here from the hand schematics): the flat layout
 /// matches once netgen flattens the schematic's sub-cells.
 #[test]
-fn lvs_taps_structure_matches_a_hierarchical_schematic() {
-    let run = run("cells-lvs-taps-hier");
-    let mut text = String::new();
-    for c in [CELL, "rs_tap_1"] {
-        text.push_str(&std::fs::read_to_string(rotary_slice::paths::schematic(c)).unwrap());
-        text.push('\n');
+fn lvs_taps_structures_match_a_hierarchical_schematic() {
+    let reports = two_at_a_time(cells(), |c| {
+        let t = format!("{c}_taps");
+        let run = run(&format!("cells-lvs-taps-hier-{c}"));
+        let mut text = String::new();
+        for s in [c.as_str(), "rs_tap_1"] {
+            text.push_str(&std::fs::read_to_string(rotary_slice::paths::schematic(s)).unwrap());
+            text.push('\n');
+        }
+        let pins = schematic(c).pins.join(" ");
+        text.push_str(&format!(".subckt {t} {pins}\nXT0 VPB VGND rs_tap_1\nXC {pins} {c}\nXT1 VPB VGND rs_tap_1\n.ends\n"));
+        let sch = run.join("taps_hier.spice");
+        std::fs::write(&sch, text).unwrap();
+        netgen::lvs_gds(&kit(), &cell_gds(&t), &t, &sch, &run).unwrap()
+    });
+    for (c, r) in cells().iter().zip(reports) {
+        assert!(r.is_match(), "{c}_taps: {}", r.summary());
+        assert_eq!(r.report.schematic_cell, format!("{c}_taps"));
     }
-    text.push_str(&format!(
-        ".subckt {TAPS} A A_N X X_N PC VPB VGND\nXT0 VPB VGND rs_tap_1\nXC A A_N X X_N PC VPB VGND {CELL}\nXT1 VPB VGND rs_tap_1\n.ends\n"
-    ));
-    let sch = run.join("taps_hier.spice");
-    std::fs::write(&sch, text).unwrap();
-    let r = netgen::lvs_gds(&kit(), &cell_gds(TAPS), TAPS, &sch, &run).unwrap();
-    assert!(r.is_match(), "{}", r.summary());
-    assert_eq!(r.report.schematic_cell, TAPS);
 }
 
 /// Why the layout is flattened with the top's labels only: with the p-tap
@@ -226,6 +270,7 @@ fn lvs_taps_structure_matches_a_hierarchical_schematic() {
 /// nothing but the lone cell's own substrate label. LVS must fail.
 #[test]
 fn lvs_fails_when_only_a_child_label_would_tie_the_substrate() {
+    const TAPS: &str = "rs_ecrl_buf_1_taps";
     let run = run("cells-lvs-untapped");
     let mut lib = gds21::GdsLibrary::open(cell_gds(TAPS)).unwrap();
     let tap = lib.structs.iter_mut().find(|s| s.name == "rs_tap_1").unwrap();

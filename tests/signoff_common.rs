@@ -134,3 +134,21 @@ pub fn edit_texts(src: &Path, cell: &str, f: impl Fn(&str) -> String, extra: &[(
     }
     lib.save(out).expect("write GDS");
 }
+
+/// Runs `f` on every job, two at a time (two threads taking the jobs in
+/// order: the machine is shared); returns the results in the jobs' order.
+pub fn two_at_a_time<T: Sync, R: Send>(jobs: Vec<T>, f: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let out: std::sync::Mutex<Vec<Option<R>>> = std::sync::Mutex::new((0..jobs.len()).map(|_| None).collect());
+    std::thread::scope(|s| {
+        for _ in 0..2 {
+            s.spawn(|| loop {
+                let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(j) = jobs.get(k) else { break };
+                let r = f(j);
+                out.lock().unwrap()[k] = Some(r);
+            });
+        }
+    });
+    out.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
+}

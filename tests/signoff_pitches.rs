@@ -1,12 +1,16 @@
-//! Sat means clean: every library cell is drawn, as `make cell` draws it, at
-//! every pitch from the smallest one it places at (the one below is unsat with
-//! both back ends) up to the library pitch, and both DRC tools run on each
-//! drawing. On a lone cell only the tap rules are allowed (nwell.4, LU.2,
-//! LU.3: its taps are its neighbours); any other rule fails, since a pitch at
-//! which the model cannot draw a clean cell must be unsat.
+//! Sat means clean: every library cell (cells::library_cells) is drawn, as
+//! `make cell` draws it, at every pitch from the smallest one it places at up
+//! to the library pitch, with both solver back ends, and both DRC tools run on
+//! each drawing. The smallest pitch is found here: walking down from the
+//! library pitch until `build` says unsat (z3); the pitch below the smallest
+//! must be unsat with CP-SAT too. On a lone cell only the tap rules are allowed
+//! (nwell.4, LU.2, LU.3: its taps are its neighbours); any other rule fails,
+//! since a pitch at which the model cannot draw a clean cell must be unsat.
 //!
-//! Cost: one drawing per pitch and back end (identical drawings are checked
-//! once), Magic and KLayout on each, two tools at a time.
+//! Cost: one solve per pitch and back end (the unsat proofs one below the
+//! smallest pitch are the dearest), two cells at a time; Magic and KLayout on
+//! each distinct drawing (identical GDS bytes are checked once), two tools at
+//! a time. The sweep prints its CPU time.
 
 #[path = "signoff_common.rs"]
 mod common;
@@ -18,7 +22,7 @@ use rotary_slice::place::solve::Backend;
 use rotary_slice::tech::Layer;
 use std::path::PathBuf;
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Mutex, OnceLock};
 
 /// The only rules a lone cell may show: the tap rules (docs/slice.md, Taps).
 const TAP_RULES: [&str; 3] = ["nwell.4", "LU.2", "LU.3"];
@@ -89,45 +93,99 @@ fn check_all(drawings: &[Drawing]) -> Vec<(String, Vec<String>)> {
     drawings.iter().map(|d| d.label.clone()).zip(misses.into_inner().unwrap()).collect()
 }
 
-/// The smallest pitch at which `cell` places with z3 (from an empty data
-/// band up), and the same answer from CP-SAT at it and one track below.
-fn smallest_pitch(cell: &str) -> i64 {
-    let lowest = tp::BAND_LO + tp::ABOVE_BAND; // no data band at all: unsat
-    let min = (lowest..=tp::PITCH_TRACKS)
-        .find(|&p| draw(cell, p, Backend::Z3).is_some())
-        .unwrap_or_else(|| panic!("{cell} does not place at the library pitch {}", tp::PITCH_TRACKS));
-    assert!(min > lowest, "{cell} placed with an empty data band");
-    for b in [Backend::Z3, Backend::CpSat] {
-        assert!(draw(cell, min, b).is_some(), "{cell}: pitch {min} unsat with {}", b.flag());
-        assert!(draw(cell, min - 1, b).is_none(), "{cell}: pitch {} placed with {}", min - 1, b.flag());
+/// One cell placed at every pitch from its smallest up to the library pitch.
+struct Placed {
+    cell: String,
+    /// The smallest placed pitch (one below: unsat with both back ends).
+    min: i64,
+    /// (pitch, back end, drawing) for every pitch min..=library, both back ends.
+    drawings: Vec<(i64, Backend, Library)>,
+}
+
+/// Walks `cell` down from the library pitch with z3 until `build` says
+/// unsat; the pitch above is the smallest placed one. CP-SAT must agree: unsat
+/// one below it, sat at every pitch from it up (a wider pitch only adds band
+/// tracks, so what placed still places).
+fn place_down(cell: &str) -> Placed {
+    let mut drawings = Vec::new();
+    let mut p = tp::PITCH_TRACKS;
+    while let Some(lib) = draw(cell, p, Backend::Z3) {
+        drawings.push((p, Backend::Z3, lib));
+        p -= 1;
+        assert!(p > tp::BAND_LO + tp::ABOVE_BAND, "{cell} placed with an empty data band");
     }
-    min
+    let min = p + 1;
+    assert!(min <= tp::PITCH_TRACKS, "{cell} does not place at the library pitch {} (z3)", tp::PITCH_TRACKS);
+    assert!(draw(cell, min - 1, Backend::CpSat).is_none(), "{cell}: pitch {} placed with cpsat but is unsat with z3", min - 1);
+    for p in min..=tp::PITCH_TRACKS {
+        let lib = draw(cell, p, Backend::CpSat).unwrap_or_else(|| panic!("{cell}: pitch {p} unsat with cpsat, placed with z3 (smallest {min})"));
+        drawings.push((p, Backend::CpSat, lib));
+    }
+    Placed { cell: cell.to_string(), min, drawings }
+}
+
+/// Every library cell placed down to its smallest pitch, once per test
+/// binary (both tests use it), two cells at a time.
+fn placed() -> &'static [Placed] {
+    static PLACED: OnceLock<Vec<Placed>> = OnceLock::new();
+    PLACED.get_or_init(|| {
+        let names: Vec<String> = cells::library_cells().unwrap().into_iter().map(|s| s.name).collect();
+        let next = AtomicUsize::new(0);
+        let out: Mutex<Vec<Placed>> = Mutex::new(Vec::new());
+        std::thread::scope(|s| {
+            for _ in 0..2 {
+                s.spawn(|| loop {
+                    let k = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(n) = names.get(k) else { break };
+                    let pl = place_down(n);
+                    out.lock().unwrap().push(pl);
+                });
+            }
+        });
+        let mut v = out.into_inner().unwrap();
+        v.sort_by_key(|pl| names.iter().position(|n| *n == pl.cell));
+        v
+    })
+}
+
+/// CPU seconds (user + system) of this process and the children it waited
+/// for (the solver, Magic, KLayout), from /proc/self/stat (clock ticks of
+/// 1/100 s, Linux's USER_HZ).
+fn cpu_seconds() -> f64 {
+    let stat = std::fs::read_to_string("/proc/self/stat").unwrap_or_default();
+    let after = stat.rsplit_once(')').map(|x| x.1).unwrap_or("");
+    let f: Vec<f64> = after.split_whitespace().map(|x| x.parse().unwrap_or(0.0)).collect();
+    // after the name: state is field 3; utime, stime, cutime, cstime are 14..=17
+    if f.len() < 15 {
+        return 0.0;
+    }
+    (f[11] + f[12] + f[13] + f[14]) / 100.0
 }
 
 #[test]
 fn every_placed_pitch_draws_a_cell_that_both_drc_tools_pass() {
+    let cpu0 = cpu_seconds();
     let mut drawings = Vec::new();
-    for spec in cells::library_cells().unwrap() {
-        let min = smallest_pitch(&spec.name);
+    for pl in placed() {
+        eprintln!("{}: smallest placed pitch {} tracks ({} unsat with z3 and cpsat); library pitch {}", pl.cell, pl.min, pl.min - 1, tp::PITCH_TRACKS);
+        // Identical drawings (same GDS bytes) are checked once.
+        let mut seen: Vec<Vec<u8>> = Vec::new();
         let before = drawings.len();
-        eprintln!("{}: smallest placed pitch {min} tracks ({} unsat); library pitch {}", spec.name, min - 1, tp::PITCH_TRACKS);
-        for p in min..=tp::PITCH_TRACKS {
-            let mut seen: Vec<Vec<u8>> = Vec::new();
-            for b in [Backend::Z3, Backend::CpSat] {
-                // A wider pitch only adds band tracks: what placed still places.
-                let lib = draw(&spec.name, p, b).unwrap_or_else(|| panic!("{} unsat at pitch {p} ({}) above {min}", spec.name, b.flag()));
-                let bytes = rotary_slice::views::gds::bytes(&lib).unwrap();
-                if !seen.contains(&bytes) {
-                    seen.push(bytes);
-                    let tag = format!("pitch-gds-{}-{p}-{}", spec.name, b.flag());
-                    drawings.push(write(&tag, format!("{} at pitch {p} ({})", spec.name, b.flag()), &spec.name, &lib));
-                }
+        for (p, b, lib) in &pl.drawings {
+            let bytes = rotary_slice::views::gds::bytes(lib).unwrap();
+            if !seen.contains(&bytes) {
+                seen.push(bytes);
+                let tag = format!("pitch-gds-{}-{p}-{}", pl.cell, b.flag());
+                drawings.push(write(&tag, format!("{} at pitch {p} ({})", pl.cell, b.flag()), &pl.cell, lib));
             }
         }
-        assert!(drawings.len() - before >= (tp::PITCH_TRACKS - min + 1) as usize);
+        // Every pitch has a drawing of its own (heights differ).
+        assert!(drawings.len() - before >= (tp::PITCH_TRACKS - pl.min + 1) as usize);
+        eprintln!("{}: {} drawings, {} distinct", pl.cell, pl.drawings.len(), drawings.len() - before);
     }
     let results = check_all(&drawings);
     let bad: Vec<String> = results.iter().filter(|(_, m)| !m.is_empty()).map(|(l, m)| format!("{l}:\n  {}", m.join("\n  "))).collect();
+    eprintln!("sweep: {} drawings checked; CPU of this test binary so far {:.0} s (this test since its start {:.0} s)", drawings.len(), cpu_seconds(), cpu_seconds() - cpu0);
     assert!(bad.is_empty(), "placed (sat) but not clean:\n{}", bad.join("\n"));
 }
 
@@ -141,17 +199,19 @@ fn every_placed_pitch_draws_a_cell_that_both_drc_tools_pass() {
 fn a_drawing_5nm_past_a_rule_fails_the_sweep() {
     let spec = &cells::library_cells().unwrap()[0];
     let p = tp::PITCH_TRACKS;
-    let good = draw(&spec.name, p, Backend::Z3).unwrap();
+    let pl = placed().iter().find(|pl| pl.cell == spec.name).unwrap();
+    let at = |pitch: i64| pl.drawings.iter().find(|d| d.0 == pitch && d.1 == Backend::Z3).unwrap().2.clone();
+    let good = at(p);
     // At the smallest pitch a gate pad sits on the top band track, under the p+ strip.
-    let pmin = smallest_pitch(&spec.name);
-    let mut low = draw(&spec.name, pmin, Backend::Z3).unwrap();
+    let pmin = pl.min;
+    let mut low = at(pmin);
     let c = &mut low.cells[0];
     let y0 = tp::pdiff_y0(pmin);
     let s = c.shapes.iter_mut().find(|s| s.layer == Layer::Diff && s.rect.y0 == y0).expect("the p+ strip");
     s.rect.y0 -= 5;
     let dir = run("pitch-gate-build");
     let built = cells::build_library(p, Backend::Z3, &dir, false).unwrap();
-    let m1 = cells::damage::damaged(&built)
+    let m1 = cells::damage::damaged(&built, &dir.join("damage"))
         .unwrap()
         .into_iter()
         .find(|d| d.kind == "met1_spacing" && d.top == spec.name)

@@ -8,23 +8,81 @@
 //! - contact_removed: the only licon of a pfet gate pad removed (LVS);
 //! - inputs_swapped: the labels A and A_N exchanged (LVS, and simulation
 //!   against the Verilog model);
-//! - gate_link_cut: the li1 link from one output to the gate of the opposite
-//!   pfet cut short (LVS, and simulation).
+//! - gate_link_cut: the link from one output to the gate of the opposite pfet
+//!   cut: the li1 segment that ends on the pad stops one column short of it,
+//!   or, where the pad reaches its net on met1 only, the pad's mcon is removed
+//!   (LVS, and simulation);
+//! - stack_gates_exchanged: the cell drawn by the placement model from its hand
+//!   schematic with the gate nets of a series stack's two devices exchanged
+//!   (A and B of AND2's X_N stack), checked against the true schematic: a
+//!   clean drawing of the wrong circuit (LVS; the two netlists are the same
+//!   graph with the pins A and B exchanged, so netgen fails it on pin matching);
+//! - series_node_cut: the series stack's inner node opened. Its contact is
+//!   removed where it has one; a stack whose two devices share their diffusion
+//!   (the usual drawing: the diffusion is the node, no contact) has its
+//!   diffusion cut at the node instead, a gap of difftap.3 (LVS; the stubs
+//!   left beside the gates are short of poly.7, so DRC flags it too).
+//!
+//! The last two apply only to cells with a series stack (not the buffer).
 
 use super::template as tp;
 use super::BuiltLibrary;
 use crate::geom::{Cell, Rect};
-use crate::place::{Strip, TermKind, Wire};
+use crate::place::{Problem, Strip, TermKind, Wire};
 use crate::tech::{rule, Layer};
 use anyhow::{bail, Context, Result};
+use std::path::Path;
 
-pub const KINDS: &[&str] = &["met1_spacing", "poly_spacing", "contact_removed", "inputs_swapped", "gate_link_cut"];
+pub const KINDS: &[&str] =
+    &["met1_spacing", "poly_spacing", "contact_removed", "inputs_swapped", "gate_link_cut", "stack_gates_exchanged", "series_node_cut"];
+
+/// A series stack of two devices: their indices (in schematic order) and the
+/// net between them.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Stack {
+    pub first: usize,
+    pub second: usize,
+    pub inner: usize,
+}
+
+/// The series stacks of a cell: each signal net that is no pin and no gate
+/// and joins exactly two diffusion terminals of one strip, of two devices.
+pub fn series_stacks(p: &Problem) -> Vec<Stack> {
+    let mut out = Vec::new();
+    for net in 0..p.n_signal {
+        if p.pins.iter().any(|q| q.net == net) || p.devices.iter().any(|d| d.g == net) {
+            continue;
+        }
+        let on: Vec<usize> = (0..p.devices.len()).filter(|&a| p.devices[a].d == net || p.devices[a].s == net).collect();
+        if let [a, b] = on[..] {
+            let once = |x: usize| (p.devices[x].d == net) != (p.devices[x].s == net);
+            if once(a) && once(b) && p.devices[a].strip == p.devices[b].strip {
+                out.push(Stack { first: a, second: b, inner: net });
+            }
+        }
+    }
+    out
+}
+
+/// Whether `kind` can be planted in a cell of problem `p`: the series-stack
+/// kinds need a stack (of two different gate nets, for the exchange).
+pub fn applies(kind: &str, p: &Problem) -> bool {
+    match kind {
+        "stack_gates_exchanged" => series_stacks(p).iter().any(|s| p.devices[s.first].g != p.devices[s.second].g),
+        "series_node_cut" => !series_stacks(p).is_empty(),
+        _ => true,
+    }
+}
 
 /// Brings the closest pair of `layer` shapes of different nets (facing each
-/// other across a gap in y or x) to `rule - 5` nm apart by growing one.
-fn squeeze(c: &mut Cell, layer: Layer, min_space: i64) -> Result<()> {
+/// other across a gap in y or x) to `rule - 5` nm apart by growing one. The
+/// band a shape grows into must not touch any shape of `clear` (a poly line
+/// grown over diffusion would make a wider gate, not a spacing error): the
+/// closest pair whose growth keeps clear is taken.
+fn squeeze(c: &mut Cell, layer: Layer, min_space: i64, clear: &[Layer]) -> Result<()> {
     let idx: Vec<usize> = (0..c.shapes.len()).filter(|&i| c.shapes[i].layer == layer).collect();
-    let mut best: Option<(i64, usize, usize, bool)> = None;
+    // (gap, shape to grow, the band it grows into, vertical), in the order found
+    let mut cands: Vec<(i64, usize, Rect, bool)> = Vec::new();
     for &i in &idx {
         for &j in &idx {
             let (a, b) = (&c.shapes[i], &c.shapes[j]);
@@ -35,20 +93,24 @@ fn squeeze(c: &mut Cell, layer: Layer, min_space: i64) -> Result<()> {
             // b above a, overlapping in x: a vertical gap
             if ra.x0 < rb.x1 && rb.x0 < ra.x1 && rb.y0 > ra.y1 {
                 let g = rb.y0 - ra.y1;
-                if best.map_or(true, |bst| g < bst.0) {
-                    best = Some((g, i, j, true));
-                }
+                let band = Rect::new(ra.x0, ra.y1, ra.x1, ra.y1 + g - (min_space - 5));
+                cands.push((g, i, band, true));
             }
             // b right of a, overlapping in y: a horizontal gap
             if ra.y0 < rb.y1 && rb.y0 < ra.y1 && rb.x0 > ra.x1 {
                 let g = rb.x0 - ra.x1;
-                if best.map_or(true, |bst| g < bst.0) {
-                    best = Some((g, i, j, false));
-                }
+                let band = Rect::new(ra.x1, ra.y0, ra.x1 + g - (min_space - 5), ra.y1);
+                cands.push((g, i, band, false));
             }
         }
     }
-    let (g, i, _, vertical) = best.with_context(|| format!("no pair of {} shapes to squeeze in {}", layer.name(), c.name))?;
+    // Smallest gap first; among equal gaps, the first found (a stable sort).
+    cands.sort_by_key(|c| c.0);
+    let keeps_clear = |band: &Rect| !c.shapes.iter().any(|s| clear.contains(&s.layer) && s.rect.overlaps(band));
+    let &(g, i, _, vertical) = cands
+        .iter()
+        .find(|(_, _, band, _)| keeps_clear(band))
+        .with_context(|| format!("no pair of {} shapes to squeeze in {}", layer.name(), c.name))?;
     let grow = g - (min_space - 5);
     if grow <= 0 {
         bail!("{}: {} shapes already closer than the rule", c.name, layer.name());
@@ -65,8 +127,8 @@ fn squeeze(c: &mut Cell, layer: Layer, min_space: i64) -> Result<()> {
 fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
     let (_, problem, sol, routed) = b.placements.iter().find(|p| p.0 == cell.name).context("no placement for the cell")?;
     match kind {
-        "met1_spacing" => squeeze(cell, Layer::Met1, rule("m1.2")),
-        "poly_spacing" => squeeze(cell, Layer::Poly, rule("poly.2")),
+        "met1_spacing" => squeeze(cell, Layer::Met1, rule("m1.2"), &[]),
+        "poly_spacing" => squeeze(cell, Layer::Poly, rule("poly.2"), &[Layer::Diff, Layer::Licon]),
         "contact_removed" => {
             // The licon of the first pfet's gate pad: the only contact of that gate.
             let a = problem.devices.iter().position(|d| d.strip == Strip::P).context("no pfet")?;
@@ -79,50 +141,132 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
             Ok(())
         }
         "inputs_swapped" => {
-            for l in cell.labels.iter_mut() {
-                if l.text == "A" {
-                    l.text = "A_N".into();
-                } else if l.text == "A_N" {
-                    l.text = "A".into();
-                }
-            }
+            swap_a_labels(cell);
             Ok(())
         }
         "gate_link_cut" => {
-            // A pfet whose gate pad sits at the end of a li1 segment of its
-            // net (an output, cross-coupled): shorten that segment so it stops
-            // one column short of the pad (an open, no DRC error).
+            // A pfet whose gate pad reaches its net (an output, cross-coupled)
+            // through one link only. First choice: the pad at the end of its
+            // only segment, on li1: that segment stops one column short of the
+            // pad (an open, no DRC error).
             let terms = problem.terminals();
-            for (a, d) in problem.devices.iter().enumerate() {
-                if d.strip != Strip::P {
+            let links = |a: usize| -> Result<Vec<crate::place::SegId>> {
+                let ti = terms.iter().position(|t| t.kind == TermKind::Gate(a)).context("gate terminal")?;
+                Ok(sol.attach.iter().filter(|(t, _)| *t == ti).map(|&(_, id)| id).collect())
+            };
+            let pfets: Vec<usize> = problem.strip_devices(Strip::P);
+            for &a in &pfets {
+                let gc = sol.gate_col(a);
+                let [id] = links(a)?[..] else { continue };
+                if id.1 != Wire::Li1 {
                     continue;
                 }
-                let ti = terms.iter().position(|t| t.kind == TermKind::Gate(a)).context("gate terminal")?;
-                let gc = sol.gate_col(a);
-                for &(t, id) in &sol.attach {
-                    if t != ti || id.1 != Wire::Li1 {
-                        continue;
-                    }
-                    let sg = sol.segs[&id];
-                    let y = tp::track_y(sg.track);
-                    let old = Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85);
-                    let new = if gc == sg.hi {
-                        Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi - 1) + 85, y + 85)
-                    } else if gc == sg.lo {
-                        Rect::new(tp::col_x(sg.lo + 1) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85)
-                    } else {
-                        continue;
-                    };
-                    let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Li1 && s.rect == old).context("li1 segment not found")?;
-                    s.rect = new;
-                    return Ok(());
-                }
+                let sg = sol.segs[&id];
+                let y = tp::track_y(sg.track);
+                let old = Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85);
+                let new = if gc == sg.hi {
+                    Rect::new(tp::col_x(sg.lo) - 85, y - 85, tp::col_x(sg.hi - 1) + 85, y + 85)
+                } else if gc == sg.lo {
+                    Rect::new(tp::col_x(sg.lo + 1) - 85, y - 85, tp::col_x(sg.hi) + 85, y + 85)
+                } else {
+                    continue;
+                };
+                let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Li1 && s.rect == old).context("li1 segment not found")?;
+                s.rect = new;
+                return Ok(());
             }
-            let _ = routed;
-            bail!("{}: no pfet gate hangs on the end of a li1 segment", cell.name)
+            // Else a pad that reaches its net on met1 only: its one mcon is
+            // the link; without it the pad's li1 touches nothing of the net.
+            for &a in &pfets {
+                let ls = links(a)?;
+                if ls.is_empty() || ls.iter().any(|id| id.1 != Wire::Met1) {
+                    continue;
+                }
+                let m = routed.mcons.iter().find(|m| m.col == sol.gate_col(a) && m.track == sol.segs[&ls[0]].track).context("the pad's mcon")?;
+                let r = Rect::centered(tp::col_x(m.col), tp::track_y(m.track), 170, 170);
+                let before = cell.shapes.len();
+                cell.shapes.retain(|s| !(s.layer == Layer::Mcon && s.rect == r));
+                if cell.shapes.len() + 1 != before {
+                    bail!("{}: the pad mcon of {} was not found", cell.name, problem.devices[a].name);
+                }
+                return Ok(());
+            }
+            bail!("{}: no pfet gate hangs on one li1 segment's end or on met1 alone", cell.name)
+        }
+        "series_node_cut" => {
+            let st = *series_stacks(problem).first().with_context(|| format!("{}: no series stack", cell.name))?;
+            let net = problem.nets[st.inner].clone();
+            let strip = problem.devices[st.first].strip;
+            let nodes: Vec<i64> = routed.nodes.iter().filter(|(&(s, _), &n)| s == strip && n == st.inner).map(|(&(_, x), _)| x).collect();
+            let x = *nodes.first().context("the stack's node")?;
+            let cx = tp::col_x(2 * x);
+            if routed.straps.iter().any(|q| q.strip == strip && q.col == 2 * x) {
+                // The node has contacts (its devices apart, joined by a strap):
+                // remove them, the node's only link to the rest of the net.
+                let before = cell.shapes.len();
+                cell.shapes.retain(|s| !(s.layer == Layer::Licon && s.net.as_deref() == Some(net.as_str()) && s.rect.center().0 == cx));
+                if cell.shapes.len() == before {
+                    bail!("{}: no licon at the node of {net}", cell.name);
+                }
+                return Ok(());
+            }
+            // The two devices share the node's diffusion and it has no
+            // contact: cut the diffusion there, difftap.3 wide.
+            if nodes.len() != 1 {
+                bail!("{}: {net} has {} nodes and no contact", cell.name, nodes.len());
+            }
+            let half = rule("difftap.3") / 2;
+            let mut cut = 0;
+            for a in [st.first, st.second] {
+                let d = &problem.devices[a];
+                let sl = sol.places[a].slot;
+                let (y0, y1) = if d.strip == Strip::N { (tp::NDIFF_Y0, tp::NDIFF_Y0 + d.w) } else { (tp::pdiff_y0(problem.template.pitch), tp::pdiff_y0(problem.template.pitch) + d.w) };
+                let r = Rect::new(tp::col_x(2 * sl) - 145, y0, tp::col_x(2 * sl + 2) + 145, y1);
+                let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Diff && s.rect == r).context("a stack device's diffusion")?;
+                if 2 * sl + 2 == 2 * x {
+                    s.rect.x1 = cx - half;
+                } else if 2 * sl == 2 * x {
+                    s.rect.x0 = cx + half;
+                } else {
+                    bail!("{}: {} is not at the node of {net}", cell.name, d.name);
+                }
+                // The substrate label's pin shape is a pull-down diffusion
+                // (ecrl::draw): it follows the cut.
+                let cut_rect = s.rect;
+                for l in cell.labels.iter_mut().filter(|l| l.layer == Layer::Pwell && l.pin_rect == r) {
+                    l.pin_rect = cut_rect;
+                }
+                cut += 1;
+            }
+            if cut != 2 {
+                bail!("{}: the stack's diffusion was not cut", cell.name);
+            }
+            Ok(())
         }
         other => bail!("unknown damage kind '{other}'"),
     }
+}
+
+/// The cell `name` drawn by the placement model from its hand schematic
+/// with the gate nets of its first series stack of two different gates
+/// exchanged, at the library's pitch and back end; with its `_taps`.
+fn stack_gates_exchanged(b: &BuiltLibrary, name: &str, run_dir: &Path) -> Result<(Cell, Cell)> {
+    let (_, problem, ..) = b.placements.iter().find(|p| p.0 == name).context("no placement for the cell")?;
+    let st = *series_stacks(problem)
+        .iter()
+        .find(|s| problem.devices[s.first].g != problem.devices[s.second].g)
+        .with_context(|| format!("{name}: no series stack of two different gates"))?;
+    let spec = super::cell_spec(name)?;
+    let mut sub = crate::spice::read_cell(&crate::paths::schematic(name), name)?;
+    // The problem's devices are the schematic's, in order.
+    let (g1, g2) = (sub.devices[st.first].g.clone(), sub.devices[st.second].g.clone());
+    sub.devices[st.first].g = g2;
+    sub.devices[st.second].g = g1;
+    std::fs::create_dir_all(run_dir)?;
+    let built = super::build_subckt(&spec, &sub, b.pitch, b.backend, run_dir)
+        .with_context(|| format!("{name} with the gates of its stack exchanged"))?;
+    let taps = super::structures::taps(&built.drawn.cell, &built.drawn.pc_bar_x, b.pitch);
+    Ok((built.drawn.cell, taps))
 }
 
 /// One planted-fault copy: its kind, its top cell and the library to write.
@@ -132,10 +276,11 @@ pub struct Damaged {
     pub lib: crate::geom::Library,
 }
 
-/// Writes every kind of damage for every logic cell and its `_taps` structure
-/// to build/damage/<kind>/<top>.gds.
-pub fn write_all(b: &BuiltLibrary) -> Result<()> {
-    for d in damaged(b)? {
+/// Writes every kind of damage for every logic cell it applies to and its
+/// `_taps` structure to build/damage/<kind>/<top>.gds (solver files of the
+/// redrawn cells under `run_root`).
+pub fn write_all(b: &BuiltLibrary, run_root: &Path) -> Result<()> {
+    for d in damaged(b, run_root)? {
         let dir = crate::paths::build().join("damage").join(d.kind);
         crate::views::gds::write(&d.lib, &dir.join(format!("{}.gds", d.top)))?;
         eprintln!("damage: {} {}", d.kind, d.top);
@@ -143,26 +288,42 @@ pub fn write_all(b: &BuiltLibrary) -> Result<()> {
     Ok(())
 }
 
-/// Every planted-fault copy, as `write_all` writes them.
-pub fn damaged(b: &BuiltLibrary) -> Result<Vec<Damaged>> {
+fn swap_a_labels(c: &mut Cell) {
+    for l in c.labels.iter_mut() {
+        if l.text == "A" {
+            l.text = "A_N".into();
+        } else if l.text == "A_N" {
+            l.text = "A".into();
+        }
+    }
+}
+
+/// Every planted-fault copy, as `write_all` writes them: each kind for each
+/// logic cell it applies to (`applies`), the cell and its `_taps` structure.
+pub fn damaged(b: &BuiltLibrary, run_root: &Path) -> Result<Vec<Damaged>> {
     let mut out = Vec::new();
     for kind in KINDS {
-        for (name, ..) in &b.placements {
+        for (name, problem, ..) in &b.placements {
+            if !applies(kind, problem) {
+                continue;
+            }
             let mut lib = b.lib.clone();
-            let cell = lib.cells.iter_mut().find(|c| &c.name == name).unwrap();
-            damage_cell(b, cell, kind)?;
+            let taps_name = format!("{name}_taps");
+            if *kind == "stack_gates_exchanged" {
+                let (c, t) = stack_gates_exchanged(b, name, &run_root.join(format!("{kind}-{name}")))?;
+                for new in [c, t] {
+                    let old = lib.cells.iter_mut().find(|x| x.name == new.name).context("the cell in the library")?;
+                    *old = new;
+                }
+            } else {
+                let cell = lib.cells.iter_mut().find(|c| &c.name == name).unwrap();
+                damage_cell(b, cell, kind)?;
+            }
             if *kind == "inputs_swapped" {
                 // The structure's own top labels too.
-                let taps = lib.cells.iter_mut().find(|c| c.name == format!("{name}_taps")).unwrap();
-                for l in taps.labels.iter_mut() {
-                    if l.text == "A" {
-                        l.text = "A_N".into();
-                    } else if l.text == "A_N" {
-                        l.text = "A".into();
-                    }
-                }
+                swap_a_labels(lib.cells.iter_mut().find(|c| c.name == taps_name).unwrap());
             }
-            for top in [name.clone(), format!("{name}_taps")] {
+            for top in [name.clone(), taps_name.clone()] {
                 out.push(Damaged { kind, top: top.clone(), lib: lib.subset(&top) });
             }
         }

@@ -113,6 +113,12 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
     if sub.pins != names {
         bail!("{}: pins {:?} differ from the generator's {:?}", sch.display(), sub.pins, names);
     }
+    build_subckt(spec, &sub, pitch, backend, run_dir)
+}
+
+/// `build` on a schematic already read (and checked against `spec`'s pins):
+/// the planted faults draw an altered copy of a hand schematic this way.
+pub fn build_subckt(spec: &CellSpec, sub: &spice::Subckt, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Built> {
     let template = Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND };
     if template.band_hi() < template.band_lo {
         bail!("unsat: pitch {pitch} tracks leaves no data band for {} (binding: pitch_band)", spec.name);
@@ -120,7 +126,7 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
     let pins: Vec<(&str, Side, (i64, i64))> =
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
     let suffix = crate::spec::Spec::load()?.library.complement_suffix;
-    let problem = Problem::from_schematic(&sub, template, &["PC", "VGND", "VPB"], &pins, &suffix)?;
+    let problem = Problem::from_schematic(sub, template, &["PC", "VGND", "VPB"], &pins, &suffix)?;
     match place(&problem, backend, run_dir)?.0 {
         Answer::Unknown => bail!(
             "{}: no answer at a pitch of {pitch} tracks within the solver's work limit (neither sat nor unsat)",
@@ -135,7 +141,7 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
             let routed = check::check(&problem, &solution)
                 .map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
             let pins: Vec<(String, PinUse)> = spec.pins.clone();
-            let drawn = ecrl::draw(&sub, &problem, &solution, &routed, &pins)?;
+            let drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
             Ok(Built { drawn, problem, solution, routed })
         }
     }
@@ -158,6 +164,10 @@ pub struct BuiltLibrary {
     pub structures: Vec<String>,
     /// The placement of each logic cell, for the planted faults.
     pub placements: Vec<(String, Problem, crate::place::Solution, check::Routed)>,
+    /// The pitch and solver back end it was built with (planted faults that
+    /// redraw a cell use the same).
+    pub pitch: i64,
+    pub backend: Backend,
 }
 
 pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bool) -> Result<BuiltLibrary> {
@@ -196,5 +206,5 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
         lib.cells.push(t);
         lib.cells.push(a);
     }
-    Ok(BuiltLibrary { lib, tops, cells, structures, placements })
+    Ok(BuiltLibrary { lib, tops, cells, structures, placements, pitch, backend })
 }

@@ -81,7 +81,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         }
         Cmd::Damage(o) => {
             let built = cells::build_library(pitch(&o)?, backend(&o)?, &paths::build().join("runs").join("place"), false)?;
-            crate::cells::damage::write_all(&built)
+            crate::cells::damage::write_all(&built, &paths::run_dir("place", "damage")?)
         }
     }
 }
@@ -157,18 +157,23 @@ pub fn write_manifest(built: &cells::BuiltLibrary, pitch: i64) -> Result<()> {
                 libs.push(rel(&paths::liberty(corner, t)));
             }
         }
-        let logic = name != cells::tap::NAME;
+        // The views of a logic cell beyond its layout (Liberty, Verilog, the
+        // chain report, the CI extraction) exist for the BUILT cells only; a
+        // cell that is drawn but not built yet has none, and the manifest
+        // names no file that is not there.
+        let built_cell = cells::BUILT.contains(&name.as_str());
+        let tap = name == cells::tap::NAME;
         cells_json.push(json!({
             "name": name,
             "gds": rel(&paths::gds(name)),
             "mag": rel(&paths::mag(name)),
             "lef": rel(&paths::lef()),
             "schematic": rel(&paths::schematic(name)),
-            "pex_spice": if logic { json!(rel(&paths::pex_spice("tt", name))) } else { json!(null) },
-            "liberty": if logic { json!(libs) } else { json!([]) },
-            // every library cell has a Verilog module (the tap's has no logic ports)
-            "verilog": rel(&paths::verilog(name)),
-            "report": if logic { json!(rel(&paths::report_json(name))) } else { json!(null) },
+            "pex_spice": if built_cell { json!(rel(&paths::pex_spice("tt", name))) } else { json!(null) },
+            "liberty": if built_cell { json!(libs) } else { json!([]) },
+            // every built cell has a Verilog module (the tap's has no logic ports)
+            "verilog": if built_cell || tap { json!(rel(&paths::verilog(name))) } else { json!(null) },
+            "report": if built_cell { json!(rel(&paths::report_json(name))) } else { json!(null) },
         }));
     }
     let structures: Vec<_> = built
