@@ -4,7 +4,8 @@
 //!
 //! - met1_spacing: two met1 shapes of different nets brought 5 nm under m1.2
 //!   (Magic and KLayout DRC);
-//! - poly_spacing: two poly shapes brought 5 nm under poly.2 (both DRCs);
+//! - poly_spacing: two poly shapes brought 5 nm under poly.2, the grown one
+//!   kept off diffusion and contacts (both DRCs, poly.2 alone);
 //! - contact_removed: the only licon of a pfet gate pad removed (LVS);
 //! - inputs_swapped: the labels A and A_N exchanged (LVS, and simulation
 //!   against the Verilog model);
@@ -17,11 +18,13 @@
 //!   (A and B of AND2's X_N stack), checked against the true schematic: a
 //!   clean drawing of the wrong circuit (LVS; the two netlists are the same
 //!   graph with the pins A and B exchanged, so netgen fails it on pin matching);
-//! - series_node_cut: the series stack's inner node opened. Its contact is
-//!   removed where it has one; a stack whose two devices share their diffusion
-//!   (the usual drawing: the diffusion is the node, no contact) has its
-//!   diffusion cut at the node instead, a gap of difftap.3 (LVS; the stubs
-//!   left beside the gates are short of poly.7, so DRC flags it too).
+//! - series_node_cut: the series stack's inner node opened (LVS). Its contact
+//!   is removed where it has one; a stack whose two devices share their
+//!   diffusion (the usual drawing: the diffusion is the node, it has no
+//!   contact) has its diffusion cut at the node instead, a gap of difftap.3.
+//!   No clean cut fits between two gates 0.53 um apart (poly.7 twice and
+//!   difftap.3 take 0.77 um): Magic also flags poly.7 on the stubs left beside
+//!   the gates; the KLayout deck passes it.
 //!
 //! The last two apply only to cells with a series stack (not the buffer).
 
