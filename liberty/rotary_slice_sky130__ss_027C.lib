@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_027C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 18.6798;
+  default_max_capacitance : 18.1737;
   nom_process : 1;
   nom_temperature : 27.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__ss_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4378;
+      capacitance : 1.3044;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1178");
+          values ("-11.1623");
         }
         fall_constraint (scalar) {
-          values ("-18.4390");
+          values ("-18.4404");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.6164");
+          values ("37.6237");
         }
         fall_constraint (scalar) {
-          values ("2.1067");
+          values ("1.8372");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3427;
+      capacitance : 1.3809;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.0611");
+          values ("-11.1145");
         }
         fall_constraint (scalar) {
-          values ("-18.4291");
+          values ("-18.4284");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.4462");
+          values ("37.4667");
         }
         fall_constraint (scalar) {
-          values ("2.3428");
+          values ("2.0553");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 16.3634;
+      capacitance : 14.5670;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 18.6798;
+      max_capacitance : 18.1737;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4534, 2.5792, 2.7997, 3.1684, 3.7400, 4.3871, 4.9025");
+          values ("2.3231, 2.4606, 2.6976, 3.0864, 3.6784, 4.3399, 4.8630");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.5021, 12.3021, 12.0327, 11.6874, 11.2770, 10.9504, 10.7944");
+          values ("12.6750, 12.4574, 12.1684, 11.7972, 11.3560, 11.0059, 10.8369");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1069, 0.1405, 0.2193, 0.4148, 0.9070, 1.8622, 3.0427");
+          values ("0.0971, 0.1312, 0.2128, 0.4171, 0.9316, 1.9286, 3.1411");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2341, 15.2853, 15.4113, 15.7392, 16.5984, 18.3236, 20.5015");
+          values ("15.2229, 15.2753, 15.4067, 15.7524, 16.6564, 18.4651, 20.7069");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 19.0944;
+      max_capacitance : 19.0964;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4472, 2.5958, 2.8165, 3.1804, 3.7490, 4.3945, 4.9089");
+          values ("2.2984, 2.4569, 2.6951, 3.0834, 3.6764, 4.3388, 4.8623");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.2226, 12.0447, 11.7967, 11.4770, 11.1002, 10.8017, 10.6615");
+          values ("12.3603, 12.1591, 11.8871, 11.5434, 11.1430, 10.8270, 10.6770");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1029, 0.1353, 0.2115, 0.4007, 0.8787, 1.8063, 2.9595");
+          values ("0.0879, 0.1190, 0.1933, 0.3815, 0.8619, 1.7954, 2.9543");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2273, 15.2764, 15.3973, 15.7129, 16.5442, 18.2141, 20.3376");
+          values ("15.2076, 15.2541, 15.3714, 15.6852, 16.5215, 18.2033, 20.3382");
         }
       }
     }

@@ -43,56 +43,56 @@ library (rotary_slice_sky130__ss_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4253;
+      capacitance : 1.2925;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2999");
+          values ("-11.3463");
         }
         fall_constraint (scalar) {
-          values ("-18.4386");
+          values ("-18.4404");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.0873");
+          values ("38.0986");
         }
         fall_constraint (scalar) {
-          values ("-0.9829");
+          values ("-1.1886");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3416;
+      capacitance : 1.3797;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2535");
+          values ("-11.3069");
         }
         fall_constraint (scalar) {
-          values ("-18.4274");
+          values ("-18.4267");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9568");
+          values ("37.9765");
         }
         fall_constraint (scalar) {
-          values ("-0.9250");
+          values ("-1.1963");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 7.5249;
+      capacitance : 6.6081;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.7085, 0.8620, 1.1215, 1.5221, 2.1268, 2.8069, 3.3460");
+          values ("0.5867, 0.7479, 1.0203, 1.4384, 2.0630, 2.7580, 3.3052");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6349, 14.5156, 14.2656, 13.8263, 13.1767, 12.5249, 12.0820");
+          values ("14.7080, 14.5986, 14.3565, 13.9122, 13.2438, 12.5735, 12.1195");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0851, 0.1055, 0.1500, 0.2474, 0.4563, 0.7762, 1.0939");
+          values ("0.0771, 0.0978, 0.1429, 0.2422, 0.4542, 0.7770, 1.0964");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1921, 15.2178, 15.2768, 15.4123, 15.7125, 16.1779, 16.6409");
+          values ("15.1846, 15.2107, 15.2711, 15.4103, 15.7169, 16.1881, 16.6544");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.6728, 0.8343, 1.1134, 1.5288, 2.1349, 2.8143, 3.3527");
+          values ("0.5378, 0.7077, 0.9997, 1.4317, 2.0604, 2.7571, 3.3049");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6301, 14.4953, 14.2253, 13.7713, 13.1182, 12.4702, 12.0310");
+          values ("14.7176, 14.5923, 14.3232, 13.8551, 13.1785, 12.5109, 12.0607");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0811, 0.1010, 0.1444, 0.2398, 0.4458, 0.7631, 1.0791");
+          values ("0.0708, 0.0902, 0.1329, 0.2280, 0.4344, 0.7525, 1.0691");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1854, 15.2103, 15.2672, 15.3988, 15.6934, 16.1537, 16.6135");
+          values ("15.1744, 15.1983, 15.2542, 15.3853, 15.6809, 16.1429, 16.6037");
         }
       }
     }

@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 6.2769;
+  default_max_capacitance : 5.9591;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__ss_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.4404;
+      capacitance : 1.3065;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2839");
+          values ("-11.3267");
         }
         fall_constraint (scalar) {
-          values ("-18.4383");
+          values ("-18.4397");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.2648");
+          values ("37.2740");
         }
         fall_constraint (scalar) {
-          values ("4.3059");
+          values ("4.0692");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3451;
+      capacitance : 1.3845;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2246");
+          values ("-11.2851");
         }
         fall_constraint (scalar) {
-          values ("-18.4298");
+          values ("-18.4291");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.0656");
+          values ("37.0898");
         }
         fall_constraint (scalar) {
-          values ("4.9116");
+          values ("4.6234");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 23.4058;
+      capacitance : 20.6908;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 6.2769;
+      max_capacitance : 5.9591;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7284, 3.8423, 4.0480, 4.3955, 4.9394, 5.5604, 6.0579");
+          values ("3.6062, 3.7304, 3.9513, 4.3175, 4.8804, 5.5149, 6.0197");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.4992, 10.4066, 10.3222, 10.2956, 10.4531, 11.0119, 12.1852");
+          values ("10.6640, 10.5635, 10.4722, 10.4356, 10.5820, 11.1547, 12.4732");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1466, 0.2110, 0.3932, 1.0542, 4.1797, 10.4994, 17.4001");
+          values ("0.1335, 0.2001, 0.3955, 1.1411, 4.5867, 11.1673, 19.8134");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3126, 15.4247, 15.7556, 17.0113, 23.1302, 35.5737, 49.1817");
+          values ("15.2949, 15.4116, 15.7691, 17.1938, 23.9528, 36.9180, 54.0169");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 6.4793;
+      max_capacitance : 6.5412;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.7531, 3.8665, 4.0651, 4.4070, 4.9475, 5.5668, 6.0634");
+          values ("3.6082, 3.7320, 3.9491, 4.3140, 4.8775, 5.5129, 6.0182");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.0213, 9.9428, 9.8633, 9.8346, 9.9738, 10.4325, 11.2112");
+          values ("10.0879, 9.9934, 9.8978, 9.8545, 9.9789, 10.4221, 11.1820");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1428, 0.2050, 0.3796, 1.0016, 3.9168, 9.7737, 15.6408");
+          values ("0.1183, 0.1757, 0.3414, 0.9482, 3.8742, 9.7924, 15.7333");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3062, 15.4143, 15.7304, 16.9084, 22.6070, 34.1251, 45.6659");
+          values ("15.2678, 15.3663, 15.6651, 16.8128, 22.5335, 34.1741, 45.8627");
         }
       }
     }

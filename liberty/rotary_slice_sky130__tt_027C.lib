@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2949;
+      capacitance : 1.1905;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5730");
+          values ("-12.6201");
         }
         fall_constraint (scalar) {
-          values ("-18.3233");
+          values ("-18.3271");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3270");
+          values ("38.3310");
         }
         fall_constraint (scalar) {
-          values ("-0.3892");
+          values ("-0.6480");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2105;
+      capacitance : 1.2394;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5376");
+          values ("-12.5874");
         }
         fall_constraint (scalar) {
-          values ("-18.3198");
+          values ("-18.3229");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.2018");
+          values ("38.2159");
         }
         fall_constraint (scalar) {
-          values ("-0.4518");
+          values ("-0.7039");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 11.9735;
+      capacitance : 10.7630;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2907, 1.4394, 1.6737, 2.0495, 2.6183, 3.2502, 3.7476");
+          values ("1.1819, 1.3415, 1.5901, 1.9835, 2.5694, 3.2131, 3.7168");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.0663, 13.8442, 13.5173, 13.0757, 12.5050, 11.9744, 11.6328");
+          values ("14.1934, 13.9625, 13.6240, 13.1630, 12.5677, 12.0185, 11.6668");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0673, 0.0881, 0.1355, 0.2461, 0.4991, 0.9058, 1.3283");
+          values ("0.0618, 0.0830, 0.1316, 0.2455, 0.5048, 0.9183, 1.3461");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1768, 15.2055, 15.2743, 15.4440, 15.8480, 16.5099, 17.2050");
+          values ("15.1716, 15.2010, 15.2722, 15.4487, 15.8654, 16.5409, 17.2465");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2640, 1.4316, 1.6811, 2.0562, 2.6240, 3.2552, 3.7521");
+          values ("1.1429, 1.3221, 1.5838, 1.9792, 2.5672, 3.2122, 3.7163");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("13.9529, 13.7333, 13.4128, 12.9804, 12.4248, 11.9079, 11.5743");
+          values ("14.0759, 13.8393, 13.4982, 13.0441, 12.4669, 11.9346, 11.5928");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0652, 0.0856, 0.1321, 0.2407, 0.4904, 0.8935, 1.3131");
+          values ("0.0572, 0.0771, 0.1229, 0.2314, 0.4821, 0.8870, 1.3078");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1734, 15.2013, 15.2683, 15.4343, 15.8318, 16.4867, 17.1759");
+          values ("15.1641, 15.1910, 15.2569, 15.4227, 15.8225, 16.4810, 17.1727");
         }
       }
     }

@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2718;
+      capacitance : 1.1680;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0729");
+          values ("-13.1028");
         }
         fall_constraint (scalar) {
-          values ("-17.9470");
+          values ("-17.9509");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8067");
+          values ("38.8162");
         }
         fall_constraint (scalar) {
-          values ("-2.0626");
+          values ("-2.3252");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2084;
+      capacitance : 1.2391;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0463");
+          values ("-13.0811");
         }
         fall_constraint (scalar) {
-          values ("-17.9435");
+          values ("-17.9463");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7119");
+          values ("38.7271");
         }
         fall_constraint (scalar) {
-          values ("-2.6571");
+          values ("-3.3705");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.1906;
+      capacitance : 5.5410;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1342, 0.1640, 0.2620, 0.5405, 1.0712, 1.7052, 2.2139");
+          values ("0.1201, 0.1454, 0.2260, 0.4898, 1.0255, 1.6686, 2.1830");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9225, 14.8906, 14.8221, 14.6512, 14.2181, 13.6148, 13.1379");
+          values ("14.9409, 14.9093, 14.8429, 14.6801, 14.2551, 13.6480, 13.1658");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0576, 0.0719, 0.1029, 0.1694, 0.3093, 0.5210, 0.7293");
+          values ("0.0528, 0.0673, 0.0987, 0.1661, 0.3073, 0.5201, 0.7291");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1586, 15.1749, 15.2123, 15.2969, 15.4807, 15.7615, 16.0369");
+          values ("15.1547, 15.1713, 15.2096, 15.2960, 15.4826, 15.7656, 16.0423");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1265, 0.1546, 0.2511, 0.5378, 1.0735, 1.7088, 2.2177");
+          values ("0.1118, 0.1358, 0.2124, 0.4797, 1.0208, 1.6666, 2.1820");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9298, 14.8980, 14.8296, 14.6552, 14.2107, 13.5998, 13.1206");
+          values ("14.9493, 14.9180, 14.8519, 14.6863, 14.2477, 13.6305, 13.1450");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0553, 0.0694, 0.0999, 0.1656, 0.3044, 0.5151, 0.7231");
+          values ("0.0492, 0.0631, 0.0933, 0.1588, 0.2978, 0.5089, 0.7170");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1548, 15.1708, 15.2073, 15.2903, 15.4720, 15.7510, 16.0255");
+          values ("15.1490, 15.1645, 15.2006, 15.2835, 15.4656, 15.7454, 16.0203");
         }
       }
     }

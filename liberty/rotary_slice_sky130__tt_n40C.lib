@@ -21,7 +21,7 @@ library (rotary_slice_sky130__tt_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 13.3184;
+  default_max_capacitance : 12.7920;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__tt_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2990;
+      capacitance : 1.1942;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5450");
+          values ("-12.6237");
         }
         fall_constraint (scalar) {
-          values ("-18.4365");
+          values ("-18.4376");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9565");
+          values ("37.9574");
         }
         fall_constraint (scalar) {
-          values ("2.2248");
+          values ("1.9972");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2111;
+      capacitance : 1.2404;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5059");
+          values ("-12.5777");
         }
         fall_constraint (scalar) {
-          values ("-18.4312");
+          values ("-18.4309");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.8009");
+          values ("37.8164");
         }
         fall_constraint (scalar) {
-          values ("2.4212");
+          values ("2.1972");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 19.5967;
+      capacitance : 17.7955;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 13.3184;
+      max_capacitance : 12.7920;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5994, 2.7228, 2.9375, 3.2912, 3.8313, 4.4362, 4.9152");
+          values ("2.4957, 2.6291, 2.8580, 3.2283, 3.7845, 4.4005, 4.8854");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.9534, 11.7793, 11.5704, 11.3225, 11.0488, 10.8640, 10.8155");
+          values ("12.0957, 11.9111, 11.6907, 11.4239, 11.1249, 10.9201, 10.8608");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0828, 0.1153, 0.1982, 0.4307, 1.1439, 2.8735, 4.8857");
+          values ("0.0763, 0.1097, 0.1969, 0.4454, 1.2166, 3.0480, 5.1030");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2068, 15.2582, 15.3968, 15.8077, 17.1266, 20.4264, 24.2928");
+          values ("15.1997, 15.2530, 15.4000, 15.8430, 17.2780, 20.7811, 24.7333");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 13.5393;
+      max_capacitance : 13.4935;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5916, 2.7335, 2.9468, 3.2979, 3.8366, 4.4407, 4.9192");
+          values ("2.4743, 2.6241, 2.8531, 3.2241, 3.7819, 4.3990, 4.8844");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.6982, 11.5457, 11.3514, 11.1213, 10.8757, 10.7156, 10.6803");
+          values ("11.7855, 11.6155, 11.4049, 11.1595, 10.8991, 10.7277, 10.6859");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0810, 0.1130, 0.1942, 0.4214, 1.1157, 2.8008, 4.7742");
+          values ("0.0700, 0.1005, 0.1797, 0.4064, 1.1079, 2.8123, 4.7968");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2041, 15.2545, 15.3899, 15.7903, 17.0717, 20.2823, 24.0713");
+          values ("15.1889, 15.2365, 15.3680, 15.7677, 17.0636, 20.3130, 24.1241");
         }
       }
     }
