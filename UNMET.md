@@ -10,4 +10,4 @@ and when a listed point is met (then its entry, or the row, must go).
 | id | figure | limit | measured | why |
 |----|--------|-------|----------|-----|
 | `library-cells-built` | logic cells of spec [[cell]] that the library builds | all 5 listed cells | `built=1` of 5 (rs_ecrl_buf_1) | the others (AND2, OR2, XOR2, the full adder) come with the next issues |
-| `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.7616 fF at ss -40 C) | `ss_n40C/X=6.2769` `ss_n40C/X_N=6.4793` fF; every other point meets it (tt -40 C 13.3 fF, ss 27 C 18.7 fF, 20 fF elsewhere) | the recovered output's fall_transition reaches 20 ns at 6.28 fF at ss -40 C: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates |
+| `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.538 fF at ss -40 C) | `ss_n40C/X=5.9591` fF; X_N meets it at ss -40 C (6.5412 fF), and every other point meets it (tt -40 C 12.8 fF, ss 27 C 18.2 fF, 20 fF elsewhere) | the recovered output's fall_transition reaches 20 ns at 5.96 fF at ss -40 C: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates |
