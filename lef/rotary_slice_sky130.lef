@@ -111,16 +111,16 @@ MACRO rs_ecrl_buf_1
             RECT 1.105 5.975 1.275 6.305 ;
             RECT 1.105 5.975 1.275 6.715 ;
             RECT 1.785 5.975 1.955 6.305 ;
-            RECT 0.425 0.345 0.595 3.995 ;
-            RECT 1.785 0.345 1.955 2.635 ;
-            RECT 0.425 3.825 0.595 6.305 ;
-            RECT 1.785 2.465 1.955 6.305 ;
-            RECT 0.765 3.065 0.935 3.395 ;
-            RECT 1.445 3.745 1.615 4.075 ;
+            RECT 0.425 0.345 0.595 1.955 ;
+            RECT 1.785 0.345 1.955 5.015 ;
+            RECT 0.425 1.785 0.595 6.305 ;
+            RECT 1.785 4.845 1.955 6.305 ;
+            RECT 0.765 4.765 0.935 5.095 ;
+            RECT 1.445 5.445 1.615 5.775 ;
             RECT 0.765 2.385 0.935 2.715 ;
             RECT 1.445 1.365 1.615 1.695 ;
-            RECT 0.425 3.825 1.615 3.995 ;
-            RECT 0.765 3.145 1.955 3.315 ;
+            RECT 0.425 5.525 1.615 5.695 ;
+            RECT 0.765 4.845 1.955 5.015 ;
         LAYER met1 ;
             RECT 0 1.46 1.675 1.6 ;
             RECT 0 2.48 0.995 2.62 ;
@@ -225,34 +225,34 @@ MACRO rs_ecrl_and2_1
             RECT 1.105 5.975 1.275 6.305 ;
             RECT 1.105 5.975 1.275 6.715 ;
             RECT 1.785 5.975 1.955 6.305 ;
-            RECT 0.425 0.345 0.595 2.635 ;
-            RECT 2.465 0.345 2.635 5.355 ;
-            RECT 0.425 5.185 0.595 6.305 ;
-            RECT 1.785 2.465 1.955 6.305 ;
-            RECT 0.765 2.385 0.935 2.715 ;
-            RECT 1.445 5.105 1.615 5.435 ;
+            RECT 0.425 0.345 0.595 5.015 ;
+            RECT 2.465 0.345 2.635 5.695 ;
+            RECT 0.425 5.525 0.595 6.305 ;
+            RECT 1.785 4.845 1.955 6.305 ;
+            RECT 0.765 4.765 0.935 5.095 ;
+            RECT 1.445 5.445 1.615 5.775 ;
             RECT 2.125 2.045 2.295 2.375 ;
-            RECT 2.805 3.745 2.975 4.075 ;
+            RECT 2.805 3.405 2.975 3.735 ;
             RECT 0.765 1.365 0.935 1.695 ;
-            RECT 1.445 3.065 1.615 3.395 ;
-            RECT 0.425 2.465 1.955 2.635 ;
+            RECT 1.445 2.725 1.615 3.055 ;
+            RECT 0.425 4.845 1.955 5.015 ;
         LAYER met1 ;
             RECT 0 1.46 0.995 1.6 ;
             RECT 0 2.14 2.355 2.28 ;
-            RECT 0 3.16 1.675 3.3 ;
-            RECT 0 3.84 3.035 3.98 ;
-            RECT 0.365 5.2 2.695 5.34 ;
+            RECT 0 2.82 1.675 2.96 ;
+            RECT 0 3.5 3.035 3.64 ;
+            RECT 0.365 5.54 2.695 5.68 ;
             RECT 2.405 1.46 3.74 1.6 ;
-            RECT 0.705 2.48 3.74 2.62 ;
+            RECT 0.365 2.48 3.74 2.62 ;
             RECT 0.705 1.415 0.995 1.645 ;
             RECT 2.065 2.095 2.355 2.325 ;
-            RECT 1.385 3.115 1.675 3.345 ;
-            RECT 2.745 3.795 3.035 4.025 ;
-            RECT 0.365 5.155 0.655 5.385 ;
-            RECT 1.385 5.155 1.675 5.385 ;
+            RECT 1.385 2.775 1.675 3.005 ;
+            RECT 2.745 3.455 3.035 3.685 ;
+            RECT 0.365 5.495 0.655 5.725 ;
+            RECT 1.385 5.495 1.675 5.725 ;
             RECT 2.405 1.415 2.695 1.645 ;
-            RECT 2.405 5.155 2.695 5.385 ;
-            RECT 0.705 2.435 0.995 2.665 ;
+            RECT 2.405 5.495 2.695 5.725 ;
+            RECT 0.365 2.435 0.655 2.665 ;
     END
 END rs_ecrl_and2_1
 MACRO rs_ecrl_or2_1
@@ -348,30 +348,30 @@ MACRO rs_ecrl_or2_1
             RECT 1.105 5.975 1.275 6.305 ;
             RECT 1.105 5.975 1.275 6.715 ;
             RECT 1.785 5.975 1.955 6.305 ;
-            RECT 0.425 0.345 0.595 5.355 ;
+            RECT 0.425 0.345 0.595 5.695 ;
             RECT 2.465 0.345 2.635 2.635 ;
-            RECT 0.425 5.185 0.595 6.305 ;
+            RECT 0.425 5.525 0.595 6.305 ;
             RECT 1.785 2.465 1.955 6.305 ;
-            RECT 0.765 4.425 0.935 4.755 ;
-            RECT 1.445 5.105 1.615 5.435 ;
+            RECT 0.765 4.765 0.935 5.095 ;
+            RECT 1.445 5.445 1.615 5.775 ;
             RECT 0.765 2.385 0.935 2.715 ;
             RECT 1.445 3.745 1.615 4.075 ;
-            RECT 2.125 1.705 2.295 2.035 ;
+            RECT 2.125 1.365 2.295 1.695 ;
             RECT 2.805 3.065 2.975 3.395 ;
-            RECT 0.425 5.185 1.615 5.355 ;
-            RECT 0.765 4.505 1.955 4.675 ;
+            RECT 0.425 5.525 1.615 5.695 ;
+            RECT 0.765 4.845 1.955 5.015 ;
         LAYER met1 ;
-            RECT 0 1.8 2.355 1.94 ;
+            RECT 0 1.46 2.355 1.6 ;
             RECT 0 2.48 0.995 2.62 ;
             RECT 0 3.16 3.035 3.3 ;
             RECT 0 3.84 1.675 3.98 ;
-            RECT 0.365 1.46 3.74 1.6 ;
+            RECT 0.365 1.8 3.74 1.94 ;
             RECT 1.725 2.48 3.74 2.62 ;
-            RECT 2.065 1.755 2.355 1.985 ;
+            RECT 2.065 1.415 2.355 1.645 ;
             RECT 0.705 2.435 0.995 2.665 ;
             RECT 2.745 3.115 3.035 3.345 ;
             RECT 1.385 3.795 1.675 4.025 ;
-            RECT 0.365 1.415 0.655 1.645 ;
+            RECT 0.365 1.755 0.655 1.985 ;
             RECT 1.725 2.435 2.015 2.665 ;
             RECT 2.405 2.435 2.695 2.665 ;
     END
