@@ -150,7 +150,6 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, r: &Routed, pins: &[(String
     }
 
     // Gates: poly line from the strip to its pad, pad with licon and npc.
-    let terms = p.terminals();
     for (a, d) in p.devices.iter().enumerate() {
         let sl = s.places[a];
         let gx = tp::col_x(s.gate_col(a));
@@ -164,7 +163,6 @@ pub fn draw(sub: &Subckt, p: &Problem, s: &Solution, r: &Routed, pins: &[(String
         c.add(Layer::Npc, Rect::centered(gx, py, 370, 370), None);
         c.add(Layer::Li1, Rect::centered(gx, py, 170, 330), Some(&net));
     }
-    let _ = terms;
 
     // Segments of the signal nets.
     for (&(net, wire, _), sg) in &s.segs {
