@@ -284,8 +284,9 @@ cross-coupled pull-up pairs over two dual-rail nMOS trees.
 | **total** | **24** |
 
 Devices lie side by side in the strips, so the device count sets the width
-(about 20 gate columns of 0.68 um plus diffusion breaks: 14 to 17 um), not the
-pitch. The pitch must hold the data band's worst vertical cut:
+(about 20 gate columns of 0.68 um plus diffusion breaks), not the pitch: the
+stress case of this shape places at 24 tracks 26 slots wide (18.7 um), its
+pull-ups after the pull-down strip. The pitch must hold the data band's worst vertical cut:
 
 | need in the data band | li1 tracks | met1 tracks |
 |---|---|---|
