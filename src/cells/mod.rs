@@ -24,6 +24,9 @@ pub struct CellSpec {
     pub pins: Vec<(String, PinUse)>,
     /// (pin, side, window pair, complement rail)
     pub windows: Vec<(String, Side, usize, bool)>,
+    /// The spec's complement suffix (`_N`): a net and its suffixed twin are
+    /// the two rails of a pair.
+    pub complement_suffix: String,
 }
 
 /// The logic cells the library builds with every view (layout, Liberty,
@@ -74,7 +77,7 @@ pub fn cell_spec_of(entry: &crate::spec::CellEntry, lib: &crate::spec::LibrarySp
         }
         pins.push((name, usage));
     }
-    Ok(CellSpec { name: entry.name.clone(), pins, windows })
+    Ok(CellSpec { name: entry.name.clone(), pins, windows, complement_suffix: suffix.clone() })
 }
 
 /// The generator's description of the spec's cell `name`.
@@ -125,8 +128,7 @@ pub fn build_subckt(spec: &CellSpec, sub: &spice::Subckt, pitch: i64, backend: B
     }
     let pins: Vec<(&str, Side, (i64, i64))> =
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
-    let suffix = crate::spec::Spec::load()?.library.complement_suffix;
-    let problem = Problem::from_schematic(sub, template, &["PC", "VGND", "VPB"], &pins, &suffix)?;
+    let problem = Problem::from_schematic(sub, template, &["PC", "VGND", "VPB"], &pins, &spec.complement_suffix)?;
     match place(&problem, backend, run_dir)?.0 {
         Answer::Unknown => bail!(
             "{}: no answer at a pitch of {pitch} tracks within the solver's work limit (neither sat nor unsat)",
