@@ -36,7 +36,7 @@ pub const BUILT: [&str; 1] = ["rs_ecrl_buf_1"];
 
 /// The logic cells the library draws (layout, LEF, DRC and LVS sign-off), in
 /// build order: BUILT and the cells whose other views come later.
-pub const DRAWN: [&str; 3] = ["rs_ecrl_buf_1", "rs_ecrl_and2_1", "rs_ecrl_or2_1"];
+pub const DRAWN: [&str; 5] = ["rs_ecrl_buf_1", "rs_ecrl_and2_1", "rs_ecrl_or2_1", "rs_ecrl_xor2_1", "rs_ecrl_fa_1"];
 
 /// The window pair of a signal pin: inputs take pairs 0, 1, 2 in the spec's
 /// order (A, B, CI); an output takes pair 0, except a carry out, which leaves

@@ -24,7 +24,11 @@ type Link = (usize, bool);
 /// schematic order, nets by id). Each trail is a list of (device, flip) from
 /// left to right, neighbours sharing a node.
 pub fn trails(p: &Problem, strip: Strip) -> Vec<Vec<Link>> {
-    let devs = p.strip_devices(strip);
+    trails_of(p, &p.strip_devices(strip))
+}
+
+/// `trails` over the devices `devs` of one strip only.
+pub fn trails_of(p: &Problem, devs: &[usize]) -> Vec<Vec<Link>> {
     // Edges: real devices, then virtual edges pairing odd-degree nets.
     let mut edges: Vec<(usize, usize, Option<usize>)> = devs.iter().map(|&a| (p.devices[a].s, p.devices[a].d, Some(a))).collect();
     let mut degree: BTreeMap<usize, usize> = BTreeMap::new();
@@ -152,6 +156,48 @@ fn pull_up_chains(p: &Problem) -> Vec<Vec<Link>> {
     out
 }
 
+/// The pull-down devices grouped into trees: devices whose diffusions share
+/// a signal net are one tree (power nets join nothing), each in schematic
+/// order. Trees come in the order of the lowest output pin window they
+/// drive (the full adder: the sum tree on pair 0, then the two halves of
+/// the carry tree on pair 2), then of their first device.
+pub fn trees(p: &Problem) -> Vec<Vec<usize>> {
+    let devs = p.strip_devices(Strip::N);
+    let mut group: Vec<usize> = (0..devs.len()).collect();
+    fn root(g: &mut [usize], mut i: usize) -> usize {
+        while g[i] != i {
+            g[i] = g[g[i]];
+            i = g[i];
+        }
+        i
+    }
+    for i in 0..devs.len() {
+        for j in i + 1..devs.len() {
+            let (a, b) = (&p.devices[devs[i]], &p.devices[devs[j]]);
+            if [a.d, a.s].iter().any(|&n| p.is_signal(n) && (n == b.d || n == b.s)) {
+                let (ri, rj) = (root(&mut group, i), root(&mut group, j));
+                group[ri] = rj;
+            }
+        }
+    }
+    let mut trees: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for i in 0..devs.len() {
+        let r = root(&mut group, i);
+        trees.entry(r).or_default().push(devs[i]);
+    }
+    let window = |t: &Vec<usize>| {
+        p.pins
+            .iter()
+            .filter(|q| q.side == Side::Right && t.iter().any(|&a| p.devices[a].d == q.net || p.devices[a].s == q.net))
+            .map(|q| q.lo)
+            .min()
+            .unwrap_or(i64::MAX)
+    };
+    let mut out: Vec<Vec<usize>> = trees.into_values().collect();
+    out.sort_by_key(|t| (window(t), t[0]));
+    out
+}
+
 /// The candidate orders, best guess first, each within the problem's width
 /// bound: four pull-down orders (Euler trails longest first, as found, and
 /// both reversed), each with the pull-ups over the pull-down devices of their
@@ -162,12 +208,29 @@ pub fn candidates(p: &Problem) -> Vec<Fixed> {
     let p_tr = pull_up_chains(p);
     let mut by_len = n_tr.clone();
     by_len.sort_by_key(|t| std::cmp::Reverse(t.len()));
-    let variants: Vec<Vec<Vec<Link>>> = vec![
+    // A large pull-down strip holds several trees (the full adder's sum and
+    // carry): Euler trails over the whole strip join them through VGND and
+    // interleave their outputs, which then cross each other to the right
+    // edge. Tree by tree keeps each output's wiring within its own stretch.
+    let large = p.strip_devices(Strip::N).len() > RIGHT_FIRST_ABOVE;
+    let by_tree: Vec<Vec<Vec<Link>>> = trees(p).iter().map(|t| trails_of(p, t)).collect();
+    let mut variants: Vec<Vec<Vec<Link>>> = Vec::new();
+    if large && by_tree.len() > 1 {
+        let found: Vec<Vec<Link>> = by_tree.iter().flatten().cloned().collect();
+        let each_reversed: Vec<Vec<Link>> = by_tree.iter().flat_map(|ts| ts.iter().rev().map(|t| reversed(t))).collect();
+        let first_reversed: Vec<Vec<Link>> = by_tree
+            .iter()
+            .enumerate()
+            .flat_map(|(k, ts)| if k == 0 { ts.iter().rev().map(|t| reversed(t)).collect::<Vec<_>>() } else { ts.clone() })
+            .collect();
+        variants.extend([found, each_reversed, first_reversed]);
+    }
+    variants.extend([
         by_len.clone(),
         n_tr.clone(),
         by_len.iter().map(|t| reversed(t)).collect(),
         n_tr.iter().rev().map(|t| reversed(t)).collect(),
-    ];
+    ]);
     let mut compact = Vec::new();
     let mut right = Vec::new();
     let mut n_only = Vec::new();
