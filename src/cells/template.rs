@@ -2,7 +2,8 @@
 //! shares, so that cells abut stage to stage and bit to bit (docs/slice.md).
 //!
 //! All numbers are nanometres from the cell's bottom edge. A track is 340 nm;
-//! track t has its centre line at 170 + 340 t. The pitch is 24 tracks (8.16 um).
+//! track t has its centre line at 170 + 340 t. The pitch is 22 tracks (7.48 um),
+//! the smallest at which the merged full adder places (docs/slice.md).
 
 use crate::geom::Nm;
 use crate::tech::rule;
@@ -10,7 +11,7 @@ use crate::tech::rule;
 /// One track (spec [slice].track_um).
 pub const TRACK: Nm = 340;
 /// The library's pitch in tracks.
-pub const PITCH_TRACKS: i64 = 24;
+pub const PITCH_TRACKS: i64 = 22;
 /// Cells are a whole number of tracks wide too (the LEF SITE is one track).
 pub const SITE_W: Nm = TRACK;
 
@@ -98,7 +99,7 @@ mod tests {
     fn template_is_on_tracks() {
         assert_eq!(height(PITCH_TRACKS) % TRACK, 0);
         assert_eq!(cell_width(2) % SITE_W, 0);
-        assert_eq!(band_hi(PITCH_TRACKS), 16);
+        assert_eq!(band_hi(PITCH_TRACKS), 14);
         assert_eq!(window(0, false), (4, 5));
         assert_eq!(window(0, true), (6, 7));
         // The power band sits above the pull-up strip and below the top track.
