@@ -126,6 +126,26 @@ fn lay(p: &Problem, trails: &[Vec<Link>], places: &mut [(i64, bool)], start: i64
     slot
 }
 
+/// The trail `t` starting at `net` where it can: a closed trail rotated to
+/// its first node of `net`, an open one reversed when it ends there.
+fn start_at(p: &Problem, t: &[Link], net: usize) -> Vec<Link> {
+    let (l, r) = ends(p, t);
+    if l == net {
+        return t.to_vec();
+    }
+    if l == r {
+        let left = |&(a, f): &Link| if f { p.devices[a].d } else { p.devices[a].s };
+        if let Some(k) = t.iter().position(|x| left(x) == net) {
+            let mut u = t.to_vec();
+            u.rotate_left(k);
+            return u;
+        }
+    } else if r == net {
+        return reversed(t);
+    }
+    t.to_vec()
+}
+
 fn reversed(t: &[Link]) -> Vec<Link> {
     t.iter().rev().map(|&(a, f)| (a, !f)).collect()
 }
@@ -288,10 +308,50 @@ pub fn candidates(p: &Problem) -> Vec<Fixed> {
     let right_first = p.strip_devices(Strip::N).len() > RIGHT_FIRST_ABOVE;
     let pairs: Vec<Fixed> =
         compact.into_iter().zip(right).flat_map(|(c, r)| if right_first { [r, c] } else { [c, r] }).collect();
-    for f in pairs.into_iter().chain(n_only) {
+    for f in pairs.into_iter().chain(n_only).chain(level_orders(p)) {
         if f.width.map_or(true, |w| w <= p.max_slots) && !out.contains(&f) && valid(p, &f) {
             out.push(f);
         }
+    }
+    out
+}
+
+/// Pull-down orders by stack level, tried last: the devices whose gates are
+/// one input pair (A and A_N: a level of the stacks) chained together, one
+/// diffusion break between levels, the level of the highest input window
+/// first (the bottom of the stacks, next to VGND) and then reversed; the
+/// model places the pull-ups and chooses the width. A break where the trails
+/// could have shared a node leaves the node's strap a column of its own: the
+/// XOR2 routes at 18 tracks only so (its Euler trail is unsat there).
+fn level_orders(p: &Problem) -> Vec<Fixed> {
+    // A gate net's level: the true rail of its pair (a net of no pair is a level of its own).
+    let level_of = |g: usize| p.pairs.iter().find(|&&(t, c)| g == t || g == c).map_or(g, |&(t, _)| t);
+    let window = |level: usize| p.pins.iter().filter(|q| level_of(q.net) == level).map(|q| q.lo).min().unwrap_or(0);
+    let mut levels: BTreeMap<(i64, usize), Vec<usize>> = BTreeMap::new();
+    for a in p.strip_devices(Strip::N) {
+        let level = level_of(p.devices[a].g);
+        levels.entry((-window(level), level)).or_default().push(a);
+    }
+    if levels.len() < 2 {
+        return Vec::new();
+    }
+    let trails: Vec<Vec<Vec<Link>>> = levels.values().map(|devs| trails_of(p, devs)).collect();
+    let mut out = Vec::new();
+    for order in [trails.clone(), trails.iter().rev().cloned().collect::<Vec<_>>()] {
+        let mut places = vec![(0, false); p.devices.len()];
+        let mut next = 0;
+        let mut last_net: Option<usize> = None;
+        for level in &order {
+            // Each level starts at the net where the one before it ended, so
+            // that the two nodes of that net face each other across the break.
+            let level: Vec<Vec<Link>> = match last_net {
+                Some(net) => level.iter().map(|t| start_at(p, t, net)).collect(),
+                None => level.clone(),
+            };
+            next = lay(p, &level, &mut places, next) + 1;
+            last_net = level.last().map(|t| ends(p, t).1);
+        }
+        out.push(Fixed { places: p.devices.iter().enumerate().map(|(a, d)| (d.strip == Strip::N).then_some(places[a])).collect(), width: None });
     }
     out
 }
