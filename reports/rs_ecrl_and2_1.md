@@ -9,19 +9,19 @@ To ground: the C elements between the net and VGND, VSUBS, 0. Total: between the
 (ground, the other signals, PC, VPB). Coupling: between the two rails of a dual-rail pair. The
 independent bench (src/indep/layout.rs) finds each figure again by simulation.
 
-Area: 30.5184 um2 (3.740 x 8.160 um).
+Area: 27.9752 um2 (3.740 x 7.480 um).
 
 | net | role | to ground (fF) | total (fF) |
 |-----|------|---------------:|-----------:|
-| A | input | 0.24364 | 0.43370 |
-| A_N | input | 0.28874 | 0.81586 |
-| B | input | 0.34621 | 0.78814 |
-| B_N | input | 0.54060 | 0.96307 |
-| X | output | 0.65454 | 1.31859 |
-| X_N | output | 0.69281 | 1.68953 |
+| A | input | 0.24279 | 0.43366 |
+| A_N | input | 0.28829 | 0.81612 |
+| B | input | 0.34446 | 0.78911 |
+| B_N | input | 0.52461 | 0.98060 |
+| X | output | 0.59419 | 1.27141 |
+| X_N | output | 0.64068 | 1.64011 |
 
 | pair | coupling (fF) |
 |------|--------------:|
 | A / A_N | 0.06595 |
 | B / B_N | 0.11256 |
-| X / X_N | 0.29108 |
+| X / X_N | 0.28164 |

@@ -9,19 +9,19 @@ To ground: the C elements between the net and VGND, VSUBS, 0. Total: between the
 (ground, the other signals, PC, VPB). Coupling: between the two rails of a dual-rail pair. The
 independent bench (src/indep/layout.rs) finds each figure again by simulation.
 
-Area: 30.5184 um2 (3.740 x 8.160 um).
+Area: 27.9752 um2 (3.740 x 7.480 um).
 
 | net | role | to ground (fF) | total (fF) |
 |-----|------|---------------:|-----------:|
-| A | input | 0.27963 | 0.69658 |
-| A_N | input | 0.30627 | 0.61888 |
-| B | input | 0.49459 | 0.94682 |
-| B_N | input | 0.47993 | 0.86917 |
-| X | output | 0.57279 | 1.53537 |
-| X_N | output | 0.65126 | 1.37901 |
+| A | input | 0.27442 | 0.70138 |
+| A_N | input | 0.30020 | 0.65158 |
+| B | input | 0.44556 | 0.98962 |
+| B_N | input | 0.43611 | 0.83177 |
+| X | output | 0.52292 | 1.48457 |
+| X_N | output | 0.62911 | 1.43417 |
 
 | pair | coupling (fF) |
 |------|--------------:|
 | A / A_N | 0.03269 |
-| B / B_N | 0.13470 |
-| X / X_N | 0.35676 |
+| B / B_N | 0.12948 |
+| X / X_N | 0.35491 |
