@@ -1,9 +1,14 @@
 //! Each logic cell's hand schematic computes its [[cell]] function: every
-//! input vector held on the dual-rail inputs while the cell's power-clock
-//! rises, with the kit's models at tt, 27 C. At the crest the output whose
-//! function is true follows the clock (spec [swing] high) and its complement
-//! stays near ground (spec [swing] low). One ngspice run for every cell with
-//! a schematic, the schematic itself as the netlist (no layout involved).
+//! input vector on the dual-rail inputs as the phase before drives them (the
+//! high rail follows that phase's clock, a quarter period ahead, and falls
+//! back while this cell's clock reaches its crest), after a cycle of the
+//! complement vector (each output must first be pulled down from where
+//! recovery left it). At the crest the output whose function is true follows
+//! the clock (spec [swing] high) and its complement stays near ground (spec
+//! [swing] low). At tt 27 C and at the cold slow point, ss -40 C, where the
+//! three-high stacks of the full adder are weakest. One ngspice run per point
+//! for every cell with a schematic, the schematic itself as the netlist (no
+//! layout involved).
 
 use rotary_slice::flow::ngspice::{self, Deck, Meas, Models};
 use rotary_slice::kit::Kit;
@@ -24,23 +29,26 @@ fn vectors(c: &CellEntry) -> Vec<BTreeMap<String, bool>> {
         .collect()
 }
 
-#[test]
-fn each_schematic_computes_its_function_at_the_crest() {
+/// The schematics at one process corner and temperature; returns the misses.
+fn schematics_at(corner: &str, temp_c: f64) -> Vec<String> {
     let spec = Spec::load().unwrap();
     let kit = Kit::find(&spec.kit.name).unwrap();
     let lib = &spec.library;
     let sfx = &lib.complement_suffix;
     let cells = cells_with_schematic(&spec);
-    for want in ["rs_ecrl_buf_1", "rs_ecrl_and2_1", "rs_ecrl_or2_1"] {
+    for want in rotary_slice::cells::DRAWN {
         assert!(cells.iter().any(|c| c.name == want), "schematics/{want}.spice missing");
     }
     let amp = spec.power_clock.amplitude_v;
     let f = spec.power_clock.frequency_hz;
     let period = 1.0 / f;
-    // Phase 0: amp/2 * (1 - cos(2 pi f t)); the crest of the second cycle.
-    let crest = 1.5 * period;
+    // The cell on phase 1: amp/2 * (1 - cos(2 pi f t - 90 deg)); its inputs
+    // from phase 0, a quarter period ahead. The complement vector during the
+    // first period, the vector after it; the cell's crest in the second period.
+    let crest = period + 0.75 * period;
     let mut circuit = vec![
-        format!("VPC pc 0 SIN({} {} {f} 0 0 -90)", amp / 2.0, amp / 2.0),
+        format!("VPC0 pc0 0 SIN({} {} {f} 0 0 -90)", amp / 2.0, amp / 2.0),
+        format!("VPC1 pc1 0 SIN({} {} {f} 0 0 -180)", amp / 2.0, amp / 2.0),
         format!("VPB vpb 0 {}", spec.power_clock.well_bias_v),
         "VGND vgnd 0 0".to_string(),
     ];
@@ -54,9 +62,10 @@ fn each_schematic_computes_its_function_at_the_crest() {
             let tag = format!("{}_{k}", c.name);
             let mut conns = Vec::new();
             for i in &c.inputs {
-                let (t, f) = if v[i] { (amp, 0.0) } else { (0.0, amp) };
-                circuit.push(format!("V{tag}_{i} {tag}_{i} 0 {t}"));
-                circuit.push(format!("V{tag}_{i}n {tag}_{i}n 0 {f}"));
+                // The rail that is high follows phase 0; the other stays at ground.
+                let (t, n) = if v[i] { (1, 0) } else { (0, 1) };
+                circuit.push(format!("B{tag}_{i} {tag}_{i} 0 V = v(pc0) * (time < {period:e} ? {n} : {t})"));
+                circuit.push(format!("B{tag}_{i}n {tag}_{i}n 0 V = v(pc0) * (time < {period:e} ? {t} : {n})"));
                 conns.push(format!("{tag}_{i}"));
                 conns.push(format!("{tag}_{i}n"));
             }
@@ -71,14 +80,14 @@ fn each_schematic_computes_its_function_at_the_crest() {
                     conns.push(node);
                 }
             }
-            conns.extend(["pc".to_string(), "vpb".to_string(), "vgnd".to_string()]);
+            conns.extend(["pc1".to_string(), "vpb".to_string(), "vgnd".to_string()]);
             circuit.push(format!("X{tag} {} {}", conns.join(" "), c.name));
         }
     }
     let deck = Deck {
-        title: "every hand schematic at every input vector".into(),
-        models: Models::of_kit(&kit, "tt").unwrap(),
-        temp_c: 27.0,
+        title: format!("every hand schematic at every input vector, {corner} {temp_c} C"),
+        models: Models::of_kit(&kit, corner).unwrap(),
+        temp_c,
         includes: cells.iter().map(|c| paths::schematic(&c.name)).collect(),
         circuit,
         tran_step_s: 0.1e-9,
@@ -90,17 +99,29 @@ fn each_schematic_computes_its_function_at_the_crest() {
         control: vec![],
         expect: vec![],
     };
-    let dir = paths::run_dir("test-sim", "schematics").unwrap();
+    let dir = paths::run_dir("test-sim", &format!("schematics-{corner}-{temp_c}")).unwrap();
     let out = ngspice::run(&dir, &deck).unwrap();
     let hi = spec.swing.ecrl_high_min_frac * amp;
     let lo = spec.swing.ecrl_low_max_frac * amp;
     let mut bad = Vec::new();
     for (name, cell, v, rail, high) in &expect {
         let got = out.get(name).unwrap();
-        println!("{cell} {v:?}: {rail} = {got:.3} V (want {})", if *high { "high" } else { "low" });
+        println!("{corner} {temp_c} C {cell} {v:?}: {rail} = {got:.3} V (want {})", if *high { "high" } else { "low" });
         if (*high && got < hi) || (!*high && got > lo) {
-            bad.push(format!("{cell} {v:?}: {rail} = {got:.3} V, want {} (run {})", if *high { format!(">= {hi:.2}") } else { format!("<= {lo:.2}") }, dir.display()));
+            bad.push(format!("{corner} {temp_c} C {cell} {v:?}: {rail} = {got:.3} V, want {} (run {})", if *high { format!(">= {hi:.2}") } else { format!("<= {lo:.2}") }, dir.display()));
         }
     }
+    bad
+}
+
+#[test]
+fn each_schematic_computes_its_function_at_the_crest_tt_27c() {
+    let bad = schematics_at("tt", 27.0);
+    assert!(bad.is_empty(), "{}", bad.join("\n"));
+}
+
+#[test]
+fn each_schematic_computes_its_function_at_the_crest_ss_cold() {
+    let bad = schematics_at("ss", -40.0);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
