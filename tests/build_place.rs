@@ -10,9 +10,10 @@
 //!   good ones, a core of the same kind for the wrong ones).
 //! - The whole model names every constraint; a fixed order is written unnamed.
 //! - order.rs: Euler trails cover each strip with the fewest trails; every
-//!   candidate order is legal.
-//! - The 24-device stress case places at the library pitch on a candidate order
-//!   (work limits by count) with both back ends.
+//!   candidate order is legal; the full adder's strip splits into its sum and
+//!   carry trees, the XOR2's into its two stack levels.
+//! - Every cell places at the library pitch on a candidate order (work limits
+//!   by count), the 24-device merged full adder included, with both back ends.
 //!
 //! Solves are shared between the tests (one per cell, pitch and back end).
 
@@ -20,7 +21,7 @@ use rotary_slice::cells::{self, ecrl, template};
 use rotary_slice::place::check::check;
 use rotary_slice::place::order;
 use rotary_slice::place::solve::{order_limit, place, Answer, Backend, Found};
-use rotary_slice::place::{smt, stress, Place, Problem, Seg, SegId, Solution, Strip, Template, Wire};
+use rotary_slice::place::{smt, Place, Problem, Seg, SegId, Solution, Strip, Template, Wire};
 use rotary_slice::{paths, spice, views};
 use std::collections::{BTreeMap, BTreeSet};
 use std::process::Command;
@@ -28,7 +29,8 @@ use std::sync::{Arc, Mutex, OnceLock};
 use std::time::Instant;
 
 /// The smallest pitch at which each library cell places (docs/slice.md).
-const MIN_PITCH: [(&str, i64); 3] = [("rs_ecrl_buf_1", 15), ("rs_ecrl_and2_1", 18), ("rs_ecrl_or2_1", 18)];
+const MIN_PITCH: [(&str, i64); 5] =
+    [("rs_ecrl_buf_1", 15), ("rs_ecrl_and2_1", 18), ("rs_ecrl_or2_1", 18), ("rs_ecrl_xor2_1", 18), ("rs_ecrl_fa_1", 22)];
 
 const BACKENDS: [Backend; 2] = [Backend::Z3, Backend::CpSat];
 
@@ -51,11 +53,6 @@ fn problem(cell: &str, pitch: i64) -> Problem {
     let pins: Vec<_> = spec.windows.iter().map(|(n, s, k, c)| (n.as_str(), *s, template::window(*k, *c))).collect();
     let suffix = rotary_slice::spec::Spec::load().unwrap().library.complement_suffix;
     Problem::from_schematic(&sub, slice(pitch), &["PC", "VGND", "VPB"], &pins, &suffix).unwrap()
-}
-
-/// The stress case at the library pitch with the library's pin windows.
-fn stress_problem() -> Problem {
-    stress::full_adder_sized(slice(template::PITCH_TRACKS), template::window)
 }
 
 struct Placed {
@@ -102,8 +99,10 @@ fn every_library_cell_has_its_smallest_pitch_in_the_table() {
     let names = library();
     assert_eq!(names.len(), MIN_PITCH.len(), "library {names:?} against MIN_PITCH {MIN_PITCH:?}");
     for n in &names {
-        assert!(min_pitch(n) < template::PITCH_TRACKS);
+        assert!(min_pitch(n) <= template::PITCH_TRACKS);
     }
+    // The library pitch is the smallest at which every cell places.
+    assert_eq!(names.iter().map(|n| min_pitch(n)).max(), Some(template::PITCH_TRACKS));
 }
 
 #[test]
@@ -147,11 +146,15 @@ fn one_track_below_the_smallest_pitch_the_whole_model_is_unsat_and_names_the_pit
     unsat_one_track_below(Backend::CpSat);
 }
 
+/// At the library pitch every cell is placed by a candidate order, each try
+/// bounded by its work limit (the whole model of the full adder, 24
+/// devices, is out of reach: docs/slice.md).
 #[test]
-fn each_cell_places_at_the_library_pitch_with_both_back_ends() {
+fn each_cell_places_at_the_library_pitch_on_a_candidate_order_with_both_back_ends() {
     for cell in library() {
         for b in BACKENDS {
-            sat(&cell, template::PITCH_TRACKS, b);
+            let (r, _) = sat(&cell, template::PITCH_TRACKS, b);
+            assert!(matches!(r.found, Some(Found::Order(_))), "{cell} ({}): {:?} (work limit {} per candidate)", b.flag(), r.found, order_limit(b));
         }
     }
 }
@@ -664,8 +667,7 @@ fn assertion_names(text: &str) -> Vec<String> {
 
 #[test]
 fn the_whole_model_names_every_constraint_and_a_fixed_order_is_unnamed() {
-    let mut problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
-    problems.push(stress_problem());
+    let problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
     for p in problems {
         let text = smt::write(&p);
         let names = assertion_names(&text);
@@ -727,8 +729,7 @@ fn euler_minimum(p: &Problem, strip: Strip) -> usize {
 
 #[test]
 fn orders_cover_each_strip_with_the_fewest_trails_and_every_candidate_is_legal() {
-    let mut problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
-    problems.push(stress_problem());
+    let problems: Vec<Problem> = library().iter().map(|c| problem(c, template::PITCH_TRACKS)).collect();
     for p in problems {
         for strip in [Strip::N, Strip::P] {
             let trails = order::trails(&p, strip);
@@ -759,26 +760,69 @@ fn orders_cover_each_strip_with_the_fewest_trails_and_every_candidate_is_legal()
     }
 }
 
-// ---------------------------------------------------------------------------
-// 5. The stress case.
-
-#[test]
-fn the_stress_case_places_at_the_library_pitch_on_a_candidate_order() {
-    let p = stress_problem();
-    assert_eq!(p.devices.len(), 24);
-    for b in BACKENDS {
-        let dir = paths::run_dir("test-place", &format!("stress-{}", b.flag())).unwrap();
-        let t = Instant::now();
-        let (a, found) = place(&p, b, &dir).unwrap();
-        let secs = t.elapsed().as_secs_f64();
-        eprintln!("stress case at {} ({}): {found:?} in {secs:.1} s (work limit {} per candidate)", p.template.pitch, b.flag(), order_limit(b));
-        // from a candidate: each try bounded by order_limit, no unbounded search
-        assert!(matches!(found, Some(Found::Order(_))), "{}: {found:?}", b.flag());
-        match a {
-            Answer::Sat(s) => {
-                check(&p, &s).unwrap_or_else(|e| panic!("{}: {e:#}", b.flag()));
-            }
-            other => panic!("{}: {other:?}", b.flag()),
+/// The device names of an order's pull-down strip, left to right, `|` at a
+/// diffusion break.
+fn strip_order(p: &Problem, f: &rotary_slice::place::Fixed) -> Vec<String> {
+    let mut by_slot: Vec<(i64, &str)> =
+        p.strip_devices(Strip::N).into_iter().map(|a| (f.places[a].unwrap().0, p.devices[a].name.trim_start_matches("XM"))).collect();
+    by_slot.sort();
+    let mut out = Vec::new();
+    for (k, &(slot, name)) in by_slot.iter().enumerate() {
+        if k > 0 && slot > by_slot[k - 1].0 + 1 {
+            out.push("|".to_string());
         }
+        out.push(name.to_string());
+    }
+    out
+}
+
+/// The full adder's strip holds three trees (the sum tree on output pair 0,
+/// the two halves of the carry on pair 2), and its first candidates lay them
+/// tree by tree; small strips keep the Euler orders first.
+#[test]
+fn a_large_strip_is_ordered_tree_by_tree() {
+    let p = problem("rs_ecrl_fa_1", template::PITCH_TRACKS);
+    let trees: Vec<Vec<String>> =
+        order::trees(&p).iter().map(|t| t.iter().map(|&a| p.devices[a].name.trim_start_matches("XM").to_string()).collect()).collect();
+    assert_eq!(
+        trees,
+        [
+            vec!["N1", "N2", "N3", "N4", "N5", "N6", "N7", "N8", "N9", "N10"],
+            vec!["N16", "N17", "N18", "N19", "N20"],
+            vec!["N11", "N12", "N13", "N14", "N15"],
+        ]
+    );
+    let first = &order::candidates(&p)[0];
+    let order = strip_order(&p, first);
+    // The sum tree's ten devices first, then the carry: no device of one
+    // tree between two of another.
+    let tree_of = |d: &String| trees.iter().position(|t| t.contains(d));
+    let runs: Vec<usize> = order.iter().filter_map(tree_of).collect::<Vec<_>>().windows(2).filter(|w| w[0] != w[1]).map(|w| w[1]).collect();
+    assert_eq!(runs, [1, 2], "{order:?}");
+    // The pull-ups after the strip (right first for a strip this large).
+    let n_end = p.strip_devices(Strip::N).into_iter().map(|a| first.places[a].unwrap().0).max().unwrap();
+    assert!(p.strip_devices(Strip::P).into_iter().all(|a| first.places[a].unwrap().0 > n_end), "{first:?}");
+    // The buffer has two trees too, but its candidates start as before (Euler).
+    let buf = problem("rs_ecrl_buf_1", template::PITCH_TRACKS);
+    assert_eq!(order::trees(&buf).len(), 2);
+    let euler: Vec<(usize, bool)> = order::trails(&buf, Strip::N).concat();
+    let first = &order::candidates(&buf)[0];
+    assert_eq!(euler.iter().map(|&(a, _)| first.places[a].unwrap().0).collect::<Vec<_>>(), [0, 1]);
+}
+
+/// The XOR2 routes at 18 tracks only on a stack-level order: its B level
+/// (the bottom of the stacks, input window pair 1) then, after a break, its
+/// A level starting at the node where the B level ended; the model places
+/// the pull-ups.
+#[test]
+fn the_xor2_gets_stack_level_orders() {
+    let p = problem("rs_ecrl_xor2_1", 18);
+    let cands = order::candidates(&p);
+    let levels: Vec<Vec<String>> = cands.iter().filter(|f| f.width.is_none()).map(|f| strip_order(&p, f)).collect();
+    assert!(levels.contains(&["N5", "N6", "|", "N2", "N1", "N4", "N3"].map(String::from).to_vec()), "{levels:?}");
+    assert!(levels.iter().any(|o| o.ends_with(&["|", "N5", "N6"].map(String::from))), "{levels:?}");
+    // Level orders leave the pull-ups to the model.
+    for f in cands.iter().filter(|f| f.width.is_none()) {
+        assert!(p.strip_devices(Strip::P).into_iter().all(|a| f.places[a].is_none()));
     }
 }

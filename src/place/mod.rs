@@ -12,6 +12,5 @@ pub mod data;
 pub mod smt;
 pub mod order;
 pub mod solve;
-pub mod stress;
 
 pub use data::*;
