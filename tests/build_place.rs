@@ -267,8 +267,9 @@ fn pad(p: &Problem, s: &mut Solution, d: &str, t: i64) {
     s.places[dev(p, d)].pad = t;
 }
 
-/// AND2 at the library pitch: z3's answer (place, candidate 0) written out,
-/// so that each mutation below stays exact when the solver's choice changes.
+/// AND2 at 24 tracks (the library pitch when it was written): z3's answer
+/// (place, candidate 0) written out, so that each mutation below stays exact
+/// when the solver's choice or the library pitch changes.
 /// It has a series node (xn_stack_ab, no strap), a shared node (X at column
 /// 6), several segments per net, straps from both strips, mcons and pins.
 ///
@@ -278,7 +279,7 @@ fn pad(p: &Problem, s: &mut Solution, d: &str, t: i64) {
 /// N     XMN3 [X_N|xn] XMN4 [xn|VGND] XMN1 [VGND|X] XMN2 [X|VGND]
 /// ```
 fn and2_base() -> (Problem, Solution) {
-    let p = problem("rs_ecrl_and2_1", template::PITCH_TRACKS);
+    let p = problem("rs_ecrl_and2_1", 24);
     // (device, slot, flip, pad)
     let places = [
         ("XMP1", 0, true, 7),
@@ -384,6 +385,33 @@ fn and2_cases() -> Cases {
     pad(&p, &mut s, "XMN3", blo - 1);
     track(&p, &mut s, "A_M0", blo - 1);
     c.bad("a pad under the band", &p, &s, "band_lo_pad_XMN3");
+
+    // pitch_window: X's output window moved to the band's top track and the
+    // one above, its wire with it (good: the window reaches the band); then
+    // one track higher, wholly over the band.
+    let mut s = base.clone();
+    let mut q = p.clone();
+    let k = q.pins.iter().position(|x| q.nets[x.net] == "X").unwrap();
+    (q.pins[k].lo, q.pins[k].hi) = (bhi, bhi + 1);
+    // X leaves on X_M0, raised with XMP2's pad to the top track; X_M1 goes.
+    let m1 = seg(&q, "X_M1");
+    s.segs.remove(&m1);
+    s.attach.retain(|&(_, id)| id != m1);
+    pad(&q, &mut s, "XMP2", bhi);
+    track(&q, &mut s, "X_M0", bhi);
+    s.attach.insert((term(&q, "pin_X_r"), seg(&q, "X_M0")));
+    fit_ends(&q, &mut s);
+    c.good("X's window on the band's top track", &q, &s);
+    (q.pins[k].lo, q.pins[k].hi) = (bhi + 1, bhi + 2);
+    c.bad("a pin window over the band", &q, &s, "pitch_window_pin_X_r");
+    // band_lo_window: A's window one track lower (good: it still holds A's
+    // wire on the band's bottom track), then one more, wholly under the band.
+    let mut q = p.clone();
+    let k = q.pins.iter().position(|x| q.nets[x.net] == "A").unwrap();
+    (q.pins[k].lo, q.pins[k].hi) = (blo - 1, blo);
+    c.good("A's window reaching the band's bottom track", &q, &base);
+    (q.pins[k].lo, q.pins[k].hi) = (blo - 2, blo - 1);
+    c.bad("a pin window under the band", &q, &base, "band_lo_window_pin_A_l");
 
     // pitch_pad: XMP2's pad and its wire over the band.
     let mut s = base.clone();
@@ -606,8 +634,8 @@ fn model_verdict(p: &Problem, s: &Solution, tag: &str) -> Result<(), Vec<String>
 }
 
 /// The kinds of constraint the checker names (its messages begin with one).
-const KINDS: [&str; 23] = [
-    "width_max", "slot_range_", "order_", "share", "band_lo_pad_", "pitch_pad_", "poly2_", "band_lo_wire_", "pitch_wire_", "edge_", "span_",
+const KINDS: [&str; 25] = [
+    "width_max", "slot_range_", "order_", "share", "band_lo_window_", "pitch_window_", "band_lo_pad_", "pitch_pad_", "poly2_", "band_lo_wire_", "pitch_wire_", "edge_", "span_",
     "seg_order_", "seg_", "ends_", "attach_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap", "mcon",
 ];
 
@@ -675,7 +703,8 @@ fn the_whole_model_names_every_constraint_and_a_fixed_order_is_unnamed() {
         let unique: BTreeSet<&String> = names.iter().collect();
         assert_eq!(unique.len(), names.len(), "{}: a name used twice", p.cell);
         for kind in [
-            "width_max", "slot_range_", "order_n", "order_p", "share_", "band_lo_pad_", "pitch_pad_", "poly2_", "band_lo_wire_", "pitch_wire_",
+            "width_max", "slot_range_", "order_n", "order_p", "share_", "band_lo_window_", "pitch_window_", "band_lo_pad_", "pitch_pad_", "poly2_",
+            "band_lo_wire_", "pitch_wire_",
             "edge_", "span_", "ends_", "seg_order_", "attach_", "strap_", "band_lo_strap_", "pitch_strap_", "strap_end_", "mcon_at_", "join_",
             "reach0_", "connect_", "li1_li1_", "m1_m1_", "pair_apart_", "li1_pad_", "li1_strap_", "strap_strap_", "mcon_",
         ] {

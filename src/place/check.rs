@@ -79,6 +79,15 @@ pub fn check(p: &Problem, s: &Solution) -> Result<Routed> {
             }
         }
     }
+    for (k, pin) in p.pins.iter().enumerate() {
+        let n = p.term_name(&Terminal { net: pin.net, kind: TermKind::Pin(k) });
+        if pin.hi < blo {
+            bail!("band_lo_window_{n}: window {}..={} below the band ({blo})", pin.lo, pin.hi);
+        }
+        if pin.lo > bhi {
+            bail!("pitch_window_{n}: window {}..={} above the band ({bhi})", pin.lo, pin.hi);
+        }
+    }
     // share: neighbours meet on one node of one net.
     let nodes = s.nodes(p)?;
 

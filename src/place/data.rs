@@ -165,6 +165,12 @@ impl Problem {
         net < self.n_signal
     }
 
+    /// Does some pin's window of tracks miss the data band? (Then no
+    /// placement exists: the model's band_lo_window_/pitch_window_ names.)
+    pub fn window_misses_band(&self) -> bool {
+        self.pins.iter().any(|q| q.hi < self.template.band_lo || q.lo > self.template.band_hi())
+    }
+
     /// Every terminal of a signal net, in a fixed order: gates, diffusion
     /// terminals (source, drain of each device), pins.
     pub fn terminals(&self) -> Vec<Terminal> {

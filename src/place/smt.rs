@@ -273,6 +273,16 @@ pub fn write(p: &Problem) -> String {
         }
     }
 
+    // Pin windows: each reaches into the band. Implied by the segments' band
+    // and attachment constraints, but stated on its own so that a pitch whose
+    // band misses a pin's window is unsat with that one name as its core,
+    // without a search over the rest (the full adder's whole model at 21).
+    for (k, pin) in p.pins.iter().enumerate() {
+        let n = sym(&p.term_name(&Terminal { net: pin.net, kind: TermKind::Pin(k) }));
+        w.assert(&format!("band_lo_window_{n}"), &format!("(>= {} {blo})", i(pin.hi)));
+        w.assert(&format!("pitch_window_{n}"), &format!("(<= {} {bhi})", i(pin.lo)));
+    }
+
     // Gate pads.
     for a in 0..p.devices.len() {
         let d = nm.dev(a);

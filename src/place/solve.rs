@@ -45,7 +45,9 @@ pub enum Found {
 /// with its order fixed; then the whole model, which alone may say unsat.
 /// Files go to `run_dir` (<cell>.order<k>.smt2, <cell>.smt2).
 pub fn place(p: &Problem, backend: Backend, run_dir: &Path) -> Result<(Answer, Option<Found>)> {
-    if p.fixed.is_none() {
+    // Every order carries the model's constraints: where a pin window misses
+    // the band none can route, and the whole model says so at once.
+    if p.fixed.is_none() && !p.window_misses_band() {
         for (k, f) in super::order::candidates(p).into_iter().enumerate() {
             let mut q = p.clone();
             q.fixed = Some(f);
