@@ -1,9 +1,11 @@
 """Render a cell of a GDS to PNG for the documentation.
 
-    $PYTHON_EXE flow/klayout/render_png.py IN.gds TOP OUT.png WIDTH_PX
+    $PYTHON_EXE flow/klayout/render_png.py IN.gds TOP OUT.png WIDTH_PX [labels]
 
 Draws the kit layers the slice template talks about with fixed colours, so the
-picture is the generated layout itself, not a drawing of it.
+picture is the generated layout itself, not a drawing of it. With `labels`,
+the pin labels of the top cell (the kit's label datatype 5 of li1, met1, met2
+and met3) are written on the picture too.
 """
 import sys
 import klayout.db as db
@@ -26,8 +28,11 @@ LAYERS = [
     ((235, 4), "prBoundary", 0x000000, 1),
 ]
 
+# Label layers: text only, drawn in black over the shapes.
+LABELS = [((67, 5), "li1.label"), ((68, 5), "met1.label"), ((69, 5), "met2.label"), ((70, 5), "met3.label")]
 
-def main(gds, top, out, width):
+
+def main(gds, top, out, width, labels=False):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -48,12 +53,31 @@ def main(gds, top, out, width):
         p.dither_pattern = dither
         p.transparent = False
         view.insert_layer(view.end_layers(), p)
+    if labels:
+        view.set_config("text-color", "#000000")
+        view.set_config("default-text-size", "0.25")
+        for (l, d), name in LABELS:
+            p = lay.LayerPropertiesNode()
+            p.source = f"{l}/{d}@{idx + 1}"
+            p.name = name
+            p.frame_color = 0x000000
+            p.fill_color = 0x000000
+            p.dither_pattern = 1
+            p.transparent = False
+            view.insert_layer(view.end_layers(), p)
     view.max_hier()
-    view.zoom_fit()
     bbox = cell.dbbox()
+    if labels:
+        # room for the names of the right edge's pins
+        bbox = bbox.enlarged(0.8, 0.1)
+        view.zoom_box(bbox)
+    else:
+        view.zoom_fit()
     height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-6)))
     view.save_image(out, width, height)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4]))
+    if len(sys.argv) not in (5, 6) or (len(sys.argv) == 6 and sys.argv[5] != "labels"):
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4]), len(sys.argv) == 6)

@@ -18,6 +18,8 @@ netlist with parasitics, OpenSTA and OpenROAD.
 | `rs_ecrl_buf_1` | X = A | yes | yes |
 | `rs_ecrl_and2_1` | X = A & B | yes | next issue |
 | `rs_ecrl_or2_1` | X = A \| B | yes | next issue |
+| `rs_ecrl_xor2_1` | X = A ^ B | yes | next issue |
+| `rs_ecrl_fa_1` | S = A ^ B ^ CI, CO = A & B \| CI & (A \| B), in one phase | yes | next issue |
 | `rs_tap_1` | well and substrate tap | yes | yes (no timing) |
 
 `cells::DRAWN` and `cells::BUILT` in `src/cells/mod.rs` hold the two lists; the

@@ -19,9 +19,9 @@ diffusion and taps; red: poly; purple: li1; blue: met1; orange: met2; black: con
 | quantity | value |
 |---|---|
 | track | 0.34 um (spec `[slice].track_um`) |
-| pitch | **24 tracks = 8.16 um**, the same for every cell of the library |
+| pitch | **22 tracks = 7.48 um**, the same for every cell of the library: the smallest at which every cell places and draws clean (the merged full adder sets it, below) |
 | track t | centre line at y = 0.17 + 0.34 t um from the cell's bottom edge |
-| cell width | a whole number of tracks; the LEF `SITE rs_slice` is 0.34 x 8.16 um |
+| cell width | a whole number of tracks; the LEF `SITE rs_slice` is 0.34 x 7.48 um |
 
 ## What each track carries
 
@@ -29,12 +29,12 @@ diffusion and taps; red: poly; purple: li1; blue: met1; orange: met2; black: con
 |---|---|---|
 | 0 | met1 | **VGND** rail (0.28 um wide, y 0.03..0.31), full cell width; nFET sources drop onto it through li1 and mcon |
 | 1-3 | diff, li1 | pull-down strip: the nfet_01v8 (or nfet_01v8_lvt) tree, n+ diffusion from y = 0.30 um, up to W = 0.95 um |
-| 4-16 | li1 and met1 | **data band**: 13 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs) |
-| 17 | - | margin between the highest gate pad and the p+ strip (licon.14; licon.9 + nsd.5a, 0.235 um, binds) |
-| 17-18 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.930 um (licon.9 + nsd.5a above the highest pad licon), in the n-well |
-| 18 | met2 | **VPB**, the n-well bias (its own met2 track; never shared with VGND, which is met1 on track 0) |
-| 19, 20, 21, 22 | met2 | **PC0, PC1, PC2, PC3**, the four ECRL power-clock phases; 2-phase PAL/CEPAL use PC0 and PC1 (tracks 19, 20) |
-| 23 | - | free: keeps 0.17 um between this bit's n-well and the next bit's n+ strip (difftap.9) and met1 clear of the next rail |
+| 4-14 | li1 and met1 | **data band**: 11 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs) |
+| 15 | - | margin between the highest gate pad and the p+ strip (licon.14; licon.9 + nsd.5a, 0.235 um, binds); only the pin bars of window pair 2's complement reach onto it, at the cell edges |
+| 15-16 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.250 um (licon.9 + nsd.5a above the highest pad licon), in the n-well |
+| 16 | met2 | **VPB**, the n-well bias (its own met2 track; never shared with VGND, which is met1 on track 0) |
+| 17, 18, 19, 20 | met2 | **PC0, PC1, PC2, PC3**, the four ECRL power-clock phases; 2-phase PAL/CEPAL use PC0 and PC1 (tracks 17, 18) |
+| 21 | - | free: keeps 0.17 um between this bit's n-well and the next bit's n+ strip (difftap.9) and met1 clear of the next rail |
 
 The n-well runs from 0.18 um under the p+ strip (difftap.8) to 0.17 um under the
 top edge, across the whole cell width. nsdm and psdm also span the cell width, so
@@ -72,10 +72,10 @@ schematic, Verilog ports and function, and Liberty pins against the list, and
 counts the rest in UNMET.md (`library-cells-built`).
 
 **Reaching the phase.** A cell does not know its phase. Its pull-up sources meet in
-one li1 node that climbs to a met1 **PC bar** covering tracks 19-22. The tiler
+one li1 node that climbs to a met1 **PC bar** covering tracks 17-20. The tiler
 that places the cell in stage s of a pipeline draws the met2 phase tracks along
 the row and drops a via (with its met2 landing) where the bar crosses track
-19 + (s mod 4) (ECRL) or 19 + (s mod 2) (PAL, CEPAL). The bar is the LEF pin PC
+17 + (s mod 4) (ECRL) or 17 + (s mod 2) (PAL, CEPAL). The bar is the LEF pin PC
 (`USE CLOCK`).
 
 **Labels are ports.** Every label in every GDS the generator writes lies on a pin
@@ -86,7 +86,7 @@ therefore lists every pin as a port, with no script of ours (`tests/signoff_port
 The LEF pins are these same rectangles.
 
 **Taps.** `rs_tap_1` (3 tracks wide) ties the n-well to the VPB met2 track through
-an n+ tap under track 18 (tap, li1, mcon, met1, via, met2) and the substrate to the
+an n+ tap under track 16 (tap, li1, mcon, met1, via, met2) and the substrate to the
 VGND rail through a p+ tap on track 1. A row starts and ends with a tap; the
 latch-up rules (LU.2, LU.3: every diffusion within 15 um of a tap of its kind)
 call for another tap at least every 30 um of cells.
@@ -170,6 +170,7 @@ cell is drawn.
 | constraint | rule behind it |
 |---|---|
 | `width_max`, `slot_range_*`, `order_*` | the cell is at most 1.5 n slots; one device per slot of a strip |
+| `band_lo_window_*`, `pitch_window_*` | each pin's window of tracks reaches into the data band |
 | `share_*` | neighbouring devices of a strip share the node between them (same net) |
 | `band_lo_pad_*`, `pitch_pad_*`, `band_lo_wire_*`, `pitch_wire_*`, `band_lo_strap_*`, `pitch_strap_*` | every pad, segment and strap end lies inside the data band of the pitch |
 | `poly2_*` | an nfet pad lies at least 2 tracks under the pfet pad of its column (poly.2 between 0.33 um pads) |
@@ -188,22 +189,35 @@ device orders fixed in advance (`src/place/order.rs`). Each pull-down order
 chains the strip's devices along the fewest trails of its diffusion graph (nets
 are vertices, devices edges: one trail per pair of odd-degree nets, Euler), longest
 trail first, as found, and both reversed; the cross-coupled pairs are chains
-rail - PC - rail. Each pull-down order is tried with the pull-ups over the
-pull-down devices of their nets (compact), with the pull-ups after the strip
-(right; tried first when the strip holds more than 8 devices, where pull-up
-straps over the tree would block its li1), and with the pull-ups left to the
-model. A fixed order only adds constraints to the model (its file is written
-with the columns as numbers and its assertions unnamed), so a solution of one is
-a solution of the model; each try runs under a work limit of its own (z3: 50 M
-rlimit units, CP-SAT: 200 k conflicts) and a try that fails or runs out moves on.
-When none routes, the whole model is posed, order choice included, and **only its
-answer is reported**: `unsat` there means that no placement exists within the
-model, with the binding constraints named (a minimal core). A pitch that is too
-tight is reported, never widened:
+rail - PC - rail. A strip of more than 8 devices is first laid **tree by tree**
+(`order::trees`: devices whose diffusions share a signal net, in the order of
+the output windows they drive): Euler trails over the whole strip join the full
+adder's sum and carry trees through VGND and interleave their outputs, which
+then cross each other on the way to the right edge. Each pull-down order is
+tried with the pull-ups over the pull-down devices of their nets (compact), with
+the pull-ups after the strip (right; tried first when the strip holds more than
+8 devices, where pull-up straps over the tree would block its li1), and with the
+pull-ups left to the model. Last come **stack-level** orders (one input pair's
+devices per level, a diffusion break between levels, the bottom of the stacks
+first, each level starting at the net where the one before ended, the pull-ups
+left to the model): the XOR2 routes at 18 tracks only so. A fixed order only
+adds constraints to the model (its file is written with the columns as numbers
+and its assertions unnamed), so a solution of one is a solution of the model;
+each try runs under a work limit of its own (z3: 50 M rlimit units, CP-SAT:
+200 k conflicts) and a try that fails or runs out moves on. When none routes,
+the whole model is posed, order choice included, and **only its answer is
+reported**: `unsat` there means that no placement exists within the model, with
+the binding constraints named (a minimal core). A pitch that is too tight is
+reported, never widened. Each pin window must reach into the data band
+(`band_lo_window_*`, `pitch_window_*`): implied by the wires' constraints, but
+named on its own so that a band that misses a window is unsat at once, with that
+one name as its core, and no order is tried:
 
 ```
 $ make cell CELL=rs_ecrl_and2_1 PITCH=17
-error: unsat: pitch 17 tracks is too tight for rs_ecrl_and2_1 (not widened); binding constraints: pitch_wire_B_N_M0, attach_pin_B_N_l_B_N_M0, ...
+error: unsat: pitch 17 tracks is too tight for rs_ecrl_and2_1 (not widened); binding constraints: pitch_window_pin_B_N_l
+$ make cell CELL=rs_ecrl_buf_1 PITCH=14
+error: unsat: pitch 14 tracks is too tight for rs_ecrl_buf_1 (not widened); binding constraints: width_max, order_p, share_XMP1_XMP2, pitch_pad_XMP1, span_A_L0, ...
 ```
 
 **Measured** (`rotary build cell`, wall time of the whole placement including the
