@@ -471,50 +471,49 @@ MACRO rs_ecrl_xor2_1
             RECT 4.505 5.295 4.675 5.625 ;
             RECT 4.505 5.295 4.675 6.035 ;
             RECT 5.185 5.295 5.355 5.625 ;
-            RECT 0.425 0.345 0.595 3.655 ;
+            RECT 0.425 0.345 0.595 4.335 ;
             RECT 1.105 0.345 1.275 5.015 ;
-            RECT 1.785 0.345 1.955 3.315 ;
-            RECT 2.465 0.345 2.635 3.995 ;
-            RECT 3.145 0.345 3.315 3.655 ;
-            RECT 4.505 0.345 4.675 3.315 ;
-            RECT 3.825 2.125 3.995 5.625 ;
+            RECT 1.785 0.345 1.955 2.975 ;
+            RECT 2.465 0.345 2.635 4.675 ;
+            RECT 3.145 0.345 3.315 4.335 ;
+            RECT 4.505 0.345 4.675 2.975 ;
+            RECT 3.825 2.465 3.995 5.625 ;
             RECT 5.185 1.445 5.355 5.625 ;
-            RECT 4.845 2.045 5.015 2.375 ;
+            RECT 4.845 3.065 5.015 3.395 ;
             RECT 4.165 4.765 4.335 5.095 ;
-            RECT 0.765 1.705 0.935 2.035 ;
-            RECT 1.445 2.385 1.615 2.715 ;
+            RECT 0.765 1.365 0.935 1.695 ;
+            RECT 1.445 2.045 1.615 2.375 ;
             RECT 2.125 1.365 2.295 1.695 ;
-            RECT 2.805 2.385 2.975 2.715 ;
-            RECT 3.485 2.725 3.655 3.055 ;
+            RECT 2.805 2.045 2.975 2.375 ;
+            RECT 3.485 3.065 3.655 3.395 ;
             RECT 4.165 3.745 4.335 4.075 ;
             RECT 4.165 4.845 5.355 5.015 ;
-            RECT 2.465 3.825 3.995 3.995 ;
+            RECT 2.465 4.505 3.995 4.675 ;
+            RECT 3.825 3.145 5.015 3.315 ;
         LAYER met1 ;
             RECT 0 1.46 2.355 1.6 ;
-            RECT 0 1.8 0.995 1.94 ;
-            RECT 0 2.48 3.035 2.62 ;
-            RECT 0 2.82 3.715 2.96 ;
+            RECT 0 2.14 3.035 2.28 ;
+            RECT 0 3.16 3.715 3.3 ;
             RECT 0 3.84 4.395 3.98 ;
             RECT 1.045 4.86 4.395 5 ;
             RECT 5.125 1.46 5.78 1.6 ;
-            RECT 3.765 2.14 5.78 2.28 ;
-            RECT 0.365 3.5 3.375 3.64 ;
-            RECT 1.725 3.16 4.735 3.3 ;
-            RECT 0.705 1.755 0.995 1.985 ;
+            RECT 3.765 2.48 5.78 2.62 ;
+            RECT 0.365 4.18 3.375 4.32 ;
+            RECT 1.725 2.82 4.735 2.96 ;
+            RECT 0.705 1.415 0.995 1.645 ;
             RECT 2.065 1.415 2.355 1.645 ;
-            RECT 1.385 2.435 1.675 2.665 ;
-            RECT 2.745 2.435 3.035 2.665 ;
-            RECT 3.425 2.775 3.715 3.005 ;
+            RECT 1.385 2.095 1.675 2.325 ;
+            RECT 2.745 2.095 3.035 2.325 ;
+            RECT 3.425 3.115 3.715 3.345 ;
             RECT 4.105 3.795 4.395 4.025 ;
             RECT 1.045 4.815 1.335 5.045 ;
             RECT 4.105 4.815 4.395 5.045 ;
             RECT 5.125 1.415 5.415 1.645 ;
-            RECT 3.765 2.095 4.055 2.325 ;
-            RECT 4.785 2.095 5.075 2.325 ;
-            RECT 0.365 3.455 0.655 3.685 ;
-            RECT 3.085 3.455 3.375 3.685 ;
-            RECT 1.725 3.115 2.015 3.345 ;
-            RECT 4.445 3.115 4.735 3.345 ;
+            RECT 3.765 2.435 4.055 2.665 ;
+            RECT 0.365 4.135 0.655 4.365 ;
+            RECT 3.085 4.135 3.375 4.365 ;
+            RECT 1.725 2.775 2.015 3.005 ;
+            RECT 4.445 2.775 4.735 3.005 ;
     END
 END rs_ecrl_xor2_1
 MACRO rs_ecrl_fa_1
