@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_027C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 18.1737;
+  default_max_capacitance : 18.1484;
   nom_process : 1;
   nom_temperature : 27.0000;
   nom_voltage : 1.8000;
@@ -32,7 +32,7 @@ library (rotary_slice_sky130__ss_027C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,12 +43,12 @@ library (rotary_slice_sky130__ss_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.3044;
+      capacitance : 1.3046;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1623");
+          values ("-11.1714");
         }
         fall_constraint (scalar) {
           values ("-18.4404");
@@ -58,21 +58,21 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.6237");
+          values ("37.6254");
         }
         fall_constraint (scalar) {
-          values ("1.8372");
+          values ("1.7958");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3809;
+      capacitance : 1.3812;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1145");
+          values ("-11.1313");
         }
         fall_constraint (scalar) {
           values ("-18.4284");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.4667");
+          values ("37.4670");
         }
         fall_constraint (scalar) {
-          values ("2.0553");
+          values ("2.0065");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 14.5670;
+      capacitance : 14.2082;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 18.1737;
+      max_capacitance : 18.1484;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.3231, 2.4606, 2.6976, 3.0864, 3.6784, 4.3399, 4.8630");
+          values ("2.2966, 2.4368, 2.6773, 3.0702, 3.6664, 4.3308, 4.8554");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.6750, 12.4574, 12.1684, 11.7972, 11.3560, 11.0059, 10.8369");
+          values ("12.7146, 12.4895, 12.1936, 11.8157, 11.3682, 11.0137, 10.8424");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0971, 0.1312, 0.2128, 0.4171, 0.9316, 1.9286, 3.1411");
+          values ("0.0941, 0.1281, 0.2094, 0.4141, 0.9302, 1.9305, 3.1457");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2229, 15.2753, 15.4067, 15.7524, 16.6564, 18.4651, 20.7069");
+          values ("15.2190, 15.2710, 15.4020, 15.7484, 16.6556, 18.4707, 20.7181");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 19.0964;
+      max_capacitance : 19.0750;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.2984, 2.4569, 2.6951, 3.0834, 3.6764, 4.3388, 4.8623");
+          values ("2.2702, 2.4321, 2.6739, 3.0667, 3.6640, 4.3294, 4.8545");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.3603, 12.1591, 11.8871, 11.5434, 11.1430, 10.8270, 10.6770");
+          values ("12.3982, 12.1902, 11.9117, 11.5619, 11.1557, 10.8356, 10.6833");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0879, 0.1190, 0.1933, 0.3815, 0.8619, 1.7954, 2.9543");
+          values ("0.0852, 0.1160, 0.1901, 0.3783, 0.8599, 1.7961, 2.9577");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2076, 15.2541, 15.3714, 15.6852, 16.5215, 18.2033, 20.3382");
+          values ("15.2040, 15.2500, 15.3668, 15.6808, 16.5195, 18.2067, 20.3469");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;

@@ -32,7 +32,7 @@ library (rotary_slice_sky130__ss_125C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,12 +43,12 @@ library (rotary_slice_sky130__ss_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2925;
+      capacitance : 1.2927;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3463");
+          values ("-11.3556");
         }
         fall_constraint (scalar) {
           values ("-18.4404");
@@ -58,41 +58,41 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.0986");
+          values ("38.1003");
         }
         fall_constraint (scalar) {
-          values ("-1.1886");
+          values ("-1.2221");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3797;
+      capacitance : 1.3798;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3069");
+          values ("-11.3147");
         }
         fall_constraint (scalar) {
-          values ("-18.4267");
+          values ("-18.4270");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9765");
+          values ("37.9776");
         }
         fall_constraint (scalar) {
-          values ("-1.1963");
+          values ("-1.2315");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.6081;
+      capacitance : 6.4226;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.5867, 0.7479, 1.0203, 1.4384, 2.0630, 2.7580, 3.3052");
+          values ("0.5618, 0.7246, 1.0000, 1.4219, 2.0506, 2.7486, 3.2973");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.7080, 14.5986, 14.3565, 13.9122, 13.2438, 12.5735, 12.1195");
+          values ("14.7218, 14.6150, 14.3746, 13.9287, 13.2561, 12.5820, 12.1258");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0771, 0.0978, 0.1429, 0.2422, 0.4542, 0.7770, 1.0964");
+          values ("0.0751, 0.0957, 0.1408, 0.2401, 0.4524, 0.7754, 1.0950");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1846, 15.2107, 15.2711, 15.4103, 15.7169, 16.1881, 16.6544");
+          values ("15.1824, 15.2084, 15.2686, 15.4079, 15.7151, 16.1868, 16.6535");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.5378, 0.7077, 0.9997, 1.4317, 2.0604, 2.7571, 3.3049");
+          values ("0.5128, 0.6841, 0.9791, 1.4147, 2.0477, 2.7474, 3.2969");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.7176, 14.5923, 14.3232, 13.8551, 13.1785, 12.5109, 12.0607");
+          values ("14.7334, 14.6110, 14.3432, 13.8727, 13.1914, 12.5199, 12.0674");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0708, 0.0902, 0.1329, 0.2280, 0.4344, 0.7525, 1.0691");
+          values ("0.0688, 0.0881, 0.1308, 0.2259, 0.4325, 0.7509, 1.0676");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1744, 15.1983, 15.2542, 15.3853, 15.6809, 16.1429, 16.6037");
+          values ("15.1724, 15.1961, 15.2518, 15.3830, 15.6790, 16.1415, 16.6027");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;

@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 5.9591;
+  default_max_capacitance : 5.9531;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -32,7 +32,7 @@ library (rotary_slice_sky130__ss_n40C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,12 +43,12 @@ library (rotary_slice_sky130__ss_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.3065;
+      capacitance : 1.3068;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3267");
+          values ("-11.3356");
         }
         fall_constraint (scalar) {
           values ("-18.4397");
@@ -58,21 +58,21 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.2740");
+          values ("37.2766");
         }
         fall_constraint (scalar) {
-          values ("4.0692");
+          values ("4.0360");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3845;
+      capacitance : 1.3848;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2851");
+          values ("-11.2944");
         }
         fall_constraint (scalar) {
           values ("-18.4291");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.0898");
+          values ("37.0901");
         }
         fall_constraint (scalar) {
-          values ("4.6234");
+          values ("4.5893");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 20.6908;
+      capacitance : 20.3233;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 5.9591;
+      max_capacitance : 5.9531;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.6062, 3.7304, 3.9513, 4.3175, 4.8804, 5.5149, 6.0197");
+          values ("3.5816, 3.7080, 3.9320, 4.3021, 4.8689, 5.5060, 6.0124");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.6640, 10.5635, 10.4722, 10.4356, 10.5820, 11.1547, 12.4732");
+          values ("10.6976, 10.5912, 10.4951, 10.4540, 10.5963, 11.1680, 12.4989");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1335, 0.2001, 0.3955, 1.1411, 4.5867, 11.1673, 19.8134");
+          values ("0.1287, 0.1945, 0.3889, 1.1360, 4.6041, 11.2180, 20.0455");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2949, 15.4116, 15.7691, 17.1938, 23.9528, 36.9180, 54.0169");
+          values ("15.2874, 15.4024, 15.7579, 17.1856, 23.9898, 37.0214, 54.4830");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 6.5412;
+      max_capacitance : 6.5388;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.6082, 3.7320, 3.9491, 4.3140, 4.8775, 5.5129, 6.0182");
+          values ("3.5822, 3.7085, 3.9291, 4.2981, 4.8657, 5.5038, 6.0107");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.0879, 9.9934, 9.8978, 9.8545, 9.9789, 10.4221, 11.1820");
+          values ("10.1160, 10.0168, 9.9172, 9.8704, 9.9919, 10.4337, 11.1955");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1183, 0.1757, 0.3414, 0.9482, 3.8742, 9.7924, 15.7333");
+          values ("0.1139, 0.1705, 0.3350, 0.9414, 3.8826, 9.8287, 15.7976");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2678, 15.3663, 15.6651, 16.8128, 22.5335, 34.1741, 45.8627");
+          values ("15.2610, 15.3579, 15.6542, 16.8013, 22.5523, 34.2487, 45.9933");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;

@@ -32,7 +32,7 @@ library (rotary_slice_sky130__tt_027C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1905;
+      capacitance : 1.1907;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.6201");
+          values ("-12.6266");
         }
         fall_constraint (scalar) {
-          values ("-18.3271");
+          values ("-18.3278");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3310");
+          values ("38.3315");
         }
         fall_constraint (scalar) {
-          values ("-0.6480");
+          values ("-0.6946");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2394;
+      capacitance : 1.2398;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5874");
+          values ("-12.5939");
         }
         fall_constraint (scalar) {
-          values ("-18.3229");
+          values ("-18.3236");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.2159");
+          values ("38.2167");
         }
         fall_constraint (scalar) {
-          values ("-0.7039");
+          values ("-0.7493");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 10.7630;
+      capacitance : 10.4654;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.1819, 1.3415, 1.5901, 1.9835, 2.5694, 3.2131, 3.7168");
+          values ("1.1589, 1.3213, 1.5732, 1.9702, 2.5597, 3.2058, 3.7107");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.1934, 13.9625, 13.6240, 13.1630, 12.5677, 12.0185, 11.6668");
+          values ("14.2220, 13.9881, 13.6450, 13.1789, 12.5784, 12.0255, 11.6720");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0618, 0.0830, 0.1316, 0.2455, 0.5048, 0.9183, 1.3461");
+          values ("0.0603, 0.0814, 0.1299, 0.2440, 0.5039, 0.9180, 1.3463");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1716, 15.2010, 15.2722, 15.4487, 15.8654, 16.5409, 17.2465");
+          values ("15.1698, 15.1990, 15.2702, 15.4470, 15.8648, 16.5416, 17.2483");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.1429, 1.3221, 1.5838, 1.9792, 2.5672, 3.2122, 3.7163");
+          values ("1.1194, 1.3013, 1.5661, 1.9655, 2.5572, 3.2046, 3.7101");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.0759, 13.8393, 13.4982, 13.0441, 12.4669, 11.9346, 11.5928");
+          values ("14.1075, 13.8667, 13.5203, 13.0608, 12.4783, 11.9424, 11.5987");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0572, 0.0771, 0.1229, 0.2314, 0.4821, 0.8870, 1.3078");
+          values ("0.0557, 0.0756, 0.1212, 0.2298, 0.4811, 0.8866, 1.3079");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1641, 15.1910, 15.2569, 15.4227, 15.8225, 16.4810, 17.1727");
+          values ("15.1624, 15.1892, 15.2548, 15.4208, 15.8217, 16.4814, 17.1741");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;

@@ -32,7 +32,7 @@ library (rotary_slice_sky130__tt_125C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,25 +43,25 @@ library (rotary_slice_sky130__tt_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1680;
+      capacitance : 1.1681;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.1028");
+          values ("-13.1089");
         }
         fall_constraint (scalar) {
-          values ("-17.9509");
+          values ("-17.9516");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8162");
+          values ("38.8176");
         }
         fall_constraint (scalar) {
-          values ("-2.3252");
+          values ("-2.3268");
         }
       }
     }
@@ -72,27 +72,27 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0811");
+          values ("-13.0874");
         }
         fall_constraint (scalar) {
-          values ("-17.9463");
+          values ("-17.9470");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7271");
+          values ("38.7285");
         }
         fall_constraint (scalar) {
-          values ("-3.3705");
+          values ("-3.3734");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 5.5410;
+      capacitance : 5.3994;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1201, 0.1454, 0.2260, 0.4898, 1.0255, 1.6686, 2.1830");
+          values ("0.1174, 0.1420, 0.2194, 0.4798, 1.0164, 1.6614, 2.1769");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9409, 14.9093, 14.8429, 14.6801, 14.2551, 13.6480, 13.1658");
+          values ("14.9445, 14.9130, 14.8470, 14.6857, 14.2623, 13.6542, 13.1709");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0528, 0.0673, 0.0987, 0.1661, 0.3073, 0.5201, 0.7291");
+          values ("0.0517, 0.0661, 0.0974, 0.1649, 0.3062, 0.5192, 0.7282");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1547, 15.1713, 15.2096, 15.2960, 15.4826, 15.7656, 16.0423");
+          values ("15.1536, 15.1701, 15.2083, 15.2948, 15.4817, 15.7650, 16.0418");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1118, 0.1358, 0.2124, 0.4797, 1.0208, 1.6666, 2.1820");
+          values ("0.1093, 0.1328, 0.2062, 0.4695, 1.0115, 1.6592, 2.1758");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9493, 14.9180, 14.8519, 14.6863, 14.2477, 13.6305, 13.1450");
+          values ("14.9529, 14.9216, 14.8559, 14.6921, 14.2552, 13.6370, 13.1504");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0492, 0.0631, 0.0933, 0.1588, 0.2978, 0.5089, 0.7170");
+          values ("0.0481, 0.0619, 0.0920, 0.1576, 0.2967, 0.5079, 0.7161");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1490, 15.1645, 15.2006, 15.2835, 15.4656, 15.7454, 16.0203");
+          values ("15.1479, 15.1634, 15.1994, 15.2823, 15.4647, 15.7447, 16.0198");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;

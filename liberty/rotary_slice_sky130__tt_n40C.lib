@@ -21,7 +21,7 @@ library (rotary_slice_sky130__tt_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_max_transition : 20.0000;
-  default_max_capacitance : 12.7920;
+  default_max_capacitance : 12.7558;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -32,7 +32,7 @@ library (rotary_slice_sky130__tt_n40C) {
     index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
   }
   cell (rs_ecrl_buf_1) {
-    area : 19.4208;
+    area : 17.8024;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
@@ -43,12 +43,12 @@ library (rotary_slice_sky130__tt_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1942;
+      capacitance : 1.1944;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.6237");
+          values ("-12.6154");
         }
         fall_constraint (scalar) {
           values ("-18.4376");
@@ -58,21 +58,21 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9574");
+          values ("37.9579");
         }
         fall_constraint (scalar) {
-          values ("1.9972");
+          values ("1.9625");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2404;
+      capacitance : 1.2409;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5777");
+          values ("-12.5954");
         }
         fall_constraint (scalar) {
           values ("-18.4309");
@@ -82,32 +82,32 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.8164");
+          values ("37.8170");
         }
         fall_constraint (scalar) {
-          values ("2.1972");
+          values ("2.1594");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 17.7955;
+      capacitance : 17.3742;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 12.7920;
+      max_capacitance : 12.7558;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4957, 2.6291, 2.8580, 3.2283, 3.7845, 4.4005, 4.8854");
+          values ("2.4742, 2.6100, 2.8419, 3.2157, 3.7752, 4.3934, 4.8795");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.0957, 11.9111, 11.6907, 11.4239, 11.1249, 10.9201, 10.8608");
+          values ("12.1280, 11.9370, 11.7115, 11.4397, 11.1357, 10.9273, 10.8661");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0763, 0.1097, 0.1969, 0.4454, 1.2166, 3.0480, 5.1030");
+          values ("0.0742, 0.1074, 0.1944, 0.4438, 1.2197, 3.0604, 5.1203");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1997, 15.2530, 15.4000, 15.8430, 17.2780, 20.7811, 24.7333");
+          values ("15.1968, 15.2496, 15.3965, 15.8412, 17.2856, 20.8073, 24.7693");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 13.4935;
+      max_capacitance : 13.4620;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4743, 2.6241, 2.8531, 3.2241, 3.7819, 4.3990, 4.8844");
+          values ("2.4518, 2.6040, 2.8363, 3.2110, 3.7723, 4.3917, 4.8784");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.7855, 11.6155, 11.4049, 11.1595, 10.8991, 10.7277, 10.6859");
+          values ("11.8162, 11.6406, 11.4252, 11.1755, 10.9107, 10.7358, 10.6922");
         }
       }
       timing () {
@@ -144,17 +144,17 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0700, 0.1005, 0.1797, 0.4064, 1.1079, 2.8123, 4.7968");
+          values ("0.0680, 0.0982, 0.1772, 0.4043, 1.1093, 2.8220, 4.8116");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1889, 15.2365, 15.3680, 15.7677, 17.0636, 20.3130, 24.1241");
+          values ("15.1862, 15.2333, 15.3644, 15.7650, 17.0678, 20.3338, 24.1551");
         }
       }
     }
   }
   cell (rs_tap_1) {
-    area : 8.3232;
+    area : 7.6296;
     pg_pin (VPB) {
       voltage_name : VPB;
       pg_type : nwell;
