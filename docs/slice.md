@@ -251,33 +251,37 @@ adder.
 The buffer as first drawn cost 8.6 fJ/cycle extracted at FO1 (tt 27 C), 4.2
 times its hand schematic, and the 0.40 fF capacitor between X and X_N alone was
 3.7 fJ of it. The rebuilt model keeps the two rails of a pair a track apart and
-minimises wire and gate-poly length, and the buffer is re-placed by it. Extracted
-at tt (Magic, `ngspice()` style, cthresh 0; wiring capacitance only, the devices'
+minimises wire and gate-poly length, and the buffer is re-placed by it. At the
+library pitch of 22 tracks (7.48 um high), extracted at tt (Magic, `ngspice()` style, cthresh 0; wiring capacitance only, the devices'
 own is in their models; ground is VGND and the substrate), from each cell's
 `reports/<cell>.json` layout section (`make parasitics CELL=`, checked by an
 independent ngspice bench, `tests/sim_parasitics.rs`):
 
 | cell | area (um2) | X to ground / total (fF) | X_N to ground / total (fF) | X-X_N coupling (fF) | other pairs (fF) |
 |---|---|---|---|---|---|
-| `rs_ecrl_buf_1` before (first core) | 19.42 | 0.799 / 1.565 | 0.821 / 1.401 | 0.402 | A-A_N 0.153 |
-| `rs_ecrl_buf_1` | 19.42 (2.38 x 8.16) | 0.556 / 1.288 | 0.633 / 1.085 | **0.297** | A-A_N 0.068 |
-| `rs_ecrl_and2_1` | 30.52 (3.74 x 8.16) | 0.655 / 1.319 | 0.693 / 1.690 | 0.291 | A-A_N 0.066, B-B_N 0.113 |
-| `rs_ecrl_or2_1` | 30.52 (3.74 x 8.16) | 0.573 / 1.535 | 0.651 / 1.379 | 0.357 | A-A_N 0.033, B-B_N 0.135 |
+| `rs_ecrl_buf_1` before (first core, pitch 24) | 19.42 (2.38 x 8.16) | 0.799 / 1.565 | 0.821 / 1.401 | 0.402 | A-A_N 0.153 |
+| `rs_ecrl_buf_1` | 17.80 (2.38 x 7.48) | 0.509 / 1.230 | 0.585 / 1.028 | **0.284** | A-A_N 0.068 |
+| `rs_ecrl_and2_1` | 27.98 (3.74 x 7.48) | 0.594 / 1.271 | 0.641 / 1.640 | 0.282 | A-A_N 0.066, B-B_N 0.113 |
+| `rs_ecrl_or2_1` | 27.98 (3.74 x 7.48) | 0.523 / 1.485 | 0.629 / 1.434 | 0.355 | A-A_N 0.033, B-B_N 0.129 |
+| `rs_ecrl_xor2_1` | 43.23 (5.78 x 7.48) | 0.666 / 1.866 | 0.697 / 2.033 | 0.310 | A-A_N 0.258, B-B_N 0.302 |
+| `rs_ecrl_fa_1` (X: S; CO in the last column) | 139.88 (18.70 x 7.48) | 0.971 / 4.594 | 0.511 / 4.037 | 0.320 | CO 0.787 / 2.854, CO_N 0.720 / 3.078, CO-CO_N 0.660; A-A_N 0.435, B-B_N 0.464, CI-CI_N 0.096 |
 | `sky130_fd_sc_hd__and2_1` (kit, single rail) | 6.26 | 0.197 / 0.435 | - | - | - |
 | `sky130_fd_sc_hd__or2_1` (kit, single rail) | 6.26 | 0.215 / 0.484 | - | - | - |
 
 The kit cells were extracted the same way from the kit's GDS in a run folder
 (ground there is VGND and VNB; X also sees 0.11-0.13 fF to VPWR). Our dual-rail
-AND2 and OR2 are 4.9 times their area: two rails, the cross-coupled pair, the
+AND2 and OR2 are 4.5 times their area: two rails, the cross-coupled pair, the
 pin windows of the slice and a pitch chosen for the full adder.
 
-The re-placed buffer (chain bench, FO1; `reports/rs_ecrl_buf_1.json`) now costs
-**6.97 fJ/cycle at tt 27 C** (was 8.28 in the report, 8.6 measured independently
-at first), and less at every point (tt -40 C 7.65, tt 125 C 2.59, ss -40 C 6.14,
-ss 27 C 7.72, ss 125 C 3.65 fJ); PC to X is 1.39 ns at tt 27 C (was 1.53). One
-figure moved the other way: at ss -40 C the recovering fall of X is slower at
-large loads (20 fF: 54.0 ns, was 49.2), so X's max_capacitance there fell from
-6.28 to 5.96 fF against the FO4 floor of 6.54 fF (UNMET.md). The coupling that
+The re-placed buffer at pitch 22 (chain bench, FO1; `reports/rs_ecrl_buf_1.json`)
+costs **6.83 fJ/cycle at tt 27 C** (6.97 at pitch 24; 8.28 in the report before
+the re-placement, 8.6 measured independently at first), and less at every point
+(tt -40 C 7.58, tt 125 C 2.52, ss -40 C 6.07, ss 27 C 7.64, ss 125 C 3.55 fJ);
+PC to X is 1.38 ns at tt 27 C (1.39 at pitch 24, 1.53 before). One figure moved
+the other way: at ss -40 C the recovering fall of X is slower at large loads
+(20 fF: 54.5 ns; 54.0 at pitch 24, 49.2 before), so X's max_capacitance there
+fell to 5.95 fF (5.96 at pitch 24, 6.28 before) against the FO4 floor of
+6.54 fF, and X_N's to 6.5388 fF, just under its floor of 6.5392 (UNMET.md). The coupling that
 is gone likely pulled X_N, the gate of X's pull-up, below ground while X fell.
 
 ![rs_ecrl_and2_1 between two taps](slice_and2.png)
