@@ -285,36 +285,58 @@ is gone likely pulled X_N, the gate of X's pull-up, below ground while X fell.
 *`rs_ecrl_and2_1_taps`: the series stack's inner node has no contact (its
 diffusion is the connection); B and B_N enter on window pair 1.*
 
-## Why 24 tracks: the merged full adder fits
+## Why 22 tracks: the merged full adder, measured
 
-The ECRL full adder produces sum and carry in one phase (one cell, one PC): two
-cross-coupled pull-up pairs over two dual-rail nMOS trees.
+The ECRL full adder `rs_ecrl_fa_1` produces sum and carry in one phase (one
+cell, one PC): two cross-coupled pull-up pairs over two dual-rail nMOS trees
+(`schematics/rs_ecrl_fa_1.spice`).
 
 | part | devices |
 |---|---|
 | sum tree (XOR3, dual rail, shared): level CI 2, level B 4, level A 4 | 10 nfet |
 | carry tree (majority, dual rail): A.B + CI.(A+B) and its complement | 10 nfet |
 | pull-ups: one cross-coupled pair for S/S_N, one for CO/CO_N | 4 pfet |
-| **total** | **24** |
+| **total** | **24**, all 0.42/0.15 um |
 
-Devices lie side by side in the strips, so the device count sets the width
-(about 20 gate columns of 0.68 um plus diffusion breaks), not the pitch: the
-stress case of this shape places at 24 tracks 26 slots wide (18.7 um), its
-pull-ups after the pull-down strip. The pitch must hold the data band's worst vertical cut:
+Minimum width is enough: on the hand schematic, with inputs driven from the
+phase before (falling back to half swing at the cell's crest), the three-high
+sum stacks hold the low rail under 0.01 V and the high rail reaches 1.80 V at
+the crest at tt 27 C and at ss -40 C (`tests/sim_schematics.rs`).
 
-| need in the data band | li1 tracks | met1 tracks |
+![rs_ecrl_fa_1 at 22 tracks](slice_fa.png)
+
+*`rs_ecrl_fa_1` as generated at 22 tracks, 18.70 x 7.48 um (26 slots): the
+pull-down strip in the two Euler trails of candidate order 10 (the sum tree's
+upper levels and CI, then the CO_N half of the carry; after one break the CO
+half, the rest of the carry and the sum tree's CI_N device), the two pull-up
+pairs (S, CO) after the strip; inputs enter on the left on window pairs 0-2, S
+and CO leave on the right on pairs 0 and 2. The tree-by-tree orders place it at
+23 to 25 tracks but run out of their work limit at 22.*
+
+The earlier estimate asked for 24 tracks: 10 of the 13 band tracks at the worst
+cut, one spare. The generated adder shows what it really takes:
+
+| measured on the adder at 22 tracks (band 4-14, 11 tracks) | li1 | met1 |
 |---|---|---|
-| inputs A, A_N, B, B_N, CI, CI_N (span the cell; li1 is cut by straps) | - | 6 |
-| outputs S, S_N, CO, CO_N to the right edge | - | 4 |
-| tree nodes joining branches (sum 4, carry 2) | 6 | - |
-| cross-couplings (two pairs) | 4 | - |
-| **worst cut** | **10** | **10** |
-| available (tracks 4-16) | 13 | 13 |
+| tracks used anywhere in the cell | 8 | 11 |
+| worst vertical cut (column 8: all six inputs, S, three sum-tree nodes) | 3 | 10 |
+| gate pads (one per device) | 24, on 9 of the 11 tracks | - |
 
-Gate pads reuse tracks from column to column (only pads of one column must keep 2
-tracks apart), and the three input pairs need three pin-window pairs: 12 tracks,
-4-15, inside the 13-track band. The pull-down strip keeps 3 tracks (W up to
-0.95 um for the three-high series stacks), and the pull-up strip, its margin, the
-five met2 tracks and the top margin take 7. 1 + 3 + 13 + 7 = 24 tracks. A pitch of
-23 would lose the spare band track that the adder's window pair 2 and its tree
-nodes share; 24 is the smallest whole pitch with one to spare.
+Met1 carries the long wires, li1 only short joins between straps, since a li1
+wire may not cross another net's strap or pass within a track of its pads. The
+pin windows set the floor: window pair 2 (CI and CO, tracks 12-15) needs its
+complement window to reach into the band, so the band must end at track 14 or
+higher, which is pitch 22 (band 4 to pitch - 8). At 21 the band ends at 13, CI_N
+and CO_N cannot leave the cell, and the whole model says so in one name
+(`pitch_window_pin_CI_N_l`). At 22 CI_N and CO_N both use track 14, the lower
+track of their window (their bars still cover 14-15 at the edges, over the
+margin track, clean in both DRC tools). So **22 is the smallest pitch at which
+every cell of the library places and draws clean** (each cell's smallest:
+buffer 15, AND2/OR2/XOR2 18, adder 22), and the library pitch. Every cell is
+drawn at every pitch from its smallest to 22 with both back ends and passes
+both DRC tools (`tests/signoff_pitches.rs`).
+
+Area against the kit's cells (single rail, static CMOS): `rs_ecrl_fa_1` 139.9
+um2 against `sky130_fd_sc_hd__fa_1` 20.0 um2 (7.0 x), `rs_ecrl_xor2_1` 43.2 um2
+(5.78 x 7.48) against `xor2_1` 8.8 um2 (4.9 x): two rails, the cross-coupled
+pairs, the pin windows and the power band.
