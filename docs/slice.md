@@ -221,30 +221,33 @@ error: unsat: pitch 14 tracks is too tight for rs_ecrl_buf_1 (not widened); bind
 ```
 
 **Measured** (`rotary build cell`, wall time of the whole placement including the
-objective descent and the script's start, this 8-core machine under load 2 to 4):
+objective descent and the script's start, this 8-core machine under load 3 to 7):
 
-| cell | devices (n + p) | smallest pitch (one less: unsat, both back ends) | z3 at 24 | CP-SAT at 24 | found by |
+| cell | devices (n + p) | smallest pitch (one less: unsat, both back ends) | z3 at 22 | CP-SAT at 22 | found by |
 |---|---|---|---|---|---|
-| `rs_ecrl_buf_1` | 2 + 2 | 15 | 0.55 s | 3.4 s | first order (compact) |
-| `rs_ecrl_and2_1` | 4 + 2 | 18 | 1.2 s | 10.1 s | first order (compact) |
-| `rs_ecrl_or2_1` | 4 + 2 | 18 | 1.2 s | 3.4 s | first order (compact) |
-| stress case (`place::stress`, 24 devices, no objective) | 20 + 4 | - | 7.9 s | 5.8 s | first order (right) |
+| `rs_ecrl_buf_1` | 2 + 2 | 15 | 0.4 s | 1.9 s | order 0 (compact) |
+| `rs_ecrl_and2_1` | 4 + 2 | 18 | 0.7 s | 3.9 s | order 0 (compact) |
+| `rs_ecrl_or2_1` | 4 + 2 | 18 | 0.7 s | 3.2 s | order 0 (compact) |
+| `rs_ecrl_xor2_1` | 6 + 2 | 18 | 22 s | 16 s | order 4 (Euler trail, pull-ups left to the model) |
+| `rs_ecrl_fa_1` | 20 + 4 | 22 | 77 s | 214 s | z3: order 10 (Euler trails reversed, pull-ups right); CP-SAT: order 0 (tree by tree, pull-ups right) |
 
-Both back ends reach the same optimum on each cell (AND2: objective 357; z3 in 7
-descent steps, CP-SAT in 22). The stress case has the size and shape of the merged
-full adder (a shared dual-rail XOR3 sum tree of stacks three high, a majority
-carry tree, two cross-coupled pairs; `tests/build_place.rs` solves it with both
-back ends and checks that a fixed order answered, inside the work limits). Its
-whole model, for comparison, gave z3 no answer within 2 x 10^9 rlimit units
-(546 s) and CP-SAT its first solution after 265 s (5 x 10^6 conflicts allowed):
-the fixed orders are what makes it fit. Proving a pitch unsat takes the whole
-model with its minimal core (one check per name): `rs_ecrl_buf_1` at 14 tracks
-takes 17-29 s (z3) and 59-74 s (CP-SAT) for a core of about 140 names, AND2 and
-OR2 at 17 about 3 s (z3) and 12-17 s (CP-SAT).
+Both back ends reach the same optimum on the small cells (AND2: objective 353;
+z3 and CP-SAT in 10 descent steps each). On the adder the descent stops where a
+step runs out of its work limit, neither proven optimal: z3 after 2 steps at
+objective 2426, CP-SAT after 21 steps at 2414; most of CP-SAT's time is that
+descent. The adder's whole model, for comparison, gave z3 no answer within 2 x
+10^9 rlimit units (546 s, measured on a stress case of the same shape before the
+adder existed) and CP-SAT its first solution after 265 s: the fixed orders are
+what makes it fit. Proving a pitch unsat takes the whole model with its minimal
+core (one check per name): `rs_ecrl_buf_1` at 14 tracks takes 18 s (z3) and 62
+s (CP-SAT) for a core of about 140 names; where a pin window misses the band
+(AND2, OR2 and XOR2 at 17, the adder at 21) the core is that one name, in 0.4
+to 3.4 s for the small cells and 12 s (z3) / 45 s (CP-SAT) for the adder, most
+of it reading the adder's whole model.
 
-The AND2 and OR2 need pair 1's complement window (tracks 10-11) inside the band,
-hence 18. The library pitch is larger because it is chosen for the merged full
-adder.
+The AND2, OR2 and XOR2 need pair 1's complement window (tracks 10-11) to reach
+into the band, hence 18; the adder needs pair 2's (tracks 14-15), hence 22, the
+library pitch (below).
 
 ## Parasitics are energy
 
