@@ -1,6 +1,7 @@
 //! Sign-off of the library's own cells, rebuilt from source by the lead's
-//! generator (`rotary build cells`), for every drawn cell (cells::DRAWN) and
-//! its `_taps` and `_array` structures: Magic full DRC (with the canary on
+//! generator (`rotary build cells`), for every drawn cell (cells::DRAWN), its
+//! `_taps` and `_array` structures and the one-bit slice (`rs_ecrl_slice_1bit`,
+//! buffer, AND2, XOR2 and full adder in one row): Magic full DRC (with the canary on
 //! each lone cell), KLayout DRC, netgen LVS of each lone cell and each taps
 //! structure against the hand schematic; on the buffer, extraction with
 //! parasitics at the CI corners; the three LEF checks; and the XOR of every
@@ -20,9 +21,13 @@ fn cells() -> Vec<String> {
     rotary_slice::cells::library_cells().unwrap().into_iter().map(|s| s.name).collect()
 }
 
-/// Every `<cell>_taps` and `<cell>_array` of the library.
+/// Every test structure of the library: each drawn cell's `<cell>_taps` and
+/// `<cell>_array` (the full adder's carries bit 0's carry into bit 1), and
+/// the one-bit slice.
 fn structures() -> Vec<String> {
-    cells().iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect()
+    let mut s: Vec<String> = cells().iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect();
+    s.push(rotary_slice::cells::structures::SLICE_1BIT.to_string());
+    s
 }
 
 /// A cell's hand schematic, read: its pins in order and its device count.
@@ -48,7 +53,8 @@ fn magic_full_style_canary_on_each_lone_cell() {
 /// Both DRC tools on every structure, two runs at a time.
 fn drc_clean_on_every_structure(tool: &str) {
     let all = structures();
-    assert_eq!(all.len(), 6, "{all:?}");
+    // 5 drawn cells x (taps, array) and the slice.
+    assert_eq!(all.len(), 11, "{all:?}");
     let misses: Vec<String> = two_at_a_time(all, |s| {
         let dir = run(&format!("cells-{tool}-{s}"));
         let r = if tool == "magic" { magic::drc(&kit(), &cell_gds(s), s, &dir).unwrap() } else { klayout::drc(&kit(), &cell_gds(s), s, &dir).unwrap() };
@@ -232,7 +238,8 @@ fn xor_finds_no_cell_equal_to_a_kit_cell() {
     let mut ours = cells();
     ours.extend(structures());
     ours.push("rs_tap_1".into());
-    assert_eq!(ours.len(), 10);
+    // 5 drawn cells, their 10 structures, the slice and the tap.
+    assert_eq!(ours.len(), 17);
     for c in &ours {
         assert!(names.contains(&c.as_str()), "{c} not compared: {names:?}");
     }

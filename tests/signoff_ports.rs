@@ -87,13 +87,17 @@ fn a_plain_extraction_of_each_gds_lists_exactly_its_ports() {
     }
     assert!(misses.is_empty(), "{misses:#?}");
     assert_eq!(results.len(), files.len());
-    // Every drawn cell, its taps structure and its array were read.
+    // Every drawn cell, its taps structure and its array were read, and the
+    // one-bit slice.
     let read: Vec<&str> = results.iter().map(|(t, _)| t.as_str()).collect();
     for spec in cells::library_cells().unwrap() {
         for top in [spec.name.clone(), format!("{}_taps", spec.name), format!("{}_array", spec.name)] {
             assert!(read.contains(&top.as_str()), "{top} not read: {read:?}");
         }
     }
+    assert!(read.contains(&cells::structures::SLICE_1BIT), "{} not read: {read:?}", cells::structures::SLICE_1BIT);
+    // 5 drawn cells, 10 structures of theirs, the slice and the tap.
+    assert_eq!(results.len(), 17, "{read:?}");
 }
 
 /// The just-past case: the _taps structure with its met2 pin shapes (69/16)

@@ -1,6 +1,7 @@
 //! The cells of the library and the test structures, drawn from their hand
 //! schematics through the placement model.
 
+pub mod carry;
 pub mod damage;
 pub mod ecrl;
 pub mod standin;
@@ -182,6 +183,9 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
     let specs = library_cells()?;
     // Stage 0 of every array: the buffer, built first (BUILT).
     let mut stage0: Option<(Cell, Vec<Nm>)> = None;
+    // Every drawn cell with the x of its PC bars, for the structures of
+    // several cells (the one-bit slice).
+    let mut drawn: Vec<(Cell, Vec<Nm>)> = Vec::new();
     for (i, spec) in specs.iter().enumerate() {
         if progress {
             eprintln!("build: {} ({} of {})", spec.name, i + 1, specs.len());
@@ -196,7 +200,13 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
         let (s0, s0_pc) = stage0
             .as_ref()
             .with_context(|| format!("{}: its array needs {} (stage 0) built before it", spec.name, structures::STAGE0))?;
-        let a = structures::array(&b.drawn.cell, &b.drawn.pc_bar_x, s0, s0_pc, pitch);
+        // The full adder's array carries bit 0's carry into bit 1's adder;
+        // every other cell's array is buffer | cell in both bits.
+        let a = if spec.name == structures::FULL_ADDER {
+            structures::fa_array(&b.drawn.cell, &b.drawn.pc_bar_x, s0, s0_pc, &lib.cells[0], pitch)
+        } else {
+            structures::array(&b.drawn.cell, &b.drawn.pc_bar_x, s0, s0_pc, pitch)
+        };
         tops.push(spec.name.clone());
         cells.push(spec.name.clone());
         for s in [&t, &a] {
@@ -204,9 +214,25 @@ pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bo
             structures.push(s.name.clone());
         }
         placements.push((spec.name.clone(), b.problem, b.solution, b.routed));
+        drawn.push((b.drawn.cell.clone(), b.drawn.pc_bar_x.clone()));
         lib.cells.push(b.drawn.cell);
         lib.cells.push(t);
         lib.cells.push(a);
     }
+    // The one-bit slice: buffer, AND2, XOR2 and full adder in one row.
+    let stages: Vec<(&Cell, &[Nm])> = structures::SLICE_1BIT_CELLS
+        .iter()
+        .map(|n| {
+            drawn
+                .iter()
+                .find(|(c, _)| c.name == *n)
+                .map(|(c, pc)| (c, pc.as_slice()))
+                .with_context(|| format!("{}: needs {n}, which the library does not draw", structures::SLICE_1BIT))
+        })
+        .collect::<Result<_>>()?;
+    let slice = structures::slice_1bit(&stages, &lib.cells[0], pitch);
+    tops.push(slice.name.clone());
+    structures.push(slice.name.clone());
+    lib.cells.push(slice);
     Ok(BuiltLibrary { lib, tops, cells, structures, placements, pitch, backend })
 }

@@ -19,7 +19,12 @@ use anyhow::Result;
 /// as a cell of two devices per strip for each input pair.
 pub fn standin(spec: &CellSpec, pitch: i64) -> (Cell, Vec<Nm>) {
     let pairs = spec.windows.iter().map(|w| w.2).max().unwrap_or(0) as i64 + 1;
-    let w = tp::cell_width(2 * pairs);
+    standin_of_width(spec, pitch, tp::cell_width(2 * pairs))
+}
+
+/// A stand-in `w` wide (a whole number of tracks).
+pub fn standin_of_width(spec: &CellSpec, pitch: i64, w: Nm) -> (Cell, Vec<Nm>) {
+    assert_eq!(w % tp::SITE_W, 0, "a stand-in {w} nm wide is not a whole number of tracks");
     let h = tp::height(pitch);
     let mut c = Cell::new(&spec.name);
     c.boundary = Some(Rect::new(0, 0, w, h));
@@ -82,5 +87,40 @@ pub fn array_library(cell: &str, pitch: i64) -> Result<(Library, String)> {
     };
     let name = a.name.clone();
     cells.push(a);
+    Ok((Library { name: "standin".into(), cells }, name))
+}
+
+/// The stand-in of structures::fa_array (the full adder and the buffer as
+/// stand-ins) with everything under it, children first, and its name.
+pub fn fa_array_library(pitch: i64) -> Result<(Library, String)> {
+    let (buf, buf_pc) = standin(&cell_spec(structures::STAGE0)?, pitch);
+    let (fa, fa_pc) = standin(&cell_spec(structures::FULL_ADDER)?, pitch);
+    let tap = tap::draw(pitch);
+    let a = structures::fa_array(&fa, &fa_pc, &buf, &buf_pc, &tap, pitch);
+    let name = a.name.clone();
+    Ok((Library { name: "standin".into(), cells: vec![tap, buf, fa, a] }, name))
+}
+
+/// Widths of the slice's stand-ins in tracks: the drawn cells' at the
+/// library pitch (buffer 7, AND2 11, XOR2 17, adder 55), so that the four
+/// outgrow structures::latchup_run() and the slice takes its tap before the
+/// adder, as the drawn one does.
+pub const SLICE_TRACKS: [i64; 4] = [7, 11, 17, 55];
+
+/// The stand-in of structures::slice_1bit (every stage a stand-in as wide as
+/// the drawn cell) with everything under it, and its name.
+pub fn slice_library(pitch: i64) -> Result<(Library, String)> {
+    let tap = tap::draw(pitch);
+    let mut cells = vec![tap.clone()];
+    let mut pcs = Vec::new();
+    for (name, tracks) in structures::SLICE_1BIT_CELLS.iter().zip(SLICE_TRACKS) {
+        let (c, pc) = standin_of_width(&cell_spec(name)?, pitch, tracks * tp::TRACK);
+        cells.push(c);
+        pcs.push(pc);
+    }
+    let stages: Vec<(&Cell, &[Nm])> = cells[1..].iter().zip(&pcs).map(|(c, pc)| (c, pc.as_slice())).collect();
+    let s = structures::slice_1bit(&stages, &tap, pitch);
+    let name = s.name.clone();
+    cells.push(s);
     Ok((Library { name: "standin".into(), cells }, name))
 }

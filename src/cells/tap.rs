@@ -10,6 +10,14 @@ use crate::tech::Layer;
 pub const NAME: &str = "rs_tap_1";
 /// Three tracks wide.
 pub const WIDTH: i64 = 3 * tp::TRACK;
+/// Width of the n+ and p+ taps, centred in the cell.
+const TAP_W: i64 = 410;
+
+/// How far the taps' diffusions lie inside the cell's left and right edges
+/// (what the latch-up reach of LU.2/LU.3 is measured from).
+pub fn diff_inset() -> i64 {
+    (WIDTH - TAP_W) / 2
+}
 
 pub fn draw(pitch: i64) -> Cell {
     let w = WIDTH;
@@ -26,7 +34,7 @@ pub fn draw(pitch: i64) -> Cell {
 
     // p+ tap on track 1, li1 down to an mcon in the rail.
     let py = tp::track_y(1);
-    let ptap = Rect::centered(cx, py, 410, 290);
+    let ptap = Rect::centered(cx, py, TAP_W, 290);
     c.add(Layer::Tap, ptap, Some("VGND"));
     c.add(Layer::Psdm, Rect::new(0, ptap.y0 - 125, w, ptap.y1 + 125), None);
     c.add(Layer::Licon, Rect::centered(cx, py, 170, 170), Some("VGND"));
@@ -39,7 +47,7 @@ pub fn draw(pitch: i64) -> Cell {
     // n+ tap under the VPB track, stacked up to met2.
     let vt = tp::vpb_track(pitch);
     let ny = tp::track_y(vt);
-    let ntap = Rect::centered(cx, ny, 410, 290);
+    let ntap = Rect::centered(cx, ny, TAP_W, 290);
     c.add(Layer::Tap, ntap, Some("VPB"));
     c.add(Layer::Nsdm, Rect::new(0, ntap.y0 - 125, w, ntap.y1 + 125), None);
     c.add(Layer::Licon, Rect::centered(cx, ny, 170, 170), Some("VPB"));

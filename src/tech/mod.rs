@@ -201,6 +201,7 @@ pub const RULES: &[Rule] = &[
     Rule { name: "m2.5", nm: 85, what: "met2 enclosure of via, two opposite sides" },
     Rule { name: "m2.6", nm: 67_600, what: "met2 area (nm^2)" },
     Rule { name: "via2.1a", nm: 200, what: "via2 size" },
+    Rule { name: "via2.2", nm: 200, what: "via2 spacing" },
     Rule { name: "via2.4", nm: 40, what: "met2 enclosure of via2" },
     Rule { name: "via2.5", nm: 85, what: "met2 enclosure of via2, two opposite sides" },
     Rule { name: "m3.1", nm: 300, what: "met3 width" },
