@@ -120,11 +120,78 @@ the array is checked (unit tests in `structures.rs`, KLayout and Magic DRC in
 `tests/structures_standin.rs`).
 
 **Carry.** The full adder of bit i in stage s sends its carry pair out on window
-pair 2 (tracks 12-15) at its right edge; bit i+1's full adder sits in stage s+1,
-one row up. A crossing cell in that boundary takes the pair up on met3 (via, met2
-landing in the data band, via2), over bit i's p+ strip, power band and bit i+1's
-VGND rail, where met1 and met2 are not free, and down onto bit i+1's window pair 2.
-The crossing is drawn with the ripple-adder macro.
+pair 2 at its right edge; bit i+1's full adder sits in stage s+1, one row up, and
+takes it in on window pair 2 at its left edge. Between the two lie bit i's p+
+strip and power band (met2) and bit i+1's VGND rail (met1), so the pair crosses
+on met3, which is free everywhere but in the power column (`src/cells/carry.rs`,
+top-level shapes of the structure, on the nets `c1`, `c1_N` of its hand
+schematic). Both ends land on the lower track of each window, 12 (CO, CI) and 14
+(CO_N, CI_N): 14 is the complement's only track inside the data band at 22
+tracks, and with two tracks between them the 260 nm via landings keep m1.2 and
+m2.2 (on neighbouring tracks they would be 80 nm apart). At bit i's boundary
+each rail has a via1 whose 320 x 260 nm met1 landing lies on the CO (CO_N) bar
+and reaches 160 nm into each cell; at bit i+1's boundary the same on the CI
+(CI_N) bar. The two rails climb as **nested L shapes** of 330 nm met3: the
+complement outside, its via2 stacked on its via1 on the boundary itself, its
+vertical leg there and its horizontal leg at bit i+1's track 14; the true rail
+inside, its via2 one met3 step (330 + m3.2 300 = 630 nm) left of the boundary,
+reached on met2 along track 12 inside the sending adder (whose data band holds
+no met2), its horizontal leg at bit i+1's track 12. Each leg ends on a via2 and
+via1 stacked on bit i+1's boundary. The legs keep m3.2 (300 nm) and never cross
+as long as the receiving adder's edge lies at least a step left of the sending
+one's, which it does when a narrower cell precedes it (the array below);
+`carry::draw` refuses anything else. Bit i+1's other inputs come from the left
+edge on met2 on tracks that keep two tracks from these landings (B on 8, B_N on
+10).
+
+## The full adder's array and the one-bit slice
+
+**`rs_ecrl_fa_1_array`** (26.18 x 14.96 um) is the first ripple of an adder, 2
+bits by 2 stages on PC0 and PC1. Bit 0: tap | full adder (stage 0) | buffer
+(stage 1, passes the sum on as S0/S0_N) | tap; its A0, B0, CI0 and complements
+are labels on the adder's own left bars. Bit 1: tap | buffer (stage 0, A1 in) |
+full adder (stage 1) | tap; the buffer's X pair meets the adder's A pair by
+abutment, B1/B1_N come from the left edge on met2, and CI/CI_N are bit 0's
+carry through the crossing above. Both rows are 23.12 um wide (the two cells in
+either order), and the power column joins them. Ports, in the order of
+`schematics/rs_ecrl_fa_1_array.spice`: A0 A0_N B0 B0_N CI0 CI0_N S0 S0_N A1 A1_N
+B1 B1_N S1 S1_N CO1 CO1_N PC0 PC1 VPB VGND.
+
+![rs_ecrl_fa_1_array: the carry of bit 0 crossing up to bit 1 on met3](slice_fa_array.png)
+
+*`rs_ecrl_fa_1_array`: bit 0 (adder, buffer) at the bottom, bit 1 (buffer, adder)
+above; the two met3 Ls (cyan) rise from bit 0's adder/buffer boundary and end
+on bit 1's buffer/adder boundary; the power column on the right.*
+
+**`rs_ecrl_slice_1bit`** (33.66 x 7.48 um) is one bit of a pipelined datapath in
+one row: buffer (PC0), AND2 (PC1), XOR2 (PC2) and the merged full adder (PC3),
+each stage's output pair 0 the next stage's input pair 0. The four cells are
+30.6 um wide, more than two taps reach: LU.2 and LU.3 want every diffusion
+within 15 um of a tap, and a tap's diffusion lies 0.305 um inside its edge, so
+a run of cells may be at most 2 x (15 - 0.305) = 29.39 um wide
+(`structures::latchup_run`). Without a third tap Magic reports LU.2 in the
+adder's middle; the slice therefore takes a tap where the run would outgrow
+that, before the adder, and the XOR2's X pair reaches the adder's A pair on
+met1 bars drawn over the tap (which has no met1 between its rail and its VPB
+pad). The other inputs are ports. Each is fed from the left edge on met2 when
+a track is free: feeds of different stages cannot share a track (all start at
+the left edge), and the landings of one boundary keep two tracks apart, so the
+AND2's B takes 9 and 11, the XOR2's B 8 and 10 and the adder's CI 12 and 14;
+the adder's B pair finds no track left in its window (8-11) and is a top-level
+label on each of its bars. Ports, in the order of
+`schematics/rs_ecrl_slice_1bit.spice`, named after the stage they enter or
+leave: A0 A0_N B1 B1_N B2 B2_N B3 B3_N CI3 CI3_N S3 S3_N CO3 CO3_N PC0 PC1 PC2
+PC3 VPB VGND.
+
+![rs_ecrl_slice_1bit: buffer, AND2, XOR2, tap, full adder](slice_1bit.png)
+
+*`rs_ecrl_slice_1bit`: the four phase tracks run along the row, each stage
+drops onto its own; the feeds (orange, left) end at the AND2, the XOR2 and,
+across the middle tap, the adder.*
+
+Both are clean in Magic's full DRC and the KLayout deck and match their hand
+schematics uniquely (56 and 42 devices); their wiring is also checked on
+stand-ins (`structures.rs` unit tests, `tests/structures_standin.rs`).
 
 ## The placement model
 
