@@ -153,8 +153,9 @@ fn the_manifest_lists_every_cell_and_structure() {
         assert!(paths::root().join(l.as_str().unwrap()).exists(), "{l} missing");
     }
     let st: Vec<&str> = m["test_structures"].as_array().unwrap().iter().map(|s| s["top"].as_str().unwrap()).collect();
-    // Every drawn cell's two structures, in build order: the buffer's, AND2's, OR2's.
-    let want: Vec<String> = drawn.iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect();
+    // Every drawn cell's two structures, in build order, then the one-bit slice.
+    let mut want: Vec<String> = drawn.iter().flat_map(|c| [format!("{c}_taps"), format!("{c}_array")]).collect();
+    want.push(cells::structures::SLICE_1BIT.to_string());
     assert_eq!(st, want);
     assert_eq!(
         st,
@@ -164,7 +165,12 @@ fn the_manifest_lists_every_cell_and_structure() {
             "rs_ecrl_and2_1_taps",
             "rs_ecrl_and2_1_array",
             "rs_ecrl_or2_1_taps",
-            "rs_ecrl_or2_1_array"
+            "rs_ecrl_or2_1_array",
+            "rs_ecrl_xor2_1_taps",
+            "rs_ecrl_xor2_1_array",
+            "rs_ecrl_fa_1_taps",
+            "rs_ecrl_fa_1_array",
+            "rs_ecrl_slice_1bit"
         ]
     );
 }

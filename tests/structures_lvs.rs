@@ -24,10 +24,9 @@ fn each_array_matches_its_schematic() {
         .filter(|s| s.ends_with("_array"))
         .collect();
     arrays.sort();
-    let (checked, skipped): (Vec<String>, Vec<String>) = arrays.into_iter().partition(|a| paths::schematic(a).exists());
-    for a in &skipped {
-        eprintln!("{a}: no hand schematic schematics/{a}.spice, not compared");
-    }
+    // Every array has a hand schematic: none is left uncompared.
+    let (checked, missing): (Vec<String>, Vec<String>) = arrays.into_iter().partition(|a| paths::schematic(a).exists());
+    assert!(missing.is_empty(), "arrays without a hand schematic (schematics/<array>.spice): {missing:?}");
     assert!(checked.iter().any(|a| a == &format!("{STAGE0}_array")), "{}: no {STAGE0}_array: run make first", dir.display());
     for top in &checked {
         let cell = top.strip_suffix("_array").unwrap();

@@ -194,7 +194,22 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
                 }
                 return Ok(());
             }
-            bail!("{}: no pfet gate hangs on one li1 segment's end or on met1 alone", cell.name)
+            // Else (the full adder: every pull-up gate pad sits on several
+            // wires) the poly between a pad and its gate: the line from the
+            // pad to the strip is cut poly.2 above the pad, so that the gate
+            // floats; the pfet whose pad lies lowest keeps its end cap over
+            // the diffusion (poly.8).
+            let py0 = tp::pdiff_y0(problem.template.pitch);
+            let lowest = pfets.iter().copied().min_by_key(|&a| (sol.places[a].pad, a)).context("no pfet")?;
+            let (gx, py) = (tp::col_x(sol.gate_col(lowest)), tp::track_y(sol.places[lowest].pad));
+            let line = Rect::new(gx - 75, py, gx + 75, py0 + problem.devices[lowest].w + 130);
+            let cut_y = py + 165 + rule("poly.2");
+            if cut_y > py0 - 130 {
+                bail!("{}: no pfet gate hangs on one li1 segment's end or on met1 alone, and no pad lies low enough to cut its poly", cell.name);
+            }
+            let s = cell.shapes.iter_mut().find(|s| s.layer == Layer::Poly && s.rect == line).context("the pfet's gate line")?;
+            s.rect.y0 = cut_y;
+            Ok(())
         }
         "series_node_cut" => {
             let st = *series_stacks(problem).first().with_context(|| format!("{}: no series stack", cell.name))?;
