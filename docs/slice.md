@@ -120,11 +120,78 @@ the array is checked (unit tests in `structures.rs`, KLayout and Magic DRC in
 `tests/structures_standin.rs`).
 
 **Carry.** The full adder of bit i in stage s sends its carry pair out on window
-pair 2 (tracks 12-15) at its right edge; bit i+1's full adder sits in stage s+1,
-one row up. A crossing cell in that boundary takes the pair up on met3 (via, met2
-landing in the data band, via2), over bit i's p+ strip, power band and bit i+1's
-VGND rail, where met1 and met2 are not free, and down onto bit i+1's window pair 2.
-The crossing is drawn with the ripple-adder macro.
+pair 2 at its right edge; bit i+1's full adder sits in stage s+1, one row up, and
+takes it in on window pair 2 at its left edge. Between the two lie bit i's p+
+strip and power band (met2) and bit i+1's VGND rail (met1), so the pair crosses
+on met3, which is free everywhere but in the power column (`src/cells/carry.rs`,
+top-level shapes of the structure, on the nets `c1`, `c1_N` of its hand
+schematic). Both ends land on the lower track of each window, 12 (CO, CI) and 14
+(CO_N, CI_N): 14 is the complement's only track inside the data band at 22
+tracks, and with two tracks between them the 260 nm via landings keep m1.2 and
+m2.2 (on neighbouring tracks they would be 80 nm apart). At bit i's boundary
+each rail has a via1 whose 320 x 260 nm met1 landing lies on the CO (CO_N) bar
+and reaches 160 nm into each cell; at bit i+1's boundary the same on the CI
+(CI_N) bar. The two rails climb as **nested L shapes** of 330 nm met3: the
+complement outside, its via2 stacked on its via1 on the boundary itself, its
+vertical leg there and its horizontal leg at bit i+1's track 14; the true rail
+inside, its via2 one met3 step (330 + m3.2 300 = 630 nm) left of the boundary,
+reached on met2 along track 12 inside the sending adder (whose data band holds
+no met2), its horizontal leg at bit i+1's track 12. Each leg ends on a via2 and
+via1 stacked on bit i+1's boundary. The legs keep m3.2 (300 nm) and never cross
+as long as the receiving adder's edge lies at least a step left of the sending
+one's, which it does when a narrower cell precedes it (the array below);
+`carry::draw` refuses anything else. Bit i+1's other inputs come from the left
+edge on met2 on tracks that keep two tracks from these landings (B on 8, B_N on
+10).
+
+## The full adder's array and the one-bit slice
+
+**`rs_ecrl_fa_1_array`** (26.18 x 14.96 um) is the first ripple of an adder, 2
+bits by 2 stages on PC0 and PC1. Bit 0: tap | full adder (stage 0) | buffer
+(stage 1, passes the sum on as S0/S0_N) | tap; its A0, B0, CI0 and complements
+are labels on the adder's own left bars. Bit 1: tap | buffer (stage 0, A1 in) |
+full adder (stage 1) | tap; the buffer's X pair meets the adder's A pair by
+abutment, B1/B1_N come from the left edge on met2, and CI/CI_N are bit 0's
+carry through the crossing above. Both rows are 23.12 um wide (the two cells in
+either order), and the power column joins them. Ports, in the order of
+`schematics/rs_ecrl_fa_1_array.spice`: A0 A0_N B0 B0_N CI0 CI0_N S0 S0_N A1 A1_N
+B1 B1_N S1 S1_N CO1 CO1_N PC0 PC1 VPB VGND.
+
+![rs_ecrl_fa_1_array: the carry of bit 0 crossing up to bit 1 on met3](slice_fa_array.png)
+
+*`rs_ecrl_fa_1_array`: bit 0 (adder, buffer) at the bottom, bit 1 (buffer, adder)
+above; the two met3 Ls (cyan) rise from bit 0's adder/buffer boundary and end
+on bit 1's buffer/adder boundary; the power column on the right.*
+
+**`rs_ecrl_slice_1bit`** (33.66 x 7.48 um) is one bit of a pipelined datapath in
+one row: buffer (PC0), AND2 (PC1), XOR2 (PC2) and the merged full adder (PC3),
+each stage's output pair 0 the next stage's input pair 0. The four cells are
+30.6 um wide, more than two taps reach: LU.2 and LU.3 want every diffusion
+within 15 um of a tap, and a tap's diffusion lies 0.305 um inside its edge, so
+a run of cells may be at most 2 x (15 - 0.305) = 29.39 um wide
+(`structures::latchup_run`). Without a third tap Magic reports LU.2 in the
+adder's middle; the slice therefore takes a tap where the run would outgrow
+that, before the adder, and the XOR2's X pair reaches the adder's A pair on
+met1 bars drawn over the tap (which has no met1 between its rail and its VPB
+pad). The other inputs are ports. Each is fed from the left edge on met2 when
+a track is free: feeds of different stages cannot share a track (all start at
+the left edge), and the landings of one boundary keep two tracks apart, so the
+AND2's B takes 9 and 11, the XOR2's B 8 and 10 and the adder's CI 12 and 14;
+the adder's B pair finds no track left in its window (8-11) and is a top-level
+label on each of its bars. Ports, in the order of
+`schematics/rs_ecrl_slice_1bit.spice`, named after the stage they enter or
+leave: A0 A0_N B1 B1_N B2 B2_N B3 B3_N CI3 CI3_N S3 S3_N CO3 CO3_N PC0 PC1 PC2
+PC3 VPB VGND.
+
+![rs_ecrl_slice_1bit: buffer, AND2, XOR2, tap, full adder](slice_1bit.png)
+
+*`rs_ecrl_slice_1bit`: the four phase tracks run along the row, each stage
+drops onto its own; the feeds (orange, left) end at the AND2, the XOR2 and,
+across the middle tap, the adder.*
+
+Both are clean in Magic's full DRC and the KLayout deck and match their hand
+schematics uniquely (56 and 42 devices); their wiring is also checked on
+stand-ins (`structures.rs` unit tests, `tests/structures_standin.rs`).
 
 ## The placement model
 
@@ -221,30 +288,33 @@ error: unsat: pitch 14 tracks is too tight for rs_ecrl_buf_1 (not widened); bind
 ```
 
 **Measured** (`rotary build cell`, wall time of the whole placement including the
-objective descent and the script's start, this 8-core machine under load 2 to 4):
+objective descent and the script's start, this 8-core machine under load 3 to 7):
 
-| cell | devices (n + p) | smallest pitch (one less: unsat, both back ends) | z3 at 24 | CP-SAT at 24 | found by |
+| cell | devices (n + p) | smallest pitch (one less: unsat, both back ends) | z3 at 22 | CP-SAT at 22 | found by |
 |---|---|---|---|---|---|
-| `rs_ecrl_buf_1` | 2 + 2 | 15 | 0.55 s | 3.4 s | first order (compact) |
-| `rs_ecrl_and2_1` | 4 + 2 | 18 | 1.2 s | 10.1 s | first order (compact) |
-| `rs_ecrl_or2_1` | 4 + 2 | 18 | 1.2 s | 3.4 s | first order (compact) |
-| stress case (`place::stress`, 24 devices, no objective) | 20 + 4 | - | 7.9 s | 5.8 s | first order (right) |
+| `rs_ecrl_buf_1` | 2 + 2 | 15 | 0.4 s | 1.9 s | order 0 (compact) |
+| `rs_ecrl_and2_1` | 4 + 2 | 18 | 0.7 s | 3.9 s | order 0 (compact) |
+| `rs_ecrl_or2_1` | 4 + 2 | 18 | 0.7 s | 3.2 s | order 0 (compact) |
+| `rs_ecrl_xor2_1` | 6 + 2 | 18 | 22 s | 16 s | order 4 (Euler trail, pull-ups left to the model) |
+| `rs_ecrl_fa_1` | 20 + 4 | 22 | 77 s | 214 s | z3: order 10 (Euler trails reversed, pull-ups right); CP-SAT: order 0 (tree by tree, pull-ups right) |
 
-Both back ends reach the same optimum on each cell (AND2: objective 357; z3 in 7
-descent steps, CP-SAT in 22). The stress case has the size and shape of the merged
-full adder (a shared dual-rail XOR3 sum tree of stacks three high, a majority
-carry tree, two cross-coupled pairs; `tests/build_place.rs` solves it with both
-back ends and checks that a fixed order answered, inside the work limits). Its
-whole model, for comparison, gave z3 no answer within 2 x 10^9 rlimit units
-(546 s) and CP-SAT its first solution after 265 s (5 x 10^6 conflicts allowed):
-the fixed orders are what makes it fit. Proving a pitch unsat takes the whole
-model with its minimal core (one check per name): `rs_ecrl_buf_1` at 14 tracks
-takes 17-29 s (z3) and 59-74 s (CP-SAT) for a core of about 140 names, AND2 and
-OR2 at 17 about 3 s (z3) and 12-17 s (CP-SAT).
+Both back ends reach the same optimum on the small cells (AND2: objective 353;
+z3 and CP-SAT in 10 descent steps each). On the adder the descent stops where a
+step runs out of its work limit, neither proven optimal: z3 after 2 steps at
+objective 2426, CP-SAT after 21 steps at 2414; most of CP-SAT's time is that
+descent. The adder's whole model, for comparison, gave z3 no answer within 2 x
+10^9 rlimit units (546 s, measured on a stress case of the same shape before the
+adder existed) and CP-SAT its first solution after 265 s: the fixed orders are
+what makes it fit. Proving a pitch unsat takes the whole model with its minimal
+core (one check per name): `rs_ecrl_buf_1` at 14 tracks takes 18 s (z3) and 62
+s (CP-SAT) for a core of about 140 names; where a pin window misses the band
+(AND2, OR2 and XOR2 at 17, the adder at 21) the core is that one name, in 0.4
+to 3.4 s for the small cells and 12 s (z3) / 45 s (CP-SAT) for the adder, most
+of it reading the adder's whole model.
 
-The AND2 and OR2 need pair 1's complement window (tracks 10-11) inside the band,
-hence 18. The library pitch is larger because it is chosen for the merged full
-adder.
+The AND2, OR2 and XOR2 need pair 1's complement window (tracks 10-11) to reach
+into the band, hence 18; the adder needs pair 2's (tracks 14-15), hence 22, the
+library pitch (below).
 
 ## Parasitics are energy
 
@@ -289,36 +359,58 @@ is gone likely pulled X_N, the gate of X's pull-up, below ground while X fell.
 *`rs_ecrl_and2_1_taps`: the series stack's inner node has no contact (its
 diffusion is the connection); B and B_N enter on window pair 1.*
 
-## Why 24 tracks: the merged full adder fits
+## Why 22 tracks: the merged full adder, measured
 
-The ECRL full adder produces sum and carry in one phase (one cell, one PC): two
-cross-coupled pull-up pairs over two dual-rail nMOS trees.
+The ECRL full adder `rs_ecrl_fa_1` produces sum and carry in one phase (one
+cell, one PC): two cross-coupled pull-up pairs over two dual-rail nMOS trees
+(`schematics/rs_ecrl_fa_1.spice`).
 
 | part | devices |
 |---|---|
 | sum tree (XOR3, dual rail, shared): level CI 2, level B 4, level A 4 | 10 nfet |
 | carry tree (majority, dual rail): A.B + CI.(A+B) and its complement | 10 nfet |
 | pull-ups: one cross-coupled pair for S/S_N, one for CO/CO_N | 4 pfet |
-| **total** | **24** |
+| **total** | **24**, all 0.42/0.15 um |
 
-Devices lie side by side in the strips, so the device count sets the width
-(about 20 gate columns of 0.68 um plus diffusion breaks), not the pitch: the
-stress case of this shape places at 24 tracks 26 slots wide (18.7 um), its
-pull-ups after the pull-down strip. The pitch must hold the data band's worst vertical cut:
+Minimum width is enough: on the hand schematic, with inputs driven from the
+phase before (falling back to half swing at the cell's crest), the three-high
+sum stacks hold the low rail under 0.01 V and the high rail reaches 1.80 V at
+the crest at tt 27 C and at ss -40 C (`tests/sim_schematics.rs`).
 
-| need in the data band | li1 tracks | met1 tracks |
+![rs_ecrl_fa_1 at 22 tracks](slice_fa.png)
+
+*`rs_ecrl_fa_1` as generated at 22 tracks, 18.70 x 7.48 um (26 slots): the
+pull-down strip in the two Euler trails of candidate order 10 (the sum tree's
+upper levels and CI, then the CO_N half of the carry; after one break the CO
+half, the rest of the carry and the sum tree's CI_N device), the two pull-up
+pairs (S, CO) after the strip; inputs enter on the left on window pairs 0-2, S
+and CO leave on the right on pairs 0 and 2. The tree-by-tree orders place it at
+23 to 25 tracks but run out of their work limit at 22.*
+
+The earlier estimate asked for 24 tracks: 10 of the 13 band tracks at the worst
+cut, one spare. The generated adder shows what it really takes:
+
+| measured on the adder at 22 tracks (band 4-14, 11 tracks) | li1 | met1 |
 |---|---|---|
-| inputs A, A_N, B, B_N, CI, CI_N (span the cell; li1 is cut by straps) | - | 6 |
-| outputs S, S_N, CO, CO_N to the right edge | - | 4 |
-| tree nodes joining branches (sum 4, carry 2) | 6 | - |
-| cross-couplings (two pairs) | 4 | - |
-| **worst cut** | **10** | **10** |
-| available (tracks 4-16) | 13 | 13 |
+| tracks used anywhere in the cell | 8 | 11 |
+| worst vertical cut (column 8: all six inputs, S, three sum-tree nodes) | 3 | 10 |
+| gate pads (one per device) | 24, on 9 of the 11 tracks | - |
 
-Gate pads reuse tracks from column to column (only pads of one column must keep 2
-tracks apart), and the three input pairs need three pin-window pairs: 12 tracks,
-4-15, inside the 13-track band. The pull-down strip keeps 3 tracks (W up to
-0.95 um for the three-high series stacks), and the pull-up strip, its margin, the
-five met2 tracks and the top margin take 7. 1 + 3 + 13 + 7 = 24 tracks. A pitch of
-23 would lose the spare band track that the adder's window pair 2 and its tree
-nodes share; 24 is the smallest whole pitch with one to spare.
+Met1 carries the long wires, li1 only short joins between straps, since a li1
+wire may not cross another net's strap or pass within a track of its pads. The
+pin windows set the floor: window pair 2 (CI and CO, tracks 12-15) needs its
+complement window to reach into the band, so the band must end at track 14 or
+higher, which is pitch 22 (band 4 to pitch - 8). At 21 the band ends at 13, CI_N
+and CO_N cannot leave the cell, and the whole model says so in one name
+(`pitch_window_pin_CI_N_l`). At 22 CI_N and CO_N both use track 14, the lower
+track of their window (their bars still cover 14-15 at the edges, over the
+margin track, clean in both DRC tools). So **22 is the smallest pitch at which
+every cell of the library places and draws clean** (each cell's smallest:
+buffer 15, AND2/OR2/XOR2 18, adder 22), and the library pitch. Every cell is
+drawn at every pitch from its smallest to 22 with both back ends and passes
+both DRC tools (`tests/signoff_pitches.rs`).
+
+Area against the kit's cells (single rail, static CMOS): `rs_ecrl_fa_1` 139.9
+um2 against `sky130_fd_sc_hd__fa_1` 20.0 um2 (7.0 x), `rs_ecrl_xor2_1` 43.2 um2
+(5.78 x 7.48) against `xor2_1` 8.8 um2 (4.9 x): two rails, the cross-coupled
+pairs, the pin windows and the power band.
