@@ -322,8 +322,9 @@ The buffer as first drawn cost 8.6 fJ/cycle extracted at FO1 (tt 27 C), 4.2
 times its hand schematic, and the 0.40 fF capacitor between X and X_N alone was
 3.7 fJ of it. The rebuilt model keeps the two rails of a pair a track apart and
 minimises wire and gate-poly length, and the buffer is re-placed by it. At the
-library pitch of 22 tracks (7.48 um high), extracted at tt (Magic, `ngspice()` style, cthresh 0; wiring capacitance only, the devices'
-own is in their models; ground is VGND and the substrate), from each cell's
+library pitch of 22 tracks (7.48 um high), extracted at tt (Magic, `ngspice()`
+style, cthresh 0; wiring capacitance only, the devices' own is in their models;
+ground is VGND and the substrate), from each cell's
 `reports/<cell>.json` layout section (`make parasitics CELL=`, checked by an
 independent ngspice bench, `tests/sim_parasitics.rs`):
 
