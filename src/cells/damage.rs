@@ -265,24 +265,87 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
     }
 }
 
+/// The good placement `good` read as one of `altered` (the same devices, the
+/// stack's two gate nets exchanged): each of the two gate pads moves onto the
+/// wire that held the other's pad, on its track, and every wire's ends are
+/// fitted to its terminals again. The checker judges it (a stretched wire may
+/// meet another).
+fn pads_exchanged(altered: &Problem, good: &crate::place::Solution, st: Stack) -> crate::place::Solution {
+    let terms = altered.terminals();
+    let gate = |a: usize| terms.iter().position(|t| t.kind == TermKind::Gate(a)).expect("a gate terminal");
+    let (t1, t2) = (gate(st.first), gate(st.second));
+    let mut s = good.clone();
+    let on = |t: usize| good.attach.iter().filter(|(u, _)| *u == t).map(|&(_, id)| id).collect::<Vec<_>>();
+    let (w1, w2) = (on(t1), on(t2));
+    s.attach.retain(|(u, _)| *u != t1 && *u != t2);
+    for id in &w2 {
+        s.attach.insert((t1, *id));
+    }
+    for id in &w1 {
+        s.attach.insert((t2, *id));
+    }
+    if let (Some(a), Some(b)) = (w2.first(), w1.first()) {
+        s.places[st.first].pad = good.segs[a].track;
+        s.places[st.second].pad = good.segs[b].track;
+    }
+    // Each wire spans exactly its terminals' columns.
+    let mut span: std::collections::BTreeMap<crate::place::SegId, (i64, i64)> = Default::default();
+    for &(t, id) in &s.attach {
+        let c = s.term_col(altered, &terms[t]);
+        let e = span.entry(id).or_insert((c, c));
+        *e = (e.0.min(c), e.1.max(c));
+    }
+    for (id, sg) in s.segs.iter_mut() {
+        if let Some(&(lo, hi)) = span.get(id) {
+            (sg.lo, sg.hi) = (lo, hi);
+        }
+    }
+    s
+}
+
 /// The cell `name` drawn by the placement model from its hand schematic
 /// with the gate nets of its first series stack of two different gates
 /// exchanged, at the library's pitch and back end; with its `_taps`.
 fn stack_gates_exchanged(b: &BuiltLibrary, name: &str, run_dir: &Path) -> Result<(Cell, Cell)> {
-    let (_, problem, ..) = b.placements.iter().find(|p| p.0 == name).context("no placement for the cell")?;
-    let st = *series_stacks(problem)
-        .iter()
-        .find(|s| problem.devices[s.first].g != problem.devices[s.second].g)
-        .with_context(|| format!("{name}: no series stack of two different gates"))?;
+    let (_, problem, good, _) = b.placements.iter().find(|p| p.0 == name).context("no placement for the cell")?;
+    let stacks: Vec<Stack> = series_stacks(problem).into_iter().filter(|s| problem.devices[s.first].g != problem.devices[s.second].g).collect();
+    if stacks.is_empty() {
+        bail!("{name}: no series stack of two different gates");
+    }
     let spec = super::cell_spec(name)?;
-    let mut sub = crate::spice::read_cell(&crate::paths::schematic(name), name)?;
+    let schematic = crate::spice::read_cell(&crate::paths::schematic(name), name)?;
     // The problem's devices are the schematic's, in order.
-    let (g1, g2) = (sub.devices[st.first].g.clone(), sub.devices[st.second].g.clone());
-    sub.devices[st.first].g = g2;
-    sub.devices[st.second].g = g1;
+    let altered = |st: Stack| {
+        let mut sub = schematic.clone();
+        let (g1, g2) = (sub.devices[st.first].g.clone(), sub.devices[st.second].g.clone());
+        sub.devices[st.first].g = g2;
+        sub.devices[st.second].g = g1;
+        sub
+    };
     std::fs::create_dir_all(run_dir)?;
-    let built = super::build_subckt(&spec, &sub, b.pitch, b.backend, run_dir)
-        .with_context(|| format!("{name} with the gates of its stack exchanged"))?;
+    // Drawn from the altered schematic, starting from the good cell with the
+    // two pads exchanged (the fault is in the wiring; a search from scratch
+    // may not finish for the full adder): the first stack whose exchange our
+    // checker passes as it is, else the first stack placed near the good
+    // cell by the solver.
+    let mut pick = (stacks[0], None);
+    for &st in &stacks {
+        let q = super::pose(&spec, &altered(st), b.pitch)?;
+        let start = pads_exchanged(&q, good, st);
+        if crate::place::check::check(&q, &start).is_ok() {
+            pick = (st, Some(start));
+            break;
+        }
+    }
+    let (st, start) = pick;
+    let sub = altered(st);
+    let start = match start {
+        Some(s) => s,
+        None => pads_exchanged(&super::pose(&spec, &sub, b.pitch)?, good, st),
+    };
+    let built = super::build_subckt_near(&spec, &sub, b.pitch, b.backend, run_dir, Some(&start)).with_context(|| {
+        format!("{name} with the gates of its stack {} / {} exchanged", problem.devices[st.first].name, problem.devices[st.second].name)
+    })?;
     let taps = super::structures::taps(&built.drawn.cell, &built.drawn.pc_bar_x, b.pitch);
     Ok((built.drawn.cell, taps))
 }

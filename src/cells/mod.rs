@@ -123,14 +123,52 @@ pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> R
 /// `build` on a schematic already read (and checked against `spec`'s pins):
 /// the planted faults draw an altered copy of a hand schematic this way.
 pub fn build_subckt(spec: &CellSpec, sub: &spice::Subckt, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Built> {
+    build_subckt_near(spec, sub, pitch, backend, run_dir, None)
+}
+
+/// The placement problem of `sub` (a schematic of `spec`'s pins) at `pitch`.
+pub fn pose(spec: &CellSpec, sub: &spice::Subckt, pitch: i64) -> Result<Problem> {
     let template = Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND };
     if template.band_hi() < template.band_lo {
         bail!("unsat: pitch {pitch} tracks leaves no data band for {} (binding: pitch_band)", spec.name);
     }
     let pins: Vec<(&str, Side, (i64, i64))> =
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
-    let problem = Problem::from_schematic(sub, template, &["PC", "VGND", "VPB"], &pins, &spec.complement_suffix)?;
-    match place(&problem, backend, run_dir)?.0 {
+    Problem::from_schematic(sub, template, &["PC", "VGND", "VPB"], &pins, &spec.complement_suffix)
+}
+
+/// `build_subckt`, starting from `first`, a placement of the same devices
+/// (an altered copy of the good cell's): taken as it is when our checker
+/// passes it, else its device order is tried first under a fixed order's
+/// work limit; the usual candidates and the whole model after that.
+pub fn build_subckt_near(
+    spec: &CellSpec,
+    sub: &spice::Subckt,
+    pitch: i64,
+    backend: Backend,
+    run_dir: &Path,
+    first: Option<&crate::place::Solution>,
+) -> Result<Built> {
+    let problem = pose(spec, sub, pitch)?;
+    let near = match first {
+        Some(s) if s.places.len() == problem.devices.len() && check::check(&problem, s).is_ok() => Answer::Sat(s.clone()),
+        Some(s) if s.places.len() == problem.devices.len() => {
+            let mut q = problem.clone();
+            q.fixed = Some(crate::place::Fixed { places: s.places.iter().map(|pl| Some((pl.slot, pl.flip))).collect(), width: Some(s.width) });
+            q.cell = format!("{}.near", problem.cell);
+            let limit = crate::place::solve::order_limit(backend);
+            match crate::place::order::valid(&q, q.fixed.as_ref().unwrap()) {
+                true => crate::place::solve::solve_limited(&q, backend, run_dir, Some(limit))?,
+                false => Answer::Unknown,
+            }
+        }
+        _ => Answer::Unknown,
+    };
+    let answer = match near {
+        Answer::Sat(s) => Answer::Sat(s),
+        _ => place(&problem, backend, run_dir)?.0,
+    };
+    match answer {
         Answer::Unknown => bail!(
             "{}: no answer at a pitch of {pitch} tracks within the solver's work limit (neither sat nor unsat)",
             spec.name
