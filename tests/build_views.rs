@@ -187,8 +187,13 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
     }
     let dir = paths::run_dir("test-views", "labels-damage").unwrap();
     let damaged = cells::damage::damaged(&b, &dir).unwrap();
-    // every kind in every cell, the series-stack kinds but in the buffer
-    assert_eq!(damaged.len(), 2 * (b.placements.len() * cells::damage::KINDS.len() - 2));
+    // every kind in every cell, the two series-stack kinds but in the cells
+    // with no series stack: the buffer, and XOR2 (each node of its shared tree
+    // joins three devices)
+    let unstacked: Vec<&str> = b.placements.iter().filter(|(_, p, ..)| cells::damage::series_stacks(p).is_empty()).map(|x| x.0.as_str()).collect();
+    assert_eq!(unstacked, ["rs_ecrl_buf_1", "rs_ecrl_xor2_1"]);
+    let n_damaged = 2 * (b.placements.len() * cells::damage::KINDS.len() - 2 * unstacked.len());
+    assert_eq!(damaged.len(), n_damaged);
     for d in damaged {
         written.push((format!("damage {} {}", d.kind, d.top), views::gds::bytes(&d.lib).unwrap()));
     }
@@ -197,7 +202,7 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
         let lib = rotary_slice::cli::build::cell_library(&spec.name, tp::PITCH_TRACKS, Backend::Z3, &dir).unwrap();
         written.push((format!("make cell {}", spec.name), views::gds::bytes(&lib).unwrap()));
     }
-    assert_eq!(written.len(), b.tops.len() + 2 * (b.placements.len() * cells::damage::KINDS.len() - 2) + b.placements.len());
+    assert_eq!(written.len(), b.tops.len() + n_damaged + b.placements.len());
     for (what, bytes) in &written {
         let bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
         assert!(bad.is_empty(), "{what}: {bad:#?}");
