@@ -80,6 +80,8 @@ fn every_kind_is_planted_in_every_cell_it_applies_to() {
     assert_eq!(stack("rs_ecrl_buf_1"), Vec::<String>::new());
     assert_eq!(stack("rs_ecrl_and2_1"), ["xn_stack_ab"]);
     assert_eq!(stack("rs_ecrl_or2_1"), ["x_stack_ab"]);
+    assert_eq!(stack("rs_ecrl_xor2_1"), Vec::<String>::new());
+    assert_eq!(stack("rs_ecrl_fa_1"), ["c_ab", "c_abn"]);
     let mut want = Vec::new();
     for kind in damage::KINDS {
         for c in cells() {
@@ -164,9 +166,21 @@ fn cross_coupled_gate_link_cut_is_caught_by_lvs() {
     lvs_catches("gate_link_cut", &cells());
 }
 
-/// The cells with a series stack.
-fn stacked() -> Vec<String> {
-    cells().into_iter().filter(|c| c != "rs_ecrl_buf_1").collect()
+/// The cells that `kind` applies to (damage::applies: a series stack of two
+/// devices; the buffer and the XOR2 have none, the XOR2's lower nodes join
+/// three devices), posed as the library poses them.
+fn stacked(kind: &str) -> Vec<String> {
+    let out: Vec<String> = cells::library_cells()
+        .unwrap()
+        .into_iter()
+        .filter(|spec| {
+            let sub = rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(&spec.name), &spec.name).unwrap();
+            damage::applies(kind, &cells::pose(spec, &sub, tp::PITCH_TRACKS).unwrap())
+        })
+        .map(|spec| spec.name)
+        .collect();
+    assert_eq!(out, ["rs_ecrl_and2_1", "rs_ecrl_or2_1", "rs_ecrl_fa_1"], "{kind}");
+    out
 }
 
 /// A and B exchanged on AND2's series stack (A_N and B_N on OR2's): the cell
@@ -176,14 +190,14 @@ fn stacked() -> Vec<String> {
 /// and B exchanged (same device and net counts), and it fails on the pins.
 #[test]
 fn stack_gates_exchanged_are_caught_by_lvs_only() {
-    for (c, t, lone) in lvs_catches("stack_gates_exchanged", &stacked()) {
+    for (c, t, lone) in lvs_catches("stack_gates_exchanged", &stacked("stack_gates_exchanged")) {
         for r in [&t, &lone] {
             let n = &r.report;
             assert_eq!((n.layout_devices, n.layout_nets), (n.schematic_devices, n.schematic_nets), "{c}: {}", r.summary());
             assert!(!n.pins_equivalent || n.unmatched_pin_rows > 0, "{c}: not caught on the pins:\n{}", r.summary());
         }
     }
-    let jobs: Vec<(String, &str)> = stacked().into_iter().flat_map(|c| [(c.clone(), "magic"), (c, "klayout")]).collect();
+    let jobs: Vec<(String, &str)> = stacked("stack_gates_exchanged").into_iter().flat_map(|c| [(c.clone(), "magic"), (c, "klayout")]).collect();
     let misses: Vec<String> = two_at_a_time(jobs, |(c, tool)| {
         let t = taps(c);
         let gds = damage_gds("stack_gates_exchanged", &t);
@@ -201,7 +215,7 @@ fn stack_gates_exchanged_are_caught_by_lvs_only() {
 /// LVS fails, with one net more in the layout (the node in two pieces).
 #[test]
 fn series_node_cut_is_caught_by_lvs() {
-    for (c, t, lone) in lvs_catches("series_node_cut", &stacked()) {
+    for (c, t, lone) in lvs_catches("series_node_cut", &stacked("series_node_cut")) {
         for r in [&t, &lone] {
             assert!(r.report.layout_nets > r.report.schematic_nets, "{c}: the open adds no net:\n{}", r.summary());
         }
