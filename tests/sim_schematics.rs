@@ -29,8 +29,34 @@ fn vectors(c: &CellEntry) -> Vec<BTreeMap<String, bool>> {
         .collect()
 }
 
+/// A rail at the crest is where it must be: at least `hi` when its function
+/// is true, at most `lo` when false (spec [swing], of the amplitude).
+fn at_level(v: f64, high: bool, hi: f64, lo: f64) -> bool {
+    if high {
+        v >= hi
+    } else {
+        v <= lo
+    }
+}
+
+/// The gate on both sides and of both kinds of rail: 1 mV past each limit fails.
+#[test]
+fn a_rail_1mv_past_the_swing_limits_fails() {
+    let spec = Spec::load().unwrap();
+    let amp = spec.power_clock.amplitude_v;
+    let (hi, lo) = (spec.swing.ecrl_high_min_frac * amp, spec.swing.ecrl_low_max_frac * amp);
+    assert!(at_level(hi, true, hi, lo) && !at_level(hi - 1e-3, true, hi, lo));
+    assert!(at_level(lo, false, hi, lo) && !at_level(lo + 1e-3, false, hi, lo));
+}
+
 /// The schematics at one process corner and temperature; returns the misses.
 fn schematics_at(corner: &str, temp_c: f64) -> Vec<String> {
+    schematics_with(corner, temp_c, None)
+}
+
+/// `schematics_at`, with one cell's schematic replaced by `planted` (cell,
+/// file defining a subckt of the same name), e.g. a damaged copy.
+fn schematics_with(corner: &str, temp_c: f64, planted: Option<(&str, std::path::PathBuf)>) -> Vec<String> {
     let spec = Spec::load().unwrap();
     let kit = Kit::find(&spec.kit.name).unwrap();
     let lib = &spec.library;
@@ -88,7 +114,13 @@ fn schematics_at(corner: &str, temp_c: f64) -> Vec<String> {
         title: format!("every hand schematic at every input vector, {corner} {temp_c} C"),
         models: Models::of_kit(&kit, corner).unwrap(),
         temp_c,
-        includes: cells.iter().map(|c| paths::schematic(&c.name)).collect(),
+        includes: cells
+            .iter()
+            .map(|c| match &planted {
+                Some((name, file)) if *name == c.name => file.clone(),
+                _ => paths::schematic(&c.name),
+            })
+            .collect(),
         circuit,
         tran_step_s: 0.1e-9,
         tran_stop_s: crest + 1e-9,
@@ -99,7 +131,8 @@ fn schematics_at(corner: &str, temp_c: f64) -> Vec<String> {
         control: vec![],
         expect: vec![],
     };
-    let dir = paths::run_dir("test-sim", &format!("schematics-{corner}-{temp_c}")).unwrap();
+    let tag = planted.as_ref().map_or(String::new(), |(n, _)| format!("-planted-{n}"));
+    let dir = paths::run_dir("test-sim", &format!("schematics-{corner}-{temp_c}{tag}")).unwrap();
     let out = ngspice::run(&dir, &deck).unwrap();
     let hi = spec.swing.ecrl_high_min_frac * amp;
     let lo = spec.swing.ecrl_low_max_frac * amp;
@@ -107,7 +140,7 @@ fn schematics_at(corner: &str, temp_c: f64) -> Vec<String> {
     for (name, cell, v, rail, high) in &expect {
         let got = out.get(name).unwrap();
         println!("{corner} {temp_c} C {cell} {v:?}: {rail} = {got:.3} V (want {})", if *high { "high" } else { "low" });
-        if (*high && got < hi) || (!*high && got > lo) {
+        if !at_level(got, *high, hi, lo) {
             bad.push(format!("{corner} {temp_c} C {cell} {v:?}: {rail} = {got:.3} V, want {} (run {})", if *high { format!(">= {hi:.2}") } else { format!("<= {lo:.2}") }, dir.display()));
         }
     }
@@ -124,4 +157,37 @@ fn each_schematic_computes_its_function_at_the_crest_tt_27c() {
 fn each_schematic_computes_its_function_at_the_crest_ss_cold() {
     let bad = schematics_at("ss", -40.0);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
+}
+
+/// A planted fault of the request: the XOR2 with its input A's true and
+/// complement rails exchanged inside the cell (an XNOR) must fail, at every
+/// input vector, on both output rails.
+#[test]
+fn the_xor2_with_its_a_rails_exchanged_fails() {
+    let cell = "rs_ecrl_xor2_1";
+    let text = std::fs::read_to_string(paths::schematic(cell)).unwrap();
+    let mut sub = spice::read_cell(&paths::schematic(cell), cell).unwrap();
+    let mut swapped = 0;
+    for d in sub.devices.iter_mut() {
+        match d.g.as_str() {
+            "A" => d.g = "A_N".into(),
+            "A_N" => d.g = "A".into(),
+            _ => continue,
+        }
+        swapped += 1;
+    }
+    assert_eq!(swapped, 4, "{text}");
+    let dir = paths::run_dir("test-sim", "planted-xor2-a-rails").unwrap();
+    let file = dir.join(format!("{cell}.spice"));
+    let mut deck = format!(".subckt {} {}\n", sub.name, sub.pins.join(" "));
+    for d in &sub.devices {
+        deck.push_str(&format!("{} {} {} {} {} {} w={} l={}\n", d.name, d.d, d.g, d.s, d.b, d.model, d.w_um, d.l_um));
+    }
+    deck.push_str(&format!(".ends {}\n", sub.name));
+    std::fs::write(&file, deck).unwrap();
+    let bad = schematics_with("tt", 27.0, Some((cell, file)));
+    let missed: Vec<&String> = bad.iter().filter(|m| m.contains(cell)).collect();
+    // 4 vectors x 2 rails, and no other cell disturbed.
+    assert_eq!(missed.len(), 8, "{}", bad.join("\n"));
+    assert_eq!(bad.len(), 8, "{}", bad.join("\n"));
 }
