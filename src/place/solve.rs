@@ -86,25 +86,85 @@ pub fn solve_limited(p: &Problem, backend: Backend, run_dir: &Path, limit: Optio
         bail!("{}: the solver's Python venv is missing; run `make venv`", py.display());
     }
     let script = crate::paths::root().join("solver").join("solve.py");
-    let out = Command::new(&py)
-        .arg(&script)
-        .arg("--backend")
-        .arg(backend.flag())
-        .args(limit.map(|l| vec!["--limit".to_string(), l.to_string()]).unwrap_or_default())
-        .arg(&file)
-        .output()
-        .with_context(|| format!("cannot run {}", script.display()))?;
-    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
+    let script_text = std::fs::read(&script).with_context(|| format!("{}: cannot read", script.display()))?;
+    let cache = Cache::new(&smt, backend, limit, &script_text);
+    let stdout = match cache.get() {
+        Some(answer) => answer,
+        None => {
+            let out = Command::new(&py)
+                .arg(&script)
+                .arg("--backend")
+                .arg(backend.flag())
+                .args(limit.map(|l| vec!["--limit".to_string(), l.to_string()]).unwrap_or_default())
+                .arg(&file)
+                .output()
+                .with_context(|| format!("cannot run {}", script.display()))?;
+            let stdout = String::from_utf8_lossy(&out.stdout).to_string();
+            if out.status.code() != Some(3) && !out.status.success() {
+                std::fs::write(run_dir.join("answer.json"), &stdout).ok();
+                bail!("solver failed on {}: {}", file.display(), String::from_utf8_lossy(&out.stderr));
+            }
+            cache.put(&stdout);
+            stdout
+        }
+    };
     std::fs::write(run_dir.join("answer.json"), &stdout).ok();
-    if out.status.code() == Some(3) {
-        return Ok(Answer::Unknown);
-    }
-    if !out.status.success() {
-        bail!("solver failed on {}: {}", file.display(), String::from_utf8_lossy(&out.stderr));
-    }
     let v: Value = serde_json::from_str(stdout.trim())
         .with_context(|| format!("solver answer for {} is not JSON: {stdout}", file.display()))?;
+    if v.get("status").and_then(|s| s.as_str()) == Some("unknown") {
+        return Ok(Answer::Unknown);
+    }
     read_answer(p, &v)
+}
+
+/// The solver's answers kept by the exact question they answer, in
+/// build/cache/solve: the script is deterministic (fixed seeds, work limits
+/// by count), so the same model text, back end, limit and script give the
+/// same answer, and the library's cells are placed once per build instead of
+/// once per test binary. A hit needs the stored model text and script to be
+/// byte-equal to the ones asked about; a cached answer is read and checked in
+/// Rust exactly as a fresh one.
+struct Cache {
+    dir: std::path::PathBuf,
+    stem: String,
+    key: String,
+    smt: String,
+}
+
+impl Cache {
+    fn new(smt: &str, backend: Backend, limit: Option<u64>, script: &[u8]) -> Cache {
+        use std::hash::{Hash, Hasher};
+        let mut h = std::collections::hash_map::DefaultHasher::new();
+        (smt, backend.flag(), limit, script).hash(&mut h);
+        let mut hs = std::collections::hash_map::DefaultHasher::new();
+        script.hash(&mut hs);
+        Cache {
+            dir: crate::paths::build().join("cache").join("solve"),
+            stem: format!("{:016x}", h.finish()),
+            key: format!("backend {} limit {limit:?} script {:016x} {}\n", backend.flag(), hs.finish(), script.len()),
+            smt: smt.to_string(),
+        }
+    }
+    fn get(&self) -> Option<String> {
+        let f = |ext: &str| self.dir.join(format!("{}.{ext}", self.stem));
+        let key = std::fs::read_to_string(f("key")).ok()?;
+        let smt = std::fs::read_to_string(f("smt2")).ok()?;
+        (key == self.key && smt == self.smt).then(|| std::fs::read_to_string(f("json")).ok())?
+    }
+    /// Written to temporary names and renamed, answer last, so that a
+    /// reader never takes a half-written entry.
+    fn put(&self, answer: &str) {
+        if std::fs::create_dir_all(&self.dir).is_err() {
+            return;
+        }
+        let tmp = format!("{}.{}", self.stem, std::process::id());
+        for (ext, text) in [("key", self.key.as_str()), ("smt2", self.smt.as_str()), ("json", answer)] {
+            let t = self.dir.join(format!("{tmp}.{ext}"));
+            if std::fs::write(&t, text).is_err() || std::fs::rename(&t, self.dir.join(format!("{}.{ext}", self.stem))).is_err() {
+                return;
+            }
+        }
+    }
 }
 
 fn get_int(m: &BTreeMap<String, Value>, k: &str) -> Result<i64> {
