@@ -137,7 +137,12 @@ It prints one JSON object: `{"status":"sat","backend":..,"model":{..}}` or
 in it is needed for the conflict. For a bad file it exits non-zero, and the
 message names the file and says what is wrong. Seeds are fixed and work limits
 are counts (z3 rlimit, CP-SAT conflicts), so a run gives the same answer every
-time. The SMT-LIB2 cases it is tested on are in `tests/cases/smt/`.
+time. `rotary` keeps each answer in `build/cache/solve/`, under the exact
+question (model text, back end, work limit and the script's text), and reads
+it back instead of solving the same model again: a build and every test binary
+after it place the full adder once. The answer is checked in Rust either way;
+`make clean` empties the cache. The SMT-LIB2 cases it is tested on are in
+`tests/cases/smt/`.
 
 ## Tests and fixtures
 
