@@ -49,13 +49,17 @@ written under a temporary name and renamed when complete).
   The committed files are made from the extractions.
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section = the
   corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
-* One ngspice run per point measures everything (model loading costs about 5 s):
+* One ngspice run per point measures everything (model loading cost about 5 s,
+  measured 2026-12-16 on the 24-track layout):
   7 delay transients, where a transition reaches max_transition within the table
   7 more delay transients for each output (the search for its max_capacitance,
   below), and 16 bisections of 20 transients each, with `alter` between them.
-  CPU time is about 40 s a point, about 65 s where both outputs' max_capacitance
-  is searched (tt -40 C, ss -40 C, ss 27 C); the six CI points take about 3.5
-  minutes on two cores.
+  CPU time is about 55 to 75 s a point, 80 to 140 s where both outputs'
+  max_capacitance is searched (tt -40 C, ss -40 C, ss 27 C); the six CI points
+  took 4 minutes on two cores (450 s of CPU). Measured 2026-12-17 on the 22-track
+  layout with `rotary lib all` and `rotary lib characterize`, on a shared machine
+  where the same point took up to 1.8 times as long from one run to the next (on
+  2026-12-16, at 24 tracks: about 40 s, 65 s and 3.5 minutes).
 
 ## Stimulus
 
@@ -129,19 +133,23 @@ step at least 0.025 % of the bracket's upper end inside it, 7 steps (`charz::
 CAP_ITERATIONS`), each step a full delay transient of the same pattern with the
 same measurements. The passing side of the final bracket is written; the fold
 refuses a final bracket wider than 0.1 % of it (`CAP_REL_WIDTH`), so a search that
-did not close stops the run. Measured: 3 to 5 steps close the bracket within
-0.025 %, 7 leave about 3e-5 (0.0002 fF at 6.28 fF), the transitions' own
-numerical noise (about 0.3 ps). Numbers: `r_mc_x`, `r_mc_x_hi` (final bracket),
+did not close stops the run. Measured in the runs that reproduce the committed
+files (`rotary lib all`, 22 tracks, byte-identical output): 4 to 6 steps close the
+bracket within 0.025 %, 7 leave 1.6e-5 to 6.3e-5 (0.0002 fF at 12.76 fF,
+0.0004 fF at 5.95 fF, where the fall_transition moves by 0.7 ps across it), near
+the transitions' own numerical noise (about 0.3 ps, measured 2026-12-16 at 24
+tracks). Numbers: `r_mc_x`, `r_mc_x_hi` (final bracket),
 `r_mc_x_lo0`, `r_mc_x_hi0` (table bracket) and each step's `mcv`, `w` (load,
 worst transition) in `build/runs/charz/<point>/ngspice.log`.
 
 **Not the table's interpolation.** Between two table loads the transition is
 convex in the load, so the table's straight line lies above the simulated curve
-and reaches 20 ns earlier: at ss -40 C the line crosses 20 ns at 5.954 fF (X) while
-the simulation does at 6.277 fF, 5.4 % further (and the line gives 20.49 ns at
-6.277 fF). max_capacitance is the simulated value, the one an independent bench
+and reaches 20 ns earlier: at ss -40 C the line between the table's 4 and 8 fF
+crosses 20 ns at 5.654 fF (X) while the simulation does at 5.953 fF, 5.3 % further
+(and the line gives 20.51 ns at 5.953 fF); for X_N, 6.225 fF against 6.539 fF (5.0 %).
+max_capacitance is the simulated value, the one an independent bench
 finds within 5 %. STA interpolates the table, so at ss -40 C it may report a
-max_transition violation on X between 5.95 and 6.28 fF: a conservative answer.
+max_transition violation on X between 5.65 and 5.95 fF: a conservative answer.
 The check of a Liberty file against itself (`views::liberty::
 max_capacitance_issues`) therefore uses the table's own points: every transition
 at the table loads up to max_capacitance is within max_transition (then so is the
@@ -162,22 +170,24 @@ power-clock), so its capacitance does not count. `tests/lib_spec.rs`
 `liberty_max_capacitance_meets_the_fo4_floor` judges it as the UNMET figure
 `liberty-fo4-floor/rs_ecrl_buf_1`, one point per `<corner>_<temp>/<pin>`.
 
-Measured (extraction with the pull-up strip at y = 5.930 um):
+Measured (the committed files: extraction of the 22-track layout, 7.48 um high,
+p+ pull-up strip from y = 5.250 um):
 
 | point | max_capacitance X | max_capacitance X_N | worst transition at 20 fF (X) | FO4 floor | floor |
 |-------|------|------|------|------|------|
-| tt -40 C | 13.3184 fF | 13.5393 fF | 24.29 ns | 6.1960 fF | met |
-| tt 27 C | 20 fF | 20 fF | 17.20 ns | 6.1796 fF | met |
-| tt 125 C | 20 fF | 20 fF | 16.04 ns | 6.0872 fF | met |
-| ss -40 C | 6.2769 fF | 6.4793 fF | 49.18 ns | 6.7616 fF | **missed** |
-| ss 27 C | 18.6798 fF | 19.0944 fF | 20.50 ns | 6.7512 fF | met |
-| ss 125 C | 20 fF | 20 fF | 16.64 ns | 6.7012 fF | met |
+| tt -40 C | 12.7558 fF | 13.4620 fF | 24.77 ns | 5.9636 fF | met |
+| tt 27 C | 20 fF | 20 fF | 17.25 ns | 5.9592 fF | met |
+| tt 125 C | 20 fF | 20 fF | 16.04 ns | 5.9564 fF | met |
+| ss -40 C | 5.9531 fF | 6.5388 fF | 54.48 ns | 6.5392 fF | **missed** (X and X_N) |
+| ss 27 C | 18.1484 fF | 19.0750 fF | 20.72 ns | 6.5248 fF | met |
+| ss 125 C | 20 fF | 20 fF | 16.65 ns | 6.5192 fF | met |
 
 The transition that binds is always the recovered output's fall_transition: the
 pFET that returns the charge into the falling PC is nearly off near the 50 % point
-in the cold, and the slower the corner the earlier (ss -40 C: 17.0 ns at 4 fF,
-23.1 ns at 8 fF). At ss -40 C the cell drives 4.4 copies of itself with no wire
-(6.28 fF / 1.44 fF) but not four and 1 fF of wire.
+in the cold, and the slower the corner the earlier (ss -40 C: 17.2 ns at 4 fF,
+24.0 ns at 8 fF). At ss -40 C X drives 4.3 copies of itself with no wire
+(5.95 fF / 1.3848 fF) and X_N 4.7 (6.54 fF), but neither drives four and 1 fF of
+wire (6.5392 fF): X misses the floor by 0.59 fF, X_N by 0.0004 fF.
 
 ## Setup and hold (pins A and A_N, against PC's rising edge)
 
@@ -191,13 +201,14 @@ high tracks the clock, at or above 0.9 x V(PC) at every instant (spec `[swing]`
 `ecrl_track_frac`), and the other output stays at or below 0.1 x A
 (`ecrl_low_max_frac`).
 
-**Bisection.** Transients of 1.75 periods with a 50 ps maximum step
-(`reltol=1e-5`; within about 10 ps of a 5 ps-step reference). Each constraint is the boundary of "correct" found by bisection on
-one rail's timing, 18 steps after checking both ends (the passing end must pass,
-the failing end must fail, else the run stops). The reported value is the passing
-side of the final interval (at most 0.35 ps from the boundary). Each bisection is
-run at output loads 0.5 fF and 20 fF; the table keeps the larger (more pessimistic)
-figure. Times are measured between 50 % crossings of A.
+**Bisection.** Transients of 1.75 periods with a 50 ps maximum step (`reltol=1e-5`;
+within about 10 ps of a 5 ps-step reference, measured 2026-12-16 on the 24-track
+layout and not repeated since). Each constraint is the boundary of "correct" found
+by bisection on one rail's timing, 18 steps after checking both ends (the passing
+end must pass, the failing end must fail, else the run stops). The reported value is
+the passing side of the final interval (at most 0.35 ps from the boundary). Each
+bisection is run at output loads 0.5 fF and 20 fF; the table keeps the larger (more
+pessimistic) figure. Times are measured between 50 % crossings of A.
 
 | figure | experiment (cycle 0 datum -> cycle 1 datum) | value |
 |--------|---------------------------------------------|-------|
@@ -233,7 +244,7 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
 * `pg_pin (VPB)`: `pg_type : nwell`, `voltage_map (VPB, 1.8)`;
   `pg_pin (VGND)`: `pg_type : primary_ground`. The cell has no DC supply pin.
 * `rs_tap_1`, the well and substrate tap, is a cell of every file: `area` from its
-  MACRO in the LEF (1.02 x 8.16 = 8.3232 um^2), `pg_pin (VPB)` (`nwell`) and
+  MACRO in the LEF (1.02 x 7.48 = 7.6296 um^2), `pg_pin (VPB)` (`nwell`) and
   `pg_pin (VGND)` (`primary_ground`), and no logic pins, so that STA and netlists
   that hold taps accept it. OpenSTA reads it with no warning.
 
@@ -249,12 +260,12 @@ on the same machine.
 
 | point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | max_capacitance X / X_N | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
 |-------|------|------|------|------|------|------|------|------|
-| tt 27 C | 1.439 / 3.748 ns | 0.088 / 1.328 ns | 17.2 ns | 20.00 / 20.00 fF | -12.57 / -18.32 ns | 38.33 / -0.39 ns | 1.21 fF | 12.0 fF |
-| tt -40 C | 2.723 / 4.915 ns | 0.115 / 4.886 ns | 24.3 ns | 13.32 / 13.54 fF | -12.54 / -18.44 ns | 37.96 / 2.22 ns | 1.21 fF | 19.6 fF |
-| tt 125 C | 0.164 / 2.214 ns | 0.072 / 0.729 ns | 16.0 ns | 20.00 / 20.00 fF | -13.07 / -17.95 ns | 38.81 / -2.06 ns | 1.21 fF | 6.2 fF |
-| ss 27 C | 2.579 / 4.902 ns | 0.141 / 3.043 ns | 20.5 ns | 18.68 / 19.09 fF | -11.12 / -18.44 ns | 37.62 / 2.11 ns | 1.34 fF | 16.4 fF |
-| ss -40 C | 3.842 / 6.058 ns | 0.211 / 17.400 ns | 49.2 ns | 6.28 / 6.48 fF | -11.28 / -18.44 ns | 37.26 / 4.31 ns | 1.35 fF | 23.4 fF |
-| ss 125 C | 0.862 / 3.346 ns | 0.105 / 1.094 ns | 16.6 ns | 20.00 / 20.00 fF | -11.30 / -18.44 ns | 38.09 / -0.98 ns | 1.34 fF | 7.5 fF |
+| tt 27 C | 1.321 / 3.711 ns | 0.081 / 1.346 ns | 17.2 ns | 20.00 / 20.00 fF | -12.63 / -18.33 ns | 38.33 / -0.69 ns | 1.24 fF | 10.5 fF |
+| tt -40 C | 2.610 / 4.880 ns | 0.107 / 5.120 ns | 24.8 ns | 12.76 / 13.46 fF | -12.62 / -18.44 ns | 37.96 / 1.96 ns | 1.24 fF | 17.4 fF |
+| tt 125 C | 0.142 / 2.177 ns | 0.066 / 0.728 ns | 16.0 ns | 20.00 / 20.00 fF | -13.11 / -17.95 ns | 38.82 / -2.33 ns | 1.24 fF | 5.4 fF |
+| ss 27 C | 2.437 / 4.855 ns | 0.128 / 3.146 ns | 20.7 ns | 18.15 / 19.08 fF | -11.17 / -18.44 ns | 37.63 / 1.80 ns | 1.38 fF | 14.2 fF |
+| ss -40 C | 3.708 / 6.012 ns | 0.195 / 20.046 ns | 54.5 ns | 5.95 / 6.54 fF | -11.34 / -18.44 ns | 37.28 / 4.04 ns | 1.38 fF | 20.3 fF |
+| ss 125 C | 0.725 / 3.297 ns | 0.096 / 1.095 ns | 16.7 ns | 20.00 / 20.00 fF | -11.36 / -18.44 ns | 38.10 / -1.22 ns | 1.38 fF | 6.4 fF |
 
 (The files are the reference; this table is a reading aid.) A setup of a falling
 rail near -18.44 ns (= -T/4) means the old datum's rail may still be at 50 % at
@@ -265,24 +276,25 @@ over evaluate includes that current.
 
 **Open point.** At -40 C (tt and ss) and at ss 27 C, the recovered output's
 fall_transition exceeds the library's max_transition (20 ns) at the heaviest loads
-(up to 49 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
+(up to 54 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
 near the 50 % point in the cold. The files say so through each pin's
-max_capacitance (the table above); at ss -40 C it misses the FO4 floor, listed in
-UNMET.md as `liberty-fo4-floor/rs_ecrl_buf_1`.
+max_capacitance (the table above); at ss -40 C both X and X_N miss the FO4 floor
+(X_N by 0.0004 fF), listed in UNMET.md as `liberty-fo4-floor/rs_ecrl_buf_1`.
 
 Cross-check: every entry type of these files is measured again by the independent
 bench (`src/indep`, section "Cross-check" below); at the six CI points they agree to
-within 0.33 %.
+within 0.20 % (`rotary sim resim`, 2026-12-17, on the committed files).
 
-**Extra corners.** `make liberty-extra` writes ff and fs at all three
-temperatures and sf at 27 and 125 C. At sf -40 C the run stops with an error: with
-8 fF or more on an output, the recovered output does not fall below 50 % of the
-amplitude before the next evaluate (the pFET that returns the charge turns off
-first), so neither the falling_edge arc nor the next rise through 50 % exists
+**Extra corners.** `make liberty-extra` writes ff and fs at all three temperatures
+and sf at 27 and 125 C (the figures here are from a run of 2026-12-17 on the
+22-track layout; the files are not committed). At sf -40 C the run stops with an
+error: with 8 fF or more on an output, the recovered output does not fall below 50 %
+of the amplitude before the next evaluate (the pFET that returns the charge turns
+off first), so neither the falling_edge arc nor the next rise through 50 % exists
 there. The characterizer refuses to tabulate it rather than write a figure that
 belongs to another cycle. Of the extra points, only sf 27 C has an output whose
-transitions reach max_transition within the table: max_capacitance 8.7996 fF (X)
-and 8.9427 fF (X_N); every other one is 20 fF.
+transitions reach max_transition within the table: max_capacitance 8.4504 fF (X) and
+8.9128 fF (X_N); every other one is 20 fF.
 
 ## Cross-check: the independent bench
 
@@ -315,8 +327,9 @@ How it measures (the definitions are the ones above; the code is its own):
   pattern's histories) stay within max_transition_ns; table_max_load_ff when they
   pass there. Otherwise the table loads bracket it and five Illinois steps (regula
   falsi that halves a stale end; one transient each, one cell copy per searched
-  output) narrow the bracket; the passing end is the value. Final brackets: 0.4 % at
-  ss -40 C, 0.14 % at tt -40 C, 0.01 % at ss 27 C.
+  output) narrow the bracket; the passing end is the value. Final brackets (X / X_N,
+  2026-12-17): 0.41 / 0.30 % at ss -40 C, 0.09 / 0.12 % at tt -40 C, 0.015 / 0.005 %
+  at ss 27 C.
 * Setup and hold: the eight experiments of the table above, at 0.5 and 20 fF, the
   larger kept; one cell copy whose pulse instants are DC sources (in ns) that `alter`
   moves. Each bisection checks both ends first (the run stops if the passing end
@@ -344,42 +357,57 @@ Misses are the UNMET figure `independent-sim/<cell>`, a point per entry
 (`tt_027C/X/cell_fall/0.5fF`), its value the relative disagreement. The delay entries
 are also held to the single-arc rule (resim_arc_rel 5 % or resim_arc_abs_ps 2 ps).
 
-Measured agreement with the files regenerated from the current extraction (largest
-disagreement over the six points, in % of the bench's figure):
+Measured agreement with the committed files and report (22-track layout;
+`rotary sim resim` at the six points, 2026-12-17; largest disagreement over the
+six points, in % of the bench's figure):
 
 | entry | largest | where |
 |-------|--------:|-------|
-| cell_rise | 0.01 | tt 125 C X_N at 0.5 fF (126.5 ps) |
-| cell_fall | 0.08 | tt 125 C X at 0.5 fF: 57.60 vs 57.56 ps (the file's 0.1 ps rounding) |
+| cell_rise | 0.02 | tt 125 C X_N at 0.5 fF (109.3 ps) |
+| cell_fall | 0.10 | tt 125 C X_N at 0.5 fF: 48.1 vs 48.05 ps (the file's 0.1 ps rounding) |
 | rise_transition, fall_transition | < 0.01 | |
-| setup rise / fall constraint | 0.33 / 0.13 | tt -40 C A_N: -12.506 vs -12.547 ns |
-| hold rise / fall constraint | 0.20 / 0.11 | tt 27 C A falling: -0.3892 vs -0.3888 ns (0.4 ps) |
+| setup rise / fall constraint | 0.20 / 0.13 | ss 27 C A_N rising: -11.131 vs -11.109 ns; tt 125 C A_N falling: -17.947 vs -17.923 ns |
+| hold rise / fall constraint | 0.20 / 0.08 | ss 27 C A rising: 37.625 vs 37.701 ns; tt 125 C A falling: -2.3268 vs -2.3248 ns (2.0 ps) |
 | capacitance (A, A_N, PC), area | < 0.01 | |
-| max_capacitance | < 0.01 | ss -40 C X: 6.2769 (charz branch) vs 6.2770 fF |
-| energy_fj_per_cycle, pc_to_x_ns | 0.04, 0.02 | |
+| max_capacitance | < 0.01 | ss -40 C X: 5.9531 (the file) vs 5.9532 fF |
+| energy_fj_per_cycle, pc_to_x_ns | 0.06, 0.02 | |
 | crest_high_v, swing_v, track_margin_v | < 0.01, < 0.01, 0.09 | |
-| low_margin_v | < 0.01 | |
+| low_margin_v | 0.03 | tt -40 C: 0.1799 vs 0.17995 V (the report's 4 decimals) |
 
 The constraints differ most because the two bisections stop on different grids (the
 characterizer's after 18 steps, the bench's at 0.1 % or 1 ps) and because the step
-matters there: the bench's bisections at a 20 ps instead of 50 ps maximum step move
-by at most 40 ps (0.33 % of a 12.5 ns setup at 20 fF), and by 0.6 ps for the hold of
-a falling rail (-0.39 ns at tt 27 C, where 5 % is 20 ps). The delay run at 5 ps
-instead of 10 ps changes no delay or transition by more than 0.004 %.
+matters there. The step's share was measured on 2026-12-16 on the 24-track layout
+as first placed (8.16 um, before the re-placement of issue 6), and not repeated
+since (no documented command changes the steps): the bench's bisections at a 20 ps
+instead of 50 ps maximum step moved by at most 40 ps (0.33 % of a 12.5 ns setup at
+20 fF), and by 0.6 ps for the hold of a falling rail (then -0.39 ns at tt 27 C,
+where 5 % is 20 ps; -0.69 ns in the committed file). The delay run at 5 ps
+instead of 10 ps changed no delay or transition by more than 0.004 %.
 
-**Near zero: the low rail.** The low rail at the crest is a few uV to 1.6 mV above
-ground, which a relative comparison cannot judge (at 4 decimals the report wrote
-0.0000 V where the bench measured 0.5 uV or -14 uV: 100 % apart). At full precision
-the chain's and the bench's samples agree to 0.01 uV at five points; at ss -40 C they
-differ by 11 uV (-62 vs -51 uV, the chain's default reltol against the bench's 1e-5).
+**Near zero: the low rail.** The highest low rail at the crest lies, over the six
+points, between 0.05 mV below and 1.91 mV above ground (the report's informative
+table), which a relative comparison cannot judge (at 4 decimals an earlier report,
+of 2026-12-16 at 24 tracks, wrote 0.0000 V where the bench measured 0.5 uV or
+-14 uV: 100 % apart). At full precision the chain's and the bench's samples agree
+within 0.03 uV at all six points (2026-12-17, 22 tracks: `rotary sim chain`
+against `rotary sim resim`; at ss -40 C -49.719 vs -49.717 uV), although the chain
+runs at ngspice's default reltol and the bench at 1e-5; at 24 tracks (2026-12-16)
+they differed by 11 uV at ss -40 C (-62 vs -51 uV), put down then to that
+difference of reltol.
 The report therefore gives the low rail as its margin to the spec's limit,
 low_margin_v = 0.18 V - (highest low rail), which is what spec [swing] judges and
 which a factor of 2 or a swapped rail moves by far more than 5 %; the level itself
 is listed in the report's informative table (in mV).
 
-Cost: 425 to 465 s of ngspice CPU for the six points (about 75 s a point: delay run 5 s,
-max_capacitance search 13 s where needed, bisections 30 s, chain 22 s, and 4 s of
-model loading per run), about 4 minutes on two cores with two ngspice at a time.
+Cost (2026-12-17, 22 tracks, `rotary sim resim` one point at a time, two ngspice
+at a time, on a shared machine where the same point took 88 s of CPU in one run
+and 124 s in the next): 80 to 135 s of CPU a point, 675 s for the six, 7 minutes
+for the six points one after the other. Wall time of each run (one ngspice on a
+core, model loading included): delay run 11 to 16 s, max_capacitance search 20
+to 31 s where needed, bisections 39 to 73 s, chain 31 to 46 s. On 2026-12-16, at
+24 tracks, the six took 425 to 465 s of CPU (about 75 s a point: delay run 5 s,
+search 13 s, bisections 30 s, chain 22 s, 4 s of model loading per run), about
+4 minutes on two cores with two ngspice at a time.
 
 ## How OpenSTA reads it
 
@@ -429,16 +457,16 @@ rising edge C of the evaluation; "a limit itself passes", as in the bisections.
 | the rail of the previous datum falls at or before C - `tsetup_<r>_fall` | setup of a rail falling | x |
 | no datum by C + max(-`tsetup_a_rise`, -`tsetup_a_n_rise`); a datum on both rails; two pulses of one rail for one evaluation; a rail or PC at x or z where a rise or fall would break a rule | - | x |
 
-With the tt 27 C numbers: A's datum may rise up to 12.57 ns after C (until then
+With the tt 27 C numbers: A's datum may rise up to 12.63 ns after C (until then
 both outputs stay 0, then they follow the datum: X rises at the later of C +
-`tpd_pc_x_rise` and the datum's arrival); it may fall from 0.40 ns before C on
+`tpd_pc_x_rise` and the datum's arrival); it may fall from 0.69 ns before C on
 (it is then 0 at C and still counts); the previous datum's rail may still be high
-at C and fall up to 18.32 ns after it; and the next datum may not rise between
-12.57 and 38.33 ns after C.
+at C and fall up to 18.33 ns after it; and the next datum may not rise between
+12.63 and 38.33 ns after C.
 
 **Why the dual-rail context.** The two limits of a falling rail bound different
 data: `tsetup_<r>_fall` the previous datum's fall, `thold_<r>_fall` this datum's
-fall. Their sum is negative (tt 27 C: -18.32 + -0.40 ns), so a plain window (a
+fall. Their sum is negative (tt 27 C: -18.33 + -0.69 ns), so a plain window (a
 fall between C - setup and C + hold is a violation) is empty and cannot tell a
 late fall of the old datum from an early fall of the new one. The model keeps,
 for each rail, what its present pulse carries: the datum of the next evaluation
