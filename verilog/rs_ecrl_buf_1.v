@@ -30,7 +30,7 @@
 //                            C - tsetup_<r>_fall (it may still be high at C, while the
 //                            new datum is on the other rail).
 // A falling rail's setup and hold bound different data (the previous datum's fall
-// and this datum's fall); their sum is negative (tt 27 C: -18.32 + -0.40 ns), so a
+// and this datum's fall); their sum is negative (tt 27 C: -18.33 + -0.69 ns), so a
 // plain window cannot tell the two apart. The model keeps the dual-rail context:
 // which rail carries the datum of this evaluation, and which the previous one.
 // Also x: no datum by C + max(-tsetup_a_rise, -tsetup_a_n_rise); a datum on both
