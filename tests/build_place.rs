@@ -222,19 +222,7 @@ fn seg(p: &Problem, name: &str) -> SegId {
 /// Sets each segment's ends to the columns of its outermost terminals (the
 /// `ends` constraint), after devices or the width moved.
 fn fit_ends(p: &Problem, s: &mut Solution) {
-    let ts = p.terminals();
-    let mut span: BTreeMap<SegId, (i64, i64)> = BTreeMap::new();
-    for &(t, id) in &s.attach {
-        let c = s.term_col(p, &ts[t]);
-        let e = span.entry(id).or_insert((c, c));
-        *e = (e.0.min(c), e.1.max(c));
-    }
-    for (id, sg) in s.segs.iter_mut() {
-        if let Some(&(lo, hi)) = span.get(id) {
-            sg.lo = lo;
-            sg.hi = hi;
-        }
-    }
+    s.fit_ends(p);
 }
 
 /// Adds segment `name` on `track` with its terminals, ends fitted.

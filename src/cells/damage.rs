@@ -288,18 +288,7 @@ fn pads_exchanged(altered: &Problem, good: &crate::place::Solution, st: Stack) -
         s.places[st.first].pad = good.segs[a].track;
         s.places[st.second].pad = good.segs[b].track;
     }
-    // Each wire spans exactly its terminals' columns.
-    let mut span: std::collections::BTreeMap<crate::place::SegId, (i64, i64)> = Default::default();
-    for &(t, id) in &s.attach {
-        let c = s.term_col(altered, &terms[t]);
-        let e = span.entry(id).or_insert((c, c));
-        *e = (e.0.min(c), e.1.max(c));
-    }
-    for (id, sg) in s.segs.iter_mut() {
-        if let Some(&(lo, hi)) = span.get(id) {
-            (sg.lo, sg.hi) = (lo, hi);
-        }
-    }
+    s.fit_ends(altered);
     s
 }
 

@@ -358,6 +358,24 @@ impl Solution {
         }
     }
 
+    /// Sets each segment's ends to the columns of its outermost attached
+    /// terminals (the model's `ends` constraint), after terminals moved or
+    /// changed segments.
+    pub fn fit_ends(&mut self, p: &Problem) {
+        let terms = p.terminals();
+        let mut span: BTreeMap<SegId, (i64, i64)> = BTreeMap::new();
+        for &(t, id) in &self.attach {
+            let c = self.term_col(p, &terms[t]);
+            let e = span.entry(id).or_insert((c, c));
+            *e = (e.0.min(c), e.1.max(c));
+        }
+        for (id, sg) in self.segs.iter_mut() {
+            if let Some(&(lo, hi)) = span.get(id) {
+                (sg.lo, sg.hi) = (lo, hi);
+            }
+        }
+    }
+
     /// The net of each occupied node column, per strip (x = column / 2).
     pub fn nodes(&self, p: &Problem) -> Result<BTreeMap<(Strip, i64), usize>> {
         let mut nodes = BTreeMap::new();
