@@ -15,11 +15,11 @@ library (rotary_slice_sky130__tt_n40C) {
   output_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_rise : 50;
   slew_upper_threshold_pct_rise : 80;
-  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_fall : 50;
   slew_upper_threshold_pct_fall : 80;
-  slew_derate_from_library : 1;
+  slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
   default_max_capacitance : 12.7558;
   nom_process : 1;

@@ -10,6 +10,7 @@
 pub mod kit;
 pub mod paths;
 pub mod spec;
+pub mod library;
 pub mod spice;
 pub mod unmet;
 

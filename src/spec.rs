@@ -20,25 +20,62 @@ pub struct Spec {
     pub energy: EnergySpec,
     pub tolerance: ToleranceSpec,
     pub ci: CiSpec,
-    /// The library's logic cells ([[cell]]), in the spec's order.
+    pub benchmarks: BenchmarkSpec,
+    pub lvs: LvsSpec,
+    /// Every cell of the request ([[cell]]), in the spec's order: the logic
+    /// cells, the tap, the peak detector and the shaper.
     #[serde(rename = "cell", default)]
     pub cells: Vec<CellEntry>,
+    /// The macros tiled from the cells ([[macro]]).
+    #[serde(rename = "macro", default)]
+    pub macros: Vec<MacroEntry>,
+    /// The fixed list of faults planted in copies ([[fault]]).
+    #[serde(rename = "fault", default)]
+    pub faults: Vec<FaultEntry>,
 }
 
-/// One [[cell]] of the spec: a logic cell's name, style, inputs and outputs
-/// with their functions over the true rails. Every input and output P also
-/// has its complement P_N, and every cell has PC, VPB and VGND.
+/// One [[cell]] of the spec: its name, style and kind; for a logic cell its
+/// inputs and outputs with their functions over the true rails. Every input
+/// and output P also has its complement P_N, and every ECRL cell has PC, VPB
+/// and VGND.
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct CellEntry {
     pub name: String,
     pub style: String,
+    /// "logic" (the default), "tap", "bias" or "shaper".
+    #[serde(default = "logic_kind")]
+    pub kind: String,
+    /// The device of the function tree (default nfet_01v8).
+    #[serde(default = "default_tree")]
+    pub tree: String,
+    #[serde(default)]
     pub inputs: Vec<String>,
     /// output -> function (`&`, `|`, `^`, `!` over the true input rails), in the
     /// spec's order (toml's preserve_order keeps it)
+    #[serde(default)]
     pub outputs: toml::map::Map<String, toml::Value>,
+    /// The .subckt port order (spec [lvs]); None where the spec does not fix it yet.
+    #[serde(default)]
+    pub ports: Option<Vec<String>>,
 }
 
+fn logic_kind() -> String {
+    "logic".into()
+}
+fn default_tree() -> String {
+    "nfet_01v8".into()
+}
+
+/// The kinds a [[cell]] may be of.
+pub const CELL_KINDS: [&str; 4] = ["logic", "tap", "bias", "shaper"];
+
 impl CellEntry {
+    /// A cell with logic (inputs, outputs and functions), as opposed to the
+    /// tap, the peak detector and the shaper.
+    pub fn is_logic(&self) -> bool {
+        self.kind == "logic"
+    }
     /// The value of output `out` for the input values `inputs` (true rails),
     /// from the spec's function text.
     pub fn eval(&self, out: &str, inputs: &BTreeMap<String, bool>) -> anyhow::Result<bool> {
@@ -49,9 +86,18 @@ impl CellEntry {
     pub fn output_functions(&self) -> Vec<(String, String)> {
         self.outputs.iter().map(|(k, v)| (k.clone(), v.as_str().unwrap_or_default().to_string())).collect()
     }
-    /// Every pin in the library's order: each input and its complement, each
+    /// Every pin in the .subckt order: the entry's `ports` where it states
+    /// them; else, for a logic cell, each input and its complement, each
     /// output and its complement, then PC, VPB, VGND (spec [library]).
     pub fn pins(&self, lib: &LibrarySpec) -> Vec<String> {
+        if let Some(p) = &self.ports {
+            return p.clone();
+        }
+        self.derived_pins(lib)
+    }
+    /// The pin order derived from the inputs and outputs (what `ports` must
+    /// agree with on a logic cell).
+    pub fn derived_pins(&self, lib: &LibrarySpec) -> Vec<String> {
         let mut v = Vec::new();
         for i in &self.inputs {
             v.push(i.clone());
@@ -64,6 +110,24 @@ impl CellEntry {
         v.extend([lib.power_clock_pin.clone(), lib.well_bias_pin.clone(), lib.ground_pin.clone()]);
         v
     }
+}
+
+/// One [[macro]] of the spec: a block tiled from the cells.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MacroEntry {
+    pub name: String,
+    pub style: String,
+    pub function: String,
+}
+
+/// One [[fault]] of the spec's fixed list: planted in copies by the tests.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FaultEntry {
+    pub name: String,
+    pub what: String,
+    pub caught_by: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -140,6 +204,9 @@ pub struct LibertySpec {
     pub delay_threshold_pct: f64,
     pub slew_lower_threshold_pct: f64,
     pub slew_upper_threshold_pct: f64,
+    /// What a tool multiplies the tables' transitions by to get the time
+    /// between the two slew thresholds (the tables hold twice the 50-80 % time).
+    pub slew_derate_from_library: f64,
     pub max_transition_ns: f64,
     /// Largest load index of the delay tables.
     pub table_max_load_ff: f64,
@@ -177,8 +244,41 @@ pub struct EnergySpec {
     pub settle_cycles: u32,
     pub rise_time_sweep_ns: Vec<f64>,
     pub kit_cells: Vec<String>,
+    /// ECRL logic cell -> the kit cell of the same function.
+    pub kit_same_function: BTreeMap<String, String>,
     pub kit_supply_v: f64,
     pub comparison_load: String,
+    /// "extracted": both sides after extraction.
+    pub comparison_netlists: String,
+    /// Where the FO4 comparison load is simulated.
+    pub comparison_point: PointSpec,
+    pub kit_energy_ratio_min: f64,
+    pub kit_energy_ratio_target: f64,
+    pub ramp_test_load: String,
+}
+
+/// A process corner and temperature as the spec writes it.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PointSpec {
+    pub corner: String,
+    pub temp_c: i32,
+}
+
+/// Speed figures that a benchmark measures ([benchmarks]); a miss is an UNMET row.
+#[derive(Debug, Clone, Deserialize)]
+pub struct BenchmarkSpec {
+    pub charz_cpu_s_per_cell_point_max: f64,
+    pub place_wall_s_max: f64,
+}
+
+/// The LVS tolerance and port-order rule ([lvs]).
+#[derive(Debug, Clone, Deserialize)]
+pub struct LvsSpec {
+    pub device_wl_tolerance_rel: f64,
+    pub wl_damage_past_rel: f64,
+    pub wl_damage_inside_rel: f64,
+    pub port_order_checked: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -232,7 +332,66 @@ impl Spec {
     pub fn read(path: &Path) -> Result<Spec> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("{}: cannot read the spec", path.display()))?;
-        toml::from_str(&text).with_context(|| format!("{}: not a valid spec", path.display()))
+        let spec: Spec = toml::from_str(&text).with_context(|| format!("{}: not a valid spec", path.display()))?;
+        spec.validate().with_context(|| format!("{}: not a valid spec", path.display()))?;
+        Ok(spec)
+    }
+    /// What the parser cannot see: each [[cell]]'s kind is known, a logic cell
+    /// has inputs and outputs whose functions read only its inputs, and its
+    /// `ports`, where given, are the order derived from its pins; names are
+    /// unique.
+    pub fn validate(&self) -> Result<()> {
+        let mut seen = std::collections::BTreeSet::new();
+        for c in &self.cells {
+            if !seen.insert(c.name.as_str()) {
+                anyhow::bail!("[[cell]] {} is listed twice", c.name);
+            }
+            if !CELL_KINDS.contains(&c.kind.as_str()) {
+                anyhow::bail!("[[cell]] {}: kind \"{}\" is none of {CELL_KINDS:?}", c.name, c.kind);
+            }
+            if c.is_logic() {
+                if c.inputs.is_empty() || c.outputs.is_empty() {
+                    anyhow::bail!("[[cell]] {}: a logic cell needs inputs and outputs", c.name);
+                }
+                for k in 0..(1u32 << c.inputs.len()) {
+                    let v: BTreeMap<String, bool> = c.inputs.iter().enumerate().map(|(i, n)| (n.clone(), k >> i & 1 == 1)).collect();
+                    for (o, _) in c.output_functions() {
+                        c.eval(&o, &v)?;
+                    }
+                }
+                if let Some(p) = &c.ports {
+                    if c.style == "ecrl" && *p != c.derived_pins(&self.library) {
+                        anyhow::bail!("[[cell]] {}: ports {p:?} are not the order {:?} of its inputs, outputs, PC, VPB, VGND", c.name, c.derived_pins(&self.library));
+                    }
+                }
+            } else if !c.inputs.is_empty() || !c.outputs.is_empty() {
+                anyhow::bail!("[[cell]] {}: a cell of kind {} has no logic inputs or outputs", c.name, c.kind);
+            }
+        }
+        for m in &self.macros {
+            if !seen.insert(m.name.as_str()) {
+                anyhow::bail!("[[macro]] {} has the name of another cell or macro", m.name);
+            }
+        }
+        let mut faults = std::collections::BTreeSet::new();
+        for f in &self.faults {
+            if !faults.insert(f.name.as_str()) {
+                anyhow::bail!("[[fault]] {} is listed twice", f.name);
+            }
+        }
+        let cp = &self.energy.comparison_point;
+        if !self.ci_points().iter().any(|p| p.corner == cp.corner && p.temp_c == cp.temp_c) {
+            anyhow::bail!("[energy].comparison_point {} {} C is not a CI point", cp.corner, cp.temp_c);
+        }
+        Ok(())
+    }
+    /// The cells of one kind, in the spec's order.
+    pub fn cells_of_kind<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a CellEntry> + 'a {
+        self.cells.iter().filter(move |c| c.kind == kind)
+    }
+    /// The comparison point of spec [energy].
+    pub fn comparison_point(&self) -> Point {
+        Point { corner: self.energy.comparison_point.corner.clone(), temp_c: self.energy.comparison_point.temp_c }
     }
     /// The vendored spec, tests/fixtures/spec.toml.
     pub fn load() -> Result<Spec> {

@@ -54,7 +54,7 @@ fn every_cell_fits_the_slice_template() {
         assert!(tp::pc_track(tp::PITCH_TRACKS, ph) < tp::PITCH_TRACKS);
     }
     // Stage to stage: an output's pin window is the next input's.
-    let spec = cells::ecrl_buf_1();
+    let spec = cells::cell_spec("rs_ecrl_buf_1").unwrap();
     for (out, inp) in [("X", "A"), ("X_N", "A_N")] {
         let w = |n: &str| spec.windows.iter().find(|w| w.0 == n).map(|w| (w.2, w.3)).unwrap();
         assert_eq!(w(out), w(inp));
@@ -120,11 +120,12 @@ fn the_manifest_lists_every_cell_and_structure() {
         for k in ["gds", "mag", "lef", "schematic", "pex_spice", "liberty", "verilog", "report"] {
             assert!(c.get(k).is_some(), "{}: no {k}", c["name"]);
         }
-        // A cell drawn but not built yet (cells::BUILT) has no Verilog, Liberty,
+        // A cell drawn but not built yet (charz::applies) has no Verilog, Liberty,
         // report or CI extraction: null (or no Liberty file) rather than a
         // path to nothing.
         let name = c["name"].as_str().unwrap();
-        let built = cells::BUILT.contains(&name) || name == "rs_tap_1";
+        let spec = rotary_slice::spec::Spec::load().unwrap();
+        let built = rotary_slice::charz::applies(spec.cell(name).unwrap()).is_ok() || name == "rs_tap_1";
         let views: &[&str] = if built { &["gds", "mag", "lef", "schematic", "verilog"] } else { &["gds", "mag", "lef", "schematic"] };
         if !built {
             for k in ["pex_spice", "verilog", "report"] {

@@ -251,7 +251,8 @@ fn make_cell_with_an_unknown_cell_lists_the_library_cells() {
     let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     assert!(!out.status.success(), "{text}");
     // Every drawn cell, in build order, then the tap; and the ones make cell places.
-    let drawn = rotary_slice::cells::DRAWN.join(", ");
+    let spec = rotary_slice::spec::Spec::load().unwrap();
+    let drawn = rotary_slice::library::drawn_logic(&spec).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ");
     assert_eq!(drawn, "rs_ecrl_buf_1, rs_ecrl_and2_1, rs_ecrl_or2_1, rs_ecrl_xor2_1, rs_ecrl_fa_1");
     assert!(text.contains(&format!("no cell 'nosuchcell' in the library; its cells: {drawn}, rs_tap_1 (make cell places {drawn})")), "{text}");
     assert!(!text.contains("unsat"), "{text}");

@@ -55,7 +55,7 @@ fn a_missing_shared_spec_fails_under_ci_and_is_a_skip_outside() {
 #[test]
 fn spec_parses() {
     let s = Spec::load().expect("tests/fixtures/spec.toml parses");
-    assert_eq!(s.spec_version, 2);
+    assert_eq!(s.spec_version, 3);
     assert!(!s.sdc.ecrl_clocks.is_empty());
     for c in &s.corners.ci {
         s.rc_style(c).expect("every CI corner has an RC style");

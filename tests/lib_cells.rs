@@ -7,11 +7,13 @@ use rotary_slice::charz::vcheck::{preprocess, read_model};
 use rotary_slice::spec::{CellEntry, Spec};
 use rotary_slice::unmet::{Better, Figure};
 use rotary_slice::views::liberty::Library;
-use rotary_slice::{cells, paths, spice};
+use rotary_slice::{cells, library, paths, spice};
 use std::collections::BTreeMap;
 
+/// The logic cells built with every view (layout, Liberty, Verilog, chain):
+/// the drawn ones the characterizer applies to.
 fn built(spec: &Spec) -> Vec<&CellEntry> {
-    cells::BUILT.iter().map(|n| spec.cell(n).unwrap_or_else(|| panic!("built cell {n} is not in the spec's [[cell]] list"))).collect()
+    library::drawn_logic(spec).into_iter().filter(|c| rotary_slice::charz::applies(c).is_ok()).collect()
 }
 
 /// The pins and their directions that a cell's views must have, without the
@@ -29,17 +31,15 @@ fn logic_pins(spec: &Spec, c: &CellEntry) -> Vec<(String, String)> {
         .collect()
 }
 
-/// The cells the library draws (a superset of the built ones).
+/// The logic cells the library draws (a superset of the built ones).
 fn drawn(spec: &Spec) -> Vec<&CellEntry> {
-    cells::DRAWN.iter().map(|n| spec.cell(n).unwrap_or_else(|| panic!("drawn cell {n} is not in the spec's [[cell]] list"))).collect()
+    library::drawn_logic(spec)
 }
 
 #[test]
 fn schematics_and_generator_pins_are_the_lists() {
     let spec = Spec::load().unwrap();
-    for n in cells::BUILT {
-        assert!(cells::DRAWN.contains(&n), "built cell {n} is not drawn");
-    }
+    assert!(!built(&spec).is_empty(), "no built cell");
     for c in drawn(&spec) {
         let sub = spice::read_cell(&paths::schematic(&c.name), &c.name).unwrap();
         assert_eq!(sub.pins, c.pins(&spec.library), "schematics/{}.spice", c.name);
@@ -191,11 +191,12 @@ fn verilog_models_compute_the_lists_functions() {
 }
 
 /// How far the library is from its list: one figure, the count of listed
-/// cells that are built (UNMET.md `library-cells-built` until all are).
+/// cells that are built with every view of their kind (UNMET.md
+/// `library-cells-built` until all are): the built logic cells and the tap.
 #[test]
 fn listed_cells_built() {
     let spec = Spec::load().unwrap();
-    let n = built(&spec).len();
+    let n = built(&spec).len() + usize::from(library::tap(&spec).map(library::is_drawn).unwrap_or(false));
     let f = Figure::new("library-cells-built", Better::Higher, "cells").point("built", n as f64, spec.cells.len() as f64);
     rotary_slice::unmet::judge(&f).unwrap();
 }

@@ -6,6 +6,8 @@
 //! One regeneration of the CI points (tt, ss x -40/27/125 C) serves all three
 //! checks; it runs at most two ngspice processes at a time.
 
+/// The library's tap (spec [[cell]] of kind "tap").
+const TAP: &str = "rs_tap_1";
 use rotary_slice::charz::{self, Point};
 use rotary_slice::spec::Spec;
 use rotary_slice::views::liberty::{compare, Library};
@@ -93,14 +95,14 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
 
     // (b3) the tap cell missing, or with 2 % more area, is caught
     let mut bad = committed.clone();
-    bad.cells.retain(|c| c.name != charz::TAP);
+    bad.cells.retain(|c| c.name != TAP);
     let m = compare(&bad, regen, rel, abs_ns);
-    assert!(m.iter().any(|m| m.contains(&format!("cell {}: missing", charz::TAP))), "{m:?}");
+    assert!(m.iter().any(|m| m.contains(&format!("cell {}: missing", TAP))), "{m:?}");
     let mut bad = committed.clone();
-    let tap = bad.cells.iter_mut().find(|c| c.name == charz::TAP).unwrap();
+    let tap = bad.cells.iter_mut().find(|c| c.name == TAP).unwrap();
     tap.area = tap.area.map(|a| a * 1.02);
     let m = compare(&bad, regen, rel, abs_ns);
-    assert!(m.len() == 1 && m[0].contains(&format!("{}/area", charz::TAP)), "{m:?}");
+    assert!(m.len() == 1 && m[0].contains(&format!("{}/area", TAP)), "{m:?}");
 
     // (c) a 125 C table replaced by the -40 C one is caught, for each corner
     // and each delay table of X

@@ -2,6 +2,8 @@
 //! clocks, uncertainty and derates; Liberty units, thresholds and limits; the
 //! corner -> RC extraction pairs the characterizer uses. Plus `nokit`.
 
+/// The library's tap (spec [[cell]] of kind "tap").
+const TAP: &str = "rs_tap_1";
 use rotary_slice::charz;
 use rotary_slice::spec::Spec;
 use rotary_slice::views::liberty::Library;
@@ -115,6 +117,9 @@ fn liberty_units_and_limits_match_spec() {
             assert_eq!(f(&format!("slew_lower_threshold_pct_{d}")), ls.slew_lower_threshold_pct);
             assert_eq!(f(&format!("slew_upper_threshold_pct_{d}")), ls.slew_upper_threshold_pct);
         }
+        // the tables hold twice the 50-80 % time: a tool reading the file gets
+        // the measured time back with the derate
+        assert_eq!(f("slew_derate_from_library"), ls.slew_derate_from_library, "{}", path.display());
         assert_eq!(f("default_max_transition"), ls.max_transition_ns);
         assert_eq!(lib.nom_temperature, p.temp_c as f64);
         assert_eq!(lib.nom_voltage, spec.power_clock.amplitude_v);
@@ -223,12 +228,12 @@ fn liberty_has_the_tap_cell() {
     let spec = Spec::load().unwrap();
     let lef = std::fs::read_to_string(rotary_slice::paths::lef()).unwrap();
     // SIZE w BY h of MACRO rs_tap_1
-    let m = lef.split("MACRO ").find(|m| m.split_whitespace().next() == Some(charz::TAP)).expect("the tap in the LEF");
+    let m = lef.split("MACRO ").find(|m| m.split_whitespace().next() == Some(TAP)).expect("the tap in the LEF");
     let size: Vec<f64> = m.lines().find_map(|l| l.trim().strip_prefix("SIZE ")).unwrap().trim_end_matches(';').split(" BY ").map(|x| x.trim().parse().unwrap()).collect();
     for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
-        let tap = lib.cell(charz::TAP).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+        let tap = lib.cell(TAP).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
         let area = tap.area.expect("the tap's area");
         assert!((area - size[0] * size[1]).abs() < 1e-4, "{}: tap area {area}, LEF {} x {}", path.display(), size[0], size[1]);
         assert_eq!(

@@ -16,9 +16,9 @@ use rotary_slice::spec::{CellEntry, Spec};
 use rotary_slice::{paths, spice};
 use std::collections::BTreeMap;
 
-/// The [[cell]]s of the spec that have a hand schematic.
+/// The logic [[cell]]s of the spec that have a hand schematic.
 fn cells_with_schematic(spec: &Spec) -> Vec<&CellEntry> {
-    spec.cells.iter().filter(|c| paths::schematic(&c.name).exists()).collect()
+    spec.cells.iter().filter(|c| c.is_logic() && paths::schematic(&c.name).exists()).collect()
 }
 
 /// Every assignment of the cell's inputs (true rails), input 0 the slowest.
@@ -62,8 +62,8 @@ fn schematics_with(corner: &str, temp_c: f64, planted: Option<(&str, std::path::
     let lib = &spec.library;
     let sfx = &lib.complement_suffix;
     let cells = cells_with_schematic(&spec);
-    for want in rotary_slice::cells::DRAWN {
-        assert!(cells.iter().any(|c| c.name == want), "schematics/{want}.spice missing");
+    for want in rotary_slice::library::drawn_logic(&spec) {
+        assert!(cells.iter().any(|c| c.name == want.name), "schematics/{}.spice missing", want.name);
     }
     let amp = spec.power_clock.amplitude_v;
     let f = spec.power_clock.frequency_hz;

@@ -30,15 +30,6 @@ pub struct CellSpec {
     pub complement_suffix: String,
 }
 
-/// The logic cells the library builds with every view (layout, Liberty,
-/// Verilog, the chain bench), in build order. Every name is a [[cell]] of the
-/// spec; the spec lists the cells still to come too (UNMET.md counts them).
-pub const BUILT: [&str; 1] = ["rs_ecrl_buf_1"];
-
-/// The logic cells the library draws (layout, LEF, DRC and LVS sign-off), in
-/// build order: BUILT and the cells whose other views come later.
-pub const DRAWN: [&str; 5] = ["rs_ecrl_buf_1", "rs_ecrl_and2_1", "rs_ecrl_or2_1", "rs_ecrl_xor2_1", "rs_ecrl_fa_1"];
-
 /// The window pair of a signal pin: inputs take pairs 0, 1, 2 in the spec's
 /// order (A, B, CI); an output takes pair 0, except a carry out, which leaves
 /// on the carry-in's pair 2 so that the next bit's adder finds it there.
@@ -90,13 +81,11 @@ pub fn cell_spec(name: &str) -> Result<CellSpec> {
     cell_spec_of(entry, &spec.library)
 }
 
-pub fn ecrl_buf_1() -> CellSpec {
-    cell_spec("rs_ecrl_buf_1").expect("rs_ecrl_buf_1 in the spec's [[cell]] list")
-}
-
-/// The logic cells the library draws, in build order (DRAWN), from the spec.
+/// The logic cells the library draws (crate::library::drawn_logic), in the
+/// spec's order, as the generator knows them.
 pub fn library_cells() -> Result<Vec<CellSpec>> {
-    DRAWN.iter().map(|n| cell_spec(n)).collect()
+    let spec = crate::spec::Spec::load()?;
+    crate::library::drawn_logic(&spec).into_iter().map(|e| cell_spec_of(e, &spec.library)).collect()
 }
 
 /// A solved and drawn logic cell.
@@ -212,14 +201,19 @@ pub struct BuiltLibrary {
 }
 
 pub fn build_library(pitch: i64, backend: Backend, run_root: &Path, progress: bool) -> Result<BuiltLibrary> {
-    let mut lib = crate::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![] };
-    lib.cells.push(tap::draw(pitch));
-    let mut tops = vec![tap::NAME.to_string()];
-    let mut cells = vec![tap::NAME.to_string()];
+    let spec = crate::spec::Spec::load()?;
+    let tap_name = &crate::library::tap(&spec)?.name;
+    if tap_name != structures::TAP {
+        bail!("the test structures are described with the tap {}, but the spec's tap is {tap_name}", structures::TAP);
+    }
+    let mut lib = crate::geom::Library { name: spec.library.name.clone(), cells: vec![] };
+    lib.cells.push(tap::draw(tap_name, pitch));
+    let mut tops = vec![tap_name.to_string()];
+    let mut cells = vec![tap_name.to_string()];
     let mut structures = vec![];
     let mut placements = vec![];
     let specs = library_cells()?;
-    // Stage 0 of every array: the buffer, built first (BUILT).
+    // Stage 0 of every array: the buffer, drawn first (the spec lists it first).
     let mut stage0: Option<(Cell, Vec<Nm>)> = None;
     // Every drawn cell with the x of its PC bars, for the structures of
     // several cells (the one-bit slice).

@@ -76,7 +76,7 @@ pub fn standin_of_width(spec: &CellSpec, pitch: i64, w: Nm) -> (Cell, Vec<Nm>) {
 /// under it, children first, and the array's name.
 pub fn array_library(cell: &str, pitch: i64) -> Result<(Library, String)> {
     let (buf, buf_pc) = standin(&cell_spec(structures::STAGE0)?, pitch);
-    let mut cells = vec![tap::draw(pitch), buf.clone()];
+    let mut cells = vec![tap::draw(structures::TAP, pitch), buf.clone()];
     let a = if cell == structures::STAGE0 {
         structures::array(&buf, &buf_pc, &buf, &buf_pc, pitch)
     } else {
@@ -95,7 +95,7 @@ pub fn array_library(cell: &str, pitch: i64) -> Result<(Library, String)> {
 pub fn fa_array_library(pitch: i64) -> Result<(Library, String)> {
     let (buf, buf_pc) = standin(&cell_spec(structures::STAGE0)?, pitch);
     let (fa, fa_pc) = standin(&cell_spec(structures::FULL_ADDER)?, pitch);
-    let tap = tap::draw(pitch);
+    let tap = tap::draw(structures::TAP, pitch);
     let a = structures::fa_array(&fa, &fa_pc, &buf, &buf_pc, &tap, pitch);
     let name = a.name.clone();
     Ok((Library { name: "standin".into(), cells: vec![tap, buf, fa, a] }, name))
@@ -110,7 +110,7 @@ pub const SLICE_TRACKS: [i64; 4] = [7, 11, 17, 55];
 /// The stand-in of structures::slice_1bit (every stage a stand-in as wide as
 /// the drawn cell) with everything under it, and its name.
 pub fn slice_library(pitch: i64) -> Result<(Library, String)> {
-    let tap = tap::draw(pitch);
+    let tap = tap::draw(structures::TAP, pitch);
     let mut cells = vec![tap.clone()];
     let mut pcs = Vec::new();
     for (name, tracks) in structures::SLICE_1BIT_CELLS.iter().zip(SLICE_TRACKS) {

@@ -12,6 +12,8 @@ use crate::tech::{rule, Layer};
 
 /// Stage 0 of every array: the buffer, whose X/X_N meet the cell's A/A_N.
 pub const STAGE0: &str = "rs_ecrl_buf_1";
+/// The tap at both ends of every row (the spec's one [[cell]] of kind "tap").
+pub const TAP: &str = "rs_tap_1";
 
 /// The met1 pin bar of `pin` and the y of its label.
 fn pin_rect(cell: &Cell, pin: &str) -> (Rect, Nm) {
@@ -51,9 +53,9 @@ fn bit_name(pin: &str, bit: usize) -> String {
 pub fn taps(cell: &Cell, pc_bar_x: &[Nm], pitch: i64) -> Cell {
     let mut top = Cell::new(&format!("{}_taps", cell.name));
     let row = vec![
-        Stage { cell: tap::NAME.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
+        Stage { cell: TAP.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
         Stage { cell: cell.name.clone(), width: cell.boundary().width(), pc_bar_x: pc_bar_x.to_vec(), phase: Some(0) },
-        Stage { cell: tap::NAME.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
+        Stage { cell: TAP.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
     ];
     let (w, xs) = place_row(&mut top, &row, 0, pitch, &[0], "");
     top.boundary = Some(Rect::new(0, 0, w, tp::height(pitch)));
@@ -125,10 +127,10 @@ pub fn array(cell: &Cell, pc_bar_x: &[Nm], stage0: &Cell, stage0_pc_bar_x: &[Nm]
     };
     for bit in 0..2 {
         let row = vec![
-            Stage { cell: tap::NAME.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
+            Stage { cell: TAP.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
             Stage { cell: stage0.name.clone(), width: stage0.boundary().width(), pc_bar_x: stage0_pc_bar_x.to_vec(), phase: Some(0) },
             Stage { cell: cell.name.clone(), width: cell.boundary().width(), pc_bar_x: pc_bar_x.to_vec(), phase: Some(1) },
-            Stage { cell: tap::NAME.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
+            Stage { cell: TAP.into(), width: tap::WIDTH, pc_bar_x: vec![], phase: None },
         ];
         let y0 = bit as Nm * h;
         let (rw, xs) = place_row(&mut top, &row, y0, pitch, &[0, 1], &format!("b{bit}"));
@@ -768,14 +770,14 @@ mod tests {
         assert_eq!(
             cells,
             [
-                ("b0s0", tap::NAME),
+                ("b0s0", TAP),
                 ("b0s1", FULL_ADDER),
                 ("b0s2", STAGE0),
-                ("b0s3", tap::NAME),
-                ("b1s0", tap::NAME),
+                ("b0s3", TAP),
+                ("b1s0", TAP),
                 ("b1s1", STAGE0),
                 ("b1s2", FULL_ADDER),
-                ("b1s3", tap::NAME)
+                ("b1s3", TAP)
             ]
         );
         let flat = lib.flatten(&top);
@@ -834,14 +836,14 @@ mod tests {
         let a = lib.get(&top).unwrap();
         let cells: Vec<&str> = a.insts.iter().map(|i| i.cell.as_str()).collect();
         let [buf, and2, xor2, fa] = SLICE_1BIT_CELLS;
-        assert_eq!(cells, [tap::NAME, buf, and2, xor2, tap::NAME, fa, tap::NAME]);
+        assert_eq!(cells, [TAP, buf, and2, xor2, TAP, fa, TAP]);
         // No run of cells between two taps outgrows the latch-up reach, and
         // without the middle tap the run would.
         let mut run = 0;
         let mut total = 0;
         for i in &a.insts {
             let w = lib.get(&i.cell).unwrap().boundary().width();
-            if i.cell == tap::NAME {
+            if i.cell == TAP {
                 run = 0;
             } else {
                 run += w;

@@ -1,4 +1,4 @@
-//! rs_tap_1: our own well and substrate tap for the slice. An n+ tap in the
+//! The library's tap (spec [[cell]] of kind "tap"): our own well and substrate tap for the slice. An n+ tap in the
 //! n-well climbs (li1, mcon, met1, via) to the met2 VPB track; a p+ tap under
 //! the rail ties the substrate to the met1 VGND rail. Taps sit at both ends of
 //! a bit's row of stages (latch-up rules LU.2/LU.3, nwell.4).
@@ -7,7 +7,6 @@ use super::template as tp;
 use crate::geom::{Cell, Label, Pin, PinUse, Rect};
 use crate::tech::Layer;
 
-pub const NAME: &str = "rs_tap_1";
 /// Three tracks wide.
 pub const WIDTH: i64 = 3 * tp::TRACK;
 /// Width of the n+ and p+ taps, centred in the cell.
@@ -19,11 +18,12 @@ pub fn diff_inset() -> i64 {
     (WIDTH - TAP_W) / 2
 }
 
-pub fn draw(pitch: i64) -> Cell {
+/// The tap named `name` (the spec's), at a cell pitch of `pitch` tracks.
+pub fn draw(name: &str, pitch: i64) -> Cell {
     let w = WIDTH;
     let h = tp::height(pitch);
     let cx = w / 2;
-    let mut c = Cell::new(NAME);
+    let mut c = Cell::new(name);
     c.boundary = Some(Rect::new(0, 0, w, h));
     c.pins = vec![
         Pin { name: "VPB".into(), usage: PinUse::WellBias },

@@ -15,8 +15,6 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const CELL: &str = "rs_ecrl_buf_1";
-/// The well and substrate tap: a library cell with area and pg_pins only.
-pub const TAP: &str = crate::cells::tap::NAME;
 /// The cell's pins in the schematic's order, and the deck's node for each.
 pub const PINS: [(&str, &str); 7] =
     [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")];
@@ -85,6 +83,27 @@ pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &crate::spec::S
 }
 
 pub use crate::spec::Point;
+
+/// Whether the characterizer applies to `entry`, or why not: it characterizes
+/// drawn ECRL logic cells with one input pair and one output pair. Liberty and
+/// Verilog of the cells with more inputs or outputs come in a later issue.
+pub fn applies(entry: &crate::spec::CellEntry) -> std::result::Result<(), String> {
+    if !entry.is_logic() {
+        return Err(format!("{} is of kind {}: it has no timing to characterize (its Liberty entry is its area and pg_pins)", entry.name, entry.kind));
+    }
+    if !crate::library::is_drawn(entry) {
+        return Err(format!("{} is not drawn yet", entry.name));
+    }
+    if entry.inputs.len() != 1 || entry.outputs.len() != 1 {
+        return Err(format!(
+            "the characterizer handles cells with one input pair and one output pair; {} has inputs {:?} and outputs {:?} (its Liberty comes in a later issue)",
+            entry.name,
+            entry.inputs,
+            entry.outputs.keys().collect::<Vec<_>>()
+        ));
+    }
+    Ok(())
+}
 
 impl Point {
     /// A characterization point; the corner must have an RC extraction style.
@@ -368,7 +387,7 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         attrs.push((format!("slew_lower_threshold_pct_{dir}"), pct(ls.slew_lower_threshold_pct)));
         attrs.push((format!("slew_upper_threshold_pct_{dir}"), pct(ls.slew_upper_threshold_pct)));
     }
-    attrs.push(("slew_derate_from_library".into(), "1".into()));
+    attrs.push(("slew_derate_from_library".into(), pct(ls.slew_derate_from_library)));
     attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
     // the smallest max_capacitance of the file's output pins: a pin that
     // states none gets no more than the weakest measured output can drive
@@ -448,9 +467,10 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         ],
     };
     // the tap: a library cell without logic pins, so that STA and netlists accept it
+    let tap_name = crate::library::tap(spec).map(|t| t.name.clone()).unwrap_or_default();
     let tap = Cell {
-        name: TAP.into(),
-        area: lef_area(TAP),
+        area: lef_area(&tap_name),
+        name: tap_name,
         pg_pins: vec![(spec.library.well_bias_pin.clone(), "nwell".into()), (spec.library.ground_pin.clone(), "primary_ground".into())],
         pins: vec![],
     };

@@ -10,7 +10,7 @@
 use crate::cells::{self, template};
 use crate::place::solve::Backend;
 use crate::{paths, views};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use clap::{Args, Subcommand, ValueEnum};
 use std::path::PathBuf;
 
@@ -88,7 +88,8 @@ pub fn run(cmd: Cmd) -> Result<()> {
 
 pub fn lef_text(built: &cells::BuiltLibrary) -> Result<String> {
     let cs: Vec<&crate::geom::Cell> = built.cells.iter().map(|n| built.lib.get(n).unwrap()).collect();
-    views::lef::text(&cs, &[cells::tap::NAME])
+    let spec = crate::spec::Spec::load()?;
+    views::lef::text(&cs, &[crate::library::tap(&spec)?.name.as_str()])
 }
 
 fn cell_cmd(name: &str, o: &Opts) -> Result<()> {
@@ -107,11 +108,13 @@ fn cell_cmd(name: &str, o: &Opts) -> Result<()> {
 fn placed_cell(name: &str) -> Result<cells::CellSpec> {
     let known = cells::library_cells()?;
     let placed: Vec<&str> = known.iter().map(|s| s.name.as_str()).collect();
-    if name == cells::tap::NAME {
+    let spec = crate::spec::Spec::load()?;
+    let tap = &crate::library::tap(&spec)?.name;
+    if name == tap {
         bail!("{name} is drawn as it is, not placed at a pitch: `make cells` draws it; `make cell` places {}", placed.join(", "));
     }
     if !placed.contains(&name) {
-        bail!("no cell '{name}' in the library; its cells: {}, {} (make cell places {})", placed.join(", "), cells::tap::NAME, placed.join(", "));
+        bail!("no cell '{name}' in the library; its cells: {}, {} (make cell places {})", placed.join(", "), tap, placed.join(", "));
     }
     Ok(known.into_iter().find(|s| s.name == name).expect("listed above"))
 }
@@ -161,8 +164,9 @@ pub fn write_manifest(built: &cells::BuiltLibrary, pitch: i64) -> Result<()> {
         // chain report, the CI extraction) exist for the BUILT cells only; a
         // cell that is drawn but not built yet has none, and the manifest
         // names no file that is not there.
-        let built_cell = cells::BUILT.contains(&name.as_str());
-        let tap = name == cells::tap::NAME;
+        let entry = spec.cell(name).with_context(|| format!("{name}: not in the spec's [[cell]] list"))?;
+        let built_cell = crate::charz::applies(entry).is_ok();
+        let tap = entry.kind == "tap";
         cells_json.push(json!({
             "name": name,
             "gds": rel(&paths::gds(name)),

@@ -94,14 +94,17 @@ Outputs X and X_N have two arcs each, both related to PC:
 All thresholds are fractions of the amplitude A (1.8 V), not of the output's own
 swing.
 
-**Transitions.** The header states the 20/80 % slew thresholds of the spec, but an
-ECRL output never reaches 20 % of A in recovery: the pFET turns off when the output
-is about one threshold voltage above the falling PC, so the output stays near
-0.5-0.9 V until the next evaluate pulls it down (if its datum changes). For the same
-reason a rising output starts from that residual level, not from 0. The tables
-therefore hold twice the 50 %-80 % time (rise) or 80 %-50 % time (fall): the 20-80 %
-time of a straight edge through the two measured points. An independent bench
-must measure it the same way.
+**Transitions.** An ECRL output never reaches 20 % of A in recovery: the pFET
+turns off when the output is about one threshold voltage above the falling PC, so
+the output stays near 0.5-0.9 V until the next evaluate pulls it down (if its datum
+changes). For the same reason a rising output starts from that residual level, not
+from 0. The tables therefore hold twice the 50 %-80 % time (rise) or 80 %-50 % time
+(fall), and the header says exactly that (spec `[liberty]`, version 3): slew
+thresholds 50 and 80 % with `slew_derate_from_library : 0.5`, so that a tool reading
+the file multiplies the table by 0.5 and gets the measured 50-80 % time back. (Up to
+spec version 2 the header declared 20/80 % thresholds with a derate of 1, which
+described numbers the files do not hold; the tables themselves did not change.) An
+independent bench must measure it the same way.
 
 **History.** The delay run is 5 cycles with data 0, 1, 1, 0, 0 (cycle 0 settles).
 Each output rises once after a low cycle and once after a high one (when it starts
@@ -250,7 +253,8 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
 
 Library attributes from the spec `[liberty]`: `time_unit "1ns"`,
 `capacitive_load_unit (1, ff)`, `voltage_unit "1V"`, `leakage_power_unit "1nW"`,
-50 % delay thresholds, 20/80 % slew thresholds, `default_max_transition 20`,
+50 % delay thresholds, 50/80 % slew thresholds with `slew_derate_from_library 0.5`,
+`default_max_transition 20`,
 `nom_voltage 1.8`, `nom_temperature` of the file; `default_max_capacitance` is the
 smallest output pin's max_capacitance (above).
 Numbers are written with 4 decimals (0.1 ps), so regenerated files compare exactly
