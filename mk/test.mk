@@ -1,8 +1,9 @@
 # make test: the set-up (binary, venv), the build of every cell and view
-# (make all), every cargo test, UNMET.md, and as the last line the sum of
-# every cargo `test result:` line: `N passed, M failed`. Exits non-zero when
-# anything failed or no test ran. The whole cargo output is kept in
-# build/test/cargo-test.log.
+# (make all), every cargo test, the CPU time of each test binary (most
+# expensive first), UNMET.md, and as the last line the sum of every cargo
+# `test result:` line: `N passed, M failed`. Exits non-zero when anything
+# failed or no test ran. The whole cargo output is kept in
+# build/test/cargo-test.log, the CPU records in build/test/cpu-per-binary.tsv.
 
 # Tests run a few at a time: tool tests start ngspice/magic/klayout. (Not
 # nproc: it follows OMP_NUM_THREADS, which the Makefile sets to 1.)
@@ -15,6 +16,7 @@ test: rust venv
 	@set +e; $(MAKE) --no-print-directory all; b=$$?; \
 	 [ $$b -eq 0 ] || echo "make test: make all failed (exit $$b); running the tests anyway"; \
 	 echo "make test: [tests] cargo test --release, $(TEST_THREADS) test threads"; \
-	 $(ROOT)/scripts/run-cargo-tests $(TEST_THREADS) $(TEST_DIR)/cargo-test.log; c=$$?; \
+	 $(ROOT)/scripts/run-cargo-tests $(TEST_THREADS) $(TEST_DIR)/cargo-test.log $(TEST_DIR)/cpu-per-binary.tsv; c=$$?; \
+	 $(ROOT)/scripts/cpu-table $(TEST_DIR)/cargo-test.log $(TEST_DIR)/cpu-per-binary.tsv; t=$$?; \
 	 echo "==== UNMET.md ===="; cat $(ROOT)/UNMET.md; echo "=================="; \
-	 $(ROOT)/scripts/test-summary $(TEST_DIR)/cargo-test.log --cargo-status $$c --build-status $$b
+	 $(ROOT)/scripts/test-summary $(TEST_DIR)/cargo-test.log --cargo-status $$c --build-status $$b --cpu-table-status $$t
