@@ -1,7 +1,7 @@
 //! scripts/test-summary, the gate at the end of `make test` and CI: it must
 //! sum every cargo `test result:` line, end on exactly `N passed, M failed`,
 //! and fail on one failure, on a crashed test binary, on a cargo or build
-//! error, and when no test ran.
+//! error, and when no test ran; an incomplete CPU table is named, not failed.
 
 use rotary_slice::paths;
 use std::path::PathBuf;
@@ -31,6 +31,12 @@ fn dir() -> PathBuf {
 
 /// (exit code, last line) of test-summary on a log with `text`, extra args.
 fn summary(tag: &str, text: Option<&str>, args: &[&str]) -> (i32, String) {
+    let (code, stdout) = summary_out(tag, text, args);
+    (code, stdout.lines().last().unwrap_or("").to_string())
+}
+
+/// (exit code, whole stdout) of test-summary on a log with `text`, extra args.
+fn summary_out(tag: &str, text: Option<&str>, args: &[&str]) -> (i32, String) {
     let d = dir();
     std::fs::create_dir_all(&d).unwrap();
     let log = d.join(format!("{tag}.txt"));
@@ -43,9 +49,7 @@ fn summary(tag: &str, text: Option<&str>, args: &[&str]) -> (i32, String) {
         .args(args)
         .output()
         .expect("run scripts/test-summary");
-    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
-    let last = stdout.lines().last().unwrap_or("").to_string();
-    (out.status.code().unwrap_or(-1), last)
+    (out.status.code().unwrap_or(-1), String::from_utf8_lossy(&out.stdout).to_string())
 }
 
 #[test]
@@ -91,4 +95,19 @@ fn no_test_ran_fails() {
 #[test]
 fn missing_log_fails() {
     assert_eq!(summary("missing", None, &[]), (1, "0 passed, 1 failed".into()));
+}
+
+#[test]
+fn incomplete_cpu_table_is_named_but_not_failed() {
+    let log = format!("{OK_LIB}{OK_INT}");
+    let (code, out) = summary_out("cpu1", Some(&log), &["--cpu-table-status", "1"]);
+    assert_eq!(code, 0, "a gap in the CPU table is no failed test:\n{out}");
+    assert_eq!(out.lines().last(), Some("5 passed, 0 failed"), "still the last line:\n{out}");
+    assert!(out.contains("test-summary: the CPU time table above is incomplete"), "\n{out}");
+    // Just inside: a complete table adds no line.
+    let (code, out) = summary_out("cpu0", Some(&log), &["--cpu-table-status", "0"]);
+    assert_eq!((code, out.as_str()), (0, "5 passed, 0 failed\n"));
+    // And it hides no failure.
+    let fail = format!("{OK_LIB}{FAIL_INT}");
+    assert_eq!(summary("cpu1f", Some(&fail), &["--cpu-table-status", "1", "--cargo-status", "101"]), (1, "4 passed, 1 failed".into()));
 }

@@ -36,10 +36,17 @@ work with an empty `HOME`.
 
 `make test` builds the binary, the venv and the library (`make all`), then runs
 `cargo test --release` with at most half the cores as test threads. It prints a
-progress line for each test binary, prints `UNMET.md` (the figures not yet met),
-and ends with the sum of every cargo `test result:` line. It exits non-zero if
-any test failed or if no test ran. The full cargo output is kept in
-`build/test/cargo-test.log`. `.ci/run` is what CI runs: it sets the machine up,
+progress line for each test binary, then a table "CPU time per test binary":
+the user + sys seconds of each binary with the tools it waits for (ngspice,
+magic, netgen, klayout), most expensive first, with the total and the rest of
+the cargo run. Each binary runs under `scripts/cpu-runner`, cargo's target
+runner, which takes the figure from bash's `times`; a binary with no record
+reads `no record` (never a zero), and the summary says the table is
+incomplete without counting a failure. It then prints `UNMET.md` (the figures
+not yet met), and ends with the sum of every cargo `test result:` line. It
+exits non-zero if any test failed or if no test ran. The full cargo output is
+kept in `build/test/cargo-test.log`, the CPU records in
+`build/test/cpu-per-binary.tsv`. `.ci/run` is what CI runs: it sets the machine up,
 runs `make test` within the 60-minute limit (`CI_LIMIT_MIN=<n>` may set a
 shorter one, never a longer one), and ends with the same line. It also prints
 the CPU time (user + sys) of `make test` and its budget, spec `[ci]`
