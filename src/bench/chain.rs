@@ -1,47 +1,77 @@
-//! The 4-cell chain on a cell netlist (extracted with parasitics, or a stand-in):
-//! stage k on power-clock phase k with a source of its own, a 5th copy as the
-//! load of stage 3 (so every cell drives one copy of itself), VPB DC at the clock
-//! peak, the input an ideal phase-3 dual-rail signal (stimulus.rs).
+//! The chain bench on a cell netlist (extracted with parasitics, or a stand-in):
+//! four copies of the cell, stage k on power-clock phase k with a source of
+//! its own, stage k+1's first input pair driven by stage k's first output
+//! pair, every other input an ideal dual-rail source on the phase before
+//! (stimulus.rs plans their data). Every output pair that drives no stage
+//! drives a load copy of the cell on the next phase (the first input pair
+//! of a copy whose other inputs are held, spec [energy].comparison_load), so
+//! every cell drives one copy of itself: the middle stage's energy is the FO1
+//! figure. VPB is DC at the clock peak.
 //!
-//! One ngspice run holds everything the CI needs at a corner/temperature: the
-//! samples at each stage's crest and end of hold, each stage's lowest tracking
-//! margin from its crest to its end of hold (spec [swing]), the energy of the
-//! middle stage over the de Bruijn window, and its PC-to-X timing.
+//! With `fo4`, the run also holds the comparison load of spec [energy]: a
+//! copy of stage 1 driven by ideal sources with stage 1's data, driving a copy
+//! of stage 2 (the same data as stage 2) on a power-clock source of its own,
+//! each of whose output pairs drives four held copies on phase 3. Its energy
+//! is the FO4 figure.
+//!
+//! One ngspice run holds everything at a corner and temperature: the samples
+//! of every output pair of every stage at its crest and end of hold, the
+//! lowest tracking margin from crest to end of hold (spec [swing]), the
+//! energies over the middle stage's de Bruijn window, and its PC-to-output
+//! timing.
 
 use super::check::{self, Logic};
-use super::stimulus::{energy_cycles, Timing};
+use super::stimulus::{Plan, Timing, MIDDLE, STAGES};
 use crate::flow::ngspice::{self, Deck, Edge, Meas, Models};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-/// The stage whose energy and timing are reported (a middle stage: driven by a
-/// real cell, driving a real cell).
-pub const MIDDLE: usize = 2;
-/// Cells on the VPB source: the 4 stages and the load copy.
-pub const CELLS_ON_VPB: usize = 5;
-pub const STAGES: usize = 4;
-/// The cell's pins, in the schematic's order.
-pub const PINS: [&str; 7] = ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"];
+/// Copies in the comparison load, per output pair (spec [energy]
+/// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
+/// number from the spec's text).
+pub const FANOUT: usize = 4;
+/// The phase of the comparison load's DUT: the middle stage's.
+pub const FO4_PHASE: usize = MIDDLE;
+/// Around each rising edge of the middle stage's first output that pc_to_x
+/// measures, from EDGE_BEFORE_S before PC's 50 % rising crossing to
+/// EDGE_AFTER_S after it, a time point at least every EDGE_STEP_S (the
+/// breakpoints of a source of their own): the crossings are interpolated
+/// between time points, and at the run's largest step pc_to_x at tt 125 C
+/// (0.15 ns) came out 3.5 % short of a run at 20 ps; with these points it is
+/// within 0.2 % (docs/chain.md, "Step").
+pub const EDGE_STEP_S: f64 = 50e-12;
+pub const EDGE_BEFORE_S: f64 = 0.5e-9;
+pub const EDGE_AFTER_S: f64 = 6e-9;
 
 #[derive(Debug, Clone)]
 pub struct ChainParams {
     pub cell: String,
-    /// A file holding `.subckt <cell> A A_N X X_N PC VPB VGND`.
+    /// A file holding `.subckt <cell> <ports>`.
     pub netlist: PathBuf,
+    /// The cell's ports in the spec's order (its `ports`).
+    pub ports: Vec<String>,
+    /// Spec [library]: the complement suffix and the three supply pins.
+    pub suffix: String,
+    pub pc_pin: String,
+    pub vpb_pin: String,
+    pub gnd_pin: String,
+    pub plan: Plan,
+    /// The cell's truth table, [output][vector] (stimulus::truth_table).
+    pub table: Vec<Vec<bool>>,
     pub models: Models,
     pub temp_c: i32,
-    pub bits: Vec<u8>,
     pub timing: Timing,
     pub vpb_v: f64,
     /// Spec [swing].ecrl_track_frac: from the crest to the end of hold the high
     /// rail must stay at or above this fraction of V(PC).
     pub track_frac: f64,
-    /// Largest transient step. 20 ps resolves the 74 ns sine to well under 1 mV
-    /// at the samples and the energy integral to well under 1 %.
+    /// Largest transient step (see MAX_STEP_S in bench/mod.rs).
     pub max_step_s: f64,
+    /// Whether the run holds the comparison load (the FO4 figure).
+    pub fo4: bool,
 }
 
-/// One sample of the two rails.
+/// One sample of the two rails of an output pair.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Rails {
     pub x: f64,
@@ -57,100 +87,171 @@ impl Rails {
     }
 }
 
-/// Timing of the middle stage in one cycle where its X goes high.
+/// Timing of the middle stage's first output in one cycle where it goes high.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct EdgeTiming {
     pub cycle: usize,
-    /// X was low in the cycle before (its data changes 0 -> 1): X rises from
-    /// its low level. Otherwise X starts from the level it kept after the last
-    /// recovery (about one pFET threshold), which the rising input can couple
-    /// above 50 % before PC gets there.
-    /// PC 50 % rising to X 50 % rising.
+    /// PC 50 % rising to the output's 50 % rising.
     pub pc_to_x_rise_s: f64,
-    /// PC 50 % falling to X 50 % falling.
+    /// PC 50 % falling to the output's 50 % falling.
     pub pc_to_x_fall_s: f64,
-    /// X 20 % to 80 % rising, and 80 % to 20 % falling.
-    pub x_rise_tran_s: f64,
-    pub x_fall_tran_s: f64,
+    /// The output was low in the cycle before (its value changes 0 -> 1): it
+    /// rises from its low level. Otherwise it starts from the level it kept
+    /// after the last recovery (about one pFET threshold), which the rising
+    /// input can couple above 50 % before PC gets there.
     pub from_low: bool,
+}
+
+/// A copy of the cell whose outputs the run checks: one of the four stages,
+/// or the comparison load's DUT.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Checked {
+    /// "s0".."s3", or "f2" for the comparison load's DUT.
+    pub tag: String,
+    /// Its power-clock phase.
+    pub phase: usize,
+    /// The stage whose vectors it holds.
+    pub stage: usize,
+}
+
+/// The copies whose outputs a run checks.
+pub fn checked(fo4: bool) -> Vec<Checked> {
+    let mut v: Vec<Checked> = (0..STAGES).map(|k| Checked { tag: format!("s{k}"), phase: k, stage: k }).collect();
+    if fo4 {
+        v.push(Checked { tag: "f2".into(), phase: FO4_PHASE, stage: FO4_PHASE });
+    }
+    v
 }
 
 #[derive(Debug, Clone)]
 pub struct ChainResult {
     pub params: ChainParams,
-    /// [stage][cycle] at the crest.
-    pub crest: Vec<Vec<Rails>>,
-    /// [stage][cycle] at the end of hold (SDC falling edge); informative.
-    pub hold: Vec<Vec<Rails>>,
-    /// [stage][cycle] the lowest tracking margin from the crest to the end of
-    /// hold: min of max(V(X), V(X_N)) - track_frac x V(PC_k) (check::track_margin)
-    /// over the transient's time points in between and at the two ends.
-    pub track: Vec<Vec<f64>>,
+    pub checked: Vec<Checked>,
+    /// [checked copy][output][cycle] at the crest.
+    pub crest: Vec<Vec<Vec<Rails>>>,
+    /// [checked copy][output][cycle] at the end of hold (SDC falling edge); informative.
+    pub hold: Vec<Vec<Vec<Rails>>>,
+    /// [checked copy][output][cycle] the lowest tracking margin from the crest
+    /// to the end of hold: min of max(V(P), V(P_N)) - track_frac x V(PC_k)
+    /// (check::track_margin) over the transient's time points in between and
+    /// at the two ends.
+    pub track: Vec<Vec<Vec<f64>>>,
     /// Energy delivered by the middle stage's PC source over the window (J).
     pub e_pc_j: f64,
+    /// Energy delivered by the comparison load DUT's PC source over the window (J).
+    pub e_fo4_pc_j: Option<f64>,
     /// Energy delivered by the VPB source over the same window (J), all cells.
     pub e_vpb_j: f64,
+    /// Cells on the VPB source.
+    pub cells_on_vpb: usize,
     /// Power-clock cycles in the window.
     pub window_cycles: usize,
     /// The middle stage's PC source energy in each cycle of the window (J).
     pub e_pc_cycle_j: Vec<f64>,
-    /// The middle stage's edges, or why they could not be measured.
+    /// The middle stage's first-output edges, or why they could not be measured.
     pub edges: std::result::Result<Vec<EdgeTiming>, String>,
     pub dir: PathBuf,
 }
 
-impl ChainResult {
-    /// The read-out of each stage at its crest, [stage][cycle].
-    pub fn logic(&self) -> Vec<Vec<Logic>> {
-        let a = self.params.timing.amplitude_v;
-        self.crest.iter().map(|s| s.iter().map(|r| check::classify(r.x, r.x_n, a)).collect()).collect()
+/// Where a read-out differs from the spec's function.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    pub tag: String,
+    pub output: String,
+    pub cycle: usize,
+    pub vector: String,
+    pub want: bool,
+    pub got: Logic,
+}
+
+impl std::fmt::Display for Miss {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{} cycle {}: {} = {} at {}, read {}", self.tag, self.cycle, self.output, u8::from(self.want), self.vector, self.got)
     }
-    /// Energy of one cell per cycle: its own PC source plus its share of VPB.
-    pub fn energy_per_cycle_j(&self) -> f64 {
-        (self.e_pc_j + self.e_vpb_j / CELLS_ON_VPB as f64) / self.window_cycles as f64
+}
+
+impl ChainResult {
+    /// The read-out of every checked copy at its crest, [copy][output][cycle].
+    pub fn logic(&self) -> Vec<Vec<Vec<Logic>>> {
+        let a = self.params.timing.amplitude_v;
+        self.crest.iter().map(|c| c.iter().map(|o| o.iter().map(|r| check::classify(r.x, r.x_n, a)).collect()).collect()).collect()
+    }
+    /// The first output of the four stages, [stage][cycle] (what the Verilog
+    /// model of a one-output cell is compared with).
+    pub fn first_output_logic(&self) -> Vec<Vec<Logic>> {
+        self.logic().into_iter().take(STAGES).map(|mut c| c.swap_remove(0)).collect()
+    }
+    /// Every place where the read-out differs from the spec's function of the
+    /// copy's input vector, in time order (cycle first).
+    pub fn function_misses(&self) -> Vec<Miss> {
+        let p = &self.params;
+        let logic = self.logic();
+        let mut out = Vec::new();
+        for n in 0..p.plan.cycles() {
+            for (i, c) in self.checked.iter().enumerate() {
+                let v = p.plan.vectors[c.stage][n];
+                for (o, name) in p.plan.outputs.iter().enumerate() {
+                    let want = p.table[o][v as usize];
+                    let got = logic[i][o][n];
+                    if got != if want { Logic::One } else { Logic::Zero } {
+                        let vector = p.plan.inputs.iter().enumerate().map(|(j, x)| format!("{x}={}", v >> j & 1)).collect::<Vec<_>>().join(" ");
+                        out.push(Miss { tag: c.tag.clone(), output: name.clone(), cycle: n, vector, want, got });
+                    }
+                }
+            }
+        }
+        out
+    }
+    /// Energy of one cell per cycle at FO1: the middle stage's PC source plus
+    /// its share of VPB.
+    pub fn energy_fo1_j(&self) -> f64 {
+        (self.e_pc_j + self.e_vpb_j / self.cells_on_vpb as f64) / self.window_cycles as f64
+    }
+    /// The same for the comparison load's DUT (FO4), where the run holds it.
+    pub fn energy_fo4_j(&self) -> Option<f64> {
+        self.e_fo4_pc_j.map(|e| (e + self.e_vpb_j / self.cells_on_vpb as f64) / self.window_cycles as f64)
     }
     /// The middle stage's edges; an error when some could not be measured.
     pub fn edges(&self) -> Result<&[EdgeTiming]> {
         match &self.edges {
             Ok(e) if !e.is_empty() => Ok(e),
-            Ok(_) => bail!("{}: no rising X in the energy window", self.dir.display()),
+            Ok(_) => bail!("{}: no rising first output in the energy window", self.dir.display()),
             Err(s) => bail!("{s}"),
         }
     }
-    /// Mean PC-to-X rising delay of the middle stage over the window's cycles
-    /// where X rises from low (data 0 -> 1).
+    /// Mean PC-to-output rising delay of the middle stage's first output over
+    /// the window's cycles where it rises from low (0 -> 1).
     pub fn pc_to_x_s(&self) -> Result<f64> {
         self.mean_rise(true)
     }
-    /// The same over the cycles where X was already high (data 1 -> 1), informative.
+    /// The same over the cycles where it was already high (1 -> 1), informative.
     pub fn pc_to_x_after_high_s(&self) -> Result<f64> {
         self.mean_rise(false)
     }
     fn mean_rise(&self, from_low: bool) -> Result<f64> {
         let e: Vec<f64> = self.edges()?.iter().filter(|e| e.from_low == from_low).map(|e| e.pc_to_x_rise_s).collect();
         if e.is_empty() {
-            bail!("{}: no such rising X in the energy window", self.dir.display());
+            bail!("{}: no such rising output in the energy window", self.dir.display());
         }
         Ok(e.iter().sum::<f64>() / e.len() as f64)
     }
-    /// Worst rails at the end of hold over every stage and cycle: (lowest high,
-    /// highest low); informative.
+    /// Worst rails at the end of hold over every copy, output and cycle:
+    /// (lowest high, highest low); informative.
     pub fn hold_worst(&self) -> (f64, f64) {
         worst(&self.hold)
     }
-    /// Worst rails at the crest over every stage and cycle: (lowest high, highest low).
+    /// Worst rails at the crest over every copy, output and cycle: (lowest high, highest low).
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
-    /// The swing at the crest: the lowest high rail minus the highest low rail
-    /// over every stage and cycle.
+    /// The swing at the crest: the lowest high rail minus the highest low rail.
     pub fn crest_swing_v(&self) -> f64 {
         let (h, l) = self.crest_worst();
         h - l
     }
-    /// The lowest tracking margin over every stage and cycle (V).
+    /// The lowest tracking margin over every copy, output and cycle (V).
     pub fn track_worst(&self) -> f64 {
-        self.track.iter().flatten().copied().fold(f64::INFINITY, f64::min)
+        self.track.iter().flatten().flatten().copied().fold(f64::INFINITY, f64::min)
     }
     /// The point's margins against spec [swing].
     pub fn swing(&self, s: &crate::spec::SwingSpec) -> check::Swing {
@@ -159,22 +260,20 @@ impl ChainResult {
     }
 }
 
-fn worst(s: &[Vec<Rails>]) -> (f64, f64) {
-    let hi = s.iter().flatten().map(|r| r.high()).fold(f64::INFINITY, f64::min);
-    let lo = s.iter().flatten().map(|r| r.low()).fold(f64::NEG_INFINITY, f64::max);
+fn worst(s: &[Vec<Vec<Rails>>]) -> (f64, f64) {
+    let hi = s.iter().flatten().flatten().map(|r| r.high()).fold(f64::INFINITY, f64::min);
+    let lo = s.iter().flatten().flatten().map(|r| r.low()).fold(f64::NEG_INFINITY, f64::max);
     (hi, lo)
 }
 
-/// Checks that `netlist` holds `.subckt <cell>` with the seven pins in order and
-/// writes a copy without any `.end` card (an extracted top-level netlist may end
-/// with one, which would end our deck) into `dir`.
-pub fn prepare_netlist(netlist: &Path, cell: &str, dir: &Path) -> Result<PathBuf> {
-    let text = std::fs::read_to_string(netlist)
-        .with_context(|| format!("{}: cannot read the cell netlist", netlist.display()))?;
-    let pins = subckt_pins(&text, cell)
-        .with_context(|| format!("{}: no .subckt {cell}", netlist.display()))?;
-    if pins.iter().map(|p| p.as_str()).ne(PINS.iter().copied()) {
-        bail!("{}: .subckt {cell} has pins {:?}, expected {:?}", netlist.display(), pins, PINS);
+/// Checks that `netlist` holds `.subckt <cell>` with the cell's ports in the
+/// spec's order and writes a copy without any `.end` card (an extracted
+/// top-level netlist may end with one, which would end our deck) into `dir`.
+pub fn prepare_netlist(netlist: &Path, cell: &str, ports: &[String], dir: &Path) -> Result<PathBuf> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read the cell netlist", netlist.display()))?;
+    let pins = subckt_pins(&text, cell).with_context(|| format!("{}: no .subckt {cell}", netlist.display()))?;
+    if pins != ports {
+        bail!("{}: .subckt {cell} has pins {:?}, expected {:?} (the spec's ports)", netlist.display(), pins, ports);
     }
     let kept: Vec<&str> = text.lines().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).collect();
     let to = dir.join(format!("{cell}.spice"));
@@ -205,78 +304,269 @@ pub fn subckt_pins(text: &str, cell: &str) -> Option<Vec<String>> {
     None
 }
 
-/// The deck of one chain run (netlist already prepared into the run folder).
+/// The circuit of a run, as instances and sources (kept apart from the
+/// measurements so that a test can read it).
+struct Circuit<'a> {
+    p: &'a ChainParams,
+    lines: Vec<String>,
+    /// Instances on the VPB source.
+    cells: usize,
+}
+
+impl<'a> Circuit<'a> {
+    fn node(tag: &str, pin: &str) -> String {
+        format!("{tag}_{}", pin.to_lowercase())
+    }
+    /// An instance of the cell: `nodes` maps each signal pin to a node.
+    fn instance(&mut self, tag: &str, pc_node: &str, nodes: &dyn Fn(&str) -> String) {
+        let p = self.p;
+        let conns: Vec<String> = p
+            .ports
+            .iter()
+            .map(|port| {
+                if *port == p.pc_pin {
+                    pc_node.to_string()
+                } else if *port == p.vpb_pin {
+                    "vpb".to_string()
+                } else if *port == p.gnd_pin {
+                    "0".to_string()
+                } else {
+                    nodes(port)
+                }
+            })
+            .collect();
+        self.lines.push(format!("X{tag} {} {}", conns.join(" "), p.cell));
+        self.cells += 1;
+    }
+    /// The two rails of an ideal dual-rail source on phase `phase` holding
+    /// `bits[n]` over that phase's pulse of cycle n, which starts at
+    /// trough(phase, n) (shifted a period back for a stage-0 input, whose
+    /// data rides on phase 3 of the cycle before). Returns the true-rail node.
+    fn source(&mut self, name: &str, phase: usize, shift_back: bool, bits: &[u8]) -> String {
+        let t = &self.p.timing;
+        let mut pwl = vec![format!("0 {}", bits[0])];
+        for n in 1..bits.len() {
+            if bits[n] != bits[n - 1] {
+                let ts = t.trough(phase, n) - if shift_back { t.period_s } else { 0.0 };
+                pwl.push(format!("{:.6e} {}", ts - 1e-12, bits[n - 1]));
+                pwl.push(format!("{:.6e} {}", ts + 1e-12, bits[n]));
+            }
+        }
+        self.lines.push(format!("Vb_{name} b_{name} 0 PWL({})", pwl.join(" ")));
+        // the data switches at the phase's troughs, where the product is zero
+        self.lines.push(format!("B_{name} {name} 0 V=v(b_{name})*v(pc{phase})"));
+        self.lines.push(format!("B_{name}_n {name}_n 0 V=(1-v(b_{name}))*v(pc{phase})"));
+        name.to_string()
+    }
+    /// A held copy on `phase` loading the pair (`x`, `x_n`) on its first input.
+    fn held_copy(&mut self, tag: &str, phase: usize, x: &str, x_n: &str) {
+        let p = self.p;
+        let prev = (phase + 3) % 4;
+        let (x, x_n) = (x.to_string(), x_n.to_string());
+        let first = p.plan.inputs[0].clone();
+        let sfx = p.suffix.clone();
+        let held = p.plan.held;
+        let inputs = p.plan.inputs.clone();
+        let outputs = p.plan.outputs.clone();
+        let tag_s = tag.to_string();
+        self.instance(tag, &format!("pcl{phase}"), &move |pin| {
+            let base = pin.strip_suffix(sfx.as_str()).unwrap_or(pin);
+            let comp = base.len() != pin.len();
+            if base == first {
+                return if comp { x_n.clone() } else { x.clone() };
+            }
+            if let Some(j) = inputs.iter().position(|i| i == base) {
+                // held at 1: the true rail follows the phase before, the complement stays at 0
+                let one = held >> j & 1 == 1;
+                return if one != comp { format!("hq{prev}") } else { "0".to_string() };
+            }
+            debug_assert!(outputs.iter().any(|o| o == base));
+            Circuit::node(&tag_s, pin)
+        });
+    }
+}
+
+/// The deck of one run (netlist already prepared into the run folder).
 pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let t = &p.timing;
-    let n = p.bits.len();
-    let (w0, w1) = energy_cycles();
-    if n < w1 + 1 {
-        bail!("the chain needs at least {} bits, got {n}", w1 + 1);
+    let plan = &p.plan;
+    let n = plan.cycles();
+    let (w0, w1) = plan.window;
+    if w0 < 1 || w1 > n {
+        bail!("{}: the energy window {w0}..{w1} does not fit {n} cycles", p.cell);
     }
     let a = t.amplitude_v;
     let f = 1.0 / t.period_s;
-    let mut c = Vec::new();
-    for k in 0..STAGES {
-        c.push(format!("Vpc{k} pc{k} 0 SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k)));
+    let sfx = p.suffix.as_str();
+    let mut c = Circuit { p, lines: Vec::new(), cells: 0 };
+    // each stage's own phase source; every other cell on a phase's load source
+    let sin = |name: &str, node: &str, k: usize| format!("V{name} {node} 0 SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k));
+    for k in 0..4 {
+        c.lines.push(sin(&format!("pc{k}"), &format!("pc{k}"), k));
+        c.lines.push(sin(&format!("pcl{k}"), &format!("pcl{k}"), k));
+        // a held 1 on a copy of phase k+1: the true rail follows phase k
+        c.lines.push(format!("Bhq{k} hq{k} 0 V=v(pc{k})"));
     }
-    c.push(format!("Vpb vpb 0 DC {}", p.vpb_v));
-    // bit n holds over [nT - T/4, nT + 3T/4]: it switches at V_3's troughs, where
-    // the product with V_3 is zero, so A and A_N stay continuous.
-    let mut pwl = vec![format!("0 {}", p.bits[0])];
-    for i in 1..n {
-        if p.bits[i] != p.bits[i - 1] {
-            let ts = t.trough(3, i - 1);
-            pwl.push(format!("{:.6e} {}", ts - 1e-12, p.bits[i - 1]));
-            pwl.push(format!("{:.6e} {}", ts + 1e-12, p.bits[i]));
+    if p.fo4 {
+        c.lines.push(sin("pcf", "pcf", FO4_PHASE));
+    }
+    c.lines.push(format!("Vpb vpb 0 DC {}", p.vpb_v));
+    let first_in = plan.inputs[0].clone();
+    let out0 = plan.outputs[0].clone();
+    let bits = |k: usize, j: usize| -> Vec<u8> { (0..n).map(|i| plan.bit(k, j, i)).collect() };
+    // the sources of each stage's inputs that no cell drives
+    let mut src: Vec<Vec<Option<String>>> = vec![vec![None; plan.inputs.len()]; STAGES];
+    for k in 0..STAGES {
+        for (j, name) in plan.inputs.iter().enumerate() {
+            if j == 0 && k > 0 {
+                continue;
+            }
+            let node = format!("i{k}_{}", name.to_lowercase());
+            src[k][j] = Some(c.source(&node, (k + 3) % 4, k == 0, &bits(k, j)));
         }
     }
-    c.push(format!("Vbit bit 0 PWL({})", pwl.join(" ")));
-    c.push("Ba a 0 V=v(bit)*v(pc3)".into());
-    c.push("Ban a_n 0 V=(1-v(bit))*v(pc3)".into());
-    let cell = &p.cell;
-    let mut ins = ("a".to_string(), "a_n".to_string());
+    let input_node = |k: usize, pin: &str, src: &Vec<Vec<Option<String>>>| -> String {
+        let base = pin.strip_suffix(sfx).unwrap_or(pin);
+        let comp = if base.len() != pin.len() { "_n" } else { "" };
+        let j = plan.inputs.iter().position(|i| i == base).expect("an input pin");
+        match &src[k][j] {
+            Some(s) => format!("{s}{comp}"),
+            None => Circuit::node(&format!("s{}", k - 1), &format!("{out0}{}", if comp.is_empty() { "" } else { sfx })),
+        }
+    };
     for k in 0..STAGES {
-        c.push(format!("Xs{k} {} {} x{k} xn{k} pc{k} vpb 0 {cell}", ins.0, ins.1));
-        ins = (format!("x{k}"), format!("xn{k}"));
+        let tag = format!("s{k}");
+        let src2 = src.clone();
+        let inputs = plan.inputs.clone();
+        let tag2 = tag.clone();
+        let sfx2 = p.suffix.clone();
+        c.instance(&tag, &format!("pc{k}"), &move |pin| {
+            let base = pin.strip_suffix(sfx2.as_str()).unwrap_or(pin);
+            if inputs.iter().any(|i| i == base) {
+                input_node(k, pin, &src2)
+            } else {
+                Circuit::node(&tag2, pin)
+            }
+        });
     }
-    c.push(format!("Xload x3 xn3 xl xln pc0 vpb 0 {cell}"));
+    // loads: stage 3's first output, and every other output of every stage
+    for k in 0..STAGES {
+        for (o, out) in plan.outputs.iter().enumerate() {
+            if o == 0 && k + 1 < STAGES {
+                continue;
+            }
+            let tag = format!("s{k}");
+            let (x, xn) = (Circuit::node(&tag, out), Circuit::node(&tag, &format!("{out}{sfx}")));
+            c.held_copy(&format!("l{k}_{}", out.to_lowercase()), (k + 1) % 4, &x, &xn);
+        }
+    }
+    if p.fo4 {
+        // the driver: stage 1's data from ideal sources (its first input too)
+        let d = FO4_PHASE - 1;
+        let drv_a = c.source(&format!("if{d}_{}", first_in.to_lowercase()), (d + 3) % 4, d == 0, &bits(d, 0));
+        let srcd = src.clone();
+        let inputs = plan.inputs.clone();
+        let sfx2 = p.suffix.clone();
+        let first2 = first_in.clone();
+        c.instance(&format!("f{d}"), &format!("pcl{d}"), &move |pin| {
+            let base = pin.strip_suffix(sfx2.as_str()).unwrap_or(pin);
+            let comp = if base.len() != pin.len() { "_n" } else { "" };
+            if base == first2 {
+                format!("{drv_a}{comp}")
+            } else if let Some(j) = inputs.iter().position(|i| i == base) {
+                format!("{}{comp}", srcd[d][j].as_ref().expect("a source"))
+            } else {
+                Circuit::node(&format!("f{d}"), pin)
+            }
+        });
+        for out in plan.outputs.iter().skip(1) {
+            let tag = format!("f{d}");
+            let (x, xn) = (Circuit::node(&tag, out), Circuit::node(&tag, &format!("{out}{sfx}")));
+            c.held_copy(&format!("lf{d}_{}", out.to_lowercase()), FO4_PHASE, &x, &xn);
+        }
+        // the DUT: stage 2's data, its first input from the driver
+        let srcm = src.clone();
+        let inputs = plan.inputs.clone();
+        let sfx2 = p.suffix.clone();
+        let first2 = first_in.clone();
+        let out02 = out0.clone();
+        c.instance(&format!("f{FO4_PHASE}"), "pcf", &move |pin| {
+            let base = pin.strip_suffix(sfx2.as_str()).unwrap_or(pin);
+            let comp = base.len() != pin.len();
+            if base == first2 {
+                Circuit::node(&format!("f{d}"), &if comp { format!("{out02}{sfx2}") } else { out02.clone() })
+            } else if let Some(j) = inputs.iter().position(|i| i == base) {
+                format!("{}{}", srcm[FO4_PHASE][j].as_ref().expect("a source"), if comp { "_n" } else { "" })
+            } else {
+                Circuit::node(&format!("f{FO4_PHASE}"), pin)
+            }
+        });
+        for out in &plan.outputs {
+            let tag = format!("f{FO4_PHASE}");
+            let (x, xn) = (Circuit::node(&tag, out), Circuit::node(&tag, &format!("{out}{sfx}")));
+            for i in 0..FANOUT {
+                c.held_copy(&format!("lf{FO4_PHASE}_{}_{i}", out.to_lowercase()), (FO4_PHASE + 1) % 4, &x, &xn);
+            }
+        }
+    }
+    let cells = c.cells;
+    let mut lines = c.lines;
+    // time points around the edges that pc_to_x measures (EDGE_STEP_S)
+    let mut brk = vec!["0 0".to_string()];
+    for (i, cyc) in rising_cycles(p).into_iter().enumerate() {
+        let r = t.rise(MIDDLE, cyc);
+        let k = ((EDGE_BEFORE_S + EDGE_AFTER_S) / EDGE_STEP_S).ceil() as usize;
+        for j in 0..=k {
+            brk.push(format!("{:.6e} {}", r - EDGE_BEFORE_S + j as f64 * EDGE_STEP_S, (i + j) % 2));
+        }
+    }
+    lines.push(format!("Vbrk brk 0 PWL({})", brk.join(" ")));
     // Power delivered by a source = -v * i (ngspice's current flows into +).
-    c.push(format!("Bepc epc 0 V=-v(pc{MIDDLE})*i(Vpc{MIDDLE})"));
-    c.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
-    // The tracking margin of each stage (check::track_margin): its high rail,
-    // whichever of X and X_N it is, minus track_frac x its own phase.
-    for k in 0..STAGES {
-        c.push(format!("Btrk{k} trk{k} 0 V=max(v(x{k}),v(xn{k}))-{}*v(pc{k})", p.track_frac));
+    lines.push(format!("Bepc epc 0 V=-v(pc{MIDDLE})*i(Vpc{MIDDLE})"));
+    if p.fo4 {
+        lines.push("Bepf epf 0 V=-v(pcf)*i(Vpcf)".into());
     }
-
+    lines.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
+    // The tracking margin of each checked output pair (check::track_margin):
+    // its high rail, whichever it is, minus track_frac x its own phase.
+    let copies = checked(p.fo4);
+    for cp in &copies {
+        for out in &plan.outputs {
+            let (x, xn) = (Circuit::node(&cp.tag, out), Circuit::node(&cp.tag, &format!("{out}{sfx}")));
+            lines.push(format!("Btrk_{x} trk_{x} 0 V=max(v({x}),v({xn}))-{}*v(pc{})", p.track_frac, cp.phase));
+        }
+    }
     let mut m = Vec::new();
     let mut opt = Vec::new();
-    for k in 0..STAGES {
-        for i in 0..n {
-            for (tag, at) in [("c", t.crest(k, i)), ("h", t.end_of_hold(k, i))] {
-                m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_x"), expr: format!("v(x{k})"), at_s: at });
-                m.push(Meas::FindAt { name: format!("{tag}{k}_{i}_xn"), expr: format!("v(xn{k})"), at_s: at });
+    for cp in &copies {
+        for out in &plan.outputs {
+            let (x, xn) = (Circuit::node(&cp.tag, out), Circuit::node(&cp.tag, &format!("{out}{sfx}")));
+            for i in 0..n {
+                for (tag, at) in [("c", t.crest(cp.phase, i)), ("h", t.end_of_hold(cp.phase, i))] {
+                    m.push(Meas::FindAt { name: format!("{tag}_{x}_{i}"), expr: format!("v({x})"), at_s: at });
+                    m.push(Meas::FindAt { name: format!("{tag}_{x}_{i}_n"), expr: format!("v({xn})"), at_s: at });
+                }
+                // its lowest over the whole of [crest, end of hold], at every time
+                // point of the transient (at most max_step_s apart), not only at the ends
+                m.push(Meas::Min { name: format!("t_{x}_{i}"), expr: format!("v(trk_{x})"), from_s: t.crest(cp.phase, i), to_s: t.end_of_hold(cp.phase, i) });
             }
-            // its lowest over the whole of [crest, end of hold], at every time
-            // point of the transient (at most max_step_s apart), not only at the ends
-            m.push(Meas::Min { name: format!("t{k}_{i}"), expr: format!("v(trk{k})"), from_s: t.crest(k, i), to_s: t.end_of_hold(k, i) });
         }
     }
     // the window of the middle stage: its cycles w0..w1, trough to trough
     let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
     m.push(Meas::Integ { name: "e_pc".into(), expr: "v(epc)".into(), from_s: from, to_s: to });
+    if p.fo4 {
+        m.push(Meas::Integ { name: "e_pf".into(), expr: "v(epf)".into(), from_s: from, to_s: to });
+    }
     m.push(Meas::Integ { name: "e_vpb".into(), expr: "v(evpb)".into(), from_s: from, to_s: to });
     // each cycle of the window alone (informative: where the energy goes)
     for i in w0..w1 {
         m.push(Meas::Integ { name: format!("e_pc_{i}"), expr: "v(epc)".into(), from_s: t.trough(MIDDLE, i), to_s: t.trough(MIDDLE, i + 1) });
     }
-    // The middle stage holds bit i in its cycle i (a chain of buffers).
-    let (lo, hi) = (0.2 * a, 0.8 * a);
-    let x = format!("v(x{MIDDLE})");
+    // the middle stage's first output in the window's cycles where it is 1
+    let x = format!("v({})", Circuit::node(&format!("s{MIDDLE}"), &out0));
     let pc = format!("v(pc{MIDDLE})");
-    for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
-        let start = t.trough(MIDDLE, i);
-        let mid = t.crest(MIDDLE, i);
+    for i in rising_cycles(p) {
         let delay = |name: String, edge: Edge, after: f64| Meas::Delay {
             name,
             trig: pc.clone(),
@@ -287,27 +577,15 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
             targ_edge: edge,
             after_s: after,
         };
-        let tran = |name: String, edge: Edge, v0: f64, v1: f64, after: f64| Meas::Delay {
-            name,
-            trig: x.clone(),
-            trig_v: v0,
-            trig_edge: edge,
-            targ: x.clone(),
-            targ_v: v1,
-            targ_edge: edge,
-            after_s: after,
-        };
-        opt.push(delay(format!("dr_{i}"), Edge::Rise, start));
-        opt.push(delay(format!("df_{i}"), Edge::Fall, mid));
-        opt.push(tran(format!("tr_{i}"), Edge::Rise, lo, hi, start));
-        opt.push(tran(format!("tf_{i}"), Edge::Fall, hi, lo, mid));
+        opt.push(delay(format!("dr_{i}"), Edge::Rise, t.trough(MIDDLE, i)));
+        opt.push(delay(format!("df_{i}"), Edge::Fall, t.crest(MIDDLE, i)));
     }
     Ok(Deck {
-        title: format!("chain of 4 {cell} at {} {} C", p.models.corner, p.temp_c),
+        title: format!("chain of 4 {} at {} {} C{}", p.cell, p.models.corner, p.temp_c, if p.fo4 { ", with the comparison load" } else { "" }),
         models: p.models.clone(),
         temp_c: p.temp_c as f64,
         includes: vec![netlist_copy.to_path_buf()],
-        circuit: c,
+        circuit: lines.into_iter().chain([format!("* cells on VPB: {cells}")]).collect(),
         tran_step_s: p.max_step_s / 2.0,
         // past the last end of hold of the last stage
         tran_stop_s: t.end_of_hold(STAGES - 1, n - 1) + t.period_s / 16.0,
@@ -321,47 +599,64 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     })
 }
 
+/// The window's cycles where the middle stage's first output is 1.
+fn rising_cycles(p: &ChainParams) -> Vec<usize> {
+    let (w0, w1) = p.plan.window;
+    (w0..w1).filter(|&i| p.table[0][p.plan.vectors[MIDDLE][i] as usize]).collect()
+}
+
+/// The cells on the VPB source in a deck (its comment line).
+fn cells_on_vpb(d: &Deck) -> Result<usize> {
+    d.circuit
+        .iter()
+        .find_map(|l| l.strip_prefix("* cells on VPB: "))
+        .and_then(|s| s.parse().ok())
+        .context("the deck does not count its cells")
+}
+
 /// Runs the chain in `dir` (emptied by the caller) and reads every figure back.
 pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
-    let net = prepare_netlist(&p.netlist, &p.cell, dir)?;
+    let net = prepare_netlist(&p.netlist, &p.cell, &p.ports, dir)?;
     let d = deck(p, &net)?;
     let o = ngspice::run(dir, &d)?;
-    let n = p.bits.len();
-    let mut crest = Vec::new();
-    let mut hold = Vec::new();
-    let mut track = Vec::new();
-    for k in 0..STAGES {
-        let mut cs = Vec::new();
-        let mut hs = Vec::new();
-        let mut ts = Vec::new();
-        for i in 0..n {
-            let c = Rails { x: o.get(&format!("c{k}_{i}_x"))?, x_n: o.get(&format!("c{k}_{i}_xn"))? };
-            let h = Rails { x: o.get(&format!("h{k}_{i}_x"))?, x_n: o.get(&format!("h{k}_{i}_xn"))? };
-            // `.meas min` sees the transient's time points inside the interval
-            // only (the last may be up to one step before its end, where the
-            // margin is smallest): the two ends come from the samples there.
-            let (tc, th) = (p.timing.crest(k, i), p.timing.end_of_hold(k, i));
-            let ends = check::track_margin(c.x, c.x_n, p.timing.v(k, tc), p.track_frac)
-                .min(check::track_margin(h.x, h.x_n, p.timing.v(k, th), p.track_frac));
-            ts.push(o.get(&format!("t{k}_{i}"))?.min(ends));
-            cs.push(c);
-            hs.push(h);
+    let n = p.plan.cycles();
+    let copies = checked(p.fo4);
+    let (mut crest, mut hold, mut track) = (Vec::new(), Vec::new(), Vec::new());
+    for cp in &copies {
+        let (mut co, mut ho, mut to) = (Vec::new(), Vec::new(), Vec::new());
+        for out in &p.plan.outputs {
+            let x = Circuit::node(&cp.tag, out);
+            let (mut cs, mut hs, mut ts) = (Vec::new(), Vec::new(), Vec::new());
+            for i in 0..n {
+                let c = Rails { x: o.get(&format!("c_{x}_{i}"))?, x_n: o.get(&format!("c_{x}_{i}_n"))? };
+                let h = Rails { x: o.get(&format!("h_{x}_{i}"))?, x_n: o.get(&format!("h_{x}_{i}_n"))? };
+                // `.meas min` sees the transient's time points inside the interval
+                // only (the last may be up to one step before its end, where the
+                // margin is smallest): the two ends come from the samples there.
+                let (tc, th) = (p.timing.crest(cp.phase, i), p.timing.end_of_hold(cp.phase, i));
+                let ends = check::track_margin(c.x, c.x_n, p.timing.v(cp.phase, tc), p.track_frac)
+                    .min(check::track_margin(h.x, h.x_n, p.timing.v(cp.phase, th), p.track_frac));
+                ts.push(o.get(&format!("t_{x}_{i}"))?.min(ends));
+                cs.push(c);
+                hs.push(h);
+            }
+            co.push(cs);
+            ho.push(hs);
+            to.push(ts);
         }
-        crest.push(cs);
-        hold.push(hs);
-        track.push(ts);
+        crest.push(co);
+        hold.push(ho);
+        track.push(to);
     }
-    let (w0, w1) = energy_cycles();
+    let (w0, w1) = p.plan.window;
     let edges = (|| -> Result<Vec<EdgeTiming>> {
         let mut edges = Vec::new();
-        for i in (w0..w1).filter(|&i| p.bits[i] == 1) {
+        for i in rising_cycles(p) {
             edges.push(EdgeTiming {
                 cycle: i,
                 pc_to_x_rise_s: o.get(&format!("dr_{i}"))?,
                 pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
-                x_rise_tran_s: o.get(&format!("tr_{i}"))?,
-                x_fall_tran_s: o.get(&format!("tf_{i}"))?,
-                from_low: p.bits[i - 1] == 0,
+                from_low: !p.table[0][p.plan.vectors[MIDDLE][i - 1] as usize],
             });
         }
         Ok(edges)
@@ -369,11 +664,14 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
     .map_err(|e| format!("{e:#}"));
     Ok(ChainResult {
         params: p.clone(),
+        checked: copies,
         crest,
         hold,
         track,
         e_pc_j: o.get("e_pc")?,
+        e_fo4_pc_j: if p.fo4 { Some(o.get("e_pf")?) } else { None },
         e_vpb_j: o.get("e_vpb")?,
+        cells_on_vpb: cells_on_vpb(&d)?,
         window_cycles: w1 - w0,
         e_pc_cycle_j: (w0..w1).map(|i| o.get(&format!("e_pc_{i}"))).collect::<Result<_>>()?,
         edges,
@@ -382,80 +680,100 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
+    use crate::bench::stimulus;
 
     #[test]
     fn reads_pins_across_continuations() {
         let t = "* x\n.subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND\nX0 X X_N PC VPB p w=1\n.ends\n.end\n";
-        assert_eq!(subckt_pins(t, "rs_ecrl_buf_1").unwrap(), PINS);
+        assert_eq!(subckt_pins(t, "rs_ecrl_buf_1").unwrap(), ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
         assert!(subckt_pins(t, "other").is_none());
     }
 
-    fn params(bits: Vec<u8>) -> ChainParams {
+    pub(crate) fn params(cell: &str, fo4: bool) -> ChainParams {
+        let spec = crate::spec::Spec::load().unwrap();
+        let e = spec.cell(cell).unwrap();
         ChainParams {
-            cell: "c".into(),
+            cell: cell.into(),
             netlist: "/nowhere/c.spice".into(),
+            ports: e.pins(&spec.library),
+            suffix: "_N".into(),
+            pc_pin: "PC".into(),
+            vpb_pin: "VPB".into(),
+            gnd_pin: "VGND".into(),
+            plan: stimulus::design(e, 2).unwrap(),
+            table: stimulus::truth_table(e).unwrap(),
             models: Models { lib: "/k/sky130.lib.spice".into(), corner: "ss".into() },
             temp_c: -40,
-            bits,
             timing: Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
             vpb_v: 1.8,
             track_frac: 0.9,
-            max_step_s: 20e-12,
+            max_step_s: 100e-12,
+            fo4: fo4,
         }
     }
 
     #[test]
-    fn deck_has_four_phases_the_load_copy_and_the_window() {
-        let bits = crate::bench::stimulus::generate();
-        let p = params(bits.clone());
+    fn the_fanout_is_the_spec_s() {
+        let spec = crate::spec::Spec::load().unwrap();
+        assert!(spec.energy.comparison_load.contains(&format!("fanout of {FANOUT} copies")), "{}", spec.energy.comparison_load);
+    }
+
+    #[test]
+    fn buffer_deck_has_four_phases_the_load_copy_and_the_window() {
+        let p = params("rs_ecrl_buf_1", false);
         let d = deck(&p, Path::new("/run/c.spice")).unwrap();
         let text = d.render().unwrap();
         for k in 0..4 {
             assert!(text.contains(&format!("Vpc{k} pc{k} 0 SIN(0.9 0.9 13560000 0 0 {})", -90 - 90 * k as i32)), "phase {k}");
         }
-        assert!(text.contains("Xs0 a a_n x0 xn0 pc0 vpb 0 c"));
-        assert!(text.contains("Xs3 x2 xn2 x3 xn3 pc3 vpb 0 c"));
-        assert!(text.contains("Xload x3 xn3 xl xln pc0 vpb 0 c"));
+        assert!(text.contains("Xs0 i0_a i0_a_n s0_x s0_x_n pc0 vpb 0 rs_ecrl_buf_1"), "{text}");
+        assert!(text.contains("Xs3 s2_x s2_x_n s3_x s3_x_n pc3 vpb 0 rs_ecrl_buf_1"));
+        assert!(text.contains("Xl3_x s3_x s3_x_n l3_x_x l3_x_x_n pcl0 vpb 0 rs_ecrl_buf_1"));
         assert!(text.contains(".lib /k/sky130.lib.spice ss") && text.contains(".temp -40"));
+        assert_eq!(cells_on_vpb(&d).unwrap(), 5);
         // the energy window: the middle stage's troughs of cycles 2 and 10
         let t = p.timing;
-        let e = d.meas.iter().find(|m| m.name() == "e_pc").unwrap();
-        match e {
+        match d.meas.iter().find(|m| m.name() == "e_pc").unwrap() {
             Meas::Integ { from_s, to_s, .. } => {
                 assert!((from_s - t.trough(MIDDLE, 2)).abs() < 1e-15);
                 assert!((to_s - t.trough(MIDDLE, 10)).abs() < 1e-15);
             }
             _ => panic!("e_pc is not an integral"),
         }
-        // samples of every stage and cycle at crest and end of hold, and its
-        // lowest tracking margin between the two
-        assert_eq!(d.meas.len(), 4 * bits.len() * 4 + 4 * bits.len() + 2 + 8);
-        for k in 0..4 {
-            assert!(text.contains(&format!("Btrk{k} trk{k} 0 V=max(v(x{k}),v(xn{k}))-0.9*v(pc{k})")), "tracking source of stage {k}");
-        }
-        let tr = d.meas.iter().find(|m| m.name() == "t2_5").unwrap();
-        match tr {
-            Meas::Min { expr, from_s, to_s, .. } => {
-                assert_eq!(expr, "v(trk2)");
-                assert!((from_s - t.crest(2, 5)).abs() < 1e-15);
-                assert!((to_s - t.end_of_hold(2, 5)).abs() < 1e-15);
-            }
-            _ => panic!("t2_5 is not a min"),
-        }
-        // a timing figure for each rising X of the middle stage in the window
-        assert_eq!(d.meas_optional.len(), 4 * bits[2..10].iter().filter(|b| **b == 1).count());
-        // the bit source switches only at V_3's troughs
-        let pwl = d.circuit.iter().find(|l| l.starts_with("Vbit")).unwrap();
-        let nums: Vec<f64> = pwl.trim_start_matches("Vbit bit 0 PWL(").trim_end_matches(')').split_whitespace().map(|x| x.parse().unwrap()).collect();
+        // the data source of stage 0 switches only at V_3's troughs
+        let pwl = d.circuit.iter().find(|l| l.starts_with("Vb_i0_a ")).unwrap();
+        let nums: Vec<f64> = pwl.split_once("PWL(").unwrap().1.trim_end_matches(')').split_whitespace().map(|x| x.parse().unwrap()).collect();
         for pair in nums.chunks(2).skip(1) {
-            let tv = pair[0];
-            let near = (0..bits.len()).any(|n| (tv - t.trough(3, n)).abs() < 2e-12);
-            assert!(near, "switch at {tv:e} is not at a V_3 trough");
+            let near = (0..p.plan.cycles()).any(|n| (pair[0] - t.trough(3, n) + t.period_s).abs() < 2e-12);
+            assert!(near, "switch at {:e} is not at a V_3 trough", pair[0]);
         }
-        // too short a sequence is refused
-        assert!(deck(&params(vec![0, 1, 1]), Path::new("/run/c.spice")).is_err());
+    }
+
+    #[test]
+    fn adder_deck_loads_every_output_and_drives_the_comparison_load() {
+        let p = params("rs_ecrl_fa_1", true);
+        let d = deck(&p, Path::new("/run/c.spice")).unwrap();
+        let text = d.render().unwrap();
+        // stage 1: its A pair from stage 0's S pair, B and CI from sources on phase 0
+        assert!(text.contains("Xs1 s0_s s0_s_n i1_b i1_b_n i1_ci i1_ci_n s1_s s1_s_n s1_co s1_co_n pc1 vpb 0 rs_ecrl_fa_1"), "{text}");
+        assert!(text.contains("B_i1_b i1_b 0 V=v(b_i1_b)*v(pc0)"));
+        // every stage's CO drives a held copy (B=0, CI=1) on the next phase
+        assert!(text.contains("Xl1_co s1_co s1_co_n 0 hq1 hq1 0 l1_co_s l1_co_s_n l1_co_co l1_co_co_n pcl2 vpb 0 rs_ecrl_fa_1"), "{text}");
+        // the comparison load: driver on phase 1, DUT on its own source, 4 copies per output pair
+        assert!(text.contains("Xf1 if1_a if1_a_n i1_b i1_b_n i1_ci i1_ci_n f1_s f1_s_n f1_co f1_co_n pcl1 vpb 0"), "{text}");
+        assert!(text.contains("Xf2 f1_s f1_s_n i2_b i2_b_n i2_ci i2_ci_n f2_s f2_s_n f2_co f2_co_n pcf vpb 0"), "{text}");
+        for o in ["s", "co"] {
+            for i in 0..FANOUT {
+                assert!(text.contains(&format!("Xlf2_{o}_{i} f2_{o} f2_{o}_n 0 hq2 hq2 0 ")), "{o} {i}");
+            }
+        }
+        // 4 stages, 1 + 4 loads, the driver and its CO load, the DUT and 8 copies
+        assert_eq!(cells_on_vpb(&d).unwrap(), 4 + 5 + 2 + 1 + 8);
+        // the samples of every checked output pair in every cycle
+        let n = p.plan.cycles();
+        assert_eq!(d.meas.len(), 5 * 2 * n * 5 + 3 + (p.plan.window.1 - p.plan.window.0));
     }
 
     #[test]
@@ -463,11 +781,12 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("rotary-bench-pins-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let f = dir.join("in.spice");
+        let ports: Vec<String> = ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"].iter().map(|s| s.to_string()).collect();
         std::fs::write(&f, ".subckt c A_N A X X_N PC VPB VGND\n.ends\n").unwrap();
-        let e = prepare_netlist(&f, "c", &dir.join("out")).unwrap_err();
+        let e = prepare_netlist(&f, "c", &ports, &dir.join("out")).unwrap_err();
         assert!(format!("{e:#}").contains("expected"), "{e:#}");
         std::fs::write(&f, ".subckt d A A_N X X_N PC VPB VGND\n.ends\n").unwrap();
-        let e = prepare_netlist(&f, "c", &dir).unwrap_err();
+        let e = prepare_netlist(&f, "c", &ports, &dir).unwrap_err();
         assert!(format!("{e:#}").contains("no .subckt c"), "{e:#}");
         std::fs::remove_dir_all(&dir).ok();
     }

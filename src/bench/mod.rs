@@ -14,7 +14,12 @@ pub mod verilog;
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
 
-pub const CELL: &str = "rs_ecrl_buf_1";
+/// The largest transient step of the chain. At 100 ps the energy of a full
+/// adder over ten cycles is within 0.05 % of a run at 20 ps, and a run takes
+/// about half the time (docs/chain.md, "Step"); the edges and samples are
+/// interpolated between time points that ngspice places closer where the
+/// circuit switches.
+pub const MAX_STEP_S: f64 = 300e-12;
 
 /// The swing figure's id in UNMET.md.
 pub fn swing_id(cell: &str) -> String {
@@ -25,8 +30,9 @@ pub fn swing_id(cell: &str) -> String {
 /// `<corner>_<temp>/high` (lowest high rail at the crest - high_min_frac x A),
 /// `/low` (low_max_frac x A - highest low rail at the crest) and `/track` (the
 /// lowest tracking margin from the crest to the end of hold), each over every
-/// stage and cycle, in V; each >= 0 is met. An error when the spec reads the
-/// levels anywhere but at the crest, which is where the chain samples them.
+/// stage, output and cycle, in V; each >= 0 is met. An error when the spec
+/// reads the levels anywhere but at the crest, which is where the chain
+/// samples them.
 pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec::SwingSpec) -> Result<crate::unmet::Figure> {
     if swing.measured_at != "crest" {
         bail!(
@@ -47,12 +53,35 @@ pub fn swing_figure(cell: &str, runs: &[chain::ChainResult], swing: &crate::spec
 
 pub use crate::spec::Point;
 
-/// The chain's parameters at a point, on `netlist` (default: the extracted
-/// netlist with parasitics of that corner, build/pex/<corner>/<cell>.spice).
-pub fn chain_params(cell: &str, p: &Point, netlist: Option<PathBuf>) -> Result<chain::ChainParams> {
+/// What the chain simulates: a logic cell of the spec, as the .subckt
+/// `subckt` of a netlist (default: the cell's own, extracted with parasitics
+/// at the point's corner, build/pex/<corner>/<cell>.spice). A test structure
+/// with the cell's ports (e.g. the cell between taps) may stand in for it.
+#[derive(Debug, Clone)]
+pub struct Dut {
+    pub entry: crate::spec::CellEntry,
+    pub subckt: String,
+    pub netlist: Option<PathBuf>,
+}
+
+impl Dut {
+    /// The spec's logic cell `cell` on its own extraction.
+    pub fn cell(spec: &crate::spec::Spec, cell: &str) -> Result<Dut> {
+        let entry = spec.cell(cell).with_context(|| format!("{}: no [[cell]] {cell}", crate::paths::spec().display()))?;
+        if !entry.is_logic() {
+            bail!("{cell}: the chain does not apply to a cell of kind {} (no inputs, outputs or logic)", entry.kind);
+        }
+        Ok(Dut { entry: entry.clone(), subckt: cell.to_string(), netlist: None })
+    }
+}
+
+/// The chain's parameters at a point. The comparison load (FO4) is in the
+/// run at spec [energy].comparison_point only.
+pub fn chain_params(dut: &Dut, p: &Point) -> Result<chain::ChainParams> {
     let spec = crate::spec::Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
-    let netlist = netlist.unwrap_or_else(|| crate::paths::pex_spice(&p.corner, cell));
+    let cell = &dut.entry.name;
+    let netlist = dut.netlist.clone().unwrap_or_else(|| crate::paths::pex_spice(&p.corner, cell));
     if !netlist.is_file() {
         bail!(
             "{}: no netlist for the chain (the extracted netlist is made by `make pex` / `rotary signoff pex`)",
@@ -62,28 +91,38 @@ pub fn chain_params(cell: &str, p: &Point, netlist: Option<PathBuf>) -> Result<c
     // refused before any run starts: a netlist without the cell, or not
     // extracted in the corner's style (the hand schematic only when named)
     let text = std::fs::read_to_string(&netlist).with_context(|| format!("{}: cannot read the cell netlist", netlist.display()))?;
-    if chain::subckt_pins(&text, cell).is_none() {
-        bail!("{}: no .subckt {cell} in this netlist", netlist.display());
+    if chain::subckt_pins(&text, &dut.subckt).is_none() {
+        bail!("{}: no .subckt {} in this netlist", netlist.display(), dut.subckt);
     }
     crate::flow::magic::check_netlist_style(&netlist, &text, cell, &p.corner, spec.rc_style(&p.corner)?)?;
+    let settle = spec.energy.settle_cycles as usize;
+    let plan = stimulus::read_plan(&stimulus::plan_file(cell), &dut.entry, settle)?;
+    let l = &spec.library;
     Ok(chain::ChainParams {
-        cell: cell.to_string(),
+        cell: dut.subckt.clone(),
         netlist,
+        ports: dut.entry.pins(l),
+        suffix: l.complement_suffix.clone(),
+        pc_pin: l.power_clock_pin.clone(),
+        vpb_pin: l.well_bias_pin.clone(),
+        gnd_pin: l.ground_pin.clone(),
+        table: stimulus::truth_table(&dut.entry)?,
+        plan,
         models: crate::flow::ngspice::Models::of_kit(&kit, &p.corner)?,
         temp_c: p.temp_c,
-        bits: stimulus::read_bits(&stimulus::bits_file())?,
         timing: stimulus::Timing::of_spec(&spec),
         vpb_v: spec.power_clock.well_bias_v,
         track_frac: spec.swing.ecrl_track_frac,
-        max_step_s: 20e-12,
+        max_step_s: MAX_STEP_S,
+        fo4: *p == spec.comparison_point(),
     })
 }
 
 /// Runs the chain at every point, two ngspice at a time, in run folders
-/// build/runs/bench/<tag>_<corner>_<temp>; prints a progress line per run.
-pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &str) -> Result<Vec<chain::ChainResult>> {
-    let params: Vec<chain::ChainParams> =
-        points.iter().map(|p| chain_params(cell, p, netlist.clone())).collect::<Result<_>>()?;
+/// build/runs/bench/<tag>_<subckt>_<corner>_<temp> of their own; prints a
+/// progress line per run.
+pub fn run_points(dut: &Dut, points: &[Point], tag: &str) -> Result<Vec<chain::ChainResult>> {
+    let params: Vec<chain::ChainParams> = points.iter().map(|p| chain_params(dut, p)).collect::<Result<_>>()?;
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results: std::sync::Mutex<Vec<Option<Result<chain::ChainResult>>>> =
         std::sync::Mutex::new((0..points.len()).map(|_| None).collect());
@@ -96,15 +135,21 @@ pub fn run_points(cell: &str, points: &[Point], netlist: Option<PathBuf>, tag: &
                 }
                 let p = &points[i];
                 let t = crate::paths::temp_tag(p.temp_c);
-                println!("sim: {tag} {} {}C ({} of {})", p.corner, p.temp_c, i + 1, points.len());
-                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{t}", p.corner))
+                println!("sim: {tag} {} {} {}C ({} of {})", dut.subckt, p.corner, p.temp_c, i + 1, points.len());
+                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{t}", dut.subckt, p.corner))
                     .map_err(anyhow::Error::from)
                     .and_then(|d| chain::run(&params[i], &d));
                 results.lock().unwrap()[i] = Some(r);
             });
         }
     });
-    results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
+    results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .zip(points)
+        .map(|(r, p)| r.unwrap().with_context(|| format!("the chain of {} at {} {} C", dut.subckt, p.corner, p.temp_c)))
+        .collect()
 }
 
 /// One drawing or extraction at a time in this process: two tests asking for
@@ -162,11 +207,11 @@ pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
 }
 
 /// Extracts `top` of any GDS (e.g. a damaged copy) with the RC style of
-/// `corner` into `dir`/<top>.spice, with the cell's seven pins in order.
-pub fn extract_into(gds: &std::path::Path, top: &str, corner: &str, dir: &std::path::Path) -> Result<PathBuf> {
+/// `corner` into `dir`/<top>.spice, with `cell`'s ports in the spec's order.
+pub fn extract_into(gds: &std::path::Path, top: &str, cell: &str, corner: &str, dir: &std::path::Path) -> Result<PathBuf> {
     let spec = crate::spec::Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
-    let pins: Vec<String> = chain::PINS.iter().map(|p| p.to_string()).collect();
+    let pins: Vec<String> = spec.cell(cell).with_context(|| format!("no [[cell]] {cell}"))?.pins(&spec.library);
     let out = dir.join(format!("{top}.spice"));
     let run = dir.join("extract");
     std::fs::create_dir_all(&run)?;
@@ -176,32 +221,26 @@ pub fn extract_into(gds: &std::path::Path, top: &str, corner: &str, dir: &std::p
 
 #[cfg(test)]
 mod tests {
-    use super::chain::{ChainParams, ChainResult, Rails};
+    use super::chain::{ChainResult, Rails};
     use super::*;
 
-    /// A chain result of two stages and two cycles at `corner` -40 C, every
-    /// crest at (high, low) but stage 1 cycle 1, which is at (h1, l1), and every
+    /// A chain result of the buffer at `corner` -40 C, two cycles, every crest
+    /// at (high, low) but stage 1 cycle 1, which is at (h1, l1), and every
     /// tracking margin 0.1 V but that one, which is `t1`.
     fn result(corner: &str, h1: f64, l1: f64, t1: f64) -> ChainResult {
-        let params = ChainParams {
-            cell: "c".into(),
-            netlist: "/nowhere/c.spice".into(),
-            models: crate::flow::ngspice::Models { lib: "/k/sky130.lib.spice".into(), corner: corner.into() },
-            temp_c: -40,
-            bits: vec![0, 1],
-            timing: stimulus::Timing { period_s: 1.0 / 13.56e6, amplitude_v: 1.8 },
-            vpb_v: 1.8,
-            track_frac: 0.9,
-            max_step_s: 20e-12,
-        };
+        let mut params = super::chain::tests::params("rs_ecrl_buf_1", false);
+        params.models.corner = corner.into();
         let ok = Rails { x: 1.79, x_n: 0.01 };
         ChainResult {
             params,
-            crest: vec![vec![ok, ok], vec![ok, Rails { x: l1, x_n: h1 }]],
-            hold: vec![vec![ok, ok], vec![ok, ok]],
-            track: vec![vec![0.1, 0.1], vec![0.1, t1]],
+            checked: super::chain::checked(false),
+            crest: vec![vec![vec![ok, ok]], vec![vec![ok, Rails { x: l1, x_n: h1 }]]],
+            hold: vec![vec![vec![ok, ok]], vec![vec![ok, ok]]],
+            track: vec![vec![vec![0.1, 0.1]], vec![vec![0.1, t1]]],
             e_pc_j: 0.0,
+            e_fo4_pc_j: None,
             e_vpb_j: 0.0,
+            cells_on_vpb: 5,
             window_cycles: 1,
             e_pc_cycle_j: vec![],
             edges: Ok(vec![]),

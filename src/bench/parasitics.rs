@@ -501,7 +501,7 @@ mod tests {
         let md = std::fs::read_to_string(&mp).unwrap();
         assert!(md.starts_with("# c: measured figures\n\n## Layout parasitics\n"), "{md}");
         // a chain report: its points and sections stay, the layout is added, then replaced
-        let pt = "{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.800, \"crest_high_v\": 1.8000, \"low_margin_v\": 0.1794, \"swing_v\": 1.7994, \"track_margin_v\": 0.0966, \"energy_fj_per_cycle\": 8.2797, \"pc_to_x_ns\": 1.5311}";
+        let pt = "{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.800, \"crest_high_v\": 1.8000, \"low_margin_v\": 0.1794, \"swing_v\": 1.7994, \"track_margin_v\": 0.0966, \"energy_fo1_fj_per_cycle\": 8.2797, \"energy_fo4_fj_per_cycle\": null, \"pc_to_x_ns\": 1.5311}";
         let chain = format!("{{\n  \"cell\": \"c\",\n  \"points\": [\n    {pt}\n  ]\n}}\n");
         std::fs::write(&jp, &chain).unwrap();
         std::fs::write(&mp, "# c: measured figures\n\n## Definitions\n\nx\n").unwrap();

@@ -2,7 +2,8 @@
 //! each corner and temperature, formatted deterministically (fixed decimals,
 //! points in the spec's order), written under a temporary name and renamed.
 
-use super::chain::{ChainResult, CELLS_ON_VPB, MIDDLE};
+use super::chain::{ChainResult, FANOUT};
+use super::stimulus::MIDDLE;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
@@ -24,7 +25,11 @@ pub struct Figures {
     /// The lowest of max(V(X), V(X_N)) - ecrl_track_frac x V(PC) from the crest
     /// to the end of hold, over every stage and cycle.
     pub track_margin_v: f64,
-    pub energy_fj_per_cycle: f64,
+    /// The middle stage's energy per cycle, driving one copy of itself (FO1).
+    pub energy_fo1_fj_per_cycle: f64,
+    /// The comparison load's DUT's energy per cycle (FO4, spec [energy]
+    /// comparison_load), at the comparison point only.
+    pub energy_fo4_fj_per_cycle: Option<f64>,
     pub pc_to_x_ns: f64,
 }
 
@@ -40,7 +45,8 @@ impl Figures {
             low_margin_v: super::check::crest_low_margin(crest_low_v, a, sw.ecrl_low_max_frac),
             swing_v: crest_high_v - crest_low_v,
             track_margin_v: r.track_worst(),
-            energy_fj_per_cycle: r.energy_per_cycle_j() * 1e15,
+            energy_fo1_fj_per_cycle: r.energy_fo1_j() * 1e15,
+            energy_fo4_fj_per_cycle: r.energy_fo4_j().map(|e| e * 1e15),
             pc_to_x_ns: r.pc_to_x_s()? * 1e9,
         })
     }
@@ -82,7 +88,7 @@ fn points_json(pts: &[Figures]) -> String {
     let mut s = String::from("  \"points\": [\n");
     for (i, p) in pts.iter().enumerate() {
         s.push_str(&format!(
-            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"low_margin_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
+            "    {{\"corner\": \"{}\", \"temp_c\": {}, \"amplitude_v\": {}, \"crest_high_v\": {}, \"low_margin_v\": {}, \"swing_v\": {}, \"track_margin_v\": {}, \"energy_fo1_fj_per_cycle\": {}, \"energy_fo4_fj_per_cycle\": {}, \"pc_to_x_ns\": {}}}{}\n",
             p.corner,
             p.temp_c,
             num(p.amplitude_v, 3),
@@ -90,7 +96,8 @@ fn points_json(pts: &[Figures]) -> String {
             num(p.low_margin_v, 4),
             num(p.swing_v, 4),
             num(p.track_margin_v, 4),
-            num(p.energy_fj_per_cycle, 4),
+            num(p.energy_fo1_fj_per_cycle, 4),
+            p.energy_fo4_fj_per_cycle.map(|e| num(e, 4)).unwrap_or_else(|| "null".into()),
             num(p.pc_to_x_ns, 4),
             if i + 1 < pts.len() { "," } else { "" }
         ));
@@ -131,7 +138,12 @@ pub fn read_json(path: &Path) -> Result<(String, Vec<Figures>)> {
             low_margin_v: f("low_margin_v")?,
             swing_v: f("swing_v")?,
             track_margin_v: f("track_margin_v")?,
-            energy_fj_per_cycle: f("energy_fj_per_cycle")?,
+            energy_fo1_fj_per_cycle: f("energy_fo1_fj_per_cycle")?,
+            energy_fo4_fj_per_cycle: match p.get("energy_fo4_fj_per_cycle") {
+                Some(serde_json::Value::Null) => None,
+                Some(_) => Some(f("energy_fo4_fj_per_cycle")?),
+                None => bail!("{}: point {i} has no \"energy_fo4_fj_per_cycle\" (a number, or null where not simulated)", path.display()),
+            },
             pc_to_x_ns: f("pc_to_x_ns")?,
         });
     }
@@ -144,18 +156,34 @@ fn shown(p: &Path) -> String {
     p.strip_prefix(&root).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
 }
 
+/// A cell's input vector as its input bits in the spec's order, e.g. "10" for A=1 B=0.
+fn vector_bits(v: u32, inputs: usize) -> String {
+    (0..inputs).map(|j| if v >> j & 1 == 1 { '1' } else { '0' }).collect()
+}
+
 pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -> Result<String> {
     let Some(first) = runs.first() else { bail!("no runs to report") };
     let t = &first.params.timing;
+    let plan = &first.params.plan;
+    let spec = crate::spec::Spec::load()?;
+    let cp = spec.comparison_point();
+    let ins = plan.inputs.join(", ");
+    let outs = plan.outputs.join(", ");
+    let (i0, o0) = (&plan.inputs[0], &plan.outputs[0]);
+    let sfx = &first.params.suffix;
     let mut s = format!("# {cell}: measured figures\n\n");
     s.push_str("Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the\n");
-    s.push_str("extracted netlist with parasitics; the same figures are in the JSON beside this file.\n\n");
-    s.push_str("| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |\n");
-    s.push_str("|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|\n");
+    s.push_str("extracted netlist with parasitics; the same figures are in the JSON beside this file. Every\n");
+    s.push_str(&format!(
+        "output pair of every stage agrees with the spec's function of its input vector in every cycle at\nevery point below ({} cycles; the report is not written otherwise).\n\n",
+        plan.cycles()
+    ));
+    s.push_str("| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |\n");
+    s.push_str("|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|\n");
     for r in runs {
         let f = Figures::of(r, sw)?;
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             f.corner,
             f.temp_c,
             num(f.amplitude_v, 3),
@@ -163,41 +191,60 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
             num(f.low_margin_v, 4),
             num(f.swing_v, 4),
             num(f.track_margin_v, 4),
-            num(f.energy_fj_per_cycle, 4),
+            num(f.energy_fo1_fj_per_cycle, 4),
+            f.energy_fo4_fj_per_cycle.map(|e| num(e, 4)).unwrap_or_else(|| "-".into()),
             num(f.pc_to_x_ns, 4)
         ));
     }
     s.push_str("\n## Definitions\n\n");
+    let held: Vec<String> = plan.inputs.iter().enumerate().skip(1).map(|(j, i)| format!("{i}={}", plan.held >> j & 1)).collect();
     s.push_str(&format!(
         "- The bench: 4 copies of {cell} in a chain, stage k on power-clock phase k, each phase its own source\n\
-         \x20 SIN({a2} {a2} {f} 0 0 -90-90k) (a {per:.3} ns period, 0 to {a} V), a 5th copy loading stage 3 so that\n\
-         \x20 every cell drives one copy of itself, VPB DC {vpb} V (the clock peak). The input is an ideal phase-3\n\
-         \x20 dual-rail signal: A = bit * V_3, A_N = (1 - bit) * V_3 over each V_3 pulse, bits from\n\
-         \x20 tests/cases/sim/chain_bits.txt (two settling cycles, two periods of the de Bruijn pattern 0011,\n\
-         \x20 then fixed-seed random bits).\n",
+         \x20 SIN({a2} {a2} {f} 0 0 -90-90k) (a {per:.3} ns period, 0 to {a} V), VPB DC {vpb} V (the clock peak).\n\
+         \x20 Stage k+1's {i0} pair is stage k's {o0} pair; every other input ({ins}) of every stage is an ideal\n\
+         \x20 dual-rail signal on the phase before the stage's (P = bit * V_k-1, P{sfx} = (1 - bit) * V_k-1 over\n\
+         \x20 each pulse of that phase). Their data are in tests/cases/sim/{cell}_chain.txt\n\
+         \x20 (src/bench/stimulus.rs): the middle stage (stage {MIDDLE}) sees whole periods of a de Bruijn\n\
+         \x20 sequence over its input vectors in its energy window (cycles {w0} to {w1}, after {w0} settling\n\
+         \x20 cycles), and every stage sees every ordered pair of input vectors somewhere in the {n} cycles.\n\
+         \x20 Every output pair ({outs}) that drives no stage drives the {i0} pair of a copy of the cell on the\n\
+         \x20 next phase whose other inputs are held ({held}: the values under which each output follows {i0}),\n\
+         \x20 so that every cell drives one copy of itself. Each output pair of every stage is read at its\n\
+         \x20 crest in every cycle and compared with the spec's function of the stage's vector.\n\
+         - The comparison load (spec [energy], at the comparison point {cpc} {cpt} C only): a copy of stage 1\n\
+         \x20 driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on\n\
+         \x20 a power-clock source of its own; each of its output pairs drives the {i0} pair of {FANOUT} held\n\
+         \x20 copies on phase 3. Its outputs are checked like the stages'.\n",
         a2 = num(t.amplitude_v / 2.0, 2),
         f = 1.0 / t.period_s,
         per = t.period_s * 1e9,
         a = num(t.amplitude_v, 2),
-        vpb = num(first.params.vpb_v, 2)
+        vpb = num(first.params.vpb_v, 2),
+        w0 = plan.window.0,
+        w1 = plan.window.1 - 1,
+        n = plan.cycles(),
+        held = if held.is_empty() { "none".to_string() } else { held.join(", ") },
+        cpc = cp.corner,
+        cpt = cp.temp_c,
     ));
     let a = t.amplitude_v;
     s.push_str(&format!(
         "- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase\n\
          \x20 (spec [swing], measured_at = \"{at}\"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at\n\
-         \x20 its peak. crest_high_v is the lowest level of the high rail, over all four stages and every cycle\n\
-         \x20 (of X and X_N, whichever holds the 1). The low rail's limit is crest low <= {lf} x A = {ll} V, where\n\
-         \x20 crest low is the highest level of the rail that holds the 0; low_margin_v = {ll} V - crest low. The\n\
-         \x20 low level sits within a fraction of a mV of ground (listed under Levels), where a relative\n\
-         \x20 comparison says nothing, so its margin is the reported figure. Limit: crest_high_v >= {hf} x A =\n\
-         \x20 {hl} V.\n\
+         \x20 its peak. crest_high_v is the lowest level of the high rail, over every output pair of every\n\
+         \x20 stage (and of the comparison load's DUT) and every cycle (of P and P{sfx}, whichever holds the 1).\n\
+         \x20 The low rail's limit is crest low <= {lf} x A = {ll} V, where crest low is the highest level of\n\
+         \x20 the rail that holds the 0; low_margin_v = {ll} V - crest low. The low level sits within a\n\
+         \x20 fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so\n\
+         \x20 its margin is the reported figure. Limit: crest_high_v >= {hf} x A = {hl} V.\n\
          - swing_v: crest_high_v - crest low.\n\
          - track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC\n\
          \x20 falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant\n\
-         \x20 max(V(X), V(X_N)) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
-         \x20 max(V(X), V(X_N)) - {tf} x V(PC_k) over that interval (its two ends and every time point of the\n\
-         \x20 transient in between, at most {step} ps apart), over all four stages and every cycle. Limit: >= 0 V.\n\
-         \x20 The three limits are checked as the figure ecrl-swing/{cell} (UNMET.md lists it when a point misses).\n",
+         \x20 max(V(P), V(P{sfx})) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
+         \x20 max(V(P), V(P{sfx})) - {tf} x V(PC_k) over that interval (its two ends and every time point of the\n\
+         \x20 transient in between, at most {step} ps apart), over every output pair, stage and cycle. Limit:\n\
+         \x20 >= 0 V. The three limits are checked as the figure ecrl-swing/{cell} (UNMET.md lists it when a\n\
+         \x20 point misses).\n",
         at = sw.measured_at,
         hf = sw.ecrl_high_min_frac,
         hl = num(sw.ecrl_high_min_frac * a, 3),
@@ -207,22 +254,28 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
         step = num(first.params.max_step_s * 1e12, 0),
     ));
     s.push_str(&format!(
-        "- energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell\n\
-         \x20 drives one copy of itself: the integral of v*i of its own power-clock source plus its share of\n\
-         \x20 the bias source (the VPB source's integral divided by the {CELLS_ON_VPB} cells on it), over whole\n\
-         \x20 periods of the de Bruijn data pattern (0011 for one input) after 2 settling cycles, on the sine\n\
-         \x20 4-phase 13.56 MHz power-clock with VPB at the clock peak; measured on stage {MIDDLE} (a middle\n\
-         \x20 stage), over its cycles 2 to 10 (two pattern periods), divided by 8.\n"
+        "- energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives\n\
+         \x20 one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share\n\
+         \x20 of the bias source (the VPB source's integral divided by the {cells} cells on it), over whole\n\
+         \x20 periods of the de Bruijn pattern after {w0} settling cycles (cycles {w0} to {w1}), divided by the\n\
+         \x20 {nw} cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.\n\
+         - energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same\n\
+         \x20 cycles with the same data; its share of VPB is the VPB integral divided by the {cells4} cells of\n\
+         \x20 that run. Simulated at the comparison point only (null in the JSON elsewhere).\n",
+        cells = first.cells_on_vpb,
+        cells4 = runs.iter().find(|r| r.e_fo4_pc_j.is_some()).map(|r| r.cells_on_vpb).unwrap_or(0),
+        w0 = plan.window.0,
+        w1 = plan.window.1 - 1,
+        nw = plan.window.1 - plan.window.0,
     ));
     s.push_str(&format!(
-        "- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X\n\
-         \x20 (50 % of the amplitude) at stage {MIDDLE}, which drives one copy of itself; the mean over the\n\
-         \x20 cycles of the energy window where X rises from low (its data changes from 0 to 1). Where X\n\
-         \x20 was already high the cycle before, it starts from the level it kept after recovery (about one\n\
-         \x20 pFET threshold) and reaches 50 % sooner; that mean is listed below (informative).\n"
+        "- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of {o0}\n\
+         \x20 (50 % of the amplitude) at stage {MIDDLE}; the mean over the cycles of the energy window where\n\
+         \x20 {o0} rises from low (its value changes from 0 to 1). Where {o0} was already high the cycle before,\n\
+         \x20 it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %\n\
+         \x20 sooner; that mean is listed below (informative).\n"
     ));
     s.push_str("\n## Netlist and models\n\n");
-    let spec = crate::spec::Spec::load()?;
     for r in runs {
         let c = &r.params.models.corner;
         let net = shown(&r.params.netlist);
@@ -256,7 +309,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
         ));
     }
     s.push_str(
-        "\n## Levels (informative)\n\nThe highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold\n(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts\nof the energy.\n\n",
+        "\n## Levels (informative)\n\nThe highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold\n(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts\nof the FO1 energy.\n\n",
     );
     s.push_str("| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |\n");
     s.push_str("|--------|---------:|------:|------:|------:|------:|------:|------:|\n");
@@ -271,26 +324,28 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
             num(hh, 4),
             num(hl, 4),
             num(r.e_pc_j * 1e15 / w, 4),
-            num(r.e_vpb_j * 1e15 / w / CELLS_ON_VPB as f64, 4),
+            num(r.e_vpb_j * 1e15 / w / r.cells_on_vpb as f64, 4),
             r.pc_to_x_after_high_s().map(|d| num(d * 1e9, 4)).unwrap_or_else(|_| "-".into())
         ));
     }
-    let (w0, w1) = super::stimulus::energy_cycles();
+    let (w0, w1) = plan.window;
     s.push_str(&format!(
-        "\nEnergy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it\nholds (cycles {w0} to {}): the cell loses little while its data repeats and most of its energy\nwhen the data changes.\n\n",
+        "\nEnergy of the middle stage's power-clock source in each cycle of the window (fJ), under the input\n\
+         vector it holds ({ins}, as bits in that order; cycles {w0} to {}): the cell loses little while its\n\
+         outputs repeat and most of its energy when they change.\n\n",
         w1 - 1
     ));
-    s.push_str("| corner | temp (C) |");
-    for i in w0..w1 {
-        s.push_str(&format!(" {i}: {} |", first.params.bits[i]));
-    }
-    s.push_str("\n|--------|---------:|");
-    s.push_str(&"------:|".repeat(w1 - w0));
-    s.push('\n');
+    s.push_str("| cycle | inputs |");
     for r in runs {
-        s.push_str(&format!("| {} | {} |", r.params.models.corner, r.params.temp_c));
-        for e in &r.e_pc_cycle_j {
-            s.push_str(&format!(" {} |", num(e * 1e15, 3)));
+        s.push_str(&format!(" {} {} C |", r.params.models.corner, r.params.temp_c));
+    }
+    s.push_str("\n|------:|-------:|");
+    s.push_str(&"------:|".repeat(runs.len()));
+    s.push('\n');
+    for (k, i) in (w0..w1).enumerate() {
+        s.push_str(&format!("| {i} | {} |", vector_bits(plan.vectors[MIDDLE][i], plan.inputs.len())));
+        for r in runs {
+            s.push_str(&format!(" {} |", r.e_pc_cycle_j.get(k).map(|e| num(e * 1e15, 3)).unwrap_or_else(|| "-".into())));
         }
         s.push('\n');
     }
@@ -316,7 +371,8 @@ mod tests {
             low_margin_v: 0.18016,
             swing_v: 1.8,
             track_margin_v: 0.09876543,
-            energy_fj_per_cycle: -0.00001,
+            energy_fo1_fj_per_cycle: -0.00001,
+            energy_fo4_fj_per_cycle: None,
             pc_to_x_ns: 1.5,
         };
         let j = json("c", &[p.clone(), p.clone()], None);
@@ -324,7 +380,8 @@ mod tests {
         assert!(j.contains("\"low_margin_v\": 0.1802"));
         assert!(j.contains("\"swing_v\": 1.8000"));
         assert!(j.contains("\"track_margin_v\": 0.0988"));
-        assert!(j.contains("\"energy_fj_per_cycle\": 0.0000"));
+        assert!(j.contains("\"energy_fo1_fj_per_cycle\": 0.0000"));
+        assert!(j.contains("\"energy_fo4_fj_per_cycle\": null"));
         assert!(j.contains("\"pc_to_x_ns\": 1.5000"));
         let dir = std::env::temp_dir().join(format!("rotary-bench-report-{}", std::process::id()));
         let f = dir.join("r.json");
@@ -367,7 +424,8 @@ mod tests {
             low_margin_v: 0.18,
             swing_v: 1.8,
             track_margin_v: 0.1,
-            energy_fj_per_cycle: 8.0,
+            energy_fo1_fj_per_cycle: 8.0,
+            energy_fo4_fj_per_cycle: Some(20.5),
             pc_to_x_ns: 1.5,
         };
         let dir = std::env::temp_dir().join(format!("rotary-bench-report-layout-{}", std::process::id()));

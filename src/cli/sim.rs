@@ -1,8 +1,14 @@
+//! Every command takes `--cell C`; without it, it acts on every drawn cell it
+//! applies to (the chain and its report need logic: the tap is left out, and
+//! named alone it is refused with the reason). A bad name is refused before
+//! anything runs. A failure of one cell leaves the others' runs and reports
+//! in place; the command fails at the end, naming every failed cell.
 //! `rotary sim chain [--corner tt --temp 27 | --corners ff,sf,fs] [--netlist p] [--verilog model.v]`:
-//! the 4-cell chain at one point (or, without --corner/--temp, at every CI
-//! point), its read-out compared cycle by cycle with the Verilog model, its
-//! swing judged against spec [swing] (levels at the crest, tracking to the end of
-//! hold; UNMET.md may list it).
+//! the 4-stage chain at one point (or, without --corner/--temp, at every CI
+//! point): every output pair of every stage compared cycle by cycle with the
+//! spec's function (and the first output with the Verilog model where the cell
+//! has one), the swing judged against spec [swing] (levels at the crest,
+//! tracking to the end of hold; UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point and the layout figures,
 //! reports/<cell>.json and .md.
 //! `rotary sim parasitics`: the layout figures alone (area, wiring capacitance
@@ -10,6 +16,7 @@
 //! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib] [--report r.json]`:
 //! the independent bench (src/indep) at one point, compared with the Liberty file
 //! and the report.
+//! `rotary sim plan`: writes the chain's stimulus, tests/cases/sim/<cell>_chain.txt.
 use crate::bench::{self, check, Point};
 use anyhow::{bail, Context, Result};
 use clap::{Args, Subcommand};
@@ -17,9 +24,9 @@ use std::path::PathBuf;
 
 #[derive(Debug, Subcommand)]
 pub enum Cmd {
-    /// The 4-cell chain at one point (--corner and --temp), at every temperature
+    /// The 4-stage chain at one point (--corner and --temp), at every temperature
     /// of some corners (--corners), or at every CI point (neither), compared
-    /// cycle by cycle with the Verilog model.
+    /// cycle by cycle with the spec's function (and the Verilog model where the cell has one).
     Chain(ChainArgs),
     /// The chain at every CI point and the layout figures: reports/<cell>.json and reports/<cell>.md.
     Report(CellArg),
@@ -28,11 +35,13 @@ pub enum Cmd {
     Parasitics(CellArg),
     /// The independent bench (src/indep) at one point, compared with the Liberty file and the report.
     Resim(ResimArgs),
+    /// The chain's stimulus, designed again: tests/cases/sim/<cell>_chain.txt.
+    Plan(CellArg),
 }
 
 #[derive(Debug, Args)]
 pub struct CellArg {
-    /// The cell (default: rs_ecrl_buf_1).
+    /// The cell (default: every drawn cell the command applies to).
     #[arg(long, value_name = "NAME")]
     pub cell: Option<String>,
 }
@@ -46,7 +55,7 @@ pub struct PointArgs {
     /// Temperature in whole degrees C (chain: with --corner; resim: default 27).
     #[arg(long, allow_negative_numbers = true)]
     pub temp: Option<i32>,
-    /// The cell netlist (default: build/pex/<corner>/<cell>.spice, extracted when missing or stale).
+    /// The cell netlist (default: build/pex/<corner>/<cell>.spice, extracted when missing or stale); with --cell only.
     #[arg(long, value_name = "FILE")]
     pub netlist: Option<PathBuf>,
 }
@@ -80,105 +89,200 @@ pub struct ResimArgs {
 }
 
 pub fn run(cmd: Cmd) -> Result<()> {
-    let cell = match &cmd {
+    let name = match &cmd {
         Cmd::Chain(a) => &a.c,
         Cmd::Report(a) => a,
         Cmd::Parasitics(a) => a,
         Cmd::Resim(a) => &a.c,
+        Cmd::Plan(a) => a,
     }
     .cell
-    .clone()
-    .unwrap_or_else(|| bench::CELL.to_string());
+    .clone();
     let spec = crate::spec::Spec::load()?;
+    // the cells are known before anything runs or is written
+    let what = match &cmd {
+        Cmd::Chain(_) => "the chain bench",
+        Cmd::Report(_) => "the chain report",
+        Cmd::Parasitics(_) => "the layout figures",
+        Cmd::Resim(_) => "the independent bench",
+        Cmd::Plan(_) => "the chain's stimulus",
+    };
+    let cells: Vec<crate::spec::CellEntry> = match &cmd {
+        // the tap has an area and no signal nets: its layout figure is its area
+        Cmd::Parasitics(_) => crate::library::select(&spec, name.as_deref())?.into_iter().cloned().collect(),
+        _ => crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect(),
+    };
+    if name.is_none() {
+        for c in crate::library::drawn(&spec).into_iter().filter(|c| !cells.iter().any(|x| x.name == c.name)) {
+            println!("sim: {}: {what} does not apply to a cell of kind {} (no logic); left out", c.name, c.kind);
+        }
+    }
+    let netlist_given = match &cmd {
+        Cmd::Chain(o) => o.p.netlist.is_some(),
+        Cmd::Resim(o) => o.p.netlist.is_some(),
+        _ => false,
+    };
+    if netlist_given && name.is_none() {
+        bail!("rotary sim: --netlist names one cell's netlist: give --cell too");
+    }
+    let mut failed = Vec::new();
+    for c in &cells {
+        if cells.len() > 1 {
+            println!("== sim: {} ({what})", c.name);
+        }
+        if let Err(e) = run_cell(&cmd, c, &spec) {
+            println!("FAIL sim: {}: {e:#}", c.name);
+            failed.push(format!("{}: {e:#}", c.name));
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{what} failed for {} of {} cell(s):\n{}", failed.len(), cells.len(), failed.join("\n"));
+    }
+    Ok(())
+}
+
+/// The points of `sim chain`: one (--corner and --temp), every temperature
+/// of some corners (--corners), or every CI point.
+fn chain_points(o: &ChainArgs, spec: &crate::spec::Spec) -> Result<Vec<Point>> {
+    Ok(match (&o.p.corner, o.p.temp, &o.corners) {
+        (Some(c), Some(t), None) => {
+            spec.rc_style(c)?;
+            vec![Point { corner: c.clone(), temp_c: t }]
+        }
+        (None, None, None) => spec.ci_points(),
+        // e.g. --corners ff,sf,fs: each at every temperature of the spec
+        (None, None, Some(cs)) => {
+            let mut v = Vec::new();
+            for c in cs.split(',') {
+                spec.rc_style(c)?;
+                for t in &spec.corners.temperatures_c {
+                    v.push(Point { corner: c.to_string(), temp_c: *t });
+                }
+            }
+            v
+        }
+        _ => bail!("rotary sim chain: give both --corner and --temp, or --corners a,b, or none (every CI point)"),
+    })
+}
+
+/// The chain of `cell` at `pts`: every output pair against the spec's
+/// function, the first output against the Verilog model where the cell has
+/// one, the swing judged. Prints a line per point; an error names the misses.
+pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
+    let spec = crate::spec::Spec::load()?;
+    let name = &cell.name;
+    if netlist.is_none() {
+        for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
+            bench::ensure_pex(name, c)?;
+        }
+    }
+    let mut dut = bench::Dut::cell(&spec, name)?;
+    dut.netlist = netlist;
+    // the Verilog model: a cell the characterizer handles has one (its Liberty and Verilog views)
+    let model = match verilog {
+        Some(m) => Some(m),
+        None if crate::charz::applies(cell).is_ok() => Some(crate::paths::verilog(name)),
+        None => None,
+    };
+    let runs = bench::run_points(&dut, pts, tag)?;
+    let mut failed = Vec::new();
+    let mut swing_misses = Vec::new();
+    for r in &runs {
+        let at = format!("{} {} {}C", name, r.params.models.corner, r.params.temp_c);
+        let (ch, cl) = r.crest_worst();
+        let sw = r.swing(&spec.swing);
+        if !sw.met() {
+            swing_misses.push(format!("{at}: {}", sw.detail()));
+        }
+        println!(
+            "sim: {at}: at the crest high {ch:.4} V, low {cl:.4} V, swing {:.4} V; tracking margin {:.4} V; {}",
+            ch - cl,
+            r.track_worst(),
+            sw.detail()
+        );
+        match bench::report::Figures::of(r, &spec.swing) {
+            Ok(f) => println!(
+                "sim: {at}: energy FO1 {:.4} fJ/cycle{}, pc_to_x {:.4} ns",
+                f.energy_fo1_fj_per_cycle,
+                f.energy_fo4_fj_per_cycle.map(|e| format!(", FO4 {e:.4} fJ/cycle")).unwrap_or_default(),
+                f.pc_to_x_ns
+            ),
+            Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
+        }
+        let misses = r.function_misses();
+        let copies = r.checked.len();
+        match misses.first() {
+            None => println!(
+                "PASS sim: {at}: every output pair of {copies} copies agrees with the spec's function over {} cycles",
+                r.params.plan.cycles()
+            ),
+            Some(m) => {
+                println!("FAIL sim: {at}: {} reads differ from the spec's function; the first: {m}", misses.len());
+                failed.push(format!("{at}: {} reads differ from the spec's function, the first: {m}", misses.len()));
+            }
+        }
+        if let Some(model) = &model {
+            let dir = crate::paths::run_dir("bench", &format!("verilog_{tag}_{name}_{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)))?;
+            let bits: Vec<u8> = (0..r.params.plan.cycles()).map(|n| r.params.plan.bit(0, 0, n)).collect();
+            let v = bench::verilog::run(model, name, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &bits, &dir)?;
+            match check::compare(&r.first_output_logic(), &v) {
+                Ok(()) => println!("PASS sim: {at}: chain agrees with the Verilog model over {} cycles x 4 stages", bits.len()),
+                Err(d) => {
+                    println!("FAIL sim: {at}: {d}");
+                    failed.push(format!("{at}: {d}"));
+                }
+            }
+        }
+    }
+    if !swing_misses.is_empty() {
+        println!("sim: swing missed: {}", swing_misses.join("; "));
+    }
+    crate::unmet::judge(&bench::swing_figure(name, &runs, &spec.swing)?)?;
+    if !failed.is_empty() {
+        bail!("the chain of {name} fails: {}", failed.join("; "));
+    }
+    Ok(runs)
+}
+
+fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) -> Result<()> {
+    let cell_name = cell.name.clone();
+    let cell_name = &cell_name;
     match cmd {
         Cmd::Chain(o) => {
-            let pts = match (&o.p.corner, o.p.temp, &o.corners) {
-                (Some(c), Some(t), None) => vec![Point { corner: c.clone(), temp_c: t }],
-                (None, None, None) => spec.ci_points(),
-                // e.g. --corners ff,sf,fs: each at every temperature of the spec
-                (None, None, Some(cs)) => {
-                    let mut v = Vec::new();
-                    for c in cs.split(',') {
-                        spec.rc_style(c)?;
-                        for t in &spec.corners.temperatures_c {
-                            v.push(Point { corner: c.to_string(), temp_c: *t });
-                        }
-                    }
-                    v
-                }
-                _ => bail!("rotary sim chain: give both --corner and --temp, or --corners a,b, or none (every CI point)"),
-            };
-            let netlist = o.p.netlist.clone();
-            if netlist.is_none() {
-                for c in pts.iter().map(|p| p.corner.as_str()).collect::<std::collections::BTreeSet<_>>() {
-                    bench::ensure_pex(&cell, c)?;
-                }
-            }
-            let model = o.verilog.clone().unwrap_or_else(|| crate::paths::verilog(&cell));
-            let runs = bench::run_points(&cell, &pts, netlist, "chain")?;
-            let mut failed = Vec::new();
-            let mut swing_misses = Vec::new();
-            for r in &runs {
-                let at = format!("{} {}C", r.params.models.corner, r.params.temp_c);
-                let dir = crate::paths::run_dir("bench", &format!("verilog_{}_{}", r.params.models.corner, crate::paths::temp_tag(r.params.temp_c)))?;
-                let v = bench::verilog::run(&model, &cell, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &r.params.bits, &dir)?;
-                let (ch, cl) = r.crest_worst();
-                let sw = r.swing(&spec.swing);
-                if !sw.met() {
-                    swing_misses.push(format!("{at}: {}", sw.detail()));
-                }
-                println!(
-                    "sim: {at}: at the crest high {ch:.4} V, low {cl:.4} V, swing {:.4} V; tracking margin {:.4} V; {}",
-                    ch - cl,
-                    r.track_worst(),
-                    sw.detail()
-                );
-                match bench::report::Figures::of(r, &spec.swing) {
-                    Ok(f) => println!("sim: {at}: energy {:.4} fJ/cycle, pc_to_x {:.4} ns", f.energy_fj_per_cycle, f.pc_to_x_ns),
-                    Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
-                }
-                match check::compare(&r.logic(), &v) {
-                    Ok(()) => println!("PASS sim: {at}: chain agrees with the Verilog model over {} cycles x 4 stages", r.params.bits.len()),
-                    Err(d) => {
-                        println!("FAIL sim: {at}: {d}");
-                        failed.push(format!("{at}: {d}"));
-                    }
-                }
-            }
-            if !swing_misses.is_empty() {
-                println!("sim: swing missed: {}", swing_misses.join("; "));
-            }
-            crate::unmet::judge(&bench::swing_figure(&cell, &runs, &spec.swing)?)?;
-            if !failed.is_empty() {
-                bail!("the chain disagrees with the Verilog model: {}", failed.join("; "));
-            }
+            let pts = chain_points(o, spec)?;
+            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), "chain")?;
+            Ok(())
+        }
+        Cmd::Plan(_) => {
+            let p = bench::stimulus::design(cell, spec.energy.settle_cycles as usize)?;
+            let path = bench::stimulus::plan_file(cell_name);
+            crate::paths::write_atomic(&path, bench::stimulus::render(&p))?;
+            println!("sim: wrote {} ({} cycles, window {}..{})", path.display(), p.cycles(), p.window.0, p.window.1);
             Ok(())
         }
         Cmd::Report(_) => {
             let pts = spec.ci_points();
-            for c in &spec.corners.ci {
-                bench::ensure_pex(&cell, c)?;
-            }
-            let runs = bench::run_points(&cell, &pts, None, "report")?;
+            let runs = chain_cell(cell, &pts, None, None, "report")?;
             let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
-            let layout = bench::parasitics::measure_cell(&cell)?;
-            let md = bench::report::markdown(&cell, &runs, &spec.swing)?;
+            let layout = bench::parasitics::measure_cell(cell_name)?;
+            let md = bench::report::markdown(cell_name, &runs, &spec.swing)?;
             let md = bench::parasitics::splice_markdown(&md, &bench::parasitics::markdown_section(&layout));
-            bench::report::write_atomic(&crate::paths::report_json(&cell), &bench::report::json(&cell, &figs, Some(&layout)))?;
-            bench::report::write_atomic(&crate::paths::report_md(&cell), &md)?;
-            println!("sim: wrote {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
+            bench::report::write_atomic(&crate::paths::report_json(cell_name), &bench::report::json(cell_name, &figs, Some(&layout)))?;
+            bench::report::write_atomic(&crate::paths::report_md(cell_name), &md)?;
+            println!("sim: wrote {} and {}", crate::paths::report_json(cell_name).display(), crate::paths::report_md(cell_name).display());
             Ok(())
         }
         Cmd::Parasitics(_) => {
-            let layout = bench::parasitics::measure_cell(&cell)?;
+            let layout = bench::parasitics::measure_cell(cell_name)?;
             for l in bench::parasitics::describe(&layout) {
                 println!("sim: parasitics {l}");
             }
             bench::parasitics::write_reports(&layout)?;
-            println!("sim: wrote the layout figures into {} and {}", crate::paths::report_json(&cell).display(), crate::paths::report_md(&cell).display());
+            println!("sim: wrote the layout figures into {} and {}", crate::paths::report_json(cell_name).display(), crate::paths::report_md(cell_name).display());
             Ok(())
         }
         Cmd::Resim(o) => {
+            let cell = cell_name.clone();
             // the independent bench (src/indep) at one point: every Liberty entry
             // type (--liberty, default the committed file) and every figure of the
             // report (--report, default reports/<cell>.json) within spec
