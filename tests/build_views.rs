@@ -24,8 +24,8 @@ fn output_is_byte_identical_from_run_to_run() {
     for c in &a.lib.cells {
         assert_eq!(views::mag::text(c, &a.lib).unwrap(), views::mag::text(b.lib.get(&c.name).unwrap(), &b.lib).unwrap());
     }
-    let la = rotary_slice::cli::build::lef_text(&a).unwrap();
-    assert_eq!(la, rotary_slice::cli::build::lef_text(&b).unwrap());
+    let la = views::library::lef_text(&a).unwrap();
+    assert_eq!(la, views::library::lef_text(&b).unwrap());
 }
 
 #[test]
@@ -116,27 +116,40 @@ fn the_manifest_lists_every_cell_and_structure() {
     for c in &drawn {
         assert!(names.contains(&c.as_str()), "{c} not in the manifest: {names:?}");
     }
+    let spec = rotary_slice::spec::Spec::load().unwrap();
     for c in cells {
         for k in ["gds", "mag", "lef", "schematic", "pex_spice", "liberty", "verilog", "report"] {
             assert!(c.get(k).is_some(), "{}: no {k}", c["name"]);
         }
-        // A cell drawn but not built yet (charz::applies) has no Verilog, Liberty,
-        // report or CI extraction: null (or no Liberty file) rather than a
-        // path to nothing.
+        // Which views a cell has comes from its spec entry: every drawn cell
+        // its layout, schematic and extraction (make pex-ci); the cells in the
+        // Liberty files (charz::in_liberty: the characterized ones and the
+        // tap) their Liberty and Verilog; a logic cell its report. A view a
+        // cell does not have is null (or no Liberty file), never a path to nothing.
         let name = c["name"].as_str().unwrap();
-        let spec = rotary_slice::spec::Spec::load().unwrap();
-        let built = rotary_slice::charz::applies(spec.cell(name).unwrap()).is_ok() || name == "rs_tap_1";
-        let views: &[&str] = if built { &["gds", "mag", "lef", "schematic", "verilog"] } else { &["gds", "mag", "lef", "schematic"] };
-        if !built {
-            for k in ["pex_spice", "verilog", "report"] {
-                assert!(c[k].is_null(), "{name}: {k} = {} for a cell not built yet", c[k]);
-            }
+        let entry = spec.cell(name).unwrap();
+        let in_liberty = rotary_slice::charz::in_liberty(entry);
+        assert_eq!(in_liberty, rotary_slice::charz::applies(entry).is_ok() || entry.kind == "tap", "{name}");
+        let mut views = vec!["gds", "mag", "lef", "schematic", "pex_spice"];
+        if in_liberty {
+            views.push("verilog");
+            assert_eq!(c["liberty"].as_array().map(|l| l.len()), Some(spec.ci_points().len()), "{name}");
+        } else {
+            assert!(c["verilog"].is_null(), "{name}: verilog = {} for a cell without a Liberty entry", c["verilog"]);
             assert_eq!(c["liberty"], serde_json::json!([]), "{name}");
         }
-        for &k in views {
+        if entry.is_logic() {
+            views.push("report");
+        } else {
+            assert!(c["report"].is_null(), "{name}: report = {}", c["report"]);
+        }
+        for k in views {
             let p = c[k].as_str().unwrap_or_else(|| panic!("{}: {k} is not a path", c["name"]));
             assert!(!p.starts_with('/'), "{p} is not relative");
             assert!(paths::root().join(p).exists(), "{p} missing");
+        }
+        for l in c["liberty"].as_array().unwrap() {
+            assert!(paths::root().join(l.as_str().unwrap()).exists(), "{l} missing");
         }
     }
     let buf = cells.iter().find(|c| c["name"] == "rs_ecrl_buf_1").unwrap();
@@ -238,7 +251,7 @@ fn the_lef_allows_no_mirrored_cell_or_row() {
     let doc = std::fs::read_to_string(paths::root().join("docs/slice.md")).unwrap();
     assert!(doc.contains("Rows stack by translation (no mirroring)"), "docs/slice.md no longer says so");
     let b = build("lef-symmetry");
-    let regen = rotary_slice::cli::build::lef_text(&b).unwrap();
+    let regen = views::library::lef_text(&b).unwrap();
     let committed = std::fs::read_to_string(paths::lef()).unwrap();
     for (what, text) in [("regenerated", &regen), ("committed", &committed)] {
         assert!(text.contains("\nSITE rs_slice\n") && text.contains("\nMACRO rs_tap_1\n"), "{what}: not our LEF");

@@ -76,6 +76,6 @@ fn the_characterizer_refuses_a_netlist_that_names_no_style_and_writes_nothing() 
     assert!(!lib.exists() && !dir.join("out.lib.partial").exists(), "a Liberty file was written");
     // another style is refused too
     let hrhc = copy_with(&dir, "hrhc.spice", &header("ngspice(hrhc)"));
-    let e = format!("{:#}", rotary_slice::charz::check_style(&std::fs::read_to_string(&hrhc).unwrap(), &rotary_slice::charz::Point::new("ff", 27).unwrap(), "hrhc.spice").unwrap_err());
+    let e = format!("{:#}", rotary_slice::charz::check_style(&std::fs::read_to_string(&hrhc).unwrap(), "rs_ecrl_buf_1", &rotary_slice::charz::Point::new("ff", 27).unwrap(), "hrhc.spice").unwrap_err());
     assert!(e.contains("but corner ff uses ngspice(lrlc)"), "{e}");
 }

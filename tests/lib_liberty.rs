@@ -8,46 +8,44 @@
 
 /// The library's tap (spec [[cell]] of kind "tap").
 const TAP: &str = "rs_tap_1";
-use rotary_slice::charz::{self, Point};
+/// The buffer, in whose tables the faults are planted.
+const BUF: &str = "rs_ecrl_buf_1";
+use rotary_slice::charz::{self, CellPins, Point, PointJob};
 use rotary_slice::spec::Spec;
 use rotary_slice::views::liberty::{compare, Library};
-use std::path::PathBuf;
 
-/// The netlist a committed file was made from, as its header names it.
-fn netlist_of(lib: &Library) -> PathBuf {
-    let line = lib.comment.lines().find_map(|l| l.trim().strip_prefix("netlist: ")).expect("header names its netlist");
-    let rel = line.split(" (").next().unwrap().trim();
-    rotary_slice::paths::root().join(rel)
-}
-
+/// Every characterized cell (charz::select) at every point, each from the
+/// netlist the committed file's header names for it.
 fn regenerate(points: &[Point]) -> Vec<(Point, Library, Library)> {
+    let spec = Spec::load().unwrap();
+    let cells: Vec<CellPins> = charz::select(&spec, None, "the test").unwrap().into_iter().map(|e| CellPins::of(e, &spec.library).unwrap()).collect();
+    assert!(cells.iter().any(|c| c.cell == BUF));
     let out_dir = rotary_slice::paths::run_dir("test-lib", "regenerated").unwrap();
     let mut jobs = Vec::new();
     let mut committed = Vec::new();
     for p in points {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let c = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
-        let net = netlist_of(&c);
-        let pex = charz::default_netlist(p);
-        // once the extracted netlist exists, a file made from a stand-in is stale
-        assert!(
-            !(pex.is_file() && net != pex),
-            "{} was made from {} but the extracted netlist {} exists: regenerate it (make liberty)",
-            path.display(),
-            net.display(),
-            pex.display()
-        );
-        // (the extracted netlist is drawn and extracted on demand when missing)
-        jobs.push((p.clone(), net, out_dir.join(path.file_name().unwrap())));
+        let mut with_netlists = Vec::new();
+        for cell in &cells {
+            let net = charz::recorded_netlist(&c, &cell.cell).unwrap_or_else(|| panic!("{}: the header names no netlist of {}", path.display(), cell.cell));
+            let pex = charz::default_netlist(&cell.cell, p);
+            // once the extracted netlist exists, a file made from a stand-in is stale
+            assert!(
+                !(pex.is_file() && net != pex),
+                "{} was made from {} but the extracted netlist {} exists: regenerate it (make liberty)",
+                path.display(),
+                net.display(),
+                pex.display()
+            );
+            // (the extracted netlist is drawn and extracted on demand when missing)
+            with_netlists.push((cell.clone(), net));
+        }
+        jobs.push(PointJob { point: p.clone(), cells: with_netlists, out: out_dir.join(path.file_name().unwrap()) });
         committed.push(c);
     }
-    rotary_slice::cli::lib::run_points(&jobs, 2).unwrap_or_else(|e| panic!("{e:#}"));
-    points
-        .iter()
-        .zip(committed)
-        .zip(&jobs)
-        .map(|((p, c), (_, _, out))| (p.clone(), c, Library::read(out).unwrap()))
-        .collect()
+    charz::run_points(&jobs, 2).unwrap_or_else(|e| panic!("{e:#}"));
+    points.iter().zip(committed).zip(&jobs).map(|((p, c), j)| (p.clone(), c, Library::read(&j.out).unwrap())).collect()
 }
 
 #[test]
@@ -88,7 +86,7 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
                 x.max_capacitance = x.max_capacitance.map(|c| c * k);
                 let m = compare(&bad, regen, rel, abs_ns);
                 assert_eq!(m.len(), 1, "{corner} {temp}C {pin} x{k}: {m:?}");
-                assert!(m[0].contains(&format!("{}/{pin}/max_capacitance", charz::CELL)), "{m:?}");
+                assert!(m[0].contains(&format!("{}/{pin}/max_capacitance", BUF)), "{m:?}");
             }
         }
     }

@@ -4,9 +4,17 @@
 
 /// The library's tap (spec [[cell]] of kind "tap").
 const TAP: &str = "rs_tap_1";
+/// The buffer, whose FO4 figure UNMET.md lists.
+const BUF: &str = "rs_ecrl_buf_1";
 use rotary_slice::charz;
 use rotary_slice::spec::Spec;
 use rotary_slice::views::liberty::Library;
+
+/// The cells the Liberty files characterize: every drawn cell the
+/// characterizer applies to.
+fn characterized(spec: &Spec) -> Vec<String> {
+    charz::select(spec, None, "the Liberty files").unwrap().into_iter().map(|c| c.name.clone()).collect()
+}
 
 #[derive(Debug, PartialEq)]
 struct Clock {
@@ -123,26 +131,28 @@ fn liberty_units_and_limits_match_spec() {
         assert_eq!(f("default_max_transition"), ls.max_transition_ns);
         assert_eq!(lib.nom_temperature, p.temp_c as f64);
         assert_eq!(lib.nom_voltage, spec.power_clock.amplitude_v);
-        let c = lib.cell(charz::CELL).unwrap();
         // the load index ends at the spec's largest table load
         let idx = &lib.load_template.as_ref().expect("a load template").1;
         assert_eq!(idx.last(), Some(&ls.table_max_load_ff), "{}", path.display());
         let mut smallest = f64::INFINITY;
-        for pin in c.pins.iter().filter(|p| p.direction == "output") {
-            let mc = pin.max_capacitance.unwrap_or_else(|| panic!("{}: {} has no max_capacitance", path.display(), pin.name));
-            assert!(mc > 0.0 && mc <= ls.table_max_load_ff, "{}: {} max_capacitance {mc}", path.display(), pin.name);
-            smallest = smallest.min(mc);
-            assert_eq!(pin.max_transition, Some(ls.max_transition_ns), "{}", pin.name);
+        for name in characterized(&spec) {
+            let c = lib.cell(&name).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
+            for pin in c.pins.iter().filter(|p| p.direction == "output") {
+                let mc = pin.max_capacitance.unwrap_or_else(|| panic!("{}: {name} {} has no max_capacitance", path.display(), pin.name));
+                assert!(mc > 0.0 && mc <= ls.table_max_load_ff, "{}: {name} {} max_capacitance {mc}", path.display(), pin.name);
+                smallest = smallest.min(mc);
+                assert_eq!(pin.max_transition, Some(ls.max_transition_ns), "{name} {}", pin.name);
+            }
+            // the power-clock is a clock pin, never a pg_pin; bias and ground are pg_pins
+            let pc = c.pin(&spec.library.power_clock_pin).unwrap();
+            assert!(pc.clock && ls.power_clock_is_clock_pin);
+            assert!(!c.pg_pins.iter().any(|(n, _)| *n == spec.library.power_clock_pin));
+            for g in [&spec.library.well_bias_pin, &spec.library.ground_pin] {
+                assert!(c.pg_pins.iter().any(|(n, _)| n == g), "{name}: {g} is not a pg_pin");
+            }
         }
         // the default is the smallest output pin's value (docs/liberty.md)
         assert_eq!(f("default_max_capacitance"), smallest, "{}", path.display());
-        // the power-clock is a clock pin, never a pg_pin; bias and ground are pg_pins
-        let pc = c.pin(&spec.library.power_clock_pin).unwrap();
-        assert!(pc.clock && ls.power_clock_is_clock_pin);
-        assert!(!c.pg_pins.iter().any(|(n, _)| *n == spec.library.power_clock_pin));
-        for g in [&spec.library.well_bias_pin, &spec.library.ground_pin] {
-            assert!(c.pg_pins.iter().any(|(n, _)| n == g), "{g} is not a pg_pin");
-        }
     }
 }
 
@@ -191,11 +201,13 @@ fn liberty_max_capacitance_is_where_transitions_reach_max_transition() {
     for p in spec.ci_points() {
         let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
         let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
-        let c = lib.cell(charz::CELL).unwrap();
-        for pin in c.pins.iter().filter(|x| x.direction == "output") {
-            let m = rotary_slice::views::liberty::max_capacitance_issues(pin, spec.liberty.max_transition_ns, spec.liberty.table_max_load_ff);
-            issues.extend(m.into_iter().map(|m| format!("{}: {m}", p.tag())));
-            println!("{} {}: max_capacitance {:?} fF", p.tag(), pin.name, pin.max_capacitance);
+        for name in characterized(&spec) {
+            let c = lib.cell(&name).unwrap();
+            for pin in c.pins.iter().filter(|x| x.direction == "output") {
+                let m = rotary_slice::views::liberty::max_capacitance_issues(pin, spec.liberty.max_transition_ns, spec.liberty.table_max_load_ff);
+                issues.extend(m.into_iter().map(|m| format!("{}: {name}: {m}", p.tag())));
+                println!("{} {name} {}: max_capacitance {:?} fF", p.tag(), pin.name, pin.max_capacitance);
+            }
         }
     }
     assert!(issues.is_empty(), "{}", issues.join("\n"));
@@ -214,11 +226,17 @@ fn liberty_max_capacitance_meets_the_fo4_floor() {
         libs.push((p.tag(), Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"))));
     }
     let refs: Vec<(String, &Library)> = libs.iter().map(|(t, l)| (t.clone(), l)).collect();
-    let f = charz::fo4_figure(&refs, charz::CELL, &spec).unwrap_or_else(|e| panic!("{e:#}"));
-    for p in &f.points {
-        println!("{}: max_capacitance {:.4} fF, floor {:.4} fF", p.key, p.value, p.limit);
+    let mut failed = Vec::new();
+    for name in characterized(&spec) {
+        let f = charz::fo4_figure(&refs, &name, &spec).unwrap_or_else(|e| panic!("{e:#}"));
+        for p in &f.points {
+            println!("{name} {}: max_capacitance {:.4} fF, floor {:.4} fF", p.key, p.value, p.limit);
+        }
+        if let Err(e) = rotary_slice::unmet::judge(&f) {
+            failed.push(format!("{e:#}"));
+        }
     }
-    rotary_slice::unmet::judge(&f).unwrap_or_else(|e| panic!("{e:#}"));
+    assert!(failed.is_empty(), "{}", failed.join("\n"));
 }
 
 /// The tap is a library cell: in every Liberty file, with the LEF's area, the
@@ -262,15 +280,15 @@ fn the_fo4_ratchet_catches_a_worse_point_and_a_tenfold_transition() {
         .collect();
     let fig = |libs: &[(String, Library)]| {
         let refs: Vec<(String, &Library)> = libs.iter().map(|(t, l)| (t.clone(), l)).collect();
-        charz::fo4_figure(&refs, charz::CELL, &spec).unwrap()
+        charz::fo4_figure(&refs, BUF, &spec).unwrap()
     };
     let rows = rows().unwrap();
-    let id = format!("liberty-fo4-floor/{}", charz::CELL);
+    let id = format!("liberty-fo4-floor/{BUF}");
     let row = rows.iter().find(|r| r.id == id);
     verdict(&fig(&libs), row).unwrap();
     let listed: Vec<String> = row.map(|r| r.listed.keys().cloned().collect()).unwrap_or_default();
     fn out_pin<'a>(l: &'a mut Library, pin: &str) -> &'a mut rotary_slice::views::liberty::Pin {
-        l.cells.iter_mut().find(|c| c.name == charz::CELL).unwrap().pins.iter_mut().find(|p| p.name == pin).unwrap()
+        l.cells.iter_mut().find(|c| c.name == BUF).unwrap().pins.iter_mut().find(|p| p.name == pin).unwrap()
     }
     // (a) a listed point a little worse than its row
     if let Some(key) = listed.first() {

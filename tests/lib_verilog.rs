@@ -9,8 +9,15 @@ use rotary_slice::views::liberty::{num, Library};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+/// The buffer, the cell whose model these tests plant faults in.
+const BUF: &str = "rs_ecrl_buf_1";
+
+fn buf() -> charz::CellPins {
+    charz::CellPins::named(&rotary_slice::spec::Spec::load().unwrap(), BUF).unwrap()
+}
+
 fn model() -> String {
-    std::fs::read_to_string(rotary_slice::paths::verilog(charz::CELL)).unwrap()
+    std::fs::read_to_string(rotary_slice::paths::verilog(BUF)).unwrap()
 }
 
 fn tt27() -> Library {
@@ -18,7 +25,7 @@ fn tt27() -> Library {
 }
 
 fn check(text: &str) -> Vec<String> {
-    vcheck::check(text, &tt27(), charz::CELL, charz::VERILOG_LOAD_FF).unwrap_or_else(|e| panic!("{e:#}"))
+    vcheck::check(text, &tt27(), &buf(), charz::VERILOG_LOAD_FF).unwrap_or_else(|e| panic!("{e:#}"))
 }
 
 #[test]
@@ -41,7 +48,7 @@ fn specparam(name: &str, v: f64) -> String {
 /// What the check says about a text (None: nothing).
 fn caught(text: &str, lib: &Library) -> Option<String> {
     // a fault may make the text unreadable as a model: that is caught too
-    match vcheck::check(text, lib, charz::CELL, charz::VERILOG_LOAD_FF) {
+    match vcheck::check(text, lib, &buf(), charz::VERILOG_LOAD_FF) {
         Ok(m) => m.first().cloned(),
         Err(e) => Some(format!("{e:#}")),
     }
@@ -51,7 +58,7 @@ fn caught(text: &str, lib: &Library) -> Option<String> {
 fn planted_verilog_faults_are_caught() {
     let v = model();
     let lib = tt27();
-    let c = lib.cell(charz::CELL).unwrap();
+    let c = lib.cell(BUF).unwrap();
     let x = c.pin("X").unwrap();
     let dv = x.table("PC", "rising_edge", "cell_rise").unwrap().at(charz::VERILOG_LOAD_FF);
     let k = |pin: &str, tt: &str, kind: &str| c.pin(pin).unwrap().table("PC", tt, kind).unwrap().values[0];
@@ -151,7 +158,7 @@ fn no_warning(log: &Result<String, String>, what: &str) {
 fn verilog_model_simulates_under_iverilog() {
     let dir = rotary_slice::paths::run_dir("test-lib", "iverilog").unwrap();
     let lib = tt27();
-    let c = lib.cell(charz::CELL).unwrap();
+    let c = lib.cell(BUF).unwrap();
     let d = |pin: &str, tt: &str, k: &str| c.pin(pin).unwrap().table("PC", tt, k).unwrap().at(charz::VERILOG_LOAD_FF);
     let tb = rotary_slice::paths::root().join("tests/cases/lib/rs_ecrl_buf_1_tb.v");
     let params = vec![
@@ -162,7 +169,7 @@ fn verilog_model_simulates_under_iverilog() {
     ];
     for power in [false, true] {
         let defs: &[&str] = if power { &["USE_POWER_PINS"] } else { &[] };
-        let log = iverilog(&dir, defs, &params, "rs_ecrl_buf_1_tb", &[tb.clone(), rotary_slice::paths::verilog(charz::CELL)]);
+        let log = iverilog(&dir, defs, &params, "rs_ecrl_buf_1_tb", &[tb.clone(), rotary_slice::paths::verilog(BUF)]);
         no_warning(&log, &format!("the model and its testbench (power pins {power})"));
         let log = vvp(&dir);
         assert!(log.contains("PASS rs_ecrl_buf_1_tb") && !log.contains("FAIL"), "vvp (power pins {power}):\n{log}");
@@ -185,7 +192,7 @@ const CASES: [&str; 9] = [
 
 /// The testbench's parameters: every setup_rising and hold_rising constraint of A and A_N.
 fn window_params(lib: &Library) -> Vec<(String, f64)> {
-    let c = lib.cell(charz::CELL).unwrap();
+    let c = lib.cell(BUF).unwrap();
     let mut v = Vec::new();
     for pin in ["A", "A_N"] {
         for (p, tt, kind) in [
@@ -230,7 +237,7 @@ fn windows(model: &Path, lib: &Library, power: bool, tag: &str) -> Result<(), St
 
 #[test]
 fn every_window_holds_just_inside_and_fails_just_outside() {
-    let model = rotary_slice::paths::verilog(charz::CELL);
+    let model = rotary_slice::paths::verilog(BUF);
     for power in [false, true] {
         let r = windows(&model, &tt27(), power, &format!("tt27_power_{power}"));
         assert!(r.is_ok(), "the model's windows (power pins {power}):\n{}", r.unwrap_err());
@@ -249,7 +256,7 @@ fn the_windows_hold_with_the_numbers_of_every_committed_liberty() {
         for &t in &spec.corners.temperatures_c {
             let path = rotary_slice::paths::liberty(corner, t);
             let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
-            let (text, _) = vcheck::rewrite(&model(), &lib, "test", charz::CELL, charz::VERILOG_LOAD_FF).unwrap_or_else(|e| panic!("{e:#}"));
+            let (text, _) = vcheck::rewrite(&model(), &lib, "test", &buf(), charz::VERILOG_LOAD_FF).unwrap_or_else(|e| panic!("{e:#}"));
             let tag = format!("{corner}_{}", rotary_slice::paths::temp_tag(t));
             let copy = dir.join(format!("rs_ecrl_buf_1_{tag}.v"));
             std::fs::write(&copy, text).unwrap();
@@ -278,7 +285,7 @@ fn a_limit_moved_either_way_fails_the_windows_testbench() {
         "thold_a_n_rise",
         "thold_a_n_fall",
     ] {
-        let x = vcheck::liberty_number(name, &lib, charz::CELL, charz::VERILOG_LOAD_FF).unwrap();
+        let x = vcheck::liberty_number(name, &lib, BUF, charz::VERILOG_LOAD_FF).unwrap();
         for d in [0.02, -0.02] {
             let planted = plant(&v, &specparam(name, x), &specparam(name, x + d));
             let copy = dir.join(format!("{name}_{}.v", if d > 0.0 { "later" } else { "earlier" }));
@@ -311,7 +318,7 @@ fn the_timing_checks_are_well_formed() {
 #[test]
 fn the_committed_model_has_the_numbers_of_the_tt_027c_liberty() {
     let lib = tt27();
-    let (text, changes) = vcheck::rewrite(&model(), &lib, "liberty/rotary_slice_sky130__tt_027C.lib", charz::CELL, charz::VERILOG_LOAD_FF)
+    let (text, changes) = vcheck::rewrite(&model(), &lib, "liberty/rotary_slice_sky130__tt_027C.lib", &buf(), charz::VERILOG_LOAD_FF)
         .unwrap_or_else(|e| panic!("{e:#}"));
     assert!(changes.is_empty(), "run `rotary lib verilog`: {changes:?}");
     assert_eq!(text, model());
@@ -321,7 +328,7 @@ fn the_committed_model_has_the_numbers_of_the_tt_027c_liberty() {
 fn rewrite_refuses_what_it_cannot_place() {
     let lib = tt27();
     let v = model();
-    let e = |t: &str| format!("{:#}", vcheck::rewrite(t, &lib, "x", charz::CELL, charz::VERILOG_LOAD_FF).unwrap_err());
+    let e = |t: &str| format!("{:#}", vcheck::rewrite(t, &lib, "x", &buf(), charz::VERILOG_LOAD_FF).unwrap_err());
     let msg = e(&plant(&v, "// BEGIN LIBERTY NUMBERS", "// numbers"));
     assert!(msg.contains("BEGIN LIBERTY NUMBERS"), "{msg}");
     let msg = e(&plant(&v, "specparam thold_a_fall =", "specparam thold_b_fall ="));
@@ -347,22 +354,22 @@ fn rotary_lib_verilog_rewrites_the_numbers_and_leaves_a_bad_run_unwritten() {
     let copy = dir.join("rs_ecrl_buf_1.v");
     std::fs::write(&copy, model()).unwrap();
     let ss = rotary_slice::paths::liberty("ss", -40);
-    let (ok, log) = rotary(&["lib", "verilog", "--liberty", ss.to_str().unwrap(), "--model", copy.to_str().unwrap()]);
+    let (ok, log) = rotary(&["lib", "verilog", "--cell", BUF, "--liberty", ss.to_str().unwrap(), "--model", copy.to_str().unwrap()]);
     assert!(ok, "{log}");
     let text = std::fs::read_to_string(&copy).unwrap();
     let lib = Library::read(&ss).unwrap();
-    let m = vcheck::check(&text, &lib, charz::CELL, charz::VERILOG_LOAD_FF).unwrap();
+    let m = vcheck::check(&text, &lib, &buf(), charz::VERILOG_LOAD_FF).unwrap();
     assert!(m.is_empty(), "after rotary lib verilog:\n{}", m.join("\n"));
     assert!(text.contains("from liberty/rotary_slice_sky130__ss_n40C.lib"), "the BEGIN line names the file");
     assert!(log.contains("numbers changed"), "{log}");
     // a Liberty file that is not there: an error naming it, the model untouched
-    let (ok, log) = rotary(&["lib", "verilog", "--liberty", "/nonexistent/x.lib", "--model", copy.to_str().unwrap()]);
+    let (ok, log) = rotary(&["lib", "verilog", "--cell", BUF, "--liberty", "/nonexistent/x.lib", "--model", copy.to_str().unwrap()]);
     assert!(!ok && log.contains("/nonexistent/x.lib"), "{log}");
     assert_eq!(std::fs::read_to_string(&copy).unwrap(), text);
     // a model without the numbers block: named, and untouched
     let bad = dir.join("bad.v");
     std::fs::write(&bad, "module rs_ecrl_buf_1 (); endmodule\n").unwrap();
-    let (ok, log) = rotary(&["lib", "verilog", "--model", bad.to_str().unwrap()]);
+    let (ok, log) = rotary(&["lib", "verilog", "--cell", BUF, "--model", bad.to_str().unwrap()]);
     assert!(!ok && log.contains("bad.v") && log.contains("BEGIN LIBERTY NUMBERS"), "{log}");
     assert_eq!(std::fs::read_to_string(&bad).unwrap(), "module rs_ecrl_buf_1 (); endmodule\n");
 }

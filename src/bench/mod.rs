@@ -115,30 +115,38 @@ fn building() -> std::sync::MutexGuard<'static, ()> {
     BUILDING.lock().unwrap_or_else(|e| e.into_inner())
 }
 
-/// The cell's GDS, drawn from source (`rotary build cells`) when missing.
+/// The cell's GDS, drawn from source with the library (what `rotary build
+/// cells` writes, views::library) when missing.
 pub fn ensure_gds(cell: &str) -> Result<PathBuf> {
     let _b = building();
     let gds = crate::paths::gds(cell);
     if !gds.is_file() {
         println!("sim: drawing the library for {}", gds.display());
-        crate::cli::main(&["build".to_string(), "cells".to_string()])?;
+        crate::views::library::draw_and_write(crate::cells::template::PITCH_TRACKS, crate::place::solve::Backend::Z3, false)?;
     }
     if !gds.is_file() {
-        bail!("{}: missing after `rotary build cells`", gds.display());
+        bail!("{}: missing after drawing the library (is {cell} a drawn cell?)", gds.display());
     }
     Ok(gds)
 }
 
-/// A planted fault's GDS, build/damage/<kind>/<structure>.gds (`rotary build damage`).
+/// A planted fault's GDS, build/damage/<kind>/<structure>.gds, written with
+/// every planted fault (cells::damage, what `rotary build damage` writes) when missing.
 pub fn ensure_damage(kind: &str, structure: &str) -> Result<PathBuf> {
     let _b = building();
     let gds = crate::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
     if !gds.is_file() {
         println!("sim: writing the planted faults for {}", gds.display());
-        crate::cli::main(&["build".to_string(), "damage".to_string()])?;
+        let built = crate::cells::build_library(
+            crate::cells::template::PITCH_TRACKS,
+            crate::place::solve::Backend::Z3,
+            &crate::paths::build().join("runs").join("place"),
+            false,
+        )?;
+        crate::cells::damage::write_all(&built, &crate::paths::run_dir("place", "damage")?)?;
     }
     if !gds.is_file() {
-        bail!("{}: missing after `rotary build damage`", gds.display());
+        bail!("{}: missing after writing the planted faults (what `rotary build damage` writes)", gds.display());
     }
     Ok(gds)
 }

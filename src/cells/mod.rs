@@ -177,6 +177,29 @@ pub fn build_subckt_near(
     }
 }
 
+/// One drawn cell of the library alone at `pitch`, named as the spec names
+/// it: a logic cell placed by the solver from its hand schematic (solver
+/// files in `run_dir`), or the tap drawn as it is. A pitch too tight for
+/// the template is an error whose text holds `unsat` and the binding
+/// constraints; an entry the library does not draw is an error that says why.
+pub fn draw_cell(entry: &crate::spec::CellEntry, spec: &crate::spec::Spec, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Cell> {
+    match crate::library::drawing(entry).map_err(|why| anyhow::anyhow!("{}: {why}", entry.name))? {
+        crate::library::Drawing::Tap => {
+            // the tap's n-well sits on the template's pull-up strip, above the data band
+            if template::band_hi(pitch) < template::BAND_LO {
+                bail!("unsat: pitch {pitch} tracks leaves no data band under the pull-up strip that {} shares (binding: pitch_band)", entry.name);
+            }
+            Ok(tap::draw(&entry.name, pitch))
+        }
+        crate::library::Drawing::EcrlStrip => {
+            let b = build(&cell_spec_of(entry, &spec.library)?, pitch, backend, run_dir)?;
+            let mut c = b.drawn.cell;
+            c.name = entry.name.clone();
+            Ok(c)
+        }
+    }
+}
+
 /// Width of a cell (for tilers).
 pub fn width(c: &Cell) -> Nm {
     c.boundary().width()

@@ -79,6 +79,8 @@ pub struct DeckPlan {
     pub cell: String,
     /// the nodes of the instance, in the netlist's .subckt pin order
     pub inst_nodes: Vec<String>,
+    /// the cell's output pins on nodes x and xn (for messages)
+    pub output_pins: [String; 2],
     pub amp: f64,
     pub freq: f64,
     pub loads_f: Vec<f64>,

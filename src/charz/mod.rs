@@ -1,23 +1,24 @@
 //! The characterizer: ngspice runs on the extracted netlist that write the Liberty tables.
 //!
-//! `characterize` renders one deck per (corner, temperature) into a run folder
-//! of its own (deck.rs), runs it with our own runner (run.rs) and folds the
-//! printed results into `Measured`; `liberty` turns that into the Liberty
-//! model (views::liberty). Definitions of every figure: docs/liberty.md.
+//! It handles the drawn ECRL logic cells with one input pair and one output
+//! pair (`applies`); each is read from its spec [[cell]] entry (`CellPins`).
+//! `characterize` renders one deck per (cell, corner, temperature) into a run
+//! folder of its own (deck.rs), runs it with our own runner (run.rs) and folds
+//! the printed results into `Measured`; `liberty` turns the cells of one point
+//! into the Liberty model (views::liberty), the tap's entry (area, pg_pins)
+//! included. `run_points` does all of that for many points and cells and
+//! writes each point's Liberty file. Definitions of every figure: docs/liberty.md.
 
 pub mod deck;
 pub mod run;
 pub mod vcheck;
 
+use crate::spec::{CellEntry, LibrarySpec, Spec};
 use crate::views::liberty::{Cell, Library, Pin, Table, Timing};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-pub const CELL: &str = "rs_ecrl_buf_1";
-/// The cell's pins in the schematic's order, and the deck's node for each.
-pub const PINS: [(&str, &str); 7] =
-    [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")];
 /// Output loads of the delay tables (fF), up to spec [liberty].table_max_load_ff.
 pub const LOADS_FF: [f64; 7] = [0.5, 1.0, 2.0, 4.0, 8.0, 14.0, 20.0];
 /// Steps of the search for max_capacitance (regula falsi, Illinois, each
@@ -66,7 +67,7 @@ pub fn fo4_floor(cell: &Cell, fanout: f64, wire_ff: f64) -> Result<f64> {
 /// The figure `liberty-fo4-floor/<cell>`: each output pin's max_capacitance
 /// at each point (`<corner>_<temp tag>/<pin>`) against the cell's FO4 floor
 /// there. `libs`: (point tag, library).
-pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &crate::spec::Spec) -> Result<crate::unmet::Figure> {
+pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &Spec) -> Result<crate::unmet::Figure> {
     let mut f = crate::unmet::Figure::new(format!("liberty-fo4-floor/{cell}"), crate::unmet::Better::Higher, "fF");
     for (tag, lib) in libs {
         let c = lib.cell(cell)?;
@@ -87,12 +88,18 @@ pub use crate::spec::Point;
 /// Whether the characterizer applies to `entry`, or why not: it characterizes
 /// drawn ECRL logic cells with one input pair and one output pair. Liberty and
 /// Verilog of the cells with more inputs or outputs come in a later issue.
-pub fn applies(entry: &crate::spec::CellEntry) -> std::result::Result<(), String> {
+pub fn applies(entry: &CellEntry) -> std::result::Result<(), String> {
     if !entry.is_logic() {
-        return Err(format!("{} is of kind {}: it has no timing to characterize (its Liberty entry is its area and pg_pins)", entry.name, entry.kind));
+        return Err(format!(
+            "{} is of kind {}: it has no timing to characterize; its Liberty entry (area and pg_pins) is written with every Liberty file",
+            entry.name, entry.kind
+        ));
     }
     if !crate::library::is_drawn(entry) {
         return Err(format!("{} is not drawn yet", entry.name));
+    }
+    if entry.style != "ecrl" {
+        return Err(format!("{} is a {} cell: the characterizer's deck drives ECRL cells on one power-clock phase", entry.name, entry.style));
     }
     if entry.inputs.len() != 1 || entry.outputs.len() != 1 {
         return Err(format!(
@@ -105,11 +112,136 @@ pub fn applies(entry: &crate::spec::CellEntry) -> std::result::Result<(), String
     Ok(())
 }
 
+/// Whether a cell has an entry in the Liberty files (and so a Verilog model):
+/// the cells the characterizer applies to, and the tap (area and pg_pins).
+pub fn in_liberty(entry: &CellEntry) -> bool {
+    applies(entry).is_ok() || entry.kind == "tap"
+}
+
+/// The cells a characterizer command acts on: the one named (a drawn cell,
+/// `library::select`) or, without a name, every drawn cell `applies` accepts.
+/// A named cell it does not apply to is an error that says why; `what` names
+/// the command's work. Checked before anything is written.
+pub fn select<'a>(spec: &'a Spec, name: Option<&str>, what: &str) -> Result<Vec<&'a CellEntry>> {
+    let cells = crate::library::select(spec, name)?;
+    if name.is_some() {
+        for c in &cells {
+            if let Err(why) = applies(c) {
+                bail!("{}: {what} does not apply: {why}", c.name);
+            }
+        }
+        return Ok(cells);
+    }
+    let cells: Vec<&CellEntry> = cells.into_iter().filter(|c| applies(c).is_ok()).collect();
+    if cells.is_empty() {
+        bail!("no drawn cell that the characterizer applies to (one input pair and one output pair): nothing for {what}");
+    }
+    Ok(cells)
+}
+
 impl Point {
     /// A characterization point; the corner must have an RC extraction style.
     pub fn new(corner: &str, temp_c: i32) -> Result<Point> {
         rc_style(corner)?;
         Ok(Point { corner: corner.to_string(), temp_c })
+    }
+}
+
+/// A cell the characterizer handles, as its spec [[cell]] entry and the
+/// spec's [library] name its pins. The deck drives the input pair on nodes a
+/// (true) and an (complement) and loads the output pair on nodes x (the rail
+/// that the input's true rail makes high in the evaluate phase) and xn;
+/// PC, VPB and VGND are nodes pc, vpb and 0.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellPins {
+    pub cell: String,
+    /// The input pair: (true rail, complement).
+    pub input: (String, String),
+    /// The output pair: (true rail, complement).
+    pub output: (String, String),
+    /// True when the output's true rail follows the input's (X = A), false
+    /// when it follows the complement (X = !A).
+    pub follows: bool,
+    pub pc: String,
+    pub vpb: String,
+    pub vgnd: String,
+    /// Every pin in the spec's port order.
+    pub ports: Vec<String>,
+}
+
+impl CellPins {
+    /// The pins of `entry`, which the characterizer must apply to.
+    pub fn of(entry: &CellEntry, lib: &LibrarySpec) -> Result<CellPins> {
+        applies(entry).map_err(|why| anyhow!("{why}"))?;
+        let i = entry.inputs[0].clone();
+        let (o, _) = entry.output_functions().into_iter().next().context("one output")?;
+        let at = |v: bool| -> Result<bool> { entry.eval(&o, &BTreeMap::from([(i.clone(), v)])) };
+        let follows = match (at(false)?, at(true)?) {
+            (false, true) => true,
+            (true, false) => false,
+            _ => bail!("{}: output {o} does not depend on input {i}: no timing arc to characterize", entry.name),
+        };
+        let n = |p: &str| format!("{p}{}", lib.complement_suffix);
+        Ok(CellPins {
+            cell: entry.name.clone(),
+            input: (i.clone(), n(&i)),
+            output: (o.clone(), n(&o)),
+            follows,
+            pc: lib.power_clock_pin.clone(),
+            vpb: lib.well_bias_pin.clone(),
+            vgnd: lib.ground_pin.clone(),
+            ports: entry.pins(lib),
+        })
+    }
+
+    /// The pins of the spec's cell `name`, which the characterizer must apply to.
+    pub fn named(spec: &Spec, name: &str) -> Result<CellPins> {
+        let entry = spec.cell(name).with_context(|| format!("no [[cell]] '{name}' in {}", crate::paths::spec().display()))?;
+        CellPins::of(entry, &spec.library)
+    }
+
+    /// The output pins on the deck's nodes x and xn.
+    pub fn on_x(&self) -> (&str, &str) {
+        if self.follows {
+            (&self.output.0, &self.output.1)
+        } else {
+            (&self.output.1, &self.output.0)
+        }
+    }
+
+    /// Each pin and its deck node, in the spec's port order.
+    pub fn nodes(&self) -> Vec<(String, &'static str)> {
+        let (x, xn) = self.on_x();
+        let node = |p: &str| -> &'static str {
+            match p {
+                _ if p == self.input.0 => "a",
+                _ if p == self.input.1 => "an",
+                _ if p == x => "x",
+                _ if p == xn => "xn",
+                _ if p == self.pc => "pc",
+                _ if p == self.vpb => "vpb",
+                _ => "0",
+            }
+        };
+        self.ports.iter().map(|p| (p.clone(), node(p))).collect()
+    }
+
+    /// The deck node of `pin`.
+    pub fn node(&self, pin: &str) -> Option<&'static str> {
+        self.nodes().into_iter().find(|(p, _)| p == pin).map(|(_, n)| n)
+    }
+
+    /// The input rail whose evaluate-phase value an output pin takes (X = A:
+    /// X from A, X_N from A_N).
+    pub fn source(&self, output: &str) -> Option<&str> {
+        let (x, xn) = self.on_x();
+        if output == x {
+            Some(&self.input.0)
+        } else if output == xn {
+            Some(&self.input.1)
+        } else {
+            None
+        }
     }
 }
 
@@ -136,26 +268,28 @@ pub fn cap_bracket(loads: &[f64], worst: &[f64], limit: f64) -> Option<(f64, f64
     Some((if i == 0 { 0.0 } else { loads[i - 1] }, loads[i]))
 }
 
-/// What one point measured (ns, fF).
+/// What one point measured on one cell (ns, fF), by deck node (`CellPins`):
+/// the output pair on x and xn, the input pair on a and an.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
     pub loads_ff: Vec<f64>,
     pub x: Arcs,
-    pub x_n: Arcs,
+    pub xn: Arcs,
     pub cap_a: f64,
-    pub cap_a_n: f64,
+    pub cap_an: f64,
     pub cap_pc: f64,
     /// "su_a_rise", "ho_an_fall", ... -> ns
     pub constraints: BTreeMap<String, f64>,
 }
 
 /// The netlist's pin order for the cell: reads the `.subckt <cell>` line (with
-/// `+` continuations) and checks that it has exactly the cell's seven pins.
-pub fn subckt_pins(text: &str, cell: &str, what: &str) -> Result<Vec<String>> {
+/// `+` continuations) and checks that it has exactly the cell's pins.
+pub fn subckt_pins(text: &str, cell: &CellPins, what: &str) -> Result<Vec<String>> {
+    let name = &cell.cell;
     let lines: Vec<&str> = text.lines().collect();
     for (i, l) in lines.iter().enumerate() {
         let toks: Vec<&str> = l.split_whitespace().collect();
-        if toks.len() >= 2 && toks[0].eq_ignore_ascii_case(".subckt") && toks[1] == cell {
+        if toks.len() >= 2 && toks[0].eq_ignore_ascii_case(".subckt") && toks[1] == name {
             let mut pins: Vec<String> = toks[2..].iter().map(|s| s.to_string()).collect();
             for c in &lines[i + 1..] {
                 match c.trim().strip_prefix('+') {
@@ -164,34 +298,37 @@ pub fn subckt_pins(text: &str, cell: &str, what: &str) -> Result<Vec<String>> {
                 }
             }
             pins.retain(|p| !p.contains('='));
-            let mut want: Vec<&str> = PINS.iter().map(|p| p.0).collect();
+            let mut want: Vec<&str> = cell.ports.iter().map(|p| p.as_str()).collect();
             let mut got: Vec<&str> = pins.iter().map(|s| s.as_str()).collect();
             want.sort();
             got.sort();
             if want != got {
-                bail!("{what}: .subckt {cell} has pins {pins:?}, expected {:?}", PINS.map(|p| p.0));
+                bail!("{what}: .subckt {name} has pins {pins:?}, expected {:?}", cell.ports);
             }
             return Ok(pins);
         }
     }
-    bail!("{what}: no .subckt {cell}")
+    bail!("{what}: no .subckt {name}")
 }
 
-/// The plan of one point's deck (pure; a unit test renders it).
-pub fn plan(point: &Point, pins: &[String], model_lib: &str, spec: &crate::spec::Spec) -> Result<deck::DeckPlan> {
+/// The plan of one point's deck for `cell`, whose netlist lists `pins` in
+/// that order (pure; a unit test renders it).
+pub fn plan(cell: &CellPins, point: &Point, pins: &[String], model_lib: &str, spec: &Spec) -> Result<deck::DeckPlan> {
     let inst_nodes = pins
         .iter()
-        .map(|p| PINS.iter().find(|(n, _)| n == p).map(|(_, node)| node.to_string()).ok_or_else(|| anyhow!("pin {p}")))
+        .map(|p| cell.node(p).map(|n| n.to_string()).ok_or_else(|| anyhow!("{}: pin {p} is not a pin of the cell", cell.cell)))
         .collect::<Result<Vec<_>>>()?;
     let t = 1.0 / spec.power_clock.frequency_hz;
+    let (x, xn) = cell.on_x();
     Ok(deck::DeckPlan {
-        title: format!("rotary-slice charz: {CELL} at {} {} C", point.corner, point.temp_c),
+        title: format!("rotary-slice charz: {} at {} {} C", cell.cell, point.corner, point.temp_c),
         model_lib: model_lib.to_string(),
         corner: point.corner.clone(),
         temp_c: point.temp_c,
         netlist: "cell.spice".into(),
-        cell: CELL.into(),
+        cell: cell.cell.clone(),
         inst_nodes,
+        output_pins: [x.to_string(), xn.to_string()],
         amp: spec.power_clock.amplitude_v,
         freq: spec.power_clock.frequency_hz,
         loads_f: LOADS_FF.iter().map(|c| c * 1e-15).collect(),
@@ -209,16 +346,21 @@ pub fn plan(point: &Point, pins: &[String], model_lib: &str, spec: &crate::spec:
     })
 }
 
-/// Characterizes the cell at one point on `netlist`, in `dir` (a fresh run folder).
-pub fn characterize(point: &Point, netlist: &Path, dir: &Path) -> Result<Measured> {
-    let spec = crate::spec::Spec::load()?;
+/// The run folder of one cell at one point: build/runs/charz/<cell>_<tag>.
+pub fn run_name(cell: &str, point: &Point) -> String {
+    format!("{cell}_{}", point.tag())
+}
+
+/// Characterizes `cell` at one point on `netlist`, in `dir` (a fresh run folder).
+pub fn characterize(cell: &CellPins, point: &Point, netlist: &Path, dir: &Path) -> Result<Measured> {
+    let spec = Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
     let text = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read the netlist", netlist.display()))?;
-    let pins = subckt_pins(&text, CELL, &netlist.display().to_string())?;
-    check_style(&text, point, &netlist.display().to_string())?;
+    let pins = subckt_pins(&text, cell, &netlist.display().to_string())?;
+    check_style(&text, &cell.cell, point, &netlist.display().to_string())?;
     // the run folder holds its own copy: the deck never points into build/ or the repository
     std::fs::write(dir.join("cell.spice"), &text)?;
-    let p = plan(point, &pins, &kit.spice_lib().display().to_string(), &spec)?;
+    let p = plan(cell, point, &pins, &kit.spice_lib().display().to_string(), &spec)?;
     let d = deck::render(&p).map_err(|e| anyhow!(e))?;
     let r = run::ngspice(dir, &d)?;
     fold(&r, &p).with_context(|| format!("results of {}", dir.display()))
@@ -230,17 +372,17 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
     let mut m = Measured {
         loads_ff: p.loads_f.iter().map(|c| round_ff(c * 1e15)).collect(),
         x: Arcs::default(),
-        x_n: Arcs::default(),
+        xn: Arcs::default(),
         cap_a: 0.0,
-        cap_a_n: 0.0,
+        cap_an: 0.0,
         cap_pc: 0.0,
         constraints: BTreeMap::new(),
     };
     for li in 0..p.loads_f.len() {
-        for (out, high) in [(&mut m.x, true), (&mut m.x_n, false)] {
+        for (out, high, pin) in [(&mut m.x, true, &p.output_pins[0]), (&mut m.xn, false, &p.output_pins[1])] {
             let cycles: Vec<usize> = (1..p.pattern.len()).filter(|&n| p.pattern[n] == high).collect();
             if cycles.is_empty() {
-                bail!("the delay pattern never makes {} high", if high { "X" } else { "X_N" });
+                bail!("the delay pattern never makes {pin} high");
             }
             let worst = |m: &str| -> Result<f64> {
                 let mut w = f64::NEG_INFINITY;
@@ -259,7 +401,7 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
             if p.pattern[n] {
                 m.cap_a = m.cap_a.max(c);
             } else {
-                m.cap_a_n = m.cap_a_n.max(c);
+                m.cap_an = m.cap_an.max(c);
             }
             if li == 0 {
                 m.cap_pc = m.cap_pc.max(get(&format!("l{li}_c{n}_qp"))? / p.amp * 1e15);
@@ -269,7 +411,7 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
     // max_capacitance: the deck's bracket must be the one the tables give
     // (the two are computed apart: in ngspice's control language and here)
     let limit = p.max_transition * 1e9;
-    for ((key, _, _), out) in deck::cap_outputs(&p.pattern).iter().zip([&mut m.x, &mut m.x_n]) {
+    for ((key, _, _), out) in deck::cap_outputs(&p.pattern).iter().zip([&mut m.x, &mut m.xn]) {
         let worst: Vec<f64> = out.rise_transition.iter().zip(&out.fall_transition).map(|(r, f)| r.max(*f)).collect();
         let want = cap_bracket(&m.loads_ff, &worst, limit);
         let found = get(&format!("{key}_found"))? != 0.0;
@@ -313,7 +455,7 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
     // A crossing found outside its own quarter belongs to another cycle (or
     // the output never crossed): refuse rather than tabulate it.
     let tq = p.period() * 1e9 / 4.0;
-    for (name, a) in [("X", &m.x), ("X_N", &m.x_n)] {
+    for (name, a) in [(&p.output_pins[0], &m.x), (&p.output_pins[1], &m.xn)] {
         for (li, load) in m.loads_ff.iter().enumerate() {
             let bad = |what: &str, v: f64, lo: f64, hi: f64| -> Result<()> {
                 if v > lo && v < hi {
@@ -330,6 +472,7 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
     }
     Ok(m)
 }
+
 
 fn round_ff(x: f64) -> f64 {
     (x * 1e6).round() / 1e6
@@ -353,51 +496,57 @@ pub fn lef_area(cell: &str) -> Option<f64> {
     None
 }
 
-/// Where a netlist came from, for the Liberty header.
-pub fn provenance(point: &Point, netlist: &Path) -> String {
+/// Where the netlist of `cell` came from, for the Liberty header: its path
+/// (relative to the repository root) and what kind of netlist it is.
+pub fn provenance(cell: &str, point: &Point, netlist: &Path) -> String {
     let root = crate::paths::root();
     let rel = netlist.strip_prefix(&root).unwrap_or(netlist).display().to_string();
-    let pex = crate::paths::pex_spice(&point.corner, CELL);
-    if netlist == pex || netlist.ends_with(format!("pex/{}/{CELL}.spice", point.corner)) {
-        format!("netlist: {rel} (Magic extraction with parasitic C, style {})", rc_style(&point.corner).unwrap_or("?"))
-    } else if netlist.ends_with(format!("schematics/{CELL}.spice")) {
-        format!("netlist: {rel} (hand schematic, STAND-IN without parasitics)")
+    let pex = crate::paths::pex_spice(&point.corner, cell);
+    if netlist == pex || netlist.ends_with(format!("pex/{}/{cell}.spice", point.corner)) {
+        format!("{rel} (Magic extraction with parasitic C, style {})", rc_style(&point.corner).unwrap_or("?"))
+    } else if netlist.ends_with(format!("schematics/{cell}.spice")) {
+        format!("{rel} (hand schematic, STAND-IN without parasitics)")
     } else {
-        format!("netlist: {rel}")
+        rel
     }
 }
 
-/// The Liberty model of the library at one point.
-pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance: &str) -> Library {
-    let ls = &spec.liberty;
-    let n = |x: f64| crate::views::liberty::num(x);
-    let pct = |x: f64| format!("{}", x);
-    let mut attrs: Vec<(String, String)> = vec![
-        ("delay_model".into(), "table_lookup".into()),
-        ("time_unit".into(), format!("\"{}\"", ls.time_unit)),
-        ("voltage_unit".into(), format!("\"{}\"", ls.voltage_unit)),
-        ("leakage_power_unit".into(), format!("\"{}\"", ls.leakage_power_unit)),
-        ("capacitive_load_unit".into(), format!("{}, ff", ls.capacitive_load_unit_ff)),
-    ];
-    for dir in ["rise", "fall"] {
-        attrs.push((format!("input_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
-        attrs.push((format!("output_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
+/// The provenance that a Liberty file's header records for `cell`: its line
+/// `netlist of <cell>: ...`, or `netlist: ...` in a file with one
+/// characterized cell (None when the header records none).
+pub fn recorded_provenance(lib: &Library, cell: &str) -> Option<String> {
+    let clean = |s: &str| s.trim().trim_end_matches(['.', ';']).to_string();
+    let tag = format!("netlist of {cell}: ");
+    if let Some(l) = lib.comment.lines().find_map(|l| l.trim().strip_prefix(tag.as_str()).map(clean)) {
+        return Some(l);
     }
-    for dir in ["rise", "fall"] {
-        attrs.push((format!("slew_lower_threshold_pct_{dir}"), pct(ls.slew_lower_threshold_pct)));
-        attrs.push((format!("slew_upper_threshold_pct_{dir}"), pct(ls.slew_upper_threshold_pct)));
+    let timed: Vec<&Cell> = lib.cells.iter().filter(|c| !c.pins.is_empty()).collect();
+    match timed.as_slice() {
+        [c] if c.name == cell => lib.comment.lines().find_map(|l| l.trim().strip_prefix("netlist: ").map(clean)),
+        _ => None,
     }
-    attrs.push(("slew_derate_from_library".into(), pct(ls.slew_derate_from_library)));
-    attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
-    // the smallest max_capacitance of the file's output pins: a pin that
-    // states none gets no more than the weakest measured output can drive
-    attrs.push(("default_max_capacitance".into(), n(m.x.max_capacitance.min(m.x_n.max_capacitance))));
-    attrs.push(("nom_process".into(), "1".into()));
+}
 
-    let tmpl = format!("rs_load_{}", m.loads_ff.len());
+/// The netlist that a Liberty file's header records for `cell`, under the repository root.
+pub fn recorded_netlist(lib: &Library, cell: &str) -> Option<PathBuf> {
+    let p = recorded_provenance(lib, cell)?;
+    Some(crate::paths::root().join(p.split(" (").next()?.trim()))
+}
+
+/// The name of the load template of tables with `n` loads.
+fn load_template(n: usize) -> String {
+    format!("rs_load_{n}")
+}
+
+/// The Liberty group of a characterized cell: its input pair with setup and
+/// hold against PC, PC as a clock pin, its output pair with the delay and
+/// transition tables of the deck node each pin sits on.
+pub fn cell_group(cell: &CellPins, m: &Measured, spec: &Spec) -> Cell {
+    let ls = &spec.liberty;
+    let tmpl = load_template(m.loads_ff.len());
     let table = |kind: &str, vals: &[f64]| Table { kind: kind.into(), template: tmpl.clone(), index_1: m.loads_ff.clone(), values: vals.to_vec() };
     let scalar = |kind: &str, v: f64| Table { kind: kind.into(), template: "scalar".into(), index_1: vec![], values: vec![v] };
-    let pc = spec.library.power_clock_pin.clone();
+    let pc = cell.pc.clone();
     let input = |name: &str, cap: f64, rail: &str| Pin {
         name: name.into(),
         direction: "input".into(),
@@ -444,15 +593,14 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
             },
         ],
     };
-    let an = format!("A{}", spec.library.complement_suffix);
-    let xn = format!("X{}", spec.library.complement_suffix);
-    let cell = Cell {
-        name: CELL.into(),
-        area: lef_area(CELL),
-        pg_pins: vec![(spec.library.well_bias_pin.clone(), "nwell".into()), (spec.library.ground_pin.clone(), "primary_ground".into())],
+    let arcs = |pin: &str| if cell.node(pin) == Some("x") { &m.x } else { &m.xn };
+    Cell {
+        name: cell.cell.clone(),
+        area: lef_area(&cell.cell),
+        pg_pins: vec![(cell.vpb.clone(), "nwell".into()), (cell.vgnd.clone(), "primary_ground".into())],
         pins: vec![
-            input("A", m.cap_a, "a"),
-            input(&an, m.cap_a_n, "an"),
+            input(&cell.input.0, m.cap_a, "a"),
+            input(&cell.input.1, m.cap_an, "an"),
             Pin {
                 name: pc.clone(),
                 direction: "input".into(),
@@ -462,17 +610,72 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
                 max_transition: None,
                 timings: vec![],
             },
-            output("X", &m.x),
-            output(&xn, &m.x_n),
+            output(&cell.output.0, arcs(&cell.output.0)),
+            output(&cell.output.1, arcs(&cell.output.1)),
         ],
-    };
-    // the tap: a library cell without logic pins, so that STA and netlists accept it
-    let tap_name = crate::library::tap(spec).map(|t| t.name.clone()).unwrap_or_default();
-    let tap = Cell {
-        area: lef_area(&tap_name),
-        name: tap_name,
+    }
+}
+
+/// The tap's Liberty group: a library cell without logic pins (its area from
+/// the committed LEF, its well and ground pg_pins), so that STA and netlists
+/// accept it. Every Liberty file holds it.
+pub fn tap_group(spec: &Spec) -> Result<Cell> {
+    let name = crate::library::tap(spec)?.name.clone();
+    Ok(Cell {
+        area: lef_area(&name),
+        name,
         pg_pins: vec![(spec.library.well_bias_pin.clone(), "nwell".into()), (spec.library.ground_pin.clone(), "primary_ground".into())],
         pins: vec![],
+    })
+}
+
+/// One characterized cell of a point's Liberty file: its group and where its
+/// netlist came from (`provenance`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Characterized {
+    pub cell: Cell,
+    pub provenance: String,
+}
+
+/// The Liberty model of the library at one point: the characterized `cells`
+/// in the order given, then the tap; `loads_ff` is the delay tables' index.
+pub fn liberty(point: &Point, cells: &[Characterized], loads_ff: &[f64], spec: &Spec) -> Result<Library> {
+    let ls = &spec.liberty;
+    let n = |x: f64| crate::views::liberty::num(x);
+    let pct = |x: f64| format!("{}", x);
+    let mut attrs: Vec<(String, String)> = vec![
+        ("delay_model".into(), "table_lookup".into()),
+        ("time_unit".into(), format!("\"{}\"", ls.time_unit)),
+        ("voltage_unit".into(), format!("\"{}\"", ls.voltage_unit)),
+        ("leakage_power_unit".into(), format!("\"{}\"", ls.leakage_power_unit)),
+        ("capacitive_load_unit".into(), format!("{}, ff", ls.capacitive_load_unit_ff)),
+    ];
+    for dir in ["rise", "fall"] {
+        attrs.push((format!("input_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
+        attrs.push((format!("output_threshold_pct_{dir}"), pct(ls.delay_threshold_pct)));
+    }
+    for dir in ["rise", "fall"] {
+        attrs.push((format!("slew_lower_threshold_pct_{dir}"), pct(ls.slew_lower_threshold_pct)));
+        attrs.push((format!("slew_upper_threshold_pct_{dir}"), pct(ls.slew_upper_threshold_pct)));
+    }
+    attrs.push(("slew_derate_from_library".into(), pct(ls.slew_derate_from_library)));
+    attrs.push(("default_max_transition".into(), n(ls.max_transition_ns)));
+    // the smallest max_capacitance of the file's output pins: a pin that
+    // states none gets no more than the weakest measured output can drive
+    let weakest = cells
+        .iter()
+        .flat_map(|c| c.cell.pins.iter())
+        .filter(|p| p.direction == "output")
+        .filter_map(|p| p.max_capacitance)
+        .fold(f64::INFINITY, f64::min);
+    if !weakest.is_finite() {
+        bail!("{} at {}: no characterized output pin to write", spec.library.name, point.tag());
+    }
+    attrs.push(("default_max_capacitance".into(), n(weakest)));
+    attrs.push(("nom_process".into(), "1".into()));
+    let prov = match cells {
+        [c] => format!("netlist: {}", c.provenance),
+        _ => cells.iter().map(|c| format!("netlist of {}: {}", c.cell.name, c.provenance)).collect::<Vec<_>>().join(";\n"),
     };
     let comment = format!(
         "{lib} at process corner {c}, {t} C, power-clock {a} V sine at {f} MHz.\n\
@@ -487,91 +690,218 @@ pub fn liberty(point: &Point, m: &Measured, spec: &crate::spec::Spec, provenance
         f = spec.power_clock.frequency_hz / 1e6,
         kit = spec.kit.name,
         sl = spec.kit.spice_lib,
-        prov = provenance,
     );
-    Library {
+    let mut groups: Vec<Cell> = cells.iter().map(|c| c.cell.clone()).collect();
+    groups.push(tap_group(spec)?);
+    Ok(Library {
         name: format!("{}__{}", spec.library.name, point.tag()),
         comment,
         attrs,
         nom_temperature: point.temp_c as f64,
         nom_voltage: spec.power_clock.amplitude_v,
         voltage_map: vec![(spec.library.well_bias_pin.clone(), spec.power_clock.well_bias_v), (spec.library.ground_pin.clone(), 0.0)],
-        load_template: Some((tmpl, m.loads_ff.clone())),
-        cells: vec![cell, tap],
+        load_template: Some((load_template(loads_ff.len()), loads_ff.to_vec())),
+        cells: groups,
+    })
+}
+
+/// The Liberty model of `point` with `fresh` (a cell just characterized
+/// there) and the other characterized cells that `old` (the file being
+/// replaced, if any) holds for the same point, in the spec's order; a cell
+/// the characterizer no longer applies to is left out. `old` must be of this
+/// library and point, and the cells kept must use the same load index.
+pub fn merged(point: &Point, fresh: &Characterized, loads_ff: &[f64], old: Option<&Library>, spec: &Spec, what: &str) -> Result<Library> {
+    let want_name = format!("{}__{}", spec.library.name, point.tag());
+    if let Some(o) = old {
+        if o.name != want_name {
+            bail!("{what}: holds library {}, not {want_name}: not overwritten (remove it or write elsewhere)", o.name);
+        }
     }
+    let tmpl = load_template(loads_ff.len());
+    let mut cells = Vec::new();
+    for entry in spec.cells.iter().filter(|c| applies(c).is_ok()) {
+        if entry.name == fresh.cell.name {
+            cells.push(fresh.clone());
+            continue;
+        }
+        let Some(kept) = old.and_then(|o| o.cells.iter().find(|c| c.name == entry.name && !c.pins.is_empty())) else { continue };
+        let tables = kept.pins.iter().flat_map(|p| &p.timings).flat_map(|t| &t.tables);
+        if tables.filter(|t| t.template != "scalar").any(|t| t.template != tmpl || t.index_1 != loads_ff) {
+            bail!("{what}: the tables of {} use another load index than {tmpl}: characterize every cell again (no --cell)", entry.name);
+        }
+        let provenance = old.and_then(|o| recorded_provenance(o, &entry.name)).unwrap_or_else(|| "not recorded (kept from the earlier file)".into());
+        cells.push(Characterized { cell: kept.clone(), provenance });
+    }
+    if !cells.iter().any(|c| c.cell.name == fresh.cell.name) {
+        bail!("{}: the characterizer does not apply to it", fresh.cell.name);
+    }
+    liberty(point, &cells, loads_ff, spec)
 }
 
-/// Writes a file through a temporary name, so that a failed run never leaves
-/// a half-written file that looks good.
-pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
-    crate::paths::write_atomic(path, text)
+/// Writes `fresh` into the Liberty file `out` of `point` (`merged` with what
+/// `out` already holds), atomically. An `out` that exists but is not a
+/// readable Liberty file of this point is refused, not overwritten.
+pub fn write_point(point: &Point, fresh: &Characterized, loads_ff: &[f64], out: &Path, spec: &Spec) -> Result<Library> {
+    let old = match out.is_file() {
+        true => Some(Library::read(out).with_context(|| format!("{}: not overwritten", out.display()))?),
+        false => None,
+    };
+    let lib = merged(point, fresh, loads_ff, old.as_ref(), spec, &out.display().to_string())?;
+    crate::paths::write_atomic(out, crate::views::liberty::write(&lib))?;
+    Ok(lib)
 }
 
-/// The default netlist of a point: the extracted one, build/pex/<corner>/<cell>.spice.
-pub fn default_netlist(point: &Point) -> PathBuf {
-    crate::paths::pex_spice(&point.corner, CELL)
+/// The default netlist of a cell at a point: its extraction, build/pex/<corner>/<cell>.spice.
+pub fn default_netlist(cell: &str, point: &Point) -> PathBuf {
+    crate::paths::pex_spice(&point.corner, cell)
 }
 
-/// The extracted netlist of a point, extracted again (and the layout drawn
-/// first) when missing or older than the cell's GDS, so that a fresh clone
-/// characterizes what its own source draws.
-pub fn ensure_extracted(point: &Point) -> Result<PathBuf> {
-    let pex = default_netlist(point);
-    let gds = crate::paths::gds(CELL);
+/// The extracted netlist of `cell` at a point, extracted again (and the
+/// library drawn first) when missing or older than the cell's GDS, so that a
+/// fresh clone characterizes what its own source draws.
+pub fn ensure_extracted(cell: &str, point: &Point) -> Result<PathBuf> {
+    let pex = default_netlist(cell, point);
+    let gds = crate::paths::gds(cell);
     if !gds.is_file() {
-        println!("lib: drawing the cells for {}", gds.display());
-        crate::cli::main(&["build".to_string(), "cells".to_string()])?;
+        println!("lib: drawing the library for {}", gds.display());
+        crate::views::library::draw_and_write(crate::cells::template::PITCH_TRACKS, crate::place::solve::Backend::Z3, true)?;
     }
     let age = |p: &Path| std::fs::metadata(p).and_then(|m| m.modified()).ok();
     match (age(&pex), age(&gds)) {
         (Some(p), Some(g)) if p >= g => Ok(pex),
         _ => {
-            println!("lib: extracting {CELL} at {} ({})", point.corner, rc_style(&point.corner)?);
+            println!("lib: extracting {cell} at {} ({})", point.corner, rc_style(&point.corner)?);
             let kit = crate::kit::Kit::from_env()?;
-            crate::flow::magic::pex(&kit, CELL, &point.corner, None)
+            crate::flow::magic::pex(&kit, cell, &point.corner, None)
         }
     }
 }
 
 /// An extracted netlist names its Magic style in its header ("with style X"):
 /// it must be the corner's style (spec [corners].rc). A netlist without the
-/// header is refused, except the hand schematic named as a stand-in
-/// (flow::magic::check_netlist_style).
-pub fn check_style(text: &str, point: &Point, what: &str) -> Result<()> {
-    crate::flow::magic::check_netlist_style(Path::new(what), text, CELL, &point.corner, rc_style(&point.corner)?)
+/// header is refused, except the hand schematic of `cell` named as a
+/// stand-in (flow::magic::check_netlist_style).
+pub fn check_style(text: &str, cell: &str, point: &Point, what: &str) -> Result<()> {
+    crate::flow::magic::check_netlist_style(Path::new(what), text, cell, &point.corner, rc_style(&point.corner)?)
 }
 
-/// Characterizes one point and writes its Liberty file to `out`.
-pub fn characterize_to(point: &Point, netlist: &Path, out: &Path) -> Result<Library> {
-    if netlist == default_netlist(point) {
-        ensure_extracted(point)?;
+/// One point's work: the cells to characterize there, each with its
+/// netlist, and the Liberty file they go into.
+#[derive(Debug, Clone)]
+pub struct PointJob {
+    pub point: Point,
+    pub cells: Vec<(CellPins, PathBuf)>,
+    pub out: PathBuf,
+}
+
+/// Characterizes every cell of every job, at most `jobs` ngspice runs at a
+/// time, each in its run folder build/runs/charz/<cell>_<tag>, and writes
+/// each result into its point's Liberty file as soon as it is there
+/// (`write_point`): a failed cell leaves every other cell's entry in place.
+/// Default netlists (`default_netlist`) are extracted first, one at a time,
+/// when missing or stale; any other netlist must exist before anything runs.
+/// Fails listing every cell and point that failed.
+pub fn run_points(jobs: &[PointJob], n: usize) -> Result<()> {
+    let spec = Spec::load()?;
+    for j in jobs {
+        for (c, net) in &j.cells {
+            if *net != default_netlist(&c.cell, &j.point) && !net.is_file() {
+                bail!(
+                    "{}: netlist of {} not found (the extracted netlist comes from the sign-off extraction, \
+                     `make pex`; or name a file, e.g. the cell's hand schematic schematics/{}.spice as a stand-in)",
+                    net.display(),
+                    c.cell,
+                    c.cell
+                );
+            }
+        }
     }
-    if !netlist.is_file() {
-        bail!(
-            "{}: netlist not found (the extracted netlist comes from the sign-off extraction; \
-             or pass --netlist <file>, e.g. schematics/{CELL}.spice as a stand-in)",
-            netlist.display()
-        );
+    let errors = std::sync::Mutex::new(Vec::<String>::new());
+    let what = |c: &CellPins, p: &Point| format!("{} {} {}C", c.cell, p.corner, p.temp_c);
+    // extractions first, one at a time: the points of a corner share one netlist
+    let mut units = Vec::new();
+    let mut failed_extraction: Vec<(String, String)> = Vec::new();
+    for (ji, j) in jobs.iter().enumerate() {
+        for (ci, (c, net)) in j.cells.iter().enumerate() {
+            if *net == default_netlist(&c.cell, &j.point) {
+                let key = (c.cell.clone(), j.point.corner.clone());
+                if failed_extraction.contains(&key) {
+                    errors.lock().unwrap().push(format!("{}: no extracted netlist (see above)", what(c, &j.point)));
+                    continue;
+                }
+                if let Err(e) = ensure_extracted(&c.cell, &j.point) {
+                    errors.lock().unwrap().push(format!("{}: {e:#}", what(c, &j.point)));
+                    failed_extraction.push(key);
+                    continue;
+                }
+            }
+            units.push((ji, ci));
+        }
     }
-    let spec = crate::spec::Spec::load()?;
-    let dir = crate::paths::run_dir("charz", &point.tag())?;
-    let m = characterize(point, netlist, &dir)?;
-    let lib = liberty(point, &m, &spec, &provenance(point, netlist));
-    write_atomic(out, &crate::views::liberty::write(&lib))?;
-    Ok(lib)
+    let total = units.len();
+    let next = std::sync::Mutex::new(0usize);
+    // one writer at a time: the cells of a point share its Liberty file
+    let writing = std::sync::Mutex::new(());
+    std::thread::scope(|s| {
+        for _ in 0..n.max(1) {
+            s.spawn(|| loop {
+                let i = {
+                    let mut k = next.lock().unwrap();
+                    let i = *k;
+                    *k += 1;
+                    i
+                };
+                let Some(&(ji, ci)) = units.get(i) else { break };
+                let j = &jobs[ji];
+                let (c, net) = &j.cells[ci];
+                println!("lib: {} ({} of {total})", what(c, &j.point), i + 1);
+                let r = crate::paths::run_dir("charz", &run_name(&c.cell, &j.point))
+                    .map_err(anyhow::Error::from)
+                    .and_then(|dir| characterize(c, &j.point, net, &dir))
+                    .and_then(|m| {
+                        let fresh = Characterized { cell: cell_group(c, &m, &spec), provenance: provenance(&c.cell, &j.point, net) };
+                        let _w = writing.lock().unwrap_or_else(|e| e.into_inner());
+                        write_point(&j.point, &fresh, &m.loads_ff, &j.out, &spec)
+                    });
+                match r {
+                    Ok(_) => println!("lib: wrote {} ({})", j.out.display(), what(c, &j.point)),
+                    Err(e) => errors.lock().unwrap().push(format!("{}: {e:#}", what(c, &j.point))),
+                }
+            });
+        }
+    });
+    let errors = errors.into_inner().unwrap();
+    if !errors.is_empty() {
+        let all: usize = jobs.iter().map(|j| j.cells.len()).sum();
+        bail!("{} of {all} characterizations failed:\n{}", errors.len(), errors.join("\n"));
+    }
+    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
+    /// The buffer, the one cell the characterizer applies to today.
+    const BUF: &str = "rs_ecrl_buf_1";
+
+    fn buf() -> CellPins {
+        CellPins::named(&Spec::load().unwrap(), BUF).unwrap()
+    }
+
+    fn buf_plan(corner: &str, temp: i32, model_lib: &str) -> deck::DeckPlan {
+        let spec = Spec::load().unwrap();
+        let c = buf();
+        plan(&c, &Point::new(corner, temp).unwrap(), &c.ports, model_lib, &spec).unwrap()
+    }
+
     #[test]
     fn pins_from_subckt_line_with_continuation() {
         let t = "* x\n.subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND w=1\nM1 a b c d e\n.ends\n";
-        assert_eq!(subckt_pins(t, CELL, "t").unwrap(), vec!["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
-        let e = subckt_pins(".subckt rs_ecrl_buf_1 A X PC\n", CELL, "f.spice").unwrap_err();
+        assert_eq!(subckt_pins(t, &buf(), "t").unwrap(), vec!["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
+        let e = subckt_pins(".subckt rs_ecrl_buf_1 A X PC\n", &buf(), "f.spice").unwrap_err();
         assert!(format!("{e}").contains("f.spice"));
-        assert!(subckt_pins(".subckt other A\n", CELL, "f").is_err());
+        assert!(subckt_pins(".subckt other A\n", &buf(), "f").is_err());
     }
 
     #[test]
@@ -579,20 +909,19 @@ mod tests {
         let tt = Point::new("tt", 27).unwrap();
         let ss = Point::new("ss", 27).unwrap();
         let h = "* rotary-slice: c extracted by Magic from x.gds with style ngspice(), capacitance only\n.subckt c\n";
-        assert!(check_style(h, &tt, "f").is_ok());
-        assert!(check_style(h, &ss, "f").is_err());
+        assert!(check_style(h, BUF, &tt, "f").is_ok());
+        assert!(check_style(h, BUF, &ss, "f").is_err());
         // no header: refused, except the hand schematic named as a stand-in
-        let e = check_style(".subckt c\n", &ss, "f").unwrap_err();
+        let e = check_style(".subckt c\n", BUF, &ss, "f").unwrap_err();
         assert!(format!("{e:#}").contains("names no extraction style"), "{e:#}");
-        let sch = crate::paths::schematic(CELL);
-        assert!(check_style(".subckt c\n", &ss, &sch.display().to_string()).is_ok(), "the hand schematic as a stand-in");
+        let sch = crate::paths::schematic(BUF);
+        assert!(check_style(".subckt c\n", BUF, &ss, &sch.display().to_string()).is_ok(), "the hand schematic as a stand-in");
     }
 
     #[test]
     fn deck_renders_models_temperature_and_every_measurement() {
         let spec = crate::spec::Spec::load().unwrap();
-        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
-        let p = plan(&Point::new("ss", -40).unwrap(), &pins, "/k/sky130.lib.spice", &spec).unwrap();
+        let p = buf_plan("ss", -40, "/k/sky130.lib.spice");
         let d = deck::render(&p).unwrap();
         assert!(d.contains(".lib /k/sky130.lib.spice ss\n"));
         assert!(d.contains(".temp -40\n"));
@@ -681,16 +1010,14 @@ mod tests {
 
     #[test]
     fn fold_takes_max_capacitance_from_a_bracket_that_agrees_with_the_tables() {
-        let spec = crate::spec::Spec::load().unwrap();
-        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
-        let p = plan(&Point::new("ss", -40).unwrap(), &pins, "m", &spec).unwrap();
+        let p = buf_plan("ss", -40, "m");
         // none over the limit: the table's largest load
         let m = fold(&synthetic(&p), &p).unwrap();
-        assert_eq!((m.x.max_capacitance, m.x_n.max_capacitance), (20.0, 20.0));
+        assert_eq!((m.x.max_capacitance, m.xn.max_capacitance), (20.0, 20.0));
         // over from 8 fF: the search's passing side, rounded to 1e-6 fF
         let m = fold(&over_from_load_4(&p, 4.0, 6.2769339, 6.2771309), &p).unwrap();
         assert_eq!(m.x.max_capacitance, 6.276934);
-        assert_eq!(m.x_n.max_capacitance, 20.0);
+        assert_eq!(m.xn.max_capacitance, 20.0);
         // the widest bracket accepted: CAP_REL_WIDTH of the value, and just past it
         let lo = 6.0;
         assert!(fold(&over_from_load_4(&p, 4.0, lo, lo * (1.0 + CAP_REL_WIDTH) - 1e-9), &p).is_ok());
@@ -730,7 +1057,7 @@ mod tests {
             voltage_map: vec![],
             load_template: None,
             cells: vec![Cell {
-                name: CELL.into(),
+                name: BUF.into(),
                 area: None,
                 pg_pins: vec![],
                 pins: vec![
@@ -751,10 +1078,10 @@ mod tests {
         let spec = crate::spec::Spec::load().unwrap();
         assert_eq!((spec.liberty.min_drive_fanout, spec.liberty.min_drive_wire_ff), (4.0, 1.0));
         let l = lib_with(1.2, 1.25, 6.0, 20.0);
-        assert_eq!(fo4_floor(l.cell(CELL).unwrap(), 4.0, 1.0).unwrap(), 6.0);
+        assert_eq!(fo4_floor(l.cell(BUF).unwrap(), 4.0, 1.0).unwrap(), 6.0);
         let fig = |mx: f64, mxn: f64| {
             let l = lib_with(1.2, 1.25, mx, mxn);
-            fo4_figure(&[("ss_n40C".to_string(), &l)], CELL, &spec).unwrap()
+            fo4_figure(&[("ss_n40C".to_string(), &l)], BUF, &spec).unwrap()
         };
         let f = fig(6.0, 20.0);
         assert_eq!(f.id, "liberty-fo4-floor/rs_ecrl_buf_1");
@@ -766,18 +1093,16 @@ mod tests {
         assert_eq!(fig(20.0, 5.9999).missed()[0].key, "ss_n40C/X_N");
         // the larger input sets the floor
         let l = lib_with(1.2500001, 1.25, 6.0, 20.0);
-        assert_eq!(fo4_figure(&[("p".to_string(), &l)], CELL, &spec).unwrap().missed().len(), 1);
+        assert_eq!(fo4_figure(&[("p".to_string(), &l)], BUF, &spec).unwrap().missed().len(), 1);
         // a pin without max_capacitance is an error, not a pass
         let mut l = lib_with(1.2, 1.25, 6.0, 20.0);
         l.cells[0].pins[3].max_capacitance = None;
-        assert!(fo4_figure(&[("p".to_string(), &l)], CELL, &spec).is_err());
+        assert!(fo4_figure(&[("p".to_string(), &l)], BUF, &spec).is_err());
     }
 
     #[test]
     fn fold_keeps_the_worst_and_refuses_unbracketed_or_stray_results() {
-        let spec = crate::spec::Spec::load().unwrap();
-        let pins: Vec<String> = PINS.iter().map(|p| p.0.to_string()).collect();
-        let p = plan(&Point::new("tt", 27).unwrap(), &pins, "m", &spec).unwrap();
+        let p = buf_plan("tt", 27, "m");
         let r = synthetic(&p);
         let m = fold(&r, &p).unwrap();
         assert!((m.x.cell_rise[0] - 2.0).abs() < 1e-12, "the slower history is kept");
@@ -799,5 +1124,186 @@ mod tests {
         assert!(Point::new("tt", 27).is_ok());
         assert!(Point::new("xx", 27).is_err());
         assert_eq!(Point::new("ss", -40).unwrap().tag(), "ss_n40C");
+    }
+
+    /// FNV-1a (64 bit): a fixed hash of a text, the same on every platform.
+    fn fnv(s: &str) -> u64 {
+        s.bytes().fold(0xcbf2_9ce4_8422_2325u64, |h, b| (h ^ b as u64).wrapping_mul(0x100_0000_01b3))
+    }
+
+    /// The buffer's decks are byte for byte the ones the characterizer wrote
+    /// while it named the buffer in its code (length and hash of those texts):
+    /// the committed Liberty files stay what a new run gives.
+    #[test]
+    fn the_buffers_deck_is_unchanged_by_reading_the_cell_from_the_spec() {
+        for (corner, temp, len, hash) in [("ss", -40, 70568, 0x6f3c_7188_88b8_fdffu64), ("tt", 27, 70565, 0xdf61_f748_0813_dd7b)] {
+            let d = deck::render(&buf_plan(corner, temp, "/k/sky130.lib.spice")).unwrap();
+            assert_eq!((d.len(), fnv(&d)), (len, hash), "{corner} {temp} C");
+        }
+    }
+
+    #[test]
+    fn pins_and_nodes_come_from_the_spec_entry() {
+        let spec = Spec::load().unwrap();
+        let b = buf();
+        assert_eq!((b.input.0.as_str(), b.input.1.as_str(), b.output.0.as_str(), b.output.1.as_str()), ("A", "A_N", "X", "X_N"));
+        let nodes = b.nodes();
+        let nodes: Vec<(&str, &str)> = nodes.iter().map(|(p, n)| (p.as_str(), *n)).collect();
+        assert_eq!(nodes, [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")]);
+        assert_eq!((b.source("X"), b.source("X_N"), b.source("A")), (Some("A"), Some("A_N"), None));
+        // a made-up one-input cell with other pin names and an inverting
+        // function: its complement output sits on node x (A high makes it high)
+        let mut inv = spec.cell(BUF).unwrap().clone();
+        inv.inputs = vec!["D".into()];
+        inv.outputs = toml::map::Map::from_iter([("Q".to_string(), toml::Value::String("!D".into()))]);
+        inv.ports = Some(["D", "D_N", "Q", "Q_N", "PC", "VPB", "VGND"].map(String::from).to_vec());
+        let p = CellPins::of(&inv, &spec.library).unwrap();
+        assert!(!p.follows);
+        assert_eq!((p.node("D"), p.node("Q"), p.node("Q_N")), (Some("a"), Some("xn"), Some("x")));
+        assert_eq!(p.source("Q"), Some("D_N"));
+        let d = deck::render(&plan(&p, &Point::new("tt", 27).unwrap(), &p.ports, "m", &spec).unwrap()).unwrap();
+        assert!(d.contains(&format!("XDUT a an xn x pc vpb 0 {BUF}\n")), "{}", &d[..600]);
+        assert_eq!(plan(&p, &Point::new("tt", 27).unwrap(), &p.ports, "m", &spec).unwrap().output_pins, ["Q_N", "Q"]);
+        // the cells it does not apply to say why
+        let e = CellPins::named(&spec, "rs_ecrl_and2_1").unwrap_err().to_string();
+        assert!(e.contains("one input pair and one output pair") && e.contains("\"B\""), "{e}");
+        let e = CellPins::named(&spec, "rs_tap_1").unwrap_err().to_string();
+        assert!(e.contains("kind tap") && e.contains("written with every Liberty file"), "{e}");
+    }
+
+    #[test]
+    fn select_takes_the_cells_it_applies_to_and_refuses_the_others_by_name() {
+        let spec = Spec::load().unwrap();
+        let names = |v: Vec<&CellEntry>| v.iter().map(|c| c.name.clone()).collect::<Vec<_>>();
+        assert_eq!(names(select(&spec, None, "x").unwrap()), [BUF]);
+        assert_eq!(names(select(&spec, Some(BUF), "x").unwrap()), [BUF]);
+        let e = format!("{:#}", select(&spec, Some("rs_ecrl_fa_1"), "characterization").unwrap_err());
+        assert!(e.starts_with("rs_ecrl_fa_1: characterization does not apply:") && e.contains("one input pair"), "{e}");
+        let e = format!("{:#}", select(&spec, Some("rs_tap_1"), "characterization").unwrap_err());
+        assert!(e.contains("its Liberty entry (area and pg_pins) is written with every Liberty file"), "{e}");
+        let e = format!("{:#}", select(&spec, Some("rs_nosuch"), "characterization").unwrap_err());
+        assert!(e.contains("no cell 'rs_nosuch'"), "{e}");
+        // what the manifest lists: Liberty and Verilog for the buffer and the tap
+        let with: Vec<&str> = crate::library::drawn(&spec).into_iter().filter(|c| in_liberty(c)).map(|c| c.name.as_str()).collect();
+        assert_eq!(with, ["rs_tap_1", BUF]);
+    }
+
+    /// What a Liberty cell group says, back as what the deck measured.
+    fn measured_of(c: &Cell, pins: &CellPins, loads_ff: &[f64]) -> Measured {
+        let arcs = |pin: &str| {
+            let p = c.pin(pin).unwrap();
+            let t = |tt: &str, k: &str| p.table(&pins.pc, tt, k).unwrap().values.clone();
+            Arcs {
+                cell_rise: t("rising_edge", "cell_rise"),
+                rise_transition: t("rising_edge", "rise_transition"),
+                cell_fall: t("falling_edge", "cell_fall"),
+                fall_transition: t("falling_edge", "fall_transition"),
+                max_capacitance: p.max_capacitance.unwrap(),
+            }
+        };
+        let (x, xn) = pins.on_x();
+        let mut constraints = BTreeMap::new();
+        for (rail, pin) in [("a", &pins.input.0), ("an", &pins.input.1)] {
+            for (tt, k) in [("setup_rising", "su"), ("hold_rising", "ho")] {
+                for (kind, edge) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
+                    let v = c.pin(pin).unwrap().table(&pins.pc, tt, kind).unwrap().values[0];
+                    constraints.insert(format!("{k}_{rail}_{edge}"), v);
+                }
+            }
+        }
+        let cap = |p: &str| c.pin(p).unwrap().capacitance.unwrap();
+        Measured {
+            loads_ff: loads_ff.to_vec(),
+            x: arcs(x),
+            xn: arcs(xn),
+            cap_a: cap(&pins.input.0),
+            cap_an: cap(&pins.input.1),
+            cap_pc: cap(&pins.pc),
+            constraints,
+        }
+    }
+
+    /// Every committed Liberty file is what the writer makes of its own
+    /// numbers, byte for byte: the cell group from the spec's pins, the tap's
+    /// group, the header and the attributes (a run that measures the same
+    /// numbers writes the same file).
+    #[test]
+    fn the_committed_liberty_files_are_what_the_writer_makes_of_their_numbers() {
+        let spec = Spec::load().unwrap();
+        let b = buf();
+        for p in spec.ci_points() {
+            let path = crate::paths::liberty(&p.corner, p.temp_c);
+            let text = std::fs::read_to_string(&path).unwrap();
+            let committed = crate::views::liberty::parse(&text).unwrap();
+            let loads = committed.load_template.clone().unwrap().1;
+            let m = measured_of(committed.cell(BUF).unwrap(), &b, &loads);
+            let prov = recorded_provenance(&committed, BUF).unwrap();
+            assert_eq!(recorded_netlist(&committed, BUF), Some(crate::paths::pex_spice(&p.corner, BUF)), "{}", path.display());
+            assert_eq!(prov, provenance(BUF, &p, &crate::paths::pex_spice(&p.corner, BUF)));
+            let fresh = Characterized { cell: cell_group(&b, &m, &spec), provenance: prov };
+            let lib = liberty(&p, &[fresh.clone()], &m.loads_ff, &spec).unwrap();
+            assert!(crate::views::liberty::write(&lib) == text, "{}: the writer makes another file of its numbers", path.display());
+            // written into the committed file (kept cells and all), the same again
+            let again = merged(&p, &fresh, &m.loads_ff, Some(&committed), &spec, "f").unwrap();
+            assert!(crate::views::liberty::write(&again) == text, "{}", path.display());
+        }
+    }
+
+    #[test]
+    fn a_point_file_keeps_its_other_cells_and_refuses_another_points_file() {
+        let spec = Spec::load().unwrap();
+        let p = Point::new("tt", 27).unwrap();
+        let committed = Library::read(&crate::paths::liberty("tt", 27)).unwrap();
+        let b = buf();
+        let loads = committed.load_template.clone().unwrap().1;
+        let mut m = measured_of(committed.cell(BUF).unwrap(), &b, &loads);
+        m.cap_pc = 99.0;
+        let fresh = Characterized { cell: cell_group(&b, &m, &spec), provenance: "n.spice".into() };
+        // the fresh group replaces the old one; the tap stays last
+        let l = merged(&p, &fresh, &loads, Some(&committed), &spec, "f").unwrap();
+        assert_eq!(l.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), [BUF, "rs_tap_1"]);
+        assert_eq!(l.cell(BUF).unwrap().pin("PC").unwrap().capacitance, Some(99.0));
+        assert!(l.comment.contains("\nnetlist: n.spice.\n"), "{}", l.comment);
+        // a group of a cell the characterizer does not apply to is not kept
+        let mut old = committed.clone();
+        let mut and2 = old.cells[0].clone();
+        and2.name = "rs_ecrl_and2_1".into();
+        old.cells.insert(1, and2);
+        assert_eq!(merged(&p, &fresh, &loads, Some(&old), &spec, "f").unwrap().cells.len(), 2);
+        // the file of another point is refused, naming it
+        let e = merged(&Point::new("ss", 27).unwrap(), &fresh, &loads, Some(&committed), &spec, "old.lib").unwrap_err().to_string();
+        assert!(e.contains("old.lib: holds library rotary_slice_sky130__tt_027C, not rotary_slice_sky130__ss_027C"), "{e}");
+        // several cells: one netlist line each, read back per cell
+        let mut other = fresh.clone();
+        other.cell.name = "rs_other_1".into();
+        other.provenance = "o.spice".into();
+        let l = liberty(&p, &[fresh.clone(), other], &loads, &spec).unwrap();
+        assert!(l.comment.contains(&format!("\nnetlist of {BUF}: n.spice;\nnetlist of rs_other_1: o.spice.\n")), "{}", l.comment);
+        let back = crate::views::liberty::parse(&crate::views::liberty::write(&l)).unwrap();
+        assert_eq!(recorded_provenance(&back, BUF).as_deref(), Some("n.spice"));
+        assert_eq!(recorded_provenance(&back, "rs_other_1").as_deref(), Some("o.spice"));
+        assert_eq!(recorded_provenance(&back, "rs_tap_1"), None);
+    }
+
+    /// A file written by `write_point` into a run folder: the tap's entry comes
+    /// with the cell's, and an existing file that is not Liberty is refused and kept.
+    #[test]
+    fn write_point_refuses_a_file_it_cannot_read() {
+        let spec = Spec::load().unwrap();
+        let dir = crate::paths::run_dir("test-charz", "write-point").unwrap();
+        let p = Point::new("tt", 27).unwrap();
+        let committed = Library::read(&crate::paths::liberty("tt", 27)).unwrap();
+        let b = buf();
+        let loads = committed.load_template.clone().unwrap().1;
+        let fresh = Characterized { cell: cell_group(&b, &measured_of(committed.cell(BUF).unwrap(), &b, &loads), &spec), provenance: "n".into() };
+        let out = dir.join("a.lib");
+        let l = write_point(&p, &fresh, &loads, &out, &spec).unwrap();
+        assert_eq!(l.cells.last().unwrap().name, "rs_tap_1");
+        assert_eq!(std::fs::read_to_string(&out).unwrap(), crate::views::liberty::write(&l));
+        let junk = dir.join("junk.lib");
+        std::fs::write(&junk, "not liberty").unwrap();
+        let e = format!("{:#}", write_point(&p, &fresh, &loads, &junk, &spec).unwrap_err());
+        assert!(e.contains("junk.lib: not overwritten"), "{e}");
+        assert_eq!(std::fs::read_to_string(&junk).unwrap(), "not liberty");
     }
 }

@@ -9,6 +9,7 @@
 //! `rewrite` puts the Liberty's numbers into the model's specparams (between
 //! the BEGIN and END LIBERTY NUMBERS lines); `rotary lib verilog` runs it.
 
+use super::CellPins;
 use crate::views::liberty::{num, Library};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -287,10 +288,6 @@ fn parse_check(s: &str, sp: &BTreeMap<String, f64>) -> Result<TimingCheck> {
 }
 
 /// The rail an output follows: X <- A, X_N <- A_N.
-fn rail_of(output: &str) -> String {
-    output.replacen('X', "A", 1)
-}
-
 /// The Liberty's scalar constraint of `pin` (setup_rising or hold_rising, rise or fall).
 fn constraint(lib_pin: &crate::views::liberty::Pin, related: &str, timing_type: &str, kind: &str) -> Option<f64> {
     lib_pin.table(related, timing_type, kind).ok().and_then(|t| t.values.first().copied())
@@ -298,7 +295,8 @@ fn constraint(lib_pin: &crate::views::liberty::Pin, related: &str, timing_type: 
 
 /// Checks the model text (with and without USE_POWER_PINS, and as Icarus
 /// Verilog reads it) against the Liberty cell; returns the mismatches (empty = match).
-pub fn check(verilog: &str, lib: &Library, cell: &str, load_ff: f64) -> Result<Vec<String>> {
+pub fn check(verilog: &str, lib: &Library, pins: &CellPins, load_ff: f64) -> Result<Vec<String>> {
+    let cell = pins.cell.as_str();
     let c = lib.cell(cell)?;
     let mut miss = Vec::new();
     for power in [false, true] {
@@ -340,8 +338,10 @@ pub fn check(verilog: &str, lib: &Library, cell: &str, load_ff: f64) -> Result<V
                 }
                 used[found[0]] = true;
                 let sp = &m.paths[found[0]];
-                if sp.source != rail_of(&p.name) {
-                    miss.push(format!("{edge} {} -> {}: data source {} (expected {})", sp.clock, p.name, sp.source, rail_of(&p.name)));
+                // the input rail whose evaluate-phase value the output takes (spec [[cell]])
+                let want_src = pins.source(&p.name).unwrap_or("(none: not an output of the spec's cell)");
+                if sp.source != want_src {
+                    miss.push(format!("{edge} {} -> {}: data source {} (expected {want_src})", sp.clock, p.name, sp.source));
                 }
                 // sense: X follows its rail on the evaluate edge; the recover edge has none
                 let want_pol = if edge == "posedge" { '+' } else { ' ' };
@@ -484,7 +484,8 @@ const END: &str = "// END LIBERTY NUMBERS";
 /// ("name: old -> new"). Fails, naming what is wrong, when the block is
 /// missing, a name is not a Liberty figure, or the result does not then match
 /// the Liberty (`check`).
-pub fn rewrite(verilog: &str, lib: &Library, lib_name: &str, cell: &str, load_ff: f64) -> Result<(String, Vec<String>)> {
+pub fn rewrite(verilog: &str, lib: &Library, lib_name: &str, pins: &CellPins, load_ff: f64) -> Result<(String, Vec<String>)> {
+    let cell = pins.cell.as_str();
     let b = verilog.find(BEGIN).ok_or_else(|| anyhow!("no '{BEGIN}' line"))?;
     let e = verilog[b..].find(END).ok_or_else(|| anyhow!("no '{END}' line after '{BEGIN}'"))? + b;
     let mut out = String::from(&verilog[..b]);
@@ -509,7 +510,7 @@ pub fn rewrite(verilog: &str, lib: &Library, lib_name: &str, cell: &str, load_ff
         }
     }
     out.push_str(&verilog[e..]);
-    let miss = check(&out, lib, cell, load_ff)?;
+    let miss = check(&out, lib, pins, load_ff)?;
     if !miss.is_empty() {
         bail!("with the Liberty's numbers the model still differs from it:\n{}", miss.join("\n"));
     }
@@ -518,11 +519,11 @@ pub fn rewrite(verilog: &str, lib: &Library, lib_name: &str, cell: &str, load_ff
 
 /// Rewrites the model file `model` from the Liberty file `liberty` (atomically;
 /// nothing is written when it fails). Returns the changes.
-pub fn rewrite_file(model: &Path, liberty: &Path, cell: &str, load_ff: f64) -> Result<Vec<String>> {
+pub fn rewrite_file(model: &Path, liberty: &Path, pins: &CellPins, load_ff: f64) -> Result<Vec<String>> {
     let text = std::fs::read_to_string(model).with_context(|| format!("{}: cannot read the Verilog model", model.display()))?;
     let lib = Library::read(liberty)?;
     let rel = liberty.strip_prefix(crate::paths::root()).unwrap_or(liberty);
-    let (new, changes) = rewrite(&text, &lib, &rel.display().to_string(), cell, load_ff)
+    let (new, changes) = rewrite(&text, &lib, &rel.display().to_string(), pins, load_ff)
         .with_context(|| format!("{}: cannot take the numbers of {}", model.display(), liberty.display()))?;
     if new != text {
         crate::paths::write_atomic(model, new)?;

@@ -1,17 +1,24 @@
 //! `rotary lib ...`: characterization and Liberty files.
 //!
-//!   rotary lib characterize --corner tt --temp 27 [--netlist path] [--out path] [--kit sky130A]
-//!   rotary lib all [--corners tt,ss] [--netlist-dir dir] [--jobs 2]
-//!   rotary lib verilog [--liberty path] [--model path]
+//!   rotary lib characterize [--cell C] --corner tt --temp 27 [--netlist path] [--out path] [--kit sky130A]
+//!   rotary lib all [--cell C] [--corners tt,ss] [--netlist-dir dir] [--out-dir dir] [--jobs 2]
+//!   rotary lib verilog [--cell C] [--liberty path] [--model path]
 //!       the Verilog model's specparams (delays, setup and hold) from the Liberty
-//!       file (default liberty/rotary_slice_sky130__tt_027C.lib, verilog/rs_ecrl_buf_1.v)
+//!       file (default liberty/rotary_slice_sky130__tt_027C.lib, verilog/<cell>.v)
 //!
-//! The default netlist of a corner is build/pex/<corner>/rs_ecrl_buf_1.spice;
-//! the default output is liberty/rotary_slice_sky130__<corner>_<temp>.lib.
-//! `--netlist-dir` takes <dir>/<corner>/rs_ecrl_buf_1.spice, or one file for
-//! every corner when it names a file.
+//! Without --cell each command acts on every drawn cell the characterizer
+//! applies to (charz::applies: one input pair and one output pair); a cell
+//! named with --cell that it does not apply to is refused with the reason
+//! before anything is written. The tap has no timing: its Liberty entry (area
+//! and pg_pins) is written with every Liberty file.
+//!
+//! The default netlist of a cell at a corner is build/pex/<corner>/<cell>.spice;
+//! the default output is liberty/rotary_slice_sky130__<corner>_<temp>.lib, where
+//! a run of some cells keeps the entries of the others.
+//! `--netlist-dir` takes <dir>/<corner>/<cell>.spice, or one file for every
+//! corner and cell when it names a file.
 
-use crate::charz::{self, Point};
+use crate::charz::{self, CellPins, Point, PointJob};
 use anyhow::{bail, Result};
 use clap::{Args, Subcommand};
 use std::path::PathBuf;
@@ -30,23 +37,29 @@ pub enum Cmd {
 
 #[derive(Debug, Args)]
 pub struct VerilogArgs {
+    /// The cell whose model to rewrite (default: every cell the characterizer applies to).
+    #[arg(long, value_name = "CELL")]
+    pub cell: Option<String>,
     /// The Liberty file (default: liberty/rotary_slice_sky130__tt_027C.lib).
     #[arg(long, value_name = "FILE")]
     pub liberty: Option<PathBuf>,
-    /// The model to rewrite (default: verilog/rs_ecrl_buf_1.v).
+    /// The model to rewrite (default: verilog/<cell>.v; with --cell only).
     #[arg(long, value_name = "FILE")]
     pub model: Option<PathBuf>,
 }
 
 #[derive(Debug, Args)]
 pub struct CharacterizeArgs {
+    /// The cell to characterize (default: every cell the characterizer applies to).
+    #[arg(long, value_name = "CELL")]
+    pub cell: Option<String>,
     /// Process corner (tt, ss, ff, sf, fs).
     #[arg(long)]
     pub corner: String,
     /// Temperature in whole degrees C.
     #[arg(long, allow_negative_numbers = true)]
     pub temp: i32,
-    /// The cell netlist (default: build/pex/<corner>/rs_ecrl_buf_1.spice).
+    /// The netlist, holding each cell's .subckt (default: build/pex/<corner>/<cell>.spice).
     #[arg(long, value_name = "FILE")]
     pub netlist: Option<PathBuf>,
     /// The Liberty file to write.
@@ -56,10 +69,13 @@ pub struct CharacterizeArgs {
 
 #[derive(Debug, Args)]
 pub struct AllArgs {
+    /// The cell to characterize (default: every cell the characterizer applies to).
+    #[arg(long, value_name = "CELL")]
+    pub cell: Option<String>,
     /// Corners, comma-separated (default: the spec's CI corners).
     #[arg(long, value_name = "C1,C2")]
     pub corners: Option<String>,
-    /// <dir>/<corner>/rs_ecrl_buf_1.spice for each corner, or one file for every corner.
+    /// <dir>/<corner>/<cell>.spice for each corner and cell, or one file for every one.
     #[arg(long, value_name = "DIR|FILE")]
     pub netlist_dir: Option<PathBuf>,
     /// Where the Liberty files go (default: liberty/).
@@ -70,94 +86,85 @@ pub struct AllArgs {
     pub jobs: usize,
 }
 
+/// The pins of the cells a command acts on (`charz::select`), checked before
+/// anything is written.
+fn cells(spec: &crate::spec::Spec, name: Option<&str>, what: &str) -> Result<Vec<CellPins>> {
+    charz::select(spec, name, what)?.into_iter().map(|e| CellPins::of(e, &spec.library)).collect()
+}
+
 pub fn run(cmd: Cmd) -> Result<()> {
+    let spec = crate::spec::Spec::load()?;
     match cmd {
         Cmd::Characterize(o) => {
-            let corner = &o.corner;
-            let temp: i32 = o.temp;
-            let p = Point::new(corner, temp)?;
-            let netlist = o.netlist.clone().unwrap_or_else(|| charz::default_netlist(&p));
+            let cells = cells(&spec, o.cell.as_deref(), "characterization")?;
+            let p = Point::new(&o.corner, o.temp)?;
             let out = o.out.clone().unwrap_or_else(|| crate::paths::liberty(&p.corner, p.temp_c));
-            println!("lib: {} {}C (1 of 1) on {}", p.corner, p.temp_c, netlist.display());
-            charz::characterize_to(&p, &netlist, &out)?;
-            println!("lib: wrote {}", out.display());
-            Ok(())
+            let with_netlists = cells
+                .into_iter()
+                .map(|c| {
+                    let net = o.netlist.clone().unwrap_or_else(|| charz::default_netlist(&c.cell, &p));
+                    (c, net)
+                })
+                .collect();
+            charz::run_points(&[PointJob { point: p, cells: with_netlists, out }], 2)
         }
         Cmd::All(o) => {
-            let spec = crate::spec::Spec::load()?;
+            let cells = cells(&spec, o.cell.as_deref(), "characterization")?;
             let mut points = spec.ci_points();
             if let Some(cs) = &o.corners {
-                let want: Vec<&str> = cs.split(',').collect();
                 points = Vec::new();
-                for c in &want {
+                for c in cs.split(',') {
                     for t in &spec.corners.temperatures_c {
                         points.push(Point::new(c, *t)?);
                     }
                 }
             }
-            let jobs: usize = o.jobs.clamp(1, 2);
-            let netlist_of = |p: &Point| -> PathBuf {
+            let netlist_of = |c: &CellPins, p: &Point| -> PathBuf {
                 match o.netlist_dir.clone() {
                     Some(d) if d.is_file() => d,
-                    Some(d) => d.join(&p.corner).join(format!("{}.spice", charz::CELL)),
-                    None => charz::default_netlist(p),
+                    Some(d) => d.join(&p.corner).join(format!("{}.spice", c.cell)),
+                    None => charz::default_netlist(&c.cell, p),
                 }
             };
             let out_of = |p: &Point| -> PathBuf {
+                let committed = crate::paths::liberty(&p.corner, p.temp_c);
                 match &o.out_dir {
-                    Some(d) => d.join(crate::paths::liberty(&p.corner, p.temp_c).file_name().unwrap()),
-                    None => crate::paths::liberty(&p.corner, p.temp_c),
+                    Some(d) => d.join(committed.file_name().expect("a Liberty file name")),
+                    None => committed,
                 }
             };
-            let jobs_list: Vec<(Point, PathBuf, PathBuf)> = points.iter().map(|p| (p.clone(), netlist_of(p), out_of(p))).collect();
-            run_points(&jobs_list, jobs)
+            let jobs: Vec<PointJob> = points
+                .iter()
+                .map(|p| PointJob { point: p.clone(), cells: cells.iter().map(|c| (c.clone(), netlist_of(c, p))).collect(), out: out_of(p) })
+                .collect();
+            charz::run_points(&jobs, o.jobs.clamp(1, 2))
         }
         Cmd::Verilog(o) => {
-            let liberty = o.liberty.clone().unwrap_or_else(|| crate::paths::liberty("tt", 27));
-            let model = o.model.clone().unwrap_or_else(|| crate::paths::verilog(charz::CELL));
-            let changes = charz::vcheck::rewrite_file(&model, &liberty, charz::CELL, charz::VERILOG_LOAD_FF)?;
-            for c in &changes {
-                println!("lib verilog: {c}");
+            let cells = cells(&spec, o.cell.as_deref(), "the Verilog model's Liberty numbers")?;
+            if o.model.is_some() && o.cell.is_none() {
+                bail!("--model names one cell's model: give the cell with --cell too");
             }
-            println!("lib verilog: {} numbers changed in {} (from {})", changes.len(), model.display(), liberty.display());
+            let liberty = o.liberty.clone().unwrap_or_else(|| crate::paths::liberty("tt", 27));
+            let mut failed = Vec::new();
+            for c in &cells {
+                let model = o.model.clone().unwrap_or_else(|| crate::paths::verilog(&c.cell));
+                match charz::vcheck::rewrite_file(&model, &liberty, c, charz::VERILOG_LOAD_FF) {
+                    Ok(changes) => {
+                        for ch in &changes {
+                            println!("lib verilog: {}: {ch}", c.cell);
+                        }
+                        println!("lib verilog: {} numbers changed in {} (from {})", changes.len(), model.display(), liberty.display());
+                    }
+                    Err(e) => {
+                        println!("lib verilog: {}: FAILED: {e:#}", c.cell);
+                        failed.push(format!("{}: {e:#}", c.cell));
+                    }
+                }
+            }
+            if !failed.is_empty() {
+                bail!("{} of {} Verilog models not rewritten:\n{}", failed.len(), cells.len(), failed.join("\n"));
+            }
             Ok(())
         }
     }
-}
-
-/// Runs the points, at most `jobs` ngspice processes at a time, printing progress.
-pub fn run_points(points: &[(Point, PathBuf, PathBuf)], jobs: usize) -> Result<()> {
-    let total = points.len();
-    // extractions first, one at a time: two points of a corner share one netlist
-    for (p, net, _) in points {
-        if *net == charz::default_netlist(p) {
-            charz::ensure_extracted(p)?;
-        }
-    }
-    let next = std::sync::Mutex::new(0usize);
-    let errors = std::sync::Mutex::new(Vec::<String>::new());
-    std::thread::scope(|s| {
-        for _ in 0..jobs.max(1) {
-            s.spawn(|| loop {
-                let i = {
-                    let mut n = next.lock().unwrap();
-                    let i = *n;
-                    *n += 1;
-                    i
-                };
-                let Some((p, net, out)) = points.get(i) else { break };
-                println!("lib: {} {}C ({} of {total})", p.corner, p.temp_c, i + 1);
-                if let Err(e) = charz::characterize_to(p, net, out) {
-                    errors.lock().unwrap().push(format!("{} {}C: {e:#}", p.corner, p.temp_c));
-                } else {
-                    println!("lib: wrote {}", out.display());
-                }
-            });
-        }
-    });
-    let errors = errors.into_inner().unwrap();
-    if !errors.is_empty() {
-        bail!("{} of {total} points failed:\n{}", errors.len(), errors.join("\n"));
-    }
-    Ok(())
 }

@@ -70,8 +70,9 @@ pub fn run(cli: Cli) -> Result<()> {
     }
 }
 
-/// `rotary <args>` from inside the crate (the benches draw the library with
-/// `build cells`): a parse error, help included, is an error here.
+/// `rotary <args>` as a function, for tests of the command line: a parse
+/// error, help included, is an error here. Stages never call it: they call
+/// each other's functions (e.g. views::library::draw_and_write).
 pub fn main(args: &[String]) -> Result<()> {
     let cli = parse(args).map_err(|e| anyhow!("{}", explain(&e, args)))?;
     run(cli)

@@ -2,15 +2,20 @@
 //!
 //!   drc  --gds F --top T [--tool magic|klayout|both]   Magic full DRC and KLayout DRC
 //!   lvs  --gds F --top T --sch S                        Magic extraction + netgen LVS
-//!   pex  --cell C --corner c [--gds F]                  build/pex/<c>/<C>.spice
+//!   pex  [--cell C] --corner c [--gds F]                build/pex/<c>/<C>.spice
 //!   lef  [--lef L] [--gds G,G2,...]                     the three LEF checks
 //!   xor  --gds G[,G2,...]                               no cell equal to a kit cell
 //!   cell [--cell C]                                     all of the above on C and its test structures
 //!
+//! `pex` and `cell` act on every drawn cell without --cell; a name that is
+//! not a drawn cell is refused (library::select) before anything runs. The
+//! tap gets the checks that apply to a cell without logic (`checks`).
 //! Each prints a verdict line ("PASS ..." / "FAIL ...") and fails (exit 1) on
 //! any miss or bad input.
 use crate::flow::{klayout, magic, netgen, openroad};
 use crate::kit::Kit;
+use crate::library::Drawing;
+use crate::spec::{CellEntry, Spec};
 use anyhow::{bail, Context, Result};
 use clap::{Subcommand, ValueEnum};
 use std::path::{Path, PathBuf};
@@ -44,13 +49,13 @@ pub enum Cmd {
     },
     /// Extraction with parasitic C at a corner's RC style: build/pex/<corner>/<cell>.spice.
     Pex {
-        /// The cell to extract.
+        /// The drawn cell to extract (default: every drawn cell).
         #[arg(long, value_name = "CELL")]
-        cell: String,
+        cell: Option<String>,
         /// tt, ss, ff, sf or fs.
         #[arg(long)]
         corner: String,
-        /// The GDS (default: build/gds/<cell>.gds).
+        /// The GDS (default: build/gds/<cell>.gds; with --cell only).
         #[arg(long, value_name = "FILE.gds")]
         gds: Option<PathBuf>,
     },
@@ -74,9 +79,9 @@ pub enum Cmd {
     },
     /// Every check above on build/gds/<cell>*.gds (the cell and its test structures).
     Cell {
-        /// The library cell.
-        #[arg(long, value_name = "CELL", default_value = "rs_ecrl_buf_1")]
-        cell: String,
+        /// The drawn cell (default: every drawn cell).
+        #[arg(long, value_name = "CELL")]
+        cell: Option<String>,
     },
 }
 
@@ -102,15 +107,42 @@ pub fn run(cmd: Cmd) -> Result<()> {
     match cmd {
         Cmd::Drc { gds, top, tool } => drc(&kit, &gds, &top, tool.name()),
         Cmd::Lvs { gds, top, sch } => lvs(&kit, &gds, &top, &sch),
-        Cmd::Pex { cell, corner, gds } => {
-            println!("signoff pex: {cell} at corner {corner}");
-            let out = magic::pex(&kit, &cell, &corner, gds.as_deref())?;
-            println!("PASS pex: wrote {}", out.display());
-            Ok(())
-        }
+        Cmd::Pex { cell, corner, gds } => pex(&kit, cell.as_deref(), &corner, gds.as_deref()),
         Cmd::Lef { lef: l, gds, regenerate } => lef(&kit, l, gds.as_ref(), regenerate != "no"),
         Cmd::Xor { gds } => xor(&kit, &gds),
-        Cmd::Cell { cell: c } => cell(&kit, &c),
+        Cmd::Cell { cell: c } => {
+            let spec = Spec::load()?;
+            let cells = crate::library::select(&spec, c.as_deref())?;
+            cell(&kit, &cells, &spec)
+        }
+    }
+}
+
+/// `signoff pex`: the named drawn cell, or every drawn cell, at `corner`
+/// (both checked before anything runs); a cell that fails leaves the
+/// others' netlists in place, and the command fails naming it.
+pub fn pex(kit: &Kit, name: Option<&str>, corner: &str, gds: Option<&Path>) -> Result<()> {
+    let spec = Spec::load()?;
+    let cells = crate::library::select(&spec, name)?;
+    spec.rc_style(corner)?;
+    if gds.is_some() && name.is_none() {
+        bail!("--gds is one cell's layout: name the cell with --cell");
+    }
+    let mut failed = Vec::new();
+    for c in &cells {
+        println!("signoff pex: {} at corner {corner}", c.name);
+        match magic::pex(kit, &c.name, corner, gds) {
+            Ok(out) => println!("PASS pex: wrote {}", out.display()),
+            Err(e) => {
+                println!("FAIL pex: {}: {e:#}", c.name);
+                failed.push(format!("{}: {e:#}", c.name));
+            }
+        }
+    }
+    if failed.is_empty() {
+        Ok(())
+    } else {
+        bail!("extraction at {corner} failed for {} of {} cells:\n{}", failed.len(), cells.len(), failed.join("\n"))
     }
 }
 
@@ -170,8 +202,9 @@ pub fn lvs(kit: &Kit, gds: &Path, top: &str, sch: &Path) -> Result<()> {
     }
 }
 
-/// The three LEF checks. With --regenerate (default), (a) regenerates the LEF
-/// with `rotary build lef --out <run>/regenerated.lef` and compares bytes.
+/// The three LEF checks. With --regenerate (default), (a) draws the library
+/// again at its pitch (views::library::lef_text, solver files in the run
+/// folder) into <run>/regenerated.lef and compares it with the LEF.
 pub fn lef(kit: &Kit, lef: Option<PathBuf>, gds: Option<&String>, regenerate: bool) -> Result<()> {
     let lef = lef.unwrap_or_else(crate::paths::lef);
     let run = crate::paths::run_dir("lef", &run_name("lef"))?;
@@ -179,8 +212,10 @@ pub fn lef(kit: &Kit, lef: Option<PathBuf>, gds: Option<&String>, regenerate: bo
     if regenerate {
         println!("signoff lef: [1/3] committed LEF equals the regenerated one");
         let regen = run.join("regenerated.lef");
-        let args: Vec<String> = ["build", "lef", "--out"].iter().map(|s| s.to_string()).chain([regen.display().to_string()]).collect();
-        match super::main(&args).and_then(|_| openroad::compare_lef_files(&lef, &regen)) {
+        let written = crate::cells::build_library(crate::cells::template::PITCH_TRACKS, crate::place::solve::Backend::Z3, &run.join("place"), false)
+            .and_then(|built| crate::views::library::lef_text(&built))
+            .and_then(|text| crate::views::lef::write(&regen, &text));
+        match written.and_then(|_| openroad::compare_lef_files(&lef, &regen)) {
             Ok(()) => println!("  equal"),
             Err(e) => {
                 println!("  {e:#}");
@@ -239,57 +274,176 @@ pub fn xor(kit: &Kit, gds_list: &str) -> Result<()> {
     }
 }
 
-/// Every sign-off check on one library cell and its test structures
-/// (<cell>_taps, <cell>_array) in build/gds, with progress; fails on any miss.
-pub fn cell(kit: &Kit, cell: &str) -> Result<()> {
-    let taps = format!("{cell}_taps");
-    let array = format!("{cell}_array");
-    let sch = crate::paths::schematic(cell);
-    let gds = |c: &str| crate::paths::gds(c);
-    type Step<'a> = (String, Box<dyn Fn() -> Result<()> + 'a>);
-    let canary = || -> Result<()> {
-        let run = crate::paths::run_dir("drc-magic", &run_name(&format!("{cell}-canary")))?;
-        let r = magic::drc(kit, &gds(cell), cell, &run)?;
-        let missing: Vec<&str> = ["nwell.4", "LU.2", "LU.3"].into_iter().filter(|x| !r.has_rule(x)).collect();
-        print!("{}", r.summary());
-        if missing.is_empty() {
-            Ok(())
-        } else {
-            bail!("the lone cell does not show {missing:?}: Magic's full style did not run")
+/// One check of `signoff cell`.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Check {
+    /// Magic's full style on a lone logic cell must show the tap rules
+    /// nwell.4, LU.2 and LU.3 (it has no taps of its own).
+    Canary(String),
+    /// Both DRC tools on a top of build/gds.
+    Drc(String),
+    /// LVS of a top of build/gds against a schematic.
+    Lvs { top: String, sch: PathBuf },
+    /// Extraction with parasitics of a cell at a corner.
+    Pex { cell: String, corner: String },
+    /// The three LEF checks on the committed LEF (the whole library).
+    Lef,
+    /// XOR of the tops of build/gds against the kit's cells.
+    Xor(Vec<String>),
+}
+
+impl Check {
+    pub fn name(&self) -> String {
+        match self {
+            Check::Canary(c) => format!("Magic full-style canary on {c}"),
+            Check::Drc(t) => format!("DRC of {t}"),
+            Check::Lvs { top, .. } => format!("LVS of {top}"),
+            Check::Pex { cell, corner } => format!("PEX of {cell} at {corner}"),
+            Check::Lef => "LEF checks".to_string(),
+            Check::Xor(tops) => format!("XOR against the kit ({})", tops.join(", ")),
         }
-    };
-    let steps: Vec<Step> = vec![
-        (format!("Magic full-style canary on {cell}"), Box::new(canary)),
-        (format!("DRC of {taps}"), Box::new(|| drc(kit, &gds(&taps), &taps, "both"))),
-        (format!("DRC of {array}"), Box::new(|| drc(kit, &gds(&array), &array, "both"))),
-        (format!("LVS of {cell}"), Box::new(|| lvs(kit, &gds(cell), cell, &sch))),
-        (format!("LVS of {taps}"), Box::new(|| lvs(kit, &gds(&taps), &taps, &sch))),
-        (format!("LVS of {array}"), Box::new(|| lvs(kit, &gds(&array), &array, &crate::paths::schematic(&array)))),
-        (format!("PEX of {cell} at tt"), Box::new(|| magic::pex(kit, cell, "tt", None).map(|p| println!("  wrote {}", p.display())))),
-        (format!("PEX of {cell} at ss"), Box::new(|| magic::pex(kit, cell, "ss", None).map(|p| println!("  wrote {}", p.display())))),
-        ("LEF checks".to_string(), Box::new(|| lef(kit, None, None, true))),
-        (
-            "XOR against the kit".to_string(),
-            Box::new(|| {
-                let list: Vec<String> = [cell, taps.as_str(), array.as_str()].iter().map(|c| gds(c).display().to_string()).collect();
-                xor(kit, &list.join(","))
-            }),
-        ),
-    ];
+    }
+
+    pub fn run(&self, kit: &Kit) -> Result<()> {
+        let gds = |c: &str| crate::paths::gds(c);
+        match self {
+            Check::Canary(cell) => {
+                let run = crate::paths::run_dir("drc-magic", &run_name(&format!("{cell}-canary")))?;
+                let r = magic::drc(kit, &gds(cell), cell, &run)?;
+                let missing: Vec<&str> = ["nwell.4", "LU.2", "LU.3"].into_iter().filter(|x| !r.has_rule(x)).collect();
+                print!("{}", r.summary());
+                if missing.is_empty() {
+                    Ok(())
+                } else {
+                    bail!("the lone cell does not show {missing:?}: Magic's full style did not run")
+                }
+            }
+            Check::Drc(top) => drc(kit, &gds(top), top, "both"),
+            Check::Lvs { top, sch } => lvs(kit, &gds(top), top, sch),
+            Check::Pex { cell, corner } => magic::pex(kit, cell, corner, None).map(|p| println!("  wrote {}", p.display())),
+            Check::Lef => lef(kit, None, None, true),
+            Check::Xor(tops) => xor(kit, &tops.iter().map(|c| gds(c).display().to_string()).collect::<Vec<_>>().join(",")),
+        }
+    }
+}
+
+/// The checks of `signoff cell` on `cells`, by what each is (its spec entry):
+/// a logic cell gets the canary on the lone cell, both DRC tools on its
+/// `_taps` and `_array` structures, LVS of the cell, its `_taps` (against the
+/// cell's schematic) and its `_array` (against the array's), and PEX at the
+/// CI corners; the tap, which has no logic and no test structures, gets both
+/// DRC tools on itself (it carries its own taps), LVS against its schematic
+/// and PEX at the CI corners. Then, once for all of them, the LEF checks and
+/// the XOR of every top checked against the kit's cells.
+pub fn checks(cells: &[&CellEntry], spec: &Spec) -> Result<Vec<Check>> {
+    let mut v = Vec::new();
+    let mut tops = Vec::new();
+    for e in cells {
+        let cell = e.name.clone();
+        let sch = crate::paths::schematic(&cell);
+        let pex = spec.corners.ci.iter().map(|corner| Check::Pex { cell: cell.clone(), corner: corner.clone() });
+        match crate::library::drawing(e).map_err(|why| anyhow::anyhow!("{cell}: {why}"))? {
+            Drawing::EcrlStrip => {
+                let (taps, array) = (format!("{cell}_taps"), format!("{cell}_array"));
+                v.push(Check::Canary(cell.clone()));
+                v.push(Check::Drc(taps.clone()));
+                v.push(Check::Drc(array.clone()));
+                v.push(Check::Lvs { top: cell.clone(), sch: sch.clone() });
+                v.push(Check::Lvs { top: taps.clone(), sch });
+                v.push(Check::Lvs { top: array.clone(), sch: crate::paths::schematic(&array) });
+                v.extend(pex);
+                tops.extend([cell, taps, array]);
+            }
+            Drawing::Tap => {
+                v.push(Check::Drc(cell.clone()));
+                v.push(Check::Lvs { top: cell.clone(), sch });
+                v.extend(pex);
+                tops.push(cell);
+            }
+        }
+    }
+    v.push(Check::Lef);
+    v.push(Check::Xor(tops));
+    Ok(v)
+}
+
+/// Every sign-off check (`checks`) on the library cells `cells` and their
+/// test structures in build/gds, with progress; every check runs, and the
+/// command fails naming each that failed.
+pub fn cell(kit: &Kit, cells: &[&CellEntry], spec: &Spec) -> Result<()> {
+    let steps = checks(cells, spec)?;
+    let what = cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ");
     let n = steps.len();
     let mut failed = Vec::new();
-    for (i, (name, f)) in steps.iter().enumerate() {
-        println!("== signoff cell {cell}: [{}/{n}] {name}", i + 1);
-        if let Err(e) = f() {
+    for (i, step) in steps.iter().enumerate() {
+        println!("== signoff cell {what}: [{}/{n}] {}", i + 1, step.name());
+        if let Err(e) = step.run(kit) {
             println!("  FAILED: {e:#}");
-            failed.push(name.clone());
+            failed.push(step.name());
         }
     }
     if failed.is_empty() {
-        println!("PASS signoff cell {cell}: {n} of {n} checks");
+        println!("PASS signoff cell {what}: {n} of {n} checks");
         Ok(())
     } else {
-        println!("FAIL signoff cell {cell}: {} of {n} failed: {}", failed.len(), failed.join("; "));
-        bail!("sign-off of {cell} failed: {}", failed.join("; "))
+        println!("FAIL signoff cell {what}: {} of {n} failed: {}", failed.len(), failed.join("; "));
+        bail!("sign-off of {what} failed: {}", failed.join("; "))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(cell: &str) -> Vec<String> {
+        let spec = Spec::load().unwrap();
+        let cells = crate::library::select(&spec, Some(cell)).unwrap();
+        checks(&cells, &spec).unwrap().iter().map(|c| c.name()).collect()
+    }
+
+    /// The tap gets its own DRC, LVS against its schematic, PEX at tt and ss,
+    /// the LEF checks and the XOR; nothing that needs a logic cell's
+    /// structures (the canary, _taps, _array).
+    #[test]
+    fn the_tap_gets_the_checks_of_a_cell_without_logic() {
+        assert_eq!(
+            names("rs_tap_1"),
+            ["DRC of rs_tap_1", "LVS of rs_tap_1", "PEX of rs_tap_1 at tt", "PEX of rs_tap_1 at ss", "LEF checks", "XOR against the kit (rs_tap_1)"]
+        );
+        let spec = Spec::load().unwrap();
+        let c = checks(&crate::library::select(&spec, Some("rs_tap_1")).unwrap(), &spec).unwrap();
+        assert_eq!(c[1], Check::Lvs { top: "rs_tap_1".into(), sch: crate::paths::schematic("rs_tap_1") });
+    }
+
+    #[test]
+    fn a_logic_cell_gets_the_canary_and_its_structures() {
+        assert_eq!(
+            names("rs_ecrl_and2_1"),
+            [
+                "Magic full-style canary on rs_ecrl_and2_1",
+                "DRC of rs_ecrl_and2_1_taps",
+                "DRC of rs_ecrl_and2_1_array",
+                "LVS of rs_ecrl_and2_1",
+                "LVS of rs_ecrl_and2_1_taps",
+                "LVS of rs_ecrl_and2_1_array",
+                "PEX of rs_ecrl_and2_1 at tt",
+                "PEX of rs_ecrl_and2_1 at ss",
+                "LEF checks",
+                "XOR against the kit (rs_ecrl_and2_1, rs_ecrl_and2_1_taps, rs_ecrl_and2_1_array)"
+            ]
+        );
+    }
+
+    /// Every drawn cell: each one's own checks, then the LEF checks and one
+    /// XOR of every top, once.
+    #[test]
+    fn every_drawn_cell_shares_one_lef_check_and_one_xor() {
+        let spec = Spec::load().unwrap();
+        let all = crate::library::select(&spec, None).unwrap();
+        let c = checks(&all, &spec).unwrap();
+        assert_eq!(c.len(), 6 - 2 + 5 * (10 - 2) + 2);
+        assert_eq!(c.iter().filter(|c| **c == Check::Lef).count(), 1);
+        let Some(Check::Xor(tops)) = c.last() else { panic!("{c:?}") };
+        assert_eq!(tops.len(), 1 + 5 * 3);
     }
 }
