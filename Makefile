@@ -6,6 +6,9 @@
 #   make rust     the rotary binary (target/release/rotary; `rotary --help`)
 #   make venv     the solver's Python venv (.venv: z3-solver, ortools)
 #   make clean    remove build/
+# Every target that acts on a cell takes CELL=<cell> and acts on every cell it
+# applies to without it (the drawn cells: spec [[cell]] entries with a drawing
+# and a hand schematic); an unknown CELL is refused before anything is written.
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -26,9 +29,12 @@ unexport CARGO_TARGET_DIR
 ROTARY := $(ROOT)/target/release/rotary
 VENV := $(ROOT)/.venv
 PY := $(VENV)/bin/python
-# Cell under work, and the pitch in tracks (default: the library's pitch).
-CELL ?= rs_ecrl_buf_1
+# Cell under work (empty: every cell the target applies to), and the pitch in
+# tracks (default: the library's pitch).
+CELL ?=
 PITCH ?=
+# --cell for the rotary commands, only when CELL is set.
+CELL_ARG = $(if $(CELL),--cell "$(CELL)",)
 
 .PHONY: all rust venv cell cells test clean help
 all: cells

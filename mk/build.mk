@@ -1,11 +1,13 @@
 # Drawing the library (src/cells) and writing its views.
 #   make cells                      every cell and test structure: build/gds, build/mag,
 #                                   build/lef, build/manifest.json
-#   make cell CELL=<c> PITCH=<n>    one cell at a pitch of n tracks; a pitch that is too
-#                                   tight exits non-zero with `unsat` and the binding constraints
+#   make cell [CELL=<c>] PITCH=<n>  one drawn cell (every one without CELL, the tap too) alone
+#                                   at a pitch of n tracks: build/cell/<c>_p<n>.gds; a pitch that
+#                                   is too tight exits non-zero with `unsat` and the binding constraints
 #   make lef                        regenerate the committed LEF, lef/rotary_slice_sky130.lef
 #   make damage                     planted faults in build/damage/<kind>/
-#   make pex-ci                     extracted netlists of every cell at the CI corners
+#   make pex-ci [CELL=<c>]          extracted netlists of every drawn cell (or CELL) at the CI
+#                                   corners tt and ss
 BACKEND ?= z3
 
 .PHONY: cells cell lef damage pex-ci
@@ -13,7 +15,7 @@ cells: rust venv
 	$(ROTARY) build cells --backend $(BACKEND) $(if $(PITCH),--pitch $(PITCH),)
 
 cell: rust venv
-	$(ROTARY) build cell --cell $(CELL) --backend $(BACKEND) $(if $(PITCH),--pitch $(PITCH),)
+	$(ROTARY) build cell $(CELL_ARG) --backend $(BACKEND) $(if $(PITCH),--pitch $(PITCH),)
 
 lef: rust venv
 	$(ROTARY) build lef --out $(ROOT)/lef/rotary_slice_sky130.lef
@@ -22,6 +24,7 @@ damage: rust venv
 	$(ROTARY) build damage --backend $(BACKEND)
 
 pex-ci: cells
-	@for c in tt ss; do $(MAKE) --no-print-directory pex CELL=$(CELL) CORNER=$$c || exit 1; done
+	$(ROTARY) signoff pex $(CELL_ARG) --corner tt
+	$(ROTARY) signoff pex $(CELL_ARG) --corner ss
 
 all: cells pex-ci

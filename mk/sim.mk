@@ -1,14 +1,15 @@
 # Simulation benches (src/bench): the 4-cell chain on the extracted netlist
 # against the Verilog model, the swing (spec [swing]: levels at the crest,
 # tracking to the end of hold), the energy and the reports.
-#   make sim      the chain at every CI point (tt, ss x -40, 27, 125 C), 2 ngspice at a time
-#   make report   reports/$(CELL).json and reports/$(CELL).md: the chain's figures and the layout's
-#   make parasitics CELL=<c>   the layout figures alone into reports/<c>.json and .md (the chain's
+# Each takes CELL=<c>; without it, every drawn logic cell.
+#   make sim [CELL=<c>]     the chain at every CI point (tt, ss x -40, 27, 125 C), 2 ngspice at a time
+#   make report [CELL=<c>]  reports/<c>.json and reports/<c>.md: the chain's figures and the layout's
+#   make parasitics [CELL=<c>]  the layout figures alone into reports/<c>.json and .md (the chain's
 #                 kept): area (GDS prBoundary), wiring C to ground and total of each signal rail,
 #                 coupling of each dual-rail pair, from build/pex/tt/<c>.spice; for a cell with no
 #                 chain report too. Checked by tests/sim_parasitics.rs (src/indep/layout.rs).
-#   make sim-corners   the chain at the other process corners (spec make_target: ff, sf, fs)
-# They extract build/pex/<corner>/$(CELL).spice first when it is missing or
+#   make sim-corners [CELL=<c>]  the chain at the other process corners (spec make_target: ff, sf, fs)
+# They extract build/pex/<corner>/<c>.spice first when it is missing or
 # older than the cell's GDS (and draw the GDS when it is missing).
 # One point (the daily check, about 20 s):
 #   target/release/rotary sim chain --corner tt --temp 27 [--netlist <file.spice>]
@@ -16,13 +17,13 @@
 .PHONY: sim report parasitics sim-corners
 
 sim: rust venv
-	$(ROTARY) sim chain --cell $(CELL)
+	$(ROTARY) sim chain $(CELL_ARG)
 
 report: rust venv
-	$(ROTARY) sim report --cell $(CELL)
+	$(ROTARY) sim report $(CELL_ARG)
 
 parasitics: rust venv
-	$(ROTARY) sim parasitics --cell $(CELL)
+	$(ROTARY) sim parasitics $(CELL_ARG)
 
 sim-corners: rust venv
-	$(ROTARY) sim chain --cell $(CELL) --corners ff,sf,fs
+	$(ROTARY) sim chain $(CELL_ARG) --corners ff,sf,fs

@@ -12,7 +12,7 @@
 //!   must go; when the last one goes, the row goes).
 //!
 //! Rows are Markdown table lines whose first cell is the id in backticks:
-//! | `liberty-fo4-floor/rs_ecrl_buf_1` | ... | ... | `ss_n40C/X=4.12` `ss_n40C/X_N=4.10` fF ... | ... |
+//! | `liberty-fo4-floor/<cell>` | ... | ... | `ss_n40C/X=4.12` `ss_n40C/X_N=4.10` fF ... | ... |
 //! Write listed values rounded towards worse, so that the same measurement
 //! on another machine does not fail on the last digit.
 

@@ -1,9 +1,11 @@
 //! The command line (src/cli, clap): usage on --help, an unknown option or
 //! sub-command is an error that names the valid ones and starts nothing, an
 //! unknown kit is `nokit`, and bad input is named in words: not a GDS file, a
-//! schematic without the cell, an unknown cell for `make cell`. Also
-//! `make help`, and every rotary command that mk/*.mk runs still parses.
-//! Fast: nothing here runs a tool.
+//! schematic without the cell, an unknown or undrawn --cell (refused before
+//! anything is written), a cell a command does not apply to (with the
+//! reason). The tap is drawn by `build cell`. Also `make help`, every rotary
+//! command that mk/*.mk runs still parses, and the make targets pass --cell
+//! only when CELL is set. Fast: nothing here runs a tool.
 
 use rotary_slice::{cli, paths};
 use std::path::{Path, PathBuf};
@@ -133,11 +135,13 @@ fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
     let cmds: Vec<Vec<&str>> = vec![
         vec!["build", "cells"],
         vec!["build", "cell", "--cell", "rs_ecrl_buf_1"],
+        vec!["build", "cell"],
         vec!["build", "lef", "--out", "x.lef"],
         vec!["build", "damage"],
         vec!["signoff", "drc", "--gds", g, "--top", "t"],
         vec!["signoff", "lvs", "--gds", g, "--top", "t", "--sch", "s.spice"],
         vec!["signoff", "pex", "--cell", "rs_ecrl_buf_1", "--corner", "tt"],
+        vec!["signoff", "pex", "--corner", "tt"],
         vec!["signoff", "lef"],
         vec!["signoff", "xor", "--gds", g],
         vec!["signoff", "cell"],
@@ -147,6 +151,7 @@ fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
         vec!["sim", "resim"],
         vec!["lib", "characterize", "--corner", "tt", "--temp", "27"],
         vec!["lib", "all"],
+        vec!["lib", "verilog", "--cell", "rs_ecrl_buf_1"],
         vec!["ci", "cpu-budget", "--cpu-seconds", "1"],
     ];
     for c in cmds {
@@ -235,7 +240,8 @@ fn a_schematic_without_the_cell_is_named() {
     assert!(e.contains(&format!("schematic {} has no .subckt mycell (it holds: alpha beta)", two.display())), "{e}");
 }
 
-/// `make cell` with a cell the library does not have lists the library's cells.
+/// `make cell` with a cell the library does not have lists the drawn cells
+/// (the tap first, then the logic cells in the spec's order).
 #[test]
 fn make_cell_with_an_unknown_cell_lists_the_library_cells() {
     let bin = env!("CARGO_BIN_EXE_rotary");
@@ -250,12 +256,156 @@ fn make_cell_with_an_unknown_cell_lists_the_library_cells() {
         .expect("run make");
     let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
     assert!(!out.status.success(), "{text}");
-    // Every drawn cell, in build order, then the tap; and the ones make cell places.
     let spec = rotary_slice::spec::Spec::load().unwrap();
-    let drawn = rotary_slice::library::drawn_logic(&spec).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ");
-    assert_eq!(drawn, "rs_ecrl_buf_1, rs_ecrl_and2_1, rs_ecrl_or2_1, rs_ecrl_xor2_1, rs_ecrl_fa_1");
-    assert!(text.contains(&format!("no cell 'nosuchcell' in the library; its cells: {drawn}, rs_tap_1 (make cell places {drawn})")), "{text}");
+    let drawn = rotary_slice::library::drawn(&spec).iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(", ");
+    assert_eq!(drawn, "rs_tap_1, rs_ecrl_buf_1, rs_ecrl_and2_1, rs_ecrl_or2_1, rs_ecrl_xor2_1, rs_ecrl_fa_1");
+    assert!(text.contains(&format!("no cell 'nosuchcell' in the library; the drawn cells: {drawn}")), "{text}");
     assert!(!text.contains("unsat"), "{text}");
+}
+
+/// Modification times of every file under `dir` (none when it is missing).
+fn mtimes(dir: &Path) -> Vec<(PathBuf, std::time::SystemTime)> {
+    let mut v: Vec<(PathBuf, std::time::SystemTime)> = match std::fs::read_dir(dir) {
+        Ok(rd) => rd.map(|e| e.unwrap().path()).map(|p| (p.clone(), std::fs::metadata(&p).unwrap().modified().unwrap())).collect(),
+        Err(_) => vec![],
+    };
+    v.sort();
+    v
+}
+
+/// Every command that takes --cell refuses a name that is not a drawn cell
+/// (unknown, or listed in the spec but not drawn yet) before it writes
+/// anything: in a fresh clone nothing appears, and in this clone no GDS,
+/// extraction or Liberty file is touched.
+#[test]
+fn a_bad_cell_is_refused_before_anything_is_written() {
+    let dir = run("bad-cell");
+    let root = sandbox(&dir);
+    let before = files(&root);
+    let watched = [paths::build().join("gds"), paths::build().join("pex").join("tt"), paths::root().join("liberty"), paths::root().join("verilog")];
+    let times: Vec<_> = watched.iter().map(|d| mtimes(d)).collect();
+    assert!(!times[0].is_empty(), "no GDS in build/gds to watch (make cells)");
+    for (name, why) in [("rs_nosuch", "no cell 'rs_nosuch' in the library; the drawn cells: rs_tap_1, rs_ecrl_buf_1"), ("rs_ecrl_lvt_buf_1", "rs_ecrl_lvt_buf_1 is listed in the spec but not drawn yet")] {
+        for args in [
+            vec!["build", "cell", "--cell", name],
+            vec!["signoff", "pex", "--cell", name, "--corner", "tt"],
+            vec!["signoff", "cell", "--cell", name],
+            vec!["lib", "characterize", "--cell", name, "--corner", "tt", "--temp", "27"],
+            vec!["lib", "all", "--cell", name],
+            vec!["lib", "verilog", "--cell", name],
+        ] {
+            for r in [&root, &paths::root()] {
+                let (code, out, err) = rotary_in(r, &args);
+                assert_eq!(code, 1, "rotary {args:?} in {}: exit {code}\n{out}{err}", r.display());
+                assert!(err.contains(why), "rotary {args:?}: no `{why}` in:\n{out}{err}");
+            }
+            assert_eq!(files(&root), before, "rotary {args:?} wrote into a fresh clone");
+            let now: Vec<_> = watched.iter().map(|d| mtimes(d)).collect();
+            assert!(now == times, "rotary {args:?} touched a file of build/gds, build/pex/tt, liberty/ or verilog/");
+        }
+    }
+}
+
+/// The characterizer's commands refuse a drawn cell they do not apply to,
+/// with the reason, before anything is written; for the tap they say that
+/// its Liberty entry comes with every Liberty file.
+#[test]
+fn lib_commands_refuse_a_cell_the_characterizer_does_not_apply_to() {
+    let dir = run("lib-applies");
+    let root = sandbox(&dir);
+    let before = files(&root);
+    let liberty = mtimes(&paths::root().join("liberty"));
+    for (cell, why) in [
+        ("rs_ecrl_and2_1", "the characterizer handles cells with one input pair and one output pair; rs_ecrl_and2_1 has inputs [\"A\", \"B\"]"),
+        ("rs_ecrl_fa_1", "the characterizer handles cells with one input pair and one output pair; rs_ecrl_fa_1 has inputs [\"A\", \"B\", \"CI\"]"),
+        ("rs_tap_1", "rs_tap_1 is of kind tap: it has no timing to characterize; its Liberty entry (area and pg_pins) is written with every Liberty file"),
+    ] {
+        for (args, what) in [
+            (vec!["lib", "characterize", "--cell", cell, "--corner", "tt", "--temp", "27"], "characterization"),
+            (vec!["lib", "all", "--cell", cell], "characterization"),
+            (vec!["lib", "verilog", "--cell", cell], "rewriting the Verilog model's numbers"),
+        ] {
+            let want = format!("{cell}: {what} does not apply to it: {why}");
+            for r in [&root, &paths::root()] {
+                let (code, out, err) = rotary_in(r, &args);
+                assert_eq!(code, 1, "rotary {args:?}: exit {code}\n{out}{err}");
+                assert!(err.contains(&want), "rotary {args:?}: no `{want}` in:\n{err}");
+            }
+            assert_eq!(files(&root), before, "rotary {args:?} wrote into a fresh clone");
+        }
+    }
+    assert_eq!(mtimes(&paths::root().join("liberty")), liberty, "a Liberty file was touched");
+    // --model names one model: with every cell it is refused, before anything
+    let (code, _, err) = rotary_in(&root, &["lib", "verilog", "--model", "x.v"]);
+    assert_eq!(code, 1);
+    assert!(err.contains("--model names one cell's model: give the cell with --cell too"), "{err}");
+    assert_eq!(files(&root), before);
+}
+
+/// `build cell --cell rs_tap_1` draws the tap at the pitch (as the library
+/// draws it there), alone in build/cell/; at a pitch with no room for the
+/// template it is `unsat` like the logic cells.
+#[test]
+fn build_cell_draws_the_tap_at_the_pitch() {
+    let dir = run("tap-cell");
+    let root = sandbox(&dir);
+    let (code, out, err) = rotary_in(&root, &["build", "cell", "--cell", "rs_tap_1", "--pitch", "22"]);
+    assert_eq!(code, 0, "{out}{err}");
+    let gds = root.join("build/cell/rs_tap_1_p22.gds");
+    assert!(out.contains(&format!("rs_tap_1: drawn at a pitch of 22 tracks; wrote {}", gds.display())), "{out}");
+    let want = rotary_slice::geom::Library { name: "rotary_slice_sky130".into(), cells: vec![rotary_slice::cells::tap::draw("rs_tap_1", 22)] };
+    assert!(std::fs::read(&gds).unwrap() == rotary_slice::views::gds::bytes(&want).unwrap(), "{} is not the tap drawn at 22 tracks", gds.display());
+    // another pitch: another height
+    let (code, out, err) = rotary_in(&root, &["build", "cell", "--cell", "rs_tap_1", "--pitch", "24"]);
+    assert_eq!(code, 0, "{out}{err}");
+    let lib = gds21::GdsLibrary::open(root.join("build/cell/rs_tap_1_p24.gds")).unwrap();
+    assert_eq!(lib.structs.iter().map(|s| s.name.as_str()).collect::<Vec<_>>(), ["rs_tap_1"]);
+    // too tight for the template
+    let (code, out, err) = rotary_in(&root, &["build", "cell", "--cell", "rs_tap_1", "--pitch", "10"]);
+    assert_eq!(code, 1, "{out}{err}");
+    assert!(err.contains("unsat: pitch 10 tracks") && err.contains("pitch_band"), "{err}");
+    assert!(!root.join("build/cell/rs_tap_1_p10.gds").exists());
+}
+
+/// Each make target that acts on a cell passes --cell only when CELL is set
+/// (make -n: nothing runs).
+#[test]
+fn make_targets_pass_the_cell_only_when_cell_is_set() {
+    let root = paths::root();
+    let lines = |t: &str, cell: Option<&str>| -> Vec<String> {
+        let mut c = Command::new("make");
+        c.current_dir(&root).args(["-n", "--no-print-directory", "-o", "rust", "-o", "venv", "-o", "cells", t, "ROTARY=XROTARYX"]);
+        c.env_remove("CELL");
+        if let Some(cell) = cell {
+            c.arg(format!("CELL={cell}"));
+        }
+        let out = c.output().expect("run make -n");
+        let text = String::from_utf8_lossy(&out.stdout).to_string();
+        text.lines().filter_map(|l| l.split_once("XROTARYX ").map(|x| x.1.to_string())).collect()
+    };
+    for (t, cmd) in [
+        ("cell", "build cell"),
+        ("pex", "signoff pex"),
+        ("pex-ci", "signoff pex"),
+        ("signoff", "signoff cell"),
+        ("liberty", "lib all"),
+        ("liberty-extra", "lib all"),
+        ("verilog-numbers", "lib verilog"),
+        ("sim", "sim chain"),
+        ("report", "sim report"),
+        ("parasitics", "sim parasitics"),
+        ("sim-corners", "sim chain"),
+    ] {
+        let without = lines(t, None);
+        assert!(!without.is_empty() && without.iter().all(|l| l.starts_with(cmd)), "make -n {t}: {without:?}");
+        assert!(without.iter().all(|l| !l.contains("--cell")), "make -n {t} without CELL passes a cell: {without:?}");
+        let with = lines(t, Some("rs_tap_1"));
+        assert_eq!(with.len(), without.len(), "make -n {t}: {with:?}");
+        assert!(with.iter().all(|l| l.contains("--cell \"rs_tap_1\"")), "make -n {t} CELL=rs_tap_1: {with:?}");
+    }
+    // pex-ci: every drawn cell (or CELL) at both CI corners
+    let pex = lines("pex-ci", None);
+    assert_eq!(pex, ["signoff pex  --corner tt", "signoff pex  --corner ss"]);
 }
 
 /// The .PHONY targets of the Makefile and mk/*.mk.
@@ -296,7 +446,7 @@ fn make_help_lists_every_target() {
 fn every_rotary_command_of_the_makefiles_parses() {
     let root = paths::root();
     let mut seen = 0;
-    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "drc", "lvs", "pex", "signoff-lef", "signoff", "sim", "report", "parasitics", "sim-corners"] {
+    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "verilog-numbers", "drc", "lvs", "pex", "pex-ci", "signoff-lef", "signoff", "sim", "report", "parasitics", "sim-corners"] {
         let out = Command::new("make")
             .current_dir(&root)
             .args(["-n", "--no-print-directory", "-o", "rust", "-o", "venv", t, "ROTARY=XROTARYX"])
@@ -324,6 +474,12 @@ fn every_rotary_command_of_the_makefiles_parses() {
         "lib characterize --corner tt --temp 27 --netlist a.spice --out a.lib",
         "lib all --corners tt,ss --netlist-dir d --out-dir o --jobs 1",
         "build cell --cell rs_ecrl_buf_1 --pitch 18 --backend cpsat",
+        "build cell --pitch 22",
+        "signoff pex --corner ss",
+        "signoff cell --cell rs_tap_1",
+        "lib characterize --cell rs_ecrl_buf_1 --corner tt --temp 27",
+        "lib all --cell rs_ecrl_buf_1",
+        "lib verilog --cell rs_ecrl_buf_1",
         "signoff drc --gds a.gds --top a --tool klayout",
         "signoff lef --lef a.lef --gds a.gds,b.gds --regenerate no",
         "ci cpu-budget --cpu-seconds 1234.5",

@@ -127,7 +127,7 @@ pub fn select<'a>(spec: &'a Spec, name: Option<&str>, what: &str) -> Result<Vec<
     if name.is_some() {
         for c in &cells {
             if let Err(why) = applies(c) {
-                bail!("{}: {what} does not apply: {why}", c.name);
+                bail!("{}: {what} does not apply to it: {why}", c.name);
             }
         }
         return Ok(cells);
@@ -1178,7 +1178,7 @@ mod tests {
         assert_eq!(names(select(&spec, None, "x").unwrap()), [BUF]);
         assert_eq!(names(select(&spec, Some(BUF), "x").unwrap()), [BUF]);
         let e = format!("{:#}", select(&spec, Some("rs_ecrl_fa_1"), "characterization").unwrap_err());
-        assert!(e.starts_with("rs_ecrl_fa_1: characterization does not apply:") && e.contains("one input pair"), "{e}");
+        assert!(e.starts_with("rs_ecrl_fa_1: characterization does not apply to it:") && e.contains("one input pair"), "{e}");
         let e = format!("{:#}", select(&spec, Some("rs_tap_1"), "characterization").unwrap_err());
         assert!(e.contains("its Liberty entry (area and pg_pins) is written with every Liberty file"), "{e}");
         let e = format!("{:#}", select(&spec, Some("rs_nosuch"), "characterization").unwrap_err());

@@ -140,7 +140,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
             charz::run_points(&jobs, o.jobs.clamp(1, 2))
         }
         Cmd::Verilog(o) => {
-            let cells = cells(&spec, o.cell.as_deref(), "the Verilog model's Liberty numbers")?;
+            let cells = cells(&spec, o.cell.as_deref(), "rewriting the Verilog model's numbers")?;
             if o.model.is_some() && o.cell.is_none() {
                 bail!("--model names one cell's model: give the cell with --cell too");
             }
