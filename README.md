@@ -22,8 +22,14 @@ netlist with parasitics, OpenSTA and OpenROAD.
 | `rs_ecrl_fa_1` | S = A ^ B ^ CI, CO = A & B \| CI & (A \| B), in one phase | yes | next issue |
 | `rs_tap_1` | well and substrate tap | yes | yes (no timing) |
 
-`cells::DRAWN` and `cells::BUILT` in `src/cells/mod.rs` hold the two lists; the
-spec's `[[cell]]` list holds the cells still to come, and `UNMET.md` counts them.
+Each cell is described once: its `[[cell]]` entry in the spec (name, style,
+kind, ports, inputs and outputs with their functions) and its hand schematic,
+`schematics/<cell>.spice`. A cell is drawn when the generator has a drawing for
+its style and kind and its schematic is committed (`src/library.rs`); the
+characterizer takes the drawn cells with one input pair and one output pair
+(`charz::applies`). No code outside the tests names a particular cell
+(`tests/infra_names.rs`). The spec's `[[cell]]` list also holds the cells still
+to come, and `UNMET.md` counts them.
 
 ## The two commands
 
@@ -89,13 +95,34 @@ GDS, extraction output, waveforms, logs and routed results are never committed.
 ## User targets
 
     make help                                       # every target, with what it does
-    make cell CELL=rs_ecrl_buf_1 PITCH=<tracks>     # place and draw one cell at a pitch (in 0.34 um tracks)
+    make cell [CELL=<cell>] PITCH=<tracks>          # draw one cell (or every drawn cell) alone at a pitch (in 0.34 um tracks)
+    make pex [CELL=<cell>] CORNER=<tt|ss|ff|sf|fs>  # extraction with parasitics: build/pex/<corner>/<cell>.spice
+    make signoff [CELL=<cell>]                      # DRC, LVS, PEX, LEF and XOR of a cell and its test structures
+    make liberty [CELL=<cell>]                      # characterize at tt and ss, -40/27/125 C: liberty/*.lib
+    make verilog-numbers [CELL=<cell>]              # the Verilog models' specparams from the tt 027C Liberty file
+    make sim [CELL=<cell>]                          # the chain bench at every CI point
+    make report [CELL=<cell>]                       # reports/<cell>.json and .md
     make drc GDS=<file.gds> TOP=<cell>              # Magic (full style) and KLayout DRC of any GDS
     make lvs GDS=<file.gds> TOP=<cell> SCH=<file.spice>   # netgen LVS of Magic's extraction against a schematic
 
+`CELL` is optional on every target that acts on a cell (also `pex-ci`,
+`liberty-extra`, `parasitics`, `sim-corners`): without it the target acts on
+every cell it applies to, and the `rotary` commands behind them take `--cell`
+the same way. A name that is not a drawn cell is refused, listing the drawn
+cells, before anything is written. The tap (`rs_tap_1`) is a cell without
+logic: `make cell` draws it at the pitch; `make signoff` gives it its own DRC in
+both tools, LVS against its schematic, extraction at tt and ss, the LEF checks
+and the XOR (it has no `_taps` or `_array` structures and no canary);
+`make liberty` and `make verilog-numbers` refuse it and say that its Liberty
+entry (area and pg_pins) is written with every Liberty file. A logic cell the
+characterizer does not handle yet (two or more inputs, or two outputs) is
+refused by the Liberty targets with that reason. With `CELL` set, `make
+liberty` writes that cell's entries and keeps the other cells' in each file.
+Each cell runs in run folders that name it, and a cell that fails leaves every
+other cell's results in place.
+
 If the pitch given to `make cell` is too tight, the command exits non-zero and
-prints a line containing `unsat` that names the binding constraints; a cell the
-library does not have is an error that lists the library's cells. `make drc`
+prints a line containing `unsat` that names the binding constraints. `make drc`
 and `make lvs` read the GDS they are given; absolute paths outside the repository
 are fine. `TOP` picks one cell of a GDS that holds several. Both exit non-zero
 on a miss, and a file that is not GDS, or a schematic without the cell, is an

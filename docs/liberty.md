@@ -17,22 +17,34 @@ every figure in them, so that an independent bench can re-measure any of them.
 
 Commands:
 
-    rotary lib characterize --corner tt --temp 27 [--netlist file] [--out file]
-    rotary lib all [--corners tt,ss] [--netlist-dir dir|file] [--out-dir dir]
-    rotary lib verilog [--liberty file] [--model file]   # the Verilog model's numbers from a Liberty file
-    make liberty          # tt, ss x -40/27/125 C -> liberty/ (2 ngspice runs at a time)
-    make liberty-extra    # ff, sf, fs -> build/liberty/
-    make verilog-numbers  # rotary lib verilog: verilog/rs_ecrl_buf_1.v from the tt 027C file
-    make lib-test         # the tests below
+    rotary lib characterize [--cell c] --corner tt --temp 27 [--netlist file] [--out file]
+    rotary lib all [--cell c] [--corners tt,ss] [--netlist-dir dir|file] [--out-dir dir]
+    rotary lib verilog [--cell c] [--liberty file] [--model file]   # the Verilog model's numbers from a Liberty file
+    make liberty [CELL=c]          # tt, ss x -40/27/125 C -> liberty/ (2 ngspice runs at a time)
+    make liberty-extra [CELL=c]    # ff, sf, fs -> build/liberty/
+    make verilog-numbers [CELL=c]  # rotary lib verilog: verilog/<cell>.v from the tt 027C file
+    make lib-test                  # the tests below
 
-`lib all` prints `lib: tt 27C (2 of 6)` as it goes. Each point runs in its own
-folder `build/runs/charz/<corner>_<temp>/` (deck `charz.sp`, `.spiceinit` with
-one thread, `ngspice.log`); a failed point leaves no Liberty file behind (files are
-written under a temporary name and renamed when complete).
+The characterizer takes each cell from its spec `[[cell]]` entry: the drawn
+ECRL logic cells with one input pair and one output pair (`charz::applies`;
+today the buffer). The input pair drives deck nodes `a`/`an`, the output pair
+loads `x` (the rail the input's true rail makes high) and `xn`; PC, VPB and
+VGND come from spec `[library]`. Without `--cell` (`CELL=`) every such cell is
+characterized; a drawn cell it does not apply to is refused with the reason
+before anything is written, and the tap, which has no timing, has its entry
+(area, pg_pins) in every file. With `--cell` the cell's entry is written into
+each point's file and the other cells' entries are kept.
+
+`lib all` prints `lib: rs_ecrl_buf_1 tt 27C (2 of 6)` as it goes. Each cell and
+point runs in its own folder `build/runs/charz/<cell>_<corner>_<temp>/` (deck
+`charz.sp`, `.spiceinit` with one thread, `ngspice.log`); each result is
+written into its point's file as soon as it is there, so a failed cell or point
+leaves every other one's entries in place and no half-written file behind
+(files are written under a temporary name and renamed when complete).
 
 ## Netlist, models, temperature
 
-* Netlist: `build/pex/<corner>/rs_ecrl_buf_1.spice`, the Magic extraction with
+* Netlist: `build/pex/<corner>/<cell>.spice`, the Magic extraction with
   parasitic capacitance in the corner's RC style (spec `[corners].rc`: tt `ngspice()`,
   ss `ngspice(hrhc)`, ff `ngspice(lrlc)`, sf and fs `ngspice()`; the same pairs are in
   `charz::RC_STYLES`, and a test compares them with the spec). The subckt's pins
@@ -42,8 +54,10 @@ written under a temporary name and renamed when complete).
   style other than the corner's, or none (`flow::magic::check_netlist_style`;
   the chain bench applies the same rule). The one netlist without that header
   that is taken is the cell's hand schematic, named explicitly with
-  `--netlist schematics/rs_ecrl_buf_1.spice`: a stand-in without parasitics. The header of each Liberty file names the
-  netlist it was made from; the regeneration test re-uses that netlist, and fails
+  `--netlist schematics/<cell>.spice`: a stand-in without parasitics. The header
+  of each Liberty file names the netlist each cell was made from (`netlist: ...`
+  with one characterized cell, `netlist of <cell>: ...` with several;
+  `charz::recorded_netlist`); the regeneration test re-uses those netlists, and fails
   if a file made from a stand-in (e.g. `--netlist schematics/rs_ecrl_buf_1.spice`,
   whose header then says STAND-IN) is still committed once the extraction exists.
   The committed files are made from the extractions.
@@ -143,7 +157,7 @@ bracket within 0.025 %, 7 leave 1.6e-5 to 6.3e-5 (0.0002 fF at 12.76 fF,
 the transitions' own numerical noise (about 0.3 ps, measured 2026-12-16 at 24
 tracks). Numbers: `r_mc_x`, `r_mc_x_hi` (final bracket),
 `r_mc_x_lo0`, `r_mc_x_hi0` (table bracket) and each step's `mcv`, `w` (load,
-worst transition) in `build/runs/charz/<point>/ngspice.log`.
+worst transition) in `build/runs/charz/<cell>_<point>/ngspice.log`.
 
 **Not the table's interpolation.** Between two table loads the transition is
 convex in the load, so the table's straight line lies above the simulated curve
