@@ -1,6 +1,8 @@
 //! The Verilog model against the Liberty file: same pins (and pg_pins under
 //! USE_POWER_PINS), one specify path per Liberty edge arc with the same edge
-//! and sense, specify delays equal to the Liberty tables at the stated load,
+//! and sense and, as its data source, the input rail whose value the output
+//! takes by the spec's function (`CellPins::source`), specify delays equal to
+//! the Liberty tables at the stated load,
 //! and one `$setuphold` per input pin and edge whose setup and hold limits are
 //! the Liberty's setup_rising and hold_rising constraints of that edge. The
 //! limits are specparams that the behavioural windows use too.
