@@ -87,7 +87,7 @@ pub fn select_logic<'a>(spec: &'a Spec, name: Option<&str>, what: &str) -> Resul
     let cells = select(spec, name)?;
     if let [c] = cells.as_slice() {
         if name.is_some() && !c.is_logic() {
-            bail!("{}: {what} does not apply to a cell of kind {} (no inputs, outputs or logic)", c.name, c.kind);
+            bail!("{}: not for {what}: it is a cell of kind {} (no inputs, outputs or logic)", c.name, c.kind);
         }
     }
     Ok(cells.into_iter().filter(|c| c.is_logic()).collect())
@@ -122,6 +122,6 @@ mod tests {
         // the tap: every cell but it when none is named; said so when it is
         assert_eq!(select_logic(&spec, None, "the chain").unwrap().len(), 5);
         let e = format!("{:#}", select_logic(&spec, Some("rs_tap_1"), "the chain").unwrap_err());
-        assert!(e.contains("rs_tap_1: the chain does not apply to a cell of kind tap"), "{e}");
+        assert!(e.contains("rs_tap_1: not for the chain: it is a cell of kind tap"), "{e}");
     }
 }

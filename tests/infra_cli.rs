@@ -282,7 +282,14 @@ fn a_bad_cell_is_refused_before_anything_is_written() {
     let dir = run("bad-cell");
     let root = sandbox(&dir);
     let before = files(&root);
-    let watched = [paths::build().join("gds"), paths::build().join("pex").join("tt"), paths::root().join("liberty"), paths::root().join("verilog")];
+    let watched = [
+        paths::build().join("gds"),
+        paths::build().join("pex").join("tt"),
+        paths::root().join("liberty"),
+        paths::root().join("verilog"),
+        paths::root().join("reports"),
+        paths::root().join("tests").join("cases").join("sim"),
+    ];
     let times: Vec<_> = watched.iter().map(|d| mtimes(d)).collect();
     assert!(!times[0].is_empty(), "no GDS in build/gds to watch (make cells)");
     for (name, why) in [("rs_nosuch", "no cell 'rs_nosuch' in the library; the drawn cells: rs_tap_1, rs_ecrl_buf_1"), ("rs_ecrl_lvt_buf_1", "rs_ecrl_lvt_buf_1 is listed in the spec but not drawn yet")] {
@@ -293,6 +300,11 @@ fn a_bad_cell_is_refused_before_anything_is_written() {
             vec!["lib", "characterize", "--cell", name, "--corner", "tt", "--temp", "27"],
             vec!["lib", "all", "--cell", name],
             vec!["lib", "verilog", "--cell", name],
+            vec!["sim", "chain", "--cell", name],
+            vec!["sim", "report", "--cell", name],
+            vec!["sim", "parasitics", "--cell", name],
+            vec!["sim", "resim", "--cell", name],
+            vec!["sim", "plan", "--cell", name],
         ] {
             for r in [&root, &paths::root()] {
                 let (code, out, err) = rotary_in(r, &args);
@@ -301,9 +313,40 @@ fn a_bad_cell_is_refused_before_anything_is_written() {
             }
             assert_eq!(files(&root), before, "rotary {args:?} wrote into a fresh clone");
             let now: Vec<_> = watched.iter().map(|d| mtimes(d)).collect();
-            assert!(now == times, "rotary {args:?} touched a file of build/gds, build/pex/tt, liberty/ or verilog/");
+            assert!(now == times, "rotary {args:?} touched a file of build/gds, build/pex/tt, liberty/, verilog/, reports/ or tests/cases/sim/");
         }
     }
+}
+
+/// The simulation commands refuse the tap, a cell without logic, with the
+/// reason, before anything is written; --netlist names one cell's netlist.
+#[test]
+fn sim_commands_refuse_the_tap_and_a_netlist_without_a_cell() {
+    let dir = run("sim-tap");
+    let root = sandbox(&dir);
+    let before = files(&root);
+    let reports = mtimes(&paths::root().join("reports"));
+    for (args, what) in [
+        (vec!["sim", "chain", "--cell", "rs_tap_1"], "the chain bench"),
+        (vec!["sim", "report", "--cell", "rs_tap_1"], "the chain report"),
+        (vec!["sim", "parasitics", "--cell", "rs_tap_1"], "the layout figures"),
+        (vec!["sim", "resim", "--cell", "rs_tap_1"], "the independent bench"),
+        (vec!["sim", "plan", "--cell", "rs_tap_1"], "the chain's stimulus"),
+    ] {
+        for r in [&root, &paths::root()] {
+            let (code, out, err) = rotary_in(r, &args);
+            assert_eq!(code, 1, "rotary {args:?}: exit {code}\n{out}{err}");
+            assert!(err.contains(&format!("rs_tap_1: not for {what}")) && err.contains("it is a cell of kind tap"), "rotary {args:?}:\n{err}");
+        }
+        assert_eq!(files(&root), before, "rotary {args:?} wrote into a fresh clone");
+    }
+    for args in [vec!["sim", "chain", "--corner", "tt", "--temp", "27", "--netlist", "x.spice"], vec!["sim", "resim", "--netlist", "x.spice"]] {
+        let (code, _, err) = rotary_in(&root, &args);
+        assert_eq!(code, 1, "rotary {args:?}");
+        assert!(err.contains("--netlist names one cell's netlist: give --cell too"), "rotary {args:?}:\n{err}");
+    }
+    assert_eq!(files(&root), before);
+    assert_eq!(mtimes(&paths::root().join("reports")), reports, "a report was touched");
 }
 
 /// The characterizer's commands refuse a drawn cell they do not apply to,

@@ -4,11 +4,20 @@
 //! (--netlist schematics/<cell>.spice), a stand-in without parasitics whose
 //! Liberty header says STAND-IN. Fast: every case stops before ngspice.
 
-use rotary_slice::bench::{self, Point};
+use rotary_slice::bench::{self, Dut, Point};
 use rotary_slice::flow::magic;
 use rotary_slice::paths;
 use std::path::PathBuf;
 use std::process::Command;
+
+const CELL: &str = "rs_ecrl_buf_1";
+
+/// The chain's parameters of the cell on `netlist`.
+fn chain_params(p: &Point, netlist: PathBuf) -> anyhow::Result<rotary_slice::bench::chain::ChainParams> {
+    let mut d = Dut::cell(&rotary_slice::spec::Spec::load().unwrap(), CELL).unwrap();
+    d.netlist = Some(netlist);
+    bench::chain_params(&d, p)
+}
 
 fn run(name: &str) -> PathBuf {
     paths::run_dir("test-netlists", name).expect("run folder")
@@ -16,14 +25,14 @@ fn run(name: &str) -> PathBuf {
 
 /// The hand schematic's text with `header` in front, written to `dir/name`.
 fn copy_with(dir: &std::path::Path, name: &str, header: &str) -> PathBuf {
-    let text = std::fs::read_to_string(paths::schematic(bench::CELL)).unwrap();
+    let text = std::fs::read_to_string(paths::schematic(CELL)).unwrap();
     let p = dir.join(name);
     std::fs::write(&p, format!("{header}{text}")).unwrap();
     p
 }
 
 fn header(style: &str) -> String {
-    format!("* rotary-slice: {} extracted by Magic from /x/a.gds with style {style}, capacitance only (cthresh 0)\n", bench::CELL)
+    format!("* rotary-slice: {} extracted by Magic from /x/a.gds with style {style}, capacitance only (cthresh 0)\n", CELL)
 }
 
 #[test]
@@ -39,7 +48,7 @@ fn the_chain_refuses_a_netlist_that_names_no_style_or_another() {
     let dir = run("chain");
     let tt = Point { corner: "tt".into(), temp_c: 27 };
     let ss = Point { corner: "ss".into(), temp_c: -40 };
-    let err = |p: &Point, f: PathBuf| format!("{:#}", bench::chain_params(bench::CELL, p, Some(f)).unwrap_err());
+    let err = |p: &Point, f: PathBuf| format!("{:#}", chain_params(p, f).unwrap_err());
     // no header: a copy of the schematic is not the stand-in
     let bare = copy_with(&dir, "copy.spice", "");
     let e = err(&tt, bare.clone());
@@ -48,13 +57,13 @@ fn the_chain_refuses_a_netlist_that_names_no_style_or_another() {
     let hrhc = copy_with(&dir, "hrhc.spice", &header("ngspice(hrhc)"));
     let e = err(&tt, hrhc.clone());
     assert!(e.contains("hrhc.spice: extracted with style ngspice(hrhc), but corner tt uses ngspice()"), "{e}");
-    bench::chain_params(bench::CELL, &ss, Some(hrhc)).expect("ss is extracted with ngspice(hrhc)");
-    bench::chain_params(bench::CELL, &tt, Some(copy_with(&dir, "nominal.spice", &header("ngspice()")))).expect("tt: ngspice()");
+    chain_params(&ss, hrhc).expect("ss is extracted with ngspice(hrhc)");
+    chain_params(&tt, copy_with(&dir, "nominal.spice", &header("ngspice()"))).expect("tt: ngspice()");
     // the hand schematic itself, named: the stand-in
-    bench::chain_params(bench::CELL, &tt, Some(paths::schematic(bench::CELL))).expect("the hand schematic as a stand-in");
+    chain_params(&tt, paths::schematic(CELL)).expect("the hand schematic as a stand-in");
     // and on the command line, before any run
     let out = Command::new(env!("CARGO_BIN_EXE_rotary"))
-        .args(["sim", "chain", "--corner", "tt", "--temp", "27", "--netlist", bare.to_str().unwrap()])
+        .args(["sim", "chain", "--cell", CELL, "--corner", "tt", "--temp", "27", "--netlist", bare.to_str().unwrap()])
         .output()
         .unwrap();
     let text = String::from_utf8_lossy(&out.stderr);

@@ -1,99 +1,199 @@
-//! The 4-cell chain on the extracted netlist at every CI point (tt, ss x -40,
-//! 27, 125 C): its read-out against the Verilog model cycle by cycle, the swing
-//! by spec [swing] (levels at the crest, tracking from the crest to the end of
-//! hold), and the committed report against the measurement.
-//! One ngspice run per point, two at a time, shared by every test here.
+//! The chain on the extracted netlist of every drawn logic cell at every CI
+//! point (tt, ss x -40, 27, 125 C): every output pair of every stage against
+//! the spec's function cycle by cycle, the first output against the Verilog
+//! model where the cell has one, the swing by spec [swing] (levels at the
+//! crest, tracking from the crest to the end of hold), and the committed
+//! report (reports/<cell>.json) against the measurement.
+//! One ngspice run per cell and point, two at a time, shared by every test here.
 
-use rotary_slice::bench::{self, chain::ChainResult, check, report};
+use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Point};
 use rotary_slice::spec::Spec;
+use std::collections::BTreeMap;
 use std::sync::OnceLock;
 
-fn runs() -> &'static [ChainResult] {
-    static R: OnceLock<Result<Vec<ChainResult>, String>> = OnceLock::new();
-    let r = R.get_or_init(|| {
-        let spec = Spec::load().map_err(|e| format!("{e:#}"))?;
-        for c in &spec.corners.ci {
-            bench::ensure_pex(bench::CELL, c).map_err(|e| format!("{e:#}"))?;
+/// Every drawn logic cell's runs at the CI points, in the spec's order; a
+/// cell whose runs failed carries the error.
+fn runs() -> &'static BTreeMap<String, Result<Vec<ChainResult>, String>> {
+    static R: OnceLock<BTreeMap<String, Result<Vec<ChainResult>, String>>> = OnceLock::new();
+    R.get_or_init(|| {
+        let spec = Spec::load().unwrap();
+        let pts = spec.ci_points();
+        let cells: Vec<String> = rotary_slice::library::drawn_logic(&spec).iter().map(|c| c.name.clone()).collect();
+        let mut out = BTreeMap::new();
+        let mut duts = Vec::new();
+        for c in &cells {
+            let ready = spec.corners.ci.iter().try_for_each(|corner| bench::ensure_pex(c, corner).map(|_| ()));
+            match ready.and_then(|_| Dut::cell(&spec, c)) {
+                Ok(d) => duts.push(d),
+                Err(e) => {
+                    out.insert(c.clone(), Err(format!("{e:#}")));
+                }
+            }
         }
-        bench::run_points(bench::CELL, &spec.ci_points(), None, "test_chain").map_err(|e| format!("{e:#}"))
-    });
-    match r {
-        Ok(v) => v,
-        Err(e) => panic!("the chain runs failed: {e}"),
+        let jobs: Vec<(&Dut, &Point)> = duts.iter().flat_map(|d| pts.iter().map(move |p| (d, p))).collect();
+        let results = bench::run_jobs(&jobs, "test_chain");
+        for d in &duts {
+            let mine: Result<Vec<ChainResult>, String> = jobs
+                .iter()
+                .zip(&results)
+                .filter(|((j, _), _)| j.subckt == d.subckt)
+                .map(|(_, r)| r.as_ref().map(|x| x.clone()).map_err(|e| format!("{e:#}")))
+                .collect();
+            out.insert(d.subckt.clone(), mine);
+        }
+        out
+    })
+}
+
+/// The runs of every cell; a failed cell is a failure of the calling test.
+fn all_runs() -> Vec<(&'static str, &'static [ChainResult])> {
+    let mut bad = Vec::new();
+    let mut v = Vec::new();
+    for (c, r) in runs() {
+        match r {
+            Ok(x) => v.push((c.as_str(), x.as_slice())),
+            Err(e) => bad.push(format!("{c}: {e}")),
+        }
+    }
+    assert!(bad.is_empty(), "the chain runs failed:\n{}", bad.join("\n"));
+    v
+}
+
+#[test]
+fn every_drawn_logic_cell_is_simulated_at_every_ci_point() {
+    let spec = Spec::load().unwrap();
+    let want: Vec<String> = rotary_slice::library::drawn_logic(&spec).iter().map(|c| c.name.clone()).collect();
+    assert_eq!(want.len(), 5, "the drawn logic cells: {want:?}");
+    let got: Vec<&str> = all_runs().iter().map(|(c, _)| *c).collect();
+    for c in &want {
+        assert!(got.contains(&c.as_str()), "{c} has no chain runs");
+    }
+    for (c, rs) in all_runs() {
+        let pts: Vec<(String, i32)> = rs.iter().map(|r| (r.params.models.corner.clone(), r.params.temp_c)).collect();
+        let ci: Vec<(String, i32)> = spec.ci_points().into_iter().map(|p| (p.corner, p.temp_c)).collect();
+        assert_eq!(pts, ci, "{c}");
+        // the comparison load at the comparison point only
+        for r in rs {
+            let at_cp = r.params.models.corner == spec.energy.comparison_point.corner && r.params.temp_c == spec.energy.comparison_point.temp_c;
+            assert_eq!(r.energy_fo4_j().is_some(), at_cp, "{c} {} {} C", r.params.models.corner, r.params.temp_c);
+        }
     }
 }
 
 #[test]
-fn chain_agrees_with_the_verilog_model_at_every_ci_point() {
-    let spec = Spec::load().unwrap();
-    let model = rotary_slice::paths::verilog(bench::CELL);
+fn every_output_pair_agrees_with_the_spec_function_at_every_ci_point() {
     let mut bad = Vec::new();
-    for r in runs() {
-        let tag = format!("{}_{}", r.params.models.corner, rotary_slice::paths::temp_tag(r.params.temp_c));
-        let dir = rotary_slice::paths::run_dir("bench", &format!("test_verilog_{tag}")).unwrap();
-        let v = bench::verilog::run(&model, bench::CELL, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &r.params.bits, &dir).unwrap();
-        if let Err(d) = check::compare(&r.logic(), &v) {
-            bad.push(format!("{tag}: {d}"));
+    for (c, rs) in all_runs() {
+        for r in rs {
+            let misses = r.function_misses();
+            let at = format!("{c} {} {} C", r.params.models.corner, r.params.temp_c);
+            match misses.first() {
+                None => println!("{at}: {} outputs x {} copies x {} cycles agree", r.params.plan.outputs.len(), r.checked.len(), r.params.plan.cycles()),
+                Some(m) => bad.push(format!("{at}: {} reads differ, the first: {m}", misses.len())),
+            }
         }
     }
+    assert!(bad.is_empty(), "the chain disagrees with the spec's function:\n{}", bad.join("\n"));
+}
+
+#[test]
+fn cells_with_a_verilog_model_agree_with_it_at_every_ci_point() {
+    let spec = Spec::load().unwrap();
+    let mut bad = Vec::new();
+    let mut compared = 0;
+    for (c, rs) in all_runs() {
+        if rotary_slice::charz::applies(spec.cell(c).unwrap()).is_err() {
+            continue;
+        }
+        let model = rotary_slice::paths::verilog(c);
+        for r in rs {
+            let tag = format!("{}_{}", r.params.models.corner, rotary_slice::paths::temp_tag(r.params.temp_c));
+            let dir = rotary_slice::paths::run_dir("bench", &format!("test_verilog_{c}_{tag}")).unwrap();
+            let bits: Vec<u8> = (0..r.params.plan.cycles()).map(|n| r.params.plan.bit(0, 0, n)).collect();
+            let v = bench::verilog::run(&model, c, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &bits, &dir).unwrap();
+            if let Err(d) = check::compare(&r.first_output_logic(), &v) {
+                bad.push(format!("{c} {tag}: {d}"));
+            }
+            compared += 1;
+        }
+    }
+    assert!(compared >= 6, "no cell with a Verilog model was compared");
     assert!(bad.is_empty(), "the chain disagrees with the Verilog model: {}", bad.join("; "));
 }
 
 #[test]
 fn crest_levels_and_tracking_to_end_of_hold_meet_the_spec_or_are_listed_unmet() {
     let spec = Spec::load().unwrap();
-    for r in runs() {
-        let (ch, cl) = r.crest_worst();
-        let (hh, hl) = r.hold_worst();
-        println!(
-            "{} {} C: at the crest lowest high {ch:.4} V, highest low {cl:.4} V; lowest tracking margin {:.4} V; {}",
-            r.params.models.corner,
-            r.params.temp_c,
-            r.track_worst(),
-            r.swing(&spec.swing).detail()
-        );
-        println!("  at the end of hold (informative): lowest high {hh:.4} V, highest low {hl:.4} V");
+    let mut bad = Vec::new();
+    for (c, rs) in all_runs() {
+        for r in rs {
+            let (ch, cl) = r.crest_worst();
+            let (hh, hl) = r.hold_worst();
+            println!(
+                "{c} {} {} C: at the crest lowest high {ch:.4} V, highest low {cl:.4} V; lowest tracking margin {:.4} V; {}",
+                r.params.models.corner,
+                r.params.temp_c,
+                r.track_worst(),
+                r.swing(&spec.swing).detail()
+            );
+            println!("  at the end of hold (informative): lowest high {hh:.4} V, highest low {hl:.4} V");
+        }
+        let f = bench::swing_figure(c, rs, &spec.swing).unwrap();
+        // three points (high, low, track) at every CI point
+        assert_eq!(f.points.len(), 3 * rs.len());
+        if let Err(e) = rotary_slice::unmet::judge(&f) {
+            bad.push(format!("{e:#}"));
+        }
     }
-    let f = bench::swing_figure(bench::CELL, runs(), &spec.swing).unwrap();
-    // three points (high, low, track) at every CI point
-    assert_eq!(f.points.len(), 3 * runs().len());
-    rotary_slice::unmet::judge(&f).unwrap();
+    assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
 #[test]
-fn committed_report_holds_the_measured_figures() {
+fn committed_reports_hold_the_measured_figures() {
     let spec = Spec::load().unwrap();
-    let path = rotary_slice::paths::report_json(bench::CELL);
-    let (cell, pts) = report::read_json(&path).unwrap();
-    assert_eq!(cell, bench::CELL);
-    let runs = runs();
-    assert_eq!(pts.len(), runs.len(), "{}: one point per CI corner and temperature", path.display());
     let tol = &spec.tolerance;
-    for (p, r) in pts.iter().zip(runs) {
-        let m = report::Figures::of(r, &spec.swing).unwrap();
-        assert_eq!((&p.corner, p.temp_c), (&m.corner, m.temp_c), "{}: points out of order", path.display());
-        // the committed figure against the regenerated one: 1 % (spec committed_liberty_rel)
-        // or the last printed decimal
-        for (what, c, n, abs) in [
-            ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
-            ("crest_high_v", p.crest_high_v, m.crest_high_v, 0.00005),
-            ("low_margin_v", p.low_margin_v, m.low_margin_v, 0.00005),
-            ("swing_v", p.swing_v, m.swing_v, 0.00005),
-            ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
-            ("energy_fj_per_cycle", p.energy_fj_per_cycle, m.energy_fj_per_cycle, 0.00005),
-            ("pc_to_x_ns", p.pc_to_x_ns, m.pc_to_x_ns, tol.committed_liberty_abs_ps * 1e-3),
-        ] {
-            assert!(
-                check::within_either(c, n, tol.committed_liberty_rel, abs),
-                "{} {} {} C: committed {what} {c} but measured {n}",
-                path.display(),
-                p.corner,
-                p.temp_c
-            );
+    let mut bad = Vec::new();
+    for (c, runs) in all_runs() {
+        let path = rotary_slice::paths::report_json(c);
+        let (cell, pts) = match report::read_json(&path) {
+            Ok(x) => x,
+            Err(e) => {
+                bad.push(format!("{e:#} (make report CELL={c})"));
+                continue;
+            }
+        };
+        assert_eq!(cell, c);
+        assert_eq!(pts.len(), runs.len(), "{}: one point per CI corner and temperature", path.display());
+        for (p, r) in pts.iter().zip(runs) {
+            let m = report::Figures::of(r, &spec.swing).unwrap();
+            assert_eq!((&p.corner, p.temp_c), (&m.corner, m.temp_c), "{}: points out of order", path.display());
+            // the committed figure against the regenerated one: 1 % (spec committed_liberty_rel)
+            // or the last printed decimal
+            let fo4 = |f: &report::Figures| f.energy_fo4_fj_per_cycle;
+            if fo4(p).is_some() != fo4(&m).is_some() {
+                bad.push(format!("{} {} {} C: committed FO4 {:?}, measured {:?}", path.display(), p.corner, p.temp_c, fo4(p), fo4(&m)));
+            }
+            for (what, committed, now, abs) in [
+                ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
+                ("crest_high_v", p.crest_high_v, m.crest_high_v, 0.00005),
+                ("low_margin_v", p.low_margin_v, m.low_margin_v, 0.00005),
+                ("swing_v", p.swing_v, m.swing_v, 0.00005),
+                ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
+                ("energy_fo1_fj_per_cycle", p.energy_fo1_fj_per_cycle, m.energy_fo1_fj_per_cycle, 0.00005),
+                ("energy_fo4_fj_per_cycle", fo4(p).unwrap_or(0.0), fo4(&m).unwrap_or(0.0), 0.00005),
+                ("pc_to_x_ns", p.pc_to_x_ns, m.pc_to_x_ns, tol.committed_liberty_abs_ps * 1e-3),
+            ] {
+                if !check::within_either(committed, now, tol.committed_liberty_rel, abs) {
+                    bad.push(format!("{} {} {} C: committed {what} {committed} but measured {now}", path.display(), p.corner, p.temp_c));
+                }
+            }
+        }
+        let md = std::fs::read_to_string(rotary_slice::paths::report_md(c)).unwrap();
+        for must in ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn", &format!("tests/cases/sim/{c}_chain.txt")] {
+            if !md.contains(must) {
+                bad.push(format!("reports/{c}.md does not say {must}"));
+            }
         }
     }
-    let md = std::fs::read_to_string(rotary_slice::paths::report_md(bench::CELL)).unwrap();
-    for must in ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn"] {
-        assert!(md.contains(must), "reports/{}.md does not say {must}", bench::CELL);
-    }
+    assert!(bad.is_empty(), "{}", bad.join("\n"));
 }

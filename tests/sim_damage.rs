@@ -7,10 +7,11 @@
 //!   inputs_swapped: A and A_N exchanged at the cell
 //!   gate_link_cut:  the cross-coupled gate link of one pFET cut
 
-use rotary_slice::bench::{self, check, Point};
+use rotary_slice::bench::{self, check, Dut, Point};
 use rotary_slice::spec::Spec;
 use std::path::PathBuf;
 
+const CELL: &str = "rs_ecrl_buf_1";
 const TAPS: &str = "rs_ecrl_buf_1_taps";
 
 /// The chain of the taps structure from `gds` at tt 27 C against the model:
@@ -18,22 +19,26 @@ const TAPS: &str = "rs_ecrl_buf_1_taps";
 fn chain_on(tag: &str, gds: PathBuf) -> (Result<(), String>, check::Swing) {
     let spec = Spec::load().unwrap();
     let ex = rotary_slice::paths::run_dir("bench", &format!("test_damage_extract_{tag}")).unwrap();
-    let net = bench::extract_into(&gds, TAPS, "tt", &ex).unwrap();
+    let net = bench::extract_into(&gds, TAPS, CELL, "tt", &ex).unwrap();
+    // the structure stands in for the cell: same ports, the cell's stimulus
+    let mut dut = Dut::cell(&spec, CELL).unwrap();
+    dut.subckt = TAPS.into();
+    dut.netlist = Some(net);
     let pt = Point { corner: "tt".into(), temp_c: 27 };
-    let r = bench::run_points(TAPS, &[pt], Some(net), &format!("test_damage_{tag}")).unwrap().remove(0);
+    let r = bench::run_points(&dut, &[pt], &format!("test_damage_{tag}")).unwrap().remove(0);
     let vd = rotary_slice::paths::run_dir("bench", &format!("test_damage_verilog_{tag}")).unwrap();
-    let v = bench::verilog::run(
-        &rotary_slice::paths::verilog(bench::CELL),
-        bench::CELL,
-        &spec.sdc.ecrl_clocks,
-        spec.sdc.clock_period_ns,
-        &r.params.bits,
-        &vd,
-    )
-    .unwrap();
+    let bits: Vec<u8> = (0..r.params.plan.cycles()).map(|n| r.params.plan.bit(0, 0, n)).collect();
+    let v = bench::verilog::run(&rotary_slice::paths::verilog(CELL), CELL, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &bits, &vd).unwrap();
     let swing = r.swing(&spec.swing);
     println!("{tag}: swing {}", swing.detail());
-    (check::compare(&r.logic(), &v).map_err(|d| d.to_string()), swing)
+    // the spec's function and the model: either disagreeing is a catch
+    let misses = r.function_misses();
+    let verdict = match (misses.first(), check::compare(&r.first_output_logic(), &v)) {
+        (None, Ok(())) => Ok(()),
+        (Some(m), _) => Err(format!("{} reads differ from the spec's function, the first: {m}", misses.len())),
+        (None, Err(d)) => Err(d.to_string()),
+    };
+    (verdict, swing)
 }
 
 #[test]

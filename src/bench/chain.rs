@@ -32,16 +32,16 @@ use std::path::{Path, PathBuf};
 pub const FANOUT: usize = 4;
 /// The phase of the comparison load's DUT: the middle stage's.
 pub const FO4_PHASE: usize = MIDDLE;
-/// Around each rising edge of the middle stage's first output that pc_to_x
-/// measures, from EDGE_BEFORE_S before PC's 50 % rising crossing to
-/// EDGE_AFTER_S after it, a time point at least every EDGE_STEP_S (the
-/// breakpoints of a source of their own): the crossings are interpolated
-/// between time points, and at the run's largest step pc_to_x at tt 125 C
-/// (0.15 ns) came out 3.5 % short of a run at 20 ps; with these points it is
-/// within 0.2 % (docs/chain.md, "Step").
-pub const EDGE_STEP_S: f64 = 50e-12;
+/// Around each rising edge from low of the middle stage's first output (the
+/// edges pc_to_x averages), from EDGE_BEFORE_S before PC's 50 % rising
+/// crossing to EDGE_AFTER_S after it, a time point at least every
+/// EDGE_STEP_S (the breakpoints of a source of their own): the crossings are
+/// interpolated between time points, and at the run's largest step pc_to_x
+/// at tt 125 C (0.15 ns) came out 3.5 % short of a run at 20 ps; with these
+/// points it is within 0.2 % (docs/chain.md, "Step").
+pub const EDGE_STEP_S: f64 = 100e-12;
 pub const EDGE_BEFORE_S: f64 = 0.5e-9;
-pub const EDGE_AFTER_S: f64 = 6e-9;
+pub const EDGE_AFTER_S: f64 = 8e-9;
 
 #[derive(Debug, Clone)]
 pub struct ChainParams {
@@ -398,7 +398,9 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let a = t.amplitude_v;
     let f = 1.0 / t.period_s;
     let sfx = p.suffix.as_str();
-    let mut c = Circuit { p, lines: Vec::new(), cells: 0 };
+    // KLU, ngspice's sparse solver for larger circuits: the full adder's runs
+    // took 15 % less time with the same results to 0.05 % (docs/chain.md, "Step")
+    let mut c = Circuit { p, lines: vec![".option klu".to_string()], cells: 0 };
     // each stage's own phase source; every other cell on a phase's load source
     let sin = |name: &str, node: &str, k: usize| format!("V{name} {node} 0 SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k));
     for k in 0..4 {
@@ -513,7 +515,8 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let mut lines = c.lines;
     // time points around the edges that pc_to_x measures (EDGE_STEP_S)
     let mut brk = vec!["0 0".to_string()];
-    for (i, cyc) in rising_cycles(p).into_iter().enumerate() {
+    let from_low = rising_cycles(p).into_iter().filter(|&i| !p.table[0][p.plan.vectors[MIDDLE][i - 1] as usize]);
+    for (i, cyc) in from_low.enumerate() {
         let r = t.rise(MIDDLE, cyc);
         let k = ((EDGE_BEFORE_S + EDGE_AFTER_S) / EDGE_STEP_S).ceil() as usize;
         for j in 0..=k {

@@ -122,34 +122,52 @@ pub fn chain_params(dut: &Dut, p: &Point) -> Result<chain::ChainParams> {
 /// build/runs/bench/<tag>_<subckt>_<corner>_<temp> of their own; prints a
 /// progress line per run.
 pub fn run_points(dut: &Dut, points: &[Point], tag: &str) -> Result<Vec<chain::ChainResult>> {
-    let params: Vec<chain::ChainParams> = points.iter().map(|p| chain_params(dut, p)).collect::<Result<_>>()?;
+    let jobs: Vec<(&Dut, &Point)> = points.iter().map(|p| (dut, p)).collect();
+    run_jobs(&jobs, tag).into_iter().collect()
+}
+
+/// Runs the chain of each (cell, point), two ngspice at a time (the
+/// comparison point's runs, which hold the comparison load, start first);
+/// one result per job, in the jobs' order, each error naming its job. The
+/// parameters of every job are checked before any run starts.
+pub fn run_jobs(jobs: &[(&Dut, &Point)], tag: &str) -> Vec<Result<chain::ChainResult>> {
+    let name = |i: usize| format!("the chain of {} at {} {} C", jobs[i].0.subckt, jobs[i].1.corner, jobs[i].1.temp_c);
+    // a job whose parameters fail is its own error; the others still run
+    let mut results: Vec<Option<Result<chain::ChainResult>>> = Vec::new();
+    let mut params: Vec<Option<chain::ChainParams>> = Vec::new();
+    for (i, (d, p)) in jobs.iter().enumerate() {
+        match chain_params(d, p) {
+            Ok(c) => {
+                params.push(Some(c));
+                results.push(None);
+            }
+            Err(e) => {
+                params.push(None);
+                results.push(Some(Err(e.context(name(i)))));
+            }
+        }
+    }
+    let mut order: Vec<usize> = (0..jobs.len()).filter(|&i| params[i].is_some()).collect();
+    order.sort_by_key(|&i| std::cmp::Reverse(params[i].as_ref().is_some_and(|c| c.fo4)));
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: std::sync::Mutex<Vec<Option<Result<chain::ChainResult>>>> =
-        std::sync::Mutex::new((0..points.len()).map(|_| None).collect());
+    let results = std::sync::Mutex::new(results);
     std::thread::scope(|s| {
         for _ in 0..2 {
             s.spawn(|| loop {
-                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                if i >= points.len() {
-                    break;
-                }
-                let p = &points[i];
+                let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(&i) = order.get(k) else { break };
+                let (d, p) = jobs[i];
                 let t = crate::paths::temp_tag(p.temp_c);
-                println!("sim: {tag} {} {} {}C ({} of {})", dut.subckt, p.corner, p.temp_c, i + 1, points.len());
-                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{t}", dut.subckt, p.corner))
+                println!("sim: {tag} {} {} {}C ({} of {})", d.subckt, p.corner, p.temp_c, k + 1, jobs.len());
+                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{t}", d.subckt, p.corner))
                     .map_err(anyhow::Error::from)
-                    .and_then(|d| chain::run(&params[i], &d));
+                    .and_then(|dir| chain::run(params[i].as_ref().expect("ordered jobs have parameters"), &dir))
+                    .with_context(|| name(i));
                 results.lock().unwrap()[i] = Some(r);
             });
         }
     });
-    results
-        .into_inner()
-        .unwrap()
-        .into_iter()
-        .zip(points)
-        .map(|(r, p)| r.unwrap().with_context(|| format!("the chain of {} at {} {} C", dut.subckt, p.corner, p.temp_c)))
-        .collect()
+    results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
 }
 
 /// One drawing or extraction at a time in this process: two tests asking for

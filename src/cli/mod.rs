@@ -37,7 +37,7 @@ pub enum Group {
     /// Sign-off checks on any GDS: DRC, LVS, extraction, LEF, XOR.
     #[command(subcommand)]
     Signoff(signoff::Cmd),
-    /// Simulation benches: the 4-cell chain, the reports, the independent bench.
+    /// Simulation benches: the chain of every logic cell, the reports, the independent bench.
     #[command(subcommand)]
     Sim(sim::Cmd),
     /// Characterization and Liberty files.

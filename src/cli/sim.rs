@@ -103,18 +103,16 @@ pub fn run(cmd: Cmd) -> Result<()> {
     let what = match &cmd {
         Cmd::Chain(_) => "the chain bench",
         Cmd::Report(_) => "the chain report",
-        Cmd::Parasitics(_) => "the layout figures",
+        Cmd::Parasitics(_) => "the layout figures (signal nets' wiring capacitance)",
         Cmd::Resim(_) => "the independent bench",
         Cmd::Plan(_) => "the chain's stimulus",
     };
-    let cells: Vec<crate::spec::CellEntry> = match &cmd {
-        // the tap has an area and no signal nets: its layout figure is its area
-        Cmd::Parasitics(_) => crate::library::select(&spec, name.as_deref())?.into_iter().cloned().collect(),
-        _ => crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect(),
-    };
+    // the layout figures are the signal nets' wiring capacitances and the
+    // area: the tap has no signal nets, and its area is its LEF's SIZE
+    let cells: Vec<crate::spec::CellEntry> = crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect();
     if name.is_none() {
         for c in crate::library::drawn(&spec).into_iter().filter(|c| !cells.iter().any(|x| x.name == c.name)) {
-            println!("sim: {}: {what} does not apply to a cell of kind {} (no logic); left out", c.name, c.kind);
+            println!("sim: {}: not for {what}: it is a cell of kind {} (no logic); left out", c.name, c.kind);
         }
     }
     let netlist_given = match &cmd {

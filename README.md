@@ -13,14 +13,20 @@ netlist with parasitics, OpenSTA and OpenROAD.
 
 ## The cells
 
-| cell | function | drawn (GDS, LEF, DRC, LVS, arrays) | Liberty, Verilog, chain bench |
-|------|----------|-----------------------------------|-------------------------------|
-| `rs_ecrl_buf_1` | X = A | yes | yes |
-| `rs_ecrl_and2_1` | X = A & B | yes | next issue |
-| `rs_ecrl_or2_1` | X = A \| B | yes | next issue |
-| `rs_ecrl_xor2_1` | X = A ^ B | yes | next issue |
-| `rs_ecrl_fa_1` | S = A ^ B ^ CI, CO = A & B \| CI & (A \| B), in one phase | yes | next issue |
-| `rs_tap_1` | well and substrate tap | yes | yes (no timing) |
+| cell | function | drawn (GDS, LEF, DRC, LVS, arrays) | chain bench on the extraction, report | Liberty, Verilog |
+|------|----------|-----------------------------------|----------------------------------------|------------------|
+| `rs_ecrl_buf_1` | X = A | yes | yes | yes |
+| `rs_ecrl_and2_1` | X = A & B | yes | yes | a later issue |
+| `rs_ecrl_or2_1` | X = A \| B | yes | yes | a later issue |
+| `rs_ecrl_xor2_1` | X = A ^ B | yes | yes | a later issue |
+| `rs_ecrl_fa_1` | S = A ^ B ^ CI, CO = A & B \| CI & (A \| B), in one phase | yes | yes | a later issue |
+| `rs_tap_1` | well and substrate tap | yes | no logic | area and pg_pins |
+
+The spec lists 22 cells and 2 macros in all (the `_lvt` option, the peak
+detector, the PAL cells and shaper, the CEPAL cells, the 4-bit adder and the
+ALU slice); `UNMET.md` counts those not built yet. Adding a logic cell of a
+kind the generator already draws takes a spec entry and a schematic, no code:
+docs/adding-a-cell.md.
 
 Each cell is described once: its `[[cell]]` entry in the spec (name, style,
 kind, ports, inputs and outputs with their functions) and its hand schematic,
@@ -142,16 +148,23 @@ ran. The cell between taps, `rs_ecrl_buf_1_taps`, is the one that must be clean.
 
 ## Daily simulation
 
-    target/release/rotary sim chain --corner tt --temp 27     # one point, about 20 s
+    target/release/rotary sim chain --cell rs_ecrl_xor2_1 --corner tt --temp 27   # one cell at one point
 
-runs the 4-cell chain on the extracted netlist with parasitics
-(`build/pex/tt/rs_ecrl_buf_1.spice`, drawn and extracted first when missing or
-older than the GDS), compares it cycle by cycle with the Verilog model and
-judges the swing. `make sim` does every CI point (tt, ss at -40, 27, 125 C; two
-ngspice runs at a time). `--netlist <file>` simulates another netlist: it must
-be an extraction whose header names the corner's style; the hand schematic
-(`--netlist schematics/rs_ecrl_buf_1.spice`) is taken as a stand-in without
-parasitics only when named like that.
+runs the chain of four copies of the cell on its extracted netlist with
+parasitics (`build/pex/tt/<cell>.spice`, drawn and extracted first when missing
+or older than the GDS): stage k+1 takes stage k's first output pair, every other
+input has a source of its own, and every stage sees every ordered pair of input
+vectors (docs/chain.md). Every output pair of every stage is compared cycle by
+cycle with the spec's function (and, for a cell with a Verilog model, with the
+model), and the swing is judged by spec `[swing]`. It prints the energy per cycle
+at FO1, and at the comparison point (tt 27 C) at FO4 (spec `[energy]`), and
+pc_to_x. A point takes from about 10 CPU-seconds (the buffer) to a few minutes
+(the full adder). Without `--cell` it runs every drawn logic cell; `make sim`
+does every CI point (tt, ss at -40, 27, 125 C; two ngspice runs at a time).
+`--netlist <file>` (with `--cell`) simulates another netlist: it must be an
+extraction whose header names the corner's style; the hand schematic
+(`--netlist schematics/<cell>.spice`) is taken as a stand-in without parasitics
+only when named like that.
 
 ## The `rotary` command
 

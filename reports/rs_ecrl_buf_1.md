@@ -1,51 +1,66 @@
 # rs_ecrl_buf_1: measured figures
 
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
-extracted netlist with parasitics; the same figures are in the JSON beside this file.
+extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
+output pair of every stage agrees with the spec's function of its input vector in every cycle at
+every point below (10 cycles; the report is not written otherwise).
 
-| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy (fJ/cycle) | pc_to_x (ns) |
-|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7999 | 0.1799 | 1.7998 | 0.0981 | 7.5803 | 2.5936 |
-| tt | 27 | 1.800 | 1.8000 | 0.1791 | 1.7991 | 0.0961 | 6.8251 | 1.3759 |
-| tt | 125 | 1.800 | 1.8000 | 0.1800 | 1.8000 | 0.0949 | 2.5169 | 0.1521 |
-| ss | -40 | 1.800 | 1.7997 | 0.1800 | 1.7997 | 0.1056 | 6.0677 | 3.6612 |
-| ss | 27 | 1.800 | 1.7999 | 0.1797 | 1.7996 | 0.1001 | 7.6388 | 2.4643 |
-| ss | 125 | 1.800 | 1.8000 | 0.1781 | 1.7981 | 0.0974 | 3.5499 | 0.8170 |
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
+|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
+| tt | -40 | 1.800 | 1.7998 | 0.1799 | 1.7997 | 0.0982 | 7.6179 | - | 2.5939 |
+| tt | 27 | 1.800 | 1.8000 | 0.1757 | 1.7957 | 0.0962 | 6.8159 | 12.4102 | 1.3750 |
+| tt | 125 | 1.800 | 1.7999 | 0.1800 | 1.7999 | 0.0950 | 2.5138 | - | 0.1524 |
+| ss | -40 | 1.800 | 1.7996 | 0.1800 | 1.7997 | 0.1057 | 6.0407 | - | 3.6614 |
+| ss | 27 | 1.800 | 1.7998 | 0.1797 | 1.7995 | 0.1001 | 7.6880 | - | 2.4652 |
+| ss | 125 | 1.800 | 1.7999 | 0.1781 | 1.7980 | 0.0975 | 3.5378 | - | 0.8160 |
 
 ## Definitions
 
 - The bench: 4 copies of rs_ecrl_buf_1 in a chain, stage k on power-clock phase k, each phase its own source
-  SIN(0.90 0.90 13560000 0 0 -90-90k) (a 73.746 ns period, 0 to 1.80 V), a 5th copy loading stage 3 so that
-  every cell drives one copy of itself, VPB DC 1.80 V (the clock peak). The input is an ideal phase-3
-  dual-rail signal: A = bit * V_3, A_N = (1 - bit) * V_3 over each V_3 pulse, bits from
-  tests/cases/sim/chain_bits.txt (two settling cycles, two periods of the de Bruijn pattern 0011,
-  then fixed-seed random bits).
+  SIN(0.90 0.90 13560000 0 0 -90-90k) (a 73.746 ns period, 0 to 1.80 V), VPB DC 1.80 V (the clock peak).
+  Stage k+1's A pair is stage k's X pair; every other input (A) of every stage is an ideal
+  dual-rail signal on the phase before the stage's (P = bit * V_k-1, P_N = (1 - bit) * V_k-1 over
+  each pulse of that phase). Their data are in tests/cases/sim/rs_ecrl_buf_1_chain.txt
+  (src/bench/stimulus.rs): the middle stage (stage 2) sees whole periods of a de Bruijn
+  sequence over its input vectors in its energy window (cycles 2 to 9, after 2 settling
+  cycles), and every stage sees every ordered pair of input vectors somewhere in the 10 cycles.
+  Every output pair (X) that drives no stage drives the A pair of a copy of the cell on the
+  next phase whose other inputs are held (none: the values under which each output follows A),
+  so that every cell drives one copy of itself. Each output pair of every stage is read at its
+  crest in every cycle and compared with the spec's function of the stage's vector.
+- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
+  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
+  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
+  copies on phase 3. Its outputs are checked like the stages'.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail, over all four stages and every cycle
-  (of X and X_N, whichever holds the 1). The low rail's limit is crest low <= 0.1 x A = 0.180 V, where
-  crest low is the highest level of the rail that holds the 0; low_margin_v = 0.180 V - crest low. The
-  low level sits within a fraction of a mV of ground (listed under Levels), where a relative
-  comparison says nothing, so its margin is the reported figure. Limit: crest_high_v >= 0.9 x A =
-  1.620 V.
+  its peak. crest_high_v is the lowest level of the high rail, over every output pair of every
+  stage (and of the comparison load's DUT) and every cycle (of P and P_N, whichever holds the 1).
+  The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
+  the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
+  fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
+  its margin is the reported figure. Limit: crest_high_v >= 0.9 x A = 1.620 V.
 - swing_v: crest_high_v - crest low.
 - track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
-  max(V(X), V(X_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
-  max(V(X), V(X_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
-  transient in between, at most 20 ps apart), over all four stages and every cycle. Limit: >= 0 V.
-  The three limits are checked as the figure ecrl-swing/rs_ecrl_buf_1 (UNMET.md lists it when a point misses).
-- energy_fj_per_cycle: the energy of one cell per power-clock cycle in the chain where each cell
-  drives one copy of itself: the integral of v*i of its own power-clock source plus its share of
-  the bias source (the VPB source's integral divided by the 5 cells on it), over whole
-  periods of the de Bruijn data pattern (0011 for one input) after 2 settling cycles, on the sine
-  4-phase 13.56 MHz power-clock with VPB at the clock peak; measured on stage 2 (a middle
-  stage), over its cycles 2 to 10 (two pattern periods), divided by 8.
+  max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
+  max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
+  transient in between, at most 300 ps apart), over every output pair, stage and cycle. Limit:
+  >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_buf_1 (UNMET.md lists it when a
+  point misses).
+- energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
+  one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share
+  of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
+  periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 9), divided by the
+  8 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
+- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
+  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
+  that run. Simulated at the comparison point only (null in the JSON elsewhere).
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
-  (50 % of the amplitude) at stage 2, which drives one copy of itself; the mean over the
-  cycles of the energy window where X rises from low (its data changes from 0 to 1). Where X
-  was already high the cycle before, it starts from the level it kept after recovery (about one
-  pFET threshold) and reaches 50 % sooner; that mean is listed below (informative).
+  (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
+  X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
+  it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
+  sooner; that mean is listed below (informative).
 
 ## Netlist and models
 
@@ -63,40 +78,42 @@ track = track_margin_v.
 
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
-| tt | -40 | 0.1799 | 0.1799 | 0.0981 | met |
-| tt | 27 | 0.1800 | 0.1791 | 0.0961 | met |
-| tt | 125 | 0.1800 | 0.1800 | 0.0949 | met |
-| ss | -40 | 0.1797 | 0.1800 | 0.1056 | met |
-| ss | 27 | 0.1799 | 0.1797 | 0.1001 | met |
-| ss | 125 | 0.1800 | 0.1781 | 0.0974 | met |
+| tt | -40 | 0.1798 | 0.1799 | 0.0982 | met |
+| tt | 27 | 0.1800 | 0.1757 | 0.0962 | met |
+| tt | 125 | 0.1799 | 0.1800 | 0.0950 | met |
+| ss | -40 | 0.1796 | 0.1800 | 0.1057 | met |
+| ss | 27 | 0.1798 | 0.1797 | 0.1001 | met |
+| ss | 125 | 0.1799 | 0.1781 | 0.0975 | met |
 
 ## Levels (informative)
 
 The highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold
 (the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts
-of the energy.
+of the FO1 energy.
 
 | corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
 |--------|---------:|------:|------:|------:|------:|------:|------:|
-| tt | -40 | 0.05 | 0.9081 | -0.0042 | 7.6073 | -0.0270 | 1.4012 |
-| tt | 27 | 0.92 | 0.9061 | -0.0281 | 6.8499 | -0.0248 | 0.5658 |
-| tt | 125 | -0.01 | 0.9049 | -0.1018 | 2.5256 | -0.0087 | 0.1467 |
-| ss | -40 | -0.05 | 0.9156 | -0.0026 | 6.0944 | -0.0267 | 1.8477 |
-| ss | 27 | 0.33 | 0.9101 | -0.0213 | 7.6665 | -0.0276 | 1.2588 |
-| ss | 125 | 1.91 | 0.9074 | -0.0974 | 3.5623 | -0.0124 | 0.3349 |
+| tt | -40 | 0.07 | 0.9082 | -0.0042 | 7.6404 | -0.0226 | 1.3881 |
+| tt | 27 | 4.28 | 0.9062 | -0.0281 | 6.8347 | -0.0188 | 0.5729 |
+| tt | 125 | -0.02 | 0.9050 | -0.1018 | 2.5229 | -0.0090 | 0.1466 |
+| ss | -40 | -0.04 | 0.9157 | -0.0026 | 6.0724 | -0.0317 | 1.8355 |
+| ss | 27 | 0.34 | 0.9101 | -0.0213 | 7.7166 | -0.0285 | 1.2595 |
+| ss | 125 | 1.91 | 0.9075 | -0.0974 | 3.5500 | -0.0122 | 0.3362 |
 
-Energy of the middle stage's power-clock source in each cycle of the window (fJ), with the bit it
-holds (cycles 2 to 9): the cell loses little while its data repeats and most of its energy
-when the data changes.
+Energy of the middle stage's power-clock source in each cycle of the window (fJ), under the input
+vector it holds (A, as bits in that order; cycles 2 to 9): the cell loses little while its
+outputs repeat and most of its energy when they change.
 
-| corner | temp (C) | 2: 1 | 3: 1 | 4: 0 | 5: 0 | 6: 1 | 7: 1 | 8: 0 | 9: 0 |
-|--------|---------:|------:|------:|------:|------:|------:|------:|------:|------:|
-| tt | -40 | 8.402 | 0.337 | 21.403 | 0.227 | 8.403 | 0.337 | 21.403 | 0.346 |
-| tt | 27 | 10.371 | 0.407 | 16.289 | 0.296 | 10.371 | 0.407 | 16.289 | 0.369 |
-| tt | 125 | 3.810 | 0.614 | 5.176 | 0.526 | 3.810 | 0.614 | 5.176 | 0.476 |
-| ss | -40 | 6.760 | 0.408 | 16.854 | 0.298 | 6.764 | 0.408 | 16.854 | 0.409 |
-| ss | 27 | 9.176 | 0.458 | 20.654 | 0.314 | 9.176 | 0.458 | 20.654 | 0.440 |
-| ss | 125 | 5.413 | 0.618 | 7.718 | 0.496 | 5.413 | 0.618 | 7.718 | 0.506 |
+| cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
+|------:|-------:|------:|------:|------:|------:|------:|------:|
+| 2 | 1 | 8.448 | 10.344 | 3.807 | 6.777 | 9.253 | 5.392 |
+| 3 | 1 | 0.341 | 0.407 | 0.612 | 0.406 | 0.457 | 0.626 |
+| 4 | 0 | 21.337 | 16.254 | 5.150 | 16.839 | 20.711 | 7.699 |
+| 5 | 0 | 0.236 | 0.294 | 0.523 | 0.300 | 0.321 | 0.501 |
+| 6 | 1 | 8.443 | 10.345 | 3.808 | 6.787 | 9.253 | 5.392 |
+| 7 | 1 | 0.340 | 0.408 | 0.610 | 0.406 | 0.459 | 0.628 |
+| 8 | 0 | 21.337 | 16.254 | 5.150 | 16.839 | 20.711 | 7.699 |
+| 9 | 0 | 0.345 | 0.370 | 0.476 | 0.405 | 0.442 | 0.505 |
 
 ## Layout parasitics
 
