@@ -6,7 +6,7 @@
 //! report (reports/<cell>.json) against the measurement.
 //! One ngspice run per cell and point, two at a time, shared by every test here.
 
-use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Point};
+use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Fo4, Point};
 use rotary_slice::spec::Spec;
 use std::collections::BTreeMap;
 use std::sync::OnceLock;
@@ -31,7 +31,10 @@ fn runs() -> &'static BTreeMap<String, Result<Vec<ChainResult>, String>> {
             }
         }
         let jobs: Vec<(&Dut, &Point)> = duts.iter().flat_map(|d| pts.iter().map(move |p| (d, p))).collect();
-        let results = bench::run_jobs(&jobs, "test_chain");
+        // without the comparison load, which doubles the comparison point's
+        // cost; its FO4 energy in the reports is compared with the
+        // independent bench (tests/sim_indep.rs)
+        let results = bench::run_jobs(&jobs, Fo4::Never, "test_chain");
         for d in &duts {
             let mine: Result<Vec<ChainResult>, String> = jobs
                 .iter()
@@ -72,11 +75,8 @@ fn every_drawn_logic_cell_is_simulated_at_every_ci_point() {
         let pts: Vec<(String, i32)> = rs.iter().map(|r| (r.params.models.corner.clone(), r.params.temp_c)).collect();
         let ci: Vec<(String, i32)> = spec.ci_points().into_iter().map(|p| (p.corner, p.temp_c)).collect();
         assert_eq!(pts, ci, "{c}");
-        // the comparison load at the comparison point only
-        for r in rs {
-            let at_cp = r.params.models.corner == spec.energy.comparison_point.corner && r.params.temp_c == spec.energy.comparison_point.temp_c;
-            assert_eq!(r.energy_fo4_j().is_some(), at_cp, "{c} {} {} C", r.params.models.corner, r.params.temp_c);
-        }
+        // these runs leave the comparison load out
+        assert!(rs.iter().all(|r| r.energy_fo4_j().is_none()), "{c}");
     }
 }
 
@@ -168,10 +168,12 @@ fn committed_reports_hold_the_measured_figures() {
             let m = report::Figures::of(r, &spec.swing).unwrap();
             assert_eq!((&p.corner, p.temp_c), (&m.corner, m.temp_c), "{}: points out of order", path.display());
             // the committed figure against the regenerated one: 1 % (spec committed_liberty_rel)
-            // or the last printed decimal
-            let fo4 = |f: &report::Figures| f.energy_fo4_fj_per_cycle;
-            if fo4(p).is_some() != fo4(&m).is_some() {
-                bad.push(format!("{} {} {} C: committed FO4 {:?}, measured {:?}", path.display(), p.corner, p.temp_c, fo4(p), fo4(&m)));
+            // or the last printed decimal. The FO4 energy, at the comparison point
+            // only, is not regenerated here (these runs leave the comparison load
+            // out); the independent bench compares it (tests/sim_indep.rs).
+            let at_cp = p.corner == spec.energy.comparison_point.corner && p.temp_c == spec.energy.comparison_point.temp_c;
+            if p.energy_fo4_fj_per_cycle.is_some() != at_cp {
+                bad.push(format!("{} {} {} C: FO4 energy {:?}: it belongs at the comparison point only", path.display(), p.corner, p.temp_c, p.energy_fo4_fj_per_cycle));
             }
             for (what, committed, now, abs) in [
                 ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
@@ -180,7 +182,6 @@ fn committed_reports_hold_the_measured_figures() {
                 ("swing_v", p.swing_v, m.swing_v, 0.00005),
                 ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
                 ("energy_fo1_fj_per_cycle", p.energy_fo1_fj_per_cycle, m.energy_fo1_fj_per_cycle, 0.00005),
-                ("energy_fo4_fj_per_cycle", fo4(p).unwrap_or(0.0), fo4(&m).unwrap_or(0.0), 0.00005),
                 ("pc_to_x_ns", p.pc_to_x_ns, m.pc_to_x_ns, tol.committed_liberty_abs_ps * 1e-3),
             ] {
                 if !check::within_either(committed, now, tol.committed_liberty_rel, abs) {

@@ -25,7 +25,7 @@ fn chain_on(tag: &str, gds: PathBuf) -> (Result<(), String>, check::Swing) {
     dut.subckt = TAPS.into();
     dut.netlist = Some(net);
     let pt = Point { corner: "tt".into(), temp_c: 27 };
-    let r = bench::run_points(&dut, &[pt], &format!("test_damage_{tag}")).unwrap().remove(0);
+    let r = bench::run_points(&dut, &[pt], bench::Fo4::Never, &format!("test_damage_{tag}")).unwrap().remove(0);
     let vd = rotary_slice::paths::run_dir("bench", &format!("test_damage_verilog_{tag}")).unwrap();
     let bits: Vec<u8> = (0..r.params.plan.cycles()).map(|n| r.params.plan.bit(0, 0, n)).collect();
     let v = bench::verilog::run(&rotary_slice::paths::verilog(CELL), CELL, &spec.sdc.ecrl_clocks, spec.sdc.clock_period_ns, &bits, &vd).unwrap();

@@ -75,9 +75,18 @@ impl Dut {
     }
 }
 
-/// The chain's parameters at a point. The comparison load (FO4) is in the
-/// run at spec [energy].comparison_point only.
-pub fn chain_params(dut: &Dut, p: &Point) -> Result<chain::ChainParams> {
+/// Whether a run holds the comparison load (the FO4 energy): at spec
+/// [energy].comparison_point, when asked for. It doubles the cost of the
+/// point (the full adder's: 20 copies instead of 9), so the daily chain and
+/// the CI test run without it; the report holds it (docs/chain.md).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Fo4 {
+    AtComparisonPoint,
+    Never,
+}
+
+/// The chain's parameters at a point.
+pub fn chain_params(dut: &Dut, p: &Point, fo4: Fo4) -> Result<chain::ChainParams> {
     let spec = crate::spec::Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
     let cell = &dut.entry.name;
@@ -114,29 +123,29 @@ pub fn chain_params(dut: &Dut, p: &Point) -> Result<chain::ChainParams> {
         vpb_v: spec.power_clock.well_bias_v,
         track_frac: spec.swing.ecrl_track_frac,
         max_step_s: MAX_STEP_S,
-        fo4: *p == spec.comparison_point(),
+        fo4: fo4 == Fo4::AtComparisonPoint && *p == spec.comparison_point(),
     })
 }
 
 /// Runs the chain at every point, two ngspice at a time, in run folders
 /// build/runs/bench/<tag>_<subckt>_<corner>_<temp> of their own; prints a
 /// progress line per run.
-pub fn run_points(dut: &Dut, points: &[Point], tag: &str) -> Result<Vec<chain::ChainResult>> {
+pub fn run_points(dut: &Dut, points: &[Point], fo4: Fo4, tag: &str) -> Result<Vec<chain::ChainResult>> {
     let jobs: Vec<(&Dut, &Point)> = points.iter().map(|p| (dut, p)).collect();
-    run_jobs(&jobs, tag).into_iter().collect()
+    run_jobs(&jobs, fo4, tag).into_iter().collect()
 }
 
 /// Runs the chain of each (cell, point), two ngspice at a time (the
 /// comparison point's runs, which hold the comparison load, start first);
 /// one result per job, in the jobs' order, each error naming its job. The
 /// parameters of every job are checked before any run starts.
-pub fn run_jobs(jobs: &[(&Dut, &Point)], tag: &str) -> Vec<Result<chain::ChainResult>> {
+pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chain::ChainResult>> {
     let name = |i: usize| format!("the chain of {} at {} {} C", jobs[i].0.subckt, jobs[i].1.corner, jobs[i].1.temp_c);
     // a job whose parameters fail is its own error; the others still run
     let mut results: Vec<Option<Result<chain::ChainResult>>> = Vec::new();
     let mut params: Vec<Option<chain::ChainParams>> = Vec::new();
     for (i, (d, p)) in jobs.iter().enumerate() {
-        match chain_params(d, p) {
+        match chain_params(d, p, fo4) {
             Ok(c) => {
                 params.push(Some(c));
                 results.push(None);

@@ -72,6 +72,10 @@ pub struct ChainArgs {
     /// The Verilog model to compare with (default: verilog/<cell>.v).
     #[arg(long, value_name = "FILE")]
     pub verilog: Option<PathBuf>,
+    /// Also the comparison load at spec [energy].comparison_point (the FO4
+    /// energy; about twice the run's time there).
+    #[arg(long)]
+    pub fo4: bool,
 }
 
 #[derive(Debug, Args)]
@@ -166,7 +170,7 @@ fn chain_points(o: &ChainArgs, spec: &crate::spec::Spec) -> Result<Vec<Point>> {
 /// The chain of `cell` at `pts`: every output pair against the spec's
 /// function, the first output against the Verilog model where the cell has
 /// one, the swing judged. Prints a line per point; an error names the misses.
-pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
+pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, fo4: bench::Fo4, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
     let spec = crate::spec::Spec::load()?;
     let name = &cell.name;
     if netlist.is_none() {
@@ -182,7 +186,7 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
         None if crate::charz::applies(cell).is_ok() => Some(crate::paths::verilog(name)),
         None => None,
     };
-    let runs = bench::run_points(&dut, pts, tag)?;
+    let runs = bench::run_points(&dut, pts, fo4, tag)?;
     let mut failed = Vec::new();
     let mut swing_misses = Vec::new();
     for r in &runs {
@@ -248,7 +252,8 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
     match cmd {
         Cmd::Chain(o) => {
             let pts = chain_points(o, spec)?;
-            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), "chain")?;
+            let fo4 = if o.fo4 { bench::Fo4::AtComparisonPoint } else { bench::Fo4::Never };
+            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), fo4, "chain")?;
             Ok(())
         }
         Cmd::Plan(_) => {
@@ -260,7 +265,7 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
         }
         Cmd::Report(_) => {
             let pts = spec.ci_points();
-            let runs = chain_cell(cell, &pts, None, None, "report")?;
+            let runs = chain_cell(cell, &pts, None, None, bench::Fo4::AtComparisonPoint, "report")?;
             let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
             let layout = bench::parasitics::measure_cell(cell_name)?;
             let md = bench::report::markdown(cell_name, &runs, &spec.swing)?;

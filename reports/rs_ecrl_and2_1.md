@@ -1,5 +1,128 @@
 # rs_ecrl_and2_1: measured figures
 
+Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
+extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
+output pair of every stage agrees with the spec's function of its input vector in every cycle at
+every point below (39 cycles; the report is not written otherwise).
+
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
+|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
+| tt | -40 | 1.800 | 1.7996 | 0.1801 | 1.7997 | 0.0978 | 6.7886 | - | 2.7376 |
+| tt | 27 | 1.800 | 1.7998 | 0.1760 | 1.7958 | 0.0964 | 4.9972 | 8.9942 | 1.4464 |
+| tt | 125 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.0951 | 2.2963 | - | 0.1504 |
+| ss | -40 | 1.800 | 1.7994 | 0.1801 | 1.7996 | 0.1032 | 6.8121 | - | 3.8667 |
+| ss | 27 | 1.800 | 1.7995 | 0.1800 | 1.7996 | 0.0998 | 6.2050 | - | 2.6499 |
+| ss | 125 | 1.800 | 1.7998 | 0.1787 | 1.7984 | 0.0971 | 3.2114 | - | 0.8707 |
+
+## Definitions
+
+- The bench: 4 copies of rs_ecrl_and2_1 in a chain, stage k on power-clock phase k, each phase its own source
+  SIN(0.90 0.90 13560000 0 0 -90-90k) (a 73.746 ns period, 0 to 1.80 V), VPB DC 1.80 V (the clock peak).
+  Stage k+1's A pair is stage k's X pair; every other input (A, B) of every stage is an ideal
+  dual-rail signal on the phase before the stage's (P = bit * V_k-1, P_N = (1 - bit) * V_k-1 over
+  each pulse of that phase). Their data are in tests/cases/sim/rs_ecrl_and2_1_chain.txt
+  (src/bench/stimulus.rs): the middle stage (stage 2) sees whole periods of a de Bruijn
+  sequence over its input vectors in its energy window (cycles 2 to 17, after 2 settling
+  cycles), and every stage sees every ordered pair of input vectors somewhere in the 39 cycles.
+  Every output pair (X) that drives no stage drives the A pair of a copy of the cell on the
+  next phase whose other inputs are held (B=1: the values under which each output follows A),
+  so that every cell drives one copy of itself. Each output pair of every stage is read at its
+  crest in every cycle and compared with the spec's function of the stage's vector.
+- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
+  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
+  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
+  copies on phase 3. Its outputs are checked like the stages'.
+- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
+  (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
+  its peak. crest_high_v is the lowest level of the high rail, over every output pair of every
+  stage (and of the comparison load's DUT) and every cycle (of P and P_N, whichever holds the 1).
+  The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
+  the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
+  fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
+  its margin is the reported figure. Limit: crest_high_v >= 0.9 x A = 1.620 V.
+- swing_v: crest_high_v - crest low.
+- track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
+  falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
+  max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
+  max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
+  transient in between, at most 300 ps apart), over every output pair, stage and cycle. Limit:
+  >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_and2_1 (UNMET.md lists it when a
+  point misses).
+- energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
+  one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share
+  of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
+  periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 17), divided by the
+  16 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
+- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
+  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
+  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
+  (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
+  X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
+  it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
+  sooner; that mean is listed below (informative).
+
+## Netlist and models
+
+- tt -40 C: netlist build/pex/tt/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 27 C: netlist build/pex/tt/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 125 C: netlist build/pex/tt/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- ss -40 C: netlist build/pex/ss/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 27 C: netlist build/pex/ss/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 125 C: netlist build/pex/ss/rs_ecrl_and2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+
+## Swing against spec [swing]
+
+Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = low_margin_v (0.180 V - the highest low rail),
+track = track_margin_v.
+
+| corner | temp (C) | high (V) | low (V) | track (V) | verdict |
+|--------|---------:|---------:|--------:|----------:|---------|
+| tt | -40 | 0.1796 | 0.1801 | 0.0978 | met |
+| tt | 27 | 0.1798 | 0.1760 | 0.0964 | met |
+| tt | 125 | 0.1798 | 0.1800 | 0.0951 | met |
+| ss | -40 | 0.1794 | 0.1801 | 0.1032 | met |
+| ss | 27 | 0.1795 | 0.1800 | 0.0998 | met |
+| ss | 125 | 0.1798 | 0.1787 | 0.0971 | met |
+
+## Levels (informative)
+
+The highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold
+(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts
+of the FO1 energy.
+
+| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | -0.11 | 0.9078 | -0.0037 | 6.8042 | -0.0157 | 1.8119 |
+| tt | 27 | 4.02 | 0.9064 | -0.0208 | 5.0110 | -0.0139 | 0.7549 |
+| tt | 125 | -0.01 | 0.9051 | -0.0674 | 2.2921 | 0.0042 | 0.1433 |
+| ss | -40 | -0.13 | 0.9132 | -0.0022 | 6.8230 | -0.0109 | 2.5903 |
+| ss | 27 | -0.01 | 0.9098 | -0.0163 | 6.2185 | -0.0136 | 1.6002 |
+| ss | 125 | 1.34 | 0.9071 | -0.0669 | 3.2122 | -0.0008 | 0.3901 |
+
+Energy of the middle stage's power-clock source in each cycle of the window (fJ), under the input
+vector it holds (A, B, as bits in that order; cycles 2 to 17): the cell loses little while its
+outputs repeat and most of its energy when they change.
+
+| cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
+|------:|-------:|------:|------:|------:|------:|------:|------:|
+| 2 | 10 | 0.960 | 1.216 | 1.161 | 0.905 | 1.244 | 1.265 |
+| 3 | 00 | 0.979 | 0.887 | 0.785 | 1.105 | 1.093 | 0.959 |
+| 4 | 01 | 0.723 | 0.771 | 0.891 | 0.864 | 0.933 | 1.005 |
+| 5 | 00 | 0.538 | 0.584 | 0.818 | 0.674 | 0.686 | 0.839 |
+| 6 | 11 | 15.627 | 14.816 | 4.428 | 12.371 | 17.238 | 7.437 |
+| 7 | 10 | 6.896 | 5.877 | 4.274 | 8.784 | 7.477 | 5.742 |
+| 8 | 10 | 0.870 | 0.916 | 1.044 | 0.966 | 1.036 | 1.072 |
+| 9 | 01 | 1.277 | 1.275 | 1.271 | 1.511 | 1.474 | 1.436 |
+| 10 | 10 | 0.785 | 1.025 | 1.157 | 0.698 | 1.053 | 1.253 |
+| 11 | 11 | 34.236 | 17.767 | 5.741 | 38.620 | 26.966 | 8.961 |
+| 12 | 01 | 10.417 | 8.667 | 3.977 | 9.826 | 8.482 | 5.488 |
+| 13 | 01 | 0.680 | 0.832 | 1.007 | 0.808 | 0.961 | 1.133 |
+| 14 | 11 | 21.610 | 14.780 | 4.447 | 19.124 | 19.425 | 7.414 |
+| 15 | 11 | 0.243 | 0.270 | 0.268 | 0.294 | 0.327 | 0.325 |
+| 16 | 00 | 12.552 | 9.846 | 4.677 | 11.979 | 10.367 | 6.267 |
+| 17 | 00 | 0.560 | 0.613 | 0.720 | 0.652 | 0.738 | 0.802 |
+
 ## Layout parasitics
 
 Written by `rotary sim parasitics` (src/bench/parasitics.rs) from build/gds/rs_ecrl_and2_1.gds (its prBoundary, 235/4) and the

@@ -1,5 +1,128 @@
 # rs_ecrl_or2_1: measured figures
 
+Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
+extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
+output pair of every stage agrees with the spec's function of its input vector in every cycle at
+every point below (38 cycles; the report is not written otherwise).
+
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
+|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
+| tt | -40 | 1.800 | 1.7997 | 0.1801 | 1.7998 | 0.0977 | 5.9704 | - | 2.7796 |
+| tt | 27 | 1.800 | 1.7998 | 0.1760 | 1.7959 | 0.0967 | 4.9911 | 8.6030 | 1.5249 |
+| tt | 125 | 1.800 | 1.7998 | 0.1800 | 1.7999 | 0.0952 | 2.3283 | - | 0.2046 |
+| ss | -40 | 1.800 | 1.7995 | 0.1802 | 1.7997 | 0.1007 | 5.3887 | - | 3.8908 |
+| ss | 27 | 1.800 | 1.7997 | 0.1799 | 1.7996 | 0.0985 | 5.6524 | - | 2.6522 |
+| ss | 125 | 1.800 | 1.7998 | 0.1781 | 1.7980 | 0.0967 | 3.2528 | - | 0.9824 |
+
+## Definitions
+
+- The bench: 4 copies of rs_ecrl_or2_1 in a chain, stage k on power-clock phase k, each phase its own source
+  SIN(0.90 0.90 13560000 0 0 -90-90k) (a 73.746 ns period, 0 to 1.80 V), VPB DC 1.80 V (the clock peak).
+  Stage k+1's A pair is stage k's X pair; every other input (A, B) of every stage is an ideal
+  dual-rail signal on the phase before the stage's (P = bit * V_k-1, P_N = (1 - bit) * V_k-1 over
+  each pulse of that phase). Their data are in tests/cases/sim/rs_ecrl_or2_1_chain.txt
+  (src/bench/stimulus.rs): the middle stage (stage 2) sees whole periods of a de Bruijn
+  sequence over its input vectors in its energy window (cycles 2 to 17, after 2 settling
+  cycles), and every stage sees every ordered pair of input vectors somewhere in the 38 cycles.
+  Every output pair (X) that drives no stage drives the A pair of a copy of the cell on the
+  next phase whose other inputs are held (B=0: the values under which each output follows A),
+  so that every cell drives one copy of itself. Each output pair of every stage is read at its
+  crest in every cycle and compared with the spec's function of the stage's vector.
+- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
+  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
+  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
+  copies on phase 3. Its outputs are checked like the stages'.
+- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
+  (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
+  its peak. crest_high_v is the lowest level of the high rail, over every output pair of every
+  stage (and of the comparison load's DUT) and every cycle (of P and P_N, whichever holds the 1).
+  The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
+  the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
+  fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
+  its margin is the reported figure. Limit: crest_high_v >= 0.9 x A = 1.620 V.
+- swing_v: crest_high_v - crest low.
+- track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
+  falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
+  max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
+  max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
+  transient in between, at most 300 ps apart), over every output pair, stage and cycle. Limit:
+  >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_or2_1 (UNMET.md lists it when a
+  point misses).
+- energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
+  one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share
+  of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
+  periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 17), divided by the
+  16 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
+- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
+  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
+  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
+  (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
+  X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
+  it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
+  sooner; that mean is listed below (informative).
+
+## Netlist and models
+
+- tt -40 C: netlist build/pex/tt/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 27 C: netlist build/pex/tt/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 125 C: netlist build/pex/tt/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- ss -40 C: netlist build/pex/ss/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 27 C: netlist build/pex/ss/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 125 C: netlist build/pex/ss/rs_ecrl_or2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+
+## Swing against spec [swing]
+
+Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = low_margin_v (0.180 V - the highest low rail),
+track = track_margin_v.
+
+| corner | temp (C) | high (V) | low (V) | track (V) | verdict |
+|--------|---------:|---------:|--------:|----------:|---------|
+| tt | -40 | 0.1797 | 0.1801 | 0.0977 | met |
+| tt | 27 | 0.1798 | 0.1760 | 0.0967 | met |
+| tt | 125 | 0.1798 | 0.1800 | 0.0952 | met |
+| ss | -40 | 0.1795 | 0.1802 | 0.1007 | met |
+| ss | 27 | 0.1797 | 0.1799 | 0.0985 | met |
+| ss | 125 | 0.1798 | 0.1781 | 0.0967 | met |
+
+## Levels (informative)
+
+The highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold
+(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts
+of the FO1 energy.
+
+| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | -0.07 | 0.9077 | -0.0063 | 5.9953 | -0.0249 | 1.6079 |
+| tt | 27 | 3.95 | 0.9067 | -0.0304 | 5.0009 | -0.0098 | 0.7247 |
+| tt | 125 | -0.04 | 0.9053 | -0.0781 | 2.3302 | -0.0019 | 0.1760 |
+| ss | -40 | -0.18 | 0.9107 | -0.0040 | 5.3942 | -0.0054 | 2.0626 |
+| ss | 27 | 0.09 | 0.9085 | -0.0247 | 5.6732 | -0.0208 | 1.4546 |
+| ss | 125 | 1.86 | 0.9067 | -0.0832 | 3.2569 | -0.0041 | 0.4302 |
+
+Energy of the middle stage's power-clock source in each cycle of the window (fJ), under the input
+vector it holds (A, B, as bits in that order; cycles 2 to 17): the cell loses little while its
+outputs repeat and most of its energy when they change.
+
+| cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
+|------:|-------:|------:|------:|------:|------:|------:|------:|
+| 2 | 10 | 13.322 | 9.626 | 3.963 | 13.112 | 10.409 | 5.458 |
+| 3 | 00 | 12.864 | 15.445 | 5.737 | 9.669 | 14.215 | 9.065 |
+| 4 | 01 | 7.026 | 5.988 | 3.812 | 8.492 | 7.191 | 5.211 |
+| 5 | 00 | 28.049 | 16.330 | 5.781 | 24.824 | 23.826 | 9.216 |
+| 6 | 11 | 12.737 | 9.737 | 3.899 | 11.253 | 9.977 | 5.181 |
+| 7 | 10 | 0.577 | 0.678 | 0.728 | 0.593 | 0.775 | 0.833 |
+| 8 | 10 | 0.578 | 0.685 | 0.867 | 0.672 | 0.760 | 0.913 |
+| 9 | 01 | 0.960 | 1.149 | 1.263 | 0.947 | 1.217 | 1.380 |
+| 10 | 10 | 1.001 | 0.996 | 0.910 | 1.073 | 1.084 | 1.045 |
+| 11 | 11 | 0.507 | 0.600 | 0.788 | 0.596 | 0.717 | 0.845 |
+| 12 | 01 | 0.891 | 1.036 | 1.152 | 0.890 | 1.113 | 1.239 |
+| 13 | 01 | 0.874 | 0.914 | 1.073 | 0.966 | 1.016 | 1.091 |
+| 14 | 11 | 0.824 | 0.775 | 0.691 | 0.875 | 0.910 | 0.839 |
+| 15 | 11 | 0.504 | 0.576 | 0.766 | 0.624 | 0.687 | 0.812 |
+| 16 | 00 | 14.143 | 14.435 | 4.744 | 10.528 | 15.565 | 7.720 |
+| 17 | 00 | 1.078 | 1.051 | 1.087 | 1.258 | 1.265 | 1.260 |
+
 ## Layout parasitics
 
 Written by `rotary sim parasitics` (src/bench/parasitics.rs) from build/gds/rs_ecrl_or2_1.gds (its prBoundary, 235/4) and the

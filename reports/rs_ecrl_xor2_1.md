@@ -1,5 +1,128 @@
 # rs_ecrl_xor2_1: measured figures
 
+Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
+extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
+output pair of every stage agrees with the spec's function of its input vector in every cycle at
+every point below (18 cycles; the report is not written otherwise).
+
+| corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
+|--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
+| tt | -40 | 1.800 | 1.7996 | 0.1811 | 1.8007 | 0.1000 | 5.7138 | - | 3.2751 |
+| tt | 27 | 1.800 | 1.8001 | 0.1773 | 1.7974 | 0.0991 | 5.3015 | 11.4974 | 2.0602 |
+| tt | 125 | 1.800 | 1.8001 | 0.1775 | 1.7976 | 0.0962 | 4.0967 | - | 0.5834 |
+| ss | -40 | 1.800 | 1.7995 | 0.1824 | 1.8018 | 0.1139 | 6.9285 | - | 4.4321 |
+| ss | 27 | 1.800 | 1.7996 | 0.1817 | 1.8013 | 0.1046 | 6.2588 | - | 3.2303 |
+| ss | 125 | 1.800 | 1.8003 | 0.1789 | 1.7992 | 0.1005 | 5.3654 | - | 1.6151 |
+
+## Definitions
+
+- The bench: 4 copies of rs_ecrl_xor2_1 in a chain, stage k on power-clock phase k, each phase its own source
+  SIN(0.90 0.90 13560000 0 0 -90-90k) (a 73.746 ns period, 0 to 1.80 V), VPB DC 1.80 V (the clock peak).
+  Stage k+1's A pair is stage k's X pair; every other input (A, B) of every stage is an ideal
+  dual-rail signal on the phase before the stage's (P = bit * V_k-1, P_N = (1 - bit) * V_k-1 over
+  each pulse of that phase). Their data are in tests/cases/sim/rs_ecrl_xor2_1_chain.txt
+  (src/bench/stimulus.rs): the middle stage (stage 2) sees whole periods of a de Bruijn
+  sequence over its input vectors in its energy window (cycles 2 to 17, after 2 settling
+  cycles), and every stage sees every ordered pair of input vectors somewhere in the 18 cycles.
+  Every output pair (X) that drives no stage drives the A pair of a copy of the cell on the
+  next phase whose other inputs are held (B=0: the values under which each output follows A),
+  so that every cell drives one copy of itself. Each output pair of every stage is read at its
+  crest in every cycle and compared with the spec's function of the stage's vector.
+- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
+  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
+  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
+  copies on phase 3. Its outputs are checked like the stages'.
+- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
+  (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
+  its peak. crest_high_v is the lowest level of the high rail, over every output pair of every
+  stage (and of the comparison load's DUT) and every cycle (of P and P_N, whichever holds the 1).
+  The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
+  the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
+  fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
+  its margin is the reported figure. Limit: crest_high_v >= 0.9 x A = 1.620 V.
+- swing_v: crest_high_v - crest low.
+- track_margin_v: from the crest to the end of hold (the 50 % falling crossing of the phase, its SDC
+  falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
+  max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
+  max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
+  transient in between, at most 300 ps apart), over every output pair, stage and cycle. Limit:
+  >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_xor2_1 (UNMET.md lists it when a
+  point misses).
+- energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
+  one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share
+  of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
+  periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 17), divided by the
+  16 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
+- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
+  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
+  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
+  (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
+  X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
+  it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
+  sooner; that mean is listed below (informative).
+
+## Netlist and models
+
+- tt -40 C: netlist build/pex/tt/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 27 C: netlist build/pex/tt/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- tt 125 C: netlist build/pex/tt/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice()); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section tt
+- ss -40 C: netlist build/pex/ss/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 27 C: netlist build/pex/ss/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+- ss 125 C: netlist build/pex/ss/rs_ecrl_xor2_1.spice (Magic extraction with parasitic capacitance, style ngspice(hrhc)); models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, section ss
+
+## Swing against spec [swing]
+
+Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = low_margin_v (0.180 V - the highest low rail),
+track = track_margin_v.
+
+| corner | temp (C) | high (V) | low (V) | track (V) | verdict |
+|--------|---------:|---------:|--------:|----------:|---------|
+| tt | -40 | 0.1796 | 0.1811 | 0.1000 | met |
+| tt | 27 | 0.1801 | 0.1773 | 0.0991 | met |
+| tt | 125 | 0.1801 | 0.1775 | 0.0962 | met |
+| ss | -40 | 0.1795 | 0.1824 | 0.1139 | met |
+| ss | 27 | 0.1796 | 0.1817 | 0.1046 | met |
+| ss | 125 | 0.1803 | 0.1789 | 0.1005 | met |
+
+## Levels (informative)
+
+The highest low rail at the crest (in mV), the rails over every stage and cycle at the end of hold
+(the phase's 50 % falling crossing, where the phase itself is at half the amplitude), and the parts
+of the FO1 energy.
+
+| corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
+|--------|---------:|------:|------:|------:|------:|------:|------:|
+| tt | -40 | -1.11 | 0.9100 | -0.1342 | 5.7127 | 0.0011 | 2.2379 |
+| tt | 27 | 2.69 | 0.9091 | -0.1147 | 5.3091 | -0.0076 | 1.3077 |
+| tt | 125 | 2.53 | 0.9062 | -0.1632 | 4.0960 | 0.0007 | 0.4018 |
+| ss | -40 | -2.35 | 0.9245 | -0.1203 | 6.9563 | -0.0278 | 3.0380 |
+| ss | 27 | -1.68 | 0.9146 | -0.1339 | 6.2630 | -0.0042 | 2.1186 |
+| ss | 125 | 1.14 | 0.9105 | -0.1663 | 5.3619 | 0.0035 | 0.9901 |
+
+Energy of the middle stage's power-clock source in each cycle of the window (fJ), under the input
+vector it holds (A, B, as bits in that order; cycles 2 to 17): the cell loses little while its
+outputs repeat and most of its energy when they change.
+
+| cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
+|------:|-------:|------:|------:|------:|------:|------:|------:|
+| 2 | 10 | 5.606 | 4.722 | 3.730 | 7.323 | 6.245 | 4.911 |
+| 3 | 00 | 6.070 | 5.176 | 4.119 | 8.022 | 6.841 | 5.529 |
+| 4 | 01 | 15.716 | 13.950 | 8.357 | 18.798 | 16.156 | 11.968 |
+| 5 | 00 | 14.955 | 13.314 | 8.742 | 17.101 | 14.909 | 12.054 |
+| 6 | 11 | 2.940 | 2.903 | 2.658 | 3.541 | 3.501 | 3.268 |
+| 7 | 10 | 10.433 | 10.249 | 7.546 | 12.486 | 11.382 | 10.155 |
+| 8 | 10 | 0.961 | 1.172 | 1.625 | 1.135 | 1.249 | 1.574 |
+| 9 | 01 | 2.749 | 2.818 | 2.781 | 3.324 | 3.345 | 3.282 |
+| 10 | 10 | 2.836 | 3.093 | 3.008 | 3.206 | 3.348 | 3.470 |
+| 11 | 11 | 11.133 | 10.831 | 7.584 | 13.311 | 12.151 | 10.604 |
+| 12 | 01 | 5.581 | 4.689 | 3.486 | 7.506 | 6.323 | 4.885 |
+| 13 | 01 | 0.828 | 1.020 | 1.451 | 0.950 | 1.085 | 1.387 |
+| 14 | 11 | 6.216 | 5.233 | 4.064 | 8.226 | 6.980 | 5.472 |
+| 15 | 11 | 0.871 | 1.018 | 1.361 | 1.042 | 1.160 | 1.377 |
+| 16 | 00 | 3.382 | 3.446 | 3.264 | 4.051 | 4.101 | 4.029 |
+| 17 | 00 | 1.074 | 1.312 | 1.781 | 1.282 | 1.457 | 1.833 |
+
 ## Layout parasitics
 
 Written by `rotary sim parasitics` (src/bench/parasitics.rs) from build/gds/rs_ecrl_xor2_1.gds (its prBoundary, 235/4) and the
