@@ -244,6 +244,15 @@ impl ChainResult {
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
+    /// The same over the four stages alone (what the report gives: a run
+    /// without the comparison load gives the same figures).
+    pub fn stages_crest_worst(&self) -> (f64, f64) {
+        worst(&self.crest[..STAGES])
+    }
+    /// The lowest tracking margin over the four stages alone (V).
+    pub fn stages_track_worst(&self) -> f64 {
+        self.track[..STAGES].iter().flatten().flatten().copied().fold(f64::INFINITY, f64::min)
+    }
     /// The swing at the crest: the lowest high rail minus the highest low rail.
     pub fn crest_swing_v(&self) -> f64 {
         let (h, l) = self.crest_worst();
@@ -777,6 +786,90 @@ pub(crate) mod tests {
         // the samples of every checked output pair in every cycle
         let n = p.plan.cycles();
         assert_eq!(d.meas.len(), 5 * 2 * n * 5 + 3 + (p.plan.window.1 - p.plan.window.0));
+    }
+
+    /// A result of the AND2's plan whose every sample is what the function
+    /// says (1.8 V high, 0 V low), with the comparison load's copy when `fo4`.
+    fn ideal(fo4: bool) -> ChainResult {
+        let p = params("rs_ecrl_and2_1", fo4);
+        let copies = checked(fo4);
+        let n = p.plan.cycles();
+        let crest: Vec<Vec<Vec<Rails>>> = copies
+            .iter()
+            .map(|c| {
+                (0..p.plan.outputs.len())
+                    .map(|o| (0..n).map(|i| if p.table[o][p.plan.vectors[c.stage][i] as usize] { Rails { x: 1.8, x_n: 0.0 } } else { Rails { x: 0.0, x_n: 1.8 } }).collect())
+                    .collect()
+            })
+            .collect();
+        let track = crest.iter().map(|c| c.iter().map(|o| vec![0.1; o.len()]).collect()).collect();
+        ChainResult {
+            checked: copies,
+            hold: crest.clone(),
+            crest,
+            track,
+            e_pc_j: 80e-15,
+            e_fo4_pc_j: fo4.then_some(200e-15),
+            e_vpb_j: -2e-15,
+            cells_on_vpb: if fo4 { 14 } else { 5 },
+            window_cycles: 16,
+            e_pc_cycle_j: vec![],
+            edges: Ok(vec![]),
+            dir: "/nowhere".into(),
+            params: p,
+        }
+    }
+
+    #[test]
+    fn the_function_check_names_each_wrong_or_invalid_read() {
+        let good = ideal(true);
+        assert!(good.function_misses().is_empty());
+        // one rail pair flipped in stage 3, one left halfway in the comparison load's copy
+        let mut r = good.clone();
+        let x = r.crest[3][0][20];
+        r.crest[3][0][20] = Rails { x: x.x_n, x_n: x.x };
+        r.crest[4][0][7] = Rails { x: 0.9, x_n: 0.9 };
+        let m = r.function_misses();
+        assert_eq!(m.len(), 2, "{m:?}");
+        // in time order: cycle 7 first
+        assert_eq!((m[0].tag.as_str(), m[0].cycle, m[0].got), ("f2", 7, Logic::Invalid));
+        assert_eq!((m[1].tag.as_str(), m[1].output.as_str(), m[1].cycle), ("s3", "X", 20));
+        assert!(m[1].to_string().contains("s3 cycle 20: X = ") && m[1].to_string().contains("A="), "{}", m[1]);
+    }
+
+    #[test]
+    fn worst_levels_are_the_lowest_high_and_the_highest_low_in_either_place() {
+        // the low high rail and the high low rail in a stage, or in the comparison
+        // load's copy: the gate sees both, the report's stage figures the first only
+        for (copy, stage_sees) in [(1usize, true), (4usize, false)] {
+            let mut r = ideal(true);
+            r.crest[copy][0][5] = Rails { x: 1.7, x_n: 0.0 };
+            r.crest[copy][0][9] = Rails { x: 0.03, x_n: 1.8 };
+            r.track[copy][0][11] = -0.01;
+            assert_eq!(r.crest_worst(), (1.7, 0.03), "copy {copy}");
+            assert_eq!(r.track_worst(), -0.01);
+            let (h, l) = r.stages_crest_worst();
+            assert_eq!((h == 1.7, l == 0.03, r.stages_track_worst() == -0.01), (stage_sees, stage_sees, stage_sees), "copy {copy}");
+            if !stage_sees {
+                assert_eq!((h, l, r.stages_track_worst()), (1.8, 0.0, 0.1));
+            }
+        }
+        // both orders of two unequal values in one copy
+        for (a, b) in [(1.75, 1.65), (1.65, 1.75)] {
+            let mut r = ideal(false);
+            r.crest[2][0][3] = Rails { x: a, x_n: 0.0 };
+            r.crest[2][0][4] = Rails { x: 0.0, x_n: b };
+            assert_eq!(r.crest_worst().0, 1.65);
+            assert_eq!(r.stages_crest_worst().0, 1.65);
+        }
+    }
+
+    #[test]
+    fn energies_take_their_share_of_the_bias_source() {
+        let r = ideal(true);
+        assert!((r.energy_fo1_j() - (80e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
+        assert!((r.energy_fo4_j().unwrap() - (200e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
+        assert!(ideal(false).energy_fo4_j().is_none());
     }
 
     #[test]

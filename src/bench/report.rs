@@ -13,7 +13,8 @@ pub struct Figures {
     pub corner: String,
     pub temp_c: i32,
     pub amplitude_v: f64,
-    /// The lowest high rail at the crest of each stage's own phase, over every stage and cycle.
+    /// The lowest high rail at the crest of each stage's own phase, over every
+    /// output pair of the four stages and every cycle.
     pub crest_high_v: f64,
     /// ecrl_low_max_frac x A minus the highest low rail at the crest, over every
     /// stage and cycle (>= 0 meets spec [swing]). The low level itself sits
@@ -35,7 +36,7 @@ pub struct Figures {
 
 impl Figures {
     pub fn of(r: &ChainResult, sw: &crate::spec::SwingSpec) -> Result<Figures> {
-        let (crest_high_v, crest_low_v) = r.crest_worst();
+        let (crest_high_v, crest_low_v) = r.stages_crest_worst();
         let a = r.params.timing.amplitude_v;
         Ok(Figures {
             corner: r.params.models.corner.clone(),
@@ -44,7 +45,7 @@ impl Figures {
             crest_high_v,
             low_margin_v: super::check::crest_low_margin(crest_low_v, a, sw.ecrl_low_max_frac),
             swing_v: crest_high_v - crest_low_v,
-            track_margin_v: r.track_worst(),
+            track_margin_v: r.stages_track_worst(),
             energy_fo1_fj_per_cycle: r.energy_fo1_j() * 1e15,
             energy_fo4_fj_per_cycle: r.energy_fo4_j().map(|e| e * 1e15),
             pc_to_x_ns: r.pc_to_x_s()? * 1e9,
@@ -231,8 +232,10 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
     s.push_str(&format!(
         "- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase\n\
          \x20 (spec [swing], measured_at = \"{at}\"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at\n\
-         \x20 its peak. crest_high_v is the lowest level of the high rail, over every output pair of every\n\
-         \x20 stage (and of the comparison load's DUT) and every cycle (of P and P{sfx}, whichever holds the 1).\n\
+         \x20 its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four\n\
+         \x20 stages and every cycle (of P and P{sfx}, whichever holds the 1). The comparison load's copy is\n\
+         \x20 judged by the same limits (the table below) but is not in these figures, so that a run without\n\
+         \x20 it gives the same ones.\n\
          \x20 The low rail's limit is crest low <= {lf} x A = {ll} V, where crest low is the highest level of\n\
          \x20 the rail that holds the 0; low_margin_v = {ll} V - crest low. The low level sits within a\n\
          \x20 fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so\n\
@@ -242,9 +245,9 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
          \x20 falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant\n\
          \x20 max(V(P), V(P{sfx})) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
          \x20 max(V(P), V(P{sfx})) - {tf} x V(PC_k) over that interval (its two ends and every time point of the\n\
-         \x20 transient in between, at most {step} ps apart), over every output pair, stage and cycle. Limit:\n\
-         \x20 >= 0 V. The three limits are checked as the figure ecrl-swing/{cell} (UNMET.md lists it when a\n\
-         \x20 point misses).\n",
+         \x20 transient in between, at most {step} ps apart), over every output pair of the four stages and\n\
+         \x20 every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/{cell} over\n\
+         \x20 every checked copy (UNMET.md lists it when a point misses).\n",
         at = sw.measured_at,
         hf = sw.ecrl_high_min_frac,
         hl = num(sw.ecrl_high_min_frac * a, 3),
@@ -290,7 +293,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
         ));
     }
     s.push_str(&format!(
-        "\n## Swing against spec [swing]\n\nMargins in V (>= 0 is met): high = crest_high_v - {hl} V, low = low_margin_v ({ll} V - the highest low rail),\ntrack = track_margin_v.\n\n",
+        "\n## Swing against spec [swing]\n\nMargins in V (>= 0 is met) over every checked copy (the four stages, and the comparison load's copy\nwhere the run holds it): high = the lowest high rail - {hl} V, low = {ll} V - the highest low rail,\ntrack = the lowest tracking margin.\n\n",
         hl = num(sw.ecrl_high_min_frac * t.amplitude_v, 3),
         ll = num(sw.ecrl_low_max_frac * t.amplitude_v, 3),
     ));
