@@ -127,7 +127,10 @@ logic: `make cell` draws it at the pitch; `make signoff` gives it its own DRC in
 both tools, LVS against its schematic, extraction at tt and ss, the LEF checks
 and the XOR (it has no `_taps` or `_array` structures and no canary);
 `make liberty` and `make verilog-numbers` refuse it and say that its Liberty
-entry (area and pg_pins) is written with every Liberty file. A logic cell the
+entry (area and pg_pins) is written with every Liberty file; `make sim`,
+`make report` and `make parasitics` refuse it too (it has no logic and no
+signal nets; its area is its LEF SIZE), and leave it out, saying so, when no
+`CELL` is given. A logic cell the
 characterizer does not handle yet (two or more inputs, or two outputs) is
 refused by the Liberty targets with that reason. With `CELL` set, `make
 liberty` writes that cell's entries and keeps the other cells' in each file.

@@ -105,9 +105,23 @@ acct`).
 
 ## Cost
 
-CPU seconds of one run (one point), on this machine with other work running
-beside it, so the figures are upper bounds:
+CPU seconds (user), measured on this machine with other work running beside
+it (so upper bounds), with the code of commit 930b02a's parent and the same
+chain:
 
-| cell | one point | the comparison point |
-|------|----------:|---------------------:|
-| rs_ecrl_fa_1 | 138 (ss -40 C) | see below |
+| run | CPU s |
+|-----|------:|
+| `cargo test --release --test sim_chain`: every drawn logic cell at the six points, without the comparison load | 988 |
+| `rotary sim report --cell rs_ecrl_buf_1` (six points, the comparison load at tt 27 C) | 70 |
+| the same for rs_ecrl_xor2_1 | 102 |
+| the same for rs_ecrl_and2_1 | 105 |
+| the same for rs_ecrl_or2_1 | 100 |
+| the same for rs_ecrl_fa_1 | 1062 |
+| `rotary sim chain --cell rs_ecrl_fa_1 --corner ss --temp -40` (one point, 9 copies of the adder over 66 cycles) | 138 |
+| `rotary sim chain --cell rs_ecrl_fa_1 --corner tt --temp 27 --fo4` (20 copies) | 437 |
+
+The full adder is most of it: nine copies (four stages, five held loads) over
+its 66 cycles, where the buffer's run has five copies over 10. The comparison
+load adds eleven copies at tt 27 C, which is why the CI test runs without it:
+the report's FO4 energy is compared with the independent bench instead
+(tests/sim_indep.rs).
