@@ -521,6 +521,28 @@ mod tests {
     }
 
     #[test]
+    fn a_spec_that_contradicts_itself_is_refused() {
+        let good = Spec::load().unwrap();
+        good.validate().unwrap();
+        let bad = |f: &dyn Fn(&mut Spec), want: &str| {
+            let mut s = good.clone();
+            f(&mut s);
+            let e = format!("{:#}", s.validate().unwrap_err());
+            assert!(e.contains(want), "{want}: {e}");
+        };
+        bad(&|s| s.cells.push(s.cells[1].clone()), "listed twice");
+        bad(&|s| s.cells[0].kind = "latch".into(), "kind \"latch\"");
+        bad(&|s| s.cells[1].outputs.clear(), "needs inputs and outputs");
+        bad(&|s| s.cells[0].inputs.push("A".into()), "has no logic inputs or outputs");
+        bad(&|s| { s.cells[1].outputs.insert("X".into(), toml::Value::String("A & Q".into())); }, "Q is not an input");
+        // two ports exchanged against the order of the inputs and outputs
+        bad(&|s| s.cells[1].ports.as_mut().unwrap().swap(0, 1), "are not the order");
+        bad(&|s| s.macros.push(MacroEntry { name: s.cells[2].name.clone(), style: "ecrl".into(), function: "x".into() }), "the name of another");
+        bad(&|s| s.faults.push(s.faults[0].clone()), "[[fault]] spacing_cut is listed twice");
+        bad(&|s| s.energy.comparison_point.temp_c = 28, "not a CI point");
+    }
+
+    #[test]
     fn the_spec_lists_every_cell_with_its_pins() {
         let s = Spec::load().unwrap();
         let buf = s.cell("rs_ecrl_buf_1").unwrap();

@@ -605,6 +605,13 @@ mod tests {
         assert!(err.contains("p.txt") && err.contains("line"), "{err}");
         std::fs::write(&f, render(&good).replace("stage 3 B", "stage 3 Q")).unwrap();
         assert!(read_plan(&f, e, 2).is_err());
+        // a line missing, another cell's plan, no file
+        std::fs::write(&f, render(&good).replace("held B=1\n", "")).unwrap();
+        assert!(format!("{:#}", read_plan(&f, e, 2).unwrap_err()).contains("no held line"));
+        std::fs::write(&f, render(&good)).unwrap();
+        assert!(format!("{:#}", read_plan(&f, s.cell("rs_ecrl_or2_1").unwrap(), 2).unwrap_err()).contains("not rs_ecrl_or2_1"));
+        let none = dir.join("none.txt");
+        assert!(format!("{:#}", read_plan(&none, e, 2).unwrap_err()).contains("none.txt"));
         std::fs::remove_dir_all(&dir).ok();
     }
 
