@@ -8,7 +8,7 @@ every point below (66 cycles; the report is not written otherwise).
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
 | tt | -40 | 1.800 | 1.7988 | 0.1804 | 1.7992 | 0.1108 | 27.1776 | - | 4.2581 |
-| tt | 27 | 1.800 | 1.7993 | 0.1711 | 1.7905 | 0.1059 | 24.2728 | 55.4856 | 3.1045 |
+| tt | 27 | 1.800 | 1.7993 | 0.1777 | 1.7970 | 0.1059 | 24.2728 | 55.4856 | 3.1045 |
 | tt | 125 | 1.800 | 1.7998 | 0.1723 | 1.7920 | 0.1025 | 17.4922 | - | 1.6350 |
 | ss | -40 | 1.800 | 1.7980 | 0.1810 | 1.7990 | 0.1246 | 31.7680 | - | 5.5163 |
 | ss | 27 | 1.800 | 1.7985 | 0.1801 | 1.7986 | 0.1169 | 28.2300 | - | 4.3704 |
@@ -34,8 +34,10 @@ every point below (66 cycles; the report is not written otherwise).
   copies on phase 3. Its outputs are checked like the stages'.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail, over every output pair of every
-  stage (and of the comparison load's DUT) and every cycle (of P and P_N, whichever holds the 1).
+  its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four
+  stages and every cycle (of P and P_N, whichever holds the 1). The comparison load's copy is
+  judged by the same limits (the table below) but is not in these figures, so that a run without
+  it gives the same ones.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -45,9 +47,9 @@ every point below (66 cycles; the report is not written otherwise).
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
   max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
   max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
-  transient in between, at most 300 ps apart), over every output pair, stage and cycle. Limit:
-  >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_fa_1 (UNMET.md lists it when a
-  point misses).
+  transient in between, at most 300 ps apart), over every output pair of the four stages and
+  every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_fa_1 over
+  every checked copy (UNMET.md lists it when a point misses).
 - energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
   one copy of itself: the integral of v*i of the middle stage's own power-clock source plus its share
   of the bias source (the VPB source's integral divided by the 9 cells on it), over whole
@@ -73,8 +75,9 @@ every point below (66 cycles; the report is not written otherwise).
 
 ## Swing against spec [swing]
 
-Margins in V (>= 0 is met): high = crest_high_v - 1.620 V, low = low_margin_v (0.180 V - the highest low rail),
-track = track_margin_v.
+Margins in V (>= 0 is met) over every checked copy (the four stages, and the comparison load's copy
+where the run holds it): high = the lowest high rail - 1.620 V, low = 0.180 V - the highest low rail,
+track = the lowest tracking margin.
 
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
