@@ -78,6 +78,26 @@ middle stage's vectors), and a de Bruijn period needs 8.
 - pc_to_x: PC's 50 % rising crossing to the middle stage's first output's, over
   the window's cycles where that output rises from low.
 
+## The figures at the comparison point
+
+From reports/<cell>.json (`rotary sim report`, commit 0e067a5), tt 27 C, energy per
+cycle in fJ:
+
+| cell | FO1 | FO4 (the comparison load) | pc_to_x (ns) |
+|------|----:|----:|----:|
+| rs_ecrl_buf_1 | 6.816 | 12.410 | 1.375 |
+| rs_ecrl_and2_1 | 4.997 | 8.994 | 1.446 |
+| rs_ecrl_or2_1 | 4.991 | 8.603 | 1.525 |
+| rs_ecrl_xor2_1 | 5.302 | 11.497 | 2.060 |
+| rs_ecrl_fa_1 | 24.273 | 55.486 | 3.105 |
+
+The issue that asked for this bench quoted FO4 energies of the same extracted
+cells from a bench that shares no code with the project: 13.29, 9.24, 8.90,
+11.67 and 55.79 fJ. Ours are 0.5 % (the adder) to 6.6 % (the buffer) lower;
+that bench's drive and load are not known here in detail, so the difference is
+noted, not explained. Every cell at every point is in its report, with the
+swing margins and the energy of each window cycle.
+
 ## Step
 
 The runs take a largest step of 300 ps (`bench::MAX_STEP_S`), ngspice's KLU
