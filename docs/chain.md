@@ -91,7 +91,7 @@ cycle in fJ:
 | rs_ecrl_xor2_1 | 5.302 | 11.497 | 2.060 |
 | rs_ecrl_fa_1 | 24.273 | 55.486 | 3.105 |
 
-The issue that asked for this bench quoted FO4 energies of the same extracted
+Issue 15 of the project quotes FO4 energies of the same extracted
 cells from a bench that shares no code with the project: 13.29, 9.24, 8.90,
 11.67 and 55.79 fJ. Ours are 0.5 % (the adder) to 6.6 % (the buffer) lower;
 that bench's drive and load are not known here in detail, so the difference is
