@@ -102,7 +102,7 @@ fn unknown_options_and_sub_commands_name_the_valid_ones_and_start_nothing() {
     let before = files(&root);
     let cases: [(&[&str], &str); 8] = [
         // the measured case: this started the six-corner run
-        (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --kit"),
+        (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --fo4, --kit"),
         (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, parasitics, resim"),
         (&["build", "cells", "--pich", "18"], "rotary build cells: unknown option '--pich'; the valid ones: --pitch, --backend, --kit"),
         (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef, damage"),
