@@ -30,7 +30,7 @@ fn half_a_point_is_refused() {
 
 #[test]
 fn a_missing_netlist_is_named() {
-    let (ok, log) = rotary(&["sim", "chain", "--corner", "tt", "--temp", "27", "--netlist", "/nonexistent/cell.spice"]);
+    let (ok, log) = rotary(&["sim", "chain", "--cell", "rs_ecrl_buf_1", "--corner", "tt", "--temp", "27", "--netlist", "/nonexistent/cell.spice"]);
     assert!(!ok && log.contains("/nonexistent/cell.spice"), "{log}");
 }
 
@@ -39,7 +39,7 @@ fn a_netlist_without_the_cell_is_named_and_runs_nothing() {
     let dir = rotary_slice::paths::run_dir("bench", "test_cli_bad_netlist").unwrap();
     let f = dir.join("other.spice");
     std::fs::write(&f, ".subckt other A A_N X X_N PC VPB VGND\n.ends\n").unwrap();
-    let (ok, log) = rotary(&["sim", "chain", "--corner", "tt", "--temp", "27", "--netlist", f.to_str().unwrap()]);
+    let (ok, log) = rotary(&["sim", "chain", "--cell", "rs_ecrl_buf_1", "--corner", "tt", "--temp", "27", "--netlist", f.to_str().unwrap()]);
     assert!(!ok && log.contains("other.spice") && log.contains("no .subckt rs_ecrl_buf_1"), "{log}");
 }
 

@@ -114,11 +114,6 @@ pub fn run(cmd: Cmd) -> Result<()> {
     // the layout figures are the signal nets' wiring capacitances and the
     // area: the tap has no signal nets, and its area is its LEF's SIZE
     let cells: Vec<crate::spec::CellEntry> = crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect();
-    if name.is_none() {
-        for c in crate::library::drawn(&spec).into_iter().filter(|c| !cells.iter().any(|x| x.name == c.name)) {
-            println!("sim: {}: not for {what}: it is a cell of kind {} (no logic); left out", c.name, c.kind);
-        }
-    }
     let netlist_given = match &cmd {
         Cmd::Chain(o) => o.p.netlist.is_some(),
         Cmd::Resim(o) => o.p.netlist.is_some(),
@@ -126,6 +121,11 @@ pub fn run(cmd: Cmd) -> Result<()> {
     };
     if netlist_given && name.is_none() {
         bail!("rotary sim: --netlist names one cell's netlist: give --cell too");
+    }
+    if name.is_none() {
+        for c in crate::library::drawn(&spec).into_iter().filter(|c| !cells.iter().any(|x| x.name == c.name)) {
+            println!("sim: {}: not for {what}: it is a cell of kind {} (no logic); left out", c.name, c.kind);
+        }
     }
     let mut failed = Vec::new();
     for c in &cells {
