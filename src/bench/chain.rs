@@ -22,7 +22,7 @@
 
 use super::check::{self, Logic};
 use super::stimulus::{Plan, Timing, MIDDLE, STAGES};
-use crate::flow::ngspice::{self, Deck, Edge, Meas, Models};
+use crate::flow::ngspice::{self, Deck, Edge, Models};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
@@ -548,50 +548,11 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
             lines.push(format!("Btrk_{x} trk_{x} 0 V=max(v({x}),v({xn}))-{}*v(pc{})", p.track_frac, cp.phase));
         }
     }
-    let mut m = Vec::new();
-    let mut opt = Vec::new();
-    for cp in &copies {
-        for out in &plan.outputs {
-            let (x, xn) = (Circuit::node(&cp.tag, out), Circuit::node(&cp.tag, &format!("{out}{sfx}")));
-            for i in 0..n {
-                for (tag, at) in [("c", t.crest(cp.phase, i)), ("h", t.end_of_hold(cp.phase, i))] {
-                    m.push(Meas::FindAt { name: format!("{tag}_{x}_{i}"), expr: format!("v({x})"), at_s: at });
-                    m.push(Meas::FindAt { name: format!("{tag}_{x}_{i}_n"), expr: format!("v({xn})"), at_s: at });
-                }
-                // its lowest over the whole of [crest, end of hold], at every time
-                // point of the transient (at most max_step_s apart), not only at the ends
-                m.push(Meas::Min { name: format!("t_{x}_{i}"), expr: format!("v(trk_{x})"), from_s: t.crest(cp.phase, i), to_s: t.end_of_hold(cp.phase, i) });
-            }
-        }
-    }
-    // the window of the middle stage: its cycles w0..w1, trough to trough
-    let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
-    m.push(Meas::Integ { name: "e_pc".into(), expr: "v(epc)".into(), from_s: from, to_s: to });
-    if p.fo4 {
-        m.push(Meas::Integ { name: "e_pf".into(), expr: "v(epf)".into(), from_s: from, to_s: to });
-    }
-    m.push(Meas::Integ { name: "e_vpb".into(), expr: "v(evpb)".into(), from_s: from, to_s: to });
-    // each cycle of the window alone (informative: where the energy goes)
-    for i in w0..w1 {
-        m.push(Meas::Integ { name: format!("e_pc_{i}"), expr: "v(epc)".into(), from_s: t.trough(MIDDLE, i), to_s: t.trough(MIDDLE, i + 1) });
-    }
-    // the middle stage's first output in the window's cycles where it is 1
-    let x = format!("v({})", Circuit::node(&format!("s{MIDDLE}"), &out0));
-    let pc = format!("v(pc{MIDDLE})");
-    for i in rising_cycles(p) {
-        let delay = |name: String, edge: Edge, after: f64| Meas::Delay {
-            name,
-            trig: pc.clone(),
-            trig_v: a / 2.0,
-            trig_edge: edge,
-            targ: x.clone(),
-            targ_v: a / 2.0,
-            targ_edge: edge,
-            after_s: after,
-        };
-        opt.push(delay(format!("dr_{i}"), Edge::Rise, t.trough(MIDDLE, i)));
-        opt.push(delay(format!("df_{i}"), Edge::Fall, t.crest(MIDDLE, i)));
-    }
+    // Every figure is read from the waveforms, written once (wrdata) and
+    // folded in Rust (`run`): one `.meas` per sample would scan them again for
+    // each of the adder's 3,400 samples (a run of the independent bench took
+    // 159 s of CPU that way, 114 s with one write).
+    let wrdata = wave_columns(p);
     Ok(Deck {
         title: format!("chain of 4 {} at {} {} C{}", p.cell, p.models.corner, p.temp_c, if p.fo4 { ", with the comparison load" } else { "" }),
         models: p.models.clone(),
@@ -602,13 +563,46 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         // past the last end of hold of the last stage
         tran_stop_s: t.end_of_hold(STAGES - 1, n - 1) + t.period_s / 16.0,
         tran_max_step_s: p.max_step_s,
-        meas: m,
-        // a broken cell may never switch; its samples still say so
-        meas_optional: opt,
-        wrdata: vec![],
+        meas: vec![],
+        meas_optional: vec![],
+        wrdata,
         control: vec![],
         expect: vec![],
     })
+}
+
+/// The vectors a run writes, in order: for each checked copy and output, the
+/// true rail, the complement and the tracking margin; then the middle stage's
+/// phase, its first output, the power of its PC source, of the comparison
+/// load's (with `fo4`) and of the VPB source.
+fn wave_columns(p: &ChainParams) -> Vec<String> {
+    let mut v = Vec::new();
+    for cp in checked(p.fo4) {
+        for out in &p.plan.outputs {
+            let x = Circuit::node(&cp.tag, out);
+            v.push(format!("v({x})"));
+            v.push(format!("v({})", Circuit::node(&cp.tag, &format!("{out}{}", p.suffix))));
+            v.push(format!("v(trk_{x})"));
+        }
+    }
+    v.push(format!("v(pc{MIDDLE})"));
+    v.push(format!("v({})", Circuit::node(&format!("s{MIDDLE}"), &p.plan.outputs[0])));
+    v.push("v(epc)".into());
+    if p.fo4 {
+        v.push("v(epf)".into());
+    }
+    v.push("v(evpb)".into());
+    v
+}
+
+/// The lowest value of column `c` over [a, b]: at every time point of the run
+/// inside the interval (at most the largest step apart) and at its two ends.
+fn min_over(w: &ngspice::Wave, c: usize, a: f64, b: f64) -> Result<f64> {
+    let ts = &w.columns[0];
+    let lo = ts.partition_point(|&t| t <= a);
+    let hi = ts.partition_point(|&t| t < b);
+    let inner = w.columns[c][lo..hi].iter().copied().fold(f64::INFINITY, f64::min);
+    Ok(inner.min(w.at(c, a)?).min(w.at(c, b)?))
 }
 
 /// The window's cycles where the middle stage's first output is 1.
@@ -631,6 +625,10 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
     let net = prepare_netlist(&p.netlist, &p.cell, &p.ports, dir)?;
     let d = deck(p, &net)?;
     let o = ngspice::run(dir, &d)?;
+    let w = o.wave.as_ref().with_context(|| format!("{}: the run wrote no waveforms", dir.display()))?;
+    let cols = wave_columns(p);
+    // column of a vector (time is column 0)
+    let col = |name: &str| -> Result<usize> { cols.iter().position(|c| c == name).map(|i| i + 1).with_context(|| format!("no column {name}")) };
     let n = p.plan.cycles();
     let copies = checked(p.fo4);
     let (mut crest, mut hold, mut track) = (Vec::new(), Vec::new(), Vec::new());
@@ -638,17 +636,18 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         let (mut co, mut ho, mut to) = (Vec::new(), Vec::new(), Vec::new());
         for out in &p.plan.outputs {
             let x = Circuit::node(&cp.tag, out);
+            let (cx, cxn, ct) = (col(&format!("v({x})"))?, col(&format!("v({})", Circuit::node(&cp.tag, &format!("{out}{}", p.suffix))))?, col(&format!("v(trk_{x})"))?);
             let (mut cs, mut hs, mut ts) = (Vec::new(), Vec::new(), Vec::new());
             for i in 0..n {
-                let c = Rails { x: o.get(&format!("c_{x}_{i}"))?, x_n: o.get(&format!("c_{x}_{i}_n"))? };
-                let h = Rails { x: o.get(&format!("h_{x}_{i}"))?, x_n: o.get(&format!("h_{x}_{i}_n"))? };
-                // `.meas min` sees the transient's time points inside the interval
-                // only (the last may be up to one step before its end, where the
-                // margin is smallest): the two ends come from the samples there.
                 let (tc, th) = (p.timing.crest(cp.phase, i), p.timing.end_of_hold(cp.phase, i));
+                let at = |c: usize, t: f64| w.at(c, t).with_context(|| format!("{}: {} cycle {i}", dir.display(), cp.tag));
+                let c = Rails { x: at(cx, tc)?, x_n: at(cxn, tc)? };
+                let h = Rails { x: at(cx, th)?, x_n: at(cxn, th)? };
+                // the margin between the samples, at every time point; its two
+                // ends from the phase itself at the samples
                 let ends = check::track_margin(c.x, c.x_n, p.timing.v(cp.phase, tc), p.track_frac)
                     .min(check::track_margin(h.x, h.x_n, p.timing.v(cp.phase, th), p.track_frac));
-                ts.push(o.get(&format!("t_{x}_{i}"))?.min(ends));
+                ts.push(min_over(w, ct, tc, th)?.min(ends));
                 cs.push(c);
                 hs.push(h);
             }
@@ -661,13 +660,24 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         track.push(to);
     }
     let (w0, w1) = p.plan.window;
+    let t = &p.timing;
+    let integ = |name: &str, a: f64, b: f64| -> Result<f64> {
+        let c = col(name)?;
+        w.integrate(a, b, |row| row[c]).with_context(|| format!("{}: {name}", dir.display()))
+    };
+    let (from, to) = (t.trough(MIDDLE, w0), t.trough(MIDDLE, w1));
+    let (cpc, cx) = (col(&format!("v(pc{MIDDLE})"))?, col(&format!("v({})", Circuit::node(&format!("s{MIDDLE}"), &p.plan.outputs[0])))?);
+    let half = t.amplitude_v / 2.0;
+    // PC's 50 % crossing to the output's, each the first after `after` (as
+    // ngspice's trig/targ with td and rise=1 or fall=1)
+    let delay = |edge: Edge, after: f64| -> Result<f64> { Ok(w.cross(cx, half, edge, after)? - w.cross(cpc, half, edge, after)?) };
     let edges = (|| -> Result<Vec<EdgeTiming>> {
         let mut edges = Vec::new();
         for i in rising_cycles(p) {
             edges.push(EdgeTiming {
                 cycle: i,
-                pc_to_x_rise_s: o.get(&format!("dr_{i}"))?,
-                pc_to_x_fall_s: o.get(&format!("df_{i}"))?,
+                pc_to_x_rise_s: delay(Edge::Rise, t.trough(MIDDLE, i))?,
+                pc_to_x_fall_s: delay(Edge::Fall, t.crest(MIDDLE, i))?,
                 from_low: !p.table[0][p.plan.vectors[MIDDLE][i - 1] as usize],
             });
         }
@@ -680,12 +690,12 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         crest,
         hold,
         track,
-        e_pc_j: o.get("e_pc")?,
-        e_fo4_pc_j: if p.fo4 { Some(o.get("e_pf")?) } else { None },
-        e_vpb_j: o.get("e_vpb")?,
+        e_pc_j: integ("v(epc)", from, to)?,
+        e_fo4_pc_j: if p.fo4 { Some(integ("v(epf)", from, to)?) } else { None },
+        e_vpb_j: integ("v(evpb)", from, to)?,
         cells_on_vpb: cells_on_vpb(&d)?,
         window_cycles: w1 - w0,
-        e_pc_cycle_j: (w0..w1).map(|i| o.get(&format!("e_pc_{i}"))).collect::<Result<_>>()?,
+        e_pc_cycle_j: (w0..w1).map(|i| integ("v(epc)", t.trough(MIDDLE, i), t.trough(MIDDLE, i + 1))).collect::<Result<_>>()?,
         edges,
         dir: dir.to_path_buf(),
     })
@@ -745,15 +755,12 @@ pub(crate) mod tests {
         assert!(text.contains("Xl3_x s3_x s3_x_n l3_x_x l3_x_x_n pcl0 vpb 0 rs_ecrl_buf_1"));
         assert!(text.contains(".lib /k/sky130.lib.spice ss") && text.contains(".temp -40"));
         assert_eq!(cells_on_vpb(&d).unwrap(), 5);
-        // the energy window: the middle stage's troughs of cycles 2 and 10
+        // the waveforms it writes: every checked rail pair and margin, the middle
+        // stage's phase and output, the powers
+        assert_eq!(d.wrdata, ["v(s0_x)", "v(s0_x_n)", "v(trk_s0_x)", "v(s1_x)", "v(s1_x_n)", "v(trk_s1_x)", "v(s2_x)", "v(s2_x_n)", "v(trk_s2_x)", "v(s3_x)", "v(s3_x_n)", "v(trk_s3_x)", "v(pc2)", "v(s2_x)", "v(epc)", "v(evpb)"]);
+        assert!(d.meas.is_empty() && text.contains("wrdata wrdata.txt v(s0_x)"));
+        assert!(text.contains("Btrk_s2_x trk_s2_x 0 V=max(v(s2_x),v(s2_x_n))-0.9*v(pc2)"));
         let t = p.timing;
-        match d.meas.iter().find(|m| m.name() == "e_pc").unwrap() {
-            Meas::Integ { from_s, to_s, .. } => {
-                assert!((from_s - t.trough(MIDDLE, 2)).abs() < 1e-15);
-                assert!((to_s - t.trough(MIDDLE, 10)).abs() < 1e-15);
-            }
-            _ => panic!("e_pc is not an integral"),
-        }
         // the data source of stage 0 switches only at V_3's troughs
         let pwl = d.circuit.iter().find(|l| l.starts_with("Vb_i0_a ")).unwrap();
         let nums: Vec<f64> = pwl.split_once("PWL(").unwrap().1.trim_end_matches(')').split_whitespace().map(|x| x.parse().unwrap()).collect();
@@ -783,9 +790,9 @@ pub(crate) mod tests {
         }
         // 4 stages, 1 + 4 loads, the driver and its CO load, the DUT and 8 copies
         assert_eq!(cells_on_vpb(&d).unwrap(), 4 + 5 + 2 + 1 + 8);
-        // the samples of every checked output pair in every cycle
-        let n = p.plan.cycles();
-        assert_eq!(d.meas.len(), 5 * 2 * n * 5 + 3 + (p.plan.window.1 - p.plan.window.0));
+        // three columns of every checked output pair, then the phase, the output, three powers
+        assert_eq!(d.wrdata.len(), 5 * 2 * 3 + 2 + 3);
+        assert!(d.wrdata.contains(&"v(epf)".to_string()) && d.wrdata.contains(&"v(f2_co_n)".to_string()));
     }
 
     /// A result of the AND2's plan whose every sample is what the function
@@ -870,6 +877,17 @@ pub(crate) mod tests {
         assert!((r.energy_fo1_j() - (80e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
         assert!((r.energy_fo4_j().unwrap() - (200e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
         assert!(ideal(false).energy_fo4_j().is_none());
+    }
+
+    #[test]
+    fn the_least_margin_takes_every_time_point_and_both_ends() {
+        let w = ngspice::Wave { names: vec!["time".into(), "m".into()], columns: vec![vec![0.0, 1.0, 2.0, 3.0, 4.0], vec![5.0, 3.0, 4.0, 1.0, 6.0]] };
+        // inside: the time point at 3 (1.0); the ends interpolated
+        assert_eq!(min_over(&w, 1, 0.5, 3.5).unwrap(), 1.0);
+        assert_eq!(min_over(&w, 1, 1.5, 2.5).unwrap(), 2.5);
+        // an end lower than every inner point
+        assert_eq!(min_over(&w, 1, 2.0, 3.0).unwrap(), 1.0);
+        assert!(min_over(&w, 1, 3.5, 5.0).is_err());
     }
 
     #[test]
