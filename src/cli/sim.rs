@@ -284,8 +284,9 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
         Cmd::Resim(o) => {
             let cell = cell_name.clone();
             // the independent bench (src/indep) at one point: every Liberty entry
-            // type (--liberty, default the committed file) and every figure of the
-            // report (--report, default reports/<cell>.json) within spec
+            // type of the cell, when the Liberty file (--liberty, default the
+            // committed file of the point) holds it, and every figure of the report
+            // (--report, default reports/<cell>.json) within spec
             // [tolerance].independent_sim_rel; a missing file is an error
             let corner = o.p.corner.clone().unwrap_or_else(|| "tt".into());
             let temp_c: i32 = o.p.temp.unwrap_or(27);
@@ -298,19 +299,32 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
                     bail!("{}: missing; the independent bench compares this file (make liberty / make report write them)", f.display());
                 }
             }
+            let lib = crate::indep::liberty::read(&lib_path)?;
+            let in_lib = crate::indep::liberty_cells(&lib, spec).contains(&cell);
+            if !in_lib {
+                println!("sim: resim {} holds no entry of {cell}: the report alone is compared", lib_path.display());
+            }
             let netlist = match o.p.netlist.clone() {
                 Some(n) => n,
                 None => bench::ensure_pex(&cell, &corner)?,
             };
-            let m = crate::indep::measure_points(&[pt], &cell, &[netlist], 2)?.remove(0);
-            for l in crate::indep::describe(&m) {
-                println!("sim: resim {l}");
-            }
+            let target = crate::indep::Target { cell: cell.clone(), point: pt, netlist };
+            let lib_targets: Vec<crate::indep::Target> = if in_lib { vec![target.clone()] } else { vec![] };
+            let (lm, cm) = crate::indep::measure_all(&lib_targets, std::slice::from_ref(&target), crate::indep::workers())?;
             let rel = spec.tolerance.independent_sim_rel;
-            let roles = crate::indep::roles(&spec, &cell)?;
-            let mut pairs = crate::indep::compare::liberty_file_pairs(&lib_path, &cell, &roles, &m)?;
+            let mut pairs = Vec::new();
+            for m in &lm {
+                for l in crate::indep::describe(m) {
+                    println!("sim: resim {l}");
+                }
+                let roles = crate::indep::roles(spec, &cell)?;
+                pairs.extend(crate::indep::compare::liberty_pairs(&lib, &cell, &roles, m).with_context(|| format!("{}", lib_path.display()))?);
+            }
             let rep = crate::indep::compare::read_report(&rep_path)?;
-            pairs.extend(crate::indep::compare::report_pairs(&rep, &rep_path.display().to_string(), &m)?);
+            for c in &cm {
+                println!("sim: resim {}", crate::indep::describe_chain(c));
+                pairs.extend(crate::indep::compare::report_pairs(&rep, &rep_path.display().to_string(), c)?);
+            }
             for p in &pairs {
                 println!("sim: resim {}", p.line(rel));
             }

@@ -8,7 +8,7 @@
 //! `independent-sim/<cell>`, one point per entry (`tt_027C/X/cell_fall/0.5fF`),
 //! its value the relative disagreement, its limit the tolerance.
 
-use super::data::{Check, Measured, Sense};
+use super::data::{ChainMeasured, Check, Measured, Sense};
 use super::liberty::{self, Group};
 use anyhow::{bail, Context, Result};
 use std::path::Path;
@@ -103,18 +103,34 @@ pub fn liberty_pairs(lib: &Group, cell: &str, roles: &super::deck::Roles, m: &Me
     Ok(v)
 }
 
-/// The report's figures of the bench's point (reports/<cell>.json: a list of
-/// points, each with corner, temp_c and the figures by name).
-pub fn report_pairs(report: &serde_json::Value, what: &str, m: &Measured) -> Result<Vec<Pair>> {
+/// The report's figures at the replica's point (reports/<cell>.json: the
+/// cell's name and a list of points, each with corner, temp_c and the figures
+/// by name). Every figure the replica measured must be a number there; the FO4
+/// energy, which the replica measures at the comparison point only, must be
+/// null at every other point (a number there is a figure nothing checks). A
+/// report of another cell, a missing point, figure or number is an error
+/// naming the file.
+pub fn report_pairs(report: &serde_json::Value, what: &str, m: &ChainMeasured) -> Result<Vec<Pair>> {
+    if report["cell"].as_str() != Some(m.cell.as_str()) {
+        bail!("{what}: the report is of cell {}, not {}", report["cell"], m.cell);
+    }
     let pts = report["points"].as_array().with_context(|| format!("{what}: no \"points\" list"))?;
     let p = pts
         .iter()
         .find(|p| p["corner"].as_str() == Some(m.corner.as_str()) && p["temp_c"].as_i64() == Some(m.temp_c as i64))
         .with_context(|| format!("{what}: no point {} {} C", m.corner, m.temp_c))?;
+    let at = format!("{what}: point {} {} C", m.corner, m.temp_c);
     let mut v = Vec::new();
-    for (name, measured) in m.chain.named() {
-        let claimed = p[name].as_f64().with_context(|| format!("{what}: point {} {} C has no number \"{name}\"", m.corner, m.temp_c))?;
-        v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
+    for (name, measured) in m.figures.named() {
+        let got = p.get(name).with_context(|| format!("{at} has no \"{name}\""))?;
+        match measured {
+            Some(measured) => {
+                let claimed = got.as_f64().with_context(|| format!("{at}: \"{name}\" is {got}, not a number (the independent bench measured {measured:.5})"))?;
+                v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
+            }
+            None if got.is_null() => {}
+            None => bail!("{at}: \"{name}\" is {got}, but only the comparison point holds the comparison load (null elsewhere): nothing checks it"),
+        }
     }
     Ok(v)
 }
@@ -155,6 +171,23 @@ pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
         })
         .filter(|r| !r.listed.is_empty());
     crate::unmet::verdict(&f, row.as_ref())
+}
+
+/// The verdict of each cell's pairs (UNMET.md's row `independent-sim/<cell>`
+/// judges each cell apart). The error names every cell whose pairs fail,
+/// with its misses.
+pub fn verdicts(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64) -> Result<Vec<String>> {
+    let (mut ok, mut failed) = (Vec::new(), Vec::new());
+    for (cell, pairs) in by_cell {
+        match verdict(cell, pairs, rel) {
+            Ok(line) => ok.push(line),
+            Err(e) => failed.push(format!("{cell}: {e:#}\n  misses: {}", misses(pairs, rel).join("\n  "))),
+        }
+    }
+    if !failed.is_empty() {
+        bail!("the independent bench disagrees with {} of {} cells:\n{}", failed.len(), by_cell.len(), failed.join("\n"));
+    }
+    Ok(ok)
 }
 
 /// Two keys of the same corner and temperature.

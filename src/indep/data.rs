@@ -328,42 +328,77 @@ pub struct Constraint {
     pub resolution_ns: f64,
 }
 
-/// The report's figures re-measured on a chain of the bench's own.
+/// The report's figures of one cell at one point, measured again on the
+/// bench's own replica of the chain (chain.rs).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ChainFigures {
-    pub energy_fj_per_cycle: f64,
-    pub pc_to_x_ns: f64,
+    /// the lowest rail that should hold a 1 at its crest (V)
     pub crest_high_v: f64,
-    /// low_frac x A minus the highest low rail at the crest
+    /// low_frac x A minus the highest rail that should hold a 0 at its crest (V)
     pub low_margin_v: f64,
+    /// crest_high_v minus that highest low rail (V)
     pub swing_v: f64,
+    /// the least of (rail holding the 1) - track_frac x V(PC) from crest to end of hold (V)
     pub track_margin_v: f64,
+    /// the middle stage's energy per cycle, driving one held copy (fJ)
+    pub energy_fo1_fj_per_cycle: f64,
+    /// the comparison load's DUT's energy per cycle (fJ), at the comparison point only
+    pub energy_fo4_fj_per_cycle: Option<f64>,
+    /// PC 50 % rising to the middle stage's first output 50 % rising, mean over
+    /// the window's cycles where that output rises from low (ns)
+    pub pc_to_x_ns: f64,
 }
 
+/// The report's figure names (reports/<cell>.json), in its order.
+pub const REPORT_FIGURES: [&str; 7] =
+    ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle", "pc_to_x_ns"];
+
 impl ChainFigures {
-    /// (JSON name, value) of each figure.
-    pub fn named(&self) -> [(&'static str, f64); 6] {
+    /// (JSON name, value) of each figure; the FO4 energy is None where the
+    /// run holds no comparison load (the report has null there).
+    pub fn named(&self) -> [(&'static str, Option<f64>); 7] {
         [
-            ("energy_fj_per_cycle", self.energy_fj_per_cycle),
-            ("pc_to_x_ns", self.pc_to_x_ns),
-            ("crest_high_v", self.crest_high_v),
-            ("low_margin_v", self.low_margin_v),
-            ("swing_v", self.swing_v),
-            ("track_margin_v", self.track_margin_v),
+            (REPORT_FIGURES[0], Some(self.crest_high_v)),
+            (REPORT_FIGURES[1], Some(self.low_margin_v)),
+            (REPORT_FIGURES[2], Some(self.swing_v)),
+            (REPORT_FIGURES[3], Some(self.track_margin_v)),
+            (REPORT_FIGURES[4], Some(self.energy_fo1_fj_per_cycle)),
+            (REPORT_FIGURES[5], self.energy_fo4_fj_per_cycle),
+            (REPORT_FIGURES[6], Some(self.pc_to_x_ns)),
         ]
     }
 }
 
-/// Everything the bench measured at one corner and temperature.
+/// One cell's report figures at one point, with what the run cost.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ChainMeasured {
+    pub cell: String,
+    pub corner: String,
+    pub temp_c: i32,
+    pub figures: ChainFigures,
+    /// ngspice's own CPU time for the run (s), from its `rusage`
+    pub cpu_s: f64,
+    /// transient time points of the run
+    pub time_points: f64,
+}
+
+impl ChainMeasured {
+    /// The point as UNMET.md keys it: tt_027C, ss_n40C, ...
+    pub fn tag(&self) -> String {
+        format!("{}_{}", self.corner, crate::paths::temp_tag(self.temp_c))
+    }
+}
+
+/// Everything the bench measured of a Liberty cell at one corner and temperature.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
+    pub cell: String,
     pub corner: String,
     pub temp_c: i32,
     pub delays: Delays,
     pub max_cap_x: MaxCap,
     pub max_cap_x_n: MaxCap,
     pub constraints: Vec<Constraint>,
-    pub chain: ChainFigures,
     /// width x height of the cell's MACRO in the committed LEF (um^2)
     pub area_um2: f64,
 }

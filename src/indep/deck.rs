@@ -1,12 +1,12 @@
 //! The independent bench's decks: plain SPICE text with a .control section
 //! that runs the transients, measures with `meas`, and prints each result as
-//! a vector `o_<key>` (read back by run.rs). Four decks per point:
+//! a vector `o_<key>` (read back by run.rs). Three decks per point of a cell
+//! the Liberty files hold (the chain replica's deck is chain.rs):
 //!
 //! - `tables`: copies of the cell side by side, one per output load, driven by
 //!   the delay pattern: delays, transitions and pin charges;
 //! - `search`: max_capacitance, by a bracketing (Illinois) search on the load;
-//! - `constraints`: setup and hold, one bisection per experiment and load;
-//! - `chain`: four stages and a load copy, as the report defines them.
+//! - `constraints`: setup and hold, one bisection per experiment and load.
 //!
 //! Input rails are B-sources: each pulse is E(t - up) - E(t - down) with
 //! E(tau) = A/2 (1 + sin(w clamp(tau, -T/4, T/4))) (data.rs). Instants that a
@@ -392,107 +392,6 @@ pub fn constraints(p: &ConstraintPlan) -> String {
     o
 }
 
-/// The report's bench, built again from its definitions (reports/<cell>.md):
-/// stage k on phase k with a source of its own, a load copy after the last
-/// stage on phase 0, one bias source for all, the input an ideal phase-3
-/// dual-rail signal of the given bits.
-#[derive(Debug, Clone)]
-pub struct ChainPlan {
-    pub common: Common,
-    pub bits: Vec<bool>,
-    pub stages: usize,
-    pub max_step_s: f64,
-    /// the energy window of the middle stage's cycles, [from, to)
-    pub window: (usize, usize),
-    pub middle: usize,
-    pub track_frac: f64,
-    /// the low rail's limit at the crest, a fraction of the amplitude
-    pub low_frac: f64,
-    pub half_frac: f64,
-}
-
-impl ChainPlan {
-    /// Past the last stage's last end of hold.
-    pub fn stop(&self) -> f64 {
-        self.common.clock.down(self.stages - 1, self.bits.len() - 1) + self.common.clock.period_s / 16.0
-    }
-    /// Cycles of the middle stage where X rises from low: datum 1 after a 0.
-    pub fn rising_from_low(&self) -> Vec<usize> {
-        (self.window.0..self.window.1).filter(|&n| n > 0 && self.bits[n] && !self.bits[n - 1]).collect()
-    }
-}
-
-/// Results: s<k>_<n>_hi and _lo (the rails that should be high and low, at
-/// the crest of stage k's cycle n, V), s<k>_<n>_tm (the high rail minus
-/// track_frac x V(PC_k), least from crest to end of hold, V), e_pc and e_vpb
-/// (J over the window, the middle stage's PC source and the shared bias
-/// source), d_<n> (PC to X at the middle stage in cycle n, s).
-pub fn chain(p: &ChainPlan) -> String {
-    let c = &p.common;
-    let k = &c.clock;
-    let mut o = String::new();
-    c.head(&mut o, "chain");
-    let rails = Rails::of_data(k, &p.bits);
-    for s in 0..p.stages {
-        writeln!(o, "Vk{s} pc{s} 0 SIN({} {} {} 0 0 {})", e(k.amp_v / 2.0), e(k.amp_v / 2.0), e(1.0 / k.period_s), Clock::sin_phase_deg(s)).unwrap();
-    }
-    writeln!(o, "Vbias vpb 0 DC {}", e(c.vpb_v)).unwrap();
-    writeln!(o, "Bra x_in 0 V = {}", c.rail_fixed(&rails, true)).unwrap();
-    writeln!(o, "Brn xn_in 0 V = {}", c.rail_fixed(&rails, false)).unwrap();
-    let mut prev = "_in".to_string();
-    for s in 0..=p.stages {
-        // stage `stages` is the load copy, on the phase after the last stage's
-        let ph = s % 4;
-        let here = format!("{s}");
-        let pr = prev.clone();
-        writeln!(
-            o,
-            "{}",
-            c.instance(&format!("s{s}"), &|r| match r {
-                "a" => format!("x{pr}"),
-                "an" => format!("xn{pr}"),
-                "x" => format!("x{here}"),
-                "xn" => format!("xn{here}"),
-                "pc" => format!("pc{ph}"),
-                other => other.to_string(),
-            })
-        )
-        .unwrap();
-        prev = here;
-    }
-    writeln!(o, ".control\nset numdgt=12").unwrap();
-    writeln!(o, "tran 10p {} 0 {}", e(p.stop()), e(p.max_step_s)).unwrap();
-    for s in 0..p.stages {
-        writeln!(o, "let g{s} = v(x{s}) - {}*v(pc{s})\nlet gn{s} = v(xn{s}) - {}*v(pc{s})", p.track_frac, p.track_frac).unwrap();
-        for (n, &b) in p.bits.iter().enumerate() {
-            // stage s holds datum n in its cycle n (a chain of buffers)
-            let (hi, lo, g) = if b { (format!("x{s}"), format!("xn{s}"), format!("g{s}")) } else { (format!("xn{s}"), format!("x{s}"), format!("gn{s}")) };
-            let tag = format!("s{s}_{n}");
-            writeln!(o, "meas tran m_{tag}_hi find v({hi}) at={}", e(k.crest(s, n))).unwrap();
-            writeln!(o, "meas tran m_{tag}_lo find v({lo}) at={}", e(k.crest(s, n))).unwrap();
-            writeln!(o, "meas tran m_{tag}_tm min {g} from={} to={}", e(k.crest(s, n)), e(k.down(s, n))).unwrap();
-            for m in ["hi", "lo", "tm"] {
-                writeln!(o, "let o_{tag}_{m} = m_{tag}_{m}\nprint o_{tag}_{m}").unwrap();
-            }
-        }
-    }
-    // energy: what the middle stage's source and the bias source deliver, -v i
-    let m = p.middle;
-    let (from, to) = (k.trough(m, p.window.0), k.trough(m, p.window.1));
-    writeln!(o, "let pw = -v(pc{m})*i(vk{m})\nlet pb = -v(vpb)*i(vbias)").unwrap();
-    writeln!(o, "meas tran m_e_pc integ pw from={} to={}", e(from), e(to)).unwrap();
-    writeln!(o, "meas tran m_e_vpb integ pb from={} to={}", e(from), e(to)).unwrap();
-    writeln!(o, "let o_e_pc = m_e_pc\nprint o_e_pc\nlet o_e_vpb = m_e_vpb\nprint o_e_vpb").unwrap();
-    let half = p.half_frac * k.amp_v;
-    for n in p.rising_from_low() {
-        let td = k.trough(m, n);
-        writeln!(o, "meas tran m_d_{n} trig v(pc{m}) val={} rise=1 td={} targ v(x{m}) val={} rise=1 td={}", e(half), e(td), e(half), e(td)).unwrap();
-        writeln!(o, "let o_d_{n} = m_d_{n}\nprint o_d_{n}").unwrap();
-    }
-    writeln!(o, "rusage\nlet o_end = 1\nprint o_end\n.endc\n.end").unwrap();
-    o
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -576,21 +475,5 @@ mod tests {
         for m in ["", "_w", "_p", "_f", "_n"] {
             assert!(d.contains(&format!("print o_su_an_r_l1{m}\n")));
         }
-    }
-
-    #[test]
-    fn chain_deck_links_the_stages_and_measures_the_window() {
-        let bits: Vec<bool> = "0011001100101".chars().map(|c| c == '1').collect();
-        let p = ChainPlan { common: common(), bits, stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, low_frac: 0.1, half_frac: 0.5 };
-        let d = chain(&p);
-        assert!(d.contains("Xs0 xn_in x_in x0 xn0 pc0 vpb 0 c\n"), "{d}");
-        assert!(d.contains("Xs3 xn2 x2 x3 xn3 pc3 vpb 0 c\n"));
-        assert!(d.contains("Xs4 xn3 x3 x4 xn4 pc0 vpb 0 c\n"));
-        assert!(d.contains("Vk3 pc3 0 SIN(9.000000000000e-1 9.000000000000e-1 1.356000000000e7 0 0 -360)"));
-        assert_eq!(p.rising_from_low(), vec![2, 6]);
-        assert!(d.contains("print o_d_6\n") && !d.contains("o_d_3"));
-        // datum 0 in cycle 0: X_N is the high rail
-        assert!(d.contains("meas tran m_s1_0_hi find v(xn1)"));
-        assert!(d.contains("meas tran m_s1_2_tm min g1 "));
     }
 }

@@ -1,12 +1,16 @@
 //! The independent bench: every Liberty entry type and every reported figure
 //! measured again, by code that shares nothing with the characterizer
 //! (src/charz), the chain bench or the report (src/bench), or flow::ngspice.
-//! It reads only the spec, crate::paths, the kit and the files it checks.
+//! It reads only the spec, crate::paths, crate::library (which cells are
+//! drawn), the kit and the files it checks; the cells come from the spec and
+//! from the files (the Liberty files' `cell` groups), never from a list here.
 //!
 //! - data.rs: the clock, the input pulses, the setup/hold experiments and
 //!   the measured figures, written again from docs/liberty.md and the report's
 //!   definitions;
-//! - deck.rs: its own decks (.control sections with `meas`);
+//! - deck.rs: its own decks for the Liberty entries (.control sections with `meas`);
+//! - stimulus.rs: its own reader of the chain's stimulus files;
+//! - chain.rs: its own replica of the report's chain, for every drawn logic cell;
 //! - run.rs: its own ngspice runner and result reader;
 //! - liberty.rs: its own Liberty reader (no code of views::liberty);
 //! - compare.rs: the comparison within spec [tolerance].independent_sim_rel;
@@ -14,10 +18,12 @@
 //! - layout.rs: the report's layout figures (area, wiring capacitance) found
 //!   again by simulation on the extraction's C cards.
 //!
-//! At each point (corner, temperature) four runs: the delay tables (one cell
-//! copy per load), the max_capacitance search (only where the largest load
-//! breaks max_transition), the setup/hold bisections, and the report's chain.
+//! For a cell the Liberty files hold, at each point (corner, temperature):
+//! the delay tables (one cell copy per load), the max_capacitance search
+//! (only where the largest load breaks max_transition) and the setup/hold
+//! bisections. For every drawn logic cell, at each point: the chain replica.
 
+pub mod chain;
 pub mod compare;
 pub mod data;
 pub mod deck;
@@ -25,13 +31,12 @@ pub mod layout;
 pub mod liberty;
 pub mod plant;
 pub mod run;
+pub mod stimulus;
 
 use anyhow::{anyhow, bail, Context, Result};
-use data::{AtLoad, Arcs, ChainFigures, Clock, Constraint, Delays, MaxCap, Measured};
+use data::{AtLoad, Arcs, ChainMeasured, Clock, Constraint, Delays, MaxCap, Measured};
 use std::path::{Path, PathBuf};
 
-/// The cell the bench knows (its pins come from the spec's [[cell]] entry).
-pub const CELL: &str = "rs_ecrl_buf_1";
 /// The delay pattern of docs/liberty.md: one datum per cycle, cycle 0 settles;
 /// each output rises once after a low cycle and once after a high one.
 pub const DATA: [bool; 5] = [false, true, true, false, false];
@@ -40,15 +45,19 @@ pub const DATA: [bool; 5] = [false, true, true, false, false];
 pub const TABLE_LOADS_FF: [f64; 4] = [0.5, 4.0, 8.0, 20.0];
 /// Loads (fF) at which setup and hold are bisected; the larger result is kept.
 pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
-/// Largest transient steps: the delay runs and the chain resolve edges of
-/// tens of ps (cell_fall at 0.5 fF is about 70 ps); the bisections judge
-/// levels over a 18 ns interval (see docs/liberty.md "Cross-check" for what
-/// a finer step changes).
+/// Largest transient steps: the delay runs resolve edges of tens of ps
+/// (cell_fall at 0.5 fF is about 70 ps); the bisections judge levels over a
+/// 18 ns interval (see docs/liberty.md "Cross-check" for what a finer step
+/// changes).
 pub const TABLE_STEP_S: f64 = 10e-12;
 pub const CONSTRAINT_STEP_S: f64 = 50e-12;
-pub const CHAIN_STEP_S: f64 = 20e-12;
-/// ngspice's relative tolerance in every deck.
+/// ngspice's relative tolerance in every Liberty deck.
 pub const RELTOL: f64 = 1e-5;
+/// The chain replica's largest step and relative tolerance, away from the
+/// fine time points of pc_to_x (chain.rs); docs/liberty.md "Cross-check"
+/// gives what they cost and what a fine-step run changes.
+pub const CHAIN_MAX_STEP_S: f64 = 1e-9;
+pub const CHAIN_RELTOL: f64 = 1e-3;
 /// Bisections: at most this many steps after the two ends; a bisection stops
 /// earlier once its interval is within BISECT_REL of the value or
 /// BISECT_ABS_S, whichever is larger (a 5 % comparison needs no finer).
@@ -57,42 +66,22 @@ pub const BISECT_REL: f64 = 1e-3;
 pub const BISECT_ABS_S: f64 = 1e-12;
 /// Steps of the max_capacitance search (Illinois: each step one transient).
 pub const SEARCH_STEPS: u32 = 5;
-/// The report's chain: stages, the middle stage whose energy and timing are
-/// reported, and the pattern periods of its energy window.
-pub const STAGES: usize = 4;
-pub const MIDDLE: usize = 2;
-pub const WINDOW_PERIODS: usize = 2;
-/// The one-input de Bruijn pattern (every ordered pair of data once): 4 cycles.
-pub const PATTERN_LEN: usize = 4;
 
 pub use crate::spec::Point;
 
-/// The chain's input bits (the file the report names), read here.
-pub fn bits_file() -> PathBuf {
-    crate::paths::root().join("tests").join("cases").join("sim").join("chain_bits.txt")
+/// ngspice runs at a time: $ROTARY_NGSPICE_JOBS, 2 when unset (the machine is shared).
+pub fn workers() -> usize {
+    std::env::var("ROTARY_NGSPICE_JOBS").ok().and_then(|s| s.parse().ok()).filter(|&n: &usize| n > 0).unwrap_or(2)
 }
 
-/// `#` comment lines, then 0/1 characters.
-pub fn read_bits(path: &Path) -> Result<Vec<bool>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read the bits", path.display()))?;
-    let mut v = Vec::new();
-    for (i, l) in text.lines().enumerate() {
-        let l = l.trim();
-        if l.starts_with('#') {
-            continue;
-        }
-        for ch in l.chars().filter(|c| !c.is_whitespace()) {
-            match ch {
-                '0' => v.push(false),
-                '1' => v.push(true),
-                _ => bail!("{}: line {}: '{ch}' is not a bit", path.display(), i + 1),
-            }
-        }
-    }
-    if v.is_empty() {
-        bail!("{}: holds no bits", path.display());
-    }
-    Ok(v)
+/// The logic cells a Liberty file holds (its `cell` groups that the spec lists
+/// as logic cells; the tap's entry has no logic to simulate), in its order.
+pub fn liberty_cells(lib: &liberty::Group, spec: &crate::spec::Spec) -> Vec<String> {
+    lib.children("cell")
+        .filter_map(|c| c.args.first())
+        .filter(|n| spec.cell(n).is_some_and(|e| e.is_logic()))
+        .cloned()
+        .collect()
 }
 
 /// The cell's pin roles from the spec: its one input and output and their
@@ -117,8 +106,10 @@ pub fn roles(spec: &crate::spec::Spec, cell: &str) -> Result<deck::Roles> {
 }
 
 /// Reads the cell's netlist, checks it, and writes the copy the decks include
-/// into `dir` (as cell.spice, without an `.end` card). Returns its pins in order.
-pub fn prepare_netlist(netlist: &Path, cell: &str, roles: &deck::Roles, rc_style: &str, dir: &Path) -> Result<Vec<String>> {
+/// into `dir` (as cell.spice, without an `.end` card). Its .subckt must have
+/// exactly the pins `want` (in any order: the decks connect by name). Returns
+/// its pins in order.
+pub fn prepare_netlist(netlist: &Path, cell: &str, want: &[String], rc_style: &str, dir: &Path) -> Result<Vec<String>> {
     let what = netlist.display();
     let text = std::fs::read_to_string(netlist).with_context(|| format!("{what}: cannot read the cell netlist"))?;
     // an extraction names its Magic style in its header: it must be the corner's
@@ -146,8 +137,7 @@ pub fn prepare_netlist(netlist: &Path, cell: &str, roles: &deck::Roles, rc_style
         }
     }
     pins.retain(|p| !p.contains('='));
-    let r = roles;
-    let mut want = vec![&r.a, &r.a_n, &r.x, &r.x_n, &r.pc, &r.vpb, &r.gnd];
+    let mut want: Vec<&String> = want.iter().collect();
     let mut got: Vec<&String> = pins.iter().collect();
     want.sort();
     got.sort();
@@ -157,6 +147,11 @@ pub fn prepare_netlist(netlist: &Path, cell: &str, roles: &deck::Roles, rc_style
     let kept: Vec<&str> = lines.iter().copied().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).collect();
     std::fs::write(dir.join("cell.spice"), kept.join("\n") + "\n").with_context(|| format!("{}: cannot write", dir.display()))?;
     Ok(pins)
+}
+
+/// The pins of a one-input cell's roles (what the Liberty decks connect).
+pub fn role_pins(r: &deck::Roles) -> Vec<String> {
+    [&r.a, &r.a_n, &r.x, &r.x_n, &r.pc, &r.vpb, &r.gnd].into_iter().cloned().collect()
 }
 
 /// width x height of `cell`'s MACRO in a LEF text (SIZE w BY h).
@@ -177,15 +172,16 @@ pub fn lef_area(text: &str, cell: &str, what: &str) -> Result<f64> {
     bail!("{what}: no MACRO {cell} with a SIZE")
 }
 
-/// Where a point's runs go: build/runs/indep/<tag>/<run>.
-fn run_folder(tag: &str, run: &str) -> Result<PathBuf> {
-    Ok(crate::paths::run_dir("indep", &format!("{tag}/{run}"))?)
+/// Where a cell's runs at a point go: build/runs/indep/<cell>_<tag>/<run>
+/// (one folder per run, emptied first).
+fn run_folder(cell: &str, tag: &str, run: &str) -> Result<PathBuf> {
+    Ok(crate::paths::run_dir("indep", &format!("{cell}_{tag}/{run}"))?)
 }
 
 /// The shared part of a point's decks, with the netlist copied into `dir`.
 fn common(p: &Point, cell: &str, netlist: &Path, dir: &Path, spec: &crate::spec::Spec, kit: &crate::kit::Kit) -> Result<deck::Common> {
     let roles = roles(spec, cell)?;
-    let pins = prepare_netlist(netlist, cell, &roles, spec.rc_style(&p.corner)?, dir)?;
+    let pins = prepare_netlist(netlist, cell, &role_pins(&roles), spec.rc_style(&p.corner)?, dir)?;
     let models = kit.spice_lib();
     if !models.is_file() {
         bail!("{}: the kit's model library is missing", models.display());
@@ -300,20 +296,10 @@ pub fn max_cap_start(d: &Delays, x: bool, limit_ns: f64, max_load_ff: f64) -> Re
     Ok(Err(deck::Bracket { pass_ff: p.load_ff, f_pass: f(p), fail_ff: q.load_ff, f_fail: f(q) }))
 }
 
-/// Measures everything at one point on `netlist`, in build/runs/indep/<tag>/.
-/// `cell` must be the spec's one-input cell the bench knows.
-pub fn measure(p: &Point, cell: &str, netlist: &Path) -> Result<Measured> {
-    let spec = crate::spec::Spec::load()?;
-    let tables = measure_tables(p, cell, netlist, &spec)?;
-    let constraints = measure_constraints(p, cell, netlist, &spec)?;
-    let chain = measure_chain(p, cell, netlist, &spec)?;
-    assemble(p, cell, tables, constraints, chain)
-}
-
 /// The delay figures and both outputs' max_capacitance.
 pub fn measure_tables(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<(Delays, MaxCap, MaxCap)> {
     let kit = crate::kit::Kit::from_env()?;
-    let dir = run_folder(&p.tag(), "tables")?;
+    let dir = run_folder(cell, &p.tag(), "tables")?;
     let plan = deck::TablePlan {
         common: common(p, cell, netlist, &dir, spec, &kit)?,
         data: DATA.to_vec(),
@@ -334,7 +320,7 @@ pub fn measure_tables(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec:
         }
     }
     if !searches.is_empty() {
-        let dir = run_folder(&p.tag(), "search")?;
+        let dir = run_folder(cell, &p.tag(), "search")?;
         let mut table = plan.clone();
         table.common = common(p, cell, netlist, &dir, spec, &kit)?;
         let sp = deck::SearchPlan { table, limit_ns: limit, searches: searches.clone(), steps: SEARCH_STEPS };
@@ -352,7 +338,7 @@ pub fn measure_tables(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec:
 /// The eight setup and hold constraints (ns), each the larger over the loads.
 pub fn measure_constraints(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<Vec<Constraint>> {
     let kit = crate::kit::Kit::from_env()?;
-    let dir = run_folder(&p.tag(), "constraints")?;
+    let dir = run_folder(cell, &p.tag(), "constraints")?;
     let c = common(p, cell, netlist, &dir, spec, &kit)?;
     let plan = deck::ConstraintPlan {
         experiments: data::experiments(&c.clock),
@@ -398,68 +384,71 @@ pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result
     Ok(out)
 }
 
-/// The report's figures on the bench's own chain.
-pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<ChainFigures> {
+/// The report's figures of `cell` at `p` on the bench's own replica of the
+/// chain (chain.rs), with the comparison load at spec [energy].comparison_point.
+pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<ChainMeasured> {
+    let dir = run_folder(cell, &p.tag(), "chain")?;
+    let pl = chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL)?;
+    let r = run::ngspice(&dir, &chain::deck(&pl)?)?;
+    let figures = chain::fold(&r, &pl)?;
+    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu_s()?, time_points: r.time_points()? })
+}
+
+/// The replica's plan of `cell` at `p` with the stimulus file `stim_file`,
+/// its netlist copied into `dir`.
+#[allow(clippy::too_many_arguments)]
+pub fn chain_plan(p: &Point, cell: &str, netlist: &Path, stim_file: &Path, spec: &crate::spec::Spec, dir: &Path, max_step_s: f64, reltol: f64) -> Result<chain::ChainPlan> {
+    let entry = spec.cell(cell).with_context(|| format!("{}: the spec lists no cell {cell}", crate::paths::spec().display()))?;
+    let pins = chain::CellPins::of_spec(spec, cell)?;
+    let stim = stimulus::read(stim_file, entry, spec.energy.settle_cycles as usize)?;
     let kit = crate::kit::Kit::from_env()?;
-    let dir = run_folder(&p.tag(), "chain")?;
-    let bits = read_bits(&bits_file())?;
-    let w0 = spec.energy.settle_cycles as usize;
-    let plan = deck::ChainPlan {
-        common: common(p, cell, netlist, &dir, spec, &kit)?,
-        window: (w0, w0 + WINDOW_PERIODS * PATTERN_LEN),
-        bits,
-        stages: STAGES,
-        max_step_s: CHAIN_STEP_S,
-        middle: MIDDLE,
+    let want: Vec<String> = pins.roles().into_iter().map(|x| x.0).collect();
+    let pin_order = prepare_netlist(netlist, cell, &want, spec.rc_style(&p.corner)?, dir)?;
+    let mut expect = Vec::new();
+    for k in 0..stimulus::STAGES {
+        let mut per_out = Vec::new();
+        for q in &pins.outputs {
+            per_out.push((0..stim.cycles()).map(|n| entry.eval(q, &stim.vector(k, n))).collect::<Result<Vec<bool>>>()?);
+        }
+        expect.push(per_out);
+    }
+    let models = kit.spice_lib();
+    if !models.is_file() {
+        bail!("{}: the kit's model library is missing", models.display());
+    }
+    let fo4 = *p == spec.comparison_point();
+    Ok(chain::ChainPlan {
+        title: format!("independent bench: chain replica of {cell} at {} {} C{}", p.corner, p.temp_c, if fo4 { ", with the comparison load" } else { "" }),
+        models,
+        corner: p.corner.clone(),
+        temp_c: p.temp_c,
+        netlist_file: "cell.spice".into(),
+        pin_order,
+        pins,
+        stim,
+        expect,
+        clock: Clock::of_spec(spec),
+        vpb_v: spec.power_clock.well_bias_v,
+        fo4,
+        max_step_s,
+        reltol,
         track_frac: spec.swing.ecrl_track_frac,
         low_frac: spec.swing.ecrl_low_max_frac,
         half_frac: spec.liberty.delay_threshold_pct / 100.0,
-    };
-    if plan.bits.len() < plan.window.1 + 1 {
-        bail!("{}: {} bits, the chain needs at least {}", bits_file().display(), plan.bits.len(), plan.window.1 + 1);
-    }
-    let r = run::ngspice(&dir, &deck::chain(&plan))?;
-    fold_chain(&r, &plan)
-}
-
-pub fn fold_chain(r: &run::Results, p: &deck::ChainPlan) -> Result<ChainFigures> {
-    let (mut hi, mut lo, mut tm) = (f64::INFINITY, f64::NEG_INFINITY, f64::INFINITY);
-    for s in 0..p.stages {
-        for n in 0..p.bits.len() {
-            hi = hi.min(r.get(&format!("s{s}_{n}_hi"))?);
-            lo = lo.max(r.get(&format!("s{s}_{n}_lo"))?);
-            tm = tm.min(r.get(&format!("s{s}_{n}_tm"))?);
-        }
-    }
-    let cycles = (p.window.1 - p.window.0) as f64;
-    // the bias source feeds every cell of the chain and the load copy
-    let cells = (p.stages + 1) as f64;
-    let energy = (r.get("e_pc")? + r.get("e_vpb")? / cells) / cycles;
-    let ds: Vec<f64> = p.rising_from_low().iter().map(|n| r.get(&format!("d_{n}"))).collect::<Result<_>>()?;
-    if ds.is_empty() {
-        bail!("{}: the energy window has no cycle where X rises from low", r.log);
-    }
-    Ok(ChainFigures {
-        energy_fj_per_cycle: energy * 1e15,
-        pc_to_x_ns: ds.iter().sum::<f64>() / ds.len() as f64 * 1e9,
-        crest_high_v: hi,
-        low_margin_v: p.low_frac * p.common.clock.amp_v - lo,
-        swing_v: hi - lo,
-        track_margin_v: tm,
     })
 }
 
-fn assemble(p: &Point, cell: &str, t: (Delays, MaxCap, MaxCap), constraints: Vec<Constraint>, chain: ChainFigures) -> Result<Measured> {
+fn assemble(p: &Point, cell: &str, t: (Delays, MaxCap, MaxCap), constraints: Vec<Constraint>) -> Result<Measured> {
     let lef = crate::paths::lef();
     let text = std::fs::read_to_string(&lef).with_context(|| format!("{}: cannot read the LEF", lef.display()))?;
     let area_um2 = lef_area(&text, cell, &lef.display().to_string())?;
-    Ok(Measured { corner: p.corner.clone(), temp_c: p.temp_c, delays: t.0, max_cap_x: t.1, max_cap_x_n: t.2, constraints, chain, area_um2 })
+    Ok(Measured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, delays: t.0, max_cap_x: t.1, max_cap_x_n: t.2, constraints, area_um2 })
 }
 
-/// The bench's own figures, a line each (what `rotary sim resim` prints first).
+/// The bench's own Liberty figures, a line each (what `rotary sim resim` prints first).
 pub fn describe(m: &Measured) -> Vec<String> {
     let mut v = Vec::new();
-    let at = format!("{} {} C", m.corner, m.temp_c);
+    let at = format!("{} {} {} C", m.cell, m.corner, m.temp_c);
     for l in &m.delays.loads {
         for (pin, a) in [("X", &l.x), ("X_N", &l.x_n)] {
             v.push(format!(
@@ -479,74 +468,105 @@ pub fn describe(m: &Measured) -> Vec<String> {
         v.push(format!("{at} {} {} {}: {:.4} ns (bisection interval {:.2} ps)", c.pin, c.check.timing_type(), c.sense.constraint(), c.ns, c.resolution_ns * 1e3));
     }
     v.push(format!("{at} area {:.4} um^2", m.area_um2));
-    for (n, x) in m.chain.named() {
-        v.push(format!("{at} chain {n} {x:.5}"));
-    }
     v
 }
 
-/// Measures every point on its netlist, at most `workers` ngspice at a time (each point is
-/// three jobs: tables and search, constraints, chain). Prints a line per job.
-pub fn measure_points(points: &[Point], cell: &str, netlists: &[PathBuf], workers: usize) -> Result<Vec<Measured>> {
+/// The replica's figures of one cell at one point, and what the run cost.
+pub fn describe_chain(c: &ChainMeasured) -> String {
+    let f = &c.figures;
+    format!(
+        "{} {} {} C chain: crest_high_v {:.5}, low_margin_v {:.5}, swing_v {:.5}, track_margin_v {:.5}, energy_fo1 {:.4} fJ/cycle, energy_fo4 {}, pc_to_x {:.4} ns ({:.1} s of ngspice CPU, {:.0} time points)",
+        c.cell,
+        c.corner,
+        c.temp_c,
+        f.crest_high_v,
+        f.low_margin_v,
+        f.swing_v,
+        f.track_margin_v,
+        f.energy_fo1_fj_per_cycle,
+        f.energy_fo4_fj_per_cycle.map(|x| format!("{x:.4} fJ/cycle")).unwrap_or_else(|| "-".into()),
+        f.pc_to_x_ns,
+        c.cpu_s,
+        c.time_points
+    )
+}
+
+/// One cell at one point on its netlist.
+#[derive(Debug, Clone)]
+pub struct Target {
+    pub cell: String,
+    pub point: Point,
+    pub netlist: PathBuf,
+}
+
+/// Measures the Liberty entries of `liberty` (each a cell the Liberty file of
+/// its point holds) and the report figures of `chains`, at most `workers`
+/// ngspice at a time (a Liberty target is two jobs: the tables with their
+/// search, and the bisections; a chain is one). Prints a line per job. Every
+/// job runs; the error, if any, names every failed one.
+pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Result<(Vec<Measured>, Vec<ChainMeasured>)> {
     let spec = crate::spec::Spec::load()?;
-    if netlists.len() != points.len() {
-        bail!("{} points but {} netlists", points.len(), netlists.len());
-    }
     enum Out {
         T(Result<(Delays, MaxCap, MaxCap)>),
         C(Result<Vec<Constraint>>),
-        H(Result<ChainFigures>),
+        H(Result<ChainMeasured>),
     }
-    // the longest first: bisections, then tables (with a search), then chains
+    // the longest first: bisections, chains, then tables (with a search)
     let mut jobs: Vec<(usize, u8)> = Vec::new();
-    for kind in [1u8, 0, 2] {
-        for i in 0..points.len() {
-            jobs.push((i, kind));
-        }
-    }
+    jobs.extend((0..liberty.len()).map(|i| (i, 1u8)));
+    jobs.extend((0..chains.len()).map(|i| (i, 2u8)));
+    jobs.extend((0..liberty.len()).map(|i| (i, 0u8)));
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let outs: std::sync::Mutex<Vec<(usize, Out)>> = std::sync::Mutex::new(Vec::new());
+    let outs: std::sync::Mutex<Vec<Option<Out>>> = std::sync::Mutex::new((0..jobs.len()).map(|_| None).collect());
     std::thread::scope(|s| {
         for _ in 0..workers.max(1) {
             s.spawn(|| loop {
                 let j = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some(&(i, kind)) = jobs.get(j) else { break };
-                let p = &points[i];
-                let net = &netlists[i];
+                let t = if kind == 2 { &chains[i] } else { &liberty[i] };
                 let name = ["tables", "constraints", "chain"][kind as usize];
-                println!("indep: {} {}C {name} ({} of {})", p.corner, p.temp_c, j + 1, jobs.len());
+                println!("indep: {} {} {}C {name} ({} of {})", t.cell, t.point.corner, t.point.temp_c, j + 1, jobs.len());
                 let o = match kind {
-                    0 => Out::T(measure_tables(p, cell, net, &spec)),
-                    1 => Out::C(measure_constraints(p, cell, net, &spec)),
-                    _ => Out::H(measure_chain(p, cell, net, &spec)),
+                    0 => Out::T(measure_tables(&t.point, &t.cell, &t.netlist, &spec)),
+                    1 => Out::C(measure_constraints(&t.point, &t.cell, &t.netlist, &spec)),
+                    _ => Out::H(measure_chain(&t.point, &t.cell, &t.netlist, &spec)),
                 };
-                outs.lock().unwrap().push((i, o));
+                outs.lock().unwrap()[j] = Some(o);
             });
         }
     });
-    let mut outs = outs.into_inner().unwrap();
-    let mut res = Vec::new();
-    for (i, p) in points.iter().enumerate() {
-        let (mut t, mut c, mut h) = (None, None, None);
-        for (_, o) in outs.iter_mut().filter(|(j, _)| *j == i) {
-            match std::mem::replace(o, Out::C(Err(anyhow!("taken")))) {
-                Out::T(x) => t = Some(x),
-                Out::C(x) => c = Some(x),
-                Out::H(x) => h = Some(x),
-            }
+    let outs = outs.into_inner().unwrap();
+    let mut failed = Vec::new();
+    let at = |t: &Target, e: anyhow::Error| format!("{} at {} {} C: {e:#}", t.cell, t.point.corner, t.point.temp_c);
+    let mut tables: Vec<Option<(Delays, MaxCap, MaxCap)>> = (0..liberty.len()).map(|_| None).collect();
+    let mut cons: Vec<Option<Vec<Constraint>>> = (0..liberty.len()).map(|_| None).collect();
+    let mut runs: Vec<Option<ChainMeasured>> = (0..chains.len()).map(|_| None).collect();
+    for ((i, _), o) in jobs.iter().zip(outs) {
+        match o {
+            Some(Out::T(Ok(x))) => tables[*i] = Some(x),
+            Some(Out::C(Ok(x))) => cons[*i] = Some(x),
+            Some(Out::H(Ok(x))) => runs[*i] = Some(x),
+            Some(Out::T(Err(e))) | Some(Out::C(Err(e))) => failed.push(at(&liberty[*i], e)),
+            Some(Out::H(Err(e))) => failed.push(at(&chains[*i], e)),
+            None => failed.push(format!("job {i} did not run")),
         }
-        let at = |e: anyhow::Error| e.context(format!("independent bench at {} {} C", p.corner, p.temp_c));
-        let t = t.context("no tables run")?.map_err(at)?;
-        let c = c.context("no constraints run")?.map_err(at)?;
-        let h = h.context("no chain run")?.map_err(at)?;
-        res.push(assemble(p, cell, t, c, h)?);
     }
-    Ok(res)
+    if !failed.is_empty() {
+        bail!("the independent bench failed {} of {} runs:\n{}", failed.len(), jobs.len(), failed.join("\n"));
+    }
+    let mut lib = Vec::new();
+    for (i, t) in liberty.iter().enumerate() {
+        let (tb, c) = (tables[i].take().ok_or_else(|| anyhow!("no tables run"))?, cons[i].take().ok_or_else(|| anyhow!("no constraints run"))?);
+        lib.push(assemble(&t.point, &t.cell, tb, c)?);
+    }
+    Ok((lib, runs.into_iter().map(|r| r.ok_or_else(|| anyhow!("no chain run"))).collect::<Result<_>>()?))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const CELL: &str = "rs_ecrl_buf_1";
 
     fn roles() -> deck::Roles {
         super::roles(&crate::spec::Spec::load().unwrap(), CELL).unwrap()
@@ -561,6 +581,13 @@ mod tests {
     }
 
     #[test]
+    fn the_liberty_cells_are_the_files_logic_cells() {
+        let spec = crate::spec::Spec::load().unwrap();
+        let lib = liberty::parse("library (l) { cell (rs_tap_1) { area : 1; } cell (rs_ecrl_buf_1) { area : 2; } cell (rs_ecrl_xor2_1) { area : 3; } cell (nothing) { } }").unwrap();
+        assert_eq!(liberty_cells(&lib, &spec), ["rs_ecrl_buf_1", "rs_ecrl_xor2_1"]);
+    }
+
+    #[test]
     fn netlist_is_checked_and_copied_without_its_end() {
         let dir = std::env::temp_dir().join(format!("rotary-indep-net-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
@@ -568,17 +595,17 @@ mod tests {
         let good = "* c extracted by Magic from c.gds with style ngspice(), capacitance only\n\
                     .subckt rs_ecrl_buf_1 A A_N X\n+ X_N PC VPB VGND\nX0 a b c d e\n.ends\n.end\n";
         std::fs::write(&f, good).unwrap();
-        let pins = prepare_netlist(&f, CELL, &roles(), "ngspice()", &dir).unwrap();
+        let pins = prepare_netlist(&f, CELL, &role_pins(&roles()), "ngspice()", &dir).unwrap();
         assert_eq!(pins, ["A", "A_N", "X", "X_N", "PC", "VPB", "VGND"]);
         let copy = std::fs::read_to_string(dir.join("cell.spice")).unwrap();
         assert!(copy.contains(".ends") && !copy.lines().any(|l| l.trim() == ".end"));
         // the wrong style, a missing pin, no such subckt: errors naming the file
-        let e = prepare_netlist(&f, CELL, &roles(), "ngspice(hrhc)", &dir).unwrap_err();
+        let e = prepare_netlist(&f, CELL, &role_pins(&roles()), "ngspice(hrhc)", &dir).unwrap_err();
         assert!(format!("{e:#}").contains("in.spice") && format!("{e:#}").contains("hrhc"), "{e:#}");
         std::fs::write(&f, ".subckt rs_ecrl_buf_1 A A_N X PC VPB VGND\n.ends\n").unwrap();
-        assert!(format!("{:#}", prepare_netlist(&f, CELL, &roles(), "x", &dir).unwrap_err()).contains("needs exactly"));
+        assert!(format!("{:#}", prepare_netlist(&f, CELL, &role_pins(&roles()), "x", &dir).unwrap_err()).contains("needs exactly"));
         std::fs::write(&f, ".subckt other A\n.ends\n").unwrap();
-        assert!(format!("{:#}", prepare_netlist(&f, CELL, &roles(), "x", &dir).unwrap_err()).contains("no .subckt rs_ecrl_buf_1"));
+        assert!(format!("{:#}", prepare_netlist(&f, CELL, &role_pins(&roles()), "x", &dir).unwrap_err()).contains("no .subckt rs_ecrl_buf_1"));
         std::fs::remove_dir_all(&dir).ok();
     }
 
@@ -589,22 +616,8 @@ mod tests {
         assert!(lef_area("MACRO rs_ecrl_buf_1\nEND rs_ecrl_buf_1\n", CELL, "f.lef").unwrap_err().to_string().contains("f.lef"));
     }
 
-    #[test]
-    fn bits_are_read_and_bad_ones_named() {
-        let dir = std::env::temp_dir().join(format!("rotary-indep-bits-{}", std::process::id()));
-        std::fs::create_dir_all(&dir).unwrap();
-        let f = dir.join("b.txt");
-        std::fs::write(&f, "# c\n0011 01\n").unwrap();
-        assert_eq!(read_bits(&f).unwrap(), [false, false, true, true, false, true]);
-        std::fs::write(&f, "# c\n0012\n").unwrap();
-        assert!(format!("{:#}", read_bits(&f).unwrap_err()).contains("line 2"));
-        std::fs::remove_dir_all(&dir).ok();
-        // the committed file: settling, the window and more
-        assert!(read_bits(&bits_file()).unwrap().len() > 10);
-    }
-
     fn results(v: &[(String, f64)]) -> run::Results {
-        run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into() }
+        run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into(), usage: vec![] }
     }
 
     #[test]
@@ -692,33 +705,6 @@ mod tests {
         bad.iter_mut().find(|(k, _)| k == "ho_an_f_l1_f").unwrap().1 = 1.0;
         let e = format!("{:#}", fold_constraints(&results(&bad), &plan).unwrap_err());
         assert!(e.contains("A_N hold_rising fall_constraint at 20 fF is not bracketed"), "{e}");
-    }
-
-    #[test]
-    fn chain_figures_from_its_samples() {
-        let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
-        let bits: Vec<bool> = "0011001100".chars().map(|b| b == '1').collect();
-        let common = test_common("chain", c);
-        let p = deck::ChainPlan { common, bits: bits.clone(), stages: 4, max_step_s: 20e-12, window: (2, 10), middle: 2, track_frac: 0.9, low_frac: 0.1, half_frac: 0.5 };
-        let mut v = Vec::new();
-        for s in 0..4 {
-            for n in 0..bits.len() {
-                v.push((format!("s{s}_{n}_hi"), 1.8 - 0.001 * (s + n) as f64 / 10.0));
-                v.push((format!("s{s}_{n}_lo"), 0.0001 * s as f64));
-                v.push((format!("s{s}_{n}_tm"), 0.1 - 0.001 * n as f64));
-            }
-        }
-        v.push(("e_pc".into(), 80e-15));
-        v.push(("e_vpb".into(), -1e-15));
-        v.push(("d_2".into(), 1.5e-9));
-        v.push(("d_6".into(), 1.6e-9));
-        let f = fold_chain(&results(&v), &p).unwrap();
-        assert!((f.crest_high_v - (1.8 - 0.0012)).abs() < 1e-12);
-        assert!((f.low_margin_v - (0.18 - 0.0003)).abs() < 1e-12 && (f.swing_v - (f.crest_high_v - 0.0003)).abs() < 1e-15);
-        assert!((f.track_margin_v - 0.091).abs() < 1e-12);
-        // a fifth of the bias source: (80 - 1/5) fJ over 8 cycles
-        assert!((f.energy_fj_per_cycle - 79.8 / 8.0).abs() < 1e-9);
-        assert!((f.pc_to_x_ns - 1.55).abs() < 1e-9);
     }
 
     fn delays(f20: f64) -> Delays {

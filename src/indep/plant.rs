@@ -143,6 +143,68 @@ pub fn scale_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, n
     Ok(())
 }
 
+fn report_point<'a>(report: &'a mut serde_json::Value, corner: &str, temp_c: i32) -> Result<&'a mut serde_json::Value> {
+    report["points"]
+        .as_array_mut()
+        .context("no points")?
+        .iter_mut()
+        .find(|p| p["corner"].as_str() == Some(corner) && p["temp_c"].as_i64() == Some(temp_c as i64))
+        .with_context(|| format!("no point {corner} {temp_c}"))
+}
+
+/// Two report figures at one point exchanged (e.g. the FO1 and FO4 energies).
+pub fn swap_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, a: &str, b: &str) -> Result<()> {
+    let p = report_point(report, corner, temp_c)?;
+    let va = p.get(a).with_context(|| format!("no figure {a}"))?.clone();
+    let vb = p.get(b).with_context(|| format!("no figure {b}"))?.clone();
+    p[a] = vb;
+    p[b] = va;
+    Ok(())
+}
+
+/// A report figure at one point written as null (a writer that left it out).
+pub fn null_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, name: &str) -> Result<()> {
+    let p = report_point(report, corner, temp_c)?;
+    p.get(name).with_context(|| format!("no figure {name}"))?;
+    p[name] = serde_json::Value::Null;
+    Ok(())
+}
+
+/// A report figure at one point removed.
+pub fn remove_report(report: &mut serde_json::Value, corner: &str, temp_c: i32, name: &str) -> Result<()> {
+    let p = report_point(report, corner, temp_c)?;
+    p.as_object_mut().context("a point is not an object")?.remove(name).with_context(|| format!("no figure {name}"))?;
+    Ok(())
+}
+
+/// The first line of every planted file the tests write.
+pub const PLANTED: &str = "# DELIBERATE TEST BUG: a planted copy that the independent bench must refuse; not a file of the project";
+
+/// A copy of a chain stimulus file with the bits of its `n`-th `stage` line
+/// (0-based) garbled (a '2' for its first bit), headed by PLANTED.
+pub fn garble_stimulus(text: &str, n: usize) -> Result<String> {
+    let mut seen = 0;
+    let mut hit = false;
+    let mut out = vec![PLANTED.to_string()];
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.first() == Some(&"stage") && w.len() == 4 {
+            if seen == n {
+                out.push(format!("stage {} {} 2{}", w[1], w[2], &w[3][1..]));
+                hit = true;
+                seen += 1;
+                continue;
+            }
+            seen += 1;
+        }
+        out.push(l.to_string());
+    }
+    if !hit {
+        anyhow::bail!("the stimulus has {seen} stage lines, none numbered {n}");
+    }
+    Ok(out.join("\n") + "\n")
+}
+
 fn layout_mut<'a>(report: &'a mut serde_json::Value) -> Result<&'a mut serde_json::Value> {
     report.get_mut("layout").context("no layout section")
 }
@@ -303,5 +365,21 @@ mod tests {
         scale_report(&mut r, "tt", 27, "swing_v", 0.5).unwrap();
         assert_eq!(r["points"][0]["swing_v"].as_f64(), Some(0.75));
         assert!(scale_report(&mut r, "ss", 27, "swing_v", 0.5).is_err());
+        let mut r = serde_json::json!({"points": [{"corner": "tt", "temp_c": 27, "energy_fo1_fj_per_cycle": 5.0, "energy_fo4_fj_per_cycle": 11.0}]});
+        swap_report(&mut r, "tt", 27, "energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle").unwrap();
+        assert_eq!((r["points"][0]["energy_fo1_fj_per_cycle"].as_f64(), r["points"][0]["energy_fo4_fj_per_cycle"].as_f64()), (Some(11.0), Some(5.0)));
+        null_report(&mut r, "tt", 27, "energy_fo4_fj_per_cycle").unwrap();
+        assert!(r["points"][0]["energy_fo4_fj_per_cycle"].is_null());
+        remove_report(&mut r, "tt", 27, "energy_fo4_fj_per_cycle").unwrap();
+        assert!(r["points"][0].get("energy_fo4_fj_per_cycle").is_none());
+        assert!(remove_report(&mut r, "tt", 27, "energy_fo4_fj_per_cycle").is_err() && null_report(&mut r, "tt", 27, "nothing").is_err());
+    }
+
+    #[test]
+    fn a_garbled_stimulus_says_so_first() {
+        let t = "# h\ncell c\nstage 0 A 0011\nstage 1 A 0110\n";
+        let g = garble_stimulus(t, 1).unwrap();
+        assert!(g.starts_with(PLANTED) && g.contains("stage 1 A 2110\n") && g.contains("stage 0 A 0011\n"), "{g}");
+        assert!(garble_stimulus(t, 2).is_err());
     }
 }

@@ -22,13 +22,34 @@ pub struct Results {
     pub values: BTreeMap<String, f64>,
     /// where they came from, for messages
     pub log: String,
+    /// what ngspice's `rusage` printed: (resource line's text, value), e.g. CPU time
+    pub usage: Vec<(String, f64)>,
 }
 
 impl Results {
     pub fn get(&self, key: &str) -> Result<f64> {
         self.values.get(key).copied().with_context(|| format!("{}: no result o_{key}", self.log))
     }
+    fn usage_of(&self, starts: &str, what: &str) -> Result<f64> {
+        self.usage
+            .iter()
+            .find(|(k, _)| k.to_ascii_lowercase().starts_with(starts))
+            .map(|x| x.1)
+            .with_context(|| format!("{}: ngspice printed no {what} (the deck's `rusage`)", self.log))
+    }
+    /// The run's CPU time (s), as ngspice's `rusage` prints it.
+    pub fn cpu_s(&self) -> Result<f64> {
+        self.usage_of(CPU_LINE, "CPU time")
+    }
+    /// The transient's time points, as ngspice's `rusage` prints them.
+    pub fn time_points(&self) -> Result<f64> {
+        self.usage_of(POINTS_LINE, "count of time points")
+    }
 }
+
+/// The lines of `rusage` that the chain replica reads (lower case, their start).
+pub const CPU_LINE: &str = "total cpu time";
+pub const POINTS_LINE: &str = "transient timepoints";
 
 /// Runs `deck` as `indep.sp` in `dir` (a fresh run folder that already holds
 /// the netlist the deck includes).
@@ -100,7 +121,19 @@ pub fn read_log(log: &str, what: &str) -> Result<Results> {
         bail!("{what}: the run stopped before the end of its deck (no o_{END} = 1)");
     }
     values.remove(END);
-    Ok(Results { values, log: what.to_string() })
+    // `rusage` prints "<what> = <number>" lines; a line that is not of that form is left alone
+    let mut usage = Vec::new();
+    for l in log.lines() {
+        let Some((k, v)) = l.split_once('=') else { continue };
+        let k = k.trim();
+        let lk = k.to_ascii_lowercase();
+        if [CPU_LINE, POINTS_LINE].iter().any(|s| lk.starts_with(s)) {
+            if let Ok(x) = v.trim().parse::<f64>() {
+                usage.push((k.to_string(), x));
+            }
+        }
+    }
+    Ok(Results { values, log: what.to_string(), usage })
 }
 
 #[cfg(test)]

@@ -1,0 +1,599 @@
+//! The bench's own replica of the report's chain, written from the report's
+//! definitions (reports/<cell>.md, "Definitions") and the stimulus file the
+//! report names; nothing of src/bench.
+//!
+//! The circuit, for a logic cell with inputs I0..Im and outputs Q0..Qp:
+//! - stages 0..3, stage k on power-clock phase k, each on a SIN source of its
+//!   own; stage k+1's first input pair is stage k's first output pair;
+//! - every other input of a stage (and stage 0's first) an ideal dual-rail
+//!   signal on the phase before the stage's: true rail = bit(t) x V_{k-1}(t),
+//!   complement = (1 - bit(t)) x V_{k-1}(t), where V_p is the phase's sine
+//!   written from `time` (a B-source, not the stage sources) and bit(t) a PWL
+//!   that changes at that phase's troughs, where the product is 0;
+//! - every output pair that drives no stage drives the first input pair of a
+//!   held copy on the next phase: its other inputs held at the file's `held`
+//!   values (a held 1: the true rail follows the phase before, the complement
+//!   is 0; a held 0 the other way round), its outputs open;
+//! - at spec [energy].comparison_point, the comparison load as well: a copy of
+//!   stage 1 fed by ideal signals with stage 1's data (its first input too)
+//!   drives the first input pair of a copy of stage 2 (the DUT, stage 2's data on
+//!   its other inputs) on a SIN source of its own, each of whose output pairs
+//!   drives 4 held copies on phase 3; the stage-1 copy's other outputs drive
+//!   held copies on phase 2, as in the chain;
+//! - one VPB source for every copy; every copy but the stages and the DUT on
+//!   phase sources of their own, so that only the measured cells' energy is
+//!   in their sources.
+//!
+//! Measured: the rail that should hold the 1 (the spec's function of the
+//! copy's input vector) and the one that should hold the 0 at every crest of
+//! every stage and of the DUT; from each crest to the end of hold the least of
+//! (rail that should hold the 1) - track_frac x V(PC); the energy of stage 2's
+//! and the DUT's sources and of the VPB source over the window; and the time at
+//! which stage 2's first output crosses 50 % rising in each window cycle where
+//! it rises from low, less PC's 50 % crossing, which is known exactly (the
+//! source is an ideal sine): T/4 after the trough.
+//!
+//! Step: a largest step (`max_step_s`) where nothing is measured to the ps,
+//! and a time point every EDGE_TICK_S (the corners of a PWL source of their
+//! own) from EDGE_BEFORE_S before to EDGE_AFTER_S after each PC crossing that
+//! pc_to_x starts from; a crossing of the output past that window is an
+//! error, not a coarser figure. docs/liberty.md, "Cross-check", gives the
+//! accuracy against a fine-step run.
+
+use super::data::{ChainFigures, Clock};
+use super::stimulus::{Stimulus, STAGES};
+use anyhow::{bail, Result};
+use std::fmt::Write;
+use std::path::PathBuf;
+
+/// The stage whose energy and timing are reported ("stage 2").
+pub const MIDDLE: usize = 2;
+/// Held copies per output pair of the comparison load (spec [energy]
+/// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
+/// number from the spec's text).
+pub const FANOUT: usize = 4;
+/// The fine time points around each edge of pc_to_x.
+pub const EDGE_TICK_S: f64 = 40e-12;
+pub const EDGE_BEFORE_S: f64 = 0.2e-9;
+pub const EDGE_AFTER_S: f64 = 8e-9;
+/// The data bits change over this time around a trough of their phase (the
+/// product with the phase is below 10 uV there).
+pub const BIT_RAMP_S: f64 = 0.1e-9;
+
+/// A cell's pins by role, from the spec's [[cell]] entry and [library].
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellPins {
+    pub cell: String,
+    /// true rails, in the spec's order; each has a complement `<name><suffix>`
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub suffix: String,
+    pub pc: String,
+    pub vpb: String,
+    pub gnd: String,
+}
+
+/// What a pin of the netlist is.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Role {
+    /// input j, its complement when true
+    Input(usize, bool),
+    Output(usize, bool),
+    Pc,
+    Vpb,
+    Gnd,
+}
+
+impl CellPins {
+    pub fn of_spec(spec: &crate::spec::Spec, cell: &str) -> Result<CellPins> {
+        let e = spec.cell(cell).ok_or_else(|| anyhow::anyhow!("{}: the spec lists no cell {cell}", crate::paths::spec().display()))?;
+        if !e.is_logic() || e.inputs.is_empty() || e.outputs.is_empty() {
+            bail!("{cell} is a cell of kind {} with no logic: the chain does not apply", e.kind);
+        }
+        let l = &spec.library;
+        Ok(CellPins {
+            cell: cell.to_string(),
+            inputs: e.inputs.clone(),
+            outputs: e.output_functions().into_iter().map(|o| o.0).collect(),
+            suffix: l.complement_suffix.clone(),
+            pc: l.power_clock_pin.clone(),
+            vpb: l.well_bias_pin.clone(),
+            gnd: l.ground_pin.clone(),
+        })
+    }
+    /// Every pin name with its role.
+    pub fn roles(&self) -> Vec<(String, Role)> {
+        let mut v = Vec::new();
+        for (j, i) in self.inputs.iter().enumerate() {
+            v.push((i.clone(), Role::Input(j, false)));
+            v.push((format!("{i}{}", self.suffix), Role::Input(j, true)));
+        }
+        for (o, q) in self.outputs.iter().enumerate() {
+            v.push((q.clone(), Role::Output(o, false)));
+            v.push((format!("{q}{}", self.suffix), Role::Output(o, true)));
+        }
+        v.push((self.pc.clone(), Role::Pc));
+        v.push((self.vpb.clone(), Role::Vpb));
+        v.push((self.gnd.clone(), Role::Gnd));
+        v
+    }
+    pub fn role(&self, pin: &str) -> Option<Role> {
+        self.roles().into_iter().find(|(p, _)| p == pin).map(|x| x.1)
+    }
+}
+
+/// A rail pair's two nodes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub t: String,
+    pub c: String,
+}
+
+impl Pair {
+    fn of(base: &str) -> Pair {
+        Pair { t: base.to_string(), c: format!("{base}n") }
+    }
+}
+
+/// One copy of the cell in the replica.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Copy {
+    pub name: String,
+    pub pc: String,
+    pub inputs: Vec<Pair>,
+    pub outputs: Vec<Pair>,
+    /// Some((phase, stage whose data it holds)) for a copy whose outputs are measured
+    pub checked: Option<(usize, usize)>,
+}
+
+/// One ideal dual-rail data signal: its bits change at `switch(n)` =
+/// (n + (k - 1)/4) T for the data of stage k's cycle n, on phase (k + 3) % 4.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub rails: Pair,
+    pub bit_node: String,
+    pub stage: usize,
+    pub bits: Vec<bool>,
+}
+
+#[derive(Debug, Clone)]
+pub struct ChainPlan {
+    pub title: String,
+    pub models: PathBuf,
+    pub corner: String,
+    pub temp_c: i32,
+    /// the netlist's file name inside the run folder, and its .subckt pins in order
+    pub netlist_file: String,
+    pub pin_order: Vec<String>,
+    pub pins: CellPins,
+    pub stim: Stimulus,
+    /// [stage][output][cycle]: the spec's function of the stage's input vector
+    pub expect: Vec<Vec<Vec<bool>>>,
+    pub clock: Clock,
+    pub vpb_v: f64,
+    /// whether the run holds the comparison load (the FO4 figure)
+    pub fo4: bool,
+    pub max_step_s: f64,
+    /// ngspice's relative tolerance
+    pub reltol: f64,
+    /// spec [swing]: ecrl_track_frac, ecrl_low_max_frac; the delay threshold (fraction of A)
+    pub track_frac: f64,
+    pub low_frac: f64,
+    pub half_frac: f64,
+}
+
+/// A time or value with every digit ngspice can use.
+fn e(x: f64) -> String {
+    format!("{x:.12e}")
+}
+
+impl ChainPlan {
+    /// The cycles of the window where stage 2's first output rises from low.
+    pub fn rising_from_low(&self) -> Vec<usize> {
+        let q = &self.expect[MIDDLE][0];
+        (self.stim.window.0..self.stim.window.1).filter(|&n| n > 0 && q[n] && !q[n - 1]).collect()
+    }
+    /// Past the last end of hold of the last stage.
+    pub fn stop(&self) -> f64 {
+        self.clock.down(STAGES - 1, self.stim.cycles() - 1) + self.clock.period_s / 16.0
+    }
+    /// The sources and the copies of the circuit, in deck order.
+    pub fn circuit(&self) -> (Vec<Source>, Vec<Copy>) {
+        let ni = self.pins.inputs.len();
+        let no = self.pins.outputs.len();
+        let outs = |base: &str| -> Vec<Pair> { (0..no).map(|o| Pair::of(&format!("{base}q{o}"))).collect() };
+        let mut sources = Vec::new();
+        let mut copies = Vec::new();
+        let mut data: Vec<Vec<Option<Pair>>> = vec![vec![None; ni]; STAGES];
+        for k in 0..STAGES {
+            for j in 0..ni {
+                if j == 0 && k > 0 {
+                    continue;
+                }
+                let rails = Pair::of(&format!("d{k}i{j}"));
+                sources.push(Source { rails: rails.clone(), bit_node: format!("b{k}i{j}"), stage: k, bits: self.stim.bits[k][j].clone() });
+                data[k][j] = Some(rails);
+            }
+        }
+        for k in 0..STAGES {
+            let inputs = (0..ni)
+                .map(|j| match &data[k][j] {
+                    Some(p) => p.clone(),
+                    None => outs(&format!("s{}", k - 1))[0].clone(),
+                })
+                .collect();
+            copies.push(Copy { name: format!("s{k}"), pc: format!("st{k}"), inputs, outputs: outs(&format!("s{k}")), checked: Some((k, k)) });
+        }
+        let held = |name: String, phase: usize, drive: &Pair| -> Copy {
+            let before = (phase + 3) % 4;
+            let inputs = (0..ni)
+                .map(|j| match self.stim.held[j] {
+                    None => drive.clone(),
+                    Some(true) => Pair { t: format!("w{before}"), c: "0".into() },
+                    Some(false) => Pair { t: "0".into(), c: format!("w{before}") },
+                })
+                .collect();
+            Copy { outputs: outs(&name), name, pc: format!("ax{phase}"), inputs, checked: None }
+        };
+        for k in 0..STAGES {
+            for o in 0..no {
+                if o == 0 && k + 1 < STAGES {
+                    continue;
+                }
+                copies.push(held(format!("h{k}q{o}"), (k + 1) % 4, &outs(&format!("s{k}"))[o]));
+            }
+        }
+        if self.fo4 {
+            let d = MIDDLE - 1;
+            let first = Pair::of(&format!("d{d}f"));
+            sources.push(Source { rails: first.clone(), bit_node: format!("b{d}f"), stage: d, bits: self.stim.bits[d][0].clone() });
+            let inputs = (0..ni).map(|j| if j == 0 { first.clone() } else { data[d][j].clone().expect("a data source") }).collect();
+            copies.push(Copy { name: format!("f{d}"), pc: format!("ax{d}"), inputs, outputs: outs(&format!("f{d}")), checked: None });
+            for o in 1..no {
+                copies.push(held(format!("g{d}q{o}"), MIDDLE, &outs(&format!("f{d}"))[o]));
+            }
+            let m = MIDDLE;
+            let inputs = (0..ni).map(|j| if j == 0 { outs(&format!("f{d}"))[0].clone() } else { data[m][j].clone().expect("a data source") }).collect();
+            copies.push(Copy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: Some((m, m)) });
+            for o in 0..no {
+                for i in 0..FANOUT {
+                    copies.push(held(format!("g{m}q{o}c{i}"), (m + 1) % 4, &outs(&format!("f{m}"))[o]));
+                }
+            }
+        }
+        (sources, copies)
+    }
+}
+
+/// The instance line of a copy: each pin of the netlist's .subckt, in its
+/// order, to the node of its role.
+fn instance(p: &ChainPlan, c: &Copy) -> Result<String> {
+    let mut nodes = Vec::new();
+    for pin in &p.pin_order {
+        let n = match p.pins.role(pin) {
+            Some(Role::Input(j, comp)) => if comp { &c.inputs[j].c } else { &c.inputs[j].t }.clone(),
+            Some(Role::Output(o, comp)) => if comp { &c.outputs[o].c } else { &c.outputs[o].t }.clone(),
+            Some(Role::Pc) => c.pc.clone(),
+            Some(Role::Vpb) => "well".into(),
+            Some(Role::Gnd) => "0".into(),
+            None => bail!("the netlist's pin {pin} has no role in {}", p.pins.cell),
+        };
+        nodes.push(n);
+    }
+    Ok(format!("X{} {} {}", c.name, nodes.join(" "), p.pins.cell))
+}
+
+/// Result keys: c<copy>o<o>n<n>_{h,l,t,e} (at the crest of cycle n the rail that
+/// should hold the 1 and the one that should hold the 0; the least tracking
+/// margin at the time points from the crest to the end of hold, and the margin at
+/// the end of hold), e_mid, e_dut, e_well (J over the window), x_<n> (the time of
+/// stage 2's first output crossing 50 % rising in cycle n, s), and the run's
+/// cpu and points.
+pub fn deck(p: &ChainPlan) -> Result<String> {
+    let k = &p.clock;
+    let a = k.amp_v;
+    let mut o = String::new();
+    let (sources, copies) = p.circuit();
+    writeln!(o, "* {}", p.title).unwrap();
+    writeln!(o, ".lib {} {}", p.models.display(), p.corner).unwrap();
+    writeln!(o, ".include {}", p.netlist_file).unwrap();
+    writeln!(o, ".temp {}", p.temp_c).unwrap();
+    writeln!(o, ".options temp={} reltol={}", p.temp_c, p.reltol).unwrap();
+    let sin = |name: &str, ph: usize| format!("V{name} {name} 0 SIN({} {} {} 0 0 {})", e(a / 2.0), e(a / 2.0), e(1.0 / k.period_s), Clock::sin_phase_deg(ph));
+    for ph in 0..4 {
+        writeln!(o, "{}", sin(&format!("st{ph}"), ph)).unwrap();
+        writeln!(o, "{}", sin(&format!("ax{ph}"), ph)).unwrap();
+        // the phase as a function of time, for the ideal signals
+        writeln!(o, "Bw{ph} w{ph} 0 V={}-{}*cos({}*time-{})", e(a / 2.0), e(a / 2.0), e(k.omega()), e(ph as f64 * std::f64::consts::FRAC_PI_2)).unwrap();
+    }
+    if p.fo4 {
+        writeln!(o, "{}", sin("fd", MIDDLE)).unwrap();
+    }
+    writeln!(o, "Vwell well 0 DC {}", e(p.vpb_v)).unwrap();
+    for s in &sources {
+        let ph = (s.stage + 3) % 4;
+        let mut pwl = vec![format!("0 {}", u8::from(s.bits[0]))];
+        for n in 1..s.bits.len() {
+            if s.bits[n] != s.bits[n - 1] {
+                let at = (n as f64 + (s.stage as f64 - 1.0) / 4.0) * k.period_s;
+                pwl.push(format!("{} {}", e(at - BIT_RAMP_S / 2.0), u8::from(s.bits[n - 1])));
+                pwl.push(format!("{} {}", e(at + BIT_RAMP_S / 2.0), u8::from(s.bits[n])));
+            }
+        }
+        writeln!(o, "V{b} {b} 0 PWL({})", pwl.join(" "), b = s.bit_node).unwrap();
+        writeln!(o, "B{t} {t} 0 V=v({b})*v(w{ph})", t = s.rails.t, b = s.bit_node).unwrap();
+        writeln!(o, "B{c} {c} 0 V=(1-v({b}))*v(w{ph})", c = s.rails.c, b = s.bit_node).unwrap();
+    }
+    for c in &copies {
+        writeln!(o, "{}", instance(p, c)?).unwrap();
+    }
+    // time points for pc_to_x: a PWL whose corners ngspice must step on
+    let mut tick = vec!["0 0".to_string()];
+    let per = (((EDGE_BEFORE_S + EDGE_AFTER_S) / EDGE_TICK_S).ceil()) as usize;
+    for (i, n) in p.rising_from_low().into_iter().enumerate() {
+        let from = k.up(MIDDLE, n) - EDGE_BEFORE_S;
+        for j in 0..=per {
+            tick.push(format!("{} {}", e(from + j as f64 * EDGE_TICK_S), (i + j + 1) % 2));
+        }
+    }
+    writeln!(o, "Vtick tick 0 PWL({})", tick.join(" ")).unwrap();
+    writeln!(o, "* copies on the VPB source: {}", copies.len()).unwrap();
+    writeln!(o, ".control\nset numdgt=12").unwrap();
+    writeln!(o, "tran {} {} 0 {}", e(p.max_step_s / 4.0), e(p.stop()), e(p.max_step_s)).unwrap();
+    let out = |key: &str, o: &mut String| writeln!(o, "let o_{key} = m_{key}\nprint o_{key}").unwrap();
+    for c in copies.iter().filter(|c| c.checked.is_some()) {
+        let (ph, stage) = c.checked.unwrap();
+        for (q, pair) in c.outputs.iter().enumerate() {
+            for (rail, g) in [(&pair.t, format!("g_{}", pair.t)), (&pair.c, format!("g_{}", pair.c))] {
+                writeln!(o, "let {g} = v({rail}) - {}*v({})", p.track_frac, c.pc).unwrap();
+            }
+            for n in 0..p.stim.cycles() {
+                let one = p.expect[stage][q][n];
+                let (hi, lo) = if one { (&pair.t, &pair.c) } else { (&pair.c, &pair.t) };
+                let key = format!("c{}o{q}n{n}", c.name);
+                let (crest, down) = (k.crest(ph, n), k.down(ph, n));
+                writeln!(o, "meas tran m_{key}_h find v({hi}) at={}", e(crest)).unwrap();
+                writeln!(o, "meas tran m_{key}_l find v({lo}) at={}", e(crest)).unwrap();
+                writeln!(o, "meas tran m_{key}_t min g_{hi} from={} to={}", e(crest), e(down)).unwrap();
+                writeln!(o, "meas tran m_{key}_e find g_{hi} at={}", e(down)).unwrap();
+                for m in ["h", "l", "t", "e"] {
+                    out(&format!("{key}_{m}"), &mut o);
+                }
+            }
+        }
+    }
+    let (from, to) = (k.trough(MIDDLE, p.stim.window.0), k.trough(MIDDLE, p.stim.window.1));
+    let mut energies = vec![("mid", format!("st{MIDDLE}")), ("well", "well".to_string())];
+    if p.fo4 {
+        energies.push(("dut", "fd".into()));
+    }
+    for (key, src) in energies {
+        // what the source delivers: -v i (ngspice's current flows into its + node)
+        writeln!(o, "let p_{key} = -v({src})*i(v{src})").unwrap();
+        writeln!(o, "meas tran m_e_{key} integ p_{key} from={} to={}", e(from), e(to)).unwrap();
+        out(&format!("e_{key}"), &mut o);
+    }
+    let x = &copies[MIDDLE].outputs[0].t;
+    for n in p.rising_from_low() {
+        writeln!(o, "meas tran m_x_{n} when v({x})={} rise=1 td={}", e(p.half_frac * a), e(k.trough(MIDDLE, n))).unwrap();
+        out(&format!("x_{n}"), &mut o);
+    }
+    writeln!(o, "rusage time tranpoints").unwrap();
+    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
+    Ok(o)
+}
+
+/// The figures from a run's results (report units: V, fJ per cycle, ns).
+pub fn fold(r: &super::run::Results, p: &ChainPlan) -> Result<ChainFigures> {
+    let a = p.clock.amp_v;
+    let (_, copies) = p.circuit();
+    let (mut hi, mut lo, mut tm) = (f64::INFINITY, f64::NEG_INFINITY, f64::INFINITY);
+    for c in copies.iter().filter(|c| c.checked.is_some()) {
+        for q in 0..c.outputs.len() {
+            for n in 0..p.stim.cycles() {
+                let key = format!("c{}o{q}n{n}", c.name);
+                let h = r.get(&format!("{key}_h"))?;
+                hi = hi.min(h);
+                lo = lo.max(r.get(&format!("{key}_l"))?);
+                // `meas min` sees the time points inside the interval; its two
+                // ends are the samples there (PC is at A at the crest)
+                tm = tm.min(r.get(&format!("{key}_t"))?).min(r.get(&format!("{key}_e"))?).min(h - p.track_frac * a);
+            }
+        }
+    }
+    let cycles = (p.stim.window.1 - p.stim.window.0) as f64;
+    let cells = copies.len() as f64;
+    let well = r.get("e_well")? / cells;
+    let fo1 = (r.get("e_mid")? + well) / cycles;
+    let fo4 = if p.fo4 { Some((r.get("e_dut")? + well) / cycles) } else { None };
+    let edges = p.rising_from_low();
+    if edges.is_empty() {
+        bail!("{}: the window has no cycle where stage {MIDDLE}'s first output rises from low", r.log);
+    }
+    let mut d = Vec::new();
+    for n in edges {
+        let at = r.get(&format!("x_{n}"))?;
+        let up = p.clock.up(MIDDLE, n);
+        if !(at > up - EDGE_BEFORE_S && at < up + EDGE_AFTER_S) {
+            bail!(
+                "{}: cycle {n}: stage {MIDDLE}'s first output crosses 50 % {:.4} ns after PC, outside the fine time points ({} to {} ns)",
+                r.log,
+                (at - up) * 1e9,
+                -EDGE_BEFORE_S * 1e9,
+                EDGE_AFTER_S * 1e9
+            );
+        }
+        d.push(at - up);
+    }
+    Ok(ChainFigures {
+        crest_high_v: hi,
+        low_margin_v: p.low_frac * a - lo,
+        swing_v: hi - lo,
+        track_margin_v: tm,
+        energy_fo1_fj_per_cycle: fo1 * 1e15,
+        energy_fo4_fj_per_cycle: fo4.map(|x| x * 1e15),
+        pc_to_x_ns: d.iter().sum::<f64>() / d.len() as f64 * 1e9,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A plan of `cell` from the committed stimulus, its pins in the spec's order.
+    pub(crate) fn plan(cell: &str, fo4: bool) -> ChainPlan {
+        let spec = crate::spec::Spec::load().unwrap();
+        let e = spec.cell(cell).unwrap();
+        let pins = CellPins::of_spec(&spec, cell).unwrap();
+        let stim = crate::indep::stimulus::read(&crate::indep::stimulus::file(cell), e, 2).unwrap();
+        let expect = (0..STAGES)
+            .map(|k| pins.outputs.iter().map(|q| (0..stim.cycles()).map(|n| e.eval(q, &stim.vector(k, n)).unwrap()).collect()).collect())
+            .collect();
+        ChainPlan {
+            title: "t".into(),
+            models: "/k/sky130.lib.spice".into(),
+            corner: "tt".into(),
+            temp_c: 27,
+            netlist_file: "cell.spice".into(),
+            pin_order: e.pins(&spec.library),
+            pins,
+            stim,
+            expect,
+            clock: Clock::of_spec(&spec),
+            vpb_v: 1.8,
+            fo4,
+            max_step_s: 1e-9,
+            reltol: 1e-3,
+            track_frac: 0.9,
+            low_frac: 0.1,
+            half_frac: 0.5,
+        }
+    }
+
+    #[test]
+    fn the_fanout_is_the_spec_s() {
+        let spec = crate::spec::Spec::load().unwrap();
+        assert!(spec.energy.comparison_load.contains(&format!("fanout of {FANOUT} copies")), "{}", spec.energy.comparison_load);
+    }
+
+    #[test]
+    fn the_buffer_chain_has_four_stages_a_held_copy_and_the_comparison_load() {
+        let p = plan("rs_ecrl_buf_1", true);
+        let d = deck(&p).unwrap();
+        assert!(d.contains("Xs0 d0i0 d0i0n s0q0 s0q0n st0 well 0 rs_ecrl_buf_1\n"), "{d}");
+        assert!(d.contains("Xs3 s2q0 s2q0n s3q0 s3q0n st3 well 0 rs_ecrl_buf_1\n"));
+        assert!(d.contains("Xh3q0 s3q0 s3q0n h3q0q0 h3q0q0n ax0 well 0 rs_ecrl_buf_1\n"));
+        // the comparison load: stage 1's copy from ideal signals, the DUT on its own source, 4 copies on phase 3
+        assert!(d.contains("Xf1 d1f d1fn f1q0 f1q0n ax1 well 0 rs_ecrl_buf_1\n"));
+        assert!(d.contains("Xf2 f1q0 f1q0n f2q0 f2q0n fd well 0 rs_ecrl_buf_1\n"));
+        assert!(d.contains("Xg2q0c3 f2q0 f2q0n g2q0c3q0 g2q0c3q0n ax3 well 0 rs_ecrl_buf_1\n"));
+        assert!(d.contains("* copies on the VPB source: 11\n"));
+        assert!(!plan("rs_ecrl_buf_1", false).circuit().1.iter().any(|c| c.name.starts_with('f')));
+        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
+        // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
+        assert_eq!(p.rising_from_low(), vec![2, 6]);
+        assert!(d.contains("meas tran m_x_2 when v(s2q0)=9.000000000000e-1 rise=1 td="));
+        // the data of stage 0 change at phase 3's troughs: (n - 1/4) T
+        let t = p.clock.period_s;
+        assert!(d.contains(&format!("Vb0i0 b0i0 0 PWL(0 0 {} 0 {} 1", e(1.75 * t - 0.05e-9), e(1.75 * t + 0.05e-9))), "{d}");
+        assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
+        // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
+        assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
+        // a crest sample of the rail that should hold the 1, and the energies
+        assert!(d.contains(&format!("meas tran m_cs2o0n2_h find v(s2q0) at={}", e(p.clock.crest(2, 2)))));
+        assert!(d.contains(&format!("meas tran m_cs2o0n2_l find v(s2q0n) at={}", e(p.clock.crest(2, 2)))));
+        assert!(d.contains(&format!("meas tran m_cf2o0n0_h find v(f2q0n) at={}", e(p.clock.crest(2, 0)))));
+        assert!(d.contains("let g_s1q0n = v(s1q0n) - 0.9*v(st1)\n") && d.contains("let g_f2q0 = v(f2q0) - 0.9*v(fd)\n"));
+        assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_dut = -v(fd)*i(vfd)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
+        assert!(d.contains(&format!("meas tran m_e_mid integ p_mid from={} to={}", e(p.clock.trough(2, 2)), e(p.clock.trough(2, 10)))));
+    }
+
+    #[test]
+    fn the_adder_loads_every_output_and_holds_b_0_ci_1() {
+        let p = plan("rs_ecrl_fa_1", true);
+        let d = deck(&p).unwrap();
+        // stage 1: A from stage 0's S, B and CI from phase-0 signals
+        assert!(d.contains("Xs1 s0q0 s0q0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
+        // CO of stage 1 drives a held copy on phase 2: B=0 (true rail 0), CI=1 (true rail follows phase 1)
+        assert!(d.contains("Xh1q1 s1q1 s1q1n 0 w1 w1 0 h1q1q0 h1q1q0n h1q1q1 h1q1q1n ax2 well 0 rs_ecrl_fa_1\n"), "{d}");
+        assert!(d.contains("Xf1 d1f d1fn d1i1 d1i1n d1i2 d1i2n f1q0 f1q0n f1q1 f1q1n ax1 well 0"));
+        assert!(d.contains("Xg1q1 f1q1 f1q1n 0 w1 w1 0 "));
+        assert!(d.contains("Xf2 f1q0 f1q0n d2i1 d2i1n d2i2 d2i2n f2q0 f2q0n f2q1 f2q1n fd well 0"));
+        // 4 stages, 3 + 2 held copies on the stages, the stage-1 copy and its CO copy, the DUT and 8 copies
+        assert_eq!(p.circuit().1.len(), 4 + 5 + 2 + 1 + 8);
+        // every checked output pair, every cycle: 5 copies x 2 outputs x cycles x 4 measurements
+        assert_eq!(d.matches("\nmeas tran m_c").count(), 5 * 2 * p.stim.cycles() * 4);
+    }
+
+    #[test]
+    fn pins_are_connected_by_name_in_the_netlist_s_order() {
+        let mut p = plan("rs_ecrl_xor2_1", false);
+        p.pin_order = ["B_N", "B", "A", "A_N", "X", "X_N", "VGND", "VPB", "PC"].iter().map(|s| s.to_string()).collect();
+        let d = deck(&p).unwrap();
+        assert!(d.contains("Xs2 d2i1n d2i1 s1q0 s1q0n s2q0 s2q0n 0 well st2 rs_ecrl_xor2_1\n"), "{d}");
+        p.pin_order.push("Z".into());
+        assert!(format!("{:#}", deck(&p).unwrap_err()).contains("pin Z"));
+    }
+
+    fn results(p: &ChainPlan, f: &dyn Fn(&str) -> f64) -> crate::indep::run::Results {
+        let (_, copies) = p.circuit();
+        let mut keys = vec!["e_mid".to_string(), "e_well".into(), "e_dut".into()];
+        for c in copies.iter().filter(|c| c.checked.is_some()) {
+            for q in 0..c.outputs.len() {
+                for n in 0..p.stim.cycles() {
+                    for m in ["h", "l", "t", "e"] {
+                        keys.push(format!("c{}o{q}n{n}_{m}", c.name));
+                    }
+                }
+            }
+        }
+        for n in p.rising_from_low() {
+            keys.push(format!("x_{n}"));
+        }
+        crate::indep::run::Results { values: keys.iter().map(|k| (k.clone(), f(k))).collect(), log: "synthetic.log".into(), usage: vec![] }
+    }
+
+    #[test]
+    fn figures_are_the_worst_samples_and_the_window_s_energy() {
+        let p = plan("rs_ecrl_buf_1", true);
+        let up = |n: usize| p.clock.up(MIDDLE, n);
+        let r = results(&p, &|k: &str| match k {
+            "e_mid" => 60e-15,
+            "e_dut" => 120e-15,
+            "e_well" => 11e-15,
+            "x_2" => up(2) + 1.0e-9,
+            "x_6" => up(6) + 2.0e-9,
+            // the DUT's worst high and the stage 3's worst low in one cycle each
+            "cf2o0n5_h" => 1.75,
+            "cs3o0n7_l" => 0.004,
+            "cs1o0n3_t" => 0.091,
+            "cs0o0n2_e" => 0.089,
+            k if k.ends_with("_h") => 1.79,
+            k if k.ends_with("_l") => -0.001,
+            _ => 0.1,
+        });
+        let f = fold(&r, &p).unwrap();
+        assert!((f.crest_high_v - 1.75).abs() < 1e-12 && (f.low_margin_v - (0.18 - 0.004)).abs() < 1e-12);
+        assert!((f.swing_v - (1.75 - 0.004)).abs() < 1e-12);
+        // the least of the margins: the end of hold here
+        assert!((f.track_margin_v - 0.089).abs() < 1e-12);
+        // (60 + 11/11) fJ over 8 cycles; the DUT (120 + 1) / 8
+        assert!((f.energy_fo1_fj_per_cycle - 61.0 / 8.0).abs() < 1e-9);
+        assert!((f.energy_fo4_fj_per_cycle.unwrap() - 121.0 / 8.0).abs() < 1e-9);
+        assert!((f.pc_to_x_ns - 1.5).abs() < 1e-6);
+        // the crest's own margin: a high rail 1.70 is 1.70 - 1.62 = 0.08 above 0.9 x A
+        let r2 = results(&p, &|k: &str| if k == "cs2o0n3_h" { 1.70 } else if k.starts_with("x_") { up(k[2..].parse().unwrap()) + 1e-9 } else { 0.1 + if k.ends_with("_h") { 1.69 } else { 0.0 } });
+        assert!((fold(&r2, &p).unwrap().track_margin_v - 0.08).abs() < 1e-9);
+        // without the comparison load: no FO4 figure, VPB over 5 cells
+        let p1 = plan("rs_ecrl_buf_1", false);
+        let r1 = results(&p1, &|k: &str| if k == "e_well" { 5e-15 } else if k == "e_mid" { 60e-15 } else if k.starts_with("x_") { up(k[2..].parse().unwrap()) + 1e-9 } else { 1.0 });
+        let f1 = fold(&r1, &p1).unwrap();
+        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - 61.0 / 8.0).abs() < 1e-9);
+        // a crossing past the fine time points, or a missing result: an error naming the log
+        let late = results(&p1, &|k: &str| if k == "x_6" { up(6) + EDGE_AFTER_S + 1e-10 } else if k.starts_with("x_") { up(2) + 1e-9 } else { 1.0 });
+        assert!(format!("{:#}", fold(&late, &p1).unwrap_err()).contains("synthetic.log"));
+        let mut short = results(&p1, &|_| 1.0);
+        short.values.remove("cs3o0n9_e");
+        assert!(format!("{:#}", fold(&short, &p1).unwrap_err()).contains("o_cs3o0n9_e"));
+    }
+}
