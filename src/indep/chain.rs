@@ -8,8 +8,8 @@
 //! - every other input of a stage (and stage 0's first) an ideal dual-rail
 //!   signal on the phase before the stage's: true rail = bit(t) x V_{k-1}(t),
 //!   complement = (1 - bit(t)) x V_{k-1}(t), where V_p is the phase's sine
-//!   written from `time` (a B-source, not the stage sources) and bit(t) a PWL
-//!   that changes at that phase's troughs, where the product is 0;
+//!   written from `time` (a B-source, not the stage sources) and bit(t) unit
+//!   steps at that phase's troughs, where the product and its slope are 0;
 //! - every output pair that drives no stage drives the first input pair of a
 //!   held copy on the next phase: its other inputs held at the file's `held`
 //!   values (a held 1: the true rail follows the phase before, the complement
@@ -33,12 +33,16 @@
 //! it rises from low, less PC's 50 % crossing, which is known exactly (the
 //! source is an ideal sine): T/4 after the trough.
 //!
-//! Step: a largest step (`max_step_s`) where nothing is measured to the ps,
-//! and a time point every EDGE_TICK_S (the corners of a PWL source of their
-//! own) from EDGE_BEFORE_S before to EDGE_AFTER_S after each PC crossing that
-//! pc_to_x starts from; a crossing of the output past that window is an
-//! error, not a coarser figure. docs/liberty.md, "Cross-check", gives the
-//! accuracy against a fine-step run.
+//! Step: the largest step is `max_step_s` everywhere (the energy needs it: it
+//! is lost, not gained, at larger steps); the data change by unit steps of a
+//! B-source at their phase's troughs, which place no breakpoints; and around
+//! each edge that pc_to_x measures (only those: the window's cycles where the
+//! output rises from low) a PWL source of its own places time points: every
+//! EDGE_FINE_TICK_S from EDGE_BEFORE_S before PC's 50 % crossing to
+//! EDGE_FINE_END_S after it, then every EDGE_TICK_S to EDGE_AFTER_S after it.
+//! A crossing of the output outside that window is an error, not a coarser
+//! figure. docs/liberty.md, "Cross-check", gives the accuracy against a
+//! fine-step run and the cost.
 
 use super::data::{ChainFigures, Clock};
 use super::stimulus::{Stimulus, STAGES};
@@ -52,13 +56,14 @@ pub const MIDDLE: usize = 2;
 /// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
 /// number from the spec's text).
 pub const FANOUT: usize = 4;
-/// The fine time points around each edge of pc_to_x.
-pub const EDGE_TICK_S: f64 = 40e-12;
-pub const EDGE_BEFORE_S: f64 = 0.2e-9;
+/// The time points around each edge of pc_to_x, relative to PC's 50 % rising
+/// crossing: the output's level at the crossing depends on the steps taken
+/// from a ns before it (tt 125 C, where it crosses 0.15 ns after PC).
+pub const EDGE_BEFORE_S: f64 = 1e-9;
+pub const EDGE_FINE_TICK_S: f64 = 100e-12;
+pub const EDGE_FINE_END_S: f64 = 1e-9;
+pub const EDGE_TICK_S: f64 = 300e-12;
 pub const EDGE_AFTER_S: f64 = 8e-9;
-/// The data bits change over this time around a trough of their phase (the
-/// product with the phase is below 10 uV there).
-pub const BIT_RAMP_S: f64 = 0.1e-9;
 
 /// A cell's pins by role, from the spec's [[cell]] entry and [library].
 #[derive(Debug, Clone, PartialEq)]
@@ -283,12 +288,21 @@ fn instance(p: &ChainPlan, c: &Copy) -> Result<String> {
     Ok(format!("X{} {} {}", c.name, nodes.join(" "), p.pins.cell))
 }
 
+/// The time points around an edge of pc_to_x whose PC crossing is at `up`.
+pub fn edge_points(up: f64) -> Vec<f64> {
+    let fine = ((EDGE_BEFORE_S + EDGE_FINE_END_S) / EDGE_FINE_TICK_S).round() as usize;
+    let coarse = ((EDGE_AFTER_S - EDGE_FINE_END_S) / EDGE_TICK_S).ceil() as usize;
+    let mut v: Vec<f64> = (0..fine).map(|j| up - EDGE_BEFORE_S + j as f64 * EDGE_FINE_TICK_S).collect();
+    v.extend((0..=coarse).map(|j| up + EDGE_FINE_END_S + j as f64 * EDGE_TICK_S));
+    v
+}
+
 /// Result keys: c<copy>o<o>n<n>_{h,l,t,e} (at the crest of cycle n the rail that
 /// should hold the 1 and the one that should hold the 0; the least tracking
 /// margin at the time points from the crest to the end of hold, and the margin at
-/// the end of hold), e_mid, e_dut, e_well (J over the window), x_<n> (the time of
-/// stage 2's first output crossing 50 % rising in cycle n, s), and the run's
-/// cpu and points.
+/// the end of hold), e_mid, e_dut, e_well (J over the window), x_<n> (from PC's
+/// 50 % rising crossing in cycle n to stage 2's first output's, s); `rusage`
+/// prints the transient's time points.
 pub fn deck(p: &ChainPlan) -> Result<String> {
     let k = &p.clock;
     let a = k.amp_v;
@@ -312,15 +326,15 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     writeln!(o, "Vwell well 0 DC {}", e(p.vpb_v)).unwrap();
     for s in &sources {
         let ph = (s.stage + 3) % 4;
-        let mut pwl = vec![format!("0 {}", u8::from(s.bits[0]))];
+        // the bit as unit steps at the troughs of its phase: b0 + sum of +-u(time - t)
+        let mut bit = format!("{}", u8::from(s.bits[0]));
         for n in 1..s.bits.len() {
             if s.bits[n] != s.bits[n - 1] {
                 let at = (n as f64 + (s.stage as f64 - 1.0) / 4.0) * k.period_s;
-                pwl.push(format!("{} {}", e(at - BIT_RAMP_S / 2.0), u8::from(s.bits[n - 1])));
-                pwl.push(format!("{} {}", e(at + BIT_RAMP_S / 2.0), u8::from(s.bits[n])));
+                bit.push_str(&format!("{}u(time-{})", if s.bits[n] { '+' } else { '-' }, e(at)));
             }
         }
-        writeln!(o, "V{b} {b} 0 PWL({})", pwl.join(" "), b = s.bit_node).unwrap();
+        writeln!(o, "B{b} {b} 0 V={bit}", b = s.bit_node).unwrap();
         writeln!(o, "B{t} {t} 0 V=v({b})*v(w{ph})", t = s.rails.t, b = s.bit_node).unwrap();
         writeln!(o, "B{c} {c} 0 V=(1-v({b}))*v(w{ph})", c = s.rails.c, b = s.bit_node).unwrap();
     }
@@ -329,11 +343,10 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     }
     // time points for pc_to_x: a PWL whose corners ngspice must step on
     let mut tick = vec!["0 0".to_string()];
-    let per = (((EDGE_BEFORE_S + EDGE_AFTER_S) / EDGE_TICK_S).ceil()) as usize;
-    for (i, n) in p.rising_from_low().into_iter().enumerate() {
-        let from = k.up(MIDDLE, n) - EDGE_BEFORE_S;
-        for j in 0..=per {
-            tick.push(format!("{} {}", e(from + j as f64 * EDGE_TICK_S), (i + j + 1) % 2));
+    for n in p.rising_from_low() {
+        for at in edge_points(k.up(MIDDLE, n)) {
+            let level = (tick.len() + 1) % 2;
+            tick.push(format!("{} {level}", e(at)));
         }
     }
     writeln!(o, "Vtick tick 0 PWL({})", tick.join(" ")).unwrap();
@@ -375,7 +388,9 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     }
     let x = &copies[MIDDLE].outputs[0].t;
     for n in p.rising_from_low() {
-        writeln!(o, "meas tran m_x_{n} when v({x})={} rise=1 td={}", e(p.half_frac * a), e(k.trough(MIDDLE, n))).unwrap();
+        // from PC's 50 % crossing, an exact instant (`trig at`): ngspice keeps a
+        // measurement to 7 digits, so the difference must be what it measures
+        writeln!(o, "meas tran m_x_{n} trig at={} targ v({x}) val={} rise=1 td={}", e(k.up(MIDDLE, n)), e(p.half_frac * a), e(k.trough(MIDDLE, n))).unwrap();
         out(&format!("x_{n}"), &mut o);
     }
     writeln!(o, "rusage time tranpoints").unwrap();
@@ -412,18 +427,17 @@ pub fn fold(r: &super::run::Results, p: &ChainPlan) -> Result<ChainFigures> {
     }
     let mut d = Vec::new();
     for n in edges {
-        let at = r.get(&format!("x_{n}"))?;
-        let up = p.clock.up(MIDDLE, n);
-        if !(at > up - EDGE_BEFORE_S && at < up + EDGE_AFTER_S) {
+        let delay = r.get(&format!("x_{n}"))?;
+        if !(delay > -EDGE_BEFORE_S && delay < EDGE_AFTER_S) {
             bail!(
                 "{}: cycle {n}: stage {MIDDLE}'s first output crosses 50 % {:.4} ns after PC, outside the fine time points ({} to {} ns)",
                 r.log,
-                (at - up) * 1e9,
+                delay * 1e9,
                 -EDGE_BEFORE_S * 1e9,
                 EDGE_AFTER_S * 1e9
             );
         }
-        d.push(at - up);
+        d.push(delay);
     }
     Ok(ChainFigures {
         crest_high_v: hi,
@@ -492,10 +506,10 @@ mod tests {
         assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
         // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
         assert_eq!(p.rising_from_low(), vec![2, 6]);
-        assert!(d.contains("meas tran m_x_2 when v(s2q0)=9.000000000000e-1 rise=1 td="));
-        // the data of stage 0 change at phase 3's troughs: (n - 1/4) T
+        assert!(d.contains(&format!("meas tran m_x_2 trig at={} targ v(s2q0) val=9.000000000000e-1 rise=1 td={}\n", e(p.clock.up(2, 2)), e(p.clock.trough(2, 2)))));
+        // the data of stage 0 (0011 0011 00) change at phase 3's troughs: (n - 1/4) T
         let t = p.clock.period_s;
-        assert!(d.contains(&format!("Vb0i0 b0i0 0 PWL(0 0 {} 0 {} 1", e(1.75 * t - 0.05e-9), e(1.75 * t + 0.05e-9))), "{d}");
+        assert!(d.contains(&format!("Bb0i0 b0i0 0 V=0+u(time-{})-u(time-{})+", e(1.75 * t), e(3.75 * t))), "{d}");
         assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
         // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
         assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
@@ -506,6 +520,17 @@ mod tests {
         assert!(d.contains("let g_s1q0n = v(s1q0n) - 0.9*v(st1)\n") && d.contains("let g_f2q0 = v(f2q0) - 0.9*v(fd)\n"));
         assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_dut = -v(fd)*i(vfd)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
         assert!(d.contains(&format!("meas tran m_e_mid integ p_mid from={} to={}", e(p.clock.trough(2, 2)), e(p.clock.trough(2, 10)))));
+    }
+
+    #[test]
+    fn edge_points_are_fine_around_the_crossing_and_coarser_after() {
+        let v = edge_points(1e-6);
+        let last = v[v.len() - 1] - 1e-6;
+        assert!((v[0] - (1e-6 - EDGE_BEFORE_S)).abs() < 1e-18 && last >= EDGE_AFTER_S && last < EDGE_AFTER_S + EDGE_TICK_S);
+        assert!(v.windows(2).all(|w| w[1] > w[0]));
+        let near: Vec<&[f64]> = v.windows(2).filter(|w| w[0] < 1e-6 + EDGE_FINE_END_S - 1e-15).collect();
+        assert!(near.iter().all(|w| (w[1] - w[0] - EDGE_FINE_TICK_S).abs() < 1e-15));
+        assert!(v.windows(2).all(|w| w[1] - w[0] <= EDGE_TICK_S + 1e-15));
     }
 
     #[test]
@@ -550,19 +575,18 @@ mod tests {
         for n in p.rising_from_low() {
             keys.push(format!("x_{n}"));
         }
-        crate::indep::run::Results { values: keys.iter().map(|k| (k.clone(), f(k))).collect(), log: "synthetic.log".into(), usage: vec![] }
+        crate::indep::run::Results { values: keys.iter().map(|k| (k.clone(), f(k))).collect(), log: "synthetic.log".into(), usage: vec![], cpu_s: None }
     }
 
     #[test]
     fn figures_are_the_worst_samples_and_the_window_s_energy() {
         let p = plan("rs_ecrl_buf_1", true);
-        let up = |n: usize| p.clock.up(MIDDLE, n);
         let r = results(&p, &|k: &str| match k {
             "e_mid" => 60e-15,
             "e_dut" => 120e-15,
             "e_well" => 11e-15,
-            "x_2" => up(2) + 1.0e-9,
-            "x_6" => up(6) + 2.0e-9,
+            "x_2" => 1.0e-9,
+            "x_6" => 2.0e-9,
             // the DUT's worst high and the stage 3's worst low in one cycle each
             "cf2o0n5_h" => 1.75,
             "cs3o0n7_l" => 0.004,
@@ -582,15 +606,15 @@ mod tests {
         assert!((f.energy_fo4_fj_per_cycle.unwrap() - 121.0 / 8.0).abs() < 1e-9);
         assert!((f.pc_to_x_ns - 1.5).abs() < 1e-6);
         // the crest's own margin: a high rail 1.70 is 1.70 - 1.62 = 0.08 above 0.9 x A
-        let r2 = results(&p, &|k: &str| if k == "cs2o0n3_h" { 1.70 } else if k.starts_with("x_") { up(k[2..].parse().unwrap()) + 1e-9 } else { 0.1 + if k.ends_with("_h") { 1.69 } else { 0.0 } });
+        let r2 = results(&p, &|k: &str| if k == "cs2o0n3_h" { 1.70 } else if k.starts_with("x_") { 1e-9 } else { 0.1 + if k.ends_with("_h") { 1.69 } else { 0.0 } });
         assert!((fold(&r2, &p).unwrap().track_margin_v - 0.08).abs() < 1e-9);
         // without the comparison load: no FO4 figure, VPB over 5 cells
         let p1 = plan("rs_ecrl_buf_1", false);
-        let r1 = results(&p1, &|k: &str| if k == "e_well" { 5e-15 } else if k == "e_mid" { 60e-15 } else if k.starts_with("x_") { up(k[2..].parse().unwrap()) + 1e-9 } else { 1.0 });
+        let r1 = results(&p1, &|k: &str| if k == "e_well" { 5e-15 } else if k == "e_mid" { 60e-15 } else if k.starts_with("x_") { 1e-9 } else { 1.0 });
         let f1 = fold(&r1, &p1).unwrap();
         assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - 61.0 / 8.0).abs() < 1e-9);
         // a crossing past the fine time points, or a missing result: an error naming the log
-        let late = results(&p1, &|k: &str| if k == "x_6" { up(6) + EDGE_AFTER_S + 1e-10 } else if k.starts_with("x_") { up(2) + 1e-9 } else { 1.0 });
+        let late = results(&p1, &|k: &str| if k == "x_6" { EDGE_AFTER_S + 1e-10 } else if k.starts_with("x_") { 1e-9 } else { 1.0 });
         assert!(format!("{:#}", fold(&late, &p1).unwrap_err()).contains("synthetic.log"));
         let mut short = results(&p1, &|_| 1.0);
         short.values.remove("cs3o0n9_e");

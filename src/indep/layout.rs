@@ -352,7 +352,7 @@ mod tests {
         v.insert("q0_4".into(), 0.3e-15);
         v.insert("q1_3".into(), -0.4e-15);
         v.insert("q1_2".into(), 0.4e-15);
-        let r = run::Results { values: v, log: "l".into(), usage: vec![] };
+        let r = run::Results { values: v, log: "l".into(), usage: vec![], cpu_s: None };
         let (nets, cp) = fold(&r, &c, &[2, 3], &[("X".into(), "X_N".into())], &["VGND".into(), "VSUBS".into()]).unwrap();
         let (g, t) = nets["X"];
         assert!((g - 0.302).abs() < 1e-9 && (t - 1.702).abs() < 1e-9, "{g} {t}");

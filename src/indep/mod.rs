@@ -54,9 +54,11 @@ pub const CONSTRAINT_STEP_S: f64 = 50e-12;
 /// ngspice's relative tolerance in every Liberty deck.
 pub const RELTOL: f64 = 1e-5;
 /// The chain replica's largest step and relative tolerance, away from the
-/// fine time points of pc_to_x (chain.rs); docs/liberty.md "Cross-check"
-/// gives what they cost and what a fine-step run changes.
-pub const CHAIN_MAX_STEP_S: f64 = 1e-9;
+/// time points of pc_to_x (chain.rs). Against runs at 20 ps and reltol 1e-4
+/// the energies come out lower by about 0.3 % at 300 ps, 0.6 % at 400 ps,
+/// 1 % at 500 ps and 2 % at 700 ps (reltol changes them by less than 0.1 %);
+/// docs/liberty.md "Cross-check".
+pub const CHAIN_MAX_STEP_S: f64 = 300e-12;
 pub const CHAIN_RELTOL: f64 = 1e-3;
 /// Bisections: at most this many steps after the two ends; a bisection stops
 /// earlier once its interval is within BISECT_REL of the value or
@@ -391,7 +393,7 @@ pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::
     let pl = chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL)?;
     let r = run::ngspice(&dir, &chain::deck(&pl)?)?;
     let figures = chain::fold(&r, &pl)?;
-    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu_s()?, time_points: r.time_points()? })
+    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu()?, time_points: r.time_points()? })
 }
 
 /// The replica's plan of `cell` at `p` with the stimulus file `stim_file`,
@@ -617,7 +619,7 @@ mod tests {
     }
 
     fn results(v: &[(String, f64)]) -> run::Results {
-        run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into(), usage: vec![] }
+        run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into(), usage: vec![], cpu_s: None }
     }
 
     #[test]

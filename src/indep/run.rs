@@ -22,8 +22,10 @@ pub struct Results {
     pub values: BTreeMap<String, f64>,
     /// where they came from, for messages
     pub log: String,
-    /// what ngspice's `rusage` printed: (resource line's text, value), e.g. CPU time
+    /// what ngspice's `rusage` printed: (resource line's text, value), e.g. time points
     pub usage: Vec<(String, f64)>,
+    /// the ngspice process's CPU time, user + sys (s), from the shell's `times`
+    pub cpu_s: Option<f64>,
 }
 
 impl Results {
@@ -37,9 +39,9 @@ impl Results {
             .map(|x| x.1)
             .with_context(|| format!("{}: ngspice printed no {what} (the deck's `rusage`)", self.log))
     }
-    /// The run's CPU time (s), as ngspice's `rusage` prints it.
-    pub fn cpu_s(&self) -> Result<f64> {
-        self.usage_of(CPU_LINE, "CPU time")
+    /// The run's CPU time (s): user + sys of the ngspice process.
+    pub fn cpu(&self) -> Result<f64> {
+        self.cpu_s.with_context(|| format!("{}: no CPU time of the run (the shell's `times` after {CPU_MARK})", self.log))
     }
     /// The transient's time points, as ngspice's `rusage` prints them.
     pub fn time_points(&self) -> Result<f64> {
@@ -47,17 +49,36 @@ impl Results {
     }
 }
 
-/// The lines of `rusage` that the chain replica reads (lower case, their start).
-pub const CPU_LINE: &str = "total cpu time";
+/// The line of `rusage tranpoints` (lower case, its start).
 pub const POINTS_LINE: &str = "transient timepoints";
+/// What the shell prints before `times`, whose second line is the CPU time of
+/// its children (ngspice): ngspice prints no CPU time of its own.
+pub const CPU_MARK: &str = "cpu of the ngspice run (times):";
+
+/// A duration as the shell's `times` prints it: 1m2.345s (or 1m2,345s).
+fn shell_duration(s: &str) -> Option<f64> {
+    let (m, rest) = s.split_once('m')?;
+    let sec = rest.strip_suffix('s')?.replace(',', ".");
+    Some(m.parse::<f64>().ok()? * 60.0 + sec.parse::<f64>().ok()?)
+}
+
+/// The children's user + sys time from the two lines of `times` after CPU_MARK.
+pub fn read_cpu(out: &str) -> Option<f64> {
+    let mut lines = out.lines().skip_while(|l| l.trim() != CPU_MARK).skip(1);
+    let _own = lines.next()?;
+    let children: Vec<f64> = lines.next()?.split_whitespace().map(shell_duration).collect::<Option<_>>()?;
+    (children.len() == 2).then(|| children[0] + children[1])
+}
 
 /// Runs `deck` as `indep.sp` in `dir` (a fresh run folder that already holds
 /// the netlist the deck includes).
 pub fn ngspice(dir: &Path, deck: &str) -> Result<Results> {
     std::fs::write(dir.join(".spiceinit"), SPICEINIT).with_context(|| format!("{}: cannot write .spiceinit", dir.display()))?;
     std::fs::write(dir.join("indep.sp"), deck).with_context(|| format!("{}: cannot write the deck", dir.display()))?;
-    let out = Command::new("ngspice")
-        .args(["-b", "indep.sp"])
+    // through a shell that reports the CPU time of its child, then exits with its status
+    let script = format!("ngspice -b indep.sp; rc=$?; echo; echo '{CPU_MARK}'; times; exit $rc");
+    let out = Command::new("sh")
+        .args(["-c", &script])
         .current_dir(dir)
         .env("OMP_NUM_THREADS", "1")
         .output()
@@ -67,7 +88,8 @@ pub fn ngspice(dir: &Path, deck: &str) -> Result<Results> {
     log.push_str(&String::from_utf8_lossy(&out.stderr));
     std::fs::write(&log_path, &log).with_context(|| format!("{}: cannot write", log_path.display()))?;
     let what = log_path.display().to_string();
-    let r = read_log(&log, &what)?;
+    let mut r = read_log(&log, &what)?;
+    r.cpu_s = read_cpu(&String::from_utf8_lossy(&out.stdout));
     if !out.status.success() {
         bail!("{what}: ngspice exited with {}", out.status);
     }
@@ -127,13 +149,13 @@ pub fn read_log(log: &str, what: &str) -> Result<Results> {
         let Some((k, v)) = l.split_once('=') else { continue };
         let k = k.trim();
         let lk = k.to_ascii_lowercase();
-        if [CPU_LINE, POINTS_LINE].iter().any(|s| lk.starts_with(s)) {
+        if lk.starts_with(POINTS_LINE) {
             if let Ok(x) = v.trim().parse::<f64>() {
                 usage.push((k.to_string(), x));
             }
         }
     }
-    Ok(Results { values, log: what.to_string(), usage })
+    Ok(Results { values, log: what.to_string(), usage, cpu_s: None })
 }
 
 #[cfg(test)]
@@ -158,5 +180,18 @@ mod tests {
         let op = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n";
         assert!(read_log(&format!("{op}Note: True gmin stepping completed\no_end = 1\n"), "f").is_ok());
         assert!(read_log(&format!("{op}Warning: True gmin stepping failed\no_end = 1\n"), "f").is_err());
+        // the time points of `rusage tranpoints`
+        let r = read_log("Transient timepoints = 5436\no_end = 1\n", "f").unwrap();
+        assert_eq!(r.time_points().unwrap(), 5436.0);
+        assert!(read_log("o_end = 1\n", "f").unwrap().time_points().is_err());
+    }
+
+    #[test]
+    fn the_cpu_time_of_the_child_from_the_shell() {
+        // dash and bash print `times` differently; both read
+        assert_eq!(read_cpu(&format!("x\n{CPU_MARK}\n0m0.004000s 0m0.000000s\n0m18.720000s 0m0.470000s\n")), Some(18.72 + 0.47));
+        assert_eq!(read_cpu(&format!("{CPU_MARK}\n0m0.001s 0m0.000s\n1m2.500s 0m0.500s\n")), Some(63.0));
+        assert_eq!(read_cpu(&format!("{CPU_MARK}\n0m0.001s 0m0.000s\n")), None);
+        assert_eq!(read_cpu("0m0.001s 0m0.000s\n1m2.500s 0m0.500s\n"), None);
     }
 }
