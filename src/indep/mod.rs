@@ -513,10 +513,22 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
         C(Result<Vec<Constraint>>),
         H(Result<ChainMeasured>),
     }
-    // the longest first: bisections, chains, then tables (with a search)
+    // the longest first, so that the last jobs are short: the long chains (by
+    // cycles x signal pins, doubled with the comparison load; 200 and more is
+    // the adder's), the bisections, the other chains, the tables
+    let weight = |t: &Target| -> usize {
+        let e = spec.cell(&t.cell);
+        let cycles = e.and_then(|e| stimulus::read(&stimulus::file(&t.cell), e, spec.energy.settle_cycles as usize).ok()).map_or(usize::MAX / 4, |s| s.cycles());
+        let pins = e.map_or(1, |e| e.inputs.len() + e.outputs.len());
+        cycles * pins * if t.point == spec.comparison_point() { 2 } else { 1 }
+    };
+    let mut by_weight: Vec<usize> = (0..chains.len()).collect();
+    by_weight.sort_by_key(|&i| std::cmp::Reverse(weight(&chains[i])));
+    let heavy = by_weight.len().min(by_weight.iter().filter(|&&i| weight(&chains[i]) >= 200).count());
     let mut jobs: Vec<(usize, u8)> = Vec::new();
+    jobs.extend(by_weight[..heavy].iter().map(|&i| (i, 2u8)));
     jobs.extend((0..liberty.len()).map(|i| (i, 1u8)));
-    jobs.extend((0..chains.len()).map(|i| (i, 2u8)));
+    jobs.extend(by_weight[heavy..].iter().map(|&i| (i, 2u8)));
     jobs.extend((0..liberty.len()).map(|i| (i, 0u8)));
     let next = std::sync::atomic::AtomicUsize::new(0);
     let outs: std::sync::Mutex<Vec<Option<Out>>> = std::sync::Mutex::new((0..jobs.len()).map(|_| None).collect());

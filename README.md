@@ -198,10 +198,12 @@ now met (its entry, or the row, must then go).
 The spec's `[[cell]]` list names the library's logic cells with their pins and
 functions; the generator, the schematics, the Verilog models and the Liberty
 files are checked against it (`tests/lib_cells.rs`), and UNMET.md counts the
-listed cells not yet built. Every Liberty entry type and every reported figure is
-compared at every CI point with an independent bench (`src/indep`, its own decks,
-runner and Liberty reader) within 5 % (`tests/sim_indep.rs`, with planted copies
-it must catch); `rotary sim resim --corner tt --temp 27` runs it at one point.
+listed cells not yet built. Every Liberty entry type (of the cells the Liberty
+files hold) and every reported figure of every drawn logic cell is compared at every
+CI point with an independent bench (`src/indep`, its own decks, runner, Liberty
+reader, stimulus reader and replica of the chain) within 5 % (`tests/sim_indep.rs`,
+with planted copies it must catch); `rotary sim resim [--cell C] --corner tt --temp 27`
+runs it at one point (docs/liberty.md, "Cross-check").
 The layout figures of each logic cell (its area; each signal rail's wiring
 capacitance to ground and in total, and the coupling of each dual-rail pair, from
 the tt extraction) are the `layout` section of its report, written by

@@ -317,18 +317,26 @@ transitions reach max_transition within the table: max_capacitance 8.4504 fF (X)
 ## Cross-check: the independent bench
 
 `src/indep` measures every entry type of these files, and every figure of
-`reports/<cell>.json`, again, with code that shares nothing with the characterizer
-(`src/charz`), the chain bench and the report (`src/bench`) or `flow::ngspice`: its
-own decks (`deck.rs`, `.control` sections with `meas`), its own ngspice runner and
-result reader (`run.rs`), its own timing formulas (`data.rs`, written from this page
-and the report's definitions) and its own Liberty reader (`liberty.rs`). It reads
-only the spec, the kit, `crate::paths` and the files it checks.
+`reports/<cell>.json` of every drawn logic cell, again, with code that shares
+nothing with the characterizer (`src/charz`), the chain bench and the report
+(`src/bench`) or `flow::ngspice`: its own decks (`deck.rs` and `chain.rs`,
+`.control` sections with `meas`), its own ngspice runner and result reader
+(`run.rs`), its own timing formulas (`data.rs`, written from this page and the
+report's definitions), its own Liberty reader (`liberty.rs`) and its own reader of
+the chain's stimulus files (`stimulus.rs`). It reads only the spec, the kit,
+`crate::paths`, `crate::library` (which cells are drawn) and the files it checks; no
+code of it names a cell. The Liberty entries are measured for the logic cells the
+Liberty file of the point holds (its `cell` groups; today the buffer), the report's
+figures for every drawn logic cell (the spec's cells that `crate::library` draws).
 
-    rotary sim resim --corner tt --temp 27 [--netlist f.spice] [--liberty f.lib] [--report f.json]
+    rotary sim resim [--cell C] [--corner tt --temp 27] [--netlist f.spice] [--liberty f.lib] [--report f.json]
 
-prints the bench's figures, then each comparison, and fails on a miss that UNMET.md
-does not list; a missing Liberty file or report is an error, not a skip.
-`tests/sim_indep.rs` runs it at the six CI points.
+measures each cell (every drawn logic cell without `--cell`) at one point (tt 27 C
+by default, the comparison point), prints the bench's figures, then each
+comparison (the Liberty file's entries when it holds the cell, the report's figures
+always), and fails on a miss that UNMET.md does not list; a missing Liberty file,
+report or stimulus file is an error, not a skip. `tests/sim_indep.rs` runs it at the
+six CI points for every cell.
 
 How it measures (the definitions are the ones above; the code is its own):
 
@@ -357,23 +365,22 @@ How it measures (the definitions are the ones above; the code is its own):
   low one <= ecrl_low_max_frac x A over [1.5 T, 1.75 T].
 * Pin capacitance: charges by `meas integ` of the meters, as defined above; area
   from `SIZE w BY h` of the cell's MACRO in the committed LEF.
-* The report's figures, on a chain of its own built from `reports/<cell>.md`: stages
-  0-3 on phases 0-3 (a source each), a load copy on phase 0, one VPB source, inputs
-  from `tests/cases/sim/chain_bits.txt` as pulse trains; 20 ps maximum step, reltol
-  1e-5. crest_high_v from the rail that carries the 1 at each stage's crest
-  (T/2 + kT/4 + nT), every stage and cycle, and low_margin_v = ecrl_low_max_frac x A
-  minus the highest rail that carries the 0 there; swing_v the difference of the two rails;
-  track_margin_v the least of (the rail carrying the 1) - ecrl_track_frac x V(PC_k)
-  from each crest to its end of hold; energy_fj_per_cycle the integral of -v i of
-  stage 2's source plus a fifth of the bias source over stage 2's cycles 2-10, / 8;
-  pc_to_x_ns the mean over cycles 2 and 6 (X rising from low).
+* The report's figures: on the bench's own replica of the chain, below.
 
 The gate: |claimed - measured| <= 0.05 x |measured| (spec [tolerance].independent_sim_rel,
-no absolute floor), for 52 entries a point (4 tables x 2 outputs x 4 loads, 8
-constraints, 3 capacitances, area, 2 max_capacitance, 6 report figures), 312 in all.
+no absolute floor), for 46 Liberty entries a point of each cell the Liberty files
+hold (4 tables x 2 outputs x 4 loads, 8 constraints, 3 capacitances, area, 2
+max_capacitance) and 6 report figures a point of each drawn logic cell, 7 at the
+comparison point (with energy_fo4_fj_per_cycle): 276 + 5 x 37 = 461 in all today.
 Misses are the UNMET figure `independent-sim/<cell>`, a point per entry
-(`tt_027C/X/cell_fall/0.5fF`), its value the relative disagreement. The delay entries
-are also held to the single-arc rule (resim_arc_rel 5 % or resim_arc_abs_ps 2 ps).
+(`tt_027C/X/cell_fall/0.5fF`, `tt_027C/report/energy_fo4_fj_per_cycle`), its value
+the relative disagreement; each cell is judged apart, and a failing verdict names
+the cells that fail. The delay entries are also held to the single-arc rule
+(resim_arc_rel 5 % or resim_arc_abs_ps 2 ps). One rule is new with the FO4 figure:
+the report's energy_fo4_fj_per_cycle must be a number at the comparison point and
+null at every other point; a null or missing figure at the comparison point, or a
+number elsewhere (a figure that nothing simulates), is an error, never a pass. The
+low rail is compared as its margin, low_margin_v (below, "Near zero").
 
 Measured agreement with the committed files and report (22-track layout;
 `rotary sim resim` at the six points, 2026-12-17; largest disagreement over the
@@ -388,9 +395,7 @@ six points, in % of the bench's figure):
 | hold rise / fall constraint | 0.20 / 0.08 | ss 27 C A rising: 37.625 vs 37.701 ns; tt 125 C A falling: -2.3268 vs -2.3248 ns (2.0 ps) |
 | capacitance (A, A_N, PC), area | < 0.01 | |
 | max_capacitance | < 0.01 | ss -40 C X: 5.9531 (the file) vs 5.9532 fF |
-| energy_fj_per_cycle, pc_to_x_ns | 0.06, 0.02 | |
-| crest_high_v, swing_v, track_margin_v | < 0.01, < 0.01, 0.09 | |
-| low_margin_v | 0.03 | tt -40 C: 0.1799 vs 0.17995 V (the report's 4 decimals) |
+| report figures of every cell | see "The chain replica" below | |
 
 The constraints differ most because the two bisections stop on different grids (the
 characterizer's after 18 steps, the bench's at 0.1 % or 1 ps) and because the step
@@ -411,21 +416,128 @@ within 0.03 uV at all six points (2026-12-17, 22 tracks: `rotary sim chain`
 against `rotary sim resim`; at ss -40 C -49.719 vs -49.717 uV), although the chain
 runs at ngspice's default reltol and the bench at 1e-5; at 24 tracks (2026-12-16)
 they differed by 11 uV at ss -40 C (-62 vs -51 uV), put down then to that
-difference of reltol.
+difference of reltol. (Those were the buffer's chain and the bench's former
+replica of it, 32 cycles at 20 ps; the replica below runs at the default reltol,
+and its low_margin_v agrees with every report within 0.06 %.)
 The report therefore gives the low rail as its margin to the spec's limit,
 low_margin_v = 0.18 V - (highest low rail), which is what spec [swing] judges and
 which a factor of 2 or a swapped rail moves by far more than 5 %; the level itself
 is listed in the report's informative table (in mV).
 
-Cost (2026-12-17, 22 tracks, `rotary sim resim` one point at a time, two ngspice
-at a time, on a shared machine where the same point took 88 s of CPU in one run
-and 124 s in the next): 80 to 135 s of CPU a point, 675 s for the six, 7 minutes
-for the six points one after the other. Wall time of each run (one ngspice on a
-core, model loading included): delay run 11 to 16 s, max_capacitance search 20
-to 31 s where needed, bisections 39 to 73 s, chain 31 to 46 s. On 2026-12-16, at
-24 tracks, the six took 425 to 465 s of CPU (about 75 s a point: delay run 5 s,
-search 13 s, bisections 30 s, chain 22 s, 4 s of model loading per run), about
-4 minutes on two cores with two ngspice at a time.
+Cost of the Liberty part (2026-12-17, 22 tracks, `rotary sim resim` one point at a
+time, two ngspice at a time, on a shared machine where the same point took 88 s of
+CPU in one run and 124 s in the next): 80 to 135 s of CPU a point, 675 s for the
+six, 7 minutes for the six points one after the other. Wall time of each run (one
+ngspice on a core, model loading included): delay run 11 to 16 s, max_capacitance
+search 20 to 31 s where needed, bisections 39 to 73 s (the former buffer chain,
+31 to 46 s, is now the replica below). On 2026-12-16, at 24 tracks, the six took 425
+to 465 s of CPU (about 75 s a point: delay run 5 s, search 13 s, bisections 30 s,
+chain 22 s, 4 s of model loading per run), about 4 minutes on two cores with two
+ngspice at a time. In the run of `tests/sim_indep.rs` below (2026-12-17) the
+buffer's Liberty runs took 545 s of the 2073 s of ngspice CPU.
+
+### The chain replica
+
+`src/indep/chain.rs` builds the report's chain again from the report's definitions
+(`reports/<cell>.md`) and reads the vectors from `tests/cases/sim/<cell>_chain.txt`
+with its own reader (`stimulus.rs`: every line must be `cell`, `window`, `held` or
+`stage k <input> <bits>`, each once, the bits of equal length, the window opening
+after spec [energy].settle_cycles, and each stage's first input what the stage
+before computes by the spec's function; anything else is an error naming the file
+and the line). For a cell with inputs I0.. and outputs Q0..:
+
+* stages 0-3, stage k on phase k with a SIN source of its own; stage k+1's I0 pair
+  is stage k's Q0 pair; every other input, and stage 0's I0, an ideal dual-rail
+  signal on the phase before the stage's: true rail = bit(t) x V_{k-1}(t),
+  complement (1 - bit(t)) x V_{k-1}(t), with V_p written from `time` in a B-source
+  (not taken from the stage sources) and bit(t) unit steps `u(time - t)` at the
+  phase's troughs (the chain bench: a PWL switching within 2 ps, times its own
+  phase source);
+* every output pair that drives no stage drives the I0 pair of a held copy on the
+  next phase (the `held` line: a held 1 is the true rail following the phase
+  before, the complement at 0; a held 0 the other way round), each on a phase
+  source of its own;
+* at the comparison point (tt 27 C) the comparison load too: a copy of stage 1 fed
+  by ideal signals with stage 1's data (its other outputs on held copies on phase
+  2) drives the I0 pair of a copy of stage 2 (the DUT, stage 2's data on its other
+  inputs) on a SIN source of its own; each output pair of the DUT drives 4 held
+  copies on phase 3; one VPB source for every copy;
+* crest_high_v and low_margin_v from the rail that should hold the 1 and the one
+  that should hold the 0 by the spec's function of the copy's vector (the chain
+  bench: the higher and the lower of the two), at every crest of every stage and of
+  the DUT, every cycle; track_margin_v the least of (the rail that should hold the
+  1) - ecrl_track_frac x V(PC) at the time points from each crest to its end of hold
+  and at both ends; energy_fo1 / energy_fo4 the integral of -v i of stage 2's / the
+  DUT's source plus the VPB source's integral divided by the copies on it, over the
+  window, per cycle; pc_to_x the mean, over the window's cycles where stage 2's Q0
+  rises from low, of the time from PC's 50 % rising instant (exact: the source is an
+  ideal sine; `meas ... trig at=`, because ngspice keeps a measured instant to 7
+  digits only, 1 ps at 1 us) to Q0's 50 % rising crossing.
+
+**Step.** 300 ps largest step (as the chain bench) and ngspice's default reltol;
+time points only around the edges that pc_to_x measures (the chain bench: every
+50 ps from 0.5 ns before to 6 ns after PC's crossing of every rising cycle): every
+100 ps from 1 ns before PC's 50 % crossing to 1 ns after it, then every 300 ps to
+8 ns after it (the corners of a PWL source of their own); a crossing outside that
+window is an error. Measured once against runs at 20 ps and reltol 1e-4
+(2026-12-17, 22 tracks, difference in % of the fine-step figure):
+
+| run | buf tt 125 C | buf tt 27 C | XOR2 tt 27 C | adder ss -40 C |
+|-----|--------------|-------------|--------------|----------------|
+| this replica: energy FO1 / FO4, pc_to_x | -0.20 / -, -0.03 | -0.32 / -0.22, +0.06 | -0.16 / -0.20, +0.05 | -0.13 / -, -0.01 |
+| the chain bench (the report) | -0.18 / -, +0.23 | -0.17 / -0.15, -0.06 | -0.20 / -0.13, -0.04 | -0.21 / -, -0.01 |
+| replica at 400 ps | -0.58 / -, -0.03 | -0.53 / -0.31, -0.10 | -0.17 / -0.29, +0.01 | |
+| replica at 500 ps, edges from 0.2 ns before | -1.21 / -, -3.50 | -1.19 / -0.75, -0.22 | -0.80 / -0.66, -0.13 | |
+| replica at 700 ps | -2.1 / -, -0.65 | -2.0 / -1.7, -0.54 | -0.21 / -0.53, -0.27 | |
+| 300 ps, no time points at the edges | -0.37 / -, -2.80 | | +0.75 (pc_to_x) | |
+
+The levels and margins (crest_high_v, low_margin_v, swing_v, track_margin_v) are
+within 0.1 % in every run at 300 to 500 ps. The energies come out low at larger
+steps, and letting ngspice choose the steps by its truncation error does not help:
+with chgtol 1e-16 or 1e-17 (the cells' node charges, about 2 fC, lie below the
+default 10 fC, so its error control never acts) and a 1 or 2 ns largest step the
+energies were 2 to 21 % low. Without time points at the edges the crossing moves
+by 2.8 % at tt 125 C (0.15 ns), and a cubic through the 300 ps points moves it
+further (-6 %): the level at the crossing, not the interpolation, needs the steps,
+from about a ns before it (time points from 0.25 ns before, every 25 ps: -0.51 %;
+from 1 ns before, every 100 ps: 0.01 %).
+
+**Agreement with the reports** (`tests/sim_indep.rs`, 2026-12-17, reports of the
+new format written by `rotary sim report` on this worktree; largest disagreement
+over the five cells and six points, in % of the replica's figure):
+
+| figure | largest | where |
+|--------|--------:|-------|
+| crest_high_v, swing_v | 0.01, 0.01 | XOR2 ss -40 C, adder tt 125 C |
+| low_margin_v | 0.06 | adder ss 125 C: 0.1729 vs 0.17279 V |
+| track_margin_v | 0.32 | XOR2 tt 125 C: 0.0962 vs 0.09651 V |
+| energy_fo1_fj_per_cycle | 0.48 | buffer ss -40 C: 6.1157 vs 6.0867 fJ |
+| energy_fo4_fj_per_cycle | 0.12 | OR2 tt 27 C: 8.5974 vs 8.6082 fJ |
+| pc_to_x_ns | 0.41 | OR2 tt 125 C: 0.2045 vs 0.2037 ns |
+
+**Cost** (ngspice CPU s of each replica, from the shell's `times` around the run,
+by cell and point; the same run, one ngspice at a time on a shared machine where
+the adder's ss -40 C replica took 111 s alone and 196 s here):
+
+| cell | tt -40 | tt 27 (+FO4) | tt 125 | ss -40 | ss 27 | ss 125 | six points | time points a run |
+|------|-------:|-------------:|-------:|-------:|------:|-------:|-----------:|------------------:|
+| buffer | 8.4 | 11.1 | 7.2 | 7.1 | 6.7 | 6.7 | 47 | 2947 |
+| AND2 | 11.0 | 15.6 | 12.2 | 11.7 | 11.5 | 12.0 | 74 | 10241 |
+| OR2 | 10.3 | 18.8 | 9.6 | 14.3 | 11.5 | 12.6 | 77 | 9999 |
+| XOR2 | 10.2 | 14.4 | 12.5 | 11.5 | 10.7 | 9.1 | 69 | 5250 |
+| adder | 112.8 | 393.6 | 135.2 | 195.6 | 231.2 | 192.9 | 1261 | 19076 |
+| all | | | | | | | 1528 | |
+
+The chain bench's own runs for the same reports took, by ngspice's elapsed time per
+run (one thread each, the same machine the same day): buffer 65 s, AND2 85 s, OR2
+115 s, XOR2 98 s, adder 2139 s (its tt 27 C run with the comparison load 872 s):
+2502 s for the six points of the five cells. The replicas cost 61 % of that; the
+adder is the dominant cost, 1261 of the 1528 s (83 %), its tt 27 C run with the
+comparison load (20 copies of the adder over 66 cycles) 394 s alone. About 6 s of
+every run is loading the kit's models. The replica saves against the bench where
+the bench places time points: only the window's cycles where Q0 rises from low
+(the adder: 16 edges, the bench 32) and no breakpoints from the data sources; the
+adder's run has 19076 time points against about 16200 for 300 ps steps alone.
 
 ## How OpenSTA reads it
 
@@ -535,10 +647,19 @@ pins VPB and VGND (inout, as in the LEF and `schematics/rs_tap_1.spice`) with it
   rise and fall exchanged (delays, transitions, constraints) wherever they differ by
   more than 10 %; setup and hold exchanged; each 125 C table replaced by the -40 C
   one wherever they differ by more than 10 %; the best history, load or cycle kept
-  for the worst (min for max) wherever that differs by more than 10 %; each report
-  figure x2 and /2. The gate's just-past-limit cases (above and below, positive and
-  negative figures; the arc rule's relative and absolute kinds) are unit tests of
-  `indep::compare`. `rotary sim resim` with no Liberty file or report is an error.
+  for the worst (min for max) wherever that differs by more than 10 %; every report
+  figure of every drawn logic cell x2 and /2 at every point (the FO1 energy, the FO4
+  energy at the comparison point among them); FO1 and FO4 exchanged; the FO4 figure
+  null or missing at the comparison point, or a number where no comparison load is
+  simulated (each refused with the file and the figure named); one cell's FO1
+  energy 20 % off while the others are as committed (the verdict names that cell
+  and no other, each cell in turn); a stimulus file with a garbled line, and a
+  missing one (the replica stops before any run, naming the file and the line). The
+  gate's just-past-limit cases (above and below, positive and negative figures; the
+  arc rule's relative and absolute kinds) are unit tests of `indep::compare`; the
+  stimulus reader's refusals, line by line, of `indep::stimulus`. `rotary sim resim`
+  with no Liberty file or report is an error, for every cell. The test prints the
+  ngspice CPU of every replica by cell and point.
 * `tests/lib_spec.rs`: SDC clocks, uncertainty and derates, Liberty units,
   thresholds and limits (the load index ending at `table_max_load_ff`, each output's
   max_capacitance within it, `default_max_capacitance` the smallest), PC a clock pin
