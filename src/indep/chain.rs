@@ -142,7 +142,7 @@ impl Pair {
 
 /// One copy of the cell in the replica.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Copy {
+pub struct CellCopy {
     pub name: String,
     pub pc: String,
     pub inputs: Vec<Pair>,
@@ -203,7 +203,7 @@ impl ChainPlan {
         self.clock.down(STAGES - 1, self.stim.cycles() - 1) + self.clock.period_s / 16.0
     }
     /// The sources and the copies of the circuit, in deck order.
-    pub fn circuit(&self) -> (Vec<Source>, Vec<Copy>) {
+    pub fn circuit(&self) -> (Vec<Source>, Vec<CellCopy>) {
         let ni = self.pins.inputs.len();
         let no = self.pins.outputs.len();
         let outs = |base: &str| -> Vec<Pair> { (0..no).map(|o| Pair::of(&format!("{base}q{o}"))).collect() };
@@ -227,9 +227,9 @@ impl ChainPlan {
                     None => outs(&format!("s{}", k - 1))[0].clone(),
                 })
                 .collect();
-            copies.push(Copy { name: format!("s{k}"), pc: format!("st{k}"), inputs, outputs: outs(&format!("s{k}")), checked: Some((k, k)) });
+            copies.push(CellCopy { name: format!("s{k}"), pc: format!("st{k}"), inputs, outputs: outs(&format!("s{k}")), checked: Some((k, k)) });
         }
-        let held = |name: String, phase: usize, drive: &Pair| -> Copy {
+        let held = |name: String, phase: usize, drive: &Pair| -> CellCopy {
             let before = (phase + 3) % 4;
             let inputs = (0..ni)
                 .map(|j| match self.stim.held[j] {
@@ -238,7 +238,7 @@ impl ChainPlan {
                     Some(false) => Pair { t: "0".into(), c: format!("w{before}") },
                 })
                 .collect();
-            Copy { outputs: outs(&name), name, pc: format!("ax{phase}"), inputs, checked: None }
+            CellCopy { outputs: outs(&name), name, pc: format!("ax{phase}"), inputs, checked: None }
         };
         for k in 0..STAGES {
             for o in 0..no {
@@ -253,13 +253,13 @@ impl ChainPlan {
             let first = Pair::of(&format!("d{d}f"));
             sources.push(Source { rails: first.clone(), bit_node: format!("b{d}f"), stage: d, bits: self.stim.bits[d][0].clone() });
             let inputs = (0..ni).map(|j| if j == 0 { first.clone() } else { data[d][j].clone().expect("a data source") }).collect();
-            copies.push(Copy { name: format!("f{d}"), pc: format!("ax{d}"), inputs, outputs: outs(&format!("f{d}")), checked: None });
+            copies.push(CellCopy { name: format!("f{d}"), pc: format!("ax{d}"), inputs, outputs: outs(&format!("f{d}")), checked: None });
             for o in 1..no {
                 copies.push(held(format!("g{d}q{o}"), MIDDLE, &outs(&format!("f{d}"))[o]));
             }
             let m = MIDDLE;
             let inputs = (0..ni).map(|j| if j == 0 { outs(&format!("f{d}"))[0].clone() } else { data[m][j].clone().expect("a data source") }).collect();
-            copies.push(Copy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: Some((m, m)) });
+            copies.push(CellCopy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: Some((m, m)) });
             for o in 0..no {
                 for i in 0..FANOUT {
                     copies.push(held(format!("g{m}q{o}c{i}"), (m + 1) % 4, &outs(&format!("f{m}"))[o]));
@@ -272,7 +272,7 @@ impl ChainPlan {
 
 /// The instance line of a copy: each pin of the netlist's .subckt, in its
 /// order, to the node of its role.
-fn instance(p: &ChainPlan, c: &Copy) -> Result<String> {
+fn instance(p: &ChainPlan, c: &CellCopy) -> Result<String> {
     let mut nodes = Vec::new();
     for pin in &p.pin_order {
         let n = match p.pins.role(pin) {
