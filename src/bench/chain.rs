@@ -32,16 +32,16 @@ use std::path::{Path, PathBuf};
 pub const FANOUT: usize = 4;
 /// The phase of the comparison load's DUT: the middle stage's.
 pub const FO4_PHASE: usize = MIDDLE;
-/// Around each rising edge of the middle stage's first output that pc_to_x
-/// measures, from EDGE_BEFORE_S before PC's 50 % rising crossing to
-/// EDGE_AFTER_S after it, a time point at least every EDGE_STEP_S (the
-/// breakpoints of a source of their own): the crossings are interpolated
-/// between time points, and at the run's largest step pc_to_x at tt 125 C
-/// (0.15 ns) came out 3.5 % short of a run at 20 ps; with these points it is
-/// within 0.2 % (docs/chain.md, "Step").
-pub const EDGE_STEP_S: f64 = 50e-12;
+/// Around each rising edge from low of the middle stage's first output (the
+/// edges pc_to_x averages), from EDGE_BEFORE_S before PC's 50 % rising
+/// crossing to EDGE_AFTER_S after it, a time point at least every
+/// EDGE_STEP_S (the breakpoints of a source of their own): the crossings are
+/// interpolated between time points, and at the run's largest step pc_to_x
+/// at tt 125 C (0.15 ns) came out 3.5 % short of a run at 20 ps; with these
+/// points it is within 0.2 % (docs/chain.md, "Step").
+pub const EDGE_STEP_S: f64 = 100e-12;
 pub const EDGE_BEFORE_S: f64 = 0.5e-9;
-pub const EDGE_AFTER_S: f64 = 6e-9;
+pub const EDGE_AFTER_S: f64 = 8e-9;
 
 #[derive(Debug, Clone)]
 pub struct ChainParams {
@@ -244,6 +244,15 @@ impl ChainResult {
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
+    /// The same over the four stages alone (what the report gives: a run
+    /// without the comparison load gives the same figures).
+    pub fn stages_crest_worst(&self) -> (f64, f64) {
+        worst(&self.crest[..STAGES])
+    }
+    /// The lowest tracking margin over the four stages alone (V).
+    pub fn stages_track_worst(&self) -> f64 {
+        self.track[..STAGES].iter().flatten().flatten().copied().fold(f64::INFINITY, f64::min)
+    }
     /// The swing at the crest: the lowest high rail minus the highest low rail.
     pub fn crest_swing_v(&self) -> f64 {
         let (h, l) = self.crest_worst();
@@ -398,7 +407,9 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let a = t.amplitude_v;
     let f = 1.0 / t.period_s;
     let sfx = p.suffix.as_str();
-    let mut c = Circuit { p, lines: Vec::new(), cells: 0 };
+    // KLU, ngspice's sparse solver for larger circuits: the full adder's runs
+    // took 15 % less time with the same results to 0.05 % (docs/chain.md, "Step")
+    let mut c = Circuit { p, lines: vec![".option klu".to_string()], cells: 0 };
     // each stage's own phase source; every other cell on a phase's load source
     let sin = |name: &str, node: &str, k: usize| format!("V{name} {node} 0 SIN({} {} {f} 0 0 {})", a / 2.0, a / 2.0, Timing::sin_phase_deg(k));
     for k in 0..4 {
@@ -513,7 +524,8 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     let mut lines = c.lines;
     // time points around the edges that pc_to_x measures (EDGE_STEP_S)
     let mut brk = vec!["0 0".to_string()];
-    for (i, cyc) in rising_cycles(p).into_iter().enumerate() {
+    let from_low = rising_cycles(p).into_iter().filter(|&i| !p.table[0][p.plan.vectors[MIDDLE][i - 1] as usize]);
+    for (i, cyc) in from_low.enumerate() {
         let r = t.rise(MIDDLE, cyc);
         let k = ((EDGE_BEFORE_S + EDGE_AFTER_S) / EDGE_STEP_S).ceil() as usize;
         for j in 0..=k {
@@ -774,6 +786,90 @@ pub(crate) mod tests {
         // the samples of every checked output pair in every cycle
         let n = p.plan.cycles();
         assert_eq!(d.meas.len(), 5 * 2 * n * 5 + 3 + (p.plan.window.1 - p.plan.window.0));
+    }
+
+    /// A result of the AND2's plan whose every sample is what the function
+    /// says (1.8 V high, 0 V low), with the comparison load's copy when `fo4`.
+    fn ideal(fo4: bool) -> ChainResult {
+        let p = params("rs_ecrl_and2_1", fo4);
+        let copies = checked(fo4);
+        let n = p.plan.cycles();
+        let crest: Vec<Vec<Vec<Rails>>> = copies
+            .iter()
+            .map(|c| {
+                (0..p.plan.outputs.len())
+                    .map(|o| (0..n).map(|i| if p.table[o][p.plan.vectors[c.stage][i] as usize] { Rails { x: 1.8, x_n: 0.0 } } else { Rails { x: 0.0, x_n: 1.8 } }).collect())
+                    .collect()
+            })
+            .collect();
+        let track = crest.iter().map(|c| c.iter().map(|o| vec![0.1; o.len()]).collect()).collect();
+        ChainResult {
+            checked: copies,
+            hold: crest.clone(),
+            crest,
+            track,
+            e_pc_j: 80e-15,
+            e_fo4_pc_j: fo4.then_some(200e-15),
+            e_vpb_j: -2e-15,
+            cells_on_vpb: if fo4 { 14 } else { 5 },
+            window_cycles: 16,
+            e_pc_cycle_j: vec![],
+            edges: Ok(vec![]),
+            dir: "/nowhere".into(),
+            params: p,
+        }
+    }
+
+    #[test]
+    fn the_function_check_names_each_wrong_or_invalid_read() {
+        let good = ideal(true);
+        assert!(good.function_misses().is_empty());
+        // one rail pair flipped in stage 3, one left halfway in the comparison load's copy
+        let mut r = good.clone();
+        let x = r.crest[3][0][20];
+        r.crest[3][0][20] = Rails { x: x.x_n, x_n: x.x };
+        r.crest[4][0][7] = Rails { x: 0.9, x_n: 0.9 };
+        let m = r.function_misses();
+        assert_eq!(m.len(), 2, "{m:?}");
+        // in time order: cycle 7 first
+        assert_eq!((m[0].tag.as_str(), m[0].cycle, m[0].got), ("f2", 7, Logic::Invalid));
+        assert_eq!((m[1].tag.as_str(), m[1].output.as_str(), m[1].cycle), ("s3", "X", 20));
+        assert!(m[1].to_string().contains("s3 cycle 20: X = ") && m[1].to_string().contains("A="), "{}", m[1]);
+    }
+
+    #[test]
+    fn worst_levels_are_the_lowest_high_and_the_highest_low_in_either_place() {
+        // the low high rail and the high low rail in a stage, or in the comparison
+        // load's copy: the gate sees both, the report's stage figures the first only
+        for (copy, stage_sees) in [(1usize, true), (4usize, false)] {
+            let mut r = ideal(true);
+            r.crest[copy][0][5] = Rails { x: 1.7, x_n: 0.0 };
+            r.crest[copy][0][9] = Rails { x: 0.03, x_n: 1.8 };
+            r.track[copy][0][11] = -0.01;
+            assert_eq!(r.crest_worst(), (1.7, 0.03), "copy {copy}");
+            assert_eq!(r.track_worst(), -0.01);
+            let (h, l) = r.stages_crest_worst();
+            assert_eq!((h == 1.7, l == 0.03, r.stages_track_worst() == -0.01), (stage_sees, stage_sees, stage_sees), "copy {copy}");
+            if !stage_sees {
+                assert_eq!((h, l, r.stages_track_worst()), (1.8, 0.0, 0.1));
+            }
+        }
+        // both orders of two unequal values in one copy
+        for (a, b) in [(1.75, 1.65), (1.65, 1.75)] {
+            let mut r = ideal(false);
+            r.crest[2][0][3] = Rails { x: a, x_n: 0.0 };
+            r.crest[2][0][4] = Rails { x: 0.0, x_n: b };
+            assert_eq!(r.crest_worst().0, 1.65);
+            assert_eq!(r.stages_crest_worst().0, 1.65);
+        }
+    }
+
+    #[test]
+    fn energies_take_their_share_of_the_bias_source() {
+        let r = ideal(true);
+        assert!((r.energy_fo1_j() - (80e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
+        assert!((r.energy_fo4_j().unwrap() - (200e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
+        assert!(ideal(false).energy_fo4_j().is_none());
     }
 
     #[test]

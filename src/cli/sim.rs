@@ -72,6 +72,10 @@ pub struct ChainArgs {
     /// The Verilog model to compare with (default: verilog/<cell>.v).
     #[arg(long, value_name = "FILE")]
     pub verilog: Option<PathBuf>,
+    /// Also the comparison load at spec [energy].comparison_point (the FO4
+    /// energy; about twice the run's time there).
+    #[arg(long)]
+    pub fo4: bool,
 }
 
 #[derive(Debug, Args)]
@@ -103,18 +107,16 @@ pub fn run(cmd: Cmd) -> Result<()> {
     let what = match &cmd {
         Cmd::Chain(_) => "the chain bench",
         Cmd::Report(_) => "the chain report",
-        Cmd::Parasitics(_) => "the layout figures",
+        Cmd::Parasitics(_) => "the layout figures (signal nets' wiring capacitance)",
         Cmd::Resim(_) => "the independent bench",
         Cmd::Plan(_) => "the chain's stimulus",
     };
-    let cells: Vec<crate::spec::CellEntry> = match &cmd {
-        // the tap has an area and no signal nets: its layout figure is its area
-        Cmd::Parasitics(_) => crate::library::select(&spec, name.as_deref())?.into_iter().cloned().collect(),
-        _ => crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect(),
-    };
+    // the layout figures are the signal nets' wiring capacitances and the
+    // area: the tap has no signal nets, and its area is its LEF's SIZE
+    let cells: Vec<crate::spec::CellEntry> = crate::library::select_logic(&spec, name.as_deref(), what)?.into_iter().cloned().collect();
     if name.is_none() {
         for c in crate::library::drawn(&spec).into_iter().filter(|c| !cells.iter().any(|x| x.name == c.name)) {
-            println!("sim: {}: {what} does not apply to a cell of kind {} (no logic); left out", c.name, c.kind);
+            println!("sim: {}: not for {what}: it is a cell of kind {} (no logic); left out", c.name, c.kind);
         }
     }
     let netlist_given = match &cmd {
@@ -168,7 +170,7 @@ fn chain_points(o: &ChainArgs, spec: &crate::spec::Spec) -> Result<Vec<Point>> {
 /// The chain of `cell` at `pts`: every output pair against the spec's
 /// function, the first output against the Verilog model where the cell has
 /// one, the swing judged. Prints a line per point; an error names the misses.
-pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
+pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, fo4: bench::Fo4, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
     let spec = crate::spec::Spec::load()?;
     let name = &cell.name;
     if netlist.is_none() {
@@ -184,7 +186,7 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
         None if crate::charz::applies(cell).is_ok() => Some(crate::paths::verilog(name)),
         None => None,
     };
-    let runs = bench::run_points(&dut, pts, tag)?;
+    let runs = bench::run_points(&dut, pts, fo4, tag)?;
     let mut failed = Vec::new();
     let mut swing_misses = Vec::new();
     for r in &runs {
@@ -250,7 +252,8 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
     match cmd {
         Cmd::Chain(o) => {
             let pts = chain_points(o, spec)?;
-            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), "chain")?;
+            let fo4 = if o.fo4 { bench::Fo4::AtComparisonPoint } else { bench::Fo4::Never };
+            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), fo4, "chain")?;
             Ok(())
         }
         Cmd::Plan(_) => {
@@ -262,7 +265,7 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
         }
         Cmd::Report(_) => {
             let pts = spec.ci_points();
-            let runs = chain_cell(cell, &pts, None, None, "report")?;
+            let runs = chain_cell(cell, &pts, None, None, bench::Fo4::AtComparisonPoint, "report")?;
             let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
             let layout = bench::parasitics::measure_cell(cell_name)?;
             let md = bench::report::markdown(cell_name, &runs, &spec.swing)?;
