@@ -24,9 +24,11 @@
 //!   phase sources of their own, so that only the measured cells' energy is
 //!   in their sources.
 //!
-//! Measured: the rail that should hold the 1 (the spec's function of the
-//! copy's input vector) and the one that should hold the 0 at every crest of
-//! every stage and of the DUT; from each crest to the end of hold the least of
+//! Measured (from the waveforms at every time point, which the deck writes
+//! with `wrdata` and `fold` reads): the rail that should hold the 1 (the spec's function of the
+//! stage's input vector) and the one that should hold the 0 at every crest of
+//! every stage (the report's levels are the four stages', not the DUT's: a run
+//! without the comparison load gives the same ones); from each crest to the end of hold the least of
 //! (rail that should hold the 1) - track_frac x V(PC); the energy of stage 2's
 //! and the DUT's sources and of the VPB source over the window; and the time at
 //! which stage 2's first output crosses 50 % rising in each window cycle where
@@ -147,7 +149,8 @@ pub struct CellCopy {
     pub pc: String,
     pub inputs: Vec<Pair>,
     pub outputs: Vec<Pair>,
-    /// Some((phase, stage whose data it holds)) for a copy whose outputs are measured
+    /// Some((phase, stage whose data it holds)) for a copy whose levels are
+    /// measured: the four stages (the report's figures are theirs)
     pub checked: Option<(usize, usize)>,
 }
 
@@ -259,7 +262,8 @@ impl ChainPlan {
             }
             let m = MIDDLE;
             let inputs = (0..ni).map(|j| if j == 0 { outs(&format!("f{d}"))[0].clone() } else { data[m][j].clone().expect("a data source") }).collect();
-            copies.push(CellCopy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: Some((m, m)) });
+            // the report's levels and margins are the four stages' (reports/<cell>.md): the DUT is not measured there
+            copies.push(CellCopy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: None });
             for o in 0..no {
                 for i in 0..FANOUT {
                     copies.push(held(format!("g{m}q{o}c{i}"), (m + 1) % 4, &outs(&format!("f{m}"))[o]));
@@ -297,12 +301,8 @@ pub fn edge_points(up: f64) -> Vec<f64> {
     v
 }
 
-/// Result keys: c<copy>o<o>n<n>_{h,l,t,e} (at the crest of cycle n the rail that
-/// should hold the 1 and the one that should hold the 0; the least tracking
-/// margin at the time points from the crest to the end of hold, and the margin at
-/// the end of hold), e_mid, e_dut, e_well (J over the window), x_<n> (from PC's
-/// 50 % rising crossing in cycle n to stage 2's first output's, s); `rusage`
-/// prints the transient's time points.
+/// The deck: the circuit, one transient, and `wrdata` of `columns` into
+/// WAVE_FILE (fold reads it); `rusage` prints the transient's time points.
 pub fn deck(p: &ChainPlan) -> Result<String> {
     let k = &p.clock;
     let a = k.amp_v;
@@ -313,6 +313,9 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     writeln!(o, ".include {}", p.netlist_file).unwrap();
     writeln!(o, ".temp {}", p.temp_c).unwrap();
     writeln!(o, ".options temp={} reltol={}", p.temp_c, p.reltol).unwrap();
+    // ngspice's sparse solver for the larger circuits: the adder's run with the
+    // comparison load (20 copies) took 9 % less time, the figures the same to 0.01 %
+    writeln!(o, ".option klu").unwrap();
     let sin = |name: &str, ph: usize| format!("V{name} {name} 0 SIN({} {} {} 0 0 {})", e(a / 2.0), e(a / 2.0), e(1.0 / k.period_s), Clock::sin_phase_deg(ph));
     for ph in 0..4 {
         writeln!(o, "{}", sin(&format!("st{ph}"), ph)).unwrap();
@@ -353,85 +356,216 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     writeln!(o, "* copies on the VPB source: {}", copies.len()).unwrap();
     writeln!(o, ".control\nset numdgt=12").unwrap();
     writeln!(o, "tran {} {} 0 {}", e(p.max_step_s / 4.0), e(p.stop()), e(p.max_step_s)).unwrap();
-    let out = |key: &str, o: &mut String| writeln!(o, "let o_{key} = m_{key}\nprint o_{key}").unwrap();
-    for c in copies.iter().filter(|c| c.checked.is_some()) {
-        let (ph, stage) = c.checked.unwrap();
-        for (q, pair) in c.outputs.iter().enumerate() {
-            for (rail, g) in [(&pair.t, format!("g_{}", pair.t)), (&pair.c, format!("g_{}", pair.c))] {
-                writeln!(o, "let {g} = v({rail}) - {}*v({})", p.track_frac, c.pc).unwrap();
-            }
-            for n in 0..p.stim.cycles() {
-                let one = p.expect[stage][q][n];
-                let (hi, lo) = if one { (&pair.t, &pair.c) } else { (&pair.c, &pair.t) };
-                let key = format!("c{}o{q}n{n}", c.name);
-                let (crest, down) = (k.crest(ph, n), k.down(ph, n));
-                writeln!(o, "meas tran m_{key}_h find v({hi}) at={}", e(crest)).unwrap();
-                writeln!(o, "meas tran m_{key}_l find v({lo}) at={}", e(crest)).unwrap();
-                writeln!(o, "meas tran m_{key}_t min g_{hi} from={} to={}", e(crest), e(down)).unwrap();
-                writeln!(o, "meas tran m_{key}_e find g_{hi} at={}", e(down)).unwrap();
-                for m in ["h", "l", "t", "e"] {
-                    out(&format!("{key}_{m}"), &mut o);
-                }
-            }
-        }
+    // what each source delivers: -v i (ngspice's current flows into its + node)
+    for (key, src) in power_sources(p) {
+        writeln!(o, "let {key} = -v({src})*i(v{src})").unwrap();
     }
-    let (from, to) = (k.trough(MIDDLE, p.stim.window.0), k.trough(MIDDLE, p.stim.window.1));
-    let mut energies = vec![("mid", format!("st{MIDDLE}")), ("well", "well".to_string())];
-    if p.fo4 {
-        energies.push(("dut", "fd".into()));
-    }
-    for (key, src) in energies {
-        // what the source delivers: -v i (ngspice's current flows into its + node)
-        writeln!(o, "let p_{key} = -v({src})*i(v{src})").unwrap();
-        writeln!(o, "meas tran m_e_{key} integ p_{key} from={} to={}", e(from), e(to)).unwrap();
-        out(&format!("e_{key}"), &mut o);
-    }
-    let x = &copies[MIDDLE].outputs[0].t;
-    for n in p.rising_from_low() {
-        // from PC's 50 % crossing, an exact instant (`trig at`): ngspice keeps a
-        // measurement to 7 digits, so the difference must be what it measures
-        writeln!(o, "meas tran m_x_{n} trig at={} targ v({x}) val={} rise=1 td={}", e(k.up(MIDDLE, n)), e(p.half_frac * a), e(k.trough(MIDDLE, n))).unwrap();
-        out(&format!("x_{n}"), &mut o);
-    }
-    writeln!(o, "rusage time tranpoints").unwrap();
+    // every time point of what the figures need, read and folded in Rust (fold):
+    // one pass over the waveforms, where a `meas` per sample scans them each time
+    writeln!(o, "set wr_singlescale\nset wr_vecnames").unwrap();
+    writeln!(o, "wrdata {WAVE_FILE} {}", columns(p).join(" ")).unwrap();
+    writeln!(o, "rusage time accept").unwrap();
     writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     Ok(o)
 }
 
-/// The figures from a run's results (report units: V, fJ per cycle, ns).
-pub fn fold(r: &super::run::Results, p: &ChainPlan) -> Result<ChainFigures> {
-    let a = p.clock.amp_v;
+/// The file the deck writes the waveforms to, in the run folder.
+pub const WAVE_FILE: &str = "chain.dat";
+
+/// (vector, source) of the powers whose integrals are the energies: stage 2's
+/// source, the VPB source, and the DUT's where the run holds the comparison load.
+fn power_sources(p: &ChainPlan) -> Vec<(&'static str, String)> {
+    let mut v = vec![("p_mid", format!("st{MIDDLE}")), ("p_well", "well".to_string())];
+    if p.fo4 {
+        v.push(("p_dut", "fd".into()));
+    }
+    v
+}
+
+/// The vectors the deck writes, after the time: every output rail of the four
+/// stages, the stages' phases, the powers.
+pub fn columns(p: &ChainPlan) -> Vec<String> {
+    let (_, copies) = p.circuit();
+    let mut v = Vec::new();
+    for c in copies.iter().filter(|c| c.checked.is_some()) {
+        for pair in &c.outputs {
+            v.push(format!("v({})", pair.t));
+            v.push(format!("v({})", pair.c));
+        }
+    }
+    for c in copies.iter().filter(|c| c.checked.is_some()) {
+        v.push(format!("v({})", c.pc));
+    }
+    v.extend(power_sources(p).into_iter().map(|x| x.0.to_string()));
+    v
+}
+
+/// The waveforms of a run: the time and each column, at every time point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Wave {
+    pub names: Vec<String>,
+    pub time: Vec<f64>,
+    /// [column][time point]
+    pub cols: Vec<Vec<f64>>,
+    /// the file, for messages
+    pub what: String,
+}
+
+/// Reads what `wrdata` wrote (set wr_singlescale, wr_vecnames): a header
+/// `time <names>`, then a row of numbers per time point. The header must be
+/// `names`; a row of another length, a number that is not one or not finite, a
+/// time that goes back, or another count of rows than the run's `points` is
+/// an error naming the file (and the line).
+pub fn read_wave(text: &str, what: &str, names: &[String], points: usize) -> Result<Wave> {
+    let mut lines = text.lines().enumerate();
+    let (_, head) = lines.next().ok_or_else(|| anyhow::anyhow!("{what}: empty"))?;
+    let got: Vec<&str> = head.split_whitespace().collect();
+    let want: Vec<&str> = std::iter::once("time").chain(names.iter().map(|s| s.as_str())).collect();
+    if got != want {
+        bail!("{what}: line 1: the columns are {got:?}, the deck wrote {want:?}");
+    }
+    let mut time = Vec::new();
+    let mut cols = vec![Vec::new(); names.len()];
+    for (i, l) in lines {
+        if l.trim().is_empty() {
+            continue;
+        }
+        let ln = i + 1;
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() != names.len() + 1 {
+            bail!("{what}: line {ln}: {} numbers, expected {}", w.len(), names.len() + 1);
+        }
+        let mut row = Vec::with_capacity(w.len());
+        for x in w {
+            let v: f64 = x.parse().map_err(|_| anyhow::anyhow!("{what}: line {ln}: '{x}' is not a number"))?;
+            if !v.is_finite() {
+                bail!("{what}: line {ln}: '{x}' is not finite");
+            }
+            row.push(v);
+        }
+        if let Some(&last) = time.last() {
+            if row[0] < last {
+                bail!("{what}: line {ln}: the time {} goes back from {last}", row[0]);
+            }
+        }
+        time.push(row[0]);
+        for (c, v) in cols.iter_mut().zip(&row[1..]) {
+            c.push(*v);
+        }
+    }
+    if time.len() < points.max(2) {
+        bail!("{what}: {} time points, the run kept {points}: the file is cut short", time.len());
+    }
+    if time.len() > points {
+        bail!("{what}: {} time points, more than the {points} the run kept", time.len());
+    }
+    Ok(Wave { names: names.to_vec(), time, cols, what: what.to_string() })
+}
+
+impl Wave {
+    fn col(&self, name: &str) -> Result<&[f64]> {
+        let i = self.names.iter().position(|n| n == name).ok_or_else(|| anyhow::anyhow!("{}: no column {name}", self.what))?;
+        Ok(&self.cols[i])
+    }
+    /// The first index whose time is at or after `t`.
+    fn index(&self, t: f64) -> usize {
+        self.time.partition_point(|&x| x < t)
+    }
+    /// A column at `t`, linear between time points.
+    pub fn at(&self, name: &str, t: f64) -> Result<f64> {
+        let c = self.col(name)?;
+        let (t0, t1) = (self.time[0], self.time[self.time.len() - 1]);
+        if !(t >= t0 && t <= t1) {
+            bail!("{}: {name} at {t:e} s, outside the run ({t0:e} to {t1:e} s)", self.what);
+        }
+        let i = self.index(t);
+        if self.time[i] == t || i == 0 {
+            return Ok(c[i]);
+        }
+        let (ta, tb) = (self.time[i - 1], self.time[i]);
+        Ok(c[i - 1] + (c[i] - c[i - 1]) * (t - ta) / (tb - ta))
+    }
+    /// The least of `f(row)` at the time points strictly inside (from, to) and at its two ends.
+    pub fn least(&self, from: f64, to: f64, f: &dyn Fn(&dyn Fn(&str) -> Result<f64>) -> Result<f64>) -> Result<f64> {
+        let mut m = f(&|n: &str| self.at(n, from))?.min(f(&|n: &str| self.at(n, to))?);
+        let mut i = self.index(from);
+        while i < self.time.len() && self.time[i] < to {
+            if self.time[i] > from {
+                let row = |n: &str| -> Result<f64> { Ok(self.col(n)?[i]) };
+                m = m.min(f(&row)?);
+            }
+            i += 1;
+        }
+        Ok(m)
+    }
+    /// The trapezoidal integral of a column over [from, to].
+    pub fn integral(&self, name: &str, from: f64, to: f64) -> Result<f64> {
+        let c = self.col(name)?;
+        let mut pts = vec![(from, self.at(name, from)?)];
+        let mut i = self.index(from);
+        while i < self.time.len() && self.time[i] < to {
+            if self.time[i] > from {
+                pts.push((self.time[i], c[i]));
+            }
+            i += 1;
+        }
+        pts.push((to, self.at(name, to)?));
+        Ok(pts.windows(2).map(|w| (w[1].0 - w[0].0) * (w[0].1 + w[1].1) / 2.0).sum())
+    }
+    /// The first time after `after` at which a column crosses `level` rising, linear between time points.
+    pub fn rise(&self, name: &str, level: f64, after: f64) -> Result<f64> {
+        let c = self.col(name)?;
+        let mut i = self.index(after).max(1);
+        while i < self.time.len() {
+            if c[i - 1] < level && c[i] >= level && self.time[i - 1] >= after {
+                let (ta, tb) = (self.time[i - 1], self.time[i]);
+                return Ok(ta + (level - c[i - 1]) * (tb - ta) / (c[i] - c[i - 1]));
+            }
+            i += 1;
+        }
+        bail!("{}: {name} does not rise through {level} V after {after:e} s", self.what)
+    }
+}
+
+/// The figures from a run's waveforms (report units: V, fJ per cycle, ns).
+pub fn fold(w: &Wave, p: &ChainPlan) -> Result<ChainFigures> {
+    let k = &p.clock;
+    let a = k.amp_v;
     let (_, copies) = p.circuit();
     let (mut hi, mut lo, mut tm) = (f64::INFINITY, f64::NEG_INFINITY, f64::INFINITY);
     for c in copies.iter().filter(|c| c.checked.is_some()) {
-        for q in 0..c.outputs.len() {
+        let (ph, stage) = c.checked.unwrap();
+        let pc = format!("v({})", c.pc);
+        for (q, pair) in c.outputs.iter().enumerate() {
             for n in 0..p.stim.cycles() {
-                let key = format!("c{}o{q}n{n}", c.name);
-                let h = r.get(&format!("{key}_h"))?;
-                hi = hi.min(h);
-                lo = lo.max(r.get(&format!("{key}_l"))?);
-                // `meas min` sees the time points inside the interval; its two
-                // ends are the samples there (PC is at A at the crest)
-                tm = tm.min(r.get(&format!("{key}_t"))?).min(r.get(&format!("{key}_e"))?).min(h - p.track_frac * a);
+                let one = p.expect[stage][q][n];
+                let (h, l) = if one { (format!("v({})", pair.t), format!("v({})", pair.c)) } else { (format!("v({})", pair.c), format!("v({})", pair.t)) };
+                let (crest, down) = (k.crest(ph, n), k.down(ph, n));
+                hi = hi.min(w.at(&h, crest)?);
+                lo = lo.max(w.at(&l, crest)?);
+                // the rail that should hold the 1 against the clock, from the crest to the end of hold
+                tm = tm.min(w.least(crest, down, &|v| Ok(v(&h)? - p.track_frac * v(&pc)?))?);
             }
         }
     }
+    let (from, to) = (k.trough(MIDDLE, p.stim.window.0), k.trough(MIDDLE, p.stim.window.1));
     let cycles = (p.stim.window.1 - p.stim.window.0) as f64;
-    let cells = copies.len() as f64;
-    let well = r.get("e_well")? / cells;
-    let fo1 = (r.get("e_mid")? + well) / cycles;
-    let fo4 = if p.fo4 { Some((r.get("e_dut")? + well) / cycles) } else { None };
+    let well = w.integral("p_well", from, to)? / copies.len() as f64;
+    let fo1 = (w.integral("p_mid", from, to)? + well) / cycles;
+    let fo4 = if p.fo4 { Some((w.integral("p_dut", from, to)? + well) / cycles) } else { None };
     let edges = p.rising_from_low();
     if edges.is_empty() {
-        bail!("{}: the window has no cycle where stage {MIDDLE}'s first output rises from low", r.log);
+        bail!("{}: the window has no cycle where stage {MIDDLE}'s first output rises from low", w.what);
     }
+    let x = format!("v({})", copies[MIDDLE].outputs[0].t);
     let mut d = Vec::new();
     for n in edges {
-        let delay = r.get(&format!("x_{n}"))?;
+        // from PC's 50 % rising instant, which is exact (an ideal sine)
+        let delay = w.rise(&x, p.half_frac * a, k.trough(MIDDLE, n))? - k.up(MIDDLE, n);
         if !(delay > -EDGE_BEFORE_S && delay < EDGE_AFTER_S) {
             bail!(
                 "{}: cycle {n}: stage {MIDDLE}'s first output crosses 50 % {:.4} ns after PC, outside the fine time points ({} to {} ns)",
-                r.log,
+                w.what,
                 delay * 1e9,
                 -EDGE_BEFORE_S * 1e9,
                 EDGE_AFTER_S * 1e9
@@ -506,20 +640,22 @@ mod tests {
         assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
         // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
         assert_eq!(p.rising_from_low(), vec![2, 6]);
-        assert!(d.contains(&format!("meas tran m_x_2 trig at={} targ v(s2q0) val=9.000000000000e-1 rise=1 td={}\n", e(p.clock.up(2, 2)), e(p.clock.trough(2, 2)))));
         // the data of stage 0 (0011 0011 00) change at phase 3's troughs: (n - 1/4) T
         let t = p.clock.period_s;
         assert!(d.contains(&format!("Bb0i0 b0i0 0 V=0+u(time-{})-u(time-{})+", e(1.75 * t), e(3.75 * t))), "{d}");
         assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
         // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
         assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
-        // a crest sample of the rail that should hold the 1, and the energies
-        assert!(d.contains(&format!("meas tran m_cs2o0n2_h find v(s2q0) at={}", e(p.clock.crest(2, 2)))));
-        assert!(d.contains(&format!("meas tran m_cs2o0n2_l find v(s2q0n) at={}", e(p.clock.crest(2, 2)))));
-        assert!(d.contains(&format!("meas tran m_cf2o0n0_h find v(f2q0n) at={}", e(p.clock.crest(2, 0)))));
-        assert!(d.contains("let g_s1q0n = v(s1q0n) - 0.9*v(st1)\n") && d.contains("let g_f2q0 = v(f2q0) - 0.9*v(fd)\n"));
+        // the waveforms: the four stages' rails and phases and the three powers (not the DUT's rails)
+        let cols = columns(&p);
+        assert_eq!(cols.len(), 4 * 2 + 4 + 3);
+        assert_eq!(cols[..4], ["v(s0q0)", "v(s0q0n)", "v(s1q0)", "v(s1q0n)"]);
+        assert_eq!(cols[8..], ["v(st0)", "v(st1)", "v(st2)", "v(st3)", "p_mid", "p_well", "p_dut"]);
+        assert!(d.contains(&format!("wrdata chain.dat {}\n", cols.join(" "))));
+        assert!(!d.contains("v(f2q0)") || !d.contains("wrdata chain.dat v(f2q0)"));
         assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_dut = -v(fd)*i(vfd)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
-        assert!(d.contains(&format!("meas tran m_e_mid integ p_mid from={} to={}", e(p.clock.trough(2, 2)), e(p.clock.trough(2, 10)))));
+        assert!(d.contains(".option klu\n") && d.contains("rusage time accept\n") && d.trim_end().ends_with("print o_end\n.endc\n.end"));
+        assert!(!columns(&plan("rs_ecrl_buf_1", false)).contains(&"p_dut".to_string()));
     }
 
     #[test]
@@ -546,8 +682,9 @@ mod tests {
         assert!(d.contains("Xf2 f1q0 f1q0n d2i1 d2i1n d2i2 d2i2n f2q0 f2q0n f2q1 f2q1n fd well 0"));
         // 4 stages, 3 + 2 held copies on the stages, the stage-1 copy and its CO copy, the DUT and 8 copies
         assert_eq!(p.circuit().1.len(), 4 + 5 + 2 + 1 + 8);
-        // every checked output pair, every cycle: 5 copies x 2 outputs x cycles x 4 measurements
-        assert_eq!(d.matches("\nmeas tran m_c").count(), 5 * 2 * p.stim.cycles() * 4);
+        // both rails of both output pairs of the four stages, their phases, three powers
+        assert_eq!(columns(&p).len(), 4 * 2 * 2 + 4 + 3);
+        assert!(d.contains("wrdata chain.dat v(s0q0) v(s0q0n) v(s0q1) v(s0q1n) v(s1q0) "));
     }
 
     #[test]
@@ -560,64 +697,124 @@ mod tests {
         assert!(format!("{:#}", deck(&p).unwrap_err()).contains("pin Z"));
     }
 
-    fn results(p: &ChainPlan, f: &dyn Fn(&str) -> f64) -> crate::indep::run::Results {
-        let (_, copies) = p.circuit();
-        let mut keys = vec!["e_mid".to_string(), "e_well".into(), "e_dut".into()];
-        for c in copies.iter().filter(|c| c.checked.is_some()) {
-            for q in 0..c.outputs.len() {
-                for n in 0..p.stim.cycles() {
-                    for m in ["h", "l", "t", "e"] {
-                        keys.push(format!("c{}o{q}n{n}_{m}", c.name));
-                    }
-                }
-            }
+    fn wave(names: &[&str], rows: &[&[f64]]) -> Wave {
+        let names: Vec<String> = names.iter().map(|s| s.to_string()).collect();
+        let mut text = format!(" time {}\n", names.join(" "));
+        for r in rows {
+            text.push_str(&r.iter().map(|x| format!("{x:e}")).collect::<Vec<_>>().join(" "));
+            text.push('\n');
         }
-        for n in p.rising_from_low() {
-            keys.push(format!("x_{n}"));
-        }
-        crate::indep::run::Results { values: keys.iter().map(|k| (k.clone(), f(k))).collect(), log: "synthetic.log".into(), usage: vec![], cpu_s: None }
+        read_wave(&text, "w.dat", &names, rows.len()).unwrap()
     }
 
     #[test]
-    fn figures_are_the_worst_samples_and_the_window_s_energy() {
+    fn waveforms_are_read_whole_or_refused_by_line() {
+        let names: Vec<String> = ["v(a)", "p"].iter().map(|s| s.to_string()).collect();
+        let good = " time v(a) p\n 0.000000000000e+00  1.0e+00 2\n 1e-9 3 4 \n";
+        let w = read_wave(good, "w.dat", &names, 2).unwrap();
+        assert_eq!((w.time.clone(), w.cols.clone()), (vec![0.0, 1e-9], vec![vec![1.0, 3.0], vec![2.0, 4.0]]));
+        let bad = |t: &str, pts: usize, want: &str| {
+            let e = format!("{:#}", read_wave(t, "w.dat", &names, pts).unwrap_err());
+            assert!(e.contains("w.dat") && e.contains(want), "{e}");
+        };
+        bad(" time v(a) q\n0 1 2\n", 1, "line 1");
+        bad(" time v(a) p\n0 1 2\n1e-9 x 4\n", 2, "line 3");
+        bad(" time v(a) p\n0 1 2\n1e-9 4\n", 2, "line 3");
+        bad(" time v(a) p\n0 1 2\n1e-9 nan 4\n", 2, "line 3");
+        bad(" time v(a) p\n1e-9 1 2\n0 3 4\n", 2, "line 3");
+        // another count of rows than the run's time points
+        bad(good, 3, "cut short");
+        bad(good, 1, "more than");
+        bad("", 0, "empty");
+    }
+
+    #[test]
+    fn samples_margins_integrals_and_crossings_between_time_points() {
+        let w = wave(&["v(x)", "v(pc)", "p"], &[&[0.0, 0.0, 0.0, 1.0], &[1.0, 1.0, 2.0, 1.0], &[2.0, 0.5, 2.0, 3.0], &[4.0, 2.0, 0.0, 3.0]]);
+        assert!((w.at("v(x)", 0.5).unwrap() - 0.5).abs() < 1e-12 && (w.at("v(x)", 3.0).unwrap() - 1.25).abs() < 1e-12);
+        assert_eq!(w.at("v(x)", 2.0).unwrap(), 0.5);
+        assert!(w.at("v(x)", 4.5).is_err() && w.at("nothing", 1.0).is_err());
+        // the least of x - pc: at the time points inside and at both ends
+        let m = w.least(0.5, 3.0, &|v| Ok(v("v(x)")? - v("v(pc)")?)).unwrap();
+        assert!((m - (-1.5)).abs() < 1e-12, "{m}");
+        // the trapezoid, with the ends interpolated: 0.5 * (1 + 1) / 2 ... over [0.5, 3]
+        let i = w.integral("p", 0.5, 3.0).unwrap();
+        assert!((i - (0.5 * 1.0 + 1.0 * 2.0 + 1.0 * 3.0)).abs() < 1e-12, "{i}");
+        // the first rising crossing after a time, linear between the points
+        assert!((w.rise("v(x)", 0.75, 0.0).unwrap() - 0.75).abs() < 1e-12);
+        assert!((w.rise("v(x)", 0.75, 2.0).unwrap() - (2.0 + 2.0 * 0.25 / 1.5)).abs() < 1e-12);
+        assert!(format!("{:#}", w.rise("v(x)", 3.0, 0.0).unwrap_err()).contains("w.dat"));
+    }
+
+    /// The waveforms of an ideal chain: the rail that should hold the 1 is its
+    /// phase, the other 0; stage 2's first output, in the cycles where it rises
+    /// from low, `eps` below its phase until `until` after PC's crossing (so it
+    /// crosses 50 % asin(eps / (A/2)) / w late); constant powers.
+    fn ideal(p: &ChainPlan, eps: f64, until: f64, dt: f64) -> Wave {
+        let k = p.clock;
+        let names = columns(p);
+        let n = (p.stop() / dt) as usize + 2;
+        let rising = p.rising_from_low();
+        let mut text = format!("time {}\n", names.join(" "));
+        for i in 0..n {
+            let t = i as f64 * dt;
+            let mut row = vec![t];
+            for st in 0..STAGES {
+                let cyc = ((t / k.period_s - st as f64 / 4.0).floor().max(0.0) as usize).min(p.stim.cycles() - 1);
+                for q in 0..p.pins.outputs.len() {
+                    let mut high = k.volts(st, t);
+                    if st == MIDDLE && q == 0 && rising.contains(&cyc) && t < k.up(st, cyc) + until {
+                        high = (high - eps).max(0.0);
+                    }
+                    let one = p.expect[st][q][cyc];
+                    row.push(if one { high } else { 0.0 });
+                    row.push(if one { 0.0 } else { high });
+                }
+            }
+            for st in 0..STAGES {
+                row.push(k.volts(st, t));
+            }
+            row.extend([2e-7, 1.1e-8]);
+            if p.fo4 {
+                row.push(5e-7);
+            }
+            text.push_str(&row.iter().map(|x| format!("{x:.12e}")).collect::<Vec<_>>().join(" "));
+            text.push('\n');
+        }
+        read_wave(&text, "ideal.dat", &names, n).unwrap()
+    }
+
+    #[test]
+    fn figures_of_an_ideal_chain() {
         let p = plan("rs_ecrl_buf_1", true);
-        let r = results(&p, &|k: &str| match k {
-            "e_mid" => 60e-15,
-            "e_dut" => 120e-15,
-            "e_well" => 11e-15,
-            "x_2" => 1.0e-9,
-            "x_6" => 2.0e-9,
-            // the DUT's worst high and the stage 3's worst low in one cycle each
-            "cf2o0n5_h" => 1.75,
-            "cs3o0n7_l" => 0.004,
-            "cs1o0n3_t" => 0.091,
-            "cs0o0n2_e" => 0.089,
-            k if k.ends_with("_h") => 1.79,
-            k if k.ends_with("_l") => -0.001,
-            _ => 0.1,
-        });
-        let f = fold(&r, &p).unwrap();
-        assert!((f.crest_high_v - 1.75).abs() < 1e-12 && (f.low_margin_v - (0.18 - 0.004)).abs() < 1e-12);
-        assert!((f.swing_v - (1.75 - 0.004)).abs() < 1e-12);
-        // the least of the margins: the end of hold here
-        assert!((f.track_margin_v - 0.089).abs() < 1e-12);
-        // (60 + 11/11) fJ over 8 cycles; the DUT (120 + 1) / 8
-        assert!((f.energy_fo1_fj_per_cycle - 61.0 / 8.0).abs() < 1e-9);
-        assert!((f.energy_fo4_fj_per_cycle.unwrap() - 121.0 / 8.0).abs() < 1e-9);
-        assert!((f.pc_to_x_ns - 1.5).abs() < 1e-6);
-        // the crest's own margin: a high rail 1.70 is 1.70 - 1.62 = 0.08 above 0.9 x A
-        let r2 = results(&p, &|k: &str| if k == "cs2o0n3_h" { 1.70 } else if k.starts_with("x_") { 1e-9 } else { 0.1 + if k.ends_with("_h") { 1.69 } else { 0.0 } });
-        assert!((fold(&r2, &p).unwrap().track_margin_v - 0.08).abs() < 1e-9);
-        // without the comparison load: no FO4 figure, VPB over 5 cells
+        let (a, t) = (p.clock.amp_v, p.clock.period_s);
+        let eps = 0.0767;
+        let f = fold(&ideal(&p, eps, 2e-9, 20e-12), &p).unwrap();
+        // the crest at A, the 0 at 0, the margin 0.1 x V(PC) least at the end of hold (0.1 x A/2)
+        assert!((f.crest_high_v - a).abs() < 1e-5 && (f.low_margin_v - 0.1 * a).abs() < 1e-9, "{f:?}");
+        assert!((f.swing_v - a).abs() < 1e-5 && (f.track_margin_v - 0.05 * a).abs() < 1e-9, "{f:?}");
+        // the window: 8 cycles; VPB over the 11 copies
+        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        let late = (eps / (a / 2.0)).asin() / p.clock.omega();
+        assert!((f.pc_to_x_ns / (late * 1e9) - 1.0).abs() < 1e-4, "{} vs {}", f.pc_to_x_ns, late * 1e9);
+        // without the comparison load: no FO4 figure, VPB over 5 copies
         let p1 = plan("rs_ecrl_buf_1", false);
-        let r1 = results(&p1, &|k: &str| if k == "e_well" { 5e-15 } else if k == "e_mid" { 60e-15 } else if k.starts_with("x_") { 1e-9 } else { 1.0 });
-        let f1 = fold(&r1, &p1).unwrap();
-        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - 61.0 / 8.0).abs() < 1e-9);
-        // a crossing past the fine time points, or a missing result: an error naming the log
-        let late = results(&p1, &|k: &str| if k == "x_6" { EDGE_AFTER_S + 1e-10 } else if k.starts_with("x_") { 1e-9 } else { 1.0 });
-        assert!(format!("{:#}", fold(&late, &p1).unwrap_err()).contains("synthetic.log"));
-        let mut short = results(&p1, &|_| 1.0);
-        short.values.remove("cs3o0n9_e");
-        assert!(format!("{:#}", fold(&short, &p1).unwrap_err()).contains("o_cs3o0n9_e"));
+        let f1 = fold(&ideal(&p1, eps, 2e-9, 20e-12), &p1).unwrap();
+        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 5.0) * t * 1e15).abs() < 1e-9);
+        // the rail that should hold the 0 at 4 mV in one cycle of stage 3: the low margin and the swing
+        let mut w = ideal(&p1, eps, 2e-9, 20e-12);
+        let (c, i) = (w.names.iter().position(|n| n == "v(s3q0)").unwrap(), w.time.partition_point(|&x| x < p.clock.trough(3, 8)));
+        let j = w.time.partition_point(|&x| x < p.clock.trough(3, 9));
+        assert!(!p1.expect[3][0][8]);
+        for r in i..j {
+            w.cols[c][r] = 0.004;
+        }
+        let g = fold(&w, &p1).unwrap();
+        assert!((g.low_margin_v - (0.1 * a - 0.004)).abs() < 1e-9 && (g.swing_v - (g.crest_high_v - 0.004)).abs() < 1e-12);
+        // a crossing past the fine time points: an error naming the file
+        let eps_late = a / 2.0 * ((EDGE_AFTER_S + 0.5e-9) * p.clock.omega()).sin();
+        let e = format!("{:#}", fold(&ideal(&p1, eps_late, 10e-9, 20e-12), &p1).unwrap_err());
+        assert!(e.contains("ideal.dat"), "{e}");
     }
 }

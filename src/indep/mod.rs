@@ -392,8 +392,12 @@ pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::
     let dir = run_folder(cell, &p.tag(), "chain")?;
     let pl = chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL)?;
     let r = run::ngspice(&dir, &chain::deck(&pl)?)?;
-    let figures = chain::fold(&r, &pl)?;
-    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu()?, time_points: r.time_points()? })
+    let points = r.time_points()?;
+    let file = dir.join(chain::WAVE_FILE);
+    let text = std::fs::read_to_string(&file).with_context(|| format!("{}: the run wrote no waveforms", file.display()))?;
+    let wave = chain::read_wave(&text, &file.display().to_string(), &chain::columns(&pl), points as usize)?;
+    let figures = chain::fold(&wave, &pl)?;
+    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu()?, time_points: points })
 }
 
 /// The replica's plan of `cell` at `p` with the stimulus file `stim_file`,

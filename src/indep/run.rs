@@ -43,14 +43,16 @@ impl Results {
     pub fn cpu(&self) -> Result<f64> {
         self.cpu_s.with_context(|| format!("{}: no CPU time of the run (the shell's `times` after {CPU_MARK})", self.log))
     }
-    /// The transient's time points, as ngspice's `rusage` prints them.
+    /// The transient's accepted time points, as ngspice's `rusage accept` prints them.
     pub fn time_points(&self) -> Result<f64> {
         self.usage_of(POINTS_LINE, "count of time points")
     }
 }
 
-/// The line of `rusage tranpoints` (lower case, its start).
-pub const POINTS_LINE: &str = "transient timepoints";
+/// The line of `rusage accept` (lower case, its start): the time points the
+/// transient kept, one row each in what `wrdata` writes (a rejected step is
+/// counted by `tranpoints` but kept nowhere).
+pub const POINTS_LINE: &str = "accepted timepoints";
 /// What the shell prints before `times`, whose second line is the CPU time of
 /// its children (ngspice): ngspice prints no CPU time of its own.
 pub const CPU_MARK: &str = "cpu of the ngspice run (times):";
@@ -180,8 +182,8 @@ mod tests {
         let op = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n";
         assert!(read_log(&format!("{op}Note: True gmin stepping completed\no_end = 1\n"), "f").is_ok());
         assert!(read_log(&format!("{op}Warning: True gmin stepping failed\no_end = 1\n"), "f").is_err());
-        // the time points of `rusage tranpoints`
-        let r = read_log("Transient timepoints = 5436\no_end = 1\n", "f").unwrap();
+        // the accepted time points of `rusage accept`
+        let r = read_log("Transient timepoints = 5437\nAccepted timepoints = 5436\no_end = 1\n", "f").unwrap();
         assert_eq!(r.time_points().unwrap(), 5436.0);
         assert!(read_log("o_end = 1\n", "f").unwrap().time_points().is_err());
     }
