@@ -319,8 +319,9 @@ transitions reach max_transition within the table: max_capacitance 8.4504 fF (X)
 `src/indep` measures every entry type of these files, and every figure of
 `reports/<cell>.json` of every drawn logic cell, again, with code that shares
 nothing with the characterizer (`src/charz`), the chain bench and the report
-(`src/bench`) or `flow::ngspice`: its own decks (`deck.rs` and `chain.rs`,
-`.control` sections with `meas`), its own ngspice runner and result reader
+(`src/bench`) or `flow::ngspice`: its own decks (`deck.rs`, `.control` sections
+with `meas`; `chain.rs`, `wrdata` of the waveforms folded in Rust), its own ngspice
+runner and result reader
 (`run.rs`), its own timing formulas (`data.rs`, written from this page and the
 report's definitions), its own Liberty reader (`liberty.rs`) and its own reader of
 the chain's stimulus files (`stimulus.rs`). It reads only the spec, the kit,
@@ -434,7 +435,7 @@ search 20 to 31 s where needed, bisections 39 to 73 s (the former buffer chain,
 to 465 s of CPU (about 75 s a point: delay run 5 s, search 13 s, bisections 30 s,
 chain 22 s, 4 s of model loading per run), about 4 minutes on two cores with two
 ngspice at a time. In the run of `tests/sim_indep.rs` below (2026-12-17) the
-buffer's Liberty runs took 545 s of the 2073 s of ngspice CPU.
+buffer's Liberty runs took 596 s of the 1716 s of ngspice CPU.
 
 ### The chain replica
 
@@ -462,25 +463,38 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
   2) drives the I0 pair of a copy of stage 2 (the DUT, stage 2's data on its other
   inputs) on a SIN source of its own; each output pair of the DUT drives 4 held
   copies on phase 3; one VPB source for every copy;
-* crest_high_v and low_margin_v from the rail that should hold the 1 and the one
-  that should hold the 0 by the spec's function of the copy's vector (the chain
-  bench: the higher and the lower of the two), at every crest of every stage and of
-  the DUT, every cycle; track_margin_v the least of (the rail that should hold the
-  1) - ecrl_track_frac x V(PC) at the time points from each crest to its end of hold
-  and at both ends; energy_fo1 / energy_fo4 the integral of -v i of stage 2's / the
-  DUT's source plus the VPB source's integral divided by the copies on it, over the
-  window, per cycle; pc_to_x the mean, over the window's cycles where stage 2's Q0
-  rises from low, of the time from PC's 50 % rising instant (exact: the source is an
-  ideal sine; `meas ... trig at=`, because ngspice keeps a measured instant to 7
-  digits only, 1 ps at 1 us) to Q0's 50 % rising crossing.
+* the run writes, with `wrdata`, every time point of the four stages' output
+  rails, their phases and the powers -v i of stage 2's, the DUT's and the VPB
+  source (the row count checked against ngspice's accepted time points), and Rust
+  folds them (`chain::fold`; the chain bench: a `.meas` per sample): crest_high_v
+  and low_margin_v from the rail that should hold the 1 and the one that should hold
+  the 0 by the spec's function of the stage's vector (the chain bench: the higher
+  and the lower of the two), at every crest of the four stages, every cycle, linear
+  between time points (the comparison load's copy is not in these figures, as the
+  report defines them since main's 930b02a); track_margin_v the least of (the rail
+  that should hold the 1) - ecrl_track_frac x V(PC) at the time points from each
+  crest to its end of hold and at both ends; energy_fo1 / energy_fo4 the
+  trapezoidal integral of stage 2's / the DUT's power plus the VPB power's integral
+  divided by the copies on it, over the window, per cycle; pc_to_x the mean, over
+  the window's cycles where stage 2's Q0 rises from low, of the time from PC's 50 %
+  rising instant (exact: the source is an ideal sine) to Q0's first 50 % rising
+  crossing after the trough. Written once and read once, the waveforms leave the
+  adder's run 10 s outside the transient (model loading included) where the `meas`
+  commands of an earlier version left 35 s (159 -> 114 s of CPU at ss -40 C, the
+  figures the same to 0.01 %).
 
-**Step.** 300 ps largest step (as the chain bench) and ngspice's default reltol;
-time points only around the edges that pc_to_x measures (the chain bench: every
-50 ps from 0.5 ns before to 6 ns after PC's crossing of every rising cycle): every
+**Step.** 300 ps largest step (as the chain bench), ngspice's default reltol and
+its KLU solver (as the chain bench since main's 7ca90a9; 9 % less time on the
+adder, the figures the same to 0.01 %); the data sources place no breakpoints (the
+chain bench's PWL does, two per change); time points only around the edges that
+pc_to_x measures, the window's cycles where Q0 rises from low (the chain bench now
+the same edges, every 100 ps from 0.5 ns before to 8 ns after PC's crossing): every
 100 ps from 1 ns before PC's 50 % crossing to 1 ns after it, then every 300 ps to
 8 ns after it (the corners of a PWL source of their own); a crossing outside that
 window is an error. Measured once against runs at 20 ps and reltol 1e-4
-(2026-12-17, 22 tracks, difference in % of the fine-step figure):
+(2026-12-17, 22 tracks, with the replica's `meas` version, whose figures the
+present one gives to 0.01 %; difference in % of the fine-step figure; the chain
+bench's row from the reports of bc71ee3, before main's 7ca90a9):
 
 | run | buf tt 125 C | buf tt 27 C | XOR2 tt 27 C | adder ss -40 C |
 |-----|--------------|-------------|--------------|----------------|
@@ -492,7 +506,7 @@ window is an error. Measured once against runs at 20 ps and reltol 1e-4
 | 300 ps, no time points at the edges | -0.37 / -, -2.80 | | +0.75 (pc_to_x) | |
 
 The levels and margins (crest_high_v, low_margin_v, swing_v, track_margin_v) are
-within 0.1 % in every run at 300 to 500 ps. The energies come out low at larger
+within 0.1 % in every run at 300 to 500 ps (they were then measured over the DUT too). The energies come out low at larger
 steps, and letting ngspice choose the steps by its truncation error does not help:
 with chgtol 1e-16 or 1e-17 (the cells' node charges, about 2 fC, lie below the
 default 10 fC, so its error control never acts) and a 1 or 2 ns largest step the
@@ -502,42 +516,46 @@ further (-6 %): the level at the crossing, not the interpolation, needs the step
 from about a ns before it (time points from 0.25 ns before, every 25 ps: -0.51 %;
 from 1 ns before, every 100 ps: 0.01 %).
 
-**Agreement with the reports** (`tests/sim_indep.rs`, 2026-12-17, reports of the
-new format written by `rotary sim report` on this worktree; largest disagreement
-over the five cells and six points, in % of the replica's figure):
+**Agreement with the reports** (`tests/sim_indep.rs`, 2026-12-17, against the
+reports main regenerated at 0e067a5; largest disagreement over the five cells and
+six points, in % of the replica's figure):
 
 | figure | largest | where |
 |--------|--------:|-------|
 | crest_high_v, swing_v | 0.01, 0.01 | XOR2 ss -40 C, adder tt 125 C |
 | low_margin_v | 0.06 | adder ss 125 C: 0.1729 vs 0.17279 V |
-| track_margin_v | 0.32 | XOR2 tt 125 C: 0.0962 vs 0.09651 V |
-| energy_fo1_fj_per_cycle | 0.48 | buffer ss -40 C: 6.1157 vs 6.0867 fJ |
-| energy_fo4_fj_per_cycle | 0.12 | OR2 tt 27 C: 8.5974 vs 8.6082 fJ |
-| pc_to_x_ns | 0.41 | OR2 tt 125 C: 0.2045 vs 0.2037 ns |
+| track_margin_v | 0.43 | OR2 tt -40 C: 0.0977 vs 0.09729 V |
+| energy_fo1_fj_per_cycle | 0.94 | buffer ss -40 C: 6.0407 vs 6.0983 fJ |
+| energy_fo4_fj_per_cycle | 0.11 | AND2 tt 27 C: 8.9942 vs 9.0042 fJ |
+| pc_to_x_ns | 0.45 | OR2 tt 125 C: 0.2046 vs 0.2037 ns |
 
-**Cost** (ngspice CPU s of each replica, from the shell's `times` around the run,
-by cell and point; the same run, one ngspice at a time on a shared machine where
-the adder's ss -40 C replica took 111 s alone and 196 s here):
+The buffer's FO1 energy at ss -40 C is where the chain bench's own step study
+(docs/chain.md, "Step") finds its largest difference from a 20 ps run (0.8 %, low).
+
+**Cost** (ngspice CPU s of each replica, user + sys from the shell's `times`
+around the run, by cell and point, in the same run, two ngspice at a time on a
+shared machine; the same adder run took 104 s here and 111 to 196 s in other runs):
 
 | cell | tt -40 | tt 27 (+FO4) | tt 125 | ss -40 | ss 27 | ss 125 | six points | time points a run |
 |------|-------:|-------------:|-------:|-------:|------:|-------:|-----------:|------------------:|
-| buffer | 8.4 | 11.1 | 7.2 | 7.1 | 6.7 | 6.7 | 47 | 2947 |
-| AND2 | 11.0 | 15.6 | 12.2 | 11.7 | 11.5 | 12.0 | 74 | 10241 |
-| OR2 | 10.3 | 18.8 | 9.6 | 14.3 | 11.5 | 12.6 | 77 | 9999 |
-| XOR2 | 10.2 | 14.4 | 12.5 | 11.5 | 10.7 | 9.1 | 69 | 5250 |
-| adder | 112.8 | 393.6 | 135.2 | 195.6 | 231.2 | 192.9 | 1261 | 19076 |
-| all | | | | | | | 1528 | |
+| buffer | 7.6 | 10.1 | 9.1 | 8.9 | 8.4 | 8.2 | 52 | 2947 |
+| AND2 | 15.6 | 16.9 | 14.3 | 11.4 | 18.1 | 12.3 | 89 | 10241 |
+| OR2 | 11.8 | 20.2 | 11.4 | 12.3 | 12.3 | 10.9 | 79 | 9999 |
+| XOR2 | 11.0 | 14.4 | 11.3 | 11.2 | 12.7 | 11.6 | 72 | 5250 |
+| adder | 106.2 | 299.9 | 91.2 | 103.7 | 113.3 | 113.1 | 828 | 19076 |
+| all | | | | | | | 1120 | |
 
-The chain bench's own runs for the same reports took, by ngspice's elapsed time per
-run (one thread each, the same machine the same day): buffer 65 s, AND2 85 s, OR2
-115 s, XOR2 98 s, adder 2139 s (its tt 27 C run with the comparison load 872 s):
-2502 s for the six points of the five cells. The replicas cost 61 % of that; the
-adder is the dominant cost, 1261 of the 1528 s (83 %), its tt 27 C run with the
-comparison load (20 copies of the adder over 66 cycles) 394 s alone. About 6 s of
-every run is loading the kit's models. The replica saves against the bench where
-the bench places time points: only the window's cycles where Q0 rises from low
-(the adder: 16 edges, the bench 32) and no breakpoints from the data sources; the
-adder's run has 19076 time points against about 16200 for 300 ps steps alone.
+The whole `tests/sim_indep.rs` took 1719 CPU s (1716 s of it ngspice: the buffer's
+Liberty runs 596 s, the replicas 1120 s), 14.5 minutes on two cores. The adder is
+the dominant cost of the replicas, 828 of the 1120 s (74 %), and its tt 27 C run with
+the comparison load (20 copies of the adder over 66 cycles) 300 s alone; every run
+spends about 6 s loading the kit's models (about 180 s of the 1120). Against the
+chain bench (docs/chain.md, "Cost", the same machine): its runs with the comparison
+load at tt 27 C, as the reports are made (`rotary sim report`, every cell) took
+1439 s, so the replicas cost 78 % of them; its CI test (`tests/sim_chain.rs`)
+leaves the comparison load out and took 988 s, less than the replicas, because the
+comparison load's energy is now checked here only: without that run's comparison
+load (about 195 s of the adder's 300) the replicas would take about 925 s.
 
 ## How OpenSTA reads it
 
