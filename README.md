@@ -160,8 +160,9 @@ input has a source of its own, and every stage sees every ordered pair of input
 vectors (docs/chain.md). Every output pair of every stage is compared cycle by
 cycle with the spec's function (and, for a cell with a Verilog model, with the
 model), and the swing is judged by spec `[swing]`. It prints the energy per cycle
-at FO1, and at the comparison point (tt 27 C) at FO4 (spec `[energy]`), and
-pc_to_x. A point takes from about 10 CPU-seconds (the buffer) to a few minutes
+at FO1 and pc_to_x; with `--fo4`, at the comparison point (tt 27 C), also the
+energy at FO4 (spec `[energy]`, about twice the run's time there; `make report`
+always includes it). A point takes from about 10 CPU-seconds (the buffer) to a few minutes
 (the full adder). Without `--cell` it runs every drawn logic cell; `make sim`
 does every CI point (tt, ss at -40, 27, 125 C; two ngspice runs at a time).
 `--netlist <file>` (with `--cell`) simulates another netlist: it must be an
