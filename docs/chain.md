@@ -80,20 +80,20 @@ middle stage's vectors), and a de Bruijn period needs 8.
 
 ## The figures at the comparison point
 
-From reports/<cell>.json (`rotary sim report`, commit 0e067a5), tt 27 C, energy per
+From reports/<cell>.json (`rotary sim report`, commit 40b2f56), tt 27 C, energy per
 cycle in fJ:
 
 | cell | FO1 | FO4 (the comparison load) | pc_to_x (ns) |
 |------|----:|----:|----:|
-| rs_ecrl_buf_1 | 6.816 | 12.410 | 1.375 |
-| rs_ecrl_and2_1 | 4.997 | 8.994 | 1.446 |
-| rs_ecrl_or2_1 | 4.991 | 8.603 | 1.525 |
-| rs_ecrl_xor2_1 | 5.302 | 11.497 | 2.060 |
-| rs_ecrl_fa_1 | 24.273 | 55.486 | 3.105 |
+| rs_ecrl_buf_1 | 6.802 | 12.396 | 1.375 |
+| rs_ecrl_and2_1 | 4.998 | 8.999 | 1.446 |
+| rs_ecrl_or2_1 | 4.991 | 8.608 | 1.525 |
+| rs_ecrl_xor2_1 | 5.303 | 11.496 | 2.060 |
+| rs_ecrl_fa_1 | 24.278 | 55.499 | 3.105 |
 
 Issue 15 of the project quotes FO4 energies of the same extracted
 cells from a bench that shares no code with the project: 13.29, 9.24, 8.90,
-11.67 and 55.79 fJ. Ours are 0.5 % (the adder) to 6.6 % (the buffer) lower;
+11.67 and 55.79 fJ. Ours are 0.5 % (the adder) to 6.7 % (the buffer) lower;
 that bench's drive and load are not known here in detail, so the difference is
 noted, not explained. Every cell at every point is in its report, with the
 swing margins and the energy of each window cycle.
