@@ -113,6 +113,7 @@ edge time points; the last row with them, at bc71ee3):
 | 100 ps | 0.18 % (tt -40 C) | 0.13 % (tt 125 C) |
 | 300 ps | 0.69 % (ss -40 C) | 3.5 % (tt 125 C, 0.147 against 0.152 ns) |
 | 300 ps with the edge time points (50 ps) | 0.8 % (ss -40 C) | 0.2 % (tt 125 C) |
+| 300 ps, time points every 100 ps, figures read from the waveforms (commit 6341f4d; tt 27, tt 125 and ss -40 C only) | 0.42 % (tt 27 C, low) | 0.2 % (tt 125 C) |
 
 The crossings are interpolated between time points, which is what the edge time
 points mend; the energy differences come from the cycles where the outputs flip,
