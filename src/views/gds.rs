@@ -127,8 +127,16 @@ pub fn to_gds(lib: &Library) -> Result<GdsLibrary> {
 
 /// Writes `lib` to `path` through a temporary file, so that a failed write
 /// never leaves a GDS that looks complete.
+/// Writes `lib` as GDS to `path`. A file that already holds exactly these
+/// bytes is left as it is, with its time: the extractions made from it
+/// (build/pex, which the benches redo when the GDS is newer) stay current
+/// when a test draws the library again and nothing changed.
 pub fn write(lib: &Library, path: &Path) -> Result<()> {
-    crate::paths::write_atomic(path, bytes(lib)?)
+    let b = bytes(lib)?;
+    if std::fs::read(path).is_ok_and(|old| old == b) {
+        return Ok(());
+    }
+    crate::paths::write_atomic(path, b)
 }
 
 /// Reads GDS bytes back and lists every text that does not lie on a pin shape
@@ -258,6 +266,25 @@ mod tests {
         let e = format!("{:#}", write(&poly, &out).unwrap_err());
         assert!(e.contains("no pin purpose"), "{e}");
         assert!(!out.exists());
+        std::fs::remove_dir_all(&dir).ok();
+    }
+
+    #[test]
+    fn the_same_drawing_leaves_the_file_and_its_time_a_changed_one_replaces_it() {
+        let dir = std::env::temp_dir().join(format!("rotary-gds-same-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let f = dir.join("t.gds");
+        let a = lib((510, 470), Rect::new(0, 400, 1020, 540));
+        write(&a, &f).unwrap();
+        let old = std::time::SystemTime::UNIX_EPOCH + std::time::Duration::from_secs(1_000_000);
+        std::fs::File::options().write(true).open(&f).unwrap().set_modified(old).unwrap();
+        write(&a, &f).unwrap();
+        assert_eq!(std::fs::metadata(&f).unwrap().modified().unwrap(), old, "an equal drawing rewrote the file");
+        let mut b = a.clone();
+        b.cells[0].add(Layer::Met2, Rect::new(0, 600, 1020, 740), None);
+        write(&b, &f).unwrap();
+        assert_ne!(std::fs::metadata(&f).unwrap().modified().unwrap(), old);
+        assert_eq!(std::fs::read(&f).unwrap(), bytes(&b).unwrap());
         std::fs::remove_dir_all(&dir).ok();
     }
 }
