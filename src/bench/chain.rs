@@ -244,14 +244,14 @@ impl ChainResult {
     pub fn crest_worst(&self) -> (f64, f64) {
         worst(&self.crest)
     }
-    /// The same over the four stages alone (what the report gives: a run
-    /// without the comparison load gives the same figures).
-    pub fn stages_crest_worst(&self) -> (f64, f64) {
-        worst(&self.crest[..STAGES])
+    /// The same over the middle stage alone, every output and cycle (what
+    /// the report gives: the cell driven by a cell, driving one copy of itself).
+    pub fn middle_crest_worst(&self) -> (f64, f64) {
+        worst(&self.crest[MIDDLE..=MIDDLE])
     }
-    /// The lowest tracking margin over the four stages alone (V).
-    pub fn stages_track_worst(&self) -> f64 {
-        self.track[..STAGES].iter().flatten().flatten().copied().fold(f64::INFINITY, f64::min)
+    /// The lowest tracking margin of the middle stage alone (V).
+    pub fn middle_track_worst(&self) -> f64 {
+        self.track[MIDDLE].iter().flatten().copied().fold(f64::INFINITY, f64::min)
     }
     /// The swing at the crest: the lowest high rail minus the highest low rail.
     pub fn crest_swing_v(&self) -> f64 {
@@ -846,19 +846,20 @@ pub(crate) mod tests {
 
     #[test]
     fn worst_levels_are_the_lowest_high_and_the_highest_low_in_either_place() {
-        // the low high rail and the high low rail in a stage, or in the comparison
-        // load's copy: the gate sees both, the report's stage figures the first only
-        for (copy, stage_sees) in [(1usize, true), (4usize, false)] {
+        // the low high rail and the high low rail in the middle stage, in another
+        // stage, or in the comparison load's copy: the gate sees each, the
+        // report's figures (the middle stage's) the first only
+        for (copy, stage_sees) in [(2usize, true), (1usize, false), (4usize, false)] {
             let mut r = ideal(true);
             r.crest[copy][0][5] = Rails { x: 1.7, x_n: 0.0 };
             r.crest[copy][0][9] = Rails { x: 0.03, x_n: 1.8 };
             r.track[copy][0][11] = -0.01;
             assert_eq!(r.crest_worst(), (1.7, 0.03), "copy {copy}");
             assert_eq!(r.track_worst(), -0.01);
-            let (h, l) = r.stages_crest_worst();
-            assert_eq!((h == 1.7, l == 0.03, r.stages_track_worst() == -0.01), (stage_sees, stage_sees, stage_sees), "copy {copy}");
+            let (h, l) = r.middle_crest_worst();
+            assert_eq!((h == 1.7, l == 0.03, r.middle_track_worst() == -0.01), (stage_sees, stage_sees, stage_sees), "copy {copy}");
             if !stage_sees {
-                assert_eq!((h, l, r.stages_track_worst()), (1.8, 0.0, 0.1));
+                assert_eq!((h, l, r.middle_track_worst()), (1.8, 0.0, 0.1));
             }
         }
         // both orders of two unequal values in one copy
@@ -867,7 +868,7 @@ pub(crate) mod tests {
             r.crest[2][0][3] = Rails { x: a, x_n: 0.0 };
             r.crest[2][0][4] = Rails { x: 0.0, x_n: b };
             assert_eq!(r.crest_worst().0, 1.65);
-            assert_eq!(r.stages_crest_worst().0, 1.65);
+            assert_eq!(r.middle_crest_worst().0, 1.65);
         }
     }
 

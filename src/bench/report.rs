@@ -13,18 +13,18 @@ pub struct Figures {
     pub corner: String,
     pub temp_c: i32,
     pub amplitude_v: f64,
-    /// The lowest high rail at the crest of each stage's own phase, over every
-    /// output pair of the four stages and every cycle.
+    /// The lowest high rail at the crest of the middle stage's phase, over
+    /// every output pair of the middle stage and every cycle.
     pub crest_high_v: f64,
-    /// ecrl_low_max_frac x A minus the highest low rail at the crest, over every
-    /// stage and cycle (>= 0 meets spec [swing]). The low level itself sits
+    /// ecrl_low_max_frac x A minus the highest low rail at the crest, over the
+    /// middle stage's output pairs and every cycle (>= 0 meets spec [swing]). The low level itself sits
     /// within a fraction of a mV of ground, where a relative comparison with
     /// another bench means nothing; its margin to the limit is the figure.
     pub low_margin_v: f64,
     /// crest_high_v minus the highest low rail at the crest.
     pub swing_v: f64,
     /// The lowest of max(V(X), V(X_N)) - ecrl_track_frac x V(PC) from the crest
-    /// to the end of hold, over every stage and cycle.
+    /// to the end of hold, over the middle stage's output pairs and every cycle.
     pub track_margin_v: f64,
     /// The middle stage's energy per cycle, driving one copy of itself (FO1).
     pub energy_fo1_fj_per_cycle: f64,
@@ -36,7 +36,7 @@ pub struct Figures {
 
 impl Figures {
     pub fn of(r: &ChainResult, sw: &crate::spec::SwingSpec) -> Result<Figures> {
-        let (crest_high_v, crest_low_v) = r.stages_crest_worst();
+        let (crest_high_v, crest_low_v) = r.middle_crest_worst();
         let a = r.params.timing.amplitude_v;
         Ok(Figures {
             corner: r.params.models.corner.clone(),
@@ -45,7 +45,7 @@ impl Figures {
             crest_high_v,
             low_margin_v: super::check::crest_low_margin(crest_low_v, a, sw.ecrl_low_max_frac),
             swing_v: crest_high_v - crest_low_v,
-            track_margin_v: r.stages_track_worst(),
+            track_margin_v: r.middle_track_worst(),
             energy_fo1_fj_per_cycle: r.energy_fo1_j() * 1e15,
             energy_fo4_fj_per_cycle: r.energy_fo4_j().map(|e| e * 1e15),
             pc_to_x_ns: r.pc_to_x_s()? * 1e9,
@@ -232,10 +232,10 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
     s.push_str(&format!(
         "- crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase\n\
          \x20 (spec [swing], measured_at = \"{at}\"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at\n\
-         \x20 its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four\n\
-         \x20 stages and every cycle (of P and P{sfx}, whichever holds the 1). The comparison load's copy is\n\
-         \x20 judged by the same limits (the table below) but is not in these figures, so that a run without\n\
-         \x20 it gives the same ones.\n\
+         \x20 its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage {MIDDLE}: the\n\
+         \x20 cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P\n\
+         \x20 and P{sfx}, whichever holds the 1). The other stages and the comparison load's copy are judged by\n\
+         \x20 the same limits (the table below: the gate) but are not in these figures.\n\
          \x20 The low rail's limit is crest low <= {lf} x A = {ll} V, where crest low is the highest level of\n\
          \x20 the rail that holds the 0; low_margin_v = {ll} V - crest low. The low level sits within a\n\
          \x20 fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so\n\
@@ -245,7 +245,7 @@ pub fn markdown(cell: &str, runs: &[ChainResult], sw: &crate::spec::SwingSpec) -
          \x20 falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant\n\
          \x20 max(V(P), V(P{sfx})) >= {tf} x V(PC_k). track_margin_v is the lowest value of\n\
          \x20 max(V(P), V(P{sfx})) - {tf} x V(PC_k) over that interval (its two ends and every time point of the\n\
-         \x20 transient in between, at most {step} ps apart), over every output pair of the four stages and\n\
+         \x20 transient in between, at most {step} ps apart), over every output pair of the middle stage and\n\
          \x20 every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/{cell} over\n\
          \x20 every checked copy (UNMET.md lists it when a point misses).\n",
         at = sw.measured_at,

@@ -2,18 +2,23 @@
 //! definitions (reports/<cell>.md, "Definitions") and the stimulus file the
 //! report names; nothing of src/bench.
 //!
-//! The circuit, for a logic cell with inputs I0..Im and outputs Q0..Qp:
-//! - stages 0..3, stage k on power-clock phase k, each on a SIN source of its
-//!   own; stage k+1's first input pair is stage k's first output pair;
-//! - every other input of a stage (and stage 0's first) an ideal dual-rail
-//!   signal on the phase before the stage's: true rail = bit(t) x V_{k-1}(t),
+//! The circuit, for a logic cell with inputs I0..Im and outputs Q0..Qp: the
+//! part of the report's chain that the middle stage's figures depend on.
+//! - stages 1, 2 and 3 of the chain, stage k on power-clock phase k, each on a
+//!   SIN source of its own; stage 2's first input pair is stage 1's first
+//!   output pair, stage 3's is stage 2's (stage 3 is stage 2's load; its
+//!   outputs are open); stage 1, which the chain drives from stage 0, takes
+//!   stage 1's data from an ideal signal on its first input too;
+//! - every other input of a stage an ideal dual-rail signal on the phase
+//!   before the stage's: true rail = bit(t) x V_{k-1}(t),
 //!   complement = (1 - bit(t)) x V_{k-1}(t), where V_p is the phase's sine
 //!   written from `time` (a B-source, not the stage sources) and bit(t) unit
 //!   steps at that phase's troughs, where the product and its slope are 0;
-//! - every output pair that drives no stage drives the first input pair of a
-//!   held copy on the next phase: its other inputs held at the file's `held`
-//!   values (a held 1: the true rail follows the phase before, the complement
-//!   is 0; a held 0 the other way round), its outputs open;
+//! - every other output pair of stages 1 and 2 drives the first input pair of
+//!   a held copy on the next phase, as in the chain: its other inputs held at
+//!   the file's `held` values (a held 1: the true rail follows the phase
+//!   before, the complement is 0; a held 0 the other way round), its outputs
+//!   open;
 //! - at spec [energy].comparison_point, the comparison load as well: a copy of
 //!   stage 1 fed by ideal signals with stage 1's data (its first input too)
 //!   drives the first input pair of a copy of stage 2 (the DUT, stage 2's data on
@@ -27,8 +32,8 @@
 //! Measured (from the waveforms at every time point, which the deck writes
 //! with `wrdata` and `fold` reads): the rail that should hold the 1 (the spec's function of the
 //! stage's input vector) and the one that should hold the 0 at every crest of
-//! every stage (the report's levels are the four stages', not the DUT's: a run
-//! without the comparison load gives the same ones); from each crest to the end of hold the least of
+//! stage 2, every output pair (the report's levels are the middle stage's);
+//! from each crest to the end of hold the least of
 //! (rail that should hold the 1) - track_frac x V(PC); the energy of stage 2's
 //! and the DUT's sources and of the VPB source over the window; and the time at
 //! which stage 2's first output crosses 50 % rising in each window cycle where
@@ -52,8 +57,10 @@ use anyhow::{bail, Result};
 use std::fmt::Write;
 use std::path::PathBuf;
 
-/// The stage whose energy and timing are reported ("stage 2").
+/// The stage whose figures are reported ("stage 2").
 pub const MIDDLE: usize = 2;
+/// The first stage the replica holds: the middle stage's driver.
+pub const FIRST: usize = MIDDLE - 1;
 /// Held copies per output pair of the comparison load (spec [energy]
 /// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
 /// number from the spec's text).
@@ -212,10 +219,13 @@ impl ChainPlan {
         let outs = |base: &str| -> Vec<Pair> { (0..no).map(|o| Pair::of(&format!("{base}q{o}"))).collect() };
         let mut sources = Vec::new();
         let mut copies = Vec::new();
+        // stages 1, 2 and 3: stage 2 is measured, stage 1 drives it (its every
+        // input an ideal signal with stage 1's data) and stage 3 loads it (its
+        // outputs open); stage 0 is not needed for stage 2's figures
         let mut data: Vec<Vec<Option<Pair>>> = vec![vec![None; ni]; STAGES];
-        for k in 0..STAGES {
+        for k in FIRST..STAGES {
             for j in 0..ni {
-                if j == 0 && k > 0 {
+                if j == 0 && k > FIRST {
                     continue;
                 }
                 let rails = Pair::of(&format!("d{k}i{j}"));
@@ -223,14 +233,15 @@ impl ChainPlan {
                 data[k][j] = Some(rails);
             }
         }
-        for k in 0..STAGES {
+        for k in FIRST..STAGES {
             let inputs = (0..ni)
                 .map(|j| match &data[k][j] {
                     Some(p) => p.clone(),
                     None => outs(&format!("s{}", k - 1))[0].clone(),
                 })
                 .collect();
-            copies.push(CellCopy { name: format!("s{k}"), pc: format!("st{k}"), inputs, outputs: outs(&format!("s{k}")), checked: Some((k, k)) });
+            let checked = (k == MIDDLE).then_some((k, k));
+            copies.push(CellCopy { name: format!("s{k}"), pc: format!("st{k}"), inputs, outputs: outs(&format!("s{k}")), checked });
         }
         let held = |name: String, phase: usize, drive: &Pair| -> CellCopy {
             let before = (phase + 3) % 4;
@@ -243,11 +254,9 @@ impl ChainPlan {
                 .collect();
             CellCopy { outputs: outs(&name), name, pc: format!("ax{phase}"), inputs, checked: None }
         };
-        for k in 0..STAGES {
-            for o in 0..no {
-                if o == 0 && k + 1 < STAGES {
-                    continue;
-                }
+        // the outputs of stages 1 and 2 that drive no stage: a held copy each, as in the chain
+        for k in FIRST..=MIDDLE {
+            for o in 1..no {
                 copies.push(held(format!("h{k}q{o}"), (k + 1) % 4, &outs(&format!("s{k}"))[o]));
             }
         }
@@ -557,7 +566,8 @@ pub fn fold(w: &Wave, p: &ChainPlan) -> Result<ChainFigures> {
     if edges.is_empty() {
         bail!("{}: the window has no cycle where stage {MIDDLE}'s first output rises from low", w.what);
     }
-    let x = format!("v({})", copies[MIDDLE].outputs[0].t);
+    let mid = copies.iter().find(|c| c.name == format!("s{MIDDLE}")).expect("the middle stage");
+    let x = format!("v({})", mid.outputs[0].t);
     let mut d = Vec::new();
     for n in edges {
         // from PC's 50 % rising instant, which is exact (an ideal sine)
@@ -625,34 +635,33 @@ mod tests {
     }
 
     #[test]
-    fn the_buffer_chain_has_four_stages_a_held_copy_and_the_comparison_load() {
+    fn the_buffer_replica_has_stages_1_to_3_and_the_comparison_load() {
         let p = plan("rs_ecrl_buf_1", true);
         let d = deck(&p).unwrap();
-        assert!(d.contains("Xs0 d0i0 d0i0n s0q0 s0q0n st0 well 0 rs_ecrl_buf_1\n"), "{d}");
+        // stage 1 from an ideal signal with its data, stage 2 measured, stage 3 its load
+        assert!(d.contains("Xs1 d1i0 d1i0n s1q0 s1q0n st1 well 0 rs_ecrl_buf_1\n"), "{d}");
+        assert!(d.contains("Xs2 s1q0 s1q0n s2q0 s2q0n st2 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xs3 s2q0 s2q0n s3q0 s3q0n st3 well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("Xh3q0 s3q0 s3q0n h3q0q0 h3q0q0n ax0 well 0 rs_ecrl_buf_1\n"));
+        assert!(!d.contains("Xs0 ") && !d.contains("Xh3q0 "), "{d}");
         // the comparison load: stage 1's copy from ideal signals, the DUT on its own source, 4 copies on phase 3
         assert!(d.contains("Xf1 d1f d1fn f1q0 f1q0n ax1 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xf2 f1q0 f1q0n f2q0 f2q0n fd well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xg2q0c3 f2q0 f2q0n g2q0c3q0 g2q0c3q0n ax3 well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("* copies on the VPB source: 11\n"));
+        assert!(d.contains("* copies on the VPB source: 9\n"));
         assert!(!plan("rs_ecrl_buf_1", false).circuit().1.iter().any(|c| c.name.starts_with('f')));
-        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
+        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 3);
         // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
         assert_eq!(p.rising_from_low(), vec![2, 6]);
-        // the data of stage 0 (0011 0011 00) change at phase 3's troughs: (n - 1/4) T
+        // the data of stage 1 (0011 0011 00) change at phase 0's troughs: n T
         let t = p.clock.period_s;
-        assert!(d.contains(&format!("Bb0i0 b0i0 0 V=0+u(time-{})-u(time-{})+", e(1.75 * t), e(3.75 * t))), "{d}");
-        assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
+        assert!(d.contains(&format!("Bb1i0 b1i0 0 V=0+u(time-{})-u(time-{})+", e(2.0 * t), e(4.0 * t))), "{d}");
+        assert!(d.contains("Bd1i0 d1i0 0 V=v(b1i0)*v(w0)\n") && d.contains("Bd1i0n d1i0n 0 V=(1-v(b1i0))*v(w0)\n"));
         // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
         assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
-        // the waveforms: the four stages' rails and phases and the three powers (not the DUT's rails)
+        // the waveforms: stage 2's rails and phase and the three powers (not the DUT's rails)
         let cols = columns(&p);
-        assert_eq!(cols.len(), 4 * 2 + 4 + 3);
-        assert_eq!(cols[..4], ["v(s0q0)", "v(s0q0n)", "v(s1q0)", "v(s1q0n)"]);
-        assert_eq!(cols[8..], ["v(st0)", "v(st1)", "v(st2)", "v(st3)", "p_mid", "p_well", "p_dut"]);
+        assert_eq!(cols, ["v(s2q0)", "v(s2q0n)", "v(st2)", "p_mid", "p_well", "p_dut"]);
         assert!(d.contains(&format!("wrdata chain.dat {}\n", cols.join(" "))));
-        assert!(!d.contains("v(f2q0)") || !d.contains("wrdata chain.dat v(f2q0)"));
         assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_dut = -v(fd)*i(vfd)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
         assert!(d.contains(".option klu\n") && d.contains("rusage time accept\n") && d.trim_end().ends_with("print o_end\n.endc\n.end"));
         assert!(!columns(&plan("rs_ecrl_buf_1", false)).contains(&"p_dut".to_string()));
@@ -673,18 +682,20 @@ mod tests {
     fn the_adder_loads_every_output_and_holds_b_0_ci_1() {
         let p = plan("rs_ecrl_fa_1", true);
         let d = deck(&p).unwrap();
-        // stage 1: A from stage 0's S, B and CI from phase-0 signals
-        assert!(d.contains("Xs1 s0q0 s0q0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
+        // stage 1: every input from phase-0 signals with its data; stage 2's A from its S
+        assert!(d.contains("Xs1 d1i0 d1i0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
+        assert!(d.contains("Xs2 s1q0 s1q0n d2i1 d2i1n d2i2 d2i2n s2q0 s2q0n s2q1 s2q1n st2 well 0 rs_ecrl_fa_1\n"), "{d}");
+        // stage 2's CO drives a held copy on phase 3; stage 3's outputs are open
+        assert!(d.contains("Xh2q1 s2q1 s2q1n 0 w2 w2 0 h2q1q0 h2q1q0n h2q1q1 h2q1q1n ax3 well 0 rs_ecrl_fa_1\n"), "{d}");
         // CO of stage 1 drives a held copy on phase 2: B=0 (true rail 0), CI=1 (true rail follows phase 1)
         assert!(d.contains("Xh1q1 s1q1 s1q1n 0 w1 w1 0 h1q1q0 h1q1q0n h1q1q1 h1q1q1n ax2 well 0 rs_ecrl_fa_1\n"), "{d}");
         assert!(d.contains("Xf1 d1f d1fn d1i1 d1i1n d1i2 d1i2n f1q0 f1q0n f1q1 f1q1n ax1 well 0"));
         assert!(d.contains("Xg1q1 f1q1 f1q1n 0 w1 w1 0 "));
         assert!(d.contains("Xf2 f1q0 f1q0n d2i1 d2i1n d2i2 d2i2n f2q0 f2q0n f2q1 f2q1n fd well 0"));
-        // 4 stages, 3 + 2 held copies on the stages, the stage-1 copy and its CO copy, the DUT and 8 copies
-        assert_eq!(p.circuit().1.len(), 4 + 5 + 2 + 1 + 8);
-        // both rails of both output pairs of the four stages, their phases, three powers
-        assert_eq!(columns(&p).len(), 4 * 2 * 2 + 4 + 3);
-        assert!(d.contains("wrdata chain.dat v(s0q0) v(s0q0n) v(s0q1) v(s0q1n) v(s1q0) "));
+        // stages 1 to 3, the CO copies of stages 1 and 2, the stage-1 copy and its CO copy, the DUT and 8 copies
+        assert_eq!(p.circuit().1.len(), 3 + 2 + 2 + 1 + 8);
+        // both rails of both output pairs of stage 2, its phase, three powers
+        assert_eq!(columns(&p), ["v(s2q0)", "v(s2q0n)", "v(s2q1)", "v(s2q1n)", "v(st2)", "p_mid", "p_well", "p_dut"]);
     }
 
     #[test]
@@ -759,7 +770,7 @@ mod tests {
         for i in 0..n {
             let t = i as f64 * dt;
             let mut row = vec![t];
-            for st in 0..STAGES {
+            for st in [MIDDLE] {
                 let cyc = ((t / k.period_s - st as f64 / 4.0).floor().max(0.0) as usize).min(p.stim.cycles() - 1);
                 for q in 0..p.pins.outputs.len() {
                     let mut high = k.volts(st, t);
@@ -771,9 +782,7 @@ mod tests {
                     row.push(if one { 0.0 } else { high });
                 }
             }
-            for st in 0..STAGES {
-                row.push(k.volts(st, t));
-            }
+            row.push(k.volts(MIDDLE, t));
             row.extend([2e-7, 1.1e-8]);
             if p.fo4 {
                 row.push(5e-7);
@@ -793,20 +802,20 @@ mod tests {
         // the crest at A, the 0 at 0, the margin 0.1 x V(PC) least at the end of hold (0.1 x A/2)
         assert!((f.crest_high_v - a).abs() < 1e-5 && (f.low_margin_v - 0.1 * a).abs() < 1e-9, "{f:?}");
         assert!((f.swing_v - a).abs() < 1e-5 && (f.track_margin_v - 0.05 * a).abs() < 1e-9, "{f:?}");
-        // the window: 8 cycles; VPB over the 11 copies
-        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
-        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        // the window: 8 cycles; VPB over the 9 copies
+        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 9.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 9.0) * t * 1e15).abs() < 1e-9, "{f:?}");
         let late = (eps / (a / 2.0)).asin() / p.clock.omega();
         assert!((f.pc_to_x_ns / (late * 1e9) - 1.0).abs() < 1e-4, "{} vs {}", f.pc_to_x_ns, late * 1e9);
-        // without the comparison load: no FO4 figure, VPB over 5 copies
+        // without the comparison load: no FO4 figure, VPB over 3 copies
         let p1 = plan("rs_ecrl_buf_1", false);
         let f1 = fold(&ideal(&p1, eps, 2e-9, 20e-12), &p1).unwrap();
-        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 5.0) * t * 1e15).abs() < 1e-9);
-        // the rail that should hold the 0 at 4 mV in one cycle of stage 3: the low margin and the swing
+        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 3.0) * t * 1e15).abs() < 1e-9);
+        // the rail that should hold the 0 at 4 mV in one cycle of stage 2: the low margin and the swing
         let mut w = ideal(&p1, eps, 2e-9, 20e-12);
-        let (c, i) = (w.names.iter().position(|n| n == "v(s3q0)").unwrap(), w.time.partition_point(|&x| x < p.clock.trough(3, 8)));
-        let j = w.time.partition_point(|&x| x < p.clock.trough(3, 9));
-        assert!(!p1.expect[3][0][8]);
+        let (c, i) = (w.names.iter().position(|n| n == "v(s2q0)").unwrap(), w.time.partition_point(|&x| x < p.clock.trough(2, 8)));
+        let j = w.time.partition_point(|&x| x < p.clock.trough(2, 9));
+        assert!(!p1.expect[2][0][8]);
         for r in i..j {
             w.cols[c][r] = 0.004;
         }
