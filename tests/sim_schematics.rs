@@ -130,6 +130,7 @@ fn schematics_with(corner: &str, temp_c: f64, planted: Option<(&str, std::path::
         wrdata: vec![],
         control: vec![],
         expect: vec![],
+        more_temps_c: vec![],
     };
     let tag = planted.as_ref().map_or(String::new(), |(n, _)| format!("-planted-{n}"));
     let dir = paths::run_dir("test-sim", &format!("schematics-{corner}-{temp_c}{tag}")).unwrap();

@@ -568,6 +568,7 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         wrdata,
         control: vec![],
         expect: vec![],
+        more_temps_c: vec![],
     })
 }
 
@@ -622,10 +623,39 @@ fn cells_on_vpb(d: &Deck) -> Result<usize> {
 
 /// Runs the chain in `dir` (emptied by the caller) and reads every figure back.
 pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
+    Ok(run_temps(std::slice::from_ref(p), dir)?.remove(0))
+}
+
+/// Whether two runs differ in their temperature alone (one ngspice run can
+/// hold both: the circuit, the models and the data are the same).
+pub fn same_but_temperature(a: &ChainParams, b: &ChainParams) -> bool {
+    let mut b2 = b.clone();
+    b2.temp_c = a.temp_c;
+    format!("{a:?}") == format!("{b2:?}")
+}
+
+/// The runs `ps` (which differ in their temperature alone) in one ngspice
+/// run in `dir`: the circuit and the models loaded once, the transient
+/// repeated at each temperature; one result per run, in order.
+pub fn run_temps(ps: &[ChainParams], dir: &Path) -> Result<Vec<ChainResult>> {
+    let Some(p) = ps.first() else { bail!("no runs") };
+    if let Some(q) = ps.iter().find(|q| !same_but_temperature(p, q)) {
+        bail!("{}: the runs at {} C and {} C differ in more than their temperature", p.cell, p.temp_c, q.temp_c);
+    }
     let net = prepare_netlist(&p.netlist, &p.cell, &p.ports, dir)?;
-    let d = deck(p, &net)?;
+    let mut d = deck(p, &net)?;
+    d.more_temps_c = ps[1..].iter().map(|q| q.temp_c as f64).collect();
+    if ps.len() > 1 {
+        d.title = format!("{} and {}", d.title, ps[1..].iter().map(|q| format!("{} C", q.temp_c)).collect::<Vec<_>>().join(", "));
+    }
     let o = ngspice::run(dir, &d)?;
-    let w = o.wave.as_ref().with_context(|| format!("{}: the run wrote no waveforms", dir.display()))?;
+    let w0 = o.wave.as_ref().with_context(|| format!("{}: the run wrote no waveforms", dir.display()))?;
+    let cells = cells_on_vpb(&d)?;
+    ps.iter().zip(std::iter::once(w0).chain(o.more_waves.iter())).map(|(q, w)| fold(q, w, cells, dir)).collect()
+}
+
+/// Every figure of run `p` from its waveforms `w`.
+fn fold(p: &ChainParams, w: &ngspice::Wave, cells_on_vpb: usize, dir: &Path) -> Result<ChainResult> {
     let cols = wave_columns(p);
     // column of a vector (time is column 0)
     let col = |name: &str| -> Result<usize> { cols.iter().position(|c| c == name).map(|i| i + 1).with_context(|| format!("no column {name}")) };
@@ -693,7 +723,7 @@ pub fn run(p: &ChainParams, dir: &Path) -> Result<ChainResult> {
         e_pc_j: integ("v(epc)", from, to)?,
         e_fo4_pc_j: if p.fo4 { Some(integ("v(epf)", from, to)?) } else { None },
         e_vpb_j: integ("v(evpb)", from, to)?,
-        cells_on_vpb: cells_on_vpb(&d)?,
+        cells_on_vpb,
         window_cycles: w1 - w0,
         e_pc_cycle_j: (w0..w1).map(|i| integ("v(epc)", t.trough(MIDDLE, i), t.trough(MIDDLE, i + 1))).collect::<Result<_>>()?,
         edges,

@@ -135,10 +135,14 @@ pub fn run_points(dut: &Dut, points: &[Point], fo4: Fo4, tag: &str) -> Result<Ve
     run_jobs(&jobs, fo4, tag).into_iter().collect()
 }
 
-/// Runs the chain of each (cell, point), two ngspice at a time (the
-/// comparison point's runs, which hold the comparison load, start first);
-/// one result per job, in the jobs' order, each error naming its job. The
-/// parameters of every job are checked before any run starts.
+/// Runs the chain of each (cell, point), two ngspice at a time; jobs that
+/// differ in their temperature alone (a cell's three temperatures at a
+/// corner) share one ngspice run, which loads the models once (about 6 s of
+/// CPU each time; the buffer's six points took 60 s of CPU in six runs, 22 s
+/// in two, with the same figures). The comparison point's run, which holds
+/// the comparison load, starts first. One result per job, in the jobs'
+/// order, each error naming its job. The parameters of every job are checked
+/// before any run starts.
 pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chain::ChainResult>> {
     let name = |i: usize| format!("the chain of {} at {} {} C", jobs[i].0.subckt, jobs[i].1.corner, jobs[i].1.temp_c);
     // a job whose parameters fail is its own error; the others still run
@@ -156,23 +160,52 @@ pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chai
             }
         }
     }
-    let mut order: Vec<usize> = (0..jobs.len()).filter(|&i| params[i].is_some()).collect();
-    order.sort_by_key(|&i| std::cmp::Reverse(params[i].as_ref().is_some_and(|c| c.fo4)));
+    // jobs that differ in their temperature alone share one ngspice run (the
+    // models loaded once); the comparison point's group, which holds the
+    // comparison load, starts first
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for i in (0..jobs.len()).filter(|&i| params[i].is_some()) {
+        let p = params[i].as_ref().unwrap();
+        match groups.iter_mut().find(|g| chain::same_but_temperature(params[g[0]].as_ref().unwrap(), p)) {
+            Some(g) => g.push(i),
+            None => groups.push(vec![i]),
+        }
+    }
+    groups.sort_by_key(|g| std::cmp::Reverse(params[g[0]].as_ref().is_some_and(|c| c.fo4)));
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results = std::sync::Mutex::new(results);
     std::thread::scope(|s| {
         for _ in 0..2 {
             s.spawn(|| loop {
                 let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(&i) = order.get(k) else { break };
-                let (d, p) = jobs[i];
-                let t = crate::paths::temp_tag(p.temp_c);
-                println!("sim: {tag} {} {} {}C ({} of {})", d.subckt, p.corner, p.temp_c, k + 1, jobs.len());
-                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{t}", d.subckt, p.corner))
+                let Some(g) = groups.get(k) else { break };
+                let (d, p) = jobs[g[0]];
+                let temps: Vec<String> = g.iter().map(|&i| crate::paths::temp_tag(jobs[i].1.temp_c)).collect();
+                println!(
+                    "sim: {tag} {} {} {} C ({} of {} runs)",
+                    d.subckt,
+                    p.corner,
+                    g.iter().map(|&i| jobs[i].1.temp_c.to_string()).collect::<Vec<_>>().join(", "),
+                    k + 1,
+                    groups.len()
+                );
+                let ps: Vec<chain::ChainParams> = g.iter().map(|&i| params[i].clone().expect("grouped jobs have parameters")).collect();
+                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{}", d.subckt, p.corner, temps.join("-")))
                     .map_err(anyhow::Error::from)
-                    .and_then(|dir| chain::run(params[i].as_ref().expect("ordered jobs have parameters"), &dir))
-                    .with_context(|| name(i));
-                results.lock().unwrap()[i] = Some(r);
+                    .and_then(|dir| chain::run_temps(&ps, &dir));
+                let mut res = results.lock().unwrap();
+                match r {
+                    Ok(rs) => {
+                        for (&i, x) in g.iter().zip(rs) {
+                            res[i] = Some(Ok(x));
+                        }
+                    }
+                    Err(e) => {
+                        for &i in g {
+                            res[i] = Some(Err(anyhow::anyhow!("{}: {e:#}", name(i))));
+                        }
+                    }
+                }
             });
         }
     });

@@ -137,6 +137,11 @@ pub struct Deck {
     /// the values it prints (`print name`), each of which must appear.
     pub control: Vec<String>,
     pub expect: Vec<String>,
+    /// Further temperatures of the same circuit (with wrdata only, no
+    /// `.meas`): the transient and its wrdata are repeated at each, after
+    /// `option temp=`, into wrdata_1.txt, wrdata_2.txt, ... One run loads the
+    /// models once (about 6 s of CPU) for every temperature of a corner.
+    pub more_temps_c: Vec<f64>,
 }
 
 impl Deck {
@@ -190,10 +195,30 @@ impl Deck {
             s.push('\n');
         }
         if control {
-            s.push_str(&format!("wrdata wrdata.txt {}\n.endc\n", self.wrdata.join(" ")));
+            s.push_str(&format!("wrdata wrdata.txt {}\n", self.wrdata.join(" ")));
+            if !self.more_temps_c.is_empty() && (!self.meas.is_empty() || !self.meas_optional.is_empty()) {
+                bail!("deck '{}': further temperatures are for wrdata decks without .meas", self.title);
+            }
+            for (i, t) in self.more_temps_c.iter().enumerate() {
+                // the last transient's vectors are no longer needed (a large
+                // circuit's would hold hundreds of MB each)
+                s.push_str(&format!("destroy all\noption temp={t}\n{tran}\nwrdata {} {}\n", wrdata_file(i + 1), self.wrdata.join(" ")));
+            }
+            s.push_str(".endc\n");
+        } else if !self.more_temps_c.is_empty() {
+            bail!("deck '{}': further temperatures need wrdata", self.title);
         }
         s.push_str(".end\n");
         Ok(s)
+    }
+}
+
+/// The wrdata file of the deck's i-th temperature (0: `temp_c`).
+pub fn wrdata_file(i: usize) -> String {
+    if i == 0 {
+        "wrdata.txt".to_string()
+    } else {
+        format!("wrdata_{i}.txt")
     }
 }
 
@@ -211,6 +236,8 @@ pub struct Outcome {
     pub meas: BTreeMap<String, f64>,
     /// The wrdata columns, when the deck asked for them.
     pub wave: Option<Wave>,
+    /// Those of each further temperature, in the deck's order.
+    pub more_waves: Vec<Wave>,
     pub dir: PathBuf,
 }
 
@@ -319,16 +346,16 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<Outcome> {
             if errs.is_empty() { "none printed".to_string() } else { errs.join(" | ") }
         );
     }
-    let wave = if deck.wrdata.is_empty() {
-        None
-    } else {
-        let w = read_wrdata(&dir.join("wrdata.txt"))?;
+    let read = |i: usize| -> Result<Wave> {
+        let w = read_wrdata(&dir.join(wrdata_file(i)))?;
         if w.names.len() != deck.wrdata.len() + 1 {
-            bail!("{}: wrdata has {} columns, the deck asked for {}", dir.display(), w.names.len(), deck.wrdata.len() + 1);
+            bail!("{}: {} has {} columns, the deck asked for {}", dir.display(), wrdata_file(i), w.names.len(), deck.wrdata.len() + 1);
         }
-        Some(w)
+        Ok(w)
     };
-    Ok(Outcome { meas, wave, dir: dir.to_path_buf() })
+    let wave = if deck.wrdata.is_empty() { None } else { Some(read(0)?) };
+    let more_waves = (1..=deck.more_temps_c.len()).map(read).collect::<Result<Vec<_>>>()?;
+    Ok(Outcome { meas, wave, more_waves, dir: dir.to_path_buf() })
 }
 
 /// Columns written by `wrdata` (with wr_singlescale and wr_vecnames): time first.
@@ -515,6 +542,7 @@ mod tests {
             wrdata: vec![],
             control: vec![],
             expect: vec![],
+            more_temps_c: vec![],
         };
         assert!(d.render().is_err());
     }

@@ -7,12 +7,12 @@ every point below (39 cycles; the report is not written otherwise).
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7996 | 0.1801 | 1.7997 | 0.0978 | 6.8055 | - | 2.7376 |
-| tt | 27 | 1.800 | 1.7998 | 0.1795 | 1.7993 | 0.0964 | 4.9981 | 8.9986 | 1.4464 |
+| tt | -40 | 1.800 | 1.7996 | 0.1802 | 1.7998 | 0.0988 | 6.8055 | - | 2.7376 |
+| tt | 27 | 1.800 | 1.7998 | 0.1797 | 1.7995 | 0.0965 | 4.9981 | 8.9986 | 1.4464 |
 | tt | 125 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.0951 | 2.2944 | - | 0.1504 |
-| ss | -40 | 1.800 | 1.7995 | 0.1801 | 1.7996 | 0.1032 | 6.8159 | - | 3.8667 |
-| ss | 27 | 1.800 | 1.7995 | 0.1800 | 1.7996 | 0.0998 | 6.2088 | - | 2.6499 |
-| ss | 125 | 1.800 | 1.7998 | 0.1787 | 1.7984 | 0.0971 | 3.2096 | - | 0.8707 |
+| ss | -40 | 1.800 | 1.7995 | 0.1802 | 1.7997 | 0.1033 | 6.8159 | - | 3.8667 |
+| ss | 27 | 1.800 | 1.7995 | 0.1802 | 1.7997 | 0.1011 | 6.2088 | - | 2.6499 |
+| ss | 125 | 1.800 | 1.7999 | 0.1788 | 1.7987 | 0.0974 | 3.2096 | - | 0.8707 |
 
 ## Definitions
 
@@ -34,10 +34,10 @@ every point below (39 cycles; the report is not written otherwise).
   copies on phase 3. Its outputs are checked like the stages'.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four
-  stages and every cycle (of P and P_N, whichever holds the 1). The comparison load's copy is
-  judged by the same limits (the table below) but is not in these figures, so that a run without
-  it gives the same ones.
+  its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
+  cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
+  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
+  the same limits (the table below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -47,7 +47,7 @@ every point below (39 cycles; the report is not written otherwise).
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
   max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
   max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
-  transient in between, at most 300 ps apart), over every output pair of the four stages and
+  transient in between, at most 300 ps apart), over every output pair of the middle stage and
   every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_and2_1 over
   every checked copy (UNMET.md lists it when a point misses).
 - energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives

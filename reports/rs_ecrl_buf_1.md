@@ -7,12 +7,12 @@ every point below (10 cycles; the report is not written otherwise).
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7998 | 0.1799 | 1.7997 | 0.0982 | 7.5979 | - | 2.5939 |
-| tt | 27 | 1.800 | 1.8000 | 0.1791 | 1.7990 | 0.0962 | 6.8015 | 12.3955 | 1.3750 |
-| tt | 125 | 1.800 | 1.7999 | 0.1800 | 1.7999 | 0.0950 | 2.5090 | - | 0.1524 |
-| ss | -40 | 1.800 | 1.7996 | 0.1800 | 1.7997 | 0.1057 | 6.0652 | - | 3.6614 |
-| ss | 27 | 1.800 | 1.7998 | 0.1797 | 1.7995 | 0.1001 | 7.6781 | - | 2.4652 |
-| ss | 125 | 1.800 | 1.7999 | 0.1781 | 1.7980 | 0.0975 | 3.5380 | - | 0.8160 |
+| tt | -40 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.1033 | 7.5979 | - | 2.5939 |
+| tt | 27 | 1.800 | 1.8000 | 0.1793 | 1.7993 | 0.0973 | 6.8015 | 12.3955 | 1.3750 |
+| tt | 125 | 1.800 | 1.7999 | 0.1800 | 1.7999 | 0.0952 | 2.5090 | - | 0.1524 |
+| ss | -40 | 1.800 | 1.7996 | 0.1801 | 1.7997 | 0.1181 | 6.0652 | - | 3.6614 |
+| ss | 27 | 1.800 | 1.7998 | 0.1799 | 1.7997 | 0.1030 | 7.6781 | - | 2.4652 |
+| ss | 125 | 1.800 | 1.7999 | 0.1782 | 1.7981 | 0.0986 | 3.5380 | - | 0.8160 |
 
 ## Definitions
 
@@ -34,10 +34,10 @@ every point below (10 cycles; the report is not written otherwise).
   copies on phase 3. Its outputs are checked like the stages'.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four
-  stages and every cycle (of P and P_N, whichever holds the 1). The comparison load's copy is
-  judged by the same limits (the table below) but is not in these figures, so that a run without
-  it gives the same ones.
+  its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
+  cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
+  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
+  the same limits (the table below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -47,7 +47,7 @@ every point below (10 cycles; the report is not written otherwise).
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
   max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
   max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
-  transient in between, at most 300 ps apart), over every output pair of the four stages and
+  transient in between, at most 300 ps apart), over every output pair of the middle stage and
   every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_buf_1 over
   every checked copy (UNMET.md lists it when a point misses).
 - energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
