@@ -7,12 +7,12 @@ every point below (66 cycles; the report is not written otherwise).
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7988 | 0.1804 | 1.7992 | 0.1108 | 27.1718 | - | 4.2581 |
-| tt | 27 | 1.800 | 1.7993 | 0.1777 | 1.7970 | 0.1059 | 24.2780 | 55.4990 | 3.1045 |
-| tt | 125 | 1.800 | 1.7998 | 0.1723 | 1.7920 | 0.1025 | 17.4982 | - | 1.6350 |
-| ss | -40 | 1.800 | 1.7980 | 0.1810 | 1.7990 | 0.1246 | 31.7801 | - | 5.5163 |
-| ss | 27 | 1.800 | 1.7985 | 0.1800 | 1.7986 | 0.1169 | 28.2260 | - | 4.3704 |
-| ss | 125 | 1.800 | 1.7995 | 0.1729 | 1.7924 | 0.1107 | 23.1226 | - | 2.8537 |
+| tt | -40 | 1.800 | 1.7988 | 0.1804 | 1.7993 | 0.1124 | 27.1718 | - | 4.2581 |
+| tt | 27 | 1.800 | 1.7994 | 0.1778 | 1.7973 | 0.1070 | 24.2780 | 55.4990 | 3.1045 |
+| tt | 125 | 1.800 | 1.8002 | 0.1726 | 1.7928 | 0.1030 | 17.4982 | - | 1.6350 |
+| ss | -40 | 1.800 | 1.7985 | 0.1810 | 1.7995 | 0.1272 | 31.7801 | - | 5.5163 |
+| ss | 27 | 1.800 | 1.7986 | 0.1800 | 1.7986 | 0.1186 | 28.2260 | - | 4.3704 |
+| ss | 125 | 1.800 | 1.7998 | 0.1733 | 1.7931 | 0.1113 | 23.1226 | - | 2.8537 |
 
 ## Definitions
 
@@ -34,10 +34,10 @@ every point below (66 cycles; the report is not written otherwise).
   copies on phase 3. Its outputs are checked like the stages'.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
-  its peak. crest_high_v is the lowest level of the high rail, over every output pair of the four
-  stages and every cycle (of P and P_N, whichever holds the 1). The comparison load's copy is
-  judged by the same limits (the table below) but is not in these figures, so that a run without
-  it gives the same ones.
+  its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
+  cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
+  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
+  the same limits (the table below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -47,7 +47,7 @@ every point below (66 cycles; the report is not written otherwise).
   falling edge, 3T/4 + kT/4 + nT) the high rail must track the clock: at every instant
   max(V(P), V(P_N)) >= 0.9 x V(PC_k). track_margin_v is the lowest value of
   max(V(P), V(P_N)) - 0.9 x V(PC_k) over that interval (its two ends and every time point of the
-  transient in between, at most 300 ps apart), over every output pair of the four stages and
+  transient in between, at most 300 ps apart), over every output pair of the middle stage and
   every cycle. Limit: >= 0 V. The three limits are checked as the figure ecrl-swing/rs_ecrl_fa_1 over
   every checked copy (UNMET.md lists it when a point misses).
 - energy FO1 (energy_fo1_fj_per_cycle): the energy of one cell per power-clock cycle where it drives
