@@ -80,7 +80,7 @@ middle stage's vectors), and a de Bruijn period needs 8.
 
 ## The figures at the comparison point
 
-From reports/<cell>.json (`rotary sim report`, commit 40b2f56), tt 27 C, energy per
+From reports/<cell>.json (`rotary sim report`, commit 4111937), tt 27 C, energy per
 cycle in fJ:
 
 | cell | FO1 | FO4 (the comparison load) | pc_to_x (ns) |
