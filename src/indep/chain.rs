@@ -313,6 +313,16 @@ pub fn edge_points(up: f64) -> Vec<f64> {
 /// The deck: the circuit, one transient, and `wrdata` of `columns` into
 /// WAVE_FILE (fold reads it); `rusage` prints the transient's time points.
 pub fn deck(p: &ChainPlan) -> Result<String> {
+    deck_temps(p, &[p.temp_c])
+}
+
+/// The deck of `p` run at each of `temps` in turn (the circuit and the
+/// models loaded once, `option temp=` before each transient): the waveforms
+/// of the i-th into wave_file(i), its time points printed after it.
+pub fn deck_temps(p: &ChainPlan, temps: &[i32]) -> Result<String> {
+    if temps.first() != Some(&p.temp_c) {
+        bail!("{}: the first temperature of the run is the plan's, {} C", p.title, p.temp_c);
+    }
     let k = &p.clock;
     let a = k.amp_v;
     let mut o = String::new();
@@ -364,18 +374,34 @@ pub fn deck(p: &ChainPlan) -> Result<String> {
     writeln!(o, "Vtick tick 0 PWL({})", tick.join(" ")).unwrap();
     writeln!(o, "* copies on the VPB source: {}", copies.len()).unwrap();
     writeln!(o, ".control\nset numdgt=12").unwrap();
-    writeln!(o, "tran {} {} 0 {}", e(p.max_step_s / 4.0), e(p.stop()), e(p.max_step_s)).unwrap();
-    // what each source delivers: -v i (ngspice's current flows into its + node)
-    for (key, src) in power_sources(p) {
-        writeln!(o, "let {key} = -v({src})*i(v{src})").unwrap();
+    for (i, t) in temps.iter().enumerate() {
+        if i > 0 {
+            // the last transient's vectors are written and no longer needed
+            writeln!(o, "destroy all").unwrap();
+        }
+        writeln!(o, "option temp={t}").unwrap();
+        writeln!(o, "tran {} {} 0 {}", e(p.max_step_s / 4.0), e(p.stop()), e(p.max_step_s)).unwrap();
+        // what each source delivers: -v i (ngspice's current flows into its + node)
+        for (key, src) in power_sources(p) {
+            writeln!(o, "let {key} = -v({src})*i(v{src})").unwrap();
+        }
+        // every time point of what the figures need, read and folded in Rust (fold):
+        // one pass over the waveforms, where a `meas` per sample scans them each time
+        writeln!(o, "set wr_singlescale\nset wr_vecnames").unwrap();
+        writeln!(o, "wrdata {} {}", wave_file(i), columns(p).join(" ")).unwrap();
+        writeln!(o, "rusage time accept").unwrap();
     }
-    // every time point of what the figures need, read and folded in Rust (fold):
-    // one pass over the waveforms, where a `meas` per sample scans them each time
-    writeln!(o, "set wr_singlescale\nset wr_vecnames").unwrap();
-    writeln!(o, "wrdata {WAVE_FILE} {}", columns(p).join(" ")).unwrap();
-    writeln!(o, "rusage time accept").unwrap();
     writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
     Ok(o)
+}
+
+/// The file of the i-th temperature's waveforms in the run folder.
+pub fn wave_file(i: usize) -> String {
+    if i == 0 {
+        WAVE_FILE.to_string()
+    } else {
+        format!("chain_{i}.dat")
+    }
 }
 
 /// The file the deck writes the waveforms to, in the run folder.

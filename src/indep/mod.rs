@@ -389,15 +389,39 @@ pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result
 /// The report's figures of `cell` at `p` on the bench's own replica of the
 /// chain (chain.rs), with the comparison load at spec [energy].comparison_point.
 pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<ChainMeasured> {
-    let dir = run_folder(cell, &p.tag(), "chain")?;
-    let pl = chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL)?;
-    let r = run::ngspice(&dir, &chain::deck(&pl)?)?;
-    let points = r.time_points()?;
-    let file = dir.join(chain::WAVE_FILE);
-    let text = std::fs::read_to_string(&file).with_context(|| format!("{}: the run wrote no waveforms", file.display()))?;
-    let wave = chain::read_wave(&text, &file.display().to_string(), &chain::columns(&pl), points as usize)?;
-    let figures = chain::fold(&wave, &pl)?;
-    Ok(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: r.cpu()?, time_points: points })
+    Ok(measure_chains(std::slice::from_ref(p), cell, netlist, spec)?.remove(0))
+}
+
+/// The replica of `cell` at `points` (one corner, the same netlist, and each
+/// with or each without the comparison load) in one ngspice run: the models
+/// load once (about 6 s of CPU) and the transient is repeated at each
+/// temperature. The run's CPU time is shared out evenly between the points.
+pub fn measure_chains(points: &[Point], cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<Vec<ChainMeasured>> {
+    let Some(first) = points.first() else { bail!("no points") };
+    let temps: Vec<String> = points.iter().map(|p| crate::paths::temp_tag(p.temp_c)).collect();
+    let dir = run_folder(cell, &format!("{}_{}", first.corner, temps.join("-")), "chain")?;
+    let plans: Vec<chain::ChainPlan> = points
+        .iter()
+        .map(|p| chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL))
+        .collect::<Result<_>>()?;
+    if let Some(q) = plans.iter().find(|q| q.corner != plans[0].corner || q.fo4 != plans[0].fo4) {
+        bail!("{cell}: the points of one run share their corner and the comparison load ({} {} C differs)", q.corner, q.temp_c);
+    }
+    let r = run::ngspice(&dir, &chain::deck_temps(&plans[0], &points.iter().map(|p| p.temp_c).collect::<Vec<_>>())?)?;
+    let counts = r.time_points_each()?;
+    if counts.len() != points.len() {
+        bail!("{}: ngspice printed {} counts of time points for {} temperatures", r.log, counts.len(), points.len());
+    }
+    let cpu = r.cpu()? / points.len() as f64;
+    let mut out = Vec::new();
+    for (i, (p, pl)) in points.iter().zip(&plans).enumerate() {
+        let file = dir.join(chain::wave_file(i));
+        let text = std::fs::read_to_string(&file).with_context(|| format!("{}: the run wrote no waveforms", file.display()))?;
+        let wave = chain::read_wave(&text, &file.display().to_string(), &chain::columns(pl), counts[i] as usize)?;
+        let figures = chain::fold(&wave, pl)?;
+        out.push(ChainMeasured { cell: cell.to_string(), corner: p.corner.clone(), temp_c: p.temp_c, figures, cpu_s: cpu, time_points: counts[i] });
+    }
+    Ok(out)
 }
 
 /// The replica's plan of `cell` at `p` with the stimulus file `stim_file`,
@@ -515,7 +539,7 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
     enum Out {
         T(Result<(Delays, MaxCap, MaxCap)>),
         C(Result<Vec<Constraint>>),
-        H(Result<ChainMeasured>),
+        H(Result<Vec<ChainMeasured>>),
     }
     // the longest first, so that the last jobs are short: the long chains (by
     // cycles x signal pins, doubled with the comparison load; 200 and more is
@@ -526,9 +550,23 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
         let pins = e.map_or(1, |e| e.inputs.len() + e.outputs.len());
         cycles * pins * if t.point == spec.comparison_point() { 2 } else { 1 }
     };
-    let mut by_weight: Vec<usize> = (0..chains.len()).collect();
-    by_weight.sort_by_key(|&i| std::cmp::Reverse(weight(&chains[i])));
-    let heavy = by_weight.len().min(by_weight.iter().filter(|&&i| weight(&chains[i]) >= 200).count());
+    // a cell's chains at one corner (with the same netlist and the same load)
+    // are one run: the models load once for its temperatures
+    let mut groups: Vec<Vec<usize>> = Vec::new();
+    for (i, t) in chains.iter().enumerate() {
+        let fo4 = t.point == spec.comparison_point();
+        match groups.iter_mut().find(|g| {
+            let u = &chains[g[0]];
+            u.cell == t.cell && u.netlist == t.netlist && u.point.corner == t.point.corner && (u.point == spec.comparison_point()) == fo4
+        }) {
+            Some(g) => g.push(i),
+            None => groups.push(vec![i]),
+        }
+    }
+    let gweight = |g: &Vec<usize>| -> usize { g.iter().map(|&i| weight(&chains[i])).sum() };
+    let mut by_weight: Vec<usize> = (0..groups.len()).collect();
+    by_weight.sort_by_key(|&i| std::cmp::Reverse(gweight(&groups[i])));
+    let heavy = by_weight.len().min(by_weight.iter().filter(|&&i| gweight(&groups[i]) >= 200).count());
     let mut jobs: Vec<(usize, u8)> = Vec::new();
     jobs.extend(by_weight[..heavy].iter().map(|&i| (i, 2u8)));
     jobs.extend((0..liberty.len()).map(|i| (i, 1u8)));
@@ -541,13 +579,25 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
             s.spawn(|| loop {
                 let j = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                 let Some(&(i, kind)) = jobs.get(j) else { break };
-                let t = if kind == 2 { &chains[i] } else { &liberty[i] };
-                let name = ["tables", "constraints", "chain"][kind as usize];
-                println!("indep: {} {} {}C {name} ({} of {})", t.cell, t.point.corner, t.point.temp_c, j + 1, jobs.len());
                 let o = match kind {
-                    0 => Out::T(measure_tables(&t.point, &t.cell, &t.netlist, &spec)),
-                    1 => Out::C(measure_constraints(&t.point, &t.cell, &t.netlist, &spec)),
-                    _ => Out::H(measure_chain(&t.point, &t.cell, &t.netlist, &spec)),
+                    0 | 1 => {
+                        let t = &liberty[i];
+                        let name = ["tables", "constraints"][kind as usize];
+                        println!("indep: {} {} {}C {name} ({} of {})", t.cell, t.point.corner, t.point.temp_c, j + 1, jobs.len());
+                        if kind == 0 {
+                            Out::T(measure_tables(&t.point, &t.cell, &t.netlist, &spec))
+                        } else {
+                            Out::C(measure_constraints(&t.point, &t.cell, &t.netlist, &spec))
+                        }
+                    }
+                    _ => {
+                        let g = &groups[i];
+                        let t = &chains[g[0]];
+                        let pts: Vec<Point> = g.iter().map(|&k| chains[k].point.clone()).collect();
+                        let temps: Vec<String> = pts.iter().map(|p| p.temp_c.to_string()).collect();
+                        println!("indep: {} {} {} C chain ({} of {})", t.cell, t.point.corner, temps.join(", "), j + 1, jobs.len());
+                        Out::H(measure_chains(&pts, &t.cell, &t.netlist, &spec))
+                    }
                 };
                 outs.lock().unwrap()[j] = Some(o);
             });
@@ -563,9 +613,13 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
         match o {
             Some(Out::T(Ok(x))) => tables[*i] = Some(x),
             Some(Out::C(Ok(x))) => cons[*i] = Some(x),
-            Some(Out::H(Ok(x))) => runs[*i] = Some(x),
+            Some(Out::H(Ok(x))) => {
+                for (&k, m) in groups[*i].iter().zip(x) {
+                    runs[k] = Some(m);
+                }
+            }
             Some(Out::T(Err(e))) | Some(Out::C(Err(e))) => failed.push(at(&liberty[*i], e)),
-            Some(Out::H(Err(e))) => failed.push(at(&chains[*i], e)),
+            Some(Out::H(Err(e))) => failed.push(at(&chains[groups[*i][0]], e)),
             None => failed.push(format!("job {i} did not run")),
         }
     }

@@ -47,6 +47,14 @@ impl Results {
     pub fn time_points(&self) -> Result<f64> {
         self.usage_of(POINTS_LINE, "count of time points")
     }
+    /// Those of each transient of a run that repeats it, in order.
+    pub fn time_points_each(&self) -> Result<Vec<f64>> {
+        let v: Vec<f64> = self.usage.iter().filter(|(k, _)| k.to_ascii_lowercase().starts_with(POINTS_LINE)).map(|x| x.1).collect();
+        if v.is_empty() {
+            bail!("{}: ngspice printed no count of time points (the deck's `rusage`)", self.log);
+        }
+        Ok(v)
+    }
 }
 
 /// The line of `rusage accept` (lower case, its start): the time points the

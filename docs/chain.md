@@ -71,7 +71,10 @@ middle stage's vectors), and a de Bruijn period needs 8.
   Verilog model (the characterized cells) is also compared with it.
 - Swing (spec `[swing]`): the lowest high rail and the highest low rail at the
   crest, and the lowest tracking margin from the crest to the end of hold, over
-  every output pair, copy and cycle; judged as the figure ecrl-swing/<cell>.
+  every output pair, checked copy and cycle; judged as the figure
+  ecrl-swing/<cell>. The report gives the same levels and margin of the middle
+  stage (the cell driven by a cell, driving one copy of itself), which the
+  independent bench measures again.
 - Energy FO1: the middle stage's power-clock source plus its share of the VPB
   source, over the window, per cycle. Energy FO4: the comparison load's copy,
   the same way, at the comparison point.
@@ -125,6 +128,13 @@ same energy to 0.05 % (ngspice runs by hand on the run folder's deck, `.option
 acct`).
 
 ## Cost
+
+A cell's runs at one corner share one ngspice run when they differ in their
+temperature alone (`option temp=` before each transient): the kit's models,
+which take about 6 s of CPU to load, load once per corner. The buffer's six
+points took 60 CPU-s as six runs and 22 CPU-s as two, with the same figures
+(`rotary sim chain --cell rs_ecrl_buf_1`, on commit 4a76ef2 and on its
+parent). The figures below were measured before the grouping.
 
 CPU seconds (user), measured on this machine with other work running beside
 it (so upper bounds), with the code of commit 930b02a's parent and the same
