@@ -619,7 +619,12 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
                 }
             }
             Some(Out::T(Err(e))) | Some(Out::C(Err(e))) => failed.push(at(&liberty[*i], e)),
-            Some(Out::H(Err(e))) => failed.push(at(&chains[groups[*i][0]], e)),
+            Some(Out::H(Err(e))) => {
+                // one run for the group: name every temperature it held
+                let t = &chains[groups[*i][0]];
+                let temps: Vec<String> = groups[*i].iter().map(|&k| chains[k].point.temp_c.to_string()).collect();
+                failed.push(format!("{} at {} {} C (one run): {e:#}", t.cell, t.point.corner, temps.join(", ")))
+            }
             None => failed.push(format!("job {i} did not run")),
         }
     }

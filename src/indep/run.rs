@@ -47,13 +47,25 @@ impl Results {
     pub fn time_points(&self) -> Result<f64> {
         self.usage_of(POINTS_LINE, "count of time points")
     }
-    /// Those of each transient of a run that repeats it, in order.
+    /// Those of each transient of a run that repeats it, in order. ngspice
+    /// counts on across the transients of one run (`rusage accept` after the
+    /// second prints the sum of both), so each is its count less the one
+    /// before; a count that does not grow is an error.
     pub fn time_points_each(&self) -> Result<Vec<f64>> {
         let v: Vec<f64> = self.usage.iter().filter(|(k, _)| k.to_ascii_lowercase().starts_with(POINTS_LINE)).map(|x| x.1).collect();
         if v.is_empty() {
             bail!("{}: ngspice printed no count of time points (the deck's `rusage`)", self.log);
         }
-        Ok(v)
+        let mut each = Vec::with_capacity(v.len());
+        let mut before = 0.0;
+        for (i, &total) in v.iter().enumerate() {
+            if total <= before {
+                bail!("{}: transient {}: ngspice counted {total} time points in all, not more than the {before} before it", self.log, i + 1);
+            }
+            each.push(total - before);
+            before = total;
+        }
+        Ok(each)
     }
 }
 
@@ -194,6 +206,11 @@ mod tests {
         let r = read_log("Transient timepoints = 5437\nAccepted timepoints = 5436\no_end = 1\n", "f").unwrap();
         assert_eq!(r.time_points().unwrap(), 5436.0);
         assert!(read_log("o_end = 1\n", "f").unwrap().time_points().is_err());
+        // a run that repeats its transient: ngspice's counts add up
+        let r = read_log("Accepted timepoints = 508\nAccepted timepoints = 1016\nAccepted timepoints = 1530\no_end = 1\n", "f").unwrap();
+        assert_eq!(r.time_points_each().unwrap(), vec![508.0, 508.0, 514.0]);
+        let r = read_log("Accepted timepoints = 508\nAccepted timepoints = 508\no_end = 1\n", "f").unwrap();
+        assert!(format!("{:#}", r.time_points_each().unwrap_err()).contains("transient 2"));
     }
 
     #[test]
