@@ -3,19 +3,20 @@
 //! report names; nothing of src/bench.
 //!
 //! The circuit, for a logic cell with inputs I0..Im and outputs Q0..Qp: the
-//! part of the report's chain that the middle stage's figures depend on.
-//! - stages 1, 2 and 3 of the chain, stage k on power-clock phase k, each on a
-//!   SIN source of its own; stage 2's first input pair is stage 1's first
-//!   output pair, stage 3's is stage 2's (stage 3 is stage 2's load; its
-//!   outputs are open); stage 1, which the chain drives from stage 0, takes
-//!   stage 1's data from an ideal signal on its first input too;
-//! - every other input of a stage an ideal dual-rail signal on the phase
-//!   before the stage's: true rail = bit(t) x V_{k-1}(t),
+//! report's whole chain. The middle stage's figures depend on stage 0 too:
+//! a replica of stages 1 to 3 alone, stage 1 driven by ideal signals, gave
+//! the buffer's FO1 energy 43 % high at tt -40 C and 2.6 % high at tt 27 C
+//! (a cell's recovered rail does not return to 0 V as an ideal signal does,
+//! and that reaches stage 2 through stage 1; 2026-12-18, docs/liberty.md).
+//! - stages 0..3, stage k on power-clock phase k, each on a SIN source of its
+//!   own; stage k+1's first input pair is stage k's first output pair;
+//! - every other input of a stage (and stage 0's first) an ideal dual-rail
+//!   signal on the phase before the stage's: true rail = bit(t) x V_{k-1}(t),
 //!   complement = (1 - bit(t)) x V_{k-1}(t), where V_p is the phase's sine
 //!   written from `time` (a B-source, not the stage sources) and bit(t) unit
 //!   steps at that phase's troughs, where the product and its slope are 0;
-//! - every other output pair of stages 1 and 2 drives the first input pair of
-//!   a held copy on the next phase, as in the chain: its other inputs held at
+//! - every output pair that drives no stage drives the first input pair of a
+//!   held copy on the next phase, as in the chain: its other inputs held at
 //!   the file's `held` values (a held 1: the true rail follows the phase
 //!   before, the complement is 0; a held 0 the other way round), its outputs
 //!   open;
@@ -59,8 +60,6 @@ use std::path::PathBuf;
 
 /// The stage whose figures are reported ("stage 2").
 pub const MIDDLE: usize = 2;
-/// The first stage the replica holds: the middle stage's driver.
-pub const FIRST: usize = MIDDLE - 1;
 /// Held copies per output pair of the comparison load (spec [energy]
 /// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
 /// number from the spec's text).
@@ -219,13 +218,12 @@ impl ChainPlan {
         let outs = |base: &str| -> Vec<Pair> { (0..no).map(|o| Pair::of(&format!("{base}q{o}"))).collect() };
         let mut sources = Vec::new();
         let mut copies = Vec::new();
-        // stages 1, 2 and 3: stage 2 is measured, stage 1 drives it (its every
-        // input an ideal signal with stage 1's data) and stage 3 loads it (its
-        // outputs open); stage 0 is not needed for stage 2's figures
+        // the four stages, as the chain: stage 2 is measured, and its figures
+        // depend on stage 0 through stage 1 (see the module's comment)
         let mut data: Vec<Vec<Option<Pair>>> = vec![vec![None; ni]; STAGES];
-        for k in FIRST..STAGES {
+        for k in 0..STAGES {
             for j in 0..ni {
-                if j == 0 && k > FIRST {
+                if j == 0 && k > 0 {
                     continue;
                 }
                 let rails = Pair::of(&format!("d{k}i{j}"));
@@ -233,7 +231,7 @@ impl ChainPlan {
                 data[k][j] = Some(rails);
             }
         }
-        for k in FIRST..STAGES {
+        for k in 0..STAGES {
             let inputs = (0..ni)
                 .map(|j| match &data[k][j] {
                     Some(p) => p.clone(),
@@ -254,9 +252,12 @@ impl ChainPlan {
                 .collect();
             CellCopy { outputs: outs(&name), name, pc: format!("ax{phase}"), inputs, checked: None }
         };
-        // the outputs of stages 1 and 2 that drive no stage: a held copy each, as in the chain
-        for k in FIRST..=MIDDLE {
-            for o in 1..no {
+        // every output that drives no stage: a held copy each, as in the chain
+        for k in 0..STAGES {
+            for o in 0..no {
+                if o == 0 && k + 1 < STAGES {
+                    continue;
+                }
                 copies.push(held(format!("h{k}q{o}"), (k + 1) % 4, &outs(&format!("s{k}"))[o]));
             }
         }
@@ -271,7 +272,7 @@ impl ChainPlan {
             }
             let m = MIDDLE;
             let inputs = (0..ni).map(|j| if j == 0 { outs(&format!("f{d}"))[0].clone() } else { data[m][j].clone().expect("a data source") }).collect();
-            // the report's levels and margins are the four stages' (reports/<cell>.md): the DUT is not measured there
+            // the report's levels and margins are the middle stage's (reports/<cell>.md): the DUT is not measured there
             copies.push(CellCopy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: None });
             for o in 0..no {
                 for i in 0..FANOUT {
@@ -661,27 +662,30 @@ mod tests {
     }
 
     #[test]
-    fn the_buffer_replica_has_stages_1_to_3_and_the_comparison_load() {
+    fn the_buffer_replica_has_the_four_stages_a_held_copy_and_the_comparison_load() {
         let p = plan("rs_ecrl_buf_1", true);
         let d = deck(&p).unwrap();
-        // stage 1 from an ideal signal with its data, stage 2 measured, stage 3 its load
-        assert!(d.contains("Xs1 d1i0 d1i0n s1q0 s1q0n st1 well 0 rs_ecrl_buf_1\n"), "{d}");
+        // stage 0 from an ideal signal, each stage driving the next, stage 3 on a held copy
+        assert!(d.contains("Xs0 d0i0 d0i0n s0q0 s0q0n st0 well 0 rs_ecrl_buf_1\n"), "{d}");
+        assert!(d.contains("Xs1 s0q0 s0q0n s1q0 s1q0n st1 well 0 rs_ecrl_buf_1\n"), "{d}");
         assert!(d.contains("Xs2 s1q0 s1q0n s2q0 s2q0n st2 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xs3 s2q0 s2q0n s3q0 s3q0n st3 well 0 rs_ecrl_buf_1\n"));
-        assert!(!d.contains("Xs0 ") && !d.contains("Xh3q0 "), "{d}");
+        assert!(d.contains("Xh3q0 s3q0 s3q0n h3q0q0 h3q0q0n ax0 well 0 rs_ecrl_buf_1\n"));
         // the comparison load: stage 1's copy from ideal signals, the DUT on its own source, 4 copies on phase 3
         assert!(d.contains("Xf1 d1f d1fn f1q0 f1q0n ax1 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xf2 f1q0 f1q0n f2q0 f2q0n fd well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xg2q0c3 f2q0 f2q0n g2q0c3q0 g2q0c3q0n ax3 well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("* copies on the VPB source: 9\n"));
+        assert!(d.contains("* copies on the VPB source: 11\n"));
         assert!(!plan("rs_ecrl_buf_1", false).circuit().1.iter().any(|c| c.name.starts_with('f')));
-        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 3);
+        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
         // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
         assert_eq!(p.rising_from_low(), vec![2, 6]);
-        // the data of stage 1 (0011 0011 00) change at phase 0's troughs: n T
+        // the data of stage 0 (0011 0011 00) change at phase 3's troughs: (n - 1/4) T
         let t = p.clock.period_s;
-        assert!(d.contains(&format!("Bb1i0 b1i0 0 V=0+u(time-{})-u(time-{})+", e(2.0 * t), e(4.0 * t))), "{d}");
-        assert!(d.contains("Bd1i0 d1i0 0 V=v(b1i0)*v(w0)\n") && d.contains("Bd1i0n d1i0n 0 V=(1-v(b1i0))*v(w0)\n"));
+        assert!(d.contains(&format!("Bb0i0 b0i0 0 V=0+u(time-{})-u(time-{})+", e(1.75 * t), e(3.75 * t))), "{d}");
+        assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
+        // the comparison load's stage-1 copy: stage 1's data from phase 0, changing at n T
+        assert!(d.contains(&format!("Bb1f b1f 0 V=0+u(time-{})-u(time-{})+", e(2.0 * t), e(4.0 * t))), "{d}");
         // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
         assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
         // the waveforms: stage 2's rails and phase and the three powers (not the DUT's rails)
@@ -708,18 +712,19 @@ mod tests {
     fn the_adder_loads_every_output_and_holds_b_0_ci_1() {
         let p = plan("rs_ecrl_fa_1", true);
         let d = deck(&p).unwrap();
-        // stage 1: every input from phase-0 signals with its data; stage 2's A from its S
-        assert!(d.contains("Xs1 d1i0 d1i0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
+        // stage 1: A from stage 0's S, B and CI from phase-0 signals; stage 2's A from its S
+        assert!(d.contains("Xs1 s0q0 s0q0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
         assert!(d.contains("Xs2 s1q0 s1q0n d2i1 d2i1n d2i2 d2i2n s2q0 s2q0n s2q1 s2q1n st2 well 0 rs_ecrl_fa_1\n"), "{d}");
-        // stage 2's CO drives a held copy on phase 3; stage 3's outputs are open
+        // stage 2's CO drives a held copy on phase 3; stage 3's S and CO one each on phase 0
         assert!(d.contains("Xh2q1 s2q1 s2q1n 0 w2 w2 0 h2q1q0 h2q1q0n h2q1q1 h2q1q1n ax3 well 0 rs_ecrl_fa_1\n"), "{d}");
+        assert!(d.contains("Xh3q0 s3q0 s3q0n 0 w3 w3 0 ") && d.contains("Xh3q1 s3q1 s3q1n 0 w3 w3 0 "), "{d}");
         // CO of stage 1 drives a held copy on phase 2: B=0 (true rail 0), CI=1 (true rail follows phase 1)
         assert!(d.contains("Xh1q1 s1q1 s1q1n 0 w1 w1 0 h1q1q0 h1q1q0n h1q1q1 h1q1q1n ax2 well 0 rs_ecrl_fa_1\n"), "{d}");
         assert!(d.contains("Xf1 d1f d1fn d1i1 d1i1n d1i2 d1i2n f1q0 f1q0n f1q1 f1q1n ax1 well 0"));
         assert!(d.contains("Xg1q1 f1q1 f1q1n 0 w1 w1 0 "));
         assert!(d.contains("Xf2 f1q0 f1q0n d2i1 d2i1n d2i2 d2i2n f2q0 f2q0n f2q1 f2q1n fd well 0"));
-        // stages 1 to 3, the CO copies of stages 1 and 2, the stage-1 copy and its CO copy, the DUT and 8 copies
-        assert_eq!(p.circuit().1.len(), 3 + 2 + 2 + 1 + 8);
+        // 4 stages, 3 + 2 held copies on the stages, the stage-1 copy and its CO copy, the DUT and 8 copies
+        assert_eq!(p.circuit().1.len(), 4 + 5 + 2 + 1 + 8);
         // both rails of both output pairs of stage 2, its phase, three powers
         assert_eq!(columns(&p), ["v(s2q0)", "v(s2q0n)", "v(s2q1)", "v(s2q1n)", "v(st2)", "p_mid", "p_well", "p_dut"]);
     }
@@ -828,15 +833,15 @@ mod tests {
         // the crest at A, the 0 at 0, the margin 0.1 x V(PC) least at the end of hold (0.1 x A/2)
         assert!((f.crest_high_v - a).abs() < 1e-5 && (f.low_margin_v - 0.1 * a).abs() < 1e-9, "{f:?}");
         assert!((f.swing_v - a).abs() < 1e-5 && (f.track_margin_v - 0.05 * a).abs() < 1e-9, "{f:?}");
-        // the window: 8 cycles; VPB over the 9 copies
-        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 9.0) * t * 1e15).abs() < 1e-9, "{f:?}");
-        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 9.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        // the window: 8 cycles; VPB over the 11 copies
+        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
         let late = (eps / (a / 2.0)).asin() / p.clock.omega();
         assert!((f.pc_to_x_ns / (late * 1e9) - 1.0).abs() < 1e-4, "{} vs {}", f.pc_to_x_ns, late * 1e9);
-        // without the comparison load: no FO4 figure, VPB over 3 copies
+        // without the comparison load: no FO4 figure, VPB over 5 copies
         let p1 = plan("rs_ecrl_buf_1", false);
         let f1 = fold(&ideal(&p1, eps, 2e-9, 20e-12), &p1).unwrap();
-        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 3.0) * t * 1e15).abs() < 1e-9);
+        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 5.0) * t * 1e15).abs() < 1e-9);
         // the rail that should hold the 0 at 4 mV in one cycle of stage 2: the low margin and the swing
         let mut w = ideal(&p1, eps, 2e-9, 20e-12);
         let (c, i) = (w.names.iter().position(|n| n == "v(s2q0)").unwrap(), w.time.partition_point(|&x| x < p.clock.trough(2, 8)));
