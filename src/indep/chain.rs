@@ -3,11 +3,13 @@
 //! report names; nothing of src/bench.
 //!
 //! The circuit, for a logic cell with inputs I0..Im and outputs Q0..Qp: the
-//! report's whole chain. The middle stage's figures depend on stage 0 too:
-//! a replica of stages 1 to 3 alone, stage 1 driven by ideal signals, gave
-//! the buffer's FO1 energy 43 % high at tt -40 C and 2.6 % high at tt 27 C
-//! (a cell's recovered rail does not return to 0 V as an ideal signal does,
-//! and that reaches stage 2 through stage 1; 2026-12-18, docs/liberty.md).
+//! report's whole chain. The middle stage's figures depend on more than its
+//! neighbours (2026-12-18, docs/liberty.md, "The chain replica"): stages 1 to
+//! 3 alone, stage 1 driven by ideal signals, put the buffer's FO1 energy 43 %
+//! high at tt -40 C (a cell's recovered rail does not return to 0 V as an
+//! ideal signal does, and that reaches stage 2 through stage 1); stage 3's
+//! outputs left open put the XOR2's 2.6 % high there (an ECRL gate's input
+//! charge depends on its output's load).
 //! - stages 0..3, stage k on power-clock phase k, each on a SIN source of its
 //!   own; stage k+1's first input pair is stage k's first output pair;
 //! - every other input of a stage (and stage 0's first) an ideal dual-rail
