@@ -434,8 +434,9 @@ search 20 to 31 s where needed, bisections 39 to 73 s (the former buffer chain,
 31 to 46 s, is now the replica below). On 2026-12-16, at 24 tracks, the six took 425
 to 465 s of CPU (about 75 s a point: delay run 5 s, search 13 s, bisections 30 s,
 chain 22 s, 4 s of model loading per run), about 4 minutes on two cores with two
-ngspice at a time. In the run of `tests/sim_indep.rs` below (2026-12-17) the
-buffer's Liberty runs took 596 s of the 1716 s of ngspice CPU.
+ngspice at a time. In the run of `tests/sim_indep.rs` below (2026-12-18) the
+buffer's Liberty runs took 613 s of the 1721 s of ngspice CPU (596 of 1716 s on
+2026-12-17).
 
 ### The chain replica
 
@@ -463,15 +464,15 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
   2) drives the I0 pair of a copy of stage 2 (the DUT, stage 2's data on its other
   inputs) on a SIN source of its own; each output pair of the DUT drives 4 held
   copies on phase 3; one VPB source for every copy;
-* the run writes, with `wrdata`, every time point of the four stages' output
-  rails, their phases and the powers -v i of stage 2's, the DUT's and the VPB
-  source (the row count checked against ngspice's accepted time points), and Rust
+* the run writes, with `wrdata`, every time point of stage 2's output rails, its
+  phase and the powers -v i of stage 2's, the DUT's and the VPB source (the row
+  count checked against ngspice's accepted time points), and Rust
   folds them (`chain::fold`; the chain bench: a `.meas` per sample): crest_high_v
   and low_margin_v from the rail that should hold the 1 and the one that should hold
   the 0 by the spec's function of the stage's vector (the chain bench: the higher
-  and the lower of the two), at every crest of the four stages, every cycle, linear
-  between time points (the comparison load's copy is not in these figures, as the
-  report defines them since main's 930b02a); track_margin_v the least of (the rail
+  and the lower of the two), at every crest of stage 2, every cycle, linear
+  between time points (the report's levels are the middle stage's since main's
+  3709396; the chain bench's gate still judges every stage); track_margin_v the least of (the rail
   that should hold the 1) - ecrl_track_frac x V(PC) at the time points from each
   crest to its end of hold and at both ends; energy_fo1 / energy_fo4 the
   trapezoidal integral of stage 2's / the DUT's power plus the VPB power's integral
@@ -482,6 +483,34 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
   adder's run 10 s outside the transient (model loading included) where the `meas`
   commands of an earlier version left 35 s (159 -> 114 s of CPU at ss -40 C, the
   figures the same to 0.01 %).
+
+**Why the whole chain.** The report's figures are stage 2's, but two cheaper
+replicas were tried and refused (`tests/sim_indep.rs`, 2026-12-18, against the
+reports of 4111937):
+
+* stages 1 to 3 only, stage 1 driven by ideal signals with its data: the FO1
+  energy came out 43 % high for the buffer at tt -40 C (10.849 against 7.598 fJ),
+  51 % at ss -40 C, 17 % at ss 27 C, and 12 to 18 % high for AND2 and OR2 in the
+  cold; only the 125 C points agreed. A cell's recovered rail does not return to
+  0 V as the ideal signal does (its pFET turns off near its threshold), stage 1
+  sees that from stage 0, and stage 2 sees it through stage 1; the colder, the
+  higher the threshold and the larger the difference.
+* the whole chain less the held copies on stage 0's other outputs and on stage 3's
+  outputs: the adder's stage-2 figures moved by at most 0.04 % at ss -40 C (a run
+  of its own, 87 -> 57 s), but the XOR2's FO1 energy came out 2.6 % high at tt
+  -40 C and AND2's pc_to_x 1.9 % low at tt 125 C: an ECRL gate's input charge
+  depends on its outputs' load, so stage 3's held copy is part of stage 2's load.
+
+**One run a corner.** The replicas of a cell at one corner with the same load
+(the comparison load only at tt 27 C) share one ngspice run: the models load once,
+and `option temp=` comes before each transient, whose waveforms go to a file of
+their own (`chain::deck_temps`). ngspice's count of accepted time points adds up
+over the transients of a run (`rusage accept` after the second prints the sum of
+both), so each file's row count is checked against its count less the one before
+(`run::Results::time_points_each`); read as each transient's own count, it failed
+every grouped run of the CI run of 1842cc1. A grouped run's waveforms are those of
+separate runs to the last digit (the buffer at ss -40 and 125 C, compared file
+against file).
 
 **Step.** 300 ps largest step (as the chain bench), ngspice's default reltol and
 its KLU solver (as the chain bench since main's 7ca90a9; 9 % less time on the
@@ -516,46 +545,44 @@ further (-6 %): the level at the crossing, not the interpolation, needs the step
 from about a ns before it (time points from 0.25 ns before, every 25 ps: -0.51 %;
 from 1 ns before, every 100 ps: 0.01 %).
 
-**Agreement with the reports** (`tests/sim_indep.rs`, 2026-12-17, against the
-reports main regenerated at 0e067a5; largest disagreement over the five cells and
-six points, in % of the replica's figure):
+**Agreement with the reports** (`tests/sim_indep.rs` at f9e6d63, 2026-12-18,
+against the reports main regenerated at 4111937; largest disagreement over the five
+cells and six points, in % of the replica's figure):
 
 | figure | largest | where |
 |--------|--------:|-------|
-| crest_high_v, swing_v | 0.01, 0.01 | XOR2 ss -40 C, adder tt 125 C |
-| low_margin_v | 0.06 | adder ss 125 C: 0.1729 vs 0.17279 V |
-| track_margin_v | 0.43 | OR2 tt -40 C: 0.0977 vs 0.09729 V |
-| energy_fo1_fj_per_cycle | 0.94 | buffer ss -40 C: 6.0407 vs 6.0983 fJ |
-| energy_fo4_fj_per_cycle | 0.11 | AND2 tt 27 C: 8.9942 vs 9.0042 fJ |
+| crest_high_v, swing_v | < 0.01, 0.01 | XOR2 tt 125 C, adder tt 27 C |
+| low_margin_v | 0.06 | XOR2 tt 125 C: 0.1776 vs 0.17771 V |
+| track_margin_v | 0.21 | XOR2 tt 125 C: 0.0963 vs 0.09651 V |
+| energy_fo1_fj_per_cycle | 0.57 | buffer tt -40 C: 7.5979 vs 7.6415 fJ |
+| energy_fo4_fj_per_cycle | 0.06 | AND2 tt 27 C: 8.9986 vs 9.0042 fJ |
 | pc_to_x_ns | 0.45 | OR2 tt 125 C: 0.2046 vs 0.2037 ns |
 
-The buffer's FO1 energy at ss -40 C is where the chain bench's own step study
-(docs/chain.md, "Step") finds its largest difference from a 20 ps run (0.8 %, low).
-
 **Cost** (ngspice CPU s of each replica, user + sys from the shell's `times`
-around the run, by cell and point, in the same run, two ngspice at a time on a
-shared machine; the same adder run took 104 s here and 111 to 196 s in other runs):
+around the run, by cell and point, from the same run; a grouped run's CPU is shared
+out evenly between its temperatures, so the points of one run show the same
+figure; two ngspice at a time, while a CI run used two other cores of the machine):
 
 | cell | tt -40 | tt 27 (+FO4) | tt 125 | ss -40 | ss 27 | ss 125 | six points | time points a run |
 |------|-------:|-------------:|-------:|-------:|------:|-------:|-----------:|------------------:|
-| buffer | 7.6 | 10.1 | 9.1 | 8.9 | 8.4 | 8.2 | 52 | 2947 |
-| AND2 | 15.6 | 16.9 | 14.3 | 11.4 | 18.1 | 12.3 | 89 | 10241 |
-| OR2 | 11.8 | 20.2 | 11.4 | 12.3 | 12.3 | 10.9 | 79 | 9999 |
-| XOR2 | 11.0 | 14.4 | 11.3 | 11.2 | 12.7 | 11.6 | 72 | 5250 |
-| adder | 106.2 | 299.9 | 91.2 | 103.7 | 113.3 | 113.1 | 828 | 19076 |
-| all | | | | | | | 1120 | |
+| buffer | 5.9 | 11.9 | 5.9 | 4.2 | 4.2 | 4.2 | 36 | 2947 |
+| AND2 | 7.2 | 17.4 | 7.2 | 6.3 | 6.3 | 6.3 | 51 | 10241 |
+| OR2 | 7.2 | 12.3 | 7.2 | 6.9 | 6.9 | 6.9 | 47 | 9999 |
+| XOR2 | 8.7 | 19.2 | 8.7 | 6.7 | 6.7 | 6.7 | 57 | 5250 |
+| adder | 132.6 | 284.9 | 132.6 | 122.3 | 122.3 | 122.3 | 917 | 19076 |
+| all | | | | | | | 1108 | |
 
-The whole `tests/sim_indep.rs` took 1719 CPU s (1716 s of it ngspice: the buffer's
-Liberty runs 596 s, the replicas 1120 s), 14.5 minutes on two cores. The adder is
-the dominant cost of the replicas, 828 of the 1120 s (74 %), and its tt 27 C run with
-the comparison load (20 copies of the adder over 66 cycles) 300 s alone; every run
-spends about 6 s loading the kit's models (about 180 s of the 1120). Against the
-chain bench (docs/chain.md, "Cost", the same machine): its runs with the comparison
-load at tt 27 C, as the reports are made (`rotary sim report`, every cell) took
-1439 s, so the replicas cost 78 % of them; its CI test (`tests/sim_chain.rs`)
-leaves the comparison load out and took 988 s, less than the replicas, because the
-comparison load's energy is now checked here only: without that run's comparison
-load (about 195 s of the adder's 300) the replicas would take about 925 s.
+The whole `tests/sim_indep.rs` took 1721 s of ngspice CPU (the buffer's Liberty runs
+613 s, the replicas 1108 s), 15.4 minutes on two cores. The adder is 83 % of the
+replicas, and its tt 27 C run with the comparison load (20 copies of the adder over
+66 cycles) 285 s alone. Before the grouping (2026-12-17, one run a point) the
+replicas took 1120 s: the model loading saved (about 6 s a run, 15 runs) is below
+what this machine varies by from run to run: the same adder deck took 87, 101 and
+146 s of CPU in three runs on 2026-12-18. Against the chain bench (docs/chain.md,
+"Cost"): the replica holds the same copies, and a transient of the adder at ss -40 C
+took 108 s of CPU in the replica (19076 time points) and 137 s in the chain bench
+(24889 time points: its PWL data sources place two breakpoints a change), the two
+run side by side on 2026-12-18.
 
 ## How OpenSTA reads it
 
