@@ -45,6 +45,33 @@ impl Kit {
     pub fn spice_lib(&self) -> PathBuf {
         self.tech("libs.tech/combined/sky130.lib.spice")
     }
+
+    /// The FET part of spice_lib, which every deck loads: the same `.lib
+    /// <corner>` sections with the same parameters, the corner's FET
+    /// parameters and the continuous FET models, without the includes of the
+    /// device families no cell of the library holds (see `fet_sections`).
+    /// Loading the whole library took 7.3 s of CPU a run, nearly all of it in
+    /// the legacy discrete models; the FET part 0.15 s, and a chain of the
+    /// adder at ss -40 C gave the same waveforms to the last digit
+    /// (2026-12-18). Written once to build/kit/ (and again when it would
+    /// differ), through a temporary name, so that a reader never sees half a
+    /// file; tests/infra_kit.rs compares the two at every corner.
+    pub fn fet_lib(&self) -> Result<PathBuf> {
+        let src = self.spice_lib();
+        let text = std::fs::read_to_string(&src).map_err(|e| anyhow::anyhow!("{}: the kit's ngspice model library cannot be read: {e}", src.display()))?;
+        let dir = src.parent().unwrap_or(Path::new("."));
+        let out = fet_sections(&text, dir).map_err(|e| anyhow::anyhow!("{}: {e}", src.display()))?;
+        let dest_dir = crate::paths::build().join("kit");
+        let dest = dest_dir.join(format!("{}_fets.lib.spice", self.name));
+        if std::fs::read_to_string(&dest).ok().as_deref() == Some(out.as_str()) {
+            return Ok(dest);
+        }
+        std::fs::create_dir_all(&dest_dir).map_err(|e| anyhow::anyhow!("{}: {e}", dest_dir.display()))?;
+        let tmp = dest_dir.join(format!(".{}_fets.{}.{:?}", self.name, std::process::id(), std::thread::current().id()).replace(['(', ')'], ""));
+        std::fs::write(&tmp, &out).map_err(|e| anyhow::anyhow!("{}: {e}", tmp.display()))?;
+        std::fs::rename(&tmp, &dest).map_err(|e| anyhow::anyhow!("{}: {e}", dest.display()))?;
+        Ok(dest)
+    }
     pub fn magic_rc(&self) -> PathBuf {
         self.tech("libs.tech/magic/sky130A.magicrc")
     }
@@ -61,3 +88,92 @@ impl Kit {
         self.tech("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     }
 }
+
+/// The includes of a `.lib` section that fet_sections keeps: the process
+/// parameters of every device family (the FET models read the resistor and
+/// capacitor ones too), the global models and the continuous FET models
+/// (nfet_01v8, nfet_01v8_lvt, pfet_01v8 among them), as the kit names them.
+const FET_INCLUDES: [&str; 3] = ["continuous/parameters_", "continuous/models_global.spice", "continuous/models_fet.spice"];
+
+/// Each `.lib` section of the kit's combined library `text` (in `dir`) with
+/// its `.param` lines and the includes of FET_INCLUDES, made absolute; every
+/// other include (bipolar, diode, resistor and capacitor models, the legacy
+/// discrete models of corners/ and rescap/) is left out, and said so in a
+/// comment. A section without the FET models, or a file without sections, is
+/// an error.
+pub fn fet_sections(text: &str, dir: &Path) -> Result<String> {
+    let mut out = String::from("* The FET part of the kit's combined ngspice library (written by rotary-slice, crate::kit::fet_sections)\n");
+    let mut sections = 0;
+    let mut current: Option<(String, bool)> = None;
+    for (i, line) in text.lines().enumerate() {
+        let t = line.trim();
+        let lower = t.to_ascii_lowercase();
+        if lower.starts_with(".endl") {
+            match current.take() {
+                Some((_, true)) => {
+                    out.push_str(line);
+                    out.push('\n');
+                    sections += 1;
+                }
+                Some((name, false)) => bail!("section {name} (ending at line {}) includes no continuous/models_fet.spice", i + 1),
+                None => bail!("line {}: .endl outside a section", i + 1),
+            }
+        } else if lower.starts_with(".lib") {
+            if let Some((name, _)) = &current {
+                bail!("line {}: a section inside section {name}", i + 1);
+            }
+            let name = t.split_whitespace().nth(1).ok_or_else(|| anyhow::anyhow!("line {}: .lib without a name", i + 1))?;
+            current = Some((name.to_string(), false));
+            out.push_str(line);
+            out.push('\n');
+        } else if lower.starts_with(".include") {
+            let Some((_, has_fet)) = current.as_mut() else { bail!("line {}: an include outside a section", i + 1) };
+            let file = t.split_whitespace().nth(1).map(|f| f.trim_matches(|c| c == '"' || c == '\'')).ok_or_else(|| anyhow::anyhow!("line {}: .include without a file", i + 1))?;
+            if FET_INCLUDES.iter().any(|k| file.starts_with(k)) {
+                *has_fet |= file == FET_INCLUDES[2];
+                out.push_str(&format!(".include {}\n", dir.join(file).display()));
+            } else {
+                out.push_str(&format!("* left out (no such device in the library's cells): {file}\n"));
+            }
+        } else if current.is_some() {
+            out.push_str(line);
+            out.push('\n');
+        }
+    }
+    if let Some((name, _)) = current {
+        bail!("section {name} has no .endl");
+    }
+    if sections == 0 {
+        bail!("no .lib sections");
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LIB: &str = "* kit\n.lib tt\n.param mc_mm_switch=0\n.include continuous/parameters_fet_tt.spice\n.include \"continuous/models_global.spice\"\n.include continuous/models_fet.spice\n.include continuous/models_bjt.spice\n.include corners/tt.spice\n.endl tt\n.lib ss\n.include continuous/models_fet.spice\n.endl ss\n";
+
+    #[test]
+    fn the_fet_sections_keep_parameters_and_fet_models_and_leave_out_the_rest() {
+        let o = fet_sections(LIB, Path::new("/k/combined")).unwrap();
+        assert!(o.contains(".lib tt\n.param mc_mm_switch=0\n.include /k/combined/continuous/parameters_fet_tt.spice\n"), "{o}");
+        assert!(o.contains(".include /k/combined/continuous/models_global.spice\n.include /k/combined/continuous/models_fet.spice\n"), "{o}");
+        assert!(o.contains("* left out (no such device in the library's cells): continuous/models_bjt.spice\n"), "{o}");
+        assert!(o.contains("* left out (no such device in the library's cells): corners/tt.spice\n.endl tt\n"), "{o}");
+        assert!(o.contains(".lib ss\n.include /k/combined/continuous/models_fet.spice\n.endl ss\n"), "{o}");
+        assert!(!o.contains("* kit\n"));
+    }
+
+    #[test]
+    fn a_library_that_is_not_the_kit_s_shape_is_refused() {
+        let no_fet = LIB.replace(".include continuous/models_fet.spice\n.endl ss", ".endl ss");
+        assert!(format!("{:#}", fet_sections(&no_fet, Path::new("/k")).unwrap_err()).contains("section ss"));
+        assert!(fet_sections("* nothing\n", Path::new("/k")).unwrap_err().to_string().contains("no .lib sections"));
+        assert!(fet_sections(".lib tt\n.include continuous/models_fet.spice\n", Path::new("/k")).unwrap_err().to_string().contains("no .endl"));
+        assert!(fet_sections(".include continuous/models_fet.spice\n", Path::new("/k")).unwrap_err().to_string().contains("outside a section"));
+        assert!(fet_sections("", Path::new("/k")).is_err());
+    }
+}
+

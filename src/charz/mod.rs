@@ -360,7 +360,7 @@ pub fn characterize(cell: &CellPins, point: &Point, netlist: &Path, dir: &Path) 
     check_style(&text, &cell.cell, point, &netlist.display().to_string())?;
     // the run folder holds its own copy: the deck never points into build/ or the repository
     std::fs::write(dir.join("cell.spice"), &text)?;
-    let p = plan(cell, point, &pins, &kit.spice_lib().display().to_string(), &spec)?;
+    let p = plan(cell, point, &pins, &kit.fet_lib()?.display().to_string(), &spec)?;
     let d = deck::render(&p).map_err(|e| anyhow!(e))?;
     let r = run::ngspice(dir, &d)?;
     fold(&r, &p).with_context(|| format!("results of {}", dir.display()))

@@ -22,19 +22,17 @@ pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomod
 /// The model library and the section (process corner) a deck loads.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Models {
-    /// $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (spec [kit].spice_lib).
+    /// The FET part of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+    /// (spec [kit].spice_lib), build/kit/sky130A_fets.lib.spice.
     pub lib: PathBuf,
     pub corner: String,
 }
 
 impl Models {
-    /// The kit's combined library (the one the spec names) at a corner.
+    /// The FET part of the kit's combined library (the one the spec names)
+    /// at a corner (crate::kit::Kit::fet_lib).
     pub fn of_kit(kit: &crate::kit::Kit, corner: &str) -> Result<Models> {
-        let lib = kit.spice_lib();
-        if !lib.is_file() {
-            bail!("{}: the kit's ngspice model library is missing", lib.display());
-        }
-        Ok(Models { lib, corner: corner.to_string() })
+        Ok(Models { lib: kit.fet_lib()?, corner: corner.to_string() })
     }
 }
 

@@ -184,10 +184,8 @@ fn run_folder(cell: &str, tag: &str, run: &str) -> Result<PathBuf> {
 fn common(p: &Point, cell: &str, netlist: &Path, dir: &Path, spec: &crate::spec::Spec, kit: &crate::kit::Kit) -> Result<deck::Common> {
     let roles = roles(spec, cell)?;
     let pins = prepare_netlist(netlist, cell, &role_pins(&roles), spec.rc_style(&p.corner)?, dir)?;
-    let models = kit.spice_lib();
-    if !models.is_file() {
-        bail!("{}: the kit's model library is missing", models.display());
-    }
+    // the FET part of the kit's library (the kit module writes it; the same models)
+    let models = kit.fet_lib()?;
     Ok(deck::Common {
         title: format!("independent bench: {cell} at {} {} C", p.corner, p.temp_c),
         models,
@@ -442,10 +440,8 @@ pub fn chain_plan(p: &Point, cell: &str, netlist: &Path, stim_file: &Path, spec:
         }
         expect.push(per_out);
     }
-    let models = kit.spice_lib();
-    if !models.is_file() {
-        bail!("{}: the kit's model library is missing", models.display());
-    }
+    // the FET part of the kit's library (the kit module writes it; the same models)
+    let models = kit.fet_lib()?;
     let fo4 = *p == spec.comparison_point();
     Ok(chain::ChainPlan {
         title: format!("independent bench: chain replica of {cell} at {} {} C{}", p.corner, p.temp_c, if fo4 { ", with the comparison load" } else { "" }),

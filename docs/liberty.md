@@ -61,8 +61,18 @@ leaves every other one's entries in place and no half-written file behind
   if a file made from a stand-in (e.g. `--netlist schematics/rs_ecrl_buf_1.spice`,
   whose header then says STAND-IN) is still committed once the extraction exists.
   The committed files are made from the extractions.
-* Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section = the
-  corner (`tt`, `ss`, ...). Temperature: `.temp` and `.options temp`.
+* Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (spec
+  `[kit].spice_lib`), section = the corner (`tt`, `ss`, ...); every deck loads its
+  FET part, `build/kit/sky130A_fets.lib.spice` (`kit::Kit::fet_lib`): the same
+  sections with the same parameters and the continuous FET models, without the
+  bipolar, diode, resistor and capacitor models and the legacy discrete models
+  (`corners/`, `rescap/`), which no cell of the library holds. Loading the whole
+  library took 7.3 s of CPU a run, nearly all of it in the legacy models, the FET
+  part 0.15 s; the values are the same to the last digit (a chain of the adder at
+  ss -40 C, every waveform file byte for byte, 2026-12-18, and
+  `tests/infra_kit.rs` at every corner: nfet_01v8, nfet_01v8_lvt and pfet_01v8 in
+  an operating point and a transient, to 12 digits). Temperature: `.temp` and
+  `.options temp`.
 * One ngspice run per point measures everything (model loading cost about 5 s,
   measured 2026-12-16 on the 24-track layout):
   7 delay transients, where a transition reaches max_transition within the table
