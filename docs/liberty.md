@@ -74,7 +74,8 @@ leaves every other one's entries in place and no half-written file behind
   an operating point and a transient, to 12 digits). Temperature: `.temp` and
   `.options temp`.
 * One ngspice run per point measures everything (model loading cost about 5 s,
-  measured 2026-12-16 on the 24-track layout):
+  measured 2026-12-16 on the 24-track layout, with the whole library; the FET
+  part loads in 0.15 s):
   7 delay transients, where a transition reaches max_transition within the table
   7 more delay transients for each output (the search for its max_capacitance,
   below), and 16 bisections of 20 transients each, with `alter` between them.
