@@ -497,7 +497,8 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
 
 **Why the whole chain.** The report's figures are stage 2's, but two cheaper
 replicas were tried and refused (`tests/sim_indep.rs`, 2026-12-18, against the
-reports of 4111937):
+reports of 4111937; the first at 8431673, the second as an uncommitted change of
+f9e6d63's replica):
 
 * stages 1 to 3 only, stage 1 driven by ideal signals with its data: the FO1
   energy came out 43 % high for the buffer at tt -40 C (10.849 against 7.598 fJ),
