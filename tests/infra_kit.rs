@@ -87,12 +87,10 @@ fn printed(dir: &std::path::Path, name: &str, deck: &str) -> Vec<(String, String
     std::fs::write(dir.join(format!("{name}.sp")), deck).unwrap();
     let out = Command::new("ngspice").args(["-b", &format!("{name}.sp")]).current_dir(dir).output().expect("run ngspice");
     let text = String::from_utf8_lossy(&out.stdout).to_string();
-    let v: Vec<(String, String)> = text
-        .lines()
+    text.lines()
         .filter_map(|l| l.split_once(" = ").map(|(k, v)| (k.trim().to_string(), v.trim().to_string())))
         .filter(|(k, _)| k.starts_with("i(") || k.starts_with("v(") || k == "o_end")
-        .collect();
-    v
+        .collect()
 }
 
 /// The library's decks load the FET part of the kit's ngspice library
@@ -109,7 +107,10 @@ fn the_fet_part_of_the_kit_library_gives_the_kit_s_values_at_every_corner() {
     assert!(text.contains("continuous/models_fet.spice") && !text.contains("\n.include corners/"), "{}", fets.display());
     // a copy that lost the corner's FET parameters: a deliberate test bug
     let broken = rotary_slice::paths::run_dir("test-kit", "broken").unwrap().join("broken_fets.lib.spice");
-    let lost: String = text.lines().filter(|l| !l.contains("parameters_fet_")).map(|l| format!("{l}\n")).collect();
+    let lost: String = std::iter::once("* DELIBERATE TEST BUG (tests/infra_kit.rs): the FET part of the kit's library with the corner's FET parameters left out; the test must tell it from the kit's")
+        .chain(text.lines().filter(|l| !l.contains("parameters_fet_")))
+        .map(|l| format!("{l}\n"))
+        .collect();
     assert_ne!(lost, text);
     std::fs::write(&broken, &lost).unwrap();
     let mut corners: Vec<String> = spec.corners.ci.clone();

@@ -68,8 +68,10 @@ leaves every other one's entries in place and no half-written file behind
   bipolar, diode, resistor and capacitor models and the legacy discrete models
   (`corners/`, `rescap/`), which no cell of the library holds. Loading the whole
   library took 7.3 s of CPU a run, nearly all of it in the legacy models, the FET
-  part 0.15 s; the values are the same to the last digit (a chain of the adder at
-  ss -40 C, every waveform file byte for byte, 2026-12-18, and
+  part 0.15 s (`time ngspice -b` of a one-nfet operating-point deck with each, at
+  ss, on a718af9's parent); the values are the same to the last digit (the
+  replica's deck of the adder at ss -40 C from `tests/sim_indep.rs` at f9e6d63, run
+  again with `ngspice -b` on the FET part: every waveform file byte for byte, 2026-12-18, and
   `tests/infra_kit.rs` at every corner: nfet_01v8, nfet_01v8_lvt and pfet_01v8 in
   an operating point and a transient, to 12 digits). Temperature: `.temp` and
   `.options temp`.
