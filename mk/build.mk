@@ -5,12 +5,11 @@
 #                                   at a pitch of n tracks: build/cell/<c>_p<n>.gds; a pitch that
 #                                   is too tight exits non-zero with `unsat` and the binding constraints
 #   make lef                        regenerate the committed LEF, lef/rotary_slice_sky130.lef
-#   make damage                     planted faults in build/damage/<kind>/
 #   make pex-ci [CELL=<c>]          extracted netlists of every drawn cell (or CELL) at the CI
 #                                   corners tt and ss
 BACKEND ?= z3
 
-.PHONY: cells cell lef damage pex-ci
+.PHONY: cells cell lef pex-ci
 cells: rust venv
 	$(ROTARY) build cells --backend $(BACKEND) $(if $(PITCH),--pitch $(PITCH),)
 
@@ -19,9 +18,6 @@ cell: rust venv
 
 lef: rust venv
 	$(ROTARY) build lef --out $(ROOT)/lef/rotary_slice_sky130.lef
-
-damage: rust venv
-	$(ROTARY) build damage --backend $(BACKEND)
 
 pex-ci: cells
 	$(ROTARY) signoff pex $(CELL_ARG) --corner tt

@@ -2,7 +2,9 @@
 //! slice template, bad input refused without half-written files, the .mag
 //! view equal in function to the GDS, and the manifest of `make`.
 
+mod support;
 use rotary_slice::cells::{self, template as tp};
+use support::faults;
 use rotary_slice::geom::{Cell, Library, Rect};
 use rotary_slice::place::solve::Backend;
 use rotary_slice::tech::Layer;
@@ -200,16 +202,17 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
         written.push((top.clone(), views::gds::bytes(&b.lib.subset(top)).unwrap()));
     }
     let dir = paths::run_dir("test-views", "labels-damage").unwrap();
-    let damaged = cells::damage::damaged(&b, &dir).unwrap();
+    let kinds: Vec<&str> = std::iter::once(faults::MARKED).chain(faults::KINDS.iter().copied()).collect();
+    let planted = faults::planted(&b, &kinds, &dir).unwrap();
     // every kind in every cell, the two series-stack kinds but in the cells
     // with no series stack: the buffer, and XOR2 (each node of its shared tree
-    // joins three devices)
-    let unstacked: Vec<&str> = b.placements.iter().filter(|(_, p, ..)| cells::damage::series_stacks(p).is_empty()).map(|x| x.0.as_str()).collect();
+    // joins three devices); the tap alone, its control and its kinds
+    let unstacked: Vec<&str> = b.placements.iter().filter(|(_, p, ..)| faults::series_stacks(p).is_empty()).map(|x| x.0.as_str()).collect();
     assert_eq!(unstacked, ["rs_ecrl_buf_1", "rs_ecrl_xor2_1"]);
-    let n_damaged = 2 * (b.placements.len() * cells::damage::KINDS.len() - 2 * unstacked.len());
-    assert_eq!(damaged.len(), n_damaged);
-    for d in damaged {
-        written.push((format!("damage {} {}", d.kind, d.top), views::gds::bytes(&d.lib).unwrap()));
+    let n_damaged = 2 * (b.placements.len() * kinds.len() - 2 * unstacked.len()) + 1 + faults::TAP_KINDS.len();
+    assert_eq!(planted.len(), n_damaged);
+    for d in &planted {
+        written.push((format!("damage {} {}", d.kind, d.top), faults::gds_bytes(d).unwrap()));
     }
     for spec in cells::library_cells().unwrap() {
         let dir = paths::run_dir("test-views", &format!("labels-cell-{}", spec.name)).unwrap();
@@ -218,7 +221,12 @@ fn every_label_of_every_written_gds_lies_on_a_pin_shape() {
     }
     assert_eq!(written.len(), b.tops.len() + n_damaged + b.placements.len());
     for (what, bytes) in &written {
-        let bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
+        // a planted copy's one text off a pin: its test-bug mark (tests/support/bug.rs)
+        let mark = format!("text {} on {}/{} (no pin purpose)", support::bug::LABEL, support::bug::TEXT_LAYER.0, support::bug::TEXT_LAYER.1);
+        let mut bad = views::gds::texts_off_pin_shapes(bytes).unwrap();
+        let marks = bad.iter().filter(|b| b.ends_with(&mark)).count();
+        assert_eq!(marks > 0, what.starts_with("damage "), "{what}: {marks} test-bug marks");
+        bad.retain(|b| !b.ends_with(&mark));
         assert!(bad.is_empty(), "{what}: {bad:#?}");
         // and there is something to check: every top has labels
         let lib = gds21::GdsLibrary::from_bytes(bytes).unwrap();

@@ -65,7 +65,7 @@ fn rotary(args: &[&str]) -> (i32, String, String) {
 
 /// Each group and its commands, as `rotary --help` must list them.
 const GROUPS: [(&str, &[&str]); 5] = [
-    ("build", &["cells", "cell", "lef", "damage"]),
+    ("build", &["cells", "cell", "lef"]),
     ("signoff", &["drc", "lvs", "pex", "lef", "xor", "cell"]),
     ("sim", &["chain", "report", "parasitics", "resim"]),
     ("lib", &["characterize", "all"]),
@@ -100,12 +100,14 @@ fn unknown_options_and_sub_commands_name_the_valid_ones_and_start_nothing() {
     let dir = run("unknown");
     let root = sandbox(&dir);
     let before = files(&root);
-    let cases: [(&[&str], &str); 8] = [
+    let cases: [(&[&str], &str); 9] = [
         // the measured case: this started the six-corner run
         (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --fo4, --kit"),
         (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, parasitics, resim"),
         (&["build", "cells", "--pich", "18"], "rotary build cells: unknown option '--pich'; the valid ones: --pitch, --backend, --kit"),
-        (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef, damage"),
+        (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef"),
+        // planted faults are test patches (tests/support), no command of the product
+        (&["build", "damage"], "rotary build: unknown sub-command 'damage'; the valid ones: cells, cell, lef"),
         (&["signoff", "drc", "--gds", "a.gds", "--top", "t", "--tol", "magic"], "rotary signoff drc: unknown option '--tol'; the valid ones: --gds, --top, --tool, --kit"),
         (&["lib", "characterise"], "rotary lib: unknown sub-command 'characterise'; the valid ones: characterize, all"),
         (&["ci", "cpu-budget", "--cpu-second", "5"], "rotary ci cpu-budget: unknown option '--cpu-second'; the valid ones: --cpu-seconds, --kit"),
@@ -137,7 +139,6 @@ fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
         vec!["build", "cell", "--cell", "rs_ecrl_buf_1"],
         vec!["build", "cell"],
         vec!["build", "lef", "--out", "x.lef"],
-        vec!["build", "damage"],
         vec!["signoff", "drc", "--gds", g, "--top", "t"],
         vec!["signoff", "lvs", "--gds", g, "--top", "t", "--sch", "s.spice"],
         vec!["signoff", "pex", "--cell", "rs_ecrl_buf_1", "--corner", "tt"],
@@ -489,7 +490,7 @@ fn make_help_lists_every_target() {
 fn every_rotary_command_of_the_makefiles_parses() {
     let root = paths::root();
     let mut seen = 0;
-    for t in ["cells", "cell", "lef", "damage", "liberty", "liberty-extra", "verilog-numbers", "drc", "lvs", "pex", "pex-ci", "signoff-lef", "signoff", "sim", "report", "parasitics", "sim-corners"] {
+    for t in ["cells", "cell", "lef", "liberty", "liberty-extra", "verilog-numbers", "drc", "lvs", "pex", "pex-ci", "signoff-lef", "signoff", "sim", "report", "parasitics", "sim-corners"] {
         let out = Command::new("make")
             .current_dir(&root)
             .args(["-n", "--no-print-directory", "-o", "rust", "-o", "venv", t, "ROTARY=XROTARYX"])
@@ -508,6 +509,10 @@ fn every_rotary_command_of_the_makefiles_parses() {
         }
     }
     assert!(seen >= 15, "{seen}");
+    // no make target plants a fault (planted faults are test patches, tests/support)
+    let out = Command::new("make").current_dir(&root).args(["-n", "--no-print-directory", "damage"]).output().expect("run make -n");
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success() && err.contains("No rule to make target"), "make damage: {err}");
     // and the forms the README and docs/ give
     for l in [
         "sim chain --corner tt --temp 27",

@@ -48,6 +48,12 @@ fn regenerate(points: &[Point]) -> Vec<(Point, Library, Library)> {
     points.iter().zip(committed).zip(&jobs).map(|((p, c), j)| (p.clone(), c, Library::read(&j.out).unwrap())).collect()
 }
 
+/// The number of characterized cells (charz::select).
+fn cells_characterized() -> usize {
+    let spec = Spec::load().unwrap();
+    charz::select(&spec, None, "the test").unwrap().len()
+}
+
 #[test]
 fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
     let spec = Spec::load().unwrap();
@@ -65,15 +71,31 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
     }
     assert!(misses.is_empty(), "committed Liberty differs from the regenerated one:\n{}", misses.join("\n"));
 
-    // (b) one delay halved is caught, and named
-    let (_, committed, regen) = libs.iter().find(|(p, _, _)| p.corner == "tt" && p.temp_c == 27).unwrap();
-    let mut bad = committed.clone();
-    let x = bad.cells[0].pins.iter_mut().find(|p| p.name == "X").unwrap();
-    let t = x.timings.iter_mut().find(|t| t.timing_type == "rising_edge").unwrap();
-    t.tables[0].values[3] /= 2.0;
-    let m = compare(&bad, regen, rel, abs_ns);
-    assert_eq!(m.len(), 1, "{m:?}");
-    assert!(m[0].contains("X/PC:rising_edge/cell_rise[3]"), "{m:?}");
+    // (b) the fault liberty_delay_halved (spec [[fault]]) in each
+    // characterized cell, at every point: one delay of each output pin's
+    // rising_edge cell_rise table halved in a copy of the committed file (in
+    // memory) is caught, named, and is the only miss
+    for (p, committed, regen) in &libs {
+        let mut planted = 0;
+        for cell in &committed.cells {
+            for pin in cell.pins.iter().filter(|pin| pin.timings.iter().any(|t| t.timing_type == "rising_edge")) {
+                let mut bad = committed.clone();
+                let c = bad.cells.iter_mut().find(|c| c.name == cell.name).unwrap();
+                let x = c.pins.iter_mut().find(|q| q.name == pin.name).unwrap();
+                let tm = x.timings.iter_mut().find(|t| t.timing_type == "rising_edge").unwrap();
+                let related = tm.related_pin.clone();
+                let tb = tm.tables.iter_mut().find(|tb| tb.kind == "cell_rise").unwrap();
+                tb.values[3] /= 2.0;
+                let m = compare(&bad, regen, rel, abs_ns);
+                assert_eq!(m.len(), 1, "{}: {} {} cell_rise[3] halved: {m:?}", p.tag(), cell.name, pin.name);
+                let name = format!("{}/{}/{related}:rising_edge/cell_rise[3]", cell.name, pin.name);
+                assert!(m[0].contains(&name), "{}: {m:?}", p.tag());
+                planted += 1;
+            }
+        }
+        // every characterized cell of the test's list took its fault, on both rails
+        assert_eq!(planted, 2 * cells_characterized(), "{}", p.tag());
+    }
 
     // (b2) max_capacitance of each output 2 % off either way is caught and named,
     // at the coldest point (a characterized value) and the warmest (the table's end)
@@ -91,7 +113,8 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
         }
     }
 
-    // (b3) the tap cell missing, or with 2 % more area, is caught
+    // (b3) the tap cell missing, or with 2 % more area, is caught (tt 27 C)
+    let (_, committed, regen) = libs.iter().find(|(p, _, _)| p.corner == "tt" && p.temp_c == 27).unwrap();
     let mut bad = committed.clone();
     bad.cells.retain(|c| c.name != TAP);
     let m = compare(&bad, regen, rel, abs_ns);

@@ -9,6 +9,7 @@
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
 use rotary_slice::flow::{klayout, magic, netgen, openroad};
 
@@ -152,7 +153,11 @@ fn lef_gds_files() -> Vec<std::path::PathBuf> {
 }
 
 /// LEF (b): every pin rectangle lies on a GDS shape of its layer carrying
-/// its label; and the damage: a pin moved off its shape is caught.
+/// its label; and the planted fault lef_pin_moved (spec [[fault]]) on every
+/// macro of the LEF: its first pin's first rectangle moved in each of the four
+/// directions, once to the edge of the shape that holds it (just inside: it
+/// must pass) and once 5 nm past that edge (off its shape: it must be caught,
+/// and named). Each planted LEF is a marked copy in a run folder.
 #[test]
 fn lef_pins_lie_on_labelled_shapes_and_a_moved_pin_is_caught() {
     let gds = lef_gds_files();
@@ -162,33 +167,77 @@ fn lef_pins_lie_on_labelled_shapes_and_a_moved_pin_is_caught() {
     let ours = r.findings.iter().filter(|f| f.macro_name == CELL).count();
     assert!(ours >= 7, "only {ours} pin rectangles of {CELL}");
 
-    // The unchanged LEF above has pin A exactly on its shape's edges. Damage
-    // (copies in a run folder): pin A moved off its shape, and grown 5 nm
-    // past the shape's edge.
     let run = run("cells-lef-moved");
     let text = std::fs::read_to_string(&lef).unwrap();
     let macros = openroad::parse_lef(&text).unwrap();
-    let m = macros.iter().find(|m| m.name == CELL).unwrap();
-    let rect = &m.pins["A"][0];
-    let old = rect_line(&text, CELL, "A", &rect.um);
-    let w = rect.um[2] - rect.um[0];
-    // moved by a micron; moved just off (its width plus 5 nm); grown 5 nm left
-    for (name, d) in [("1um", [1.005, 0.0, 1.005, 0.0]), ("width", [w + 0.005, 0.0, w + 0.005, 0.0]), ("grown5nm", [-0.005, 0.0, 0.0, 0.0])] {
-        let new = format!(
-            "RECT {:.3} {:.3} {:.3} {:.3} ;",
-            rect.um[0] + d[0],
-            rect.um[1] + d[1],
-            rect.um[2] + d[2],
-            rect.um[3] + d[3]
-        );
-        let moved = run.join(format!("moved_{name}.lef"));
-        let (at, old) = (&old.0, &old.1);
-        let edited = format!("{}{new}{}", &text[..*at], &text[*at + old.len()..]);
-        std::fs::write(&moved, edited).unwrap();
-        let r = openroad::check_lef_pins(&moved, &gds).unwrap();
-        assert!(!r.all_on_shape(), "pin A moved by {name} not caught");
-        assert!(r.problems().iter().any(|p| p.starts_with(&format!("{CELL} A "))), "{:?}", r.problems());
+    // every drawn cell is a macro of the LEF, the tap too
+    let spec = rotary_slice::spec::Spec::load().unwrap();
+    let mut want: Vec<String> = cells();
+    want.push(rotary_slice::library::tap(&spec).unwrap().name.clone());
+    for c in &want {
+        assert!(macros.iter().any(|m| &m.name == c), "{c} is no macro of the LEF");
     }
+    let mut planted = 0;
+    for m in &macros {
+        let (pin, rects) = m.pins.iter().next().unwrap_or_else(|| panic!("{} has no pin", m.name));
+        let rect = &rects[0];
+        let old = rect_line(&text, &m.name, pin, &rect.um);
+        let reach = reach_nm(&m.name, pin, rect, m.origin_um, &gds);
+        for (dir, (dx, dy), reach) in [("east", (1, 0), reach[0]), ("north", (0, 1), reach[1]), ("west", (-1, 0), reach[2]), ("south", (0, -1), reach[3])] {
+            for (how, nm, caught) in [("to_the_edge", reach, false), ("5nm_past_the_edge", reach + 5, true)] {
+                let d = nm as f64 / 1000.0;
+                let (ddx, ddy) = (dx as f64 * d, dy as f64 * d);
+                let new = format!("RECT {:.3} {:.3} {:.3} {:.3} ;", rect.um[0] + ddx, rect.um[1] + ddy, rect.um[2] + ddx, rect.um[3] + ddy);
+                let fault = format!("LEF pin {pin} of {} moved {nm} nm {dir} ({} of the shape that holds it)", m.name, how.replace('_', " "));
+                let edited = format!("{}{new}{}", &text[..old.0], &text[old.0 + old.1.len()..]);
+                let moved = run.join(format!("{}_{pin}_{dir}_{how}.lef", support::bug::name("lef_pin_moved", &m.name)));
+                std::fs::write(&moved, support::bug::marked(support::bug::Syntax::Hash, &fault, "tests/signoff_cells.rs", &edited)).unwrap();
+                let r = openroad::check_lef_pins(&moved, &gds).unwrap();
+                let named = r.problems().iter().any(|p| p.starts_with(&format!("{} {pin} ", m.name)));
+                if caught {
+                    assert!(!r.all_on_shape() && named, "{fault}: not caught: {:?}", r.problems());
+                    assert_eq!(r.problems().len(), 1, "{fault}: {:?}", r.problems());
+                } else {
+                    assert!(r.all_on_shape(), "{fault}: still on its shape, yet flagged: {:?}", r.problems());
+                }
+                planted += 1;
+            }
+        }
+    }
+    assert_eq!(planted, 8 * macros.len());
+}
+
+/// How far (nm) the LEF rectangle `rect` of `pin` in `macro_name` can move
+/// east, north, west and south and still lie in a GDS shape (of the pin's
+/// layer, carrying its label) that holds it now: the largest distance to the edge over its
+/// holders. Every holder is an axis-aligned rectangle (the generator draws
+/// nothing else).
+fn reach_nm(macro_name: &str, pin: &str, rect: &openroad::LefRect, origin: (f64, f64), gds: &[std::path::PathBuf]) -> [i64; 4] {
+    let lib = gds.iter().map(|g| rotary_slice::views::gds::read(g).unwrap()).find(|l| l.structs.iter().any(|s| s.name == macro_name)).unwrap();
+    let flat = openroad::flatten_gds_cell(&lib, macro_name).unwrap();
+    let pl = openroad::pin_layers(&rect.layer).unwrap();
+    let nm = |v: f64| (v * 1000.0).round() as i64;
+    let (x0, y0, x1, y1) = (nm(rect.um[0] + origin.0), nm(rect.um[1] + origin.1), nm(rect.um[2] + origin.0), nm(rect.um[3] + origin.1));
+    let labels: Vec<(i64, i64)> = flat.texts.iter().filter(|t| pl.labels.contains(&(t.0, t.1)) && t.2 == pin).map(|t| t.3).collect();
+    let mut reach = [-1i64; 4];
+    for (l, d, poly) in &flat.shapes {
+        // a holder is a shape of the pin's layer that carries the pin's label
+        if !pl.shapes.contains(&(*l, *d)) || !labels.iter().any(|&p| openroad::point_in_polygon_closed(p, poly)) {
+            continue;
+        }
+        let xs: Vec<i64> = poly.iter().map(|p| p.0).collect();
+        let ys: Vec<i64> = poly.iter().map(|p| p.1).collect();
+        let (hx0, hx1, hy0, hy1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        if !(hx0 <= x0 && x1 <= hx1 && hy0 <= y0 && y1 <= hy1) {
+            continue;
+        }
+        assert_eq!(poly.len(), 4, "{macro_name} {pin}: a holder that is no rectangle: {poly:?}");
+        for (k, r) in [hx1 - x1, hy1 - y1, x0 - hx0, y0 - hy0].into_iter().enumerate() {
+            reach[k] = reach[k].max(r);
+        }
+    }
+    assert!(reach.iter().all(|&r| r >= 0), "{macro_name} {pin}: no GDS shape holds {rect:?}");
+    reach
 }
 
 /// (byte offset, text) of the first RECT statement of `pin` in `macro_name`,

@@ -32,7 +32,6 @@ pub fn rotary_run(args: &[&str]) -> (bool, String) {
 }
 
 static CELLS: Once = Once::new();
-static DAMAGE: Once = Once::new();
 
 /// The library's GDS, rebuilt from source once per test binary with the
 /// lead's generator (`rotary build cells`). Fails (correctly) while that
@@ -44,18 +43,6 @@ pub fn cell_gds(name: &str) -> PathBuf {
     });
     let p = rotary_slice::paths::gds(name);
     assert!(p.is_file(), "{} missing after `rotary build cells`", p.display());
-    p
-}
-
-/// A damaged copy written by the lead's generator (`rotary build damage`):
-/// build/damage/<kind>/<structure>.gds.
-pub fn damage_gds(kind: &str, structure: &str) -> PathBuf {
-    DAMAGE.call_once(|| {
-        let (ok, log) = rotary_run(&["build", "damage"]);
-        assert!(ok, "`rotary build damage` failed:\n{log}");
-    });
-    let p = rotary_slice::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
-    assert!(p.is_file(), "{} missing after `rotary build damage`", p.display());
     p
 }
 

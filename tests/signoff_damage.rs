@@ -1,63 +1,92 @@
-//! Planted faults: damaged copies written by the lead's generator
-//! (`rotary build damage` -> build/damage/<kind>/<structure>.gds) must each be
-//! caught by the named sign-off gate, in every library cell the kind applies
-//! to, while the undamaged structures pass the same gates (else a catch would
-//! prove nothing). The kinds are listed in src/cells/damage.rs.
+//! Planted layout faults (tests/support/faults.rs): copies of every drawn
+//! cell and of its `_taps` structure, each with one fault, must each be caught
+//! by the sign-off gate that spec [[fault]] names, in every cell the kind
+//! applies to. The controls, copies with the test-bug marks and no fault,
+//! pass the same gates (else a catch would prove nothing, or prove that the
+//! marks fail a gate).
 //!
-//! Cost: per cell, the undamaged `_taps` through both DRC tools and LVS once;
-//! each spacing kind through both DRC tools; each LVS kind through netgen on
-//! the `_taps` structure and the lone cell. At most two tools at a time (the
-//! flow wrappers' limit in this process).
+//! Cost: per cell, the marked `_taps` through both DRC tools and LVS, and the
+//! marked lone cell through LVS; each spacing kind through both DRC tools; each
+//! LVS kind through netgen on the `_taps` structure and the lone cell. At most
+//! two tools at a time (the flow wrappers' limit in this process).
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
-use rotary_slice::cells::{self, damage, template as tp};
+use rotary_slice::cells;
 use rotary_slice::flow::{klayout, magic, netgen};
-use rotary_slice::place::solve::Backend;
+use std::path::PathBuf;
 use std::sync::OnceLock;
+use support::faults::{self, MARKED, TAP_KINDS};
 
-/// The library's logic cells (cells::DRAWN), in build order.
+/// Every kind this binary plants, the control first.
+const KINDS: &[&str] =
+    &[MARKED, "met1_spacing", "poly_spacing", "contact_removed", "rails_exchanged", "gate_link_cut", "stack_gates_exchanged", "series_node_cut"];
+
+/// The library's logic cells, in build order.
 fn cells() -> Vec<String> {
     cells::library_cells().unwrap().into_iter().map(|s| s.name).collect()
+}
+
+fn tap() -> String {
+    rotary_slice::library::tap(&rotary_slice::spec::Spec::load().unwrap()).unwrap().name.clone()
 }
 
 fn taps(cell: &str) -> String {
     format!("{cell}_taps")
 }
 
-/// The undamaged structures pass every gate that a kind is caught by: for
-/// each cell, its `_taps` is clean in Magic and KLayout and matches its hand
-/// schematic, and so does the lone cell. Run once per test binary.
-fn undamaged_pass() {
+/// The planted copy of `kind` in `structure`: (GDS, top cell).
+fn planted(kind: &str, structure: &str) -> (PathBuf, String) {
+    faults::planted_file(KINDS, kind, structure)
+}
+
+/// The structures a DRC check runs on: each logic cell's `_taps`, and the
+/// tap alone.
+fn drc_structures(kind: &str) -> Vec<String> {
+    let mut v: Vec<String> = cells().iter().map(|c| taps(c)).collect();
+    if kind == MARKED || TAP_KINDS.contains(&kind) {
+        v.push(tap());
+    }
+    v
+}
+
+/// The schematic a structure is compared with: its cell's.
+fn schematic_of(structure: &str) -> PathBuf {
+    rotary_slice::paths::schematic(structure.strip_suffix("_taps").unwrap_or(structure))
+}
+
+/// The controls pass every gate that a kind is caught by: each marked
+/// `_taps` (and the marked tap) is clean in Magic and KLayout, and each marked
+/// structure and lone cell matches its hand schematic. Run once per binary.
+fn marked_copies_pass() {
     static DONE: OnceLock<Vec<String>> = OnceLock::new();
     let misses = DONE.get_or_init(|| {
         let mut jobs = Vec::new();
-        for c in cells() {
-            for gate in ["magic", "klayout", "lvs-taps", "lvs-cell"] {
-                jobs.push((c.clone(), gate));
-            }
+        for s in drc_structures(MARKED) {
+            jobs.push((s.clone(), "magic"));
+            jobs.push((s.clone(), "klayout"));
+            jobs.push((s, "lvs"));
         }
-        let r = two_at_a_time(jobs, |(c, gate)| {
-            let t = taps(c);
-            let dir = run(&format!("damage-good-{c}-{gate}"));
-            let sch = rotary_slice::paths::schematic(c);
+        for c in cells() {
+            jobs.push((c, "lvs"));
+        }
+        let r = two_at_a_time(jobs, |(s, gate)| {
+            let (gds, top) = planted(MARKED, s);
+            let dir = run(&format!("damage-marked-{s}-{gate}"));
             match *gate {
                 "magic" => {
-                    let r = magic::drc(&kit(), &cell_gds(&t), &t, &dir).unwrap();
-                    (!r.is_clean()).then(|| format!("undamaged {t} not clean in Magic:\n{}", r.summary()))
+                    let r = magic::drc(&kit(), &gds, &top, &dir).unwrap();
+                    (!r.is_clean()).then(|| format!("marked {top} not clean in Magic:\n{}", r.summary()))
                 }
                 "klayout" => {
-                    let r = klayout::drc(&kit(), &cell_gds(&t), &t, &dir).unwrap();
-                    (!r.is_clean()).then(|| format!("undamaged {t} not clean in KLayout:\n{}", r.summary()))
-                }
-                "lvs-taps" => {
-                    let r = netgen::lvs_gds(&kit(), &cell_gds(&t), &t, &sch, &dir).unwrap();
-                    (!r.is_match()).then(|| format!("undamaged {t} does not match:\n{}", r.summary()))
+                    let r = klayout::drc(&kit(), &gds, &top, &dir).unwrap();
+                    (!r.is_clean()).then(|| format!("marked {top} not clean in KLayout:\n{}", r.summary()))
                 }
                 _ => {
-                    let r = netgen::lvs_gds(&kit(), &cell_gds(c), c, &sch, &dir).unwrap();
-                    (!r.is_match()).then(|| format!("undamaged {c} does not match:\n{}", r.summary()))
+                    let r = netgen::lvs_gds(&kit(), &gds, &top, &schematic_of(s), &dir).unwrap();
+                    (!r.is_match()).then(|| format!("marked {top} does not match:\n{}", r.summary()))
                 }
             }
         });
@@ -66,16 +95,18 @@ fn undamaged_pass() {
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
-/// Which kinds go into which cell: every kind into every cell, but the
+/// Which kinds go into which cell: every kind into every logic cell, but the
 /// series-stack kinds only into cells with a series stack (AND2's X_N stack,
-/// OR2's X stack; the buffer has none). The generator writes exactly these.
+/// OR2's X stack, the adder's carry stacks; the buffer has none, and each
+/// lower node of XOR2's shared tree joins three devices); the tap takes the
+/// met1 spacing cut and the contact removed. Every copy is marked.
 #[test]
 fn every_kind_is_planted_in_every_cell_it_applies_to() {
-    let dir = run("damage-kinds");
-    let b = cells::build_library(tp::PITCH_TRACKS, Backend::Z3, &dir.join("build"), false).unwrap();
     let stack = |c: &str| {
-        let (_, p, ..) = b.placements.iter().find(|x| x.0 == c).unwrap();
-        damage::series_stacks(p).into_iter().map(|s| p.nets[s.inner].clone()).collect::<Vec<_>>()
+        let spec = cells::cell_spec(c).unwrap();
+        let sub = rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(c), c).unwrap();
+        let p = cells::pose(&spec, &sub, cells::template::PITCH_TRACKS).unwrap();
+        faults::series_stacks(&p).into_iter().map(|s| p.nets[s.inner].clone()).collect::<Vec<_>>()
     };
     assert_eq!(stack("rs_ecrl_buf_1"), Vec::<String>::new());
     assert_eq!(stack("rs_ecrl_and2_1"), ["xn_stack_ab"]);
@@ -83,35 +114,53 @@ fn every_kind_is_planted_in_every_cell_it_applies_to() {
     assert_eq!(stack("rs_ecrl_xor2_1"), Vec::<String>::new());
     assert_eq!(stack("rs_ecrl_fa_1"), ["c_ab", "c_abn"]);
     let mut want = Vec::new();
-    for kind in damage::KINDS {
+    for kind in KINDS {
         for c in cells() {
             if !["stack_gates_exchanged", "series_node_cut"].contains(kind) || !stack(&c).is_empty() {
                 want.push(format!("{kind} {c}"));
                 want.push(format!("{kind} {}", taps(&c)));
             }
         }
+        if *kind == MARKED || TAP_KINDS.contains(kind) {
+            want.push(format!("{kind} {}", tap()));
+        }
     }
-    let got: Vec<String> = damage::damaged(&b, &dir.join("damage")).unwrap().iter().map(|d| format!("{} {}", d.kind, d.top)).collect();
-    assert_eq!(got, want);
+    let got: Vec<String> = faults::planted_gds(KINDS).keys().map(|(k, s)| format!("{k} {s}")).collect();
+    let (mut got_sorted, mut want_sorted) = (got.clone(), want.clone());
+    got_sorted.sort();
+    want_sorted.sort();
+    assert_eq!(got_sorted, want_sorted);
+    // every copy says what it is: file, library, top cell and a text label
+    for ((kind, s), path) in faults::planted_gds(KINDS) {
+        let name = path.file_name().unwrap().to_str().unwrap();
+        assert_eq!(name, format!("test_bug_{kind}_{s}.gds"));
+        let lib = gds21::GdsLibrary::from_bytes(&std::fs::read(path).unwrap()).unwrap();
+        assert_eq!(lib.name, format!("test_bug_{kind}"));
+        let top = lib.structs.iter().find(|x| x.name == format!("test_bug_{kind}_{s}")).unwrap_or_else(|| panic!("{name}: no top test_bug_{kind}_{s}"));
+        let label = top.elems.iter().any(|e| matches!(e, gds21::GdsElement::GdsTextElem(t) if t.string == support::bug::LABEL && (t.layer, t.texttype) == support::bug::TEXT_LAYER));
+        assert!(label, "{name}: no {} label on the top cell", support::bug::LABEL);
+        // no struct keeps the name of the library cell it damaged
+        let cell = s.strip_suffix("_taps").unwrap_or(s);
+        assert!(!lib.structs.iter().any(|x| x.name == *cell || x.name == taps(cell)), "{name} holds a cell named as the library's {cell}");
+    }
 }
 
-/// A spacing cut below the rule, in each cell: both DRC tools report the
-/// spacing rule on the damaged `_taps`, and no other rule (the cut is that
-/// rule and nothing else).
-fn spacing_caught_by_both(kind: &str, magic_rule: &str, klayout_rule: &str) {
-    undamaged_pass();
-    let jobs: Vec<(String, &str)> = cells().into_iter().flat_map(|c| [(c.clone(), "magic"), (c, "klayout")]).collect();
-    let misses: Vec<String> = two_at_a_time(jobs, |(c, tool)| {
-        let t = taps(c);
-        let bad = damage_gds(kind, &t);
-        let dir = run(&format!("damage-{kind}-{c}-{tool}"));
+/// A spacing cut below the rule, in each structure: both DRC tools report the
+/// spacing rule on the planted copy, and no other rule (the cut is that rule
+/// and nothing else).
+fn spacing_caught_by_both(kind: &str, magic_rule: &str, klayout_rule: &str, structures: Vec<String>) {
+    marked_copies_pass();
+    let jobs: Vec<(String, &str)> = structures.into_iter().flat_map(|s| [(s.clone(), "magic"), (s, "klayout")]).collect();
+    let misses: Vec<String> = two_at_a_time(jobs, |(s, tool)| {
+        let (bad, top) = planted(kind, s);
+        let dir = run(&format!("damage-{kind}-{s}-{tool}"));
         let (r, rule) = if *tool == "magic" {
-            (magic::drc(&kit(), &bad, &t, &dir).unwrap(), magic_rule)
+            (magic::drc(&kit(), &bad, &top, &dir).unwrap(), magic_rule)
         } else {
-            (klayout::drc(&kit(), &bad, &t, &dir).unwrap(), klayout_rule)
+            (klayout::drc(&kit(), &bad, &top, &dir).unwrap(), klayout_rule)
         };
         let others: Vec<&String> = r.rules.iter().filter(|(why, n)| **n > 0 && !magic::rule_mentions(why, rule)).map(|(w, _)| w).collect();
-        (!r.has_rule(rule) || !others.is_empty()).then(|| format!("{tool} on {kind} in {t}: wants {rule} alone\n{}", r.summary()))
+        (!r.has_rule(rule) || !others.is_empty()).then(|| format!("{tool} on {kind} in {top}: wants {rule} alone\n{}", r.summary()))
     })
     .into_iter()
     .flatten()
@@ -121,24 +170,23 @@ fn spacing_caught_by_both(kind: &str, magic_rule: &str, klayout_rule: &str) {
 
 #[test]
 fn met1_spacing_cut_is_caught_by_magic_and_klayout() {
-    spacing_caught_by_both("met1_spacing", "met1.2", "m1.2");
+    spacing_caught_by_both("met1_spacing", "met1.2", "m1.2", drc_structures("met1_spacing"));
 }
 
 #[test]
 fn poly_spacing_cut_is_caught_by_magic_and_klayout() {
-    spacing_caught_by_both("poly_spacing", "poly.2", "poly.2");
+    spacing_caught_by_both("poly_spacing", "poly.2", "poly.2", drc_structures("poly_spacing"));
 }
 
-/// An LVS fault: in each cell given, the damaged `_taps` structure and the
-/// damaged lone cell fail LVS against the hand schematic. Returns the
-/// reports (structure, lone cell) per cell.
+/// An LVS fault: in each cell given, the planted `_taps` structure and the
+/// planted lone cell fail LVS against the hand schematic. Returns the reports
+/// (structure, lone cell) per cell.
 fn lvs_catches(kind: &str, in_cells: &[String]) -> Vec<(String, netgen::GdsLvs, netgen::GdsLvs)> {
-    undamaged_pass();
+    marked_copies_pass();
     let jobs: Vec<(String, String)> = in_cells.iter().flat_map(|c| [(c.clone(), taps(c)), (c.clone(), c.clone())]).collect();
-    let reports = two_at_a_time(jobs, |(c, top)| {
-        let sch = rotary_slice::paths::schematic(c);
-        let bad = damage_gds(kind, top);
-        netgen::lvs_gds(&kit(), &bad, top, &sch, &run(&format!("damage-{kind}-lvs-{top}"))).unwrap()
+    let reports = two_at_a_time(jobs, |(c, s)| {
+        let (bad, top) = planted(kind, s);
+        netgen::lvs_gds(&kit(), &bad, &top, &rotary_slice::paths::schematic(c), &run(&format!("damage-{kind}-lvs-{s}"))).unwrap()
     });
     let mut out = Vec::new();
     let mut it = reports.into_iter();
@@ -156,9 +204,21 @@ fn only_contact_of_a_pfet_gate_removed_is_caught_by_lvs() {
     lvs_catches("contact_removed", &cells());
 }
 
+/// The tap's only n-tap contact removed: its well is a net apart from VPB.
 #[test]
-fn inputs_swapped_are_caught_by_lvs() {
-    lvs_catches("inputs_swapped", &cells());
+fn only_contact_of_the_tap_well_removed_is_caught_by_lvs() {
+    marked_copies_pass();
+    let t = tap();
+    let (bad, top) = planted("contact_removed", &t);
+    let r = netgen::lvs_gds(&kit(), &bad, &top, &rotary_slice::paths::schematic(&t), &run("damage-contact_removed-lvs-tap")).unwrap();
+    assert!(!r.is_match(), "LVS missed the removed contact in {t}:\n{}", r.summary());
+}
+
+/// An input's two rails exchanged (A and A_N): the list's inputs_swapped in
+/// every cell, and its xor_rails_exchanged in the cells with an XOR.
+#[test]
+fn input_rails_exchanged_are_caught_by_lvs() {
+    lvs_catches("rails_exchanged", &cells());
 }
 
 #[test]
@@ -166,7 +226,7 @@ fn cross_coupled_gate_link_cut_is_caught_by_lvs() {
     lvs_catches("gate_link_cut", &cells());
 }
 
-/// The cells that `kind` applies to (damage::applies: a series stack of two
+/// The cells that `kind` applies to (faults::applies: a series stack of two
 /// devices; the buffer and the XOR2 have none, the XOR2's lower nodes join
 /// three devices), posed as the library poses them.
 fn stacked(kind: &str) -> Vec<String> {
@@ -175,7 +235,7 @@ fn stacked(kind: &str) -> Vec<String> {
         .into_iter()
         .filter(|spec| {
             let sub = rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(&spec.name), &spec.name).unwrap();
-            damage::applies(kind, &cells::pose(spec, &sub, tp::PITCH_TRACKS).unwrap())
+            faults::applies(kind, &cells::pose(spec, &sub, cells::template::PITCH_TRACKS).unwrap())
         })
         .map(|spec| spec.name)
         .collect();
@@ -199,11 +259,10 @@ fn stack_gates_exchanged_are_caught_by_lvs_only() {
     }
     let jobs: Vec<(String, &str)> = stacked("stack_gates_exchanged").into_iter().flat_map(|c| [(c.clone(), "magic"), (c, "klayout")]).collect();
     let misses: Vec<String> = two_at_a_time(jobs, |(c, tool)| {
-        let t = taps(c);
-        let gds = damage_gds("stack_gates_exchanged", &t);
+        let (gds, top) = planted("stack_gates_exchanged", &taps(c));
         let dir = run(&format!("damage-stack-drc-{c}-{tool}"));
-        let r = if *tool == "magic" { magic::drc(&kit(), &gds, &t, &dir).unwrap() } else { klayout::drc(&kit(), &gds, &t, &dir).unwrap() };
-        (!r.is_clean()).then(|| format!("{t} with its stack's gates exchanged is not clean:\n{}", r.summary()))
+        let r = if *tool == "magic" { magic::drc(&kit(), &gds, &top, &dir).unwrap() } else { klayout::drc(&kit(), &gds, &top, &dir).unwrap() };
+        (!r.is_clean()).then(|| format!("{top} with its stack's gates exchanged is not clean:\n{}", r.summary()))
     })
     .into_iter()
     .flatten()

@@ -14,6 +14,7 @@
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
 use rotary_slice::cells::{self, template as tp};
 use rotary_slice::flow::{klayout, magic};
@@ -211,15 +212,20 @@ fn a_drawing_5nm_past_a_rule_fails_the_sweep() {
     s.rect.y0 -= 5;
     let dir = run("pitch-gate-build");
     let built = cells::build_library(p, Backend::Z3, &dir, false).unwrap();
-    let m1 = cells::damage::damaged(&built, &dir.join("damage"))
+    let m1 = support::faults::planted(&built, &["met1_spacing"], &dir.join("damage"))
         .unwrap()
         .into_iter()
-        .find(|d| d.kind == "met1_spacing" && d.top == spec.name)
+        .find(|d| d.structure() == spec.name)
         .expect("the met1_spacing copy of the lone cell");
+    // the two planted copies are written marked as test bugs (tests/support)
+    let bug = |tag: &str, label: String, p: support::faults::Planted| {
+        let gds = support::faults::write_gds(&p, &run(tag)).unwrap();
+        Drawing { label, cell: p.top, gds }
+    };
     let drawings = vec![
         write("pitch-gate-good", format!("{} at pitch {p}", spec.name), &spec.name, &good),
-        write("pitch-gate-pdiff", format!("{} at pitch {pmin}, p+ strip 5 nm lower", spec.name), &spec.name, &low),
-        write("pitch-gate-met1", format!("{} at pitch {p}, met1 5 nm under m1.2", spec.name), &spec.name, &m1.lib),
+        bug("pitch-gate-pdiff", format!("{} at pitch {pmin}, p+ strip 5 nm lower", spec.name), support::faults::mark(&low, "pdiff_lowered", &spec.name, &spec.name)),
+        bug("pitch-gate-met1", format!("{} at pitch {p}, met1 5 nm under m1.2", spec.name), m1),
     ];
     let r = check_all(&drawings);
     assert!(r[0].1.is_empty(), "{:?}", r[0]);

@@ -20,10 +20,12 @@
 //! prints the ngspice CPU seconds of each chain replica by cell and point. A
 //! missing Liberty file, report or stimulus fails; nothing is skipped.
 
+mod support;
 use rotary_slice::indep::compare::{self, Pair};
 use rotary_slice::indep::data::{ChainMeasured, Check, Measured, Sense};
-use rotary_slice::indep::{self, deck::Roles, liberty, plant, Target};
+use rotary_slice::indep::{self, deck::Roles, liberty, Target};
 use rotary_slice::spec::Spec;
+use support::plant;
 use std::collections::{BTreeMap, BTreeSet};
 use std::sync::OnceLock;
 

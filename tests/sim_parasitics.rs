@@ -10,13 +10,15 @@
 //! itself on a circuit of known capacitances. A missing report or section
 //! fails, it is never skipped (`make parasitics CELL=<cell>` writes it).
 
+mod support;
 use rotary_slice::bench::parasitics;
 use rotary_slice::indep::compare::{disagreement, Pair};
 use rotary_slice::indep::layout::{self, LayoutMeasured};
-use rotary_slice::indep::{plant, run};
+use rotary_slice::indep::run;
 use rotary_slice::spec::Spec;
 use std::collections::BTreeMap;
 use std::sync::OnceLock;
+use support::plant;
 
 fn rel() -> f64 {
     Spec::load().unwrap().tolerance.independent_sim_rel

@@ -235,27 +235,6 @@ pub fn ensure_gds(cell: &str) -> Result<PathBuf> {
     Ok(gds)
 }
 
-/// A planted fault's GDS, build/damage/<kind>/<structure>.gds, written with
-/// every planted fault (cells::damage, what `rotary build damage` writes) when missing.
-pub fn ensure_damage(kind: &str, structure: &str) -> Result<PathBuf> {
-    let _b = building();
-    let gds = crate::paths::build().join("damage").join(kind).join(format!("{structure}.gds"));
-    if !gds.is_file() {
-        println!("sim: writing the planted faults for {}", gds.display());
-        let built = crate::cells::build_library(
-            crate::cells::template::PITCH_TRACKS,
-            crate::place::solve::Backend::Z3,
-            &crate::paths::build().join("runs").join("place"),
-            false,
-        )?;
-        crate::cells::damage::write_all(&built, &crate::paths::run_dir("place", "damage")?)?;
-    }
-    if !gds.is_file() {
-        bail!("{}: missing after writing the planted faults (what `rotary build damage` writes)", gds.display());
-    }
-    Ok(gds)
-}
-
 /// The extracted netlist with parasitics of `cell` at `corner`
 /// (build/pex/<corner>/<cell>.spice), extracted again when missing or older
 /// than the cell's GDS (and the GDS drawn first when missing).
@@ -274,7 +253,7 @@ pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
     crate::flow::ngspice::heavy(|| crate::flow::magic::pex(&kit, cell, corner, None))
 }
 
-/// Extracts `top` of any GDS (e.g. a damaged copy) with the RC style of
+/// Extracts `top` of any GDS (e.g. a test's planted copy) with the RC style of
 /// `corner` into `dir`/<top>.spice, with `cell`'s ports in the spec's order.
 pub fn extract_into(gds: &std::path::Path, top: &str, cell: &str, corner: &str, dir: &std::path::Path) -> Result<PathBuf> {
     let spec = crate::spec::Spec::load()?;

@@ -2,7 +2,6 @@
 //! schematics through the placement model.
 
 pub mod carry;
-pub mod damage;
 pub mod ecrl;
 pub mod standin;
 pub mod structures;

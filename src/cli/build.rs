@@ -7,7 +7,6 @@
 //!       build/cell/<cell>_p<pitch>.gds (prints `unsat` and the binding
 //!       constraints when the pitch is too tight); the tap is drawn as it is
 //!   rotary build lef --out PATH       the library LEF (the committed one is lef/rotary_slice_sky130.lef)
-//!   rotary build damage               planted faults: build/damage/<kind>/<structure>.gds
 //!
 //! The work is done by library functions (views::library, cells); this file
 //! only reads the options.
@@ -41,8 +40,6 @@ pub enum Cmd {
         #[command(flatten)]
         o: Opts,
     },
-    /// Planted faults: build/damage/<kind>/<structure>.gds.
-    Damage(Opts),
 }
 
 /// The placement options every build command takes.
@@ -83,10 +80,6 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Lef { out, o } => {
             let built = cells::build_library(pitch(&o), backend(&o), &paths::build().join("runs").join("place"), false)?;
             views::lef::write(&out, &views::library::lef_text(&built)?)
-        }
-        Cmd::Damage(o) => {
-            let built = cells::build_library(pitch(&o), backend(&o), &paths::build().join("runs").join("place"), false)?;
-            crate::cells::damage::write_all(&built, &paths::run_dir("place", "damage")?)
         }
     }
 }

@@ -166,7 +166,7 @@ mod tests {
         let t = err(&["lib", "characterize", "--tmep", "27"]);
         assert!(t.contains("rotary lib characterize: unknown option '--tmep'") && t.contains("--temp"), "{t}");
         let t = err(&["build"]);
-        assert!(t.contains("cells, cell, lef, damage"), "{t}");
+        assert!(t.contains("cells, cell, lef"), "{t}");
     }
 
     #[test]

@@ -14,7 +14,6 @@
 //! - run.rs: its own ngspice runner and result reader;
 //! - liberty.rs: its own Liberty reader (no code of views::liberty);
 //! - compare.rs: the comparison within spec [tolerance].independent_sim_rel;
-//! - plant.rs: the planted copies the comparison must catch;
 //! - layout.rs: the report's layout figures (area, wiring capacitance) found
 //!   again by simulation on the extraction's C cards.
 //!
@@ -29,7 +28,6 @@ pub mod data;
 pub mod deck;
 pub mod layout;
 pub mod liberty;
-pub mod plant;
 pub mod run;
 pub mod stimulus;
 

@@ -5,3 +5,5 @@
 #![allow(dead_code)]
 
 pub mod bug;
+pub mod faults;
+pub mod plant;

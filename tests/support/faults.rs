@@ -1,14 +1,22 @@
-//! Planted faults for the sign-off tests: copies of a cell and of its `_taps`
-//! structure with one known defect each, written to
-//! build/damage/<kind>/<name>.gds. Each kind names the gate that must catch it.
+//! Planted layout faults (test support, not part of the product): copies of
+//! a drawn cell and of its `_taps` structure (the cell between two taps) with
+//! one known defect each. Each kind names the gate that must catch it, and the
+//! fault of spec [[fault]] it plants (`FAULTS`).
+//!
+//! Every copy is marked as a deliberate test bug (`super::bug`): its GDS
+//! library is `test_bug_<kind>`, the damaged cell and the structure's top are
+//! renamed `test_bug_<kind>_<name>`, each of them carries the text label
+//! DELIBERATE_TEST_BUG on the kit's text layer, and the file is
+//! `test_bug_<kind>_<top>.gds`. The kind "marked" changes nothing but these
+//! marks: the control that shows that the marks alone fail no gate.
 //!
 //! - met1_spacing: two met1 shapes of different nets brought 5 nm under m1.2
 //!   (Magic and KLayout DRC);
 //! - poly_spacing: two poly shapes brought 5 nm under poly.2, the grown one
 //!   kept off diffusion and contacts (both DRCs, poly.2 alone);
 //! - contact_removed: the only licon of a pfet gate pad removed (LVS);
-//! - inputs_swapped: the labels A and A_N exchanged (LVS, and simulation
-//!   against the Verilog model);
+//! - rails_exchanged: the labels A and A_N exchanged (LVS, and simulation
+//!   against the spec's function);
 //! - gate_link_cut: the link from one output to the gate of the opposite pfet
 //!   cut: the li1 segment that ends on the pad stops one column short of it,
 //!   or, where the pad reaches its net on met1 only, the pad's mcon is removed
@@ -26,18 +34,49 @@
 //!   difftap.3 take 0.77 um): Magic also flags poly.7 on the stubs left beside
 //!   the gates; the KLayout deck passes it.
 //!
-//! The last two apply only to cells with a series stack (not the buffer).
+//! The last two apply only to cells with a series stack (not the buffer, not
+//! XOR2, whose lower nodes join three devices).
 
-use super::template as tp;
-use super::BuiltLibrary;
-use crate::geom::{Cell, Rect};
-use crate::place::{Problem, Strip, TermKind, Wire};
-use crate::tech::{rule, Layer};
+use rotary_slice::cells::{self, template as tp, BuiltLibrary};
+use rotary_slice::geom::{Cell, Rect};
+use rotary_slice::place::{Problem, Strip, TermKind, Wire};
+use rotary_slice::tech::{rule, Layer};
 use anyhow::{bail, Context, Result};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
+/// The kinds of layout fault, in the order they are planted.
 pub const KINDS: &[&str] =
-    &["met1_spacing", "poly_spacing", "contact_removed", "inputs_swapped", "gate_link_cut", "stack_gates_exchanged", "series_node_cut"];
+    &["met1_spacing", "poly_spacing", "contact_removed", "rails_exchanged", "gate_link_cut", "stack_gates_exchanged", "series_node_cut"];
+
+/// The control: a copy with the test-bug marks and no fault.
+pub const MARKED: &str = "marked";
+
+/// Which faults of spec [[fault]] each kind plants. The list's
+/// inputs_swapped ("two inputs of an asymmetric cell exchanged in the layout,
+/// or an inner node cut") is planted three ways: an input's two rails
+/// exchanged (every logic cell: the buffer has no other pair of inputs),
+/// a series stack's gates exchanged, and its inner node cut (the cells with a
+/// series stack). The rails exchanged are also the request's
+/// xor_rails_exchanged in the cells whose function holds an XOR.
+pub const FAULTS: &[(&str, &[&str])] = &[
+    ("met1_spacing", &["spacing_cut"]),
+    ("poly_spacing", &["spacing_cut"]),
+    ("contact_removed", &["contact_removed"]),
+    ("rails_exchanged", &["inputs_swapped", "xor_rails_exchanged"]),
+    ("gate_link_cut", &["pullup_gate_link_cut"]),
+    ("stack_gates_exchanged", &["inputs_swapped"]),
+    ("series_node_cut", &["inputs_swapped"]),
+];
+
+/// The kinds planted in the tap, a cell without devices: a met1 spacing cut
+/// (the VGND rail grown towards the VPB pad) and the only contact of a node
+/// removed (the n-tap's licon: the well then floats apart from VPB).
+pub const TAP_KINDS: &[&str] = &["met1_spacing", "contact_removed"];
+
+/// The faults of spec [[fault]] that `kind` plants.
+pub fn faults_of(kind: &str) -> &'static [&'static str] {
+    FAULTS.iter().find(|(k, _)| *k == kind).map(|(_, f)| *f).unwrap_or(&[])
+}
 
 /// A series stack of two devices: their indices (in schematic order) and the
 /// net between them.
@@ -143,7 +182,7 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
             }
             Ok(())
         }
-        "inputs_swapped" => {
+        "rails_exchanged" => {
             swap_a_labels(cell);
             Ok(())
         }
@@ -153,7 +192,7 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
             // only segment, on li1: that segment stops one column short of the
             // pad (an open, no DRC error).
             let terms = problem.terminals();
-            let links = |a: usize| -> Result<Vec<crate::place::SegId>> {
+            let links = |a: usize| -> Result<Vec<rotary_slice::place::SegId>> {
                 let ti = terms.iter().position(|t| t.kind == TermKind::Gate(a)).context("gate terminal")?;
                 Ok(sol.attach.iter().filter(|(t, _)| *t == ti).map(|&(_, id)| id).collect())
             };
@@ -270,7 +309,7 @@ fn damage_cell(b: &BuiltLibrary, cell: &mut Cell, kind: &str) -> Result<()> {
 /// wire that held the other's pad, on its track, and every wire's ends are
 /// fitted to its terminals again. The checker judges it (a stretched wire may
 /// meet another).
-fn pads_exchanged(altered: &Problem, good: &crate::place::Solution, st: Stack) -> crate::place::Solution {
+fn pads_exchanged(altered: &Problem, good: &rotary_slice::place::Solution, st: Stack) -> rotary_slice::place::Solution {
     let terms = altered.terminals();
     let gate = |a: usize| terms.iter().position(|t| t.kind == TermKind::Gate(a)).expect("a gate terminal");
     let (t1, t2) = (gate(st.first), gate(st.second));
@@ -301,8 +340,8 @@ fn stack_gates_exchanged(b: &BuiltLibrary, name: &str, run_dir: &Path) -> Result
     if stacks.is_empty() {
         bail!("{name}: no series stack of two different gates");
     }
-    let spec = super::cell_spec(name)?;
-    let schematic = crate::spice::read_cell(&crate::paths::schematic(name), name)?;
+    let spec = cells::cell_spec(name)?;
+    let schematic = rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(name), name)?;
     // The problem's devices are the schematic's, in order.
     let altered = |st: Stack| {
         let mut sub = schematic.clone();
@@ -319,9 +358,9 @@ fn stack_gates_exchanged(b: &BuiltLibrary, name: &str, run_dir: &Path) -> Result
     // cell by the solver.
     let mut pick = (stacks[0], None);
     for &st in &stacks {
-        let q = super::pose(&spec, &altered(st), b.pitch)?;
+        let q = cells::pose(&spec, &altered(st), b.pitch)?;
         let start = pads_exchanged(&q, good, st);
-        if crate::place::check::check(&q, &start).is_ok() {
+        if rotary_slice::place::check::check(&q, &start).is_ok() {
             pick = (st, Some(start));
             break;
         }
@@ -330,32 +369,13 @@ fn stack_gates_exchanged(b: &BuiltLibrary, name: &str, run_dir: &Path) -> Result
     let sub = altered(st);
     let start = match start {
         Some(s) => s,
-        None => pads_exchanged(&super::pose(&spec, &sub, b.pitch)?, good, st),
+        None => pads_exchanged(&cells::pose(&spec, &sub, b.pitch)?, good, st),
     };
-    let built = super::build_subckt_near(&spec, &sub, b.pitch, b.backend, run_dir, Some(&start)).with_context(|| {
+    let built = cells::build_subckt_near(&spec, &sub, b.pitch, b.backend, run_dir, Some(&start)).with_context(|| {
         format!("{name} with the gates of its stack {} / {} exchanged", problem.devices[st.first].name, problem.devices[st.second].name)
     })?;
-    let taps = super::structures::taps(&built.drawn.cell, &built.drawn.pc_bar_x, b.pitch);
+    let taps = cells::structures::taps(&built.drawn.cell, &built.drawn.pc_bar_x, b.pitch);
     Ok((built.drawn.cell, taps))
-}
-
-/// One planted-fault copy: its kind, its top cell and the library to write.
-pub struct Damaged {
-    pub kind: &'static str,
-    pub top: String,
-    pub lib: crate::geom::Library,
-}
-
-/// Writes every kind of damage for every logic cell it applies to and its
-/// `_taps` structure to build/damage/<kind>/<top>.gds (solver files of the
-/// redrawn cells under `run_root`).
-pub fn write_all(b: &BuiltLibrary, run_root: &Path) -> Result<()> {
-    for d in damaged(b, run_root)? {
-        let dir = crate::paths::build().join("damage").join(d.kind);
-        crate::views::gds::write(&d.lib, &dir.join(format!("{}.gds", d.top)))?;
-        eprintln!("damage: {} {}", d.kind, d.top);
-    }
-    Ok(())
 }
 
 fn swap_a_labels(c: &mut Cell) {
@@ -368,13 +388,59 @@ fn swap_a_labels(c: &mut Cell) {
     }
 }
 
-/// Every planted-fault copy, as `write_all` writes them: each kind for each
-/// logic cell it applies to (`applies`), the cell and its `_taps` structure.
-pub fn damaged(b: &BuiltLibrary, run_root: &Path) -> Result<Vec<Damaged>> {
+/// One planted copy: its kind, the library cell it was planted in, its top
+/// cell (`test_bug_<kind>_<cell>` or `..._<cell>_taps`) and the library to
+/// write (named `test_bug_<kind>`).
+pub struct Planted {
+    pub kind: &'static str,
+    pub cell: String,
+    pub top: String,
+    pub lib: rotary_slice::geom::Library,
+}
+
+impl Planted {
+    /// The structure it stands for: the cell or its `_taps`.
+    pub fn structure(&self) -> &str {
+        self.top.strip_prefix(&format!("{}{}_", super::bug::PREFIX, self.kind)).unwrap_or(&self.top)
+    }
+}
+
+/// `lib` with the damaged cell `cell` and its `_taps` renamed as test bugs
+/// of `kind` (every reference follows), under the library name `test_bug_<kind>`.
+fn marked(mut lib: rotary_slice::geom::Library, kind: &str, cell: &str) -> rotary_slice::geom::Library {
+    let taps = format!("{cell}_taps");
+    let rename = |n: &str| if n == cell || n == taps { super::bug::name(kind, n) } else { n.to_string() };
+    for c in lib.cells.iter_mut() {
+        c.name = rename(&c.name);
+        for i in c.insts.iter_mut() {
+            i.cell = rename(&i.cell);
+        }
+    }
+    lib.name = format!("{}{kind}", super::bug::PREFIX);
+    lib
+}
+
+/// A planted copy of `cell` made elsewhere (a test's own patch of `lib`, which
+/// holds `cell` and maybe its `_taps`), marked as a test bug of `kind`, with
+/// `top` (the cell or its `_taps`) as its top cell.
+pub fn mark(lib: &rotary_slice::geom::Library, kind: &'static str, cell: &str, top: &str) -> Planted {
+    Planted { kind, cell: cell.to_string(), top: super::bug::name(kind, top), lib: marked(lib.subset(top), kind, cell) }
+}
+
+/// The planted copies of `kinds` (`MARKED` and members of `KINDS`, in that
+/// order): each kind for each logic cell it applies to (`applies`; the
+/// control to every cell), the cell and its `_taps` structure. Solver files
+/// of redrawn cells go under `run_root`.
+pub fn planted(b: &BuiltLibrary, kinds: &[&str], run_root: &Path) -> Result<Vec<Planted>> {
     let mut out = Vec::new();
-    for kind in KINDS {
+    for k in kinds {
+        if *k != MARKED && !KINDS.contains(k) {
+            bail!("unknown fault kind '{k}'");
+        }
+    }
+    for kind in std::iter::once(&MARKED).chain(KINDS).filter(|k| kinds.contains(k)) {
         for (name, problem, ..) in &b.placements {
-            if !applies(kind, problem) {
+            if *kind != MARKED && !applies(kind, problem) {
                 continue;
             }
             let mut lib = b.lib.clone();
@@ -385,18 +451,100 @@ pub fn damaged(b: &BuiltLibrary, run_root: &Path) -> Result<Vec<Damaged>> {
                     let old = lib.cells.iter_mut().find(|x| x.name == new.name).context("the cell in the library")?;
                     *old = new;
                 }
-            } else {
+            } else if *kind != MARKED {
                 let cell = lib.cells.iter_mut().find(|c| &c.name == name).unwrap();
                 damage_cell(b, cell, kind)?;
             }
-            if *kind == "inputs_swapped" {
+            if *kind == "rails_exchanged" {
                 // The structure's own top labels too.
                 swap_a_labels(lib.cells.iter_mut().find(|c| c.name == taps_name).unwrap());
             }
             for top in [name.clone(), taps_name.clone()] {
-                out.push(Damaged { kind, top: top.clone(), lib: lib.subset(&top) });
+                let sub = marked(lib.subset(&top), kind, name);
+                out.push(Planted { kind, cell: name.clone(), top: super::bug::name(kind, &top), lib: sub });
             }
+        }
+        // The tap, alone (it has no `_taps` structure).
+        if *kind == MARKED || TAP_KINDS.contains(kind) {
+            let spec = rotary_slice::spec::Spec::load()?;
+            let tap = rotary_slice::library::tap(&spec)?.name.clone();
+            let mut lib = b.lib.subset(&tap);
+            let cell = lib.cells.iter_mut().find(|c| c.name == tap).context("the tap in the library")?;
+            match *kind {
+                "met1_spacing" => squeeze(cell, Layer::Met1, rule("m1.2"), &[])?,
+                "contact_removed" => {
+                    let vpb_licons = cell.shapes.iter().filter(|s| s.layer == Layer::Licon && s.net.as_deref() == Some("VPB")).count();
+                    if vpb_licons != 1 {
+                        bail!("{tap}: {vpb_licons} licons on VPB, not one");
+                    }
+                    cell.shapes.retain(|s| !(s.layer == Layer::Licon && s.net.as_deref() == Some("VPB")));
+                }
+                _ => {}
+            }
+            out.push(Planted { kind, cell: tap.clone(), top: super::bug::name(kind, &tap), lib: marked(lib, kind, &tap) });
         }
     }
     Ok(out)
+}
+
+/// The GDS bytes of a planted copy: the library's writer, then the text
+/// label DELIBERATE_TEST_BUG on the kit's text layer in every renamed cell
+/// (the writer itself takes labels on pin purposes only).
+pub fn gds_bytes(p: &Planted) -> Result<Vec<u8>> {
+    let mut g = rotary_slice::views::gds::to_gds(&p.lib)?;
+    let mut n = 0;
+    for s in g.structs.iter_mut().filter(|s| s.name.starts_with(super::bug::PREFIX)) {
+        s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
+            string: super::bug::LABEL.into(),
+            layer: super::bug::TEXT_LAYER.0,
+            texttype: super::bug::TEXT_LAYER.1,
+            xy: gds21::GdsPoint::new(0, 0),
+            ..Default::default()
+        }));
+        n += 1;
+    }
+    if n == 0 {
+        bail!("{}: no cell named {}...", p.top, super::bug::PREFIX);
+    }
+    let mut v = Vec::new();
+    g.write(&mut v).map_err(|e| anyhow::anyhow!("cannot encode GDS: {e:?}"))?;
+    Ok(v)
+}
+
+/// Writes a planted copy to `dir`/<top>.gds (the top's name starts with
+/// test_bug_), through a temporary file.
+pub fn write_gds(p: &Planted, dir: &Path) -> Result<PathBuf> {
+    let path = dir.join(format!("{}.gds", p.top));
+    rotary_slice::paths::write_atomic(&path, gds_bytes(p)?)?;
+    Ok(path)
+}
+
+/// The library drawn once per test binary (at the library's pitch, with z3,
+/// as `make` draws it) and the planted copies of `kinds` written from it once,
+/// into a run folder of this binary: build/runs/test-faults/<binary>/.
+/// Returns the GDS path of each copy by (kind, structure).
+pub fn planted_gds(kinds: &[&str]) -> &'static std::collections::BTreeMap<(String, String), PathBuf> {
+    use std::sync::OnceLock;
+    static WRITTEN: OnceLock<(Vec<String>, std::collections::BTreeMap<(String, String), PathBuf>)> = OnceLock::new();
+    let (first, map) = WRITTEN.get_or_init(|| {
+        let dir = rotary_slice::paths::run_dir("test-faults", env!("CARGO_CRATE_NAME")).expect("run folder");
+        let b = cells::build_library(tp::PITCH_TRACKS, rotary_slice::place::solve::Backend::Z3, &dir.join("place"), false)
+            .unwrap_or_else(|e| panic!("drawing the library: {e:#}"));
+        let mut out = std::collections::BTreeMap::new();
+        for p in planted(&b, kinds, &dir.join("redrawn")).unwrap_or_else(|e| panic!("planting {kinds:?}: {e:#}")) {
+            let path = write_gds(&p, &dir).unwrap_or_else(|e| panic!("{}: {e:#}", p.top));
+            out.insert((p.kind.to_string(), p.structure().to_string()), path);
+        }
+        (kinds.iter().map(|k| k.to_string()).collect(), out)
+    });
+    assert_eq!(first, &kinds.iter().map(|k| k.to_string()).collect::<Vec<_>>(), "planted_gds: one list of kinds per test binary");
+    map
+}
+
+/// The GDS of the planted copy of `kind` in `structure` (a cell or its
+/// `_taps`), from `planted_gds(kinds)`: the path and the copy's top cell.
+pub fn planted_file(kinds: &[&str], kind: &str, structure: &str) -> (PathBuf, String) {
+    let all = planted_gds(kinds);
+    let path = all.get(&(kind.to_string(), structure.to_string())).unwrap_or_else(|| panic!("no planted copy {kind} of {structure}")).clone();
+    (path, super::bug::name(kind, structure))
 }

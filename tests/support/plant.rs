@@ -1,8 +1,11 @@
-//! Planted copies: a Liberty file (or a report) changed the way a mistake
-//! would change it, for the tests that the comparison must fail on. Each
-//! function edits a parsed copy in place and fails when the entry is absent.
+//! Planted copies for the independent bench's tests (test support, not part
+//! of the product): a Liberty file, a report or a layout's parasitics changed
+//! the way a mistake would change them, for the tests that the comparison
+//! must fail on. Each function edits a parsed copy in place and fails when the
+//! entry is absent. The copies stay in memory; one written to a file opens
+//! with the header of `super::bug`.
 
-use super::liberty::Group;
+use rotary_slice::indep::liberty::{self as liberty, Group};
 use anyhow::{Context, Result};
 
 fn child_mut<'a>(g: &'a mut Group, kind: &str, arg: &str) -> Result<&'a mut Group> {
@@ -83,7 +86,7 @@ pub fn set_value(lib: &mut Group, cell: &str, pin: &str, related: &str, timing_t
     let index = match load {
         None => None,
         Some(l) => {
-            let t = super::liberty::table(lib, cell, pin, related, timing_type, kind)?;
+            let t = liberty::table(lib, cell, pin, related, timing_type, kind)?;
             Some(t.index_1.iter().position(|x| (x - l).abs() < 1e-9).with_context(|| format!("{pin} {kind} has no index point {l}"))?)
         }
     };
@@ -279,7 +282,7 @@ pub fn ground_as_coupling(report: &mut serde_json::Value, rail: &str) -> Result<
 
 #[cfg(test)]
 mod tests {
-    use super::super::liberty::{parse, pin_cap, table};
+    use rotary_slice::indep::liberty::{parse, pin_cap, table};
     use super::*;
 
     const LIB: &str = r#"library (l) {
@@ -317,7 +320,7 @@ mod tests {
         scale_pin_attr(&mut p, "c", "A", "capacitance", 0.5).unwrap();
         scale_cell_attr(&mut p, "c", "area", 2.0).unwrap();
         assert_eq!(pin_cap(&p, "c", "A").unwrap(), 0.75);
-        assert_eq!(super::super::liberty::cell_number(&p, "c", "area").unwrap(), 20.0);
+        assert_eq!(rotary_slice::indep::liberty::cell_number(&p, "c", "area").unwrap(), 20.0);
         let mut q = l.clone();
         copy_table(&p, &mut q, "c", "X", "PC", "rising_edge", "cell_rise").unwrap();
         assert!(scale_table(&mut q, "c", "X", "PC", "rising_edge", "rise_transition", 2.0).is_err());
@@ -328,7 +331,7 @@ mod tests {
         set_pin_attr(&mut p, "c", "X", "max_capacitance", 6.5).unwrap();
         assert_eq!(table(&p, "c", "X", "PC", "rising_edge", "cell_rise").unwrap().values, vec![vec![1.0], vec![7.0]]);
         assert_eq!(table(&p, "c", "A", "PC", "hold_rising", "fall_constraint").unwrap().at(0.0, 0.0), 3.0);
-        assert_eq!(super::super::liberty::pin_number(&p, "c", "X", "max_capacitance").unwrap(), 6.5);
+        assert_eq!(rotary_slice::indep::liberty::pin_number(&p, "c", "X", "max_capacitance").unwrap(), 6.5);
         assert!(set_value(&mut p, "c", "X", "PC", "rising_edge", "cell_rise", Some(3.0), 7.0).is_err());
     }
 
