@@ -80,7 +80,7 @@ mod tests {
         let e = verdict(&over, None).unwrap_err().to_string();
         assert!(e.contains(CPU_ID) && e.contains("`make_test=96.0017` CPU-min"), "{e}");
         // listed at 100 CPU-min: as listed or better passes, just worse fails, met fails
-        let row = Row { id: CPU_ID.into(), listed: [(CPU_POINT.to_string(), 100.0)].into_iter().collect() };
+        let row = Row { id: CPU_ID.into(), listed: [(CPU_POINT.to_string(), 100.0)].into_iter().collect(), not_yet: None };
         assert!(verdict(&cpu_figure(6000.0, &c), Some(&row)).is_ok());
         assert!(verdict(&cpu_figure(5800.0, &c), Some(&row)).is_ok());
         assert!(verdict(&cpu_figure(6000.1, &c), Some(&row)).is_err(), "worse than listed");

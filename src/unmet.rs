@@ -13,6 +13,13 @@
 //!
 //! Rows are Markdown table lines whose first cell is the id in backticks:
 //! | `liberty-fo4-floor/<cell>` | ... | ... | `ss_n40C/X=4.12` `ss_n40C/X_N=4.10` fF ... | ... |
+//!
+//! What the request asks for and the project has not made yet is listed too,
+//! with a measured cell that opens with "not built" (a cell or macro of the
+//! spec: `cell/<name>`, `macro/<name>`), "not planted" (a fault of spec
+//! [[fault]]: `fault/<name>`) or "not measured" (a figure no test measures
+//! yet), and no `point=value`. A figure that is measured may not keep such a
+//! row (`verdict`); tests/infra_unmet.rs checks the cells, macros and faults.
 //! Write listed values rounded towards worse, so that the same measurement
 //! on another machine does not fail on the last digit.
 
@@ -99,10 +106,37 @@ pub fn round_worse(v: f64, better: Better) -> String {
 pub struct Row {
     pub id: String,
     pub listed: BTreeMap<String, f64>,
+    /// The row lists something not made yet instead of a measured figure.
+    pub not_yet: Option<NotYet>,
+}
+
+/// What a row without a measured figure says is missing.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum NotYet {
+    /// "not built": a cell or macro of the spec
+    Built,
+    /// "not planted": a fault of spec [[fault]]
+    Planted,
+    /// "not measured": a figure of the request
+    Measured,
+}
+
+impl NotYet {
+    pub const ALL: [NotYet; 3] = [NotYet::Built, NotYet::Planted, NotYet::Measured];
+    /// The words that open the row's measured cell.
+    pub fn words(self) -> &'static str {
+        match self {
+            NotYet::Built => "not built",
+            NotYet::Planted => "not planted",
+            NotYet::Measured => "not measured",
+        }
+    }
 }
 
 /// Reads the rows of an UNMET.md text. A row whose measured cell holds no
-/// `point=value` is an error: every row carries its measured figure.
+/// `point=value` is an error, unless the cell opens with "not built", "not
+/// planted" or "not measured" (and then it may hold no value): every row
+/// carries its measured figure or says what is not made yet.
 pub fn parse(text: &str, what: &str) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
     for (i, l) in text.lines().enumerate() {
@@ -117,13 +151,19 @@ pub fn parse(text: &str, what: &str) -> Result<Vec<Row>> {
             let v: f64 = v.trim().parse().with_context(|| format!("{what}: line {}: `{span}`: '{v}' is not a number", i + 1))?;
             listed.insert(k.trim().to_string(), v);
         }
-        if listed.is_empty() {
-            bail!("{what}: line {}: row `{id}` carries no measured figure (`point=value` in its measured cell)", i + 1);
+        let not_yet = NotYet::ALL.into_iter().find(|n| measured.starts_with(n.words()));
+        match (listed.is_empty(), not_yet) {
+            (true, None) => bail!(
+                "{what}: line {}: row `{id}` carries no measured figure (`point=value` in its measured cell) and does not say \"not built\", \"not planted\" or \"not measured\"",
+                i + 1
+            ),
+            (false, Some(n)) => bail!("{what}: line {}: row `{id}` says \"{}\" yet lists measured values", i + 1, n.words()),
+            _ => {}
         }
         if rows.iter().any(|r: &Row| r.id == id) {
             bail!("{what}: line {}: row `{id}` is listed twice", i + 1);
         }
-        rows.push(Row { id: id.to_string(), listed });
+        rows.push(Row { id: id.to_string(), listed, not_yet });
     }
     Ok(rows)
 }
@@ -158,6 +198,12 @@ pub fn verdict(f: &Figure, row: Option<&Row>) -> Result<String> {
             "{} not met and not in UNMET.md: {}; list it with its measured figure: {}",
             f.id,
             missed.iter().map(|p| show(p)).collect::<Vec<_>>().join("; "),
+            f.row_measured()
+        ),
+        Some(r) if r.not_yet.is_some() => bail!(
+            "{} is measured now, but its row in UNMET.md says \"{}\": list its measured figure (or remove the row if met): {}",
+            f.id,
+            r.not_yet.unwrap().words(),
             f.row_measured()
         ),
         Some(_) if missed.is_empty() => bail!("{} is met at every point but still listed in UNMET.md: remove the row", f.id),
@@ -203,7 +249,7 @@ mod tests {
     use super::*;
 
     fn row(id: &str, kv: &[(&str, f64)]) -> Row {
-        Row { id: id.into(), listed: kv.iter().map(|(k, v)| (k.to_string(), *v)).collect() }
+        Row { id: id.into(), listed: kv.iter().map(|(k, v)| (k.to_string(), *v)).collect(), not_yet: None }
     }
 
     #[test]
@@ -216,6 +262,24 @@ mod tests {
         assert!(format!("{:#}", parse("| `a` | f | l | 4 fF | w |\n", "U").unwrap_err()).contains("line 1"));
         assert!(parse("| `a` | f | l | `x=four` | w |\n", "U").is_err());
         assert!(parse("| `a` | f | l | `x=1` | w |\n| `a` | f | l | `x=1` | w |\n", "U").is_err());
+    }
+
+    #[test]
+    fn rows_of_what_is_not_made_yet() {
+        let t = "| `cell/c` | cell c | built | not built: no layout | later |\n\
+                 | `fault/f` | fault f | planted | not planted (its cell is not built) | later |\n\
+                 | `e` | energy | falls | not measured | later |\n";
+        let r = parse(t, "U").unwrap();
+        assert_eq!(r.iter().map(|r| r.not_yet).collect::<Vec<_>>(), [Some(NotYet::Built), Some(NotYet::Planted), Some(NotYet::Measured)]);
+        assert!(r.iter().all(|r| r.listed.is_empty()));
+        // neither a figure nor the words; the words with a figure; the words not first
+        assert!(parse("| `c` | f | l | not yet | w |\n", "U").is_err());
+        assert!(parse("| `c` | f | l | not measured `x=1` | w |\n", "U").is_err());
+        assert!(parse("| `c` | f | l | it is not built | w |\n", "U").is_err());
+        // a figure measured while its row says "not measured": an error, met or missed
+        let nm = Row { id: "e".into(), listed: BTreeMap::new(), not_yet: Some(NotYet::Measured) };
+        assert!(verdict(&Figure::new("e", Better::Higher, "x").point("p", 7.0, 6.0), Some(&nm)).is_err());
+        assert!(verdict(&Figure::new("e", Better::Higher, "x").point("p", 5.0, 6.0), Some(&nm)).is_err());
     }
 
     #[test]

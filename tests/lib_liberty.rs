@@ -125,7 +125,8 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
     let m = compare(&bad, regen, rel, abs_ns);
     assert!(m.len() == 1 && m[0].contains(&format!("{}/area", TAP)), "{m:?}");
 
-    // (c) a 125 C table replaced by the -40 C one is caught, for each corner
+    // (c) a 125 C table replaced by the -40 C one (spec [[fault]]
+    // liberty_125c_from_n40c) is caught, for each corner
     // and each delay table of X
     for corner in &spec.corners.ci {
         let hot = libs.iter().find(|(p, _, _)| &p.corner == corner && p.temp_c == 125).unwrap();

@@ -4,7 +4,9 @@
 //! delays, and the setup and hold windows just inside and just outside each
 //! Liberty constraint), `rotary lib verilog`, and the tap's module.
 
+mod support;
 use rotary_slice::charz::{self, vcheck};
+use support::bug::{self, Syntax};
 use rotary_slice::views::liberty::{num, Library};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -288,8 +290,9 @@ fn a_limit_moved_either_way_fails_the_windows_testbench() {
         let x = vcheck::liberty_number(name, &lib, BUF, charz::VERILOG_LOAD_FF).unwrap();
         for d in [0.02, -0.02] {
             let planted = plant(&v, &specparam(name, x), &specparam(name, x + d));
-            let copy = dir.join(format!("{name}_{}.v", if d > 0.0 { "later" } else { "earlier" }));
-            std::fs::write(&copy, planted).unwrap();
+            let copy = dir.join(format!("{}_{}.v", bug::name("specparam_moved", name), if d > 0.0 { "later" } else { "earlier" }));
+            let fault = format!("specparam {name} of the model moved by {d} ns");
+            std::fs::write(&copy, bug::marked(Syntax::Slashes, &fault, "tests/lib_verilog.rs", &planted)).unwrap();
             let r = windows(&copy, &lib, false, &format!("planted_{name}_{d}"));
             assert!(r.is_err(), "{name} moved by {d} ns, yet every window case passes");
         }
@@ -305,8 +308,8 @@ fn the_timing_checks_are_well_formed() {
     let v = model();
     assert_eq!(v.matches("`ifndef __ICARUS__").count(), 1, "one guard around the timing checks");
     let open = plant(&v, "`ifndef __ICARUS__", "`ifndef ROTARY_NOT_DEFINED");
-    let f = dir.join("rs_ecrl_buf_1.v");
-    std::fs::write(&f, open).unwrap();
+    let f = dir.join(format!("{}.v", bug::name("timing_checks_unguarded", "rs_ecrl_buf_1")));
+    std::fs::write(&f, bug::marked(Syntax::Slashes, "the Icarus guard around the timing checks opened", "tests/lib_verilog.rs", &open)).unwrap();
     let log = iverilog(&dir, &[], &[], "rs_ecrl_buf_1", &[f]).unwrap_or_else(|l| panic!("iverilog fails on the timing checks:\n{l}"));
     let warnings: Vec<&str> = log.lines().filter(|l| l.contains("warning")).collect();
     assert_eq!(warnings.len(), 4, "{log}");

@@ -168,6 +168,7 @@ fn spacing_caught_by_both(kind: &str, magic_rule: &str, klayout_rule: &str, stru
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
+/// Spec [[fault]] spacing_cut, on met1 (every structure, the tap too) and on poly.
 #[test]
 fn met1_spacing_cut_is_caught_by_magic_and_klayout() {
     spacing_caught_by_both("met1_spacing", "met1.2", "m1.2", drc_structures("met1_spacing"));
@@ -199,6 +200,7 @@ fn lvs_catches(kind: &str, in_cells: &[String]) -> Vec<(String, netgen::GdsLvs, 
     out
 }
 
+/// Spec [[fault]] contact_removed.
 #[test]
 fn only_contact_of_a_pfet_gate_removed_is_caught_by_lvs() {
     lvs_catches("contact_removed", &cells());
@@ -214,13 +216,15 @@ fn only_contact_of_the_tap_well_removed_is_caught_by_lvs() {
     assert!(!r.is_match(), "LVS missed the removed contact in {t}:\n{}", r.summary());
 }
 
-/// An input's two rails exchanged (A and A_N): the list's inputs_swapped in
-/// every cell, and its xor_rails_exchanged in the cells with an XOR.
+/// An input's two rails exchanged (A and A_N): spec [[fault]] inputs_swapped
+/// in every cell, and xor_rails_exchanged in the cells with an XOR (by LVS;
+/// tests/sim_damage.rs: by simulation).
 #[test]
 fn input_rails_exchanged_are_caught_by_lvs() {
     lvs_catches("rails_exchanged", &cells());
 }
 
+/// Spec [[fault]] pullup_gate_link_cut, by LVS (tests/sim_damage.rs: by simulation).
 #[test]
 fn cross_coupled_gate_link_cut_is_caught_by_lvs() {
     lvs_catches("gate_link_cut", &cells());

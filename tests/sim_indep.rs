@@ -289,7 +289,8 @@ fn planted_liberty_copies_are_caught_by_the_independent_bench() {
         let loads: Vec<f64> = m.delays.loads.iter().map(|l| l.load_ff).collect();
         let outs = [r.x.as_str(), r.x_n.as_str()];
         let ins = [r.a.as_str(), r.a_n.as_str()];
-        // (a) each entry x2 and /2
+        // (a) each entry x2 and /2 (the /2 of a delay table is spec [[fault]]
+        // liberty_delay_halved)
         for f in [2.0, 0.5] {
             for pin in outs {
                 for (tt, kind) in TABLES {
@@ -395,6 +396,7 @@ fn planted_liberty_copies_are_caught_by_the_independent_bench() {
         }
     }
     // (d) a 125 C table replaced by the -40 C one
+    // spec [[fault]] liberty_125c_from_n40c, in every characterized cell at each CI corner
     for (cell, corner) in liberty_cells().iter().flat_map(|c| spec.corners.ci.iter().map(move |k| (c.as_str(), k))) {
         let r = roles(cell);
         let pc = r.pc.as_str();
@@ -572,10 +574,11 @@ fn a_garbled_or_missing_stimulus_file_stops_the_replica_naming_the_file_and_line
     for cell in logic_cells() {
         let committed = std::fs::read_to_string(indep::stimulus::file(&cell)).unwrap_or_else(|e| panic!("{cell}: {e}"));
         let dir = rotary_slice::paths::run_dir("indep", &format!("planted/{cell}")).unwrap();
-        let planted = dir.join(format!("{cell}_chain.txt"));
+        let planted = dir.join(format!("{}_chain.txt", support::bug::name("stimulus_garbled", &cell)));
         // the third stage line: its first bit a 2
-        std::fs::write(&planted, plant::garble_stimulus(&committed, 2).unwrap()).unwrap();
-        let line = plant::garble_stimulus(&committed, 2).unwrap().lines().position(|l| l.starts_with("stage") && l.contains(" 2")).unwrap() + 1;
+        let text = support::bug::marked(support::bug::Syntax::Hash, "the third stage line's first bit a 2", "tests/sim_indep.rs", &plant::garble_stimulus(&committed, 2).unwrap());
+        std::fs::write(&planted, &text).unwrap();
+        let line = text.lines().position(|l| l.starts_with("stage") && l.contains(" 2")).unwrap() + 1;
         let net = rotary_slice::bench::ensure_pex(&cell, &pt.corner).unwrap();
         let e = format!("{:#}", indep::chain_plan(&pt, &cell, &net, &planted, &spec, &dir, indep::CHAIN_MAX_STEP_S, indep::CHAIN_RELTOL).unwrap_err());
         assert!(e.contains(&planted.display().to_string()) && e.contains(&format!("line {line}")), "{cell}: {e}");

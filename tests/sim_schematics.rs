@@ -10,6 +10,7 @@
 //! for every cell with a schematic, the schematic itself as the netlist (no
 //! layout involved).
 
+mod support;
 use rotary_slice::flow::ngspice::{self, Deck, Meas, Models};
 use rotary_slice::kit::Kit;
 use rotary_slice::spec::{CellEntry, Spec};
@@ -179,8 +180,9 @@ fn the_xor2_with_its_a_rails_exchanged_fails() {
     }
     assert_eq!(swapped, 4, "{text}");
     let dir = paths::run_dir("test-sim", "planted-xor2-a-rails").unwrap();
-    let file = dir.join(format!("{cell}.spice"));
-    let mut deck = format!(".subckt {} {}\n", sub.name, sub.pins.join(" "));
+    let file = dir.join(format!("{}.spice", support::bug::name("xor_rails_exchanged", cell)));
+    let mut deck = support::bug::header(support::bug::Syntax::Spice, "XOR input A's true and complement rails exchanged at every gate", "tests/sim_schematics.rs");
+    deck.push_str(&format!(".subckt {} {}\n", sub.name, sub.pins.join(" ")));
     for d in &sub.devices {
         deck.push_str(&format!("{} {} {} {} {} {} w={} l={}\n", d.name, d.d, d.g, d.s, d.b, d.model, d.w_um, d.l_um));
     }

@@ -1,13 +1,51 @@
 # UNMET
 
-Figures not yet met. CI prints this list; no release is cut while it holds a row.
-Each row's first cell is the id that the checking test looks up. Its "measured"
-cell carries the measured value of every point that misses the limit, as
-`point=value` in backticks, rounded towards worse (src/unmet.rs). The check fails
-when a point gets worse than its listed value, when a missed point is not listed,
-and when a listed point is met (then its entry, or the row, must go).
+What the request asks for and the library does not meet yet. CI prints this
+list; no release is cut while it holds a row. Each row's first cell is the id
+that a test looks up (src/unmet.rs).
+
+- A figure that is measured and missed carries, in its "measured" cell, the
+  measured value of every point that misses the limit, as `point=value` in
+  backticks, rounded towards worse. Its check fails when a point gets worse
+  than its listed value, when a missed point is not listed, and when a listed
+  point is met (then its entry, or the row, must go): a ratchet.
+- What is not made yet says so in its "measured" cell: "not built" (a cell or
+  macro of the spec: `cell/<name>`, `macro/<name>`), "not planted" (a fault of
+  spec [[fault]]: `fault/<name>`) or "not measured" (a figure of the request
+  that no test measures yet). tests/infra_unmet.rs fails when a cell, macro or
+  fault of the spec is neither made nor listed, or listed although made.
+- A speed figure of spec [benchmarks] is measured by a benchmark, never by a
+  timed test: its row names the command and the commit of the measurement.
 
 | id | figure | limit | measured | why |
 |----|--------|-------|----------|-----|
-| `library-cells-built` | cells of spec [[cell]] that the library builds with every view of their kind (logic: layout, Liberty, Verilog, chain bench; the tap: layout, LEF, Liberty entry, Verilog) | all 22 listed cells | `built=2` of 22 (rs_tap_1, rs_ecrl_buf_1) | AND2, OR2, XOR2 and the merged full adder are drawn (layout, LEF, DRC, LVS, arrays) and simulated on their extraction (chain bench) but not yet characterized (Liberty, Verilog: later issues); the _lvt option, the peak detector, the PAL cells and shaper and the CEPAL cells are not drawn yet |
+| `library-cells-built` | cells of spec [[cell]] that the library builds with every view of their kind (logic: layout, Liberty, Verilog, chain bench; the tap: layout, LEF, Liberty entry, Verilog) | all 22 listed cells | `built=2` of 22 (rs_tap_1, rs_ecrl_buf_1) | one row per cell below (`cell/<name>`); AND2, OR2, XOR2 and the merged full adder are drawn (layout, LEF, DRC, LVS, arrays) and simulated on their extraction (chain bench) but not yet characterized (Liberty, Verilog: later issues); the _lvt option, the peak detector, the PAL cells and shaper and the CEPAL cells are not drawn yet |
 | `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.5392 fF at ss -40 C, C(A_N) = 1.3848 fF) | `ss_n40C/X=5.9531` `ss_n40C/X_N=6.5388` fF; every other point meets it (tt -40 C 12.7 fF, ss 27 C 18.1 fF, 20 fF elsewhere) | the recovered output's fall_transition reaches 20 ns at 5.95 fF at ss -40 C. At the 22-track pitch (7.48 um, was 24 and 8.16 um) the buffer keeps its width (2.38 um) and its wiring capacitance falls with the shorter cell: X to ground 0.556 -> 0.509 fF, X-X_N coupling 0.297 -> 0.284 fF, energy 6.97 -> 6.83 fJ at tt 27 C; X's fall at 20 fF at ss -40 C went from 54.0 to 54.5 ns, so X's max_capacitance fell from 5.9591 to 5.9531 fF and X_N's from 6.5412 to 6.5388 fF, while the floor rose from 6.5380 to 6.5392 fF (C(A_N) 1.3845 -> 1.3848 fF): X_N misses again, by 0.0004 fF. This is the direction seen when the buffer was re-placed in issue 6 (coupling 0.40 -> 0.30 fF, X's max_capacitance 6.28 -> 5.96 fF): the X-X_N coupling helps the recovering fall, likely by pulling the other rail, the pFET's gate, below ground. The cause underneath: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates |
+| `cell/rs_ecrl_and2_1` | rs_ecrl_and2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of 2-input cells (issue 17) |
+| `cell/rs_ecrl_or2_1` | rs_ecrl_or2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of 2-input cells (issue 17) |
+| `cell/rs_ecrl_xor2_1` | rs_ecrl_xor2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of XOR2 and the adder (issue 18) |
+| `cell/rs_ecrl_fa_1` | rs_ecrl_fa_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of XOR2 and the adder (issue 18) |
+| `cell/rs_ecrl_lvt_buf_1` | rs_ecrl_lvt_buf_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |
+| `cell/rs_ecrl_lvt_and2_1` | rs_ecrl_lvt_and2_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |
+| `cell/rs_ecrl_lvt_or2_1` | rs_ecrl_lvt_or2_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |
+| `cell/rs_ecrl_lvt_xor2_1` | rs_ecrl_lvt_xor2_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |
+| `cell/rs_ecrl_lvt_fa_1` | rs_ecrl_lvt_fa_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |
+| `cell/rs_peakdet_1` | rs_peakdet_1, the diode-connected peak detector that biases the pFET wells, with its DC and transient test | built | not built: no schematic, no drawing, no DC or transient test | build order 5 of the request; the generator has no drawing for a cell of kind bias |
+| `cell/rs_pal_buf_1` | rs_pal_buf_1 (2-phase PAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release; the generator draws ECRL only |
+| `cell/rs_pal_and2_1` | rs_pal_and2_1 (2-phase PAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release; the generator draws ECRL only |
+| `cell/rs_pal_or2_1` | rs_pal_or2_1 (2-phase PAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release; the generator draws ECRL only |
+| `cell/rs_pal_xor2_1` | rs_pal_xor2_1 (2-phase PAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release; the generator draws ECRL only |
+| `cell/rs_pal_fa_1` | rs_pal_fa_1 (2-phase PAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release; the generator draws ECRL only |
+| `cell/rs_pal_shaper_1` | rs_pal_shaper_1, the signal shaper that removes the negative half-wave, with its DC and transient test | built | not built: no schematic, no drawing | the request's next release |
+| `cell/rs_cepal_inv_1` | rs_cepal_inv_1 (CEPAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release |
+| `cell/rs_cepal_nand2_1` | rs_cepal_nand2_1 (CEPAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release |
+| `cell/rs_cepal_or2_1` | rs_cepal_or2_1 (CEPAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release |
+| `cell/rs_cepal_nor2_1` | rs_cepal_nor2_1 (CEPAL) with every view and its datasheet swing | built | not built: no schematic, no drawing | the request's next release |
+| `macro/rs_ecrl_add4` | the 4-bit ripple-carry adder tiled from the slices, with a LEF abstract, DRC and LVS clean merged, its extraction computing A + B + CI over every input vector | built | not built | build order 6 of the request; needs the adder and the buffer with every view |
+| `macro/rs_ecrl_alu8` | the 8-bit ALU slice (INV, OR, XOR, AND, add, subtract) | built | not built | the request's next release |
+| `fault/peakdet_diode_removed` | the peak detector's diode connection removed, caught by its DC and transient test | planted and caught | not planted: rs_peakdet_1 is not built | with the peak detector |
+| `energy-vs-ramp` | energy per cycle against power-clock rise time (spec [energy].rise_time_sweep_ns, trapezoid at the fixed period, FO4 at tt 27 C), every drawn logic cell | falls at every step of the sweep | not measured: no bench of the project sweeps the ramp | issue 15 |
+| `energy-vs-kit` | energy per cycle beside the kit cells of spec [energy].kit_same_function, both extracted, FO4, tt 27 C, the kit cells at 1.8 V DC | kit / ours >= kit_energy_ratio_min (1.0); target kit_energy_ratio_target (1.5) | not measured by the project (an outside bench's figures, which put the buffer, AND2 and OR2 below 1.0, are in issue 15) | issue 15, then issue 16 cuts the energy |
+| `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: SF40 | to be found |
+| `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | not measured: the characterizer takes one input pair only | issue 17 |
+| `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | PLACEWALL | issue 18 |
