@@ -3,7 +3,11 @@
 //! the spec's function cycle by cycle, the first output against the Verilog
 //! model where the cell has one, the swing by spec [swing] (levels at the
 //! crest, tracking from the crest to the end of hold), and the committed
-//! report (reports/<cell>.json) against the measurement.
+//! report (reports/<cell>.json and the figures table of reports/<cell>.md)
+//! against the measurement. Every check compares a figure the simulation
+//! measured with a spec limit or an independent expectation; none checks a
+//! value the bench sets (the amplitude, the points) or text the report writer
+//! always writes.
 //! One ngspice run per cell and point, two at a time, shared by every test here.
 
 use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Fo4, Point};
@@ -62,22 +66,53 @@ fn all_runs() -> Vec<(&'static str, &'static [ChainResult])> {
     v
 }
 
+/// Pairs of points (label, pc_to_x ns, FO1 energy fJ) whose delay and energy
+/// agree at the report's last decimal (0.0001).
+fn same_figures(cell: &str, figs: &[(String, f64, f64)]) -> Vec<String> {
+    let mut out = Vec::new();
+    for (i, a) in figs.iter().enumerate() {
+        for b in &figs[i + 1..] {
+            if (a.1 - b.1).abs() < 5e-5 && (a.2 - b.2).abs() < 5e-5 {
+                out.push(format!("{cell}: {} and {} both measure pc_to_x {:.4} ns and FO1 energy {:.4} fJ", a.0, b.0, a.1, a.2));
+            }
+        }
+    }
+    out
+}
+
+/// Coverage first (a cell left out or a run that failed is a failure, never
+/// a skip): every drawn logic cell ran. Then each point was simulated at its
+/// own corner and temperature: runs that differ in temperature alone share
+/// one ngspice run, so the delay and energy measured at any two points of a
+/// cell must differ (at the report's last decimal), which they could not if
+/// one condition had reached both.
 #[test]
 fn every_drawn_logic_cell_is_simulated_at_every_ci_point() {
     let spec = Spec::load().unwrap();
     let want: Vec<String> = rotary_slice::library::drawn_logic(&spec).iter().map(|c| c.name.clone()).collect();
     assert_eq!(want.len(), 5, "the drawn logic cells: {want:?}");
-    let got: Vec<&str> = all_runs().iter().map(|(c, _)| *c).collect();
+    let runs = all_runs();
+    let got: Vec<&str> = runs.iter().map(|(c, _)| *c).collect();
     for c in &want {
         assert!(got.contains(&c.as_str()), "{c} has no chain runs");
     }
-    for (c, rs) in all_runs() {
-        let pts: Vec<(String, i32)> = rs.iter().map(|r| (r.params.models.corner.clone(), r.params.temp_c)).collect();
-        let ci: Vec<(String, i32)> = spec.ci_points().into_iter().map(|p| (p.corner, p.temp_c)).collect();
-        assert_eq!(pts, ci, "{c}");
-        // these runs leave the comparison load out
-        assert!(rs.iter().all(|r| r.energy_fo4_j().is_none()), "{c}");
+    let mut same = Vec::new();
+    for (c, rs) in runs {
+        let figs: Vec<(String, f64, f64)> = rs
+            .iter()
+            .map(|r| {
+                let at = format!("{} {} C", r.params.models.corner, r.params.temp_c);
+                let d = r.pc_to_x_s().unwrap_or_else(|e| panic!("{c} {at}: {e:#}")) * 1e9;
+                (at, d, r.energy_fo1_j() * 1e15)
+            })
+            .collect();
+        same.extend(same_figures(c, &figs));
+        // planted in memory: the second point given the first one's figures
+        let mut planted = figs.clone();
+        planted[1] = (planted[1].0.clone(), figs[0].1, figs[0].2);
+        assert_eq!(same_figures(c, &planted).len(), 1, "{c}: two points with the same figures passed");
     }
+    assert!(same.is_empty(), "points that measure the same (one condition reached both):\n{}", same.join("\n"));
 }
 
 #[test]
@@ -148,51 +183,109 @@ fn crest_levels_and_tracking_to_end_of_hold_meet_the_spec_or_are_listed_unmet() 
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
+/// The measured figures of a point as the report lists them, each with the
+/// absolute tolerance of its last printed decimal (the FO4 energy, at the
+/// comparison point only, is not regenerated here: these runs leave the
+/// comparison load out; the independent bench compares it, tests/sim_indep.rs).
+fn measured(f: &report::Figures, delay_abs_ns: f64) -> [(&'static str, f64, f64); 6] {
+    [
+        ("crest_high_v", f.crest_high_v, 0.00005),
+        ("low_margin_v", f.low_margin_v, 0.00005),
+        ("swing_v", f.swing_v, 0.00005),
+        ("track_margin_v", f.track_margin_v, 0.00005),
+        ("energy_fo1_fj_per_cycle", f.energy_fo1_fj_per_cycle, 0.00005),
+        ("pc_to_x_ns", f.pc_to_x_ns, delay_abs_ns),
+    ]
+}
+
+/// The rows of the figures table of reports/<cell>.md (the first table: its
+/// header names crest_high_v), in its order; None when a row cannot be read.
+fn md_figures(md: &str) -> Option<Vec<report::Figures>> {
+    let table = md.lines().skip_while(|l| !(l.starts_with("| corner |") && l.contains("crest_high_v"))).skip(2);
+    let mut rows = Vec::new();
+    for l in table.take_while(|l| l.starts_with('|')) {
+        let c: Vec<&str> = l.trim_matches('|').split('|').map(str::trim).collect();
+        if c.len() != 10 {
+            return None;
+        }
+        let n = |i: usize| c[i].parse::<f64>().ok();
+        let f = report::Figures {
+            corner: c[0].to_string(),
+            temp_c: c[1].parse().ok()?,
+            amplitude_v: n(2)?,
+            crest_high_v: n(3)?,
+            low_margin_v: n(4)?,
+            swing_v: n(5)?,
+            track_margin_v: n(6)?,
+            energy_fo1_fj_per_cycle: n(7)?,
+            energy_fo4_fj_per_cycle: n(8),
+            pc_to_x_ns: n(9)?,
+        };
+        rows.push(f);
+    }
+    Some(rows)
+}
+
+/// Where committed figures differ from those measured now: a point missing
+/// or out of order, or a measured figure off by more than 1 % (`rel`) and
+/// its last printed decimal.
+fn report_misses(file: &str, committed: &[report::Figures], now: &[report::Figures], rel: f64, delay_abs: f64) -> Vec<String> {
+    let mut bad = Vec::new();
+    if committed.len() != now.len() {
+        bad.push(format!("{file}: {} points, {} measured", committed.len(), now.len()));
+        return bad;
+    }
+    for (p, m) in committed.iter().zip(now) {
+        if (&p.corner, p.temp_c) != (&m.corner, m.temp_c) {
+            bad.push(format!("{file}: {} {} C where {} {} C was measured", p.corner, p.temp_c, m.corner, m.temp_c));
+            continue;
+        }
+        for ((what, committed, abs), (_, measured, _)) in measured(p, delay_abs).into_iter().zip(measured(m, delay_abs)) {
+            if !check::within_either(committed, measured, rel, abs) {
+                bad.push(format!("{file} {} {} C: committed {what} {committed} but measured {measured}", p.corner, p.temp_c));
+            }
+        }
+    }
+    bad
+}
+
+/// The committed reports against the figures measured now: each measured
+/// figure of each point, in the JSON and in the Markdown table, within 1 %
+/// (spec committed_liberty_rel) or its last printed decimal.
 #[test]
 fn committed_reports_hold_the_measured_figures() {
     let spec = Spec::load().unwrap();
     let tol = &spec.tolerance;
+    let delay_abs = tol.committed_liberty_abs_ps * 1e-3;
     let mut bad = Vec::new();
     for (c, runs) in all_runs() {
+        let now: Vec<report::Figures> = runs.iter().map(|r| report::Figures::of(r, &spec.swing).unwrap()).collect();
         let path = rotary_slice::paths::report_json(c);
-        let (cell, pts) = match report::read_json(&path) {
-            Ok(x) => x,
+        let json = match report::read_json(&path) {
+            Ok((_, pts)) => pts,
             Err(e) => {
                 bad.push(format!("{e:#} (make report CELL={c})"));
                 continue;
             }
         };
-        assert_eq!(cell, c);
-        assert_eq!(pts.len(), runs.len(), "{}: one point per CI corner and temperature", path.display());
-        for (p, r) in pts.iter().zip(runs) {
-            let m = report::Figures::of(r, &spec.swing).unwrap();
-            assert_eq!((&p.corner, p.temp_c), (&m.corner, m.temp_c), "{}: points out of order", path.display());
-            // the committed figure against the regenerated one: 1 % (spec committed_liberty_rel)
-            // or the last printed decimal. The FO4 energy, at the comparison point
-            // only, is not regenerated here (these runs leave the comparison load
-            // out); the independent bench compares it (tests/sim_indep.rs).
-            let at_cp = p.corner == spec.energy.comparison_point.corner && p.temp_c == spec.energy.comparison_point.temp_c;
-            if p.energy_fo4_fj_per_cycle.is_some() != at_cp {
-                bad.push(format!("{} {} {} C: FO4 energy {:?}: it belongs at the comparison point only", path.display(), p.corner, p.temp_c, p.energy_fo4_fj_per_cycle));
-            }
-            for (what, committed, now, abs) in [
-                ("amplitude_v", p.amplitude_v, m.amplitude_v, 0.0005),
-                ("crest_high_v", p.crest_high_v, m.crest_high_v, 0.00005),
-                ("low_margin_v", p.low_margin_v, m.low_margin_v, 0.00005),
-                ("swing_v", p.swing_v, m.swing_v, 0.00005),
-                ("track_margin_v", p.track_margin_v, m.track_margin_v, 0.00005),
-                ("energy_fo1_fj_per_cycle", p.energy_fo1_fj_per_cycle, m.energy_fo1_fj_per_cycle, 0.00005),
-                ("pc_to_x_ns", p.pc_to_x_ns, m.pc_to_x_ns, tol.committed_liberty_abs_ps * 1e-3),
-            ] {
-                if !check::within_either(committed, now, tol.committed_liberty_rel, abs) {
-                    bad.push(format!("{} {} {} C: committed {what} {committed} but measured {now}", path.display(), p.corner, p.temp_c));
-                }
-            }
-        }
-        let md = std::fs::read_to_string(rotary_slice::paths::report_md(c)).unwrap();
-        for must in ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle", "pc_to_x_ns", "sky130.lib.spice", "build/pex/tt/", "de Bruijn", &format!("tests/cases/sim/{c}_chain.txt")] {
-            if !md.contains(must) {
-                bad.push(format!("reports/{c}.md does not say {must}"));
+        let md_path = rotary_slice::paths::report_md(c);
+        let md = std::fs::read_to_string(&md_path).unwrap_or_else(|e| panic!("{}: {e}", md_path.display()));
+        let Some(md) = md_figures(&md) else {
+            bad.push(format!("{}: no figures table that can be read", md_path.display()));
+            continue;
+        };
+        for (file, committed) in [(&path, &json), (&md_path, &md)] {
+            bad.extend(report_misses(&file.display().to_string(), committed, &now, tol.committed_liberty_rel, delay_abs));
+            // planted in memory: at the last point, crest_high_v 2 % high or
+            // pc_to_x_ns 2 % low (past the 1 % and the last decimal); the rest
+            // as committed
+            for (k, f) in [1.02, 0.98].into_iter().enumerate() {
+                let mut planted = committed.clone();
+                let p = planted.last_mut().unwrap();
+                let (what, v) = if k == 0 { ("crest_high_v", &mut p.crest_high_v) } else { ("pc_to_x_ns", &mut p.pc_to_x_ns) };
+                *v *= f;
+                let m = report_misses("planted", &planted, &now, tol.committed_liberty_rel, delay_abs);
+                assert!(m.iter().any(|x| x.contains(what)), "{c}: {} with {what} x{f} passed", file.display());
             }
         }
     }
