@@ -1,6 +1,7 @@
 //! The project's timing files against the spec (tests/fixtures/spec.toml): SDC
-//! clocks, uncertainty and derates; Liberty units, thresholds and limits; the
-//! corner -> RC extraction pairs the characterizer uses. Plus `nokit`.
+//! clocks, uncertainty and derates; the PAL and ECRL clocks against the slice's
+//! phase tracks and the bench's phase formula; Liberty units, thresholds and
+//! limits; the corner -> RC extraction pairs the characterizer uses. Plus `nokit`.
 
 /// The library's tap (spec [[cell]] of kind "tap").
 const TAP: &str = "rs_tap_1";
@@ -314,4 +315,132 @@ fn the_fo4_ratchet_catches_a_worse_point_and_a_tenfold_transition() {
     // at tt_027C/X, which the row does not list
     *p.max_capacitance.as_mut().unwrap() = 0.5;
     assert!(verdict(&fig(&bad), row).is_err(), "a new missed point passed the ratchet");
+}
+
+/// How far a clock edge or period of the spec may be from the bench's phase
+/// formula: one unit of the spec's last decimal (it prints 3, and some of its
+/// edges are sums of rounded ones: PC3's fall, 110.620, is 0.53 ps from the
+/// formula's 110.61947), as sdc_matches_spec allows.
+const EDGE_TOL_NS: f64 = 0.001;
+
+/// Where the spec's clocks of one style disagree with what the project has
+/// for them: one clock per phase of spec [power_clock] (`phases_deg`), clock
+/// i named as the slice's power-clock track i (`tracks`, in phase-track
+/// order), its rise and fall the 50 % crossings of the bench's phase formula
+/// (bench::stimulus::Timing) at its phase, and the period the bench's.
+fn clock_misses(style: &str, clocks: &[rotary_slice::spec::SdcClock], phases_deg: &[f64], period_ns: f64, t: &rotary_slice::bench::stimulus::Timing, tracks: &[String]) -> Vec<String> {
+    let mut bad = Vec::new();
+    if (t.period_s * 1e9 - period_ns).abs() > EDGE_TOL_NS {
+        bad.push(format!("{style}: period {period_ns} ns, the bench's {} ns", t.period_s * 1e9));
+    }
+    if clocks.is_empty() || clocks.len() != phases_deg.len() {
+        bad.push(format!("{style}: {} clocks for {} phases", clocks.len(), phases_deg.len()));
+    }
+    for (i, (c, ph)) in clocks.iter().zip(phases_deg).enumerate() {
+        match tracks.get(i) {
+            Some(n) if *n == c.name => {}
+            n => bad.push(format!("{style} clock {i} is {}, power-clock track {i} is {n:?}", c.name)),
+        }
+        // the phase formula counts phases in quarter periods
+        let q = ph / 90.0;
+        if q.fract() != 0.0 || !(0.0..4.0).contains(&q) {
+            bad.push(format!("{style} {}: phase {ph} deg is not a quarter period in 0..360", c.name));
+            continue;
+        }
+        let (rise, fall) = (t.rise(q as usize, 0) * 1e9, t.end_of_hold(q as usize, 0) * 1e9);
+        if (rise - c.rise_ns).abs() > EDGE_TOL_NS {
+            bad.push(format!("{style} {}: rise {} ns, the phase formula's {rise:.4} ns", c.name, c.rise_ns));
+        }
+        if (fall - c.fall_ns).abs() > EDGE_TOL_NS {
+            bad.push(format!("{style} {}: fall {} ns, the phase formula's {fall:.4} ns", c.name, c.fall_ns));
+        }
+    }
+    bad
+}
+
+/// The names of the slice's power-clock phase tracks, in track order: the
+/// labels that the tiler puts on them (structures::slice_1bit of stand-ins).
+fn phase_track_names() -> Vec<String> {
+    use rotary_slice::cells::{standin, template as tp};
+    let (lib, top) = standin::slice_library(tp::PITCH_TRACKS).unwrap();
+    let slice = lib.get(&top).unwrap();
+    let mut out = Vec::new();
+    for ph in 0.. {
+        let y = tp::track_y(tp::pc_track(tp::PITCH_TRACKS, ph));
+        if y >= tp::height(tp::PITCH_TRACKS) {
+            break;
+        }
+        match slice.labels.iter().find(|l| l.y == y && l.pin_rect.x0 == 0) {
+            Some(l) => out.push(l.text.clone()),
+            None => break,
+        }
+    }
+    out
+}
+
+/// The PAL clocks of spec [sdc] (and the ECRL ones again) against what the
+/// project has for them. No PAL cell is drawn yet and the project writes no
+/// PAL SDC, so the names are compared with the slice's phase tracks (2-phase
+/// PAL uses the first two, docs/slice.md) and the edges and the period with
+/// the bench's phase formula at spec [power_clock] pal_phases_deg. Planted in
+/// memory: each value garbled or removed; the edge and period tolerance just
+/// inside and just past, each way.
+#[test]
+fn pal_and_ecrl_clocks_match_the_phase_tracks_and_the_phase_formula() {
+    use rotary_slice::bench::stimulus::Timing;
+    let spec = Spec::load().unwrap();
+    let t = Timing::of_spec(&spec);
+    let tracks = phase_track_names();
+    assert_eq!(tracks.len(), spec.power_clock.ecrl_phases_deg.len(), "the slice's phase tracks: {tracks:?}");
+    let period = spec.sdc.clock_period_ns;
+    let (pal, pal_ph) = (&spec.sdc.pal_clocks, &spec.power_clock.pal_phases_deg);
+    let (ecrl, ecrl_ph) = (&spec.sdc.ecrl_clocks, &spec.power_clock.ecrl_phases_deg);
+    let m = [clock_misses("PAL", pal, pal_ph, period, &t, &tracks), clock_misses("ECRL", ecrl, ecrl_ph, period, &t, &tracks)].concat();
+    assert!(m.is_empty(), "{}", m.join("\n"));
+    assert!(!pal.is_empty());
+
+    let caught = |c: &[rotary_slice::spec::SdcClock], ph: &[f64], p: f64, tr: &[String], says: &str| {
+        let m = clock_misses("PAL", c, ph, p, &t, tr);
+        assert!(m.iter().any(|x| x.contains(says)), "not caught ({says}): {m:?}");
+    };
+    let last = pal.len() - 1;
+    // names: the spec's garbled, the track's garbled
+    let mut c = pal.clone();
+    c[last].name = "PC9".into();
+    caught(&c, pal_ph, period, &tracks, "power-clock track");
+    let mut tr = tracks.clone();
+    tr[last] = "PCX".into();
+    caught(pal, pal_ph, period, &tr, "power-clock track");
+    caught(pal, pal_ph, period, &tracks[..last], "power-clock track");
+    let mut c = ecrl.clone();
+    c.swap(1, 2);
+    assert!(!clock_misses("ECRL", &c, ecrl_ph, period, &t, &tracks).is_empty(), "ECRL PC1 and PC2 exchanged");
+    // a clock removed, none at all, a phase not on a quarter period
+    caught(&pal[..last], pal_ph, period, &tracks, "clocks for");
+    caught(&[], &[], period, &tracks, "clocks for");
+    let mut ph = pal_ph.clone();
+    ph[last] = 170.0;
+    caught(pal, &ph, period, &tracks, "not a quarter period");
+    // the tolerance: the last clock's rise and fall and the period, 0.0009 ns
+    // from the formula pass, 0.0011 ns fail, each way; the other clocks as they are
+    let q = (pal_ph[last] / 90.0) as usize;
+    let (rise, fall) = (t.rise(q, 0) * 1e9, t.end_of_hold(q, 0) * 1e9);
+    for d in [-0.0011f64, -0.0009, 0.0009, 0.0011] {
+        let inside = d.abs() < EDGE_TOL_NS;
+        for edge in ["rise", "fall"] {
+            let mut c = pal.clone();
+            if edge == "rise" {
+                c[last].rise_ns = rise + d;
+            } else {
+                c[last].fall_ns = fall + d;
+            }
+            let m = clock_misses("PAL", &c, pal_ph, period, &t, &tracks);
+            assert_eq!(m.is_empty(), inside, "{edge} {d:+} ns from the formula: {m:?}");
+            if !inside {
+                assert!(m.iter().all(|x| x.contains(&format!("{}: {edge}", c[last].name))), "{m:?}");
+            }
+        }
+        let m = clock_misses("PAL", pal, pal_ph, t.period_s * 1e9 + d, &t, &tracks);
+        assert_eq!(m.is_empty(), inside, "period {d:+} ns from the bench's: {m:?}");
+    }
 }
