@@ -609,8 +609,13 @@ groups PC1..PC3 on both rails, and hold paths launched by the next cycle.
 
 The wrapper `flow::sta` runs `sta` in a run folder, returns warnings, errors and
 every reported path with its slack, and fails a run that did not reach the end of
-its script; `StaResult::verdict()` fails on any warning, any error, no path, or a
-violated path.
+its script; `StaResult::verdict(captures)` fails on any warning, any error, no
+path, a report line it cannot read, a path whose slack is not its required and
+arrival times' difference, or a path not met (labelled VIOLATED or below zero;
+zero slack meets), and unless each clock of `captures` shows its number of setup
+and of hold paths and no other clock captures. The chain's captures come from the
+spec: stages 1..3 on the [sdc] ecrl_clocks after the first, each on both rails of
+the cell's inputs (`flow::sta::pipeline_captures`).
 
 ## Verilog model
 
@@ -748,4 +753,7 @@ pins VPB and VGND (inout, as in the LEF and `schematics/rs_tap_1.spice`) with it
   module has no logic ports and the LEF's pins under `USE_POWER_PINS`.
 * `tests/lib_sta.rs`: OpenSTA reads each committed Liberty with no warning and
   finds and meets the chain's setup and hold paths; PC as a pg_pin (no paths) and
-  a misspelled `timing_type` (a warning) are caught.
+  a misspelled `timing_type` (a warning) are caught; the tt 27 C file with its
+  setup or hold constraints raised until the worst slack is -0.001 ns fails, and
+  +0.001 ns passes. The verdict's cases at -0.001, 0 and +0.001 ns and with one
+  clock's paths missing are unit tests of `flow::sta`.
