@@ -103,26 +103,6 @@ fn opensta_planted_faults_are_caught() {
     assert!(r.verdict(&want).is_err());
 }
 
-/// A marked copy without a fault is read and timed as the committed file is
-/// (a comment at the top of a Liberty file is legal): the same paths, the
-/// same slacks, no warning.
-#[test]
-fn opensta_reads_a_marked_copy_as_the_committed_file() {
-    let spec = Spec::load().unwrap();
-    let want = chain_captures(&spec);
-    let (text, name) = tt_lib();
-    let dir = rotary_slice::paths::run_dir("test-sta", "committed_tt").unwrap();
-    let committed = run_sta(&dir, &rotary_slice::paths::liberty("tt", 27));
-    let dir = rotary_slice::paths::run_dir("test-sta", "marked_copy").unwrap();
-    let f = dir.join(bug::name("header_only", &name));
-    let marked = bug::marked(Syntax::Block, "none: the committed file with this header in front of it", TEST, &text);
-    assert!(bug::is_marked(&marked));
-    std::fs::write(&f, &marked).unwrap();
-    let r = run_sta(&dir, &f);
-    r.verdict(&want).unwrap_or_else(|e| panic!("the marked copy: {e:#}"));
-    assert_eq!(r.paths, committed.paths);
-}
-
 /// `text` with every scalar constraint of the groups of `timing_type` raised
 /// by `by_ns` (Liberty: `values ("x");` of rise_ and fall_constraint). A setup
 /// or hold check's required time moves by exactly that, so each slack of that
@@ -154,7 +134,8 @@ fn raise_constraints(text: &str, timing_type: &str, by_ns: f64) -> (String, usiz
 /// The gate at zero slack on a real run, for setup (max) and hold (min): the
 /// committed tt 27 C file with that check's constraints raised until its
 /// worst slack is -0.001 ns fails, raised until it is +0.001 ns passes. Both
-/// copies are marked; the second says that it must pass.
+/// copies are marked; the second says that it must pass, and its passing
+/// shows that OpenSTA reads a marked copy as it reads the committed file.
 #[test]
 fn opensta_slack_just_below_zero_fails_and_just_above_passes() {
     let spec = Spec::load().unwrap();
@@ -193,6 +174,10 @@ fn opensta_slack_just_below_zero_fails_and_just_above_passes() {
             assert_eq!(worst(&r, other), worst(&base, other), "{fault}: the other check moved");
             let v = r.verdict(&want);
             assert_eq!(v.is_ok(), passes, "{fault}: worst {check} slack {got} ns: {v:?}");
+            // the header comment is legal Liberty: the marked copy is read with
+            // no warning and gives every path of the committed file
+            assert!(r.warnings.is_empty(), "{fault}: {:?}", r.warnings);
+            assert_eq!(r.paths.len(), base.paths.len(), "{fault}");
             if let Err(e) = v {
                 // failed for the slack, not for anything else
                 let e = format!("{e:#}");
