@@ -205,12 +205,21 @@ two are identical; without `../shared` beside the clone it fails under `CI=true`
 and is a printed skip otherwise. When the shared
 spec changes, copy it again and make the project agree.
 
-`UNMET.md` is the one list of figures not yet met. A test whose figure misses its
+`UNMET.md` is the one list of what is not met. A test whose figure misses its
 limit fails unless the figure's id is listed there, with the measured value of
 every missed point as `point=value` (rounded towards worse). The list is a
 ratchet (`src/unmet.rs`): a point that measures worse than its listed value
 fails, as does a missed point the row does not list and a listed point that is
-now met (its entry, or the row, must then go).
+now met (its entry, or the row, must then go). It also lists, by name, each cell
+and macro of the spec not yet built, each fault of spec `[[fault]]` not yet
+planted, and each figure of the request not yet measured
+(`tests/infra_unmet.rs` checks these against the spec).
+
+CI plants the spec's fixed list of faults in copies of every cell each one
+applies to, and each copy must be caught by its check (docs/faults.md). The
+planting is test code (`tests/support/`); every planted copy says in its first
+comment lines, or in its GDS names and a text label, that it is a deliberate
+test bug.
 
 The spec's `[[cell]]` list names the library's logic cells with their pins and
 functions; the generator, the schematics, the Verilog models and the Liberty
