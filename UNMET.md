@@ -48,4 +48,4 @@ that a test looks up (src/unmet.rs).
 | `energy-vs-kit` | energy per cycle beside the kit cells of spec [energy].kit_same_function, both extracted, FO4, tt 27 C, the kit cells at 1.8 V DC | kit / ours >= kit_energy_ratio_min (1.0); target kit_energy_ratio_target (1.5) | not measured by the project (an outside bench's figures, which put the buffer, AND2 and OR2 below 1.0, are in issue 15) | issue 15, then issue 16 cuts the energy |
 | `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: the characterizer stops at sf -40 C on the buffer, the first point it runs there: its X never crosses 50 % of the amplitude where the rising-edge arcs are measured (ngspice: `meas cr2`, `rt2` and `cf3` failed), so no Liberty figure can be defined (`rotary lib characterize --cell rs_ecrl_buf_1 --corner sf --temp -40`, at 94ec879); the other ff, sf and fs points were not run | the cell does not switch in time at slow nFETs and fast pFETs in the cold; the sizing against the floating low rail (issue 16) is the candidate |
 | `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | not measured: the characterizer takes one input pair only | issue 17 |
-| `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | PLACEWALL | issue 18 |
+| `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=91` `cpsat=182` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of cd29103 with build/cache removed before each, on 2 cores (taskset -c 6,7) of this machine, 2026-12-18, wall time by /usr/bin/time; issue 18 asks for the adder's placement within the limit |
