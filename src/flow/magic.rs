@@ -285,6 +285,36 @@ pub struct LvsExtraction {
     /// (`node` and `substrate` records): a piece of conductor that no label
     /// names shows here as Magic's generated name (e.g. `w_10_20#`).
     pub nets: Vec<String>,
+    /// The pins of the extracted .subckt line, in its order: Magic numbers
+    /// the ports by the order of the top cell's texts in the GDS, so this is
+    /// the layout's own order (see flow/magic/ports.tcl).
+    pub subckt_ports: Vec<String>,
+}
+
+/// The names of the texts of cell `top` of `gds` (its own, not its
+/// children's), each once, in the order of the file: the order in which
+/// Magic numbers the ports it reads.
+pub fn gds_text_order(gds: &Path, top: &str) -> Result<Vec<String>> {
+    let lib = crate::views::gds::read(gds)?;
+    let s = lib.structs.iter().find(|s| s.name == top).with_context(|| format!("{}: no cell '{top}'", gds.display()))?;
+    let mut order: Vec<String> = Vec::new();
+    for e in &s.elems {
+        if let gds21::GdsElement::GdsTextElem(t) = e {
+            if !order.contains(&t.string) {
+                order.push(t.string.clone());
+            }
+        }
+    }
+    Ok(order)
+}
+
+/// `names` in the order of `texts` (the layout's); a name with no text
+/// comes last, in the order given (it has no label: the extraction reports it
+/// missing and the LVS gate fails on it).
+pub fn in_text_order(names: &[String], texts: &[String]) -> Vec<String> {
+    let mut v = names.to_vec();
+    v.sort_by_key(|n| texts.iter().position(|t| t == n).unwrap_or(texts.len()));
+    v
 }
 
 /// The net names of an .ext file: its `node "N" ...` and `substrate "N" ...` records.
@@ -302,10 +332,15 @@ pub fn ext_nets(text: &str) -> Vec<String> {
 
 /// Extraction of `top` for LVS into `out`: one flat .subckt `top` (see
 /// flow/magic/extract_lvs.tcl for why flat, with the top cell's labels only).
-/// `ports`: the pins to make from the top cell's labels, in this order.
+/// `ports`: the pins to make from the top cell's labels (the schematic's).
+/// Their order in the .subckt line is the layout's, never the order given:
+/// a text on a pin shape keeps the number Magic gave it when reading the GDS
+/// (the order of the texts), and a bare label is made a port after those, in
+/// the order of its text in the GDS.
 pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Path, out: &Path) -> Result<LvsExtraction> {
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;
+    let ports = in_text_order(ports, &gds_text_order(&gds, top)?);
     let tmp = run.join(format!("{top}.lvs.spice.tmp"));
     let _ = std::fs::remove_file(&tmp);
     let script = render(
@@ -313,7 +348,7 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
         &[
             ("READ", read_gds_block(&gds, top)?),
             ("TOP", top.to_string()),
-            ("PORTS", ports_block(ports)?),
+            ("PORTS", ports_block(&ports)?),
             ("OUT", tcl_braced(&tmp.display().to_string())?),
         ],
     );
@@ -321,11 +356,11 @@ pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Pat
     let (warnings, split_labels) = parse_feedback(&log)?;
     let unlabelled_pins = read_missing_ports(run)?;
     let text = std::fs::read_to_string(&tmp).with_context(|| format!("{}: magic wrote no netlist", tmp.display()))?;
-    subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
+    let subckt_ports = subckt_pins(&text, top).with_context(|| format!("{}: extracted netlist", tmp.display()))?;
     move_into_place(&tmp, out)?;
     let ext = run.join(format!("{top}.ext"));
     let nets = ext_nets(&std::fs::read_to_string(&ext).with_context(|| format!("{}: magic wrote no .ext", ext.display()))?);
-    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED"), nets })
+    Ok(LvsExtraction { unlabelled_pins, warnings, split_labels, flattened: log.contains("\nROTARY_FLATTENED"), nets, subckt_ports })
 }
 
 /// What a plain Magic extraction of one GDS cell makes of its labels.
@@ -660,6 +695,15 @@ mod tests {
         assert!(top_ports(bare, "t").unwrap().is_empty());
         // neither a .subckt nor the top's own file
         assert!(top_ports(bare, "u").is_err());
+    }
+
+    #[test]
+    fn ports_are_put_in_the_order_of_the_texts() {
+        let s = |v: &[&str]| v.iter().map(|x| x.to_string()).collect::<Vec<String>>();
+        let texts = s(&["PC", "A", "VGND", "VPB"]);
+        assert_eq!(in_text_order(&s(&["VPB", "A", "PC", "VGND"]), &texts), s(&["PC", "A", "VGND", "VPB"]));
+        // a name with no text goes last, the others keep the layout's order
+        assert_eq!(in_text_order(&s(&["NOPE", "VPB", "A"]), &texts), s(&["A", "VPB", "NOPE"]));
     }
 
     #[test]

@@ -12,6 +12,12 @@
 //! both circuits hold no device (netgen's "Contents of circuit" lines), the
 //! same nets and disconnected pins, the same pins by name read from the two
 //! netlists themselves, and no "(no matching pin)" row in netgen's table.
+//!
+//! netgen matches pins by name, so two ports exchanged in a .subckt line still
+//! "match"; SPICE instantiates by position. The port order is checked here
+//! (spec [lvs]): the .subckt line of the layout netlist and of the schematic,
+//! each read from its file, list the same pins in the same order, and where
+//! the cell is a [[cell]] of the spec with `ports`, that order.
 
 use crate::kit::Kit;
 use anyhow::{bail, Context, Result};
@@ -24,8 +30,16 @@ pub struct LvsReport {
     pub schematic_cell: String,
     /// "Final result: Circuits match uniquely." for the whole comparison.
     pub unique_match: bool,
-    /// "Property errors were found." (device sizes differ).
+    /// Device properties (W, L, ...) differ past the setup's tolerance:
+    /// "Property errors were found.", "Netlists match uniquely with property
+    /// errors." or "The following cells had property errors:".
     pub property_errors: bool,
+    /// netgen's property lines, one per property past its tolerance, as
+    /// printed: "w circuit1: 0.42   circuit2: 0.4263   (delta=1.49%, cutoff=1%)".
+    pub property_mismatches: Vec<String>,
+    /// "Netlists match uniquely" (with or without property errors): the
+    /// devices and nets matched one to one, whatever the pins and properties.
+    pub netlists_match: bool,
     /// "Cell pin lists are equivalent." in the top cells' pin table.
     pub pins_equivalent: bool,
     pub layout_pins: Vec<String>,
@@ -46,6 +60,13 @@ pub struct LvsReport {
     /// devices, nets and disconnected pins; None when the log lacks them.
     pub layout_contents: Option<Contents>,
     pub schematic_contents: Option<Contents>,
+    /// The pins of the layout netlist's .subckt line, in its order.
+    pub layout_port_order: Vec<String>,
+    /// The pins of the schematic's .subckt line, in its order, as written.
+    pub schematic_port_order: Vec<String>,
+    /// The `ports` of the spec's [[cell]] of the schematic's cell (else of the
+    /// layout's cell); None when neither is a spec cell with `ports`.
+    pub spec_port_order: Option<Vec<String>>,
 }
 
 /// What netgen says a circuit holds before comparing ("Circuit c contains N
@@ -73,6 +94,18 @@ impl LvsReport {
         if self.unmatched_pin_rows > 0 {
             s.push_str(&format!("  {} row(s) of netgen's pin table have no matching pin\n", self.unmatched_pin_rows));
         }
+        s.push_str(&format!(
+            "  .subckt port order: layout {:?}, schematic {:?}, spec {}\n",
+            self.layout_port_order,
+            self.schematic_port_order,
+            self.spec_port_order.as_ref().map_or("(not a spec cell with ports)".to_string(), |p| format!("{p:?}"))
+        ));
+        for m in port_order_misses(self) {
+            s.push_str(&format!("  {m}: FAIL\n"));
+        }
+        for m in &self.property_mismatches {
+            s.push_str(&format!("  property past the tolerance: {m}\n"));
+        }
         format!(
             "LVS {} (layout) vs {} (schematic): {}\n  final result: {}\n  devices {} / {}, nets {} / {}\n  pins layout {:?}\n  pins schematic {:?}\n  pin lists equivalent: {}, property errors: {}\n  report: {}\n{s}",
             self.layout_cell,
@@ -92,8 +125,38 @@ impl LvsReport {
     }
 }
 
+/// What is wrong with the port order of a report: the layout's .subckt line
+/// against the schematic's, and each against the spec's `ports` where there
+/// are any. An order that could not be read (empty) is a miss, never a pass.
+pub fn port_order_misses(r: &LvsReport) -> Vec<String> {
+    let mut out = Vec::new();
+    if r.layout_port_order.is_empty() {
+        out.push("the layout netlist's .subckt line lists no port".to_string());
+    }
+    if r.schematic_port_order.is_empty() {
+        out.push("the schematic's .subckt line lists no port".to_string());
+    }
+    if r.layout_port_order != r.schematic_port_order {
+        out.push(format!(
+            "port order of the layout {:?} differs from the schematic's {:?}",
+            r.layout_port_order, r.schematic_port_order
+        ));
+    }
+    if let Some(spec) = &r.spec_port_order {
+        for (what, order) in [("layout", &r.layout_port_order), ("schematic", &r.schematic_port_order)] {
+            if order != spec {
+                out.push(format!("port order of the {what} {order:?} differs from the spec's ports {spec:?}"));
+            }
+        }
+    }
+    out
+}
+
 /// The LVS gate on a parsed report.
 pub fn lvs_verdict(r: &LvsReport) -> bool {
+    if !port_order_misses(r).is_empty() {
+        return false;
+    }
     let mut a: Vec<&String> = r.layout_pins.iter().collect();
     let mut b: Vec<&String> = r.schematic_pins.iter().collect();
     a.sort();
@@ -108,6 +171,7 @@ pub fn lvs_verdict(r: &LvsReport) -> bool {
             && r.layout_devices == 0
             && r.schematic_devices == 0
             && !r.property_errors
+            && r.property_mismatches.is_empty()
             && r.unmatched_pin_rows == 0
             && !a.is_empty()
             && a == b
@@ -117,6 +181,7 @@ pub fn lvs_verdict(r: &LvsReport) -> bool {
     r.unmatched_pin_rows == 0
         && r.unique_match
         && !r.property_errors
+        && r.property_mismatches.is_empty()
         && r.pins_equivalent
         && !a.is_empty()
         && a == b
@@ -148,7 +213,17 @@ pub fn parse_report(text: &str, json: &str, lcell: &str, scell: &str) -> Result<
     }
     r.final_result = fr.clone();
     r.unique_match = fr.contains("Circuits match uniquely.");
-    r.property_errors = text.contains("Property errors were found") || fr.contains("property errors");
+    r.property_errors = text.contains("Property errors were found")
+        || text.contains("match uniquely with property errors")
+        || text.contains("had property errors")
+        || fr.contains("property errors");
+    r.property_mismatches = text
+        .lines()
+        .map(str::trim)
+        .filter(|l| l.contains(" circuit1: ") && l.contains(" circuit2: ") && l.contains("(delta="))
+        .map(|l| l.to_string())
+        .collect();
+    r.netlists_match = text.lines().any(|l| l.starts_with("Netlists match uniquely"));
 
     // The top cells' pin table: the last "Subcircuit pins:" block naming both.
     let lines: Vec<&str> = text.lines().collect();
@@ -287,6 +362,14 @@ fn cell_header_names(head: &str, lcell: &str, scell: &str) -> bool {
     a == Some(lcell) && b == Some(scell)
 }
 
+/// The spec's `ports` of the schematic's cell `scell`, else of the layout's
+/// cell `lcell`: None when neither is a [[cell]] of the spec with `ports`
+/// (a test structure with its own schematic, a kit cell as a stand-in).
+pub fn spec_ports(lcell: &str, scell: &str) -> Result<Option<Vec<String>>> {
+    let spec = crate::spec::Spec::load()?;
+    Ok([scell, lcell].iter().find_map(|c| spec.cell(c).and_then(|e| e.ports.clone())))
+}
+
 /// netgen LVS of `lcell` in `layout` against `scell` in `schematic`, in `run`.
 pub fn lvs(kit: &Kit, layout: &Path, lcell: &str, schematic: &Path, scell: &str, run: &Path) -> Result<LvsReport> {
     for (p, what) in [(layout, "layout netlist"), (schematic, "schematic")] {
@@ -320,14 +403,18 @@ pub fn lvs(kit: &Kit, layout: &Path, lcell: &str, schematic: &Path, scell: &str,
     let mut r = parse_report(&text, &json, lcell, scell).with_context(|| format!("{}", out_txt.display()))?;
     r.report = out_txt;
     (r.layout_contents, r.schematic_contents) = parse_contents(&log, lcell, scell);
+    // The port order of each .subckt line as written in its file.
+    let read = |p: &Path, cell: &str| -> Result<Vec<String>> {
+        let t = std::fs::read_to_string(p).with_context(|| format!("{}: cannot read", p.display()))?;
+        super::magic::subckt_pins(&t, cell).with_context(|| format!("{}", p.display()))
+    };
+    r.layout_port_order = read(&layout, lcell)?;
+    r.schematic_port_order = read(&schematic, scell)?;
+    r.spec_port_order = spec_ports(lcell, scell)?;
     if r.not_compared {
         // By nets: the pins of the two netlists as written, and netgen's counts.
-        let read = |p: &Path, cell: &str| -> Result<Vec<String>> {
-            let t = std::fs::read_to_string(p).with_context(|| format!("{}: cannot read", p.display()))?;
-            super::magic::subckt_pins(&t, cell).with_context(|| format!("{}", p.display()))
-        };
-        r.layout_pins = read(&layout, lcell)?;
-        r.schematic_pins = read(&schematic, scell)?;
+        r.layout_pins = r.layout_port_order.clone();
+        r.schematic_pins = r.schematic_port_order.clone();
         if let (Some(l), Some(s)) = (r.layout_contents, r.schematic_contents) {
             r.layout_devices = l.devices;
             r.schematic_devices = s.devices;
@@ -359,13 +446,82 @@ mod tests {
             schematic_devices: 4,
             layout_nets: 7,
             schematic_nets: 7,
+            layout_port_order: pins(&["A", "X", "VGND"]),
+            schematic_port_order: pins(&["A", "X", "VGND"]),
+            spec_port_order: Some(pins(&["A", "X", "VGND"])),
             ..Default::default()
         }
+    }
+
+    /// `r` with the .subckt orders that the files of a good cell "c" with
+    /// the one pin A would give.
+    fn ordered(mut r: LvsReport) -> LvsReport {
+        r.layout_port_order = pins(&["A"]);
+        r.schematic_port_order = pins(&["A"]);
+        r
     }
 
     #[test]
     fn unique_match_with_equal_pins_passes() {
         assert!(lvs_verdict(&matched()));
+        // a cell that is not a spec cell: the layout's order is the schematic's
+        let mut r = matched();
+        r.spec_port_order = None;
+        assert!(lvs_verdict(&r));
+    }
+
+    #[test]
+    fn each_port_order_miss_fails() {
+        let swapped = pins(&["X", "A", "VGND"]);
+        let short = pins(&["A", "X"]);
+        // the layout's order differs from the schematic's, which is the spec's
+        let mut r = matched();
+        r.layout_port_order = swapped.clone();
+        assert!(!lvs_verdict(&r));
+        assert_eq!(port_order_misses(&r).len(), 2, "{:?}", port_order_misses(&r));
+        // the schematic's differs from the layout's, which is the spec's
+        let mut r = matched();
+        r.schematic_port_order = swapped.clone();
+        assert!(!lvs_verdict(&r));
+        assert_eq!(port_order_misses(&r).len(), 2, "{:?}", port_order_misses(&r));
+        // layout and schematic agree with each other but not with the spec
+        let mut r = matched();
+        r.layout_port_order = swapped.clone();
+        r.schematic_port_order = swapped.clone();
+        assert!(!lvs_verdict(&r));
+        let m = port_order_misses(&r);
+        assert_eq!(m.len(), 2, "{m:?}");
+        assert!(m.iter().all(|x| x.contains("spec")), "{m:?}");
+        let mut r = matched();
+        r.spec_port_order = Some(swapped.clone());
+        assert!(!lvs_verdict(&r));
+        // not a spec cell: layout and schematic differ, either way round
+        for (l, s) in [(swapped.clone(), matched().schematic_port_order), (matched().layout_port_order, swapped.clone())] {
+            let mut r = matched();
+            r.spec_port_order = None;
+            r.layout_port_order = l;
+            r.schematic_port_order = s;
+            assert!(!lvs_verdict(&r));
+            assert_eq!(port_order_misses(&r).len(), 1);
+        }
+        // one port missing: from the layout, the schematic, or the spec's ports
+        let mut r = matched();
+        r.layout_port_order = short.clone();
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.schematic_port_order = short.clone();
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.spec_port_order = Some(short.clone());
+        assert!(!lvs_verdict(&r));
+        // an order that was not read is no pass, with or without the spec
+        for spec in [None, Some(vec![])] {
+            let mut r = matched();
+            r.layout_port_order = vec![];
+            r.schematic_port_order = vec![];
+            r.spec_port_order = spec;
+            assert!(!lvs_verdict(&r));
+        }
     }
 
     #[test]
@@ -375,6 +531,9 @@ mod tests {
         assert!(!lvs_verdict(&r));
         let mut r = matched();
         r.property_errors = true;
+        assert!(!lvs_verdict(&r));
+        let mut r = matched();
+        r.property_mismatches = vec!["w circuit1: 0.42   circuit2: 0.4263   (delta=1.49%, cutoff=1%)".into()];
         assert!(!lvs_verdict(&r));
         let mut r = matched();
         r.pins_equivalent = false;
@@ -406,23 +565,42 @@ mod tests {
         let r = parse_report(TEXT_OK, JSON_OK, "c", "c").unwrap();
         assert!(r.unique_match && r.pins_equivalent && !r.property_errors, "{r:?}");
         assert_eq!(r.layout_devices, 4);
-        assert!(r.is_match());
+        // the report alone holds no .subckt order (lvs() reads it from the files)
+        assert!(!r.is_match());
+        assert!(ordered(r).is_match());
     }
 
     #[test]
     fn parses_a_mismatch() {
         let t = TEXT_OK.replace("Circuits match uniquely.", "Netlists do not match.");
-        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        assert!(!ordered(parse_report(&t, JSON_OK, "c", "c").unwrap()).is_match());
         let t = TEXT_OK.replace("Cell pin lists are equivalent.", "Cell pin lists for c and c altered to match.");
-        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        assert!(!ordered(parse_report(&t, JSON_OK, "c", "c").unwrap()).is_match());
         let t = TEXT_OK.replace(".\n", ".\nProperty errors were found.\n");
-        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        assert!(!ordered(parse_report(&t, JSON_OK, "c", "c").unwrap()).is_match());
+        // netgen 1.5.321 on the buffer with one pFET's W 1.5 % past the
+        // layout's: the final result names the pins, the property error
+        // shows only above it and after it
+        let t = TEXT_OK.replace(
+            "Subcircuit pins:",
+            "Netlists match uniquely with property errors.\nsky130_fd_pr__pfet_01v8:1 vs. sky130_fd_pr__pfet_01v8:MP1:\n w circuit1: 0.42   circuit2: 0.4263   (delta=1.49%, cutoff=1%)\n\nSubcircuit pins:",
+        );
+        let r = parse_report(&t, JSON_OK, "c", "c").unwrap();
+        assert!(r.property_errors && r.netlists_match, "{r:?}");
+        assert_eq!(r.property_mismatches, ["w circuit1: 0.42   circuit2: 0.4263   (delta=1.49%, cutoff=1%)"]);
+        assert!(!ordered(r).is_match());
+        let t = TEXT_OK.replace("Final result: Circuits match uniquely.\n.\n", "Final result: Top level cell failed pin matching.\n\nThe following cells had property errors:\n c\n");
+        let r = parse_report(&t, JSON_OK, "c", "c").unwrap();
+        assert!(r.property_errors && r.property_mismatches.is_empty() && !r.netlists_match, "{r:?}");
+        assert!(!ordered(r).is_match());
+        let r = parse_report(TEXT_OK, JSON_OK, "c", "c").unwrap();
+        assert!(!r.property_errors && r.property_mismatches.is_empty() && !r.netlists_match);
         // a report cut short is an error, not a pass
         assert!(parse_report("Subcircuit pins:\n", JSON_OK, "c", "c").is_err());
         assert!(parse_report(TEXT_OK, "[]", "c", "c").is_err());
         // a row with no matching pin fails even where netgen says equivalent
         let t = TEXT_OK.replace("A    |A\n", "A    |A\n(no matching pin)    |B\n");
-        assert!(!parse_report(&t, JSON_OK, "c", "c").unwrap().is_match());
+        assert!(!ordered(parse_report(&t, JSON_OK, "c", "c").unwrap()).is_match());
     }
 
     // netgen 1.5.321 on rs_tap_1 (no devices), as printed: the final result
@@ -442,6 +620,10 @@ mod tests {
     fn tap_report(rows: &[(&str, &str)], log: &str) -> LvsReport {
         let mut r = parse_report(&tap_text(rows), TAP_JSON, "rs_tap_1", "rs_tap_1").unwrap();
         (r.layout_contents, r.schematic_contents) = parse_contents(log, "rs_tap_1", "rs_tap_1");
+        // the .subckt lines of the two files, and the spec's ports of the tap
+        r.layout_port_order = pins(&["VPB", "VGND"]);
+        r.schematic_port_order = pins(&["VPB", "VGND"]);
+        r.spec_port_order = Some(pins(&["VPB", "VGND"]));
         r
     }
 
@@ -465,6 +647,13 @@ mod tests {
         let missing = tap_report(&[("VGND", "VGND"), ("(no matching pin)", "VPB"), ("(no matching pin)", "VPB")], &log1);
         assert_eq!(missing.layout_contents.unwrap().disconnected_pins, 1);
         assert!(!missing.is_match(), "{}", missing.summary());
+        // the two ports exchanged in the schematic's .subckt line (netgen
+        // compares nothing here), and in both lines against the spec's order
+        let mut swapped = ok.clone();
+        swapped.schematic_port_order = pins(&["VGND", "VPB"]);
+        assert!(!swapped.is_match(), "{}", swapped.summary());
+        swapped.layout_port_order = pins(&["VGND", "VPB"]);
+        assert!(!swapped.is_match(), "{}", swapped.summary());
         let mut short = ok.clone();
         short.layout_pins.pop();
         short.layout_contents = missing.layout_contents;

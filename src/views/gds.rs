@@ -1,7 +1,11 @@
 //! GDS writer on gds21. Units: 1 nm database unit, 1 um user unit. Output is
 //! byte-identical from run to run: every date is fixed after the structs are
-//! added (gds21 stamps the current time otherwise), and cells, shapes and
-//! labels are written in the order the generator made them.
+//! added (gds21 stamps the current time otherwise), and cells and shapes are
+//! written in the order the generator made them. Labels are written in the
+//! order of the cell's pins (its .subckt order, spec [lvs]), the others after
+//! them: Magic numbers the ports it reads from a GDS in the order of their
+//! texts, so the layout's extracted subcircuit lists its ports in the order
+//! that the GDS itself carries.
 
 use crate::geom::{Cell, Label, Library, Rect};
 use crate::tech::{Layer, GRID};
@@ -78,6 +82,15 @@ fn check_pin_shape(c: &Cell, l: &Label) -> Result<()> {
     Ok(())
 }
 
+/// The labels of `c` in the order of its pins (a name labelled twice, e.g.
+/// VGND on the rail and on the substrate, keeps its labels in the order made),
+/// then the labels that name no pin, in the order made.
+fn labels_in_pin_order(c: &Cell) -> Vec<&Label> {
+    let mut v: Vec<&Label> = c.labels.iter().collect();
+    v.sort_by_key(|l| c.pins.iter().position(|p| p.name == l.text).unwrap_or(c.pins.len()));
+    v
+}
+
 /// Converts one cell into a GDS struct.
 pub fn to_struct(c: &Cell) -> Result<GdsStruct> {
     check_cell(c)?;
@@ -88,7 +101,7 @@ pub fn to_struct(c: &Cell) -> Result<GdsStruct> {
     for sh in &c.shapes {
         s.elems.push(boundary(sh.layer.gds(), &sh.rect));
     }
-    for l in &c.labels {
+    for l in labels_in_pin_order(c) {
         let (layer, texttype) = l
             .layer
             .gds_label()
@@ -241,6 +254,29 @@ mod tests {
         let bad = texts_off_pin_shapes(&v).unwrap();
         assert_eq!(bad.len(), 1, "{bad:?}");
         assert!(bad[0].contains("VPB") && bad[0].contains("69/16"), "{bad:?}");
+    }
+
+    #[test]
+    fn texts_are_written_in_pin_order_then_the_others() {
+        use crate::geom::{Pin, PinUse};
+        let mut l = lib((510, 470), Rect::new(0, 400, 1020, 540));
+        let c = &mut l.cells[0];
+        let at = |text: &str| Label { layer: Layer::Met2, text: text.into(), x: 510, y: 470, pin_rect: Rect::new(0, 400, 1020, 540) };
+        // made in the order VPB, NOTE, A, VPB: the pins are A then VPB
+        c.labels.push(at("NOTE"));
+        c.labels.push(at("A"));
+        c.labels.push(at("VPB"));
+        c.pins = vec![Pin { name: "A".into(), usage: PinUse::Input }, Pin { name: "VPB".into(), usage: PinUse::WellBias }];
+        let g = to_struct(c).unwrap();
+        let texts: Vec<&str> = g
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsTextElem(t) => Some(t.string.as_str()),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(texts, ["A", "VPB", "VPB", "NOTE"]);
     }
 
     #[test]
