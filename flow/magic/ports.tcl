@@ -1,11 +1,11 @@
 # Make each named pin a port from the label of that name on the top cell. A
 # GDS text that lies on a pin shape of its layer is a port already, numbered by
-# Magic in the order of the texts in the GDS; it keeps that number. A text on a
-# text layer (68/5, 64/5, 64/59) without a pin shape reads as a plain label: it
-# is made a port numbered after every port there is, in the order given (the
-# wrapper gives the order of the texts in the GDS). The .subckt line lists
-# the ports by number, so its order is the layout's own. A name with no label
-# stays missing, so LVS then reports the pin as missing.
+# Magic as it read the GDS; it keeps that number. A text on a text layer
+# (68/5, 64/5, 64/59) without a pin shape reads as a plain label: it is made a
+# port numbered after every port there is, in the order given (the wrapper
+# gives the order of the texts in the GDS). The .subckt line lists the ports
+# by number, so its order is the layout's own. A name with no label stays
+# missing, so LVS then reports the pin as missing.
 set rotary_ports {@PORTS@}
 set f [open ports.txt w]
 foreach name $rotary_ports {

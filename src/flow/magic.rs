@@ -285,15 +285,17 @@ pub struct LvsExtraction {
     /// (`node` and `substrate` records): a piece of conductor that no label
     /// names shows here as Magic's generated name (e.g. `w_10_20#`).
     pub nets: Vec<String>,
-    /// The pins of the extracted .subckt line, in its order: Magic numbers
-    /// the ports by the order of the top cell's texts in the GDS, so this is
-    /// the layout's own order (see flow/magic/ports.tcl).
+    /// The pins of the extracted .subckt line, in its order: the order in
+    /// which Magic numbered the ports while reading the GDS, then the bare
+    /// labels made ports in the order of their texts: the layout's own order
+    /// (see flow/magic/ports.tcl).
     pub subckt_ports: Vec<String>,
 }
 
 /// The names of the texts of cell `top` of `gds` (its own, not its
-/// children's), each once, in the order of the file: the order in which
-/// Magic numbers the ports it reads.
+/// children's), each once, in the order of the file. In a GDS of views::gds
+/// (each pin shape just before its text) Magic numbers the ports in this
+/// order as it reads them.
 pub fn gds_text_order(gds: &Path, top: &str) -> Result<Vec<String>> {
     let lib = crate::views::gds::read(gds)?;
     let s = lib.structs.iter().find(|s| s.name == top).with_context(|| format!("{}: no cell '{top}'", gds.display()))?;
@@ -334,9 +336,9 @@ pub fn ext_nets(text: &str) -> Vec<String> {
 /// flow/magic/extract_lvs.tcl for why flat, with the top cell's labels only).
 /// `ports`: the pins to make from the top cell's labels (the schematic's).
 /// Their order in the .subckt line is the layout's, never the order given:
-/// a text on a pin shape keeps the number Magic gave it when reading the GDS
-/// (the order of the texts), and a bare label is made a port after those, in
-/// the order of its text in the GDS.
+/// a text on a pin shape keeps the number Magic gave it when reading the GDS,
+/// and a bare label is made a port after those, in the order of its text in
+/// the GDS.
 pub fn extract_lvs(kit: &Kit, gds: &Path, top: &str, ports: &[String], run: &Path, out: &Path) -> Result<LvsExtraction> {
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;

@@ -3,9 +3,11 @@
 //! added (gds21 stamps the current time otherwise), and cells and shapes are
 //! written in the order the generator made them. Labels are written in the
 //! order of the cell's pins (its .subckt order, spec [lvs]), the others after
-//! them: Magic numbers the ports it reads from a GDS in the order of their
-//! texts, so the layout's extracted subcircuit lists its ports in the order
-//! that the GDS itself carries.
+//! them, each just after its pin shape. Magic numbers a port as it reads it: a
+//! text whose pin shape it has already read becomes a port at once, so the
+//! layout's extracted subcircuit lists its ports in the order that the GDS
+//! itself carries. (A GDS that writes its pin shapes after the texts, as the
+//! kit's does for li1, gets another order from Magic.)
 
 use crate::geom::{Cell, Label, Library, Rect};
 use crate::tech::{Layer, GRID};
