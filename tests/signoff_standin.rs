@@ -10,6 +10,21 @@ use rotary_slice::flow::{klayout, magic, netgen, openroad};
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
 
+/// The port order of the kit inverter's layout, as Magic extracts it: from
+/// the kit's GDS, and from a copy that KLayout wrote (kit_cell_copy), which
+/// puts VNB's text before VPB's. The kit's CDL lists the ports by name (A VGND
+/// VNB VPB VPWR Y), and the kit's GDS is not ours to order, so LVS of the kit
+/// cell against its own CDL fails on the port order alone. The stand-in
+/// schematics below are the kit's CDL with the .subckt line in the layout's
+/// order, so that each planted change fails by itself.
+const INV_KIT_ORDER: [&str; 6] = ["VPB", "VNB", "VGND", "VPWR", "A", "Y"];
+const INV_COPY_ORDER: [&str; 6] = ["VNB", "VPB", "VGND", "VPWR", "A", "Y"];
+
+/// The kit's CDL of the inverter with its .subckt line in `order`.
+fn in_order(cdl: &str, order: &[&str]) -> String {
+    magic::reorder_subckt_header(cdl, INV, &strings(order)).unwrap()
+}
+
 /// Magic in full style shows the tap rules on a cell without taps (the same
 /// canary as our lone cell), and KLayout finds nothing on the kit cell.
 #[test]
@@ -48,25 +63,35 @@ fn spacing_at_the_rule_passes_and_5nm_below_fails_in_both_drc_tools() {
     }
 }
 
-/// LVS of the kit inverter against its own schematic matches; a changed width,
-/// two terminals swapped and an extra pin each fail.
+/// LVS of the kit inverter against its own schematic (in the layout's port
+/// order) matches; a changed width, two terminals swapped, an extra pin and
+/// the kit's own port order each fail.
 #[test]
 fn lvs_matches_the_kit_schematic_and_fails_each_change() {
     let dir = run("standin-lvs");
     let gds = kit_cell_copy(INV, INV, 1.0, 2.0, &dir);
-    let cases: [(&str, fn(&str) -> String, bool); 4] = [
-        ("same", |s| s.to_string(), true),
-        ("width", |s| s.replace("w=650000u", "w=420000u"), false),
-        ("swapped", |s| s.replace("X0 VGND A Y VNB", "X0 VGND Y A VNB"), false),
-        ("extra_pin", |s| s.replacen(" VPWR Y\n", " VPWR Y EXTRA\n", 1), false),
+    let cases: [(&str, fn(&str) -> String, bool); 5] = [
+        ("same", |s| in_order(s, &INV_COPY_ORDER), true),
+        ("width", |s| in_order(s, &INV_COPY_ORDER).replace("w=650000u", "w=420000u"), false),
+        ("swapped", |s| in_order(s, &INV_COPY_ORDER).replace("X0 VGND A Y VNB", "X0 VGND Y A VNB"), false),
+        ("extra_pin", |s| in_order(s, &INV_COPY_ORDER).replacen(" A Y\n", " A Y EXTRA\n", 1), false),
+        ("kit_order", |s| s.to_string(), false),
     ];
     for (name, edit, good) in cases {
         let run = run(&format!("standin-lvs-{name}"));
         let sch = kit_cell_schematic(INV, &run, edit);
         let r = netgen::lvs_gds(&kit(), &gds, INV, &sch, &run).unwrap();
         assert_eq!(r.is_match(), good, "{name}:\n{}", r.summary());
+        assert_eq!(r.report.layout_port_order, strings(&INV_COPY_ORDER), "{name}");
         if good {
             assert_eq!(r.report.layout_pins.len(), 6);
+        }
+        if name == "kit_order" {
+            // the CDL's order is all that differs
+            assert_eq!(netgen::port_order_misses(&r.report).len(), 1, "{}", r.summary());
+            let mut back = r.report.clone();
+            back.schematic_port_order = back.layout_port_order.clone();
+            assert!(back.is_match(), "{}", r.summary());
         }
     }
 }
@@ -167,7 +192,14 @@ fn drc_command_takes_one_cell_of_a_big_gds_outside_the_repository() {
     assert!(ok && out.contains("PASS drc"), "{out}");
     let (ok, out) = rotary_run(&["signoff", "drc", "--gds", g.to_str().unwrap(), "--top", INV]);
     assert!(!ok && out.contains("FAIL drc") && out.contains("nwell.4"), "{out}");
+    // LVS of one cell of the kit's GDS against the kit's whole CDL: the
+    // circuits match, the ports come in another order (see INV_KIT_ORDER)
     let (ok, out) = rotary_run(&["signoff", "lvs", "--gds", g.to_str().unwrap(), "--top", INV, "--sch", kit_hd_spice().to_str().unwrap()]);
+    assert!(!ok && out.contains("FAIL lvs") && out.contains("Circuits match uniquely."), "{out}");
+    assert!(out.contains(&format!("port order of the layout {:?} differs from the schematic's", INV_KIT_ORDER)), "{out}");
+    let dir = run("standin-big-gds-lvs");
+    let sch = kit_cell_schematic(INV, &dir, |s| in_order(s, &INV_KIT_ORDER));
+    let (ok, out) = rotary_run(&["signoff", "lvs", "--gds", g.to_str().unwrap(), "--top", INV, "--sch", sch.to_str().unwrap()]);
     assert!(ok && out.contains("PASS lvs"), "{out}");
 }
 
@@ -269,12 +301,14 @@ fn labels_joining_unconnected_nets_fail_lvs() {
     // kit labels VNB (substrate) and VPB (n-well) renamed to the metal supplies
     let merged = dir.join("merged.gds");
     edit_texts(&gds, INV, |t| match t { "VNB" => "VGND".into(), "VPB" => "VPWR".into(), o => o.into() }, &[], &merged);
+    // the ports in the order of the layout's texts: VNB and VPB (now VGND and
+    // VPWR) come first in the copy (INV_COPY_ORDER)
     let sch = kit_cell_schematic(INV, &dir, |s| {
         s.replace(" VNB ", " VGND ")
             .replace(" VPB ", " VPWR ")
-            .replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y")
+            .replace(".subckt sky130_fd_sc_hd__inv_1 A VGND VGND VPWR VPWR Y", ".subckt sky130_fd_sc_hd__inv_1 VGND VPWR A Y")
     });
-    assert!(std::fs::read_to_string(&sch).unwrap().contains(".subckt sky130_fd_sc_hd__inv_1 A VGND VPWR Y\n"));
+    assert!(std::fs::read_to_string(&sch).unwrap().contains(".subckt sky130_fd_sc_hd__inv_1 VGND VPWR A Y\n"));
     // no tap in the cell: the splits are the lone-cell kind
     let r = netgen::lvs_gds(&kit(), &merged, INV, &sch, &run("standin-split-untapped")).unwrap();
     assert_eq!(r.extraction.split_labels.len(), 2, "{}", r.summary());
