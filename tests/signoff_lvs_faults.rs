@@ -1,10 +1,11 @@
 //! The two faults of spec [[fault]] that LVS alone must catch, planted in
 //! copies of the hand schematic of every drawn cell (the tap among them) and
 //! compared with the cell's own layout:
-//! - device_wl_past_tolerance: the first device's W, then its L, changed by
-//!   [lvs].wl_damage_past_rel fails by a property error; the same change by
-//!   wl_damage_inside_rel passes (netgen's sky130A setup compares W and L
-//!   with a relative tolerance of [lvs].device_wl_tolerance_rel).
+//! - device_wl_past_tolerance: the first device's W, then its L, made larger
+//!   or smaller by [lvs].wl_damage_past_rel fails by a property error; the
+//!   same change by wl_damage_inside_rel passes (netgen's sky130A setup
+//!   compares W and L with a relative tolerance of
+//!   [lvs].device_wl_tolerance_rel).
 //! - subckt_ports_swapped: the first two ports of the .subckt line exchanged
 //!   fails on the port order alone (netgen matches pins by name; the gate
 //!   reads the order of both .subckt lines and the spec's `ports`).
@@ -194,8 +195,8 @@ fn every_drawn_cell_lists_its_ports_in_spec_order() {
     }
 }
 
-/// One device's W, then its L, past the tolerance fails by a property error;
-/// inside it passes. On a cell without devices (the tap) the fault does not
+/// One device's W, then its L, past the tolerance (larger or smaller) fails
+/// by a property error; inside it passes. On a cell without devices (the tap) the fault does not
 /// apply.
 #[test]
 fn device_wl_past_tolerance() {
@@ -209,7 +210,8 @@ fn device_wl_past_tolerance() {
     let mut jobs = Vec::new();
     for e in &with_devices {
         for key in ["w", "l"] {
-            for (rel, is_past) in [(past, true), (inside, false)] {
+            // netgen's tolerance holds on both sides: larger and smaller
+            for (rel, is_past) in [(past, true), (-past, true), (inside, false), (-inside, false)] {
                 jobs.push((*e, key, rel, is_past));
             }
         }
@@ -222,7 +224,12 @@ fn device_wl_past_tolerance() {
         } else {
             marked_inside(&format!("{what} (inside netgen's tolerance)"), &planted_body)
         };
-        let side = if is_past { "past" } else { "inside" };
+        let side = match (is_past, rel > 0.0) {
+            (true, true) => "past-larger",
+            (true, false) => "past-smaller",
+            (false, true) => "inside-larger",
+            (false, false) => "inside-smaller",
+        };
         let (sch, r) = compare(e, &format!("{}-{key}-{side}", e.cell), W_FAULT, &text);
         (e, key, rel, is_past, text, sch, r)
     });

@@ -142,7 +142,9 @@ prints a line containing `unsat` that names the binding constraints. `make drc`
 and `make lvs` read the GDS they are given; absolute paths outside the repository
 are fine. `TOP` picks one cell of a GDS that holds several. Both exit non-zero
 on a miss, and a file that is not GDS, or a schematic without the cell, is an
-error that says so and names the file.
+error that says so and names the file. `make lvs` also fails when the layout's
+extracted `.subckt` line lists the ports in another order than the schematic's,
+or, for a cell of the spec, than its `ports` (docs/slice.md, Port order).
 
 `make drc` of a lone cell (e.g. `GDS=build/gds/rs_ecrl_buf_1.gds
 TOP=rs_ecrl_buf_1`) fails by design on Magic's tap rules nwell.4, LU.2 and LU.3:

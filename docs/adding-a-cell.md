@@ -33,7 +33,9 @@ spec's order, written by hand from the circuit (never derived from a layout):
 the cross-coupled `sky130_fd_pr__pfet_01v8` pair on `PC` with its bulk on `VPB`,
 and the DCVSL pull-down trees in `sky130_fd_pr__nfet_01v8` to `VGND`, one tree
 per output rail. Follow the devices and sizes of the cells already there
-(`rs_ecrl_and2_1.spice` for a two-input gate). `tests/sim_schematics.rs`
+(`rs_ecrl_and2_1.spice` for a two-input gate). LVS compares the `.subckt`
+line with the layout's extracted one and with the spec's `ports`, by position
+(docs/slice.md, Port order). `tests/sim_schematics.rs`
 simulates every schematic at every input vector and checks its function and
 swing before anything is drawn:
 

@@ -85,6 +85,36 @@ refuses one that does not. A plain Magic `gds read`, `extract all`, `ext2spice l
 therefore lists every pin as a port, with no script of ours (`tests/signoff_ports.rs`).
 The LEF pins are these same rectangles.
 
+**Port order.** SPICE instantiates a subcircuit by position, so the order of a
+cell's `.subckt` line is part of its interface (spec `[lvs]`): the hand
+schematic, the layout's extracted subcircuit and every view list the ports in
+the order of the cell's `ports` entry. netgen matches pins by name, and two
+ports exchanged in a `.subckt` line pass its comparison, so the LVS gate
+(`flow::netgen`) reads the `.subckt` line of the extracted netlist and of the
+schematic from the two files and fails unless they are equal and, for a cell
+of the spec with `ports`, equal to that list; a structure with a schematic of
+its own (an `_array`, the slice) must list its ports exactly as its schematic
+does. The order of the extracted ports is a fact of the layout, not a copy of
+the schematic's: the GDS writer writes each cell's labels in the order of its
+pins, each just after its pin shape, and Magic numbers a port as it reads it;
+a label without a pin shape is made a port after those, in the order of its
+text in the GDS. A kit cell's GDS is not ours to order: the kit inverter
+extracts as VPB VNB VGND VPWR A Y while its CDL lists A VGND VNB VPB VPWR Y,
+so it fails LVS against its own CDL on the order alone, and the stand-in tests
+compare it with the CDL's devices under a `.subckt` line in the layout's order.
+
+**Faults that LVS alone catches.** `tests/signoff_lvs_faults.rs` extracts each
+drawn cell once (the tap among them) and compares copies of its hand schematic,
+each marked in its first lines as a deliberate test bug and named
+`test_bug_<fault>_<cell>.spice`, that differ from it in one token: the first
+device's W, then its L, changed by `[lvs].wl_damage_past_rel` (1.5 %) fails by
+a property error that netgen names (its sky130A setup compares W and L within
+`device_wl_tolerance_rel`, 1 %), and by `wl_damage_inside_rel` (0.5 %) passes;
+the first two ports of the `.subckt` line exchanged fails on the port order
+alone (the tap has no devices, so only the port fault applies to it). A copy of
+a cell's GDS with the texts of its first two ports exchanged fails the same way
+from the layout's side.
+
 **Taps.** `rs_tap_1` (3 tracks wide) ties the n-well to the VPB met2 track through
 an n+ tap under track 16 (tap, li1, mcon, met1, via, met2) and the substrate to the
 VGND rail through a p+ tap on track 1. A row starts and ends with a tap; the
