@@ -224,7 +224,9 @@ fn a_fault_counts_as_planted_only_where_its_tests_name_it() {
 #[test]
 fn a_garbled_unmet_file_is_an_error() {
     let text = std::fs::read_to_string(rotary_slice::paths::root().join("UNMET.md")).unwrap();
-    let garbled = text.replacen("not built", "maybe later", 1);
+    // the first cell row's "not built" made "maybe later"
+    let at = text.find("| `cell/").unwrap();
+    let garbled = format!("{}{}", &text[..at], text[at..].replacen("| not built", "| maybe later", 1));
     assert_ne!(garbled, text);
     let e = format!("{:#}", unmet::parse(&garbled, "UNMET.md").unwrap_err());
     assert!(e.contains("UNMET.md: line "), "{e}");

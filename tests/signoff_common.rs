@@ -95,6 +95,18 @@ pub fn kit_cell_schematic(cell: &str, run: &Path, edit: impl Fn(&str) -> String)
     out
 }
 
+/// A planted copy at `path` marked as a deliberate test bug: the header of
+/// tests/support/bug.rs (`header`, in the file's comment syntax) put in front
+/// of its text, and the file moved to `test_bug_<fault>_<name>` beside it.
+pub fn mark_planted(path: &Path, header: &str, fault: &str) -> PathBuf {
+    let text = std::fs::read_to_string(path).unwrap();
+    let name = path.file_name().unwrap().to_str().unwrap();
+    let out = path.with_file_name(format!("test_bug_{fault}_{name}"));
+    std::fs::write(&out, format!("{header}{text}")).unwrap();
+    std::fs::remove_file(path).unwrap();
+    out
+}
+
 pub fn strings(v: &[&str]) -> Vec<String> {
     v.iter().map(|s| s.to_string()).collect()
 }

@@ -7,6 +7,7 @@
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
 use rotary_slice::cells::{self, template as tp};
 use rotary_slice::flow::magic;
@@ -113,10 +114,22 @@ fn without_its_pin_shapes_a_label_is_no_port() {
     let before = s.elems.len();
     s.elems.retain(|e| !matches!(e, gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (69, 16)));
     assert_eq!(before - s.elems.len(), 2, "the structure's PC and VPB pin shapes");
-    let gds = run.join("taps_no_met2_pins.gds");
+    // a planted copy, marked as a test bug (tests/support/bug.rs)
+    let planted = support::bug::name("met2_pin_shapes_removed", top);
+    s.name = planted.clone();
+    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
+        string: support::bug::LABEL.into(),
+        layer: support::bug::TEXT_LAYER.0,
+        texttype: support::bug::TEXT_LAYER.1,
+        xy: gds21::GdsPoint::new(0, 0),
+        ..Default::default()
+    }));
+    lib.name = format!("{}met2_pin_shapes_removed", support::bug::PREFIX);
+    let gds = run.join(format!("{planted}.gds"));
     lib.save(&gds).unwrap();
-    let bad = rotary_slice::views::gds::texts_off_pin_shapes(&std::fs::read(&gds).unwrap()).unwrap();
+    let mut bad = rotary_slice::views::gds::texts_off_pin_shapes(&std::fs::read(&gds).unwrap()).unwrap();
+    bad.retain(|b| !b.contains(support::bug::LABEL));
     assert_eq!(bad.len(), 2, "{bad:?}");
-    let got = plain(&gds, top, "ports-planted-magic");
+    let got = plain(&gds, &planted, "ports-planted-magic");
     assert_eq!(sorted(&got), sorted(&strings(&["A", "A_N", "X", "X_N", "VGND"])), "{got:?}");
 }

@@ -5,7 +5,9 @@
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
+use support::bug::{header, Syntax};
 use rotary_slice::flow::{klayout, magic, netgen, openroad};
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -79,7 +81,11 @@ fn lvs_matches_the_kit_schematic_and_fails_each_change() {
     ];
     for (name, edit, good) in cases {
         let run = run(&format!("standin-lvs-{name}"));
-        let sch = kit_cell_schematic(INV, &run, edit);
+        let mut sch = kit_cell_schematic(INV, &run, edit);
+        if !good {
+            let what = format!("the kit inverter's schematic with a planted change: {}", name.replace('_', " "));
+            sch = mark_planted(&sch, &header(Syntax::Spice, &what, "tests/signoff_standin.rs"), name);
+        }
         let r = netgen::lvs_gds(&kit(), &gds, INV, &sch, &run).unwrap();
         assert_eq!(r.is_match(), good, "{name}:\n{}", r.summary());
         assert_eq!(r.report.layout_port_order, strings(&INV_COPY_ORDER), "{name}");
@@ -212,7 +218,9 @@ fn lef_byte_comparison_on_fixtures() {
     std::fs::copy(&fx, &copy).unwrap();
     openroad::compare_lef_files(&fx, &copy).unwrap();
     let text = std::fs::read_to_string(&fx).unwrap();
-    let changed = dir.join("changed.lef");
+    // (named as a test bug; no header: the check under test compares bytes,
+    // and a header would itself be the difference it finds)
+    let changed = dir.join("test_bug_one_byte_changed_pins.lef");
     std::fs::write(&changed, text.replacen("0.480", "0.485", 1)).unwrap();
     let e = format!("{:#}", openroad::compare_lef_files(&fx, &changed).unwrap_err());
     assert!(e.contains("0.485") && e.contains("line "), "{e}");
@@ -265,8 +273,9 @@ fn lef_pins_on_shapes_and_a_moved_pin_is_caught() {
         ("moved", "RECT 0.900 0.200 1.240 2.000", "RECT 0.200 0.200 0.540 2.000"),
     ] {
         assert!(text.contains(from));
-        let moved = dir.join(format!("{name}.lef"));
-        std::fs::write(&moved, text.replace(from, to)).unwrap();
+        let moved = dir.join(format!("test_bug_pin_moved_{name}.lef"));
+        let what = format!("the fixture's pin moved ({name})");
+        std::fs::write(&moved, format!("{}{}", header(Syntax::Hash, &what, "tests/signoff_standin.rs"), text.replace(from, to))).unwrap();
         let r = openroad::check_lef_pins(&moved, &[gds.clone()]).unwrap();
         assert!(!r.all_on_shape(), "{name} not caught");
         assert_eq!(r.problems().len(), 1, "{:?}", r.problems());
@@ -282,8 +291,9 @@ fn openroad_reads_the_fixture_lef_and_flags_a_broken_one() {
     let r = openroad::read_lef(&kit(), &fx, &dir).unwrap();
     assert!(r.clean(), "errors {:?} warnings {:?} log {}", r.errors, r.warnings, r.log.display());
     assert_eq!(r.cells_created, Some(1));
-    let broken = dir.join("broken.lef");
-    std::fs::write(&broken, std::fs::read_to_string(&fx).unwrap().replacen("LAYER met1", "LAYER metal9", 1)).unwrap();
+    let broken = dir.join("test_bug_unknown_layer_pins.lef");
+    let what = "the fixture's met1 renamed metal9, a layer the tech LEF does not have";
+    std::fs::write(&broken, format!("{}{}", header(Syntax::Hash, what, "tests/signoff_standin.rs"), std::fs::read_to_string(&fx).unwrap().replacen("LAYER met1", "LAYER metal9", 1))).unwrap();
     let dir2 = run("standin-openroad-broken");
     let r = openroad::read_lef(&kit(), &broken, &dir2).unwrap();
     assert!(!r.clean(), "broken LEF read cleanly: log {}", r.log.display());

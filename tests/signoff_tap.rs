@@ -5,7 +5,9 @@
 
 #[path = "signoff_common.rs"]
 mod common;
+mod support;
 use common::*;
+use support::bug;
 use rotary_slice::flow::netgen;
 use std::path::{Path, PathBuf};
 
@@ -15,16 +17,29 @@ fn sch() -> PathBuf {
     rotary_slice::paths::schematic(TAP)
 }
 
-/// The tap's GDS with every element that `drop` selects removed, in `run`.
-fn tap_without(run: &Path, name: &str, drop: impl Fn(&gds21::GdsElement) -> bool) -> PathBuf {
+/// The tap's GDS with every element that `drop` selects removed, in `run`:
+/// a planted copy, marked as a test bug (tests/support/bug.rs): file, library
+/// and top cell `test_bug_<name>_rs_tap_1`, and the text label. Returns the
+/// file and its top cell.
+fn tap_without(run: &Path, name: &str, drop: impl Fn(&gds21::GdsElement) -> bool) -> (PathBuf, String) {
     let mut lib = gds21::GdsLibrary::open(cell_gds(TAP)).unwrap();
+    let top = bug::name(name, TAP);
     let s = lib.structs.iter_mut().find(|s| s.name == TAP).unwrap();
     let before = s.elems.len();
     s.elems.retain(|e| !drop(e));
     assert!(s.elems.len() < before, "{name}: nothing removed");
-    let out = run.join(format!("{name}.gds"));
+    s.name = top.clone();
+    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
+        string: bug::LABEL.into(),
+        layer: bug::TEXT_LAYER.0,
+        texttype: bug::TEXT_LAYER.1,
+        xy: gds21::GdsPoint::new(0, 0),
+        ..Default::default()
+    }));
+    lib.name = format!("{}{name}", bug::PREFIX);
+    let out = run.join(format!("{top}.gds"));
     lib.save(&out).unwrap();
-    out
+    (out, top)
 }
 
 /// `make lvs GDS=build/gds/rs_tap_1.gds TOP=rs_tap_1 SCH=schematics/rs_tap_1.spice`
@@ -48,14 +63,14 @@ fn a_wrong_pin_or_a_missing_net_fails() {
     let gds = cell_gds(TAP);
     for (name, text) in [("wrong_pin", ".subckt rs_tap_1 VPWR VGND\n.ends rs_tap_1\n"), ("extra_net", ".subckt rs_tap_1 VPB VGND VNB\n.ends rs_tap_1\n")] {
         let run = run(&format!("tap-lvs-{name}"));
-        let s = run.join("tap.spice");
-        std::fs::write(&s, text).unwrap();
+        let s = run.join(format!("{}.spice", bug::name(name, TAP)));
+        std::fs::write(&s, bug::marked(bug::Syntax::Spice, &format!("the tap's schematic with a {}", name.replace('_', " ")), "tests/signoff_tap.rs", text)).unwrap();
         let r = netgen::lvs_gds(&kit(), &gds, TAP, &s, &run).unwrap();
         assert!(!r.is_match(), "{name} passed:\n{}", r.summary());
     }
     let run = run("tap-lvs-no-vgnd");
-    let no_label = tap_without(&run, "no_vgnd_label", |e| matches!(e, gds21::GdsElement::GdsTextElem(t) if t.string == "VGND"));
-    let r = netgen::lvs_gds(&kit(), &no_label, TAP, &sch(), &run).unwrap();
+    let (no_label, top) = tap_without(&run, "no_vgnd_label", |e| matches!(e, gds21::GdsElement::GdsTextElem(t) if t.string == "VGND"));
+    let r = netgen::lvs_gds(&kit(), &no_label, &top, &sch(), &run).unwrap();
     assert!(!r.is_match(), "the tap without its VGND label passed:\n{}", r.summary());
 }
 
@@ -65,8 +80,8 @@ fn a_wrong_pin_or_a_missing_net_fails() {
 #[test]
 fn a_net_split_in_the_layout_fails() {
     let run = run("tap-lvs-split");
-    let split = tap_without(&run, "no_via", |e| matches!(e, gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 44)));
-    let r = netgen::lvs_gds(&kit(), &split, TAP, &sch(), &run).unwrap();
+    let (split, top) = tap_without(&run, "no_via", |e| matches!(e, gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (68, 44)));
+    let r = netgen::lvs_gds(&kit(), &split, &top, &sch(), &run).unwrap();
     assert!(!r.is_match(), "the tap with its well cut off VPB passed:\n{}", r.summary());
     assert!(!r.net_misses().is_empty(), "{}", r.summary());
     assert_eq!(r.report.layout_pins.len(), 2, "{}", r.summary());
