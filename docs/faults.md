@@ -34,8 +34,8 @@ damage` are gone; tests/infra_cli.rs checks that both are refused).
 | `spacing_cut` | a met1 shape grown to 5 nm under m1.2; a poly shape grown to 5 nm under poly.2 (kept off diffusion and contacts) | every logic cell's `_taps` (both kinds), the tap alone (met1) | Magic and KLayout, each reporting that rule and no other | signoff_damage |
 | `contact_removed` | the only licon of a pFET gate pad; in the tap, the n-tap's only licon | every logic cell (`_taps` and lone), the tap | LVS | signoff_damage |
 | `inputs_swapped` | A and A_N exchanged at the cell (every logic cell); a series stack's two gates exchanged, the cell redrawn from that schematic (clean in both DRCs); a series stack's inner node cut | every logic cell; the cells with a series stack (AND2, OR2, the adder) | LVS | signoff_damage |
-| `device_wl_past_tolerance` | see the LVS section of this list below | | | signoff_lvs_faults |
-| `subckt_ports_swapped` | see below | | | signoff_lvs_faults |
+| `device_wl_past_tolerance` | the first device's W, then its L, changed in a copy of the hand schematic by +-[lvs].wl_damage_past_rel (1.5 %, must fail as a property error: a unique match otherwise, one property line naming the planted value) and by +-wl_damage_inside_rel (0.5 %, must pass) | every logic cell (the tap has no device) | LVS alone | signoff_lvs_faults |
+| `subckt_ports_swapped` | the first two ports exchanged in the .subckt line of a copy of the hand schematic (the tap: VPB and VGND); and, on the buffer, its first two port texts exchanged in a GDS copy | every drawn cell, the tap too | LVS alone, on the port order (the same report with the schematic's order put back passes) | signoff_lvs_faults |
 | `lef_pin_moved` | each macro's first pin moved east, north, west and south: to the edge of the GDS shape that holds it (must pass) and 5 nm past it (must fail, naming the macro and pin) | every macro of the LEF, the tap too | the LEF pin check | signoff_cells |
 | `liberty_delay_halved` | one cell_rise value of each output's rising_edge arc halved, at every CI point; every table x2 and /2 | every characterized cell | the committed-Liberty check; the independent bench | lib_liberty; sim_indep |
 | `pullup_gate_link_cut` | the link from an output to the gate of the opposite pFET cut | every logic cell | simulation of the extraction (function or swing); LVS | sim_damage; signoff_damage |
@@ -46,6 +46,19 @@ damage` are gone; tests/infra_cli.rs checks that both are refused).
 `tests/support/mod.rs` (`PLANTED`) names the tests that plant each fault, and
 tests/infra_unmet.rs fails when a fault of the spec is neither planted by a
 test that names it nor listed in UNMET.md.
+
+LVS compares the order of the ports, not only their names: the layout's
+extracted .subckt line, the schematic's and the cell's `ports` in the spec
+must be the same sequence (SPICE instantiates by position). The generator
+writes each cell's labels in that order, and the extraction takes the order
+from the layout (docs/slice.md, "Port order").
+
+Two planted copies of stand-in fixtures (not files of the library) carry the
+marks only in their names: tests/signoff_standin.rs's one-byte change to the
+fixture LEF, whose check compares bytes (a header would itself be the
+difference it finds), and tests/infra_netlists.rs's copies of the buffer's
+schematic with an extraction header, some of which the check under test must
+accept.
 
 ## Cost
 
