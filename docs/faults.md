@@ -53,12 +53,13 @@ must be the same sequence (SPICE instantiates by position). The generator
 writes each cell's labels in that order, and the extraction takes the order
 from the layout (docs/slice.md, "Port order").
 
-Two planted copies of stand-in fixtures (not files of the library) carry the
-marks only in their names: tests/signoff_standin.rs's one-byte change to the
-fixture LEF, whose check compares bytes (a header would itself be the
-difference it finds), and tests/infra_netlists.rs's copies of the buffer's
-schematic with an extraction header, some of which the check under test must
-accept.
+Not marked in full: tests/signoff_standin.rs's one-byte change to a stand-in
+fixture LEF (not a file of the library) is marked in its name only, since
+its check compares bytes and a header would itself be the difference it
+finds; tests/infra_netlists.rs's copies of the buffer's schematic under
+made-up extraction headers (copy.spice, hrhc.spice, nominal.spice in that
+test's run folder) carry no mark: they are inputs of the netlist-style check,
+which must accept some of them, rather than copies with a fault.
 
 ## Cost
 
