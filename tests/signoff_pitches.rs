@@ -18,7 +18,7 @@ use common::*;
 use rotary_slice::cells::{self, template as tp};
 use rotary_slice::flow::{klayout, magic};
 use rotary_slice::geom::Library;
-use rotary_slice::place::solve::Backend;
+use rotary_slice::place::solve::{self, Backend, Unplaced};
 use rotary_slice::tech::Layer;
 use std::path::PathBuf;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -40,11 +40,51 @@ fn disallowed(r: &magic::DrcReport) -> Vec<String> {
 /// Some(library) when placed, None when unsat; any other error fails.
 fn draw(cell: &str, pitch: i64, backend: Backend) -> Option<Library> {
     let dir = run(&format!("pitch-place-{cell}-{pitch}-{}", backend.flag()));
-    match rotary_slice::cli::build::cell_library(cell, pitch, backend, &dir) {
+    placed_or_unsat(rotary_slice::cli::build::cell_library(cell, pitch, backend, &dir), &format!("{cell} at pitch {pitch} ({})", backend.flag()))
+}
+
+/// `draw`'s verdict, told by the error's type: None for `Unplaced::Unsat`
+/// alone; an undecided answer (no verdict) or any other error fails.
+fn placed_or_unsat(r: anyhow::Result<Library>, what: &str) -> Option<Library> {
+    match r {
         Ok(lib) => Some(lib),
-        Err(e) if format!("{e:#}").contains("unsat") => None,
-        Err(e) => panic!("{cell} at pitch {pitch} ({}): {e:#}", backend.flag()),
+        Err(e) => match e.downcast_ref::<Unplaced>() {
+            Some(Unplaced::Unsat { .. }) => None,
+            _ => panic!("{what}: {e:#}"),
+        },
     }
+}
+
+/// The error `cell_library` gives when the whole model's answer is `text`
+/// (a planted answer, read by the product's own reader; no solver runs).
+fn planted(text: &str) -> anyhow::Result<Library> {
+    let cell = "rs_ecrl_buf_1";
+    let spec = cells::cell_spec(cell).unwrap();
+    let sub = rotary_slice::spice::read_cell(&rotary_slice::paths::schematic(cell), cell).unwrap();
+    let p = cells::pose(&spec, &sub, 14).unwrap();
+    let e = solve::placed(cell, 14, solve::read_stdout(&p, text), std::path::Path::new("no-file: the answer is planted by this test")).unwrap_err();
+    Err(e.into())
+}
+
+/// The script's `unknown` (its work limit ran out) ends the sweep as a
+/// failure; it is not the unsat that stops the walk down.
+#[test]
+#[should_panic(expected = "undecided: rs_ecrl_buf_1 at a pitch of 14 tracks")]
+fn an_unknown_answer_fails_the_sweep_instead_of_counting_as_unsat() {
+    placed_or_unsat(planted(r#"{"status": "unknown", "backend": "z3"}"#), "planted unknown");
+}
+
+/// An answer the script never prints, though it holds the word, fails too.
+#[test]
+#[should_panic(expected = "undecided: rs_ecrl_buf_1 at a pitch of 14 tracks")]
+fn a_garbled_answer_fails_the_sweep_instead_of_counting_as_unsat() {
+    placed_or_unsat(planted(r#"{"status": "unsatisfiable", "core": ["pitch_band"]}"#), "planted garbage");
+}
+
+/// The control: the script's unsat answer is the unsat that ends the walk.
+#[test]
+fn an_unsat_answer_ends_the_walk_down() {
+    assert!(placed_or_unsat(planted(r#"{"status": "unsat", "backend": "z3", "core": ["pitch_band"]}"#), "planted unsat").is_none());
 }
 
 /// One drawing to check: where it was written and what it is.

@@ -11,7 +11,7 @@ pub mod template;
 pub mod tiling;
 
 use crate::geom::{Cell, Nm, PinUse};
-use crate::place::solve::{place, Answer, Backend};
+use crate::place::solve::{place, Answer, Backend, Unplaced};
 use crate::place::{check, Problem, Side, Template};
 use crate::spice;
 use anyhow::{bail, Context, Result};
@@ -97,8 +97,9 @@ pub struct Built {
 }
 
 /// Poses the placement of `spec` at `pitch`, solves it in `run_dir`, checks
-/// the answer and draws the cell. A pitch that is too tight is an error whose
-/// text holds `unsat` and the names of the binding constraints.
+/// the answer and draws the cell. A pitch at which the cell is not placed is
+/// an `Unplaced` error: `Unsat` (too tight; its text holds `unsat` and the
+/// names of the binding constraints) or `Undecided` (no verdict).
 pub fn build(spec: &CellSpec, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Built> {
     let sch = crate::paths::schematic(&spec.name);
     let sub = spice::read_cell(&sch, &spec.name)?;
@@ -119,7 +120,7 @@ pub fn build_subckt(spec: &CellSpec, sub: &spice::Subckt, pitch: i64, backend: B
 pub fn pose(spec: &CellSpec, sub: &spice::Subckt, pitch: i64) -> Result<Problem> {
     let template = Template { pitch, band_lo: template::BAND_LO, above_band: template::ABOVE_BAND };
     if template.band_hi() < template.band_lo {
-        bail!("unsat: pitch {pitch} tracks leaves no data band for {} (binding: pitch_band)", spec.name);
+        return Err(no_band(&spec.name, pitch, "it leaves no data band").into());
     }
     let pins: Vec<(&str, Side, (i64, i64))> =
         spec.windows.iter().map(|(n, side, pair, comp)| (n.as_str(), *side, template::window(*pair, *comp))).collect();
@@ -140,54 +141,50 @@ pub fn build_subckt_near(
 ) -> Result<Built> {
     let problem = pose(spec, sub, pitch)?;
     let near = match first {
-        Some(s) if s.places.len() == problem.devices.len() && check::check(&problem, s).is_ok() => Answer::Sat(s.clone()),
+        Some(s) if s.places.len() == problem.devices.len() && check::check(&problem, s).is_ok() => Some(Answer::Sat(s.clone())),
         Some(s) if s.places.len() == problem.devices.len() => {
             let mut q = problem.clone();
             q.fixed = Some(crate::place::Fixed { places: s.places.iter().map(|pl| Some((pl.slot, pl.flip))).collect(), width: Some(s.width) });
             q.cell = format!("{}.near", problem.cell);
             let limit = crate::place::solve::order_limit(backend);
             match crate::place::order::valid(&q, q.fixed.as_ref().unwrap()) {
-                true => crate::place::solve::solve_limited(&q, backend, run_dir, Some(limit))?,
-                false => Answer::Unknown,
+                true => Some(crate::place::solve::solve_limited(&q, backend, run_dir, Some(limit))?),
+                false => None,
             }
         }
-        _ => Answer::Unknown,
+        _ => None,
     };
+    // The near try is a fixed order's: it moves on as `place`'s do.
     let answer = match near {
-        Answer::Sat(s) => Answer::Sat(s),
+        Some(a) if !crate::place::solve::next_order(&a) => a,
         _ => place(&problem, backend, run_dir)?.0,
     };
-    match answer {
-        Answer::Unknown => bail!(
-            "{}: no answer at a pitch of {pitch} tracks within the solver's work limit (neither sat nor unsat)",
-            spec.name
-        ),
-        Answer::Unsat(core) => bail!(
-            "unsat: pitch {pitch} tracks is too tight for {} (not widened); binding constraints: {}",
-            spec.name,
-            core.join(", ")
-        ),
-        Answer::Sat(solution) => {
-            let routed = check::check(&problem, &solution)
-                .map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
-            let pins: Vec<(String, PinUse)> = spec.pins.clone();
-            let drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
-            Ok(Built { drawn, problem, solution, routed })
-        }
-    }
+    let solution = crate::place::solve::placed(&spec.name, pitch, answer, &run_dir.join("answer.json"))?;
+    let routed =
+        check::check(&problem, &solution).map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
+    let pins: Vec<(String, PinUse)> = spec.pins.clone();
+    let drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
+    Ok(Built { drawn, problem, solution, routed })
+}
+
+/// A pitch whose template leaves the data band no room: unsat before any
+/// model is posed, with `pitch_band` as its one binding constraint.
+fn no_band(cell: &str, pitch: i64, reason: &str) -> Unplaced {
+    Unplaced::Unsat { cell: cell.into(), pitch, core: vec!["pitch_band".into()], reason: Some(reason.into()) }
 }
 
 /// One drawn cell of the library alone at `pitch`, named as the spec names
 /// it: a logic cell placed by the solver from its hand schematic (solver
-/// files in `run_dir`), or the tap drawn as it is. A pitch too tight for
-/// the template is an error whose text holds `unsat` and the binding
-/// constraints; an entry the library does not draw is an error that says why.
+/// files in `run_dir`), or the tap drawn as it is. A pitch at which the cell
+/// is not placed is an `Unplaced` error (as `build`'s; the tap's is `Unsat`
+/// where the template has no room); an entry the library does not draw is
+/// an error that says why.
 pub fn draw_cell(entry: &crate::spec::CellEntry, spec: &crate::spec::Spec, pitch: i64, backend: Backend, run_dir: &Path) -> Result<Cell> {
     match crate::library::drawing(entry).map_err(|why| anyhow::anyhow!("{}: {why}", entry.name))? {
         crate::library::Drawing::Tap => {
             // the tap's n-well sits on the template's pull-up strip, above the data band
             if template::band_hi(pitch) < template::BAND_LO {
-                bail!("unsat: pitch {pitch} tracks leaves no data band under the pull-up strip that {} shares (binding: pitch_band)", entry.name);
+                return Err(no_band(&entry.name, pitch, "it leaves no data band under the pull-up strip that the cell shares").into());
             }
             Ok(tap::draw(&entry.name, pitch))
         }

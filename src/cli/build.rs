@@ -13,7 +13,7 @@
 //! only reads the options.
 
 use crate::cells::{self, template};
-use crate::place::solve::Backend;
+use crate::place::solve::{Backend, Unplaced};
 use crate::{paths, views};
 use anyhow::{bail, Result};
 use clap::{Args, Subcommand, ValueEnum};
@@ -116,7 +116,7 @@ fn cell_cmd(name: Option<&str>, o: &Opts) -> Result<()> {
             Ok(out) => println!("{}: drawn at a pitch of {p} tracks; wrote {}", entry.name, out.display()),
             Err(e) if cells.len() == 1 => return Err(e),
             Err(e) => {
-                println!("{}: FAILED: {e:#}", entry.name);
+                println!("{}: {}: {e:#}", entry.name, not_drawn(&e));
                 failed.push(format!("{}: {e:#}", entry.name));
             }
         }
@@ -127,9 +127,21 @@ fn cell_cmd(name: Option<&str>, o: &Opts) -> Result<()> {
     Ok(())
 }
 
+/// How a cell was not drawn, told by the error's type (never by its text):
+/// not placed at the pitch (the error says `unsat` or `undecided`), or
+/// failed otherwise (a tool, a file, our own check).
+fn not_drawn(e: &anyhow::Error) -> &'static str {
+    match e.downcast_ref::<Unplaced>() {
+        Some(_) => "NOT PLACED",
+        None => "FAILED",
+    }
+}
+
 /// What `make cell` writes: the drawn cell `name` drawn at `pitch` (solver
 /// files in `run_dir`), alone in a library. An unknown or undrawn name is an
-/// error that lists the drawn cells; an unsat pitch is an error.
+/// error that lists the drawn cells; a pitch at which the cell is not placed
+/// is an `Unplaced` error (`Unsat` or `Undecided`: match it with
+/// `downcast_ref`, never by its text).
 pub fn cell_library(name: &str, pitch: i64, backend: Backend, run_dir: &std::path::Path) -> Result<crate::geom::Library> {
     let spec = crate::spec::Spec::load()?;
     let entry = crate::library::select(&spec, Some(name))?[0];

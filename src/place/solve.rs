@@ -1,5 +1,8 @@
 //! Runs the thin solver script on the SMT-LIB2 text and reads its answer
-//! back into a `Solution` (sat) or the names of the binding constraints (unsat).
+//! back into a `Solution` (sat), the names of the binding constraints (unsat),
+//! or no verdict at all (undecided: the script said unknown, or printed
+//! nothing that reads as either). A pitch at which a cell is not placed is
+//! the typed error `Unplaced`, which callers match on, never on its text.
 
 use super::data::*;
 use anyhow::{bail, Context, Result};
@@ -29,8 +32,77 @@ pub enum Answer {
     Sat(Solution),
     /// The names of the constraints that together cannot hold.
     Unsat(Vec<String>),
-    /// The work limit ran out before an answer.
+    /// Neither: no verdict on the model (never read as unsat).
+    Undecided(NoVerdict),
+}
+
+/// Why an answer holds no verdict.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum NoVerdict {
+    /// The script said `unknown`: a check ran out of its work limit (or the
+    /// solver gave up) before it proved the model sat or infeasible.
     Unknown,
+    /// The script's standard output is not an answer it prints: not JSON, a
+    /// status it never writes, or a sat answer without its model or an
+    /// infeasible one without its core. `what` says which, in words of our
+    /// own (the text itself is kept in the run folder, never quoted, so that
+    /// no part of it can be taken for a verdict).
+    Unreadable { what: String },
+}
+
+impl std::fmt::Display for NoVerdict {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            NoVerdict::Unknown => write!(f, "the solver said unknown: its work limit ran out first"),
+            NoVerdict::Unreadable { what } => write!(f, "the solver's answer cannot be read: {what}"),
+        }
+    }
+}
+
+/// Why a cell is not placed at a pitch: an error of its own kind (take it
+/// with `anyhow::Error::downcast_ref`), so that a caller tells a pitch that
+/// is too tight from one the solver gave no verdict on by its variant.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Unplaced {
+    /// The pitch is too tight (never widened): the constraints of `core`
+    /// cannot hold together; `reason`, where given, says why in words.
+    Unsat { cell: String, pitch: i64, core: Vec<String>, reason: Option<String> },
+    /// The solver gave no verdict on the whole model: the pitch is neither
+    /// placed nor proven too tight. `kept` is where its answer is kept.
+    Undecided { cell: String, pitch: i64, why: NoVerdict, kept: std::path::PathBuf },
+}
+
+impl std::fmt::Display for Unplaced {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            Unplaced::Unsat { cell, pitch, core, reason } => {
+                write!(f, "unsat: pitch {pitch} tracks is too tight for {cell} (not widened)")?;
+                if let Some(r) = reason {
+                    write!(f, ": {r}")?;
+                }
+                write!(f, "; binding constraints: {}", core.join(", "))
+            }
+            // Worded so that no part of it reads as the verdict above: it
+            // neither names that verdict nor quotes the solver's text.
+            Unplaced::Undecided { cell, pitch, why, kept } => write!(
+                f,
+                "undecided: {cell} at a pitch of {pitch} tracks is neither placed nor proven too tight, since {why} (answer kept in {})",
+                kept.display()
+            ),
+        }
+    }
+}
+
+impl std::error::Error for Unplaced {}
+
+/// The placement of `cell` at `pitch` from the answer to its whole problem:
+/// the solution when sat, else `Unplaced` (`kept`: where the answer is kept).
+pub fn placed(cell: &str, pitch: i64, answer: Answer, kept: &Path) -> std::result::Result<Solution, Unplaced> {
+    match answer {
+        Answer::Sat(s) => Ok(s),
+        Answer::Unsat(core) => Err(Unplaced::Unsat { cell: cell.into(), pitch, core, reason: None }),
+        Answer::Undecided(why) => Err(Unplaced::Undecided { cell: cell.into(), pitch, why, kept: kept.to_path_buf() }),
+    }
 }
 
 /// How a placement was found: on a fixed order (candidate k of
@@ -43,7 +115,8 @@ pub enum Found {
 
 /// Places a problem: the candidate orders first, each routed by the model
 /// with its order fixed; then the whole model, which alone may say unsat.
-/// Files go to `run_dir` (<cell>.order<k>.smt2, <cell>.smt2).
+/// Files go to `run_dir` (<cell>.order<k>.smt2, <cell>.smt2). An answer that
+/// cannot be read ends the search undecided.
 pub fn place(p: &Problem, backend: Backend, run_dir: &Path) -> Result<(Answer, Option<Found>)> {
     // Every order carries the model's constraints: where a pin window misses
     // the band none can route, and the whole model says so at once.
@@ -52,14 +125,23 @@ pub fn place(p: &Problem, backend: Backend, run_dir: &Path) -> Result<(Answer, O
             let mut q = p.clone();
             q.fixed = Some(f);
             q.cell = format!("{}.order{k}", p.cell);
-            if let Answer::Sat(s) = solve_limited(&q, backend, run_dir, Some(order_limit(backend)))? {
-                return Ok((Answer::Sat(s), Some(Found::Order(k))));
+            match solve_limited(&q, backend, run_dir, Some(order_limit(backend)))? {
+                Answer::Sat(s) => return Ok((Answer::Sat(s), Some(Found::Order(k)))),
+                a if next_order(&a) => {}
+                a => return Ok((a, None)),
             }
         }
     }
     let a = solve(p, backend, run_dir)?;
     let found = matches!(a, Answer::Sat(_)).then_some(Found::Model);
     Ok((a, found))
+}
+
+/// Whether a fixed order's try moves on to the next candidate: its order
+/// cannot route (unsat under that order) or it ran out of its work limit.
+/// A sat answer ends the search, and so does one that cannot be read.
+pub fn next_order(a: &Answer) -> bool {
+    matches!(a, Answer::Unsat(_) | Answer::Undecided(NoVerdict::Unknown))
 }
 
 /// Writes the problem into `run_dir`, solves it and reads the answer.
@@ -109,12 +191,23 @@ pub fn solve_limited(p: &Problem, backend: Backend, run_dir: &Path, limit: Optio
         }
     };
     std::fs::write(run_dir.join("answer.json"), &stdout).ok();
-    let v: Value = serde_json::from_str(stdout.trim())
-        .with_context(|| format!("solver answer for {} is not JSON: {stdout}", file.display()))?;
+    Ok(read_stdout(p, &stdout))
+}
+
+/// Reads the script's standard output `stdout` (one JSON object) as the
+/// answer to `p`: sat, unsat, or undecided (the script said unknown, or the
+/// text is no answer the script prints).
+pub fn read_stdout(p: &Problem, stdout: &str) -> Answer {
+    let unreadable = |what: String| Answer::Undecided(NoVerdict::Unreadable { what });
+    let v: Value = match serde_json::from_str(stdout.trim()) {
+        Ok(v) => v,
+        Err(_) if stdout.trim().is_empty() => return unreadable("it is empty".into()),
+        Err(_) => return unreadable("it is not one JSON object".into()),
+    };
     if v.get("status").and_then(|s| s.as_str()) == Some("unknown") {
-        return Ok(Answer::Unknown);
+        return Answer::Undecided(NoVerdict::Unknown);
     }
-    read_answer(p, &v)
+    read_answer(p, &v).unwrap_or_else(|e| unreadable(format!("{e:#}")))
 }
 
 /// The solver's answers kept by the exact question they answer, in
@@ -173,7 +266,7 @@ fn get_int(m: &BTreeMap<String, Value>, k: &str) -> Result<i64> {
         Some(Value::Bool(_)) => bail!("{k} is a Bool, expected Int"),
         // A variable the solver did not need may be left out of the model.
         None => Ok(0),
-        Some(o) => bail!("{k} has an unexpected value {o}"),
+        Some(_) => bail!("{k} is not an Int"),
     }
 }
 
@@ -181,28 +274,31 @@ fn get_bool(m: &BTreeMap<String, Value>, k: &str) -> Result<bool> {
     match m.get(k) {
         Some(Value::Bool(b)) => Ok(*b),
         None => Ok(false),
-        Some(o) => bail!("{k} has an unexpected value {o}"),
+        Some(_) => bail!("{k} is not a Bool"),
     }
 }
 
-/// Reads the solver's JSON answer.
+/// Reads the solver's JSON answer with the status sat or unsat; any other
+/// status, and either of them without its model or core, is an error whose
+/// text quotes none of the answer (`read_stdout` makes it undecided).
 pub fn read_answer(p: &Problem, v: &Value) -> Result<Answer> {
     match v.get("status").and_then(|s| s.as_str()) {
         Some("unsat") => {
-            let core = v
+            let core: Vec<String> = v
                 .get("core")
                 .and_then(|c| c.as_array())
-                .context("unsat answer without a core")?
+                .context("an infeasible answer without its list of constraints")?
                 .iter()
-                .filter_map(|x| x.as_str().map(|s| s.to_string()))
-                .collect();
+                .map(|x| x.as_str().map(|s| s.to_string()))
+                .collect::<Option<_>>()
+                .context("a constraint of the infeasible answer's list is not a name")?;
             Ok(Answer::Unsat(core))
         }
         Some("sat") => {
             let m: BTreeMap<String, Value> = v
                 .get("model")
                 .and_then(|m| m.as_object())
-                .context("sat answer without a model")?
+                .context("a sat answer without its model")?
                 .iter()
                 .map(|(k, v)| (k.clone(), v.clone()))
                 .collect();
@@ -240,6 +336,91 @@ pub fn read_answer(p: &Problem, v: &Value) -> Result<Answer> {
             };
             Ok(Answer::Sat(Solution { places, width, segs, attach }))
         }
-        other => bail!("solver answer has no valid status: {other:?}"),
+        Some(_) => bail!("its status is none of those the script prints"),
+        None => bail!("it has no status"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The buffer's problem at the library pitch, posed as cells::build poses
+    /// it; the answers below are read against it and no solver runs.
+    fn buffer() -> Problem {
+        let spec = crate::cells::cell_spec("rs_ecrl_buf_1").unwrap();
+        let sub = crate::spice::read_cell(&crate::paths::schematic(&spec.name), &spec.name).unwrap();
+        crate::cells::pose(&spec, &sub, crate::cells::template::PITCH_TRACKS).unwrap()
+    }
+
+    /// What `text`, as the script's standard output, makes of the buffer at
+    /// the library pitch.
+    fn outcome(p: &Problem, text: &str) -> (Answer, std::result::Result<Solution, Unplaced>) {
+        let a = read_stdout(p, text);
+        (a.clone(), placed("rs_ecrl_buf_1", p.template.pitch, a, Path::new("no-file: the answer is planted by a unit test")))
+    }
+
+    /// Answers planted as the script's text that hold no verdict: the
+    /// script's own `unknown`, and text it never prints (bare `unknown` as a
+    /// solver's command line says it, nothing at all, statuses spelled
+    /// otherwise, a verdict without its core or model, two objects). Each is
+    /// undecided, never unsat, and its message cannot be taken for unsat by
+    /// a search of its text.
+    #[test]
+    fn an_answer_that_is_neither_sat_nor_unsat_is_undecided_never_unsat() {
+        let p = buffer();
+        let planted: [(&str, Option<NoVerdict>); 11] = [
+            (r#"{"status": "unknown", "backend": "z3"}"#, Some(NoVerdict::Unknown)),
+            ("unknown", None),
+            ("", None),
+            ("unsat", None),
+            (r#"{"status": "unsatisfiable", "backend": "z3", "core": ["pitch_band"]}"#, None),
+            (r#"{"status": "UNSAT", "backend": "z3", "core": ["pitch_band"]}"#, None),
+            (r#"{"status": "unsat", "backend": "z3"}"#, None),
+            (r#"{"status": "unsat", "backend": "z3", "core": ["pitch_band", 3]}"#, None),
+            (r#"{"backend": "z3", "core": ["pitch_band"]}"#, None),
+            (r#"{"status": "sat", "backend": "z3"}"#, None),
+            (r#"{"status": "unsat", "core": ["pitch_band"]} {"status": "unsat", "core": ["pitch_band"]}"#, None),
+        ];
+        for (text, want) in planted {
+            let (a, r) = outcome(&p, text);
+            match (&a, &want) {
+                (Answer::Undecided(NoVerdict::Unknown), Some(NoVerdict::Unknown)) => {}
+                (Answer::Undecided(NoVerdict::Unreadable { .. }), None) => {}
+                _ => panic!("{text:?}: {a:?}, expected undecided ({want:?})"),
+            }
+            match r {
+                Err(e @ Unplaced::Undecided { .. }) => {
+                    let msg = e.to_string();
+                    assert!(msg.starts_with("undecided: rs_ecrl_buf_1 at a pitch of 22 tracks"), "{text:?}: {msg}");
+                    assert!(!msg.to_lowercase().contains("unsat"), "{text:?}: the message reads as unsat: {msg}");
+                    assert!(!anyhow::Error::from(e).to_string().to_lowercase().contains("unsat"));
+                }
+                other => panic!("{text:?}: {other:?}, expected Unplaced::Undecided"),
+            }
+        }
+    }
+
+    /// The script's unsat answer reads as unsat, with its core named.
+    #[test]
+    fn an_unsat_answer_is_unsat_with_its_core() {
+        let p = buffer();
+        let (a, r) = outcome(&p, "{\"status\": \"unsat\", \"backend\": \"z3\", \"core\": [\"pitch_band\", \"width_max\"]}\n");
+        assert!(matches!(&a, Answer::Unsat(c) if c == &["pitch_band", "width_max"]), "{a:?}");
+        let e = r.unwrap_err();
+        assert!(matches!(&e, Unplaced::Unsat { core, reason: None, .. } if core == &["pitch_band", "width_max"]), "{e:?}");
+        assert_eq!(e.to_string(), "unsat: pitch 22 tracks is too tight for rs_ecrl_buf_1 (not widened); binding constraints: pitch_band, width_max");
+        // the type survives anyhow and a context on top of it
+        let any = anyhow::Error::from(e.clone()).context("drawing rs_ecrl_buf_1");
+        assert_eq!(any.downcast_ref::<Unplaced>(), Some(&e));
+    }
+
+    /// A fixed order's try moves on when its order cannot route or its work
+    /// limit ran out; an answer that cannot be read ends the search.
+    #[test]
+    fn a_fixed_order_moves_on_only_past_unsat_and_its_work_limit() {
+        assert!(next_order(&Answer::Unsat(vec![])));
+        assert!(next_order(&Answer::Undecided(NoVerdict::Unknown)));
+        assert!(!next_order(&Answer::Undecided(NoVerdict::Unreadable { what: "it is empty".into() })));
     }
 }
