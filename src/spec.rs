@@ -339,8 +339,10 @@ impl Spec {
     /// What the parser cannot see: each [[cell]]'s kind is known, a logic cell
     /// has inputs and outputs whose functions read only its inputs, and its
     /// `ports`, where given, are the order derived from its pins; names are
-    /// unique.
+    /// unique; [kit].klayout_drc_flags turn every rule section of the deck on,
+    /// each a flag whose run the KLayout wrapper can prove.
     pub fn validate(&self) -> Result<()> {
+        crate::flow::klayout::DeckFlags::new(&self.kit.klayout_drc_flags).context("[kit].klayout_drc_flags")?;
         let mut seen = std::collections::BTreeSet::new();
         for c in &self.cells {
             if !seen.insert(c.name.as_str()) {
@@ -540,6 +542,16 @@ mod tests {
         bad(&|s| s.macros.push(MacroEntry { name: s.cells[2].name.clone(), style: "ecrl".into(), function: "x".into() }), "the name of another");
         bad(&|s| s.faults.push(s.faults[0].clone()), "[[fault]] spacing_cut is listed twice");
         bad(&|s| s.energy.comparison_point.temp_c = 28, "not a CI point");
+        // the KLayout flags: each section on, each flag known and given once
+        assert_eq!(good.kit.klayout_drc_flags, ["feol=true", "beol=true", "offgrid=true"]);
+        for k in 0..3 {
+            let dropped = good.kit.klayout_drc_flags[k].clone();
+            bad(&move |s| { s.kit.klayout_drc_flags.remove(k); }, &format!("[kit].klayout_drc_flags: {dropped} missing"));
+        }
+        bad(&|s| s.kit.klayout_drc_flags.clear(), "feol=true, beol=true, offgrid=true missing");
+        bad(&|s| s.kit.klayout_drc_flags.push("seal=true".into()), "'seal=true' is not a flag");
+        bad(&|s| s.kit.klayout_drc_flags[2] = "offgrid=1".into(), "'offgrid=1' is not a flag");
+        bad(&|s| s.kit.klayout_drc_flags.push("beol=true".into()), "'beol=true' is given twice");
     }
 
     #[test]

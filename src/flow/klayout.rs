@@ -1,10 +1,14 @@
 //! Wrapper of KLayout (see flow/mod.rs): the kit's DRC deck on one GDS cell,
 //! and the XOR of our cells against the kit's standard cells.
 //!
-//! The deck runs no rule section unless feol and beol are set, and then still
-//! reports zero items; so the log must show each section and the report must
-//! list rule categories, or the run counts as failed. Paths go in absolute: a
-//! relative report lands beside the input GDS.
+//! The deck runs with the flags of spec [kit].klayout_drc_flags (read in one
+//! place, `DeckFlags::from_spec`). It runs no rule section unless feol and
+//! beol are set, and then still reports zero items; so a run counts only when
+//! it proves that it ran (`check_run`): the log shows the line of each
+//! section the flags turn on, the report is whole, declares at least
+//! `RULES_MIN` rules and a rule of each of those sections, and is about the
+//! cell asked for. Paths go in absolute: a relative report lands beside the
+//! input GDS.
 
 use super::magic::{absolute, check_gds_top, run_logged, DrcReport};
 use crate::kit::Kit;
@@ -14,32 +18,132 @@ use std::path::{Path, PathBuf};
 
 const XOR_SCRIPT: &str = include_str!("../../flow/klayout/xor_kit.py");
 
-/// The flags of spec [kit].klayout_drc_flags: every rule section on.
-pub const DRC_FLAGS: [&str; 3] = ["feol=true", "beol=true", "offgrid=true"];
-/// What the deck prints when it runs each section (the proof it ran).
-const SECTIONS: [&str; 3] = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"];
+/// A rule section of the deck: the flag that turns it on, the line the deck
+/// logs as it starts the section, and a rule that only this section declares
+/// (the kit's deck, read: the FEOL, BEOL and OFFGRID-ANGLES blocks).
+#[derive(Debug, PartialEq, Eq)]
+struct Section {
+    flag: &'static str,
+    log: &'static str,
+    rule: &'static str,
+}
+
+/// Every section the wrapper knows how to prove ran; the spec must turn each
+/// one on.
+const SECTIONS: [Section; 3] = [
+    Section { flag: "feol=true", log: "FEOL section", rule: "poly.1a" },
+    Section { flag: "beol=true", log: "BEOL section", rule: "m1.1" },
+    Section { flag: "offgrid=true", log: "OFFGRID-ANGLES section", rule: "poly_OFFGRID" },
+];
+
+/// Fewest rule categories a report of a run with its rule sections on
+/// declares (the deck declares 236 with all three on, 153 to 161 with one of
+/// them off, none with all off).
+pub const RULES_MIN: usize = 50;
+
+/// The deck's flags as spec [kit].klayout_drc_flags gives them, in its
+/// order, each one a section whose run `check_run` can prove.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct DeckFlags(Vec<usize>);
+
+impl DeckFlags {
+    /// Checks a list of flags: each is one the wrapper knows (`-rd name=value`
+    /// as the deck reads it), none comes twice, and every rule section is on.
+    pub fn new(flags: &[String]) -> Result<DeckFlags> {
+        let mut v = Vec::new();
+        for f in flags {
+            let Some(k) = SECTIONS.iter().position(|s| s.flag == f) else {
+                bail!(
+                    "'{f}' is not a flag whose section the KLayout wrapper can prove ran (it knows {})",
+                    SECTIONS.map(|s| s.flag).join(", ")
+                );
+            };
+            if v.contains(&k) {
+                bail!("'{f}' is given twice");
+            }
+            v.push(k);
+        }
+        let off: Vec<&str> = (0..SECTIONS.len()).filter(|k| !v.contains(k)).map(|k| SECTIONS[k].flag).collect();
+        if !off.is_empty() {
+            bail!("{} missing: every rule section of the deck must be on", off.join(", "));
+        }
+        Ok(DeckFlags(v))
+    }
+    /// The spec's flags: the one place that reads them.
+    pub fn from_spec() -> Result<DeckFlags> {
+        let spec = crate::spec::Spec::load()?;
+        DeckFlags::new(&spec.kit.klayout_drc_flags).context("spec [kit].klayout_drc_flags")
+    }
+    /// The flags as the deck takes them (each after `-rd`).
+    pub fn flags(&self) -> Vec<&'static str> {
+        self.0.iter().map(|&k| SECTIONS[k].flag).collect()
+    }
+    fn sections(&self) -> impl Iterator<Item = &'static Section> + '_ {
+        self.0.iter().map(|&k| &SECTIONS[k])
+    }
+}
+
+/// The arguments of a batch run of the kit's deck on cell `top` of `gds`,
+/// writing `report` (both absolute), with `flags`.
+pub fn deck_args(kit: &Kit, gds: &Path, top: &str, report: &Path, flags: &DeckFlags) -> Vec<String> {
+    let mut args = vec!["-b".to_string(), "-r".to_string(), kit.klayout_drc().display().to_string()];
+    let vars = [format!("input={}", gds.display()), format!("top_cell={top}"), format!("report={}", report.display())];
+    for kv in vars.into_iter().chain(flags.flags().into_iter().map(String::from)) {
+        args.push("-rd".into());
+        args.push(kv);
+    }
+    args
+}
+
+/// The proof that a run of the deck ran every section of `flags` on `top`,
+/// from its log and its report database; returns the items per rule. Fails
+/// when a section's line is not in the log, the report is not whole (empty,
+/// cut short, without its categories or items), declares fewer than
+/// `RULES_MIN` rules or not a rule of each section, or is about another cell.
+pub fn check_run(log: &str, report: &str, top: &str, flags: &DeckFlags) -> Result<BTreeMap<String, usize>> {
+    for s in flags.sections() {
+        if !log.lines().any(|l| l.trim() == s.log) {
+            bail!("KLayout DRC did not run its '{}' ({}): the log has no such line", s.log, s.flag);
+        }
+    }
+    let (declared, items) = parse_lyrdb(report)?;
+    if declared.len() < RULES_MIN {
+        bail!("only {} rule categories (fewer than {RULES_MIN}): the deck did not run its rules", declared.len());
+    }
+    for s in flags.sections() {
+        if !declared.iter().any(|r| r == s.rule) {
+            bail!("the report declares no rule {} of the '{}' ({}): that section did not run", s.rule, s.log, s.flag);
+        }
+    }
+    match between(report, "<top-cell>", "</top-cell>").map(str::trim) {
+        Some(t) if t == top => Ok(items),
+        Some(t) => bail!("the report is about cell '{t}', not {top}"),
+        None => bail!("the report names no top cell (asked for {top})"),
+    }
+}
 
 /// The rule categories and item counts of a KLayout report database (.lyrdb).
 /// Returns (categories declared, items per category).
+/// A report that is not whole (no opening or closing tag of the database,
+/// no categories or items section, a category without a name) is an error.
 pub fn parse_lyrdb(text: &str) -> Result<(Vec<String>, BTreeMap<String, usize>)> {
     if !text.contains("<report-database>") {
         bail!("not a KLayout report database");
     }
+    if !text.trim_end().ends_with("</report-database>") {
+        bail!("the report database is cut short (it does not end with </report-database>)");
+    }
     let mut declared = Vec::new();
-    let cats = section(text, "categories").unwrap_or("");
+    let cats = section(text, "categories").context("the report database has no categories section")?;
     for chunk in cats.split("<category>").skip(1) {
-        if let Some(name) = between(chunk, "<name>", "</name>") {
-            declared.push(unquote(name));
-        }
+        let name = between(chunk, "<name>", "</name>").context("a rule category of the report has no name")?;
+        declared.push(unquote(name));
     }
     let mut items = BTreeMap::new();
-    if let Some(body) = section(text, "items") {
-        for chunk in body.split("<item>").skip(1) {
-            let cat = between(chunk, "<category>", "</category>")
-                .map(unquote)
-                .context("a report item has no category")?;
-            *items.entry(cat).or_insert(0) += 1;
-        }
+    let body = section(text, "items").context("the report database has no items section")?;
+    for chunk in body.split("<item>").skip(1) {
+        let cat = between(chunk, "<category>", "</category>").map(unquote).context("a report item has no category")?;
+        *items.entry(cat).or_insert(0) += 1;
     }
     Ok((declared, items))
 }
@@ -65,37 +169,27 @@ fn unquote(s: &str) -> String {
     s.replace("&apos;", "'").replace("&quot;", "\"").replace("&lt;", "<").replace("&gt;", ">").replace("&amp;", "&")
 }
 
-/// The kit's KLayout DRC deck on cell `top` of `gds`, all sections on.
+/// The kit's KLayout DRC deck on cell `top` of `gds`, with the spec's flags
+/// (every rule section on), in `run`: the arguments go to klayout_drc.args
+/// (one a line, the program first), its output to klayout_drc.log, the
+/// report to klayout_drc.lyrdb. A run that does not prove it ran
+/// (`check_run`) is an error.
 pub fn drc(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<DrcReport> {
+    let flags = DeckFlags::from_spec()?;
     let gds = absolute(gds)?;
     check_gds_top(&gds, top)?;
     let report = run.join("klayout_drc.lyrdb");
     let _ = std::fs::remove_file(&report);
-    let mut args = vec!["-b".to_string(), "-r".to_string(), kit.klayout_drc().display().to_string()];
-    for kv in [format!("input={}", gds.display()), format!("top_cell={top}"), format!("report={}", report.display())] {
-        args.push("-rd".into());
-        args.push(kv);
-    }
-    for f in DRC_FLAGS {
-        args.push("-rd".into());
-        args.push(f.into());
-    }
+    let args = deck_args(kit, &gds, top, &report, &flags);
+    let args_path = run.join("klayout_drc.args");
+    let record: String = std::iter::once("klayout").chain(args.iter().map(String::as_str)).map(|a| format!("{a}\n")).collect();
+    std::fs::write(&args_path, record).with_context(|| format!("{}: cannot write", args_path.display()))?;
     let log_path = run.join("klayout_drc.log");
     let log = run_logged("klayout", &args, run, kit, &log_path)?;
-    for s in SECTIONS {
-        if !log.contains(s) {
-            bail!("KLayout DRC did not run its '{s}' (log {})", log_path.display());
-        }
-    }
     let text = std::fs::read_to_string(&report)
         .with_context(|| format!("{}: KLayout wrote no report (log {})", report.display(), log_path.display()))?;
-    let (declared, items) = parse_lyrdb(&text).with_context(|| format!("{}", report.display()))?;
-    if declared.len() < 50 {
-        bail!("{}: only {} rule categories: the deck did not run its rules", report.display(), declared.len());
-    }
-    if between(&text, "<top-cell>", "</top-cell>").map(str::trim) != Some(top) {
-        bail!("{}: the report is not about cell {top}", report.display());
-    }
+    let items = check_run(&log, &text, top, &flags)
+        .with_context(|| format!("KLayout DRC of {top} (report {}, log {})", report.display(), log_path.display()))?;
     Ok(DrcReport { tool: "klayout".into(), gds, top: top.into(), rules: items, evidence: report })
 }
 
@@ -282,5 +376,115 @@ mod tests {
         let (_, items) = parse_lyrdb(&empty).unwrap();
         assert_eq!(items.values().sum::<usize>(), 0);
         assert!(parse_lyrdb("<html/>").is_err());
+    }
+
+    /// A report database as the deck writes it, about `top`, declaring the
+    /// rules `rules`, with one item of each rule in `items`.
+    fn lyrdb(top: &str, rules: &[String], items: &[&str]) -> String {
+        let mut t = format!("<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <top-cell>{top}</top-cell>\n <categories>\n");
+        for r in rules {
+            t.push_str(&format!("  <category>\n   <name>{r}</name>\n   <categories>\n   </categories>\n  </category>\n"));
+        }
+        t.push_str(" </categories>\n <items>\n");
+        for i in items {
+            t.push_str(&format!("  <item>\n   <category>'{i}'</category>\n  </item>\n"));
+        }
+        t.push_str(" </items>\n</report-database>\n");
+        t
+    }
+
+    /// `n` rules in all: each section's own rule and fillers.
+    fn rules(n: usize) -> Vec<String> {
+        let mut v: Vec<String> = SECTIONS.iter().map(|s| s.rule.to_string()).collect();
+        v.extend((v.len()..n).map(|k| format!("x.{k}")));
+        v
+    }
+
+    /// A log of a run of every section (the deck's lines, and a warning that
+    /// names the deck's constants around them, as the real log has).
+    const LOG: &str = "warning: already initialized constant DRC::DRCEngine::FEOL\nDRC section\nFEOL section\nSTART: 64/18 (dnwell)\nBEOL section\nFEOL section\nOFFGRID-ANGLES section\n\n[rotary] klayout exit status: exit status: 0\n";
+
+    fn spec_flags() -> DeckFlags {
+        DeckFlags::new(&["feol=true".to_string(), "beol=true".to_string(), "offgrid=true".to_string()]).unwrap()
+    }
+
+    fn refused(log: &str, report: &str, top: &str, want: &str) {
+        let e = format!("{:#}", check_run(log, report, top, &spec_flags()).expect_err(want));
+        assert!(e.contains(want), "want '{want}': {e}");
+    }
+
+    /// The proof that the deck ran: a run of every section passes; the rule
+    /// count just at RULES_MIN passes and one below fails.
+    #[test]
+    fn a_run_proves_each_section_and_the_rule_count() {
+        let items = check_run(LOG, &lyrdb("t", &rules(236), &["m1.1", "m1.1"]), "t", &spec_flags()).unwrap();
+        assert_eq!(items.get("m1.1"), Some(&2));
+        assert!(check_run(LOG, &lyrdb("t", &rules(RULES_MIN), &[]), "t", &spec_flags()).unwrap().is_empty());
+        refused(LOG, &lyrdb("t", &rules(RULES_MIN - 1), &[]), "t", &format!("only {} rule categories", RULES_MIN - 1));
+    }
+
+    /// One section missing, the others there: its log line or its rule
+    /// gone fails, naming that section; a line that only holds the words is
+    /// not the line.
+    #[test]
+    fn each_section_missing_from_the_log_or_the_report_is_caught() {
+        let report = lyrdb("t", &rules(236), &[]);
+        for s in &SECTIONS {
+            let log: String = LOG.lines().filter(|l| *l != s.log).map(|l| format!("{l}\n")).collect();
+            refused(&log, &report, "t", &format!("did not run its '{}' ({})", s.log, s.flag));
+            let quoted = format!("{log}warning: not in '{}'\n", s.log);
+            refused(&quoted, &report, "t", &format!("did not run its '{}'", s.log));
+            let others: Vec<String> = rules(237).into_iter().filter(|r| r != s.rule).collect();
+            refused(LOG, &lyrdb("t", &others, &[]), "t", &format!("declares no rule {} of the '{}'", s.rule, s.log));
+        }
+    }
+
+    /// A report of another cell, or of none, fails.
+    #[test]
+    fn a_report_of_another_top_cell_is_caught() {
+        let report = lyrdb("rs_tap_1", &rules(236), &[]);
+        check_run(LOG, &report, "rs_tap_1", &spec_flags()).unwrap();
+        refused(LOG, &report, "rs_tap_2", "about cell 'rs_tap_1', not rs_tap_2");
+        refused(LOG, &report, "rs_tap", "about cell 'rs_tap_1', not rs_tap");
+        refused(LOG, &report.replace(" <top-cell>rs_tap_1</top-cell>\n", ""), "rs_tap_1", "names no top cell");
+    }
+
+    /// An empty log or report, and a report cut short or without one of its
+    /// sections, fail.
+    #[test]
+    fn an_empty_or_garbled_report_is_caught() {
+        let report = lyrdb("t", &rules(236), &["m1.1"]);
+        refused("", &report, "t", "did not run its 'FEOL section'");
+        refused(LOG, "", "t", "not a KLayout report database");
+        refused(LOG, &report[..report.len() / 2], "t", "cut short");
+        refused(LOG, &report[..report.find(" <items>").unwrap()], "t", "cut short");
+        let no_items = report.replace(&report[report.find(" <items>").unwrap()..report.find("</report-database>").unwrap()], "");
+        refused(LOG, &no_items, "t", "no items section");
+        let no_cats = report.replace(&report[report.find(" <categories>").unwrap()..report.find(" <items>").unwrap()], "");
+        refused(LOG, &no_cats, "t", "no categories section");
+        refused(LOG, &report.replacen("<name>poly.1a</name>", "", 1), "t", "has no name");
+        refused(LOG, &report.replace("<category>'m1.1'</category>", ""), "t", "item has no category");
+    }
+
+    /// The flags: the spec's pass, in its order; one dropped, one unknown,
+    /// one twice fail. The arguments carry exactly the spec's flags, each
+    /// after -rd, after the input, top cell and report.
+    #[test]
+    fn the_deck_gets_exactly_the_spec_flags() {
+        let spec = crate::spec::Spec::load().unwrap();
+        let flags = DeckFlags::from_spec().unwrap();
+        assert_eq!(flags.flags(), spec.kit.klayout_drc_flags);
+        let kit = crate::kit::Kit { name: "sky130A".into(), root: "/k/sky130A".into() };
+        let args = deck_args(&kit, Path::new("/g/a.gds"), "a", Path::new("/r/a.lyrdb"), &flags);
+        let mut want: Vec<String> = ["-b", "-r", "/k/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"].map(String::from).to_vec();
+        for kv in ["input=/g/a.gds", "top_cell=a", "report=/r/a.lyrdb"].into_iter().map(String::from).chain(spec.kit.klayout_drc_flags.iter().cloned()) {
+            want.extend(["-rd".to_string(), kv]);
+        }
+        assert_eq!(args, want);
+        let f = |v: &[&str]| DeckFlags::new(&v.iter().map(|s| s.to_string()).collect::<Vec<_>>()).map(|d| d.flags());
+        assert_eq!(f(&["offgrid=true", "feol=true", "beol=true"]).unwrap(), ["offgrid=true", "feol=true", "beol=true"]);
+        assert!(format!("{:#}", f(&["feol=true", "beol=true"]).unwrap_err()).contains("offgrid=true missing"));
+        assert!(format!("{:#}", f(&["feol=true", "beol=true", "offgrid=true", "seal=true"]).unwrap_err()).contains("'seal=true' is not a flag"));
+        assert!(format!("{:#}", f(&["feol=true", "beol=true", "offgrid=true", "feol=true"]).unwrap_err()).contains("given twice"));
     }
 }

@@ -82,8 +82,9 @@ impl std::fmt::Display for Unplaced {
                 }
                 write!(f, "; binding constraints: {}", core.join(", "))
             }
-            // Worded so that no part of it reads as the verdict above: it
-            // neither names that verdict nor quotes the solver's text.
+            // Worded so that it does not read as the verdict above: its own
+            // words never name that verdict, and it quotes none of the
+            // solver's text (only the cell, the pitch and where the answer is).
             Unplaced::Undecided { cell, pitch, why, kept } => write!(
                 f,
                 "undecided: {cell} at a pitch of {pitch} tracks is neither placed nor proven too tight, since {why} (answer kept in {})",

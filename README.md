@@ -138,7 +138,11 @@ Each cell runs in run folders that name it, and a cell that fails leaves every
 other cell's results in place.
 
 If the pitch given to `make cell` is too tight, the command exits non-zero and
-prints a line containing `unsat` that names the binding constraints. `make drc`
+prints a line containing `unsat` that names the binding constraints. When the
+solver gives no verdict (it says unknown, or prints nothing that reads as an
+answer), the command exits non-zero with an error that says `undecided:`: the
+pitch is neither placed nor proven too tight, and the error's own words never
+name the too-tight verdict (nor does it quote the solver's text). `make drc`
 and `make lvs` read the GDS they are given; absolute paths outside the repository
 are fine. `TOP` picks one cell of a GDS that holds several. Both exit non-zero
 on a miss, and a file that is not GDS, or a schematic without the cell, is an
@@ -148,6 +152,12 @@ error that says so and names the file.
 TOP=rs_ecrl_buf_1`) fails by design on Magic's tap rules nwell.4, LU.2 and LU.3:
 a cell has no taps of its own, and these errors show that Magic's full DRC style
 ran. The cell between taps, `rs_ecrl_buf_1_taps`, is the one that must be clean.
+KLayout runs the kit's deck with the flags of spec `[kit].klayout_drc_flags`
+(every rule section on; the arguments are kept in the run folder as
+`klayout_drc.args`), and a run counts only when it proves that it ran: the log
+shows the line of each section those flags turn on, and the report is whole,
+is about the cell asked for, and declares at least 50 rules, among them a rule
+of each of those sections. Anything less is an error, never a clean result.
 
 ## Daily simulation
 

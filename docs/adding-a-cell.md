@@ -56,7 +56,9 @@ designs it again and compares.
     make lef                       # the committed LEF, regenerated
 
 A pitch the cell does not fit is an `unsat` that names the binding constraints;
-the library pitch is never widened for a cell (docs/slice.md).
+the library pitch is never widened for a cell (docs/slice.md). A solver run
+that gives no verdict is `undecided`, a failure of its own, never taken for
+`unsat`.
 
 ## 5. Commit
 

@@ -275,10 +275,15 @@ each try runs under a work limit of its own (z3: 50 M rlimit units, CP-SAT:
 the whole model is posed, order choice included, and **only its answer is
 reported**: `unsat` there means that no placement exists within the model, with
 the binding constraints named (a minimal core). A pitch that is too tight is
-reported, never widened. Each pin window must reach into the data band
-(`band_lo_window_*`, `pitch_window_*`): implied by the wires' constraints, but
-named on its own so that a band that misses a window is unsat at once, with that
-one name as its core, and no order is tried:
+reported, never widened. An answer that is neither (the script said unknown, or
+printed text it never prints) is **undecided**, an error of its own
+(`Unplaced::Undecided`, beside `Unplaced::Unsat`): callers tell the two apart by
+the error's type, never by its text, and its message's own words name neither
+verdict. A fixed order's try moves on past its own unsat or its work limit; an
+answer that cannot be read ends the search undecided. Each pin window must
+reach into the data band (`band_lo_window_*`, `pitch_window_*`): implied by the
+wires' constraints, but named on its own so that a band that misses a window is
+unsat at once, with that one name as its core, and no order is tried:
 
 ```
 $ make cell CELL=rs_ecrl_and2_1 PITCH=17
