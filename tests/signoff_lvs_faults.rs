@@ -327,13 +327,7 @@ fn planted_gds(cell: &str, fault: &str, run: &Path, edit: impl FnOnce(&mut Vec<g
     assert!(!s.elems.iter().any(|e| matches!(e, gds21::GdsElement::GdsStructRef(_))), "{cell} has sub-cells");
     s.name = top.clone();
     edit(&mut s.elems);
-    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
-        string: bug::LABEL.into(),
-        layer: bug::TEXT_LAYER.0,
-        texttype: bug::TEXT_LAYER.1,
-        xy: gds21::GdsPoint::new(0, 0),
-        ..Default::default()
-    }));
+    s.elems.push(bug::gds_label());
     let out = run.join(format!("{}.gds", bug::name(fault, cell)));
     lib.save(&out).unwrap();
     (out, top)

@@ -117,13 +117,7 @@ fn without_its_pin_shapes_a_label_is_no_port() {
     // a planted copy, marked as a test bug (tests/support/bug.rs)
     let planted = support::bug::name("met2_pin_shapes_removed", top);
     s.name = planted.clone();
-    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
-        string: support::bug::LABEL.into(),
-        layer: support::bug::TEXT_LAYER.0,
-        texttype: support::bug::TEXT_LAYER.1,
-        xy: gds21::GdsPoint::new(0, 0),
-        ..Default::default()
-    }));
+    s.elems.push(support::bug::gds_label());
     lib.name = format!("{}met2_pin_shapes_removed", support::bug::PREFIX);
     let gds = run.join(format!("{planted}.gds"));
     lib.save(&gds).unwrap();

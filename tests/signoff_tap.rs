@@ -29,13 +29,7 @@ fn tap_without(run: &Path, name: &str, drop: impl Fn(&gds21::GdsElement) -> bool
     s.elems.retain(|e| !drop(e));
     assert!(s.elems.len() < before, "{name}: nothing removed");
     s.name = top.clone();
-    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
-        string: bug::LABEL.into(),
-        layer: bug::TEXT_LAYER.0,
-        texttype: bug::TEXT_LAYER.1,
-        xy: gds21::GdsPoint::new(0, 0),
-        ..Default::default()
-    }));
+    s.elems.push(bug::gds_label());
     lib.name = format!("{}{name}", bug::PREFIX);
     let out = run.join(format!("{top}.gds"));
     lib.save(&out).unwrap();

@@ -58,6 +58,18 @@ pub fn name(fault: &str, name: &str) -> String {
     format!("{PREFIX}{fault}_{name}")
 }
 
+/// The text label of a planted GDS top cell: `LABEL` on the kit's text layer,
+/// at the cell's origin.
+pub fn gds_label() -> gds21::GdsElement {
+    gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
+        string: LABEL.into(),
+        layer: TEXT_LAYER.0,
+        texttype: TEXT_LAYER.1,
+        xy: gds21::GdsPoint::new(0, 0),
+        ..Default::default()
+    })
+}
+
 /// True when `text` opens with the header (after nothing but blank lines).
 pub fn is_marked(text: &str) -> bool {
     let first = text.lines().map(str::trim).find(|l| !l.is_empty()).unwrap_or("");

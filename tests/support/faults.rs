@@ -494,13 +494,7 @@ pub fn gds_bytes(p: &Planted) -> Result<Vec<u8>> {
     let mut g = rotary_slice::views::gds::to_gds(&p.lib)?;
     let mut n = 0;
     for s in g.structs.iter_mut().filter(|s| s.name.starts_with(super::bug::PREFIX)) {
-        s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem {
-            string: super::bug::LABEL.into(),
-            layer: super::bug::TEXT_LAYER.0,
-            texttype: super::bug::TEXT_LAYER.1,
-            xy: gds21::GdsPoint::new(0, 0),
-            ..Default::default()
-        }));
+        s.elems.push(super::bug::gds_label());
         n += 1;
     }
     if n == 0 {
