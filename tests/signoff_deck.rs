@@ -116,13 +116,8 @@ fn a_missing_or_garbled_gds_fails() {
     assert!(e.contains("no_such.gds"), "{e}");
     // the planted copy: library, top cell and file named test_bug_, with the
     // label, then cut in half
-    let top = bug::name("garbled", TAP);
     let mut lib = gds21::GdsLibrary::open(tap_gds()).unwrap();
-    lib.name = bug::name("garbled", &lib.name);
-    let s = lib.structs.iter_mut().find(|s| s.name == TAP).unwrap();
-    s.name = top.clone();
-    let (layer, texttype) = bug::TEXT_LAYER;
-    s.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem { string: bug::LABEL.into(), layer, texttype, ..Default::default() }));
+    let top = bug::mark_gds(&mut lib, "garbled", TAP);
     let whole = dir.join(format!("{top}_whole.gds"));
     lib.save(&whole).unwrap();
     let bytes = std::fs::read(&whole).unwrap();

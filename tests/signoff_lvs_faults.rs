@@ -321,14 +321,11 @@ fn a_missing_or_portless_subckt_line_is_no_pass() {
 /// layer), with `edit` applied to the top cell's elements; (file, top cell).
 fn planted_gds(cell: &str, fault: &str, run: &Path, edit: impl FnOnce(&mut Vec<gds21::GdsElement>)) -> (PathBuf, String) {
     let mut lib = gds21::GdsLibrary::open(cell_gds(cell)).unwrap();
-    lib.name = bug::name(fault, &lib.name);
-    let top = bug::name(fault, cell);
     let s = lib.structs.iter_mut().find(|s| s.name == cell).unwrap();
     assert!(!s.elems.iter().any(|e| matches!(e, gds21::GdsElement::GdsStructRef(_))), "{cell} has sub-cells");
-    s.name = top.clone();
     edit(&mut s.elems);
-    s.elems.push(bug::gds_label());
-    let out = run.join(format!("{}.gds", bug::name(fault, cell)));
+    let top = bug::mark_gds(&mut lib, fault, cell);
+    let out = run.join(format!("{top}.gds"));
     lib.save(&out).unwrap();
     (out, top)
 }

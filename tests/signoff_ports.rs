@@ -115,10 +115,7 @@ fn without_its_pin_shapes_a_label_is_no_port() {
     s.elems.retain(|e| !matches!(e, gds21::GdsElement::GdsBoundary(b) if (b.layer, b.datatype) == (69, 16)));
     assert_eq!(before - s.elems.len(), 2, "the structure's PC and VPB pin shapes");
     // a planted copy, marked as a test bug (tests/support/bug.rs)
-    let planted = support::bug::name("met2_pin_shapes_removed", top);
-    s.name = planted.clone();
-    s.elems.push(support::bug::gds_label());
-    lib.name = format!("{}met2_pin_shapes_removed", support::bug::PREFIX);
+    let planted = support::bug::mark_gds(&mut lib, "met2_pin_shapes_removed", top);
     let gds = run.join(format!("{planted}.gds"));
     lib.save(&gds).unwrap();
     let mut bad = rotary_slice::views::gds::texts_off_pin_shapes(&std::fs::read(&gds).unwrap()).unwrap();

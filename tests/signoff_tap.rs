@@ -23,14 +23,11 @@ fn sch() -> PathBuf {
 /// file and its top cell.
 fn tap_without(run: &Path, name: &str, drop: impl Fn(&gds21::GdsElement) -> bool) -> (PathBuf, String) {
     let mut lib = gds21::GdsLibrary::open(cell_gds(TAP)).unwrap();
-    let top = bug::name(name, TAP);
     let s = lib.structs.iter_mut().find(|s| s.name == TAP).unwrap();
     let before = s.elems.len();
     s.elems.retain(|e| !drop(e));
     assert!(s.elems.len() < before, "{name}: nothing removed");
-    s.name = top.clone();
-    s.elems.push(bug::gds_label());
-    lib.name = format!("{}{name}", bug::PREFIX);
+    let top = bug::mark_gds(&mut lib, name, TAP);
     let out = run.join(format!("{top}.gds"));
     lib.save(&out).unwrap();
     (out, top)

@@ -70,6 +70,19 @@ pub fn gds_label() -> gds21::GdsElement {
     })
 }
 
+/// Marks a planted GDS copy read with gds21: its cell `cell` renamed
+/// `test_bug_<fault>_<cell>` (the top of the copy: nothing references it),
+/// the label added to it, the library named `test_bug_<fault>`. Returns the
+/// new top cell's name.
+pub fn mark_gds(lib: &mut gds21::GdsLibrary, fault: &str, cell: &str) -> String {
+    let top = name(fault, cell);
+    let s = lib.structs.iter_mut().find(|s| s.name == cell).unwrap_or_else(|| panic!("no cell {cell} to mark"));
+    s.name = top.clone();
+    s.elems.push(gds_label());
+    lib.name = format!("{PREFIX}{fault}");
+    top
+}
+
 /// True when `text` opens with the header (after nothing but blank lines).
 pub fn is_marked(text: &str) -> bool {
     let first = text.lines().map(str::trim).find(|l| !l.is_empty()).unwrap_or("");
