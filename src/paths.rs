@@ -48,6 +48,11 @@ pub fn lvs_spice(cell: &str) -> PathBuf {
 pub fn pex_spice(corner: &str, cell: &str) -> PathBuf {
     build().join("pex").join(corner).join(format!("{cell}.spice"))
 }
+/// A kit cell's extraction with parasitics at `corner`, in our style:
+/// build/pex/<corner>/kit/<kit cell>.spice (never committed).
+pub fn kit_pex_spice(corner: &str, kit_cell: &str) -> PathBuf {
+    build().join("pex").join(corner).join("kit").join(format!("{kit_cell}.spice"))
+}
 /// Liberty of the library at one corner and temperature, committed:
 /// liberty/rotary_slice_sky130__<corner>_<temp>.lib, temp as n40C, 027C, 125C.
 pub fn liberty(corner: &str, temp_c: i32) -> PathBuf {

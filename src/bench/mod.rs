@@ -253,6 +253,31 @@ pub fn ensure_pex(cell: &str, corner: &str) -> Result<PathBuf> {
     crate::flow::ngspice::heavy(|| crate::flow::magic::pex(&kit, cell, corner, None))
 }
 
+/// The kit cell `kit_cell` (a standard cell of the kit, e.g. the kit cell of
+/// spec [energy].kit_same_function or the kit inverter) extracted by Magic
+/// from the kit's own GDS with the RC style of `corner`, capacitance only
+/// (cthresh 0), as our cells are: build/pex/<corner>/kit/<kit_cell>.spice,
+/// its ports in the order of the kit's SPICE netlist. Extracted when missing
+/// (the kit does not change under a build).
+pub fn ensure_kit_pex(kit_cell: &str, corner: &str) -> Result<PathBuf> {
+    let _b = building();
+    let out = crate::paths::kit_pex_spice(corner, kit_cell);
+    if out.is_file() {
+        return Ok(out);
+    }
+    let spec = crate::spec::Spec::load()?;
+    let kit = crate::kit::Kit::from_env()?;
+    let cell = crate::kit::cell::KitCell::read(&kit, kit_cell)?;
+    let style = spec.rc_style(corner)?.to_string();
+    let run = crate::paths::run_dir("pex", &format!("kit-{kit_cell}-{corner}"))?;
+    if let Some(d) = out.parent() {
+        std::fs::create_dir_all(d).with_context(|| format!("{}: cannot make the folder", d.display()))?;
+    }
+    println!("sim: extracting the kit's {kit_cell} at {corner}");
+    crate::flow::ngspice::heavy(|| crate::flow::magic::extract_pex(&kit, &kit.sc_hd_gds(), kit_cell, &style, &cell.ports, &run, &out))?;
+    Ok(out)
+}
+
 /// Extracts `top` of any GDS (e.g. a test's planted copy) with the RC style of
 /// `corner` into `dir`/<top>.spice, with `cell`'s ports in the spec's order.
 pub fn extract_into(gds: &std::path::Path, top: &str, cell: &str, corner: &str, dir: &std::path::Path) -> Result<PathBuf> {

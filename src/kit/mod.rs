@@ -1,6 +1,8 @@
 //! The process kit. Only sky130A under $PDK_ROOT is known; every command that
 //! is asked for another kit stops with the error `nokit`.
 
+pub mod cell;
+
 use anyhow::{bail, Result};
 use std::path::{Path, PathBuf};
 
@@ -86,6 +88,15 @@ impl Kit {
     }
     pub fn sc_hd_tech_lef(&self) -> PathBuf {
         self.tech("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+    }
+    /// The kit's SPICE netlists of its standard cells: the .subckt port order.
+    pub fn sc_hd_spice(&self) -> PathBuf {
+        self.tech("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    }
+    /// The kit's Liberty file at its typical point (tt, 25 C, 1.8 V): the pin
+    /// directions and functions of its standard cells.
+    pub fn sc_hd_liberty_tt(&self) -> PathBuf {
+        self.tech("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
     }
 }
 
