@@ -8,11 +8,9 @@
 //! every cell drives one copy of itself: the middle stage's energy is the FO1
 //! figure. VPB is DC at the clock peak.
 //!
-//! With `fo4`, the run also holds the comparison load of spec [energy]: a
-//! copy of stage 1 driven by ideal sources with stage 1's data, driving a copy
-//! of stage 2 (the same data as stage 2) on a power-clock source of its own,
-//! each of whose output pairs drives four held copies on phase 3. Its energy
-//! is the FO4 figure.
+//! The comparison load (the FO4 figure of spec [energy]) is not here: it is
+//! the energy bench's (energy.rs, docs/energy.md), which builds its circuit
+//! from the same parts (`Circuit`).
 //!
 //! One ngspice run holds everything at a corner and temperature: the samples
 //! of every output pair of every stage at its crest and end of hold, the
@@ -26,12 +24,6 @@ use crate::flow::ngspice::{self, Deck, Edge, Models};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
-/// Copies in the comparison load, per output pair (spec [energy]
-/// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
-/// number from the spec's text).
-pub const FANOUT: usize = 4;
-/// The phase of the comparison load's DUT: the middle stage's.
-pub const FO4_PHASE: usize = MIDDLE;
 /// Around each rising edge from low of the middle stage's first output (the
 /// edges pc_to_x averages), from EDGE_BEFORE_S before PC's 50 % rising
 /// crossing to EDGE_AFTER_S after it, a time point at least every
@@ -67,8 +59,6 @@ pub struct ChainParams {
     pub track_frac: f64,
     /// Largest transient step (see MAX_STEP_S in bench/mod.rs).
     pub max_step_s: f64,
-    /// Whether the run holds the comparison load (the FO4 figure).
-    pub fo4: bool,
 }
 
 /// One sample of the two rails of an output pair.
@@ -102,11 +92,10 @@ pub struct EdgeTiming {
     pub from_low: bool,
 }
 
-/// A copy of the cell whose outputs the run checks: one of the four stages,
-/// or the comparison load's DUT.
+/// A copy of the cell whose outputs the run checks: one of the four stages.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Checked {
-    /// "s0".."s3", or "f2" for the comparison load's DUT.
+    /// "s0".."s3".
     pub tag: String,
     /// Its power-clock phase.
     pub phase: usize,
@@ -115,12 +104,8 @@ pub struct Checked {
 }
 
 /// The copies whose outputs a run checks.
-pub fn checked(fo4: bool) -> Vec<Checked> {
-    let mut v: Vec<Checked> = (0..STAGES).map(|k| Checked { tag: format!("s{k}"), phase: k, stage: k }).collect();
-    if fo4 {
-        v.push(Checked { tag: "f2".into(), phase: FO4_PHASE, stage: FO4_PHASE });
-    }
-    v
+pub fn checked() -> Vec<Checked> {
+    (0..STAGES).map(|k| Checked { tag: format!("s{k}"), phase: k, stage: k }).collect()
 }
 
 #[derive(Debug, Clone)]
@@ -138,8 +123,6 @@ pub struct ChainResult {
     pub track: Vec<Vec<Vec<f64>>>,
     /// Energy delivered by the middle stage's PC source over the window (J).
     pub e_pc_j: f64,
-    /// Energy delivered by the comparison load DUT's PC source over the window (J).
-    pub e_fo4_pc_j: Option<f64>,
     /// Energy delivered by the VPB source over the same window (J), all cells.
     pub e_vpb_j: f64,
     /// Cells on the VPB source.
@@ -206,10 +189,6 @@ impl ChainResult {
     /// its share of VPB.
     pub fn energy_fo1_j(&self) -> f64 {
         (self.e_pc_j + self.e_vpb_j / self.cells_on_vpb as f64) / self.window_cycles as f64
-    }
-    /// The same for the comparison load's DUT (FO4), where the run holds it.
-    pub fn energy_fo4_j(&self) -> Option<f64> {
-        self.e_fo4_pc_j.map(|e| (e + self.e_vpb_j / self.cells_on_vpb as f64) / self.window_cycles as f64)
     }
     /// The middle stage's edges; an error when some could not be measured.
     pub fn edges(&self) -> Result<&[EdgeTiming]> {
@@ -314,20 +293,27 @@ pub fn subckt_pins(text: &str, cell: &str) -> Option<Vec<String>> {
 }
 
 /// The circuit of a run, as instances and sources (kept apart from the
-/// measurements so that a test can read it).
-struct Circuit<'a> {
-    p: &'a ChainParams,
-    lines: Vec<String>,
-    /// Instances on the VPB source.
-    cells: usize,
+/// measurements so that a test can read it). The energy bench builds its
+/// circuit from the same parts: the phase of an ideal source is the node
+/// pc<k>, a held copy on phase k is on pcl<k> and a held 1 follows hq<k-1>.
+pub(super) struct Circuit<'a> {
+    pub(super) p: &'a ChainParams,
+    pub(super) lines: Vec<String>,
+    /// Instances on the shared VPB source (node vpb).
+    pub(super) cells: usize,
 }
 
 impl<'a> Circuit<'a> {
-    fn node(tag: &str, pin: &str) -> String {
+    pub(super) fn node(tag: &str, pin: &str) -> String {
         format!("{tag}_{}", pin.to_lowercase())
     }
-    /// An instance of the cell: `nodes` maps each signal pin to a node.
-    fn instance(&mut self, tag: &str, pc_node: &str, nodes: &dyn Fn(&str) -> String) {
+    /// An instance of the cell on the shared VPB source: `nodes` maps each
+    /// signal pin to a node.
+    pub(super) fn instance(&mut self, tag: &str, pc_node: &str, nodes: &dyn Fn(&str) -> String) {
+        self.instance_on(tag, pc_node, "vpb", nodes)
+    }
+    /// An instance of the cell with its VPB pin on `vpb_node`.
+    pub(super) fn instance_on(&mut self, tag: &str, pc_node: &str, vpb_node: &str, nodes: &dyn Fn(&str) -> String) {
         let p = self.p;
         let conns: Vec<String> = p
             .ports
@@ -336,7 +322,7 @@ impl<'a> Circuit<'a> {
                 if *port == p.pc_pin {
                     pc_node.to_string()
                 } else if *port == p.vpb_pin {
-                    "vpb".to_string()
+                    vpb_node.to_string()
                 } else if *port == p.gnd_pin {
                     "0".to_string()
                 } else {
@@ -345,13 +331,15 @@ impl<'a> Circuit<'a> {
             })
             .collect();
         self.lines.push(format!("X{tag} {} {}", conns.join(" "), p.cell));
-        self.cells += 1;
+        if vpb_node == "vpb" {
+            self.cells += 1;
+        }
     }
     /// The two rails of an ideal dual-rail source on phase `phase` holding
     /// `bits[n]` over that phase's pulse of cycle n, which starts at
     /// trough(phase, n) (shifted a period back for a stage-0 input, whose
     /// data rides on phase 3 of the cycle before). Returns the true-rail node.
-    fn source(&mut self, name: &str, phase: usize, shift_back: bool, bits: &[u8]) -> String {
+    pub(super) fn source(&mut self, name: &str, phase: usize, shift_back: bool, bits: &[u8]) -> String {
         let t = &self.p.timing;
         let mut pwl = vec![format!("0 {}", bits[0])];
         for n in 1..bits.len() {
@@ -368,7 +356,7 @@ impl<'a> Circuit<'a> {
         name.to_string()
     }
     /// A held copy on `phase` loading the pair (`x`, `x_n`) on its first input.
-    fn held_copy(&mut self, tag: &str, phase: usize, x: &str, x_n: &str) {
+    pub(super) fn held_copy(&mut self, tag: &str, phase: usize, x: &str, x_n: &str) {
         let p = self.p;
         let prev = (phase + 3) % 4;
         let (x, x_n) = (x.to_string(), x_n.to_string());
@@ -418,11 +406,7 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
         // a held 1 on a copy of phase k+1: the true rail follows phase k
         c.lines.push(format!("Bhq{k} hq{k} 0 V=v(pc{k})"));
     }
-    if p.fo4 {
-        c.lines.push(sin("pcf", "pcf", FO4_PHASE));
-    }
     c.lines.push(format!("Vpb vpb 0 DC {}", p.vpb_v));
-    let first_in = plan.inputs[0].clone();
     let out0 = plan.outputs[0].clone();
     let bits = |k: usize, j: usize| -> Vec<u8> { (0..n).map(|i| plan.bit(k, j, i)).collect() };
     // the sources of each stage's inputs that no cell drives
@@ -471,55 +455,6 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
             c.held_copy(&format!("l{k}_{}", out.to_lowercase()), (k + 1) % 4, &x, &xn);
         }
     }
-    if p.fo4 {
-        // the driver: stage 1's data from ideal sources (its first input too)
-        let d = FO4_PHASE - 1;
-        let drv_a = c.source(&format!("if{d}_{}", first_in.to_lowercase()), (d + 3) % 4, d == 0, &bits(d, 0));
-        let srcd = src.clone();
-        let inputs = plan.inputs.clone();
-        let sfx2 = p.suffix.clone();
-        let first2 = first_in.clone();
-        c.instance(&format!("f{d}"), &format!("pcl{d}"), &move |pin| {
-            let base = pin.strip_suffix(sfx2.as_str()).unwrap_or(pin);
-            let comp = if base.len() != pin.len() { "_n" } else { "" };
-            if base == first2 {
-                format!("{drv_a}{comp}")
-            } else if let Some(j) = inputs.iter().position(|i| i == base) {
-                format!("{}{comp}", srcd[d][j].as_ref().expect("a source"))
-            } else {
-                Circuit::node(&format!("f{d}"), pin)
-            }
-        });
-        for out in plan.outputs.iter().skip(1) {
-            let tag = format!("f{d}");
-            let (x, xn) = (Circuit::node(&tag, out), Circuit::node(&tag, &format!("{out}{sfx}")));
-            c.held_copy(&format!("lf{d}_{}", out.to_lowercase()), FO4_PHASE, &x, &xn);
-        }
-        // the DUT: stage 2's data, its first input from the driver
-        let srcm = src.clone();
-        let inputs = plan.inputs.clone();
-        let sfx2 = p.suffix.clone();
-        let first2 = first_in.clone();
-        let out02 = out0.clone();
-        c.instance(&format!("f{FO4_PHASE}"), "pcf", &move |pin| {
-            let base = pin.strip_suffix(sfx2.as_str()).unwrap_or(pin);
-            let comp = base.len() != pin.len();
-            if base == first2 {
-                Circuit::node(&format!("f{d}"), &if comp { format!("{out02}{sfx2}") } else { out02.clone() })
-            } else if let Some(j) = inputs.iter().position(|i| i == base) {
-                format!("{}{}", srcm[FO4_PHASE][j].as_ref().expect("a source"), if comp { "_n" } else { "" })
-            } else {
-                Circuit::node(&format!("f{FO4_PHASE}"), pin)
-            }
-        });
-        for out in &plan.outputs {
-            let tag = format!("f{FO4_PHASE}");
-            let (x, xn) = (Circuit::node(&tag, out), Circuit::node(&tag, &format!("{out}{sfx}")));
-            for i in 0..FANOUT {
-                c.held_copy(&format!("lf{FO4_PHASE}_{}_{i}", out.to_lowercase()), (FO4_PHASE + 1) % 4, &x, &xn);
-            }
-        }
-    }
     let cells = c.cells;
     let mut lines = c.lines;
     // time points around the edges that pc_to_x measures (EDGE_STEP_S)
@@ -535,14 +470,10 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     lines.push(format!("Vbrk brk 0 PWL({})", brk.join(" ")));
     // Power delivered by a source = -v * i (ngspice's current flows into +).
     lines.push(format!("Bepc epc 0 V=-v(pc{MIDDLE})*i(Vpc{MIDDLE})"));
-    if p.fo4 {
-        lines.push("Bepf epf 0 V=-v(pcf)*i(Vpcf)".into());
-    }
     lines.push("Bevpb evpb 0 V=-v(vpb)*i(Vpb)".into());
     // The tracking margin of each checked output pair (check::track_margin):
     // its high rail, whichever it is, minus track_frac x its own phase.
-    let copies = checked(p.fo4);
-    for cp in &copies {
+    for cp in &checked() {
         for out in &plan.outputs {
             let (x, xn) = (Circuit::node(&cp.tag, out), Circuit::node(&cp.tag, &format!("{out}{sfx}")));
             lines.push(format!("Btrk_{x} trk_{x} 0 V=max(v({x}),v({xn}))-{}*v(pc{})", p.track_frac, cp.phase));
@@ -554,7 +485,7 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
     // 159 s of CPU that way, 114 s with one write).
     let wrdata = wave_columns(p);
     Ok(Deck {
-        title: format!("chain of 4 {} at {} {} C{}", p.cell, p.models.corner, p.temp_c, if p.fo4 { ", with the comparison load" } else { "" }),
+        title: format!("chain of 4 {} at {} {} C", p.cell, p.models.corner, p.temp_c),
         models: p.models.clone(),
         temp_c: p.temp_c as f64,
         includes: vec![netlist_copy.to_path_buf()],
@@ -574,11 +505,10 @@ pub fn deck(p: &ChainParams, netlist_copy: &Path) -> Result<Deck> {
 
 /// The vectors a run writes, in order: for each checked copy and output, the
 /// true rail, the complement and the tracking margin; then the middle stage's
-/// phase, its first output, the power of its PC source, of the comparison
-/// load's (with `fo4`) and of the VPB source.
+/// phase, its first output, the power of its PC source and of the VPB source.
 fn wave_columns(p: &ChainParams) -> Vec<String> {
     let mut v = Vec::new();
-    for cp in checked(p.fo4) {
+    for cp in checked() {
         for out in &p.plan.outputs {
             let x = Circuit::node(&cp.tag, out);
             v.push(format!("v({x})"));
@@ -589,9 +519,6 @@ fn wave_columns(p: &ChainParams) -> Vec<String> {
     v.push(format!("v(pc{MIDDLE})"));
     v.push(format!("v({})", Circuit::node(&format!("s{MIDDLE}"), &p.plan.outputs[0])));
     v.push("v(epc)".into());
-    if p.fo4 {
-        v.push("v(epf)".into());
-    }
     v.push("v(evpb)".into());
     v
 }
@@ -660,7 +587,7 @@ fn fold(p: &ChainParams, w: &ngspice::Wave, cells_on_vpb: usize, dir: &Path) -> 
     // column of a vector (time is column 0)
     let col = |name: &str| -> Result<usize> { cols.iter().position(|c| c == name).map(|i| i + 1).with_context(|| format!("no column {name}")) };
     let n = p.plan.cycles();
-    let copies = checked(p.fo4);
+    let copies = checked();
     let (mut crest, mut hold, mut track) = (Vec::new(), Vec::new(), Vec::new());
     for cp in &copies {
         let (mut co, mut ho, mut to) = (Vec::new(), Vec::new(), Vec::new());
@@ -721,7 +648,6 @@ fn fold(p: &ChainParams, w: &ngspice::Wave, cells_on_vpb: usize, dir: &Path) -> 
         hold,
         track,
         e_pc_j: integ("v(epc)", from, to)?,
-        e_fo4_pc_j: if p.fo4 { Some(integ("v(epf)", from, to)?) } else { None },
         e_vpb_j: integ("v(evpb)", from, to)?,
         cells_on_vpb,
         window_cycles: w1 - w0,
@@ -743,7 +669,7 @@ pub(crate) mod tests {
         assert!(subckt_pins(t, "other").is_none());
     }
 
-    pub(crate) fn params(cell: &str, fo4: bool) -> ChainParams {
+    pub(crate) fn params(cell: &str) -> ChainParams {
         let spec = crate::spec::Spec::load().unwrap();
         let e = spec.cell(cell).unwrap();
         ChainParams {
@@ -762,19 +688,12 @@ pub(crate) mod tests {
             vpb_v: 1.8,
             track_frac: 0.9,
             max_step_s: 100e-12,
-            fo4: fo4,
         }
     }
 
     #[test]
-    fn the_fanout_is_the_spec_s() {
-        let spec = crate::spec::Spec::load().unwrap();
-        assert!(spec.energy.comparison_load.contains(&format!("fanout of {FANOUT} copies")), "{}", spec.energy.comparison_load);
-    }
-
-    #[test]
     fn buffer_deck_has_four_phases_the_load_copy_and_the_window() {
-        let p = params("rs_ecrl_buf_1", false);
+        let p = params("rs_ecrl_buf_1");
         let d = deck(&p, Path::new("/run/c.spice")).unwrap();
         let text = d.render().unwrap();
         for k in 0..4 {
@@ -801,8 +720,8 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn adder_deck_loads_every_output_and_drives_the_comparison_load() {
-        let p = params("rs_ecrl_fa_1", true);
+    fn adder_deck_loads_every_output_of_every_stage() {
+        let p = params("rs_ecrl_fa_1");
         let d = deck(&p, Path::new("/run/c.spice")).unwrap();
         let text = d.render().unwrap();
         // stage 1: its A pair from stage 0's S pair, B and CI from sources on phase 0
@@ -810,26 +729,21 @@ pub(crate) mod tests {
         assert!(text.contains("B_i1_b i1_b 0 V=v(b_i1_b)*v(pc0)"));
         // every stage's CO drives a held copy (B=0, CI=1) on the next phase
         assert!(text.contains("Xl1_co s1_co s1_co_n 0 hq1 hq1 0 l1_co_s l1_co_s_n l1_co_co l1_co_co_n pcl2 vpb 0 rs_ecrl_fa_1"), "{text}");
-        // the comparison load: driver on phase 1, DUT on its own source, 4 copies per output pair
-        assert!(text.contains("Xf1 if1_a if1_a_n i1_b i1_b_n i1_ci i1_ci_n f1_s f1_s_n f1_co f1_co_n pcl1 vpb 0"), "{text}");
-        assert!(text.contains("Xf2 f1_s f1_s_n i2_b i2_b_n i2_ci i2_ci_n f2_s f2_s_n f2_co f2_co_n pcf vpb 0"), "{text}");
-        for o in ["s", "co"] {
-            for i in 0..FANOUT {
-                assert!(text.contains(&format!("Xlf2_{o}_{i} f2_{o} f2_{o}_n 0 hq2 hq2 0 ")), "{o} {i}");
-            }
-        }
-        // 4 stages, 1 + 4 loads, the driver and its CO load, the DUT and 8 copies
-        assert_eq!(cells_on_vpb(&d).unwrap(), 4 + 5 + 2 + 1 + 8);
-        // three columns of every checked output pair, then the phase, the output, three powers
-        assert_eq!(d.wrdata.len(), 5 * 2 * 3 + 2 + 3);
-        assert!(d.wrdata.contains(&"v(epf)".to_string()) && d.wrdata.contains(&"v(f2_co_n)".to_string()));
+        // stage 3's S drives a held copy too; no comparison load (the energy bench's)
+        assert!(text.contains("Xl3_s s3_s s3_s_n 0 hq3 hq3 0 l3_s_s l3_s_s_n l3_s_co l3_s_co_n pcl0 vpb 0 rs_ecrl_fa_1"), "{text}");
+        assert!(!text.contains("Xf") && !text.contains("pcf"), "{text}");
+        // 4 stages, 1 + 4 loads
+        assert_eq!(cells_on_vpb(&d).unwrap(), 4 + 5);
+        // three columns of every checked output pair, then the phase, the output, two powers
+        assert_eq!(d.wrdata.len(), 4 * 2 * 3 + 2 + 2);
+        assert!(d.wrdata.contains(&"v(s3_co_n)".to_string()) && d.wrdata.ends_with(&["v(epc)".to_string(), "v(evpb)".to_string()]));
     }
 
     /// A result of the AND2's plan whose every sample is what the function
-    /// says (1.8 V high, 0 V low), with the comparison load's copy when `fo4`.
-    fn ideal(fo4: bool) -> ChainResult {
-        let p = params("rs_ecrl_and2_1", fo4);
-        let copies = checked(fo4);
+    /// says (1.8 V high, 0 V low).
+    fn ideal() -> ChainResult {
+        let p = params("rs_ecrl_and2_1");
+        let copies = checked();
         let n = p.plan.cycles();
         let crest: Vec<Vec<Vec<Rails>>> = copies
             .iter()
@@ -846,9 +760,8 @@ pub(crate) mod tests {
             crest,
             track,
             e_pc_j: 80e-15,
-            e_fo4_pc_j: fo4.then_some(200e-15),
             e_vpb_j: -2e-15,
-            cells_on_vpb: if fo4 { 14 } else { 5 },
+            cells_on_vpb: 5,
             window_cycles: 16,
             e_pc_cycle_j: vec![],
             edges: Ok(vec![]),
@@ -859,28 +772,28 @@ pub(crate) mod tests {
 
     #[test]
     fn the_function_check_names_each_wrong_or_invalid_read() {
-        let good = ideal(true);
+        let good = ideal();
         assert!(good.function_misses().is_empty());
-        // one rail pair flipped in stage 3, one left halfway in the comparison load's copy
+        // one rail pair flipped in stage 3, one left halfway in stage 1
         let mut r = good.clone();
         let x = r.crest[3][0][20];
         r.crest[3][0][20] = Rails { x: x.x_n, x_n: x.x };
-        r.crest[4][0][7] = Rails { x: 0.9, x_n: 0.9 };
+        r.crest[1][0][7] = Rails { x: 0.9, x_n: 0.9 };
         let m = r.function_misses();
         assert_eq!(m.len(), 2, "{m:?}");
         // in time order: cycle 7 first
-        assert_eq!((m[0].tag.as_str(), m[0].cycle, m[0].got), ("f2", 7, Logic::Invalid));
+        assert_eq!((m[0].tag.as_str(), m[0].cycle, m[0].got), ("s1", 7, Logic::Invalid));
         assert_eq!((m[1].tag.as_str(), m[1].output.as_str(), m[1].cycle), ("s3", "X", 20));
         assert!(m[1].to_string().contains("s3 cycle 20: X = ") && m[1].to_string().contains("A="), "{}", m[1]);
     }
 
     #[test]
     fn worst_levels_are_the_lowest_high_and_the_highest_low_in_either_place() {
-        // the low high rail and the high low rail in the middle stage, in another
-        // stage, or in the comparison load's copy: the gate sees each, the
-        // report's figures (the middle stage's) the first only
-        for (copy, stage_sees) in [(2usize, true), (1usize, false), (4usize, false)] {
-            let mut r = ideal(true);
+        // the low high rail and the high low rail in the middle stage or in
+        // another stage: the gate sees each, the report's figures (the middle
+        // stage's) the first only
+        for (copy, stage_sees) in [(2usize, true), (1usize, false), (3usize, false)] {
+            let mut r = ideal();
             r.crest[copy][0][5] = Rails { x: 1.7, x_n: 0.0 };
             r.crest[copy][0][9] = Rails { x: 0.03, x_n: 1.8 };
             r.track[copy][0][11] = -0.01;
@@ -894,7 +807,7 @@ pub(crate) mod tests {
         }
         // both orders of two unequal values in one copy
         for (a, b) in [(1.75, 1.65), (1.65, 1.75)] {
-            let mut r = ideal(false);
+            let mut r = ideal();
             r.crest[2][0][3] = Rails { x: a, x_n: 0.0 };
             r.crest[2][0][4] = Rails { x: 0.0, x_n: b };
             assert_eq!(r.crest_worst().0, 1.65);
@@ -903,11 +816,9 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn energies_take_their_share_of_the_bias_source() {
-        let r = ideal(true);
-        assert!((r.energy_fo1_j() - (80e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
-        assert!((r.energy_fo4_j().unwrap() - (200e-15 - 2e-15 / 14.0) / 16.0).abs() < 1e-24);
-        assert!(ideal(false).energy_fo4_j().is_none());
+    fn energy_takes_its_share_of_the_bias_source() {
+        let r = ideal();
+        assert!((r.energy_fo1_j() - (80e-15 - 2e-15 / 5.0) / 16.0).abs() < 1e-24);
     }
 
     #[test]

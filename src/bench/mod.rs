@@ -6,6 +6,7 @@
 
 pub mod chain;
 pub mod check;
+pub mod energy;
 pub mod parasitics;
 pub mod report;
 pub mod stimulus;
@@ -75,18 +76,8 @@ impl Dut {
     }
 }
 
-/// Whether a run holds the comparison load (the FO4 energy): at spec
-/// [energy].comparison_point, when asked for. It doubles the cost of the
-/// point (the full adder's: 20 copies instead of 9), so the daily chain and
-/// the CI test run without it; the report holds it (docs/chain.md).
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Fo4 {
-    AtComparisonPoint,
-    Never,
-}
-
 /// The chain's parameters at a point.
-pub fn chain_params(dut: &Dut, p: &Point, fo4: Fo4) -> Result<chain::ChainParams> {
+pub fn chain_params(dut: &Dut, p: &Point) -> Result<chain::ChainParams> {
     let spec = crate::spec::Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
     let cell = &dut.entry.name;
@@ -123,33 +114,31 @@ pub fn chain_params(dut: &Dut, p: &Point, fo4: Fo4) -> Result<chain::ChainParams
         vpb_v: spec.power_clock.well_bias_v,
         track_frac: spec.swing.ecrl_track_frac,
         max_step_s: MAX_STEP_S,
-        fo4: fo4 == Fo4::AtComparisonPoint && *p == spec.comparison_point(),
     })
 }
 
 /// Runs the chain at every point, two ngspice at a time, in run folders
 /// build/runs/bench/<tag>_<subckt>_<corner>_<temp> of their own; prints a
 /// progress line per run.
-pub fn run_points(dut: &Dut, points: &[Point], fo4: Fo4, tag: &str) -> Result<Vec<chain::ChainResult>> {
+pub fn run_points(dut: &Dut, points: &[Point], tag: &str) -> Result<Vec<chain::ChainResult>> {
     let jobs: Vec<(&Dut, &Point)> = points.iter().map(|p| (dut, p)).collect();
-    run_jobs(&jobs, fo4, tag).into_iter().collect()
+    run_jobs(&jobs, tag).into_iter().collect()
 }
 
 /// Runs the chain of each (cell, point), two ngspice at a time; jobs that
 /// differ in their temperature alone (a cell's three temperatures at a
 /// corner) share one ngspice run, which loads the models once (about 6 s of
 /// CPU each time; the buffer's six points took 60 s of CPU in six runs, 22 s
-/// in two, with the same figures). The comparison point's run, which holds
-/// the comparison load, starts first. One result per job, in the jobs'
-/// order, each error naming its job. The parameters of every job are checked
-/// before any run starts.
-pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chain::ChainResult>> {
+/// in two, with the same figures). One result per job, in the jobs' order,
+/// each error naming its job. The parameters of every job are checked before
+/// any run starts.
+pub fn run_jobs(jobs: &[(&Dut, &Point)], tag: &str) -> Vec<Result<chain::ChainResult>> {
     let name = |i: usize| format!("the chain of {} at {} {} C", jobs[i].0.subckt, jobs[i].1.corner, jobs[i].1.temp_c);
     // a job whose parameters fail is its own error; the others still run
     let mut results: Vec<Option<Result<chain::ChainResult>>> = Vec::new();
     let mut params: Vec<Option<chain::ChainParams>> = Vec::new();
     for (i, (d, p)) in jobs.iter().enumerate() {
-        match chain_params(d, p, fo4) {
+        match chain_params(d, p) {
             Ok(c) => {
                 params.push(Some(c));
                 results.push(None);
@@ -161,8 +150,7 @@ pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chai
         }
     }
     // jobs that differ in their temperature alone share one ngspice run (the
-    // models loaded once); the comparison point's group, which holds the
-    // comparison load, starts first
+    // models loaded once)
     let mut groups: Vec<Vec<usize>> = Vec::new();
     for i in (0..jobs.len()).filter(|&i| params[i].is_some()) {
         let p = params[i].as_ref().unwrap();
@@ -171,7 +159,6 @@ pub fn run_jobs(jobs: &[(&Dut, &Point)], fo4: Fo4, tag: &str) -> Vec<Result<chai
             None => groups.push(vec![i]),
         }
     }
-    groups.sort_by_key(|g| std::cmp::Reverse(params[g[0]].as_ref().is_some_and(|c| c.fo4)));
     let next = std::sync::atomic::AtomicUsize::new(0);
     let results = std::sync::Mutex::new(results);
     std::thread::scope(|s| {
@@ -300,17 +287,16 @@ mod tests {
     /// at (high, low) but stage 1 cycle 1, which is at (h1, l1), and every
     /// tracking margin 0.1 V but that one, which is `t1`.
     fn result(corner: &str, h1: f64, l1: f64, t1: f64) -> ChainResult {
-        let mut params = super::chain::tests::params("rs_ecrl_buf_1", false);
+        let mut params = super::chain::tests::params("rs_ecrl_buf_1");
         params.models.corner = corner.into();
         let ok = Rails { x: 1.79, x_n: 0.01 };
         ChainResult {
             params,
-            checked: super::chain::checked(false),
+            checked: super::chain::checked(),
             crest: vec![vec![vec![ok, ok]], vec![vec![ok, Rails { x: l1, x_n: h1 }]]],
             hold: vec![vec![vec![ok, ok]], vec![vec![ok, ok]]],
             track: vec![vec![vec![0.1, 0.1]], vec![vec![0.1, t1]]],
             e_pc_j: 0.0,
-            e_fo4_pc_j: None,
             e_vpb_j: 0.0,
             cells_on_vpb: 5,
             window_cycles: 1,

@@ -367,13 +367,14 @@ pub fn write_reports(l: &Layout) -> Result<()> {
 /// Both are read before either is written: a bad report stops it unchanged.
 pub fn write_reports_to(l: &Layout, jp: &Path, mp: &Path) -> Result<()> {
     let points = if jp.is_file() { super::report::read_points(jp, &l.cell)? } else { vec![] };
+    let ramp = if jp.is_file() { super::report::read_ramp(jp, &l.cell)? } else { None };
     let md = if mp.is_file() {
         let old = std::fs::read_to_string(mp).with_context(|| format!("{}: cannot read", mp.display()))?;
         splice_markdown(&old, &markdown_section(l))
     } else {
         format!("# {}: measured figures\n\n{}", l.cell, markdown_section(l))
     };
-    super::report::write_atomic(jp, &super::report::json(&l.cell, &points, Some(l)))?;
+    super::report::write_atomic(jp, &super::report::json(&l.cell, &points, ramp.as_ref(), Some(l)))?;
     super::report::write_atomic(mp, &md)
 }
 
@@ -501,8 +502,9 @@ mod tests {
         let md = std::fs::read_to_string(&mp).unwrap();
         assert!(md.starts_with("# c: measured figures\n\n## Layout parasitics\n"), "{md}");
         // a chain report: its points and sections stay, the layout is added, then replaced
-        let pt = "{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.800, \"crest_high_v\": 1.8000, \"low_margin_v\": 0.1794, \"swing_v\": 1.7994, \"track_margin_v\": 0.0966, \"energy_fo1_fj_per_cycle\": 8.2797, \"energy_fo4_fj_per_cycle\": null, \"pc_to_x_ns\": 1.5311}";
-        let chain = format!("{{\n  \"cell\": \"c\",\n  \"points\": [\n    {pt}\n  ]\n}}\n");
+        let pt = "{\"corner\": \"tt\", \"temp_c\": 27, \"amplitude_v\": 1.800, \"crest_high_v\": 1.8000, \"low_margin_v\": 0.1794, \"swing_v\": 1.7994, \"track_margin_v\": 0.0966, \"energy_fo1_fj_per_cycle\": 8.2797, \"energy_fo4_fj_per_cycle\": 12.1000, \"pc_to_x_ns\": 1.5311, \"kit_cell\": \"k\", \"kit_energy_fj_per_cycle\": 12.2000, \"kit_ratio\": 1.0083}";
+        let ramp = "  \"energy_vs_ramp\": {\"corner\": \"tt\", \"temp_c\": 27, \"load\": \"FO4\", \"points\": [\n    {\"rise_ns\": 0.1, \"energy_fo4_fj_per_cycle\": 10.7600},\n    {\"rise_ns\": 18.4, \"energy_fo4_fj_per_cycle\": 5.0000}\n  ]}";
+        let chain = format!("{{\n  \"cell\": \"c\",\n  \"points\": [\n    {pt}\n  ],\n{ramp}\n}}\n");
         std::fs::write(&jp, &chain).unwrap();
         std::fs::write(&mp, "# c: measured figures\n\n## Definitions\n\nx\n").unwrap();
         write_reports_to(&l, &jp, &mp).unwrap();

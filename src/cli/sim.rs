@@ -9,8 +9,13 @@
 //! spec's function (and the first output with the Verilog model where the cell
 //! has one), the swing judged against spec [swing] (levels at the crest,
 //! tracking to the end of hold; UNMET.md may list it).
-//! `rotary sim report`: the chain at every CI point and the layout figures,
-//! reports/<cell>.json and .md.
+//! `rotary sim report`: the chain at every CI point, the energy bench
+//! (below) and the layout figures, reports/<cell>.json and .md.
+//! `rotary sim energy [--max-step-ps 300]`: the energy bench alone
+//! (bench/energy.rs, docs/energy.md): ours under the comparison load (FO4) on
+//! the sine at every CI point and on each trapezoid of spec
+//! [energy].rise_time_sweep_ns at the comparison point, and the kit cell of
+//! the same function at every CI point; prints the figures, writes no report.
 //! `rotary sim parasitics`: the layout figures alone (area, wiring capacitance
 //! at tt; bench/parasitics.rs) into the report, keeping its chain figures.
 //! `rotary sim resim [--corner tt --temp 27] [--netlist p] [--liberty f.lib] [--report r.json]`:
@@ -28,7 +33,7 @@ pub enum Cmd {
     /// of some corners (--corners), or at every CI point (neither), compared
     /// cycle by cycle with the spec's function (and the Verilog model where the cell has one).
     Chain(ChainArgs),
-    /// The chain at every CI point and the layout figures: reports/<cell>.json and reports/<cell>.md.
+    /// The chain and the energy bench at every CI point and the layout figures: reports/<cell>.json and reports/<cell>.md.
     Report(CellArg),
     /// The layout figures (area, wiring capacitance of the signal nets at tt) into
     /// reports/<cell>.json and .md, keeping the chain's figures; for a cell with no chain report too.
@@ -37,6 +42,19 @@ pub enum Cmd {
     Resim(ResimArgs),
     /// The chain's stimulus, designed again: tests/cases/sim/<cell>_chain.txt.
     Plan(CellArg),
+    /// The energy bench alone (docs/energy.md): ours (FO4) on the sine at every CI point and against
+    /// ramp time, and the kit cell of the same function at every CI point; prints, writes no report.
+    Energy(EnergyArgs),
+}
+
+#[derive(Debug, Args)]
+pub struct EnergyArgs {
+    #[command(flatten)]
+    pub c: CellArg,
+    /// The largest transient step in ps (default: the bench's, bench::energy::MAX_STEP_S); for a
+    /// study of the step (docs/energy.md, "The energy bench").
+    #[arg(long, value_name = "PS")]
+    pub max_step_ps: Option<f64>,
 }
 
 #[derive(Debug, Args)]
@@ -72,10 +90,6 @@ pub struct ChainArgs {
     /// The Verilog model to compare with (default: verilog/<cell>.v).
     #[arg(long, value_name = "FILE")]
     pub verilog: Option<PathBuf>,
-    /// Also the comparison load at spec [energy].comparison_point (the FO4
-    /// energy; about twice the run's time there).
-    #[arg(long)]
-    pub fo4: bool,
 }
 
 #[derive(Debug, Args)]
@@ -99,6 +113,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Parasitics(a) => a,
         Cmd::Resim(a) => &a.c,
         Cmd::Plan(a) => a,
+        Cmd::Energy(a) => &a.c,
     }
     .cell
     .clone();
@@ -110,6 +125,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Parasitics(_) => "the layout figures (signal nets' wiring capacitance)",
         Cmd::Resim(_) => "the independent bench",
         Cmd::Plan(_) => "the chain's stimulus",
+        Cmd::Energy(_) => "the energy bench",
     };
     // the layout figures are the signal nets' wiring capacitances and the
     // area: the tap has no signal nets, and its area is its LEF's SIZE
@@ -170,7 +186,7 @@ fn chain_points(o: &ChainArgs, spec: &crate::spec::Spec) -> Result<Vec<Point>> {
 /// The chain of `cell` at `pts`: every output pair against the spec's
 /// function, the first output against the Verilog model where the cell has
 /// one, the swing judged. Prints a line per point; an error names the misses.
-pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, fo4: bench::Fo4, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
+pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<PathBuf>, verilog: Option<PathBuf>, tag: &str) -> Result<Vec<bench::chain::ChainResult>> {
     let spec = crate::spec::Spec::load()?;
     let name = &cell.name;
     if netlist.is_none() {
@@ -186,7 +202,7 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
         None if crate::charz::applies(cell).is_ok() => Some(crate::paths::verilog(name)),
         None => None,
     };
-    let runs = bench::run_points(&dut, pts, fo4, tag)?;
+    let runs = bench::run_points(&dut, pts, tag)?;
     let mut failed = Vec::new();
     let mut swing_misses = Vec::new();
     for r in &runs {
@@ -203,12 +219,7 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
             sw.detail()
         );
         match bench::report::Figures::of(r, &spec.swing) {
-            Ok(f) => println!(
-                "sim: {at}: energy FO1 {:.4} fJ/cycle{}, pc_to_x {:.4} ns",
-                f.energy_fo1_fj_per_cycle,
-                f.energy_fo4_fj_per_cycle.map(|e| format!(", FO4 {e:.4} fJ/cycle")).unwrap_or_default(),
-                f.pc_to_x_ns
-            ),
+            Ok(f) => println!("sim: {at}: energy FO1 {:.4} fJ/cycle, pc_to_x {:.4} ns", f.energy_fo1_fj_per_cycle, f.pc_to_x_ns),
             Err(e) => println!("sim: {at}: no timing figures: {e:#}"),
         }
         let misses = r.function_misses();
@@ -246,14 +257,36 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
     Ok(runs)
 }
 
+/// The energy bench of `cell` at `pts` (docs/energy.md), a line per figure:
+/// ours and the kit cell's at each point with their ratio, and ours against
+/// ramp time with each step's change.
+pub fn energy_cell(cell: &crate::spec::CellEntry, pts: &[Point], max_step_s: f64) -> Result<bench::energy::CellEnergy> {
+    let e = bench::energy::measure_cell(cell, pts, max_step_s)?;
+    for m in e.fo4.iter().chain(&e.kit) {
+        println!("sim: energy {}", m.describe());
+    }
+    for p in pts {
+        if let (Some(o), Some(k)) = (e.fo4_at(p), e.kit_at(p)) {
+            println!("sim: energy {} {} {} C: kit / ours = {:.4}", cell.name, p.corner, p.temp_c, k.per_cycle_j() / o.per_cycle_j());
+        }
+    }
+    let mut last: Option<f64> = None;
+    for (r, m) in &e.ramp {
+        let en = m.per_cycle_j() * 1e15;
+        let step = last.map(|l| format!(" ({:+.4} fJ/cycle from the shorter ramp)", en - l)).unwrap_or_default();
+        println!("sim: energy {} FO4 against ramp time at {} {} C: {r} ns {en:.4} fJ/cycle{step}", cell.name, e.comparison_point.corner, e.comparison_point.temp_c);
+        last = Some(en);
+    }
+    Ok(e)
+}
+
 fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) -> Result<()> {
     let cell_name = cell.name.clone();
     let cell_name = &cell_name;
     match cmd {
         Cmd::Chain(o) => {
             let pts = chain_points(o, spec)?;
-            let fo4 = if o.fo4 { bench::Fo4::AtComparisonPoint } else { bench::Fo4::Never };
-            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), fo4, "chain")?;
+            chain_cell(cell, &pts, o.p.netlist.clone(), o.verilog.clone(), "chain")?;
             Ok(())
         }
         Cmd::Plan(_) => {
@@ -265,14 +298,25 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
         }
         Cmd::Report(_) => {
             let pts = spec.ci_points();
-            let runs = chain_cell(cell, &pts, None, None, bench::Fo4::AtComparisonPoint, "report")?;
-            let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing)).collect::<Result<_>>()?;
+            let runs = chain_cell(cell, &pts, None, None, "report")?;
+            let energy = energy_cell(cell, &pts, bench::energy::MAX_STEP_S)?;
+            let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing).and_then(|f| f.with_energy(&energy))).collect::<Result<_>>()?;
+            let ramp = bench::report::Ramp::of(&energy);
             let layout = bench::parasitics::measure_cell(cell_name)?;
-            let md = bench::report::markdown(cell_name, &runs, &spec.swing)?;
+            let md = bench::report::markdown(cell_name, &runs, &figs, Some(&ramp), &spec.swing)?;
             let md = bench::parasitics::splice_markdown(&md, &bench::parasitics::markdown_section(&layout));
-            bench::report::write_atomic(&crate::paths::report_json(cell_name), &bench::report::json(cell_name, &figs, Some(&layout)))?;
+            bench::report::write_atomic(&crate::paths::report_json(cell_name), &bench::report::json(cell_name, &figs, Some(&ramp), Some(&layout)))?;
             bench::report::write_atomic(&crate::paths::report_md(cell_name), &md)?;
             println!("sim: wrote {} and {}", crate::paths::report_json(cell_name).display(), crate::paths::report_md(cell_name).display());
+            Ok(())
+        }
+        Cmd::Energy(o) => {
+            let step = match o.max_step_ps {
+                Some(ps) if ps > 0.0 && ps.is_finite() => ps * 1e-12,
+                Some(ps) => bail!("rotary sim energy: --max-step-ps {ps}: give a step longer than 0 ps"),
+                None => bench::energy::MAX_STEP_S,
+            };
+            energy_cell(cell, &spec.ci_points(), step)?;
             Ok(())
         }
         Cmd::Parasitics(_) => {
