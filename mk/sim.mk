@@ -2,11 +2,17 @@
 # logic cell on its extracted netlist, every output pair against the spec's
 # function (and the Verilog model where the cell has one), the swing (spec
 # [swing]: levels at the crest, tracking to the end of hold), the energy at
-# FO1 and FO4 and the reports.
+# FO1; the energy bench (src/bench/energy.rs, docs/energy.md): the energy
+# under the comparison load (FO4), beside the kit cell of the same function
+# and against the power-clock's ramp time; and the reports.
 # Each takes CELL=<c>; without it, every drawn logic cell (the tap has no logic).
 #   make sim [CELL=<c>]     the chain at every CI point (tt, ss x -40, 27, 125 C), 2 ngspice at a time
-#   make report [CELL=<c>]  reports/<c>.json and reports/<c>.md: the chain's figures (with the
-#                 comparison load, FO4, at tt 27 C) and the layout's
+#   make report [CELL=<c>]  reports/<c>.json and reports/<c>.md: the chain's figures, the energy
+#                 bench's (as `make energy`) and the layout's
+#   make energy [CELL=<c>]  the energy bench alone, printed, no file written: ours under the comparison
+#                 load (FO4) on the sine at every CI point and on each trapezoid of spec
+#                 [energy].rise_time_sweep_ns at tt 27 C, and the kit cell of the same function at
+#                 every CI point (its extraction made in build/pex/<corner>/kit when missing)
 #   make parasitics [CELL=<c>]  the layout figures alone into reports/<c>.json and .md (the chain's
 #                 kept): area (GDS prBoundary), wiring C to ground and total of each signal rail,
 #                 coupling of each dual-rail pair, from build/pex/tt/<c>.spice; for a cell with no
@@ -15,15 +21,18 @@
 # They extract build/pex/<corner>/<c>.spice first when it is missing or
 # older than the cell's GDS (and draw the GDS when it is missing).
 # One point (the daily check: 10 CPU-s for the buffer, a few minutes for the adder):
-#   target/release/rotary sim chain --cell <c> --corner tt --temp 27 [--netlist <file.spice>] [--fo4]
+#   target/release/rotary sim chain --cell <c> --corner tt --temp 27 [--netlist <file.spice>]
 
-.PHONY: sim report parasitics sim-corners
+.PHONY: sim report energy parasitics sim-corners
 
 sim: rust venv
 	$(ROTARY) sim chain $(CELL_ARG)
 
 report: rust venv
 	$(ROTARY) sim report $(CELL_ARG)
+
+energy: rust venv
+	$(ROTARY) sim energy $(CELL_ARG)
 
 parasitics: rust venv
 	$(ROTARY) sim parasitics $(CELL_ARG)

@@ -67,7 +67,7 @@ fn rotary(args: &[&str]) -> (i32, String, String) {
 const GROUPS: [(&str, &[&str]); 5] = [
     ("build", &["cells", "cell", "lef"]),
     ("signoff", &["drc", "lvs", "pex", "lef", "xor", "cell"]),
-    ("sim", &["chain", "report", "parasitics", "resim"]),
+    ("sim", &["chain", "report", "parasitics", "resim", "energy"]),
     ("lib", &["characterize", "all"]),
     ("ci", &["cpu-budget"]),
 ];
@@ -102,7 +102,7 @@ fn unknown_options_and_sub_commands_name_the_valid_ones_and_start_nothing() {
     let before = files(&root);
     let cases: [(&[&str], &str); 9] = [
         // the measured case: this started the six-corner run
-        (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --fo4, --kit"),
+        (&["sim", "chain", "--bogus", "x"], "rotary sim chain: unknown option '--bogus'; the valid ones: --cell, --corner, --temp, --netlist, --corners, --verilog, --kit"),
         (&["sim", "chian"], "rotary sim: unknown sub-command 'chian'; the valid ones: chain, report, parasitics, resim"),
         (&["build", "cells", "--pich", "18"], "rotary build cells: unknown option '--pich'; the valid ones: --pitch, --backend, --kit"),
         (&["build", "sells"], "rotary build: unknown sub-command 'sells'; the valid ones: cells, cell, lef"),
@@ -150,6 +150,7 @@ fn an_unknown_kit_stops_every_command_with_nokit_before_anything_runs() {
         vec!["sim", "report"],
         vec!["sim", "parasitics", "--cell", "rs_ecrl_buf_1"],
         vec!["sim", "resim"],
+        vec!["sim", "energy"],
         vec!["lib", "characterize", "--corner", "tt", "--temp", "27"],
         vec!["lib", "all"],
         vec!["lib", "verilog", "--cell", "rs_ecrl_buf_1"],
@@ -306,6 +307,7 @@ fn a_bad_cell_is_refused_before_anything_is_written() {
             vec!["sim", "parasitics", "--cell", name],
             vec!["sim", "resim", "--cell", name],
             vec!["sim", "plan", "--cell", name],
+            vec!["sim", "energy", "--cell", name],
         ] {
             for r in [&root, &paths::root()] {
                 let (code, out, err) = rotary_in(r, &args);
@@ -333,6 +335,7 @@ fn sim_commands_refuse_the_tap_and_a_netlist_without_a_cell() {
         (vec!["sim", "parasitics", "--cell", "rs_tap_1"], "the layout figures"),
         (vec!["sim", "resim", "--cell", "rs_tap_1"], "the independent bench"),
         (vec!["sim", "plan", "--cell", "rs_tap_1"], "the chain's stimulus"),
+        (vec!["sim", "energy", "--cell", "rs_tap_1"], "the energy bench"),
     ] {
         for r in [&root, &paths::root()] {
             let (code, out, err) = rotary_in(r, &args);

@@ -16,7 +16,7 @@ const CELL: &str = "rs_ecrl_buf_1";
 fn chain_params(p: &Point, netlist: PathBuf) -> anyhow::Result<rotary_slice::bench::chain::ChainParams> {
     let mut d = Dut::cell(&rotary_slice::spec::Spec::load().unwrap(), CELL).unwrap();
     d.netlist = Some(netlist);
-    bench::chain_params(&d, p, bench::Fo4::Never)
+    bench::chain_params(&d, p)
 }
 
 fn run(name: &str) -> PathBuf {

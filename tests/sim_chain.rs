@@ -10,7 +10,7 @@
 //! always writes.
 //! One ngspice run per cell and point, two at a time, shared by every test here.
 
-use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Fo4, Point};
+use rotary_slice::bench::{self, chain::ChainResult, check, report, Dut, Point};
 use rotary_slice::spec::Spec;
 use std::collections::BTreeMap;
 use std::sync::OnceLock;
@@ -35,10 +35,9 @@ fn runs() -> &'static BTreeMap<String, Result<Vec<ChainResult>, String>> {
             }
         }
         let jobs: Vec<(&Dut, &Point)> = duts.iter().flat_map(|d| pts.iter().map(move |p| (d, p))).collect();
-        // without the comparison load, which doubles the comparison point's
-        // cost; its FO4 energy in the reports is compared with the
-        // independent bench (tests/sim_indep.rs)
-        let results = bench::run_jobs(&jobs, Fo4::Never, "test_chain");
+        // the FO4 energy in the reports is the energy bench's, not the
+        // chain's (docs/energy.md); the independent bench measures it again
+        let results = bench::run_jobs(&jobs, "test_chain");
         for d in &duts {
             let mine: Result<Vec<ChainResult>, String> = jobs
                 .iter()
@@ -184,9 +183,9 @@ fn crest_levels_and_tracking_to_end_of_hold_meet_the_spec_or_are_listed_unmet() 
 }
 
 /// The measured figures of a point as the report lists them, each with the
-/// absolute tolerance of its last printed decimal (the FO4 energy, at the
-/// comparison point only, is not regenerated here: these runs leave the
-/// comparison load out; the independent bench compares it, tests/sim_indep.rs).
+/// absolute tolerance of its last printed decimal (the FO4 energy and the
+/// kit's are the energy bench's, not the chain's: docs/energy.md; the
+/// independent bench measures them again).
 fn measured(f: &report::Figures, delay_abs_ns: f64) -> [(&'static str, f64, f64); 6] {
     [
         ("crest_high_v", f.crest_high_v, 0.00005),
@@ -220,6 +219,9 @@ fn md_figures(md: &str) -> Option<Vec<report::Figures>> {
             energy_fo1_fj_per_cycle: n(7)?,
             energy_fo4_fj_per_cycle: n(8),
             pc_to_x_ns: n(9)?,
+            kit_cell: None,
+            kit_energy_fj_per_cycle: None,
+            kit_ratio: None,
         };
         rows.push(f);
     }

@@ -76,7 +76,7 @@ fn chains(kind: &str, in_cells: &[String]) -> Vec<(String, usize, String, bench:
     }
     let pt = Point { corner: "tt".into(), temp_c: 27 };
     let jobs: Vec<(&Dut, &Point)> = duts.iter().map(|d| (d, &pt)).collect();
-    let results = bench::run_jobs(&jobs, bench::Fo4::Never, &format!("test_damage_{kind}"));
+    let results = bench::run_jobs(&jobs, &format!("test_damage_{kind}"));
     in_cells
         .iter()
         .zip(results)

@@ -22,11 +22,11 @@ measures the reported figures again with code of its own.
   the values under which its outputs follow A: AND2 B=1, OR2 and XOR2 B=0, the
   adder B=0 CI=1 (spec `[energy].comparison_load`). So every cell drives one
   copy of itself.
-- At the comparison point (spec `[energy].comparison_point`, tt 27 C) the run
-  also holds the comparison load: a copy of stage 1, driven by ideal sources
-  with stage 1's data, drives a copy of stage 2 (the same data as stage 2) on a
-  power-clock source of its own, and each of that copy's output pairs drives
-  the first input pair of four held copies on phase 3.
+- The chain holds no comparison load. The FO4 energy (spec
+  `[energy].comparison_load`) is the energy bench's, `rotary sim energy`
+  (src/bench/energy.rs), on a circuit of its own at every CI point, beside
+  the kit cell of the same function and against the power-clock's ramp time:
+  docs/energy.md. `rotary sim report` runs both benches and writes both.
 
 ## The stimulus
 
@@ -63,8 +63,7 @@ middle stage's vectors), and a de Bruijn period needs 8.
 
 ## What is checked and reported
 
-- Function: every output pair of every stage (and of the comparison load's
-  copy) is read at its crest in every cycle, as a 1 when its true rail is ahead
+- Function: every output pair of every stage is read at its crest in every cycle, as a 1 when its true rail is ahead
   by more than A/2, a 0 when its complement is, and invalid otherwise, and
   compared with the spec's function of the stage's input vector. Any difference
   fails the run and names the copy, output, cycle and vector. A cell that has a
@@ -76,15 +75,16 @@ middle stage's vectors), and a de Bruijn period needs 8.
   stage (the cell driven by a cell, driving one copy of itself), which the
   independent bench measures again.
 - Energy FO1: the middle stage's power-clock source plus its share of the VPB
-  source, over the window, per cycle. Energy FO4: the comparison load's copy,
-  the same way, at the comparison point.
+  source, over the window, per cycle. (Energy FO4: the energy bench's,
+  docs/energy.md.)
 - pc_to_x: PC's 50 % rising crossing to the middle stage's first output's, over
   the window's cycles where that output rises from low.
 
 ## The figures at the comparison point
 
-From reports/<cell>.json (`rotary sim report`, commit 4111937), tt 27 C, energy per
-cycle in fJ:
+From reports/<cell>.json (`rotary sim report`, commit 4111937, when the chain
+still held the comparison load), tt 27 C, energy per cycle in fJ; the FO4
+figures of today's reports are the energy bench's (docs/energy.md):
 
 | cell | FO1 | FO4 (the comparison load) | pc_to_x (ns) |
 |------|----:|----:|----:|
@@ -155,6 +155,5 @@ chain:
 
 The full adder is most of it: nine copies (four stages, five held loads) over
 its 66 cycles, where the buffer's run has five copies over 10. The comparison
-load adds eleven copies at tt 27 C, which is why the CI test runs without it:
-the report's FO4 energy is compared with the independent bench instead
-(tests/sim_indep.rs).
+load added eleven copies at tt 27 C when the chain held it (the rows above
+with it); it is now the energy bench's (docs/energy.md, with its own cost).
