@@ -49,6 +49,19 @@ pub const KIT_READ_BEFORE_S: f64 = 1e-9;
 /// A kit output reads 1 above this fraction of its supply, 0 below the other.
 pub const KIT_HIGH_FRAC: f64 = 0.9;
 pub const KIT_LOW_FRAC: f64 = 0.1;
+/// In each cycle where a kit input changes, a time point at least every
+/// KIT_POINT_STEP_S from KIT_POINTS_BEFORE_S before the change to
+/// KIT_POINTS_AFTER_S after it (the breakpoints of a source of their own):
+/// the kit cell switches within a few 100 ps, faster than ngspice's error
+/// control follows, and at a largest step of 20 to 300 ps the buffer's
+/// energy came out 0.9 % under to 0.4 % over a run at 2 ps; with these
+/// points it is the 2 ps run's at every step (docs/energy.md, "The energy
+/// bench"). The points sit half a step off the input's corners: a time
+/// point within a rounding error of another source's corner stops ngspice
+/// ("Timestep too small").
+pub const KIT_POINT_STEP_S: f64 = 10e-12;
+pub const KIT_POINTS_BEFORE_S: f64 = 0.1e-9;
+pub const KIT_POINTS_AFTER_S: f64 = 1.5e-9;
 /// The largest transient step. Against runs at 20 ps, the energies of the
 /// buffer and the adder at tt 27 C (sine, and the 0.1 ns trapezoid) and of
 /// their kit cells differ by less than 0.1 % (docs/energy.md, "The energy
@@ -222,10 +235,7 @@ pub fn ours_deck(o: &OursParams, netlist_copy: &Path) -> Result<Deck> {
             c.held_copy(&format!("l_{}_{i}", out.to_lowercase()), LOAD_PHASE, &x, &xn);
         }
     }
-    let mut lines = c.lines;
-    // power delivered by a source = -v * i (ngspice's current flows into +)
-    lines.push("Bepc epc 0 V=-v(pcdut)*i(Vpcdut)".into());
-    lines.push("Bevpb evpb 0 V=-v(vpbdut)*i(Vpbdut)".into());
+    let lines = c.lines;
     Ok(Deck {
         title: format!("energy bench: {} under the comparison load at {} {} C, {} clock", p.cell, p.models.corner, p.temp_c, o.clock.describe()),
         models: p.models.clone(),
@@ -246,16 +256,37 @@ pub fn ours_deck(o: &OursParams, netlist_copy: &Path) -> Result<Deck> {
 }
 
 /// The vectors our run writes: each DUT output's true rail and complement,
-/// then the power of the DUT's PC source and of its VPB source.
+/// then the voltage and current of the DUT's PC source and of its VPB source.
 fn ours_columns(p: &ChainParams) -> Vec<String> {
     let mut v = Vec::new();
     for out in &p.plan.outputs {
         v.push(format!("v({})", Circuit::node("dut", out)));
         v.push(format!("v({})", Circuit::node("dut", &format!("{out}{}", p.suffix))));
     }
-    v.push("v(epc)".into());
-    v.push("v(evpb)".into());
+    v.extend(["v(pcdut)", "i(Vpcdut)", "v(vpbdut)", "i(Vpbdut)"].map(String::from));
     v
+}
+
+/// The energy a source delivered over [a, b] (J): the integral of -v x i
+/// (ngspice's current flows into the + terminal), each step between time
+/// points taken as its mean voltage times the charge that ngspice's
+/// trapezoidal integration moved in it (the mean of its two currents). The
+/// trapezoidal rule's currents at the time points swing about their true
+/// value after a corner of a source (a trapezoid's ramp), the charge of a
+/// step does not: on the 0.1 ns trapezoid the mean of the products of the
+/// time points' v and i came out 2.7 % over a run at 2 ps, this 0.13 %
+/// (docs/energy.md, "The energy bench"). The ends are interpolated.
+pub fn source_energy(w: &Wave, cv: usize, ci: usize, a: f64, b: f64) -> Result<f64> {
+    let ts = &w.columns[0];
+    if ts.is_empty() || a < ts[0] || b > ts[ts.len() - 1] || a >= b {
+        bail!("the energy over [{a:e}, {b:e}] is outside the run");
+    }
+    let mut pts = vec![(a, w.at(cv, a)?, w.at(ci, a)?)];
+    for i in ts.partition_point(|&t| t <= a)..ts.partition_point(|&t| t < b) {
+        pts.push((ts[i], w.columns[cv][i], w.columns[ci][i]));
+    }
+    pts.push((b, w.at(cv, b)?, w.at(ci, b)?));
+    Ok(-pts.windows(2).map(|s| (s[1].0 - s[0].0) * (s[0].1 + s[1].1) / 2.0 * (s[0].2 + s[1].2) / 2.0).sum::<f64>())
 }
 
 /// A vector as its inputs' values, e.g. "A=1 B=0".
@@ -320,15 +351,12 @@ fn fold_ours(o: &OursParams, w: &Wave, dir: &Path) -> Result<Measured> {
     }
     check_ours_function(p, &reads, dir)?;
     let (from, to) = (t.trough(DUT_PHASE, w0), t.trough(DUT_PHASE, w1));
-    let integ = |name: &str| -> Result<f64> {
-        let c = col(name)?;
-        w.integrate(from, to, |row| row[c]).with_context(|| format!("{}: {name}", dir.display()))
-    };
+    let integ = |v: &str, i: &str| -> Result<f64> { source_energy(w, col(v)?, col(i)?, from, to).with_context(|| format!("{}: {i}", dir.display())) };
     Ok(Measured {
         cell: p.cell.clone(),
         side: Side::Ours(o.clock),
         point: Point { corner: p.models.corner.clone(), temp_c: p.temp_c },
-        parts_j: vec![("pc", integ("v(epc)")?), ("vpb", integ("v(evpb)")?)],
+        parts_j: vec![("pc", integ("v(pcdut)", "i(Vpcdut)")?), ("vpb", integ("v(vpbdut)", "i(Vpbdut)")?)],
         cycles: w1 - w0,
         dir: dir.to_path_buf(),
     })
@@ -411,7 +439,17 @@ pub fn kit_deck(k: &KitParams, netlist_copy: &Path, inverter_copy: &Path) -> Res
             }));
         }
     }
-    lines.push("Bep ep 0 V=-v(vdd)*i(Vdd)".into());
+    // time points through each cycle's switching (KIT_POINT_STEP_S)
+    let mut brk = vec!["0 0".to_string()];
+    let changes = (1..w1).filter(|&n| (0..plan.inputs.len()).any(|j| plan.bit(DUT_PHASE, j, n) != plan.bit(DUT_PHASE, j, n - 1)));
+    let per = ((KIT_POINTS_BEFORE_S + KIT_POINTS_AFTER_S) / KIT_POINT_STEP_S).round() as usize;
+    for n in changes {
+        let from = t.rise(DUT_PHASE, n) - KIT_POINTS_BEFORE_S + KIT_POINT_STEP_S / 2.0;
+        for j in 0..per {
+            brk.push(format!("{:e} {}", from + j as f64 * KIT_POINT_STEP_S, (brk.len() + 1) % 2));
+        }
+    }
+    lines.push(format!("Vbrk brk 0 PWL({})", brk.join(" ")));
     Ok(Deck {
         title: format!("energy bench: the kit's {} beside {} at {} {} C", k.kit.name, k.cell, k.models.corner, k.temp_c),
         models: k.models.clone(),
@@ -431,10 +469,10 @@ pub fn kit_deck(k: &KitParams, netlist_copy: &Path, inverter_copy: &Path) -> Res
 }
 
 /// The vectors the kit's run writes: each DUT output (in our outputs'
-/// order), then the power of its supply.
+/// order), then the voltage and current of its supply.
 fn kit_columns(k: &KitParams) -> Vec<String> {
     let mut v: Vec<String> = k.pins.outputs.iter().map(|(_, kout)| format!("v({})", kit_node("dut", kout))).collect();
-    v.push("v(ep)".into());
+    v.extend(["v(vdd)", "i(Vdd)"].map(String::from));
     v
 }
 
@@ -488,7 +526,7 @@ fn fold_kit(k: &KitParams, w: &Wave, dir: &Path) -> Result<Measured> {
     }
     check_kit_levels(k, &reads, dir)?;
     let c = cols.len();
-    let e = w.integrate(t.trough(DUT_PHASE, w0), t.trough(DUT_PHASE, w1), |row| row[c]).with_context(|| format!("{}: v(ep)", dir.display()))?;
+    let e = source_energy(w, c - 1, c, t.trough(DUT_PHASE, w0), t.trough(DUT_PHASE, w1)).with_context(|| format!("{}: i(Vdd)", dir.display()))?;
     Ok(Measured {
         cell: k.cell.clone(),
         side: Side::Kit(k.kit.name.clone()),
@@ -730,12 +768,13 @@ fn by_corner(points: &[Point]) -> Vec<Vec<Point>> {
 }
 
 /// Every energy figure of `cell`: ours on the sine and the kit cell's at
-/// each of `points` (a corner's temperatures in one run), and ours on each
-/// trapezoid of the sweep at the comparison point; largest step
+/// each of `points` (a corner's temperatures in one run), and ours on the
+/// trapezoid of each ramp time of `ramps_ns` (spec
+/// [energy].rise_time_sweep_ns) at the comparison point; largest step
 /// `max_step_s` (MAX_STEP_S but for a study of the step). The extractions
 /// are made when missing or stale. Any run that fails is an error naming
 /// it, after the others have run.
-pub fn measure_cell(cell: &crate::spec::CellEntry, points: &[Point], max_step_s: f64) -> Result<CellEnergy> {
+pub fn measure_cell(cell: &crate::spec::CellEntry, points: &[Point], ramps_ns: &[f64], max_step_s: f64) -> Result<CellEnergy> {
     let spec = crate::spec::Spec::load()?;
     let name = &cell.name;
     let cp = spec.comparison_point();
@@ -748,7 +787,7 @@ pub fn measure_cell(cell: &crate::spec::CellEntry, points: &[Point], max_step_s:
     for g in by_corner(points) {
         runs.push(Run::Ours(g.iter().map(|p| ours_params(&dut, p, Clock::Sine, max_step_s)).collect::<Result<_>>()?));
     }
-    for r in &spec.energy.rise_time_sweep_ns {
+    for r in ramps_ns {
         runs.push(Run::Ours(vec![ours_params(&dut, &cp, Clock::Trapezoid { rise_s: r * 1e-9 }, max_step_s)?]));
     }
     if let Some(k) = &kit_cell {
@@ -767,7 +806,7 @@ pub fn measure_cell(cell: &crate::spec::CellEntry, points: &[Point], max_step_s:
         match m.side.clone() {
             Side::Ours(Clock::Sine) => e.fo4.push(m),
             Side::Ours(Clock::Trapezoid { rise_s }) => {
-                let r = spec.energy.rise_time_sweep_ns.iter().copied().find(|r| (r * 1e-9 - rise_s).abs() < 1e-15).context("a ramp not in the sweep")?;
+                let r = ramps_ns.iter().copied().find(|r| (r * 1e-9 - rise_s).abs() < 1e-15).context("a ramp not asked for")?;
                 e.ramp.push((r, m));
             }
             Side::Kit(_) => e.kit.push(m),
@@ -821,9 +860,8 @@ mod tests {
         }
         // one driver, one DUT, four copies: nothing else
         assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), 2 + FANOUT);
-        // only the DUT's sources are counted; the rails and powers written
-        assert!(text.contains("Bepc epc 0 V=-v(pcdut)*i(Vpcdut)") && text.contains("Bevpb evpb 0 V=-v(vpbdut)*i(Vpbdut)"));
-        assert_eq!(d.wrdata, ["v(dut_x)", "v(dut_x_n)", "v(epc)", "v(evpb)"]);
+        // only the DUT's sources are counted: the rails and their v and i written
+        assert_eq!(d.wrdata, ["v(dut_x)", "v(dut_x_n)", "v(pcdut)", "i(Vpcdut)", "v(vpbdut)", "i(Vpbdut)"]);
         // the run ends with the window (cycles 2..10: phase 2's trough after cycle 9)
         let t = p.base.timing;
         assert!((d.tran_stop_s - (10.0 * t.period_s + t.period_s / 2.0) - STOP_AFTER_S).abs() < 1e-15);
@@ -894,8 +932,8 @@ mod tests {
         let t = p.base.timing;
         let per = t.period_s;
         // waveforms on a grid of T/8 to past the window: the DUT's X a 1 at
-        // every crest where the function says so; PC power 1 uW before the
-        // window and 2 uW inside it, VPB -0.1 uW everywhere
+        // every crest where the function says so; PC at 1 V delivering 1 uA
+        // before the window and 2 uA inside it, VPB at 1.8 V taking 1/18 uA
         let (w0, w1) = p.base.plan.window;
         let end = t.trough(DUT_PHASE, w1) + STOP_AFTER_S;
         let times: Vec<f64> = (0..).map(|i| i as f64 * per / 8.0).take_while(|&x| x < end).chain([end]).collect();
@@ -905,9 +943,11 @@ mod tests {
         };
         let x: Vec<f64> = times.iter().map(|&s| 1.8 * bit(s)).collect();
         let xn: Vec<f64> = times.iter().map(|&s| 1.8 * (1.0 - bit(s))).collect();
-        let pc: Vec<f64> = times.iter().map(|&s| if s < t.trough(DUT_PHASE, w0) { 1e-6 } else { 2e-6 }).collect();
-        let vpb = vec![-0.1e-6; times.len()];
-        let w = Wave { names: ["time", "v(dut_x)", "v(dut_x_n)", "v(epc)", "v(evpb)"].map(String::from).to_vec(), columns: vec![times, x, xn, pc, vpb] };
+        // (ngspice's current flows into +: a source that delivers has i < 0)
+        let ipc: Vec<f64> = times.iter().map(|&s| if s < t.trough(DUT_PHASE, w0) { -1e-6 } else { -2e-6 }).collect();
+        let (vpc, vpb, ipb) = (vec![1.0; times.len()], vec![1.8; times.len()], vec![1e-6 / 18.0; times.len()]);
+        let names = ["time", "v(dut_x)", "v(dut_x_n)", "v(pcdut)", "i(Vpcdut)", "v(vpbdut)", "i(Vpbdut)"].map(String::from).to_vec();
+        let w = Wave { names, columns: vec![times, x, xn, vpc, ipc, vpb, ipb] };
         let m = fold_ours(&p, &w, Path::new("/run")).unwrap();
         let span = (w1 - w0) as f64 * per;
         assert_eq!(m.cycles, w1 - w0);
@@ -996,8 +1036,7 @@ mod tests {
         assert!(text.contains("Vddl vddl 0 DC 1.8"));
         assert_eq!(text.lines().filter(|l| l.starts_with('X')).count(), 2 + 1 + FANOUT);
         // the DUT's supply alone is counted
-        assert!(text.contains("Bep ep 0 V=-v(vdd)*i(Vdd)"));
-        assert_eq!(d.wrdata, ["v(dut_x)", "v(ep)"]);
+        assert_eq!(d.wrdata, ["v(dut_x)", "v(vdd)", "i(Vdd)"]);
         // each input's ideal signal: the complement of stage 2's bit, changing
         // in 100 ps from 3T/4 + nT
         let t = k.timing;
@@ -1015,6 +1054,37 @@ mod tests {
             assert_eq!(changes, want, "{pin}");
         }
         assert!((d.tran_stop_s - t.trough(DUT_PHASE, k.plan.window.1) - STOP_AFTER_S).abs() < 1e-15);
+        // time points every 10 ps through each cycle where an input changes,
+        // none within 5 ps of an input's corner
+        let brk = args(&text, "Vbrk ", "PWL");
+        let times: Vec<f64> = brk.chunks(2).skip(1).map(|p| p[0]).collect();
+        let per = ((KIT_POINTS_BEFORE_S + KIT_POINTS_AFTER_S) / KIT_POINT_STEP_S).round() as usize;
+        let changing = (1..k.plan.window.1).filter(|&n| (0..2).any(|j| k.plan.bit(DUT_PHASE, j, n) != k.plan.bit(DUT_PHASE, j, n - 1))).count();
+        assert_eq!(times.len(), changing * per);
+        assert!(times.windows(2).all(|w| w[1] > w[0] && (w[1] - w[0] - KIT_POINT_STEP_S).abs() < 1e-15 || w[1] - w[0] > 10e-9));
+        for x in &times {
+            let n = ((x - 0.75 * t.period_s) / t.period_s).round();
+            let c = 0.75 * t.period_s + n * t.period_s;
+            assert!((x - c).abs() > 4.9e-12 && (x - c - KIT_EDGE_S).abs() > 4.9e-12, "{x:e}");
+            assert!(*x > c - KIT_POINTS_BEFORE_S && *x < c + KIT_POINTS_AFTER_S, "{x:e}");
+        }
+    }
+
+    #[test]
+    fn a_step_s_energy_is_its_mean_voltage_times_its_charge() {
+        // v = t, the currents of the trapezoidal rule ringing about -1 uA
+        // after a corner at 0 (1 uA delivered): the energy is the integral
+        // of t x 1 uA, 4.5 uJ over [0, 3]; the mean of the time points'
+        // products says 5
+        let w = Wave {
+            names: ["time", "v", "i"].map(String::from).to_vec(),
+            columns: vec![vec![0.0, 1.0, 2.0, 3.0], vec![0.0, 1.0, 2.0, 3.0], vec![0.0, -2e-6, 0.0, -2e-6]],
+        };
+        assert!((source_energy(&w, 1, 2, 0.0, 3.0).unwrap() - 4.5e-6).abs() < 1e-18);
+        assert!((w.integrate(0.0, 3.0, |r| -r[1] * r[2]).unwrap() - 5e-6).abs() < 1e-18);
+        // the ends interpolated (at 0.5: 0.5 V, -1 uA), a span outside the run refused
+        assert!((source_energy(&w, 1, 2, 0.5, 1.0).unwrap() - 0.5 * 0.75 * 1.5e-6).abs() < 1e-18);
+        assert!(source_energy(&w, 1, 2, 0.0, 3.5).is_err() && source_energy(&w, 1, 2, 2.0, 1.0).is_err());
     }
 
     #[test]
@@ -1055,8 +1125,8 @@ mod tests {
             if k.table[0][k.plan.vectors[DUT_PHASE][n.min(w1 - 1)] as usize] { 1.75 } else { 0.05 }
         };
         let x: Vec<f64> = times.iter().map(|&s| level(s)).collect();
-        let p: Vec<f64> = times.iter().map(|_| 3e-6).collect();
-        let w = Wave { names: ["time", "v(dut_x)", "v(ep)"].map(String::from).to_vec(), columns: vec![times.clone(), x.clone(), p] };
+        let (v, i) = (vec![1.8; times.len()], vec![-3e-6 / 1.8; times.len()]);
+        let w = Wave { names: ["time", "v(dut_x)", "v(vdd)", "i(Vdd)"].map(String::from).to_vec(), columns: vec![times.clone(), x.clone(), v, i] };
         let m = fold_kit(&k, &w, Path::new("/run/k")).unwrap();
         assert!((m.per_cycle_j() - 3e-6 * t.period_s).abs() < 1e-20, "{}", m.per_cycle_j());
         assert_eq!((m.cycles, m.side.clone()), (w1 - w0, Side::Kit("sky130_fd_sc_hd__and2_1".into())));

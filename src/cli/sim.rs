@@ -11,7 +11,7 @@
 //! tracking to the end of hold; UNMET.md may list it).
 //! `rotary sim report`: the chain at every CI point, the energy bench
 //! (below) and the layout figures, reports/<cell>.json and .md.
-//! `rotary sim energy [--max-step-ps 300]`: the energy bench alone
+//! `rotary sim energy [--corner tt --temp 27] [--rise-ns 0.1,1.0] [--max-step-ps 300]`: the energy bench alone
 //! (bench/energy.rs, docs/energy.md): ours under the comparison load (FO4) on
 //! the sine at every CI point and on each trapezoid of spec
 //! [energy].rise_time_sweep_ns at the comparison point, and the kit cell of
@@ -51,6 +51,15 @@ pub enum Cmd {
 pub struct EnergyArgs {
     #[command(flatten)]
     pub c: CellArg,
+    /// One CI point's corner (with --temp; default: every CI point).
+    #[arg(long)]
+    pub corner: Option<String>,
+    /// One CI point's temperature in whole degrees C (with --corner).
+    #[arg(long, allow_negative_numbers = true)]
+    pub temp: Option<i32>,
+    /// Only these ramp times of spec [energy].rise_time_sweep_ns, comma-separated (default: every one).
+    #[arg(long, value_name = "NS1,NS2")]
+    pub rise_ns: Option<String>,
     /// The largest transient step in ps (default: the bench's, bench::energy::MAX_STEP_S); for a
     /// study of the step (docs/energy.md, "The energy bench").
     #[arg(long, value_name = "PS")]
@@ -260,8 +269,8 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
 /// The energy bench of `cell` at `pts` (docs/energy.md), a line per figure:
 /// ours and the kit cell's at each point with their ratio, and ours against
 /// ramp time with each step's change.
-pub fn energy_cell(cell: &crate::spec::CellEntry, pts: &[Point], max_step_s: f64) -> Result<bench::energy::CellEnergy> {
-    let e = bench::energy::measure_cell(cell, pts, max_step_s)?;
+pub fn energy_cell(cell: &crate::spec::CellEntry, pts: &[Point], ramps_ns: &[f64], max_step_s: f64) -> Result<bench::energy::CellEnergy> {
+    let e = bench::energy::measure_cell(cell, pts, ramps_ns, max_step_s)?;
     for m in e.fo4.iter().chain(&e.kit) {
         println!("sim: energy {}", m.describe());
     }
@@ -299,7 +308,7 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
         Cmd::Report(_) => {
             let pts = spec.ci_points();
             let runs = chain_cell(cell, &pts, None, None, "report")?;
-            let energy = energy_cell(cell, &pts, bench::energy::MAX_STEP_S)?;
+            let energy = energy_cell(cell, &pts, &spec.energy.rise_time_sweep_ns, bench::energy::MAX_STEP_S)?;
             let figs: Vec<_> = runs.iter().map(|r| bench::report::Figures::of(r, &spec.swing).and_then(|f| f.with_energy(&energy))).collect::<Result<_>>()?;
             let ramp = bench::report::Ramp::of(&energy);
             let layout = bench::parasitics::measure_cell(cell_name)?;
@@ -316,7 +325,24 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
                 Some(ps) => bail!("rotary sim energy: --max-step-ps {ps}: give a step longer than 0 ps"),
                 None => bench::energy::MAX_STEP_S,
             };
-            energy_cell(cell, &spec.ci_points(), step)?;
+            let pts = match (&o.corner, o.temp) {
+                (None, None) => spec.ci_points(),
+                (Some(c), Some(t)) if spec.ci_points().contains(&Point { corner: c.clone(), temp_c: t }) => vec![Point { corner: c.clone(), temp_c: t }],
+                (Some(c), Some(t)) => bail!("rotary sim energy: {c} {t} C is not a CI point of the spec"),
+                _ => bail!("rotary sim energy: give both --corner and --temp, or neither (every CI point)"),
+            };
+            let sweep = &spec.energy.rise_time_sweep_ns;
+            let ramps: Vec<f64> = match &o.rise_ns {
+                None => sweep.clone(),
+                Some(list) => list
+                    .split(',')
+                    .map(|x| match x.trim().parse::<f64>() {
+                        Ok(r) if sweep.contains(&r) => Ok(r),
+                        _ => bail!("rotary sim energy: --rise-ns {x}: not a ramp time of spec [energy].rise_time_sweep_ns {sweep:?}"),
+                    })
+                    .collect::<Result<_>>()?,
+            };
+            energy_cell(cell, &pts, &ramps, step)?;
             Ok(())
         }
         Cmd::Parasitics(_) => {
