@@ -62,10 +62,11 @@ pub const KIT_LOW_FRAC: f64 = 0.1;
 pub const KIT_POINT_STEP_S: f64 = 10e-12;
 pub const KIT_POINTS_BEFORE_S: f64 = 0.1e-9;
 pub const KIT_POINTS_AFTER_S: f64 = 1.5e-9;
-/// The largest transient step. Against runs at 20 ps, the energies of the
-/// buffer and the adder at tt 27 C (sine, and the 0.1 ns trapezoid) and of
-/// their kit cells differ by less than 0.1 % (docs/energy.md, "The energy
-/// bench").
+/// The largest transient step; on a trapezoid no longer than its ramp time
+/// (`max_step`). Against runs at 2 ps (the buffer) and 20 ps (the adder) at
+/// tt 27 C, the sine's energies came out 0.28 % and 0.13 % low, the kit
+/// cells' within 0.01 %; on the 0.1 ns trapezoid 300 ps put the adder 0.65 %
+/// high, 100 ps within 0.05 % (docs/energy.md, "The energy bench").
 pub const MAX_STEP_S: f64 = 300e-12;
 /// The run goes this far past the window's end, so that the end is inside
 /// the run as wrdata writes the times (9 digits).
@@ -699,6 +700,10 @@ pub struct CellEnergy {
     /// Ours on the trapezoid at the comparison point: (ramp time in ns as the
     /// spec writes it, figure), in the sweep's order.
     pub ramp: Vec<(f64, Measured)>,
+    /// The CPU seconds (user + system) of the ngspice runs, and how many
+    /// there were; None where /proc cannot tell.
+    pub cpu_s: Option<f64>,
+    pub runs: usize,
 }
 
 impl CellEnergy {
@@ -712,10 +717,20 @@ impl CellEnergy {
     }
 }
 
-/// Our cell under the comparison load at `p` on `clock`.
+/// The largest step on `clock`: `max_step_s`, on a trapezoid no longer than
+/// its ramp time.
+pub fn max_step(clock: Clock, max_step_s: f64) -> f64 {
+    match clock {
+        Clock::Sine => max_step_s,
+        Clock::Trapezoid { rise_s } => max_step_s.min(rise_s),
+    }
+}
+
+/// Our cell under the comparison load at `p` on `clock`, with the largest
+/// step `max_step(clock, max_step_s)`.
 pub fn ours_params(dut: &super::Dut, p: &Point, clock: Clock, max_step_s: f64) -> Result<OursParams> {
     let mut base = super::chain_params(dut, p)?;
-    base.max_step_s = max_step_s;
+    base.max_step_s = max_step(clock, max_step_s);
     clock.check(&base.timing)?;
     Ok(OursParams { base, clock })
 }
@@ -752,6 +767,15 @@ pub fn kit_params(cell: &crate::spec::CellEntry, kit_cell: &str, p: &Point, max_
         supply_v: spec.energy.kit_supply_v,
         max_step_s,
     })
+}
+
+/// CPU seconds (user + system) of this process's children that have ended
+/// (the ngspice runs), from /proc/self/stat in Linux's clock ticks of 1/100 s.
+fn children_cpu_s() -> Option<f64> {
+    let s = std::fs::read_to_string("/proc/self/stat").ok()?;
+    let f: Vec<&str> = s.rsplit_once(')')?.1.split_whitespace().collect();
+    // after the command: state is field 3; cutime and cstime are fields 16 and 17
+    Some((f.get(13)?.parse::<f64>().ok()? + f.get(14)?.parse::<f64>().ok()?) / 100.0)
 }
 
 /// The points grouped by corner (each group one ngspice run), in the
@@ -795,13 +819,15 @@ pub fn measure_cell(cell: &crate::spec::CellEntry, points: &[Point], ramps_ns: &
             runs.push(Run::Kit(g.iter().map(|p| kit_params(cell, k, p, max_step_s)).collect::<Result<_>>()?));
         }
     }
+    let cpu0 = children_cpu_s();
     let results = run_all(&runs);
+    let cpu_s = children_cpu_s().zip(cpu0).map(|(b, a)| b - a);
     let errs: Vec<String> = results.iter().filter_map(|r| r.as_ref().err()).map(|e| format!("{e:#}")).collect();
     if !errs.is_empty() {
         bail!("the energy bench of {name}: {} of {} runs failed:\n{}", errs.len(), runs.len(), errs.join("\n"));
     }
     let all: Vec<Measured> = results.into_iter().flat_map(|r| r.expect("no error")).collect();
-    let mut e = CellEnergy { cell: name.clone(), fo4: vec![], kit_cell, kit: vec![], comparison_point: cp, ramp: vec![] };
+    let mut e = CellEnergy { cell: name.clone(), fo4: vec![], kit_cell, kit: vec![], comparison_point: cp, ramp: vec![], cpu_s, runs: runs.len() };
     for m in all {
         match m.side.clone() {
             Side::Ours(Clock::Sine) => e.fo4.push(m),
@@ -1136,6 +1162,14 @@ mod tests {
         reads[0][5] = if reads[0][5] > 0.9 { 1.6 } else { 0.2 };
         let e = format!("{:#}", check_kit_levels(&k, &reads, Path::new("/run/k")).unwrap_err());
         assert!(e.contains("/run/k") && e.contains("1 of") && e.contains("cycle 5: X (our X)"), "{e}");
+    }
+
+    #[test]
+    fn a_trapezoid_s_step_is_no_longer_than_its_ramp() {
+        assert_eq!(max_step(Clock::Sine, MAX_STEP_S), MAX_STEP_S);
+        assert_eq!(max_step(Clock::Trapezoid { rise_s: 0.1e-9 }, MAX_STEP_S), 0.1e-9);
+        assert_eq!(max_step(Clock::Trapezoid { rise_s: 18.4e-9 }, MAX_STEP_S), MAX_STEP_S);
+        assert_eq!(max_step(Clock::Trapezoid { rise_s: 0.1e-9 }, 20e-12), 20e-12);
     }
 
     #[test]

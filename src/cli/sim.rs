@@ -286,6 +286,9 @@ pub fn energy_cell(cell: &crate::spec::CellEntry, pts: &[Point], ramps_ns: &[f64
         println!("sim: energy {} FO4 against ramp time at {} {} C: {r} ns {en:.4} fJ/cycle{step}", cell.name, e.comparison_point.corner, e.comparison_point.temp_c);
         last = Some(en);
     }
+    if let Some(c) = e.cpu_s {
+        println!("sim: energy {}: {c:.1} CPU-s of ngspice in {} runs", cell.name, e.runs);
+    }
     Ok(e)
 }
 

@@ -115,6 +115,7 @@ GDS, extraction output, waveforms, logs and routed results are never committed.
     make verilog-numbers [CELL=<cell>]              # the Verilog models' specparams from the tt 027C Liberty file
     make sim [CELL=<cell>]                          # the chain bench at every CI point
     make report [CELL=<cell>]                       # reports/<cell>.json and .md
+    make energy [CELL=<cell>]                       # the energy bench alone (docs/energy.md), printed
     make drc GDS=<file.gds> TOP=<cell>              # Magic (full style) and KLayout DRC of any GDS
     make lvs GDS=<file.gds> TOP=<cell> SCH=<file.spice>   # netgen LVS of Magic's extraction against a schematic
 
@@ -172,9 +173,10 @@ input has a source of its own, and every stage sees every ordered pair of input
 vectors (docs/chain.md). Every output pair of every stage is compared cycle by
 cycle with the spec's function (and, for a cell with a Verilog model, with the
 model), and the swing is judged by spec `[swing]`. It prints the energy per cycle
-at FO1 and pc_to_x; with `--fo4`, at the comparison point (tt 27 C), also the
-energy at FO4 (spec `[energy]`, about twice the run's time there; `make report`
-always includes it). A point takes from about 10 CPU-seconds (the buffer) to a few minutes
+at FO1 and pc_to_x. The energy at FO4 (spec `[energy]`), beside the kit cell of
+the same function and against the power-clock's ramp time, is the energy bench's:
+`rotary sim energy` (`make energy`, docs/energy.md), which `make report` runs
+too. A point takes from about 10 CPU-seconds (the buffer) to a few minutes
 (the full adder). Without `--cell` it runs every drawn logic cell; `make sim`
 does every CI point (tt, ss at -40, 27, 125 C; two ngspice runs at a time).
 `--netlist <file>` (with `--cell`) simulates another netlist: it must be an
