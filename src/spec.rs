@@ -385,6 +385,32 @@ impl Spec {
         if !self.ci_points().iter().any(|p| p.corner == cp.corner && p.temp_c == cp.temp_c) {
             anyhow::bail!("[energy].comparison_point {} {} C is not a CI point", cp.corner, cp.temp_c);
         }
+        for (ours, kit) in &self.energy.kit_same_function {
+            if !self.cell(ours).is_some_and(|c| c.is_logic()) {
+                anyhow::bail!("[energy].kit_same_function: {ours} (beside {kit}) is not a logic cell of [[cell]]");
+            }
+        }
+        // the trapezoid of docs/energy.md: a ramp centred on each 50 % crossing,
+        // a flat top of T/2 - r and a flat trough where the data change
+        let sweep = &self.energy.rise_time_sweep_ns;
+        if sweep.is_empty() {
+            anyhow::bail!("[energy].rise_time_sweep_ns is empty");
+        }
+        for (i, r) in sweep.iter().enumerate() {
+            if !(*r > 0.0 && *r < self.power_clock.period_ns / 2.0) {
+                anyhow::bail!("[energy].rise_time_sweep_ns: {r} ns is not a ramp of the trapezoid (above 0, below half the {} ns period)", self.power_clock.period_ns);
+            }
+            if i > 0 && *r <= sweep[i - 1] {
+                anyhow::bail!("[energy].rise_time_sweep_ns: {r} ns after {} ns: the sweep must grow at every step", sweep[i - 1]);
+            }
+        }
+        if !(self.energy.kit_energy_ratio_min > 0.0 && self.energy.kit_energy_ratio_target >= self.energy.kit_energy_ratio_min) {
+            anyhow::bail!(
+                "[energy]: kit_energy_ratio_target {} below kit_energy_ratio_min {} (or a gate not above 0)",
+                self.energy.kit_energy_ratio_target,
+                self.energy.kit_energy_ratio_min
+            );
+        }
         Ok(())
     }
     /// The cells of one kind, in the spec's order.
@@ -542,6 +568,19 @@ mod tests {
         bad(&|s| s.macros.push(MacroEntry { name: s.cells[2].name.clone(), style: "ecrl".into(), function: "x".into() }), "the name of another");
         bad(&|s| s.faults.push(s.faults[0].clone()), "[[fault]] spacing_cut is listed twice");
         bad(&|s| s.energy.comparison_point.temp_c = 28, "not a CI point");
+        bad(&|s| { s.energy.kit_same_function.insert("rs_tap_1".into(), "k".into()); }, "rs_tap_1 (beside k) is not a logic cell");
+        bad(&|s| { s.energy.kit_same_function.insert("rs_ecrl_nand9_1".into(), "k".into()); }, "rs_ecrl_nand9_1 (beside k) is not a logic cell");
+        bad(&|s| s.energy.rise_time_sweep_ns.clear(), "rise_time_sweep_ns is empty");
+        bad(&|s| s.energy.rise_time_sweep_ns.swap(2, 3), "1 ns after 3 ns");
+        bad(&|s| s.energy.rise_time_sweep_ns[3] = 1.0, "1 ns after 1 ns");
+        bad(&|s| s.energy.rise_time_sweep_ns[0] = 0.0, "0 ns is not a ramp");
+        // just past half the period, and just inside it
+        bad(&|s| s.energy.rise_time_sweep_ns.push(36.873), "36.873 ns is not a ramp");
+        let mut ok = good.clone();
+        ok.energy.rise_time_sweep_ns.push(36.872);
+        ok.validate().unwrap();
+        bad(&|s| s.energy.kit_energy_ratio_target = 0.999, "kit_energy_ratio_target 0.999 below kit_energy_ratio_min 1");
+        bad(&|s| s.energy.kit_energy_ratio_min = 0.0, "not above 0");
         // the KLayout flags: each section on, each flag known and given once
         assert_eq!(good.kit.klayout_drc_flags, ["feol=true", "beol=true", "offgrid=true"]);
         for k in 0..3 {
