@@ -30,3 +30,11 @@ parasitics: rust venv
 
 sim-corners: rust venv
 	$(ROTARY) sim chain $(CELL_ARG) --corners ff,sf,fs
+
+# The energy table of docs/energy.md and its plot docs/energy_ramp.svg, from
+# every drawn logic cell's committed report (no simulation; checked by
+# tests/sim_energy_docs.rs). Run it after `make report` and commit the reports first:
+# the page names the commit that last changed them.
+.PHONY: energy-docs
+energy-docs: rust
+	$(ROTARY) sim energy-docs

@@ -6,6 +6,7 @@
 
 pub mod chain;
 pub mod check;
+pub mod energy_docs;
 pub mod energy_gates;
 pub mod parasitics;
 pub mod report;

@@ -37,6 +37,8 @@ pub enum Cmd {
     Resim(ResimArgs),
     /// The chain's stimulus, designed again: tests/cases/sim/<cell>_chain.txt.
     Plan(CellArg),
+    /// The energy table of docs/energy.md and its plot docs/energy_ramp.svg, from every drawn logic cell's committed report.
+    EnergyDocs,
 }
 
 #[derive(Debug, Args)]
@@ -93,12 +95,22 @@ pub struct ResimArgs {
 }
 
 pub fn run(cmd: Cmd) -> Result<()> {
+    if let Cmd::EnergyDocs = cmd {
+        // every drawn logic cell at once: the page holds them all
+        let spec = crate::spec::Spec::load()?;
+        let cells: Vec<String> = crate::library::drawn_logic(&spec).into_iter().map(|c| c.name.clone()).collect();
+        let docs = crate::paths::root().join("docs");
+        bench::energy_docs::write(&cells, &docs)?;
+        println!("sim: wrote {} and {} from the reports of {}", docs.join("energy.md").display(), docs.join(bench::energy_docs::SVG_NAME).display(), cells.join(", "));
+        return Ok(());
+    }
     let name = match &cmd {
         Cmd::Chain(a) => &a.c,
         Cmd::Report(a) => a,
         Cmd::Parasitics(a) => a,
         Cmd::Resim(a) => &a.c,
         Cmd::Plan(a) => a,
+        Cmd::EnergyDocs => unreachable!("handled above"),
     }
     .cell
     .clone();
@@ -110,6 +122,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Parasitics(_) => "the layout figures (signal nets' wiring capacitance)",
         Cmd::Resim(_) => "the independent bench",
         Cmd::Plan(_) => "the chain's stimulus",
+        Cmd::EnergyDocs => unreachable!("handled above"),
     };
     // the layout figures are the signal nets' wiring capacitances and the
     // area: the tap has no signal nets, and its area is its LEF's SIZE
@@ -275,6 +288,7 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
             println!("sim: wrote {} and {}", crate::paths::report_json(cell_name).display(), crate::paths::report_md(cell_name).display());
             Ok(())
         }
+        Cmd::EnergyDocs => bail!("rotary sim energy-docs acts on every drawn logic cell at once, not on {cell_name}"),
         Cmd::Parasitics(_) => {
             let layout = bench::parasitics::measure_cell(cell_name)?;
             for l in bench::parasitics::describe(&layout) {

@@ -7,6 +7,17 @@ bench (src/bench/energy.rs, `rotary sim energy`) measures every figure here and
 independent bench (src/indep/energy.rs) measures each of them again, with code
 of its own, from the definitions on this page (tests/sim_energy.rs).
 
+## The figures
+
+The table and the plot below are made from the committed reports by
+`rotary sim energy-docs` (src/bench/energy_docs.rs); tests/sim_energy_docs.rs
+makes them again and fails when the page or the plot differs from the reports.
+UNMET.md lists every cell that misses a gate or the target, with its figure.
+
+<!-- begin: made by `rotary sim energy-docs` from reports/<cell>.json; do not edit -->
+(not made yet: the reports do not hold the energy figures)
+<!-- end: made by `rotary sim energy-docs` -->
+
 ## Definitions
 
 These are the contract between the two benches. Every time below is from the
