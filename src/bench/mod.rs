@@ -7,6 +7,8 @@
 pub mod chain;
 pub mod check;
 pub mod energy;
+pub mod energy_docs;
+pub mod energy_gates;
 pub mod parasitics;
 pub mod report;
 pub mod stimulus;

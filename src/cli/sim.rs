@@ -45,6 +45,8 @@ pub enum Cmd {
     /// The energy bench alone (docs/energy.md): ours (FO4) on the sine at every CI point and against
     /// ramp time, and the kit cell of the same function at every CI point; prints, writes no report.
     Energy(EnergyArgs),
+    /// The energy table of docs/energy.md and its plot docs/energy_ramp.svg, from every drawn logic cell's committed report.
+    EnergyDocs,
 }
 
 #[derive(Debug, Args)]
@@ -116,6 +118,15 @@ pub struct ResimArgs {
 }
 
 pub fn run(cmd: Cmd) -> Result<()> {
+    if let Cmd::EnergyDocs = cmd {
+        // every drawn logic cell at once: the page holds them all
+        let spec = crate::spec::Spec::load()?;
+        let cells: Vec<String> = crate::library::drawn_logic(&spec).into_iter().map(|c| c.name.clone()).collect();
+        let docs = crate::paths::root().join("docs");
+        bench::energy_docs::write(&cells, &docs)?;
+        println!("sim: wrote {} and {} from the reports of {}", docs.join("energy.md").display(), docs.join(bench::energy_docs::SVG_NAME).display(), cells.join(", "));
+        return Ok(());
+    }
     let name = match &cmd {
         Cmd::Chain(a) => &a.c,
         Cmd::Report(a) => a,
@@ -123,6 +134,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Resim(a) => &a.c,
         Cmd::Plan(a) => a,
         Cmd::Energy(a) => &a.c,
+        Cmd::EnergyDocs => unreachable!("handled above"),
     }
     .cell
     .clone();
@@ -135,6 +147,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         Cmd::Resim(_) => "the independent bench",
         Cmd::Plan(_) => "the chain's stimulus",
         Cmd::Energy(_) => "the energy bench",
+        Cmd::EnergyDocs => unreachable!("handled above"),
     };
     // the layout figures are the signal nets' wiring capacitances and the
     // area: the tap has no signal nets, and its area is its LEF's SIZE
@@ -348,6 +361,7 @@ fn run_cell(cmd: &Cmd, cell: &crate::spec::CellEntry, spec: &crate::spec::Spec) 
             energy_cell(cell, &pts, &ramps, step)?;
             Ok(())
         }
+        Cmd::EnergyDocs => bail!("rotary sim energy-docs acts on every drawn logic cell at once, not on {cell_name}"),
         Cmd::Parasitics(_) => {
             let layout = bench::parasitics::measure_cell(cell_name)?;
             for l in bench::parasitics::describe(&layout) {
