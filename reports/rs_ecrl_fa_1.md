@@ -3,16 +3,17 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
 output pair of every stage agrees with the spec's function of its input vector in every cycle at
-every point below (66 cycles; the report is not written otherwise).
+every point below (66 cycles; the report is not written otherwise). The FO4 energy is the energy
+bench's (src/bench/energy.rs, docs/energy.md), whose runs pass the same check.
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7988 | 0.1804 | 1.7993 | 0.1124 | 27.1718 | - | 4.2581 |
-| tt | 27 | 1.800 | 1.7994 | 0.1778 | 1.7973 | 0.1070 | 24.2780 | 55.4990 | 3.1045 |
-| tt | 125 | 1.800 | 1.8002 | 0.1726 | 1.7928 | 0.1030 | 17.4982 | - | 1.6350 |
-| ss | -40 | 1.800 | 1.7985 | 0.1810 | 1.7995 | 0.1272 | 31.7801 | - | 5.5163 |
-| ss | 27 | 1.800 | 1.7986 | 0.1800 | 1.7986 | 0.1186 | 28.2260 | - | 4.3704 |
-| ss | 125 | 1.800 | 1.7998 | 0.1733 | 1.7931 | 0.1113 | 23.1226 | - | 2.8537 |
+| tt | -40 | 1.800 | 1.7988 | 0.1804 | 1.7993 | 0.1124 | 27.1718 | 59.5768 | 4.2581 |
+| tt | 27 | 1.800 | 1.7994 | 0.1778 | 1.7972 | 0.1070 | 24.2779 | 55.4713 | 3.1045 |
+| tt | 125 | 1.800 | 1.8002 | 0.1726 | 1.7928 | 0.1030 | 17.4982 | 46.3588 | 1.6350 |
+| ss | -40 | 1.800 | 1.7985 | 0.1810 | 1.7995 | 0.1272 | 31.7801 | 72.4134 | 5.5163 |
+| ss | 27 | 1.800 | 1.7986 | 0.1800 | 1.7986 | 0.1186 | 28.2260 | 65.2882 | 4.3704 |
+| ss | 125 | 1.800 | 1.7998 | 0.1733 | 1.7931 | 0.1113 | 23.1226 | 58.0656 | 2.8537 |
 
 ## Definitions
 
@@ -28,16 +29,14 @@ every point below (66 cycles; the report is not written otherwise).
   next phase whose other inputs are held (B=0, CI=1: the values under which each output follows A),
   so that every cell drives one copy of itself. Each output pair of every stage is read at its
   crest in every cycle and compared with the spec's function of the stage's vector.
-- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
-  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
-  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
-  copies on phase 3. Its outputs are checked like the stages'.
+- The comparison load (spec [energy], the FO4 energy): the energy bench's own circuit, below under
+  "Energy beside the kit and against ramp time" and in docs/energy.md.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
   its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
   cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
-  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
-  the same limits (the table below: the gate) but are not in these figures.
+  and P_N, whichever holds the 1). The other stages are judged by the same limits (the table
+  below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -55,14 +54,55 @@ every point below (66 cycles; the report is not written otherwise).
   of the bias source (the VPB source's integral divided by the 9 cells on it), over whole
   periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 65), divided by the
   64 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
-- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
-  cycles with the same data; its share of VPB is the VPB integral divided by the 20 cells of
-  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- energy FO4 (energy_fo4_fj_per_cycle): the energy bench's, under the comparison load on the sine
+  clock, over the same cycles with the same data (below, and docs/energy.md).
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of S
   (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
   S rises from low (its value changes from 0 to 1). Where S was already high the cycle before,
   it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
   sooner; that mean is listed below (informative).
+
+## Energy beside the kit and against ramp time
+
+Measured by the energy bench (src/bench/energy.rs, `rotary sim energy`) to the definitions of
+docs/energy.md, which the independent bench measures again; energy per power-clock cycle in fJ.
+
+| corner | temp (C) | ours, FO4 (fJ/cycle) | kit cell | kit (fJ/cycle) | kit / ours |
+|--------|---------:|---------------------:|----------|---------------:|-----------:|
+| tt | -40 | 59.5768 | sky130_fd_sc_hd__fa_1 | 65.8019 | 1.1045 |
+| tt | 27 | 55.4713 | sky130_fd_sc_hd__fa_1 | 67.1196 | 1.2100 |
+| tt | 125 | 46.3588 | sky130_fd_sc_hd__fa_1 | 69.2849 | 1.4945 |
+| ss | -40 | 72.4134 | sky130_fd_sc_hd__fa_1 | 69.6408 | 0.9617 |
+| ss | 27 | 65.2882 | sky130_fd_sc_hd__fa_1 | 70.8775 | 1.0856 |
+| ss | 125 | 58.0656 | sky130_fd_sc_hd__fa_1 | 72.8952 | 1.2554 |
+
+- ours, FO4: rs_ecrl_fa_1 on phase 2, its first input pair driven by a copy of itself on phase 1
+  (fed by ideal dual-rail signals with stage 1's data of tests/cases/sim/rs_ecrl_fa_1_chain.txt), its other
+  inputs ideal signals with stage 2's data; each of its output pairs drives the first input pair of
+  4 copies on phase 3, their other inputs held at B=0, CI=1. The energy of its own power-clock source and its own VPB source
+  (DC 1.80 V) over cycles 2 to 65 (from phase 2's trough to its trough), divided by the
+  64 cycles, on the sine clock; its outputs agree with the spec's function at every crest.
+- kit: the kit cell of the same function (spec [energy].kit_same_function), extracted from the kit's
+  GDS in our style, on a DC supply of its own at 1.80 V; each input through the kit's inverter
+  (sky130_fd_sc_hd__inv_1) on a supply of its own, fed with the same bits changing at phase 2's 50 % rising
+  crossing; each output drives the first input of 4 copies of itself, their other inputs held at B=0, CI=1. The energy of its
+  supply over the same cycles; its outputs agree with the function 1 ns before each cycle's end.
+- kit / ours: the kit's energy divided by ours at the same point. The gate is 1 and the target 1.5
+  at tt 27 C (spec [energy].kit_energy_ratio_min and _target).
+
+Against the power-clock's ramp time: ours under the comparison load at tt 27 C on a trapezoidal
+clock, each phase rising from 0 to the amplitude in the ramp time centred on its 50 % rising
+crossing and falling the same way (spec [energy].rise_time_sweep_ns). The change is from the row
+above; spec [energy].ramp_test_load wants each step to lower the energy.
+
+| ramp (ns) | ours, FO4 (fJ/cycle) | change (fJ/cycle) |
+|----------:|---------------------:|------------------:|
+| 0.1 | 198.9612 | - |
+| 0.3 | 184.6476 | -14.3136 |
+| 1.0 | 148.7041 | -35.9435 |
+| 3.0 | 108.5884 | -40.1157 |
+| 9.2 | 70.7445 | -37.8439 |
+| 18.4 | 58.4442 | -12.3003 |
 
 ## Netlist and models
 
@@ -82,7 +122,7 @@ track = the lowest tracking margin.
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
 | tt | -40 | 0.1788 | 0.1804 | 0.1108 | met |
-| tt | 27 | 0.1793 | 0.1711 | 0.1059 | met |
+| tt | 27 | 0.1793 | 0.1777 | 0.1059 | met |
 | tt | 125 | 0.1798 | 0.1723 | 0.1025 | met |
 | ss | -40 | 0.1780 | 0.1810 | 0.1246 | met |
 | ss | 27 | 0.1785 | 0.1800 | 0.1169 | met |
@@ -97,7 +137,7 @@ of the FO1 energy.
 | corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
 |--------|---------:|------:|------:|------:|------:|------:|------:|
 | tt | -40 | -0.42 | 0.9208 | -0.0659 | 27.1724 | -0.0007 | 2.8541 |
-| tt | 27 | 8.88 | 0.9159 | 0.0342 | 24.2781 | -0.0001 | 2.0203 |
+| tt | 27 | 2.32 | 0.9159 | -0.1048 | 24.2782 | -0.0003 | 2.0203 |
 | tt | 125 | 7.73 | 0.9125 | -0.1601 | 17.4914 | 0.0068 | 1.0555 |
 | ss | -40 | -1.00 | 0.9348 | -0.0373 | 31.7810 | -0.0009 | 3.6040 |
 | ss | 27 | -0.05 | 0.9269 | -0.0589 | 28.2267 | -0.0007 | 2.8594 |
@@ -112,12 +152,12 @@ outputs repeat and most of its energy when they change.
 | 2 | 100 | 16.478 | 14.239 | 11.926 | 21.487 | 19.093 | 15.769 |
 | 3 | 000 | 15.200 | 13.345 | 11.169 | 19.684 | 17.315 | 14.571 |
 | 4 | 010 | 19.612 | 17.907 | 15.783 | 25.131 | 22.936 | 20.334 |
-| 5 | 000 | 18.889 | 17.157 | 14.652 | 24.280 | 21.917 | 19.124 |
-| 6 | 110 | 31.730 | 27.838 | 20.856 | 36.916 | 32.330 | 26.700 |
+| 5 | 000 | 18.889 | 17.158 | 14.652 | 24.280 | 21.917 | 19.124 |
+| 6 | 110 | 31.730 | 27.837 | 20.856 | 36.916 | 32.330 | 26.700 |
 | 7 | 000 | 41.758 | 33.885 | 19.916 | 42.702 | 37.455 | 26.672 |
-| 8 | 001 | 25.905 | 25.126 | 22.744 | 32.472 | 30.593 | 28.708 |
+| 8 | 001 | 25.905 | 25.127 | 22.744 | 32.472 | 30.593 | 28.708 |
 | 9 | 000 | 20.599 | 19.084 | 16.761 | 25.996 | 23.944 | 21.551 |
-| 10 | 101 | 55.619 | 39.666 | 21.297 | 58.813 | 48.828 | 30.507 |
+| 10 | 101 | 55.620 | 39.666 | 21.297 | 58.813 | 48.828 | 30.507 |
 | 11 | 000 | 39.011 | 34.390 | 22.247 | 39.871 | 36.411 | 28.838 |
 | 12 | 011 | 26.557 | 30.917 | 18.227 | 28.974 | 27.671 | 25.475 |
 | 13 | 000 | 46.970 | 35.855 | 20.258 | 48.373 | 42.194 | 27.511 |
@@ -137,15 +177,15 @@ outputs repeat and most of its energy when they change.
 | 27 | 111 | 30.008 | 32.754 | 20.968 | 32.096 | 29.554 | 27.507 |
 | 28 | 010 | 33.373 | 30.174 | 20.767 | 35.438 | 32.892 | 27.428 |
 | 29 | 010 | 3.555 | 4.484 | 5.841 | 4.505 | 5.062 | 6.365 |
-| 30 | 110 | 37.657 | 32.211 | 24.199 | 46.259 | 39.663 | 31.661 |
-| 31 | 010 | 39.582 | 34.764 | 24.085 | 45.918 | 39.871 | 32.130 |
+| 30 | 110 | 37.658 | 32.207 | 24.199 | 46.259 | 39.663 | 31.661 |
+| 31 | 010 | 39.582 | 34.773 | 24.085 | 45.918 | 39.871 | 32.130 |
 | 32 | 001 | 8.278 | 8.701 | 8.704 | 9.998 | 10.245 | 10.647 |
 | 33 | 010 | 6.773 | 7.312 | 8.075 | 7.829 | 8.567 | 9.384 |
 | 34 | 101 | 59.859 | 44.987 | 25.517 | 68.029 | 55.584 | 36.502 |
 | 35 | 010 | 38.282 | 34.500 | 25.599 | 45.765 | 40.454 | 33.914 |
 | 36 | 011 | 55.112 | 54.241 | 36.737 | 66.368 | 57.574 | 49.602 |
-| 37 | 010 | 50.683 | 44.634 | 30.655 | 57.480 | 51.123 | 41.136 |
-| 38 | 111 | 31.266 | 33.793 | 22.430 | 33.037 | 31.203 | 29.057 |
+| 37 | 010 | 50.683 | 44.635 | 30.655 | 57.480 | 51.123 | 41.136 |
+| 38 | 111 | 31.266 | 33.794 | 22.430 | 33.037 | 31.203 | 29.057 |
 | 39 | 110 | 22.656 | 21.041 | 18.415 | 28.681 | 26.504 | 23.806 |
 | 40 | 110 | 4.244 | 4.941 | 6.143 | 4.939 | 5.471 | 6.515 |
 | 41 | 001 | 43.234 | 38.132 | 29.294 | 54.052 | 47.665 | 39.119 |
@@ -157,8 +197,8 @@ outputs repeat and most of its energy when they change.
 | 47 | 111 | 21.196 | 19.561 | 17.095 | 27.741 | 25.252 | 22.501 |
 | 48 | 001 | 28.178 | 25.778 | 21.248 | 33.904 | 31.191 | 27.106 |
 | 49 | 001 | 3.883 | 4.924 | 6.382 | 4.708 | 5.276 | 6.745 |
-| 50 | 101 | 54.541 | 40.649 | 22.107 | 60.802 | 49.143 | 31.841 |
-| 51 | 001 | 34.829 | 31.818 | 26.436 | 44.138 | 38.977 | 33.941 |
+| 50 | 101 | 54.541 | 40.648 | 22.107 | 60.802 | 49.143 | 31.841 |
+| 51 | 001 | 34.829 | 31.817 | 26.436 | 44.138 | 38.977 | 33.941 |
 | 52 | 011 | 39.258 | 40.477 | 27.159 | 46.535 | 41.733 | 37.127 |
 | 53 | 001 | 48.376 | 42.265 | 29.058 | 59.510 | 51.409 | 40.065 |
 | 54 | 111 | 29.122 | 31.453 | 19.840 | 30.308 | 28.183 | 26.090 |
@@ -167,8 +207,8 @@ outputs repeat and most of its energy when they change.
 | 57 | 011 | 7.400 | 8.000 | 8.421 | 8.523 | 9.105 | 9.808 |
 | 58 | 101 | 4.539 | 4.597 | 4.784 | 5.389 | 5.542 | 5.656 |
 | 59 | 111 | 17.633 | 16.105 | 14.550 | 22.968 | 20.718 | 18.435 |
-| 60 | 011 | 18.510 | 16.388 | 13.376 | 23.875 | 21.121 | 17.777 |
-| 61 | 011 | 2.951 | 3.451 | 4.480 | 3.780 | 3.987 | 4.688 |
+| 60 | 011 | 18.510 | 16.389 | 13.376 | 23.875 | 21.121 | 17.777 |
+| 61 | 011 | 2.951 | 3.450 | 4.480 | 3.780 | 3.987 | 4.688 |
 | 62 | 111 | 14.154 | 12.153 | 9.935 | 18.495 | 16.269 | 13.384 |
 | 63 | 111 | 4.136 | 4.246 | 4.940 | 5.385 | 5.338 | 5.596 |
 | 64 | 000 | 57.793 | 43.890 | 26.775 | 63.635 | 53.058 | 36.053 |
