@@ -18,6 +18,8 @@
 #                 coupling of each dual-rail pair, from build/pex/tt/<c>.spice; for a cell with no
 #                 chain report too. Checked by tests/sim_parasitics.rs (src/indep/layout.rs).
 #   make sim-corners [CELL=<c>]  the chain at the other process corners (spec make_target: ff, sf, fs)
+#   make energy-docs  docs/energy.md's energy table and docs/energy_ramp.svg from every drawn logic
+#                 cell's committed report (no simulation; after `make report`, reports committed)
 # They extract build/pex/<corner>/<c>.spice first when it is missing or
 # older than the cell's GDS (and draw the GDS when it is missing).
 # One point (the daily check: 10 CPU-s for the buffer, a few minutes for the adder):

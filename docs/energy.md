@@ -114,3 +114,75 @@ The power-clock has one of two shapes:
   the energy at the longer ramp minus the one at the shorter must be below 0
   (a rise of any size, or no change, is a miss): the figure
   `energy-vs-ramp/<cell>`, a point per step, in fJ.
+
+## The energy bench (src/bench/energy.rs)
+
+`rotary sim energy [--cell c]` (`make energy`) runs it and prints the
+figures; `rotary sim report` runs it after the chain and writes the figures
+into reports/<cell>.json ("energy_fo4_fj_per_cycle", "kit_cell",
+"kit_energy_fj_per_cycle" and "kit_ratio" at every point, "energy_vs_ramp")
+and .md. Per cell: one ngspice run per corner for our FO4 on the sine (its
+three temperatures in one run, the models loaded once), one per ramp time at
+the comparison point, one per corner for the kit cell; two at a time, each in
+build/runs/energy/<name>. Every figure is read from the run's waveforms
+(wrdata). `--corner/--temp` (one CI point), `--rise-ns` (some ramps of the
+sweep) and `--max-step-ps` are for studies like the one below.
+
+How it reads the definitions above:
+
+- The circuits are built from the chain's parts (chain::Circuit): every copy
+  but the DUT is on sources of its own per phase (pcl0..pcl3, and a VPB
+  source), the ideal signals and held 1s follow unloaded phase sources
+  (pc0..pc3); the DUT is on pcdut and vpbdut. The trapezoid is the PULSE of
+  the definition with every number written to its last digit: rounded to 10
+  digits, the 18.4 ns trapezoid stopped with "Timestep too small" at a corner
+  (ngspice-45). A run that ends before the window does is an error quoting
+  ngspice's message.
+- The run stops 10 ps after the window's end (so that the end is inside the
+  run as wrdata writes times, to 9 digits).
+- The energy of a source is the sum over the steps between time points of
+  the step's mean voltage times the charge ngspice's trapezoidal integration
+  moved in it (the mean of its two currents), the window's ends interpolated.
+  After a corner of a source (a trapezoid's ramp) the trapezoidal rule's
+  currents at the time points swing about their true value; the charge of a
+  step does not. The plain mean of v x i at the time points put the buffer's
+  0.1 ns trapezoid 2.7 % over a run at a largest step of 2 ps; this sum
+  0.13 %. On the sine and on a DC supply the two agree.
+- The kit cell switches within a few 100 ps of each input change, faster
+  than ngspice's error control follows: a source of time points gives one
+  every 10 ps from 0.1 ns before to 1.5 ns after each change (half a step off
+  the inputs' corners: a time point within a rounding error of another
+  corner stops ngspice). Without them the buffer's kit energy came out 0.9 %
+  under to 0.4 % over a run at 2 ps, depending on the step, and the adder's
+  1.6 % over (68.22 against 67.12 fJ at tt 27 C).
+- Largest step: 300 ps (`energy::MAX_STEP_S`), and on a trapezoid no more
+  than its ramp time.
+
+Step study, tt 27 C (`rotary sim energy --cell <c> --corner tt --temp 27
+--rise-ns 0.1 --max-step-ps <s>`, commit 1223fdc, where the trapezoid still
+ran at the step given; the 2 ps column: the buffer's run folders' decks run by
+hand with the step edited, the energy summed the same way), in fJ per cycle:
+
+| figure | 300 ps | 100 ps | 20 ps | 2 ps | bench now (step) | its difference |
+|--------|-------:|-------:|------:|-----:|--------------------|---------------:|
+| buffer FO4, sine | 12.3808 | 12.4107 | 12.4205 | 12.4151 | 12.3808 (300 ps) | -0.28 % (2 ps) |
+| buffer FO4, 0.1 ns trapezoid | 23.0550 | 23.0236 | 22.9725 | 23.0245 | 23.0236 (100 ps) | -0.00 % (2 ps) |
+| kit buf_1 | 11.7669 | 11.7669 | 11.7669 | 11.7658 | 11.7669 (300 ps) | +0.01 % (2 ps) |
+| adder FO4, sine | 55.4713 | 55.5345 | 55.5416 | - | 55.4713 (300 ps) | -0.13 % (20 ps) |
+| adder FO4, 0.1 ns trapezoid | 200.3571 | 198.9612 | 199.0639 | - | 198.9612 (100 ps) | -0.05 % (20 ps) |
+| kit fa_1 | 67.1196 | 67.1196 | 67.1196 | - | 67.1196 (300 ps) | 0.00 % (20 ps) |
+
+The adder's 0.3 ns trapezoid at 300 ps (the bench's step there) is 184.6476
+fJ, at 100 ps 184.0170 (+0.34 %). CPU seconds of those three runs (user, the
+whole command, /usr/bin/time): buffer 4.4, 6.9, 17.5 s; adder 177, 312,
+1208 s at 300, 100, 20 ps.
+
+Measured with `rotary sim report --cell <c>` (commit cd30c85 for the adder,
+and likewise for the others, after the merge of main; /usr/bin/time on the
+command, which also runs the chain; the energy runs' own CPU is the
+bench's printout, the user + system time of its ngspice children from
+/proc/self/stat), on this machine with other work beside it:
+
+| cell | energy runs | CPU s of the energy runs | CPU s of the whole report |
+|------|------------:|-------------------------:|--------------------------:|
+| rs_ecrl_fa_1 | 10 | 1103 | 1360 |
