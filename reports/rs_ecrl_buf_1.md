@@ -3,16 +3,17 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
 output pair of every stage agrees with the spec's function of its input vector in every cycle at
-every point below (10 cycles; the report is not written otherwise).
+every point below (10 cycles; the report is not written otherwise). The FO4 energy is the energy
+bench's (src/bench/energy.rs, docs/energy.md), whose runs pass the same check.
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.1033 | 7.5979 | - | 2.5939 |
-| tt | 27 | 1.800 | 1.8000 | 0.1793 | 1.7993 | 0.0973 | 6.8015 | 12.3955 | 1.3750 |
-| tt | 125 | 1.800 | 1.7999 | 0.1800 | 1.7999 | 0.0952 | 2.5090 | - | 0.1524 |
-| ss | -40 | 1.800 | 1.7996 | 0.1801 | 1.7997 | 0.1181 | 6.0652 | - | 3.6614 |
-| ss | 27 | 1.800 | 1.7998 | 0.1799 | 1.7997 | 0.1030 | 7.6781 | - | 2.4652 |
-| ss | 125 | 1.800 | 1.7999 | 0.1782 | 1.7981 | 0.0986 | 3.5380 | - | 0.8160 |
+| tt | -40 | 1.800 | 1.7998 | 0.1800 | 1.7998 | 0.1033 | 7.5979 | 13.6408 | 2.5939 |
+| tt | 27 | 1.800 | 1.7999 | 0.1793 | 1.7993 | 0.0973 | 6.7988 | 12.3808 | 1.3749 |
+| tt | 125 | 1.800 | 1.7999 | 0.1800 | 1.7999 | 0.0952 | 2.5090 | 5.9636 | 0.1524 |
+| ss | -40 | 1.800 | 1.7996 | 0.1801 | 1.7997 | 0.1181 | 6.0652 | 12.8911 | 3.6614 |
+| ss | 27 | 1.800 | 1.7998 | 0.1799 | 1.7997 | 0.1030 | 7.6781 | 11.8897 | 2.4652 |
+| ss | 125 | 1.800 | 1.7999 | 0.1782 | 1.7981 | 0.0986 | 3.5380 | 8.0463 | 0.8160 |
 
 ## Definitions
 
@@ -28,16 +29,14 @@ every point below (10 cycles; the report is not written otherwise).
   next phase whose other inputs are held (none: the values under which each output follows A),
   so that every cell drives one copy of itself. Each output pair of every stage is read at its
   crest in every cycle and compared with the spec's function of the stage's vector.
-- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
-  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
-  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
-  copies on phase 3. Its outputs are checked like the stages'.
+- The comparison load (spec [energy], the FO4 energy): the energy bench's own circuit, below under
+  "Energy beside the kit and against ramp time" and in docs/energy.md.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
   its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
   cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
-  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
-  the same limits (the table below: the gate) but are not in these figures.
+  and P_N, whichever holds the 1). The other stages are judged by the same limits (the table
+  below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -55,14 +54,55 @@ every point below (10 cycles; the report is not written otherwise).
   of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
   periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 9), divided by the
   8 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
-- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
-  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
-  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- energy FO4 (energy_fo4_fj_per_cycle): the energy bench's, under the comparison load on the sine
+  clock, over the same cycles with the same data (below, and docs/energy.md).
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
   (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
   X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
   it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
   sooner; that mean is listed below (informative).
+
+## Energy beside the kit and against ramp time
+
+Measured by the energy bench (src/bench/energy.rs, `rotary sim energy`) to the definitions of
+docs/energy.md, which the independent bench measures again; energy per power-clock cycle in fJ.
+
+| corner | temp (C) | ours, FO4 (fJ/cycle) | kit cell | kit (fJ/cycle) | kit / ours |
+|--------|---------:|---------------------:|----------|---------------:|-----------:|
+| tt | -40 | 13.6408 | sky130_fd_sc_hd__buf_1 | 11.5444 | 0.8463 |
+| tt | 27 | 12.3808 | sky130_fd_sc_hd__buf_1 | 11.7669 | 0.9504 |
+| tt | 125 | 5.9636 | sky130_fd_sc_hd__buf_1 | 12.1085 | 2.0304 |
+| ss | -40 | 12.8911 | sky130_fd_sc_hd__buf_1 | 11.9562 | 0.9275 |
+| ss | 27 | 11.8897 | sky130_fd_sc_hd__buf_1 | 12.1718 | 1.0237 |
+| ss | 125 | 8.0463 | sky130_fd_sc_hd__buf_1 | 12.4910 | 1.5524 |
+
+- ours, FO4: rs_ecrl_buf_1 on phase 2, its first input pair driven by a copy of itself on phase 1
+  (fed by ideal dual-rail signals with stage 1's data of tests/cases/sim/rs_ecrl_buf_1_chain.txt), its other
+  inputs ideal signals with stage 2's data; each of its output pairs drives the first input pair of
+  4 copies on phase 3. The energy of its own power-clock source and its own VPB source
+  (DC 1.80 V) over cycles 2 to 9 (from phase 2's trough to its trough), divided by the
+  8 cycles, on the sine clock; its outputs agree with the spec's function at every crest.
+- kit: the kit cell of the same function (spec [energy].kit_same_function), extracted from the kit's
+  GDS in our style, on a DC supply of its own at 1.80 V; each input through the kit's inverter
+  (sky130_fd_sc_hd__inv_1) on a supply of its own, fed with the same bits changing at phase 2's 50 % rising
+  crossing; each output drives the first input of 4 copies of itself. The energy of its
+  supply over the same cycles; its outputs agree with the function 1 ns before each cycle's end.
+- kit / ours: the kit's energy divided by ours at the same point. The gate is 1 and the target 1.5
+  at tt 27 C (spec [energy].kit_energy_ratio_min and _target).
+
+Against the power-clock's ramp time: ours under the comparison load at tt 27 C on a trapezoidal
+clock, each phase rising from 0 to the amplitude in the ramp time centred on its 50 % rising
+crossing and falling the same way (spec [energy].rise_time_sweep_ns). The change is from the row
+above; spec [energy].ramp_test_load wants each step to lower the energy.
+
+| ramp (ns) | ours, FO4 (fJ/cycle) | change (fJ/cycle) |
+|----------:|---------------------:|------------------:|
+| 0.1 | 23.0236 | - |
+| 0.3 | 17.8331 | -5.1905 |
+| 1.0 | 11.8343 | -5.9988 |
+| 3.0 | 10.5479 | -1.2864 |
+| 9.2 | 10.9544 | 0.4065 |
+| 18.4 | 12.1387 | 1.1843 |
 
 ## Netlist and models
 
@@ -82,7 +122,7 @@ track = the lowest tracking margin.
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
 | tt | -40 | 0.1798 | 0.1799 | 0.0982 | met |
-| tt | 27 | 0.1800 | 0.1757 | 0.0962 | met |
+| tt | 27 | 0.1799 | 0.1791 | 0.0962 | met |
 | tt | 125 | 0.1799 | 0.1800 | 0.0950 | met |
 | ss | -40 | 0.1796 | 0.1800 | 0.1057 | met |
 | ss | 27 | 0.1798 | 0.1797 | 0.1001 | met |
@@ -97,7 +137,7 @@ of the FO1 energy.
 | corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
 |--------|---------:|------:|------:|------:|------:|------:|------:|
 | tt | -40 | 0.07 | 0.9082 | -0.0042 | 7.6254 | -0.0275 | 1.3881 |
-| tt | 27 | 4.28 | 0.9062 | -0.0281 | 6.8230 | -0.0215 | 0.5729 |
+| tt | 27 | 0.91 | 0.9062 | -0.0281 | 6.8239 | -0.0250 | 0.5729 |
 | tt | 125 | -0.02 | 0.9050 | -0.1018 | 2.5179 | -0.0089 | 0.1466 |
 | ss | -40 | -0.04 | 0.9157 | -0.0026 | 6.0925 | -0.0274 | 1.8355 |
 | ss | 27 | 0.34 | 0.9101 | -0.0213 | 7.7061 | -0.0281 | 1.2595 |
@@ -109,13 +149,13 @@ outputs repeat and most of its energy when they change.
 
 | cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
 |------:|-------:|------:|------:|------:|------:|------:|------:|
-| 2 | 1 | 8.456 | 10.340 | 3.799 | 6.784 | 9.262 | 5.395 |
+| 2 | 1 | 8.456 | 10.344 | 3.799 | 6.784 | 9.262 | 5.395 |
 | 3 | 1 | 0.335 | 0.406 | 0.614 | 0.407 | 0.456 | 0.618 |
-| 4 | 0 | 21.424 | 16.214 | 5.157 | 16.824 | 20.731 | 7.689 |
+| 4 | 0 | 21.424 | 16.213 | 5.157 | 16.824 | 20.731 | 7.689 |
 | 5 | 0 | 0.226 | 0.296 | 0.526 | 0.297 | 0.312 | 0.496 |
-| 6 | 1 | 8.457 | 10.340 | 3.799 | 6.788 | 9.262 | 5.395 |
+| 6 | 1 | 8.457 | 10.344 | 3.799 | 6.788 | 9.262 | 5.395 |
 | 7 | 1 | 0.335 | 0.406 | 0.614 | 0.407 | 0.456 | 0.618 |
-| 8 | 0 | 21.424 | 16.214 | 5.157 | 16.824 | 20.731 | 7.689 |
+| 8 | 0 | 21.424 | 16.213 | 5.157 | 16.824 | 20.731 | 7.689 |
 | 9 | 0 | 0.346 | 0.369 | 0.476 | 0.409 | 0.440 | 0.505 |
 
 ## Layout parasitics

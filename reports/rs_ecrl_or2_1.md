@@ -3,16 +3,17 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
 output pair of every stage agrees with the spec's function of its input vector in every cycle at
-every point below (38 cycles; the report is not written otherwise).
+every point below (38 cycles; the report is not written otherwise). The FO4 energy is the energy
+bench's (src/bench/energy.rs, docs/energy.md), whose runs pass the same check.
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7997 | 0.1802 | 1.7999 | 0.0995 | 5.9901 | - | 2.7796 |
-| tt | 27 | 1.800 | 1.7998 | 0.1795 | 1.7993 | 0.0970 | 4.9910 | 8.6076 | 1.5249 |
-| tt | 125 | 1.800 | 1.7998 | 0.1800 | 1.7999 | 0.0952 | 2.3257 | - | 0.2046 |
-| ss | -40 | 1.800 | 1.7995 | 0.1802 | 1.7997 | 0.1024 | 5.3748 | - | 3.8908 |
-| ss | 27 | 1.800 | 1.7997 | 0.1801 | 1.7998 | 0.1004 | 5.6655 | - | 2.6522 |
-| ss | 125 | 1.800 | 1.7998 | 0.1783 | 1.7982 | 0.0970 | 3.2544 | - | 0.9824 |
+| tt | -40 | 1.800 | 1.7997 | 0.1802 | 1.7999 | 0.0995 | 5.9901 | 8.7932 | 2.7796 |
+| tt | 27 | 1.800 | 1.7998 | 0.1795 | 1.7993 | 0.0970 | 4.9889 | 8.5966 | 1.5249 |
+| tt | 125 | 1.800 | 1.7998 | 0.1800 | 1.7999 | 0.0952 | 2.3257 | 4.2820 | 0.2046 |
+| ss | -40 | 1.800 | 1.7995 | 0.1802 | 1.7997 | 0.1024 | 5.3748 | 8.3055 | 3.8908 |
+| ss | 27 | 1.800 | 1.7997 | 0.1801 | 1.7998 | 0.1004 | 5.6655 | 7.9468 | 2.6522 |
+| ss | 125 | 1.800 | 1.7998 | 0.1783 | 1.7982 | 0.0970 | 3.2544 | 6.0784 | 0.9824 |
 
 ## Definitions
 
@@ -28,16 +29,14 @@ every point below (38 cycles; the report is not written otherwise).
   next phase whose other inputs are held (B=0: the values under which each output follows A),
   so that every cell drives one copy of itself. Each output pair of every stage is read at its
   crest in every cycle and compared with the spec's function of the stage's vector.
-- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
-  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
-  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
-  copies on phase 3. Its outputs are checked like the stages'.
+- The comparison load (spec [energy], the FO4 energy): the energy bench's own circuit, below under
+  "Energy beside the kit and against ramp time" and in docs/energy.md.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
   its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
   cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
-  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
-  the same limits (the table below: the gate) but are not in these figures.
+  and P_N, whichever holds the 1). The other stages are judged by the same limits (the table
+  below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -55,14 +54,55 @@ every point below (38 cycles; the report is not written otherwise).
   of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
   periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 17), divided by the
   16 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
-- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
-  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
-  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- energy FO4 (energy_fo4_fj_per_cycle): the energy bench's, under the comparison load on the sine
+  clock, over the same cycles with the same data (below, and docs/energy.md).
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
   (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
   X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
   it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
   sooner; that mean is listed below (informative).
+
+## Energy beside the kit and against ramp time
+
+Measured by the energy bench (src/bench/energy.rs, `rotary sim energy`) to the definitions of
+docs/energy.md, which the independent bench measures again; energy per power-clock cycle in fJ.
+
+| corner | temp (C) | ours, FO4 (fJ/cycle) | kit cell | kit (fJ/cycle) | kit / ours |
+|--------|---------:|---------------------:|----------|---------------:|-----------:|
+| tt | -40 | 8.7932 | sky130_fd_sc_hd__or2_1 | 7.8207 | 0.8894 |
+| tt | 27 | 8.5966 | sky130_fd_sc_hd__or2_1 | 7.9763 | 0.9278 |
+| tt | 125 | 4.2820 | sky130_fd_sc_hd__or2_1 | 8.2473 | 1.9260 |
+| ss | -40 | 8.3055 | sky130_fd_sc_hd__or2_1 | 8.0010 | 0.9633 |
+| ss | 27 | 7.9468 | sky130_fd_sc_hd__or2_1 | 8.1376 | 1.0240 |
+| ss | 125 | 6.0784 | sky130_fd_sc_hd__or2_1 | 8.3664 | 1.3764 |
+
+- ours, FO4: rs_ecrl_or2_1 on phase 2, its first input pair driven by a copy of itself on phase 1
+  (fed by ideal dual-rail signals with stage 1's data of tests/cases/sim/rs_ecrl_or2_1_chain.txt), its other
+  inputs ideal signals with stage 2's data; each of its output pairs drives the first input pair of
+  4 copies on phase 3, their other inputs held at B=0. The energy of its own power-clock source and its own VPB source
+  (DC 1.80 V) over cycles 2 to 17 (from phase 2's trough to its trough), divided by the
+  16 cycles, on the sine clock; its outputs agree with the spec's function at every crest.
+- kit: the kit cell of the same function (spec [energy].kit_same_function), extracted from the kit's
+  GDS in our style, on a DC supply of its own at 1.80 V; each input through the kit's inverter
+  (sky130_fd_sc_hd__inv_1) on a supply of its own, fed with the same bits changing at phase 2's 50 % rising
+  crossing; each output drives the first input of 4 copies of itself, their other inputs held at B=0. The energy of its
+  supply over the same cycles; its outputs agree with the function 1 ns before each cycle's end.
+- kit / ours: the kit's energy divided by ours at the same point. The gate is 1 and the target 1.5
+  at tt 27 C (spec [energy].kit_energy_ratio_min and _target).
+
+Against the power-clock's ramp time: ours under the comparison load at tt 27 C on a trapezoidal
+clock, each phase rising from 0 to the amplitude in the ramp time centred on its 50 % rising
+crossing and falling the same way (spec [energy].rise_time_sweep_ns). The change is from the row
+above; spec [energy].ramp_test_load wants each step to lower the energy.
+
+| ramp (ns) | ours, FO4 (fJ/cycle) | change (fJ/cycle) |
+|----------:|---------------------:|------------------:|
+| 0.1 | 22.6074 | - |
+| 0.3 | 17.3338 | -5.2736 |
+| 1.0 | 10.9675 | -6.3663 |
+| 3.0 | 8.4463 | -2.5212 |
+| 9.2 | 7.8081 | -0.6382 |
+| 18.4 | 8.4517 | 0.6436 |
 
 ## Netlist and models
 
@@ -82,7 +122,7 @@ track = the lowest tracking margin.
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
 | tt | -40 | 0.1797 | 0.1801 | 0.0977 | met |
-| tt | 27 | 0.1798 | 0.1760 | 0.0967 | met |
+| tt | 27 | 0.1798 | 0.1793 | 0.0967 | met |
 | tt | 125 | 0.1798 | 0.1800 | 0.0952 | met |
 | ss | -40 | 0.1795 | 0.1802 | 0.1007 | met |
 | ss | 27 | 0.1797 | 0.1799 | 0.0985 | met |
@@ -97,7 +137,7 @@ of the FO1 energy.
 | corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
 |--------|---------:|------:|------:|------:|------:|------:|------:|
 | tt | -40 | -0.07 | 0.9077 | -0.0063 | 6.0027 | -0.0126 | 1.6079 |
-| tt | 27 | 3.95 | 0.9067 | -0.0304 | 4.9997 | -0.0087 | 0.7247 |
+| tt | 27 | 0.71 | 0.9067 | -0.0304 | 4.9989 | -0.0100 | 0.7247 |
 | tt | 125 | -0.04 | 0.9054 | -0.0781 | 2.3276 | -0.0019 | 0.1760 |
 | ss | -40 | -0.18 | 0.9107 | -0.0040 | 5.3890 | -0.0142 | 2.0626 |
 | ss | 27 | 0.09 | 0.9085 | -0.0247 | 5.6775 | -0.0120 | 1.4546 |
@@ -109,8 +149,8 @@ outputs repeat and most of its energy when they change.
 
 | cycle | inputs | tt -40 C | tt 27 C | tt 125 C | ss -40 C | ss 27 C | ss 125 C |
 |------:|-------:|------:|------:|------:|------:|------:|------:|
-| 2 | 10 | 13.342 | 9.619 | 3.960 | 13.116 | 10.418 | 5.464 |
-| 3 | 00 | 12.885 | 15.458 | 5.746 | 9.626 | 14.243 | 9.062 |
+| 2 | 10 | 13.342 | 9.622 | 3.960 | 13.116 | 10.418 | 5.464 |
+| 3 | 00 | 12.885 | 15.443 | 5.746 | 9.626 | 14.243 | 9.062 |
 | 4 | 01 | 7.033 | 5.991 | 3.816 | 8.492 | 7.197 | 5.216 |
 | 5 | 00 | 28.146 | 16.292 | 5.767 | 24.777 | 23.868 | 9.200 |
 | 6 | 11 | 12.750 | 9.730 | 3.896 | 11.261 | 9.987 | 5.184 |

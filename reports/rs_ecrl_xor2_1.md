@@ -3,16 +3,17 @@
 Written by `rotary sim report` (src/bench) from ngspice runs of a chain of four cells on the
 extracted netlist with parasitics; the same figures are in the JSON beside this file. Every
 output pair of every stage agrees with the spec's function of its input vector in every cycle at
-every point below (18 cycles; the report is not written otherwise).
+every point below (18 cycles; the report is not written otherwise). The FO4 energy is the energy
+bench's (src/bench/energy.rs, docs/energy.md), whose runs pass the same check.
 
 | corner | temp (C) | amplitude (V) | crest_high_v (V) | low_margin_v (V) | swing_v (V) | track_margin_v (V) | energy FO1 (fJ/cycle) | energy FO4 (fJ/cycle) | pc_to_x (ns) |
 |--------|---------:|--------------:|-----------------:|----------------:|------------:|-------------------:|----------------------:|----------------------:|-------------:|
-| tt | -40 | 1.800 | 1.7996 | 0.1811 | 1.8007 | 0.1045 | 5.6987 | - | 3.2751 |
-| tt | 27 | 1.800 | 1.8001 | 0.1801 | 1.8002 | 0.0997 | 5.3027 | 11.4959 | 2.0602 |
-| tt | 125 | 1.800 | 1.8002 | 0.1776 | 1.7978 | 0.0963 | 4.1048 | - | 0.5834 |
-| ss | -40 | 1.800 | 1.7995 | 0.1824 | 1.8018 | 0.1170 | 6.9616 | - | 4.4321 |
-| ss | 27 | 1.800 | 1.7996 | 0.1817 | 1.8013 | 0.1077 | 6.2528 | - | 3.2303 |
-| ss | 125 | 1.800 | 1.8003 | 0.1790 | 1.7994 | 0.1021 | 5.3625 | - | 1.6151 |
+| tt | -40 | 1.800 | 1.7996 | 0.1811 | 1.8007 | 0.1045 | 5.6987 | 12.4862 | 3.2751 |
+| tt | 27 | 1.800 | 1.8001 | 0.1801 | 1.8002 | 0.0997 | 5.3035 | 11.4716 | 2.0601 |
+| tt | 125 | 1.800 | 1.8002 | 0.1776 | 1.7978 | 0.0963 | 4.1048 | 7.9799 | 0.5834 |
+| ss | -40 | 1.800 | 1.7995 | 0.1824 | 1.8018 | 0.1170 | 6.9616 | 14.1966 | 4.4321 |
+| ss | 27 | 1.800 | 1.7996 | 0.1817 | 1.8013 | 0.1077 | 6.2528 | 12.5491 | 3.2303 |
+| ss | 125 | 1.800 | 1.8003 | 0.1790 | 1.7994 | 0.1021 | 5.3625 | 10.4590 | 1.6151 |
 
 ## Definitions
 
@@ -28,16 +29,14 @@ every point below (18 cycles; the report is not written otherwise).
   next phase whose other inputs are held (B=0: the values under which each output follows A),
   so that every cell drives one copy of itself. Each output pair of every stage is read at its
   crest in every cycle and compared with the spec's function of the stage's vector.
-- The comparison load (spec [energy], at the comparison point tt 27 C only): a copy of stage 1
-  driven by ideal sources with stage 1's data drives a copy of stage 2 (the same data as stage 2) on
-  a power-clock source of its own; each of its output pairs drives the A pair of 4 held
-  copies on phase 3. Its outputs are checked like the stages'.
+- The comparison load (spec [energy], the FO4 energy): the energy bench's own circuit, below under
+  "Energy beside the kit and against ramp time" and in docs/energy.md.
 - crest_high_v, low_margin_v: the levels of an output pair are read at the crest of its own phase
   (spec [swing], measured_at = "crest"): stage k at T/2 + kT/4 + nT in cycle n, where phase k is at
   its peak. crest_high_v is the lowest level of the high rail of the middle stage (stage 2: the
   cell driven by a cell, driving one copy of itself), over every output pair and every cycle (of P
-  and P_N, whichever holds the 1). The other stages and the comparison load's copy are judged by
-  the same limits (the table below: the gate) but are not in these figures.
+  and P_N, whichever holds the 1). The other stages are judged by the same limits (the table
+  below: the gate) but are not in these figures.
   The low rail's limit is crest low <= 0.1 x A = 0.180 V, where crest low is the highest level of
   the rail that holds the 0; low_margin_v = 0.180 V - crest low. The low level sits within a
   fraction of a mV of ground (listed under Levels), where a relative comparison says nothing, so
@@ -55,14 +54,55 @@ every point below (18 cycles; the report is not written otherwise).
   of the bias source (the VPB source's integral divided by the 5 cells on it), over whole
   periods of the de Bruijn pattern after 2 settling cycles (cycles 2 to 17), divided by the
   16 cycles, on the sine 4-phase 13.56 MHz power-clock with VPB at the clock peak.
-- energy FO4 (energy_fo4_fj_per_cycle): the same for the comparison load's DUT, over the same
-  cycles with the same data; its share of VPB is the VPB integral divided by the 11 cells of
-  that run. Simulated at the comparison point only (null in the JSON elsewhere).
+- energy FO4 (energy_fo4_fj_per_cycle): the energy bench's, under the comparison load on the sine
+  clock, over the same cycles with the same data (below, and docs/energy.md).
 - pc_to_x_ns: from the 50 % rising crossing of the power-clock to the 50 % rising crossing of X
   (50 % of the amplitude) at stage 2; the mean over the cycles of the energy window where
   X rises from low (its value changes from 0 to 1). Where X was already high the cycle before,
   it starts from the level it kept after recovery (about one pFET threshold) and reaches 50 %
   sooner; that mean is listed below (informative).
+
+## Energy beside the kit and against ramp time
+
+Measured by the energy bench (src/bench/energy.rs, `rotary sim energy`) to the definitions of
+docs/energy.md, which the independent bench measures again; energy per power-clock cycle in fJ.
+
+| corner | temp (C) | ours, FO4 (fJ/cycle) | kit cell | kit (fJ/cycle) | kit / ours |
+|--------|---------:|---------------------:|----------|---------------:|-----------:|
+| tt | -40 | 12.4862 | sky130_fd_sc_hd__xor2_1 | 21.2086 | 1.6986 |
+| tt | 27 | 11.4716 | sky130_fd_sc_hd__xor2_1 | 21.9228 | 1.9110 |
+| tt | 125 | 7.9799 | sky130_fd_sc_hd__xor2_1 | 23.0155 | 2.8842 |
+| ss | -40 | 14.1966 | sky130_fd_sc_hd__xor2_1 | 21.7096 | 1.5292 |
+| ss | 27 | 12.5491 | sky130_fd_sc_hd__xor2_1 | 22.3897 | 1.7842 |
+| ss | 125 | 10.4590 | sky130_fd_sc_hd__xor2_1 | 23.4091 | 2.2382 |
+
+- ours, FO4: rs_ecrl_xor2_1 on phase 2, its first input pair driven by a copy of itself on phase 1
+  (fed by ideal dual-rail signals with stage 1's data of tests/cases/sim/rs_ecrl_xor2_1_chain.txt), its other
+  inputs ideal signals with stage 2's data; each of its output pairs drives the first input pair of
+  4 copies on phase 3, their other inputs held at B=0. The energy of its own power-clock source and its own VPB source
+  (DC 1.80 V) over cycles 2 to 17 (from phase 2's trough to its trough), divided by the
+  16 cycles, on the sine clock; its outputs agree with the spec's function at every crest.
+- kit: the kit cell of the same function (spec [energy].kit_same_function), extracted from the kit's
+  GDS in our style, on a DC supply of its own at 1.80 V; each input through the kit's inverter
+  (sky130_fd_sc_hd__inv_1) on a supply of its own, fed with the same bits changing at phase 2's 50 % rising
+  crossing; each output drives the first input of 4 copies of itself, their other inputs held at B=0. The energy of its
+  supply over the same cycles; its outputs agree with the function 1 ns before each cycle's end.
+- kit / ours: the kit's energy divided by ours at the same point. The gate is 1 and the target 1.5
+  at tt 27 C (spec [energy].kit_energy_ratio_min and _target).
+
+Against the power-clock's ramp time: ours under the comparison load at tt 27 C on a trapezoidal
+clock, each phase rising from 0 to the amplitude in the ramp time centred on its 50 % rising
+crossing and falling the same way (spec [energy].rise_time_sweep_ns). The change is from the row
+above; spec [energy].ramp_test_load wants each step to lower the energy.
+
+| ramp (ns) | ours, FO4 (fJ/cycle) | change (fJ/cycle) |
+|----------:|---------------------:|------------------:|
+| 0.1 | 43.4726 | - |
+| 0.3 | 37.0168 | -6.4558 |
+| 1.0 | 24.7501 | -12.2666 |
+| 3.0 | 17.8331 | -6.9171 |
+| 9.2 | 13.1381 | -4.6950 |
+| 18.4 | 11.9288 | -1.2093 |
 
 ## Netlist and models
 
@@ -82,7 +122,7 @@ track = the lowest tracking margin.
 | corner | temp (C) | high (V) | low (V) | track (V) | verdict |
 |--------|---------:|---------:|--------:|----------:|---------|
 | tt | -40 | 0.1796 | 0.1811 | 0.1000 | met |
-| tt | 27 | 0.1801 | 0.1773 | 0.0991 | met |
+| tt | 27 | 0.1801 | 0.1800 | 0.0991 | met |
 | tt | 125 | 0.1801 | 0.1775 | 0.0963 | met |
 | ss | -40 | 0.1795 | 0.1824 | 0.1139 | met |
 | ss | 27 | 0.1796 | 0.1817 | 0.1046 | met |
@@ -97,7 +137,7 @@ of the FO1 energy.
 | corner | temp (C) | crest: highest low (mV) | end of hold: lowest high (V) | highest low (V) | PC source (fJ/cycle) | VPB share (fJ/cycle) | pc_to_x after a high cycle (ns) |
 |--------|---------:|------:|------:|------:|------:|------:|------:|
 | tt | -40 | -1.11 | 0.9100 | -0.1342 | 5.7074 | -0.0087 | 2.2379 |
-| tt | 27 | 2.69 | 0.9091 | -0.1147 | 5.3100 | -0.0073 | 1.3077 |
+| tt | 27 | -0.01 | 0.9091 | -0.1655 | 5.3100 | -0.0065 | 1.3077 |
 | tt | 125 | 2.53 | 0.9063 | -0.1632 | 4.1015 | 0.0033 | 0.4018 |
 | ss | -40 | -2.35 | 0.9245 | -0.1203 | 6.9704 | -0.0087 | 3.0380 |
 | ss | 27 | -1.68 | 0.9146 | -0.1339 | 6.2604 | -0.0076 | 2.1186 |
