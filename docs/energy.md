@@ -15,7 +15,66 @@ makes them again and fails when the page or the plot differs from the reports.
 UNMET.md lists every cell that misses a gate or the target, with its figure.
 
 <!-- begin: made by `rotary sim energy-docs` from reports/<cell>.json; do not edit -->
-(not made yet: the reports do not hold the energy figures)
+
+From reports/<cell>.json as committed at 3974be7 (`rotary sim report`), by `rotary sim energy-docs`.
+
+Energy per cycle in fJ, FO4 (the comparison load), our cells on the sine power-clock, the kit cells at 1.8 V DC:
+
+| cell | kit cell | corner | temp (C) | ours (fJ) | kit (fJ) | kit / ours |
+|------|----------|--------|---------:|----------:|---------:|-----------:|
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | -40 | 13.6408 | 11.5444 | 0.8463 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 27 | 12.3808 | 11.7669 | 0.9504 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 125 | 5.9636 | 12.1085 | 2.0304 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | -40 | 12.8911 | 11.9562 | 0.9275 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 27 | 11.8897 | 12.1718 | 1.0237 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 125 | 8.0463 | 12.4910 | 1.5524 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | -40 | 11.3169 | 7.9045 | 0.6985 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 27 | 8.9906 | 8.0519 | 0.8956 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 125 | 4.1920 | 8.2847 | 1.9763 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | -40 | 10.6064 | 8.2755 | 0.7802 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 27 | 9.8488 | 8.4100 | 0.8539 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 125 | 5.9381 | 8.6122 | 1.4503 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | -40 | 8.7932 | 7.8207 | 0.8894 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 27 | 8.5966 | 7.9763 | 0.9278 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 125 | 4.2820 | 8.2473 | 1.9260 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | -40 | 8.3055 | 8.0010 | 0.9633 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 27 | 7.9468 | 8.1376 | 1.0240 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 125 | 6.0784 | 8.3664 | 1.3764 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | -40 | 12.4862 | 21.2086 | 1.6986 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 27 | 11.4716 | 21.9228 | 1.9110 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 125 | 7.9799 | 23.0155 | 2.8842 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | -40 | 14.1966 | 21.7096 | 1.5292 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 27 | 12.5491 | 22.3897 | 1.7842 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 125 | 10.4590 | 23.4091 | 2.2382 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | -40 | 59.5768 | 65.8019 | 1.1045 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 27 | 55.4713 | 67.1196 | 1.2100 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 125 | 46.3588 | 69.2849 | 1.4945 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | -40 | 72.4134 | 69.6408 | 0.9617 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 27 | 65.2882 | 70.8775 | 1.0856 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 125 | 58.0656 | 72.8952 | 1.2554 |
+
+At the comparison point (tt 27 C), against kit_energy_ratio_min 1 (the gate) and kit_energy_ratio_target 1.5, and the ramp's fall at every step:
+
+| cell | kit / ours | gate | target | energy falls at every ramp step |
+|------|-----------:|------|--------|------|
+| rs_ecrl_buf_1 | 0.9504 | missed | missed | no: rises 3-9.2ns (+0.4065 fJ), rises 9.2-18.4ns (+1.1843 fJ) |
+| rs_ecrl_and2_1 | 0.8956 | missed | missed | no: rises 9.2-18.4ns (+0.7016 fJ) |
+| rs_ecrl_or2_1 | 0.9278 | missed | missed | no: rises 9.2-18.4ns (+0.6436 fJ) |
+| rs_ecrl_xor2_1 | 1.9110 | met | met | yes |
+| rs_ecrl_fa_1 | 1.2100 | met | missed | yes |
+
+Energy per cycle in fJ against the ramp time of the trapezoid power-clock, FO4, tt 27 C (spec rise_time_sweep_ns):
+
+| cell | 0.1 ns | 0.3 ns | 1 ns | 3 ns | 9.2 ns | 18.4 ns |
+|------|------:|------:|------:|------:|------:|------:|
+| rs_ecrl_buf_1 | 23.0236 | 17.8331 | 11.8343 | 10.5479 | 10.9544 | 12.1387 |
+| rs_ecrl_and2_1 | 22.5601 | 17.4178 | 11.1322 | 8.6984 | 7.8683 | 8.5699 |
+| rs_ecrl_or2_1 | 22.6074 | 17.3338 | 10.9675 | 8.4463 | 7.8081 | 8.4517 |
+| rs_ecrl_xor2_1 | 43.4726 | 37.0168 | 24.7501 | 17.8331 | 13.1381 | 11.9288 |
+| rs_ecrl_fa_1 | 198.9612 | 184.6476 | 148.7041 | 108.5884 | 70.7445 | 58.4442 |
+
+![Energy per cycle against ramp time, each cell with the kit cell's energy at the same point](energy_ramp.svg)
+
 <!-- end: made by `rotary sim energy-docs` -->
 
 ## Definitions
