@@ -68,6 +68,19 @@ pub const KIT_POINTS_AFTER_S: f64 = 1.5e-9;
 /// cells' within 0.01 %; on the 0.1 ns trapezoid 300 ps put the adder 0.65 %
 /// high, 100 ps within 0.05 % (docs/energy.md, "The energy bench").
 pub const MAX_STEP_S: f64 = 300e-12;
+/// On a trapezoid, time points through each ramp of the DUT's phase: m =
+/// min(ceil(r / RAMP_POINT_STEP_S), RAMP_POINTS_MAX) steps of r / m over the
+/// ramp, the same steps from RAMP_POINTS_BEFORE_S before it to
+/// RAMP_POINTS_AFTER_S after it, each half a step off the ramp's corners (a
+/// time point within a rounding error of a corner stops ngspice). The DUT
+/// charges its outputs through its pFETs within the ramp, faster than
+/// ngspice's error control follows: at a largest step of 300 ps the
+/// buffer's 1 ns trapezoid came out 16 % under a run at 10 ps, with these
+/// points within 0.1 % (docs/energy.md, "The energy bench").
+pub const RAMP_POINT_STEP_S: f64 = 10e-12;
+pub const RAMP_POINTS_MAX: usize = 100;
+pub const RAMP_POINTS_BEFORE_S: f64 = 0.1e-9;
+pub const RAMP_POINTS_AFTER_S: f64 = 2e-9;
 /// The run goes this far past the window's end, so that the end is inside
 /// the run as wrdata writes the times (9 digits).
 pub const STOP_AFTER_S: f64 = 10e-12;
@@ -236,7 +249,12 @@ pub fn ours_deck(o: &OursParams, netlist_copy: &Path) -> Result<Deck> {
             c.held_copy(&format!("l_{}_{i}", out.to_lowercase()), LOAD_PHASE, &x, &xn);
         }
     }
-    let lines = c.lines;
+    let mut lines = c.lines;
+    if let Clock::Trapezoid { rise_s } = o.clock {
+        let pts = ramp_points(t, rise_s, w1);
+        let pwl: Vec<String> = pts.iter().enumerate().map(|(i, x)| format!("{x:e} {}", (i + 1) % 2)).collect();
+        lines.push(format!("Vbrk brk 0 PWL(0 0 {})", pwl.join(" ")));
+    }
     Ok(Deck {
         title: format!("energy bench: {} under the comparison load at {} {} C, {} clock", p.cell, p.models.corner, p.temp_c, o.clock.describe()),
         models: p.models.clone(),
@@ -254,6 +272,24 @@ pub fn ours_deck(o: &OursParams, netlist_copy: &Path) -> Result<Deck> {
         expect: vec![],
         more_temps_c: vec![],
     })
+}
+
+/// The time points through each ramp of the DUT's phase in cycles 0..`cycles`
+/// of a trapezoid of ramp time `r` (RAMP_POINT_STEP_S), in time order.
+pub fn ramp_points(t: &Timing, r: f64, cycles: usize) -> Vec<f64> {
+    // whole steps, a rounding error over one not counted as another
+    let steps = |x: f64, step: f64| (x / step - 1e-6).ceil();
+    let m = (steps(r, RAMP_POINT_STEP_S) as usize).clamp(1, RAMP_POINTS_MAX);
+    let step = r / m as f64;
+    let (before, after) = (steps(RAMP_POINTS_BEFORE_S, step) as i64, steps(RAMP_POINTS_AFTER_S, step) as i64);
+    let mut v = Vec::new();
+    for n in 0..cycles {
+        for centre in [t.rise(DUT_PHASE, n), t.end_of_hold(DUT_PHASE, n)] {
+            let start = centre - r / 2.0;
+            v.extend((-before..m as i64 + after).map(|j| start + (j as f64 + 0.5) * step));
+        }
+    }
+    v
 }
 
 /// The vectors our run writes: each DUT output's true rail and complement,
@@ -922,6 +958,28 @@ mod tests {
         }
         // the ideal signals follow their phase (the trapezoid)
         assert!(text.contains("B_i1_a_n i1_a_n 0 V=(1-v(b_i1_a))*v(pc0)"));
+        // time points through phase 2's ramps: every r / 30 = 10 ps, half a
+        // step off each corner, from 0.1 ns before each ramp to 2 ns after it
+        let brk = args(&text, "Vbrk ", "PWL");
+        let pts: Vec<f64> = brk.chunks(2).skip(1).map(|p| p[0]).collect();
+        assert_eq!(pts, ramp_points(&t, r, p.base.plan.window.1));
+        assert_eq!(pts.len(), 2 * p.base.plan.window.1 * (10 + 30 + 200));
+        assert!(pts.windows(2).all(|w| w[1] > w[0]));
+        for n in 0..p.base.plan.window.1 {
+            for c in [t.rise(2, n), t.end_of_hold(2, n)] {
+                let near: Vec<f64> = pts.iter().copied().filter(|x| (x - c).abs() < 3e-9).collect();
+                assert_eq!(near.len(), 240, "cycle {n}");
+                assert!((near[0] - (c - r / 2.0 - 0.1e-9 + 5e-12)).abs() < 1e-15 && (near[239] - (c + r / 2.0 + 2e-9 - 5e-12)).abs() < 1e-15);
+                for x in &near {
+                    assert!((x - (c - r / 2.0)).abs() > 4.9e-12 && (x - (c + r / 2.0)).abs() > 4.9e-12, "{x:e}");
+                }
+            }
+        }
+        // a long ramp takes 100 steps over it
+        let long = ramp_points(&t, 18.4e-9, 1);
+        assert!((long[1] - long[0] - 0.184e-9).abs() < 1e-15 && long.len() == 2 * (1 + 100 + 11));
+        // the sine has none
+        assert!(!ours_deck(&ours("rs_ecrl_buf_1", Clock::Sine), Path::new("/x")).unwrap().render().unwrap().contains("Vbrk"));
         // a ramp that does not fit half the period is refused by name
         for bad in [0.0, -1e-9, t.period_s / 2.0] {
             let e = format!("{:#}", ours_deck(&ours("rs_ecrl_buf_1", Clock::Trapezoid { rise_s: bad }), Path::new("/x")).unwrap_err());
