@@ -63,10 +63,12 @@ pub const KIT_POINT_STEP_S: f64 = 10e-12;
 pub const KIT_POINTS_BEFORE_S: f64 = 0.1e-9;
 pub const KIT_POINTS_AFTER_S: f64 = 1.5e-9;
 /// The largest transient step; on a trapezoid no longer than its ramp time
-/// (`max_step`). Against runs at 2 ps (the buffer) and 20 ps (the adder) at
-/// tt 27 C, the sine's energies came out 0.28 % and 0.13 % low, the kit
-/// cells' within 0.01 %; on the 0.1 ns trapezoid 300 ps put the adder 0.65 %
-/// high, 100 ps within 0.05 % (docs/energy.md, "The energy bench").
+/// (`max_step`). Against runs at 10 ps (the buffer) and 20 ps (the adder) at
+/// tt 27 C, the sine's energies came out 0.31 % and 0.13 % low, the kit
+/// cells' within 0.01 %, the buffer's on every trapezoid within 0.3 % (with
+/// the time points of RAMP_POINT_STEP_S); on the 0.1 ns trapezoid 300 ps put
+/// the adder 0.65 % high, 100 ps within 0.05 % (docs/energy.md, "The energy
+/// bench").
 pub const MAX_STEP_S: f64 = 300e-12;
 /// On a trapezoid, time points through each ramp of the DUT's phase: m =
 /// min(ceil(r / RAMP_POINT_STEP_S), RAMP_POINTS_MAX) steps of r / m over the
