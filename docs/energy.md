@@ -16,7 +16,7 @@ UNMET.md lists every cell that misses a gate or the target, with its figure.
 
 <!-- begin: made by `rotary sim energy-docs` from reports/<cell>.json; do not edit -->
 
-From reports/<cell>.json as committed at 3974be7 (`rotary sim report`), by `rotary sim energy-docs`.
+From reports/<cell>.json as committed at 28b4efb (`rotary sim report`), by `rotary sim energy-docs`.
 
 Energy per cycle in fJ, FO4 (the comparison load), our cells on the sine power-clock, the kit cells at 1.8 V DC:
 
@@ -57,9 +57,9 @@ At the comparison point (tt 27 C), against kit_energy_ratio_min 1 (the gate) and
 
 | cell | kit / ours | gate | target | energy falls at every ramp step |
 |------|-----------:|------|--------|------|
-| rs_ecrl_buf_1 | 0.9504 | missed | missed | no: rises 3-9.2ns (+0.4065 fJ), rises 9.2-18.4ns (+1.1843 fJ) |
-| rs_ecrl_and2_1 | 0.8956 | missed | missed | no: rises 9.2-18.4ns (+0.7016 fJ) |
-| rs_ecrl_or2_1 | 0.9278 | missed | missed | no: rises 9.2-18.4ns (+0.6436 fJ) |
+| rs_ecrl_buf_1 | 0.9504 | missed | missed | no: rises 3-9.2ns (+0.0312 fJ), rises 9.2-18.4ns (+1.1390 fJ) |
+| rs_ecrl_and2_1 | 0.8956 | missed | missed | no: rises 9.2-18.4ns (+0.6633 fJ) |
+| rs_ecrl_or2_1 | 0.9278 | missed | missed | no: rises 9.2-18.4ns (+0.6037 fJ) |
 | rs_ecrl_xor2_1 | 1.9110 | met | met | yes |
 | rs_ecrl_fa_1 | 1.2100 | met | missed | yes |
 
@@ -67,11 +67,11 @@ Energy per cycle in fJ against the ramp time of the trapezoid power-clock, FO4, 
 
 | cell | 0.1 ns | 0.3 ns | 1 ns | 3 ns | 9.2 ns | 18.4 ns |
 |------|------:|------:|------:|------:|------:|------:|
-| rs_ecrl_buf_1 | 23.0236 | 17.8331 | 11.8343 | 10.5479 | 10.9544 | 12.1387 |
-| rs_ecrl_and2_1 | 22.5601 | 17.4178 | 11.1322 | 8.6984 | 7.8683 | 8.5699 |
-| rs_ecrl_or2_1 | 22.6074 | 17.3338 | 10.9675 | 8.4463 | 7.8081 | 8.4517 |
-| rs_ecrl_xor2_1 | 43.4726 | 37.0168 | 24.7501 | 17.8331 | 13.1381 | 11.9288 |
-| rs_ecrl_fa_1 | 198.9612 | 184.6476 | 148.7041 | 108.5884 | 70.7445 | 58.4442 |
+| rs_ecrl_buf_1 | 23.0523 | 19.3349 | 14.0400 | 11.0383 | 11.0695 | 12.2085 |
+| rs_ecrl_and2_1 | 22.6012 | 18.6027 | 12.8659 | 9.0155 | 7.9516 | 8.6149 |
+| rs_ecrl_or2_1 | 22.6471 | 18.4878 | 12.5826 | 8.7453 | 7.8918 | 8.4955 |
+| rs_ecrl_xor2_1 | 43.4815 | 37.6625 | 27.8261 | 18.2663 | 13.2091 | 11.9640 |
+| rs_ecrl_fa_1 | 199.1496 | 185.0601 | 153.5144 | 110.3721 | 70.9320 | 58.5313 |
 
 ![Energy per cycle against ramp time, each cell with the kit cell's energy at the same point](energy_ramp.svg)
 
@@ -207,41 +207,73 @@ How it reads the definitions above:
   step does not. The plain mean of v x i at the time points put the buffer's
   0.1 ns trapezoid 2.7 % over a run at a largest step of 2 ps; this sum
   0.13 %. On the sine and on a DC supply the two agree.
-- The kit cell switches within a few 100 ps of each input change, faster
-  than ngspice's error control follows: a source of time points gives one
-  every 10 ps from 0.1 ns before to 1.5 ns after each change (half a step off
-  the inputs' corners: a time point within a rounding error of another
-  corner stops ngspice). Without them the buffer's kit energy came out 0.9 %
-  under to 0.4 % over a run at 2 ps, depending on the step, and the adder's
-  1.6 % over (68.22 against 67.12 fJ at tt 27 C).
+- Time points (the breakpoints of a PWL source of their own, each half a
+  step off any corner of the deck's sources: a time point within a rounding
+  error of another corner stops ngspice):
+  - the kit cell switches within a few 100 ps of each input change, faster
+    than ngspice's error control follows: a point every 10 ps from 0.1 ns
+    before to 1.5 ns after each change. Without them the buffer's kit energy
+    came out 0.9 % under to 0.4 % over a run at 2 ps, depending on the step,
+    and the adder's 1.6 % over (68.22 against 67.12 fJ at tt 27 C);
+  - on a trapezoid our DUT charges its outputs within each ramp of its
+    phase: m = min(r / 10 ps, 100) steps of r / m over each ramp, the same
+    steps from 0.1 ns before it to 2 ns after it. Without them, at 300 ps,
+    the buffer's 0.3, 1 and 3 ns trapezoids came out 8 %, 16 % and 4 % under
+    a run at 10 ps;
+  - the sine has none.
 - Largest step: 300 ps (`energy::MAX_STEP_S`), and on a trapezoid no more
   than its ramp time.
 
-Step study, tt 27 C (`rotary sim energy --cell <c> --corner tt --temp 27
---rise-ns 0.1 --max-step-ps <s>`, commit 1223fdc, where the trapezoid still
-ran at the step given; the 2 ps column: the buffer's run folders' decks run by
-hand with the step edited, the energy summed the same way), in fJ per cycle:
+Step study at tt 27 C, in fJ per cycle. The buffer: `rotary sim energy --cell
+rs_ecrl_buf_1 --corner tt --temp 27 --max-step-ps <s>` at 300 ps (the bench)
+and 10 ps, commit b192778 (25 and 89 CPU-s):
 
-| figure | 300 ps | 100 ps | 20 ps | 2 ps | bench now (step) | its difference |
-|--------|-------:|-------:|------:|-----:|--------------------|---------------:|
-| buffer FO4, sine | 12.3808 | 12.4107 | 12.4205 | 12.4151 | 12.3808 (300 ps) | -0.28 % (2 ps) |
-| buffer FO4, 0.1 ns trapezoid | 23.0550 | 23.0236 | 22.9725 | 23.0245 | 23.0236 (100 ps) | -0.00 % (2 ps) |
-| kit buf_1 | 11.7669 | 11.7669 | 11.7669 | 11.7658 | 11.7669 (300 ps) | +0.01 % (2 ps) |
-| adder FO4, sine | 55.4713 | 55.5345 | 55.5416 | - | 55.4713 (300 ps) | -0.13 % (20 ps) |
-| adder FO4, 0.1 ns trapezoid | 200.3571 | 198.9612 | 199.0639 | - | 198.9612 (100 ps) | -0.05 % (20 ps) |
-| kit fa_1 | 67.1196 | 67.1196 | 67.1196 | - | 67.1196 (300 ps) | 0.00 % (20 ps) |
+| figure | bench (300 ps) | 10 ps | difference |
+|--------|---------------:|------:|-----------:|
+| FO4, sine | 12.3808 | 12.4191 | -0.31 % |
+| FO4, 0.1 ns trapezoid (100 ps) | 23.0523 | 23.0254 | +0.12 % |
+| FO4, 0.3 ns trapezoid | 19.3349 | 19.3885 | -0.28 % |
+| FO4, 1 ns trapezoid | 14.0400 | 14.0433 | -0.02 % |
+| FO4, 3 ns trapezoid | 11.0383 | 11.0366 | +0.02 % |
+| FO4, 9.2 ns trapezoid | 11.0695 | 11.0586 | +0.10 % |
+| FO4, 18.4 ns trapezoid | 12.2085 | 12.2018 | +0.05 % |
+| kit buf_1 | 11.7669 | 11.7669 | 0.00 % |
 
-The adder's 0.3 ns trapezoid at 300 ps (the bench's step there) is 184.6476
-fJ, at 100 ps 184.0170 (+0.34 %). CPU seconds of those three runs (user, the
-whole command, /usr/bin/time): buffer 4.4, 6.9, 17.5 s; adder 177, 312,
-1208 s at 300, 100, 20 ps.
+A run at 2 ps of the buffer's sine deck by hand (the run folder's deck with
+the step edited, the energy summed the same way) gave 12.4151 fJ, of its
+0.1 ns trapezoid deck (before the ramp's time points) 23.0245 fJ.
 
-Measured with `rotary sim report --cell <c>` (commit cd30c85 for the adder,
-and likewise for the others, after the merge of main; /usr/bin/time on the
-command, which also runs the chain; the energy runs' own CPU is the
-bench's printout, the user + system time of its ngspice children from
-/proc/self/stat), on this machine with other work beside it:
+The adder: `rotary sim energy --cell rs_ecrl_fa_1 --corner tt --temp 27
+--rise-ns 0.1 --max-step-ps <s>` at commit 1223fdc (no ramp time points yet;
+the trapezoid at the step given), 177, 312 and 1208 CPU-s at 300, 100 and
+20 ps:
 
-| cell | energy runs | CPU s of the energy runs | CPU s of the whole report |
-|------|------------:|-------------------------:|--------------------------:|
-| rs_ecrl_fa_1 | 10 | 1103 | 1360 |
+| figure | 300 ps | 100 ps | 20 ps |
+|--------|-------:|-------:|------:|
+| FO4, sine | 55.4713 | 55.5345 | 55.5416 |
+| FO4, 0.1 ns trapezoid | 200.3571 | 198.9612 | 199.0639 |
+| kit fa_1 | 67.1196 | 67.1196 | 67.1196 |
+
+So the bench's sine figure is 0.13 % under the 20 ps run, the kit's the same,
+and the 0.1 ns trapezoid (now at 100 ps with the ramp's points) within
+0.05 % of it. The adder's other ramps were not run at a finer step (a run at
+20 ps costs about 400 CPU-s each); the buffer's are the check of the ramp's
+time points.
+
+Cost of `rotary sim report --cell <c>` (commit of the reports, the CPU of
+the energy runs as the bench prints it: its ngspice children's user +
+system time from /proc/self/stat; the whole command under /usr/bin/time,
+which also runs the chain), on this machine with other work beside it:
+
+| cell | energy runs | CPU s of the energy runs | CPU s of the whole report (user + sys) |
+|------|------------:|-------------------------:|---------------------------------------:|
+| rs_ecrl_buf_1 | 10 | 30 | 35 |
+| rs_ecrl_and2_1 | 10 | 78 | 94 |
+| rs_ecrl_or2_1 | 10 | 88 | 107 |
+| rs_ecrl_xor2_1 | 10 | 103 | 118 |
+| rs_ecrl_fa_1 | 10 | 2167 | 2413 |
+
+(Reports of commit 28b4efb, made with the code of b192778.) The adder is nearly
+all of it: eleven copies over 66 cycles, and on the trapezoids the time points
+through 132 ramps; at 300 ps without those points its energy runs took 1103
+CPU-s (commit cd30c85).
