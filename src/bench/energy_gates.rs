@@ -5,7 +5,8 @@
 //!   (point `target`); higher is better;
 //! - `energy-vs-ramp/<cell>`: at each step of rise_time_sweep_ns, the energy
 //!   at the longer ramp less the one at the shorter (point `<a>-<b>ns`, fJ);
-//!   it must be below 0: a rise of any size, or no change, is a miss.
+//!   it must be below 0: a rise of any size, or no change, is a miss (at
+//!   the reports' resolution, 0.0001 fJ: RAMP_STEP_LIMIT_FJ).
 
 use crate::spec::EnergySpec;
 use crate::unmet::{Better, Figure};
@@ -21,10 +22,12 @@ pub fn ramp_id(cell: &str) -> String {
     format!("energy-vs-ramp/{cell}")
 }
 
-/// The limit of a ramp step: the step's change must be strictly below 0, so
-/// the limit is the negative number nearest 0 (unmet::Better::meets counts a
-/// value on its limit as met; no change at all must miss).
-pub const RAMP_STEP_LIMIT_FJ: f64 = -f64::MIN_POSITIVE;
+/// The limit of a ramp step: the step's change must be below 0. The reports
+/// give energies to 0.0001 fJ, so the smallest fall they can show is one
+/// last digit; the limit is half of it (unmet::Better::meets counts a value
+/// on its limit as met, and a difference of two reported figures carries
+/// float error): a fall of 0.0001 fJ is met, no change at all is a miss.
+pub const RAMP_STEP_LIMIT_FJ: f64 = -0.5e-4;
 
 /// An energy that can stand in a ratio or a difference: finite and above 0.
 fn energy(what: &str, e_fj: f64) -> Result<f64> {
@@ -159,6 +162,12 @@ mod tests {
                 let key = step_key(e.rise_time_sweep_ns[i - 1], e.rise_time_sweep_ns[i]);
                 assert_eq!(missed(&f), if miss { vec![key] } else { vec![] }, "step {i}, change {delta}");
             }
+        }
+        // on either side of the limit (half the reports' last digit)
+        for (delta, miss) in [(-0.6e-4, false), (-0.4e-4, true)] {
+            let mut es = falling;
+            es[4] = es[3] + delta;
+            assert_eq!(missed(&ramp_figure("c", &sweep(&es), &e).unwrap()), if miss { vec!["3-9.2ns".to_string()] } else { vec![] }, "{delta}");
         }
         // the buffer of issue 15 (FO1 there): rises past 3 ns
         let f = ramp_figure("c", &sweep(&[10.76, 8.45, 6.12, 5.46, 6.05, 6.94]), &e).unwrap();

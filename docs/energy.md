@@ -112,5 +112,6 @@ The power-clock has one of two shapes:
   which the independent bench measures again in the same test.
 - Ramp (spec [energy].ramp_test_load, "falls"): for each step of the sweep
   the energy at the longer ramp minus the one at the shorter must be below 0
-  (a rise of any size, or no change, is a miss): the figure
+  (a rise of any size, or no change, is a miss; at the reports' resolution of
+  0.0001 fJ, a fall of one last digit is met): the figure
   `energy-vs-ramp/<cell>`, a point per step, in fJ.
