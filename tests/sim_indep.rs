@@ -5,17 +5,18 @@
 //!   (read from the files: delay tables at 0.5, 4, 8, 20 fF, setup and hold of
 //!   each input pin, pin capacitances, area, max_capacitance), and every
 //!   reported figure of every drawn logic cell (the chain replica: the crest
-//!   levels, the swing, the tracking margin, the FO1 energy, the FO4 energy at
-//!   the comparison point, pc_to_x) within spec [tolerance].independent_sim_rel
+//!   levels, the swing, the tracking margin, the FO1 energy, pc_to_x) within
+//!   spec [tolerance].independent_sim_rel
 //!   (5 %), misses judged against UNMET.md cell by cell; the delay entries also
 //!   within the single-arc rule (resim_arc_rel or resim_arc_abs_ps);
 //! - planted copies caught by the bench: a Liberty table x2 or /2, rise and
 //!   fall exchanged, setup and hold exchanged, a 125 C table replaced by the
 //!   -40 C one, the best history or load kept for the worst; every report
-//!   figure of every cell x2 or /2 (the FO1 and FO4 energies among them), FO1
-//!   and FO4 exchanged, the FO4 figure missing at the comparison point (or
-//!   given where nothing simulates it), one cell's figure off while the others
-//!   pass (the verdict names that cell alone), a garbled stimulus file.
+//!   figure of every cell x2 or /2 (the FO1 energy among them), one cell's
+//!   figure off while the others pass (the verdict names that cell alone), a
+//!   garbled stimulus file.
+//! The energies of docs/energy.md (FO4, the ramp, the kit cells) are
+//! tests/sim_energy.rs's.
 //! One bench run (every job, two ngspice at a time) serves every test here; it
 //! prints the ngspice CPU seconds of each chain replica by cell and point. A
 //! missing Liberty file, report or stimulus fails; nothing is skipped.
@@ -154,7 +155,6 @@ fn every_liberty_entry_and_reported_figure_agrees_with_the_independent_bench() {
     let spec = Spec::load().unwrap();
     let rel = spec.tolerance.independent_sim_rel;
     let (arc_rel, arc_abs) = (spec.tolerance.resim_arc_rel, spec.tolerance.resim_arc_abs_ps * 1e-3);
-    let cp = spec.comparison_point();
     let mut by_cell: BTreeMap<String, Vec<Pair>> = BTreeMap::new();
     let mut arc_misses = Vec::new();
     for m in &bench().liberty {
@@ -179,9 +179,8 @@ fn every_liberty_entry_and_reported_figure_agrees_with_the_independent_bench() {
         for c in runs {
             println!("{}", indep::describe_chain(c));
             let p = compare::report_pairs(&rep, &what, c).unwrap_or_else(|e| panic!("{e:#}"));
-            // 6 figures, and the FO4 energy at the comparison point
-            let at_cp = c.corner == cp.corner && c.temp_c == cp.temp_c;
-            assert_eq!(p.len(), if at_cp { 7 } else { 6 }, "{cell} {}: report figures compared", c.tag());
+            // the chain's 6 figures
+            assert_eq!(p.len(), 6, "{cell} {}: report figures compared", c.tag());
             for x in &p {
                 println!("{cell} {}", x.line(rel));
             }
@@ -455,12 +454,9 @@ fn caught(planted: &serde_json::Value, what: &str, c: &ChainMeasured, key: &str,
 fn planted_report_copies_are_caught_by_the_independent_bench() {
     let spec = Spec::load().unwrap();
     let rel = spec.tolerance.independent_sim_rel;
-    let cp = spec.comparison_point();
-    let (fo1, fo4) = ("energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle");
     let mut missed = Vec::new();
     let mut base_off = Vec::new();
     let mut caught_n: BTreeMap<&str, usize> = BTreeMap::new();
-    let mut fo4_points = 0;
     for c in &bench().chains {
         let (rep, what) = committed_report(&c.cell);
         let known = listed(&c.cell);
@@ -478,9 +474,9 @@ fn planted_report_copies_are_caught_by_the_independent_bench() {
             }
             false
         };
-        // every figure of every cell x2 and /2 (the FO1 energy, and FO4 where there is one)
-        for (name, measured) in c.figures.named() {
-            if measured.is_none() || !provable(&key(name)) {
+        // every figure of every cell x2 and /2 (the FO1 energy among them)
+        for (name, _) in c.figures.named() {
+            if !provable(&key(name)) {
                 continue;
             }
             for f in [2.0, 0.5] {
@@ -493,50 +489,10 @@ fn planted_report_copies_are_caught_by_the_independent_bench() {
                 }
             }
         }
-        let at_cp = c.corner == cp.corner && c.temp_c == cp.temp_c;
-        if at_cp {
-            fo4_points += 1;
-            // FO1 and FO4 exchanged: caught on each figure that differs from the other by more than 10 %
-            let mut p = rep.clone();
-            plant::swap_report(&mut p, &c.corner, c.temp_c, fo1, fo4).unwrap();
-            let (v1, v4) = (base[&key(fo1)].claimed, base[&key(fo4)].claimed);
-            assert!(differ(v1, v4) && differ(v4, v1), "{}: FO1 {v1} and FO4 {v4} fJ are within 10 %: the exchange proves nothing", c.cell);
-            for k in [key(fo1), key(fo4)] {
-                if caught(&p, &what, c, &k, rel) {
-                    *caught_n.entry("FO1 and FO4 exchanged").or_default() += 1;
-                } else {
-                    missed.push(format!("{} FO1 and FO4 exchanged: {k}", c.cell));
-                }
-            }
-            // the FO4 figure missing at the comparison point: null, or no member at all
-            for (how, edit) in [("null", plant::null_report as fn(&mut serde_json::Value, &str, i32, &str) -> anyhow::Result<()>), ("removed", plant::remove_report)] {
-                let mut p = rep.clone();
-                edit(&mut p, &c.corner, c.temp_c, fo4).unwrap();
-                match compare::report_pairs(&p, &what, c) {
-                    Err(e) => {
-                        let e = format!("{e:#}");
-                        assert!(e.contains(fo4) && e.contains(&what), "{}: the refusal does not name the figure and the file: {e}", c.cell);
-                        *caught_n.entry("FO4 missing").or_default() += 1;
-                    }
-                    Ok(_) => missed.push(format!("{} FO4 {how} at the comparison point", c.cell)),
-                }
-            }
-        } else {
-            // a FO4 figure where nothing simulates the comparison load: refused, not ignored
-            let mut p = rep.clone();
-            p["points"].as_array_mut().unwrap().iter_mut().find(|x| x["corner"].as_str() == Some(c.corner.as_str()) && x["temp_c"].as_i64() == Some(c.temp_c as i64)).unwrap()[fo4] =
-                serde_json::json!(10.0);
-            if compare::report_pairs(&p, &what, c).is_ok() {
-                missed.push(format!("{} a FO4 figure at {tag}, where no comparison load is simulated, passed", c.cell));
-            } else {
-                *caught_n.entry("FO4 off the comparison point").or_default() += 1;
-            }
-        }
     }
     for (k, n) in &caught_n {
         println!("planted report {k}: {n} caught");
     }
-    assert_eq!(fo4_points, logic_cells().len(), "every cell has its comparison point");
     assert!(missed.is_empty(), "planted report figures not caught: {}", missed.join(", "));
     assert!(base_off.is_empty(), "the unplanted report figures already disagree, so these plants prove nothing: {}", base_off.join(", "));
 }

@@ -22,15 +22,12 @@
 //!   the file's `held` values (a held 1: the true rail follows the phase
 //!   before, the complement is 0; a held 0 the other way round), its outputs
 //!   open;
-//! - at spec [energy].comparison_point, the comparison load as well: a copy of
-//!   stage 1 fed by ideal signals with stage 1's data (its first input too)
-//!   drives the first input pair of a copy of stage 2 (the DUT, stage 2's data on
-//!   its other inputs) on a SIN source of its own, each of whose output pairs
-//!   drives 4 held copies on phase 3; the stage-1 copy's other outputs drive
-//!   held copies on phase 2, as in the chain;
-//! - one VPB source for every copy; every copy but the stages and the DUT on
-//!   phase sources of their own, so that only the measured cells' energy is
-//!   in their sources.
+//! - one VPB source for every copy; every copy but the stages on phase
+//!   sources of their own, so that only the measured cells' energy is in
+//!   their sources.
+//!
+//! The comparison load (the FO4 energy) is a circuit of its own, with its own
+//! VPB source (docs/energy.md): energy.rs.
 //!
 //! Measured (from the waveforms at every time point, which the deck writes
 //! with `wrdata` and `fold` reads): the rail that should hold the 1 (the spec's function of the
@@ -38,7 +35,7 @@
 //! stage 2, every output pair (the report's levels are the middle stage's);
 //! from each crest to the end of hold the least of
 //! (rail that should hold the 1) - track_frac x V(PC); the energy of stage 2's
-//! and the DUT's sources and of the VPB source over the window; and the time at
+//! source and of the VPB source over the window; and the time at
 //! which stage 2's first output crosses 50 % rising in each window cycle where
 //! it rises from low, less PC's 50 % crossing, which is known exactly (the
 //! source is an ideal sine): T/4 after the trough.
@@ -62,10 +59,6 @@ use std::path::PathBuf;
 
 /// The stage whose figures are reported ("stage 2").
 pub const MIDDLE: usize = 2;
-/// Held copies per output pair of the comparison load (spec [energy]
-/// comparison_load: "fanout of 4 copies of the same cell"; a test reads the
-/// number from the spec's text).
-pub const FANOUT: usize = 4;
 /// The time points around each edge of pc_to_x, relative to PC's 50 % rising
 /// crossing: the output's level at the crossing depends on the steps taken
 /// from a ns before it (tt 125 C, where it crosses 0.15 ns after PC).
@@ -187,8 +180,6 @@ pub struct ChainPlan {
     pub expect: Vec<Vec<Vec<bool>>>,
     pub clock: Clock,
     pub vpb_v: f64,
-    /// whether the run holds the comparison load (the FO4 figure)
-    pub fo4: bool,
     pub max_step_s: f64,
     /// ngspice's relative tolerance
     pub reltol: f64,
@@ -263,25 +254,6 @@ impl ChainPlan {
                 copies.push(held(format!("h{k}q{o}"), (k + 1) % 4, &outs(&format!("s{k}"))[o]));
             }
         }
-        if self.fo4 {
-            let d = MIDDLE - 1;
-            let first = Pair::of(&format!("d{d}f"));
-            sources.push(Source { rails: first.clone(), bit_node: format!("b{d}f"), stage: d, bits: self.stim.bits[d][0].clone() });
-            let inputs = (0..ni).map(|j| if j == 0 { first.clone() } else { data[d][j].clone().expect("a data source") }).collect();
-            copies.push(CellCopy { name: format!("f{d}"), pc: format!("ax{d}"), inputs, outputs: outs(&format!("f{d}")), checked: None });
-            for o in 1..no {
-                copies.push(held(format!("g{d}q{o}"), MIDDLE, &outs(&format!("f{d}"))[o]));
-            }
-            let m = MIDDLE;
-            let inputs = (0..ni).map(|j| if j == 0 { outs(&format!("f{d}"))[0].clone() } else { data[m][j].clone().expect("a data source") }).collect();
-            // the report's levels and margins are the middle stage's (reports/<cell>.md): the DUT is not measured there
-            copies.push(CellCopy { name: format!("f{m}"), pc: "fd".into(), inputs, outputs: outs(&format!("f{m}")), checked: None });
-            for o in 0..no {
-                for i in 0..FANOUT {
-                    copies.push(held(format!("g{m}q{o}c{i}"), (m + 1) % 4, &outs(&format!("f{m}"))[o]));
-                }
-            }
-        }
         (sources, copies)
     }
 }
@@ -344,9 +316,6 @@ pub fn deck_temps(p: &ChainPlan, temps: &[i32]) -> Result<String> {
         writeln!(o, "{}", sin(&format!("ax{ph}"), ph)).unwrap();
         // the phase as a function of time, for the ideal signals
         writeln!(o, "Bw{ph} w{ph} 0 V={}-{}*cos({}*time-{})", e(a / 2.0), e(a / 2.0), e(k.omega()), e(ph as f64 * std::f64::consts::FRAC_PI_2)).unwrap();
-    }
-    if p.fo4 {
-        writeln!(o, "{}", sin("fd", MIDDLE)).unwrap();
     }
     writeln!(o, "Vwell well 0 DC {}", e(p.vpb_v)).unwrap();
     for s in &sources {
@@ -411,13 +380,9 @@ pub fn wave_file(i: usize) -> String {
 pub const WAVE_FILE: &str = "chain.dat";
 
 /// (vector, source) of the powers whose integrals are the energies: stage 2's
-/// source, the VPB source, and the DUT's where the run holds the comparison load.
-fn power_sources(p: &ChainPlan) -> Vec<(&'static str, String)> {
-    let mut v = vec![("p_mid", format!("st{MIDDLE}")), ("p_well", "well".to_string())];
-    if p.fo4 {
-        v.push(("p_dut", "fd".into()));
-    }
-    v
+/// source and the VPB source.
+fn power_sources(_p: &ChainPlan) -> Vec<(&'static str, String)> {
+    vec![("p_mid", format!("st{MIDDLE}")), ("p_well", "well".to_string())]
 }
 
 /// The vectors the deck writes, after the time: every output rail of the four
@@ -590,7 +555,6 @@ pub fn fold(w: &Wave, p: &ChainPlan) -> Result<ChainFigures> {
     let cycles = (p.stim.window.1 - p.stim.window.0) as f64;
     let well = w.integral("p_well", from, to)? / copies.len() as f64;
     let fo1 = (w.integral("p_mid", from, to)? + well) / cycles;
-    let fo4 = if p.fo4 { Some((w.integral("p_dut", from, to)? + well) / cycles) } else { None };
     let edges = p.rising_from_low();
     if edges.is_empty() {
         bail!("{}: the window has no cycle where stage {MIDDLE}'s first output rises from low", w.what);
@@ -618,7 +582,6 @@ pub fn fold(w: &Wave, p: &ChainPlan) -> Result<ChainFigures> {
         swing_v: hi - lo,
         track_margin_v: tm,
         energy_fo1_fj_per_cycle: fo1 * 1e15,
-        energy_fo4_fj_per_cycle: fo4.map(|x| x * 1e15),
         pc_to_x_ns: d.iter().sum::<f64>() / d.len() as f64 * 1e9,
     })
 }
@@ -628,7 +591,7 @@ mod tests {
     use super::*;
 
     /// A plan of `cell` from the committed stimulus, its pins in the spec's order.
-    pub(crate) fn plan(cell: &str, fo4: bool) -> ChainPlan {
+    pub(crate) fn plan(cell: &str) -> ChainPlan {
         let spec = crate::spec::Spec::load().unwrap();
         let e = spec.cell(cell).unwrap();
         let pins = CellPins::of_spec(&spec, cell).unwrap();
@@ -648,7 +611,6 @@ mod tests {
             expect,
             clock: Clock::of_spec(&spec),
             vpb_v: 1.8,
-            fo4,
             max_step_s: 1e-9,
             reltol: 1e-3,
             track_frac: 0.9,
@@ -658,14 +620,8 @@ mod tests {
     }
 
     #[test]
-    fn the_fanout_is_the_spec_s() {
-        let spec = crate::spec::Spec::load().unwrap();
-        assert!(spec.energy.comparison_load.contains(&format!("fanout of {FANOUT} copies")), "{}", spec.energy.comparison_load);
-    }
-
-    #[test]
-    fn the_buffer_replica_has_the_four_stages_a_held_copy_and_the_comparison_load() {
-        let p = plan("rs_ecrl_buf_1", true);
+    fn the_buffer_replica_has_the_four_stages_and_a_held_copy() {
+        let p = plan("rs_ecrl_buf_1");
         let d = deck(&p).unwrap();
         // stage 0 from an ideal signal, each stage driving the next, stage 3 on a held copy
         assert!(d.contains("Xs0 d0i0 d0i0n s0q0 s0q0n st0 well 0 rs_ecrl_buf_1\n"), "{d}");
@@ -673,30 +629,24 @@ mod tests {
         assert!(d.contains("Xs2 s1q0 s1q0n s2q0 s2q0n st2 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xs3 s2q0 s2q0n s3q0 s3q0n st3 well 0 rs_ecrl_buf_1\n"));
         assert!(d.contains("Xh3q0 s3q0 s3q0n h3q0q0 h3q0q0n ax0 well 0 rs_ecrl_buf_1\n"));
-        // the comparison load: stage 1's copy from ideal signals, the DUT on its own source, 4 copies on phase 3
-        assert!(d.contains("Xf1 d1f d1fn f1q0 f1q0n ax1 well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("Xf2 f1q0 f1q0n f2q0 f2q0n fd well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("Xg2q0c3 f2q0 f2q0n g2q0c3q0 g2q0c3q0n ax3 well 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("* copies on the VPB source: 11\n"));
-        assert!(!plan("rs_ecrl_buf_1", false).circuit().1.iter().any(|c| c.name.starts_with('f')));
-        assert_eq!(plan("rs_ecrl_buf_1", false).circuit().1.len(), 5);
+        // no comparison load (energy.rs has it): the four stages and the held copy only
+        assert!(d.contains("* copies on the VPB source: 5\n"));
+        assert!(!p.circuit().1.iter().any(|c| c.name.starts_with('f') || c.name.starts_with('g')));
+        assert!(!d.contains(" fd "));
         // stage 2 holds 0011 0011 over the window: X rises from low in cycles 2 and 6
         assert_eq!(p.rising_from_low(), vec![2, 6]);
         // the data of stage 0 (0011 0011 00) change at phase 3's troughs: (n - 1/4) T
         let t = p.clock.period_s;
         assert!(d.contains(&format!("Bb0i0 b0i0 0 V=0+u(time-{})-u(time-{})+", e(1.75 * t), e(3.75 * t))), "{d}");
         assert!(d.contains("Bd0i0 d0i0 0 V=v(b0i0)*v(w3)\n") && d.contains("Bd0i0n d0i0n 0 V=(1-v(b0i0))*v(w3)\n"));
-        // the comparison load's stage-1 copy: stage 1's data from phase 0, changing at n T
-        assert!(d.contains(&format!("Bb1f b1f 0 V=0+u(time-{})-u(time-{})+", e(2.0 * t), e(4.0 * t))), "{d}");
         // the phase as a function of time: V_3(T) = A/2 (1 - cos(-3 pi/2)) = A/2
         assert!(d.contains("Bw3 w3 0 V=9.000000000000e-1-9.000000000000e-1*cos(8.519999276536e7*time-4.712388980385e0)\n"), "{d}");
-        // the waveforms: stage 2's rails and phase and the three powers (not the DUT's rails)
+        // the waveforms: stage 2's rails and phase and the two powers
         let cols = columns(&p);
-        assert_eq!(cols, ["v(s2q0)", "v(s2q0n)", "v(st2)", "p_mid", "p_well", "p_dut"]);
+        assert_eq!(cols, ["v(s2q0)", "v(s2q0n)", "v(st2)", "p_mid", "p_well"]);
         assert!(d.contains(&format!("wrdata chain.dat {}\n", cols.join(" "))));
-        assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_dut = -v(fd)*i(vfd)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
+        assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
         assert!(d.contains(".option klu\n") && d.contains("rusage time accept\n") && d.trim_end().ends_with("print o_end\n.endc\n.end"));
-        assert!(!columns(&plan("rs_ecrl_buf_1", false)).contains(&"p_dut".to_string()));
     }
 
     #[test]
@@ -712,7 +662,7 @@ mod tests {
 
     #[test]
     fn the_adder_loads_every_output_and_holds_b_0_ci_1() {
-        let p = plan("rs_ecrl_fa_1", true);
+        let p = plan("rs_ecrl_fa_1");
         let d = deck(&p).unwrap();
         // stage 1: A from stage 0's S, B and CI from phase-0 signals; stage 2's A from its S
         assert!(d.contains("Xs1 s0q0 s0q0n d1i1 d1i1n d1i2 d1i2n s1q0 s1q0n s1q1 s1q1n st1 well 0 rs_ecrl_fa_1\n"), "{d}");
@@ -722,18 +672,15 @@ mod tests {
         assert!(d.contains("Xh3q0 s3q0 s3q0n 0 w3 w3 0 ") && d.contains("Xh3q1 s3q1 s3q1n 0 w3 w3 0 "), "{d}");
         // CO of stage 1 drives a held copy on phase 2: B=0 (true rail 0), CI=1 (true rail follows phase 1)
         assert!(d.contains("Xh1q1 s1q1 s1q1n 0 w1 w1 0 h1q1q0 h1q1q0n h1q1q1 h1q1q1n ax2 well 0 rs_ecrl_fa_1\n"), "{d}");
-        assert!(d.contains("Xf1 d1f d1fn d1i1 d1i1n d1i2 d1i2n f1q0 f1q0n f1q1 f1q1n ax1 well 0"));
-        assert!(d.contains("Xg1q1 f1q1 f1q1n 0 w1 w1 0 "));
-        assert!(d.contains("Xf2 f1q0 f1q0n d2i1 d2i1n d2i2 d2i2n f2q0 f2q0n f2q1 f2q1n fd well 0"));
-        // 4 stages, 3 + 2 held copies on the stages, the stage-1 copy and its CO copy, the DUT and 8 copies
-        assert_eq!(p.circuit().1.len(), 4 + 5 + 2 + 1 + 8);
-        // both rails of both output pairs of stage 2, its phase, three powers
-        assert_eq!(columns(&p), ["v(s2q0)", "v(s2q0n)", "v(s2q1)", "v(s2q1n)", "v(st2)", "p_mid", "p_well", "p_dut"]);
+        // 4 stages, 3 + 2 held copies on the stages
+        assert_eq!(p.circuit().1.len(), 4 + 5);
+        // both rails of both output pairs of stage 2, its phase, two powers
+        assert_eq!(columns(&p), ["v(s2q0)", "v(s2q0n)", "v(s2q1)", "v(s2q1n)", "v(st2)", "p_mid", "p_well"]);
     }
 
     #[test]
     fn pins_are_connected_by_name_in_the_netlist_s_order() {
-        let mut p = plan("rs_ecrl_xor2_1", false);
+        let mut p = plan("rs_ecrl_xor2_1");
         p.pin_order = ["B_N", "B", "A", "A_N", "X", "X_N", "VGND", "VPB", "PC"].iter().map(|s| s.to_string()).collect();
         let d = deck(&p).unwrap();
         assert!(d.contains("Xs2 d2i1n d2i1 s1q0 s1q0n s2q0 s2q0n 0 well st2 rs_ecrl_xor2_1\n"), "{d}");
@@ -817,9 +764,6 @@ mod tests {
             }
             row.push(k.volts(MIDDLE, t));
             row.extend([2e-7, 1.1e-8]);
-            if p.fo4 {
-                row.push(5e-7);
-            }
             text.push_str(&row.iter().map(|x| format!("{x:.12e}")).collect::<Vec<_>>().join(" "));
             text.push('\n');
         }
@@ -828,22 +772,18 @@ mod tests {
 
     #[test]
     fn figures_of_an_ideal_chain() {
-        let p = plan("rs_ecrl_buf_1", true);
+        let p = plan("rs_ecrl_buf_1");
         let (a, t) = (p.clock.amp_v, p.clock.period_s);
         let eps = 0.0767;
         let f = fold(&ideal(&p, eps, 2e-9, 20e-12), &p).unwrap();
         // the crest at A, the 0 at 0, the margin 0.1 x V(PC) least at the end of hold (0.1 x A/2)
         assert!((f.crest_high_v - a).abs() < 1e-5 && (f.low_margin_v - 0.1 * a).abs() < 1e-9, "{f:?}");
         assert!((f.swing_v - a).abs() < 1e-5 && (f.track_margin_v - 0.05 * a).abs() < 1e-9, "{f:?}");
-        // the window: 8 cycles; VPB over the 11 copies
-        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
-        assert!((f.energy_fo4_fj_per_cycle.unwrap() - (5e-7 + 1.1e-8 / 11.0) * t * 1e15).abs() < 1e-9, "{f:?}");
+        // the window: 8 cycles; VPB over the 5 copies
+        assert!((f.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 5.0) * t * 1e15).abs() < 1e-9, "{f:?}");
         let late = (eps / (a / 2.0)).asin() / p.clock.omega();
         assert!((f.pc_to_x_ns / (late * 1e9) - 1.0).abs() < 1e-4, "{} vs {}", f.pc_to_x_ns, late * 1e9);
-        // without the comparison load: no FO4 figure, VPB over 5 copies
-        let p1 = plan("rs_ecrl_buf_1", false);
-        let f1 = fold(&ideal(&p1, eps, 2e-9, 20e-12), &p1).unwrap();
-        assert!(f1.energy_fo4_fj_per_cycle.is_none() && (f1.energy_fo1_fj_per_cycle - (2e-7 + 1.1e-8 / 5.0) * t * 1e15).abs() < 1e-9);
+        let p1 = p.clone();
         // the rail that should hold the 0 at 4 mV in one cycle of stage 2: the low margin and the swing
         let mut w = ideal(&p1, eps, 2e-9, 20e-12);
         let (c, i) = (w.names.iter().position(|n| n == "v(s2q0)").unwrap(), w.time.partition_point(|&x| x < p.clock.trough(2, 8)));

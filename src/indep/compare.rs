@@ -105,11 +105,9 @@ pub fn liberty_pairs(lib: &Group, cell: &str, roles: &super::deck::Roles, m: &Me
 
 /// The report's figures at the replica's point (reports/<cell>.json: the
 /// cell's name and a list of points, each with corner, temp_c and the figures
-/// by name). Every figure the replica measured must be a number there; the FO4
-/// energy, which the replica measures at the comparison point only, must be
-/// null at every other point (a number there is a figure nothing checks). A
-/// report of another cell, a missing point, figure or number is an error
-/// naming the file.
+/// by name). Every figure the replica measured must be a number there (the
+/// energy figures of docs/energy.md are energy.rs's). A report of another
+/// cell, a missing point, figure or number is an error naming the file.
 pub fn report_pairs(report: &serde_json::Value, what: &str, m: &ChainMeasured) -> Result<Vec<Pair>> {
     if report["cell"].as_str() != Some(m.cell.as_str()) {
         bail!("{what}: the report is of cell {}, not {}", report["cell"], m.cell);
@@ -123,14 +121,8 @@ pub fn report_pairs(report: &serde_json::Value, what: &str, m: &ChainMeasured) -
     let mut v = Vec::new();
     for (name, measured) in m.figures.named() {
         let got = p.get(name).with_context(|| format!("{at} has no \"{name}\""))?;
-        match measured {
-            Some(measured) => {
-                let claimed = got.as_f64().with_context(|| format!("{at}: \"{name}\" is {got}, not a number (the independent bench measured {measured:.5})"))?;
-                v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
-            }
-            None if got.is_null() => {}
-            None => bail!("{at}: \"{name}\" is {got}, but only the comparison point holds the comparison load (null elsewhere): nothing checks it"),
-        }
+        let claimed = got.as_f64().with_context(|| format!("{at}: \"{name}\" is {got}, not a number (the independent bench measured {measured:.5})"))?;
+        v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
     }
     Ok(v)
 }

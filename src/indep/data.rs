@@ -342,29 +342,26 @@ pub struct ChainFigures {
     pub track_margin_v: f64,
     /// the middle stage's energy per cycle, driving one held copy (fJ)
     pub energy_fo1_fj_per_cycle: f64,
-    /// the comparison load's DUT's energy per cycle (fJ), at the comparison point only
-    pub energy_fo4_fj_per_cycle: Option<f64>,
     /// PC 50 % rising to the middle stage's first output 50 % rising, mean over
     /// the window's cycles where that output rises from low (ns)
     pub pc_to_x_ns: f64,
 }
 
 /// The report's figure names (reports/<cell>.json), in its order.
-pub const REPORT_FIGURES: [&str; 7] =
-    ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fo1_fj_per_cycle", "energy_fo4_fj_per_cycle", "pc_to_x_ns"];
+/// The FO4 energy, which the report gives at every point too, is the energy
+/// bench's (energy.rs, tests/sim_energy.rs).
+pub const REPORT_FIGURES: [&str; 6] = ["crest_high_v", "low_margin_v", "swing_v", "track_margin_v", "energy_fo1_fj_per_cycle", "pc_to_x_ns"];
 
 impl ChainFigures {
-    /// (JSON name, value) of each figure; the FO4 energy is None where the
-    /// run holds no comparison load (the report has null there).
-    pub fn named(&self) -> [(&'static str, Option<f64>); 7] {
+    /// (JSON name, value) of each figure.
+    pub fn named(&self) -> [(&'static str, f64); 6] {
         [
-            (REPORT_FIGURES[0], Some(self.crest_high_v)),
-            (REPORT_FIGURES[1], Some(self.low_margin_v)),
-            (REPORT_FIGURES[2], Some(self.swing_v)),
-            (REPORT_FIGURES[3], Some(self.track_margin_v)),
-            (REPORT_FIGURES[4], Some(self.energy_fo1_fj_per_cycle)),
-            (REPORT_FIGURES[5], self.energy_fo4_fj_per_cycle),
-            (REPORT_FIGURES[6], Some(self.pc_to_x_ns)),
+            (REPORT_FIGURES[0], self.crest_high_v),
+            (REPORT_FIGURES[1], self.low_margin_v),
+            (REPORT_FIGURES[2], self.swing_v),
+            (REPORT_FIGURES[3], self.track_margin_v),
+            (REPORT_FIGURES[4], self.energy_fo1_fj_per_cycle),
+            (REPORT_FIGURES[5], self.pc_to_x_ns),
         ]
     }
 }

@@ -21,11 +21,14 @@
 //! the delay tables (one cell copy per load), the max_capacitance search
 //! (only where the largest load breaks max_transition) and the setup/hold
 //! bisections. For every drawn logic cell, at each point: the chain replica.
+//! The energies of docs/energy.md (our cell at the comparison load, sine and
+//! trapezoid, and the kit cell): energy.rs.
 
 pub mod chain;
 pub mod compare;
 pub mod data;
 pub mod deck;
+pub mod energy;
 pub mod layout;
 pub mod liberty;
 pub mod run;
@@ -110,6 +113,12 @@ pub fn roles(spec: &crate::spec::Spec, cell: &str) -> Result<deck::Roles> {
 /// exactly the pins `want` (in any order: the decks connect by name). Returns
 /// its pins in order.
 pub fn prepare_netlist(netlist: &Path, cell: &str, want: &[String], rc_style: &str, dir: &Path) -> Result<Vec<String>> {
+    prepare_netlist_as(netlist, cell, want, rc_style, dir, "cell.spice")
+}
+
+/// prepare_netlist, the copy written as `dir`/`file` (a deck that includes
+/// more than one netlist: the kit cell and the kit inverter).
+pub fn prepare_netlist_as(netlist: &Path, cell: &str, want: &[String], rc_style: &str, dir: &Path, file: &str) -> Result<Vec<String>> {
     let what = netlist.display();
     let text = std::fs::read_to_string(netlist).with_context(|| format!("{what}: cannot read the cell netlist"))?;
     // an extraction names its Magic style in its header: it must be the corner's
@@ -145,7 +154,7 @@ pub fn prepare_netlist(netlist: &Path, cell: &str, want: &[String], rc_style: &s
         bail!("{what}: .subckt {cell} has pins {pins:?}; the bench needs exactly {want:?}");
     }
     let kept: Vec<&str> = lines.iter().copied().filter(|l| !l.trim().eq_ignore_ascii_case(".end")).collect();
-    std::fs::write(dir.join("cell.spice"), kept.join("\n") + "\n").with_context(|| format!("{}: cannot write", dir.display()))?;
+    std::fs::write(dir.join(file), kept.join("\n") + "\n").with_context(|| format!("{}: cannot write", dir.display()))?;
     Ok(pins)
 }
 
@@ -383,14 +392,13 @@ pub fn fold_constraints(r: &run::Results, plan: &deck::ConstraintPlan) -> Result
 }
 
 /// The report's figures of `cell` at `p` on the bench's own replica of the
-/// chain (chain.rs), with the comparison load at spec [energy].comparison_point.
+/// chain (chain.rs).
 pub fn measure_chain(p: &Point, cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<ChainMeasured> {
     Ok(measure_chains(std::slice::from_ref(p), cell, netlist, spec)?.remove(0))
 }
 
-/// The replica of `cell` at `points` (one corner, the same netlist, and each
-/// with or each without the comparison load) in one ngspice run: the models
-/// load once (about 6 s of CPU) and the transient is repeated at each
+/// The replica of `cell` at `points` (one corner, the same netlist) in one
+/// ngspice run: the models load once and the transient is repeated at each
 /// temperature. The run's CPU time is shared out evenly between the points.
 pub fn measure_chains(points: &[Point], cell: &str, netlist: &Path, spec: &crate::spec::Spec) -> Result<Vec<ChainMeasured>> {
     let Some(first) = points.first() else { bail!("no points") };
@@ -400,8 +408,8 @@ pub fn measure_chains(points: &[Point], cell: &str, netlist: &Path, spec: &crate
         .iter()
         .map(|p| chain_plan(p, cell, netlist, &stimulus::file(cell), spec, &dir, CHAIN_MAX_STEP_S, CHAIN_RELTOL))
         .collect::<Result<_>>()?;
-    if let Some(q) = plans.iter().find(|q| q.corner != plans[0].corner || q.fo4 != plans[0].fo4) {
-        bail!("{cell}: the points of one run share their corner and the comparison load ({} {} C differs)", q.corner, q.temp_c);
+    if let Some(q) = plans.iter().find(|q| q.corner != plans[0].corner) {
+        bail!("{cell}: the points of one run share their corner ({} {} C differs)", q.corner, q.temp_c);
     }
     let r = run::ngspice(&dir, &chain::deck_temps(&plans[0], &points.iter().map(|p| p.temp_c).collect::<Vec<_>>())?)?;
     let counts = r.time_points_each()?;
@@ -440,9 +448,8 @@ pub fn chain_plan(p: &Point, cell: &str, netlist: &Path, stim_file: &Path, spec:
     }
     // the FET part of the kit's library (the kit module writes it; the same models)
     let models = kit.fet_lib()?;
-    let fo4 = *p == spec.comparison_point();
     Ok(chain::ChainPlan {
-        title: format!("independent bench: chain replica of {cell} at {} {} C{}", p.corner, p.temp_c, if fo4 { ", with the comparison load" } else { "" }),
+        title: format!("independent bench: chain replica of {cell} at {} {} C", p.corner, p.temp_c),
         models,
         corner: p.corner.clone(),
         temp_c: p.temp_c,
@@ -453,7 +460,6 @@ pub fn chain_plan(p: &Point, cell: &str, netlist: &Path, stim_file: &Path, spec:
         expect,
         clock: Clock::of_spec(spec),
         vpb_v: spec.power_clock.well_bias_v,
-        fo4,
         max_step_s,
         reltol,
         track_frac: spec.swing.ecrl_track_frac,
@@ -499,7 +505,7 @@ pub fn describe(m: &Measured) -> Vec<String> {
 pub fn describe_chain(c: &ChainMeasured) -> String {
     let f = &c.figures;
     format!(
-        "{} {} {} C chain: crest_high_v {:.5}, low_margin_v {:.5}, swing_v {:.5}, track_margin_v {:.5}, energy_fo1 {:.4} fJ/cycle, energy_fo4 {}, pc_to_x {:.4} ns ({:.1} s of ngspice CPU, {:.0} time points)",
+        "{} {} {} C chain: crest_high_v {:.5}, low_margin_v {:.5}, swing_v {:.5}, track_margin_v {:.5}, energy_fo1 {:.4} fJ/cycle, pc_to_x {:.4} ns ({:.1} s of ngspice CPU, {:.0} time points)",
         c.cell,
         c.corner,
         c.temp_c,
@@ -508,7 +514,6 @@ pub fn describe_chain(c: &ChainMeasured) -> String {
         f.swing_v,
         f.track_margin_v,
         f.energy_fo1_fj_per_cycle,
-        f.energy_fo4_fj_per_cycle.map(|x| format!("{x:.4} fJ/cycle")).unwrap_or_else(|| "-".into()),
         f.pc_to_x_ns,
         c.cpu_s,
         c.time_points
@@ -536,22 +541,21 @@ pub fn measure_all(liberty: &[Target], chains: &[Target], workers: usize) -> Res
         H(Result<Vec<ChainMeasured>>),
     }
     // the longest first, so that the last jobs are short: the long chains (by
-    // cycles x signal pins, doubled with the comparison load; 200 and more is
-    // the adder's), the bisections, the other chains, the tables
+    // cycles x signal pins; 200 and more is the adder's), the bisections, the
+    // other chains, the tables
     let weight = |t: &Target| -> usize {
         let e = spec.cell(&t.cell);
         let cycles = e.and_then(|e| stimulus::read(&stimulus::file(&t.cell), e, spec.energy.settle_cycles as usize).ok()).map_or(usize::MAX / 4, |s| s.cycles());
         let pins = e.map_or(1, |e| e.inputs.len() + e.outputs.len());
-        cycles * pins * if t.point == spec.comparison_point() { 2 } else { 1 }
+        cycles * pins
     };
-    // a cell's chains at one corner (with the same netlist and the same load)
-    // are one run: the models load once for its temperatures
+    // a cell's chains at one corner (with the same netlist) are one run: the
+    // models load once for its temperatures
     let mut groups: Vec<Vec<usize>> = Vec::new();
     for (i, t) in chains.iter().enumerate() {
-        let fo4 = t.point == spec.comparison_point();
         match groups.iter_mut().find(|g| {
             let u = &chains[g[0]];
-            u.cell == t.cell && u.netlist == t.netlist && u.point.corner == t.point.corner && (u.point == spec.comparison_point()) == fo4
+            u.cell == t.cell && u.netlist == t.netlist && u.point.corner == t.point.corner
         }) {
             Some(g) => g.push(i),
             None => groups.push(vec![i]),
