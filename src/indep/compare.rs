@@ -148,9 +148,21 @@ pub fn figure(cell: &str, pairs: &[Pair], rel: f64) -> crate::unmet::Figure {
     f
 }
 
-/// The verdict of UNMET.md on the pairs, with the row restricted to the
-/// points that were compared (a run at one point is judged on that point).
+/// The verdict of UNMET.md on the Liberty entries' and the chain replica's
+/// pairs, with the row restricted to the points that were compared (a run
+/// at one point is judged on that point) and to those parts of it (the
+/// energy figures of the same row are judged by `energy_verdict`).
 pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
+    verdict_of(cell, pairs, rel, &|k| !super::energy::is_energy_key(k))
+}
+
+/// The verdict on the energy figures' pairs (energy.rs), the row restricted
+/// to its energy points at the points compared.
+pub fn energy_verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
+    verdict_of(cell, pairs, rel, &super::energy::is_energy_key)
+}
+
+fn verdict_of(cell: &str, pairs: &[Pair], rel: f64, part: &dyn Fn(&str) -> bool) -> Result<String> {
     let f = figure(cell, pairs, rel);
     let rows = crate::unmet::rows()?;
     let row = rows
@@ -158,7 +170,7 @@ pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
         .find(|r| r.id == f.id)
         .map(|r| {
             let mut r = r.clone();
-            r.listed.retain(|k, _| pairs.iter().any(|p| same_point(&p.key, k)));
+            r.listed.retain(|k, _| part(k) && pairs.iter().any(|p| same_point(&p.key, k)));
             r
         })
         .filter(|r| !r.listed.is_empty());
@@ -169,9 +181,18 @@ pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
 /// judges each cell apart). The error names every cell whose pairs fail,
 /// with its misses.
 pub fn verdicts(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64) -> Result<Vec<String>> {
+    verdicts_of(by_cell, rel, verdict)
+}
+
+/// `verdicts` of the energy figures' pairs.
+pub fn energy_verdicts(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64) -> Result<Vec<String>> {
+    verdicts_of(by_cell, rel, energy_verdict)
+}
+
+fn verdicts_of(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64, judge: fn(&str, &[Pair], f64) -> Result<String>) -> Result<Vec<String>> {
     let (mut ok, mut failed) = (Vec::new(), Vec::new());
     for (cell, pairs) in by_cell {
-        match verdict(cell, pairs, rel) {
+        match judge(cell, pairs, rel) {
             Ok(line) => ok.push(line),
             Err(e) => failed.push(format!("{cell}: {e:#}\n  misses: {}", misses(pairs, rel).join("\n  "))),
         }

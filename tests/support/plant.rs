@@ -208,6 +208,46 @@ pub fn garble_stimulus(text: &str, n: usize) -> Result<String> {
     Ok(out.join("\n") + "\n")
 }
 
+fn ramp_points(report: &mut serde_json::Value) -> Result<&mut Vec<serde_json::Value>> {
+    report.get_mut("energy_vs_ramp").context("no energy_vs_ramp")?["points"].as_array_mut().context("energy_vs_ramp has no points list")
+}
+
+/// The `i`-th point of the energy-vs-ramp sweep: its energy multiplied by `f`.
+pub fn scale_ramp(report: &mut serde_json::Value, i: usize, f: f64) -> Result<()> {
+    let p = ramp_points(report)?.get_mut(i).with_context(|| format!("no ramp point {i}"))?;
+    scale_number(p, "energy_fo4_fj_per_cycle", f)
+}
+
+/// The ramp sweep's points in reverse order (each keeps its rise time).
+pub fn reverse_ramp_points(report: &mut serde_json::Value) -> Result<()> {
+    ramp_points(report)?.reverse();
+    Ok(())
+}
+
+/// The ramp sweep's energies in reverse order against its rise times.
+pub fn reverse_ramp_energies(report: &mut serde_json::Value) -> Result<()> {
+    let pts = ramp_points(report)?;
+    let mut e: Vec<serde_json::Value> = pts.iter().map(|p| p["energy_fo4_fj_per_cycle"].clone()).collect();
+    e.reverse();
+    for (p, v) in pts.iter_mut().zip(e) {
+        p["energy_fo4_fj_per_cycle"] = v;
+    }
+    Ok(())
+}
+
+/// A report figure at one point given the value it has at another.
+pub fn copy_report_point(report: &mut serde_json::Value, from: (&str, i32), to: (&str, i32), name: &str) -> Result<()> {
+    let v = report_point(report, from.0, from.1)?.get(name).with_context(|| format!("no figure {name}"))?.clone();
+    report_point(report, to.0, to.1)?[name] = v;
+    Ok(())
+}
+
+/// A top-level member of a report removed (e.g. the ramp sweep).
+pub fn remove_member(report: &mut serde_json::Value, name: &str) -> Result<()> {
+    report.as_object_mut().context("the report is not an object")?.remove(name).with_context(|| format!("no member {name}"))?;
+    Ok(())
+}
+
 fn layout_mut<'a>(report: &'a mut serde_json::Value) -> Result<&'a mut serde_json::Value> {
     report.get_mut("layout").context("no layout section")
 }
@@ -376,6 +416,28 @@ mod tests {
         remove_report(&mut r, "tt", 27, "energy_fo4_fj_per_cycle").unwrap();
         assert!(r["points"][0].get("energy_fo4_fj_per_cycle").is_none());
         assert!(remove_report(&mut r, "tt", 27, "energy_fo4_fj_per_cycle").is_err() && null_report(&mut r, "tt", 27, "nothing").is_err());
+    }
+
+    #[test]
+    fn ramp_plants() {
+        let base = serde_json::json!({"points": [{"corner": "tt", "temp_c": 27, "e": 1.0}, {"corner": "ss", "temp_c": 27, "e": 3.0}],
+            "energy_vs_ramp": {"points": [{"rise_ns": 0.1, "energy_fo4_fj_per_cycle": 4.0}, {"rise_ns": 1.0, "energy_fo4_fj_per_cycle": 2.0}]}});
+        let ramp = |r: &serde_json::Value, i: usize, k: &str| r["energy_vs_ramp"]["points"][i][k].as_f64().unwrap();
+        let mut r = base.clone();
+        scale_ramp(&mut r, 1, 2.0).unwrap();
+        assert_eq!((ramp(&r, 0, "energy_fo4_fj_per_cycle"), ramp(&r, 1, "energy_fo4_fj_per_cycle")), (4.0, 4.0));
+        assert!(scale_ramp(&mut r, 2, 2.0).is_err());
+        let mut r = base.clone();
+        reverse_ramp_points(&mut r).unwrap();
+        assert_eq!((ramp(&r, 0, "rise_ns"), ramp(&r, 0, "energy_fo4_fj_per_cycle")), (1.0, 2.0));
+        let mut r = base.clone();
+        reverse_ramp_energies(&mut r).unwrap();
+        assert_eq!((ramp(&r, 0, "rise_ns"), ramp(&r, 0, "energy_fo4_fj_per_cycle")), (0.1, 2.0));
+        let mut r = base.clone();
+        copy_report_point(&mut r, ("ss", 27), ("tt", 27), "e").unwrap();
+        assert_eq!(r["points"][0]["e"].as_f64(), Some(3.0));
+        remove_member(&mut r, "energy_vs_ramp").unwrap();
+        assert!(r.get("energy_vs_ramp").is_none() && remove_member(&mut r, "energy_vs_ramp").is_err());
     }
 
     #[test]

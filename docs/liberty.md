@@ -384,17 +384,16 @@ How it measures (the definitions are the ones above; the code is its own):
 The gate: |claimed - measured| <= 0.05 x |measured| (spec [tolerance].independent_sim_rel,
 no absolute floor), for 46 Liberty entries a point of each cell the Liberty files
 hold (4 tables x 2 outputs x 4 loads, 8 constraints, 3 capacitances, area, 2
-max_capacitance) and 6 report figures a point of each drawn logic cell, 7 at the
-comparison point (with energy_fo4_fj_per_cycle): 276 + 5 x 37 = 461 in all today.
-Misses are the UNMET figure `independent-sim/<cell>`, a point per entry
-(`tt_027C/X/cell_fall/0.5fF`, `tt_027C/report/energy_fo4_fj_per_cycle`), its value
-the relative disagreement; each cell is judged apart, and a failing verdict names
-the cells that fail. The delay entries are also held to the single-arc rule
-(resim_arc_rel 5 % or resim_arc_abs_ps 2 ps). One rule is new with the FO4 figure:
-the report's energy_fo4_fj_per_cycle must be a number at the comparison point and
-null at every other point; a null or missing figure at the comparison point, or a
-number elsewhere (a figure that nothing simulates), is an error, never a pass. The
-low rail is compared as its margin, low_margin_v (below, "Near zero").
+max_capacitance) and 6 report figures a point of each drawn logic cell: 276 + 5 x
+36 = 456 in all today (the energy figures of docs/energy.md, the FO4 energy among
+them, are tests/sim_energy.rs's). Misses are the UNMET figure
+`independent-sim/<cell>`, a point per entry (`tt_027C/X/cell_fall/0.5fF`,
+`tt_027C/report/energy_fo1_fj_per_cycle`), its value the relative disagreement;
+each cell is judged apart, and a failing verdict names the cells that fail (the
+energy figures' points of the same row are judged by tests/sim_energy.rs, these
+by tests/sim_indep.rs). The delay entries are also held to the single-arc rule
+(resim_arc_rel 5 % or resim_arc_abs_ps 2 ps). The low rail is compared as its
+margin, low_margin_v (below, "Near zero").
 
 Measured agreement with the committed files and report (22-track layout;
 `rotary sim resim` at the six points, 2026-12-17; largest disagreement over the
@@ -471,14 +470,11 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
 * every output pair that drives no stage drives the I0 pair of a held copy on the
   next phase (the `held` line: a held 1 is the true rail following the phase
   before, the complement at 0; a held 0 the other way round), each on a phase
-  source of its own;
-* at the comparison point (tt 27 C) the comparison load too: a copy of stage 1 fed
-  by ideal signals with stage 1's data (its other outputs on held copies on phase
-  2) drives the I0 pair of a copy of stage 2 (the DUT, stage 2's data on its other
-  inputs) on a SIN source of its own; each output pair of the DUT drives 4 held
-  copies on phase 3; one VPB source for every copy;
+  source of its own; one VPB source for every copy (the comparison load, the FO4
+  energy, is a circuit of its own since issue 15: docs/energy.md, "The
+  independent bench");
 * the run writes, with `wrdata`, every time point of stage 2's output rails, its
-  phase and the powers -v i of stage 2's, the DUT's and the VPB source (the row
+  phase and the powers -v i of stage 2's and the VPB source (the row
   count checked against ngspice's accepted time points), and Rust
   folds them (`chain::fold`; the chain bench: a `.meas` per sample): crest_high_v
   and low_margin_v from the rail that should hold the 1 and the one that should hold
@@ -487,9 +483,9 @@ and the line). For a cell with inputs I0.. and outputs Q0..:
   between time points (the report's levels are the middle stage's since main's
   3709396; the chain bench's gate still judges every stage); track_margin_v the least of (the rail
   that should hold the 1) - ecrl_track_frac x V(PC) at the time points from each
-  crest to its end of hold and at both ends; energy_fo1 / energy_fo4 the
-  trapezoidal integral of stage 2's / the DUT's power plus the VPB power's integral
-  divided by the copies on it, over the window, per cycle; pc_to_x the mean, over
+  crest to its end of hold and at both ends; energy_fo1 the trapezoidal integral
+  of stage 2's power plus the VPB power's integral divided by the copies on it,
+  over the window, per cycle; pc_to_x the mean, over
   the window's cycles where stage 2's Q0 rises from low, of the time from PC's 50 %
   rising instant (exact: the source is an ideal sine) to Q0's first 50 % rising
   crossing after the trough. Written once and read once, the waveforms leave the
@@ -515,8 +511,9 @@ f9e6d63's replica):
   -40 C and AND2's pc_to_x 1.9 % low at tt 125 C: an ECRL gate's input charge
   depends on its outputs' load, so stage 3's held copy is part of stage 2's load.
 
-**One run a corner.** The replicas of a cell at one corner with the same load
-(the comparison load only at tt 27 C) share one ngspice run: the models load once,
+**One run a corner.** The replicas of a cell at one corner (until issue 15 only
+those with the same load: the comparison load was then in the tt 27 C replica)
+share one ngspice run: the models load once,
 and `option temp=` comes before each transient, whose waveforms go to a file of
 their own (`chain::deck_temps`). ngspice's count of accepted time points adds up
 over the transients of a run (`rusage accept` after the second prints the sum of
