@@ -72,9 +72,11 @@ pub const FO4_RELTOL: f64 = 1e-3;
 pub const RAMP_TICKS: usize = 20;
 pub const RAMP_AFTER: usize = 5;
 /// The same for the kit cell: its energy is spent at the input edges (the
-/// PWL corners are breakpoints); between them only leakage flows.
+/// PWL corners are breakpoints, and ngspice's error control steps through
+/// them); between them only leakage flows. At reltol 1e-3 the adder's came
+/// out 1.7 % high against a 20 ps run, at 1e-4 0.3 %.
 pub const KIT_MAX_STEP_S: f64 = 1e-9;
-pub const KIT_RELTOL: f64 = 1e-3;
+pub const KIT_RELTOL: f64 = 1e-4;
 /// The kit inverters' inputs change linearly in this time.
 pub const KIT_EDGE_S: f64 = 100e-12;
 /// The kit cell's outputs are read this long before each cycle's end.
@@ -897,15 +899,21 @@ impl Job {
 }
 
 /// Runs every job, at most `workers` ngspice at a time, the longest first
-/// (cycles x signal pins x temperatures). Prints a line per job. Every job
-/// runs; the error, if any, names every failed one.
+/// (cycles x signal pins x temperatures, a ramp with time points on it as 4
+/// temperatures: the adder's took about 4 times a sine point's CPU).
+/// Prints a line per job. Every job runs; the error, if any, names every
+/// failed one.
 pub fn measure_all(jobs: &[Job], workers: usize) -> Result<Vec<EnergyMeasured>> {
     let spec = crate::spec::Spec::load()?;
     let weight = |j: &Job| -> usize {
         let e = spec.cell(j.cell());
         let cycles = e.and_then(|e| stimulus::read(&stimulus::file(j.cell()), e, spec.energy.settle_cycles as usize).ok()).map_or(usize::MAX / 16, |s| s.cycles());
         let pins = e.map_or(1, |e| e.inputs.len() + e.outputs.len());
-        cycles * pins * j.points().len()
+        let runs = match j {
+            Job::Fo4 { shape: Shape::Trapezoid { rise_ns }, .. } if rise_ns * 1e-9 / (RAMP_TICKS as f64) < FO4_MAX_STEP_S => 4,
+            _ => j.points().len(),
+        };
+        cycles * pins * runs
     };
     let mut order: Vec<usize> = (0..jobs.len()).collect();
     order.sort_by_key(|&i| std::cmp::Reverse(weight(&jobs[i])));
