@@ -71,6 +71,16 @@ pub const FO4_RELTOL: f64 = 1e-3;
 /// the other phases' ramps moved it by less than 0.1 %.
 pub const RAMP_TICKS: usize = 20;
 pub const RAMP_AFTER: usize = 5;
+/// Time points around the DUT's switching on a trapezoid whose ramp is too
+/// long for RAMP_TICKS: every SWITCH_TICK_S from SWITCH_BEFORE_S before its
+/// power-clock's 50 % rising crossing to SWITCH_AFTER_S after it, where the
+/// cell's latch resolves and most of the charge flows (ngspice's error
+/// control, at reltol 1e-3 or 1e-4 alike, steps through it at the largest
+/// step): without them the buffer's energy at a 9.2 ns ramp came out 0.94 %
+/// low. The sine needs none (docs/energy.md, "The independent bench").
+pub const SWITCH_TICK_S: f64 = 50e-12;
+pub const SWITCH_BEFORE_S: f64 = 1e-9;
+pub const SWITCH_AFTER_S: f64 = 2e-9;
 /// The same for the kit cell: its energy is spent at the input edges (the
 /// PWL corners are breakpoints, and ngspice's error control steps through
 /// them); between them only leakage flows. At reltol 1e-3 the adder's came
@@ -285,25 +295,41 @@ impl Fo4Plan {
         }
         (ideals, copies)
     }
-    /// The time points the deck adds on the DUT's ramps (none for the sine).
-    pub fn ramp_points(&self) -> Vec<f64> {
+    /// The time points the deck adds with a trapezoid: on the DUT's ramps
+    /// where they are short against the largest step, else around its
+    /// switching in every cycle; increasing, none closer than 1 ps to the one
+    /// before. None with the sine.
+    pub fn time_points(&self) -> Vec<f64> {
         let Shape::Trapezoid { rise_ns } = self.shape else { return Vec::new() };
-        let r = rise_ns * 1e-9;
-        let tick = r / RAMP_TICKS as f64;
-        if tick >= self.max_step_s {
-            return Vec::new();
-        }
         let (_, stop) = self.window();
         let t = self.clock.period_s;
+        let r = rise_ns * 1e-9;
+        let tick = r / RAMP_TICKS as f64;
         let mut v = Vec::new();
-        for n in 0..=self.stim.window.1 {
-            // phase 2's rise and fall in cycle n: centred on (n + 3/4) T and (n + 5/4) T
-            for centre in [(n as f64 + 0.75) * t, (n as f64 + 1.25) * t] {
-                let start = centre - r / 2.0;
-                v.extend((0..=RAMP_TICKS * (1 + RAMP_AFTER)).map(|j| start + j as f64 * tick).filter(|&x| x < stop));
+        if tick < self.max_step_s {
+            for n in 0..=self.stim.window.1 {
+                // phase 2's rise and fall in cycle n: centred on (n + 3/4) T and (n + 5/4) T
+                for centre in [(n as f64 + 0.75) * t, (n as f64 + 1.25) * t] {
+                    let start = centre - r / 2.0;
+                    v.extend((0..=RAMP_TICKS * (1 + RAMP_AFTER)).map(|j| start + j as f64 * tick));
+                }
+            }
+        } else {
+            let k = ((SWITCH_BEFORE_S + SWITCH_AFTER_S) / SWITCH_TICK_S).round() as usize;
+            for n in 0..self.stim.window.1 {
+                let up = self.clock.up(DUT_STAGE, n);
+                v.extend((0..=k).map(|j| up - SWITCH_BEFORE_S + j as f64 * SWITCH_TICK_S));
             }
         }
-        v
+        v.retain(|&x| x > 0.0 && x < stop);
+        v.sort_by(f64::total_cmp);
+        let mut out: Vec<f64> = Vec::with_capacity(v.len());
+        for x in v {
+            if out.last().is_none_or(|&l| x - l >= 1e-12) {
+                out.push(x);
+            }
+        }
+        out
     }
     /// The vectors the deck writes: both rails of each DUT output, the two powers.
     pub fn columns(&self) -> Vec<String> {
@@ -430,8 +456,8 @@ pub fn fo4_deck(p: &Fo4Plan) -> Result<String> {
     for c in &copies {
         writeln!(o, "{}", instance(p, c)?).unwrap();
     }
-    // time points on the DUT's ramps: a PWL whose corners ngspice must step on
-    let ticks = p.ramp_points();
+    // time points at the DUT's switching and on its ramps: a PWL whose corners ngspice must step on
+    let ticks = p.time_points();
     if !ticks.is_empty() {
         let mut pwl = vec!["0 0".to_string()];
         for (i, at) in ticks.iter().enumerate() {
@@ -1171,6 +1197,32 @@ mod tests {
         assert!(Shape::Trapezoid { rise_ns: t * 0.5e9 }.check(&c).is_err());
         assert!(Shape::Trapezoid { rise_ns: 0.0 }.check(&c).is_err());
         assert!(Shape::Trapezoid { rise_ns: 18.4 }.check(&c).is_ok());
+    }
+
+    #[test]
+    fn time_points_on_short_ramps_around_the_switching_on_long_ones_none_on_the_sine() {
+        let p = plan("rs_ecrl_buf_1", Shape::Sine);
+        assert!(p.time_points().is_empty() && !fo4_deck(&p).unwrap().contains("Vtick"));
+        let t = p.clock.period_s;
+        let (_, stop) = p.window();
+        // 0.1 ns: every 5 ps across each ramp of phase 2 and 0.5 ns after it
+        let short = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 0.1 });
+        let v = short.time_points();
+        assert!(v.windows(2).all(|w| w[1] - w[0] >= 1e-12) && v.iter().all(|&x| x > 0.0 && x < stop));
+        let rise = 4.75 * t - 0.05e-9;
+        let near: Vec<f64> = v.iter().copied().filter(|&x| x >= rise - 1e-15 && x <= rise + 0.6e-9).collect();
+        assert_eq!(near.len(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
+        assert!(near.windows(2).all(|w| (w[1] - w[0] - 5e-12).abs() < 1e-15));
+        // the fall too: from 5T/4 + 4T - r/2
+        assert!(v.iter().any(|&x| (x - (5.25 * t - 0.05e-9)).abs() < 1e-15));
+        assert!(fo4_deck(&short).unwrap().contains("Vtick tick 0 PWL(0 0 "));
+        // 9.2 ns: r/20 is above the largest step; every 50 ps from 1 ns before phase 2's 50 % rise to 2 ns after it
+        let long = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 9.2 });
+        let v = long.time_points();
+        let up = long.clock.up(DUT_STAGE, 4);
+        let near: Vec<f64> = v.iter().copied().filter(|&x| x >= up - 1e-9 - 1e-15 && x <= up + 2e-9 + 1e-15).collect();
+        assert_eq!(near.len(), 61, "{near:?}");
+        assert!(!v.iter().any(|&x| x > up + 2.1e-9 && x < long.clock.up(DUT_STAGE, 5) - 1.1e-9));
     }
 
     #[test]

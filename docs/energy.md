@@ -103,3 +103,90 @@ The power-clock has one of two shapes:
   the energy at the longer ramp minus the one at the shorter must be below 0
   (a rise of any size, or no change, is a miss): the figure
   `energy-vs-ramp/<cell>`, a point per step, in fJ.
+
+## The independent bench (src/indep/energy.rs)
+
+`src/indep/energy.rs` builds both circuits again from the definitions above,
+with no code of src/bench (it reads the spec, the kit's facts in
+crate::kit::cell, the netlists it is given and the stimulus file, with the
+independent bench's own reader), and `tests/sim_energy.rs` compares its
+figures with every energy figure of reports/<cell>.json within spec
+[tolerance].independent_sim_rel, as points `<point>/report/<figure>` and
+`tt_027C/report/energy_vs_ramp/<r>ns` of the UNMET figure
+`independent-sim/<cell>` (those points are judged there, the chain's and the
+Liberty file's in tests/sim_indep.rs). The same test judges the gates
+(`energy-vs-kit/<cell>`, `energy-vs-ramp/<cell>`) on the reported figures.
+
+How it runs:
+
+* Ours: the copies and sources of "Our cell" above; the ideal signals are
+  B-sources, bit x V_p(t) and (1 - bit) x V_p(t), with V_p a source of the
+  phase's shape that no copy draws from and the bit stepping by `u(time - t)`
+  at the phase's troughs. The trapezoid is written as a PWL of the PULSE's
+  waveform: with PULSE sources, phase k's fall starts where phase k + 2's rise
+  starts, the two breakpoints a rounding error apart, and ngspice stopped
+  with "timestep too small" (the buffer at a 20 ps step); the PWL prints each
+  corner (m T/4 -+ r/2) in the same digits for both phases.
+* The kit cell: the kit cell's and the inverter's extractions, each port by
+  its name in the kit's port order; the inverters' inputs a PWL.
+* `wrdata` writes every time point of the DUT's outputs and of -v i of the
+  counted sources; Rust integrates (trapezoids, the window's ends
+  interpolated) and reads the outputs, linear between time points.
+* The three temperatures of a corner are one ngspice run (`option temp=`
+  before each transient); each ramp time is a run of its own. 50 runs in all
+  for the five cells, two at a time (`indep::workers()`), the longest first.
+
+**Step.** Ours: 300 ps largest step, reltol 1e-3 (1e-4 moved no figure by
+more than 0.1 %: ngspice's error control does not place the steps here), and
+with a trapezoid time points of a PWL of their own, whose corners ngspice must
+step on: where the ramp time r is under 20 x 300 ps, every r/20 across each
+ramp of the DUT's power-clock and for 5 r after it (most of a short ramp's
+energy is spent there: without them the buffer's energy at 0.1 ns came out
+2.7 % high, 23.67 against 23.04 fJ; the other phases' ramps moved it by less
+than 0.1 %); with longer ramps every 50 ps from 1 ns before the DUT's 50 %
+rising crossing to 2 ns after it, where its latch resolves (without them the
+buffer at 9.2 ns came out 0.94 % low). The sine needs neither (0.33 % low
+without). The kit cell: 1 ns largest step, reltol 1e-4 (at 1e-3 the adder's
+energy came out 1.7 % high, 68.27 against 67.12 fJ; at 1e-5 0.04 % high, at
+twice the CPU). Against fine-step runs at tt 27 C (2026-12-18, this machine,
+the committed layout, reltol 1e-3; % of the fine run's figure; CPU s of one
+transient):
+
+| run | this bench | fine run | difference | CPU s (bench / fine) |
+|-----|-----------:|---------:|-----------:|---------------------:|
+| buffer, FO4 sine | 12.3776 | 12.4191 (10 ps) | -0.33 % | 0.8 / 9.1 |
+| buffer, FO4 0.1 ns | 23.0786 | 23.0400 (5 ps) | +0.17 % | 2.5 / 16.9 |
+| buffer, FO4 0.3 ns | 19.4281 | 19.4000 (10 ps) | +0.14 % | 2.5 / 8.6 |
+| buffer, FO4 1 ns | 13.9797 | 14.0446 (5 ps) | -0.46 % | 2.4 / 17.8 |
+| buffer, FO4 3 ns | 11.0469 | 11.0365 (10 ps) | +0.09 % | 2.4 / 8.9 |
+| buffer, FO4 9.2 ns | 11.1235 | 11.0588 (5 ps) | +0.59 % | 1.8 / 19.1 |
+| buffer, FO4 18.4 ns | 12.1907 | 12.2020 (10 ps) | -0.09 % | 2.1 / 9.8 |
+| buffer, kit cell | 11.7892 | 11.7661 (5 ps) | +0.20 % | 1.3 / 20.0 |
+| adder, FO4 sine | 55.4750 | 55.5416 (20 ps) | -0.12 % | 33.6 / 428.5 |
+| adder, FO4 0.1 ns | 199.4932 | 199.1461 (20 ps) | +0.17 % | 167.6 / 595.2 |
+| adder, FO4 18.4 ns | 58.5586 | 58.5382 (20 ps) | +0.03 % | 77.9 / 445.0 |
+| adder, kit cell | 67.3532 | 67.1226 (20 ps) | +0.34 % | 14.9 / 330.8 |
+
+The fine runs converge: the buffer's at 10 and 5 ps differ by 0.03 % at a
+0.1 ns ramp and by less than 0.01 % at 1 and 9.2 ns. Its kit cell at 20 ps
+gave 11.8131 fJ, 0.4 % above its 5 ps run: the kit's figures are known to
+about that. Time points every 25 ps instead of 50 ps around the switching
+moved the buffer's 1 ns figure to +0.15 % and left the 9.2 ns one at +0.5 %,
+for 20 to 40 % more CPU.
+
+**Cost** (ngspice CPU s of the whole `tests/sim_energy.rs` bench, user + sys
+from the shell's `times` around each run, a run's CPU shared out evenly
+between its temperatures; two ngspice at a time on a machine shared with
+other work, 2026-12-18):
+
+| cell | FO4 sine, 6 points | FO4 ramps, 6 runs | kit cell, 6 points | all |
+|------|-------------------:|------------------:|-------------------:|----:|
+| buffer | 4.6 | 13.6 | 2.8 | 21.0 |
+| AND2 | 8.0 | 29.3 | 3.8 | 41.1 |
+| OR2 | 8.3 | 27.9 | 3.8 | 40.1 |
+| XOR2 | 10.1 | 33.2 | 5.1 | 48.4 |
+| adder | 204.9 | 688.7 | 78.1 | 971.7 |
+| all | | | | 1122.2 (18.7 min) |
+
+The adder is 87 % of it, its four ramps with time points (0.1 to 3 ns,
+134 to 161 s each, 80 000 to 89 000 time points over its 66 cycles) 55 %.
