@@ -188,16 +188,17 @@ for 20 to 40 % more CPU.
 **Cost** (ngspice CPU s of the whole `tests/sim_energy.rs` bench, user + sys
 from the shell's `times` around each run, a run's CPU shared out evenly
 between its temperatures; two ngspice at a time on a machine shared with
-other work, 2026-12-18):
+other work, 2026-12-18, 11 minutes on two cores):
 
 | cell | FO4 sine, 6 points | FO4 ramps, 6 runs | kit cell, 6 points | all |
 |------|-------------------:|------------------:|-------------------:|----:|
-| buffer | 4.6 | 13.6 | 2.8 | 21.0 |
-| AND2 | 8.0 | 29.3 | 3.8 | 41.1 |
-| OR2 | 8.3 | 27.9 | 3.8 | 40.1 |
-| XOR2 | 10.1 | 33.2 | 5.1 | 48.4 |
-| adder | 204.9 | 688.7 | 78.1 | 971.7 |
-| all | | | | 1122.2 (18.7 min) |
+| buffer | 4.6 | 14.5 | 2.9 | 22.0 |
+| AND2 | 8.7 | 30.3 | 4.4 | 43.4 |
+| OR2 | 9.1 | 29.5 | 4.2 | 42.8 |
+| XOR2 | 10.2 | 34.3 | 5.3 | 49.9 |
+| adder | 216.1 | 792.8 | 86.1 | 1095.0 |
+| all | | | | 1253.1 (20.9 min) |
 
-The adder is 87 % of it, its four ramps with time points (0.1 to 3 ns,
-134 to 161 s each, 80 000 to 89 000 time points over its 66 cycles) 55 %.
+The adder is 87 % of it: its four ramps with time points on them (0.1 to
+3 ns, 135 to 181 s each, 80 000 to 89 000 time points over its 66 cycles)
+52 %, its two long ramps (69 and 72 s) 11 %, its sine 17 %.
