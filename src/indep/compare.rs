@@ -105,11 +105,9 @@ pub fn liberty_pairs(lib: &Group, cell: &str, roles: &super::deck::Roles, m: &Me
 
 /// The report's figures at the replica's point (reports/<cell>.json: the
 /// cell's name and a list of points, each with corner, temp_c and the figures
-/// by name). Every figure the replica measured must be a number there; the FO4
-/// energy, which the replica measures at the comparison point only, must be
-/// null at every other point (a number there is a figure nothing checks). A
-/// report of another cell, a missing point, figure or number is an error
-/// naming the file.
+/// by name). Every figure the replica measured must be a number there (the
+/// energy figures of docs/energy.md are energy.rs's). A report of another
+/// cell, a missing point, figure or number is an error naming the file.
 pub fn report_pairs(report: &serde_json::Value, what: &str, m: &ChainMeasured) -> Result<Vec<Pair>> {
     if report["cell"].as_str() != Some(m.cell.as_str()) {
         bail!("{what}: the report is of cell {}, not {}", report["cell"], m.cell);
@@ -123,14 +121,8 @@ pub fn report_pairs(report: &serde_json::Value, what: &str, m: &ChainMeasured) -
     let mut v = Vec::new();
     for (name, measured) in m.figures.named() {
         let got = p.get(name).with_context(|| format!("{at} has no \"{name}\""))?;
-        match measured {
-            Some(measured) => {
-                let claimed = got.as_f64().with_context(|| format!("{at}: \"{name}\" is {got}, not a number (the independent bench measured {measured:.5})"))?;
-                v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
-            }
-            None if got.is_null() => {}
-            None => bail!("{at}: \"{name}\" is {got}, but only the comparison point holds the comparison load (null elsewhere): nothing checks it"),
-        }
+        let claimed = got.as_f64().with_context(|| format!("{at}: \"{name}\" is {got}, not a number (the independent bench measured {measured:.5})"))?;
+        v.push(Pair { key: format!("{}/report/{name}", m.tag()), claimed, measured });
     }
     Ok(v)
 }
@@ -156,9 +148,21 @@ pub fn figure(cell: &str, pairs: &[Pair], rel: f64) -> crate::unmet::Figure {
     f
 }
 
-/// The verdict of UNMET.md on the pairs, with the row restricted to the
-/// points that were compared (a run at one point is judged on that point).
+/// The verdict of UNMET.md on the Liberty entries' and the chain replica's
+/// pairs, with the row restricted to the points that were compared (a run
+/// at one point is judged on that point) and to those parts of it (the
+/// energy figures of the same row are judged by `energy_verdict`).
 pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
+    verdict_of(cell, pairs, rel, &|k| !super::energy::is_energy_key(k))
+}
+
+/// The verdict on the energy figures' pairs (energy.rs), the row restricted
+/// to its energy points at the points compared.
+pub fn energy_verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
+    verdict_of(cell, pairs, rel, &super::energy::is_energy_key)
+}
+
+fn verdict_of(cell: &str, pairs: &[Pair], rel: f64, part: &dyn Fn(&str) -> bool) -> Result<String> {
     let f = figure(cell, pairs, rel);
     let rows = crate::unmet::rows()?;
     let row = rows
@@ -166,7 +170,7 @@ pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
         .find(|r| r.id == f.id)
         .map(|r| {
             let mut r = r.clone();
-            r.listed.retain(|k, _| pairs.iter().any(|p| same_point(&p.key, k)));
+            r.listed.retain(|k, _| part(k) && pairs.iter().any(|p| same_point(&p.key, k)));
             r
         })
         .filter(|r| !r.listed.is_empty());
@@ -177,9 +181,18 @@ pub fn verdict(cell: &str, pairs: &[Pair], rel: f64) -> Result<String> {
 /// judges each cell apart). The error names every cell whose pairs fail,
 /// with its misses.
 pub fn verdicts(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64) -> Result<Vec<String>> {
+    verdicts_of(by_cell, rel, verdict)
+}
+
+/// `verdicts` of the energy figures' pairs.
+pub fn energy_verdicts(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64) -> Result<Vec<String>> {
+    verdicts_of(by_cell, rel, energy_verdict)
+}
+
+fn verdicts_of(by_cell: &std::collections::BTreeMap<String, Vec<Pair>>, rel: f64, judge: fn(&str, &[Pair], f64) -> Result<String>) -> Result<Vec<String>> {
     let (mut ok, mut failed) = (Vec::new(), Vec::new());
     for (cell, pairs) in by_cell {
-        match verdict(cell, pairs, rel) {
+        match judge(cell, pairs, rel) {
             Ok(line) => ok.push(line),
             Err(e) => failed.push(format!("{cell}: {e:#}\n  misses: {}", misses(pairs, rel).join("\n  "))),
         }
