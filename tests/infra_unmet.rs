@@ -15,11 +15,11 @@ use rotary_slice::library;
 use rotary_slice::spec::{CellEntry, Spec};
 use rotary_slice::unmet::{self, NotYet, Row};
 
-/// Figures of the request that no test of the project measures yet: the
-/// energy against the power-clock's rise time and beside the kit's cells
-/// (the request's "Energy" proof), Liberty at the corners of `make
-/// liberty-extra` (ff, sf, fs), the speed figures of spec [benchmarks].
-const NOT_MEASURED: &[&str] = &["energy-vs-ramp", "energy-vs-kit", "liberty-extra-corners", "charz-cpu/2-input", "place-wall/rs_ecrl_fa_1"];
+/// Figures of the request that no test of the project measures yet: Liberty
+/// at the corners of `make liberty-extra` (ff, sf, fs), the speed figures of
+/// spec [benchmarks]. (The energy against ramp time and beside the kit's
+/// cells are measured by tests/sim_energy.rs since issue 15.)
+const NOT_MEASURED: &[&str] = &["liberty-extra-corners", "charz-cpu/2-input", "place-wall/rs_ecrl_fa_1"];
 
 /// Whether a cell is built: every view of its kind exists and the gates of
 /// its kind run on it. A logic cell: drawn, in every committed Liberty file,

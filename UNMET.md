@@ -44,8 +44,13 @@ that a test looks up (src/unmet.rs).
 | `macro/rs_ecrl_add4` | the 4-bit ripple-carry adder tiled from the slices, with a LEF abstract, DRC and LVS clean merged, its extraction computing A + B + CI over every input vector | built | not built | build order 6 of the request; needs the adder and the buffer with every view |
 | `macro/rs_ecrl_alu8` | the 8-bit ALU slice (INV, OR, XOR, AND, add, subtract) | built | not built | the request's next release |
 | `fault/peakdet_diode_removed` | the peak detector's diode connection removed, caught by its DC and transient test | planted and caught | not planted: rs_peakdet_1 is not built | with the peak detector |
-| `energy-vs-ramp` | energy per cycle against power-clock rise time (spec [energy].rise_time_sweep_ns, trapezoid at the fixed period, FO4 at tt 27 C), every drawn logic cell | falls at every step of the sweep | not measured: no bench of the project sweeps the ramp | issue 15 |
-| `energy-vs-kit` | energy per cycle beside the kit cells of spec [energy].kit_same_function, both extracted, FO4, tt 27 C, the kit cells at 1.8 V DC | kit / ours >= kit_energy_ratio_min (1.0); target kit_energy_ratio_target (1.5) | not measured by the project (an outside bench's figures, which put the buffer, AND2 and OR2 below 1.0, are in issue 15) | issue 15, then issue 16 cuts the energy |
+| `energy-vs-ramp/rs_ecrl_buf_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `3-9.2ns=0.0313` `9.2-18.4ns=1.1391` fJ: 11.0383, 11.0695 and 12.2085 fJ at 3, 9.2 and 18.4 ns | the rise from 3 to 9.2 ns is 0.03 fJ in the report and 0.08 fJ in the independent bench, within the benches' step error (about 0.3 %) but a rise by the spec's rule; the one from 9.2 to 18.4 ns is 10 % and both benches agree. Why it rises is not analysed yet: a candidate is a loss that grows with the time the cell spends in its partly-on states on a slow ramp, which the smaller adiabatic loss no longer outweighs (XOR2 and the adder, with larger loads, fall at every step); issue 16 |
+| `energy-vs-ramp/rs_ecrl_and2_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `9.2-18.4ns=0.6634` fJ: 7.9516 and 8.6149 fJ at 9.2 and 18.4 ns | as the buffer: rises on the last step, 8 %; issue 16 |
+| `energy-vs-ramp/rs_ecrl_or2_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `9.2-18.4ns=0.6037` fJ: 7.8918 and 8.4955 fJ at 9.2 and 18.4 ns | as the buffer: rises on the last step, 8 %; issue 16 |
+| `energy-vs-kit/rs_ecrl_buf_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.9504` `target=0.9504` (kit / ours): ours 12.3808 fJ, the kit's buf_1 11.7669 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
+| `energy-vs-kit/rs_ecrl_and2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.8955` `target=0.8955` (kit / ours): ours 8.9906 fJ, the kit's and2_1 8.0519 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
+| `energy-vs-kit/rs_ecrl_or2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.9278` `target=0.9278` (kit / ours): ours 8.5966 fJ, the kit's or2_1 7.9763 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
+| `energy-vs-kit/rs_ecrl_fa_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.2099` (kit / ours): ours 55.4713 fJ, the kit's fa_1 67.1196 fJ; the gate is met | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
 | `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: the characterizer stops at sf -40 C on the buffer, the first point it runs there: its X never crosses 50 % of the amplitude where the rising-edge arcs are measured (ngspice: `meas cr2`, `rt2` and `cf3` failed), so no Liberty figure can be defined (`rotary lib characterize --cell rs_ecrl_buf_1 --corner sf --temp -40`, at 94ec879); the other ff, sf and fs points were not run | the cell does not switch in time at slow nFETs and fast pFETs in the cold; the sizing against the floating low rail (issue 16) is the candidate |
 | `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | not measured: the characterizer takes one input pair only | issue 17 |
 | `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=91` `cpsat=182` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of cd29103 with build/cache removed before each, on 2 cores (taskset -c 6,7) of this machine, 2026-12-18, wall time by /usr/bin/time; issue 18 asks for the adder's placement within the limit |
