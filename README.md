@@ -28,6 +28,27 @@ ALU slice); `UNMET.md` counts those not built yet. Adding a logic cell of a
 kind the generator already draws takes a spec entry and a schematic, no code:
 docs/adding-a-cell.md.
 
+## Energy beside the kit
+
+Every drawn logic cell's energy per cycle under the comparison load (FO4), on
+the sine power-clock at every CI point, beside the kit cell of the same
+function extracted the same way and run at 1.8 V DC, and against the
+power-clock's ramp time, is in its report and in docs/energy.md (table and
+plot, `make energy-docs`). At tt 27 C (reports of commit 28b4efb, `make report`):
+
+| cell | ours (fJ) | kit cell (fJ) | kit / ours | energy falls as the ramp slows |
+|------|----------:|--------------:|-----------:|------|
+| `rs_ecrl_buf_1` | 12.38 | 11.77 | 0.95 | no: rises from 3 ns on |
+| `rs_ecrl_and2_1` | 8.99 | 8.05 | 0.90 | no: rises from 9.2 to 18.4 ns |
+| `rs_ecrl_or2_1` | 8.60 | 7.98 | 0.93 | no: rises from 9.2 to 18.4 ns |
+| `rs_ecrl_xor2_1` | 11.47 | 21.92 | 1.91 | yes |
+| `rs_ecrl_fa_1` | 55.47 | 67.12 | 1.21 | yes |
+
+The buffer, AND2 and OR2 take more energy than the static kit cell (the gate,
+kit / ours >= 1.0, is missed) and the adder is under the 1.5 target: each is a
+row of UNMET.md with its figure. `tests/sim_energy.rs` measures every one of
+these figures again with the independent bench and judges the gates.
+
 Each cell is described once: its `[[cell]]` entry in the spec (name, style,
 kind, ports, inputs and outputs with their functions) and its hand schematic,
 `schematics/<cell>.spice`. A cell is drawn when the generator has a drawing for
