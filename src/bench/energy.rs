@@ -636,7 +636,7 @@ impl Run {
             Run::Kit(v) => &v[0].models.corner,
         }
     }
-    /// e.g. "rs_ecrl_buf_1 FO4, sine clock at tt -40, 27, 125 C".
+    /// e.g. "<cell> FO4, sine clock at tt -40, 27, 125 C".
     pub fn describe(&self) -> String {
         let who = match self {
             Run::Ours(v) => format!("{} FO4, {} clock", v[0].base.cell, v[0].clock.describe()),
