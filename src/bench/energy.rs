@@ -703,23 +703,14 @@ impl Run {
 /// time, with a progress line per run. One result per run, in order, each
 /// error naming its run.
 pub fn run_all(runs: &[Run]) -> Vec<Result<Vec<Measured>>> {
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let results: std::sync::Mutex<Vec<Option<Result<Vec<Measured>>>>> = std::sync::Mutex::new((0..runs.len()).map(|_| None).collect());
-    std::thread::scope(|s| {
-        for _ in 0..2 {
-            s.spawn(|| loop {
-                let i = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(r) = runs.get(i) else { break };
-                println!("sim: energy {} ({} of {} runs)", r.describe(), i + 1, runs.len());
-                let out = crate::paths::run_dir("energy", &r.folder())
-                    .map_err(anyhow::Error::from)
-                    .and_then(|dir| r.run(&dir))
-                    .map_err(|e| anyhow::anyhow!("{}: {e:#}", r.describe()));
-                results.lock().unwrap()[i] = Some(out);
-            });
-        }
-    });
-    results.into_inner().unwrap().into_iter().map(|r| r.expect("every run ran")).collect()
+    super::two_at_a_time(runs.len(), |i| {
+        let r = &runs[i];
+        println!("sim: energy {} ({} of {} runs)", r.describe(), i + 1, runs.len());
+        crate::paths::run_dir("energy", &r.folder())
+            .map_err(anyhow::Error::from)
+            .and_then(|dir| r.run(&dir))
+            .map_err(|e| anyhow::anyhow!("{}: {e:#}", r.describe()))
+    })
 }
 
 /// Every energy figure of one cell.

@@ -161,44 +161,59 @@ pub fn run_jobs(jobs: &[(&Dut, &Point)], tag: &str) -> Vec<Result<chain::ChainRe
             None => groups.push(vec![i]),
         }
     }
+    let outs = two_at_a_time(groups.len(), |k| {
+        let g = &groups[k];
+        let (d, p) = jobs[g[0]];
+        let temps: Vec<String> = g.iter().map(|&i| crate::paths::temp_tag(jobs[i].1.temp_c)).collect();
+        println!(
+            "sim: {tag} {} {} {} C ({} of {} runs)",
+            d.subckt,
+            p.corner,
+            g.iter().map(|&i| jobs[i].1.temp_c.to_string()).collect::<Vec<_>>().join(", "),
+            k + 1,
+            groups.len()
+        );
+        let ps: Vec<chain::ChainParams> = g.iter().map(|&i| params[i].clone().expect("grouped jobs have parameters")).collect();
+        crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{}", d.subckt, p.corner, temps.join("-")))
+            .map_err(anyhow::Error::from)
+            .and_then(|dir| chain::run_temps(&ps, &dir))
+    });
+    for (g, r) in groups.iter().zip(outs) {
+        match r {
+            Ok(rs) => {
+                for (&i, x) in g.iter().zip(rs) {
+                    results[i] = Some(Ok(x));
+                }
+            }
+            Err(e) => {
+                for &i in g {
+                    results[i] = Some(Err(anyhow::anyhow!("{}: {e:#}", name(i))));
+                }
+            }
+        }
+    }
+    results.into_iter().map(|r| r.expect("every job has a result")).collect()
+}
+
+/// `job(k)` for every k in 0..n, two at a time (the machine is shared, and
+/// each ngspice run takes one thread), in threads of this scope; the results
+/// in the order of k. The chain and the energy bench run their ngspice so.
+pub fn two_at_a_time<T: Send>(n: usize, job: impl Fn(usize) -> T + Sync) -> Vec<T> {
     let next = std::sync::atomic::AtomicUsize::new(0);
-    let results = std::sync::Mutex::new(results);
+    let results: std::sync::Mutex<Vec<Option<T>>> = std::sync::Mutex::new((0..n).map(|_| None).collect());
     std::thread::scope(|s| {
         for _ in 0..2 {
             s.spawn(|| loop {
                 let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(g) = groups.get(k) else { break };
-                let (d, p) = jobs[g[0]];
-                let temps: Vec<String> = g.iter().map(|&i| crate::paths::temp_tag(jobs[i].1.temp_c)).collect();
-                println!(
-                    "sim: {tag} {} {} {} C ({} of {} runs)",
-                    d.subckt,
-                    p.corner,
-                    g.iter().map(|&i| jobs[i].1.temp_c.to_string()).collect::<Vec<_>>().join(", "),
-                    k + 1,
-                    groups.len()
-                );
-                let ps: Vec<chain::ChainParams> = g.iter().map(|&i| params[i].clone().expect("grouped jobs have parameters")).collect();
-                let r = crate::paths::run_dir("bench", &format!("{tag}_{}_{}_{}", d.subckt, p.corner, temps.join("-")))
-                    .map_err(anyhow::Error::from)
-                    .and_then(|dir| chain::run_temps(&ps, &dir));
-                let mut res = results.lock().unwrap();
-                match r {
-                    Ok(rs) => {
-                        for (&i, x) in g.iter().zip(rs) {
-                            res[i] = Some(Ok(x));
-                        }
-                    }
-                    Err(e) => {
-                        for &i in g {
-                            res[i] = Some(Err(anyhow::anyhow!("{}: {e:#}", name(i))));
-                        }
-                    }
+                if k >= n {
+                    break;
                 }
+                let out = job(k);
+                results.lock().unwrap()[k] = Some(out);
             });
         }
     });
-    results.into_inner().unwrap().into_iter().map(|r| r.unwrap()).collect()
+    results.into_inner().unwrap().into_iter().map(|r| r.expect("every job ran")).collect()
 }
 
 /// One drawing or extraction at a time in this process: two tests asking for

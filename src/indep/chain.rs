@@ -189,8 +189,8 @@ pub struct ChainPlan {
     pub half_frac: f64,
 }
 
-/// A time or value with every digit ngspice can use.
-fn e(x: f64) -> String {
+/// A time or value with every digit ngspice can use (the energy decks too).
+pub(super) fn e(x: f64) -> String {
     format!("{x:.12e}")
 }
 
@@ -345,6 +345,20 @@ pub fn deck_temps(p: &ChainPlan, temps: &[i32]) -> Result<String> {
     }
     writeln!(o, "Vtick tick 0 PWL({})", tick.join(" ")).unwrap();
     writeln!(o, "* copies on the VPB source: {}", copies.len()).unwrap();
+    let powers: Vec<(&str, String)> = power_sources(p);
+    let powers: Vec<(&str, &str)> = powers.iter().map(|(k, s)| (*k, s.as_str())).collect();
+    control(&mut o, temps, p.max_step_s, p.stop(), &powers, &columns(p), wave_file);
+    Ok(o)
+}
+
+/// The control section of a deck run at each of `temps` in turn: `option
+/// temp=` and a transient (largest step `max_step_s`, to `stop`), the power
+/// each source of `powers` delivers, and every time point of `columns`
+/// written by `wrdata` into `wave_file(i)` (read and folded in Rust: one pass
+/// over the waveforms, where a `meas` per sample scans them each time), then
+/// the accepted time points (`rusage`). The chain replica and the energy
+/// decks end so.
+pub(super) fn control(o: &mut String, temps: &[i32], max_step_s: f64, stop: f64, powers: &[(&str, &str)], columns: &[String], wave_file: fn(usize) -> String) {
     writeln!(o, ".control\nset numdgt=12").unwrap();
     for (i, t) in temps.iter().enumerate() {
         if i > 0 {
@@ -352,19 +366,16 @@ pub fn deck_temps(p: &ChainPlan, temps: &[i32]) -> Result<String> {
             writeln!(o, "destroy all").unwrap();
         }
         writeln!(o, "option temp={t}").unwrap();
-        writeln!(o, "tran {} {} 0 {}", e(p.max_step_s / 4.0), e(p.stop()), e(p.max_step_s)).unwrap();
+        writeln!(o, "tran {} {} 0 {}", e(max_step_s / 4.0), e(stop), e(max_step_s)).unwrap();
         // what each source delivers: -v i (ngspice's current flows into its + node)
-        for (key, src) in power_sources(p) {
+        for (key, src) in powers {
             writeln!(o, "let {key} = -v({src})*i(v{src})").unwrap();
         }
-        // every time point of what the figures need, read and folded in Rust (fold):
-        // one pass over the waveforms, where a `meas` per sample scans them each time
         writeln!(o, "set wr_singlescale\nset wr_vecnames").unwrap();
-        writeln!(o, "wrdata {} {}", wave_file(i), columns(p).join(" ")).unwrap();
+        writeln!(o, "wrdata {} {}", wave_file(i), columns.join(" ")).unwrap();
         writeln!(o, "rusage time accept").unwrap();
     }
     writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
-    Ok(o)
 }
 
 /// The file of the i-th temperature's waveforms in the run folder.

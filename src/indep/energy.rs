@@ -41,7 +41,7 @@
 //! The temperatures of one corner are one ngspice run (the circuit and the
 //! models load once); each ramp time is a run of its own.
 
-use super::chain::{read_wave, CellPins, Role, Wave};
+use super::chain::{control, e, read_wave, CellPins, Role, Wave};
 use super::compare::Pair;
 use super::data::Clock;
 use super::stimulus::{self, Stimulus};
@@ -95,10 +95,6 @@ pub const KIT_READ_BEFORE_S: f64 = 1e-9;
 pub const KIT_HIGH_FRAC: f64 = 0.9;
 pub const KIT_LOW_FRAC: f64 = 0.1;
 
-/// A time or value with every digit ngspice can use.
-fn e(x: f64) -> String {
-    format!("{x:.12e}")
-}
 
 /// The power-clock's shape.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -379,28 +375,6 @@ pub fn wave_file(i: usize) -> String {
     format!("energy_{i}.dat")
 }
 
-/// The control section: a transient at each temperature, its powers, its
-/// waveforms into wave_file(i), its accepted time points.
-fn control(o: &mut String, temps: &[i32], max_step_s: f64, stop: f64, powers: &[(&str, &str)], columns: &[String]) {
-    writeln!(o, ".control\nset numdgt=12").unwrap();
-    for (i, t) in temps.iter().enumerate() {
-        if i > 0 {
-            // the last transient's vectors are written and no longer needed
-            writeln!(o, "destroy all").unwrap();
-        }
-        writeln!(o, "option temp={t}").unwrap();
-        writeln!(o, "tran {} {} 0 {}", e(max_step_s / 4.0), e(stop), e(max_step_s)).unwrap();
-        // what each source delivers: -v i (ngspice's current flows into its + node)
-        for (key, src) in powers {
-            writeln!(o, "let {key} = -v({src})*i(v{src})").unwrap();
-        }
-        writeln!(o, "set wr_singlescale\nset wr_vecnames").unwrap();
-        writeln!(o, "wrdata {} {}", wave_file(i), columns.join(" ")).unwrap();
-        writeln!(o, "rusage time accept").unwrap();
-    }
-    writeln!(o, "let o_end = 1\nprint o_end\n.endc\n.end").unwrap();
-}
-
 /// The deck of our cell at the comparison load, run at each of the plan's temperatures.
 pub fn fo4_deck(p: &Fo4Plan) -> Result<String> {
     let Some(&t0) = p.temps.first() else { bail!("{}: no temperature", p.title) };
@@ -465,7 +439,7 @@ pub fn fo4_deck(p: &Fo4Plan) -> Result<String> {
         }
         writeln!(o, "Vtick tick 0 PWL({})", pwl.join(" ")).unwrap();
     }
-    control(&mut o, &p.temps, p.max_step_s, stop, &[("p_pc", DUT_PC), ("p_vpb", DUT_VPB)], &p.columns());
+    control(&mut o, &p.temps, p.max_step_s, stop, &[("p_pc", DUT_PC), ("p_vpb", DUT_VPB)], &p.columns(), wave_file);
     Ok(o)
 }
 
@@ -655,7 +629,7 @@ pub fn kit_deck(p: &KitPlan) -> Result<String> {
         }
     }
     let (_, stop) = p.window();
-    control(&mut o, &p.temps, p.max_step_s, stop, &[("p_kit", KIT_DUT_SUPPLY)], &p.columns());
+    control(&mut o, &p.temps, p.max_step_s, stop, &[("p_kit", KIT_DUT_SUPPLY)], &p.columns(), wave_file);
     Ok(o)
 }
 
