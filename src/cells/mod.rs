@@ -3,6 +3,7 @@
 
 pub mod carry;
 pub mod ecrl;
+pub mod shield;
 pub mod standin;
 pub mod structures;
 pub mod tap;
@@ -162,7 +163,8 @@ pub fn build_subckt_near(
     let routed =
         check::check(&problem, &solution).map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
     let pins: Vec<(String, PinUse)> = spec.pins.clone();
-    let drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
+    let mut drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
+    shield::add(&mut drawn.cell, &problem);
     Ok(Built { drawn, problem, solution, routed })
 }
 

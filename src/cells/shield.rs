@@ -1,0 +1,491 @@
+//! VGND shields: the stage after routing that fills the free li1 and met1 of
+//! the data band with a ground mesh.
+//!
+//! Why. An ECRL rail that was low floats once its input falls, and whatever
+//! couples it to its pair's other rail (and to the input of the other sense)
+//! drags it below ground while that rail recovers with the power-clock; in
+//! the next cycle that flips the pair, the pull-up it gates turns on early
+//! and PC drives current to ground until the pair resolves (docs/energy.md,
+//! "Where the energy goes"). Magic extracts the coupling of two wires of one
+//! layer from the facing edges of the nearest shapes, up to 8 um apart, and a
+//! shape of another net between them takes that coupling instead; in silicon
+//! a grounded wire between two others shields them the same way, less
+//! sharply. Capacitance from a rail to ground does not drag it, and it lowers
+//! the share of the coupling in the rail's total.
+//!
+//! What. Tiles on the template's grid (a track's centre line by a column's
+//! centre line, 340 nm apart both ways), li1 tiles of li.1 and met1 tiles of
+//! m1.1, grown outwards from the cell's own VGND (the pull-down strip's VGND
+//! contacts on li1, the rail on met1) one neighbour at a time, each tile with
+//! the join to the tile it grew from, and an mcon with its met1 pad wherever a
+//! li1 and a met1 tile meet. A shape is added only where it keeps its rule's
+//! spacing to every other net's shape (the larger of the x and y gaps, never
+//! less than the true distance) and, merged with every VGND shape already
+//! there, leaves no gap narrower than the rule along any row or column and
+//! no corner nearer than the rule (no notch, no sliver). Every piece of the
+//! mesh is connected to VGND as it grows; a piece of one layer that misses
+//! li.6 or m1.6, and whatever hangs on it alone, is taken out again.
+
+use super::template as tp;
+use crate::geom::{Cell, Nm, Rect};
+use crate::place::Problem;
+use crate::tech::{rule, Layer};
+use std::collections::{BTreeMap, BTreeSet, VecDeque};
+
+/// Met1 other than the pin bars keeps this far from the left and right
+/// edges: the test structures land vias (0.32 um of met1) on the pin bars at
+/// the boundary, 0.16 um into each cell (docs/slice.md, "Arrays of other
+/// cells"), and the routed met1 keeps it too.
+pub const MET1_EDGE_KEEP: Nm = 365;
+
+/// The lowest track that holds tiles: track 1 lies on the pull-down strip's
+/// contacts (li1) and beside the VGND rail (met1).
+pub const FIRST_TRACK: i64 = 2;
+
+const NET: &str = "VGND";
+/// The raster of the merged-spacing check, one manufacturing grid step.
+const PX: Nm = crate::tech::GRID;
+
+/// The ground mesh of a cell, as placed.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Shields {
+    /// Every shape of the mesh, in the order added.
+    pub shapes: Vec<(Layer, Rect)>,
+}
+
+impl Shields {
+    pub fn count(&self, layer: Layer) -> usize {
+        self.shapes.iter().filter(|(l, _)| *l == layer).count()
+    }
+}
+
+fn half(layer: Layer) -> Nm {
+    if layer == Layer::Li1 {
+        rule("li.1") / 2
+    } else {
+        rule("m1.1") / 2
+    }
+}
+
+fn space(layer: Layer) -> Nm {
+    if layer == Layer::Li1 {
+        rule("li.3")
+    } else {
+        rule("m1.2")
+    }
+}
+
+fn min_area(layer: Layer) -> i64 {
+    if layer == Layer::Li1 {
+        rule("li.6")
+    } else {
+        rule("m1.6")
+    }
+}
+
+fn tile(l: Layer, c: i64, t: i64) -> Rect {
+    let h = half(l);
+    Rect::new(tp::col_x(c) - h, tp::track_y(t) - h, tp::col_x(c) + h, tp::track_y(t) + h)
+}
+
+/// The join of the tiles at (c, t) and (c2, t2), neighbours on the grid.
+fn join(l: Layer, (c, t): (i64, i64), (c2, t2): (i64, i64)) -> Rect {
+    tile(l, c, t).union(&tile(l, c2, t2))
+}
+
+/// An mcon and its met1 pad (m1.4 on every side, m1.5 along the track).
+fn mcon(c: i64, t: i64) -> (Rect, Rect) {
+    let (x, y) = (tp::col_x(c), tp::track_y(t));
+    let (px, py) = (rule("ct.1") / 2 + rule("m1.5"), rule("ct.1") / 2 + rule("m1.4"));
+    (Rect::centered(x, y, rule("ct.1"), rule("ct.1")), Rect::new(x - px, y - py, x + px, y + py))
+}
+
+/// Two rectangles of one layer that are one piece: they share area or a
+/// stretch of an edge (a shared corner alone is no connection).
+fn touch(a: &Rect, b: &Rect) -> bool {
+    let xs = a.x0.max(b.x0) < a.x1.min(b.x1);
+    let ys = a.y0.max(b.y0) < a.y1.min(b.y1);
+    (xs && ys) || ((a.x1 == b.x0 || b.x1 == a.x0) && ys) || ((a.y1 == b.y0 || b.y1 == a.y0) && xs)
+}
+
+/// The VGND shapes of one layer as a raster, for the merged-spacing check.
+struct Raster {
+    x0: Nm,
+    y0: Nm,
+    w: usize,
+    h: usize,
+    on: Vec<bool>,
+    rects: Vec<Rect>,
+}
+
+impl Raster {
+    fn new(area: Rect) -> Raster {
+        let w = (area.width() / PX) as usize + 1;
+        let h = (area.height() / PX) as usize + 1;
+        Raster { x0: area.x0, y0: area.y0, w, h, on: vec![false; w * h], rects: Vec::new() }
+    }
+    fn px(&self, r: &Rect) -> (usize, usize, usize, usize) {
+        let cl = |v: Nm, lo: Nm, n: usize| (((v - lo) / PX).max(0) as usize).min(n);
+        (cl(r.x0, self.x0, self.w), cl(r.y0, self.y0, self.h), cl(r.x1, self.x0, self.w), cl(r.y1, self.y0, self.h))
+    }
+    fn paint(&mut self, r: &Rect) {
+        let (a, b, c, d) = self.px(r);
+        for y in b..d {
+            for x in a..c {
+                self.on[y * self.w + x] = true;
+            }
+        }
+        self.rects.push(*r);
+    }
+    fn get(&self, x: usize, y: usize) -> bool {
+        self.on[y * self.w + x]
+    }
+    /// Would `new` (shapes of this layer) leave a gap narrower than `s`
+    /// with the shapes already painted, or among themselves: along a row or
+    /// a column from one of its edges, or corner to corner? Painting only
+    /// splits gaps, so a gap it leaves ends on one of its edges.
+    fn spoils(&mut self, new: &[Rect], s: Nm) -> bool {
+        // corners: a shape that shares neither rows nor columns with another
+        // keeps the rule's true distance from it, and never meets it at a
+        // corner alone
+        for (k, n) in new.iter().enumerate() {
+            for o in self.rects.iter().chain(new[..k].iter()) {
+                let gx = (o.x0 - n.x1).max(n.x0 - o.x1);
+                let gy = (o.y0 - n.y1).max(n.y0 - o.y1);
+                if gx >= 0 && gy >= 0 && gx * gx + gy * gy < s * s {
+                    return true;
+                }
+            }
+        }
+        let mut changed: Vec<usize> = Vec::new();
+        for r in new {
+            let (a, b, c, d) = self.px(r);
+            for y in b..d {
+                for x in a..c {
+                    let i = y * self.w + x;
+                    if !self.on[i] {
+                        self.on[i] = true;
+                        changed.push(i);
+                    }
+                }
+            }
+        }
+        let lim = (s / PX) as usize;
+        let mut bad = false;
+        'each: for r in new {
+            let (a, b, c, d) = self.px(r);
+            for y in b..d {
+                // leftwards from x = a - 1, rightwards from x = c
+                if let Some(g) = (1..=lim).find(|&g| a >= g && self.get(a - g, y)) {
+                    if g > 1 {
+                        bad = true;
+                        break 'each;
+                    }
+                }
+                if let Some(g) = (0..lim).find(|&g| c + g < self.w && self.get(c + g, y)) {
+                    if g > 0 {
+                        bad = true;
+                        break 'each;
+                    }
+                }
+            }
+            for x in a..c {
+                if let Some(g) = (1..=lim).find(|&g| b >= g && self.get(x, b - g)) {
+                    if g > 1 {
+                        bad = true;
+                        break 'each;
+                    }
+                }
+                if let Some(g) = (0..lim).find(|&g| d + g < self.h && self.get(x, d + g)) {
+                    if g > 0 {
+                        bad = true;
+                        break 'each;
+                    }
+                }
+            }
+        }
+        for i in changed {
+            self.on[i] = false;
+        }
+        bad
+    }
+}
+
+/// Adds the ground mesh to `c`, the drawn (routed) cell of `p`.
+pub fn add(c: &mut Cell, p: &Problem) -> Shields {
+    let bound = c.boundary();
+    let w_cell = bound.width();
+    let cols = ((w_cell - 2 * tp::X0) / tp::TRACK).max(0);
+    let bhi = p.template.band_hi();
+    let first = FIRST_TRACK;
+    let other = |l: Layer| -> Vec<Rect> { c.shapes_on(l).filter(|s| s.net.as_deref() != Some(NET)).map(|s| s.rect).collect() };
+    let own = |l: Layer| -> Vec<Rect> { c.shapes_on(l).filter(|s| s.net.as_deref() == Some(NET)).map(|s| s.rect).collect() };
+    let layers = [Layer::Li1, Layer::Met1];
+    let others: BTreeMap<Layer, Vec<Rect>> = layers.iter().map(|&l| (l, other(l))).collect();
+    let owns: BTreeMap<Layer, Vec<Rect>> = layers.iter().map(|&l| (l, own(l))).collect();
+    let mut mcons: Vec<Rect> = c.shapes_on(Layer::Mcon).map(|s| s.rect).collect();
+    let mut raster: BTreeMap<Layer, Raster> = BTreeMap::new();
+    for l in layers {
+        let mut r = Raster::new(bound.grow(1000));
+        for o in &owns[&l] {
+            r.paint(o);
+        }
+        raster.insert(l, r);
+    }
+    let clear_of_others = |l: Layer, r: &Rect| -> bool {
+        let inside = l == Layer::Li1 || (r.x0 >= MET1_EDGE_KEEP && r.x1 <= w_cell - MET1_EDGE_KEEP);
+        inside && others[&l].iter().all(|o| r.gap(o) >= space(l))
+    };
+    // The mesh as it grows: tiles by (layer, column, track), the shapes of
+    // each step with the step that it hangs from.
+    let mut tiles: BTreeSet<(Layer, i64, i64)> = BTreeSet::new();
+    let mut steps: Vec<(Vec<(Layer, Rect)>, Option<usize>, Vec<(Layer, i64, i64)>)> = Vec::new();
+    let mut queue: VecDeque<(Layer, i64, i64, usize)> = VecDeque::new();
+    let try_add = |shapes: &[(Layer, Rect)], raster: &mut BTreeMap<Layer, Raster>, mcons: &Vec<Rect>| -> bool {
+        for (l, r) in shapes {
+            match l {
+                Layer::Mcon => {
+                    if !mcons.iter().all(|o| r.gap(o) >= rule("ct.2")) {
+                        return false;
+                    }
+                }
+                _ => {
+                    if !clear_of_others(*l, r) {
+                        return false;
+                    }
+                }
+            }
+        }
+        for l in layers {
+            let new: Vec<Rect> = shapes.iter().filter(|(x, _)| *x == l).map(|(_, r)| *r).collect();
+            if !new.is_empty() && raster.get_mut(&l).unwrap().spoils(&new, space(l)) {
+                return false;
+            }
+        }
+        true
+    };
+    let commit = |shapes: &[(Layer, Rect)], raster: &mut BTreeMap<Layer, Raster>, mcons: &mut Vec<Rect>| {
+        for (l, r) in shapes {
+            if *l == Layer::Mcon {
+                mcons.push(*r);
+            } else {
+                raster.get_mut(l).unwrap().paint(r);
+            }
+        }
+    };
+    // Seeds: from the top of each own VGND shape that spans a column, a strip
+    // up the column to the lowest tile above it.
+    for l in layers {
+        for o in owns[&l].clone() {
+            for col in 0..=cols {
+                let x = tp::col_x(col);
+                if !(o.x0 <= x - half(l) && x + half(l) <= o.x1) {
+                    continue;
+                }
+                let Some(t) = (first..=bhi).find(|&t| tp::track_y(t) - half(l) > o.y1) else { continue };
+                if tiles.contains(&(l, col, t)) {
+                    continue;
+                }
+                let t_rect = tile(l, col, t);
+                let strip = Rect::new(t_rect.x0, o.y1, t_rect.x1, t_rect.y1);
+                let shapes = vec![(l, strip)];
+                if try_add(&shapes, &mut raster, &mcons) {
+                    commit(&shapes, &mut raster, &mut mcons);
+                    tiles.insert((l, col, t));
+                    steps.push((shapes, None, vec![(l, col, t)]));
+                    queue.push_back((l, col, t, steps.len() - 1));
+                }
+            }
+        }
+    }
+    // Growth: breadth first, neighbours in a fixed order; on reaching a
+    // place where the other layer's tile can be had through an mcon, that
+    // layer grows from there too.
+    while let Some((l, col, t, from)) = queue.pop_front() {
+        for (dc, dt) in [(1, 0), (-1, 0), (0, 1), (0, -1)] {
+            let (c2, t2) = (col + dc, t + dt);
+            if c2 < 0 || c2 > cols || t2 < first || t2 > bhi || tiles.contains(&(l, c2, t2)) {
+                continue;
+            }
+            let shapes = vec![(l, join(l, (col, t), (c2, t2)))];
+            if try_add(&shapes, &mut raster, &mcons) {
+                commit(&shapes, &mut raster, &mut mcons);
+                tiles.insert((l, c2, t2));
+                steps.push((shapes, Some(from), vec![(l, c2, t2)]));
+                queue.push_back((l, c2, t2, steps.len() - 1));
+            }
+        }
+        // an mcon to the other layer here
+        let o = if l == Layer::Li1 { Layer::Met1 } else { Layer::Li1 };
+        if !tiles.contains(&(o, col, t)) {
+            let (m, pad) = mcon(col, t);
+            let shapes = vec![(Layer::Mcon, m), (Layer::Met1, pad), (Layer::Li1, tile(Layer::Li1, col, t))];
+            if try_add(&shapes, &mut raster, &mcons) {
+                commit(&shapes, &mut raster, &mut mcons);
+                tiles.insert((o, col, t));
+                steps.push((shapes, Some(from), vec![(o, col, t)]));
+                queue.push_back((o, col, t, steps.len() - 1));
+            }
+        }
+    }
+    // Stubs: where a tile's neighbour could not be had, the tile reaches
+    // towards it as far as the other nets' spacing allows (the grid puts a
+    // whole tile 90 nm from a pad one track away, where 170 is needed; the
+    // free stretch before it is still worth shielding).
+    let grown: Vec<(Layer, i64, i64, usize)> = steps
+        .iter()
+        .enumerate()
+        .flat_map(|(k, s)| s.2.iter().map(move |&(l, c, t)| (l, c, t, k)))
+        .collect();
+    for (l, col, t, from) in grown {
+        for (dc, dt) in [(1, 0), (-1, 0), (0, 1), (0, -1)] {
+            if tiles.contains(&(l, col + dc, t + dt)) {
+                continue;
+            }
+            let base = tile(l, col, t);
+            let reach = |d: Nm| -> Rect {
+                match (dc, dt) {
+                    (1, _) => Rect::new(base.x0, base.y0, base.x1 + d, base.y1),
+                    (-1, _) => Rect::new(base.x0 - d, base.y0, base.x1, base.y1),
+                    (_, 1) => Rect::new(base.x0, base.y0, base.x1, base.y1 + d),
+                    _ => Rect::new(base.x0, base.y0 - d, base.x1, base.y1),
+                }
+            };
+            // the farthest reach the other nets leave, then the merged check
+            let mut d = tp::TRACK - PX;
+            while d >= 2 * PX * 10 && !clear_of_others(l, &reach(d)) {
+                d -= 2 * PX;
+            }
+            if d < 2 * PX * 10 {
+                continue;
+            }
+            let shapes = vec![(l, reach(d))];
+            if try_add(&shapes, &mut raster, &mcons) {
+                commit(&shapes, &mut raster, &mut mcons);
+                steps.push((shapes, Some(from), vec![]));
+            }
+        }
+    }
+    // Area: each piece of one layer made of mesh shapes alone (touching no
+    // own shape of the cell) meets its rule, or it goes with every step that
+    // hangs from it.
+    let mut dropped = vec![false; steps.len()];
+    for l in layers {
+        let idx: Vec<(usize, Rect)> = steps.iter().enumerate().flat_map(|(k, s)| s.0.iter().filter(|(x, _)| *x == l).map(move |(_, r)| (k, *r))).collect();
+        let mut parent: Vec<usize> = (0..idx.len()).collect();
+        fn find(p: &mut Vec<usize>, x: usize) -> usize {
+            if p[x] != x {
+                let r = find(p, p[x]);
+                p[x] = r;
+            }
+            p[x]
+        }
+        for a in 0..idx.len() {
+            for b in a + 1..idx.len() {
+                if touch(&idx[a].1, &idx[b].1) {
+                    let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                    parent[ra] = rb;
+                }
+            }
+        }
+        let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for a in 0..idx.len() {
+            let r = find(&mut parent, a);
+            groups.entry(r).or_default().push(a);
+        }
+        for g in groups.values() {
+            let rs: Vec<Rect> = g.iter().map(|&a| idx[a].1).collect();
+            if rs.iter().any(|r| owns[&l].iter().any(|o| touch(r, o))) {
+                continue;
+            }
+            if union_area(&rs) < min_area(l) {
+                for &a in g {
+                    dropped[idx[a].0] = true;
+                }
+            }
+        }
+    }
+    // whatever hangs from a dropped step goes too (steps come after the one
+    // they hang from)
+    for k in 0..steps.len() {
+        if let Some(f) = steps[k].1 {
+            if dropped[f] {
+                dropped[k] = true;
+            }
+        }
+    }
+    let mut out = Shields::default();
+    for (k, (shapes, _, _)) in steps.iter().enumerate() {
+        if dropped[k] {
+            continue;
+        }
+        for (l, r) in shapes {
+            c.add(*l, *r, Some(NET));
+            out.shapes.push((*l, *r));
+        }
+    }
+    out
+}
+
+/// Area of the union of rectangles.
+fn union_area(rs: &[Rect]) -> i64 {
+    let mut xs: Vec<Nm> = rs.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for w in xs.windows(2) {
+        let (xa, xb) = (w[0], w[1]);
+        let mut ys: Vec<(Nm, Nm)> = rs.iter().filter(|r| r.x0 <= xa && xb <= r.x1).map(|r| (r.y0, r.y1)).collect();
+        ys.sort();
+        let mut covered = 0;
+        let mut cur: Option<(Nm, Nm)> = None;
+        for (a, b) in ys {
+            cur = match cur {
+                Some((c0, c1)) if a <= c1 => Some((c0, c1.max(b))),
+                Some((c0, c1)) => {
+                    covered += c1 - c0;
+                    Some((a, b))
+                }
+                None => Some((a, b)),
+            };
+        }
+        if let Some((c0, c1)) = cur {
+            covered += c1 - c0;
+        }
+        area += covered * (xb - xa);
+    }
+    area
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn union_area_counts_overlap_once() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert_eq!(union_area(&[a, Rect::new(50, 0, 150, 100)]), 15_000);
+        assert_eq!(union_area(&[a]), 10_000);
+        assert_eq!(union_area(&[a, Rect::new(200, 0, 300, 100)]), 20_000);
+    }
+    #[test]
+    fn touching_needs_a_shared_edge() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(touch(&a, &Rect::new(100, 0, 200, 100)));
+        assert!(touch(&a, &Rect::new(50, 50, 200, 200)));
+        assert!(!touch(&a, &Rect::new(100, 100, 200, 200)), "corner only");
+        assert!(!touch(&a, &Rect::new(101, 0, 200, 100)));
+    }
+    #[test]
+    fn raster_finds_a_notch_and_passes_a_join() {
+        let mut r = Raster::new(Rect::new(0, 0, 2000, 2000));
+        r.paint(&Rect::new(100, 100, 270, 270));
+        // 150 nm to the right on the same rows: narrower than li.3
+        assert!(r.spoils(&[Rect::new(420, 100, 590, 270)], 170));
+        // 170 nm: fine
+        assert!(!r.spoils(&[Rect::new(440, 100, 610, 270)], 170));
+        // a corner 100 x 100 nm away: too near
+        assert!(r.spoils(&[Rect::new(370, 370, 540, 540)], 170));
+        // touching: one piece
+        assert!(!r.spoils(&[Rect::new(270, 100, 440, 270)], 170));
+    }
+}
