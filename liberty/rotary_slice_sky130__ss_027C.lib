@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_027C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 18.1484;
+  default_max_capacitance : 17.2083;
   nom_process : 1;
   nom_temperature : 27.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__ss_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.3046;
+      capacitance : 1.4368;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1714");
+          values ("-11.1562");
         }
         fall_constraint (scalar) {
-          values ("-18.4404");
+          values ("-18.4397");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.6254");
+          values ("37.7410");
         }
         fall_constraint (scalar) {
-          values ("1.7958");
+          values ("1.2965");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3812;
+      capacitance : 1.4663;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1313");
+          values ("-11.1073");
         }
         fall_constraint (scalar) {
-          values ("-18.4284");
+          values ("-18.4288");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.4670");
+          values ("37.5886");
         }
         fall_constraint (scalar) {
-          values ("2.0065");
+          values ("1.7784");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 14.2082;
+      capacitance : 12.5852;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 18.1484;
+      max_capacitance : 17.2083;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.2966, 2.4368, 2.6773, 3.0702, 3.6664, 4.3308, 4.8554");
+          values ("2.3952, 2.5235, 2.7512, 3.1285, 3.7087, 4.3621, 4.8809");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.7146, 12.4895, 12.1936, 11.8157, 11.3682, 11.0137, 10.8424");
+          values ("12.5008, 12.3421, 12.0999, 11.7597, 11.3391, 11.0009, 10.8382");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0941, 0.1281, 0.2094, 0.4141, 0.9302, 1.9305, 3.1457");
+          values ("0.1334, 0.1740, 0.2678, 0.4928, 1.0423, 2.0975, 3.3424");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2190, 15.2710, 15.4020, 15.7484, 16.6556, 18.4707, 20.7181");
+          values ("15.2818, 15.3472, 15.5032, 15.8904, 16.8646, 18.7898, 21.0968");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 19.0750;
+      max_capacitance : 17.9720;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.2702, 2.4321, 2.6739, 3.0667, 3.6640, 4.3294, 4.8545");
+          values ("2.3959, 2.5242, 2.7510, 3.1283, 3.7092, 4.3630, 4.8820");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.3982, 12.1902, 11.9117, 11.5619, 11.1557, 10.8356, 10.6833");
+          values ("12.2079, 12.0594, 11.8337, 11.5220, 11.1402, 10.8336, 10.6882");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0852, 0.1160, 0.1901, 0.3783, 0.8599, 1.7961, 2.9577");
+          values ("0.1226, 0.1601, 0.2471, 0.4576, 0.9768, 1.9768, 3.1796");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2040, 15.2500, 15.3668, 15.6808, 16.5195, 18.2067, 20.3469");
+          values ("15.2630, 15.3224, 15.4650, 15.8236, 16.7375, 18.5524, 20.7752");
         }
       }
     }

@@ -43,36 +43,36 @@ library (rotary_slice_sky130__ss_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.2927;
+      capacitance : 1.4265;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3556");
+          values ("-11.3311");
         }
         fall_constraint (scalar) {
-          values ("-18.4404");
+          values ("-18.4397");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.1003");
+          values ("38.1861");
         }
         fall_constraint (scalar) {
-          values ("-1.2221");
+          values ("-1.3444");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3798;
+      capacitance : 1.4666;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3147");
+          values ("-11.2913");
         }
         fall_constraint (scalar) {
           values ("-18.4270");
@@ -82,17 +82,17 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9776");
+          values ("38.0668");
         }
         fall_constraint (scalar) {
-          values ("-1.2315");
+          values ("-1.3301");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.4226;
+      capacitance : 7.4203;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.5618, 0.7246, 1.0000, 1.4219, 2.0506, 2.7486, 3.2973");
+          values ("0.6987, 0.8423, 1.0879, 1.4861, 2.0965, 2.7822, 3.3245");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.7218, 14.6150, 14.3746, 13.9287, 13.2561, 12.5820, 12.1258");
+          values ("14.6255, 14.5077, 14.2694, 13.8437, 13.1985, 12.5450, 12.1000");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0751, 0.0957, 0.1408, 0.2401, 0.4524, 0.7754, 1.0950");
+          values ("0.0973, 0.1198, 0.1678, 0.2706, 0.4859, 0.8102, 1.1303");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1824, 15.2084, 15.2686, 15.4079, 15.7151, 16.1868, 16.6535");
+          values ("15.2119, 15.2420, 15.3083, 15.4548, 15.7681, 16.2426, 16.7105");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.5128, 0.6841, 0.9791, 1.4147, 2.0477, 2.7474, 3.2969");
+          values ("0.6623, 0.8175, 1.0776, 1.4830, 2.0963, 2.7832, 3.3259");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.7334, 14.6110, 14.3432, 13.8727, 13.1914, 12.5199, 12.0674");
+          values ("14.6212, 14.4890, 14.2305, 13.7878, 13.1370, 12.4862, 12.0447");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0688, 0.0881, 0.1308, 0.2259, 0.4325, 0.7509, 1.0676");
+          values ("0.0903, 0.1118, 0.1577, 0.2572, 0.4680, 0.7887, 1.1066");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1724, 15.1961, 15.2518, 15.3830, 15.6790, 16.1415, 16.6027");
+          values ("15.2005, 15.2286, 15.2909, 15.4309, 15.7354, 16.2028, 16.6663");
         }
       }
     }

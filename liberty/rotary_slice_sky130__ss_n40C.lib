@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 5.9531;
+  default_max_capacitance : 5.1174;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__ss_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.3068;
+      capacitance : 1.4385;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3356");
+          values ("-11.3257");
         }
         fall_constraint (scalar) {
-          values ("-18.4397");
+          values ("-18.4390");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.2766");
+          values ("37.3950");
         }
         fall_constraint (scalar) {
-          values ("4.0360");
+          values ("3.4697");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.3848;
+      capacitance : 1.4689;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2944");
+          values ("-11.2748");
         }
         fall_constraint (scalar) {
-          values ("-18.4291");
+          values ("-18.4295");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.0901");
+          values ("37.2265");
         }
         fall_constraint (scalar) {
-          values ("4.5893");
+          values ("3.9983");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 20.3233;
+      capacitance : 14.5774;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 5.9531;
+      max_capacitance : 5.1174;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.5816, 3.7080, 3.9320, 4.3021, 4.8689, 5.5060, 6.0124");
+          values ("3.6673, 3.7869, 4.0003, 4.3565, 4.9089, 5.5359, 6.0368");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.6976, 10.5912, 10.4951, 10.4540, 10.5963, 11.1680, 12.4989");
+          values ("10.6014, 10.5475, 10.4919, 10.4779, 10.6428, 11.2501, 12.7400");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1287, 0.1945, 0.3889, 1.1360, 4.6041, 11.2180, 20.0455");
+          values ("0.2117, 0.3079, 0.5813, 1.6312, 5.5866, 12.3363, 23.2749");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2874, 15.4024, 15.7579, 17.1856, 23.9898, 37.0214, 54.4830");
+          values ("15.4367, 15.6125, 16.1262, 18.1595, 25.9384, 39.2418, 60.9258");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 6.5388;
+      max_capacitance : 5.5747;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.5822, 3.7085, 3.9291, 4.2981, 4.8657, 5.5038, 6.0107");
+          values ("3.6709, 3.7883, 4.0000, 4.3557, 4.9085, 5.5360, 6.0371");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.1160, 10.0168, 9.9172, 9.8704, 9.9919, 10.4337, 11.1955");
+          values ("10.0414, 9.9861, 9.9278, 9.9125, 10.0566, 10.5240, 11.3371");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1139, 0.1705, 0.3350, 0.9414, 3.8826, 9.8287, 15.7976");
+          values ("0.1905, 0.2749, 0.5115, 1.3882, 4.8874, 10.9858, 17.1168");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2610, 15.3579, 15.6542, 16.8013, 22.5523, 34.2487, 45.9933");
+          values ("15.3974, 15.5499, 15.9902, 17.6777, 24.5447, 36.5458, 48.6148");
         }
       }
     }

@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_027C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1907;
+      capacitance : 1.2850;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.6266");
+          values ("-12.6007");
         }
         fall_constraint (scalar) {
-          values ("-18.3278");
+          values ("-18.3243");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3315");
+          values ("38.4258");
         }
         fall_constraint (scalar) {
-          values ("-0.6946");
+          values ("-0.8400");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2398;
+      capacitance : 1.3097;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5939");
+          values ("-12.5840");
         }
         fall_constraint (scalar) {
-          values ("-18.3236");
+          values ("-18.3205");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.2167");
+          values ("38.3152");
         }
         fall_constraint (scalar) {
-          values ("-0.7493");
+          values ("-0.6314");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 10.4654;
+      capacitance : 11.1841;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.1589, 1.3213, 1.5732, 1.9702, 2.5597, 3.2058, 3.7107");
+          values ("1.2474, 1.3863, 1.6243, 2.0092, 2.5872, 3.2257, 3.7267");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.2220, 13.9881, 13.6450, 13.1789, 12.5784, 12.0255, 11.6720");
+          values ("14.0578, 13.8647, 13.5642, 13.1272, 12.5473, 12.0069, 11.6597");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0603, 0.0814, 0.1299, 0.2440, 0.5039, 0.9180, 1.3463");
+          values ("0.0774, 0.1010, 0.1536, 0.2738, 0.5400, 0.9592, 1.3917");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1698, 15.1990, 15.2702, 15.4470, 15.8648, 16.5416, 17.2483");
+          values ("15.1949, 15.2291, 15.3087, 15.4976, 15.9284, 16.6153, 17.3306");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.1194, 1.3013, 1.5661, 1.9655, 2.5572, 3.2046, 3.7101");
+          values ("1.2359, 1.3846, 1.6247, 2.0103, 2.5890, 3.2278, 3.7288");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.1075, 13.8667, 13.5203, 13.0608, 12.4783, 11.9424, 11.5987");
+          values ("13.9276, 13.7332, 13.4354, 13.0100, 12.4499, 11.9266, 11.5891");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0557, 0.0756, 0.1212, 0.2298, 0.4811, 0.8866, 1.3079");
+          values ("0.0725, 0.0949, 0.1450, 0.2605, 0.5199, 0.9321, 1.3588");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1624, 15.1892, 15.2548, 15.4208, 15.8217, 16.4814, 17.1741");
+          values ("15.1863, 15.2181, 15.2929, 15.4727, 15.8899, 16.5631, 17.2668");
         }
       }
     }

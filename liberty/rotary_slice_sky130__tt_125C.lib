@@ -43,56 +43,56 @@ library (rotary_slice_sky130__tt_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1681;
+      capacitance : 1.2652;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.1089");
+          values ("-13.0957");
         }
         fall_constraint (scalar) {
-          values ("-17.9516");
+          values ("-17.9484");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8176");
+          values ("38.8849");
         }
         fall_constraint (scalar) {
-          values ("-2.3268");
+          values ("-3.5993");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2391;
+      capacitance : 1.3116;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0874");
+          values ("-13.0718");
         }
         fall_constraint (scalar) {
-          values ("-17.9470");
+          values ("-17.9442");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7285");
+          values ("38.7988");
         }
         fall_constraint (scalar) {
-          values ("-3.3734");
+          values ("-3.5882");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 5.3994;
+      capacitance : 6.1319;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1174, 0.1420, 0.2194, 0.4798, 1.0164, 1.6614, 2.1769");
+          values ("0.1314, 0.1598, 0.2490, 0.5150, 1.0449, 1.6825, 2.1940");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9445, 14.9130, 14.8470, 14.6857, 14.2623, 13.6542, 13.1709");
+          values ("14.9256, 14.8936, 14.8256, 14.6574, 14.2299, 13.6280, 13.1503");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0517, 0.0661, 0.0974, 0.1649, 0.3062, 0.5192, 0.7282");
+          values ("0.0627, 0.0781, 0.1106, 0.1795, 0.3220, 0.5352, 0.7442");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1536, 15.1701, 15.2083, 15.2948, 15.4817, 15.7650, 16.0418");
+          values ("15.1670, 15.1856, 15.2264, 15.3159, 15.5051, 15.7892, 16.0659");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1093, 0.1328, 0.2062, 0.4695, 1.0115, 1.6592, 2.1758");
+          values ("0.1238, 0.1509, 0.2391, 0.5097, 1.0440, 1.6836, 2.1956");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9529, 14.9216, 14.8559, 14.6921, 14.2552, 13.6370, 13.1504");
+          values ("14.9327, 14.9010, 14.8329, 14.6608, 14.2203, 13.6096, 13.1293");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0481, 0.0619, 0.0920, 0.1576, 0.2967, 0.5079, 0.7161");
+          values ("0.0591, 0.0739, 0.1056, 0.1729, 0.3136, 0.5256, 0.7340");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1479, 15.1634, 15.1994, 15.2823, 15.4647, 15.7447, 16.0198");
+          values ("15.1609, 15.1785, 15.2176, 15.3042, 15.4899, 15.7715, 16.0470");
         }
       }
     }

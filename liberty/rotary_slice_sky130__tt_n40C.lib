@@ -21,7 +21,7 @@ library (rotary_slice_sky130__tt_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 12.7558;
+  default_max_capacitance : 11.9618;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -43,71 +43,71 @@ library (rotary_slice_sky130__tt_n40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.1944;
+      capacitance : 1.2882;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.6154");
+          values ("-12.5777");
         }
         fall_constraint (scalar) {
-          values ("-18.4376");
+          values ("-18.4369");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9579");
+          values ("38.0772");
         }
         fall_constraint (scalar) {
-          values ("1.9625");
+          values ("1.5079");
         }
       }
     }
     pin (A_N) {
       direction : input;
-      capacitance : 1.2409;
+      capacitance : 1.3099;
       timing () {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5954");
+          values ("-12.5777");
         }
         fall_constraint (scalar) {
-          values ("-18.4309");
+          values ("-18.4312");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.8170");
+          values ("37.9394");
         }
         fall_constraint (scalar) {
-          values ("2.1594");
+          values ("1.9258");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 17.3742;
+      capacitance : 14.8695;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 12.7558;
+      max_capacitance : 11.9618;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4742, 2.6100, 2.8419, 3.2157, 3.7752, 4.3934, 4.8795");
+          values ("2.5383, 2.6658, 2.8887, 3.2519, 3.8010, 4.4123, 4.8948");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.1280, 11.9370, 11.7115, 11.4397, 11.1357, 10.9273, 10.8661");
+          values ("11.9945, 11.8617, 11.6723, 11.4203, 11.1281, 10.9269, 10.8698");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0742, 0.1074, 0.1944, 0.4438, 1.2197, 3.0604, 5.1203");
+          values ("0.1028, 0.1438, 0.2473, 0.5309, 1.3963, 3.3375, 5.4161");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1968, 15.2496, 15.3965, 15.8412, 17.2856, 20.8073, 24.7693");
+          values ("15.2444, 15.3128, 15.4928, 16.0060, 17.6294, 21.3524, 25.3518");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 13.4620;
+      max_capacitance : 12.5443;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.4518, 2.6040, 2.8363, 3.2110, 3.7723, 4.3917, 4.8784");
+          values ("2.5403, 2.6674, 2.8896, 3.2528, 3.8024, 4.4139, 4.8964");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.8162, 11.6406, 11.4252, 11.1755, 10.9107, 10.7358, 10.6922");
+          values ("11.6873, 11.5631, 11.3879, 11.1639, 10.9129, 10.7445, 10.7043");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0680, 0.0982, 0.1772, 0.4043, 1.1093, 2.8220, 4.8116");
+          values ("0.0953, 0.1330, 0.2285, 0.4907, 1.2881, 3.1254, 5.1466");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1862, 15.2333, 15.3644, 15.7650, 17.0678, 20.3338, 24.1551");
+          values ("15.2307, 15.2928, 15.4567, 15.9276, 17.4153, 20.9304, 24.8151");
         }
       }
     }
