@@ -272,3 +272,45 @@ fn the_lef_allows_no_mirrored_cell_or_row() {
     let site = committed.replacen("    CLASS CORE ;\n    SIZE", "    CLASS CORE ;\n    SYMMETRY Y ;\n    SIZE", 1);
     assert_eq!(lef_symmetries(&site), vec![("rs_slice".to_string(), "Y ;".to_string())]);
 }
+
+/// Every drawn logic cell carries the VGND mesh of cells::shield, on li1 and
+/// met1 (with mcons between where they fit), and it passes its own check on the cell as
+/// drawn; a copy with one mesh shape moved 5 nm towards another net fails it.
+#[test]
+fn every_logic_cell_has_a_checked_vgnd_mesh() {
+    let dir = paths::run_dir("test-views", "mesh").unwrap();
+    for spec in cells::library_cells().unwrap() {
+        let run = dir.join(&spec.name);
+        std::fs::create_dir_all(&run).unwrap();
+        let b = cells::build(&spec, tp::PITCH_TRACKS, Backend::Z3, &run).unwrap();
+        let m = &b.shields;
+        for l in [Layer::Li1, Layer::Met1] {
+            assert!(m.count(l) > 0, "{}: no mesh on {}", spec.name, l.name());
+        }
+        for (l, r) in &m.shapes {
+            assert!(b.drawn.cell.shapes.iter().any(|s| s.layer == *l && s.rect == *r && s.net.as_deref() == Some("VGND")), "{}: {r:?}", spec.name);
+        }
+        cells::shield::check(&b.drawn.cell, m).unwrap();
+        // the mesh li1 shape nearest to another net's li1, moved towards it
+        let others: Vec<Rect> = b.drawn.cell.shapes_on(Layer::Li1).filter(|s| s.net.as_deref() != Some("VGND")).map(|s| s.rect).collect();
+        let (r, o) = m
+            .shapes
+            .iter()
+            .filter(|(l, _)| *l == Layer::Li1)
+            .flat_map(|(_, r)| others.iter().map(move |o| (*r, *o)))
+            .min_by_key(|(r, o)| r.gap(o))
+            .unwrap();
+        let (dx, dy) = if o.x0 >= r.x1 { (5, 0) } else if r.x0 >= o.x1 { (-5, 0) } else if o.y0 >= r.y1 { (0, 5) } else { (0, -5) };
+        let mut c = b.drawn.cell.clone();
+        let mut mm = m.clone();
+        let to = r.translate(dx, dy);
+        for s in c.shapes.iter_mut().filter(|s| s.layer == Layer::Li1 && s.rect == r) {
+            s.rect = to;
+        }
+        for s in mm.shapes.iter_mut().filter(|s| s.0 == Layer::Li1 && s.1 == r) {
+            s.1 = to;
+        }
+        let e = cells::shield::check(&c, &mm).unwrap_err().to_string();
+        assert!(e.contains("li.3"), "{}: {e}", spec.name);
+    }
+}

@@ -94,6 +94,8 @@ pub struct Built {
     pub problem: Problem,
     pub solution: crate::place::Solution,
     pub routed: check::Routed,
+    /// The VGND mesh added after routing (cells::shield).
+    pub shields: shield::Shields,
 }
 
 /// Poses the placement of `spec` at `pitch`, solves it in `run_dir`, checks
@@ -164,8 +166,10 @@ pub fn build_subckt_near(
         check::check(&problem, &solution).map_err(|e| anyhow::anyhow!("{}: the solver's answer fails our own check: {e:#}", spec.name))?;
     let pins: Vec<(String, PinUse)> = spec.pins.clone();
     let mut drawn = ecrl::draw(sub, &problem, &solution, &routed, &pins)?;
-    shield::add(&mut drawn.cell, &problem);
-    Ok(Built { drawn, problem, solution, routed })
+    // The ground mesh, checked on its own before the cell is taken.
+    let shields = shield::add(&mut drawn.cell, problem.template.band_hi());
+    shield::check(&drawn.cell, &shields).map_err(|e| anyhow::anyhow!("{}: the VGND mesh fails our own check: {e:#}", spec.name))?;
+    Ok(Built { drawn, problem, solution, routed, shields })
 }
 
 /// A pitch whose template leaves the data band no room: unsat before any

@@ -28,7 +28,7 @@
 
 use super::template as tp;
 use crate::geom::{Cell, Nm, Rect};
-use crate::place::Problem;
+use anyhow::{bail, Result};
 use crate::tech::{rule, Layer};
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 
@@ -211,12 +211,12 @@ impl Raster {
     }
 }
 
-/// Adds the ground mesh to `c`, the drawn (routed) cell of `p`.
-pub fn add(c: &mut Cell, p: &Problem) -> Shields {
+/// Adds the ground mesh to `c`, a drawn (routed) cell whose data band ends
+/// on track `bhi`.
+pub fn add(c: &mut Cell, bhi: i64) -> Shields {
     let bound = c.boundary();
     let w_cell = bound.width();
     let cols = ((w_cell - 2 * tp::X0) / tp::TRACK).max(0);
-    let bhi = p.template.band_hi();
     let first = FIRST_TRACK;
     let other = |l: Layer| -> Vec<Rect> { c.shapes_on(l).filter(|s| s.net.as_deref() != Some(NET)).map(|s| s.rect).collect() };
     let own = |l: Layer| -> Vec<Rect> { c.shapes_on(l).filter(|s| s.net.as_deref() == Some(NET)).map(|s| s.rect).collect() };
@@ -427,6 +427,156 @@ pub fn add(c: &mut Cell, p: &Problem) -> Shields {
     out
 }
 
+
+/// Checks the mesh `mesh` of the drawn cell `c` (which holds it) on its own,
+/// from the shapes alone, without trusting how it was grown: each mesh shape
+/// keeps its rule to every other net's shape (li.3, m1.2, ct.2) and met1 the
+/// edge keep-out; the VGND shapes of each layer, merged, leave no gap
+/// narrower than the rule along a row or a column and no corner nearer than
+/// it; every mesh shape is connected to the cell's own VGND (through li1,
+/// met1 and the mcons between them); every piece of a layer that touches no
+/// own VGND shape meets li.6 or m1.6. The error names the rule and the shape.
+pub fn check(c: &Cell, mesh: &Shields) -> Result<()> {
+    let w_cell = c.boundary().width();
+    let set: BTreeSet<(Layer, Rect)> = mesh.shapes.iter().copied().collect();
+    let is_mesh = |l: Layer, r: &Rect| set.contains(&(l, *r));
+    for (l, r) in &mesh.shapes {
+        let (rule_name, s) = match l {
+            Layer::Li1 => ("li.3", space(*l)),
+            Layer::Met1 => ("m1.2", space(*l)),
+            Layer::Mcon => ("ct.2", rule("ct.2")),
+            _ => bail!("{}: a mesh shape on {} ({r:?}); the mesh is li1, mcon and met1", c.name, l.name()),
+        };
+        for o in c.shapes_on(*l) {
+            let other_net = o.net.as_deref() != Some(NET);
+            if (other_net || *l == Layer::Mcon) && o.rect != *r && o.rect.gap(r) < s {
+                bail!("{}: {rule_name}: mesh {} {r:?} is {} nm from {} {:?} (needs {s})", c.name, l.name(), o.rect.gap(r), o.net.as_deref().unwrap_or("?"), o.rect);
+            }
+        }
+        if *l == Layer::Met1 && (r.x0 < MET1_EDGE_KEEP || r.x1 > w_cell - MET1_EDGE_KEEP) {
+            bail!("{}: mesh met1 {r:?} within {MET1_EDGE_KEEP} nm of the left or right edge (the structures' via landings)", c.name);
+        }
+    }
+    // Merged spacing of the VGND shapes of each layer.
+    for l in [Layer::Li1, Layer::Met1] {
+        let vg: Vec<Rect> = c.shapes_on(l).filter(|o| o.net.as_deref() == Some(NET)).map(|o| o.rect).collect();
+        let name = if l == Layer::Li1 { "li.3" } else { "m1.2" };
+        let s = space(l);
+        let mut r = Raster::new(c.boundary().grow(1000));
+        for v in &vg {
+            r.paint(v);
+        }
+        let lim = (s / PX) as usize;
+        let gap_at = |along_x: bool| -> Option<(usize, usize)> {
+            let (n, m) = if along_x { (r.h, r.w) } else { (r.w, r.h) };
+            for i in 0..n {
+                let mut last: Option<usize> = None;
+                for j in 0..m {
+                    let on = if along_x { r.get(j, i) } else { r.get(i, j) };
+                    if on {
+                        if let Some(k) = last {
+                            if j > k + 1 && j - k - 1 < lim {
+                                return Some(if along_x { (k + 1, i) } else { (i, k + 1) });
+                            }
+                        }
+                        last = Some(j);
+                    }
+                }
+            }
+            None
+        };
+        for along_x in [true, false] {
+            if let Some((x, y)) = gap_at(along_x) {
+                bail!(
+                    "{}: {name}: VGND {} shapes leave a gap narrower than {s} nm at ({}, {}) nm",
+                    c.name,
+                    l.name(),
+                    r.x0 + x as Nm * PX,
+                    r.y0 + y as Nm * PX
+                );
+            }
+        }
+        for (k, a) in vg.iter().enumerate() {
+            for b in &vg[k + 1..] {
+                let gx = (b.x0 - a.x1).max(a.x0 - b.x1);
+                let gy = (b.y0 - a.y1).max(a.y0 - b.y1);
+                if gx >= 0 && gy >= 0 && gx * gx + gy * gy < s * s && (is_mesh(l, a) || is_mesh(l, b)) {
+                    bail!("{}: {name}: VGND {} corners {a:?} and {b:?} nearer than {s} nm", c.name, l.name());
+                }
+            }
+        }
+    }
+    // Connectivity and area.
+    let vg: Vec<(Layer, Rect, bool)> = c
+        .shapes
+        .iter()
+        .filter(|o| o.net.as_deref() == Some(NET) && matches!(o.layer, Layer::Li1 | Layer::Met1 | Layer::Mcon))
+        .map(|o| (o.layer, o.rect, is_mesh(o.layer, &o.rect)))
+        .collect();
+    let mut parent: Vec<usize> = (0..vg.len()).collect();
+    fn find(p: &mut Vec<usize>, x: usize) -> usize {
+        if p[x] != x {
+            let r = find(p, p[x]);
+            p[x] = r;
+        }
+        p[x]
+    }
+    let joined = |a: &(Layer, Rect, bool), b: &(Layer, Rect, bool)| -> bool {
+        match (a.0, b.0) {
+            (x, y) if x == y && x != Layer::Mcon => touch(&a.1, &b.1),
+            (Layer::Mcon, Layer::Li1 | Layer::Met1) => b.1.contains(&a.1),
+            (Layer::Li1 | Layer::Met1, Layer::Mcon) => a.1.contains(&b.1),
+            _ => false,
+        }
+    };
+    for a in 0..vg.len() {
+        for b in a + 1..vg.len() {
+            if joined(&vg[a], &vg[b]) {
+                let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                parent[ra] = rb;
+            }
+        }
+    }
+    for a in 0..vg.len() {
+        if !vg[a].2 {
+            continue;
+        }
+        let ra = find(&mut parent, a);
+        if !(0..vg.len()).any(|b| !vg[b].2 && find(&mut parent, b) == ra) {
+            bail!("{}: mesh {} {:?} is not connected to the cell's own VGND", c.name, vg[a].0.name(), vg[a].1);
+        }
+    }
+    for l in [Layer::Li1, Layer::Met1] {
+        let idx: Vec<usize> = (0..vg.len()).filter(|&a| vg[a].0 == l).collect();
+        let mut piece: Vec<usize> = (0..idx.len()).collect();
+        for a in 0..idx.len() {
+            for b in a + 1..idx.len() {
+                if touch(&vg[idx[a]].1, &vg[idx[b]].1) {
+                    let (ra, rb) = (find(&mut piece, a), find(&mut piece, b));
+                    piece[ra] = rb;
+                }
+            }
+        }
+        let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for a in 0..idx.len() {
+            let r = find(&mut piece, a);
+            groups.entry(r).or_default().push(idx[a]);
+        }
+        for g in groups.values() {
+            if g.iter().any(|&a| !vg[a].2) {
+                continue;
+            }
+            let rs: Vec<Rect> = g.iter().map(|&a| vg[a].1).collect();
+            let area = union_area(&rs);
+            if area < min_area(l) {
+                let name = if l == Layer::Li1 { "li.6" } else { "m1.6" };
+                bail!("{}: {name}: a mesh {} piece of {area} nm2 at {:?} (needs {})", c.name, l.name(), rs[0], min_area(l));
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Area of the union of rectangles.
 fn union_area(rs: &[Rect]) -> i64 {
     let mut xs: Vec<Nm> = rs.iter().flat_map(|r| [r.x0, r.x1]).collect();
@@ -460,6 +610,211 @@ fn union_area(rs: &[Rect]) -> i64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// A cell of two slots with the pull-down strip's VGND contact in
+    /// column 2, the rail, another net's li1 strap in column 0 and its met1
+    /// on track 6 (the shapes the router draws, in the template's places).
+    fn cell() -> Cell {
+        let mut c = Cell::new("t");
+        c.boundary = Some(Rect::new(0, 0, tp::cell_width(2), tp::height(22)));
+        c.add(Layer::Met1, Rect::new(0, 30, tp::cell_width(2), 310), Some(NET));
+        c.add(Layer::Li1, Rect::new(1105, 30, 1275, 675), Some(NET));
+        c.add(Layer::Li1, Rect::new(425, 345, 595, 5000), Some("A"));
+        c.add(Layer::Met1, Rect::new(365, tp::track_y(6) - 70, 2015, tp::track_y(6) + 70), Some("A"));
+        c
+    }
+
+    fn grown() -> (Cell, Shields) {
+        let mut c = cell();
+        let m = add(&mut c, 14);
+        (c, m)
+    }
+
+    #[test]
+    fn the_grown_mesh_passes_its_check_and_reaches_the_band() {
+        let (c, m) = grown();
+        check(&c, &m).unwrap();
+        assert!(m.count(Layer::Li1) > 10 && m.count(Layer::Met1) > 10 && m.count(Layer::Mcon) > 0, "{m:?}");
+        let top = m.shapes.iter().map(|(_, r)| r.y1).max().unwrap();
+        assert!(top >= tp::track_y(14), "the mesh reaches the top of the band ({top})");
+    }
+
+    #[test]
+    fn the_mesh_keeps_its_rule_to_another_net_from_both_sides() {
+        // an obstacle of another net at whole-grid offsets and between them
+        for dx in [0, 5, 85, 170, 255] {
+            let mut c = cell();
+            c.add(Layer::Li1, Rect::new(1445 + dx, 2000, 1615 + dx, 2330), Some("B"));
+            c.add(Layer::Met1, Rect::new(700 - dx, 4000, 990 - dx, 4230), Some("B"));
+            let m = add(&mut c, 14);
+            check(&c, &m).unwrap_or_else(|e| panic!("offset {dx}: {e:#}"));
+        }
+    }
+
+    /// The li1 mesh shape nearest to net A's strap, at exactly li.3.
+    fn nearest_to_a(c: &Cell, m: &Shields) -> Rect {
+        let a = Rect::new(425, 345, 595, 5000);
+        let r = m.shapes.iter().filter(|(l, _)| *l == Layer::Li1).map(|(_, r)| *r).min_by_key(|r| r.gap(&a)).unwrap();
+        assert_eq!(r.gap(&a), rule("li.3"), "{} has a mesh shape at exactly the rule", c.name);
+        r
+    }
+
+    fn moved(c: &Cell, m: &Shields, from: Rect, to: Rect) -> (Cell, Shields) {
+        let mut c = c.clone();
+        let mut m = m.clone();
+        for s in c.shapes.iter_mut().filter(|s| s.layer == Layer::Li1 && s.rect == from) {
+            s.rect = to;
+        }
+        for s in m.shapes.iter_mut().filter(|s| s.0 == Layer::Li1 && s.1 == from) {
+            s.1 = to;
+        }
+        (c, m)
+    }
+
+    #[test]
+    fn check_passes_a_shape_at_the_rule_and_fails_one_5nm_nearer() {
+        let (c, m) = grown();
+        let r = nearest_to_a(&c, &m);
+        check(&c, &m).unwrap();
+        let (c2, m2) = moved(&c, &m, r, r.translate(-5, 0));
+        let e = check(&c2, &m2).unwrap_err().to_string();
+        assert!(e.contains("li.3") && e.contains("165 nm"), "{e}");
+    }
+
+    #[test]
+    fn check_fails_met1_inside_the_edge_keep_out() {
+        let (c, m) = grown();
+        let r = m.shapes.iter().filter(|(l, _)| *l == Layer::Met1).map(|(_, r)| *r).min_by_key(|r| r.x0).unwrap();
+        assert_eq!(r.x0, MET1_EDGE_KEEP + 75, "the leftmost met1 tile of column 0");
+        // just inside: the keep-out's edge itself; just past: 5 nm over it
+        for (x0, ok) in [(MET1_EDGE_KEEP, true), (MET1_EDGE_KEEP - 5, false)] {
+            let mut c2 = c.clone();
+            let mut m2 = m.clone();
+            let to = Rect::new(x0, r.y0, r.x1, r.y1);
+            for s in c2.shapes.iter_mut().filter(|s| s.layer == Layer::Met1 && s.rect == r) {
+                s.rect = to;
+            }
+            for s in m2.shapes.iter_mut().filter(|s| s.0 == Layer::Met1 && s.1 == r) {
+                s.1 = to;
+            }
+            let got = check(&c2, &m2);
+            assert_eq!(got.is_ok(), ok, "x0 {x0}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("edge"));
+            }
+        }
+    }
+
+    #[test]
+    fn check_fails_a_mesh_piece_cut_off_from_vgnd() {
+        let (c, m) = grown();
+        // the seed: the li1 strip that starts on the VGND contact's top
+        let seed = m.shapes.iter().find(|(l, r)| *l == Layer::Li1 && r.y0 == 675).map(|x| x.1).unwrap();
+        let mut c2 = c.clone();
+        c2.shapes.retain(|s| !(s.layer == Layer::Li1 && s.rect == seed));
+        let m2 = Shields { shapes: m.shapes.iter().copied().filter(|x| !(x.0 == Layer::Li1 && x.1 == seed)).collect() };
+        // the met1 seeds on the rail still hold the met1 and, through the
+        // mcons, the li1 they reach; a li1 piece with no mcon is cut off
+        match check(&c2, &m2) {
+            Err(e) => assert!(e.to_string().contains("not connected") || e.to_string().contains("li.3"), "{e}"),
+            Ok(()) => {
+                // every li1 piece had an mcon: cut the mcons too
+                let mut c3 = c2.clone();
+                c3.shapes.retain(|s| !(s.layer == Layer::Mcon && s.net.as_deref() == Some(NET) && s.rect.y0 > 400));
+                let m3 = Shields { shapes: m2.shapes.iter().copied().filter(|x| x.0 != Layer::Mcon).collect() };
+                let e = check(&c3, &m3).unwrap_err().to_string();
+                assert!(e.contains("not connected"), "{e}");
+            }
+        }
+    }
+
+    /// A cell with the VGND rail alone, and a mesh drawn by hand: `shapes`
+    /// added to the cell and listed as the mesh.
+    fn by_hand(shapes: &[(Layer, Rect)]) -> (Cell, Shields) {
+        let mut c = Cell::new("h");
+        c.boundary = Some(Rect::new(0, 0, tp::cell_width(4), tp::height(22)));
+        c.add(Layer::Met1, Rect::new(0, 30, tp::cell_width(4), 310), Some(NET));
+        for (l, r) in shapes {
+            c.add(*l, *r, Some(NET));
+        }
+        (c, Shields { shapes: shapes.to_vec() })
+    }
+
+    #[test]
+    fn check_fails_a_notch_and_a_near_corner_and_passes_the_rule() {
+        let a = (Layer::Met1, Rect::new(440, 310, 580, 1000));
+        for (g, ok) in [(rule("m1.2"), true), (rule("m1.2") - 5, false)] {
+            // two strips up from the rail, g apart on the same rows
+            let (c, m) = by_hand(&[a, (Layer::Met1, Rect::new(580 + g, 310, 720 + g, 1000))]);
+            let got = check(&c, &m);
+            assert_eq!(got.is_ok(), ok, "{g}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("m1.2"));
+            }
+        }
+        // a corner 99 nm across and dy up from a's: 99 x 98 nm is nearer
+        // than 140 and fails, 99 x 100 passes (140.7 nm)
+        for (dy, ok) in [(100, true), (98, false)] {
+            let b = Rect::new(580 + 99, 1000 + dy, 1240, 1000 + dy + 200);
+            // b hangs on a strip of its own from the rail, clear of a's rows
+            let (c, m) = by_hand(&[a, (Layer::Met1, b), (Layer::Met1, Rect::new(1100, 310, 1240, b.y0))]);
+            let got = check(&c, &m);
+            assert_eq!(got.is_ok(), ok, "{dy}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("corners"));
+            }
+        }
+    }
+
+    #[test]
+    fn check_keeps_ct2_and_m1_2_to_another_net_from_the_rule() {
+        let strip = (Layer::Met1, Rect::new(440, 310, 580, 2000));
+        let pad = (Layer::Met1, Rect::new(365, 1385, 655, 1615));
+        let mc = (Layer::Mcon, Rect::new(425, 1415, 595, 1585));
+        for (gap, ok) in [(rule("ct.2"), true), (rule("ct.2") - 5, false)] {
+            let (mut c, m) = by_hand(&[strip, pad, mc]);
+            c.add(Layer::Mcon, Rect::new(425, 1585 + gap, 595, 1755 + gap), Some("B"));
+            let got = check(&c, &m);
+            assert_eq!(got.is_ok(), ok, "mcon {gap}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("ct.2"));
+            }
+        }
+        for (gap, ok) in [(rule("m1.2"), true), (rule("m1.2") - 5, false)] {
+            let (mut c, m) = by_hand(&[strip, pad, mc]);
+            c.add(Layer::Met1, Rect::new(655 + gap, 1000, 900 + gap, 1800), Some("B"));
+            let got = check(&c, &m);
+            assert_eq!(got.is_ok(), ok, "met1 {gap}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("m1.2"));
+            }
+        }
+    }
+
+    #[test]
+    fn check_fails_a_piece_under_its_area_rule_and_passes_one_at_it() {
+        let strip = (Layer::Met1, Rect::new(440, 310, 580, 1000));
+        let mc = (Layer::Mcon, Rect::centered(510, 900, 170, 170));
+        let pad = (Layer::Met1, Rect::new(365, 785, 655, 1015));
+        // li1 170 x 330 = 56100 nm2, li.6 itself; 170 x 325 is under it
+        for (h, ok) in [(330, true), (325, false)] {
+            let li = (Layer::Li1, Rect::new(425, 815, 595, 815 + h));
+            let (c, m) = by_hand(&[strip, pad, mc, li]);
+            let got = check(&c, &m);
+            assert_eq!(got.is_ok(), ok, "{h}: {got:?}");
+            if !ok {
+                assert!(got.unwrap_err().to_string().contains("li.6"));
+            }
+        }
+        // met1: a piece through an mcon alone, under m1.6, fails
+        let (c, m) = by_hand(&[strip]);
+        check(&c, &m).unwrap();
+        let lone = (Layer::Met1, Rect::new(1200, 2000, 1340, 2500));
+        let (c, m) = by_hand(&[lone]);
+        let e = check(&c, &m).unwrap_err().to_string();
+        assert!(e.contains("not connected"), "{e}");
+    }
+
     #[test]
     fn union_area_counts_overlap_once() {
         let a = Rect::new(0, 0, 100, 100);
@@ -467,6 +822,7 @@ mod tests {
         assert_eq!(union_area(&[a]), 10_000);
         assert_eq!(union_area(&[a, Rect::new(200, 0, 300, 100)]), 20_000);
     }
+
     #[test]
     fn touching_needs_a_shared_edge() {
         let a = Rect::new(0, 0, 100, 100);
@@ -475,17 +831,15 @@ mod tests {
         assert!(!touch(&a, &Rect::new(100, 100, 200, 200)), "corner only");
         assert!(!touch(&a, &Rect::new(101, 0, 200, 100)));
     }
+
     #[test]
     fn raster_finds_a_notch_and_passes_a_join() {
         let mut r = Raster::new(Rect::new(0, 0, 2000, 2000));
         r.paint(&Rect::new(100, 100, 270, 270));
-        // 150 nm to the right on the same rows: narrower than li.3
-        assert!(r.spoils(&[Rect::new(420, 100, 590, 270)], 170));
-        // 170 nm: fine
-        assert!(!r.spoils(&[Rect::new(440, 100, 610, 270)], 170));
-        // a corner 100 x 100 nm away: too near
-        assert!(r.spoils(&[Rect::new(370, 370, 540, 540)], 170));
-        // touching: one piece
-        assert!(!r.spoils(&[Rect::new(270, 100, 440, 270)], 170));
+        assert!(r.spoils(&[Rect::new(420, 100, 590, 270)], 170), "150 nm on the same rows");
+        assert!(!r.spoils(&[Rect::new(440, 100, 610, 270)], 170), "170 nm");
+        assert!(r.spoils(&[Rect::new(370, 370, 540, 540)], 170), "a corner 100 x 100 nm away");
+        assert!(!r.spoils(&[Rect::new(270, 100, 440, 270)], 170), "touching");
+        assert!(r.spoils(&[Rect::new(270, 270, 440, 440)], 170), "a corner alone");
     }
 }
