@@ -34,20 +34,23 @@ Every drawn logic cell's energy per cycle under the comparison load (FO4), on
 the sine power-clock at every CI point, beside the kit cell of the same
 function extracted the same way and run at 1.8 V DC, and against the
 power-clock's ramp time, is in its report and in docs/energy.md (table and
-plot, `make energy-docs`). At tt 27 C (reports of commit 28b4efb, `make report`):
+plot, `make energy-docs`). At tt 27 C (`make report`; reports of the buffer,
+AND2, OR2 and XOR2 committed in c68bec6, the adder's in b2f4996):
 
-| cell | ours (fJ) | kit cell (fJ) | kit / ours | energy falls as the ramp slows |
-|------|----------:|--------------:|-----------:|------|
-| `rs_ecrl_buf_1` | 12.38 | 11.77 | 0.95 | no: rises from 3 ns on |
-| `rs_ecrl_and2_1` | 8.99 | 8.05 | 0.90 | no: rises from 9.2 to 18.4 ns |
-| `rs_ecrl_or2_1` | 8.60 | 7.98 | 0.93 | no: rises from 9.2 to 18.4 ns |
-| `rs_ecrl_xor2_1` | 11.47 | 21.92 | 1.91 | yes |
-| `rs_ecrl_fa_1` | 55.47 | 67.12 | 1.21 | yes |
+| cell | area (um2) | ours (fJ) | kit cell (fJ), area (um2) | kit / ours | energy falls as the ramp slows |
+|------|-----------:|----------:|--------------:|-----------:|------|
+| `rs_ecrl_buf_1` | 17.80 | 9.26 | 11.77, 3.75 | 1.27 | yes |
+| `rs_ecrl_and2_1` | 27.98 | 5.96 | 8.05, 6.26 | 1.35 | yes |
+| `rs_ecrl_or2_1` | 27.98 | 5.94 | 7.98, 6.26 | 1.34 | yes |
+| `rs_ecrl_xor2_1` | 43.23 | 9.10 | 21.92, 8.76 | 2.41 | yes |
+| `rs_ecrl_fa_1` | 139.88 | 47.49 | 67.12, 20.02 | 1.41 | yes |
 
-The buffer, AND2 and OR2 take more energy than the static kit cell (the gate,
-kit / ours >= 1.0, is missed) and the adder is under the 1.5 target: each is a
-row of UNMET.md with its figure. `tests/sim_energy.rs` measures every one of
-these figures again with the independent bench and judges the gates.
+Every cell saves energy against the kit cell (the gate, kit / ours >= 1.0);
+the buffer, AND2, OR2 and the adder are still under the 1.5 target, each a row of UNMET.md with
+its figure. The VGND mesh of each cell (docs/slice.md, "The VGND mesh") is
+what cut it from 0.95, 0.90, 0.93, 1.91 and 1.21 (docs/energy.md, "Where the
+energy goes"). `tests/sim_energy.rs` measures every one of these figures again
+with the independent bench and judges the gates.
 
 Each cell is described once: its `[[cell]]` entry in the spec (name, style,
 kind, ports, inputs and outputs with their functions) and its hand schematic,

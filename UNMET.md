@@ -20,7 +20,7 @@ that a test looks up (src/unmet.rs).
 | id | figure | limit | measured | why |
 |----|--------|-------|----------|-----|
 | `library-cells-built` | cells of spec [[cell]] that the library builds with every view of their kind (logic: layout, Liberty, Verilog, chain bench; the tap: layout, LEF, Liberty entry, Verilog) | all 22 listed cells | `built=2` of 22 (rs_tap_1, rs_ecrl_buf_1) | one row per cell below (`cell/<name>`); AND2, OR2, XOR2 and the merged full adder are drawn (layout, LEF, DRC, LVS, arrays) and simulated on their extraction (chain bench) but not yet characterized (Liberty, Verilog: later issues); the _lvt option, the peak detector, the PAL cells and shaper and the CEPAL cells are not drawn yet |
-| `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.5392 fF at ss -40 C, C(A_N) = 1.3848 fF) | `ss_n40C/X=5.9531` `ss_n40C/X_N=6.5388` fF; every other point meets it (tt -40 C 12.7 fF, ss 27 C 18.1 fF, 20 fF elsewhere) | the recovered output's fall_transition reaches 20 ns at 5.95 fF at ss -40 C. At the 22-track pitch (7.48 um, was 24 and 8.16 um) the buffer keeps its width (2.38 um) and its wiring capacitance falls with the shorter cell: X to ground 0.556 -> 0.509 fF, X-X_N coupling 0.297 -> 0.284 fF, energy 6.97 -> 6.83 fJ at tt 27 C; X's fall at 20 fF at ss -40 C went from 54.0 to 54.5 ns, so X's max_capacitance fell from 5.9591 to 5.9531 fF and X_N's from 6.5412 to 6.5388 fF, while the floor rose from 6.5380 to 6.5392 fF (C(A_N) 1.3845 -> 1.3848 fF): X_N misses again, by 0.0004 fF. This is the direction seen when the buffer was re-placed in issue 6 (coupling 0.40 -> 0.30 fF, X's max_capacitance 6.28 -> 5.96 fF): the X-X_N coupling helps the recovering fall, likely by pulling the other rail, the pFET's gate, below ground. The cause underneath: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates |
+| `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.8756 fF at ss -40 C, C(A_N) = 1.4689 fF) | `ss_n40C/X=5.1174` `ss_n40C/X_N=5.5747` fF; every other point meets it (tt -40 C 11.96 fF, ss 27 C 17.2 fF, 20 fF elsewhere, against floors of 6.24 to 6.87 fF) | the recovered output's fall_transition reaches 20 ns at 5.12 fF at ss -40 C. The VGND mesh (src/cells/shield.rs) made this miss larger, as a trade for energy: it was 5.9531 (X) and 6.5388 fF (X_N) against a floor of 6.5392 fF. The coupling that drags a floating rail below ground, which the mesh cuts to save energy, also drives the pull-up that returns the other rail's charge (X_N is the gate of X's pull-up), and the mesh adds capacitance to ground on the inputs, which raises the floor (C(A_N) 1.3848 -> 1.4689 fF). Underneath: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates (a wider pull-up costs energy: 0.55 um pull-ups raised the buffer's FO4 energy at tt 27 C by 14 %, docs/energy.md) |
 | `cell/rs_ecrl_and2_1` | rs_ecrl_and2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of 2-input cells (issue 17) |
 | `cell/rs_ecrl_or2_1` | rs_ecrl_or2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of 2-input cells (issue 17) |
 | `cell/rs_ecrl_xor2_1` | rs_ecrl_xor2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of XOR2 and the adder (issue 18) |
@@ -44,13 +44,10 @@ that a test looks up (src/unmet.rs).
 | `macro/rs_ecrl_add4` | the 4-bit ripple-carry adder tiled from the slices, with a LEF abstract, DRC and LVS clean merged, its extraction computing A + B + CI over every input vector | built | not built | build order 6 of the request; needs the adder and the buffer with every view |
 | `macro/rs_ecrl_alu8` | the 8-bit ALU slice (INV, OR, XOR, AND, add, subtract) | built | not built | the request's next release |
 | `fault/peakdet_diode_removed` | the peak detector's diode connection removed, caught by its DC and transient test | planted and caught | not planted: rs_peakdet_1 is not built | with the peak detector |
-| `energy-vs-ramp/rs_ecrl_buf_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `3-9.2ns=0.0313` `9.2-18.4ns=1.1391` fJ: 11.0383, 11.0695 and 12.2085 fJ at 3, 9.2 and 18.4 ns | the rise from 3 to 9.2 ns is 0.03 fJ in the report and 0.08 fJ in the independent bench, within the benches' step error (about 0.3 %) but a rise by the spec's rule; the one from 9.2 to 18.4 ns is 10 % and both benches agree. Why it rises is not analysed yet: a candidate is a loss that grows with the time the cell spends in its partly-on states on a slow ramp, which the smaller adiabatic loss no longer outweighs (XOR2 and the adder, with larger loads, fall at every step); issue 16 |
-| `energy-vs-ramp/rs_ecrl_and2_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `9.2-18.4ns=0.6634` fJ: 7.9516 and 8.6149 fJ at 9.2 and 18.4 ns | as the buffer: rises on the last step, 8 %; issue 16 |
-| `energy-vs-ramp/rs_ecrl_or2_1` | energy per cycle against power-clock ramp time (trapezoid, spec [energy].rise_time_sweep_ns), FO4, tt 27 C (docs/energy.md): the change at each step of the sweep | below 0 at every step (a fall of at least half the reports' last digit, -0.00005 fJ) | `9.2-18.4ns=0.6037` fJ: 7.8918 and 8.4955 fJ at 9.2 and 18.4 ns | as the buffer: rises on the last step, 8 %; issue 16 |
-| `energy-vs-kit/rs_ecrl_buf_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.9504` `target=0.9504` (kit / ours): ours 12.3808 fJ, the kit's buf_1 11.7669 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
-| `energy-vs-kit/rs_ecrl_and2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.8955` `target=0.8955` (kit / ours): ours 8.9906 fJ, the kit's and2_1 8.0519 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
-| `energy-vs-kit/rs_ecrl_or2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `gate=0.9278` `target=0.9278` (kit / ours): ours 8.5966 fJ, the kit's or2_1 7.9763 fJ | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
-| `energy-vs-kit/rs_ecrl_fa_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.2099` (kit / ours): ours 55.4713 fJ, the kit's fa_1 67.1196 fJ; the gate is met | issue 16 cuts the cells' energy (layout and sizing). Measured by the energy bench (`make report`, reports of 28b4efb) and again by the independent bench in tests/sim_energy.rs (within 1.4 %) |
-| `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: the characterizer stops at sf -40 C on the buffer, the first point it runs there: its X never crosses 50 % of the amplitude where the rising-edge arcs are measured (ngspice: `meas cr2`, `rt2` and `cf3` failed), so no Liberty figure can be defined (`rotary lib characterize --cell rs_ecrl_buf_1 --corner sf --temp -40`, at 94ec879); the other ff, sf and fs points were not run | the cell does not switch in time at slow nFETs and fast pFETs in the cold; the sizing against the floating low rail (issue 16) is the candidate |
+| `energy-vs-kit/rs_ecrl_buf_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.2709` (kit / ours): ours 9.2583 fJ, the kit's buf_1 11.7669 fJ; the gate is met (it was missed at 0.9504) | the VGND mesh (src/cells/shield.rs, docs/slice.md) cut the pair couplings that drag the floating low rail below ground; what is left is mostly the cross-coupled pair's own wiring, and the crowbar it causes in the cycles that flip the pair (docs/energy.md, "Where the energy goes"). Sizing (minimum is best within 1.5 %) and the placement objectives tried did not close the gap. Measured by the energy bench (`rotary sim report --cell <cell>` at 7519db9, reports committed in c68bec6) and again by the independent bench in tests/sim_energy.rs |
+| `energy-vs-kit/rs_ecrl_and2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.3507` (kit / ours): ours 5.9611 fJ, the kit's and2_1 8.0519 fJ; the gate is met (it was missed at 0.8955) | the VGND mesh (src/cells/shield.rs, docs/slice.md) cut the pair couplings that drag the floating low rail below ground; what is left is mostly the cross-coupled pair's own wiring, and the crowbar it causes in the cycles that flip the pair (docs/energy.md, "Where the energy goes"). Sizing (minimum is best within 1.5 %) and the placement objectives tried did not close the gap. Measured by the energy bench (`rotary sim report --cell <cell>` at 7519db9, reports committed in c68bec6) and again by the independent bench in tests/sim_energy.rs |
+| `energy-vs-kit/rs_ecrl_or2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.3428` (kit / ours): ours 5.9397 fJ, the kit's or2_1 7.9763 fJ; the gate is met (it was missed at 0.9278) | the VGND mesh (src/cells/shield.rs, docs/slice.md) cut the pair couplings that drag the floating low rail below ground; what is left is mostly the cross-coupled pair's own wiring, and the crowbar it causes in the cycles that flip the pair (docs/energy.md, "Where the energy goes"). Sizing (minimum is best within 1.5 %) and the placement objectives tried did not close the gap. Measured by the energy bench (`rotary sim report --cell <cell>` at 7519db9, reports committed in c68bec6) and again by the independent bench in tests/sim_energy.rs |
+| `energy-vs-kit/rs_ecrl_fa_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.4133` (kit / ours): ours 47.4884 fJ, the kit's fa_1 67.1196 fJ; the gate is met (it was 1.2099) | the VGND mesh (src/cells/shield.rs) cut the pair couplings (CO-CO_N 0.660 -> 0.270 fF, A-A_N 0.435 -> 0.184), but it also adds capacitance to ground on the adder's long inputs, which costs energy here (their capacitance to ground scaled by 0.7 in the extraction: 43.31 fJ); a lighter variant, VGND straps and one met1 run per track, gave 45.53 fJ and was worse for the four other cells (docs/energy.md). The one-strip template keeps the adder's inputs 18.7 um long; the pull-down trees in two strips were not tried. Measured by the energy bench (`rotary sim report --cell rs_ecrl_fa_1` on the layout of 7519db9, report committed in b2f4996) and again by the independent bench in tests/sim_energy.rs |
+| `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: the characterizer stops at sf -40 C on the buffer, the first point it runs there: its X never crosses 50 % of the amplitude where the rising-edge arcs are measured (ngspice: `meas cr2`, `rt2` and `cf3` failed), so no Liberty figure can be defined (`rotary lib characterize --cell rs_ecrl_buf_1 --corner sf --temp -40`, at 94ec879, and again on the meshed layout at c68bec6 with `--out` outside the repository: the same three measurements fail); the other ff, sf and fs points were not run | the cell does not switch in time at slow nFETs and fast pFETs in the cold. The sizing study on the meshed layout (docs/energy.md, "Sizing") measured energy at tt 27 C only; no size was changed, so it does not bear on this point |
 | `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | not measured: the characterizer takes one input pair only | issue 17 |
 | `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=91` `cpsat=182` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of cd29103 with build/cache removed before each, on 2 cores (taskset -c 6,7) of this machine, 2026-12-18, wall time by /usr/bin/time; issue 18 asks for the adder's placement within the limit |

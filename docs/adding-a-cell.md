@@ -51,7 +51,7 @@ designs it again and compares.
 
 ## 4. Build, sign off, simulate
 
-    make cells                     # the cell is drawn (the solver places it at the library pitch)
+    make cells                     # the cell is drawn (the solver places it at the library pitch; the VGND mesh fills its band)
     make signoff CELL=<cell>       # DRC in both tools, LVS, extraction, LEF, XOR
     make sim CELL=<cell>           # the chain on its extraction at the six CI points
     make report CELL=<cell>        # reports/<cell>.json and .md

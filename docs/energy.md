@@ -16,66 +16,214 @@ UNMET.md lists every cell that misses a gate or the target, with its figure.
 
 <!-- begin: made by `rotary sim energy-docs` from reports/<cell>.json; do not edit -->
 
-From reports/<cell>.json as committed at 28b4efb (`rotary sim report`), by `rotary sim energy-docs`.
+From reports/<cell>.json as committed at b2f4996 (`rotary sim report`), by `rotary sim energy-docs`.
 
 Energy per cycle in fJ, FO4 (the comparison load), our cells on the sine power-clock, the kit cells at 1.8 V DC:
 
 | cell | kit cell | corner | temp (C) | ours (fJ) | kit (fJ) | kit / ours |
 |------|----------|--------|---------:|----------:|---------:|-----------:|
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | -40 | 13.6408 | 11.5444 | 0.8463 |
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 27 | 12.3808 | 11.7669 | 0.9504 |
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 125 | 5.9636 | 12.1085 | 2.0304 |
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | -40 | 12.8911 | 11.9562 | 0.9275 |
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 27 | 11.8897 | 12.1718 | 1.0237 |
-| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 125 | 8.0463 | 12.4910 | 1.5524 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | -40 | 11.3169 | 7.9045 | 0.6985 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 27 | 8.9906 | 8.0519 | 0.8956 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 125 | 4.1920 | 8.2847 | 1.9763 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | -40 | 10.6064 | 8.2755 | 0.7802 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 27 | 9.8488 | 8.4100 | 0.8539 |
-| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 125 | 5.9381 | 8.6122 | 1.4503 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | -40 | 8.7932 | 7.8207 | 0.8894 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 27 | 8.5966 | 7.9763 | 0.9278 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 125 | 4.2820 | 8.2473 | 1.9260 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | -40 | 8.3055 | 8.0010 | 0.9633 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 27 | 7.9468 | 8.1376 | 1.0240 |
-| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 125 | 6.0784 | 8.3664 | 1.3764 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | -40 | 12.4862 | 21.2086 | 1.6986 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 27 | 11.4716 | 21.9228 | 1.9110 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 125 | 7.9799 | 23.0155 | 2.8842 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | -40 | 14.1966 | 21.7096 | 1.5292 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 27 | 12.5491 | 22.3897 | 1.7842 |
-| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 125 | 10.4590 | 23.4091 | 2.2382 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | -40 | 59.5768 | 65.8019 | 1.1045 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 27 | 55.4713 | 67.1196 | 1.2100 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 125 | 46.3588 | 69.2849 | 1.4945 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | -40 | 72.4134 | 69.6408 | 0.9617 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 27 | 65.2882 | 70.8775 | 1.0856 |
-| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 125 | 58.0656 | 72.8952 | 1.2554 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | -40 | 10.3590 | 11.5444 | 1.1144 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 27 | 9.2583 | 11.7669 | 1.2710 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | tt | 125 | 6.1577 | 12.1085 | 1.9664 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | -40 | 10.4727 | 11.9562 | 1.1417 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 27 | 9.1851 | 12.1718 | 1.3252 |
+| rs_ecrl_buf_1 | sky130_fd_sc_hd__buf_1 | ss | 125 | 7.3760 | 12.4910 | 1.6935 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | -40 | 6.4074 | 7.9045 | 1.2336 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 27 | 5.9611 | 8.0519 | 1.3507 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | tt | 125 | 4.2393 | 8.2847 | 1.9543 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | -40 | 7.1461 | 8.2755 | 1.1581 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 27 | 6.5299 | 8.4100 | 1.2879 |
+| rs_ecrl_and2_1 | sky130_fd_sc_hd__and2_1 | ss | 125 | 5.4294 | 8.6122 | 1.5862 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | -40 | 6.0842 | 7.8207 | 1.2854 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 27 | 5.9397 | 7.9763 | 1.3429 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | tt | 125 | 4.1396 | 8.2473 | 1.9923 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | -40 | 6.6254 | 8.0010 | 1.2076 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 27 | 6.1474 | 8.1376 | 1.3238 |
+| rs_ecrl_or2_1 | sky130_fd_sc_hd__or2_1 | ss | 125 | 5.2768 | 8.3664 | 1.5855 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | -40 | 9.9870 | 21.2086 | 2.1236 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 27 | 9.1001 | 21.9228 | 2.4091 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | tt | 125 | 7.1523 | 23.0155 | 3.2179 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | -40 | 12.3768 | 21.7096 | 1.7541 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 27 | 10.9864 | 22.3897 | 2.0379 |
+| rs_ecrl_xor2_1 | sky130_fd_sc_hd__xor2_1 | ss | 125 | 9.4661 | 23.4091 | 2.4729 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | -40 | 52.5113 | 65.8019 | 1.2531 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 27 | 47.4884 | 67.1196 | 1.4134 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | tt | 125 | 41.2880 | 69.2849 | 1.6781 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | -40 | 70.3394 | 69.6408 | 0.9901 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 27 | 63.5671 | 70.8775 | 1.1150 |
+| rs_ecrl_fa_1 | sky130_fd_sc_hd__fa_1 | ss | 125 | 55.9867 | 72.8952 | 1.3020 |
 
 At the comparison point (tt 27 C), against kit_energy_ratio_min 1 (the gate) and kit_energy_ratio_target 1.5, and the ramp's fall at every step:
 
 | cell | kit / ours | gate | target | energy falls at every ramp step |
 |------|-----------:|------|--------|------|
-| rs_ecrl_buf_1 | 0.9504 | missed | missed | no: rises 3-9.2ns (+0.0312 fJ), rises 9.2-18.4ns (+1.1390 fJ) |
-| rs_ecrl_and2_1 | 0.8956 | missed | missed | no: rises 9.2-18.4ns (+0.6633 fJ) |
-| rs_ecrl_or2_1 | 0.9278 | missed | missed | no: rises 9.2-18.4ns (+0.6037 fJ) |
-| rs_ecrl_xor2_1 | 1.9110 | met | met | yes |
-| rs_ecrl_fa_1 | 1.2100 | met | missed | yes |
+| rs_ecrl_buf_1 | 1.2710 | met | missed | yes |
+| rs_ecrl_and2_1 | 1.3507 | met | missed | yes |
+| rs_ecrl_or2_1 | 1.3429 | met | missed | yes |
+| rs_ecrl_xor2_1 | 2.4091 | met | met | yes |
+| rs_ecrl_fa_1 | 1.4134 | met | missed | yes |
 
 Energy per cycle in fJ against the ramp time of the trapezoid power-clock, FO4, tt 27 C (spec rise_time_sweep_ns):
 
 | cell | 0.1 ns | 0.3 ns | 1 ns | 3 ns | 9.2 ns | 18.4 ns |
 |------|------:|------:|------:|------:|------:|------:|
-| rs_ecrl_buf_1 | 23.0523 | 19.3349 | 14.0400 | 11.0383 | 11.0695 | 12.2085 |
-| rs_ecrl_and2_1 | 22.6012 | 18.6027 | 12.8659 | 9.0155 | 7.9516 | 8.6149 |
-| rs_ecrl_or2_1 | 22.6471 | 18.4878 | 12.5826 | 8.7453 | 7.8918 | 8.4955 |
-| rs_ecrl_xor2_1 | 43.4815 | 37.6625 | 27.8261 | 18.2663 | 13.2091 | 11.9640 |
-| rs_ecrl_fa_1 | 199.1496 | 185.0601 | 153.5144 | 110.3721 | 70.9320 | 58.5313 |
+| rs_ecrl_buf_1 | 25.3496 | 21.2403 | 14.9849 | 11.0120 | 9.7691 | 9.6935 |
+| rs_ecrl_and2_1 | 25.6548 | 21.2253 | 14.4407 | 9.4548 | 7.1390 | 6.4786 |
+| rs_ecrl_or2_1 | 25.1603 | 20.5910 | 13.8103 | 8.9962 | 6.9079 | 6.4172 |
+| rs_ecrl_xor2_1 | 42.9353 | 37.0598 | 26.8534 | 17.0628 | 11.5723 | 9.7938 |
+| rs_ecrl_fa_1 | 205.2471 | 190.5135 | 157.1570 | 110.7869 | 68.4255 | 52.7597 |
 
 ![Energy per cycle against ramp time, each cell with the kit cell's energy at the same point](energy_ramp.svg)
 
 <!-- end: made by `rotary sim energy-docs` -->
+
+## Where the energy goes
+
+Measured on the buffer under the comparison load at tt 27 C (FO4, sine),
+cycle by cycle, from the waveforms of the energy bench's deck
+(`rotary sim energy --cell rs_ecrl_buf_1 --corner tt --temp 27` writes it
+into build/runs/energy/rs_ecrl_buf_1_fo4-sine_tt_027C/): the energy of each
+window cycle (trough to trough of the DUT's phase) and the lowest voltage of
+each rail in it.
+
+| cycle of the window | X at the crest | before: fJ | before: lowest X / X_N (V) | mesh: fJ | mesh: lowest X / X_N (V) |
+|---|---|---:|---|---:|---|
+| 2 (X rises: the pair flips) | 1.80 | 19.57 | -0.34 / -0.10 | 13.98 | -0.26 / -0.08 |
+| 3 (X stays high) | 1.80 | 0.62 | 0.43 / -0.28 | 0.67 | 0.48 / -0.23 |
+| 4 (X falls: the pair flips) | 0.00 | 28.48 | -0.11 / -0.38 | 21.39 | -0.09 / -0.31 |
+| 5 (X stays low) | 0.00 | 0.99 | -0.28 / 0.45 | 1.07 | -0.22 / 0.51 |
+| mean of the 8 cycles | | 12.38 | | 9.26 | |
+
+"before" is the layout of 4596539 (no mesh), "mesh" the layout of 7519db9.
+A cycle that keeps the pair costs under 1.1 fJ; a cycle that flips it costs
+14 to 28 fJ. The mechanism, seen in the waveforms of cycle 4: in cycle 3 X_N
+is low; when its input falls in the hold phase X_N floats, and while X
+recovers with PC the coupling between the two rails drags X_N to -0.28 V; when
+X is pulled to ground in the wait phase, X_N goes on to -0.38 V. In cycle 4
+X_N, the gate of X's pull-up, turns that pull-up on at PC = 0.4 V while X's
+nFET holds X at ground, and PC drives current to ground until X_N has been
+charged through its own pull-up, at PC = 1.0 V: 20 of the cycle's 28 fJ are
+spent between PC = 0.47 and 1.0 V. In the mesh's cycle 4 X_N stops at -0.31 V
+and the cycle costs 21 fJ. What is left is the same mechanism, smaller.
+
+What each capacitor costs. The energy with one capacitor of the cell's
+extraction deleted (in every copy of the deck: the driver, the DUT and the
+four loads), at the same point, by running the bench's sine deck by hand on an
+edited copy of the extraction and integrating v x i of the DUT's two sources
+over the window as the bench does (the edits and the runs were made by hand
+and are not in the repository; the layouts are those of the commits named):
+
+| capacitor deleted | before (4596539): fJ | mesh (7519db9): fJ |
+|---|---:|---:|
+| none | 12.38 | 9.26 |
+| X - X_N (pair, output; 0.284 / 0.228 fF) | 7.75 | 6.56 |
+| A - A_N (pair, input; 0.068 / 0.060 fF) | 8.17 | 6.49 |
+| A_N - X (input and output of opposite sense; 0.124 / 0.100 fF) | 10.48 | 7.92 |
+| X_N - A (opposite sense; 0.046 fF) | 11.72 | |
+| A - X (same sense; 0.203 / 0.186 fF) | 14.41 | 11.28 |
+| A_N - X_N (same sense; 0.039 fF) | 12.76 | |
+| X to ground (0.509 fF) | 13.16 | |
+| X_N to ground (0.585 fF) | 12.77 | |
+| A to ground (0.272 fF) | 13.21 | |
+| every wiring capacitor of the cell | 6.88 | 6.88 |
+
+The couplings that drag a floating rail are the costly ones: between the two
+rails of a pair, and between an input and the output of the opposite sense
+(the input rises while the rail its nFET pulls down floats). An input pair
+counts in every copy it feeds: each load's A - A_N is another coupling on the
+DUT's X - X_N. Capacitance to ground, and coupling between an input and the
+output of the same sense (the new input rises just before the floating rail
+must), lower the energy at this point: they shrink the coupling's share of
+the floating rail's capacitance. AND2 and OR2 show the same: X - X_N deleted
+takes AND2 from 8.99 to 6.49 fJ and OR2 from 8.60 to 5.22, A - A_N deleted
+AND2 to 6.92 and OR2 to 7.39 (before). Wider pull-ups, which the first
+measurements of this mechanism tried, made the buffer worse; a well bias of
+1.5 V saved 1 to 4 %, but spec [power_clock] fixes it at 1.8 V.
+
+## Cutting it: the VGND mesh, and what else was measured
+
+**The mesh** (docs/slice.md, "The VGND mesh"; src/cells/shield.rs) fills
+every grid place the routing leaves free on li1 and met1 with ground, so that
+a shape of VGND stands between wires that faced each other: Magic extracts the
+coupling of two wires of one layer from the nearest shapes facing each other,
+up to 8 um apart, and a VGND shape between takes it as capacitance to ground.
+Each cell, before and after, at the comparison point (FO4, tt 27 C; kit / ours
+against the gate kit_energy_ratio_min 1.0 and the target
+kit_energy_ratio_target 1.5), with its area beside the kit cell's (SIZE of
+the cells' LEF macros; the mesh adds no area):
+
+| cell | area (um2) | kit cell, area (um2) | area / kit | before: ours (fJ), kit / ours | after: ours (fJ), kit / ours | gate | target |
+|---|---:|---|---:|---|---|---|---|
+| `rs_ecrl_buf_1` | 17.80 | sky130_fd_sc_hd__buf_1, 3.75 | 4.7 | 12.38, 0.9504 (gate missed) | 9.26, 1.2710 | met | missed |
+| `rs_ecrl_and2_1` | 27.98 | sky130_fd_sc_hd__and2_1, 6.26 | 4.5 | 8.99, 0.8956 (gate missed) | 5.96, 1.3507 | met | missed |
+| `rs_ecrl_or2_1` | 27.98 | sky130_fd_sc_hd__or2_1, 6.26 | 4.5 | 8.60, 0.9278 (gate missed) | 5.94, 1.3429 | met | missed |
+| `rs_ecrl_xor2_1` | 43.23 | sky130_fd_sc_hd__xor2_1, 8.76 | 4.9 | 11.47, 1.9110 (gate met) | 9.10, 2.4091 | met | met |
+| `rs_ecrl_fa_1` | 139.88 | sky130_fd_sc_hd__fa_1, 20.02 | 7.0 | 55.47, 1.2100 (gate met) | 47.49, 1.4134 | met | missed |
+
+"before": reports/<cell>.json as committed at 4596539 (made by `rotary sim
+report`, reports of 28b4efb). "after": `rotary sim report --cell <cell>` on
+the layout of 7519db9, reports committed in c68bec6 (buffer, AND2, OR2, XOR2)
+and b2f4996 (the adder); the kit cell's energy is the same in both. The
+pair couplings of the extraction (fF, before -> after): buffer X-X_N 0.284 ->
+0.228, A-A_N 0.068 -> 0.060; AND2 X-X_N 0.282 -> 0.153, A-A_N 0.066 -> 0.032,
+B-B_N 0.113 -> 0.052; OR2 X-X_N 0.355 -> 0.204, A-A_N 0.033 -> 0.026, B-B_N
+0.129 -> 0.052; XOR2 X-X_N 0.310 -> 0.297, A-A_N 0.258 -> 0.142, B-B_N 0.302 ->
+0.302; adder S-S_N 0.320 -> 0.190, CO-CO_N 0.660 -> 0.270, A-A_N
+0.435 -> 0.184, B-B_N 0.464 -> 0.296, CI-CI_N 0.096 -> 0.059. The energy now falls at every step of the ramp sweep for
+every cell (it rose for the buffer, AND2 and OR2 on the long ramps before). The
+cells still under the target are rows of UNMET.md with their figures.
+
+**Mesh variants** (each cell drawn and extracted again, the sine deck at tt
+27 C; by hand, not in the repository), fJ:
+
+| variant | buffer | AND2 | OR2 | XOR2 | adder |
+|---|---:|---:|---:|---:|---:|
+| no mesh (4596539) | 12.38 | 8.99 | 8.60 | 11.47 | 55.47 |
+| VGND straps up the VGND node columns, and one met1 run per free track from them | 10.59 | 6.67 | 6.72 | 11.39 | 45.53 |
+| the mesh, li1 only | 9.57 | 7.50 | 7.02 | 11.18 | 51.19 |
+| the mesh, met1 keeping a free track from every other net | 9.45 | 7.91 | 7.29 | 11.20 | 55.38 |
+| the mesh, met1 keeping a free track from the inputs | 9.37 | 7.28 | 6.32 | 11.06 | 52.20 |
+| the mesh (adopted) | 9.26 | 5.96 | 5.94 | 9.10 | 47.49 |
+
+The straps-and-runs variant is better for the adder alone: the adder's inputs
+reach many gates along its 18.7 um strip, and capacitance to ground on them
+costs energy there (the adder with the mesh, its inputs' capacitance to ground
+scaled by 0.7 in the extraction: 43.31 fJ). The mesh is better for the other
+four by 10 to 20 %; it is adopted for all.
+
+**Sizing** (device sizes changed in the mesh's extraction, its wiring kept; the
+sine deck at tt 27 C by hand), fJ:
+
+| pull-up W/L, pull-down W/L (um) | buffer | AND2 | OR2 | XOR2 |
+|---|---:|---:|---:|---:|
+| 0.42/0.15, 0.42/0.15 (the schematics) | 9.26 | 5.96 | 5.94 | 9.10 |
+| 0.42/0.18, 0.42/0.15 | 9.39 | 6.31 | 6.25 | 10.06 |
+| 0.42/0.25, 0.42/0.15 | 10.01 | 6.94 | 6.60 | 11.82 |
+| 0.55/0.15, 0.42/0.15 | 10.54 | 6.57 | 6.53 | 9.07 |
+| 0.42/0.15, 0.55/0.15 | 9.54 | 6.37 | 6.36 | 9.60 |
+| 0.42/0.15, 0.42/0.25 | 9.12 | 6.16 | 6.12 | 9.27 |
+| 0.42/0.15, 0.42/0.35 | 9.59 | 6.70 | 6.68 | 9.57 |
+
+Minimum size is best or within 1.5 % (the buffer's pull-downs at L = 0.25 um:
+-1.5 %; XOR2's pull-ups at W = 0.55 um: -0.3 %), so no size changed.
+
+**The placement objective.** Terms that charge the two rails of each pair (and
+the inputs and outputs of opposite sense) per column that their wires face each
+other on one layer, at Magic's coupling for their distance, with input pairs
+weighted by the fanout of the comparison load, and heavier weights on the
+gate poly of the pull-ups (which runs beside the other rail's strap), were
+tried at 19 sets of weights on the four small cells with the mesh. None was
+clearly better: the sum of the four cells' energies ranged from 29.91 to
+32.48 fJ against 30.26 fJ with the objective unchanged. The best set took OR2
+from 5.94 to 5.41 fJ and AND2 and XOR2 up by 1 %; most moved one cell down by
+a few % and another up by up to 32 % (the terms see wires facing each other,
+not what the mesh will put between them). On the adder,
+a heavier weight on the inputs' wire length left every fixed order out of its
+work limit, and the whole model undecided. The objective is unchanged: 64 x
+width plus the length of every wire (docs/slice.md, "The placement model").
+The adder's one-strip template keeps its inputs long (18.7 um); putting its
+pull-down trees in two strips was not tried (the band holds no room for a
+second strip at the library pitch, and the pitch is the library's).
 
 ## Definitions
 

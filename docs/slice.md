@@ -29,7 +29,7 @@ diffusion and taps; red: poly; purple: li1; blue: met1; orange: met2; black: con
 |---|---|---|
 | 0 | met1 | **VGND** rail (0.28 um wide, y 0.03..0.31), full cell width; nFET sources drop onto it through li1 and mcon |
 | 1-3 | diff, li1 | pull-down strip: the nfet_01v8 (or nfet_01v8_lvt) tree, n+ diffusion from y = 0.30 um, up to W = 0.95 um |
-| 4-14 | li1 and met1 | **data band**: 11 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs) |
+| 4-14 | li1 and met1 | **data band**: 11 tracks on each of li1 and met1 (gate pads, cross-couplings, tree nodes, inputs and outputs); every grid place the routing leaves free, from track 2 up, holds the **VGND mesh** (below) |
 | 15 | - | margin between the highest gate pad and the p+ strip (licon.14; licon.9 + nsd.5a, 0.235 um, binds); only the pin bars of window pair 2's complement reach onto it, at the cell edges |
 | 15-16 | diff, li1 | pull-up strip: the cross-coupled pfet_01v8, p+ diffusion from y = 5.250 um (licon.9 + nsd.5a above the highest pad licon), in the n-well |
 | 16 | met2 | **VPB**, the n-well bias (its own met2 track; never shared with VGND, which is met1 on track 0) |
@@ -355,40 +355,93 @@ library pitch (below).
 
 The buffer as first drawn cost 8.6 fJ/cycle extracted at FO1 (tt 27 C), 4.2
 times its hand schematic, and the 0.40 fF capacitor between X and X_N alone was
-3.7 fJ of it. The rebuilt model keeps the two rails of a pair a track apart and
-minimises wire and gate-poly length, and the buffer is re-placed by it. At the
-library pitch of 22 tracks (7.48 um high), extracted at tt (Magic, `ngspice()`
-style, cthresh 0; wiring capacitance only, the devices' own is in their models;
-ground is VGND and the substrate), from each cell's
-`reports/<cell>.json` layout section (`make parasitics CELL=`, checked by an
-independent ngspice bench, `tests/sim_parasitics.rs`):
+3.7 fJ of it. The placement model keeps the two rails of a pair a track apart
+and minimises wire and gate-poly length; the VGND mesh (next section) then
+fills what the routing leaves free. At the library pitch of 22 tracks (7.48 um
+high), extracted at tt (Magic, `ngspice()` style, cthresh 0; wiring
+capacitance only, the devices' own is in their models; ground is VGND and the
+substrate), from each cell's `reports/<cell>.json` layout section (`make
+parasitics CELL=`, checked by an independent ngspice bench,
+`tests/sim_parasitics.rs`):
 
 | cell | area (um2) | X to ground / total (fF) | X_N to ground / total (fF) | X-X_N coupling (fF) | other pairs (fF) |
 |---|---|---|---|---|---|
-| `rs_ecrl_buf_1` before (first core, pitch 24) | 19.42 (2.38 x 8.16) | 0.799 / 1.565 | 0.821 / 1.401 | 0.402 | A-A_N 0.153 |
-| `rs_ecrl_buf_1` | 17.80 (2.38 x 7.48) | 0.509 / 1.230 | 0.585 / 1.028 | **0.284** | A-A_N 0.068 |
-| `rs_ecrl_and2_1` | 27.98 (3.74 x 7.48) | 0.594 / 1.271 | 0.641 / 1.640 | 0.282 | A-A_N 0.066, B-B_N 0.113 |
-| `rs_ecrl_or2_1` | 27.98 (3.74 x 7.48) | 0.523 / 1.485 | 0.629 / 1.434 | 0.355 | A-A_N 0.033, B-B_N 0.129 |
-| `rs_ecrl_xor2_1` | 43.23 (5.78 x 7.48) | 0.666 / 1.866 | 0.697 / 2.033 | 0.310 | A-A_N 0.258, B-B_N 0.302 |
-| `rs_ecrl_fa_1` (X: S; CO in the last column) | 139.88 (18.70 x 7.48) | 0.971 / 4.594 | 0.511 / 4.037 | 0.320 | CO 0.787 / 2.854, CO_N 0.720 / 3.078, CO-CO_N 0.660; A-A_N 0.435, B-B_N 0.464, CI-CI_N 0.096 |
+| `rs_ecrl_buf_1` first core, pitch 24 | 19.42 (2.38 x 8.16) | 0.799 / 1.565 | 0.821 / 1.401 | 0.402 | A-A_N 0.153 |
+| `rs_ecrl_buf_1` placement model, no mesh (4596539) | 17.80 (2.38 x 7.48) | 0.509 / 1.230 | 0.585 / 1.028 | 0.284 | A-A_N 0.068 |
+| `rs_ecrl_and2_1` no mesh | 27.98 (3.74 x 7.48) | 0.594 / 1.271 | 0.641 / 1.640 | 0.282 | A-A_N 0.066, B-B_N 0.113 |
+| `rs_ecrl_or2_1` no mesh | 27.98 (3.74 x 7.48) | 0.523 / 1.485 | 0.629 / 1.434 | 0.355 | A-A_N 0.033, B-B_N 0.129 |
+| `rs_ecrl_xor2_1` no mesh | 43.23 (5.78 x 7.48) | 0.666 / 1.866 | 0.697 / 2.033 | 0.310 | A-A_N 0.258, B-B_N 0.302 |
+| `rs_ecrl_fa_1` no mesh (X: S; CO in the last column) | 139.88 (18.70 x 7.48) | 0.971 / 4.594 | 0.511 / 4.037 | 0.320 | CO 0.787 / 2.854, CO_N 0.720 / 3.078, CO-CO_N 0.660; A-A_N 0.435, B-B_N 0.464, CI-CI_N 0.096 |
+| `rs_ecrl_buf_1` with the mesh | 17.80 (2.38 x 7.48) | 0.906 / 1.523 | 0.985 / 1.347 | 0.228 | A-A_N 0.060 |
+| `rs_ecrl_and2_1` with the mesh | 27.98 (3.74 x 7.48) | 1.513 / 1.905 | 1.408 / 2.129 | 0.153 | A-A_N 0.032, B-B_N 0.052 |
+| `rs_ecrl_or2_1` with the mesh | 27.98 (3.74 x 7.48) | 1.274 / 1.929 | 1.491 / 2.044 | 0.204 | A-A_N 0.026, B-B_N 0.052 |
+| `rs_ecrl_xor2_1` with the mesh | 43.23 (5.78 x 7.48) | 0.798 / 1.963 | 0.948 / 2.191 | 0.297 | A-A_N 0.142, B-B_N 0.302 |
+| `rs_ecrl_fa_1` with the mesh | 139.88 (18.70 x 7.48) | 2.465 / 5.521 | 1.548 / 4.730 | 0.190 | A-A_N 0.184, B-B_N 0.296, CI-CI_N 0.059, CO-CO_N 0.270 |
 | `sky130_fd_sc_hd__and2_1` (kit, single rail) | 6.26 | 0.197 / 0.435 | - | - | - |
 | `sky130_fd_sc_hd__or2_1` (kit, single rail) | 6.26 | 0.215 / 0.484 | - | - | - |
 
 The kit cells were extracted the same way from the kit's GDS in a run folder
 (ground there is VGND and VNB; X also sees 0.11-0.13 fF to VPWR). Our dual-rail
 AND2 and OR2 are 4.5 times their area: two rails, the cross-coupled pair, the
-pin windows of the slice and a pitch chosen for the full adder.
+pin windows of the slice and a pitch chosen for the full adder. The mesh adds
+no area: it lies in the cells' own band.
 
-The re-placed buffer at pitch 22 (chain bench, FO1; `reports/rs_ecrl_buf_1.json`)
-costs **6.83 fJ/cycle at tt 27 C** (6.97 at pitch 24; 8.28 in the report before
-the re-placement, 8.6 measured independently at first), and less at every point
-(tt -40 C 7.58, tt 125 C 2.52, ss -40 C 6.07, ss 27 C 7.64, ss 125 C 3.55 fJ);
-PC to X is 1.38 ns at tt 27 C (1.39 at pitch 24, 1.53 before). One figure moved
-the other way: at ss -40 C the recovering fall of X is slower at large loads
-(20 fF: 54.5 ns; 54.0 at pitch 24, 49.2 before), so X's max_capacitance there
-fell to 5.95 fF (5.96 at pitch 24, 6.28 before) against the FO4 floor of
-6.54 fF, and X_N's to 6.5388 fF, just under its floor of 6.5392 (UNMET.md). The coupling that
-is gone likely pulled X_N, the gate of X's pull-up, below ground while X fell.
+The couplings between the rails of a pair are what cost energy, far more than
+capacitance to ground: a rail that was low floats once its input falls, the
+coupling drags it below ground while its pair's other rail recovers, and in the
+next cycle that flips the pair its pull-up turns on early and PC drives current
+to ground (docs/energy.md, "Where the energy goes"). The mesh turns most of that
+coupling into capacitance to ground; what it cannot reach is the cross-coupled
+pair's own wiring (each pull-up's gate poly beside the other rail's strap, the
+two connections that must cross) and the pin bars of adjacent windows.
+
+One figure moved the other way. At ss -40 C the recovering fall of X is slower:
+the coupling that drags the floating rail below ground also drives the pull-up
+that returns X's charge, so with the mesh X's max_capacitance there fell from
+5.95 to 5.12 fF and X_N's from 6.54 to 5.57 fF, while the inputs' capacitance
+to ground rose (C(A_N) 1.385 -> 1.469 fF) and with it the FO4 floor (6.54 ->
+6.88 fF): a row of UNMET.md (`liberty-fo4-floor/rs_ecrl_buf_1`) before and
+after, now further from its floor. The other five points keep at least 11.9 fF
+against floors of 6.24 to 6.88 fF.
+
+## The VGND mesh
+
+`src/cells/shield.rs` is the stage after routing: it fills the free li1 and
+met1 of each logic cell with ground, and `shield::check` checks the result on
+its own before the cell is taken (`cells::build`).
+
+- **Tiles on the template's grid.** A tile sits where a track's centre line
+  crosses a column's (340 nm apart both ways, from track 2 to the top of the
+  data band): a li1 tile 170 nm square (li.1), a met1 tile 140 nm square
+  (m1.1). A tile is placed only where it keeps li.3 (170 nm) or m1.2 (140 nm)
+  to every shape of another net, taken as the larger of the x and y gaps
+  (never less than the true distance); met1 also keeps 0.365 um from the left
+  and right edges, where the test structures land their vias on the pin bars.
+- **Grown from the cell's own VGND.** Seeds climb each column from the top of
+  the pull-down strip's VGND contacts (li1) and of the rail (met1) to the
+  lowest tile there; from each tile the mesh grows to its four neighbours,
+  breadth first in a fixed order, each new tile with the join to the tile it
+  grew from; at each tile the mesh also tries the other layer, through an
+  mcon with its 290 x 230 nm met1 pad (m1.4, m1.5) and a tile of that layer,
+  where the mcon keeps ct.2 (190 nm) to every mcon and the new shapes keep
+  their rules. Where a neighbour cannot be had (a whole tile one track from a
+  pad comes 90 nm from it), the tile reaches towards it as far as the other
+  nets allow.
+- **Merged, with no notch.** Each shape is added only if, merged with every
+  VGND shape already there, it leaves no gap narrower than the rule along a
+  row or a column of a 5 nm raster and no corner nearer than the rule; a piece
+  of one layer that touches none of the router's VGND shapes and misses li.6
+  or m1.6 goes, with whatever hangs from it.
+
+The check (`shield::check`, unit cases on and 5 nm past each rule in the
+module, and `tests/build_views.rs` on every logic cell) reads the shapes alone:
+spacing to other nets (li.3, m1.2, ct.2) and the edge keep-out, the merged
+spacing of all VGND shapes of each layer, the connection of every mesh shape
+to the cell's VGND through li1, met1 and mcons, and the area of each piece.
+Both DRC tools then run on every cell between taps, on every array and on the
+one-bit slice (`make signoff`, `tests/signoff_cells.rs`), and on every cell at
+every pitch from its smallest to 22 with both back ends
+(`tests/signoff_pitches.rs`); LVS sees the mesh as part of VGND.
 
 ![rs_ecrl_and2_1 between two taps](slice_and2.png)
 
