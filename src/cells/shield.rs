@@ -372,28 +372,7 @@ pub fn add(c: &mut Cell, bhi: i64) -> Shields {
     let mut dropped = vec![false; steps.len()];
     for l in layers {
         let idx: Vec<(usize, Rect)> = steps.iter().enumerate().flat_map(|(k, s)| s.0.iter().filter(|(x, _)| *x == l).map(move |(_, r)| (k, *r))).collect();
-        let mut parent: Vec<usize> = (0..idx.len()).collect();
-        fn find(p: &mut Vec<usize>, x: usize) -> usize {
-            if p[x] != x {
-                let r = find(p, p[x]);
-                p[x] = r;
-            }
-            p[x]
-        }
-        for a in 0..idx.len() {
-            for b in a + 1..idx.len() {
-                if touch(&idx[a].1, &idx[b].1) {
-                    let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
-                    parent[ra] = rb;
-                }
-            }
-        }
-        let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-        for a in 0..idx.len() {
-            let r = find(&mut parent, a);
-            groups.entry(r).or_default().push(a);
-        }
-        for g in groups.values() {
+        for g in pieces(&idx, |a, b| touch(&a.1, &b.1)).iter() {
             let rs: Vec<Rect> = g.iter().map(|&a| idx[a].1).collect();
             if rs.iter().any(|r| owns[&l].iter().any(|o| touch(r, o))) {
                 continue;
@@ -513,14 +492,6 @@ pub fn check(c: &Cell, mesh: &Shields) -> Result<()> {
         .filter(|o| o.net.as_deref() == Some(NET) && matches!(o.layer, Layer::Li1 | Layer::Met1 | Layer::Mcon))
         .map(|o| (o.layer, o.rect, is_mesh(o.layer, &o.rect)))
         .collect();
-    let mut parent: Vec<usize> = (0..vg.len()).collect();
-    fn find(p: &mut Vec<usize>, x: usize) -> usize {
-        if p[x] != x {
-            let r = find(p, p[x]);
-            p[x] = r;
-        }
-        p[x]
-    }
     let joined = |a: &(Layer, Rect, bool), b: &(Layer, Rect, bool)| -> bool {
         match (a.0, b.0) {
             (x, y) if x == y && x != Layer::Mcon => touch(&a.1, &b.1),
@@ -529,40 +500,16 @@ pub fn check(c: &Cell, mesh: &Shields) -> Result<()> {
             _ => false,
         }
     };
-    for a in 0..vg.len() {
-        for b in a + 1..vg.len() {
-            if joined(&vg[a], &vg[b]) {
-                let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
-                parent[ra] = rb;
-            }
-        }
-    }
-    for a in 0..vg.len() {
-        if !vg[a].2 {
-            continue;
-        }
-        let ra = find(&mut parent, a);
-        if !(0..vg.len()).any(|b| !vg[b].2 && find(&mut parent, b) == ra) {
+    for g in pieces(&vg, joined) {
+        if g.iter().all(|&a| vg[a].2) {
+            let a = g[0];
             bail!("{}: mesh {} {:?} is not connected to the cell's own VGND", c.name, vg[a].0.name(), vg[a].1);
         }
     }
     for l in [Layer::Li1, Layer::Met1] {
         let idx: Vec<usize> = (0..vg.len()).filter(|&a| vg[a].0 == l).collect();
-        let mut piece: Vec<usize> = (0..idx.len()).collect();
-        for a in 0..idx.len() {
-            for b in a + 1..idx.len() {
-                if touch(&vg[idx[a]].1, &vg[idx[b]].1) {
-                    let (ra, rb) = (find(&mut piece, a), find(&mut piece, b));
-                    piece[ra] = rb;
-                }
-            }
-        }
-        let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-        for a in 0..idx.len() {
-            let r = find(&mut piece, a);
-            groups.entry(r).or_default().push(idx[a]);
-        }
-        for g in groups.values() {
+        for g in pieces(&idx, |&a, &b| touch(&vg[a].1, &vg[b].1)) {
+            let g: Vec<usize> = g.iter().map(|&k| idx[k]).collect();
             if g.iter().any(|&a| !vg[a].2) {
                 continue;
             }
@@ -575,6 +522,36 @@ pub fn check(c: &Cell, mesh: &Shields) -> Result<()> {
         }
     }
     Ok(())
+}
+
+
+/// The pieces of a set of shapes: groups of indices, each closed under
+/// `joined` (union-find), in the order of their smallest index.
+fn pieces<T>(items: &[T], joined: impl Fn(&T, &T) -> bool) -> Vec<Vec<usize>> {
+    fn find(p: &mut Vec<usize>, x: usize) -> usize {
+        if p[x] != x {
+            let r = find(p, p[x]);
+            p[x] = r;
+        }
+        p[x]
+    }
+    let mut parent: Vec<usize> = (0..items.len()).collect();
+    for a in 0..items.len() {
+        for b in a + 1..items.len() {
+            if joined(&items[a], &items[b]) {
+                let (ra, rb) = (find(&mut parent, a), find(&mut parent, b));
+                parent[ra] = rb;
+            }
+        }
+    }
+    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for a in 0..items.len() {
+        let r = find(&mut parent, a);
+        groups.entry(r).or_default().push(a);
+    }
+    let mut v: Vec<Vec<usize>> = groups.into_values().collect();
+    v.sort();
+    v
 }
 
 /// Area of the union of rectangles.
@@ -766,28 +743,30 @@ mod tests {
         }
     }
 
+    /// The check's verdict is `ok`, and a failure names `word`.
+    fn expect(c: &Cell, m: &Shields, ok: bool, word: &str, case: &str) {
+        let got = check(c, m);
+        assert_eq!(got.is_ok(), ok, "{case}: {got:?}");
+        if let Err(e) = got {
+            assert!(e.to_string().contains(word), "{case}: {e}");
+        }
+    }
+
     #[test]
     fn check_keeps_ct2_and_m1_2_to_another_net_from_the_rule() {
         let strip = (Layer::Met1, Rect::new(440, 310, 580, 2000));
         let pad = (Layer::Met1, Rect::new(365, 1385, 655, 1615));
         let mc = (Layer::Mcon, Rect::new(425, 1415, 595, 1585));
-        for (gap, ok) in [(rule("ct.2"), true), (rule("ct.2") - 5, false)] {
+        let cases = [
+            (Layer::Mcon, Rect::new(425, 1585 + 190, 595, 1755 + 190), true, "ct.2"),
+            (Layer::Mcon, Rect::new(425, 1585 + 185, 595, 1755 + 185), false, "ct.2"),
+            (Layer::Met1, Rect::new(655 + 140, 1000, 900 + 140, 1800), true, "m1.2"),
+            (Layer::Met1, Rect::new(655 + 135, 1000, 900 + 135, 1800), false, "m1.2"),
+        ];
+        for (l, r, ok, word) in cases {
             let (mut c, m) = by_hand(&[strip, pad, mc]);
-            c.add(Layer::Mcon, Rect::new(425, 1585 + gap, 595, 1755 + gap), Some("B"));
-            let got = check(&c, &m);
-            assert_eq!(got.is_ok(), ok, "mcon {gap}: {got:?}");
-            if !ok {
-                assert!(got.unwrap_err().to_string().contains("ct.2"));
-            }
-        }
-        for (gap, ok) in [(rule("m1.2"), true), (rule("m1.2") - 5, false)] {
-            let (mut c, m) = by_hand(&[strip, pad, mc]);
-            c.add(Layer::Met1, Rect::new(655 + gap, 1000, 900 + gap, 1800), Some("B"));
-            let got = check(&c, &m);
-            assert_eq!(got.is_ok(), ok, "met1 {gap}: {got:?}");
-            if !ok {
-                assert!(got.unwrap_err().to_string().contains("m1.2"));
-            }
+            c.add(l, r, Some("B"));
+            expect(&c, &m, ok, word, &format!("{} {r:?}", l.name()));
         }
     }
 
@@ -796,23 +775,27 @@ mod tests {
         let strip = (Layer::Met1, Rect::new(440, 310, 580, 1000));
         let mc = (Layer::Mcon, Rect::centered(510, 900, 170, 170));
         let pad = (Layer::Met1, Rect::new(365, 785, 655, 1015));
-        // li1 170 x 330 = 56100 nm2, li.6 itself; 170 x 325 is under it
+        // li1 reached through an mcon alone: 170 x 330 = 56100 nm2 is li.6
+        // itself, 170 x 325 is under it
         for (h, ok) in [(330, true), (325, false)] {
-            let li = (Layer::Li1, Rect::new(425, 815, 595, 815 + h));
-            let (c, m) = by_hand(&[strip, pad, mc, li]);
-            let got = check(&c, &m);
-            assert_eq!(got.is_ok(), ok, "{h}: {got:?}");
-            if !ok {
-                assert!(got.unwrap_err().to_string().contains("li.6"));
-            }
+            let (c, m) = by_hand(&[strip, pad, mc, (Layer::Li1, Rect::new(425, 815, 595, 815 + h))]);
+            expect(&c, &m, ok, "li.6", &format!("li1 170 x {h}"));
         }
-        // met1: a piece through an mcon alone, under m1.6, fails
-        let (c, m) = by_hand(&[strip]);
-        check(&c, &m).unwrap();
-        let lone = (Layer::Met1, Rect::new(1200, 2000, 1340, 2500));
-        let (c, m) = by_hand(&[lone]);
-        let e = check(&c, &m).unwrap_err().to_string();
-        assert!(e.contains("not connected"), "{e}");
+        // met1 reached through an mcon alone, from a li1 strip that climbs
+        // from the cell's own li1: 290 x 290 = 84100 nm2 meets m1.6 (83000),
+        // 290 x 285 = 82650 does not
+        for (h, ok) in [(290, true), (285, false)] {
+            let (mut c, m) = by_hand(&[
+                (Layer::Li1, Rect::new(1105, 675, 1275, 1500)),
+                (Layer::Mcon, Rect::new(1105, 1300, 1275, 1470)),
+                (Layer::Met1, Rect::new(1045, 1270, 1335, 1270 + h)),
+            ]);
+            c.add(Layer::Li1, Rect::new(1105, 30, 1275, 675), Some(NET));
+            expect(&c, &m, ok, "m1.6", &format!("met1 290 x {h}"));
+        }
+        // a met1 piece that reaches nothing of the cell's VGND
+        let (c, m) = by_hand(&[(Layer::Met1, Rect::new(1200, 2000, 1340, 2500))]);
+        expect(&c, &m, false, "not connected", "a lone met1 piece");
     }
 
     #[test]
