@@ -100,7 +100,7 @@ A cycle that keeps the pair costs under 1.1 fJ; a cycle that flips it costs
 is low; when its input falls in the hold phase X_N floats, and while X
 recovers with PC the coupling between the two rails drags X_N to -0.28 V; when
 X is pulled to ground in the wait phase, X_N goes on to -0.38 V. In cycle 4
-X_N, the gate of X's pull-up, turns that pull-up on at PC = 0.4 V while X's
+X_N, the gate of X's pull-up, turns that pull-up on at PC = 0.4 to 0.5 V while X's
 nFET holds X at ground, and PC drives current to ground until X_N has been
 charged through its own pull-up, at PC = 1.0 V: 20 of the cycle's 28 fJ are
 spent between PC = 0.47 and 1.0 V. In the mesh's cycle 4 X_N stops at -0.31 V
@@ -136,9 +136,9 @@ output of the same sense (the new input rises just before the floating rail
 must), lower the energy at this point: they shrink the coupling's share of
 the floating rail's capacitance. AND2 and OR2 show the same: X - X_N deleted
 takes AND2 from 8.99 to 6.49 fJ and OR2 from 8.60 to 5.22, A - A_N deleted
-AND2 to 6.92 and OR2 to 7.39 (before). Wider pull-ups, which the first
-measurements of this mechanism tried, made the buffer worse; a well bias of
-1.5 V saved 1 to 4 %, but spec [power_clock] fixes it at 1.8 V.
+AND2 to 6.92 and OR2 to 7.39 (before). Wider pull-ups make the buffer worse
+(0.55 um: +14 %, "Sizing" below). A lower well bias was not measured here:
+spec [power_clock] fixes it at 1.8 V.
 
 ## Cutting it: the VGND mesh, and what else was measured
 
@@ -169,8 +169,8 @@ pair couplings of the extraction (fF, before -> after): buffer X-X_N 0.284 ->
 B-B_N 0.113 -> 0.052; OR2 X-X_N 0.355 -> 0.204, A-A_N 0.033 -> 0.026, B-B_N
 0.129 -> 0.052; XOR2 X-X_N 0.310 -> 0.297, A-A_N 0.258 -> 0.142, B-B_N 0.302 ->
 0.302; adder S-S_N 0.320 -> 0.190, CO-CO_N 0.660 -> 0.270, A-A_N
-0.435 -> 0.184, B-B_N 0.464 -> 0.296, CI-CI_N 0.096 -> 0.059. The energy now falls at every step of the ramp sweep for
-every cell (it rose for the buffer, AND2 and OR2 on the long ramps before). The
+0.435 -> 0.184, B-B_N 0.464 -> 0.296, CI-CI_N 0.096 -> 0.059. The energy now
+falls at every step of the ramp sweep for every cell (it rose for the buffer, AND2 and OR2 on the long ramps before). The
 cells still under the target are rows of UNMET.md with their figures.
 
 **Mesh variants** (each cell drawn and extracted again, the sine deck at tt
@@ -187,8 +187,8 @@ cells still under the target are rows of UNMET.md with their figures.
 
 The straps-and-runs variant is better for the adder alone: the adder's inputs
 reach many gates along its 18.7 um strip, and capacitance to ground on them
-costs energy there (the adder with the mesh, its inputs' capacitance to ground
-scaled by 0.7 in the extraction: 43.31 fJ). The mesh is better for the other
+costs energy there (the adder with the mesh, A's and A_N's capacitance to
+ground scaled by 0.7 in the extraction: 43.31 fJ). The mesh is better for the other
 four by 10 to 20 %; it is adopted for all.
 
 **Sizing** (device sizes changed in the mesh's extraction, its wiring kept; the
