@@ -172,6 +172,14 @@ impl Deck {
         }
         let tran = format!("tran {:.6e} {:.6e} 0 {:.6e}", self.tran_step_s, self.tran_stop_s, self.tran_max_step_s);
         let control = !self.wrdata.is_empty();
+        if control && self.meas.is_empty() && self.meas_optional.is_empty() {
+            // Keep only the vectors wrdata writes: ngspice otherwise stores
+            // every node and branch at every time point (hundreds of MB for
+            // the adder). The time points, and so every figure, are the
+            // same; a `.meas` reads the stored vectors, so a deck with one
+            // keeps them all.
+            s.push_str(&format!(".save {}\n", self.wrdata.join(" ")));
+        }
         if control {
             s.push_str(".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n");
             s.push_str(&tran);
@@ -543,5 +551,39 @@ mod tests {
             more_temps_c: vec![],
         };
         assert!(d.render().is_err());
+    }
+    #[test]
+    fn a_wrdata_deck_stores_its_columns_alone_and_a_meas_deck_stores_all() {
+        let mut d = Deck {
+            title: "t".into(),
+            models: Models { lib: "/x/sky130.lib.spice".into(), corner: "tt".into() },
+            temp_c: 27.0,
+            includes: vec![],
+            circuit: vec!["V1 a 0 1".into()],
+            tran_step_s: 1e-11,
+            tran_stop_s: 1e-9,
+            tran_max_step_s: 1e-11,
+            meas: vec![],
+            meas_optional: vec![],
+            wrdata: vec!["v(a)".into(), "i(V1)".into()],
+            control: vec![],
+            expect: vec![],
+            more_temps_c: vec![300.0],
+        };
+        let text = d.render().unwrap();
+        // before the control section, once for every transient
+        let save = text.find(".save v(a) i(V1)\n").expect("the wrdata columns saved");
+        assert!(save < text.find(".control").unwrap());
+        assert_eq!(text.matches(".save").count(), 1);
+        // a .meas reads the stored vectors: a deck with one keeps them all
+        d.more_temps_c.clear();
+        d.meas = vec![Meas::FindAt { name: "m".into(), expr: "v(b)".into(), at_s: 0.0 }];
+        assert!(!d.render().unwrap().contains(".save"));
+        d.meas.clear();
+        d.meas_optional = vec![Meas::FindAt { name: "m".into(), expr: "v(b)".into(), at_s: 0.0 }];
+        assert!(!d.render().unwrap().contains(".save"));
+        // no wrdata: a batch deck with its .meas, nothing saved away
+        d.wrdata.clear();
+        assert!(!d.render().unwrap().contains(".save"));
     }
 }

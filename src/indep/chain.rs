@@ -359,6 +359,20 @@ pub fn deck_temps(p: &ChainPlan, temps: &[i32]) -> Result<String> {
 /// the accepted time points (`rusage`). The chain replica and the energy
 /// decks end so.
 pub(super) fn control(o: &mut String, temps: &[i32], max_step_s: f64, stop: f64, powers: &[(&str, &str)], columns: &[String], wave_file: fn(usize) -> String) {
+    // ngspice stores only these vectors, else every node and branch at every
+    // time point (the adder's 1 ns ramp deck: 880 MB resident, 240 MB with
+    // them alone, and 9 % less CPU): the node voltages written and each
+    // power's source voltage and current. The time points are the same, so
+    // is every figure; what is not stored is never read.
+    let mut save: Vec<String> = columns.iter().filter(|c| c.starts_with("v(")).cloned().collect();
+    for (_, src) in powers {
+        for v in [format!("v({src})"), format!("i(v{src})")] {
+            if !save.contains(&v) {
+                save.push(v);
+            }
+        }
+    }
+    writeln!(o, ".save {}", save.join(" ")).unwrap();
     writeln!(o, ".control\nset numdgt=12").unwrap();
     for (i, t) in temps.iter().enumerate() {
         if i > 0 {
@@ -657,6 +671,8 @@ mod tests {
         assert_eq!(cols, ["v(s2q0)", "v(s2q0n)", "v(st2)", "p_mid", "p_well"]);
         assert!(d.contains(&format!("wrdata chain.dat {}\n", cols.join(" "))));
         assert!(d.contains("let p_mid = -v(st2)*i(vst2)\n") && d.contains("let p_well = -v(well)*i(vwell)\n"));
+        // stored: the rails written and the powers' sources; the powers are made after the run
+        assert!(d.contains(".save v(s2q0) v(s2q0n) v(st2) i(vst2) v(well) i(vwell)\n.control\n"), "{d}");
         assert!(d.contains(".option klu\n") && d.contains("rusage time accept\n") && d.trim_end().ends_with("print o_end\n.endc\n.end"));
     }
 

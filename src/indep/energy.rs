@@ -1219,6 +1219,9 @@ mod tests {
         assert!(d.contains(&format!("Vw0 w0 0 {}\n", Shape::Sine.source(&p.clock, 0, 0.0))));
         // the counted powers and the window's end: 10 T + T/2
         assert!(d.contains("let p_pc = -v(fd)*i(vfd)\n") && d.contains("let p_vpb = -v(vd)*i(vvd)\n"));
+        // ngspice stores what is written and what the powers are made of, no more
+        assert!(d.contains(".save v(qq0) v(qq0n) v(fd) i(vfd) v(vd) i(vvd)\n.control\n"), "{d}");
+        assert_eq!(d.matches(".save").count(), 1);
         assert!(d.contains(&format!("tran {} {} 0 {}\n", e(75e-12), e(10.5 * t), e(300e-12))));
         // the three temperatures in one run, each into its own file
         assert!(d.contains("option temp=-40\n") && d.contains("option temp=125\n") && d.contains("wrdata energy_2.dat v(qq0) v(qq0n) p_pc p_vpb\n"));
@@ -1340,6 +1343,7 @@ mod tests {
         assert!(d.contains("Xinv2 kn2 0 0 kv kv ki2 sky130_fd_sc_hd__inv_1\n"), "{d}");
         assert!(d.contains("Vkd kd 0 DC 1.800000000000e0\n") && d.contains("Vkv kv 0 DC") && d.contains("Vkl kl 0 DC"));
         assert!(d.contains("let p_kit = -v(kd)*i(vkd)\n") && d.contains("wrdata energy_0.dat v(ko0) v(ko1) p_kit\n"));
+        assert!(d.contains(".save v(ko0) v(ko1) v(kd) i(vkd)\n"), "{d}");
         assert_eq!(d.matches(" sky130_fd_sc_hd__fa_1\n").count(), 9);
         // stage 2's A (0010...): its inverter's input the complement, changing in 100 ps from 3T/4 + 2T
         let t = p.clock.period_s;
