@@ -514,3 +514,14 @@ other work, 2026-12-18, 11 minutes on two cores):
 The adder is 87 % of it: its four ramps with time points on them (0.1 to
 3 ns, 135 to 181 s each, 80 000 to 89 000 time points over its 66 cycles)
 52 %, its two long ramps (69 and 72 s) 11 %, its sine 17 %.
+
+The same bench costs more on a busier machine, with no change of its decks or
+of the circuit: in the CI runs of 58d2379 pinned to two cores (`taskset -c
+0,1 bash .ci/run`, 2026-12-18), the adder's ramps took 1409 CPU-s and its kit
+cell, whose deck the VGND mesh does not touch, 128 CPU-s where the table has
+86.1; one 1 ns ramp deck of the adder took 220 s alone on an idle machine and
+323 s in CI, the old layout's extraction 232 s in the same deck beside it.
+Since 5ca51e0 every deck stores only the vectors it writes (`.save`): ngspice
+otherwise keeps every node and branch at every time point, 880 MB for that
+deck (240 MB with `.save`), and it ran 9 % faster so, its written waveforms
+byte for byte the same.
