@@ -462,13 +462,15 @@ How it runs:
 **Step.** Ours: 300 ps largest step, reltol 1e-3 (1e-4 moved no figure by
 more than 0.1 %: ngspice's error control does not place the steps here), and
 with a trapezoid time points of a PWL of their own, whose corners ngspice must
-step on: where the ramp time r is under 20 x 300 ps, every r/20 across each
-ramp of the DUT's power-clock and for 5 r after it (most of a short ramp's
-energy is spent there: without them the buffer's energy at 0.1 ns came out
-2.7 % high, 23.67 against 23.04 fJ; the other phases' ramps moved it by less
-than 0.1 %); with longer ramps every 50 ps from 1 ns before the DUT's 50 %
-rising crossing to 2 ns after it, where its latch resolves (without them the
-buffer at 9.2 ns came out 0.94 % low). The sine needs neither (0.33 % low
+step on: where the ramp time r is at most 10 x 300 ps, every r/10 across
+each ramp of the DUT's power-clock and for 5 r after it (most of a short
+ramp's energy is spent there: without them the buffer's energy at 0.1 ns came
+out 2.7 % high, 23.67 against 23.04 fJ; the other phases' ramps moved it by
+less than 0.1 %); with longer ramps every 100 ps from 1 ns before the DUT's
+50 % rising crossing to 2 ns after it, where its latch resolves (without them
+the buffer at 9.2 ns came out 0.94 % low). Until 5ca51e0 these were every
+r/20 (r under 20 x 300 ps) and every 50 ps; the table below was measured
+with those, and the change is measured after it. The sine needs neither (0.33 % low
 without). The kit cell: 1 ns largest step, reltol 1e-4 (at 1e-3 the adder's
 energy came out 1.7 % high, 68.27 against 67.12 fJ; at 1e-5 0.04 % high, at
 twice the CPU). Against fine-step runs at tt 27 C (2026-12-18, this machine,
@@ -489,6 +491,35 @@ transient):
 | adder, FO4 0.1 ns | 199.4932 | 199.1461 (20 ps) | +0.17 % | 167.6 / 595.2 |
 | adder, FO4 18.4 ns | 58.5586 | 58.5382 (20 ps) | +0.03 % | 77.9 / 445.0 |
 | adder, kit cell | 67.3532 | 67.1226 (20 ps) | +0.34 % | 14.9 / 330.8 |
+
+**Fewer time points** (after 5ca51e0). ngspice takes about four steps
+between two time points it must hit: the adder's 1 ns ramp took 84 886 time
+points with its 16 000 and 17 831 without them. Every r/10 instead of r/20,
+and every 100 ps instead of 50 ps on the long ramps, on the meshed layout at
+tt 27 C: the decks tests/sim_energy.rs wrote at 5ca51e0, their time points
+thinned by a script outside the repository and run with `ngspice -b`; energy
+of the two counted sources from 2.5 T to the end, fJ (trapezoids over the
+written points), the runs' time points in brackets; the fine runs with no
+time points of their own and the largest step given:
+
+| run | r/20, 50 ps | r/10, 100 ps | fine run | r/20 against fine | r/10 against fine |
+|-----|------------:|-------------:|---------:|------------------:|------------------:|
+| buffer, 0.1 ns | 203.156 (13 568) | 203.244 (8 241) | 202.687 (5 ps) | +0.23 % | +0.27 % |
+| buffer, 0.3 ns | 170.969 (13 357) | 170.942 (8 011) | 170.328 (5 ps) | +0.38 % | +0.36 % |
+| buffer, 1 ns | 120.157 (13 006) | 120.151 (7 710) | 120.360 (5 ps) | -0.17 % | -0.17 % |
+| buffer, 3 ns | 88.313 (12 209) | 87.835 (6 892) | 88.153 (5 ps) | +0.18 % | -0.36 % |
+| buffer, 9.2 ns | 78.418 (5 461) | 78.384 (4 137) | 77.971 (5 ps) | +0.57 % | +0.53 % |
+| buffer, 18.4 ns | 77.424 (5 629) | 77.411 (4 301) | 77.495 (5 ps) | -0.09 % | -0.11 % |
+| adder, 0.1 ns | 13150.06 (88 796) | 13151.68 (53 469) | 13155.95 (20 ps) | -0.04 % | -0.03 % |
+| adder, 1 ns | 10031.60 (84 886) | 10037.11 (49 993) | 10055.45 (20 ps) | -0.24 % | -0.18 % |
+| adder, 9.2 ns | 4381.85 (35 230) | 4381.33 (26 485) | | | |
+
+Keeping the points every r/20 but only for one r after the ramp cost the
+adder 0.4 % at 0.1 ns (13204.27), so the 5 r stay. In the bench's own run
+(`cargo test --release --test sim_energy` after the change, 8 ngspice at a
+time) the adder's six ramps took 53 469, 52 554, 49 993, 44 748, 26 485 and
+27 557 time points (0.1 to 18.4 ns), 38 % fewer than before, and every
+figure of every report still agreed within independent_sim_rel.
 
 The fine runs converge: the buffer's at 10 and 5 ps differ by 0.03 % at a
 0.1 ns ramp and by less than 0.01 % at 1 and 9.2 ns. Its kit cell at 20 ps
