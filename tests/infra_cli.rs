@@ -570,9 +570,11 @@ fn ci_cpu_budget_judges_the_cpu_time_of_make_test() {
     // not a CPU time
     assert_ne!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "-1"]).0, 0);
     assert_ne!(rotary_in(&root, &["ci", "cpu-budget", "--cpu-seconds", "soon"]).0, 0);
-    // .ci/run measures make test with `times` and counts the verdict in its last line
+    // .ci/run measures make test with `times` and counts the verdict in its last
+    // line; when timeout stopped make test, the tools it still ran were never
+    // waited for and their CPU time is missing: a failure, never a MET
     let run_sh = std::fs::read_to_string(paths::root().join(".ci/run")).unwrap();
-    for must in ["times >build/ci/times-before.txt", "times >build/ci/times-after.txt", "rotary ci cpu-budget --cpu-seconds \"$cpu_s\"", "failed=$((failed + 1))"] {
+    for must in ["times >build/ci/times-before.txt", "times >build/ci/times-after.txt", "rotary ci cpu-budget --cpu-seconds \"$cpu_s\"", "failed=$((failed + 1))", "the CPU time cannot be judged: make test was stopped"] {
         assert!(run_sh.contains(must), ".ci/run lacks `{must}`");
     }
 }
