@@ -9,8 +9,9 @@ Prints one JSON object on stdout:
 A file may state one objective, `(minimize NAME)` of a declared Int constant
 (the writer defines it, e.g. by `(assert (= obj (+ ...)))`). It is pursued
 after feasibility: when sat, each further check asks for NAME <= best - 1,
-under the same work limit, at most N times (default 40); unsat proves the
-last model optimal, unknown keeps it. A sat answer then also holds
+under the same work limit (CP-SAT: a tenth of it, without its presolve), at
+most N times (default 40); unsat proves the last model optimal, unknown keeps
+it. A sat answer then also holds
     "objective": value of NAME in the model, "optimal": true|false,
     "improve_steps": checks made after the first (fewer than N and not
     optimal: a check ran out of its work limit).
@@ -40,6 +41,15 @@ import sys
 DEFAULT_LIMIT = {"z3": 50_000_000, "cpsat": 2_000_000}
 # Checks after the first one to lower the objective of a (minimize NAME), a count.
 DEFAULT_IMPROVE_STEPS = 40
+# CP-SAT's share of the work limit for each of those checks (1/N of it), and
+# they run without CP-SAT's presolve. Each CP-SAT check is a search of its
+# own from the last model as a hint, and its presolve of the whole model was
+# most of a step's cost (7 s a step on the adder's 700 kB model, 2 s without);
+# the step that runs out of its limit ends the descent, and at the full limit
+# it alone cost as much as all the others. z3 keeps its state between checks
+# and keeps the full limit (the library is placed with z3; its answers are
+# unchanged).
+CPSAT_IMPROVE_SHARE = 10
 # Range of an Int constant that no unnamed constraint bounds (CP-SAT needs one).
 DEFAULT_INT_RANGE = (-1_000_000, 1_000_000)
 
@@ -496,7 +506,8 @@ def minimize(check, core, order):
 
 # ---------------------------------------------------------------------------
 # Objective, after feasibility: descent. `improve(bound)` asks the backend for
-# a model with objective <= bound (one check, same work limit): its values, or
+# a model with objective <= bound (one check, the backend's share of the work
+# limit): its values, or
 # None when there is none. Each step asks for one better than the best so far;
 # unsat proves the best optimal, unknown or the step count ends the descent.
 # ---------------------------------------------------------------------------
@@ -984,7 +995,10 @@ def solve_cpsat(p, seed, limit, int_range, steps):
     if p.objective is not None:
         def improve(bound):
             # The last solution (every variable) as the hint; the bound holds
-            # under a fresh literal, assumed for this check only.
+            # under a fresh literal, assumed for this check only. A share of
+            # the work limit, no presolve (CPSAT_IMPROVE_SHARE).
+            prm.max_number_of_conflicts = max(1, limit // CPSAT_IMPROVE_SHARE)
+            prm.cp_model_presolve = False
             t.m.clear_hints()
             for i, v in enumerate(solver.response_proto.solution):
                 t.m.add_hint(t.m.get_int_var_from_proto_index(i), v)

@@ -358,6 +358,30 @@ fn a_check_out_of_work_ends_the_descent_with_the_best_model() {
 }
 
 #[test]
+fn cpsat_improvement_checks_run_on_a_tenth_of_the_work_limit() {
+    // opt_placement_buf_p24.smt2 with CP-SAT (counts measured on this case,
+    // deterministic: one worker, fixed seed): the first check needs 16
+    // conflicts and runs on the whole --limit; the last descent step, the
+    // proof that 75 is optimal, needs 18 and runs on a tenth of it
+    // (solve.py, CPSAT_IMPROVE_SHARE). Each side just inside and just past.
+    let dir = paths::run_dir("infra_solver", "cpsat_share").unwrap();
+    let case = cases_dir().join("opt_placement_buf_p24.smt2");
+    // the first check: 15 runs out (unknown); 16 answers, though a tenth of
+    // 16 leaves each descent step one conflict, so it stops short at 79
+    let out = run("cpsat", &case, &["--limit", "15"]);
+    assert_eq!(out.status.code(), Some(3), "{}", String::from_utf8_lossy(&out.stderr));
+    for (limit, objective, optimal) in [(16, 79, false), (179, 75, false), (180, 75, true)] {
+        let out = run("cpsat", &case, &["--limit", &limit.to_string()]);
+        assert!(out.status.success(), "--limit {limit}: {}", String::from_utf8_lossy(&out.stderr));
+        let v: Value = serde_json::from_slice(&out.stdout).expect("JSON");
+        assert_eq!((v["objective"].as_i64(), v["optimal"].as_bool()), (Some(objective), Some(optimal)), "--limit {limit}: {v}");
+        if let Some(w) = model_fails(&case, &v["model"], &dir, &format!("cpsat_{limit}")) {
+            panic!("--limit {limit}: {w}");
+        }
+    }
+}
+
+#[test]
 fn enough_improve_steps_reach_the_optimum() {
     // The same case with room for the descent: both backends end at the optimum
     // (10, one placement only) and prove it.
