@@ -10,11 +10,16 @@
 TEST_THREADS ?= $(shell n=$$(( $$(getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2) / 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 TEST_DIR := $(ROOT)/build/test
 
+# The test binaries compile while make all runs (make all is mostly one
+# solver or one Magic at a time): run-cargo-tests then finds them built, or
+# waits for cargo's lock until they are, and reports any compile error itself.
 test: rust venv
 	@mkdir -p $(TEST_DIR)
-	@echo "make test: [build] make all (every cell and view)"
-	@set +e; $(MAKE) --no-print-directory all; b=$$?; \
+	@echo "make test: [build] make all (every cell and view), the test binaries compiling beside it"
+	@set +e; cargo test --release --locked --no-run >$(TEST_DIR)/compile-beside-make-all.log 2>&1 & \
+	 $(MAKE) --no-print-directory all; b=$$?; \
 	 [ $$b -eq 0 ] || echo "make test: make all failed (exit $$b); running the tests anyway"; \
+	 wait; \
 	 echo "make test: [tests] cargo test --release, $(TEST_THREADS) test threads"; \
 	 $(ROOT)/scripts/run-cargo-tests $(TEST_THREADS) $(TEST_DIR)/cargo-test.log $(TEST_DIR)/cpu-per-binary.tsv; c=$$?; \
 	 $(ROOT)/scripts/cpu-table $(TEST_DIR)/cargo-test.log $(TEST_DIR)/cpu-per-binary.tsv; t=$$?; \

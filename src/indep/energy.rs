@@ -66,15 +66,17 @@ pub const FO4_RELTOL: f64 = 1e-3;
 /// Time points on the DUT's ramps (trapezoid): across each ramp of its
 /// power-clock and for RAMP_AFTER ramp times after it, every 1/RAMP_TICKS of
 /// the ramp time (where that is no longer than the largest step: the ramps
-/// up to 3 ns). Most of the energy of a short ramp is spent there: at a 0.1
+/// up to 1.5 ns). Most of the energy of a short ramp is spent there: at a 0.1
 /// ns ramp and a 300 ps step without them, the buffer's energy came out 2.7 %
 /// high against a 5 ps run; the other phases' ramps moved it by less than
 /// 0.1 %. ngspice takes about four steps between two time points it must
 /// hit, so their number sets the cost: at 1/20 of the ramp the
 /// adder's short ramps took 80 000 to 89 000 time points, at 1/10 45 000 to
-/// 53 000; at 0.1 and 1 ns the two gave figures within 0.06 % of each other
-/// and within 0.25 % of a 20 ps run (docs/energy.md, "The independent bench").
-pub const RAMP_TICKS: usize = 10;
+/// 53 000, at 1/5 33 000 to 36 000; at 0.1 and 1 ns 1/20 and 1/10 gave
+/// figures within 0.06 % of each other and within 0.25 % of a 20 ps run, and
+/// 1/5 within 0.12 % of 1/10 (the buffer's within 0.2 %) for a quarter less
+/// CPU (docs/energy.md, "The independent bench").
+pub const RAMP_TICKS: usize = 5;
 pub const RAMP_AFTER: usize = 5;
 /// Time points around the DUT's switching on a trapezoid whose ramp is too
 /// long for RAMP_TICKS: every SWITCH_TICK_S from SWITCH_BEFORE_S before its
@@ -82,8 +84,10 @@ pub const RAMP_AFTER: usize = 5;
 /// cell's latch resolves and most of the charge flows (ngspice's error
 /// control, at reltol 1e-3 or 1e-4 alike, steps through it at the largest
 /// step): without them the buffer's energy at a 9.2 ns ramp came out 0.94 %
-/// low. The sine needs none (docs/energy.md, "The independent bench").
-pub const SWITCH_TICK_S: f64 = 100e-12;
+/// low; every 200 ps instead of 100 ps moved the adder's 9.2 ns figure by
+/// 0.06 % and the buffer's by 0.2 %. The sine needs none (docs/energy.md,
+/// "The independent bench").
+pub const SWITCH_TICK_S: f64 = 200e-12;
 pub const SWITCH_BEFORE_S: f64 = 1e-9;
 pub const SWITCH_AFTER_S: f64 = 2e-9;
 
@@ -1192,29 +1196,32 @@ mod tests {
         assert!(p.time_points().is_empty() && !fo4_deck(&p).unwrap().contains("Vtick"));
         let t = p.clock.period_s;
         let (_, stop) = p.window();
-        // 0.1 ns: every 10 ps across each ramp of phase 2 and 0.5 ns after it
+        // 0.1 ns: every 20 ps across each ramp of phase 2 and 0.5 ns after it
         let short = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 0.1 });
         let v = short.time_points();
         assert!(v.windows(2).all(|w| w[1] - w[0] >= 1e-12) && v.iter().all(|&x| x > 0.0 && x < stop));
         let rise = 4.75 * t - 0.05e-9;
         let near: Vec<f64> = v.iter().copied().filter(|&x| x >= rise - 1e-15 && x <= rise + 0.6e-9).collect();
         assert_eq!(near.len(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
-        assert!(near.windows(2).all(|w| (w[1] - w[0] - 10e-12).abs() < 1e-15));
+        assert!(near.windows(2).all(|w| (w[1] - w[0] - 20e-12).abs() < 1e-15));
         // the fall too: from 5T/4 + 4T - r/2
         assert!(v.iter().any(|&x| (x - (5.25 * t - 0.05e-9)).abs() < 1e-15));
         assert!(fo4_deck(&short).unwrap().contains("Vtick tick 0 PWL(0 0 "));
-        // 3 ns: r/10 is the largest step (300 ps), still on the ramp; 9.2 ns is past it
-        assert!(ticks_on_the_ramp(3e-9, FO4_MAX_STEP_S) && !ticks_on_the_ramp(3.0001e-9, FO4_MAX_STEP_S));
-        let three = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 3.0 }).time_points();
-        let r3 = 4.75 * t - 1.5e-9;
-        assert_eq!(three.iter().filter(|&&x| x >= r3 - 1e-15 && x <= r3 + 18e-9 + 1e-15).count(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
-        // 9.2 ns: every 100 ps from 1 ns before phase 2's 50 % rise to 2 ns after it
-        let long = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 9.2 });
-        let v = long.time_points();
-        let up = long.clock.up(DUT_STAGE, 4);
-        let near: Vec<f64> = v.iter().copied().filter(|&x| x >= up - 1e-9 - 1e-15 && x <= up + 2e-9 + 1e-15).collect();
-        assert_eq!(near.len(), 31, "{near:?}");
-        assert!(!v.iter().any(|&x| x > up + 2.1e-9 && x < long.clock.up(DUT_STAGE, 5) - 1.1e-9));
+        // 1.5 ns: r/5 is the largest step (300 ps), still on the ramp; 3 ns is past it
+        assert!(ticks_on_the_ramp(1.5e-9, FO4_MAX_STEP_S) && !ticks_on_the_ramp(1.5001e-9, FO4_MAX_STEP_S));
+        let edge = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 1.5 }).time_points();
+        let r15 = 4.75 * t - 0.75e-9;
+        assert_eq!(edge.iter().filter(|&&x| x >= r15 - 1e-15 && x <= r15 + 9e-9 + 1e-15).count(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
+        // 3 and 9.2 ns: every 200 ps from 1 ns before phase 2's 50 % rise to 2 ns after it
+        for rise_ns in [3.0, 9.2] {
+            let long = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns });
+            let v = long.time_points();
+            let up = long.clock.up(DUT_STAGE, 4);
+            let near: Vec<f64> = v.iter().copied().filter(|&x| x >= up - 1e-9 - 1e-15 && x <= up + 2e-9 + 1e-15).collect();
+            assert_eq!(near.len(), 16, "{rise_ns} ns: {near:?}");
+            assert!(near.windows(2).all(|w| (w[1] - w[0] - 200e-12).abs() < 1e-15), "{rise_ns} ns");
+            assert!(!v.iter().any(|&x| x > up + 2.1e-9 && x < long.clock.up(DUT_STAGE, 5) - 1.1e-9), "{rise_ns} ns");
+        }
     }
 
     #[test]

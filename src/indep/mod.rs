@@ -57,9 +57,12 @@ pub const RELTOL: f64 = 1e-5;
 /// The chain replica's largest step and relative tolerance, away from the
 /// time points of pc_to_x (chain.rs). Against runs at 20 ps and reltol 1e-4
 /// the energies come out lower by about 0.3 % at 300 ps, 0.6 % at 400 ps,
-/// 1 % at 500 ps and 2 % at 700 ps (reltol changes them by less than 0.1 %);
-/// docs/liberty.md "Cross-check".
-pub const CHAIN_MAX_STEP_S: f64 = 300e-12;
+/// 1 % at 500 ps and 2 % at 700 ps (reltol changes them by less than 0.1 %).
+/// 500 ps for the CI's time: against 300 ps every figure of the buffer, AND2,
+/// XOR2 and adder moved by at most 0.55 % (the FO1 energy; pc_to_x 0.25 %),
+/// well inside independent_sim_rel, for a quarter less CPU (docs/liberty.md
+/// "Cross-check").
+pub const CHAIN_MAX_STEP_S: f64 = 500e-12;
 pub const CHAIN_RELTOL: f64 = 1e-3;
 /// Bisections: at most this many steps after the two ends; a bisection stops
 /// earlier once its interval is within BISECT_REL of the value or

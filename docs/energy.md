@@ -462,15 +462,16 @@ How it runs:
 **Step.** Ours: 300 ps largest step, reltol 1e-3 (1e-4 moved no figure by
 more than 0.1 %: ngspice's error control does not place the steps here), and
 with a trapezoid time points of a PWL of their own, whose corners ngspice must
-step on: where the ramp time r is at most 10 x 300 ps, every r/10 across
+step on: where the ramp time r is at most 5 x 300 ps, every r/5 across
 each ramp of the DUT's power-clock and for 5 r after it (most of a short
 ramp's energy is spent there: without them the buffer's energy at 0.1 ns came
 out 2.7 % high, 23.67 against 23.04 fJ; the other phases' ramps moved it by
-less than 0.1 %); with longer ramps every 100 ps from 1 ns before the DUT's
+less than 0.1 %); with longer ramps every 200 ps from 1 ns before the DUT's
 50 % rising crossing to 2 ns after it, where its latch resolves (without them
 the buffer at 9.2 ns came out 0.94 % low). Until 5ca51e0 these were every
-r/20 (r under 20 x 300 ps) and every 50 ps; the table below was measured
-with those, and the change is measured after it. The sine needs neither (0.33 % low
+r/20 (r under 20 x 300 ps) and every 50 ps, until 3f4b233 every r/10 (r up
+to 3 ns) and every 100 ps; the table below was measured with the first, and
+each change is measured after it. The sine needs neither (0.33 % low
 without). The kit cell: 1 ns largest step, reltol 1e-4 (at 1e-3 the adder's
 energy came out 1.7 % high, 68.27 against 67.12 fJ; at 1e-5 0.04 % high, at
 twice the CPU). Against fine-step runs at tt 27 C (2026-12-18, this machine,
@@ -520,6 +521,28 @@ adder 0.4 % at 0.1 ns (13204.27), so the 5 r stay. In the bench's own run
 time) the adder's six ramps took 53 469, 52 554, 49 993, 44 748, 26 485 and
 27 557 time points (0.1 to 18.4 ns), 38 % fewer than before, and every
 figure of every report still agreed within independent_sim_rel.
+
+**Fewer again** (after 3f4b233): every r/5 (so the 3 ns ramp now takes the
+points around the switching) and every 200 ps around the switching, for the
+CI's time. Measured by a scratch program outside the repository that calls
+`indep::energy::measure_fo4` for one cell and ramp, built in two worktrees of
+3f4b233, one with the two constants changed, at tt 27 C, 2026-12-19, six to
+eight ngspice at a time on this 8-core machine (fJ/cycle as the bench
+reports them, time points in brackets; ngspice's own CPU s):
+
+| run | r/10, 100 ps | r/5, 200 ps | difference | CPU s (before / after) |
+|-----|-------------:|------------:|-----------:|-----------------------:|
+| adder, 0.1 ns | 205.4949 (53 469) | 205.5795 (35 871) | +0.04 % | 384.1 / 292.8 |
+| adder, 1 ns | 156.8298 (49 993) | 157.0138 (32 540) | +0.12 % | 350.9 / 260.8 |
+| adder, 3 ns | 110.8628 (44 748) | 110.7902 (22 120) | -0.07 % | 298.8 / 181.2 |
+| adder, 9.2 ns | 68.4583 (26 485) | 68.4151 (22 229) | -0.06 % | 232.4 / 195.2 |
+| buffer, 0.1 ns | 25.4051 (8 241) | 25.4393 (5 551) | +0.13 % | 4.6 / 4.2 |
+| buffer, 3 ns | 10.9792 (6 892) | 10.9731 (3 472) | -0.06 % | 4.7 / 3.7 |
+| buffer, 9.2 ns | 9.7980 (4 137) | 9.7788 (3 490) | -0.20 % | 3.7 / 4.2 |
+
+Every figure moved by at most 0.2 %, within the fine runs' spread above, for
+a quarter less CPU on the adder's ramps up to 1 ns, two fifths at 3 ns (now
+with the points around the switching) and a sixth at 9.2 ns.
 
 The fine runs converge: the buffer's at 10 and 5 ps differ by 0.03 % at a
 0.1 ns ramp and by less than 0.01 % at 1 and 9.2 ns. Its kit cell at 20 ps

@@ -523,7 +523,8 @@ every grouped run of the CI run of 1842cc1. A grouped run's waveforms are those 
 separate runs to the last digit (the buffer at ss -40 and 125 C, compared file
 against file).
 
-**Step.** 300 ps largest step (as the chain bench), ngspice's default reltol and
+**Step.** 500 ps largest step since 3f4b233 (300 ps, as the chain bench, before it: see
+"500 ps" below), ngspice's default reltol and
 its KLU solver (as the chain bench since main's 7ca90a9; 9 % less time on the
 adder, the figures the same to 0.01 %); the data sources place no breakpoints (the
 chain bench's PWL does, two per change); time points only around the edges that
@@ -555,6 +556,25 @@ by 2.8 % at tt 125 C (0.15 ns), and a cubic through the 300 ps points moves it
 further (-6 %): the level at the crossing, not the interpolation, needs the steps,
 from about a ns before it (time points from 0.25 ns before, every 25 ps: -0.51 %;
 from 1 ns before, every 100 ps: 0.01 %).
+
+**500 ps** (after 3f4b233, for the CI's time). The replica at 500 ps against 300 ps,
+both with the edges' time points above (a scratch program outside the repository
+that calls `indep::measure_all` with one cell's chain targets at one corner, built in
+two worktrees of 3f4b233, one with CHAIN_MAX_STEP_S changed; 2026-12-19, six to eight
+ngspice at a time on this 8-core machine; largest change over the run's three
+temperatures, % of the 300 ps figure, and ngspice CPU s of the run):
+
+| run | energy FO1 | pc_to_x | levels and margins | CPU s (300 / 500 ps) | time points |
+|-----|-----------:|--------:|-------------------:|---------------------:|------------:|
+| buffer tt | -0.54 % (125 C) | -0.11 % | -0.21 % (track_margin_v, 125 C) | 5.7 / 4.5 | 2947 / 1935 |
+| AND2 ss | -0.48 % (125 C) | -0.22 % | +0.05 % | 19.5 / 12.9 | 10241 / 6390 |
+| XOR2 tt | -0.17 % (125 C) | -0.24 % | +0.21 % (track_margin_v, 125 C) | 14.7 / 10.8 | 5250 / 3477 |
+| XOR2 ss | -0.14 % (125 C) | -0.10 % | +0.07 % | 15.3 / 11.1 | 5250 / 3477 |
+| adder tt | -0.14 % (125 C) | -0.09 % | -0.04 % (low_margin_v, 27 C) | 356.1 / 271.5 | 19076 / 12742 |
+
+The energies come out low by about 1 % against a fine-step run, as the table above
+has it, and the delays stay within 0.25 %; against independent_sim_rel (5 %) the
+comparison keeps its margin.
 
 **Agreement with the reports** (`tests/sim_indep.rs` at f9e6d63, 2026-12-18,
 against the reports main regenerated at 4111937; largest disagreement over the five
