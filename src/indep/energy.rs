@@ -60,13 +60,16 @@ pub const DUT_STAGE: usize = 2;
 pub const FANOUT: usize = 4;
 /// The largest step and the relative tolerance of our cell's runs; the
 /// trapezoid's corners are breakpoints of its PULSE sources. docs/energy.md,
-/// "The independent bench", gives the agreement with a fine-step run.
-pub const FO4_MAX_STEP_S: f64 = 300e-12;
+/// "The independent bench", gives the agreement with a fine-step run. 500 ps
+/// for the CI's time: against 300 ps the sine's energies came out 0.1 (the
+/// adder) to 0.7 % (the buffer) lower and the ramps' within 0.05 %, for 30 %
+/// less CPU.
+pub const FO4_MAX_STEP_S: f64 = 500e-12;
 pub const FO4_RELTOL: f64 = 1e-3;
 /// Time points on the DUT's ramps (trapezoid): across each ramp of its
 /// power-clock and for RAMP_AFTER ramp times after it, every 1/RAMP_TICKS of
 /// the ramp time (where that is no longer than the largest step: the ramps
-/// up to 1.5 ns). Most of the energy of a short ramp is spent there: at a 0.1
+/// up to 2.5 ns). Most of the energy of a short ramp is spent there: at a 0.1
 /// ns ramp and a 300 ps step without them, the buffer's energy came out 2.7 %
 /// high against a 5 ps run; the other phases' ramps moved it by less than
 /// 0.1 %. ngspice takes about four steps between two time points it must
@@ -1145,7 +1148,7 @@ mod tests {
             clock: Clock::of_spec(&spec),
             shape,
             vpb_v: 1.8,
-            max_step_s: 300e-12,
+            max_step_s: FO4_MAX_STEP_S,
             reltol: 1e-3,
         }
     }
@@ -1207,11 +1210,11 @@ mod tests {
         // the fall too: from 5T/4 + 4T - r/2
         assert!(v.iter().any(|&x| (x - (5.25 * t - 0.05e-9)).abs() < 1e-15));
         assert!(fo4_deck(&short).unwrap().contains("Vtick tick 0 PWL(0 0 "));
-        // 1.5 ns: r/5 is the largest step (300 ps), still on the ramp; 3 ns is past it
-        assert!(ticks_on_the_ramp(1.5e-9, FO4_MAX_STEP_S) && !ticks_on_the_ramp(1.5001e-9, FO4_MAX_STEP_S));
-        let edge = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 1.5 }).time_points();
-        let r15 = 4.75 * t - 0.75e-9;
-        assert_eq!(edge.iter().filter(|&&x| x >= r15 - 1e-15 && x <= r15 + 9e-9 + 1e-15).count(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
+        // 2.5 ns: r/5 is the largest step (500 ps), still on the ramp; 3 ns is past it
+        assert!(ticks_on_the_ramp(2.5e-9, FO4_MAX_STEP_S) && !ticks_on_the_ramp(2.5001e-9, FO4_MAX_STEP_S));
+        let edge = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns: 2.5 }).time_points();
+        let r25 = 4.75 * t - 1.25e-9;
+        assert_eq!(edge.iter().filter(|&&x| x >= r25 - 1e-15 && x <= r25 + 15e-9 + 1e-15).count(), RAMP_TICKS * (1 + RAMP_AFTER) + 1);
         // 3 and 9.2 ns: every 200 ps from 1 ns before phase 2's 50 % rise to 2 ns after it
         for rise_ns in [3.0, 9.2] {
             let long = plan("rs_ecrl_buf_1", Shape::Trapezoid { rise_ns });
@@ -1247,7 +1250,7 @@ mod tests {
         // ngspice stores what is written and what the powers are made of, no more
         assert!(d.contains(".save v(qq0) v(qq0n) v(fd) i(vfd) v(vd) i(vvd)\n.control\n"), "{d}");
         assert_eq!(d.matches(".save").count(), 1);
-        assert!(d.contains(&format!("tran {} {} 0 {}\n", e(75e-12), e(10.5 * t), e(300e-12))));
+        assert!(d.contains(&format!("tran {} {} 0 {}\n", e(FO4_MAX_STEP_S / 4.0), e(10.5 * t), e(FO4_MAX_STEP_S))));
         // the three temperatures in one run, each into its own file
         assert!(d.contains("option temp=-40\n") && d.contains("option temp=125\n") && d.contains("wrdata energy_2.dat v(qq0) v(qq0n) p_pc p_vpb\n"));
         assert_eq!(d.matches("destroy all").count(), 2);

@@ -459,10 +459,11 @@ How it runs:
   before each transient); each ramp time is a run of its own. 50 runs in all
   for the five cells, two at a time (`indep::workers()`), the longest first.
 
-**Step.** Ours: 300 ps largest step, reltol 1e-3 (1e-4 moved no figure by
+**Step.** Ours: 500 ps largest step since 3f4b233 (300 ps before it: "Fewer
+again" below), reltol 1e-3 (1e-4 moved no figure by
 more than 0.1 %: ngspice's error control does not place the steps here), and
 with a trapezoid time points of a PWL of their own, whose corners ngspice must
-step on: where the ramp time r is at most 5 x 300 ps, every r/5 across
+step on: where the ramp time r is at most 5 x 500 ps, every r/5 across
 each ramp of the DUT's power-clock and for 5 r after it (most of a short
 ramp's energy is spent there: without them the buffer's energy at 0.1 ns came
 out 2.7 % high, 23.67 against 23.04 fJ; the other phases' ramps moved it by
@@ -543,6 +544,23 @@ reports them, time points in brackets; ngspice's own CPU s):
 Every figure moved by at most 0.2 %, within the fine runs' spread above, for
 a quarter less CPU on the adder's ramps up to 1 ns, two fifths at 3 ns (now
 with the points around the switching) and a sixth at 9.2 ns.
+
+Then the largest step, 500 ps instead of 300 ps, both with the time points
+above (the same program, a third worktree of 3f4b233; the three temperatures
+of the sine are one run, its CPU shared out evenly):
+
+| run | 300 ps | 500 ps | difference | CPU s (300 / 500 ps) |
+|-----|-------:|-------:|-----------:|---------------------:|
+| adder, sine, tt -40 / 27 / 125 C | 52.5272 / 47.4917 / 41.2911 (16 357) | 52.4719 / 47.4351 / 41.2399 (9 818) | -0.11 / -0.12 / -0.12 % | 299.1 / 212.7 |
+| adder, 1 ns | 157.0138 (32 540) | 157.0595 (27 228) | +0.03 % | 260.8 / 174.1 |
+| adder, 18.4 ns | 52.7524 (23 180) | 52.7445 (17 060) | -0.02 % | 163.7 / 118.5 |
+| XOR2, sine, tt -40 / 27 / 125 C | 9.9875 / 9.1005 / 7.1523 (4 558) | 9.9582 / 9.0746 / 7.1354 (2 741) | -0.29 / -0.28 / -0.24 % | 13.2 / 9.6 |
+| buffer, sine, tt -40 / 27 / 125 C | 10.3605 / 9.2576 / 6.1586 (2 591) | 10.2845 / 9.2107 / 6.1222 (1 559) | -0.73 / -0.51 / -0.59 % | 5.1 / 4.2 |
+
+The sine's energy comes out lower at the larger step (the buffer's most:
+with the 0.33 % it was below a 10 ps run at 300 ps, about 1 % now), the
+ramps' moves by less than 0.05 %; against independent_sim_rel (5 %) the
+comparison keeps its margin, for about 30 % less CPU on the adder.
 
 The fine runs converge: the buffer's at 10 and 5 ps differ by 0.03 % at a
 0.1 ns ramp and by less than 0.01 % at 1 and 9.2 ns. Its kit cell at 20 ps
