@@ -70,8 +70,9 @@ work with an empty `HOME`.
     make          # builds the library: every cell and view, then build/manifest.json
     make test     # runs every test; the last line reads `N passed, M failed`
 
-`make test` builds the binary, the venv and the library (`make all`), then runs
-`cargo test --release` with at most half the cores as test threads. It prints a
+`make test` builds the binary, the venv and the library (`make all`, with the
+test binaries compiling beside it), then runs `cargo test --release` with at
+most half the cores as test threads. It prints a
 progress line for each test binary, then a table "CPU time per test binary":
 the user + sys seconds of each binary with the tools it waits for (ngspice,
 magic, netgen, klayout), most expensive first, with the total and the rest of
@@ -89,7 +90,9 @@ the CPU time (user + sys) of `make test` and its budget, spec `[ci]`
 time_limit_min x plan_cores x 0.8 = 96 CPU-minutes (CI must end within the
 limit on a 2-core machine); `rotary ci cpu-budget` judges it like a test,
 counted in the last line, and over the budget `UNMET.md` must list
-`ci-cpu-time` with the measured figure.
+`ci-cpu-time` with the measured figure. When the time limit stops `make test`,
+the CPU time of the tools it still ran is never counted, so the budget is not
+judged: that is a failure of its own.
 
 Under `CI=true` (which `.ci/run` sets) a test that needs `../shared`, a Liberty
 file or a report fails when it is missing; outside CI a missing `../shared` is
