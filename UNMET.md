@@ -50,4 +50,4 @@ that a test looks up (src/unmet.rs).
 | `energy-vs-kit/rs_ecrl_fa_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.4133` (kit / ours): ours 47.4884 fJ, the kit's fa_1 67.1196 fJ; the gate is met (it was 1.2099) | the VGND mesh (src/cells/shield.rs) cut the pair couplings (CO-CO_N 0.660 -> 0.270 fF, A-A_N 0.435 -> 0.184), but it also adds capacitance to ground on the adder's long inputs, which costs energy here (their capacitance to ground scaled by 0.7 in the extraction: 43.31 fJ); a lighter variant, VGND straps and one met1 run per track, gave 45.53 fJ and was worse for the four other cells (docs/energy.md). The one-strip template keeps the adder's inputs 18.7 um long; the pull-down trees in two strips were not tried. Measured by the energy bench (`rotary sim report --cell rs_ecrl_fa_1` on the layout of 7519db9, report committed in b2f4996) and again by the independent bench in tests/sim_energy.rs |
 | `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured: the characterizer stops at sf -40 C on the buffer, the first point it runs there: its X never crosses 50 % of the amplitude where the rising-edge arcs are measured (ngspice: `meas cr2`, `rt2` and `cf3` failed), so no Liberty figure can be defined (`rotary lib characterize --cell rs_ecrl_buf_1 --corner sf --temp -40`, at 94ec879, and again on the meshed layout at c68bec6 with `--out` outside the repository: the same three measurements fail); the other ff, sf and fs points were not run | the cell does not switch in time at slow nFETs and fast pFETs in the cold. The sizing study on the meshed layout (docs/energy.md, "Sizing") measured energy at tt 27 C only; no size was changed, so it does not bear on this point |
 | `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | not measured: the characterizer takes one input pair only | issue 17 |
-| `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=91` `cpsat=182` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of cd29103 with build/cache removed before each, on 2 cores (taskset -c 6,7) of this machine, 2026-12-18, wall time by /usr/bin/time; issue 18 asks for the adder's placement within the limit |
+| `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=137` `cpsat=116` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of 733fd8c with build/cache removed before each, on 2 cores (taskset -c 6,7) of the machine of 2026-12-19, wall time by /usr/bin/time. That machine is slower than the one of 2026-12-18, where the same z3 placement (its code unchanged since) took 91 s and CP-SAT 182 s at cd29103; CP-SAT's descent steps have run on a tenth of the work limit without presolve since 3f4b233 (docs/slice.md). Issue 18 asks for the adder's placement within the limit |

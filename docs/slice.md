@@ -333,6 +333,15 @@ objective descent and the script's start, this 8-core machine under load 3 to 7)
 | `rs_ecrl_xor2_1` | 6 + 2 | 18 | 22 s | 16 s | order 4 (Euler trail, pull-ups left to the model) |
 | `rs_ecrl_fa_1` | 20 + 4 | 22 | 77 s | 214 s | z3: order 10 (Euler trails reversed, pull-ups right); CP-SAT: order 0 (tree by tree, pull-ups right) |
 
+Since 3f4b233 each of CP-SAT's descent steps runs on a tenth of the work limit
+and without CP-SAT's presolve (solver/solve.py, CPSAT_IMPROVE_SHARE): the
+presolve of the adder's 700 kB model was 7 s of each step (2 s without), and
+the last step, the one that runs out, took 229 s at the full limit. The
+adder's `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=cpsat` (fresh clone of
+733fd8c, build/cache removed, 2 cores of the machine of 2026-12-19, which is
+slower than the one of the table: z3 took 137 s there) took 116 s, objective
+2421 after 21 steps (2414 before), not optimal; z3's answers are unchanged.
+
 Both back ends reach the same optimum on the small cells (AND2: objective 353;
 z3 and CP-SAT in 10 descent steps each). On the adder the descent stops where a
 step runs out of its work limit, neither proven optimal: z3 after 2 steps at
