@@ -2,15 +2,15 @@
 //! `make cell` draws it, at every pitch from the smallest one it places at up
 //! to the library pitch, with both solver back ends, and both DRC tools run on
 //! each drawing. The smallest pitch is found here: walking down from the
-//! library pitch until `build` says unsat (z3); the pitch below the smallest
-//! must be unsat with CP-SAT too. On a lone cell only the tap rules are allowed
+//! library pitch until `build` says unsat, each back end on its own; both
+//! must stop at the same pitch. On a lone cell only the tap rules are allowed
 //! (nwell.4, LU.2, LU.3: its taps are its neighbours); any other rule fails,
 //! since a pitch at which the model cannot draw a clean cell must be unsat.
 //!
 //! Cost: one solve per pitch and back end (the unsat proofs one below the
-//! smallest pitch are the dearest), two cells at a time; Magic and KLayout on
-//! each distinct drawing (identical GDS bytes are checked once), two tools at
-//! a time. The sweep prints its CPU time.
+//! smallest pitch are the dearest), two walks (a cell and a back end) at a
+//! time; Magic and KLayout on each distinct drawing (identical GDS bytes are
+//! checked once), two tools at a time. The sweep prints its CPU time.
 
 #[path = "signoff_common.rs"]
 mod common;
@@ -143,50 +143,92 @@ struct Placed {
     drawings: Vec<(i64, Backend, Library)>,
 }
 
-/// Walks `cell` down from the library pitch with z3 until `build` says
-/// unsat; the pitch above is the smallest placed one. CP-SAT must agree: unsat
-/// one below it, sat at every pitch from it up (a wider pitch only adds band
-/// tracks, so what placed still places).
-fn place_down(cell: &str) -> Placed {
+/// Walks `cell` down from the library pitch with `backend` until `build`
+/// says unsat: the smallest placed pitch, and a drawing at every pitch from
+/// it up to the library pitch.
+fn walk_down(cell: &str, backend: Backend) -> (i64, Vec<(i64, Backend, Library)>) {
     let mut drawings = Vec::new();
     let mut p = tp::PITCH_TRACKS;
-    while let Some(lib) = draw(cell, p, Backend::Z3) {
-        drawings.push((p, Backend::Z3, lib));
+    while let Some(lib) = draw(cell, p, backend) {
+        drawings.push((p, backend, lib));
         p -= 1;
-        assert!(p > tp::BAND_LO + tp::ABOVE_BAND, "{cell} placed with an empty data band");
+        assert!(p > tp::BAND_LO + tp::ABOVE_BAND, "{cell} placed with an empty data band ({})", backend.flag());
     }
-    let min = p + 1;
+    (p + 1, drawings)
+}
+
+/// The two back ends' walks of one cell must agree: z3's smallest placed
+/// pitch is the smallest, and CP-SAT is unsat one below it and sat at every
+/// pitch from it up (a wider pitch only adds band tracks, so what placed
+/// still places). CP-SAT walks down on its own, so a pitch it places below
+/// z3's smallest, or a pitch at or above it where it stops, is named.
+fn agree(cell: &str, z3: (i64, Vec<(i64, Backend, Library)>), cpsat: (i64, Vec<(i64, Backend, Library)>)) -> Placed {
+    let (min, mut drawings) = z3;
     assert!(min <= tp::PITCH_TRACKS, "{cell} does not place at the library pitch {} (z3)", tp::PITCH_TRACKS);
-    assert!(draw(cell, min - 1, Backend::CpSat).is_none(), "{cell}: pitch {} placed with cpsat but is unsat with z3", min - 1);
-    for p in min..=tp::PITCH_TRACKS {
-        let lib = draw(cell, p, Backend::CpSat).unwrap_or_else(|| panic!("{cell}: pitch {p} unsat with cpsat, placed with z3 (smallest {min})"));
-        drawings.push((p, Backend::CpSat, lib));
-    }
+    let (cmin, mut c) = cpsat;
+    assert!(cmin >= min, "{cell}: pitch {} placed with cpsat but is unsat with z3", min - 1);
+    assert!(cmin <= min, "{cell}: pitch {} unsat with cpsat, placed with z3 (smallest {min})", cmin - 1);
+    c.reverse();
+    drawings.extend(c);
     Placed { cell: cell.to_string(), min, drawings }
 }
 
-/// Every library cell placed down to its smallest pitch, once per test
-/// binary (both tests use it), two cells at a time.
+/// Every library cell placed down to its smallest pitch with both back
+/// ends, once per test binary (both tests use it): each (cell, back end)
+/// walk a job, two at a time, so that one cell's two walks can run side by
+/// side.
 fn placed() -> &'static [Placed] {
     static PLACED: OnceLock<Vec<Placed>> = OnceLock::new();
     PLACED.get_or_init(|| {
         let names: Vec<String> = cells::library_cells().unwrap().into_iter().map(|s| s.name).collect();
+        let jobs: Vec<(usize, Backend)> = (0..names.len()).flat_map(|i| [(i, Backend::Z3), (i, Backend::CpSat)]).collect();
         let next = AtomicUsize::new(0);
-        let out: Mutex<Vec<Placed>> = Mutex::new(Vec::new());
+        let walks: Mutex<Vec<(usize, Backend, (i64, Vec<(i64, Backend, Library)>))>> = Mutex::new(Vec::new());
         std::thread::scope(|s| {
             for _ in 0..2 {
                 s.spawn(|| loop {
                     let k = next.fetch_add(1, Ordering::SeqCst);
-                    let Some(n) = names.get(k) else { break };
-                    let pl = place_down(n);
-                    out.lock().unwrap().push(pl);
+                    let Some(&(i, b)) = jobs.get(k) else { break };
+                    let w = walk_down(&names[i], b);
+                    walks.lock().unwrap().push((i, b, w));
                 });
             }
         });
-        let mut v = out.into_inner().unwrap();
-        v.sort_by_key(|pl| names.iter().position(|n| *n == pl.cell));
-        v
+        let mut walks = walks.into_inner().unwrap();
+        names
+            .iter()
+            .enumerate()
+            .map(|(i, n)| {
+                let mut take = |b: Backend| {
+                    let k = walks.iter().position(|w| w.0 == i && w.1 == b).unwrap_or_else(|| panic!("{n}: no {} walk", b.flag()));
+                    walks.swap_remove(k).2
+                };
+                let z3 = take(Backend::Z3);
+                let cpsat = take(Backend::CpSat);
+                agree(n, z3, cpsat)
+            })
+            .collect()
     })
+}
+
+/// agree() on each side of its verdict, on made-up walks (no drawings): the
+/// same smallest pitch passes; CP-SAT stopping one pitch lower or higher, or
+/// z3 not placing at the library pitch, fails and says which.
+#[test]
+fn both_back_ends_walks_must_stop_at_the_same_pitch() {
+    let walk = |min: i64| -> (i64, Vec<(i64, Backend, Library)>) { (min, Vec::new()) };
+    let p = tp::PITCH_TRACKS - 2;
+    assert_eq!(agree("c", walk(p), walk(p)).min, p);
+    let top = tp::PITCH_TRACKS + 1;
+    for (z, c, words) in [
+        (p, p - 1, format!("pitch {} placed with cpsat but is unsat with z3", p - 1)),
+        (p, p + 1, format!("pitch {p} unsat with cpsat, placed with z3")),
+        (top, top, "does not place at the library pitch".to_string()),
+    ] {
+        let Err(e) = std::panic::catch_unwind(|| agree("c", walk(z), walk(c)).min) else { panic!("z3 {z}, cpsat {c}: passed") };
+        let m = e.downcast_ref::<String>().cloned().unwrap_or_default();
+        assert!(m.contains(&words), "z3 {z}, cpsat {c}: {m}");
+    }
 }
 
 /// CPU seconds (user + system) of this process and the children it waited

@@ -14,7 +14,10 @@
 //!   its own, its first input pair the driver's Q0 pair, its other inputs
 //!   ideal signals with stage 2's data on phase 1;
 //! - each DUT output pair drives the first input pair of FANOUT held copies
-//!   on phase 3;
+//!   on phase 3: one copy, fed through a 0 V source on each rail, and the
+//!   other FANOUT - 1 as a current-controlled source that draws FANOUT - 1
+//!   times that copy's input current from the rail (identical copies with
+//!   the same inputs and supplies draw the same current; `load_mirror`);
 //! - a held copy's other inputs at the file's `held` values: a held 1 is a
 //!   true rail that follows the phase before the copy's and a complement at
 //!   0, a held 0 the other way round;
@@ -30,7 +33,8 @@
 //! ideal signal at the complement of stage 2's bit, changing linearly in
 //! KIT_EDGE_S from 3T/4 + nT; each output drives the first input of FANOUT
 //! copies of the kit cell on a third supply, their other inputs at the
-//! `held` values (1 = that supply, 0 = ground).
+//! `held` values (1 = that supply, 0 = ground): one copy and FANOUT - 1
+//! mirrored, as ours.
 //!
 //! Measured: the waveforms at every time point (`wrdata`, read by
 //! chain::read_wave): the power of the counted sources, integrated over
@@ -305,11 +309,18 @@ impl Fo4Plan {
             copies.push(held(format!("h{o}"), DUT_STAGE, &outs("r")[o]));
         }
         for o in 0..no {
-            for i in 0..FANOUT {
-                copies.push(held(format!("l{o}c{i}"), DUT_STAGE + 1, &outs("q")[o]));
-            }
+            copies.push(held(format!("l{o}c0"), DUT_STAGE + 1, &self.mirrors()[o].1));
         }
         (ideals, copies)
+    }
+    /// The comparison load of each DUT output pair: (the pair, the rails of
+    /// its one load copy). The deck feeds the copy through a 0 V source on
+    /// each rail and draws FANOUT - 1 times that current from the pair by a
+    /// current-controlled current source: the other FANOUT - 1 copies are
+    /// identical, with the same inputs and supplies, so their input currents
+    /// are the same (`load_mirror`).
+    pub fn mirrors(&self) -> Vec<(Rails, Rails)> {
+        (0..self.pins.outputs.len()).map(|o| (Rails::of(&format!("qq{o}")), Rails::of(&format!("mq{o}")))).collect()
     }
     /// The time points the deck adds with a trapezoid: on the DUT's ramps
     /// where they are short against the largest step, else around its
@@ -395,6 +406,15 @@ pub fn wave_file(i: usize) -> String {
     format!("energy_{i}.dat")
 }
 
+/// The comparison load's other FANOUT - 1 copies on node `from`: a 0 V
+/// source from `from` to `to` (the one copy's input) and a source that draws
+/// FANOUT - 1 times its current from `from`. Against the circuit with all
+/// FANOUT copies the buffer's energy at tt 27 C (sine) came out the same to
+/// 2e-7 (docs/energy.md, "The independent bench").
+fn load_mirror(tag: &str, from: &str, to: &str) -> String {
+    format!("Vml{tag} {from} {to} 0\nFml{tag} {from} 0 Vml{tag} {}\n", FANOUT - 1)
+}
+
 /// The deck of our cell at the comparison load, run at each of the plan's temperatures.
 pub fn fo4_deck(p: &Fo4Plan) -> Result<String> {
     let Some(&t0) = p.temps.first() else { bail!("{}: no temperature", p.title) };
@@ -449,6 +469,10 @@ pub fn fo4_deck(p: &Fo4Plan) -> Result<String> {
     }
     for c in &copies {
         writeln!(o, "{}", instance(p, c)?).unwrap();
+    }
+    for (k, (pair, load)) in p.mirrors().iter().enumerate() {
+        o.push_str(&load_mirror(&format!("{k}t"), &pair.t, &load.t));
+        o.push_str(&load_mirror(&format!("{k}c"), &pair.c, &load.c));
     }
     // time points at the DUT's switching and on its ramps: a PWL whose corners ngspice must step on
     let ticks = p.time_points();
@@ -625,28 +649,29 @@ pub fn kit_deck(p: &KitPlan) -> Result<String> {
         bail!("{}: port {pin} is no input, output or supply", p.kit.name)
     })?;
     writeln!(o, "{dut}").unwrap();
+    // each output's load: one copy, its input fed through a 0 V source, and
+    // the other FANOUT - 1 copies' current drawn by a source (load_mirror)
     for out in 0..p.map.outputs.len() {
-        for i in 0..FANOUT {
-            let name = format!("l{out}c{i}");
-            let line = kit_instance(&name, &p.kit, &|pin| {
-                if let Some(n) = power(pin, KIT_LOAD_SUPPLY) {
-                    return Ok(n);
-                }
-                if let Some(j) = (0..ni).find(|&j| p.kit_input(j) == pin) {
-                    return Ok(match (j, p.stim.held[j]) {
-                        (0, _) => format!("ko{out}"),
-                        (_, Some(true)) => KIT_LOAD_SUPPLY.to_string(),
-                        (_, Some(false)) => "0".to_string(),
-                        (_, None) => bail!("{}: no held value for input {} of the load", p.stim.cell, p.ours.inputs[j]),
-                    });
-                }
-                if p.kit.outputs.iter().any(|(k, _)| k == pin) {
-                    return Ok(format!("{name}_{pin}"));
-                }
-                bail!("{}: port {pin} is no input, output or supply", p.kit.name)
-            })?;
-            writeln!(o, "{line}").unwrap();
-        }
+        let name = format!("l{out}c0");
+        let line = kit_instance(&name, &p.kit, &|pin| {
+            if let Some(n) = power(pin, KIT_LOAD_SUPPLY) {
+                return Ok(n);
+            }
+            if let Some(j) = (0..ni).find(|&j| p.kit_input(j) == pin) {
+                return Ok(match (j, p.stim.held[j]) {
+                    (0, _) => format!("km{out}"),
+                    (_, Some(true)) => KIT_LOAD_SUPPLY.to_string(),
+                    (_, Some(false)) => "0".to_string(),
+                    (_, None) => bail!("{}: no held value for input {} of the load", p.stim.cell, p.ours.inputs[j]),
+                });
+            }
+            if p.kit.outputs.iter().any(|(k, _)| k == pin) {
+                return Ok(format!("{name}_{pin}"));
+            }
+            bail!("{}: port {pin} is no input, output or supply", p.kit.name)
+        })?;
+        writeln!(o, "{line}").unwrap();
+        o.push_str(&load_mirror(&format!("k{out}"), &format!("ko{out}"), &format!("km{out}")));
     }
     let (_, stop) = p.window();
     control(&mut o, &p.temps, p.max_step_s, stop, &[("p_kit", KIT_DUT_SUPPLY)], &p.columns(), wave_file);
@@ -1228,15 +1253,17 @@ mod tests {
     }
 
     #[test]
-    fn the_buffer_s_circuit_is_the_driver_the_dut_on_its_own_sources_and_four_copies() {
+    fn the_buffer_s_circuit_is_the_driver_the_dut_on_its_own_sources_and_a_load_of_four_copies() {
         let p = plan("rs_ecrl_buf_1", Shape::Sine);
         let d = fo4_deck(&p).unwrap();
         assert!(d.contains("Xdrv a0 a0n rq0 rq0n ax1 well 0 rs_ecrl_buf_1\n"), "{d}");
         assert!(d.contains("Xdut rq0 rq0n qq0 qq0n fd vd 0 rs_ecrl_buf_1\n"), "{d}");
-        for i in 0..4 {
-            assert!(d.contains(&format!("Xl0c{i} qq0 qq0n l0c{i}q0 l0c{i}q0n ax3 well 0 rs_ecrl_buf_1\n")), "{d}");
-        }
-        assert_eq!(p.circuit().1.len(), 2 + 4);
+        // the load: one copy on phase 3 fed through 0 V sources, and three
+        // more copies' input current drawn from each rail
+        assert!(d.contains("Xl0c0 mq0 mq0n l0c0q0 l0c0q0n ax3 well 0 rs_ecrl_buf_1\n"), "{d}");
+        assert!(d.contains("Vml0t qq0 mq0 0\nFml0t qq0 0 Vml0t 3\n") && d.contains("Vml0c qq0n mq0n 0\nFml0c qq0n 0 Vml0c 3\n"), "{d}");
+        assert_eq!((d.matches("\nXl").count(), d.matches("\nFml").count()), (1, 2), "{d}");
+        assert_eq!(p.circuit().1.len(), 2 + 1);
         // the DUT's sources are its own: a power-clock on phase 2 and VPB
         assert!(d.contains(&format!("Vfd fd 0 {}\n", Shape::Sine.source(&p.clock, 2, 0.0))) && d.contains("Vvd vd 0 DC 1.800000000000e0\n"));
         assert!(d.contains("Vax1 ax1 0 ") && d.contains("Vax3 ax3 0 ") && !d.contains("Vax2 ") && !d.contains("Vax0 "));
@@ -1267,9 +1294,12 @@ mod tests {
         assert!(d.contains("Xdut rq0 rq0n b1 b1n b2 b2n qq0 qq0n qq1 qq1n fd vd 0 rs_ecrl_fa_1\n"), "{d}");
         // the driver's CO: a held copy on phase 2, B=0 and CI=1 following phase 1
         assert!(d.contains("Xh1 rq1 rq1n 0 w1 w1 0 h1q0 h1q0n h1q1 h1q1n ax2 well 0 rs_ecrl_fa_1\n"), "{d}");
-        // S and CO of the DUT: 4 copies each on phase 3, their held inputs following phase 2
-        assert!(d.contains("Xl1c3 qq1 qq1n 0 w2 w2 0 l1c3q0 l1c3q0n l1c3q1 l1c3q1n ax3 well 0 rs_ecrl_fa_1\n"), "{d}");
-        assert_eq!(p.circuit().1.len(), 2 + 1 + 8);
+        // S and CO of the DUT: the load of 4 copies each on phase 3 (one
+        // copy, three mirrored), their held inputs following phase 2
+        assert!(d.contains("Xl1c0 mq1 mq1n 0 w2 w2 0 l1c0q0 l1c0q0n l1c0q1 l1c0q1n ax3 well 0 rs_ecrl_fa_1\n"), "{d}");
+        assert!(d.contains("Vml1c qq1n mq1n 0\nFml1c qq1n 0 Vml1c 3\n"), "{d}");
+        assert_eq!((d.matches("\nXl").count(), d.matches("\nFml").count()), (2, 4), "{d}");
+        assert_eq!(p.circuit().1.len(), 2 + 1 + 2);
         // stage 2's B on phase 1 changes at (n + 1/4) T; every source a trapezoid
         assert!(d.contains("Bbitb1 bitb1 0 V=0+u(time-"), "{d}");
         let s = Shape::Trapezoid { rise_ns: 0.1 };
@@ -1357,7 +1387,7 @@ mod tests {
     }
 
     #[test]
-    fn the_kit_adder_on_its_own_supply_through_inverters_with_eight_copies() {
+    fn the_kit_adder_on_its_own_supply_through_inverters_with_a_load_of_four_copies_an_output() {
         let p = kit_plan_of("rs_ecrl_fa_1");
         let d = kit_deck(&p).unwrap();
         // ports in the kit's order; S is SUM (ko0), CO is COUT (ko1)
@@ -1365,14 +1395,17 @@ mod tests {
         assert_eq!(ports, "A B CIN VGND VNB VPB VPWR COUT SUM");
         assert!(d.contains("Xdut ki0 ki1 ki2 0 0 kd kd ko1 ko0 sky130_fd_sc_hd__fa_1\n"), "{d}");
         // the load: A from the output, B=0 (ground), CIN=1 (the load's supply)
-        assert!(d.contains("Xl0c0 ko0 0 kl 0 0 kl kl l0c0_COUT l0c0_SUM sky130_fd_sc_hd__fa_1\n"), "{d}");
-        assert!(d.contains("Xl1c3 ko1 0 kl 0 0 kl kl l1c3_COUT l1c3_SUM sky130_fd_sc_hd__fa_1\n"), "{d}");
+        // (one copy per output fed through a 0 V source, three more copies' input current drawn)
+        assert!(d.contains("Xl0c0 km0 0 kl 0 0 kl kl l0c0_COUT l0c0_SUM sky130_fd_sc_hd__fa_1\n"), "{d}");
+        assert!(d.contains("Xl1c0 km1 0 kl 0 0 kl kl l1c0_COUT l1c0_SUM sky130_fd_sc_hd__fa_1\n"), "{d}");
+        assert!(d.contains("Vmlk1 ko1 km1 0\nFmlk1 ko1 0 Vmlk1 3\n"), "{d}");
+        assert_eq!((d.matches("\nXl").count(), d.matches("\nFml").count()), (2, 2), "{d}");
         // the inverters (A VGND VNB VPB VPWR Y) on their own supply
         assert!(d.contains("Xinv2 kn2 0 0 kv kv ki2 sky130_fd_sc_hd__inv_1\n"), "{d}");
         assert!(d.contains("Vkd kd 0 DC 1.800000000000e0\n") && d.contains("Vkv kv 0 DC") && d.contains("Vkl kl 0 DC"));
         assert!(d.contains("let p_kit = -v(kd)*i(vkd)\n") && d.contains("wrdata energy_0.dat v(ko0) v(ko1) p_kit\n"));
         assert!(d.contains(".save v(ko0) v(ko1) v(kd) i(vkd)\n"), "{d}");
-        assert_eq!(d.matches(" sky130_fd_sc_hd__fa_1\n").count(), 9);
+        assert_eq!(d.matches(" sky130_fd_sc_hd__fa_1\n").count(), 3);
         // stage 2's A (0010...): its inverter's input the complement, changing in 100 ps from 3T/4 + 2T
         let t = p.clock.period_s;
         assert!(p.pwl(0).starts_with(&format!("0 {} {} {} {} {}", e(1.8), e(2.75 * t), e(1.8), e(2.75 * t + 100e-12), e(0.0))), "{}", p.pwl(0));

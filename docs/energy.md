@@ -562,6 +562,31 @@ with the 0.33 % it was below a 10 ps run at 300 ps, about 1 % now), the
 ramps' moves by less than 0.05 %; against independent_sim_rel (5 %) the
 comparison keeps its margin, for about 30 % less CPU on the adder.
 
+**One load copy, three mirrored** (after 3f4b233). Each output pair's load of
+four copies is one copy fed through a 0 V source on each rail, and a
+current-controlled source on each rail that draws three times that copy's
+current (the four copies are identical, on the same inputs and supplies: they
+draw the same current); the kit cell's loads the same way. The DUT sees the
+same load, and the run simulates 5 copies of the adder instead of 11 (the kit's
+adder: 3 instead of 9). Against the circuit with every copy (the same program
+and a second one that calls `indep::energy::measure_kit`, built in a worktree
+of 3f4b233 with the two steps above and one of 44dd0a0 with the mirror; tt;
+fJ/cycle; ngspice CPU s of one temperature of the run, six to eight ngspice
+at a time):
+
+| run | every copy | one copy, mirrored | difference | CPU s (every copy / mirrored) |
+|-----|-----------:|-------------------:|-----------:|------------------------------:|
+| adder, sine, -40 / 27 / 125 C | 52.4719 / 47.4351 / 41.2399 | 52.4718 / 47.4377 / 41.2383 | < 0.01 % | 70.9 / 28.9 |
+| adder, 0.1 ns | 205.5845 | 205.5845 | < 0.01 % | 218.1 / 74.7 |
+| adder's kit cell, -40 / 27 / 125 C | 66.2759 / 67.3532 / 69.4128 | 66.2747 / 67.3534 / 69.4128 | < 0.01 % | 43.3 / 11.6 |
+| XOR2, sine, -40 / 27 / 125 C | 9.9582 / 9.0746 / 7.1354 | 9.9598 / 9.0747 / 7.1354 | +0.02 % at -40 C | 3.2 / 2.0 |
+| buffer, sine, -40 / 27 / 125 C | 10.2845 / 9.2107 / 6.1222 | 10.2846 / 9.2108 / 6.1222 | < 0.01 % | 1.4 / 1.2 |
+| buffer, 0.1 ns | 25.4409 | 25.4411 | < 0.01 % | 4.1 / 3.4 |
+| buffer's kit cell, -40 / 27 / 125 C | 11.5384 / 11.7892 / 12.1907 | 11.5384 / 11.7892 / 12.1907 | 0 | 1.1 / 1.0 |
+
+The figures are those of the full circuit to the solver's tolerance, for 60
+to 75 % less CPU on the adder.
+
 The fine runs converge: the buffer's at 10 and 5 ps differ by 0.03 % at a
 0.1 ns ramp and by less than 0.01 % at 1 and 9.2 ns. Its kit cell at 20 ps
 gave 11.8131 fJ, 0.4 % above its 5 ps run: the kit's figures are known to
