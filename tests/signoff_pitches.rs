@@ -143,10 +143,14 @@ struct Placed {
     drawings: Vec<(i64, Backend, Library)>,
 }
 
+/// One back end's walk of a cell: its smallest placed pitch and (pitch, back
+/// end, drawing) at every pitch from it up to the library pitch.
+type Walk = (i64, Vec<(i64, Backend, Library)>);
+
 /// Walks `cell` down from the library pitch with `backend` until `build`
 /// says unsat: the smallest placed pitch, and a drawing at every pitch from
 /// it up to the library pitch.
-fn walk_down(cell: &str, backend: Backend) -> (i64, Vec<(i64, Backend, Library)>) {
+fn walk_down(cell: &str, backend: Backend) -> Walk {
     let mut drawings = Vec::new();
     let mut p = tp::PITCH_TRACKS;
     while let Some(lib) = draw(cell, p, backend) {
@@ -162,7 +166,7 @@ fn walk_down(cell: &str, backend: Backend) -> (i64, Vec<(i64, Backend, Library)>
 /// pitch from it up (a wider pitch only adds band tracks, so what placed
 /// still places). CP-SAT walks down on its own, so a pitch it places below
 /// z3's smallest, or a pitch at or above it where it stops, is named.
-fn agree(cell: &str, z3: (i64, Vec<(i64, Backend, Library)>), cpsat: (i64, Vec<(i64, Backend, Library)>)) -> Placed {
+fn agree(cell: &str, z3: Walk, cpsat: Walk) -> Placed {
     let (min, mut drawings) = z3;
     assert!(min <= tp::PITCH_TRACKS, "{cell} does not place at the library pitch {} (z3)", tp::PITCH_TRACKS);
     let (cmin, mut c) = cpsat;
@@ -183,7 +187,7 @@ fn placed() -> &'static [Placed] {
         let names: Vec<String> = cells::library_cells().unwrap().into_iter().map(|s| s.name).collect();
         let jobs: Vec<(usize, Backend)> = (0..names.len()).flat_map(|i| [(i, Backend::Z3), (i, Backend::CpSat)]).collect();
         let next = AtomicUsize::new(0);
-        let walks: Mutex<Vec<(usize, Backend, (i64, Vec<(i64, Backend, Library)>))>> = Mutex::new(Vec::new());
+        let walks: Mutex<Vec<(usize, Backend, Walk)>> = Mutex::new(Vec::new());
         std::thread::scope(|s| {
             for _ in 0..2 {
                 s.spawn(|| loop {
@@ -216,7 +220,7 @@ fn placed() -> &'static [Placed] {
 /// z3 not placing at the library pitch, fails and says which.
 #[test]
 fn both_back_ends_walks_must_stop_at_the_same_pitch() {
-    let walk = |min: i64| -> (i64, Vec<(i64, Backend, Library)>) { (min, Vec::new()) };
+    let walk = |min: i64| -> Walk { (min, Vec::new()) };
     let p = tp::PITCH_TRACKS - 2;
     assert_eq!(agree("c", walk(p), walk(p)).min, p);
     let top = tp::PITCH_TRACKS + 1;

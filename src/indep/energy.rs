@@ -100,8 +100,9 @@ pub const SWITCH_AFTER_S: f64 = 2e-9;
 
 /// Whether a trapezoid's ramp of `rise_s` gets its time points across the
 /// ramp (RAMP_TICKS), else around the switching (SWITCH_TICK_S). A tick of
-/// the largest step counts as no longer (3 ns / 10 is 300 ps, 3.0000000000000005e-10
-/// in floating point).
+/// the largest step counts as no longer (a ramp of exactly RAMP_TICKS largest
+/// steps stays on the ramp, whatever the rounding of the division: 3 ns / 10
+/// is 3.0000000000000005e-10 in floating point).
 fn ticks_on_the_ramp(rise_s: f64, max_step_s: f64) -> bool {
     rise_s / RAMP_TICKS as f64 <= max_step_s * (1.0 + 1e-9)
 }
@@ -308,8 +309,8 @@ impl Fo4Plan {
         for o in 1..no {
             copies.push(held(format!("h{o}"), DUT_STAGE, &outs("r")[o]));
         }
-        for o in 0..no {
-            copies.push(held(format!("l{o}c0"), DUT_STAGE + 1, &self.mirrors()[o].1));
+        for (o, (_, load)) in self.mirrors().iter().enumerate() {
+            copies.push(held(format!("l{o}c0"), DUT_STAGE + 1, load));
         }
         (ideals, copies)
     }
@@ -320,6 +321,7 @@ impl Fo4Plan {
     /// identical, with the same inputs and supplies, so their input currents
     /// are the same (`load_mirror`).
     pub fn mirrors(&self) -> Vec<(Rails, Rails)> {
+        // the DUT's outputs are named as circuit() names them (outs("q"))
         (0..self.pins.outputs.len()).map(|o| (Rails::of(&format!("qq{o}")), Rails::of(&format!("mq{o}")))).collect()
     }
     /// The time points the deck adds with a trapezoid: on the DUT's ramps
