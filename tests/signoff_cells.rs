@@ -5,7 +5,8 @@
 //! each lone cell), KLayout DRC, netgen LVS of each lone cell and each taps
 //! structure against the hand schematic; on the buffer, extraction with
 //! parasitics at the CI corners; the three LEF checks; and the XOR of every
-//! GDS against the kit's cells. Tool runs two at a time.
+//! GDS against the kit's cells. Tool runs two at a time; KLayout's DRC of
+//! every structure in one batch run.
 
 #[path = "signoff_common.rs"]
 mod common;
@@ -51,14 +52,18 @@ fn magic_full_style_canary_on_each_lone_cell() {
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
-/// Both DRC tools on every structure, two runs at a time.
-fn drc_clean_on_every_structure(tool: &str) {
+/// The test structures, each with its GDS.
+fn structure_files() -> Vec<(std::path::PathBuf, String)> {
     let all = structures();
     // 5 drawn cells x (taps, array) and the slice.
     assert_eq!(all.len(), 11, "{all:?}");
-    let misses: Vec<String> = two_at_a_time(all, |s| {
-        let dir = run(&format!("cells-{tool}-{s}"));
-        let r = if tool == "magic" { magic::drc(&kit(), &cell_gds(s), s, &dir).unwrap() } else { klayout::drc(&kit(), &cell_gds(s), s, &dir).unwrap() };
+    all.into_iter().map(|s| (cell_gds(&s), s)).collect()
+}
+
+#[test]
+fn magic_full_drc_is_clean_on_every_taps_structure_and_array() {
+    let misses: Vec<String> = two_at_a_time(structure_files(), |(gds, s)| {
+        let r = magic::drc(&kit(), gds, s, &run(&format!("cells-magic-{s}"))).unwrap();
         (!r.is_clean()).then(|| r.summary())
     })
     .into_iter()
@@ -67,14 +72,11 @@ fn drc_clean_on_every_structure(tool: &str) {
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
-#[test]
-fn magic_full_drc_is_clean_on_every_taps_structure_and_array() {
-    drc_clean_on_every_structure("magic");
-}
-
+/// KLayout on every structure in one batch run (klayout::drc_batch).
 #[test]
 fn klayout_drc_is_clean_on_every_taps_structure_and_array() {
-    drc_clean_on_every_structure("klayout");
+    let misses: Vec<String> = klayout_batch("cells-klayout-batch", &structure_files()).iter().filter(|r| !r.is_clean()).map(|r| r.summary()).collect();
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
 /// Each lone cell matches its hand schematic with exactly the schematic's

@@ -134,6 +134,16 @@ pub fn edit_texts(src: &Path, cell: &str, f: impl Fn(&str) -> String, extra: &[(
     lib.save(out).expect("write GDS");
 }
 
+/// KLayout's DRC deck on every (GDS, top cell) of `list` in one batch run
+/// (klayout::drc_batch), in run folder `tag`: one report per drawing, in
+/// order. Starting KLayout and its deck is the most of a small cell's run.
+pub fn klayout_batch(tag: &str, list: &[(PathBuf, String)]) -> Vec<rotary_slice::flow::magic::DrcReport> {
+    let r = rotary_slice::flow::klayout::drc_batch(&kit(), list, &run(tag)).unwrap_or_else(|e| panic!("KLayout batch {tag}: {e:#}"));
+    assert_eq!(r.len(), list.len(), "KLayout batch {tag}");
+    r
+}
+
+
 /// Runs `f` on every job, two at a time (two threads taking the jobs in
 /// order: the machine is shared); returns the results in the jobs' order.
 pub fn two_at_a_time<T: Sync, R: Send>(jobs: Vec<T>, f: impl Fn(&T) -> R + Sync) -> Vec<R> {

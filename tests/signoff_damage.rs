@@ -8,14 +8,15 @@
 //! Cost: per cell, the marked `_taps` through both DRC tools and LVS, and the
 //! marked lone cell through LVS; each spacing kind through both DRC tools; each
 //! LVS kind through netgen on the `_taps` structure and the lone cell. At most
-//! two tools at a time (the flow wrappers' limit in this process).
+//! two tools at a time (the flow wrappers' limit in this process); KLayout's
+//! DRC of the copies of one kind in one batch run (klayout::drc_batch).
 
 #[path = "signoff_common.rs"]
 mod common;
 mod support;
 use common::*;
 use rotary_slice::cells;
-use rotary_slice::flow::{klayout, magic, netgen};
+use rotary_slice::flow::{magic, netgen};
 use std::path::PathBuf;
 use std::sync::OnceLock;
 use support::faults::{self, MARKED, TAP_KINDS};
@@ -63,28 +64,34 @@ fn schematic_of(structure: &str) -> PathBuf {
 fn marked_copies_pass() {
     static DONE: OnceLock<Vec<String>> = OnceLock::new();
     let misses = DONE.get_or_init(|| {
-        let mut jobs = Vec::new();
+        // KLayout on every marked structure in one batch run, the first job
+        let mut jobs = vec![(String::new(), "klayout")];
         for s in drc_structures(MARKED) {
             jobs.push((s.clone(), "magic"));
-            jobs.push((s.clone(), "klayout"));
             jobs.push((s, "lvs"));
         }
         for c in cells() {
             jobs.push((c, "lvs"));
         }
         let r = two_at_a_time(jobs, |(s, gate)| {
-            let (gds, top) = planted(MARKED, s);
-            let dir = run(&format!("damage-marked-{s}-{gate}"));
             match *gate {
+                "klayout" => {
+                    let list: Vec<(PathBuf, String)> = drc_structures(MARKED).iter().map(|s| planted(MARKED, s)).collect();
+                    let bad: Vec<String> = klayout_batch("damage-marked-klayout-batch", &list)
+                        .iter()
+                        .filter(|r| !r.is_clean())
+                        .map(|r| format!("marked {} not clean in KLayout:\n{}", r.top, r.summary()))
+                        .collect();
+                    (!bad.is_empty()).then(|| bad.join("\n"))
+                }
                 "magic" => {
-                    let r = magic::drc(&kit(), &gds, &top, &dir).unwrap();
+                    let (gds, top) = planted(MARKED, s);
+                    let r = magic::drc(&kit(), &gds, &top, &run(&format!("damage-marked-{s}-magic"))).unwrap();
                     (!r.is_clean()).then(|| format!("marked {top} not clean in Magic:\n{}", r.summary()))
                 }
-                "klayout" => {
-                    let r = klayout::drc(&kit(), &gds, &top, &dir).unwrap();
-                    (!r.is_clean()).then(|| format!("marked {top} not clean in KLayout:\n{}", r.summary()))
-                }
                 _ => {
+                    let (gds, top) = planted(MARKED, s);
+                    let dir = run(&format!("damage-marked-{s}-{gate}"));
                     let r = netgen::lvs_gds(&kit(), &gds, &top, &schematic_of(s), &dir).unwrap();
                     (!r.is_match()).then(|| format!("marked {top} does not match:\n{}", r.summary()))
                 }
@@ -150,17 +157,22 @@ fn every_kind_is_planted_in_every_cell_it_applies_to() {
 /// and nothing else).
 fn spacing_caught_by_both(kind: &str, magic_rule: &str, klayout_rule: &str, structures: Vec<String>) {
     marked_copies_pass();
-    let jobs: Vec<(String, &str)> = structures.into_iter().flat_map(|s| [(s.clone(), "magic"), (s, "klayout")]).collect();
-    let misses: Vec<String> = two_at_a_time(jobs, |(s, tool)| {
-        let (bad, top) = planted(kind, s);
-        let dir = run(&format!("damage-{kind}-{s}-{tool}"));
-        let (r, rule) = if *tool == "magic" {
-            (magic::drc(&kit(), &bad, &top, &dir).unwrap(), magic_rule)
-        } else {
-            (klayout::drc(&kit(), &bad, &top, &dir).unwrap(), klayout_rule)
-        };
+    let judge = |r: &magic::DrcReport, rule: &str| {
         let others: Vec<&String> = r.rules.iter().filter(|(why, n)| **n > 0 && !magic::rule_mentions(why, rule)).map(|(w, _)| w).collect();
-        (!r.has_rule(rule) || !others.is_empty()).then(|| format!("{tool} on {kind} in {top}: wants {rule} alone\n{}", r.summary()))
+        (!r.has_rule(rule) || !others.is_empty()).then(|| format!("{} on {kind} in {}: wants {rule} alone\n{}", r.tool, r.top, r.summary()))
+    };
+    // KLayout on every planted copy in one batch run, the first job
+    let jobs: Vec<Option<&String>> = std::iter::once(None).chain(structures.iter().map(Some)).collect();
+    let misses: Vec<String> = two_at_a_time(jobs, |job| match job {
+        None => {
+            let list: Vec<(PathBuf, String)> = structures.iter().map(|s| planted(kind, s)).collect();
+            klayout_batch(&format!("damage-{kind}-klayout-batch"), &list).iter().filter_map(|r| judge(r, klayout_rule)).collect::<Vec<_>>()
+        }
+        Some(s) => {
+            let (bad, top) = planted(kind, s);
+            let r = magic::drc(&kit(), &bad, &top, &run(&format!("damage-{kind}-{s}-magic"))).unwrap();
+            judge(&r, magic_rule).into_iter().collect()
+        }
     })
     .into_iter()
     .flatten()
@@ -261,12 +273,20 @@ fn stack_gates_exchanged_are_caught_by_lvs_only() {
             assert!(!n.pins_equivalent || n.unmatched_pin_rows > 0, "{c}: not caught on the pins:\n{}", r.summary());
         }
     }
-    let jobs: Vec<(String, &str)> = stacked("stack_gates_exchanged").into_iter().flat_map(|c| [(c.clone(), "magic"), (c, "klayout")]).collect();
-    let misses: Vec<String> = two_at_a_time(jobs, |(c, tool)| {
-        let (gds, top) = planted("stack_gates_exchanged", &taps(c));
-        let dir = run(&format!("damage-stack-drc-{c}-{tool}"));
-        let r = if *tool == "magic" { magic::drc(&kit(), &gds, &top, &dir).unwrap() } else { klayout::drc(&kit(), &gds, &top, &dir).unwrap() };
-        (!r.is_clean()).then(|| format!("{top} with its stack's gates exchanged is not clean:\n{}", r.summary()))
+    let stacks = stacked("stack_gates_exchanged");
+    let dirty = |r: &magic::DrcReport| (!r.is_clean()).then(|| format!("{} with its stack's gates exchanged is not clean:\n{}", r.top, r.summary()));
+    // KLayout on both copies in one batch run, the first job
+    let jobs: Vec<Option<&String>> = std::iter::once(None).chain(stacks.iter().map(Some)).collect();
+    let misses: Vec<String> = two_at_a_time(jobs, |job| match job {
+        None => {
+            let list: Vec<(PathBuf, String)> = stacks.iter().map(|c| planted("stack_gates_exchanged", &taps(c))).collect();
+            klayout_batch("damage-stack-drc-klayout-batch", &list).iter().filter_map(dirty).collect::<Vec<_>>()
+        }
+        Some(c) => {
+            let (gds, top) = planted("stack_gates_exchanged", &taps(c));
+            let r = magic::drc(&kit(), &gds, &top, &run(&format!("damage-stack-drc-{c}-magic"))).unwrap();
+            dirty(&r).into_iter().collect()
+        }
     })
     .into_iter()
     .flatten()

@@ -9,8 +9,10 @@
 //!
 //! Cost: one solve per pitch and back end (the unsat proofs one below the
 //! smallest pitch are the dearest), two walks (a cell and a back end) at a
-//! time; Magic and KLayout on each distinct drawing (identical GDS bytes are
-//! checked once), two tools at a time. The sweep prints its CPU time.
+//! time; Magic on each distinct drawing (identical GDS bytes are checked
+//! once) and KLayout on all of them in one batch run (klayout::drc_batch),
+//! two tools at a time. The gate test shows that the batch counts on each
+//! drawing what a run on it alone finds. The sweep prints its CPU time.
 
 #[path = "signoff_common.rs"]
 mod common;
@@ -103,35 +105,50 @@ fn write(tag: &str, label: String, cell: &str, lib: &Library) -> Drawing {
     Drawing { label, cell: cell.to_string(), gds }
 }
 
-/// Magic (full style) and KLayout on every drawing, two tools at a time.
-/// Returns, per drawing, the misses: disallowed rules, or a Magic run that
-/// shows no tap rule (full style did not run).
-fn check_all(drawings: &[Drawing]) -> Vec<(String, Vec<String>)> {
-    let jobs: Vec<(usize, &str)> = (0..drawings.len()).flat_map(|i| [(i, "magic"), (i, "klayout")]).collect();
+/// Magic (full style) on every drawing, and KLayout on all of them in one
+/// batch run (klayout::drc_batch: one merged layout, each item counted
+/// against its own drawing), two tools at a time. Returns, per drawing, the
+/// misses: disallowed rules, or a Magic run that shows no tap rule (full
+/// style did not run); and KLayout's report of each drawing. `tag` names the
+/// batch's run folder.
+fn check_all(tag: &str, drawings: &[Drawing]) -> (Vec<(String, Vec<String>)>, Vec<magic::DrcReport>) {
+    // the batch first: it is the longest job
+    let jobs: Vec<Option<usize>> = std::iter::once(None).chain((0..drawings.len()).map(Some)).collect();
     let next = AtomicUsize::new(0);
     let misses: Mutex<Vec<Vec<String>>> = Mutex::new(vec![Vec::new(); drawings.len()]);
+    let batch: Mutex<Vec<magic::DrcReport>> = Mutex::new(Vec::new());
     std::thread::scope(|s| {
         for _ in 0..2 {
             s.spawn(|| loop {
                 let k = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&(i, tool)) = jobs.get(k) else { break };
-                let d = &drawings[i];
-                // The drawing's own folder name is unique: one run folder per job.
-                let dir = run(&format!("{}-drc-{tool}", d.gds.parent().unwrap().file_name().unwrap().to_string_lossy()));
-                let r = if tool == "magic" {
-                    magic::drc(&kit(), &d.gds, &d.cell, &dir).unwrap()
-                } else {
-                    klayout::drc(&kit(), &d.gds, &d.cell, &dir).unwrap()
-                };
-                let mut m = disallowed(&r);
-                if tool == "magic" && !r.has_rule("nwell.4") {
-                    m.push(format!("magic shows no nwell.4 on the lone cell: full style did not run\n{}", r.summary()));
+                let Some(&job) = jobs.get(k) else { break };
+                match job {
+                    None => {
+                        let list: Vec<(PathBuf, String)> = drawings.iter().map(|d| (d.gds.clone(), d.cell.clone())).collect();
+                        let reports = klayout::drc_batch(&kit(), &list, &run(&format!("{tag}-drc-klayout-batch"))).unwrap();
+                        assert_eq!(reports.len(), drawings.len());
+                        let mut m = misses.lock().unwrap();
+                        for (i, r) in reports.iter().enumerate() {
+                            m[i].extend(disallowed(r));
+                        }
+                        *batch.lock().unwrap() = reports;
+                    }
+                    Some(i) => {
+                        let d = &drawings[i];
+                        // The drawing's own folder name is unique: one run folder per job.
+                        let dir = run(&format!("{}-drc-magic", d.gds.parent().unwrap().file_name().unwrap().to_string_lossy()));
+                        let r = magic::drc(&kit(), &d.gds, &d.cell, &dir).unwrap();
+                        let mut m = disallowed(&r);
+                        if !r.has_rule("nwell.4") {
+                            m.push(format!("magic shows no nwell.4 on the lone cell: full style did not run\n{}", r.summary()));
+                        }
+                        misses.lock().unwrap()[i].extend(m);
+                    }
                 }
-                misses.lock().unwrap()[i].extend(m);
             });
         }
     });
-    drawings.iter().map(|d| d.label.clone()).zip(misses.into_inner().unwrap()).collect()
+    (drawings.iter().map(|d| d.label.clone()).zip(misses.into_inner().unwrap()).collect(), batch.into_inner().unwrap())
 }
 
 /// One cell placed at every pitch from its smallest up to the library pitch.
@@ -270,7 +287,7 @@ fn every_placed_pitch_draws_a_cell_that_both_drc_tools_pass() {
         assert!(drawings.len() - before >= (tp::PITCH_TRACKS - pl.min + 1) as usize);
         eprintln!("{}: {} drawings, {} distinct", pl.cell, pl.drawings.len(), drawings.len() - before);
     }
-    let results = check_all(&drawings);
+    let (results, _) = check_all("pitch-sweep", &drawings);
     let bad: Vec<String> = results.iter().filter(|(_, m)| !m.is_empty()).map(|(l, m)| format!("{l}:\n  {}", m.join("\n  "))).collect();
     eprintln!("sweep: {} drawings checked; CPU of this test binary so far {:.0} s (this test since its start {:.0} s)", drawings.len(), cpu_seconds(), cpu_seconds() - cpu0);
     assert!(bad.is_empty(), "placed (sat) but not clean:\n{}", bad.join("\n"));
@@ -313,7 +330,14 @@ fn a_drawing_5nm_past_a_rule_fails_the_sweep() {
         bug("pitch-gate-pdiff", format!("{} at pitch {pmin}, p+ strip 5 nm lower", spec.name), support::faults::mark(&low, "pdiff_lowered", &spec.name, &spec.name)),
         bug("pitch-gate-met1", format!("{} at pitch {p}, met1 5 nm under m1.2", spec.name), m1),
     ];
-    let r = check_all(&drawings);
+    let (r, batch) = check_all("pitch-gate", &drawings);
+    // The batch counts on each drawing what the deck finds on it alone: the
+    // same rules, the same number of items, in the same order of drawings.
+    for (k, d) in drawings.iter().enumerate() {
+        let alone = klayout::drc(&kit(), &d.gds, &d.cell, &run(&format!("pitch-gate-alone-{k}-drc-klayout"))).unwrap();
+        assert_eq!(batch[k].rules, alone.rules, "{}: the batch counted other items than a run on it alone", d.label);
+        assert_eq!((batch[k].top.as_str(), batch[k].gds.as_path()), (d.cell.as_str(), d.gds.as_path()));
+    }
     assert!(r[0].1.is_empty(), "{:?}", r[0]);
     let tools = |m: &Vec<String>, t: &str| m.iter().any(|x| x.starts_with(&format!("{t}:")));
     assert!(tools(&r[1].1, "magic"), "magic let the lower p+ strip pass: {:?}", r[1].1);

@@ -17,6 +17,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const XOR_SCRIPT: &str = include_str!("../../flow/klayout/xor_kit.py");
+const BATCH_SCRIPT: &str = include_str!("../../flow/klayout/drc_batch.py");
+/// The top cell of a batch's merged layout (flow/klayout/drc_batch.py).
+pub const BATCH_TOP: &str = "rotary_batch";
 
 /// A rule section of the deck: the flag that turns it on, the line the deck
 /// logs as it starts the section, and a rule that only this section declares
@@ -191,6 +194,110 @@ pub fn drc(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<DrcReport> {
     let items = check_run(&log, &text, top, &flags)
         .with_context(|| format!("KLayout DRC of {top} (report {}, log {})", report.display(), log_path.display()))?;
     Ok(DrcReport { tool: "klayout".into(), gds, top: top.into(), rules: items, evidence: report })
+}
+
+/// Each item of a report database as (rule, cell that holds it). A report
+/// that is not whole, or an item without its category or cell, is an error.
+pub fn lyrdb_items(text: &str) -> Result<Vec<(String, String)>> {
+    parse_lyrdb(text)?;
+    let body = section(text, "items").context("the report database has no items section")?;
+    let mut v = Vec::new();
+    for chunk in body.split("<item>").skip(1) {
+        let cat = between(chunk, "<category>", "</category>").map(unquote).context("a report item has no category")?;
+        let cell = between(chunk, "<cell>", "</cell>").map(unquote).with_context(|| format!("a report item of {cat} names no cell"))?;
+        v.push((cat, cell));
+    }
+    Ok(v)
+}
+
+/// The items of a batch's report counted against the drawing that holds
+/// them: `owner` maps each cell of the merged layout to its drawing (0..n).
+/// An item in the batch's top cell (two drawings seen at once by a rule) or
+/// in a cell the map does not know cannot be counted against one drawing: an
+/// error that names it.
+pub fn attribute(items: &[(String, String)], owner: &BTreeMap<String, usize>, n: usize) -> Result<Vec<BTreeMap<String, usize>>> {
+    let mut per = vec![BTreeMap::new(); n];
+    for (rule, cell) in items {
+        if cell == BATCH_TOP {
+            bail!("an item of {rule} lies in the batch's top cell {BATCH_TOP}, between drawings: it belongs to none of them");
+        }
+        let k = *owner.get(cell).with_context(|| format!("an item of {rule} lies in cell {cell}, which no drawing of the batch holds"))?;
+        let m: &mut BTreeMap<String, usize> = per.get_mut(k).with_context(|| format!("cell {cell} is mapped to drawing {k} of {n}"))?;
+        *m.entry(rule.clone()).or_insert(0) += 1;
+    }
+    Ok(per)
+}
+
+/// Reads the map that drc_batch.py writes (`<cell>\t<drawing>` a line) and
+/// checks that each of the `n` drawings has its own top copy in it.
+pub fn read_batch_map(text: &str, n: usize) -> Result<BTreeMap<String, usize>> {
+    let mut m = BTreeMap::new();
+    for (i, line) in text.lines().enumerate() {
+        let (cell, k) = line.split_once('\t').with_context(|| format!("line {}: expected '<cell>\\t<drawing>', got '{line}'", i + 1))?;
+        let k: usize = k.trim().parse().with_context(|| format!("line {}: '{k}' is not a drawing number", i + 1))?;
+        if k >= n {
+            bail!("line {}: drawing {k}, but the batch has {n}", i + 1);
+        }
+        if m.insert(cell.to_string(), k).is_some() {
+            bail!("line {}: cell {cell} is mapped twice", i + 1);
+        }
+    }
+    for k in 0..n {
+        let top = format!("{BATCH_TOP}_{k}");
+        if m.get(&top) != Some(&k) {
+            bail!("drawing {k} has no cell {top} of its own");
+        }
+    }
+    Ok(m)
+}
+
+/// The kit's KLayout DRC deck on many drawings in one run: each (GDS, top
+/// cell) of `drawings` is copied into one layout (flow/klayout/drc_batch.py,
+/// 50 um apart), the deck runs once on it as `drc` runs it, and each item is
+/// counted against the drawing that holds it. Starting KLayout and the deck
+/// cost about 7 s of CPU a run whatever the layout's size, so N small
+/// drawings cost one run instead of N. Returns one report per drawing, in
+/// order, named by its own GDS and cell; the evidence is the batch's report.
+/// A drawing that cannot be read, a run that does not prove it ran, or an
+/// item that belongs to no single drawing is an error.
+pub fn drc_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Result<Vec<DrcReport>> {
+    if drawings.is_empty() {
+        bail!("DRC batch: no drawing given");
+    }
+    let mut jobs = String::new();
+    let mut abs = Vec::new();
+    for (gds, top) in drawings {
+        let g = absolute(gds)?;
+        check_gds_top(&g, top)?;
+        jobs.push_str(&format!("{}\t{top}\n", g.display()));
+        abs.push(g);
+    }
+    let jobs_path = run.join("batch_jobs.tsv");
+    std::fs::write(&jobs_path, &jobs).with_context(|| format!("{}: cannot write", jobs_path.display()))?;
+    let script = run.join("drc_batch.py");
+    std::fs::write(&script, BATCH_SCRIPT).with_context(|| format!("{}: cannot write", script.display()))?;
+    let merged = run.join("batch.gds");
+    let map_path = run.join("batch_map.tsv");
+    for f in [&merged, &map_path] {
+        let _ = std::fs::remove_file(f);
+    }
+    let args: Vec<String> = [&script, &jobs_path, &merged, &map_path].iter().map(|p| p.display().to_string()).collect();
+    let log = run_logged(&klayout_python()?, &args, run, kit, &run.join("batch_merge.log"))?;
+    let map_text = std::fs::read_to_string(&map_path).with_context(|| {
+        let why: Vec<&str> = log.lines().filter(|l| l.starts_with("drc_batch:")).collect();
+        format!("{}: the merge wrote no map: {} (log {})", map_path.display(), why.join("; "), run.join("batch_merge.log").display())
+    })?;
+    let owner = read_batch_map(&map_text, drawings.len()).with_context(|| format!("{}", map_path.display()))?;
+    let whole = drc(kit, &merged, BATCH_TOP, run)?;
+    let text = std::fs::read_to_string(&whole.evidence).with_context(|| format!("{}: cannot read", whole.evidence.display()))?;
+    let items = lyrdb_items(&text).with_context(|| format!("{}", whole.evidence.display()))?;
+    let per = attribute(&items, &owner, drawings.len()).with_context(|| format!("KLayout DRC batch {}", whole.evidence.display()))?;
+    Ok(per
+        .into_iter()
+        .zip(abs)
+        .zip(drawings)
+        .map(|((rules, gds), (_, top))| DrcReport { tool: "klayout".into(), gds, top: top.clone(), rules, evidence: whole.evidence.clone() })
+        .collect())
 }
 
 // ---------------------------------------------------------------- XOR
@@ -411,6 +518,71 @@ mod tests {
     fn refused(log: &str, report: &str, top: &str, want: &str) {
         let e = format!("{:#}", check_run(log, report, top, &spec_flags()).expect_err(want));
         assert!(e.contains(want), "want '{want}': {e}");
+    }
+
+    /// A batch's report: items in drawing cells (one in a sub-cell of
+    /// drawing 1), as the deck writes them in deep mode.
+    fn batch_db(items: &[(&str, &str)]) -> String {
+        let mut t = String::from("<?xml version=\"1.0\"?>\n<report-database>\n <top-cell>rotary_batch</top-cell>\n <categories>\n  <category>\n   <name>m1.2</name>\n  </category>\n </categories>\n <items>\n");
+        for (rule, cell) in items {
+            t.push_str(&format!("  <item>\n   <category>'{rule}'</category>\n   <cell>{cell}</cell>\n  </item>\n"));
+        }
+        t.push_str(" </items>\n</report-database>\n");
+        t
+    }
+
+    fn owner() -> BTreeMap<String, usize> {
+        read_batch_map("rotary_batch_0\t0\nrotary_batch_1\t1\nrs_tap_1\t1\nrotary_batch_2\t2\n", 3).unwrap()
+    }
+
+    /// Each item counts against the drawing whose cell holds it, a sub-cell's
+    /// against its drawing; a drawing without items has none; the counts
+    /// follow the items, not their order.
+    #[test]
+    fn batch_items_count_against_the_drawing_that_holds_them() {
+        let items = lyrdb_items(&batch_db(&[("m1.2", "rotary_batch_1"), ("m1.2", "rs_tap_1"), ("poly.2", "rotary_batch_2")])).unwrap();
+        let per = attribute(&items, &owner(), 3).unwrap();
+        assert!(per[0].is_empty(), "{per:?}");
+        assert_eq!(per[1].get("m1.2"), Some(&2));
+        assert_eq!(per[1].len(), 1);
+        assert_eq!(per[2].get("poly.2"), Some(&1));
+        let mut rev = items.clone();
+        rev.reverse();
+        assert_eq!(attribute(&rev, &owner(), 3).unwrap(), per);
+        // no item at all: every drawing clean
+        assert!(attribute(&[], &owner(), 3).unwrap().iter().all(|m| m.is_empty()));
+    }
+
+    /// An item that belongs to no single drawing fails the batch: in the top
+    /// cell, in a cell the map does not know; so does an item without a cell.
+    #[test]
+    fn a_batch_item_of_no_single_drawing_is_an_error() {
+        for (cell, want) in [("rotary_batch", "belongs to none of them"), ("stray", "which no drawing of the batch holds")] {
+            let items = lyrdb_items(&batch_db(&[("m1.2", "rotary_batch_0"), ("m1.2", cell)])).unwrap();
+            let e = format!("{:#}", attribute(&items, &owner(), 3).unwrap_err());
+            assert!(e.contains(want), "{cell}: {e}");
+        }
+        let no_cell = batch_db(&[("m1.2", "rotary_batch_0")]).replace("   <cell>rotary_batch_0</cell>\n", "");
+        assert!(format!("{:#}", lyrdb_items(&no_cell).unwrap_err()).contains("names no cell"));
+        assert!(lyrdb_items("<html/>").is_err());
+    }
+
+    /// The map: each drawing needs its own top copy; a drawing number out of
+    /// range, a cell mapped twice or a garbled line is refused.
+    #[test]
+    fn a_batch_map_missing_a_drawing_or_garbled_is_refused() {
+        assert_eq!(owner().len(), 4);
+        for (text, want) in [
+            ("rotary_batch_0\t0\nrotary_batch_2\t2\n", "drawing 1 has no cell rotary_batch_1"),
+            ("rotary_batch_0\t0\nrotary_batch_1\t1\nrotary_batch_2\t3\n", "drawing 3, but the batch has 3"),
+            ("rotary_batch_0\t0\nrotary_batch_0\t0\n", "mapped twice"),
+            ("rotary_batch_0 0\n", "expected"),
+            ("rotary_batch_0\tx\n", "not a drawing number"),
+            ("", "drawing 0 has no cell"),
+        ] {
+            let e = format!("{:#}", read_batch_map(text, 3).unwrap_err());
+            assert!(e.contains(want), "{text:?}: {e}");
+        }
     }
 
     /// The proof that the deck ran: a run of every section passes; the rule
