@@ -128,6 +128,33 @@ fn a_missing_or_garbled_gds_fails() {
     assert!(!dir.join("klayout_drc.log").exists(), "KLayout ran on a GDS that cannot be read");
 }
 
+/// The batch's input removed or garbled: one drawing of the batch missing,
+/// cut in half, or named with a cell it lacks fails the whole batch before
+/// KLayout runs, naming the file; an empty batch is refused.
+#[test]
+fn a_batch_with_one_missing_or_garbled_drawing_fails() {
+    let dir = run("deck-bad-batch");
+    let good = (tap_gds(), TAP.to_string());
+    let mut lib = gds21::GdsLibrary::open(tap_gds()).unwrap();
+    let top = bug::mark_gds(&mut lib, "garbled", TAP);
+    let whole = dir.join(format!("{top}_whole.gds"));
+    lib.save(&whole).unwrap();
+    let bytes = std::fs::read(&whole).unwrap();
+    let garbled = dir.join(format!("{top}.gds"));
+    std::fs::write(&garbled, &bytes[..bytes.len() / 2]).unwrap();
+    for (bad, want) in [
+        ((dir.join("no_such.gds"), TAP.to_string()), "no_such.gds".to_string()),
+        ((garbled.clone(), top.clone()), garbled.display().to_string()),
+        ((tap_gds(), "no_such_cell".to_string()), "no cell 'no_such_cell'".to_string()),
+    ] {
+        let e = format!("{:#}", klayout::drc_batch(&kit(), &[good.clone(), bad], &dir).unwrap_err());
+        assert!(e.contains(&want), "{want}: {e}");
+    }
+    assert!(!dir.join("klayout_drc.log").exists() && !dir.join("batch.gds").exists(), "the batch ran on a drawing that cannot be read");
+    let e = format!("{:#}", klayout::drc_batch(&kit(), &[], &dir).unwrap_err());
+    assert!(e.contains("no drawing"), "{e}");
+}
+
 /// The spec's flags with offgrid=true dropped from a copy: KLayout runs, its
 /// report is whole, about the tap and declares well over RULES_MIN rules,
 /// yet the run is refused for the section it skipped, and for that alone.
