@@ -188,6 +188,15 @@ KLayout runs the kit's deck with the flags of spec `[kit].klayout_drc_flags`
 shows the line of each section those flags turn on, and the report is whole,
 is about the cell asked for, and declares at least 50 rules, among them a rule
 of each of those sections. Anything less is an error, never a clean result.
+The tests that check many drawings (the pitch sweep, the test structures, the
+planted DRC faults) run the deck once on all of them (`klayout::drc_batch`):
+each drawing is copied, with its sub-cells, into one layout 50 um from the
+next (the deck's largest distance is 6.3 um, dnwell.2), and each item of the
+report is counted against the drawing whose cell holds it; an item in no
+single drawing is an error. Starting KLayout and its deck costs about 7 s of
+CPU whatever the layout's size (3.9 s for KLayout alone), so 38 drawings cost
+about 8 s instead of about 280. `tests/signoff_pitches.rs` compares the
+batch's counts with a run on each drawing alone.
 
 ## Daily simulation
 
