@@ -221,7 +221,11 @@ pub fn attribute(items: &[(String, String)], owner: &BTreeMap<String, usize>, n:
         if cell == BATCH_TOP {
             bail!("an item of {rule} lies in the batch's top cell {BATCH_TOP}, between drawings: it belongs to none of them");
         }
-        let k = *owner.get(cell).with_context(|| format!("an item of {rule} lies in cell {cell}, which no drawing of the batch holds"))?;
+        // a cell variant of the deep mode is written `<cell>:<variant>`
+        let k = *owner
+            .get(cell)
+            .or_else(|| cell.rsplit_once(':').and_then(|(base, _)| owner.get(base)))
+            .with_context(|| format!("an item of {rule} lies in cell {cell}, which no drawing of the batch holds"))?;
         let m: &mut BTreeMap<String, usize> = per.get_mut(k).with_context(|| format!("cell {cell} is mapped to drawing {k} of {n}"))?;
         *m.entry(rule.clone()).or_insert(0) += 1;
     }
@@ -536,11 +540,11 @@ mod tests {
     }
 
     /// Each item counts against the drawing whose cell holds it, a sub-cell's
-    /// against its drawing; a drawing without items has none; the counts
-    /// follow the items, not their order.
+    /// (here in a variant, `rs_tap_1:1`) against its drawing; a drawing
+    /// without items has none; the counts follow the items, not their order.
     #[test]
     fn batch_items_count_against_the_drawing_that_holds_them() {
-        let items = lyrdb_items(&batch_db(&[("m1.2", "rotary_batch_1"), ("m1.2", "rs_tap_1"), ("poly.2", "rotary_batch_2")])).unwrap();
+        let items = lyrdb_items(&batch_db(&[("m1.2", "rotary_batch_1"), ("m1.2", "rs_tap_1:1"), ("poly.2", "rotary_batch_2")])).unwrap();
         let per = attribute(&items, &owner(), 3).unwrap();
         assert!(per[0].is_empty(), "{per:?}");
         assert_eq!(per[1].get("m1.2"), Some(&2));
@@ -557,7 +561,7 @@ mod tests {
     /// cell, in a cell the map does not know; so does an item without a cell.
     #[test]
     fn a_batch_item_of_no_single_drawing_is_an_error() {
-        for (cell, want) in [("rotary_batch", "belongs to none of them"), ("stray", "which no drawing of the batch holds")] {
+        for (cell, want) in [("rotary_batch", "belongs to none of them"), ("stray", "which no drawing of the batch holds"), ("stray:1", "which no drawing of the batch holds")] {
             let items = lyrdb_items(&batch_db(&[("m1.2", "rotary_batch_0"), ("m1.2", cell)])).unwrap();
             let e = format!("{:#}", attribute(&items, &owner(), 3).unwrap_err());
             assert!(e.contains(want), "{cell}: {e}");
