@@ -108,14 +108,9 @@ fn the_good_run_with_one_proof_taken_out_fails() {
     refused(&log, &keep(RULES_MIN - 1), TAP, &format!("only {} rule categories", RULES_MIN - 1));
 }
 
-/// The deck's input removed or garbled: `drc` fails before KLayout runs.
-#[test]
-fn a_missing_or_garbled_gds_fails() {
-    let dir = run("deck-bad-input");
-    let e = format!("{:#}", klayout::drc(&kit(), &dir.join("no_such.gds"), TAP, &dir).unwrap_err());
-    assert!(e.contains("no_such.gds"), "{e}");
-    // the planted copy: library, top cell and file named test_bug_, with the
-    // label, then cut in half
+/// The planted copy of the tap in `dir`: library, top cell and file named
+/// test_bug_, with the label, then cut in half. Returns (GDS, top cell).
+fn garbled_tap(dir: &std::path::Path) -> (std::path::PathBuf, String) {
     let mut lib = gds21::GdsLibrary::open(tap_gds()).unwrap();
     let top = bug::mark_gds(&mut lib, "garbled", TAP);
     let whole = dir.join(format!("{top}_whole.gds"));
@@ -123,6 +118,16 @@ fn a_missing_or_garbled_gds_fails() {
     let bytes = std::fs::read(&whole).unwrap();
     let garbled = dir.join(format!("{top}.gds"));
     std::fs::write(&garbled, &bytes[..bytes.len() / 2]).unwrap();
+    (garbled, top)
+}
+
+/// The deck's input removed or garbled: `drc` fails before KLayout runs.
+#[test]
+fn a_missing_or_garbled_gds_fails() {
+    let dir = run("deck-bad-input");
+    let e = format!("{:#}", klayout::drc(&kit(), &dir.join("no_such.gds"), TAP, &dir).unwrap_err());
+    assert!(e.contains("no_such.gds"), "{e}");
+    let (garbled, top) = garbled_tap(&dir);
     let e = format!("{:#}", klayout::drc(&kit(), &garbled, &top, &dir).unwrap_err());
     assert!(e.contains(&garbled.display().to_string()), "{e}");
     assert!(!dir.join("klayout_drc.log").exists(), "KLayout ran on a GDS that cannot be read");
@@ -135,13 +140,7 @@ fn a_missing_or_garbled_gds_fails() {
 fn a_batch_with_one_missing_or_garbled_drawing_fails() {
     let dir = run("deck-bad-batch");
     let good = (tap_gds(), TAP.to_string());
-    let mut lib = gds21::GdsLibrary::open(tap_gds()).unwrap();
-    let top = bug::mark_gds(&mut lib, "garbled", TAP);
-    let whole = dir.join(format!("{top}_whole.gds"));
-    lib.save(&whole).unwrap();
-    let bytes = std::fs::read(&whole).unwrap();
-    let garbled = dir.join(format!("{top}.gds"));
-    std::fs::write(&garbled, &bytes[..bytes.len() / 2]).unwrap();
+    let (garbled, top) = garbled_tap(&dir);
     for (bad, want) in [
         ((dir.join("no_such.gds"), TAP.to_string()), "no_such.gds".to_string()),
         ((garbled.clone(), top.clone()), garbled.display().to_string()),
