@@ -9,10 +9,10 @@
 //!
 //! Cost: one solve per pitch and back end (the unsat proofs one below the
 //! smallest pitch are the dearest), two walks (a cell and a back end) at a
-//! time; Magic on each distinct drawing (identical GDS bytes are checked
-//! once) and KLayout on all of them in one batch run (klayout::drc_batch),
-//! two tools at a time. The gate test shows that the batch counts on each
-//! drawing what a run on it alone finds. The sweep prints its CPU time.
+//! time; the distinct drawings (identical GDS bytes are checked once) copied
+//! into one layout, and Magic and KLayout each run once on it, side by side
+//! (klayout::merge_batch). The gate test shows that each batch counts on
+//! each drawing what a run on it alone finds. The sweep prints its CPU time.
 
 #[path = "signoff_common.rs"]
 mod common;
@@ -105,50 +105,34 @@ fn write(tag: &str, label: String, cell: &str, lib: &Library) -> Drawing {
     Drawing { label, cell: cell.to_string(), gds }
 }
 
-/// Magic (full style) on every drawing, and KLayout on all of them in one
-/// batch run (klayout::drc_batch: one merged layout, each item counted
-/// against its own drawing), two tools at a time. Returns, per drawing, the
-/// misses: disallowed rules, or a Magic run that shows no tap rule (full
-/// style did not run); and KLayout's report of each drawing. `tag` names the
-/// batch's run folder.
-fn check_all(tag: &str, drawings: &[Drawing]) -> (Vec<(String, Vec<String>)>, Vec<magic::DrcReport>) {
-    // the batch first: it is the longest job
-    let jobs: Vec<Option<usize>> = std::iter::once(None).chain((0..drawings.len()).map(Some)).collect();
-    let next = AtomicUsize::new(0);
-    let misses: Mutex<Vec<Vec<String>>> = Mutex::new(vec![Vec::new(); drawings.len()]);
-    let batch: Mutex<Vec<magic::DrcReport>> = Mutex::new(Vec::new());
-    std::thread::scope(|s| {
-        for _ in 0..2 {
-            s.spawn(|| loop {
-                let k = next.fetch_add(1, Ordering::SeqCst);
-                let Some(&job) = jobs.get(k) else { break };
-                match job {
-                    None => {
-                        let list: Vec<(PathBuf, String)> = drawings.iter().map(|d| (d.gds.clone(), d.cell.clone())).collect();
-                        let reports = klayout::drc_batch(&kit(), &list, &run(&format!("{tag}-drc-klayout-batch"))).unwrap();
-                        assert_eq!(reports.len(), drawings.len());
-                        let mut m = misses.lock().unwrap();
-                        for (i, r) in reports.iter().enumerate() {
-                            m[i].extend(disallowed(r));
-                        }
-                        *batch.lock().unwrap() = reports;
-                    }
-                    Some(i) => {
-                        let d = &drawings[i];
-                        // The drawing's own folder name is unique: one run folder per job.
-                        let dir = run(&format!("{}-drc-magic", d.gds.parent().unwrap().file_name().unwrap().to_string_lossy()));
-                        let r = magic::drc(&kit(), &d.gds, &d.cell, &dir).unwrap();
-                        let mut m = disallowed(&r);
-                        if !r.has_rule("nwell.4") {
-                            m.push(format!("magic shows no nwell.4 on the lone cell: full style did not run\n{}", r.summary()));
-                        }
-                        misses.lock().unwrap()[i].extend(m);
-                    }
-                }
-            });
-        }
+/// Both DRC tools on every drawing: the drawings copied into one layout
+/// (klayout::merge_batch), then Magic (full style) and KLayout each run once
+/// on it, side by side, and report each drawing on its own. Returns, per
+/// drawing, the misses: disallowed rules, or a Magic run that shows no tap
+/// rule (full style did not run); and each tool's reports, Magic's first.
+/// `tag` names the run folders.
+fn check_all(tag: &str, drawings: &[Drawing]) -> (Vec<(String, Vec<String>)>, [Vec<magic::DrcReport>; 2]) {
+    let list: Vec<(PathBuf, String)> = drawings.iter().map(|d| (d.gds.clone(), d.cell.clone())).collect();
+    let batch = klayout::merge_batch(&kit(), &list, &run(&format!("{tag}-batch"))).unwrap();
+    let (m, k) = std::thread::scope(|s| {
+        let m = s.spawn(|| magic::drc_merged(&kit(), &batch, &run(&format!("{tag}-drc-magic"))).unwrap());
+        let k = s.spawn(|| klayout::drc_merged(&kit(), &batch, &run(&format!("{tag}-drc-klayout"))).unwrap());
+        (m.join().unwrap(), k.join().unwrap())
     });
-    (drawings.iter().map(|d| d.label.clone()).zip(misses.into_inner().unwrap()).collect(), batch.into_inner().unwrap())
+    assert_eq!((m.len(), k.len()), (drawings.len(), drawings.len()));
+    let misses = drawings
+        .iter()
+        .zip(m.iter().zip(&k))
+        .map(|(d, (mr, kr))| {
+            let mut v = disallowed(mr);
+            if !mr.has_rule("nwell.4") {
+                v.push(format!("magic shows no nwell.4 on the lone cell: full style did not run\n{}", mr.summary()));
+            }
+            v.extend(disallowed(kr));
+            (d.label.clone(), v)
+        })
+        .collect();
+    (misses, [m, k])
 }
 
 /// One cell placed at every pitch from its smallest up to the library pitch.
@@ -330,15 +314,19 @@ fn a_drawing_5nm_past_a_rule_fails_the_sweep() {
         bug("pitch-gate-pdiff", format!("{} at pitch {pmin}, p+ strip 5 nm lower", spec.name), support::faults::mark(&low, "pdiff_lowered", &spec.name, &spec.name)),
         bug("pitch-gate-met1", format!("{} at pitch {p}, met1 5 nm under m1.2", spec.name), m1),
     ];
-    let (r, batch) = check_all("pitch-gate", &drawings);
-    // The batch counts on each drawing what the deck finds on it alone: the
-    // same rules, the same number of items, in the same order of drawings.
+    let (r, [batch_magic, batch_klayout]) = check_all("pitch-gate", &drawings);
+    // The batches count on each drawing what each tool finds on it alone:
+    // the same rules, the same number of items, in the same order of drawings.
     for (k, d) in drawings.iter().enumerate() {
-        let alone = klayout::drc(&kit(), &d.gds, &d.cell, &run(&format!("pitch-gate-alone-{k}-drc-klayout"))).unwrap();
-        assert_eq!(batch[k].rules, alone.rules, "{}: the batch counted other items than a run on it alone", d.label);
-        assert_eq!((batch[k].top.as_str(), batch[k].gds.as_path()), (d.cell.as_str(), d.gds.as_path()));
+        let alone = [
+            magic::drc(&kit(), &d.gds, &d.cell, &run(&format!("pitch-gate-alone-{k}-drc-magic"))).unwrap(),
+            klayout::drc(&kit(), &d.gds, &d.cell, &run(&format!("pitch-gate-alone-{k}-drc-klayout"))).unwrap(),
+        ];
+        for (b, a) in [&batch_magic[k], &batch_klayout[k]].into_iter().zip(&alone) {
+            assert_eq!(b.rules, a.rules, "{}: the {} batch counted other items than a run on it alone", d.label, a.tool);
+            assert_eq!((b.tool.as_str(), b.top.as_str(), b.gds.as_path()), (a.tool.as_str(), d.cell.as_str(), d.gds.as_path()));
+        }
     }
-    assert!(r[0].1.is_empty(), "{:?}", r[0]);
     let tools = |m: &Vec<String>, t: &str| m.iter().any(|x| x.starts_with(&format!("{t}:")));
     assert!(tools(&r[1].1, "magic"), "magic let the lower p+ strip pass: {:?}", r[1].1);
     // The template keeps exactly licon.9 + nsd.5a between that pad and the

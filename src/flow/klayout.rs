@@ -255,16 +255,33 @@ pub fn read_batch_map(text: &str, n: usize) -> Result<BTreeMap<String, usize>> {
     Ok(m)
 }
 
-/// The kit's KLayout DRC deck on many drawings in one run: each (GDS, top
-/// cell) of `drawings` is copied into one layout (flow/klayout/drc_batch.py,
-/// 50 um apart), the deck runs once on it as `drc` runs it, and each item is
-/// counted against the drawing that holds it. Starting KLayout and the deck
-/// cost about 7 s of CPU a run whatever the layout's size, so N small
-/// drawings cost one run instead of N. Returns one report per drawing, in
-/// order, named by its own GDS and cell; the evidence is the batch's report.
-/// A drawing that cannot be read, a run that does not prove it ran, or an
-/// item that belongs to no single drawing is an error.
-pub fn drc_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Result<Vec<DrcReport>> {
+/// Many drawings in one layout, for one run of each DRC tool: `gds` holds
+/// drawing k (cell `top` of `drawings[k]`) as cell `rotary_batch_<k>`, with
+/// its whole tree, side by side 50 um apart under the top cell BATCH_TOP;
+/// `owner` maps each cell of it (the top but) to its drawing.
+#[derive(Debug, Clone)]
+pub struct Batch {
+    pub gds: PathBuf,
+    pub owner: BTreeMap<String, usize>,
+    /// (absolute GDS, top cell) of each drawing, in order.
+    pub drawings: Vec<(PathBuf, String)>,
+}
+
+impl Batch {
+    /// One report per drawing from the rules counted for each, in order,
+    /// named by the drawing's own GDS and cell.
+    pub fn reports(&self, tool: &str, per: Vec<BTreeMap<String, usize>>, evidence: &Path) -> Vec<DrcReport> {
+        per.into_iter()
+            .zip(&self.drawings)
+            .map(|(rules, (gds, top))| DrcReport { tool: tool.into(), gds: gds.clone(), top: top.clone(), rules, evidence: evidence.to_path_buf() })
+            .collect()
+    }
+}
+
+/// Copies each (GDS, top cell) of `drawings` into one layout
+/// (flow/klayout/drc_batch.py), in `run`. A drawing that cannot be read,
+/// lacks its cell or is empty is an error that names it, before anything runs.
+pub fn merge_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Result<Batch> {
     if drawings.is_empty() {
         bail!("DRC batch: no drawing given");
     }
@@ -274,7 +291,7 @@ pub fn drc_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Resul
         let g = absolute(gds)?;
         check_gds_top(&g, top)?;
         jobs.push_str(&format!("{}\t{top}\n", g.display()));
-        abs.push(g);
+        abs.push((g, top.clone()));
     }
     let jobs_path = run.join("batch_jobs.tsv");
     std::fs::write(&jobs_path, &jobs).with_context(|| format!("{}: cannot write", jobs_path.display()))?;
@@ -292,16 +309,26 @@ pub fn drc_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Resul
         format!("{}: the merge wrote no map: {} (log {})", map_path.display(), why.join("; "), run.join("batch_merge.log").display())
     })?;
     let owner = read_batch_map(&map_text, drawings.len()).with_context(|| format!("{}", map_path.display()))?;
-    let whole = drc(kit, &merged, BATCH_TOP, run)?;
+    Ok(Batch { gds: merged, owner, drawings: abs })
+}
+
+/// The kit's KLayout DRC deck on the merged layout of `batch`, run as `drc`
+/// runs it, in `run`; each item counted against the drawing whose cell holds
+/// it (`attribute`). One report per drawing; the evidence is the batch's report.
+pub fn drc_merged(kit: &Kit, batch: &Batch, run: &Path) -> Result<Vec<DrcReport>> {
+    let whole = drc(kit, &batch.gds, BATCH_TOP, run)?;
     let text = std::fs::read_to_string(&whole.evidence).with_context(|| format!("{}: cannot read", whole.evidence.display()))?;
     let items = lyrdb_items(&text).with_context(|| format!("{}", whole.evidence.display()))?;
-    let per = attribute(&items, &owner, drawings.len()).with_context(|| format!("KLayout DRC batch {}", whole.evidence.display()))?;
-    Ok(per
-        .into_iter()
-        .zip(abs)
-        .zip(drawings)
-        .map(|((rules, gds), (_, top))| DrcReport { tool: "klayout".into(), gds, top: top.clone(), rules, evidence: whole.evidence.clone() })
-        .collect())
+    let per = attribute(&items, &batch.owner, batch.drawings.len()).with_context(|| format!("KLayout DRC batch {}", whole.evidence.display()))?;
+    Ok(batch.reports("klayout", per, &whole.evidence))
+}
+
+/// The kit's KLayout DRC deck on many drawings in one run: `merge_batch`,
+/// then `drc_merged`, both in `run`. Starting KLayout and the deck cost
+/// about 7 s of CPU a run whatever the layout's size, so N small drawings
+/// cost one run instead of N.
+pub fn drc_batch(kit: &Kit, drawings: &[(PathBuf, String)], run: &Path) -> Result<Vec<DrcReport>> {
+    drc_merged(kit, &merge_batch(kit, drawings, run)?, run)
 }
 
 // ---------------------------------------------------------------- XOR

@@ -17,6 +17,7 @@ use std::sync::{Condvar, Mutex};
 const READ_GDS: &str = include_str!("../../flow/magic/read_gds.tcl");
 const PORTS: &str = include_str!("../../flow/magic/ports.tcl");
 const DRC: &str = include_str!("../../flow/magic/drc.tcl");
+const DRC_BATCH: &str = include_str!("../../flow/magic/drc_batch.tcl");
 const EXTRACT_LVS: &str = include_str!("../../flow/magic/extract_lvs.tcl");
 const EXTRACT_PEX: &str = include_str!("../../flow/magic/extract_pex.tcl");
 const PLAIN_PORTS: &str = include_str!("../../flow/magic/plain_ports.tcl");
@@ -266,6 +267,31 @@ pub fn drc(kit: &Kit, gds: &Path, top: &str, run: &Path) -> Result<DrcReport> {
         rules: parse_listall(&text)?,
         evidence: run.join("drc.log"),
     })
+}
+
+/// Magic DRC, full style, of each drawing of `batch` (klayout::merge_batch)
+/// in one run in `run`: Magic starts and reads the merged layout once, then
+/// loads and checks each drawing's copy as `drc` checks a lone cell
+/// (flow/magic/drc_batch.tcl). One report per drawing, in order, named by its
+/// own GDS and cell. A drawing whose list Magic did not write is an error.
+pub fn drc_merged(kit: &Kit, batch: &super::klayout::Batch, run: &Path) -> Result<Vec<DrcReport>> {
+    let n = batch.drawings.len();
+    for k in 0..n {
+        let _ = std::fs::remove_file(run.join(format!("drc_listall_{k}.txt")));
+    }
+    let drawings: Vec<String> = (0..n).map(|k| k.to_string()).collect();
+    let script = render(DRC_BATCH, &[("READ", read_gds_block(&batch.gds, super::klayout::BATCH_TOP)?), ("DRAWINGS", drawings.join(" "))]);
+    let log = run_magic(kit, run, "drc", &script)?;
+    if !log.contains("DRC style is now \"drc(full)\"") {
+        bail!("magic did not switch to DRC style drc(full) (log {})", run.join("drc.log").display());
+    }
+    let mut per = Vec::new();
+    for k in 0..n {
+        let listall = run.join(format!("drc_listall_{k}.txt"));
+        let text = std::fs::read_to_string(&listall).with_context(|| format!("{}: magic wrote no DRC list of drawing {k}", listall.display()))?;
+        per.push(parse_listall(&text).with_context(|| format!("{}", listall.display()))?);
+    }
+    Ok(batch.reports("magic", per, &run.join("drc.log")))
 }
 
 // ---------------------------------------------------------------- extraction

@@ -191,12 +191,15 @@ of each of those sections. Anything less is an error, never a clean result.
 The tests that check many drawings (the pitch sweep, the test structures, the
 planted DRC faults) run the deck once on all of them (`klayout::drc_batch`):
 each drawing is copied, with its sub-cells, into one layout 50 um from the
-next (the deck's largest distance is 6.3 um, dnwell.2), and each item of the
-report is counted against the drawing whose cell holds it; an item in no
-single drawing is an error. Starting KLayout and its deck costs about 7 s of
-CPU whatever the layout's size (3.9 s for KLayout alone), so 38 drawings cost
-about 8 s instead of about 280. `tests/signoff_pitches.rs` compares the
-batch's counts with a run on each drawing alone.
+next (`klayout::merge_batch`; the deck's largest distance is 6.3 um,
+dnwell.2), and each item of the report is counted against the drawing whose
+cell holds it; an item in no single drawing is an error. Starting KLayout and
+its deck costs about 7 s of CPU whatever the layout's size (3.9 s for KLayout
+alone), so 38 drawings cost about 8 s instead of about 280. The pitch sweep
+also runs Magic once on the same layout (`magic::drc_merged`: each drawing's
+copy loaded and checked as a lone cell is; Magic takes 0.8 s to start).
+`tests/signoff_pitches.rs` compares each batch's counts with a run on each
+drawing alone.
 
 ## Daily simulation
 
