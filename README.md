@@ -195,7 +195,10 @@ next (`klayout::merge_batch`; the deck's largest distance is 6.3 um,
 dnwell.2), and each item of the report is counted against the drawing whose
 cell holds it; an item in no single drawing is an error. Starting KLayout and
 its deck costs about 7 s of CPU whatever the layout's size (3.9 s for KLayout
-alone), so 38 drawings cost about 8 s instead of about 280. The pitch sweep
+alone), so 38 drawings cost about 8 s instead of about 280 (measured
+2026-12-20 with `/usr/bin/time klayout -b -r <the kit's deck> ...` on one
+drawing of the sweep at 41b192d, 7.4 s, and on the sweep's 38 drawings
+merged, 8.1 s). The pitch sweep
 also runs Magic once on the same layout (`magic::drc_merged`: each drawing's
 copy loaded and checked as a lone cell is; Magic takes 0.8 s to start).
 `tests/signoff_pitches.rs` compares each batch's counts with a run on each
