@@ -143,7 +143,6 @@ pub fn klayout_batch(tag: &str, list: &[(PathBuf, String)]) -> Vec<rotary_slice:
     r
 }
 
-
 /// Runs `f` on every job, two at a time (two threads taking the jobs in
 /// order: the machine is shared); returns the results in the jobs' order.
 pub fn two_at_a_time<T: Sync, R: Send>(jobs: Vec<T>, f: impl Fn(&T) -> R + Sync) -> Vec<R> {
