@@ -62,7 +62,8 @@ fn tests_name_only_the_kit_and_the_made_up_one() {
 
 /// The decks of the model comparison: each device model a cell of the library
 /// holds (the spec's nMOS trees in nfet_01v8 and its _lvt option, the
-/// pull-ups in pfet_01v8), in an operating point at three biases and in a
+/// pull-ups in pfet_01v8) and the pull-ups of the kit cells that the energy
+/// bench simulates (pfet_01v8_hvt), in an operating point at three biases and in a
 /// transient that charges each device's gate and drain capacitances, the
 /// results printed to 12 digits. Only the `.lib` line differs.
 fn model_deck(lib: &std::path::Path, corner: &str) -> String {
@@ -74,8 +75,11 @@ fn model_deck(lib: &std::path::Path, corner: &str) -> String {
     }
     d.push_str("Xp dp mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nVp dp 0 0\n");
     d.push_str("Xip op in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nRp op 0 20k\nCp op 0 2f\n");
-    d.push_str(".control\nset numdgt=12\nop\nprint i(vn0) i(vn1) i(vp)\n");
-    d.push_str("tran 20p 8n\nprint v(on0)[200] v(on1)[200] v(op)[200] v(on0)[300] v(on1)[300] v(op)[300]\n");
+    // the pull-ups of the kit's cells that the energy bench simulates beside ours
+    d.push_str("Xh dh mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nVh dh 0 0\n");
+    d.push_str("Xih oh in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\nRh oh 0 20k\nCh oh 0 2f\n");
+    d.push_str(".control\nset numdgt=12\nop\nprint i(vn0) i(vn1) i(vp) i(vh)\n");
+    d.push_str("tran 20p 8n\nprint v(on0)[200] v(on1)[200] v(op)[200] v(oh)[200] v(on0)[300] v(on1)[300] v(op)[300] v(oh)[300]\n");
     d.push_str("let o_end = 1\nprint o_end\n.endc\n.end\n");
     d
 }
@@ -104,7 +108,7 @@ fn the_fet_part_of_the_kit_library_gives_the_kit_s_values_at_every_corner() {
     let kit = Kit::from_env().unwrap();
     let fets = kit.fet_lib().unwrap_or_else(|e| panic!("{e:#}"));
     let text = std::fs::read_to_string(&fets).unwrap();
-    assert!(text.contains("continuous/models_fet.spice") && !text.contains("\n.include corners/"), "{}", fets.display());
+    assert!(text.contains("_fet_models.spice\n") && !text.contains("\n.include corners/"), "{}", fets.display());
     // a copy that lost the corner's FET parameters: a deliberate test bug
     let broken = rotary_slice::paths::run_dir("test-kit", "broken").unwrap().join("broken_fets.lib.spice");
     let lost: String = std::iter::once("* DELIBERATE TEST BUG (tests/infra_kit.rs): the FET part of the kit's library with the corner's FET parameters left out; the test must tell it from the kit's")
@@ -119,7 +123,7 @@ fn the_fet_part_of_the_kit_library_gives_the_kit_s_values_at_every_corner() {
     for c in &corners {
         let dir = rotary_slice::paths::run_dir("test-kit", &format!("models_{c}")).unwrap();
         let whole = printed(&dir, "whole", &model_deck(&kit.spice_lib(), c));
-        assert_eq!(whole.len(), 10, "{c}: the kit's library: {whole:?} ({})", dir.display());
+        assert_eq!(whole.len(), 13, "{c}: the kit's library: {whole:?} ({})", dir.display());
         assert_eq!(whole.last().map(|x| x.1.as_str()), Some("1.000000000000e+00"), "{c}: {whole:?}");
         let part = printed(&dir, "fets", &model_deck(&fets, c));
         assert_eq!(part, whole, "{c}: the FET part differs from the kit's library ({})", dir.display());

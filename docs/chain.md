@@ -135,8 +135,8 @@ which take about 6 s of CPU to load, load once per corner. The buffer's six
 points took 60 CPU-s as six runs and 22 CPU-s as two, with the same figures
 (`rotary sim chain --cell rs_ecrl_buf_1`, on commit 4a76ef2 and on its
 parent). Since then the decks load only the FET part of the kit's library
-(docs/liberty.md, "Netlist, models, temperature"), which loads in 0.15 s instead
-of 7.3 s, with the same values. The figures below were measured before both.
+(docs/liberty.md, "Netlist, models, temperature"), which loads in 1.0 s instead
+of 6.0 s (2026-12-20), with the same values. The figures below were measured before both.
 
 CPU seconds (user), measured on this machine with other work running beside
 it (so upper bounds), with the code of commit 930b02a's parent and the same

@@ -64,16 +64,22 @@ leaves every other one's entries in place and no half-written file behind
 * Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (spec
   `[kit].spice_lib`), section = the corner (`tt`, `ss`, ...); every deck loads its
   FET part, `build/kit/sky130A_fets.lib.spice` (`kit::Kit::fet_lib`): the same
-  sections with the same parameters and the continuous FET models, without the
-  bipolar, diode, resistor and capacitor models and the legacy discrete models
-  (`corners/`, `rescap/`), which no cell of the library holds. Loading the whole
-  library took 7.3 s of CPU a run, nearly all of it in the legacy models, the FET
-  part 0.15 s (`time ngspice -b` of a one-nfet operating-point deck with each, at
-  ss, on a718af9's parent); the values are the same to the last digit (the
-  replica's deck of the adder at ss -40 C from `tests/sim_indep.rs` at f9e6d63, run
-  again with `ngspice -b` on the FET part: every waveform file byte for byte, 2026-12-18, and
-  `tests/infra_kit.rs` at every corner: nfet_01v8, nfet_01v8_lvt and pfet_01v8 in
-  an operating point and a transient, to 12 digits). Temperature: `.temp` and
+  sections with the same parameters, without the bipolar, diode, resistor and
+  capacitor models and the legacy discrete models (`corners/`, `rescap/`), which
+  no cell of the library holds, and with the continuous FET models cut down to
+  the blocks of the four devices that our cells and the kit cells beside them
+  in the energy bench hold (`kit::FET_DEVICES`: nfet_01v8, nfet_01v8_lvt,
+  pfet_01v8, pfet_01v8_hvt; `build/kit/sky130A_fet_models.spice`, written by
+  `kit::fet_models`, which refuses a models file of another shape). CPU of
+  `ngspice -b` on a deck that loads the models at tt and does nothing else
+  (2026-12-20, this machine): the whole library 6.0 s, the FET part with every
+  FET model 2.1 s, with the four devices 1.0 s. (On a718af9's parent the FET
+  part was recorded as 0.15 s against 7.3 s for the whole library; that figure
+  was not reproduced: 2.1 s on 2026-12-20.) The values are the same to the
+  last digit: `tests/infra_kit.rs` runs nfet_01v8, nfet_01v8_lvt, pfet_01v8
+  and pfet_01v8_hvt in an operating point and a transient with the whole
+  library and with the part, at every corner, and compares the printed
+  results to 12 digits. Temperature: `.temp` and
   `.options temp`.
 * One ngspice run per point measures everything (model loading cost about 5 s,
   measured 2026-12-16 on the 24-track layout, with the whole library; the FET
