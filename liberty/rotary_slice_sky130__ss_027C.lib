@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_027C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 17.2083;
+  default_max_capacitance : 17.2080;
   nom_process : 1;
   nom_temperature : 27.0000;
   nom_voltage : 1.8000;
@@ -48,20 +48,20 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1562");
+          values ("-11.1507");
         }
         fall_constraint (scalar) {
-          values ("-18.4397");
+          values ("-18.4255");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.7410");
+          values ("37.7734");
         }
         fall_constraint (scalar) {
-          values ("1.2965");
+          values ("1.2974");
         }
       }
     }
@@ -72,42 +72,42 @@ library (rotary_slice_sky130__ss_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.1073");
+          values ("-11.1025");
         }
         fall_constraint (scalar) {
-          values ("-18.4288");
+          values ("-18.4142");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.5886");
+          values ("37.5933");
         }
         fall_constraint (scalar) {
-          values ("1.7784");
+          values ("1.7791");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 12.5852;
+      capacitance : 12.5839;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 17.2083;
+      max_capacitance : 17.2080;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.3952, 2.5235, 2.7512, 3.1285, 3.7087, 4.3621, 4.8809");
+          values ("2.3956, 2.5239, 2.7514, 3.1287, 3.7088, 4.3621, 4.8809");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.5008, 12.3421, 12.0999, 11.7597, 11.3391, 11.0009, 10.8382");
+          values ("12.5007, 12.3422, 12.1000, 11.7600, 11.3394, 11.0014, 10.8385");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1334, 0.1740, 0.2678, 0.4928, 1.0423, 2.0975, 3.3424");
+          values ("0.1334, 0.1740, 0.2678, 0.4928, 1.0424, 2.0975, 3.3424");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2818, 15.3472, 15.5032, 15.8904, 16.8646, 18.7898, 21.0968");
+          values ("15.2819, 15.3473, 15.5033, 15.8905, 16.8648, 18.7899, 21.0968");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 17.9720;
+      max_capacitance : 17.9447;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.3959, 2.5242, 2.7510, 3.1283, 3.7092, 4.3630, 4.8820");
+          values ("2.3963, 2.5246, 2.7512, 3.1285, 3.7092, 4.3631, 4.8820");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("12.2079, 12.0594, 11.8337, 11.5220, 11.1402, 10.8336, 10.6882");
+          values ("12.2076, 12.0594, 11.8337, 11.5222, 11.1406, 10.8340, 10.6885");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1226, 0.1601, 0.2471, 0.4576, 0.9768, 1.9768, 3.1796");
+          values ("0.1226, 0.1602, 0.2471, 0.4578, 0.9774, 1.9793, 3.1864");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2630, 15.3224, 15.4650, 15.8236, 16.7375, 18.5524, 20.7752");
+          values ("15.2631, 15.3225, 15.4652, 15.8241, 16.7388, 18.5575, 20.7889");
         }
       }
     }

@@ -48,20 +48,20 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3311");
+          values ("-11.3254");
         }
         fall_constraint (scalar) {
-          values ("-18.4397");
+          values ("-18.4255");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.1861");
+          values ("38.2055");
         }
         fall_constraint (scalar) {
-          values ("-1.3444");
+          values ("-1.3443");
         }
       }
     }
@@ -72,27 +72,27 @@ library (rotary_slice_sky130__ss_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2913");
+          values ("-11.2890");
         }
         fall_constraint (scalar) {
-          values ("-18.4270");
+          values ("-18.4142");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.0668");
+          values ("38.0975");
         }
         fall_constraint (scalar) {
-          values ("-1.3301");
+          values ("-1.3296");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 7.4203;
+      capacitance : 7.4199;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.6987, 0.8423, 1.0879, 1.4861, 2.0965, 2.7822, 3.3245");
+          values ("0.6993, 0.8432, 1.0887, 1.4867, 2.0968, 2.7824, 3.3247");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6255, 14.5077, 14.2694, 13.8437, 13.1985, 12.5450, 12.1000");
+          values ("14.6253, 14.5078, 14.2690, 13.8432, 13.1982, 12.5449, 12.1000");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0973, 0.1198, 0.1678, 0.2706, 0.4859, 0.8102, 1.1303");
+          values ("0.0973, 0.1198, 0.1678, 0.2706, 0.4859, 0.8103, 1.1303");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2119, 15.2420, 15.3083, 15.4548, 15.7681, 16.2426, 16.7105");
+          values ("15.2119, 15.2421, 15.3083, 15.4548, 15.7681, 16.2427, 16.7106");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.6623, 0.8175, 1.0776, 1.4830, 2.0963, 2.7832, 3.3259");
+          values ("0.6627, 0.8182, 1.0785, 1.4837, 2.0967, 2.7835, 3.3261");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.6212, 14.4890, 14.2305, 13.7878, 13.1370, 12.4862, 12.0447");
+          values ("14.6211, 14.4886, 14.2299, 13.7873, 13.1367, 12.4861, 12.0447");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0903, 0.1118, 0.1577, 0.2572, 0.4680, 0.7887, 1.1066");
+          values ("0.0903, 0.1118, 0.1578, 0.2572, 0.4681, 0.7889, 1.1069");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2005, 15.2286, 15.2909, 15.4309, 15.7354, 16.2028, 16.6663");
+          values ("15.2005, 15.2286, 15.2910, 15.4310, 15.7357, 16.2033, 16.6670");
         }
       }
     }

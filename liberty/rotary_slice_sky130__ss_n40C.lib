@@ -21,7 +21,7 @@ library (rotary_slice_sky130__ss_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 5.1174;
+  default_max_capacitance : 5.1171;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -48,20 +48,20 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.3257");
+          values ("-11.3249");
         }
         fall_constraint (scalar) {
-          values ("-18.4390");
+          values ("-18.4255");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.3950");
+          values ("37.4133");
         }
         fall_constraint (scalar) {
-          values ("3.4697");
+          values ("3.4704");
         }
       }
     }
@@ -72,31 +72,31 @@ library (rotary_slice_sky130__ss_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-11.2748");
+          values ("-11.2718");
         }
         fall_constraint (scalar) {
-          values ("-18.4295");
+          values ("-18.4142");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.2265");
+          values ("37.2332");
         }
         fall_constraint (scalar) {
-          values ("3.9983");
+          values ("3.9992");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 14.5774;
+      capacitance : 14.5756;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 5.1174;
+      max_capacitance : 5.1171;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
@@ -107,7 +107,7 @@ library (rotary_slice_sky130__ss_n40C) {
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.6014, 10.5475, 10.4919, 10.4779, 10.6428, 11.2501, 12.7400");
+          values ("10.6020, 10.5486, 10.4930, 10.4791, 10.6439, 11.2515, 12.7417");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.2117, 0.3079, 0.5813, 1.6312, 5.5866, 12.3363, 23.2749");
+          values ("0.2117, 0.3079, 0.5814, 1.6312, 5.5865, 12.3362, 23.2748");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.4367, 15.6125, 16.1262, 18.1595, 25.9384, 39.2418, 60.9258");
+          values ("15.4368, 15.6127, 16.1264, 18.1596, 25.9383, 39.2417, 60.9257");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 5.5747;
+      max_capacitance : 5.5581;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("3.6709, 3.7883, 4.0000, 4.3557, 4.9085, 5.5360, 6.0371");
+          values ("3.6709, 3.7884, 4.0000, 4.3557, 4.9085, 5.5360, 6.0371");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("10.0414, 9.9861, 9.9278, 9.9125, 10.0566, 10.5240, 11.3371");
+          values ("10.0420, 9.9868, 9.9286, 9.9135, 10.0577, 10.5247, 11.3383");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__ss_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1905, 0.2749, 0.5115, 1.3882, 4.8874, 10.9858, 17.1168");
+          values ("0.1906, 0.2750, 0.5119, 1.3914, 4.9483, 11.3149, 17.1169");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.3974, 15.5499, 15.9902, 17.6777, 24.5447, 36.5458, 48.6148");
+          values ("15.3976, 15.5501, 15.9910, 17.6842, 24.6665, 37.2040, 48.6151");
         }
       }
     }

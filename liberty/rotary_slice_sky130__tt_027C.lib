@@ -48,17 +48,17 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.6007");
+          values ("-12.5957");
         }
         fall_constraint (scalar) {
-          values ("-18.3243");
+          values ("-18.3205");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.4258");
+          values ("38.4575");
         }
         fall_constraint (scalar) {
           values ("-0.8400");
@@ -72,7 +72,7 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5840");
+          values ("-12.5664");
         }
         fall_constraint (scalar) {
           values ("-18.3205");
@@ -82,17 +82,17 @@ library (rotary_slice_sky130__tt_027C) {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.3152");
+          values ("38.3495");
         }
         fall_constraint (scalar) {
-          values ("-0.6314");
+          values ("-0.6313");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 11.1841;
+      capacitance : 11.1830;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2474, 1.3863, 1.6243, 2.0092, 2.5872, 3.2257, 3.7267");
+          values ("1.2484, 1.3874, 1.6251, 2.0094, 2.5875, 3.2259, 3.7269");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.0578, 13.8647, 13.5642, 13.1272, 12.5473, 12.0069, 11.6597");
+          values ("14.0576, 13.8642, 13.5635, 13.1268, 12.5472, 12.0069, 11.6598");
         }
       }
       timing () {
@@ -115,11 +115,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0774, 0.1010, 0.1536, 0.2738, 0.5400, 0.9592, 1.3917");
+          values ("0.0774, 0.1010, 0.1537, 0.2738, 0.5401, 0.9592, 1.3917");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1949, 15.2291, 15.3087, 15.4976, 15.9284, 16.6153, 17.3306");
+          values ("15.1949, 15.2291, 15.3087, 15.4977, 15.9285, 16.6155, 17.3307");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("1.2359, 1.3846, 1.6247, 2.0103, 2.5890, 3.2278, 3.7288");
+          values ("1.2373, 1.3858, 1.6256, 2.0106, 2.5894, 3.2281, 3.7290");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("13.9276, 13.7332, 13.4354, 13.0100, 12.4499, 11.9266, 11.5891");
+          values ("13.9270, 13.7328, 13.4347, 13.0098, 12.4498, 11.9266, 11.5892");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_027C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0725, 0.0949, 0.1450, 0.2605, 0.5199, 0.9321, 1.3588");
+          values ("0.0725, 0.0949, 0.1451, 0.2606, 0.5200, 0.9324, 1.3595");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1863, 15.2181, 15.2929, 15.4727, 15.8899, 16.5631, 17.2668");
+          values ("15.1864, 15.2182, 15.2930, 15.4729, 15.8902, 16.5637, 17.2681");
         }
       }
     }

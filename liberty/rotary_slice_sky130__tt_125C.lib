@@ -48,20 +48,20 @@ library (rotary_slice_sky130__tt_125C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-13.0957");
+          values ("-13.0897");
         }
         fall_constraint (scalar) {
-          values ("-17.9484");
+          values ("-17.9454");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.8849");
+          values ("38.8897");
         }
         fall_constraint (scalar) {
-          values ("-3.5993");
+          values ("-3.5990");
         }
       }
     }
@@ -75,24 +75,24 @@ library (rotary_slice_sky130__tt_125C) {
           values ("-13.0718");
         }
         fall_constraint (scalar) {
-          values ("-17.9442");
+          values ("-17.9341");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.7988");
+          values ("38.8176");
         }
         fall_constraint (scalar) {
-          values ("-3.5882");
+          values ("-3.5865");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 6.1319;
+      capacitance : 6.1318;
     }
     pin (X) {
       direction : output;
@@ -103,11 +103,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1314, 0.1598, 0.2490, 0.5150, 1.0449, 1.6825, 2.1940");
+          values ("0.1314, 0.1596, 0.2490, 0.5152, 1.0453, 1.6829, 2.1942");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9256, 14.8936, 14.8256, 14.6574, 14.2299, 13.6280, 13.1503");
+          values ("14.9256, 14.8937, 14.8256, 14.6575, 14.2299, 13.6277, 13.1503");
         }
       }
       timing () {
@@ -119,7 +119,7 @@ library (rotary_slice_sky130__tt_125C) {
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1670, 15.1856, 15.2264, 15.3159, 15.5051, 15.7892, 16.0659");
+          values ("15.1670, 15.1856, 15.2265, 15.3159, 15.5051, 15.7892, 16.0660");
         }
       }
     }
@@ -132,11 +132,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1238, 0.1509, 0.2391, 0.5097, 1.0440, 1.6836, 2.1956");
+          values ("0.1238, 0.1508, 0.2391, 0.5097, 1.0445, 1.6840, 2.1958");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("14.9327, 14.9010, 14.8329, 14.6608, 14.2203, 13.6096, 13.1293");
+          values ("14.9327, 14.9010, 14.8329, 14.6608, 14.2201, 13.6093, 13.1291");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_125C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0591, 0.0739, 0.1056, 0.1729, 0.3136, 0.5256, 0.7340");
+          values ("0.0591, 0.0740, 0.1056, 0.1730, 0.3137, 0.5257, 0.7341");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.1609, 15.1785, 15.2176, 15.3042, 15.4899, 15.7715, 16.0470");
+          values ("15.1609, 15.1786, 15.2176, 15.3043, 15.4900, 15.7717, 16.0473");
         }
       }
     }

@@ -21,7 +21,7 @@ library (rotary_slice_sky130__tt_n40C) {
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 0.5;
   default_max_transition : 20.0000;
-  default_max_capacitance : 11.9618;
+  default_max_capacitance : 11.9619;
   nom_process : 1;
   nom_temperature : -40.0000;
   nom_voltage : 1.8000;
@@ -48,17 +48,17 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5777");
+          values ("-12.6107");
         }
         fall_constraint (scalar) {
-          values ("-18.4369");
+          values ("-18.4298");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("38.0772");
+          values ("38.0975");
         }
         fall_constraint (scalar) {
           values ("1.5079");
@@ -72,42 +72,42 @@ library (rotary_slice_sky130__tt_n40C) {
         related_pin : "PC";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-12.5777");
+          values ("-12.5843");
         }
         fall_constraint (scalar) {
-          values ("-18.4312");
+          values ("-18.4298");
         }
       }
       timing () {
         related_pin : "PC";
         timing_type : hold_rising;
         rise_constraint (scalar) {
-          values ("37.9394");
+          values ("37.9534");
         }
         fall_constraint (scalar) {
-          values ("1.9258");
+          values ("1.9265");
         }
       }
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 14.8695;
+      capacitance : 14.8676;
     }
     pin (X) {
       direction : output;
-      max_capacitance : 11.9618;
+      max_capacitance : 11.9619;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5383, 2.6658, 2.8887, 3.2519, 3.8010, 4.4123, 4.8948");
+          values ("2.5385, 2.6659, 2.8889, 3.2519, 3.8010, 4.4123, 4.8948");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.9945, 11.8617, 11.6723, 11.4203, 11.1281, 10.9269, 10.8698");
+          values ("11.9950, 11.8621, 11.6729, 11.4210, 11.1288, 10.9275, 10.8705");
         }
       }
       timing () {
@@ -115,28 +115,28 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.1028, 0.1438, 0.2473, 0.5309, 1.3963, 3.3375, 5.4161");
+          values ("0.1028, 0.1438, 0.2474, 0.5309, 1.3964, 3.3375, 5.4161");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2444, 15.3128, 15.4928, 16.0060, 17.6294, 21.3524, 25.3518");
+          values ("15.2444, 15.3128, 15.4929, 16.0061, 17.6296, 21.3523, 25.3518");
         }
       }
     }
     pin (X_N) {
       direction : output;
-      max_capacitance : 12.5443;
+      max_capacitance : 12.5227;
       max_transition : 20.0000;
       timing () {
         related_pin : "PC";
         timing_type : rising_edge;
         cell_rise (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("2.5403, 2.6674, 2.8896, 3.2528, 3.8024, 4.4139, 4.8964");
+          values ("2.5406, 2.6677, 2.8898, 3.2529, 3.8024, 4.4139, 4.8964");
         }
         rise_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("11.6873, 11.5631, 11.3879, 11.1639, 10.9129, 10.7445, 10.7043");
+          values ("11.6876, 11.5635, 11.3883, 11.1645, 10.9134, 10.7453, 10.7050");
         }
       }
       timing () {
@@ -144,11 +144,11 @@ library (rotary_slice_sky130__tt_n40C) {
         timing_type : falling_edge;
         cell_fall (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("0.0953, 0.1330, 0.2285, 0.4907, 1.2881, 3.1254, 5.1466");
+          values ("0.0953, 0.1331, 0.2285, 0.4910, 1.2896, 3.1352, 5.1729");
         }
         fall_transition (rs_load_7) {
           index_1 ("0.5000, 1.0000, 2.0000, 4.0000, 8.0000, 14.0000, 20.0000");
-          values ("15.2307, 15.2928, 15.4567, 15.9276, 17.4153, 20.9304, 24.8151");
+          values ("15.2307, 15.2928, 15.4569, 15.9281, 17.4182, 20.9500, 24.8678");
         }
       }
     }

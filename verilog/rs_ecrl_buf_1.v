@@ -75,18 +75,18 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
 `endif
 
     // BEGIN LIBERTY NUMBERS (rotary lib verilog, from liberty/rotary_slice_sky130__tt_027C.lib)
-    specparam tpd_pc_x_rise = 1.3863;
-    specparam tpd_pc_x_n_rise = 1.3846;
+    specparam tpd_pc_x_rise = 1.3874;
+    specparam tpd_pc_x_n_rise = 1.3858;
     specparam tpd_pc_x_fall = 0.1010;
     specparam tpd_pc_x_n_fall = 0.0949;
-    specparam tsetup_a_rise = -12.6007;
-    specparam tsetup_a_fall = -18.3243;
-    specparam thold_a_rise = 38.4258;
+    specparam tsetup_a_rise = -12.5957;
+    specparam tsetup_a_fall = -18.3205;
+    specparam thold_a_rise = 38.4575;
     specparam thold_a_fall = -0.8400;
-    specparam tsetup_a_n_rise = -12.5840;
+    specparam tsetup_a_n_rise = -12.5664;
     specparam tsetup_a_n_fall = -18.3205;
-    specparam thold_a_n_rise = 38.3152;
-    specparam thold_a_n_fall = -0.6314;
+    specparam thold_a_n_rise = 38.3495;
+    specparam thold_a_n_fall = -0.6313;
     // END LIBERTY NUMBERS
 
     // the limits of rail r (0: A, 1: A_N)

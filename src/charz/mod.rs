@@ -32,14 +32,20 @@ pub const CAP_ITERATIONS: u32 = 7;
 /// The widest final bracket of max_capacitance, relative to the value kept
 /// (its passing side): well within the 5 % of an independent bench.
 pub const CAP_REL_WIDTH: f64 = 1e-3;
-/// Loads at which setup and hold are bisected; the larger result is kept.
+/// Loads at which setup and hold are searched; the larger result is kept.
 pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
-/// Bisection steps: the widest range (1.25 periods, 92 ns) / 2^18 = 0.35 ps,
-/// under the 0.5 ps comparison tolerance.
-pub const ITERATIONS: u32 = 18;
-/// Data per cycle of the delay run (cycle 0 settles): each output rises once
-/// after a low cycle and once after a high one; the slower of the two is kept.
-pub const PATTERN: [bool; 5] = [false, true, true, false, false];
+/// Largest time step of the delay transients. Against 10 ps, the step of the
+/// files up to 41b192d: see docs/liberty.md ("Cost and accuracy").
+pub const DELAY_STEP: f64 = 50e-12;
+/// Largest time step of the constraint transients (the bisection's step
+/// since the first files).
+pub const CONSTRAINT_STEP: f64 = 50e-12;
+/// The constraint searches (deck::SearchLimits): each figure's first search
+/// over the whole range, the next ones warm from 1 ns either side of the
+/// previous result; each stops within 0.1 % of its value or 0.25 ps (a tenth
+/// and a half of the committed-Liberty tolerance, 1 % or 0.5 ps), and after
+/// 40 transients the fold refuses an open bracket.
+pub const SEARCH: deck::SearchLimits = deck::SearchLimits { warm_half_width: 1e-9, rel_width: 1e-3, abs_width: 0.25e-12, max_runs: 40 };
 /// The Verilog model's specify delays are the tt 027C tables at this load
 /// (one index point, so no interpolation): about one input of the next stage.
 pub const VERILOG_LOAD_FF: f64 = 1.0;
@@ -86,8 +92,8 @@ pub fn fo4_figure(libs: &[(String, &Library)], cell: &str, spec: &Spec) -> Resul
 pub use crate::spec::Point;
 
 /// Whether the characterizer applies to `entry`, or why not: it characterizes
-/// drawn ECRL logic cells with one input pair and one output pair. Liberty and
-/// Verilog of the cells with more inputs or outputs come in a later issue.
+/// drawn ECRL logic cells, with any number of input pairs and output pairs,
+/// all on one power-clock phase.
 pub fn applies(entry: &CellEntry) -> std::result::Result<(), String> {
     if !entry.is_logic() {
         return Err(format!(
@@ -101,27 +107,33 @@ pub fn applies(entry: &CellEntry) -> std::result::Result<(), String> {
     if entry.style != "ecrl" {
         return Err(format!("{} is a {} cell: the characterizer's deck drives ECRL cells on one power-clock phase", entry.name, entry.style));
     }
-    if entry.inputs.len() != 1 || entry.outputs.len() != 1 {
-        return Err(format!(
-            "the characterizer handles cells with one input pair and one output pair; {} has inputs {:?} and outputs {:?} (its Liberty comes in a later issue)",
-            entry.name,
-            entry.inputs,
-            entry.outputs.keys().collect::<Vec<_>>()
-        ));
+    if entry.inputs.is_empty() || entry.outputs.is_empty() {
+        return Err(format!("{} has no input or no output pair", entry.name));
     }
     Ok(())
 }
 
-/// Whether a cell has an entry in the Liberty files (and so a Verilog model):
-/// the cells the characterizer applies to, and the tap (area and pg_pins).
-pub fn in_liberty(entry: &CellEntry) -> bool {
-    applies(entry).is_ok() || entry.kind == "tap"
+/// Whether a cell's characterization is part of the library's Liberty files
+/// (and so of `make liberty`, the regeneration test and the independent
+/// bench): the characterizer applies and the cell has its Verilog model,
+/// `verilog/<cell>.v`, so that the two timing views enter the library
+/// together. Another cell the characterizer applies to is characterized on
+/// request only (`rotary lib characterize --cell <cell> --out <file>`).
+pub fn released(entry: &CellEntry) -> bool {
+    applies(entry).is_ok() && crate::paths::verilog(&entry.name).is_file()
 }
 
-/// The cells a characterizer command acts on: the one named (a drawn cell,
-/// `library::select`) or, without a name, every drawn cell `applies` accepts.
-/// A named cell it does not apply to is an error that says why; `what` names
-/// the command's work. Checked before anything is written.
+/// Whether a cell has an entry in the Liberty files (and so a Verilog model):
+/// the released cells, and the tap (area and pg_pins).
+pub fn in_liberty(entry: &CellEntry) -> bool {
+    released(entry) || entry.kind == "tap"
+}
+
+/// The cells a characterizer command acts on: the one named (a drawn cell
+/// the characterizer applies to, `library::select`) or, without a name,
+/// every released cell. A named cell it does not apply to is an error that
+/// says why; `what` names the command's work. Checked before anything is
+/// written.
 pub fn select<'a>(spec: &'a Spec, name: Option<&str>, what: &str) -> Result<Vec<&'a CellEntry>> {
     let cells = crate::library::select(spec, name)?;
     if name.is_some() {
@@ -132,9 +144,9 @@ pub fn select<'a>(spec: &'a Spec, name: Option<&str>, what: &str) -> Result<Vec<
         }
         return Ok(cells);
     }
-    let cells: Vec<&CellEntry> = cells.into_iter().filter(|c| applies(c).is_ok()).collect();
+    let cells: Vec<&CellEntry> = cells.into_iter().filter(|c| released(c)).collect();
     if cells.is_empty() {
-        bail!("no drawn cell that the characterizer applies to (one input pair and one output pair): nothing for {what}");
+        bail!("no released cell (characterized, with a Verilog model): nothing for {what}");
     }
     Ok(cells)
 }
@@ -148,20 +160,18 @@ impl Point {
 }
 
 /// A cell the characterizer handles, as its spec [[cell]] entry and the
-/// spec's [library] name its pins. The deck drives the input pair on nodes a
-/// (true) and an (complement) and loads the output pair on nodes x (the rail
-/// that the input's true rail makes high in the evaluate phase) and xn;
-/// PC, VPB and VGND are nodes pc, vpb and 0.
+/// spec's [library] name its pins. The deck drives input pair k on nodes i<k>
+/// (true rail) and i<k>n (complement) and loads output pair j on o<j> and
+/// o<j>n; PC, VPB and VGND are nodes pc, vpb and 0.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellPins {
     pub cell: String,
-    /// The input pair: (true rail, complement).
-    pub input: (String, String),
-    /// The output pair: (true rail, complement).
-    pub output: (String, String),
-    /// True when the output's true rail follows the input's (X = A), false
-    /// when it follows the complement (X = !A).
-    pub follows: bool,
+    /// The input pairs, in the spec's order: (true rail, complement).
+    pub inputs: Vec<(String, String)>,
+    /// The output pairs, in the spec's order: (true rail, complement).
+    pub outputs: Vec<(String, String)>,
+    /// truth[vector][j]: output j's value for the input vector (bit k = input k).
+    pub truth: Vec<Vec<bool>>,
     pub pc: String,
     pub vpb: String,
     pub vgnd: String,
@@ -173,20 +183,23 @@ impl CellPins {
     /// The pins of `entry`, which the characterizer must apply to.
     pub fn of(entry: &CellEntry, lib: &LibrarySpec) -> Result<CellPins> {
         applies(entry).map_err(|why| anyhow!("{why}"))?;
-        let i = entry.inputs[0].clone();
-        let (o, _) = entry.output_functions().into_iter().next().context("one output")?;
-        let at = |v: bool| -> Result<bool> { entry.eval(&o, &BTreeMap::from([(i.clone(), v)])) };
-        let follows = match (at(false)?, at(true)?) {
-            (false, true) => true,
-            (true, false) => false,
-            _ => bail!("{}: output {o} does not depend on input {i}: no timing arc to characterize", entry.name),
-        };
         let n = |p: &str| format!("{p}{}", lib.complement_suffix);
+        let outs = entry.output_functions();
+        let mut truth = Vec::new();
+        for v in 0..1usize << entry.inputs.len() {
+            let vals: BTreeMap<String, bool> = entry.inputs.iter().enumerate().map(|(k, i)| (i.clone(), v >> k & 1 == 1)).collect();
+            truth.push(outs.iter().map(|(o, _)| entry.eval(o, &vals)).collect::<Result<Vec<bool>>>()?);
+        }
+        for (j, (o, _)) in outs.iter().enumerate() {
+            if truth.iter().all(|t| t[j] == truth[0][j]) {
+                bail!("{}: output {o} does not depend on any input: no timing arc to characterize", entry.name);
+            }
+        }
         Ok(CellPins {
             cell: entry.name.clone(),
-            input: (i.clone(), n(&i)),
-            output: (o.clone(), n(&o)),
-            follows,
+            inputs: entry.inputs.iter().map(|i| (i.clone(), n(i))).collect(),
+            outputs: outs.iter().map(|(o, _)| (o.clone(), n(o))).collect(),
+            truth,
             pc: lib.power_clock_pin.clone(),
             vpb: lib.well_bias_pin.clone(),
             vgnd: lib.ground_pin.clone(),
@@ -200,52 +213,60 @@ impl CellPins {
         CellPins::of(entry, &spec.library)
     }
 
-    /// The output pins on the deck's nodes x and xn.
-    pub fn on_x(&self) -> (&str, &str) {
-        if self.follows {
-            (&self.output.0, &self.output.1)
-        } else {
-            (&self.output.1, &self.output.0)
-        }
-    }
-
     /// Each pin and its deck node, in the spec's port order.
-    pub fn nodes(&self) -> Vec<(String, &'static str)> {
-        let (x, xn) = self.on_x();
-        let node = |p: &str| -> &'static str {
-            match p {
-                _ if p == self.input.0 => "a",
-                _ if p == self.input.1 => "an",
-                _ if p == x => "x",
-                _ if p == xn => "xn",
-                _ if p == self.pc => "pc",
-                _ if p == self.vpb => "vpb",
-                _ => "0",
+    pub fn nodes(&self) -> Vec<(String, String)> {
+        self.ports.iter().map(|p| (p.clone(), self.node(p).unwrap_or_else(|| "0".into()))).collect()
+    }
+
+    /// The deck node of `pin` (None for a pin the cell does not have; VGND is node 0).
+    pub fn node(&self, pin: &str) -> Option<String> {
+        for (k, (t, c)) in self.inputs.iter().enumerate() {
+            if pin == t {
+                return Some(format!("i{k}"));
             }
-        };
-        self.ports.iter().map(|p| (p.clone(), node(p))).collect()
-    }
-
-    /// The deck node of `pin`.
-    pub fn node(&self, pin: &str) -> Option<&'static str> {
-        self.nodes().into_iter().find(|(p, _)| p == pin).map(|(_, n)| n)
-    }
-
-    /// The input rail whose evaluate-phase value an output pin takes (X = A:
-    /// X from A, X_N from A_N).
-    pub fn source(&self, output: &str) -> Option<&str> {
-        let (x, xn) = self.on_x();
-        if output == x {
-            Some(&self.input.0)
-        } else if output == xn {
-            Some(&self.input.1)
-        } else {
-            None
+            if pin == c {
+                return Some(format!("i{k}n"));
+            }
         }
+        for (j, (t, c)) in self.outputs.iter().enumerate() {
+            if pin == t {
+                return Some(format!("o{j}"));
+            }
+            if pin == c {
+                return Some(format!("o{j}n"));
+            }
+        }
+        match pin {
+            _ if pin == self.pc => Some("pc".into()),
+            _ if pin == self.vpb => Some("vpb".into()),
+            _ if pin == self.vgnd => Some("0".into()),
+            _ => None,
+        }
+    }
+
+    /// The pin on deck node `node`.
+    pub fn pin_of(&self, node: &str) -> Option<&str> {
+        let rails = self.inputs.iter().enumerate().flat_map(|(k, (t, c))| [(format!("i{k}"), t), (format!("i{k}n"), c)]);
+        let outs = self.outputs.iter().enumerate().flat_map(|(j, (t, c))| [(format!("o{j}"), t), (format!("o{j}n"), c)]);
+        rails.chain(outs).find(|(n, _)| n == node).map(|(_, p)| p.as_str())
+    }
+
+    /// For a cell with one input pair, the input rail whose evaluate-phase
+    /// value an output pin takes (X = A: X from A, X_N from A_N; X = !A: X
+    /// from A_N); None for any other pin or cell.
+    pub fn source(&self, output: &str) -> Option<&str> {
+        if self.inputs.len() != 1 {
+            return None;
+        }
+        let (j, comp) = self.outputs.iter().enumerate().find_map(|(j, (t, c))| if output == t { Some((j, false)) } else if output == c { Some((j, true)) } else { None })?;
+        // the output's true rail follows the input's when it is high for input 1
+        let follows = self.truth[1][j] && !self.truth[0][j];
+        let (a, a_n) = (&self.inputs[0].0, &self.inputs[0].1);
+        Some(if follows != comp { a } else { a_n })
     }
 }
 
-/// Delay-table columns of one output, ns, one value per load, and its
+/// Delay-table columns of one output pin, ns, one value per load, and its
 /// max_capacitance (fF).
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Arcs {
@@ -269,16 +290,16 @@ pub fn cap_bracket(loads: &[f64], worst: &[f64], limit: f64) -> Option<(f64, f64
 }
 
 /// What one point measured on one cell (ns, fF), by deck node (`CellPins`):
-/// the output pair on x and xn, the input pair on a and an.
+/// output rails o<j>, o<j>n; input rails i<k>, i<k>n.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Measured {
     pub loads_ff: Vec<f64>,
-    pub x: Arcs,
-    pub xn: Arcs,
-    pub cap_a: f64,
-    pub cap_an: f64,
+    /// each output rail's tables and max_capacitance
+    pub outputs: BTreeMap<String, Arcs>,
+    /// each input rail's capacitance
+    pub caps: BTreeMap<String, f64>,
     pub cap_pc: f64,
-    /// "su_a_rise", "ho_an_fall", ... -> ns
+    /// "su_i0_rise", "ho_i1n_fall", ... -> ns (the worst over histories and loads)
     pub constraints: BTreeMap<String, f64>,
 }
 
@@ -311,15 +332,11 @@ pub fn subckt_pins(text: &str, cell: &CellPins, what: &str) -> Result<Vec<String
     bail!("{what}: no .subckt {name}")
 }
 
-/// The plan of one point's deck for `cell`, whose netlist lists `pins` in
+/// The plan of one point's decks for `cell`, whose netlist lists `pins` in
 /// that order (pure; a unit test renders it).
 pub fn plan(cell: &CellPins, point: &Point, pins: &[String], model_lib: &str, spec: &Spec) -> Result<deck::DeckPlan> {
-    let inst_nodes = pins
-        .iter()
-        .map(|p| cell.node(p).map(|n| n.to_string()).ok_or_else(|| anyhow!("{}: pin {p} is not a pin of the cell", cell.cell)))
-        .collect::<Result<Vec<_>>>()?;
+    let inst_nodes = pins.iter().map(|p| cell.node(p).ok_or_else(|| anyhow!("{}: pin {p} is not a pin of the cell", cell.cell))).collect::<Result<Vec<_>>>()?;
     let t = 1.0 / spec.power_clock.frequency_hz;
-    let (x, xn) = cell.on_x();
     Ok(deck::DeckPlan {
         title: format!("rotary-slice charz: {} at {} {} C", cell.cell, point.corner, point.temp_c),
         model_lib: model_lib.to_string(),
@@ -328,12 +345,13 @@ pub fn plan(cell: &CellPins, point: &Point, pins: &[String], model_lib: &str, sp
         netlist: "cell.spice".into(),
         cell: cell.cell.clone(),
         inst_nodes,
-        output_pins: [x.to_string(), xn.to_string()],
+        inputs: cell.inputs.len(),
+        outputs: cell.outputs.len(),
+        truth: cell.truth.clone(),
         amp: spec.power_clock.amplitude_v,
         freq: spec.power_clock.frequency_hz,
         loads_f: LOADS_FF.iter().map(|c| c * 1e-15).collect(),
         constraint_loads_f: CONSTRAINT_LOADS_FF.iter().map(|c| c * 1e-15).collect(),
-        iterations: ITERATIONS,
         track_frac: spec.swing.ecrl_track_frac,
         low_frac: spec.swing.ecrl_low_max_frac,
         max_transition: spec.liberty.max_transition_ns * 1e-9,
@@ -341,8 +359,11 @@ pub fn plan(cell: &CellPins, point: &Point, pins: &[String], model_lib: &str, sp
         cap_min_step: CAP_REL_WIDTH / 4.0,
         delay_frac: spec.liberty.delay_threshold_pct / 100.0,
         slew_upper_frac: spec.liberty.slew_upper_threshold_pct / 100.0,
-        pattern: PATTERN.to_vec(),
-        bisections: deck::bisections(t),
+        pattern: deck::de_bruijn_cycles(cell.truth.len()),
+        delay_step: DELAY_STEP,
+        constraint_step: CONSTRAINT_STEP,
+        search: SEARCH,
+        experiments: deck::experiments(t, cell.inputs.len(), &cell.truth),
     })
 }
 
@@ -351,67 +372,79 @@ pub fn run_name(cell: &str, point: &Point) -> String {
     format!("{cell}_{}", point.tag())
 }
 
-/// Characterizes `cell` at one point on `netlist`, in `dir` (a fresh run folder).
+/// Characterizes `cell` at one point on `netlist`, in `dir` (a fresh run
+/// folder): the delay run in `dir/delays`, the constraint run in
+/// `dir/constraints`, one after the other.
 pub fn characterize(cell: &CellPins, point: &Point, netlist: &Path, dir: &Path) -> Result<Measured> {
     let spec = Spec::load()?;
     let kit = crate::kit::Kit::from_env()?;
     let text = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read the netlist", netlist.display()))?;
     let pins = subckt_pins(&text, cell, &netlist.display().to_string())?;
     check_style(&text, &cell.cell, point, &netlist.display().to_string())?;
-    // the run folder holds its own copy: the deck never points into build/ or the repository
-    std::fs::write(dir.join("cell.spice"), &text)?;
     let p = plan(cell, point, &pins, &kit.fet_lib()?.display().to_string(), &spec)?;
-    let d = deck::render(&p).map_err(|e| anyhow!(e))?;
-    let r = run::ngspice(dir, &d)?;
+    let mut results = Vec::new();
+    for (sub, d) in [("delays", deck::render_delays(&p)), ("constraints", deck::render_constraints(&p))] {
+        let d = d.map_err(|e| anyhow!(e))?;
+        let sd = dir.join(sub);
+        std::fs::create_dir_all(&sd)?;
+        // the run folder holds its own copy: the deck never points into build/ or the repository
+        std::fs::write(sd.join("cell.spice"), &text)?;
+        results.push(run::ngspice(&sd, &d).with_context(|| format!("the {sub} run"))?);
+    }
+    let mut r = results.remove(0);
+    r.extend(results.remove(0));
     fold(&r, &p).with_context(|| format!("results of {}", dir.display()))
 }
 
-/// Folds the printed results into the measured figures (s -> ns, C -> fF).
+/// Folds the printed results of both runs into the measured figures (s -> ns, C -> fF).
 pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
     let get = |k: &str| r.get(k).copied().ok_or_else(|| anyhow!("result r_{k} missing"));
     let mut m = Measured {
         loads_ff: p.loads_f.iter().map(|c| round_ff(c * 1e15)).collect(),
-        x: Arcs::default(),
-        xn: Arcs::default(),
-        cap_a: 0.0,
-        cap_an: 0.0,
+        outputs: BTreeMap::new(),
+        caps: p.input_nodes().into_iter().map(|n| (n, 0.0)).collect(),
         cap_pc: 0.0,
         constraints: BTreeMap::new(),
     };
-    for li in 0..p.loads_f.len() {
-        for (out, high, pin) in [(&mut m.x, true, &p.output_pins[0]), (&mut m.xn, false, &p.output_pins[1])] {
-            let cycles: Vec<usize> = (1..p.pattern.len()).filter(|&n| p.pattern[n] == high).collect();
-            if cycles.is_empty() {
-                bail!("the delay pattern never makes {pin} high");
-            }
-            let worst = |m: &str| -> Result<f64> {
+    for node in p.output_nodes() {
+        let cycles = p.cycles_high(&node);
+        if cycles.is_empty() {
+            bail!("the delay pattern never makes output rail {node} high");
+        }
+        let mut a = Arcs::default();
+        for li in 0..p.loads_f.len() {
+            let worst = |q: &str| -> Result<f64> {
                 let mut w = f64::NEG_INFINITY;
                 for n in &cycles {
-                    w = w.max(get(&format!("l{li}_c{n}_{m}"))? * 1e9);
+                    w = w.max(get(&format!("l{li}_c{n}_{node}_{q}"))? * 1e9);
                 }
                 Ok(w)
             };
-            out.cell_rise.push(worst("cr")?);
-            out.rise_transition.push(worst("rt")?);
-            out.cell_fall.push(worst("cf")?);
-            out.fall_transition.push(worst("ft")?);
+            a.cell_rise.push(worst("cr")?);
+            a.rise_transition.push(worst("rt")?);
+            a.cell_fall.push(worst("cf")?);
+            a.fall_transition.push(worst("ft")?);
         }
-        for n in 1..p.pattern.len() {
-            let c = get(&format!("l{li}_c{n}_qi"))? / p.amp * 1e15;
-            if p.pattern[n] {
-                m.cap_a = m.cap_a.max(c);
-            } else {
-                m.cap_an = m.cap_an.max(c);
+        m.outputs.insert(node, a);
+    }
+    for li in 0..p.loads_f.len() {
+        for n in p.measured_cycles() {
+            for k in 0..p.inputs {
+                let node = if p.pattern[n] >> k & 1 == 1 { format!("i{k}") } else { format!("i{k}n") };
+                let c = get(&format!("l{li}_c{n}_{node}_qi"))? / p.amp * 1e15;
+                let e = m.caps.get_mut(&node).ok_or_else(|| anyhow!("no input rail {node}"))?;
+                *e = e.max(c);
             }
             if li == 0 {
-                m.cap_pc = m.cap_pc.max(get(&format!("l{li}_c{n}_qp"))? / p.amp * 1e15);
+                m.cap_pc = m.cap_pc.max(get(&format!("l0_c{n}_qp"))? / p.amp * 1e15);
             }
         }
     }
     // max_capacitance: the deck's bracket must be the one the tables give
     // (the two are computed apart: in ngspice's control language and here)
     let limit = p.max_transition * 1e9;
-    for ((key, _, _), out) in deck::cap_outputs(&p.pattern).iter().zip([&mut m.x, &mut m.xn]) {
+    for (node, out) in m.outputs.iter_mut() {
+        let key = format!("mc_{node}");
         let worst: Vec<f64> = out.rise_transition.iter().zip(&out.fall_transition).map(|(r, f)| r.max(*f)).collect();
         let want = cap_bracket(&m.loads_ff, &worst, limit);
         let found = get(&format!("{key}_found"))? != 0.0;
@@ -420,7 +453,7 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
         match want {
             None if !found => out.max_capacitance = *m.loads_ff.last().ok_or_else(|| anyhow!("no table loads"))?,
             Some((lo, hi)) if found && close(lo, lo0) && close(hi, hi0) => {
-                let (mc, mc_hi) = (get(key)? * 1e15, get(&format!("{key}_hi"))? * 1e15);
+                let (mc, mc_hi) = (get(&key)? * 1e15, get(&format!("{key}_hi"))? * 1e15);
                 if !(mc >= lo - 1e-9 && mc_hi <= hi + 1e-9 && mc < mc_hi && mc_hi - mc <= CAP_REL_WIDTH * mc) {
                     bail!(
                         "{key}: the search for max_capacitance ended on ({mc:.6}, {mc_hi:.6}) fF after {} steps: \
@@ -441,21 +474,50 @@ pub fn fold(r: &BTreeMap<String, f64>, p: &deck::DeckPlan) -> Result<Measured> {
             ),
         }
     }
-    for b in &p.bisections {
-        let mut w = f64::NEG_INFINITY;
+    for x in &p.experiments {
         for li in 0..p.constraint_loads_f.len() {
-            let k = format!("{}_l{li}", b.key);
-            if get(&format!("{k}_endpass"))? != 1.0 || get(&format!("{k}_endfail"))? != 0.0 {
-                bail!("bisection {k} is not bracketed: it must pass at {:.3} ns and fail at {:.3} ns", b.v_pass * 1e9, b.v_fail * 1e9);
+            let k = format!("{}_l{li}", x.key);
+            let (lo, hi) = (get(&k)?, get(&format!("{k}_hi"))?);
+            if get(&format!("{k}_pe"))? != 1.0 {
+                bail!(
+                    "search {k} (vectors {} -> {}) is not bracketed: it must pass at {:.3} ns (the nominal timing)",
+                    x.vectors.0,
+                    x.vectors.1,
+                    x.v_pass * 1e9
+                );
             }
-            w = w.max(get(&k)? * 1e9);
+            if get(&format!("{k}_fe"))? != 1.0 {
+                // The outputs are right even at the failing end: under this
+                // history the rail's timing does not matter within the range
+                // (e.g. AND2 with B = 1: a stale A beside A_N pulls X down, and
+                // X_N's series A-B stack loses to its pull-up). The range's
+                // end is the constraint then: the most lenient timing that
+                // was simulated (the passing end must still pass, above).
+                if !((hi - x.v_fail).abs() < 1e-15 && lo >= hi) {
+                    bail!("search {k}: the failing end passed, but the search did not end on it ({:.4} ns)", hi * 1e9);
+                }
+                let w = m.constraints.entry(x.figure.clone()).or_insert(f64::NEG_INFINITY);
+                *w = w.max(x.v_fail * 1e9);
+                continue;
+            }
+            let tol = (p.search.rel_width * ((lo + hi) / 2.0).abs()).max(p.search.abs_width);
+            if !(lo > hi && lo - hi <= tol * (1.0 + 1e-9)) {
+                bail!(
+                    "search {k}: the bracket ({:.4}, {:.4}) ns did not close to {:.4} ps in {} transients",
+                    hi * 1e9,
+                    lo * 1e9,
+                    tol * 1e12,
+                    get(&format!("{k}_n"))?
+                );
+            }
+            let w = m.constraints.entry(x.figure.clone()).or_insert(f64::NEG_INFINITY);
+            *w = w.max(lo * 1e9);
         }
-        m.constraints.insert(b.key.clone(), w);
     }
     // A crossing found outside its own quarter belongs to another cycle (or
     // the output never crossed): refuse rather than tabulate it.
     let tq = p.period() * 1e9 / 4.0;
-    for (name, a) in [(&p.output_pins[0], &m.x), (&p.output_pins[1], &m.xn)] {
+    for (name, a) in &m.outputs {
         for (li, load) in m.loads_ff.iter().enumerate() {
             let bad = |what: &str, v: f64, lo: f64, hi: f64| -> Result<()> {
                 if v > lo && v < hi {
@@ -538,20 +600,21 @@ fn load_template(n: usize) -> String {
     format!("rs_load_{n}")
 }
 
-/// The Liberty group of a characterized cell: its input pair with setup and
-/// hold against PC, PC as a clock pin, its output pair with the delay and
-/// transition tables of the deck node each pin sits on.
+/// The Liberty group of a characterized cell: each input pin with its
+/// capacitance and its setup and hold against PC, PC as a clock pin, each
+/// output pin with the delay and transition tables of its deck node, in the
+/// order inputs (true rail, complement, pair by pair), PC, outputs.
 pub fn cell_group(cell: &CellPins, m: &Measured, spec: &Spec) -> Cell {
     let ls = &spec.liberty;
     let tmpl = load_template(m.loads_ff.len());
     let table = |kind: &str, vals: &[f64]| Table { kind: kind.into(), template: tmpl.clone(), index_1: m.loads_ff.clone(), values: vals.to_vec() };
     let scalar = |kind: &str, v: f64| Table { kind: kind.into(), template: "scalar".into(), index_1: vec![], values: vec![v] };
     let pc = cell.pc.clone();
-    let input = |name: &str, cap: f64, rail: &str| Pin {
+    let input = |name: &str, rail: &str| Pin {
         name: name.into(),
         direction: "input".into(),
         clock: false,
-        capacitance: Some(cap),
+        capacitance: m.caps.get(rail).copied(),
         max_capacitance: None,
         max_transition: None,
         timings: vec![
@@ -593,26 +656,21 @@ pub fn cell_group(cell: &CellPins, m: &Measured, spec: &Spec) -> Cell {
             },
         ],
     };
-    let arcs = |pin: &str| if cell.node(pin) == Some("x") { &m.x } else { &m.xn };
+    let mut pins = Vec::new();
+    for (k, (t, c)) in cell.inputs.iter().enumerate() {
+        pins.push(input(t, &format!("i{k}")));
+        pins.push(input(c, &format!("i{k}n")));
+    }
+    pins.push(Pin { name: pc.clone(), direction: "input".into(), clock: true, capacitance: Some(m.cap_pc), max_capacitance: None, max_transition: None, timings: vec![] });
+    for (j, (t, c)) in cell.outputs.iter().enumerate() {
+        pins.push(output(t, &m.outputs[&format!("o{j}")]));
+        pins.push(output(c, &m.outputs[&format!("o{j}n")]));
+    }
     Cell {
         name: cell.cell.clone(),
         area: lef_area(&cell.cell),
         pg_pins: vec![(cell.vpb.clone(), "nwell".into()), (cell.vgnd.clone(), "primary_ground".into())],
-        pins: vec![
-            input(&cell.input.0, m.cap_a, "a"),
-            input(&cell.input.1, m.cap_an, "an"),
-            Pin {
-                name: pc.clone(),
-                direction: "input".into(),
-                clock: true,
-                capacitance: Some(m.cap_pc),
-                max_capacitance: None,
-                max_transition: None,
-                timings: vec![],
-            },
-            output(&cell.output.0, arcs(&cell.output.0)),
-            output(&cell.output.1, arcs(&cell.output.1)),
-        ],
+        pins,
     }
 }
 
@@ -719,7 +777,7 @@ pub fn merged(point: &Point, fresh: &Characterized, loads_ff: &[f64], old: Optio
     }
     let tmpl = load_template(loads_ff.len());
     let mut cells = Vec::new();
-    for entry in spec.cells.iter().filter(|c| applies(c).is_ok()) {
+    for entry in spec.cells.iter().filter(|c| released(c) || c.name == fresh.cell.name) {
         if entry.name == fresh.cell.name {
             cells.push(fresh.clone());
             continue;
@@ -882,7 +940,7 @@ pub fn run_points(jobs: &[PointJob], n: usize) -> Result<()> {
 mod tests {
     use super::*;
 
-    /// The buffer, the one cell the characterizer applies to today.
+    /// The buffer, the one released cell today.
     const BUF: &str = "rs_ecrl_buf_1";
 
     fn buf() -> CellPins {
@@ -919,69 +977,74 @@ mod tests {
     }
 
     #[test]
-    fn deck_renders_models_temperature_and_every_measurement() {
+    fn decks_render_models_temperature_and_every_measurement() {
         let spec = crate::spec::Spec::load().unwrap();
         let p = buf_plan("ss", -40, "/k/sky130.lib.spice");
-        let d = deck::render(&p).unwrap();
-        assert!(d.contains(".lib /k/sky130.lib.spice ss\n"));
-        assert!(d.contains(".temp -40\n"));
-        assert!(d.contains("XDUT a an x xn pc vpb 0 rs_ecrl_buf_1\n"));
-        assert!(d.contains("VPC pcs 0 SIN(9.000000000e-1 9.000000000e-1 1.356000000e7 0 0 -90)"), "phase 0 sine");
+        for d in [deck::render_delays(&p).unwrap(), deck::render_constraints(&p).unwrap()] {
+            assert!(d.contains(".lib /k/sky130.lib.spice ss\n"));
+            assert!(d.contains(".temp -40\n"));
+            assert!(d.contains("XDUT i0 i0n o0 o0n pc vpb 0 rs_ecrl_buf_1\n"));
+            assert!(d.contains("VPC pcs 0 SIN(9.000000000e-1 9.000000000e-1 1.356000000e7 0 0 -90)"), "phase 0 sine");
+            assert!(d.trim_end().ends_with("let r_done = 1\nprint r_done\n.endc\n.end"));
+        }
+        let d = deck::render_delays(&p).unwrap();
         assert_eq!(d.matches("* -- load ").count(), LOADS_FF.len());
-        assert_eq!(d.matches("* -- bisection ").count(), 8 * CONSTRAINT_LOADS_FF.len());
-        assert_eq!(d.matches(&format!("while i < {}", ITERATIONS + 2)).count(), 16);
-        // max_capacitance: one search per output, bracketed after every load, judged against 20 ns
+        assert!((p.delay_end() - 9.5 * p.period()).abs() < 1e-15, "the last measured cycle (8) and its recovery");
+        assert_eq!(d.matches(&format!("tran 5.000000000e-11 {:.9e} 0 5.000000000e-11\n", p.delay_end())).count(), LOADS_FF.len() + 2, "tables and two searches");
+        // max_capacitance: one search per output rail, bracketed after every load, judged against 20 ns
         assert_eq!(d.matches(&format!("while i < {CAP_ITERATIONS}")).count(), 2);
-        for key in ["mc_x", "mc_xn"] {
+        for key in ["mc_o0", "mc_o0n"] {
             assert_eq!(d.matches(&format!("if {key}_found eq 0\nif w > 2.000000000e-8\n")).count(), LOADS_FF.len());
             for m in ["", "_hi", "_lo0", "_hi0", "_found"] {
                 assert!(d.contains(&format!("print r_{key}{m}\n")), "{key}{m}");
             }
         }
-        // X is high in cycles 1 and 2 of the pattern, X_N in 3 and 4: the search measures those
-        let x = &d[d.find("* -- max_capacitance mc_x:").unwrap()..d.find("* -- max_capacitance mc_xn:").unwrap()];
-        assert!(x.contains("meas tran ft2 trig v(x) ") && !x.contains("v(xn)") && !x.contains("ft3"));
-        // setup and hold judge the high output against ecrl_track_frac x V(PC)
-        assert!(d.contains(&format!("BMX mx 0 V = v(x) - {}*v(pc)\n", spec.swing.ecrl_track_frac)));
-        // every result the fold needs is printed
-        for li in 0..LOADS_FF.len() {
-            for n in 1..PATTERN.len() {
-                for m in ["cr", "rt", "cf", "ft", "qi", "qp"] {
-                    assert!(d.contains(&format!("print r_l{li}_c{n}_{m}\n")), "l{li} c{n} {m}");
-                }
-            }
-        }
-        assert!(d.trim_end().ends_with(".endc\n.end"));
+        // X (o0) is high in cycles 3, 5, 6 and 7 of the pattern: its search measures those
+        let x = &d[d.find("* -- max_capacitance mc_o0:").unwrap()..d.find("* -- max_capacitance mc_o0n:").unwrap()];
+        assert!(x.contains("meas tran ft7 trig v(o0) ") && !x.contains("v(o0n)") && !x.contains("ft4 "), "{x}");
+        let c = deck::render_constraints(&p).unwrap();
+        assert_eq!(c.matches("* -- search ").count(), 8 * CONSTRAINT_LOADS_FF.len());
+        assert!(c.contains(&format!("BM_o0 m_o0 0 V = v(o0) - {}*v(pc)\n", spec.swing.ecrl_track_frac)));
+        assert_eq!(c.matches(&format!("if n >= {}\n", SEARCH.max_runs)).count(), 16);
     }
 
+    /// Results of both decks for `p`: every cycle's figures, slower in the
+    /// cycles that follow a repeat (a figure of history); every search closed.
     fn synthetic(p: &deck::DeckPlan) -> BTreeMap<String, f64> {
         let mut r = BTreeMap::new();
         for li in 0..p.loads_f.len() {
-            for n in 1..p.pattern.len() {
-                let k = format!("l{li}_c{n}");
-                // cycle 2 and 4 (a repeat) slower than 1 and 3
-                let slow = if n % 2 == 0 { 2.0 } else { 1.0 };
-                r.insert(format!("{k}_cr"), slow * 1e-9);
-                r.insert(format!("{k}_rt"), 12e-9);
-                r.insert(format!("{k}_cf"), 0.1e-9);
-                r.insert(format!("{k}_ft"), 15e-9);
-                r.insert(format!("{k}_qi"), 1.8e-15 * slow);
-                r.insert(format!("{k}_qp"), 18e-15);
+            for n in p.measured_cycles() {
+                let slow = if p.pattern[n] == p.pattern[n - 1] { 2.0 } else { 1.0 };
+                for j in 0..p.outputs {
+                    let k = format!("l{li}_c{n}_{}", p.high_node(j, p.pattern[n]));
+                    r.insert(format!("{k}_cr"), slow * 1e-9);
+                    r.insert(format!("{k}_rt"), 12e-9);
+                    r.insert(format!("{k}_cf"), 0.1e-9);
+                    r.insert(format!("{k}_ft"), 15e-9);
+                }
+                for kk in 0..p.inputs {
+                    let node = if p.pattern[n] >> kk & 1 == 1 { format!("i{kk}") } else { format!("i{kk}n") };
+                    r.insert(format!("l{li}_c{n}_{node}_qi"), 1.8e-15 * slow);
+                }
+                r.insert(format!("l{li}_c{n}_qp"), 18e-15);
             }
         }
-        for b in &p.bisections {
+        for x in &p.experiments {
             for li in 0..p.constraint_loads_f.len() {
-                let k = format!("{}_l{li}", b.key);
-                r.insert(k.clone(), -1e-9 * (li as f64 + 1.0));
-                r.insert(format!("{k}_endpass"), 1.0);
-                r.insert(format!("{k}_endfail"), 0.0);
+                let k = format!("{}_l{li}", x.key);
+                let v = -1e-9 * (li as f64 + 1.0);
+                r.insert(k.clone(), v);
+                r.insert(format!("{k}_hi"), v - 0.2e-12);
+                r.insert(format!("{k}_pe"), 1.0);
+                r.insert(format!("{k}_fe"), 1.0);
+                r.insert(format!("{k}_n"), 12.0);
             }
         }
         // every transition within 20 ns: no search, the deck's lo stays on the last load
-        for key in ["mc_x", "mc_xn"] {
+        for n in p.output_nodes() {
             let last = *p.loads_f.last().unwrap();
             for (m, v) in [("", last), ("_hi", 0.0), ("_lo0", last), ("_hi0", 0.0), ("_found", 0.0)] {
-                r.insert(format!("{key}{m}"), v);
+                r.insert(format!("mc_{n}{m}"), v);
             }
         }
         r
@@ -992,10 +1055,10 @@ mod tests {
     fn over_from_load_4(p: &deck::DeckPlan, lo0: f64, lo: f64, hi: f64) -> BTreeMap<String, f64> {
         let mut r = synthetic(p);
         for li in 4..p.loads_f.len() {
-            r.insert(format!("l{li}_c2_ft"), (20.5 + li as f64) * 1e-9);
+            r.insert(format!("l{li}_c6_o0_ft"), (20.5 + li as f64) * 1e-9);
         }
         for (m, v) in [("", lo), ("_hi", hi), ("_lo0", lo0), ("_hi0", 8.0), ("_found", 1.0)] {
-            r.insert(format!("mc_x{m}"), if m == "_found" { v } else { v * 1e-15 });
+            r.insert(format!("mc_o0{m}"), if m == "_found" { v } else { v * 1e-15 });
         }
         r
     }
@@ -1011,18 +1074,19 @@ mod tests {
     #[test]
     fn fold_takes_max_capacitance_from_a_bracket_that_agrees_with_the_tables() {
         let p = buf_plan("ss", -40, "m");
+        let mc = |m: &Measured, n: &str| m.outputs[n].max_capacitance;
         // none over the limit: the table's largest load
         let m = fold(&synthetic(&p), &p).unwrap();
-        assert_eq!((m.x.max_capacitance, m.xn.max_capacitance), (20.0, 20.0));
+        assert_eq!((mc(&m, "o0"), mc(&m, "o0n")), (20.0, 20.0));
         // over from 8 fF: the search's passing side, rounded to 1e-6 fF
         let m = fold(&over_from_load_4(&p, 4.0, 6.2769339, 6.2771309), &p).unwrap();
-        assert_eq!(m.x.max_capacitance, 6.276934);
-        assert_eq!(m.xn.max_capacitance, 20.0);
+        assert_eq!(mc(&m, "o0"), 6.276934);
+        assert_eq!(mc(&m, "o0n"), 20.0);
         // the widest bracket accepted: CAP_REL_WIDTH of the value, and just past it
         let lo = 6.0;
         assert!(fold(&over_from_load_4(&p, 4.0, lo, lo * (1.0 + CAP_REL_WIDTH) - 1e-9), &p).is_ok());
         let e = fold(&over_from_load_4(&p, 4.0, lo, lo * (1.0 + CAP_REL_WIDTH) + 1e-9), &p).unwrap_err();
-        assert!(format!("{e:#}").contains("mc_x: the search"), "{e:#}");
+        assert!(format!("{e:#}").contains("mc_o0: the search"), "{e:#}");
         // a result outside the table's bracket
         assert!(fold(&over_from_load_4(&p, 4.0, 8.0, 8.001), &p).is_err());
         // the deck's bracket differs from the tables' (4, 8) fF
@@ -1030,10 +1094,10 @@ mod tests {
         assert!(format!("{e:#}").contains("the tables give (4, 8) fF"), "{e:#}");
         // the deck found no crossing where the tables have one, and the reverse
         let mut r = over_from_load_4(&p, 4.0, 6.0, 6.001);
-        r.insert("mc_x_found".into(), 0.0);
+        r.insert("mc_o0_found".into(), 0.0);
         assert!(fold(&r, &p).is_err());
         let mut r = synthetic(&p);
-        r.insert("mc_xn_found".into(), 1.0);
+        r.insert("mc_o0n_found".into(), 1.0);
         assert!(fold(&r, &p).is_err());
     }
 
@@ -1101,22 +1165,86 @@ mod tests {
     }
 
     #[test]
-    fn fold_keeps_the_worst_and_refuses_unbracketed_or_stray_results() {
+    fn fold_keeps_the_worst_and_refuses_unbracketed_open_or_stray_results() {
         let p = buf_plan("tt", 27, "m");
         let r = synthetic(&p);
         let m = fold(&r, &p).unwrap();
-        assert!((m.x.cell_rise[0] - 2.0).abs() < 1e-12, "the slower history is kept");
-        assert!((m.cap_a - 2.0).abs() < 1e-9 && (m.cap_pc - 10.0).abs() < 1e-9);
-        assert!((m.constraints["su_a_rise"] + 1.0).abs() < 1e-12, "the larger over loads");
+        assert!((m.outputs["o0"].cell_rise[0] - 2.0).abs() < 1e-12, "the slower history is kept");
+        assert!((m.caps["i0"] - 2.0).abs() < 1e-9 && (m.cap_pc - 10.0).abs() < 1e-9);
+        assert!((m.constraints["su_i0_rise"] + 1.0).abs() < 1e-12, "the larger over loads");
+        // a failing end that passes: the range's end is the figure, if the search ended there
+        let mut open = r.clone();
+        open.insert("ho_i0n_fall_h0_l1_fe".into(), 0.0);
+        assert!(format!("{:#}", fold(&open, &p).unwrap_err()).contains("did not end on it"));
+        let fail_end = p.experiments.iter().find(|x| x.key == "ho_i0n_fall_h0").unwrap().v_fail;
+        open.insert("ho_i0n_fall_h0_l1_hi".into(), fail_end);
+        let m = fold(&open, &p).unwrap();
+        assert!((m.constraints["ho_i0n_fall"] + 1.0).abs() < 1e-12, "the 0.5 fF search (-1 ns) is larger than the range's end");
+        open.insert("ho_i0n_fall_h0_l0_fe".into(), 0.0);
+        open.insert("ho_i0n_fall_h0_l0_hi".into(), fail_end);
+        let m = fold(&open, &p).unwrap();
+        assert!((m.constraints["ho_i0n_fall"] - fail_end * 1e9).abs() < 1e-9, "both loads unbounded: the range's end");
         let mut bad = r.clone();
-        bad.insert("ho_an_fall_l1_endfail".into(), 1.0);
+        bad.insert("su_i0_rise_h0_l0_pe".into(), 0.0);
         assert!(format!("{:#}", fold(&bad, &p).unwrap_err()).contains("not bracketed"));
+        // a bracket just within its width (1 ps at -1 ns: 0.1 %) and just past it
+        let mut ok = r.clone();
+        ok.insert("su_i0_rise_h0_l0_hi".into(), -1e-9 - 1e-12);
+        assert!(fold(&ok, &p).is_ok());
         let mut bad = r.clone();
-        bad.insert("l3_c2_cf".into(), 40e-9); // past the next evaluate
+        bad.insert("su_i0_rise_h0_l0_hi".into(), -1e-9 - 1.002e-12);
+        assert!(format!("{:#}", fold(&bad, &p).unwrap_err()).contains("did not close"));
+        // near zero the absolute width (0.25 ps) holds, and just past it fails
+        let mut ok = r.clone();
+        ok.insert("ho_i0_fall_h0_l0".into(), 1e-13);
+        ok.insert("ho_i0_fall_h0_l0_hi".into(), 1e-13 - 0.25e-12);
+        assert!(fold(&ok, &p).is_ok());
+        let mut bad = ok.clone();
+        bad.insert("ho_i0_fall_h0_l0_hi".into(), 1e-13 - 0.2501e-12);
+        assert!(fold(&bad, &p).is_err());
+        let mut bad = r.clone();
+        bad.insert("l3_c6_o0_cf".into(), 40e-9); // past the next evaluate
         assert!(format!("{:#}", fold(&bad, &p).unwrap_err()).contains("cell_fall"));
         let mut bad = r.clone();
-        bad.remove("l6_c4_ft");
+        bad.remove("l6_c8_o0n_ft");
         assert!(fold(&bad, &p).is_err());
+    }
+
+    /// Every worst-of of the fold, on unequal inputs in both orders: the
+    /// larger cell_rise (histories), the larger capacitance (cycles), the
+    /// larger constraint (histories and loads) is kept whichever comes
+    /// first; min for max would keep the other.
+    #[test]
+    fn every_worst_of_keeps_the_larger_in_both_orders() {
+        let truth: Vec<Vec<bool>> = (0..4).map(|v| vec![v == 3]).collect();
+        let spec = Spec::load().unwrap();
+        let and2 = CellPins::named(&spec, "rs_ecrl_and2_1").unwrap();
+        assert_eq!(and2.truth, truth);
+        let p = plan(&and2, &Point::new("tt", 27).unwrap(), &and2.ports, "m", &spec).unwrap();
+        let base = synthetic(&p);
+        let o0 = p.cycles_high("o0");
+        let (a, b) = (o0[0], o0[1]);
+        let cx = p.experiments.iter().filter(|x| x.figure == "su_i1_rise").map(|x| x.key.clone()).collect::<Vec<_>>();
+        assert_eq!(cx.len(), 2, "two histories of B's setup");
+        for (first, second) in [(a, b), (b, a)] {
+            let mut r = base.clone();
+            r.insert(format!("l0_c{first}_o0_cr"), 3e-9);
+            r.insert(format!("l0_c{second}_o0_cr"), 0.5e-9);
+            r.insert(format!("l0_c{first}_i0_qi"), 3.6e-15);
+            r.insert(format!("l0_c{second}_i0_qi"), 0.9e-15);
+            let m = fold(&r, &p).unwrap();
+            assert!((m.outputs["o0"].cell_rise[0] - 3.0).abs() < 1e-12);
+            assert!((m.caps["i0"] - 2.0).abs() < 1e-9);
+        }
+        for (h0, h1) in [(&cx[0], &cx[1]), (&cx[1], &cx[0])] {
+            let mut r = base.clone();
+            r.insert(format!("{h0}_l0"), -0.5e-9);
+            r.insert(format!("{h0}_l0_hi"), -0.5e-9 - 0.2e-12);
+            r.insert(format!("{h1}_l1"), -3e-9);
+            r.insert(format!("{h1}_l1_hi"), -3e-9 - 0.2e-12);
+            let m = fold(&r, &p).unwrap();
+            assert!((m.constraints["su_i1_rise"] + 0.5).abs() < 1e-12, "{h0} first");
+        }
     }
 
     #[test]
@@ -1126,59 +1254,45 @@ mod tests {
         assert_eq!(Point::new("ss", -40).unwrap().tag(), "ss_n40C");
     }
 
-    /// FNV-1a (64 bit): a fixed hash of a text, the same on every platform.
-    fn fnv(s: &str) -> u64 {
-        s.bytes().fold(0xcbf2_9ce4_8422_2325u64, |h, b| (h ^ b as u64).wrapping_mul(0x100_0000_01b3))
-    }
-
-    /// The buffer's decks are byte for byte the ones the characterizer wrote
-    /// while it named the buffer in its code (length and hash of those texts):
-    /// the committed Liberty files stay what a new run gives.
-    #[test]
-    fn the_buffers_deck_is_unchanged_by_reading_the_cell_from_the_spec() {
-        for (corner, temp, len, hash) in [("ss", -40, 70568, 0x6f3c_7188_88b8_fdffu64), ("tt", 27, 70565, 0xdf61_f748_0813_dd7b)] {
-            let d = deck::render(&buf_plan(corner, temp, "/k/sky130.lib.spice")).unwrap();
-            assert_eq!((d.len(), fnv(&d)), (len, hash), "{corner} {temp} C");
-        }
-    }
-
     #[test]
     fn pins_and_nodes_come_from_the_spec_entry() {
         let spec = Spec::load().unwrap();
         let b = buf();
-        assert_eq!((b.input.0.as_str(), b.input.1.as_str(), b.output.0.as_str(), b.output.1.as_str()), ("A", "A_N", "X", "X_N"));
+        assert_eq!((b.inputs.clone(), b.outputs.clone()), (vec![("A".to_string(), "A_N".to_string())], vec![("X".to_string(), "X_N".to_string())]));
         let nodes = b.nodes();
-        let nodes: Vec<(&str, &str)> = nodes.iter().map(|(p, n)| (p.as_str(), *n)).collect();
-        assert_eq!(nodes, [("A", "a"), ("A_N", "an"), ("X", "x"), ("X_N", "xn"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")]);
+        let nodes: Vec<(&str, &str)> = nodes.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+        assert_eq!(nodes, [("A", "i0"), ("A_N", "i0n"), ("X", "o0"), ("X_N", "o0n"), ("PC", "pc"), ("VPB", "vpb"), ("VGND", "0")]);
         assert_eq!((b.source("X"), b.source("X_N"), b.source("A")), (Some("A"), Some("A_N"), None));
-        // a made-up one-input cell with other pin names and an inverting
-        // function: its complement output sits on node x (A high makes it high)
+        // a made-up one-input cell with other pin names and an inverting function
         let mut inv = spec.cell(BUF).unwrap().clone();
         inv.inputs = vec!["D".into()];
         inv.outputs = toml::map::Map::from_iter([("Q".to_string(), toml::Value::String("!D".into()))]);
         inv.ports = Some(["D", "D_N", "Q", "Q_N", "PC", "VPB", "VGND"].map(String::from).to_vec());
         let p = CellPins::of(&inv, &spec.library).unwrap();
-        assert!(!p.follows);
-        assert_eq!((p.node("D"), p.node("Q"), p.node("Q_N")), (Some("a"), Some("xn"), Some("x")));
+        assert_eq!(p.truth, [vec![true], vec![false]]);
+        assert_eq!((p.node("D").as_deref(), p.node("Q").as_deref(), p.node("Q_N").as_deref()), (Some("i0"), Some("o0"), Some("o0n")));
         assert_eq!(p.source("Q"), Some("D_N"));
-        let d = deck::render(&plan(&p, &Point::new("tt", 27).unwrap(), &p.ports, "m", &spec).unwrap()).unwrap();
-        assert!(d.contains(&format!("XDUT a an xn x pc vpb 0 {BUF}\n")), "{}", &d[..600]);
-        assert_eq!(plan(&p, &Point::new("tt", 27).unwrap(), &p.ports, "m", &spec).unwrap().output_pins, ["Q_N", "Q"]);
-        // the cells it does not apply to say why
-        let e = CellPins::named(&spec, "rs_ecrl_and2_1").unwrap_err().to_string();
-        assert!(e.contains("one input pair and one output pair") && e.contains("\"B\""), "{e}");
+        // the adder: three input pairs, two output pairs, in the spec's order
+        let fa = CellPins::named(&spec, "rs_ecrl_fa_1").unwrap();
+        assert_eq!(fa.inputs.iter().map(|i| i.0.as_str()).collect::<Vec<_>>(), ["A", "B", "CI"]);
+        assert_eq!(fa.outputs.iter().map(|o| o.0.as_str()).collect::<Vec<_>>(), ["S", "CO"]);
+        assert_eq!(fa.pin_of("o1n"), Some("CO_N"));
+        // A=1 B=1 CI=0: S=0, CO=1
+        assert_eq!(fa.truth[0b011], [false, true]);
+        assert_eq!(fa.source("S"), None, "no single source rail for a cell of several inputs");
         let e = CellPins::named(&spec, "rs_tap_1").unwrap_err().to_string();
         assert!(e.contains("kind tap") && e.contains("written with every Liberty file"), "{e}");
     }
 
     #[test]
-    fn select_takes_the_cells_it_applies_to_and_refuses_the_others_by_name() {
+    fn select_takes_the_released_cells_and_refuses_the_others_by_name() {
         let spec = Spec::load().unwrap();
         let names = |v: Vec<&CellEntry>| v.iter().map(|c| c.name.clone()).collect::<Vec<_>>();
+        // without a name: the cells with a Verilog model (released); with one: any it applies to
         assert_eq!(names(select(&spec, None, "x").unwrap()), [BUF]);
         assert_eq!(names(select(&spec, Some(BUF), "x").unwrap()), [BUF]);
-        let e = format!("{:#}", select(&spec, Some("rs_ecrl_fa_1"), "characterization").unwrap_err());
-        assert!(e.starts_with("rs_ecrl_fa_1: characterization does not apply to it:") && e.contains("one input pair"), "{e}");
+        assert_eq!(names(select(&spec, Some("rs_ecrl_and2_1"), "x").unwrap()), ["rs_ecrl_and2_1"]);
+        assert!(!released(spec.cell("rs_ecrl_and2_1").unwrap()));
         let e = format!("{:#}", select(&spec, Some("rs_tap_1"), "characterization").unwrap_err());
         assert!(e.contains("its Liberty entry (area and pg_pins) is written with every Liberty file"), "{e}");
         let e = format!("{:#}", select(&spec, Some("rs_nosuch"), "characterization").unwrap_err());
@@ -1201,26 +1315,24 @@ mod tests {
                 max_capacitance: p.max_capacitance.unwrap(),
             }
         };
-        let (x, xn) = pins.on_x();
         let mut constraints = BTreeMap::new();
-        for (rail, pin) in [("a", &pins.input.0), ("an", &pins.input.1)] {
-            for (tt, k) in [("setup_rising", "su"), ("hold_rising", "ho")] {
-                for (kind, edge) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
-                    let v = c.pin(pin).unwrap().table(&pins.pc, tt, kind).unwrap().values[0];
-                    constraints.insert(format!("{k}_{rail}_{edge}"), v);
+        let mut caps = BTreeMap::new();
+        let mut outputs = BTreeMap::new();
+        for pin in &pins.ports {
+            let Some(node) = pins.node(pin) else { continue };
+            if node.starts_with('i') {
+                caps.insert(node.clone(), c.pin(pin).unwrap().capacitance.unwrap());
+                for (tt, k) in [("setup_rising", "su"), ("hold_rising", "ho")] {
+                    for (kind, edge) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
+                        let v = c.pin(pin).unwrap().table(&pins.pc, tt, kind).unwrap().values[0];
+                        constraints.insert(format!("{k}_{node}_{edge}"), v);
+                    }
                 }
+            } else if node.starts_with('o') {
+                outputs.insert(node, arcs(pin));
             }
         }
-        let cap = |p: &str| c.pin(p).unwrap().capacitance.unwrap();
-        Measured {
-            loads_ff: loads_ff.to_vec(),
-            x: arcs(x),
-            xn: arcs(xn),
-            cap_a: cap(&pins.input.0),
-            cap_an: cap(&pins.input.1),
-            cap_pc: cap(&pins.pc),
-            constraints,
-        }
+        Measured { loads_ff: loads_ff.to_vec(), outputs, caps, cap_pc: c.pin(&pins.pc).unwrap().capacitance.unwrap(), constraints }
     }
 
     /// Every committed Liberty file is what the writer makes of its own
@@ -1264,7 +1376,7 @@ mod tests {
         assert_eq!(l.cells.iter().map(|c| c.name.as_str()).collect::<Vec<_>>(), [BUF, "rs_tap_1"]);
         assert_eq!(l.cell(BUF).unwrap().pin("PC").unwrap().capacitance, Some(99.0));
         assert!(l.comment.contains("\nnetlist: n.spice.\n"), "{}", l.comment);
-        // a group of a cell the characterizer does not apply to is not kept
+        // a group of a cell that is not released (AND2 has no Verilog model) is not kept
         let mut old = committed.clone();
         let mut and2 = old.cells[0].clone();
         and2.name = "rs_ecrl_and2_1".into();
