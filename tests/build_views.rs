@@ -131,7 +131,7 @@ fn the_manifest_lists_every_cell_and_structure() {
         let name = c["name"].as_str().unwrap();
         let entry = spec.cell(name).unwrap();
         let in_liberty = rotary_slice::charz::in_liberty(entry);
-        assert_eq!(in_liberty, rotary_slice::charz::applies(entry).is_ok() || entry.kind == "tap", "{name}");
+        assert_eq!(in_liberty, rotary_slice::charz::released(entry) || entry.kind == "tap", "{name}");
         let mut views = vec!["gds", "mag", "lef", "schematic", "pex_spice"];
         if in_liberty {
             views.push("verilog");

@@ -23,10 +23,13 @@ fn sandbox(dir: &Path) -> PathBuf {
     std::fs::create_dir_all(root.join("tests/fixtures")).unwrap();
     std::fs::copy(paths::spec(), root.join("tests/fixtures/spec.toml")).unwrap();
     std::fs::copy(paths::root().join("UNMET.md"), root.join("UNMET.md")).unwrap();
-    std::fs::create_dir_all(root.join("schematics")).unwrap();
-    for e in std::fs::read_dir(paths::root().join("schematics")).unwrap() {
-        let p = e.unwrap().path();
-        std::fs::copy(&p, root.join("schematics").join(p.file_name().unwrap())).unwrap();
+    // the schematics, and the Verilog models that mark the released cells (charz::released)
+    for sub in ["schematics", "verilog"] {
+        std::fs::create_dir_all(root.join(sub)).unwrap();
+        for e in std::fs::read_dir(paths::root().join(sub)).unwrap() {
+            let p = e.unwrap().path();
+            std::fs::copy(&p, root.join(sub).join(p.file_name().unwrap())).unwrap();
+        }
     }
     root
 }
@@ -355,24 +358,29 @@ fn sim_commands_refuse_the_tap_and_a_netlist_without_a_cell() {
 
 /// The characterizer's commands refuse a drawn cell they do not apply to,
 /// with the reason, before anything is written; for the tap they say that
-/// its Liberty entry comes with every Liberty file.
+/// its Liberty entry comes with every Liberty file. A cell that is not
+/// released (AND2, the adder: no Verilog model) is not written into the
+/// library's files, and has no model to rewrite.
 #[test]
 fn lib_commands_refuse_a_cell_the_characterizer_does_not_apply_to() {
     let dir = run("lib-applies");
     let root = sandbox(&dir);
     let before = files(&root);
     let liberty = mtimes(&paths::root().join("liberty"));
-    for (cell, why) in [
-        ("rs_ecrl_and2_1", "the characterizer handles cells with one input pair and one output pair; rs_ecrl_and2_1 has inputs [\"A\", \"B\"]"),
-        ("rs_ecrl_fa_1", "the characterizer handles cells with one input pair and one output pair; rs_ecrl_fa_1 has inputs [\"A\", \"B\", \"CI\"]"),
-        ("rs_tap_1", "rs_tap_1 is of kind tap: it has no timing to characterize; its Liberty entry (area and pg_pins) is written with every Liberty file"),
-    ] {
+    let unreleased = |c: &str, flag: &str| format!("{c}: not released (no Verilog model, verilog/{c}.v): its characterization goes into a file named with {flag}, not into the library's Liberty files");
+    let tap = "rs_tap_1: {what} does not apply to it: rs_tap_1 is of kind tap: it has no timing to characterize; its Liberty entry (area and pg_pins) is written with every Liberty file";
+    for cell in ["rs_ecrl_and2_1", "rs_ecrl_fa_1", "rs_tap_1"] {
         for (args, what) in [
             (vec!["lib", "characterize", "--cell", cell, "--corner", "tt", "--temp", "27"], "characterization"),
             (vec!["lib", "all", "--cell", cell], "characterization"),
             (vec!["lib", "verilog", "--cell", cell], "rewriting the Verilog model's numbers"),
         ] {
-            let want = format!("{cell}: {what} does not apply to it: {why}");
+            let want = match (cell, args[1]) {
+                ("rs_tap_1", _) => tap.replace("{what}", what),
+                (_, "characterize") => unreleased(cell, "--out"),
+                (_, "all") => unreleased(cell, "--out-dir"),
+                _ => format!("{cell}: rewriting the Verilog model's numbers does not apply to it: it has no Verilog model (verilog/{cell}.v)"),
+            };
             for r in [&root, &paths::root()] {
                 let (code, out, err) = rotary_in(r, &args);
                 assert_eq!(code, 1, "rotary {args:?}: exit {code}\n{out}{err}");

@@ -13,7 +13,7 @@ use std::collections::BTreeMap;
 /// The logic cells built with every view (layout, Liberty, Verilog, chain):
 /// the drawn ones the characterizer applies to.
 fn built(spec: &Spec) -> Vec<&CellEntry> {
-    library::drawn_logic(spec).into_iter().filter(|c| rotary_slice::charz::applies(c).is_ok()).collect()
+    library::drawn_logic(spec).into_iter().filter(|c| rotary_slice::charz::released(c)).collect()
 }
 
 /// The pins and their directions that a cell's views must have, without the

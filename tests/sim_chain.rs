@@ -136,7 +136,7 @@ fn cells_with_a_verilog_model_agree_with_it_at_every_ci_point() {
     let mut bad = Vec::new();
     let mut compared = 0;
     for (c, rs) in all_runs() {
-        if rotary_slice::charz::applies(spec.cell(c).unwrap()).is_err() {
+        if !rotary_slice::charz::released(spec.cell(c).unwrap()) {
             continue;
         }
         let model = rotary_slice::paths::verilog(c);

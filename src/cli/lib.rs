@@ -6,11 +6,14 @@
 //!       the Verilog model's specparams (delays, setup and hold) from the Liberty
 //!       file (default liberty/rotary_slice_sky130__tt_027C.lib, verilog/<cell>.v)
 //!
-//! Without --cell each command acts on every drawn cell the characterizer
-//! applies to (charz::applies: one input pair and one output pair); a cell
-//! named with --cell that it does not apply to is refused with the reason
-//! before anything is written. The tap has no timing: its Liberty entry (area
-//! and pg_pins) is written with every Liberty file.
+//! Without --cell each command acts on every released cell (charz::released:
+//! the characterizer applies to it, charz::applies, and it has its Verilog
+//! model); a cell named with --cell that the characterizer does not apply to is
+//! refused with the reason before anything is written. A cell that is not
+//! released is characterized into a file named with --out (--out-dir) only,
+//! never into the library's files, and has no model to rewrite. The tap has no
+//! timing: its Liberty entry (area and pg_pins) is written with every Liberty
+//! file.
 //!
 //! The default netlist of a cell at a corner is build/pex/<corner>/<cell>.spice;
 //! the default output is liberty/rotary_slice_sky130__<corner>_<temp>.lib, where
@@ -92,11 +95,27 @@ fn cells(spec: &crate::spec::Spec, name: Option<&str>, what: &str) -> Result<Vec
     charz::select(spec, name, what)?.into_iter().map(|e| CellPins::of(e, &spec.library)).collect()
 }
 
+/// A cell that is not released goes into a file the user names, never into
+/// the library's Liberty files (`given`: --out or --out-dir was given).
+fn not_into_the_library(spec: &crate::spec::Spec, cells: &[CellPins], given: bool, flag: &str) -> Result<()> {
+    for c in cells {
+        if !given && !spec.cell(&c.cell).map(charz::released).unwrap_or(false) {
+            bail!(
+                "{}: not released (no Verilog model, verilog/{}.v): its characterization goes into a file named with {flag}, not into the library's Liberty files",
+                c.cell,
+                c.cell
+            );
+        }
+    }
+    Ok(())
+}
+
 pub fn run(cmd: Cmd) -> Result<()> {
     let spec = crate::spec::Spec::load()?;
     match cmd {
         Cmd::Characterize(o) => {
             let cells = cells(&spec, o.cell.as_deref(), "characterization")?;
+            not_into_the_library(&spec, &cells, o.out.is_some(), "--out")?;
             let p = Point::new(&o.corner, o.temp)?;
             let out = o.out.clone().unwrap_or_else(|| crate::paths::liberty(&p.corner, p.temp_c));
             let with_netlists = cells
@@ -110,6 +129,7 @@ pub fn run(cmd: Cmd) -> Result<()> {
         }
         Cmd::All(o) => {
             let cells = cells(&spec, o.cell.as_deref(), "characterization")?;
+            not_into_the_library(&spec, &cells, o.out_dir.is_some(), "--out-dir")?;
             let mut points = spec.ci_points();
             if let Some(cs) = &o.corners {
                 points = Vec::new();
@@ -143,6 +163,11 @@ pub fn run(cmd: Cmd) -> Result<()> {
             let cells = cells(&spec, o.cell.as_deref(), "rewriting the Verilog model's numbers")?;
             if o.model.is_some() && o.cell.is_none() {
                 bail!("--model names one cell's model: give the cell with --cell too");
+            }
+            for c in &cells {
+                if o.model.is_none() && !spec.cell(&c.cell).map(charz::released).unwrap_or(false) {
+                    bail!("{}: rewriting the Verilog model's numbers does not apply to it: it has no Verilog model (verilog/{}.v)", c.cell, c.cell);
+                }
             }
             let liberty = o.liberty.clone().unwrap_or_else(|| crate::paths::liberty("tt", 27));
             let mut failed = Vec::new();

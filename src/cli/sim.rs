@@ -218,10 +218,10 @@ pub fn chain_cell(cell: &crate::spec::CellEntry, pts: &[Point], netlist: Option<
     }
     let mut dut = bench::Dut::cell(&spec, name)?;
     dut.netlist = netlist;
-    // the Verilog model: a cell the characterizer handles has one (its Liberty and Verilog views)
+    // the Verilog model: a released cell has one (its Liberty and Verilog views)
     let model = match verilog {
         Some(m) => Some(m),
-        None if crate::charz::applies(cell).is_ok() => Some(crate::paths::verilog(name)),
+        None if crate::charz::released(cell) => Some(crate::paths::verilog(name)),
         None => None,
     };
     let runs = bench::run_points(&dut, pts, tag)?;

@@ -26,18 +26,25 @@ Commands:
     make lib-test                  # the tests below
 
 The characterizer takes each cell from its spec `[[cell]]` entry: the drawn
-ECRL logic cells with one input pair and one output pair (`charz::applies`;
-today the buffer). The input pair drives deck nodes `a`/`an`, the output pair
-loads `x` (the rail the input's true rail makes high) and `xn`; PC, VPB and
-VGND come from spec `[library]`. Without `--cell` (`CELL=`) every such cell is
-characterized; a drawn cell it does not apply to is refused with the reason
-before anything is written, and the tap, which has no timing, has its entry
-(area, pg_pins) in every file. With `--cell` the cell's entry is written into
-each point's file and the other cells' entries are kept.
+ECRL logic cells, with any number of input and output pairs (`charz::applies`:
+the buffer, AND2, OR2, XOR2 and the adder today). Input pair k drives deck nodes
+`i<k>` (true rail) and `i<k>n`, output pair j loads `o<j>` and `o<j>n`, in the
+spec's order; the function of each output comes from the spec (`CellPins::truth`);
+PC, VPB and VGND come from spec `[library]`. Without `--cell` (`CELL=`) every
+*released* cell is characterized: one the characterizer applies to that also has
+its Verilog model, `verilog/<cell>.v` (`charz::released`; today the buffer), so
+that the two timing views enter the library together. `--cell` names any cell it
+applies to; a drawn cell it does not apply to is refused with the reason before
+anything is written, and the tap, which has no timing, has its entry (area,
+pg_pins) in every file. With `--cell` the cell's entry is written into each
+point's file and the other released cells' entries are kept. (AND2 and OR2 are
+characterized with `--cell ... --out <file>` only, for the benchmark below: they
+have no Verilog model yet, UNMET.md `cell/rs_ecrl_and2_1`.)
 
 `lib all` prints `lib: rs_ecrl_buf_1 tt 27C (2 of 6)` as it goes. Each cell and
-point runs in its own folder `build/runs/charz/<cell>_<corner>_<temp>/` (deck
-`charz.sp`, `.spiceinit` with one thread, `ngspice.log`); each result is
+point runs in its own folder `build/runs/charz/<cell>_<corner>_<temp>/`, with one
+sub-folder per ngspice run, `delays/` and `constraints/` (deck `charz.sp`,
+`.spiceinit` with one thread, `ngspice.log`); each result is
 written into its point's file as soon as it is there, so a failed cell or point
 leaves every other one's entries in place and no half-written file behind
 (files are written under a temporary name and renamed when complete).
@@ -81,18 +88,11 @@ leaves every other one's entries in place and no half-written file behind
   library and with the part, at every corner, and compares the printed
   results to 12 digits. Temperature: `.temp` and
   `.options temp`.
-* One ngspice run per point measures everything (model loading cost about 5 s,
-  measured 2026-12-16 on the 24-track layout, with the whole library; the FET
-  part loads in 0.15 s):
-  7 delay transients, where a transition reaches max_transition within the table
-  7 more delay transients for each output (the search for its max_capacitance,
-  below), and 16 bisections of 20 transients each, with `alter` between them.
-  CPU time is about 55 to 75 s a point, 80 to 140 s where both outputs'
-  max_capacitance is searched (tt -40 C, ss -40 C, ss 27 C); the six CI points
-  took 4 minutes on two cores (450 s of CPU). Measured 2026-12-17 on the 22-track
-  layout with `rotary lib all` and `rotary lib characterize`, on a shared machine
-  where the same point took up to 1.8 times as long from one run to the next (on
-  2026-12-16, at 24 tracks: about 40 s, 65 s and 3.5 minutes).
+* Two ngspice runs per cell and point, one after the other: the delay run (the
+  delay tables, the pin capacitances, and, where a transition reaches
+  max_transition within the table, the search for that output's
+  max_capacitance) and the constraint run (every setup and hold search), each
+  with `alter` between its transients. Cost: "Cost and accuracy" below.
 
 ## Stimulus
 
@@ -105,8 +105,12 @@ leaves every other one's entries in place and no half-written file behind
   sine, a raised-cosine rise half a period long whose 50 % crossing is at nT
   (a quarter period before PC's edge), a crest at nT + T/4 and a mirrored fall with
   its 50 % crossing at nT + T/2 (a quarter period after PC's edge). The other rail
-  stays at 0. Input transitions are therefore fixed by the sine, like PC's.
-* Output load: a capacitor on X and on X_N, equal, from the load index.
+  stays at 0. Input transitions are therefore fixed by the sine, like PC's. In the
+  delay run each rail is the phase-3 sine times the rail's data bit, a PWL step of
+  1 ps placed at the sine's trough (where the product is 0 and flat), through a
+  0 V meter; in the constraint runs each pulse is a stack of four sine pieces
+  whose start times `alter` moves (`deck::slot_sources`), as before.
+* Output load: a capacitor on every output rail, all equal, from the load index.
 
 ## Delay tables (1-D, over output load)
 
@@ -139,11 +143,24 @@ spec version 2 the header declared 20/80 % thresholds with a derate of 1, which
 described numbers the files do not hold; the tables themselves did not change.) An
 independent bench must measure it the same way.
 
-**History.** The delay run is 5 cycles with data 0, 1, 1, 0, 0 (cycle 0 settles).
-Each output rises once after a low cycle and once after a high one (when it starts
-from the residual level); the table holds the larger figure of the two.
+**History.** An output's rise depends on the vector before (the residual levels
+of both outputs and of the tree's inner nodes) and its recovery on the next one
+too (the next datum's rails rise from PC's 50 % falling crossing on, while the
+output returns its charge). The delay run drives a de Bruijn sequence of order 3
+over the cell's input vectors, made linear (`deck::de_bruijn_cycles`: V^3 + 2
+cycles for V vectors): each (previous, present, next) triple is the window of one
+measured cycle 1 .. V^3; cycle 0 follows the settled start and the last cycle
+only serves as a next datum. Each table entry is the worst over the measured
+cycles in which the pin is high (the largest delay and transition). The buffer
+(V = 2) has 10 cycles, 0 0 0 1 0 1 1 1 0 0; a two-input cell 66, the adder 514.
+Up to 41b192d the run was the five cycles 0 1 1 0 0, which never has a 1 after
+a recovering X_N: at ss -40 C X_N's recovery with a 1 next is slower, cell_fall
+at 14 fF 11.315 ns against 10.986 ns (+3.0 %; the cycles of the run at ss -40 C
+of the regenerated file: cycles 2 and 4, whose next datum is 1, give 11.3149,
+cycles 1 and 8, with a 0 next, 10.9857, the old figure to the last digit).
 
-Transients: `tran 10p`, maximum step 10 ps, `reltol=1e-5`; times are measured with
+Transients: maximum step 50 ps (`charz::DELAY_STEP`; 10 ps up to 41b192d),
+`reltol=1e-5`; times are measured with
 `meas ... trig ... targ ...` (a difference of two absolute `when` times would keep
 only 6 digits, up to 1 ps). A crossing outside its own quarter (cell_rise not within
 +-T/4, cell_fall not within (-T/4, T/2)) stops the run with an error rather than
@@ -164,7 +181,7 @@ that load, `table_max_load_ff` (20 fF): the tables vouch for nothing beyond it.
 table loads. The first table load over the limit and the load before it (0 before
 0.5 fF) bracket the answer; the deck records this bracket itself and the fold
 checks it against the tables. Then, in the same run, a search on the load (equal
-on X and X_N) between those two loads: regula falsi with the Illinois rule, each
+on every output) between those two loads: regula falsi with the Illinois rule, each
 step at least 0.025 % of the bracket's upper end inside it, 7 steps (`charz::
 CAP_ITERATIONS`), each step a full delay transient of the same pattern with the
 same measurements. The passing side of the final bracket is written; the fold
@@ -225,7 +242,7 @@ in the cold, and the slower the corner the earlier (ss -40 C: 17.2 ns at 4 fF,
 (5.95 fF / 1.3848 fF) and X_N 4.7 (6.54 fF), but neither drives four and 1 fF of
 wire (6.5392 fF): X misses the floor by 0.59 fF, X_N by 0.0004 fF.
 
-## Setup and hold (pins A and A_N, against PC's rising edge)
+## Setup and hold (every input pin, against PC's rising edge)
 
 `timing_type : setup_rising` and `hold_rising`, related pin PC, scalar
 `rise_constraint` and `fall_constraint`.
@@ -237,14 +254,42 @@ high tracks the clock, at or above 0.9 x V(PC) at every instant (spec `[swing]`
 `ecrl_track_frac`), and the other output stays at or below 0.1 x A
 (`ecrl_low_max_frac`).
 
-**Bisection.** Transients of 1.75 periods with a 50 ps maximum step (`reltol=1e-5`;
-within about 10 ps of a 5 ps-step reference, measured 2026-12-16 on the 24-track
-layout and not repeated since). Each constraint is the boundary of "correct" found
-by bisection on one rail's timing, 18 steps after checking both ends (the passing
-end must pass, the failing end must fail, else the run stops). The reported value is
-the passing side of the final interval (at most 0.35 ps from the boundary). Each
-bisection is run at output loads 0.5 fF and 20 fF; the table keeps the larger (more
-pessimistic) figure. Times are measured between 50 % crossings of A.
+**Search.** Transients of 1.75 periods with a 50 ps maximum step
+(`charz::CONSTRAINT_STEP`, `reltol=1e-5`). Each constraint is the boundary of
+"correct" on one rail's timing v, found by bisection: the verdict flips where the
+latch decides the other way, so the margin jumps there (at tt 27 C from +0.05 to
+-1.47 V within 0.25 ns of the buffer's setup of A rising, from +0.0007 to -1.62 V
+for the hold of A falling; measured 2026-12-20 on the buffer) and a secant on it
+would not gain. The first search of a figure starts from the whole range below;
+each next one (the next load or history of the same figure) from 1 ns either side
+of the previous result (`charz::SEARCH`), and an end that does not hold falls back
+to the whole range's end (a warm end that failed the passing test is kept as the
+failing end, and the reverse). The passing end must pass, else the run stops. The
+search stops when the bracket is within 0.1 % of its middle or 0.25 ps, whichever
+is larger, or after 40 transients, and the fold refuses a bracket still open. The
+reported value is the passing side of the final interval. Each search is run at
+output loads 0.5 fF and 20 fF (`charz::CONSTRAINT_LOADS_FF`). Times are measured
+between 50 % crossings of the rail. Up to 41b192d: 18 steps of plain bisection
+from the whole range, 0.35 ps.
+
+**Histories.** For input pin P (pair k), the other inputs carry nominal data:
+every vector in cycle 0, and in cycle 1 every vector under which some output
+depends on P (under the others no tree conducts differently whatever P's rails
+do, so its timing cannot change an output). Every output pair is judged:
+each must be correct, by the spec's function of cycle 1's vector
+(`deck::experiments`; the experiment's key ends in `_h<history>`). The figure is
+the largest result over the histories and both loads. The buffer has one
+history per experiment; a two-input cell two (the other input's datum of cycle 0),
+where the function is sensitized by one value of the other input (AND2, OR2), and
+four for XOR2.
+
+**A failing end that passes.** In a cell with more than one input the "plainly
+wrong" end can still give correct outputs: in AND2 with B = 1, a stale A beside
+A_N pulls X down through A_N, and X_N's series A-B stack loses to its pull-up, so X_N
+still tracks PC. Under that history the rail's timing does not matter within the
+range: the search ends on the failing end, checked in full (the run says `_fe = 0`
+for it), and the range's end is that history's value, the most lenient timing that
+was simulated. The buffer has no such history.
 
 | figure | experiment (cycle 0 datum -> cycle 1 datum) | value |
 |--------|---------------------------------------------|-------|
@@ -256,9 +301,9 @@ pessimistic) figure. Times are measured between 50 % crossings of A.
 and the same for A_N with the data inverted. Search ranges (v = the value in the
 table): setup of a rise from T/4 (nominal, passes) to -T/2; setup of a fall from
 3T/4 to -T/2; hold of a fall from T/4 to -T/4; hold of a rise from 3T/4 to -T/4.
-At each failing end the inputs are plainly wrong during the hold interval (no
-datum, or both rails high): an end where the latch might resolve the right way by
-chance is not used.
+At each failing end the inputs of P are plainly wrong during the hold interval
+(no datum, or both rails high); in the buffer that always makes the output wrong
+(above for the cells where it does not).
 
 Reading the numbers: a negative setup means the datum may arrive after PC's 50 %
 crossing (the nFET pulls the wrong output down before the crest); the hold of a
@@ -271,9 +316,10 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
   drops every path through a cell whose power-clock is a pg_pin). Its `capacitance`
   is the charge PC delivers over evaluate (trough to crest) at the lightest load,
   divided by A: the power-clock's load per cell. STA treats PC as an ideal clock.
-* `A`, `A_N`: `capacitance` = the charge the rail delivers over its rise (trough to
-  crest of its pulse) divided by A, the largest over cycles and loads.
-* `X`, `X_N`: `max_capacitance` of the pin (above), `max_transition : 20` (spec),
+* Each input pin (`A`, `A_N`, ...): `capacitance` = the charge the rail delivers
+  over its rise (trough to crest of its pulse) divided by A, the largest over the
+  delay run's cycles and loads.
+* Each output pin (`X`, `X_N`, ...): `max_capacitance` of the pin (above), `max_transition : 20` (spec),
   no `function` (the edge arcs and timing checks carry the behaviour).
 * `area`: width x height of the cell's MACRO in the committed LEF
   (`lef/rotary_slice_sky130.lef`), in um^2; compared like every other figure.
