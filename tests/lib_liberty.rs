@@ -144,3 +144,51 @@ fn committed_liberty_matches_regenerated_and_catches_planted_faults() {
         }
     }
 }
+
+/// The characterizer against the plain bisection it replaced (41b192d), whose
+/// six files are kept in tests/cases/lib/bisection: every figure of the buffer
+/// within the committed-Liberty tolerance (1 % or 0.5 ps, spec [tolerance]) of
+/// the committed file, except the recovery tables that are larger now because
+/// the delay run's de Bruijn pattern holds histories that the old five-cycle
+/// pattern did not (X_N recovering with a 1 next: docs/liberty.md, "History").
+/// Those are listed here one by one, and must be larger, never smaller: a
+/// worst over more histories can only grow. Constraints, capacitances and
+/// rises have no exception.
+#[test]
+fn the_characterizer_agrees_with_the_bisection_it_replaced() {
+    use rotary_slice::views::liberty::{figures, within};
+    let spec = Spec::load().unwrap();
+    let (rel, abs_ns) = (spec.tolerance.committed_liberty_rel, spec.tolerance.committed_liberty_abs_ps / 1000.0);
+    let (mut larger, mut misses, mut compared) = (Vec::new(), Vec::new(), 0);
+    for p in spec.ci_points() {
+        let now = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let old = rotary_slice::paths::root().join("tests/cases/lib/bisection").join(now.file_name().unwrap());
+        let (fo, fnow) = (figures(&Library::read(&old).unwrap_or_else(|e| panic!("{e:#}"))), figures(&Library::read(&now).unwrap()));
+        let names = |f: &[rotary_slice::views::liberty::Figure]| f.iter().map(|x| x.name.clone()).collect::<Vec<_>>();
+        assert_eq!(names(&fo), names(&fnow), "{}: other figures than the bisection's file", p.tag());
+        for (o, n) in fo.iter().zip(&fnow) {
+            assert!(n.name.starts_with(BUF) || n.name.starts_with(TAP), "{}", n.name);
+            compared += 1;
+            if within(o.value, n.value, rel, n.is_time.then_some(abs_ns)) {
+                continue;
+            }
+            let what = format!("{}/{}: {} -> {}", p.tag(), n.name, o.value, n.value);
+            if n.name.contains(":falling_edge/") && n.value > o.value {
+                larger.push(format!("{}/{}", p.tag(), n.name));
+            } else {
+                misses.push(what);
+            }
+        }
+    }
+    assert!(compared > 200, "{compared} figures");
+    assert!(misses.is_empty(), "the characterizer disagrees with the bisection:\n{}", misses.join("\n"));
+    assert_eq!(
+        larger,
+        [
+            "ss_n40C/rs_ecrl_buf_1/X_N/PC:falling_edge/cell_fall[4]",
+            "ss_n40C/rs_ecrl_buf_1/X_N/PC:falling_edge/cell_fall[5]",
+            "ss_n40C/rs_ecrl_buf_1/X_N/PC:falling_edge/fall_transition[5]",
+        ],
+        "the recovery entries that the new histories made larger"
+    );
+}

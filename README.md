@@ -56,8 +56,9 @@ Each cell is described once: its `[[cell]]` entry in the spec (name, style,
 kind, ports, inputs and outputs with their functions) and its hand schematic,
 `schematics/<cell>.spice`. A cell is drawn when the generator has a drawing for
 its style and kind and its schematic is committed (`src/library.rs`); the
-characterizer takes the drawn cells with one input pair and one output pair
-(`charz::applies`). No code outside the tests names a particular cell
+characterizer takes the drawn ECRL logic cells (`charz::applies`), and a cell
+enters the library's Liberty files together with its Verilog model
+(`charz::released`; today the buffer). No code outside the tests names a particular cell
 (`tests/infra_names.rs`). The spec's `[[cell]]` list also holds the cells still
 to come, and `UNMET.md` counts them.
 
@@ -158,9 +159,10 @@ and the XOR (it has no `_taps` or `_array` structures and no canary);
 entry (area and pg_pins) is written with every Liberty file; `make sim`,
 `make report` and `make parasitics` refuse it too (it has no logic and no
 signal nets; its area is its LEF SIZE), and leave it out, saying so, when no
-`CELL` is given. A logic cell the
-characterizer does not handle yet (two or more inputs, or two outputs) is
-refused by the Liberty targets with that reason. With `CELL` set, `make
+`CELL` is given. A logic cell that
+is not released (no Verilog model yet: AND2, OR2, XOR2, the adder) is refused
+by the Liberty targets with that reason; `rotary lib characterize --cell <cell>
+--out <file>` characterizes it into a file of its own. With `CELL` set, `make
 liberty` writes that cell's entries and keeps the other cells' in each file.
 Each cell runs in run folders that name it, and a cell that fails leaves every
 other cell's results in place.

@@ -310,6 +310,82 @@ crossing (the nFET pulls the wrong output down before the crest); the hold of a
 rising rail (about 38 ns at tt 27 C) is how long after PC's edge the *next* datum must
 wait, which in a pipeline is always met (it arrives three quarters of a period later).
 
+## Cost and accuracy
+
+CPU of one cell at one point (`/usr/bin/time` of `rotary lib characterize --cell
+<cell> --corner <c> --temp <t> --out <file>`, user time; 2026-12-20 on the
+8-core machine of that day; 514cd5c, the FET models cut to four devices, 28b849d):
+
+| cell, point | this characterizer | the bisection (41b192d) |
+|-------------|-------------------:|------------------------:|
+| buffer, tt 27 C | 42 s (delay run 7.7 s, constraints 41 s in a run of its own) | 81 s (the same day; 55 to 75 s on 2026-12-17) |
+| buffer, ss -40 C (both max_capacitance searches) | 50 s | 80 to 140 s (2026-12-17) |
+| buffer, tt -40 C (both searches) | 56 s | 80 to 140 s (2026-12-17) |
+| AND2, tt 27 C | 241 s (delay run 66 s; 64 searches, 563 transients) | (not possible: one input pair only) |
+| OR2, tt 27 C | 249 s | |
+
+spec `[benchmarks]`.charz_cpu_s_per_cell_point_max is 60 s for a two-input cell:
+missed by four times, UNMET.md `charz-cpu/2-input`. Where it goes, for AND2: the
+delay run holds 66 cycles (the de Bruijn pattern over 4 vectors) at 7 loads, and
+the constraint run 4 rails x 4 kinds x 2 histories x 2 loads = 64 searches of 8.8
+transients on average (warm starts: the first search of a figure takes 13 to 18
+transients, the next ones 8 to 9), each transient 1.75 periods at a 50 ps step,
+about 0.3 s of CPU.
+
+What was measured and not taken (buffer, tt 27 C, 2026-12-20):
+
+* Many copies of the cell in one transient, one per point of a ladder of input
+  times: the CPU grows with the copies (1, 8 and 16 copies: 0.17, 1.5 and 2.9 s
+  a transient), so a ladder of k copies buys log2(k + 1) bits of the boundary
+  for k transients' CPU, against one bit a transient by bisection. Model loading,
+  which copies would share, is 1.0 s a run and paid twice a point.
+* A continuous margin searched by regula falsi: the correct/wrong margin jumps
+  where the latch decides (+0.05 to -1.47 V within 0.25 ns for the setup of A
+  rising, +0.0007 to -1.62 V for the hold of A falling); only the hold of a
+  rising rail is smooth.
+* A larger step. 100 ps halved the constraint run's CPU (22.7 against 40.9 s) and
+  moved the results by up to 47 ps (0.26 %, the setup of a falling rail); a
+  natural step (ngspice's own control up to 1 ns) cut it to 6 to 11 s but moved a
+  hold of a falling rail by 40 ps of 840 (4.8 %) and a hold of a rising rail by
+  216 ps, also with `trtol=1` or 0.3. The constraint step stays 50 ps.
+* Restarting each transient from a snapshot of the part all transients of a
+  search share (14 to 71 % of a transient lies before the earliest edge that the
+  warm bracket moves): ngspice's `snsave` wrote the snapshot, but `snload` in the
+  same batch run refused to load it ("there is already a circuit loaded"). Not
+  pursued further.
+
+Accuracy against the bisection: `tests/lib_liberty.rs`
+(`the_characterizer_agrees_with_the_bisection_it_replaced`) compares every
+figure of the six committed files with the bisection's, kept in
+`tests/cases/lib/bisection/`: all within the committed-Liberty tolerance (1 % or
+0.5 ps; largest at tt 27 C 0.14 %, the setup of A_N rising, -12.5840 against
+-12.5664 ns, the width of the new search's last bracket), except three entries of
+X_N's recovery at ss -40 C that the new histories made larger (cell_fall at 8 and
+14 fF, +1.2 and +3.0 %; fall_transition at 14 fF, +1.8 %), which the test lists
+by name and requires larger. The delay step of 50 ps moved the buffer's delays by
+at most 1.4 ps (0.11 %, cell_rise of X_N at 0.5 fF, tt 27 C) against 10 ps.
+
+**The whole library in CI.** Extrapolated from the figures above to the 19 logic
+cells of the spec at the six CI points, with the number of searches and
+cycles each cell's function gives (per point: one-input cells 40 to 60 s, four of
+them; two-input cells sensitized by one value of the other input, AND2-like,
+about 245 s, nine of them: ECRL, _lvt and PAL AND2 and OR2, CEPAL NAND2, OR2
+and NOR2; XOR2-like, two histories more per experiment, about 420 s, three; the
+adder-like, 514 cycles in the delay run and 16 histories per experiment, about
+4500 s, three): about 17 000 s a point, 29 CPU-hours for the six points, against
+the CI budget of 96 CPU-minutes for the whole of `make test` (spec [ci] x 0.8).
+It does not fit, by about twenty times for the characterization alone. What
+would: (1) CI regenerating one point per cell (tt 27 C, about 4.8 CPU-hours for
+the 19 cells, still over) is not enough either; (2) a regeneration keyed by its
+inputs: each committed file records the hash of the netlist, models and deck
+each cell's figures came from, CI checks that the hashes match the sources and
+regenerates only the cells whose inputs changed (and one sample point per run);
+(3) the constraint transients restarted from the shared prefix (up to 3 times
+fewer steps, above), and the adder's delay run on windows per output rather than
+per input vector. None of these is built: today the released cells are the buffer
+and the tap, and the buffer's six points take about 300 s of CPU in
+`tests/lib_liberty.rs`.
+
 ## Pins
 
 * `PC`: `direction : input; clock : true;` never a pg_pin (OpenSTA silently
@@ -773,7 +849,14 @@ pins VPB and VGND (inout, as in the LEF and `schematics/rs_tap_1.spice`) with it
   caught. The comparison also requires the same cells with the same pg_pins and
   pins. The gate's just-past-limit cases (relative and absolute, above and below)
   are unit tests of `views::liberty::within` (and, for max_capacitance and the
-  pinless cell, `compare_covers_max_capacitance_and_cells_without_pins`).
+  pinless cell, `compare_covers_max_capacitance_and_cells_without_pins`). It
+  also compares the committed files with the bisection's of 41b192d
+  (`tests/cases/lib/bisection/`), with the three listed exceptions ("Cost and
+  accuracy"). The characterizer's own unit tests (`charz`, `charz::deck`): the de
+  Bruijn windows, the experiments and histories of the buffer and of AND2, the
+  decks' measurements, each worst-of on unequal inputs in both orders (cycles,
+  histories, loads), a search's bracket just within and just past its width
+  (relative and absolute), a passing end that fails, a failing end that passes.
 * `tests/sim_indep.rs`: the independent bench at the six CI points against the
   committed files and the report, within 5 % (above); planted copies that it must
   catch: every table, constraint, capacitance, area and max_capacitance x2 and /2;
