@@ -427,3 +427,63 @@ fn the_tap_module_reads_under_iverilog_without_warnings() {
     let m = vcheck::read_model(&vcheck::preprocess(&bad, &[]), "rs_tap_1").unwrap();
     assert!(!m.ports.is_empty());
 }
+
+// ---- recovery after a violation
+
+/// Runs the recovery testbench on `model` with the setup limits of `lib`;
+/// Ok(()) when its four cases pass, Err(what failed) otherwise.
+fn recovery(model: &Path, lib: &Library, power: bool, tag: &str) -> Result<(), String> {
+    let dir = rotary_slice::paths::run_dir("test-lib", &format!("recovery_{tag}")).unwrap();
+    let tb = rotary_slice::paths::root().join("tests/cases/lib/rs_ecrl_buf_1_recovery_tb.v");
+    let defs: &[&str] = if power { &["USE_POWER_PINS"] } else { &[] };
+    let params: Vec<(String, f64)> = window_params(lib).into_iter().filter(|(p, _)| p.starts_with("SU_RISE_")).collect();
+    assert_eq!(params.len(), 2);
+    let log = iverilog(&dir, defs, &params, "rs_ecrl_buf_1_recovery_tb", &[tb, model.to_path_buf()]);
+    no_warning(&log, &format!("the recovery testbench ({tag})"));
+    let out = vvp(&dir);
+    if !out.lines().any(|l| l == "END") {
+        return Err(format!("the testbench stopped before END:\n{out}"));
+    }
+    let mut bad: Vec<String> = out.lines().filter(|l| l.contains("FAIL")).map(|l| l.to_string()).collect();
+    for c in ["A late, then A_N late within", "A_N late, then A late within", "A 30 ns late, then nominal data", "A_N 30 ns late, then nominal data"] {
+        if !out.lines().any(|l| l == format!("CASE {c} PASS")) {
+            bad.push(format!("{c}: no PASS"));
+        }
+    }
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(bad.join("\n"))
+    }
+}
+
+/// A violation makes the outputs x for its own evaluation only: a late datum
+/// (past its setup limit, so also too early for the next evaluation) that
+/// ends before the next edge does not make the next evaluation x when that
+/// one's datum meets its limits (tests/cases/lib/rs_ecrl_buf_1_recovery_tb.v,
+/// the two cases an independent bench found, each rail), with the numbers of
+/// every committed Liberty file. A copy of the model that keeps such a pulse
+/// as the next evaluation's datum (the rule before issue 17) fails.
+#[test]
+fn a_violation_leaves_no_x_in_a_later_evaluation_that_meets_its_limits() {
+    let dir = rotary_slice::paths::run_dir("test-lib", "recovery_every_liberty").unwrap();
+    for power in [false, true] {
+        let r = recovery(&rotary_slice::paths::verilog(BUF), &tt27(), power, &format!("tt27_power_{power}"));
+        assert!(r.is_ok(), "the model (power pins {power}):\n{}", r.unwrap_err());
+    }
+    let spec = rotary_slice::spec::Spec::load().unwrap();
+    for p in spec.ci_points() {
+        let lib = Library::read(&rotary_slice::paths::liberty(&p.corner, p.temp_c)).unwrap();
+        let (text, _) = vcheck::rewrite(&model(), &lib, "test", &buf(), charz::VERILOG_LOAD_FF).unwrap_or_else(|e| panic!("{e:#}"));
+        let copy = dir.join(format!("rs_ecrl_buf_1_{}.v", p.tag()));
+        std::fs::write(&copy, text).unwrap();
+        let r = recovery(&copy, &lib, false, &p.tag());
+        assert!(r.is_ok(), "the model with the numbers of {}:\n{}", p.tag(), r.unwrap_err());
+    }
+    let keep = "                    if (late[r]) begin\n                        pend[r] = 1'b0;\n                        twice[r] = 1'b0;\n                    end\n";
+    let planted = plant(&model(), keep, "");
+    let copy = dir.join(format!("{}.v", bug::name("late_pulse_kept", "pend")));
+    let fault = "the model keeps a late pulse that ends before the next edge as the next evaluation's datum";
+    std::fs::write(&copy, bug::marked(Syntax::Slashes, fault, "tests/lib_verilog.rs", &planted)).unwrap();
+    assert!(recovery(&copy, &tt27(), false, "planted").is_err(), "the copy that keeps a late pulse passes the recovery testbench");
+}

@@ -40,7 +40,10 @@
 // Violation: X and X_N are x from when it is seen until the next rising edge of PC,
 // also after PC's falling edge (the hold of a rising rail, about 38 ns, ends after
 // the falling edge at T/2 = 36.9 ns). A rising rail that violates evaluation C
-// still carries the datum of the next evaluation.
+// still carries the datum of the next evaluation, unless it falls before the next
+// rising edge of PC: then it was C's late datum, and the next evaluation judges
+// its own datum alone (a violation never makes a later evaluation x whose datum
+// meets its setup and hold).
 //
 // Numbers: the specparams between the BEGIN and END lines hold the tt 027C
 // Liberty figures (liberty/rotary_slice_sky130__tt_027C.lib): delays at an output
@@ -118,6 +121,7 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
     reg [1:0] bound = 2'b00;   // rail r carries the datum of this evaluation
     reg [1:0] twice = 2'b00;   // rail r pulsed twice before one evaluation
     reg [1:0] taint = 2'b00;   // rail r was x where the next evaluation may need it
+    reg [1:0] late = 2'b00;    // rail r's present pulse violated this evaluation (too late for it, too early for the next)
     reg viol = 1'b0;           // this evaluation is violated: X, X_N = x until PC rises
     reg notifier;              // toggled by the $setuphold checks
     integer cur [0:1];         // what rail r's present pulse carries (NONE .. PREV)
@@ -150,10 +154,12 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
                         viol = 1'b1;  // a second datum for this evaluation
                         if (pend[r]) twice[r] = 1'b1;
                         pend[r] = 1'b1;
+                        late[r] = 1'b1;
                         cur[r] = NEXT;
                     end
                 end else begin
-                    if (have_eval && d < ho_rise(r)) viol = 1'b1;
+                    late[r] = have_eval && d < ho_rise(r);
+                    if (late[r]) viol = 1'b1;
                     if (pend[r]) twice[r] = 1'b1;
                     pend[r] = 1'b1;
                     cur[r] = NEXT;
@@ -167,7 +173,15 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
                     if (d < ho_fall(r)) viol = 1'b1;
                 end else if (cur[r] == NEXT) begin
                     fell[r] = $realtime;
+                    // a pulse that violated this evaluation and ends before the next
+                    // one was this evaluation's (late) datum: it carries nothing into
+                    // the next, whose own datum is judged alone
+                    if (late[r]) begin
+                        pend[r] = 1'b0;
+                        twice[r] = 1'b0;
+                    end
                 end
+                late[r] = 1'b0;
                 cur[r] = NONE;
             end else begin
                 // x or z: a rise or a fall at an unknown time
@@ -221,6 +235,7 @@ module rs_ecrl_buf_1 (A, A_N, X, X_N, PC
             if (A !== 1'b0 && A !== 1'b1 || A_N !== 1'b0 && A_N !== 1'b1) viol = 1'b1;
             twice = 2'b00;
             taint = 2'b00;
+            late = 2'b00;  // a pulse still high at this edge is this evaluation's datum
             // no datum yet: it may come until the later of the two rails' setup limits
             if (bound == 2'b00) begin
                 if (-su_rise(0) > 0.0 || -su_rise(1) > 0.0)

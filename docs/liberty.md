@@ -821,7 +821,14 @@ where the next datum rises three quarters of a period after C).
 next rising edge of PC, also after PC's falling edge: the hold of a rising rail
 (about 38 ns) ends after the falling edge at T/2 = 36.9 ns. A rail that rises in
 the forbidden window still carries the datum of the next evaluation, so the x ends
-at the next edge when that datum meets its own limits.
+at the next edge when that datum meets its own limits; if it falls before that
+edge, it was the violated evaluation's late datum and carries nothing into the
+next one, which judges its own datum alone. (Up to issue 17 such a pulse stayed
+pending: a datum 30 ns late, or one past its setup limit followed by the other
+rail's datum within its limit, left the next evaluation x as well. Both cases,
+on each rail, are `tests/cases/lib/rs_ecrl_buf_1_recovery_tb.v`, run by
+`tests/lib_verilog.rs` with the numbers of every committed file, and a copy of the
+model with the old rule fails it.)
 
 **Timing checks.** The specify block has one `$setuphold(posedge PC, <edge> <pin>,
 tsetup_<pin>_<edge>, thold_<pin>_<edge>, notifier)` per input pin and edge (the
