@@ -106,6 +106,75 @@ fn sdc_reader_sees_a_changed_value() {
     assert_eq!(s.uncertainty, Some(0.4));
 }
 
+/// What a Liberty file's library-level attributes say against the spec:
+/// units, thresholds, the slew derate, default_max_transition,
+/// nom_temperature (`temp_c`), nom_voltage (the power-clock's amplitude) and
+/// voltage_map (the well bias at spec [power_clock].well_bias_v and ground at
+/// 0, nothing else). Empty when they all agree.
+fn library_level_misses(lib: &Library, spec: &Spec, temp_c: i32) -> Vec<String> {
+    let ls = &spec.liberty;
+    let mut m = Vec::new();
+    let mut num = |k: &str, want: f64| match lib.attr(k).map(|v| v.trim_matches('"').parse::<f64>()) {
+        Some(Ok(v)) if v == want => {}
+        other => m.push(format!("{k}: {other:?}, the spec says {want}")),
+    };
+    for d in ["rise", "fall"] {
+        num(&format!("input_threshold_pct_{d}"), ls.delay_threshold_pct);
+        num(&format!("output_threshold_pct_{d}"), ls.delay_threshold_pct);
+        num(&format!("slew_lower_threshold_pct_{d}"), ls.slew_lower_threshold_pct);
+        num(&format!("slew_upper_threshold_pct_{d}"), ls.slew_upper_threshold_pct);
+    }
+    num("slew_derate_from_library", ls.slew_derate_from_library);
+    num("default_max_transition", ls.max_transition_ns);
+    for (k, want) in [("time_unit", &ls.time_unit), ("voltage_unit", &ls.voltage_unit), ("leakage_power_unit", &ls.leakage_power_unit)] {
+        if lib.attr(k) != Some(want.as_str()) {
+            m.push(format!("{k}: {:?}, the spec says {want}", lib.attr(k)));
+        }
+    }
+    if lib.nom_temperature != temp_c as f64 {
+        m.push(format!("nom_temperature {} at {temp_c} C", lib.nom_temperature));
+    }
+    if lib.nom_voltage != spec.power_clock.amplitude_v {
+        m.push(format!("nom_voltage {}, the power-clock's amplitude is {}", lib.nom_voltage, spec.power_clock.amplitude_v));
+    }
+    let mut got = lib.voltage_map.clone();
+    got.sort_by(|a, b| a.0.cmp(&b.0));
+    let mut want = vec![(spec.library.well_bias_pin.clone(), spec.power_clock.well_bias_v), (spec.library.ground_pin.clone(), 0.0)];
+    want.sort_by(|a, b| a.0.cmp(&b.0));
+    if got != want {
+        m.push(format!("voltage_map {got:?}, the spec says {want:?}"));
+    }
+    m
+}
+
+/// The library-level check on the committed files, and on planted copies of
+/// the tt 27 C file that it must catch: the well bias at 0.9 V in
+/// voltage_map (which lib_sta and lib_cells let through), the ground's entry
+/// gone, nom_voltage 0.9, a slew threshold moved to 20 %, the derate at 1.
+#[test]
+fn liberty_library_attributes_match_spec_and_catch_planted_copies() {
+    let spec = Spec::load().unwrap();
+    for p in spec.ci_points() {
+        let path = rotary_slice::paths::liberty(&p.corner, p.temp_c);
+        let lib = Library::read(&path).unwrap_or_else(|e| panic!("{e:#}"));
+        let m = library_level_misses(&lib, &spec, p.temp_c);
+        assert!(m.is_empty(), "{}:\n{}", path.display(), m.join("\n"));
+    }
+    let text = std::fs::read_to_string(rotary_slice::paths::liberty("tt", 27)).unwrap();
+    for (from, to) in [
+        ("voltage_map (VPB, 1.8000);", "voltage_map (VPB, 0.9000);"),
+        ("  voltage_map (VGND, 0.0000);\n", ""),
+        ("nom_voltage : 1.8000;", "nom_voltage : 0.9000;"),
+        ("slew_lower_threshold_pct_rise : 50;", "slew_lower_threshold_pct_rise : 20;"),
+        ("slew_derate_from_library : 0.5;", "slew_derate_from_library : 1;"),
+    ] {
+        assert!(text.contains(from), "the committed file has no `{from}`");
+        let planted = rotary_slice::views::liberty::parse(&text.replacen(from, to, 1)).unwrap();
+        let m = library_level_misses(&planted, &spec, 27);
+        assert_eq!(m.len(), 1, "`{from}` -> `{to}`: {m:?}");
+    }
+}
+
 #[test]
 fn liberty_units_and_limits_match_spec() {
     let spec = Spec::load().unwrap();
