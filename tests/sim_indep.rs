@@ -162,8 +162,8 @@ fn every_liberty_entry_and_reported_figure_agrees_with_the_independent_bench() {
             println!("{l}");
         }
         let p = compare::liberty_pairs(&committed_lib(m), &m.cell, &roles(&m.cell), m).unwrap_or_else(|e| panic!("{e:#}"));
-        // every entry type: 4 tables x 2 outputs x 4 loads, 8 constraints, 3 capacitances, area, 2 max_capacitance
-        assert_eq!(p.len(), 32 + 8 + 3 + 1 + 2, "{} {}: Liberty entries compared", m.cell, m.tag());
+        // every entry type: 4 tables x 2 outputs x 7 loads (every index point), 8 constraints, 3 capacitances, area, 2 max_capacitance
+        assert_eq!(p.len(), 56 + 8 + 3 + 1 + 2, "{} {}: Liberty entries compared", m.cell, m.tag());
         for x in &p {
             println!("{} {}", m.cell, x.line(rel));
             if compare::is_arc(x) && !compare::arc_agrees(x.claimed, x.measured, arc_rel, arc_abs) {

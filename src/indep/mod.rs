@@ -38,12 +38,17 @@ use anyhow::{anyhow, bail, Context, Result};
 use data::{AtLoad, Arcs, ChainMeasured, Clock, Constraint, Delays, MaxCap, Measured};
 use std::path::{Path, PathBuf};
 
-/// The delay pattern of docs/liberty.md: one datum per cycle, cycle 0 settles;
-/// each output rises once after a low cycle and once after a high one.
-pub const DATA: [bool; 5] = [false, true, true, false, false];
-/// Loads (fF) of the delay comparison: the table's smallest, two middle ones
-/// and its largest (each an index point of the table, so no interpolation).
-pub const TABLE_LOADS_FF: [f64; 4] = [0.5, 4.0, 8.0, 20.0];
+/// The bench's own delay pattern: one datum per cycle, cycle 0 settles; the
+/// ten data after it hold every (previous, present, next) triple of bits as
+/// a window (1 1 1 0 1 0 0 0 1 1: 111 110 101 010 100 000 001 011), so each
+/// output rises after a low and after a high cycle and recovers before a 0
+/// and before a 1 (a recovery before a 1 is slower in the cold: docs/liberty.md,
+/// "History"). It is written here by hand, in another order than the
+/// characterizer's de Bruijn sequence; the last cycle, which has no datum
+/// after it, counts too.
+pub const DATA: [bool; 11] = [false, true, true, true, false, true, false, false, false, true, true];
+/// Loads (fF) of the delay comparison: every index point of the tables.
+pub const TABLE_LOADS_FF: [f64; 7] = [0.5, 1.0, 2.0, 4.0, 8.0, 14.0, 20.0];
 /// Loads (fF) at which setup and hold are bisected; the larger result is kept.
 pub const CONSTRAINT_LOADS_FF: [f64; 2] = [0.5, 20.0];
 /// Largest transient steps: the delay runs resolve edges of tens of ps
@@ -698,6 +703,47 @@ mod tests {
         run::Results { values: v.iter().cloned().collect(), log: "synthetic.log".into(), usage: vec![], cpu_s: None }
     }
 
+    /// A five-cycle pattern of its own for the fold tests: X high in cycles 1
+    /// and 2, X_N in 3 and 4.
+    const DATA5: [bool; 5] = [false, true, true, false, false];
+
+    /// The worst over the cycles is kept whichever cycle holds it: the first
+    /// at one load and the last at the other (keeping the first or the last
+    /// cycle, or the least, fails one of them).
+    #[test]
+    fn tables_keep_the_worst_cycle_in_both_orders() {
+        let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
+        let mut v = Vec::new();
+        for li in 0..2 {
+            for n in 1..5 {
+                let k = |m: &str| format!("l{li}_c{n}_{m}");
+                // load 0: the first cycle of each output is the slow one; load 1: the last
+                let slow = if li == 0 { n == 1 || n == 3 } else { n == 2 || n == 4 };
+                v.push((k("cr"), if slow { 1.5e-9 } else { 0.5e-9 }));
+                v.push((k("cf"), if slow { 0.2e-9 } else { 0.1e-9 }));
+                v.push((k("r58"), if slow { 8.0e-9 } else { 7.0e-9 }));
+                v.push((k("f85"), if slow { 9.0e-9 } else { 7.5e-9 }));
+                v.push((k("qi"), if slow { 2.7e-15 } else { 1.8e-15 }));
+                v.push((k("qp"), 18e-15));
+            }
+        }
+        let d = fold_tables(&results(&v), &[0.5, 20.0], &DATA5, &c).unwrap();
+        for l in &d.loads {
+            for a in [&l.x, &l.x_n] {
+                assert!((a.cell_rise - 1.5).abs() < 1e-9 && (a.cell_fall - 0.2).abs() < 1e-9, "{} fF: {a:?}", l.load_ff);
+                assert!((a.rise_transition - 16.0).abs() < 1e-9 && (a.fall_transition - 18.0).abs() < 1e-9, "{} fF: {a:?}", l.load_ff);
+            }
+            assert!((l.x_best.cell_rise - 0.5).abs() < 1e-9 && (l.x_n_best.cell_rise - 0.5).abs() < 1e-9);
+        }
+        assert!((d.cap_a_ff - 1.5).abs() < 1e-9 && (d.cap_a_n_ff - 1.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn the_pattern_holds_every_triple_of_bits() {
+        let w: std::collections::BTreeSet<(bool, bool, bool)> = (2..DATA.len() - 1).map(|n| (DATA[n - 1], DATA[n], DATA[n + 1])).collect();
+        assert_eq!(w.len(), 8, "{DATA:?}");
+    }
+
     #[test]
     fn tables_keep_the_worst_history_and_the_best_for_the_plants() {
         let c = Clock { period_s: 1.0 / 13.56e6, amp_v: 1.8 };
@@ -716,7 +762,7 @@ mod tests {
             }
         }
         let r = results(&v);
-        let d = fold_tables(&r, &[0.5, 20.0], &DATA, &c).unwrap();
+        let d = fold_tables(&r, &[0.5, 20.0], &DATA5, &c).unwrap();
         let l = &d.loads[0];
         assert!((l.x.cell_rise - 1.3).abs() < 1e-9 && (l.x_best.cell_rise - 0.56).abs() < 1e-9);
         assert!((l.x_n.rise_transition - 14.0).abs() < 1e-9 && (l.x.fall_transition - 15.2).abs() < 1e-9);
@@ -726,11 +772,11 @@ mod tests {
         // a fall measured past T/2 belongs to the next cycle: refused, and said so
         let mut bad = v.clone();
         bad.iter_mut().find(|(k, _)| k == "l1_c3_cf").unwrap().1 = 40e-9;
-        let e = fold_tables(&results(&bad), &[0.5, 20.0], &DATA, &c).unwrap_err();
+        let e = fold_tables(&results(&bad), &[0.5, 20.0], &DATA5, &c).unwrap_err();
         assert!(format!("{e:#}").contains("X_N at 20 fF") && format!("{e:#}").contains("synthetic.log"), "{e:#}");
         // a missing result is an error
         let short: Vec<_> = v.iter().filter(|(k, _)| k != "l0_c2_r58").cloned().collect();
-        assert!(fold_tables(&results(&short), &[0.5, 20.0], &DATA, &c).is_err());
+        assert!(fold_tables(&results(&short), &[0.5, 20.0], &DATA5, &c).is_err());
     }
 
     /// The parts every plan shares, for the fold tests (no deck is run).

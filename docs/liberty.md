@@ -486,10 +486,16 @@ How it measures (the definitions are the ones above; the code is its own):
   E(t - up) - E(t - down), E(tau) = A/2 (1 + sin(w tau)) for |tau| <= T/4, 0 before and
   A after. A nominal pulse is the phase-3 sine from trough to trough; where a
   bisection moves `down` closer than T/2 to `up`, the pulse is truncated as the sum says.
-* Delay tables: one transient (pattern 0 1 1 0 0, 10 ps maximum step, reltol 1e-5)
-  with four copies of the cell side by side, at 0.5, 4, 8 and 20 fF on both outputs,
-  each behind its own 0 V meters on PC, A and A_N. Each figure is the worst over the
-  cycles where its output is high; a crossing outside its quarter is an error.
+* Delay tables: one transient (10 ps maximum step, reltol 1e-5) with seven copies
+  of the cell side by side, one per index point of the tables (0.5, 1, 2, 4, 8, 14
+  and 20 fF) on both outputs, each behind its own 0 V meters on PC, A and A_N. The
+  data are the bench's own pattern, written by hand: cycle 0 settles, then
+  1 1 1 0 1 0 0 0 1 1, which holds every (previous, present, next) triple of bits
+  in another order than the characterizer's de Bruijn sequence (`indep::DATA`;
+  up to issue 17 it was 0 1 1 0 0, at 0.5, 4, 8 and 20 fF only: a copy with
+  cell_rise x2 at 1 fF passed). Each figure is the worst over the cycles where its
+  output is high (a unit test puts the worst first at one load and last at the
+  other); a crossing outside its quarter is an error.
 * max_capacitance of an output: the largest load, with both outputs loaded alike as
   in the tables, at which its rise_transition and fall_transition (worst over the
   pattern's histories) stay within max_transition_ns; table_max_load_ff when they
@@ -510,10 +516,10 @@ How it measures (the definitions are the ones above; the code is its own):
 * The report's figures: on the bench's own replica of the chain, below.
 
 The gate: |claimed - measured| <= 0.05 x |measured| (spec [tolerance].independent_sim_rel,
-no absolute floor), for 46 Liberty entries a point of each cell the Liberty files
-hold (4 tables x 2 outputs x 4 loads, 8 constraints, 3 capacitances, area, 2
-max_capacitance) and 6 report figures a point of each drawn logic cell: 276 + 5 x
-36 = 456 in all today (the energy figures of docs/energy.md, the FO4 energy among
+no absolute floor), for 70 Liberty entries a point of each cell the Liberty files
+hold (4 tables x 2 outputs x 7 loads, 8 constraints, 3 capacitances, area, 2
+max_capacitance) and 6 report figures a point of each drawn logic cell: 420 + 5 x
+36 = 600 in all today (the energy figures of docs/energy.md, the FO4 energy among
 them, are tests/sim_energy.rs's). Misses are the UNMET figure
 `independent-sim/<cell>`, a point per entry (`tt_027C/X/cell_fall/0.5fF`,
 `tt_027C/report/energy_fo1_fj_per_cycle`), its value the relative disagreement;
