@@ -31,9 +31,12 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
-/// Pulse slots per input rail in the constraint runs (the hold of a rising
-/// rail needs two on one rail).
-pub const SLOTS: usize = 3;
+/// Pulse slots per input rail in the constraint runs: the hold of a rising
+/// rail puts two on one rail, and so do nominal data of one value in cycles
+/// 0 and 1. Every slot is four sine sources whether it holds a pulse or not,
+/// and 40 idle sources cost 0.09 s of CPU a transient (buffer, 2026-12-20):
+/// no more slots than the experiments use.
+pub const SLOTS: usize = 2;
 
 /// A time (s) that depends linearly on the swept variable v: c + k v.
 #[derive(Debug, Clone, Copy, PartialEq)]

@@ -445,15 +445,19 @@ bench (`src/indep`, section "Cross-check" below); at the six CI points they agre
 within 0.20 % (`rotary sim resim`, 2026-12-17, on the committed files).
 
 **Extra corners.** `make liberty-extra` writes ff and fs at all three temperatures
-and sf at 27 and 125 C (the figures here are from a run of 2026-12-17 on the
-22-track layout; the files are not committed). At sf -40 C the run stops with an
-error: with 8 fF or more on an output, the recovered output does not fall below 50 %
-of the amplitude before the next evaluate (the pFET that returns the charge turns
-off first), so neither the falling_edge arc nor the next rise through 50 % exists
-there. The characterizer refuses to tabulate it rather than write a figure that
-belongs to another cycle. Of the extra points, only sf 27 C has an output whose
-transitions reach max_transition within the table: max_capacitance 8.4504 fF (X) and
-8.9128 fF (X_N); every other one is 20 fF.
+and sf at 27 and 125 C (run of 2026-12-20 at f1248af; the
+files are not committed; 413 s of CPU for the nine points). At sf -40 C the run
+stops with an error: in the delay run X does not rise through 50 % of the
+amplitude in cycles 6 and 7 (the second and third 1 in a row: after a high cycle it
+has not recovered below 50 %, so no rising crossing exists), and X_N does not
+fall through 50 % in cycle 8, already at 0.5 fF (the pFET that returns the charge
+turns off first). The characterizer refuses to tabulate it rather than write a
+figure that belongs to another cycle; UNMET.md `liberty-extra-corners`. Of the
+extra points, only sf 27 C has an output whose transitions reach max_transition
+within the table: max_capacitance 7.7708 fF (X) and 8.1345 fF (X_N); every other
+one is 20 fF. (On 2026-12-17, with the five-cycle pattern, sf -40 C failed from
+8 fF on and sf 27 C gave 8.4504 and 8.9128 fF: the de Bruijn pattern's repeated 1s
+and its 1 after a recovery are the slower histories.)
 
 ## Cross-check: the independent bench
 
