@@ -15,7 +15,7 @@
 // first datum the outputs are 0.
 //
 // Windows (the experiments that measured the Liberty constraints, src/charz/deck.rs
-// `bisections`; a limit itself passes):
+// `experiments`; a limit itself passes):
 //   setup of a rail rising   the datum's rising edge comes at or before C - tsetup_<r>_rise;
 //   hold of a rail rising    a rail that rises after C - tsetup_<r>_rise and before
 //                            C + thold_<r>_rise violates evaluation C (too late for it,

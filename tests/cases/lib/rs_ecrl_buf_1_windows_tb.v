@@ -1,6 +1,6 @@
 // The setup and hold windows of the Verilog model verilog/rs_ecrl_buf_1.v under
 // iverilog -g2012 -gspecify: the eight experiments that measured the Liberty
-// constraints (docs/liberty.md "Setup and hold", src/charz/deck.rs `bisections`)
+// constraints (docs/liberty.md "Setup and hold", src/charz/deck.rs `experiments`)
 // in digital form, for each rail, just inside (the Liberty value + STEP on the
 // passing side) and just outside (STEP past it), and the nominal timing.
 // The limits come in as parameters (-P) from the Liberty file. Each case runs on

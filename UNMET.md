@@ -48,6 +48,6 @@ that a test looks up (src/unmet.rs).
 | `energy-vs-kit/rs_ecrl_and2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.3507` (kit / ours): ours 5.9611 fJ, the kit's and2_1 8.0519 fJ; the gate is met (it was missed at 0.8955) | the VGND mesh (src/cells/shield.rs, docs/slice.md) cut the pair couplings that drag the floating low rail below ground; what is left is mostly the cross-coupled pair's own wiring, and the crowbar it causes in the cycles that flip the pair (docs/energy.md, "Where the energy goes"). Sizing (minimum is best within 1.5 %) and the placement objectives tried did not close the gap. Measured by the energy bench (`rotary sim report --cell <cell>` at 7519db9, reports committed in c68bec6) and again by the independent bench in tests/sim_energy.rs |
 | `energy-vs-kit/rs_ecrl_or2_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.3428` (kit / ours): ours 5.9397 fJ, the kit's or2_1 7.9763 fJ; the gate is met (it was missed at 0.9278) | the VGND mesh (src/cells/shield.rs, docs/slice.md) cut the pair couplings that drag the floating low rail below ground; what is left is mostly the cross-coupled pair's own wiring, and the crowbar it causes in the cycles that flip the pair (docs/energy.md, "Where the energy goes"). Sizing (minimum is best within 1.5 %) and the placement objectives tried did not close the gap. Measured by the energy bench (`rotary sim report --cell <cell>` at 7519db9, reports committed in c68bec6) and again by the independent bench in tests/sim_energy.rs |
 | `energy-vs-kit/rs_ecrl_fa_1` | energy per cycle beside the kit cell of spec [energy].kit_same_function at the comparison point (tt 27 C), both extracted, FO4, ours on the sine power-clock, the kit cell at 1.8 V DC (docs/energy.md) | kit / ours >= kit_energy_ratio_min (`gate`, 1.0) and >= kit_energy_ratio_target (`target`, 1.5) | `target=1.4133` (kit / ours): ours 47.4884 fJ, the kit's fa_1 67.1196 fJ; the gate is met (it was 1.2099) | the VGND mesh (src/cells/shield.rs) cut the pair couplings (CO-CO_N 0.660 -> 0.270 fF, A-A_N 0.435 -> 0.184), but it also adds capacitance to ground on the adder's long inputs, which costs energy here (their capacitance to ground scaled by 0.7 in the extraction: 43.31 fJ); a lighter variant, VGND straps and one met1 run per track, gave 45.53 fJ and was worse for the four other cells (docs/energy.md). The one-strip template keeps the adder's inputs 18.7 um long; the pull-down trees in two strips were not tried. Measured by the energy bench (`rotary sim report --cell rs_ecrl_fa_1` on the layout of 7519db9, report committed in b2f4996) and again by the independent bench in tests/sim_energy.rs |
-| `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | 8 of 9 points: ff and fs at -40, 27 and 125 C and sf at 27 and 125 C are written (`make liberty-extra` at f1248af, 2026-12-20; files in build/liberty, not committed); sf -40 C stops: X does not rise through 50 % of the amplitude in cycles 6 and 7 of the delay run (the second and third 1 in a row: it did not recover below 50 % after the cycle before, so there is no rising crossing) and X_N does not fall through 50 % in cycle 8, at 0.5 fF already | the cell does not recover in time at slow nFETs and fast pFETs in the cold: the pFET that returns the charge into the falling PC turns off above 50 % of the amplitude (its bulk is at VPB = 1.8 V). The characterizer refuses to tabulate a crossing that does not exist rather than write one of another cycle. A lower well bias (the peak detector) or a wider pull-up are the candidates, as for `liberty-fo4-floor` |
-| `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | `rs_ecrl_and2_1/tt_027C=241` `rs_ecrl_or2_1/tt_027C=249` s | measured by a benchmark, never a timed test: `rotary lib characterize --cell rs_ecrl_and2_1 --corner tt --temp 27 --out <file>` (then or2) at 514cd5c, user CPU by /usr/bin/time, the two side by side with `make liberty` on the 8-core machine of 2026-12-20 (docs/liberty.md, "Cost and accuracy"). Of AND2's 241 s, the delay run took 66 s (66 cycles of the de Bruijn pattern at 7 loads) and the constraint run the rest: 64 searches (4 rails x 4 kinds x 2 histories x 2 loads) of 8.8 transients each on average, about 0.3 s a transient at a 50 ps step. A coarser step or a natural one was measured and refused (each moved a hold by up to 11 %, docs/liberty.md); the cost left is the number of transients |
+| `liberty-extra-corners` | Liberty at ff, sf and fs at -40, 27 and 125 C (`make liberty-extra`) | every point characterized | not measured by a test (CI runs tt and ss only); `make liberty-extra` at f1248af (2026-12-20) wrote 8 of 9 points: ff and fs at -40, 27 and 125 C and sf at 27 and 125 C (files in build/liberty, not committed); sf -40 C stops: X does not rise through 50 % of the amplitude in cycles 6 and 7 of the delay run (the second and third 1 in a row: it did not recover below 50 % after the cycle before, so there is no rising crossing) and X_N does not fall through 50 % in cycle 8, at 0.5 fF already | the cell does not recover in time at slow nFETs and fast pFETs in the cold: the pFET that returns the charge into the falling PC turns off above 50 % of the amplitude (its bulk is at VPB = 1.8 V). The characterizer refuses to tabulate a crossing that does not exist rather than write one of another cycle. A lower well bias (the peak detector) or a wider pull-up are the candidates, as for `liberty-fo4-floor` |
+| `charz-cpu/2-input` | characterization CPU time of a 2-input cell at one corner and temperature (spec [benchmarks].charz_cpu_s_per_cell_point_max) | <= 60 s | `rs_ecrl_and2_1/tt_027C=190` `rs_ecrl_or2_1/tt_027C=218` s | measured by a benchmark, never a timed test: `rotary lib characterize --cell rs_ecrl_and2_1 --corner tt --temp 27 --out <file>` (then or2) at 7f2487a, user CPU by /usr/bin/time, on the 8-core machine of 2026-12-20 with other runs beside it (docs/liberty.md, "Cost and accuracy"). Of AND2's 189 s the delay run took 66 s (66 cycles of the de Bruijn pattern at 7 loads) and the constraint run the rest: 64 searches (4 rails x 4 kinds x 2 histories x 2 loads) of 8.8 transients each on average, about 0.22 s a transient at a 50 ps step. A coarser step or ngspice's own step control was measured and refused (each moved a hold by up to 4.8 %), and copies in one transient cost as much CPU as the transients they replace (docs/liberty.md); what is left is the number of transients |
 | `place-wall/rs_ecrl_fa_1` | wall time of the adder's placement at the library pitch (22 tracks), answer cache empty, each back end (spec [benchmarks].place_wall_s_max) | <= 10 s | `z3=137` `cpsat=116` s | measured by a benchmark, never a timed test (no test measures it again): `make cell CELL=rs_ecrl_fa_1 PITCH=22 BACKEND=z3` (then `cpsat`) in a fresh clone of 733fd8c with build/cache removed before each, on 2 cores (taskset -c 6,7) of the machine of 2026-12-19, wall time by /usr/bin/time. That machine is slower than the one of 2026-12-18, where the same z3 placement (its code unchanged since) took 91 s and CP-SAT 182 s at cd29103; CP-SAT's descent steps have run on a tenth of the work limit without presolve since 3f4b233 (docs/slice.md). Issue 18 asks for the adder's placement within the limit |

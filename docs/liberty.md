@@ -314,23 +314,27 @@ wait, which in a pipeline is always met (it arrives three quarters of a period l
 
 CPU of one cell at one point (`/usr/bin/time` of `rotary lib characterize --cell
 <cell> --corner <c> --temp <t> --out <file>`, user time; 2026-12-20 on the
-8-core machine of that day; 514cd5c, the FET models cut to four devices, 28b849d):
+8-core machine of that day, at 7f2487a, with other runs beside it on other
+cores; the FET models cut to four devices, 28b849d):
 
 | cell, point | this characterizer | the bisection (41b192d) |
 |-------------|-------------------:|------------------------:|
-| buffer, tt 27 C | 42 s (delay run 7.7 s, constraints 41 s in a run of its own) | 81 s (the same day; 55 to 75 s on 2026-12-17) |
-| buffer, ss -40 C (both max_capacitance searches) | 50 s | 80 to 140 s (2026-12-17) |
+| buffer, tt 27 C | 44 s (delay run 7.7 s; the constraint run 16 searches, 206 transients) | 81 s (the same day; 55 to 75 s on 2026-12-17) |
+| buffer, ss -40 C (both max_capacitance searches) | 61 s | 80 to 140 s (2026-12-17) |
 | buffer, tt -40 C (both searches) | 56 s | 80 to 140 s (2026-12-17) |
-| AND2, tt 27 C | 241 s (delay run 66 s; 64 searches, 563 transients) | (not possible: one input pair only) |
-| OR2, tt 27 C | 249 s | |
+| AND2, tt 27 C | 189 s (delay run 66 s; 64 searches, 563 transients) | (not possible: one input pair only) |
+| OR2, tt 27 C | 218 s | |
 
-spec `[benchmarks]`.charz_cpu_s_per_cell_point_max is 60 s for a two-input cell:
-missed by four times, UNMET.md `charz-cpu/2-input`. Where it goes, for AND2: the
-delay run holds 66 cycles (the de Bruijn pattern over 4 vectors) at 7 loads, and
-the constraint run 4 rails x 4 kinds x 2 histories x 2 loads = 64 searches of 8.8
-transients on average (warm starts: the first search of a figure takes 13 to 18
-transients, the next ones 8 to 9), each transient 1.75 periods at a 50 ps step,
-about 0.3 s of CPU.
+At 514cd5c, with three pulse slots a rail instead of two (idle sine sources in
+every transient), AND2 took 241 s and OR2 249 s; the figures are the same to the
+last digit. spec `[benchmarks]`.charz_cpu_s_per_cell_point_max is 60 s for a
+two-input cell: missed by more than three times, UNMET.md `charz-cpu/2-input`.
+Where it goes, for AND2: the delay run holds 66 cycles (the de Bruijn pattern
+over 4 vectors) at 7 loads, 9.7 s a load of which 1.9 s are the `meas` lines,
+and the constraint run 4 rails x 4 kinds x 2 histories x 2 loads = 64 searches of
+8.8 transients on average (warm starts: the first search of a figure takes 13 to
+18 transients, the next ones 8 to 9), each transient 1.75 periods at a 50 ps
+step, about 0.22 s of CPU.
 
 What was measured and not taken (buffer, tt 27 C, 2026-12-20):
 
