@@ -21,8 +21,8 @@ that a test looks up (src/unmet.rs).
 |----|--------|-------|----------|-----|
 | `library-cells-built` | cells of spec [[cell]] that the library builds with every view of their kind (logic: layout, Liberty, Verilog, chain bench; the tap: layout, LEF, Liberty entry, Verilog) | all 22 listed cells | `built=2` of 22 (rs_tap_1, rs_ecrl_buf_1) | one row per cell below (`cell/<name>`); AND2, OR2, XOR2 and the merged full adder are drawn (layout, LEF, DRC, LVS, arrays) and simulated on their extraction (chain bench) but not yet characterized (Liberty, Verilog: later issues); the _lvt option, the peak detector, the PAL cells and shaper and the CEPAL cells are not drawn yet |
 | `liberty-fo4-floor/rs_ecrl_buf_1` | max_capacitance of X and X_N (the largest load at which every transition of the pin stays within max_transition, 20 ns) against the FO4 floor | >= 4 x max(C(A), C(A_N)) + 1 fF (6.8756 fF at ss -40 C, C(A_N) = 1.4689 fF) | `ss_n40C/X=5.1171` `ss_n40C/X_N=5.5581` fF; every other point meets it (tt -40 C 11.96 fF, ss 27 C 17.2 fF, 20 fF elsewhere, against floors of 6.24 to 6.87 fF) | the recovered output's fall_transition reaches 20 ns at 5.12 fF at ss -40 C. The VGND mesh (src/cells/shield.rs) made this miss larger, as a trade for energy: it was 5.9531 (X) and 6.5388 fF (X_N) against a floor of 6.5392 fF. The coupling that drags a floating rail below ground, which the mesh cuts to save energy, also drives the pull-up that returns the other rail's charge (X_N is the gate of X's pull-up), and the mesh adds capacitance to ground on the inputs, which raises the floor (C(A_N) 1.3848 -> 1.4689 fF). Underneath: the pFET that returns the charge to PC has its bulk at VPB = 1.8 V, and in the cold its body-raised threshold nearly turns it off near the 50 % point; a lower well bias (the peak detector, issue order 5) or a wider pull-up are the candidates (a wider pull-up costs energy: 0.55 um pull-ups raised the buffer's FO4 energy at tt 27 C by 14 %, docs/energy.md) |
-| `cell/rs_ecrl_and2_1` | rs_ecrl_and2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); the characterizer applies to it (`rotary lib characterize --cell rs_ecrl_and2_1 --out <file>`, measured at tt 27 C only), but it has no committed Liberty, no Verilog model, no independent-bench coverage of its Liberty and no chain check against a model | issue 17: a Verilog model per cell (function from the spec, numbers from the Liberty), the independent bench for several inputs, and the CPU to regenerate it in CI (below, `charz-cpu/2-input`: about 240 s a point, 12 points for the two cells) |
-| `cell/rs_ecrl_or2_1` | rs_ecrl_or2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); the characterizer applies to it (`rotary lib characterize --cell rs_ecrl_or2_1 --out <file>`, measured at tt 27 C only), but it has no committed Liberty, no Verilog model, no independent-bench coverage of its Liberty and no chain check against a model | issue 17: a Verilog model per cell (function from the spec, numbers from the Liberty), the independent bench for several inputs, and the CPU to regenerate it in CI (below, `charz-cpu/2-input`: about 240 s a point, 12 points for the two cells) |
+| `cell/rs_ecrl_and2_1` | rs_ecrl_and2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); the characterizer applies to it (`rotary lib characterize --cell rs_ecrl_and2_1 --out <file>`, measured at tt 27 C only), but it has no committed Liberty, no Verilog model, no independent-bench coverage of its Liberty and no chain check against a model | issue 17: a Verilog model per cell (function from the spec, numbers from the Liberty), the independent bench for several inputs, and the CPU to regenerate it in CI (below, `charz-cpu/2-input`: about 200 s a point, 12 points for the two cells) |
+| `cell/rs_ecrl_or2_1` | rs_ecrl_or2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); the characterizer applies to it (`rotary lib characterize --cell rs_ecrl_or2_1 --out <file>`, measured at tt 27 C only), but it has no committed Liberty, no Verilog model, no independent-bench coverage of its Liberty and no chain check against a model | issue 17: a Verilog model per cell (function from the spec, numbers from the Liberty), the independent bench for several inputs, and the CPU to regenerate it in CI (below, `charz-cpu/2-input`: about 200 s a point, 12 points for the two cells) |
 | `cell/rs_ecrl_xor2_1` | rs_ecrl_xor2_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of XOR2 and the adder (issue 18) |
 | `cell/rs_ecrl_fa_1` | rs_ecrl_fa_1 with every view of its kind | built | not built: drawn (layout, LEF, both DRCs, LVS, arrays) and simulated on its extraction (chain bench, report); no Liberty, no Verilog model | characterization of XOR2 and the adder (issue 18) |
 | `cell/rs_ecrl_lvt_buf_1` | rs_ecrl_lvt_buf_1 (the request's low-amplitude option: pull-down tree in nfet_01v8_lvt) with every view | built | not built: no hand schematic, no drawing | the generator draws the nfet_01v8 tree only; the _lvt cells come after the ECRL cells pass every gate |

@@ -370,25 +370,26 @@ by name and requires larger. The delay step of 50 ps moved the buffer's delays b
 at most 1.4 ps (0.11 %, cell_rise of X_N at 0.5 fF, tt 27 C) against 10 ps.
 
 **The whole library in CI.** Extrapolated from the figures above to the 19 logic
-cells of the spec at the six CI points, with the number of searches and
-cycles each cell's function gives (per point: one-input cells 40 to 60 s, four of
-them; two-input cells sensitized by one value of the other input, AND2-like,
-about 245 s, nine of them: ECRL, _lvt and PAL AND2 and OR2, CEPAL NAND2, OR2
-and NOR2; XOR2-like, two histories more per experiment, about 420 s, three; the
-adder-like, 514 cycles in the delay run and 16 histories per experiment, about
-4500 s, three): about 17 000 s a point, 29 CPU-hours for the six points, against
-the CI budget of 96 CPU-minutes for the whole of `make test` (spec [ci] x 0.8).
-It does not fit, by about twenty times for the characterization alone. What
-would: (1) CI regenerating one point per cell (tt 27 C, about 4.8 CPU-hours for
-the 19 cells, still over) is not enough either; (2) a regeneration keyed by its
-inputs: each committed file records the hash of the netlist, models and deck
-each cell's figures came from, CI checks that the hashes match the sources and
-regenerates only the cells whose inputs changed (and one sample point per run);
-(3) the constraint transients restarted from the shared prefix (up to 3 times
-fewer steps, above), and the adder's delay run on windows per output rather than
-per input vector. None of these is built: today the released cells are the buffer
-and the tap, and the buffer's six points take about 300 s of CPU in
-`tests/lib_liberty.rs`.
+cells of the spec at the six CI points, with the number of searches and cycles
+each cell's function gives (per point: one-input cells about 50 s, four of them;
+two-input cells that one value of the other input sensitizes, AND2-like, about
+200 s, nine: ECRL, _lvt and PAL AND2 and OR2, CEPAL NAND2, OR2 and NOR2; XOR2-like,
+twice the histories, so the constraint run twice AND2's 123 s, about 310 s, three;
+the adder-like, 514 cycles in the delay run and 3 inputs x 2 rails x 4 kinds x 16
+histories x 2 loads = 768 searches, with a cell of about three times AND2's
+devices, about 6 000 s, three): about 21 000 s a point, 35 CPU-hours for the six
+points, against the CI budget of 96 CPU-minutes for the whole of `make test`
+(spec [ci] x 0.8). It does not fit, by about twenty times for the
+characterization alone, and one point per cell (tt 27 C, 5.8 CPU-hours) does not
+fit either. What would: (1) a regeneration keyed by its inputs: each committed
+file records a hash of the netlist, the models and the deck that each cell's
+figures came from; CI checks that the hashes match what the sources give today
+(no simulation) and regenerates only the cells whose inputs changed, plus a
+fixed sample point per run; (2) the constraint transients restarted from the part
+that all transients of a search share (up to 3 times fewer steps, above); (3) the
+adder's delay run on windows per output class rather than per input vector.
+None of these is built. Today the released cells are the buffer and the tap, and
+the buffer's six points take about 320 s of CPU in `tests/lib_liberty.rs`.
 
 ## Pins
 
