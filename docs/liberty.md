@@ -424,14 +424,15 @@ on the same machine.
 
 | point | cell_rise X at 1 / 20 fF | cell_fall X at 1 / 20 fF | fall_transition X at 20 fF | max_capacitance X / X_N | setup A rise / fall | hold A rise / fall | C(A_N) | C(PC) |
 |-------|------|------|------|------|------|------|------|------|
-| tt 27 C | 1.321 / 3.711 ns | 0.081 / 1.346 ns | 17.2 ns | 20.00 / 20.00 fF | -12.63 / -18.33 ns | 38.33 / -0.69 ns | 1.24 fF | 10.5 fF |
-| tt -40 C | 2.610 / 4.880 ns | 0.107 / 5.120 ns | 24.8 ns | 12.76 / 13.46 fF | -12.62 / -18.44 ns | 37.96 / 1.96 ns | 1.24 fF | 17.4 fF |
-| tt 125 C | 0.142 / 2.177 ns | 0.066 / 0.728 ns | 16.0 ns | 20.00 / 20.00 fF | -13.11 / -17.95 ns | 38.82 / -2.33 ns | 1.24 fF | 5.4 fF |
-| ss 27 C | 2.437 / 4.855 ns | 0.128 / 3.146 ns | 20.7 ns | 18.15 / 19.08 fF | -11.17 / -18.44 ns | 37.63 / 1.80 ns | 1.38 fF | 14.2 fF |
-| ss -40 C | 3.708 / 6.012 ns | 0.195 / 20.046 ns | 54.5 ns | 5.95 / 6.54 fF | -11.34 / -18.44 ns | 37.28 / 4.04 ns | 1.38 fF | 20.3 fF |
-| ss 125 C | 0.725 / 3.297 ns | 0.096 / 1.095 ns | 16.7 ns | 20.00 / 20.00 fF | -11.36 / -18.44 ns | 38.10 / -1.22 ns | 1.38 fF | 6.4 fF |
+| tt 27 C | 1.387 / 3.727 ns | 0.101 / 1.392 ns | 17.3 ns | 20.00 / 20.00 fF | -12.60 / -18.32 ns | 38.46 / -0.84 ns | 1.31 fF | 11.2 fF |
+| tt -40 C | 2.666 / 4.895 ns | 0.144 / 5.416 ns | 25.4 ns | 11.96 / 12.52 fF | -12.61 / -18.43 ns | 38.10 / 1.51 ns | 1.31 fF | 14.9 fF |
+| tt 125 C | 0.160 / 2.194 ns | 0.078 / 0.744 ns | 16.1 ns | 20.00 / 20.00 fF | -13.09 / -17.95 ns | 38.89 / -3.60 ns | 1.31 fF | 6.1 fF |
+| ss 27 C | 2.524 / 4.881 ns | 0.174 / 3.342 ns | 21.1 ns | 17.21 / 17.94 fF | -11.15 / -18.43 ns | 37.77 / 1.30 ns | 1.47 fF | 12.6 fF |
+| ss -40 C | 3.787 / 6.037 ns | 0.308 / 23.275 ns | 60.9 ns | 5.12 / 5.56 fF | -11.32 / -18.43 ns | 37.41 / 3.47 ns | 1.47 fF | 14.6 fF |
+| ss 125 C | 0.843 / 3.325 ns | 0.120 / 1.130 ns | 16.7 ns | 20.00 / 20.00 fF | -11.33 / -18.43 ns | 38.21 / -1.34 ns | 1.47 fF | 7.4 fF |
 
-(The files are the reference; this table is a reading aid.) A setup of a falling
+(The files are the reference; this table is a reading aid, read off the committed
+files of cc910b3.) A setup of a falling
 rail near -18.44 ns (= -T/4) means the old datum's rail may still be at 50 % at
 PC's crest, the start of the interval in which the output is judged. PC's capacitance
 grows in the cold because the low output's pFET and nFET conduct together until
@@ -440,14 +441,17 @@ over evaluate includes that current.
 
 **Open point.** At -40 C (tt and ss) and at ss 27 C, the recovered output's
 fall_transition exceeds the library's max_transition (20 ns) at the heaviest loads
-(up to 54 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
+(up to 61 ns at ss -40 C, 20 fF): the pFET that returns the charge is nearly off
 near the 50 % point in the cold. The files say so through each pin's
 max_capacitance (the table above); at ss -40 C both X and X_N miss the FO4 floor
-(X_N by 0.0004 fF), listed in UNMET.md as `liberty-fo4-floor/rs_ecrl_buf_1`.
+(6.8756 fF: X by 1.76 fF, X_N by 1.32 fF), listed in UNMET.md as
+`liberty-fo4-floor/rs_ecrl_buf_1`.
 
 Cross-check: every entry type of these files is measured again by the independent
-bench (`src/indep`, section "Cross-check" below); at the six CI points they agree to
-within 0.20 % (`rotary sim resim`, 2026-12-17, on the committed files).
+bench (`src/indep`, section "Cross-check" below); at the six CI points they agreed to
+within 0.20 % (`rotary sim resim`, 2026-12-17, on the files of that day; the
+files of issue 17 pass `tests/sim_indep.rs` at 5 %, and its agreement table below
+was not measured again).
 
 **Extra corners.** `make liberty-extra` writes ff and fs at all three temperatures
 and sf at 27 and 125 C (run of 2026-12-20 at f1248af; the
