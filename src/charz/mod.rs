@@ -1361,6 +1361,25 @@ mod tests {
         }
     }
 
+    /// default_max_capacitance is the smallest output pin's max_capacitance,
+    /// whichever pin and cell holds it (both orders of two unequal pins).
+    #[test]
+    fn default_max_capacitance_is_the_smallest_in_both_orders() {
+        let spec = Spec::load().unwrap();
+        let p = Point::new("ss", -40).unwrap();
+        let committed = Library::read(&crate::paths::liberty("ss", -40)).unwrap();
+        let b = buf();
+        let loads = committed.load_template.clone().unwrap().1;
+        for (x, xn) in [(5.0, 7.0), (7.0, 5.0)] {
+            let mut m = measured_of(committed.cell(BUF).unwrap(), &b, &loads);
+            m.outputs.get_mut("o0").unwrap().max_capacitance = x;
+            m.outputs.get_mut("o0n").unwrap().max_capacitance = xn;
+            let fresh = Characterized { cell: cell_group(&b, &m, &spec), provenance: "n".into() };
+            let l = liberty(&p, &[fresh], &loads, &spec).unwrap();
+            assert_eq!(l.attr("default_max_capacitance"), Some("5.0000"), "X {x}, X_N {xn}");
+        }
+    }
+
     #[test]
     fn a_point_file_keeps_its_other_cells_and_refuses_another_points_file() {
         let spec = Spec::load().unwrap();

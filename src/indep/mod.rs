@@ -811,10 +811,13 @@ mod tests {
             abs_width_s: 1e-12,
         };
         let mut v = Vec::new();
-        for x in &plan.experiments {
+        for (i, x) in plan.experiments.iter().enumerate() {
             for li in 0..2 {
                 let k = format!("{}_l{li}", x.key());
-                v.push((k.clone(), -1e-9 * (2.0 - li as f64)));
+                // the larger (-1 ns) at 20 fF in every other experiment, at 0.5 fF in the rest:
+                // keeping the first or the last load, or the smaller, fails half of them
+                let larger_here = (li == 1) == (i % 2 == 0);
+                v.push((k.clone(), if larger_here { -1e-9 } else { -2e-9 }));
                 v.push((format!("{k}_w"), 1e-12));
                 v.push((format!("{k}_p"), 1.0));
                 v.push((format!("{k}_f"), 0.0));
