@@ -1,10 +1,12 @@
 //! The characterizer: ngspice runs on the extracted netlist that write the Liberty tables.
 //!
-//! It handles the drawn ECRL logic cells with one input pair and one output
-//! pair (`applies`); each is read from its spec [[cell]] entry (`CellPins`).
-//! `characterize` renders one deck per (cell, corner, temperature) into a run
-//! folder of its own (deck.rs), runs it with our own runner (run.rs) and folds
-//! the printed results into `Measured`; `liberty` turns the cells of one point
+//! It handles the drawn ECRL logic cells, any number of input and output
+//! pairs (`applies`); each is read from its spec [[cell]] entry (`CellPins`),
+//! and the ones with a Verilog model are the library's (`released`).
+//! `characterize` renders two decks per (cell, corner, temperature), the delay
+//! run and the constraint run, into a run folder of its own (deck.rs), runs
+//! them with our own runner (run.rs) and folds the printed results into
+//! `Measured`; `liberty` turns the cells of one point
 //! into the Liberty model (views::liberty), the tap's entry (area, pg_pins)
 //! included. `run_points` does all of that for many points and cells and
 //! writes each point's Liberty file. Definitions of every figure: docs/liberty.md.

@@ -77,5 +77,8 @@ Only where the cell is new in kind:
   drawn yet);
 - a pin window the template has no place for (`cells::window_pair`: inputs take
   window pairs 0, 1, 2 in the spec's order, an output pair 0, a carry out pair 2);
-- Liberty and Verilog views: the characterizer handles cells with one input pair
-  and one output pair (`charz::applies`).
+- Liberty and Verilog views: the characterizer handles every drawn ECRL logic
+  cell (`charz::applies`; `rotary lib characterize --cell <cell> --out <file>`),
+  but a cell enters the library's Liberty files only with its Verilog model,
+  `verilog/<cell>.v` (`charz::released`), which is written by hand today: there
+  is no generator of models for cells of several inputs yet.
