@@ -354,9 +354,17 @@ What was measured and not taken (buffer, tt 27 C, 2026-12-20):
   216 ps, also with `trtol=1` or 0.3. The constraint step stays 50 ps.
 * Restarting each transient from a snapshot of the part all transients of a
   search share (14 to 71 % of a transient lies before the earliest edge that the
-  warm bracket moves): ngspice's `snsave` wrote the snapshot, but `snload` in the
-  same batch run refused to load it ("there is already a circuit loaded"). Not
-  pursued further.
+  warm bracket moves). ngspice can do it: `stop when time = ...`, `tran`,
+  `snsave <file>`, then for each step `remcirc`, `snload <netlist> <file>` (the
+  netlist without its `.control` section: the circuit is read again, so every
+  `alter` is made again after it), the `alter` lines and `resume`. On the buffer's
+  setup of A rising at 20 fF the resumed part took 1006 time points against the
+  whole transient's 2611, but the high output's margin over the hold interval came
+  out 0.0112 V against 0.0051 V in the uninterrupted transient, at the boundary
+  where the verdict flips (2026-12-20, a deck written for the purpose in a
+  scratch folder, not kept). Not used
+  until that difference is understood (a source's start time set after the
+  snapshot may not become a breakpoint of the resumed run).
 
 Accuracy against the bisection: `tests/lib_liberty.rs`
 (`the_characterizer_agrees_with_the_bisection_it_replaced`) compares every
